@@ -1,0 +1,12 @@
+#pragma once
+// Each subcommand registers itself on the CLI11 app from its own file (cmd_<name>.cpp).
+#include <CLI/CLI.hpp>
+
+#include "cli/context.h"
+
+namespace ebcml::cli {
+
+void add_run(CLI::App& app, GlobalOptions& g);
+void add_corners(CLI::App& app, GlobalOptions& g);
+
+}  // namespace ebcml::cli

@@ -1,0 +1,19 @@
+#pragma once
+// The cache key of a rendered deck: the deck text, the staged .spiceinit, every file the deck
+// loads (.lib/.include, followed recursively through the kit's model files, and the OSDI models
+// the .spiceinit loads) and `ngspice --version`. A change to any of them is a different key.
+#include <string>
+
+#include "kit/kit.h"
+
+namespace ebcml::deck {
+
+std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_dir = "");
+
+// Hex digest of arbitrary text (xxh3-128).
+std::string text_hash(const std::string& text);
+
+// `ngspice --version` once per process.
+const std::string& ngspice_version();
+
+}  // namespace ebcml::deck

@@ -1,0 +1,70 @@
+#include "deck/render.h"
+
+#include <cctype>
+#include <cstdlib>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::deck {
+
+namespace {
+
+int line_of(const std::string& text, size_t pos) {
+  int line = 1;
+  for (size_t i = 0; i < pos && i < text.size(); ++i)
+    if (text[i] == '\n') ++line;
+  return line;
+}
+
+bool valid_name(const std::string& n) {
+  if (n.empty() || !(std::isalpha(static_cast<unsigned char>(n[0])) || n[0] == '_')) return false;
+  for (char c : n)
+    if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
+  return true;
+}
+
+}  // namespace
+
+std::string render(const std::string& text, const Vars& vars, const std::string& name) {
+  std::string out;
+  out.reserve(text.size());
+  size_t pos = 0;
+  while (true) {
+    size_t open = text.find("{{", pos);
+    size_t stray_close = text.find("}}", pos);
+    if (stray_close != std::string::npos && (open == std::string::npos || stray_close < open))
+      throw Error(fmt::format("{}:{}: '}}}}' without '{{{{'", name, line_of(text, stray_close)));
+    if (open == std::string::npos) {
+      out.append(text, pos, std::string::npos);
+      break;
+    }
+    out.append(text, pos, open - pos);
+    size_t close = text.find("}}", open + 2);
+    size_t nl = text.find('\n', open);
+    if (close == std::string::npos || (nl != std::string::npos && nl < close))
+      throw Error(fmt::format("{}:{}: unterminated placeholder", name, line_of(text, open)));
+    std::string key = trim(std::string_view(text).substr(open + 2, close - open - 2));
+    if (!valid_name(key))
+      throw Error(fmt::format("{}:{}: malformed placeholder '{{{{{}}}}}'", name, line_of(text, open), key));
+    auto it = vars.find(key);
+    if (it == vars.end())
+      throw Error(fmt::format("{}:{}: placeholder '{}' has no value", name, line_of(text, open), key));
+    out += it->second;
+    pos = close + 2;
+  }
+  return out;
+}
+
+std::string render_file(const std::string& path, const Vars& vars) { return render(read_file(path), vars, path); }
+
+std::string project_dir() {
+  const char* home = std::getenv("EBCML_HOME");
+  return (home && *home) ? std::string(home) : std::string(EBCML_SOURCE_DIR);
+}
+
+std::string decks_dir() { return project_dir() + "/decks"; }
+
+}  // namespace ebcml::deck

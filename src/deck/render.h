@@ -1,0 +1,19 @@
+#pragma once
+// SPICE deck templates are files under decks/; rendering fills {{name}} placeholders and nothing
+// else (no logic in templates). A placeholder with no value, or a malformed one, is an error that
+// names the template.
+#include <map>
+#include <string>
+
+namespace ebcml::deck {
+
+using Vars = std::map<std::string, std::string>;
+
+std::string render(const std::string& template_text, const Vars& vars, const std::string& template_name);
+std::string render_file(const std::string& template_path, const Vars& vars);
+
+// decks/ of the source tree (or $EBCML_HOME/decks).
+std::string decks_dir();
+std::string project_dir();
+
+}  // namespace ebcml::deck

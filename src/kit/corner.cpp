@@ -1,0 +1,81 @@
+#include "kit/corner.h"
+
+#include <set>
+
+#include <fmt/format.h>
+#include <yaml-cpp/yaml.h>
+
+#include "util/error.h"
+
+namespace ebcml::kit {
+
+namespace {
+
+const std::set<std::string> kMos = {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"};
+const std::set<std::string> kHbt = {"hbt_typ", "hbt_bcs", "hbt_wcs"};
+const std::set<std::string> kRes = {"res_typ", "res_bcs", "res_wcs"};
+
+std::string section(const YAML::Node& n, const char* key, const std::set<std::string>& allowed,
+                    const std::string& where) {
+  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
+  auto v = n[key].as<std::string>();
+  if (!allowed.count(v)) throw Error(fmt::format("{}: '{}' is not a kit section for {}", where, v, key));
+  return v;
+}
+
+double number(const YAML::Node& n, const char* key, const std::string& where) {
+  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
+  try {
+    return n[key].as<double>();
+  } catch (const YAML::Exception&) {
+    throw Error(fmt::format("{}: '{}' is not a number", where, key));
+  }
+}
+
+}  // namespace
+
+std::vector<Corner> load_corners(const std::string& yaml_path) {
+  YAML::Node root;
+  try {
+    root = YAML::LoadFile(yaml_path);
+  } catch (const YAML::BadFile&) {
+    throw Error(fmt::format("{}: cannot open corners file", yaml_path));
+  } catch (const YAML::Exception& e) {
+    throw Error(fmt::format("{}:{}: {}", yaml_path, e.mark.line + 1, e.msg));
+  }
+  if (!root["corners"] || !root["corners"].IsMap())
+    throw Error(fmt::format("{}: no 'corners' map", yaml_path));
+  std::vector<Corner> out;
+  for (const auto& kv : root["corners"]) {
+    Corner c;
+    c.name = kv.first.as<std::string>();
+    std::string where = fmt::format("{}: corner {}", yaml_path, c.name);
+    const auto& n = kv.second;
+    c.mos = section(n, "mos", kMos, where);
+    c.hbt = section(n, "hbt", kHbt, where);
+    c.res = section(n, "res", kRes, where);
+    c.temp_c = number(n, "temp_c", where);
+    c.vdd_v = number(n, "vdd", where);
+    c.vcc_v = number(n, "vcc", where);
+    if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)
+      throw Error(fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
+    if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(fmt::format("{}: supplies must be positive", where));
+    out.push_back(c);
+  }
+  return out;
+}
+
+const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name, const std::string& yaml_path) {
+  for (const auto& c : corners)
+    if (c.name == name) return c;
+  std::string known;
+  for (const auto& c : corners) known += (known.empty() ? "" : " ") + c.name;
+  throw Error(fmt::format("{}: unknown corner '{}' (known: {})", yaml_path, name, known));
+}
+
+std::string model_lines(const Corner& c) {
+  return fmt::format(".lib cornerMOSlv.lib {}\n.lib cornerHBT.lib {}\n.lib cornerRES.lib {}\n.temp {}\n", c.mos,
+                     c.hbt, c.res, c.temp_c);
+}
+
+}  // namespace ebcml::kit

@@ -1,0 +1,55 @@
+#pragma once
+// Runs decks and sweeps through the cache: a deck whose hash is cached is not run again; a sweep runs
+// only its points that are not cached yet (so a sweep killed halfway resumes), in one session.
+#include <atomic>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cache/cache.h"
+#include "kit/kit.h"
+#include "spice/runner.h"
+#include "spice/sweep.h"
+
+namespace ebcml::spice {
+
+struct SweepPoint {
+  bool ok = false;
+  std::string error;  // names the deck and the point's parameters
+  std::map<std::string, double> values;
+};
+
+struct SweepResult {
+  std::vector<SweepPoint> points;  // one per row of the spec
+  int cached = 0;                  // points served from the cache
+  double analysis_s = 0.0;         // ngspice's own analysis time of this call's session
+  double wall_s = 0.0;
+};
+
+class Engine {
+ public:
+  Engine(kit::Kit kit, cache::Cache cache, RunOptions opt = {});
+
+  // Measurements of one deck (from the cache or a run). Throws Error (deck named) on failure.
+  std::map<std::string, double> measure(const std::string& deck_text, const std::string& deck_name,
+                                        const std::string& deck_dir = "");
+  // Like measure, without the cache (benchmarks, repeatability).
+  RunOutcome run_uncached(const std::string& deck_text, const std::string& deck_name);
+
+  SweepResult sweep(const SweepSpec& spec);
+
+  const kit::Kit& kit() const { return kit_; }
+  const cache::Cache& cache() const { return cache_; }
+  int runs() const { return runs_; }
+
+ private:
+  kit::Kit kit_;
+  cache::Cache cache_;
+  RunOptions opt_;
+  std::atomic<int> runs_{0};
+};
+
+// A failure that depends on the machine (timeout, kill) is not stored; a deck's own failure is.
+bool failure_is_deterministic(const std::string& error);
+
+}  // namespace ebcml::spice

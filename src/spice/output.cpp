@@ -1,0 +1,141 @@
+#include "spice/output.h"
+
+#include <algorithm>
+#include <regex>
+
+#include "util/text.h"
+
+namespace ebcml::spice {
+
+namespace {
+
+struct Rule {
+  std::regex re;
+  const char* cls;
+};
+
+const std::vector<Rule>& rules() {
+  static const auto icase = std::regex::icase | std::regex::optimize;
+  static const std::vector<Rule> r = {
+      {std::regex("timestep too small", icase), "timestep too small"},
+      {std::regex("singular matrix", icase), "singular matrix"},
+      {std::regex("unknown subckt", icase), "unknown subckt"},
+      {std::regex("can't find model|could not find a valid modelname|unable to find definition of model", icase),
+       "unknown model"},
+      {std::regex("could not find include file|library file .* not found|could not find library file", icase),
+       "missing include"},
+      {std::regex("error opening osdi lib|couldn't be loaded", icase), "OSDI model not loaded"},
+      {std::regex("gmin stepping failed|source stepping failed|iteration limit reached|no convergence", icase),
+       "no convergence"},
+      {std::regex("out of interval|meas.*failed!|measure .*: no such vector|no such variable", icase),
+       "measurement failed"},
+      {std::regex("simulation\\(s\\) aborted|simulation interrupted", icase), "analysis aborted"},
+      // The kit's devices report leaving their rating (e.g. rppd voltage) as a warning: a deck that
+      // drives a device outside its rating gives no number.
+      {std::regex("exceed|out of range|outside (the )?(valid|safe)", icase), "device outside its rating"},
+      {std::regex("^\\s*error", icase), "error"},
+  };
+  return r;
+}
+
+// "name = value ..." as printed by .meas / meas / print.
+const std::regex& meas_re() {
+  // The tail, if any, is more "key= value" pairs (targ=, trig=, at=, from=, to=); rusage lines such
+  // as "Stack = 0 bytes." are not measurements.
+  static const std::regex re(
+      R"(^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s+[a-z]+\s*=.*)?$)");
+  return re;
+}
+
+const std::regex& analysis_re() {
+  static const std::regex re(R"(Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+))");
+  return re;
+}
+
+const Failure* best(const std::vector<Failure>& fs) {
+  for (auto& f : fs)
+    if (!f.generic()) return &f;
+  return fs.empty() ? nullptr : &fs.front();
+}
+
+}  // namespace
+
+const Failure* ParsedOutput::main_failure() const { return best(failures); }
+const Failure& Point::main_failure() const { return *best(failures); }
+
+std::optional<Failure> classify_line(const std::string& line) {
+  for (const auto& r : rules())
+    if (std::regex_search(line, r.re)) return Failure{r.cls, trim(line)};
+  return std::nullopt;
+}
+
+std::optional<Point> OutputParser::feed(const std::string& raw) {
+  std::string line = trim(raw);
+  if (line.empty()) return std::nullopt;
+  std::string prev = std::move(prev_line_);
+  prev_line_ = line;
+  auto toks = split_ws(line);
+  if (toks[0] == "BEGIN" && toks.size() >= 2) {
+    Point p;
+    p.index = static_cast<int>(parse_number(toks[1]).value_or(-1));
+    open_ = p;
+    return std::nullopt;
+  }
+  if (toks[0] == "POINT" && toks.size() >= 2) {
+    Point p = open_.value_or(Point{});
+    p.index = static_cast<int>(parse_number(toks[1]).value_or(-1));
+    for (size_t i = 2; i < toks.size(); ++i) {
+      auto eq = toks[i].find('=');
+      if (eq == std::string::npos) continue;
+      std::string key = toks[i].substr(0, eq);
+      auto v = parse_number(toks[i].substr(eq + 1));
+      if (v) {
+        p.values[key] = *v;
+      } else {
+        p.failures.push_back({"measurement failed", "no value for " + key});
+      }
+    }
+    open_.reset();
+    out_.points.push_back(p);
+    return p;
+  }
+  std::smatch m;
+  if (std::regex_search(line, m, analysis_re())) {
+    out_.analysis_s += parse_number(m[1].str()).value_or(0.0);
+    return std::nullopt;
+  }
+  if (auto f = classify_line(line)) {
+    f->context = prev;
+    if (open_) {
+      open_->failures.push_back(*f);
+    } else {
+      out_.failures.push_back(*f);
+    }
+    return std::nullopt;
+  }
+  if (std::regex_match(line, m, meas_re())) {
+    auto v = parse_number(m[2].str());
+    if (v) out_.meas[to_lower(m[1].str())] = *v;
+  }
+  return std::nullopt;
+}
+
+ParsedOutput OutputParser::finish() {
+  if (open_) {  // BEGIN without POINT: the session died inside this point
+    Point p = *open_;
+    if (p.failures.empty()) p.failures.push_back({"analysis aborted", "no result line for the point"});
+    out_.points.push_back(p);
+    open_.reset();
+  }
+  std::stable_sort(out_.points.begin(), out_.points.end(),
+                   [](const Point& a, const Point& b) { return a.index < b.index; });
+  return out_;
+}
+
+ParsedOutput parse_output(const std::string& text) {
+  OutputParser p;
+  for (auto& l : split_lines(text)) p.feed(l);
+  return p.finish();
+}
+
+}  // namespace ebcml::spice

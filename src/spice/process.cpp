@@ -1,0 +1,107 @@
+#include "spice/process.h"
+
+#include <chrono>
+#include <csignal>
+#include <cstring>
+#include <fcntl.h>
+#include <poll.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+extern char** environ;
+
+namespace ebcml::spice {
+
+ProcessResult run_process(const ProcessSpec& spec) {
+  if (spec.argv.empty()) throw Error("run_process: empty command");
+  int fds[2];
+  if (::pipe2(fds, O_CLOEXEC) != 0) throw Error(fmt::format("{}: pipe failed: {}", spec.argv[0], std::strerror(errno)));
+
+  // Build argv/envp before fork: only async-signal-safe calls after it.
+  std::vector<char*> argv;
+  for (auto& a : spec.argv) argv.push_back(const_cast<char*>(a.c_str()));
+  argv.push_back(nullptr);
+  std::vector<std::string> env_store;
+  for (char** e = environ; *e; ++e) {
+    std::string kv(*e);
+    auto eq = kv.find('=');
+    if (eq != std::string::npos && spec.env.count(kv.substr(0, eq))) continue;
+    env_store.push_back(kv);
+  }
+  for (auto& [k, v] : spec.env) env_store.push_back(k + "=" + v);
+  std::vector<char*> envp;
+  for (auto& s : env_store) envp.push_back(const_cast<char*>(s.c_str()));
+  envp.push_back(nullptr);
+
+  auto t0 = std::chrono::steady_clock::now();
+  pid_t pid = ::fork();
+  if (pid < 0) throw Error(fmt::format("{}: fork failed: {}", spec.argv[0], std::strerror(errno)));
+  if (pid == 0) {
+    ::setpgid(0, 0);
+    ::dup2(fds[1], 1);
+    ::dup2(fds[1], 2);
+    int devnull = ::open("/dev/null", O_RDONLY);
+    if (devnull >= 0) ::dup2(devnull, 0);
+    if (!spec.cwd.empty() && ::chdir(spec.cwd.c_str()) != 0) _exit(126);
+    ::execvpe(argv[0], argv.data(), envp.data());
+    _exit(127);
+  }
+  ::close(fds[1]);
+
+  ProcessResult res;
+  std::string pending;
+  char buf[65536];
+  bool open = true;
+  while (open) {
+    int wait_ms = -1;
+    if (spec.timeout_s > 0) {
+      double left = spec.timeout_s -
+                    std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      if (left <= 0) {
+        res.timed_out = true;
+        ::kill(-pid, SIGKILL);
+        break;
+      }
+      wait_ms = static_cast<int>(left * 1000) + 1;
+    }
+    pollfd p{fds[0], POLLIN, 0};
+    int r = ::poll(&p, 1, wait_ms);
+    if (r < 0 && errno == EINTR) continue;
+    if (r == 0) continue;  // timeout re-checked above
+    ssize_t n = ::read(fds[0], buf, sizeof buf);
+    if (n < 0 && errno == EINTR) continue;
+    if (n <= 0) {
+      open = false;
+      break;
+    }
+    res.output.append(buf, static_cast<size_t>(n));
+    if (spec.on_line) {
+      pending.append(buf, static_cast<size_t>(n));
+      size_t nl;
+      while ((nl = pending.find('\n')) != std::string::npos) {
+        spec.on_line(pending.substr(0, nl));
+        pending.erase(0, nl + 1);
+      }
+    }
+  }
+  ::close(fds[0]);
+  int status = 0;
+  while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+  }
+  // Reap anything the child left in its group (ngspice spawns none, sta/yosys may).
+  ::kill(-pid, SIGKILL);
+  if (spec.on_line && !pending.empty()) spec.on_line(pending);
+  res.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  if (WIFSIGNALED(status)) {
+    res.signal = WTERMSIG(status);
+  } else if (WIFEXITED(status)) {
+    res.exit_code = WEXITSTATUS(status);
+  }
+  return res;
+}
+
+}  // namespace ebcml::spice

@@ -1,0 +1,30 @@
+#pragma once
+// Run one child process (ngspice, sta, yosys) with stdout and stderr merged into one pipe, so that
+// error lines stay in order with the result lines around them; a wall-clock timeout kills the whole
+// process group.
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ebcml::spice {
+
+struct ProcessResult {
+  int exit_code = -1;     // valid when !signaled
+  int signal = 0;         // signal that ended the child, 0 if none
+  bool timed_out = false;
+  double wall_s = 0.0;
+  std::string output;     // stdout + stderr, interleaved as written
+};
+
+struct ProcessSpec {
+  std::vector<std::string> argv;
+  std::string cwd;
+  std::map<std::string, std::string> env;  // added to / overriding the parent's environment
+  double timeout_s = 0.0;                  // 0: no limit
+  std::function<void(const std::string&)> on_line;  // called per complete output line, as it arrives
+};
+
+ProcessResult run_process(const ProcessSpec& spec);
+
+}  // namespace ebcml::spice

@@ -1,0 +1,145 @@
+#include "spice/runner.h"
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+#include <unistd.h>
+
+#include <fmt/format.h>
+
+#include "deck/deck_hash.h"
+#include "spice/process.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace fs = std::filesystem;
+
+namespace ebcml::spice {
+
+std::string work_root_default() {
+  const char* w = std::getenv("EBCML_WORK");
+  if (w && *w) return w;
+  return fmt::format("/tmp/ebcml-work-{}", ::getuid());
+}
+
+namespace {
+
+std::string safe_name(const std::string& s) {
+  std::string out;
+  for (char c : s) out += (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-') ? c : '_';
+  return out.substr(0, 80);
+}
+
+// Words in a failure message worth looking for in the deck.
+std::vector<std::string> clues(const Failure& f) {
+  std::vector<std::string> out;
+  std::smatch m;
+  static const std::regex quoted(R"(['"]([^'"]+)['"])");
+  static const std::regex after_colon(R"(unknown subckt:\s*(\S+))", std::regex::icase);
+  static const std::regex meas_name(R"(^\.?meas\w*\s+\w+\s+(\S+))", std::regex::icase);
+  static const std::regex measure_name(R"(measure\s+(\S+))", std::regex::icase);
+  static const std::regex include(R"(file\s+(\S+))", std::regex::icase);
+  static const std::regex var(R"(&(\w+): no such variable)", std::regex::icase);
+  if (std::regex_search(f.message, m, after_colon)) out.push_back(m[1]);
+  if (std::regex_search(f.message, m, meas_name)) out.push_back(m[1]);
+  if (std::regex_search(f.message, m, measure_name)) out.push_back(m[1]);
+  if (std::regex_search(f.message, m, var)) out.push_back(m[1]);
+  if (std::regex_search(f.message, m, include)) out.push_back(m[1]);
+  if (std::regex_search(f.message, m, quoted)) out.push_back(m[1]);
+  // "could not find a valid modelname" follows the offending element line.
+  auto ctx = split_ws(f.context);
+  if (!ctx.empty() && ctx.size() >= 3) out.push_back(ctx[0]);
+  return out;
+}
+
+}  // namespace
+
+int locate_failure_line(const std::string& deck_text, const Failure& f) {
+  auto lines = split_lines(deck_text);
+  for (const auto& clue : clues(f)) {
+    std::string c = to_lower(clue);
+    if (c.size() < 2) continue;
+    // Prefer a line whose first token is the clue (an element or a .meas of that name), then any
+    // line with the clue as a whole token.
+    for (size_t i = 0; i < lines.size(); ++i) {
+      auto toks = split_ws(to_lower(lines[i]));
+      if (!toks.empty() && toks[0] == c) return static_cast<int>(i + 1);
+    }
+    for (size_t i = 0; i < lines.size(); ++i) {
+      auto toks = split_ws(to_lower(lines[i]));
+      for (auto& t : toks)
+        if (t == c || t == "v(" + c + ")") return static_cast<int>(i + 1);
+    }
+    for (size_t i = 0; i < lines.size(); ++i)
+      if (to_lower(lines[i]).find(c) != std::string::npos && lines[i].rfind('*', 0) != 0)
+        return static_cast<int>(i + 1);
+  }
+  return 0;
+}
+
+RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_name,
+                    const RunOptions& opt,
+                    const std::function<void(const Point&, const std::string&)>& on_point) {
+  std::string root = opt.work_root.empty() ? work_root_default() : opt.work_root;
+  std::string dir =
+      fmt::format("{}/{}-{}-{}", root, safe_name(deck_name), deck::text_hash(deck_text).substr(0, 12), ::getpid());
+  fs::create_directories(dir);
+  kit::stage_spiceinit(kit, dir);
+  RunOutcome out;
+  out.deck_path = dir + "/deck.sp";
+  write_file_atomic(out.deck_path, deck_text);
+
+  OutputParser parser;
+  ProcessSpec spec;
+  spec.argv = {"ngspice", "-b", "deck.sp"};
+  spec.cwd = dir;
+  spec.env = kit::child_env(kit);
+  spec.timeout_s = opt.timeout_s;
+  spec.on_line = [&](const std::string& line) {
+    auto p = parser.feed(line);
+    if (p && on_point) on_point(*p, out.deck_path);
+  };
+  ProcessResult pr;
+  try {
+    pr = run_process(spec);
+  } catch (const Error& e) {
+    throw Error(fmt::format("{}: {}", out.deck_path, e.what()));
+  }
+  out.wall_s = pr.wall_s;
+  out.parsed = parser.finish();
+
+  std::optional<Failure> fail;
+  if (auto* f = out.parsed.main_failure()) fail = *f;
+  if (pr.timed_out) {
+    fail = Failure{"killed", fmt::format("no result after {:.0f} s (timeout)", opt.timeout_s)};
+  } else if (pr.signal) {
+    fail = Failure{"killed", fmt::format("ngspice killed by signal {}", pr.signal)};
+  } else if (pr.exit_code == 127) {
+    fail = Failure{"not run", "ngspice not found on PATH"};
+  } else if (!fail && pr.exit_code != 0 &&
+             std::all_of(out.parsed.points.begin(), out.parsed.points.end(), [](const Point& p) { return p.ok(); })) {
+    fail = Failure{"error", fmt::format("ngspice exited with code {}", pr.exit_code)};
+  }
+  if (fail) {
+    int line = locate_failure_line(deck_text, *fail);
+    std::string msg = fail->message;
+    if (fail->cls == "unknown model" && !fail->context.empty()) msg += " (" + fail->context + ")";
+    out.error = line > 0 ? fmt::format("{}:{}: {}: {}", out.deck_path, line, fail->cls, msg)
+                         : fmt::format("{}: {}: {}", out.deck_path, fail->cls, msg);
+    write_file_atomic(dir + "/ngspice.log", pr.output);
+    return out;
+  }
+  out.ok = true;
+  bool point_failed = std::any_of(out.parsed.points.begin(), out.parsed.points.end(),
+                                  [](const Point& p) { return !p.ok(); });
+  if (point_failed) {
+    write_file_atomic(dir + "/ngspice.log", pr.output);
+  } else {
+    std::error_code ec;
+    fs::remove_all(dir, ec);
+  }
+  return out;
+}
+
+}  // namespace ebcml::spice

@@ -1,0 +1,132 @@
+// Real ngspice runs on SG13G2 decks from tests/cases: the parsed numbers are physical, and every
+// failure class comes back as an error naming the deck, never as a number.
+#include <gtest/gtest.h>
+
+#include "spice/runner.h"
+#include "test_support.h"
+#include "util/text.h"
+
+using namespace ebcml;
+
+namespace {
+
+spice::RunOutcome run_case(const std::string& name) {
+  static auto kit = kit::find_kit();
+  spice::RunOptions opt;
+  opt.work_root = test::fresh_dir("run");
+  opt.timeout_s = 120;
+  return spice::run_deck(kit, test::render_case(name), name, opt);
+}
+
+}  // namespace
+
+TEST(SpiceRun, SclPairDelayAndSwingAreMeasured) {
+  auto r = run_case("scl_pair.sp");
+  ASSERT_TRUE(r.ok) << r.error;
+  const auto& m = r.parsed.meas;
+  ASSERT_TRUE(m.count("tpd_rise") && m.count("swing") && m.count("vout_hi"));
+  // The pair switches its tail current fully: the high output sits near VDD, the swing is a few
+  // hundred mV, and the delay of a 2 um pair into 5 fF is some picoseconds.
+  EXPECT_GT(m.at("vout_hi"), 1.1);
+  EXPECT_LE(m.at("vout_hi"), 1.2);
+  EXPECT_GT(m.at("swing"), 0.1);
+  EXPECT_LT(m.at("swing"), 0.9);
+  EXPECT_GT(m.at("tpd_rise"), 1e-12);
+  EXPECT_LT(m.at("tpd_rise"), 100e-12);
+  EXPECT_GT(r.parsed.analysis_s, 0.0);
+}
+
+struct FailCase {
+  const char* deck;
+  const char* cls;
+  const char* culprit;  // start of the deck line the error must point at ("" : none expected)
+};
+
+void PrintTo(const FailCase& c, std::ostream* os) { *os << c.deck; }
+
+// 1-based line of the rendered deck that starts with `prefix`.
+int line_starting(const std::string& deck, const std::string& prefix) {
+  auto lines = split_lines(deck);
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (lines[i].rfind(prefix, 0) == 0) return static_cast<int>(i + 1);
+  return 0;
+}
+
+class SpiceFailure : public ::testing::TestWithParam<FailCase> {};
+
+TEST_P(SpiceFailure, IsAnErrorNamingDeckClassAndLine) {
+  const auto& c = GetParam();
+  auto r = run_case(c.deck);
+  EXPECT_FALSE(r.ok);
+  EXPECT_TRUE(r.parsed.meas.empty() || !r.ok);
+  EXPECT_EQ(r.error.find('\n'), std::string::npos) << "one line: " << r.error;
+  EXPECT_EQ(r.error.rfind(r.deck_path, 0), 0u) << r.error;
+  EXPECT_NE(r.error.find(std::string(": ") + c.cls + ":"), std::string::npos) << r.error;
+  if (*c.culprit) {
+    int line = line_starting(test::render_case(c.deck), c.culprit);
+    ASSERT_GT(line, 0);
+    EXPECT_NE(r.error.find(r.deck_path + ":" + std::to_string(line) + ":"), std::string::npos) << r.error;
+  }
+  // The failing deck is kept for the user to open.
+  EXPECT_EQ(read_file(r.deck_path), test::render_case(c.deck));
+}
+
+INSTANTIATE_TEST_SUITE_P(Classes, SpiceFailure,
+                         ::testing::Values(FailCase{"fail_timestep.sp", "timestep too small", ""},
+                                           FailCase{"fail_singular.sp", "singular matrix", ""},
+                                           FailCase{"fail_meas.sp", "measurement failed", ".meas"},
+                                           FailCase{"fail_subckt.sp", "unknown subckt", "X1"},
+                                           FailCase{"fail_model.sp", "unknown model", "M1"},
+                                           FailCase{"fail_include.sp", "missing include", ".include"}),
+                         [](const auto& info) {
+                           std::string n = info.param.deck;
+                           return n.substr(5, n.size() - 8);
+                         });
+
+TEST(SpiceRun, TimeoutKillsAndReports) {
+  static auto kit = kit::find_kit();
+  spice::RunOptions opt;
+  opt.work_root = test::fresh_dir("timeout");
+  opt.timeout_s = 1.0;
+  // 20 us of a 1 GHz input at 0.1 ps steps: far more than a second of work.
+  std::string deck = test::render_case("scl_pair.sp");
+  deck.replace(deck.find(".tran 0.5p 1.1n"), 15, ".tran 0.01p 20u");
+  auto r = spice::run_deck(kit, deck, "long", opt);
+  EXPECT_FALSE(r.ok);
+  EXPECT_NE(r.error.find(": killed: no result after 1 s (timeout)"), std::string::npos) << r.error;
+  EXPECT_LT(r.wall_s, 10.0);
+}
+
+TEST(SpiceOutput, ClassifiesNgspiceLines) {
+  EXPECT_EQ(spice::classify_line("doAnalyses: TRAN:  Timestep too small; time = 7e-16")->cls, "timestep too small");
+  EXPECT_EQ(spice::classify_line("Warning: singular matrix:  check node v1#branch")->cls, "singular matrix");
+  EXPECT_FALSE(spice::classify_line("tpd  =  6.227372e-12 targ=  1.087274e-10 trig=  1.025000e-10"));
+  EXPECT_FALSE(spice::classify_line("Note: No compatibility mode selected!"));
+}
+
+TEST(SpiceOutput, ReadsMeasLinesNotRusage) {
+  auto p = spice::parse_output(
+      "tpd                 =  6.227372e-12 targ=  1.087274e-10 trig=  1.025000e-10\n"
+      "vmax = 1.19 at= 5e-10\n"
+      "swing = 0.3\n"
+      "Stack = 0 bytes.\n"
+      "Total analysis time (seconds) = 0.0458713\n");
+  EXPECT_EQ(p.meas.size(), 3u);
+  EXPECT_DOUBLE_EQ(p.meas.at("tpd"), 6.227372e-12);
+  EXPECT_DOUBLE_EQ(p.meas.at("vmax"), 1.19);
+  EXPECT_DOUBLE_EQ(p.analysis_s, 0.0458713);
+}
+
+TEST(SpiceOutput, PointWithEmptyValueOrErrorHasNoNumbers) {
+  auto p = spice::parse_output(
+      "BEGIN 0\nPOINT 0 tpd=1.2e-11\n"
+      "BEGIN 1\nError: measure  tpd  trig(TARG) : out of interval\nPOINT 1 tpd=3e-11\n"
+      "BEGIN 2\nPOINT 2 tpd=\n"
+      "BEGIN 3\n");
+  ASSERT_EQ(p.points.size(), 4u);
+  EXPECT_TRUE(p.points[0].ok());
+  EXPECT_FALSE(p.points[1].ok());
+  EXPECT_EQ(p.points[1].main_failure().cls, "measurement failed");
+  EXPECT_FALSE(p.points[2].ok());
+  EXPECT_FALSE(p.points[3].ok());  // began, never finished
+}

@@ -1,0 +1,56 @@
+# ErrorBoundCML
+
+A C++17 characterizer for small current-mode logic (SCL/CML) cells on the IHP SG13G2 open kit. It
+sizes the cells, runs ngspice on them, fits the closed-form delay models of Alioto & Palumbo
+(*Model and Design of Bipolar and MOS Current-Mode Logic*, Springer 2005), measures delay, setup,
+hold and clock-to-Q, and writes Liberty that OpenSTA and Yosys read. Design: `../shared/DESIGN.md`.
+
+## On a fresh machine
+
+Set up, build and run the main job on the default cell:
+
+    scripts/setup.sh && build/ebcml run tests/cases/scl_pair.sp
+
+Run the tests (what CI runs, after `scripts/setup.sh`):
+
+    ctest --test-dir build --output-on-failure -j"$(nproc)"
+
+The machine image provides ngspice (with OSDI), OpenSTA (`sta`), Yosys and the kit in
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `scripts/setup.sh` installs the rest from Debian by
+name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `ebcml run DECK.sp [--corner C] [--set name=value]` | render a deck template for a corner, run ngspice (or read the cache), print its measurements |
+| `ebcml corners` | the corner table (`corners.yaml`): kit sections, temperature, VDD, VCC |
+
+Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`), `-j N` parallel
+ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (default
+`/tmp/ebcml-work-$UID`) with their `ngspice.log`; every error names that deck file and line.
+
+## Deck templates
+
+Templates are SPICE files with `{{name}}` placeholders and nothing else. Every template may use
+`{{models}}` (the corner's `.lib cornerMOSlv.lib …`, `cornerHBT`, `cornerRES` lines and `.temp`),
+`{{vdd}}`, `{{vcc}}`, `{{temp_c}}`, `{{corner}}`, `{{cells_dir}}`. A placeholder with no value is an
+error naming the template and line.
+
+A sweep is one ngspice session: the points become vectors of a generated `.control` block that
+loops with `alterparam` + `reset`, printing `BEGIN k` and `POINT k name=value …` per point. Each
+finished point is cached as it arrives, so a killed sweep resumes.
+
+## Cache
+
+Key: hash (xxh3-128) of the rendered deck, the staged `.spiceinit`, every model/netlist file the deck
+loads (followed through `.lib`/`.include`, plus the OSDI files) and `ngspice --version`. Value:
+the measured numbers only, or the error of a failed run; each entry carries a checksum, and a
+truncated or altered entry is re-run.
+
+## Benchmarks
+
+    build/bench_sweep 100
+
+One 100-point session against 100 separate ngspice processes on an SCL pair; last line
+`RESULT overhead=<session wall / ngspice analysis time> speedup=<separate / session>`.
