@@ -8,5 +8,6 @@ namespace ebcml::cli {
 
 void add_run(CLI::App& app, GlobalOptions& g);
 void add_corners(CLI::App& app, GlobalOptions& g);
+void add_libcheck(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

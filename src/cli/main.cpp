@@ -16,6 +16,7 @@ int main(int argc, char** argv) {
   app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: cores)");
   ebcml::cli::add_run(app, g);
   ebcml::cli::add_corners(app, g);
+  ebcml::cli::add_libcheck(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -1,0 +1,166 @@
+#include "sta/libcheck.h"
+
+#include <algorithm>
+#include <filesystem>
+#include <regex>
+#include <set>
+#include <unistd.h>
+
+#include <fmt/format.h>
+
+#include "deck/render.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace fs = std::filesystem;
+
+namespace ebcml::sta {
+
+int count_report_cells(const std::string& out) {
+  static const std::regex re(R"(^Cell \S+$)");
+  int n = 0;
+  for (auto& l : split_lines(out)) n += std::regex_match(l, re);
+  return n;
+}
+
+int count_report_arcs(const std::string& out) {
+  // report_lib_cell prints one " FROM -> TO" line per timing arc set, then "  ^ -> v" per edge.
+  static const std::regex re(R"(^ [^ ^]\S* -> \S+$)");
+  int n = 0;
+  for (auto& l : split_lines(out)) n += std::regex_match(l, re);
+  return n;
+}
+
+std::optional<int> not_annotated_total(const std::string& out) {
+  // The totals row of each report_annotated_* table: "<total> <annotated> <not annotated>".
+  static const std::regex re(R"(^\s*(\d+)\s+(\d+)\s+(\d+)\s*$)");
+  std::optional<int> sum;
+  std::smatch m;
+  for (auto& l : split_lines(out))
+    if (std::regex_match(l, m, re)) sum = sum.value_or(0) + std::stoi(m[3]);
+  return sum;
+}
+
+namespace {
+
+std::set<std::string> report_cell_names(const std::string& out) {
+  std::set<std::string> s;
+  for (auto& l : split_lines(out))
+    if (l.rfind("Cell ", 0) == 0) s.insert(trim(l.substr(5)));
+  return s;
+}
+
+// Instance types of a Yosys write_verilog netlist ("  <type> <name> (").
+std::vector<std::string> instance_types(const std::string& netlist) {
+  static const std::regex re(R"(^\s+(\\?\S+)\s+\S+\s+\($)");
+  std::vector<std::string> out;
+  std::smatch m;
+  for (auto& l : split_lines(netlist))
+    if (std::regex_match(l, m, re)) out.push_back(m[1]);
+  return out;
+}
+
+std::string save_log(const std::string& dir, const std::string& name, const ToolRun& r) {
+  std::string path = dir + "/" + name;
+  write_file_atomic(path, r.output);
+  return path;
+}
+
+}  // namespace
+
+LibCheck check_library(const std::string& lib_path, const std::string& work_dir) {
+  LibCheck c;
+  c.lib_path = lib_path;
+  c.work_dir = work_dir;
+  fs::remove_all(work_dir);
+  fs::create_directories(work_dir + "/tmp");
+  std::string tcl = deck::project_dir() + "/tcl";
+  std::string lib = fs::absolute(lib_path).string();
+  auto fail = [&](const std::string& check, const std::string& problem, const std::string& log) {
+    c.errors.push_back(fmt::format("{}: {}: {} (log {})", lib_path, check, problem, log));
+  };
+
+  // 1. OpenSTA read check.
+  auto rd = run_sta(tcl + "/read_check.tcl", {{"EBCML_LIB", lib}});
+  std::string rd_log = save_log(work_dir, "read_check.log", rd);
+  c.sta_warnings += static_cast<int>(rd.problems.size());
+  c.cells = count_report_cells(rd.output);
+  c.arcs = count_report_arcs(rd.output);
+  if (!rd.ok()) fail("OpenSTA read check", rd.first_problem(), rd_log);
+  else if (c.cells == 0) fail("OpenSTA read check", "no cell in the library", rd_log);
+  if (!c.ok()) return c;
+  auto lib_cells = report_cell_names(rd.output);
+
+  // 2. Yosys maps the counter. A private TMPDIR: ABC's temp files and Yosys' merged-SCL cache stay
+  // inside this check's folder, so parallel checks cannot trip over each other's cache files.
+  std::string netlist = work_dir + "/counter4_mapped.v";
+  auto ys = run_yosys(tcl + "/yosys_map.tcl",
+                      {{"EBCML_LIB", lib}, {"EBCML_NETLIST", netlist}, {"TMPDIR", work_dir + "/tmp"}});
+  std::string ys_log = save_log(work_dir, "yosys.log", ys);
+  if (!ys.ok()) {
+    fail("Yosys mapping", ys.first_problem(), ys_log);
+    return c;
+  }
+  auto types = instance_types(read_file(netlist));
+  c.mapped_cells = static_cast<int>(types.size());
+  for (auto& t : types)
+    if (!lib_cells.count(t)) fail("Yosys mapping", fmt::format("netlist instantiates '{}', not a library cell", t), netlist);
+  if (types.empty()) fail("Yosys mapping", "mapped netlist has no cell", netlist);
+  c.yosys_ok = c.ok();
+  if (!c.ok()) return c;
+
+  // 3. OpenSTA times the mapped netlist, writes SDF and reads it back.
+  auto st = run_sta(tcl + "/sta_sdf.tcl",
+                    {{"EBCML_LIB", lib}, {"EBCML_NETLIST", netlist}, {"EBCML_SDF", work_dir + "/counter4.sdf"}});
+  std::string st_log = save_log(work_dir, "sta_sdf.log", st);
+  c.sta_warnings += static_cast<int>(st.problems.size());
+  if (!st.ok()) {
+    fail("OpenSTA timing + SDF", st.first_problem(), st_log);
+  } else if (st.output.find("slack") == std::string::npos) {
+    fail("OpenSTA timing + SDF", "report_checks printed no path", st_log);
+  } else {
+    auto na = not_annotated_total(st.output);
+    if (!na) fail("OpenSTA timing + SDF", "no report_annotated_* totals after read_sdf", st_log);
+    else if (*na != 0) fail("OpenSTA timing + SDF", fmt::format("{} arcs not annotated from the SDF", *na), st_log);
+  }
+  return c;
+}
+
+bool LibcheckSummary::ok() const {
+  return !libs.empty() && std::all_of(libs.begin(), libs.end(), [](auto& l) { return l.ok(); });
+}
+
+std::string LibcheckSummary::result_line() const {
+  int cells = 0, arcs = 0, warnings = 0;
+  bool yosys = !libs.empty();
+  for (auto& l : libs) {
+    cells += l.cells;
+    arcs += l.arcs;
+    warnings += l.sta_warnings;
+    yosys = yosys && l.yosys_ok;
+  }
+  return fmt::format("RESULT libs={} cells={} arcs={} sta_warnings={} yosys_ok={} c2q_model_worst_pct={}", libs.size(),
+                     cells, arcs, warnings, yosys ? 1 : 0,
+                     c2q_model_worst_pct ? fmt::format("{:.3g}", *c2q_model_worst_pct) : std::string("na"));
+}
+
+LibcheckSummary check_dir(const std::string& dir, const std::string& work_root) {
+  if (!fs::is_directory(dir)) throw Error(fmt::format("{}: not a directory", dir));
+  std::vector<std::string> files;
+  for (auto& e : fs::directory_iterator(dir))
+    if (e.is_regular_file() && e.path().extension() == ".lib") files.push_back(e.path().string());
+  std::sort(files.begin(), files.end());
+  if (files.empty()) throw Error(fmt::format("{}: no .lib file in the folder", dir));
+  LibcheckSummary s;
+  // One folder per process: tests and users may run several libchecks at once. Kept only on failure.
+  std::string root = fmt::format("{}/libcheck-{}", work_root, ::getpid());
+  for (auto& f : files) {
+    s.libs.push_back(check_library(f, root + "/" + fs::path(f).stem().string()));
+    if (s.libs.back().ok()) fs::remove_all(s.libs.back().work_dir);
+  }
+  std::error_code ec;
+  fs::remove(root, ec);  // only succeeds when empty, i.e. every library passed
+  return s;
+}
+
+}  // namespace ebcml::sta
