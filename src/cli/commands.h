@@ -8,6 +8,8 @@ namespace ebcml::cli {
 
 void add_run(CLI::App& app, GlobalOptions& g);
 void add_corners(CLI::App& app, GlobalOptions& g);
+void add_nm(CLI::App& app, GlobalOptions& g);
 void add_libcheck(CLI::App& app, GlobalOptions& g);
+void add_size(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

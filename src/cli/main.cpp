@@ -16,7 +16,9 @@ int main(int argc, char** argv) {
   app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: cores)");
   ebcml::cli::add_run(app, g);
   ebcml::cli::add_corners(app, g);
+  ebcml::cli::add_nm(app, g);
   ebcml::cli::add_libcheck(app, g);
+  ebcml::cli::add_size(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

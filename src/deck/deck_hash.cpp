@@ -128,7 +128,8 @@ std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const s
     if (!h) h = std::make_unique<FileHasher>(kit);
     hasher = h.get();
   }
-  std::string acc = "deck:" + text_hash(deck_text) + "\n";
+  // The engine's own version: a change to how output is read or classified is a different key.
+  std::string acc = std::string("engine:") + kEngineVersion + "\ndeck:" + text_hash(deck_text) + "\n";
   std::set<std::string> seen;
   hasher->add(kit.spiceinit(), "", acc, seen);
   for (auto& f : loaded_files(deck_text)) hasher->add(f, deck_dir, acc, seen);

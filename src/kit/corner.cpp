@@ -74,8 +74,10 @@ const Corner& find_corner(const std::vector<Corner>& corners, const std::string&
 }
 
 std::string model_lines(const Corner& c) {
-  return fmt::format(".lib cornerMOSlv.lib {}\n.lib cornerHBT.lib {}\n.lib cornerRES.lib {}\n.temp {}\n", c.mos,
-                     c.hbt, c.res, c.temp_c);
+  // warn=1 makes the kit's models report leaving their ratings (vce_max of npn13G2, the PSP and
+  // r3_cmc limits); the runner turns such a report into a failed run, never a number.
+  return fmt::format(".lib cornerMOSlv.lib {}\n.lib cornerHBT.lib {}\n.lib cornerRES.lib {}\n.temp {}\n.option warn=1\n",
+                     c.mos, c.hbt, c.res, c.temp_c);
 }
 
 }  // namespace ebcml::kit

@@ -18,21 +18,25 @@ const std::vector<Rule>& rules() {
   static const auto icase = std::regex::icase | std::regex::optimize;
   static const std::vector<Rule> r = {
       {std::regex("timestep too small", icase), "timestep too small"},
-      {std::regex("singular matrix", icase), "singular matrix"},
       {std::regex("unknown subckt", icase), "unknown subckt"},
       {std::regex("can't find model|could not find a valid modelname|unable to find definition of model", icase),
        "unknown model"},
       {std::regex("could not find include file|library file .* not found|could not find library file", icase),
        "missing include"},
       {std::regex("error opening osdi lib|couldn't be loaded", icase), "OSDI model not loaded"},
-      {std::regex("gmin stepping failed|source stepping failed|iteration limit reached|no convergence", icase),
+      // ngspice falls back from dynamic to true gmin stepping and then to source stepping: only the
+      // last fallback failing ends the analysis.
+      {std::regex("source stepping failed|no convergence|transient op failed|dc solution failed", icase),
        "no convergence"},
       {std::regex("out of interval|meas.*failed!|measure .*: no such vector|no such variable", icase),
        "measurement failed"},
       {std::regex("simulation\\(s\\) aborted|simulation interrupted", icase), "analysis aborted"},
       // The kit's devices report leaving their rating (e.g. rppd voltage) as a warning: a deck that
       // drives a device outside its rating gives no number.
-      {std::regex("exceed|out of range|outside (the )?(valid|safe)", icase), "device outside its rating"},
+      // Not "greater than specified by vmax" of r3_cmc: the kit leaves vmax at 9.9e9 V, so that
+      // line only reports a NaN Newton iterate (VBIC self-heating) on the way to convergence.
+      {std::regex("exceed|out of range|outside (the )?(valid|safe)|smaller than allowed", icase),
+       "device outside its rating"},
       {std::regex("^\\s*error", icase), "error"},
   };
   return r;
@@ -76,6 +80,7 @@ std::optional<Point> OutputParser::feed(const std::string& raw) {
   prev_line_ = line;
   auto toks = split_ws(line);
   if (toks[0] == "BEGIN" && toks.size() >= 2) {
+    singular_.clear();
     Point p;
     p.index = static_cast<int>(parse_number(toks[1]).value_or(-1));
     open_ = p;
@@ -104,8 +109,20 @@ std::optional<Point> OutputParser::feed(const std::string& raw) {
     out_.analysis_s += parse_number(m[1].str()).value_or(0.0);
     return std::nullopt;
   }
+  // A singular matrix during gmin stepping is often recovered from; it is the cause of a failure
+  // only when the analysis then fails, so it is remembered until the analysis produced data.
+  static const std::regex singular("singular matrix", std::regex::icase);
+  if (std::regex_search(line, singular)) {
+    singular_ = line;
+    return std::nullopt;
+  }
+  if (line.rfind("No. of Data Rows", 0) == 0) singular_.clear();
   if (auto f = classify_line(line)) {
     f->context = prev;
+    if (!singular_.empty() && (f->cls == "no convergence" || f->cls == "timestep too small")) {
+      f->cls = "singular matrix";
+      f->message = singular_ + " (then: " + f->message + ")";
+    }
     if (open_) {
       open_->failures.push_back(*f);
     } else {

@@ -48,6 +48,7 @@ class OutputParser {
   ParsedOutput out_;
   std::optional<Point> open_;  // between BEGIN k and POINT k
   std::string prev_line_;
+  std::string singular_;  // last "singular matrix" warning of the running analysis
 };
 
 ParsedOutput parse_output(const std::string& text);

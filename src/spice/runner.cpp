@@ -133,7 +133,9 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
   out.ok = true;
   bool point_failed = std::any_of(out.parsed.points.begin(), out.parsed.points.end(),
                                   [](const Point& p) { return !p.ok(); });
-  if (point_failed) {
+  // EBCML_KEEP=1 keeps every deck and log, for looking at what ran.
+  const char* keep = std::getenv("EBCML_KEEP");
+  if (point_failed || (keep && *keep == '1')) {
     write_file_atomic(dir + "/ngspice.log", pr.output);
   } else {
     std::error_code ec;

@@ -99,7 +99,7 @@ TEST(SpiceRun, TimeoutKillsAndReports) {
 
 TEST(SpiceOutput, ClassifiesNgspiceLines) {
   EXPECT_EQ(spice::classify_line("doAnalyses: TRAN:  Timestep too small; time = 7e-16")->cls, "timestep too small");
-  EXPECT_EQ(spice::classify_line("Warning: singular matrix:  check node v1#branch")->cls, "singular matrix");
+  EXPECT_EQ(spice::classify_line("Error: Transient op failed, timestep too small")->cls, "timestep too small");
   EXPECT_FALSE(spice::classify_line("tpd  =  6.227372e-12 targ=  1.087274e-10 trig=  1.025000e-10"));
   EXPECT_FALSE(spice::classify_line("Note: No compatibility mode selected!"));
 }
@@ -129,4 +129,16 @@ TEST(SpiceOutput, PointWithEmptyValueOrErrorHasNoNumbers) {
   EXPECT_EQ(p.points[1].main_failure().cls, "measurement failed");
   EXPECT_FALSE(p.points[2].ok());
   EXPECT_FALSE(p.points[3].ok());  // began, never finished
+}
+
+TEST(SpiceOutput, SingularMatrixRecoveredByGminSteppingIsNoFailure) {
+  auto ok = spice::parse_output(
+      "Warning: singular matrix:  check node q.xdut.xqd2.qnpn13g2#baseBI\n"
+      "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nNo. of Data Rows : 3\n");
+  EXPECT_TRUE(ok.failures.empty());
+  auto bad = spice::parse_output(
+      "Warning: singular matrix:  check node v1#branch\nWarning: source stepping failed\n");
+  ASSERT_EQ(bad.failures.size(), 1u);
+  EXPECT_EQ(bad.failures[0].cls, "singular matrix");
+  EXPECT_NE(bad.failures[0].message.find("check node v1#branch"), std::string::npos);
 }

@@ -1,0 +1,97 @@
+# ErrorBoundCML reference cell set. Per cell: kind, netlist, subckt ports, logical pins (a pair
+# X_P/X_N is pin X), Liberty function, load variant and the assigned Vswing / Av / NM with a reason.
+#
+# Vswing is the book's differential logic swing V_OH - V_OL of v(X_P) - v(X_N) = 2 R_D Iss
+# (eq. 2.43); each output node moves by Vswing/2. Levels of a pin:
+#   upper: high = supply, low = supply - Vswing/2 (what a cell output gives)
+#   lower: both shifted down by level_shift_v (series-gated lower pair; driven from a cell with a
+#          common-mode resistor above its loads, see reports/static-levels.md)
+# Av is the small-signal differential gain at the logic threshold (eq. 2.44), NM from eq. 2.47
+# (MOS) or eq. 2.14 (bipolar).
+families:
+  scl:
+    supply: VDD
+    vswing_v: 0.6
+    av: 2.0
+    nm_v: 0.130
+    level_shift_v: 0.30
+    iss_a: 200.0e-6
+    reason: >-
+      Av <= (gm/Id)max*Vswing/4 on sg13_lv_nmos (gm/Id tops out near 28/V only in weak
+      inversion at huge W), so the book's Av = 4 is out of reach; Av = 2 at Vswing = 0.6 V (gm/Id
+      13.3/V, ~9 uA/um) keeps the pair small and NM = 0.13 V by eq. 2.47; 0.6 V is the largest
+      swing whose two-level stack still fits 1.2 V with a 0.3 V level shift.
+  cml:
+    supply: VCC
+    vswing_v: 0.5
+    av: 4.8
+    nm_v: 0.176
+    level_shift_v: 0.0
+    iss_a: 1.0e-3
+    reason: >-
+      R_C*Iss = 0.25 V: NM = 0.176 V by eq. 2.14 with VT = 25.9 mV; the bipolar gain is fixed by
+      the swing, Av = Vswing/(4 VT) (eq. 2.10); Iss = 1 mA on Nx = 1 sits below the fT peak (~2.5 mA)
+      and inside the model's Ic < 3 mA.
+
+cells:
+  scl_buf_p:     {kind: scl_buf, family: scl, load: pmos, netlist: scl_buf_p.sp,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper}, outputs: {Z: "A"}, tail: [xt]}
+  scl_buf_r:     {kind: scl_buf, family: scl, load: rppd, netlist: scl_buf_r.sp,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper}, outputs: {Z: "A"}, tail: [xt]}
+  # The inverter is the buffer with its outputs swapped: no netlist of its own.
+  scl_inv_p:     {kind: scl_inv, family: scl, load: pmos, same_as: scl_buf_p, swap_outputs: true,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper}, outputs: {Z: "!A"}, tail: [xt]}
+  scl_inv_r:     {kind: scl_inv, family: scl, load: rppd, same_as: scl_buf_r, swap_outputs: true,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper}, outputs: {Z: "!A"}, tail: [xt]}
+  scl_buf_sf_p:  {kind: scl_buf_sf, family: scl, load: pmos, netlist: scl_buf_sf_p.sp,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN, VBS],
+                  pins: {A: upper}, outputs: {Z: "A"}, tail: [xt], follower_tails: [xtf1, xtf2]}
+  scl_buf_sf_r:  {kind: scl_buf_sf, family: scl, load: rppd, netlist: scl_buf_sf_r.sp,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN, VBS],
+                  pins: {A: upper}, outputs: {Z: "A"}, tail: [xt], follower_tails: [xtf1, xtf2]}
+  scl_mux2_p:    {kind: scl_mux2, family: scl, load: pmos, netlist: scl_mux2_p.sp,
+                  ports: [A_P, A_N, B_P, B_N, S_P, S_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper, B: upper, S: lower}, outputs: {Z: "(A&!S)|(B&S)"}, tail: [xt]}
+  scl_mux2_r:    {kind: scl_mux2, family: scl, load: rppd, netlist: scl_mux2_r.sp,
+                  ports: [A_P, A_N, B_P, B_N, S_P, S_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper, B: upper, S: lower}, outputs: {Z: "(A&!S)|(B&S)"}, tail: [xt]}
+  scl_xor2_p:    {kind: scl_xor2, family: scl, load: pmos, netlist: scl_xor2_p.sp,
+                  ports: [A_P, A_N, B_P, B_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper, B: lower}, outputs: {Z: "A^B"}, tail: [xt]}
+  scl_xor2_r:    {kind: scl_xor2, family: scl, load: rppd, netlist: scl_xor2_r.sp,
+                  ports: [A_P, A_N, B_P, B_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper, B: lower}, outputs: {Z: "A^B"}, tail: [xt]}
+  scl_and2_p:    {kind: scl_and2, family: scl, load: pmos, netlist: scl_and2_p.sp,
+                  ports: [A_P, A_N, B_P, B_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper, B: lower}, outputs: {Z: "A&B"}, tail: [xt]}
+  scl_and2_r:    {kind: scl_and2, family: scl, load: rppd, netlist: scl_and2_r.sp,
+                  ports: [A_P, A_N, B_P, B_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper, B: lower}, outputs: {Z: "A&B"}, tail: [xt]}
+  scl_dlatch_p:  {kind: scl_dlatch, family: scl, load: pmos, netlist: scl_dlatch_p.sp,
+                  ports: [D_P, D_N, CK_P, CK_N, Q_P, Q_N, VDD, VSS, VBN],
+                  pins: {D: upper, CK: lower}, outputs: {Q: "IQ"}, tail: [xt],
+                  sequential: latch, clock: CK, data: D}
+  scl_dlatch_r:  {kind: scl_dlatch, family: scl, load: rppd, netlist: scl_dlatch_r.sp,
+                  ports: [D_P, D_N, CK_P, CK_N, Q_P, Q_N, VDD, VSS, VBN],
+                  pins: {D: upper, CK: lower}, outputs: {Q: "IQ"}, tail: [xt],
+                  sequential: latch, clock: CK, data: D}
+  scl_dff_p:     {kind: scl_dff, family: scl, load: pmos, netlist: scl_dff_p.sp,
+                  ports: [D_P, D_N, CK_P, CK_N, Q_P, Q_N, VDD, VSS, VBN],
+                  pins: {D: upper, CK: lower}, outputs: {Q: "IQ"}, tail: [xtm, xts],
+                  sequential: ff, clock: CK, data: D}
+  scl_dff_r:     {kind: scl_dff, family: scl, load: rppd, netlist: scl_dff_r.sp,
+                  ports: [D_P, D_N, CK_P, CK_N, Q_P, Q_N, VDD, VSS, VBN],
+                  pins: {D: upper, CK: lower}, outputs: {Q: "IQ"}, tail: [xtm, xts],
+                  sequential: ff, clock: CK, data: D}
+  cml_latch_p:   {kind: cml_latch, family: cml, load: pmos, netlist: cml_latch_p.sp,
+                  ports: [D_P, D_N, CK_P, CK_N, Q_P, Q_N, VCC, VSS, VBN, VBP],
+                  pins: {D: upper, CK: upper}, outputs: {Q: "IQ"}, tail: [xqt],
+                  sequential: latch, clock: CK, data: D}
+  cml_latch_r:   {kind: cml_latch, family: cml, load: rppd, netlist: cml_latch_r.sp,
+                  ports: [D_P, D_N, CK_P, CK_N, Q_P, Q_N, VCC, VSS, VBN],
+                  pins: {D: upper, CK: upper}, outputs: {Q: "IQ"}, tail: [xqt],
+                  sequential: latch, clock: CK, data: D}

@@ -25,11 +25,12 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 |---|---|
 | `ebcml run DECK.sp [--corner C] [--set name=value]` | render a deck template for a corner, run ngspice (or read the cache), print its measurements |
 | `ebcml corners` | the corner table (`corners.yaml`): kit sections, temperature, VDD, VCC |
+| `ebcml nm [--report FILE] [--corner C] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV), DC sweeps (`decks/dc_transfer.sp`) of the CML and SCL test inverters single-ended and differential vs eq. (2.14)/(2.24)/(2.47); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning fails; last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct=` |
 
 Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`), `-j N` parallel
 ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (default
-`/tmp/ebcml-work-$UID`) with their `ngspice.log`; every error names that deck file and line.
+`/tmp/ebcml-work-$UID`) with their `ngspice.log` (`EBCML_KEEP=1` keeps every deck); every error names that deck file and line.
 
 ## Deck templates
 
