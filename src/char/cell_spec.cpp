@@ -1,0 +1,15 @@
+#include "char/cell_spec.h"
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+namespace ebcml::chr {
+
+const PinSpec& CellSpec::pin(const std::string& n) const {
+  for (auto& p : pins)
+    if (p.name == n) return p;
+  throw Error(fmt::format("{}: cell {} has no pin {}", netlist, name, n));
+}
+
+}  // namespace ebcml::chr
