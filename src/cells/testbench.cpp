@@ -78,4 +78,23 @@ std::string dc_driven_input(const Cell& c, const std::string& pin, const std::st
                      vd_node);
 }
 
+std::string step_input(const Cell& c, const std::string& pin, const std::string& rise_at, const std::string& fall_at,
+                       const std::string& edge) {
+  std::string hi = level_hi(c, pin), lo = level_lo(c, pin), p = to_lower(pin);
+  auto pwl = [&](const std::string& a, const std::string& b) {
+    return fmt::format("PWL(0 {{{0}}} {{{2}}} {{{0}}} {{{2}+{4}}} {{{1}}} {{{3}}} {{{1}}} {{{3}+{4}}} {{{0}}})", a, b,
+                       rise_at, fall_at, edge);
+  };
+  return fmt::format("V{0}_P {1}_p 0 {2}\nV{0}_N {1}_n 0 {3}\n", pin, p, pwl(lo, hi), pwl(hi, lo));
+}
+
+std::string clock_input(const Cell& c, const std::string& pin, const std::string& start, const std::string& period,
+                        const std::string& edge) {
+  std::string hi = level_hi(c, pin), lo = level_lo(c, pin), p = to_lower(pin);
+  auto pulse = [&](const std::string& a, const std::string& b) {
+    return fmt::format("PULSE({{{0}}} {{{1}}} {{{2}}} {{{4}}} {{{4}}} {{{3}/2-{4}}} {{{3}}})", a, b, start, period, edge);
+  };
+  return fmt::format("V{0}_P {1}_p 0 {2}\nV{0}_N {1}_n 0 {3}\n", pin, p, pulse(lo, hi), pulse(hi, lo));
+}
+
 }  // namespace ebcml::cells

@@ -35,4 +35,12 @@ std::string static_input(const Cell& c, const std::string& pin, int value);
 // (v(P) - v(N) = v(vd_node)).
 std::string dc_driven_input(const Cell& c, const std::string& pin, const std::string& vd_node);
 
+// An input that goes high at time `rise_at` and back low at `fall_at` (deck expressions), with
+// edges of `edge` seconds (a deck expression too): P and N move in opposite directions.
+std::string step_input(const Cell& c, const std::string& pin, const std::string& rise_at, const std::string& fall_at,
+                       const std::string& edge);
+// A clock: low until `start`, then high for half of `period`, repeating.
+std::string clock_input(const Cell& c, const std::string& pin, const std::string& start, const std::string& period,
+                        const std::string& edge);
+
 }  // namespace ebcml::cells

@@ -8,8 +8,11 @@ namespace ebcml::cli {
 
 void add_run(CLI::App& app, GlobalOptions& g);
 void add_corners(CLI::App& app, GlobalOptions& g);
+void add_kitref(CLI::App& app, GlobalOptions& g);
 void add_nm(CLI::App& app, GlobalOptions& g);
 void add_libcheck(CLI::App& app, GlobalOptions& g);
 void add_size(CLI::App& app, GlobalOptions& g);
+void add_static_levels(CLI::App& app, GlobalOptions& g);
+void add_fit(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

@@ -16,9 +16,12 @@ int main(int argc, char** argv) {
   app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: cores)");
   ebcml::cli::add_run(app, g);
   ebcml::cli::add_corners(app, g);
+  ebcml::cli::add_kitref(app, g);
   ebcml::cli::add_nm(app, g);
   ebcml::cli::add_libcheck(app, g);
   ebcml::cli::add_size(app, g);
+  ebcml::cli::add_static_levels(app, g);
+  ebcml::cli::add_fit(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -10,7 +10,7 @@ namespace ebcml::deck {
 
 // Bumped whenever the reading of ngspice output (measurements, failure classes) changes, so that
 // cached results of the older reading are not served.
-inline constexpr const char* kEngineVersion = "4";
+inline constexpr const char* kEngineVersion = "6";
 
 std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_dir = "");
 

@@ -42,8 +42,17 @@ double DeviceCurves::nmos_current(double w, double gmid) const {
 double DeviceCurves::nmos_width_for(double id, double gmid) const {
   std::vector<double> ids;
   for (double w : nmos_w) ids.push_back(nmos_current(w, gmid));
-  double w = loglog_interp(ids, nmos_w, id);
-  return std::max(w, kWmin);
+  // Narrow-width effects make the current at a given gm/Id non-monotonic in W near W_min: take the
+  // narrowest width that carries id. Below the narrowest device's current the pair is minimum
+  // width (region L, eq. 7.23a); above the widest, current scales with W.
+  if (id <= ids.front()) return kWmin;
+  for (size_t k = 1; k < ids.size(); ++k) {
+    if (ids[k] >= id) {
+      double t = std::log(id / ids[k - 1]) / std::log(ids[k] / ids[k - 1]);
+      return std::max(kWmin, std::exp(std::log(nmos_w[k - 1]) + t * std::log(nmos_w[k] / nmos_w[k - 1])));
+    }
+  }
+  return nmos_w.back() * id / ids.back();
 }
 
 double DeviceCurves::i_high_pmos() const { return loglog_interp(pmos_w, pmos_i_w, kWmin); }
@@ -70,7 +79,10 @@ double DeviceCurves::rppd_length_for(double i) const {
 DeviceCurves measure_curves(spice::Engine& eng, const kit::Corner& corner, double vswing_v) {
   DeviceCurves c;
   c.vswing_v = vswing_v;
-  for (int g = 6; g <= 24; g += 2) c.gmid_levels.push_back(g);
+  // Weak-inversion gm/Id is 1/(n kT/q): the top level (24/V, below the ~29/V measured at 25 C) scales
+  // with 1/T, or the level is never reached at 125 C (max ~22/V) and its measurement fails.
+  const double top = 24.0 * std::min(1.0, 298.15 / (corner.temp_c + 273.15));
+  for (int g = 6; g <= top; g += 2) c.gmid_levels.push_back(g);
   const int n = 12;
   c.nmos_w = log_space(kWmin, 100e-6, n);
   c.pmos_l = log_space(kLmin, 10e-6, n);

@@ -15,8 +15,7 @@ namespace ebcml::sizing {
 
 namespace {
 
-constexpr int kMaxIterations = 20;
-constexpr double kFingerW = 2e-6;          // finger width of wide devices (layout-like junctions)
+constexpr int kMaxIterations = 25;
 constexpr double kTailDensity = 15.0;      // A/m = uA/um of the NMOS tail at l_t = 0.26 um
 // Start the tail below its target current: a first guess above it drives the loads and followers
 // far outside their ratings before the bias loop has moved.
@@ -24,12 +23,18 @@ constexpr double kVbnMos = 0.45, kVbnNpn = 0.7;
 
 double thermal_voltage(double temp_c) { return 8.617333262e-5 * (temp_c + 273.15); }
 
-double fingers(double w) { return std::max(1.0, std::round(w / kFingerW)); }
+// One finger per device: the kit's pre-layout junction areas then scale smoothly with W. Rounded
+// finger counts (W/2um) step the drain capacitance per width by up to a quarter where ng goes 1 -> 2
+// -> 4, which the delay fit saw as +-7 % ripple in region M (measured on scl_buf_r).
+double fingers(double) { return 1.0; }
 
 // State of one point between iterations: what the curves are asked for.
 struct State {
-  double i_load = 0;  // current the load must carry at Vswing/2 (corrected by the measured swing)
-  double gmid = 0;    // gm/Id asked of the pair (corrected by the measured gain)
+  double load_u = 0;  // log of the load's aspect L/W (R_D grows with it): from the curves, then by secant
+  double w_n = 0;     // pair width: first from the gm/Id curve, then by secant on the measured gain
+  double prev_w_n = 0, prev_av = 0;  // the last different width and the gain it gave
+  double prev_load_u = 0, prev_swing = 0;  // the last different load aspect and the swing it gave
+  bool has_prev_load = false;
   double vbn = 0, vbs = 0;
   bool converged = false;
 };
@@ -53,7 +58,38 @@ std::string headroom_lines(const cells::Cell& c, const Probe& pr) {
                      expr(pr.upper_on), expr(pr.lower_on));
 }
 
+double min_load_u(const cells::Cell& c) {
+  return c.load == "pmos" ? std::log(kLmin / kWmin) : std::log(kRppdLmin / kRppdW);
+}
+
+// (W, L) of the load for an aspect u = ln(L/W).
+std::pair<double, double> load_size(const cells::Cell& c, double u) {
+  double w0 = c.load == "pmos" ? kWmin : kRppdW, l0 = c.load == "pmos" ? kLmin : kRppdLmin;
+  if (u >= min_load_u(c)) return {w0, w0 * std::exp(u)};
+  return {l0 * std::exp(-u), l0};
+}
+
+// Table 7.1 read back from the sizes: L when the pair is minimum width (eq. 7.23a), H when the load
+// is minimum length and grows in width (eq. 7.22b; rppd alike), M between.
+Region region_of(const cells::Cell& c, const std::map<std::string, double>& p) {
+  if (!c.bipolar() && p.at("w_n") <= kWmin * 1.0001) return Region::L;
+  bool load_min = c.load == "pmos" ? p.at("l_p") <= kLmin * 1.0001 && p.at("w_p") > kWmin * 1.0001
+                                   : p.at("l_r") <= kRppdLmin * 1.0001;
+  return load_min ? Region::H : Region::M;
+}
+
 }  // namespace
+
+static void read_measured(SizedPoint& o, const spice::SweepPoint& pt) {
+  o.vswing_v = pt.values.at("swing");
+  o.av = pt.values.at("av");
+  o.iss_a = pt.values.at("itail");
+  o.isf_a = pt.values.at("isf");
+  o.headroom_v = {{"tail", pt.values.at("hr_tail")}, {"upper", pt.values.at("hr_upper")},
+                  {"lower", pt.values.at("hr_lower")}};
+  o.params["vbn"] = pt.values.at("vbn_out");
+  o.params["vbs"] = pt.values.at("vbs_out");
+}
 
 const char* region_name(Region r) { return r == Region::L ? "L" : r == Region::M ? "M" : "H"; }
 
@@ -68,13 +104,80 @@ const DeviceCurves& Sizer::curves(double vswing_v) {
   return it->second;
 }
 
-Limits Sizer::limits(double vswing_v, double av) {
-  const auto& cv = curves(vswing_v);
-  Limits l;
-  if (!cell_.bipolar()) l.i_low_a = 2.0 * cv.nmos_current(kWmin, 4.0 * av / vswing_v);  // eq. 7.21, Id = Iss/2
-  l.i_high_a = cell_.load == "pmos" ? cv.i_high_pmos()                                 // eq. 7.16
-                                    : loglog_interp(cv.rppd_l, cv.rppd_i, kRppdLmin);
-  return l;
+SizedPoint Sizer::bias(double iss_a) {
+  // The netlist as it stands (its parameter defaults are the sized nominal point): only the tail
+  // bias is solved, as a bias generator holding Iss would at this corner.
+  SizedPoint o;
+  o.target = {iss_a, cell_.family.vswing_v, cell_.family.av};
+  o.params = cell_.default_params;
+  o.params["vsw"] = cell_.family.vswing_v;
+  o.params["vbn"] = cell_.bipolar() ? kVbnNpn : kVbnMos;
+  o.params["vbs"] = kVbnMos;
+  spice::SweepSpec spec = op_spec();
+  for (auto& [k, v] : o.params) spec.columns.push_back({k, true, {v}});
+  spec.columns.push_back({"iss", false, {iss_a}});
+  spec.columns.push_back({"vt", false, {thermal_voltage(corner_.temp_c)}});
+  auto r = eng_.sweep(spec);
+  if (!r.points[0].ok) throw Error(r.points[0].error);
+  read_measured(o, r.points[0]);
+  if (std::abs(o.iss_a / iss_a - 1) > 0.01)
+    throw Error(fmt::format("{}: at {} the tail reaches only {} A of Iss = {} A", cell_.netlist, corner_.name,
+                            o.iss_a, iss_a));
+  o.region = region_of(cell_, o.params);
+  o.iterations = 1;
+  return o;
+}
+
+Limits Sizer::limits(double vswing_v, double av) { return limits(std::vector<double>{vswing_v}, av).front(); }
+
+std::vector<Limits> Sizer::limits(const std::vector<double>& swings, double av) {
+  // The curves see a lone device; the cell adds body effect, the load's conductance and the tail's
+  // drain: both limits are calibrated by sizing the cell itself, all swings in one batched call.
+  //  - I_HIGH (eq. 7.16): the load is minimum sized when the current asked of the curves reaches
+  //    the minimum load's current; one sized point at the curve's estimate says which Iss asks that.
+  //  - I_LOW (eq. 7.21): the Iss at which the pair reaches W_min. Near it W_n is not proportional
+  //    to Iss (narrow-width effects, weak inversion), so a ladder of sized points around the curve's
+  //    estimate brackets it, and W_n ~ Iss holds across one rung.
+  constexpr int kRungs = 9;
+  constexpr double kLadderLo = 0.25, kLadderHi = 8.0;
+  std::vector<Target> t;
+  std::vector<double> i_high_curve;
+  for (double v : swings) {
+    const auto& cv = curves(v);
+    i_high_curve.push_back(cell_.load == "pmos" ? cv.i_high_pmos() : loglog_interp(cv.rppd_l, cv.rppd_i, kRppdLmin));
+    t.push_back({i_high_curve.back(), v, av});
+    if (cell_.bipolar()) continue;
+    double est = 2.0 * cv.nmos_current(kWmin, 4.0 * av / v);
+    for (int k = 0; k < kRungs; ++k)
+      t.push_back({est * kLadderLo * std::pow(kLadderHi / kLadderLo, static_cast<double>(k) / (kRungs - 1)), v, av});
+  }
+  auto sized = size(t);
+  std::vector<Limits> out;
+  size_t at = 0;
+  for (size_t s = 0; s < swings.size(); ++s) {
+    Limits l;
+    const auto& ph = sized[at++];
+    // R_D ~ L/W and R_D = Vswing/(2 Iss) (eq. 7.15): the minimum-size load is reached at
+    // Iss e^(u - u_min).
+    l.i_high_a = ph.target.iss_a * std::exp(ph.load_u - min_load_u(cell_));
+    if (!cell_.bipolar()) {
+      std::vector<const SizedPoint*> rung;
+      for (int k = 0; k < kRungs; ++k) rung.push_back(&sized[at++]);
+      auto above = [](const SizedPoint* p) { return p->params.at("w_n") > kWmin * 1.0001; };
+      if (above(rung.front()) || !above(rung.back()))
+        throw Error(fmt::format("{}: I_LOW outside {}..{} A at Vswing={} V Av={} (W_n {} .. {} m)", cell_.netlist,
+                                rung.front()->target.iss_a, rung.back()->target.iss_a, swings[s], av,
+                                rung.front()->params.at("w_n"), rung.back()->params.at("w_n")));
+      for (int k = 1; k < kRungs; ++k) {
+        if (above(rung[k])) {
+          l.i_low_a = std::max(rung[k - 1]->target.iss_a, rung[k]->target.iss_a * kWmin / rung[k]->params.at("w_n"));
+          break;
+        }
+      }
+    }
+    out.push_back(l);
+  }
+  return out;
 }
 
 spice::SweepSpec Sizer::op_spec() const {
@@ -87,9 +190,11 @@ spice::SweepSpec Sizer::op_spec() const {
       inputs += cells::static_input(cell_, pin, pr.held.count(pin) ? pr.held.at(pin) : 0);
     }
   }
-  std::string follower = "0";
-  for (auto& t : cell_.follower_tails)
+  std::string follower = "0", follower_gm = "0";
+  for (auto& t : cell_.follower_tails) {
     follower += fmt::format(" + @n.xdut.{}.nsg13_lv_nmos[ids]", t);
+    follower_gm += fmt::format(" + @n.xdut.{}.nsg13_lv_nmos[gm]", t);
+  }
   deck::Vars v = {{"cell", cell_.name},
                   {"pin", pr.pin},
                   {"models", kit::model_lines(corner_)},
@@ -104,10 +209,27 @@ spice::SweepSpec Sizer::op_spec() const {
   s.body = deck::render_file(deck::decks_dir() + "/size_op_point.control",
                              {{"tail_current", tail_expr(cell_, "ids")},
                               {"tail_gm", tail_expr(cell_, "gm")},
+                              // MOS: Newton; npn: I_C = I_CS exp(V_BE/V_T) (book §1.2, eq. 1.25),
+                              // exact in the log domain.
+                              {"vbn_step", cell_.bipolar() ? "p_vt * ln(p_iss / itail)" : "(p_iss - itail) / gmt"},
+                              {"alter_vbs", cell_.follower_tails.empty() ? "" : "alter VBS dc = $s_vbs"},
+                              // Leave the bias loop once Iss (and I_SF) are met to 2e-5.
+                              {"vbs_converged", cell_.follower_tails.empty()
+                                                    ? "break"
+                                                    : "let isf = " + follower + "\n    if abs(2 * p_iss - isf) lt 4e-5 * p_iss\n      break\n    end"},
+                              // Followers: Newton for I_SF = Iss each on their tails' gm.
+                              {"vbs_step", cell_.follower_tails.empty()
+                                               ? ""
+                                               : "let isf = " + follower + "\n"
+                                                 "let gms = " + follower_gm + "\n"
+                                                 "let dvs = (2 * p_iss - isf) / gms\n"
+                                                 "let dvs = dvs - (dvs - 0.1) * (dvs gt 0.1) + (-0.1 - dvs) * (dvs lt -0.1)\n"
+                                                 "let vsnew = $s_vbs + dvs\n"
+                                                 "set s_vbs = \"$&vsnew\""},
                               {"follower_current", follower},
                               {"headroom", headroom_lines(cell_, pr)},
                               {"vout", fmt::format("v({}) - v({})", pr.out_p, pr.out_n)}});
-  s.outputs = {"swing", "av", "itail", "gmt", "isf", "hr_tail", "hr_upper", "hr_lower"};
+  s.outputs = {"swing", "av", "itail", "isf", "vbn_out", "vbs_out", "hr_tail", "hr_upper", "hr_lower"};
   return s;
 }
 
@@ -117,12 +239,25 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
   std::vector<State> st(n);
   for (size_t i = 0; i < n; ++i) {
     out[i].target = targets[i];
-    st[i].i_load = targets[i].iss_a;
-    st[i].gmid = 4.0 * targets[i].av / targets[i].vswing_v;  // eq. 2.44: Av = gm R_D, gm = (gm/Id) Iss/2
+    {
+      // Rd = Vswing/(2 Iss) (eq. 7.15): the load that carries Iss at Vswing/2 on the curves.
+      const auto& cv = curves(targets[i].vswing_v);
+      if (cell_.load == "pmos") {
+        auto [w, l] = cv.pmos_size_for(targets[i].iss_a);
+        st[i].load_u = std::log(l / w);
+      } else {
+        double l = cv.rppd_length_for(targets[i].iss_a);
+        double w = l >= kRppdLmin ? kRppdW
+                                  : kRppdW * targets[i].iss_a / loglog_interp(cv.rppd_l, cv.rppd_i, kRppdLmin);
+        st[i].load_u = std::log(std::max(l, kRppdLmin) / w);
+      }
+    }
+    // eq. 2.44: Av = gm R_D with gm = (gm/Id) Iss/2 and R_D = Vswing/(2 Iss): gm/Id = 4 Av/Vswing;
+    // eq. 7.23b/a: the width that gives it at Id = Iss/2, not below W_min.
+    if (!cell_.bipolar())
+      st[i].w_n = curves(targets[i].vswing_v).nmos_width_for(targets[i].iss_a / 2, 4.0 * targets[i].av / targets[i].vswing_v);
     st[i].vbn = cell_.bipolar() ? kVbnNpn : kVbnMos;
     st[i].vbs = kVbnMos;
-    Limits lim = limits(targets[i].vswing_v, targets[i].av);
-    out[i].region = targets[i].iss_a < lim.i_low_a ? Region::L : targets[i].iss_a <= lim.i_high_a ? Region::M : Region::H;
   }
   spice::SweepSpec base = op_spec();
   for (int iter = 1; iter <= kMaxIterations; ++iter) {
@@ -134,13 +269,11 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
     std::map<std::string, spice::SweepColumn> cols;
     for (size_t i : todo) {
       const Target& t = targets[i];
-      const auto& cv = curves(t.vswing_v);
       std::map<std::string, double> p = cell_.default_params;
       if (cell_.bipolar()) {
         p["nx"] = p["nx_t"] = p["nx_e"] = 1;
       } else {
-        // eq. 7.23a/b: L_n minimum, W_n from the gm/Id the gain needs at Id = Iss/2.
-        p["w_n"] = cv.nmos_width_for(t.iss_a / 2, st[i].gmid);
+        p["w_n"] = st[i].w_n;
         p["l_n"] = kLmin;
         p["ng_n"] = fingers(p["w_n"]);
         p["w_t"] = std::max(kWmin, t.iss_a / kTailDensity);
@@ -154,17 +287,18 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
           p["ng_ts"] = p["ng_t"];
         }
       }
-      if (cell_.load == "pmos") {
-        auto [w, l] = cv.pmos_size_for(st[i].i_load);
-        p["w_p"] = w;
-        p["l_p"] = l;
-        p["ng_p"] = fingers(w);
-      } else {
-        // Like the PMOS of eq. 7.22a/b: the length carries R_D down to the kit's minimum, then the
-        // width grows (R ~ 1/W at fixed length).
-        double l = cv.rppd_length_for(st[i].i_load);
-        p["l_r"] = std::max(l, kRppdLmin);
-        p["w_r"] = l >= kRppdLmin ? kRppdW : kRppdW * st[i].i_load / loglog_interp(cv.rppd_l, cv.rppd_i, kRppdLmin);
+      // The aspect u = ln(L/W) maps to sizes as Table 7.1 says: minimum width and L grown above the
+      // minimum-size aspect (eq. 7.22a), minimum length and W grown below it (eq. 7.22b).
+      {
+        auto [w, l] = load_size(cell_, st[i].load_u);
+        if (cell_.load == "pmos") {
+          p["w_p"] = w;
+          p["l_p"] = l;
+          p["ng_p"] = fingers(w);
+        } else {
+          p["w_r"] = w;
+          p["l_r"] = l;
+        }
       }
       p["vsw"] = t.vswing_v;
       p["vbn"] = st[i].vbn;
@@ -173,6 +307,13 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       for (auto& [k, v] : p) {
         auto& c = cols[k];
         c.name = k;
+        c.values.push_back(v);
+      }
+      // Targets of the session's bias loop (vectors only, not deck parameters).
+      for (auto [k, v] : {std::pair<const char*, double>{"iss", t.iss_a}, {"vt", thermal_voltage(corner_.temp_c)}}) {
+        auto& c = cols[k];
+        c.name = k;
+        c.alter = false;
         c.values.push_back(v);
       }
     }
@@ -184,14 +325,11 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       if (!pt.ok) throw Error(pt.error);
       const Target& t = targets[i];
       auto& o = out[i];
-      o.vswing_v = pt.values.at("swing");
-      o.av = pt.values.at("av");
-      o.iss_a = pt.values.at("itail");
-      o.isf_a = pt.values.at("isf");
-      o.headroom_v = {{"tail", pt.values.at("hr_tail")}, {"upper", pt.values.at("hr_upper")},
-                      {"lower", pt.values.at("hr_lower")}};
+      read_measured(o, pt);
       o.iterations = iter;
-      double gmt = pt.values.at("gmt");
+      // The session's own bias loop found these: start the next outer step from them.
+      st[i].vbn = o.params["vbn"];
+      st[i].vbs = o.params["vbs"];
       double e_sw = o.vswing_v / t.vswing_v - 1, e_av = o.av / t.av - 1, e_i = o.iss_a / t.iss_a - 1;
       // Region L keeps W_n at W_min (eq. 7.23a): its gain is above the target by design; a bipolar
       // pair's gain is fixed by the swing (eq. 2.10): neither is a sizing target.
@@ -199,28 +337,49 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       bool isf_ok = cell_.follower_tails.empty() || std::abs(o.isf_a / (2 * t.iss_a) - 1) < kIssTol;
       if (std::abs(e_sw) < kSwingTol && (av_free || std::abs(e_av) < kAvTol) && std::abs(e_i) < kIssTol && isf_ok) {
         st[i].converged = true;
+        o.load_u = st[i].load_u;
+        o.region = region_of(cell_, o.params);
         continue;
       }
-      if (o.vswing_v <= 0 || o.av <= 0 || gmt <= 0)
+      // The bias loop inside the session failed to reach Iss (a tail out of its range): the sizes
+      // cannot be judged at this point.
+      if (std::abs(e_i) > 0.02)
+        throw Error(fmt::format("{}: sizing point Iss={} Vswing={}: the tail reaches only {} A", cell_.netlist, t.iss_a,
+                                t.vswing_v, o.iss_a));
+      if (o.vswing_v <= 0 || o.av <= 0)
         throw Error(fmt::format("{}: sizing point Iss={} Vswing={}: the cell does not switch (swing {} V, Av {})",
                                 cell_.netlist, t.iss_a, t.vswing_v, o.vswing_v, o.av));
-      // Tail: Newton on its gate voltage, at most 0.1 V a step; on a base voltage in the log domain,
-      // I_C = I_CS exp(V_BE/V_T) (book §1.2, eq. 1.25), exact for the exponential.
-      double step = cell_.bipolar() ? thermal_voltage(corner_.temp_c) * std::log(t.iss_a / std::max(o.iss_a, 1e-15))
-                                    : (t.iss_a - o.iss_a) / gmt;
-      st[i].vbn += std::clamp(step, -0.1, 0.1);
-      if (!cell_.follower_tails.empty()) {
-        double isf_each = o.isf_a / 2;
-        st[i].vbs += std::clamp((t.iss_a - isf_each) / (10.0 * std::max(isf_each, 1e-9)), -0.1, 0.1);
+      // Load: the swing scales with R_D ~ L/W = e^u; near minimum size the devices depart from that
+      // (narrow-width effects), so the slope is measured by secant once two aspects were tried;
+      // at most x1.4 a step.
+      {
+        double slope = 1.0;
+        if (st[i].has_prev_load && std::abs(st[i].load_u - st[i].prev_load_u) > 1e-6) {
+          double s_m = std::log(o.vswing_v / st[i].prev_swing) / (st[i].load_u - st[i].prev_load_u);
+          if (s_m > 0.1 && s_m < 5) slope = s_m;
+        }
+        double step = std::clamp(std::log(t.vswing_v / o.vswing_v) / slope, -std::log(1.4), std::log(1.4));
+        st[i].prev_load_u = st[i].load_u;
+        st[i].prev_swing = o.vswing_v;
+        st[i].has_prev_load = true;
+        st[i].load_u += step;
       }
-      // Swing and gain measured at a wrong Iss say little about the sizes: correct the bias first.
-      if (std::abs(e_i) > 0.02) continue;
-      // Load: the swing scales with the load's resistance, R = (Vswing/2)/i_load.
-      st[i].i_load *= std::clamp(o.vswing_v / t.vswing_v, 0.7, 1.4);
-      // Pair: Av = gm R_D; after the load correction R_D moves by Vswing_t/Vswing_meas. Damped
-      // (square root) because the width asked for a gm/Id moves steeply near weak inversion.
-      double k_av = std::clamp(t.av * o.vswing_v / (o.av * t.vswing_v), 0.6, 1.6);
-      if (!av_free) st[i].gmid *= std::abs(k_av - 1) < 0.05 ? k_av : std::sqrt(k_av);
+      // Pair: Av = gm R_D; the gain at the target swing (R_D corrected) is Av Vswing_t/Vswing_meas.
+      // Secant in log-log on the width once two widths were measured (the curves only start it; the
+      // width a gm/Id needs moves steeply near weak inversion), at most x2 a step, never below
+      // W_min (eq. 7.23a).
+      if (!av_free || o.av * t.vswing_v / o.vswing_v < t.av) {
+        double av_now = o.av * t.vswing_v / o.vswing_v;
+        double slope = 0.5;  // strong inversion: Av ~ sqrt(W)
+        if (st[i].prev_w_n > 0 && std::abs(std::log(st[i].w_n / st[i].prev_w_n)) > 1e-6) {
+          double s_m = std::log(av_now / st[i].prev_av) / std::log(st[i].w_n / st[i].prev_w_n);
+          if (s_m > 0.05 && s_m < 2) slope = s_m;
+        }
+        double step = std::clamp(std::log(t.av / av_now) / slope, -std::log(2.0), std::log(2.0));
+        st[i].prev_w_n = st[i].w_n;
+        st[i].prev_av = av_now;
+        st[i].w_n = std::max(kWmin, st[i].w_n * std::exp(step));
+      }
     }
   }
   for (size_t i = 0; i < n; ++i)

@@ -3,7 +3,7 @@
 // cell itself: the device curves give the first sizes (Rd = Vswing/(2 Iss), eq. 7.15; PMOS Wmin with
 // L grown below I_HIGH, eq. 7.22a, Lmin with W grown above, eq. 7.22b; NMOS Lmin with W for Av,
 // eq. 7.23b, Wmin below I_LOW, eq. 7.23a), then `op` sessions on the cell correct them until the
-// measured swing is within 0.25 % and Av within 1 % of the target (the acceptance is 1 % and 3 %),
+// measured swing is within 0.5 % and Av within 1.5 % of the target (the acceptance is 1 % and 3 %),
 // and the tail bias gives Iss.
 #include <map>
 #include <string>
@@ -27,7 +27,8 @@ struct Target {
 
 struct SizedPoint {
   Target target;
-  Region region = Region::M;
+  Region region = Region::M;             // Table 7.1, read from the sizes
+  double load_u = 0;                     // ln(L/W) of the load
   std::map<std::string, double> params;  // subckt parameters and the testbench biases vbn, vbs
   // Measured on the sized cell by ngspice.
   double vswing_v = 0, av = 0, iss_a = 0, isf_a = 0;
@@ -45,7 +46,11 @@ class Sizer {
   Sizer(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell);
 
   Limits limits(double vswing_v, double av);
+  std::vector<Limits> limits(const std::vector<double>& swings, double av);  // one batched sizing call
   std::vector<SizedPoint> size(const std::vector<Target>& targets);
+  // The committed netlist at this corner: sizes as they are (the netlist defaults), the tail bias
+  // solved for iss_a; swing, Av and headroom measured. What a library at this corner uses.
+  SizedPoint bias(double iss_a);
   // Bias of the corner's supply for this cell (VDD or VCC).
   double supply_v() const;
 
@@ -60,8 +65,8 @@ class Sizer {
 };
 
 // Convergence bounds of the sizing loop (tighter than the acceptance so that the check holds).
-inline constexpr double kSwingTol = 0.0025;
-inline constexpr double kAvTol = 0.01;
+inline constexpr double kSwingTol = 0.005;
+inline constexpr double kAvTol = 0.015;
 inline constexpr double kIssTol = 0.002;
 
 }  // namespace ebcml::sizing

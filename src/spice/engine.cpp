@@ -1,5 +1,8 @@
 #include "spice/engine.h"
 
+#include <cstdio>
+#include <cstdlib>
+
 #include <fmt/format.h>
 
 #include "deck/deck_hash.h"
@@ -79,6 +82,8 @@ SweepResult Engine::sweep(const SweepSpec& spec) {
   RunOutcome r = run_deck(kit_, deck_text, spec.name, opt_, store);
   res.analysis_s = r.parsed.analysis_s;
   res.wall_s = r.wall_s;
+  if (const char* t = std::getenv("EBCML_TRACE"); t && *t == '1')
+    std::fprintf(stderr, "ngspice %s: %zu points, %.2f s\n", spec.name.c_str(), todo.size(), r.wall_s);
   for (size_t k = 0; k < todo.size(); ++k) {
     if (seen[k]) continue;
     // Never reached (the session died or failed before this point): an error, not stored.

@@ -68,6 +68,9 @@ const Failure* ParsedOutput::main_failure() const { return best(failures); }
 const Failure& Point::main_failure() const { return *best(failures); }
 
 std::optional<Failure> classify_line(const std::string& line) {
+  // ngspice echoes the deck's title ("Circuit: * ...", "Reset re-loads circuit * ..."): the user's
+  // words, never a diagnosis.
+  if (line.rfind("Circuit:", 0) == 0 || line.rfind("Reset re-loads circuit", 0) == 0) return std::nullopt;
   for (const auto& r : rules())
     if (std::regex_search(line, r.re)) return Failure{r.cls, trim(line)};
   return std::nullopt;

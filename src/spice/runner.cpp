@@ -1,6 +1,7 @@
 #include "spice/runner.h"
 
 #include <algorithm>
+#include <atomic>
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
@@ -82,8 +83,10 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
                     const RunOptions& opt,
                     const std::function<void(const Point&, const std::string&)>& on_point) {
   std::string root = opt.work_root.empty() ? work_root_default() : opt.work_root;
-  std::string dir =
-      fmt::format("{}/{}-{}-{}", root, safe_name(deck_name), deck::text_hash(deck_text).substr(0, 12), ::getpid());
+  // pid + a per-process sequence: the same deck run by two threads at once gets two folders.
+  static std::atomic<unsigned long> seq{0};
+  std::string dir = fmt::format("{}/{}-{}-{}-{}", root, safe_name(deck_name), deck::text_hash(deck_text).substr(0, 12),
+                                ::getpid(), seq++);
   fs::create_directories(dir);
   kit::stage_spiceinit(kit, dir);
   RunOutcome out;
@@ -92,7 +95,9 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
 
   OutputParser parser;
   ProcessSpec spec;
-  spec.argv = {"ngspice", "-b", "deck.sp"};
+  // Line-buffered stdout: ngspice's echo lines (stdout) and its notes and warnings (stderr) share one
+  // pipe; with a block-buffered stdout a note could land inside a POINT line.
+  spec.argv = {"stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"};
   spec.cwd = dir;
   spec.env = kit::child_env(kit);
   spec.timeout_s = opt.timeout_s;

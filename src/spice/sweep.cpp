@@ -35,6 +35,9 @@ std::string sweep_deck(const SweepSpec& spec, const std::vector<size_t>& rows) {
   std::string d = base;
   if (!d.empty() && d.back() != '\n') d += '\n';
   d += ".control\n";
+  // One thread per session: the pool runs one session per core, and ngspice's own OpenMP threads
+  // (two unless told) spin against each other when there are more threads than cores.
+  d += "set num_threads=1\n";
   // Point vectors are made before any analysis, so they live in the const plot and survive the
   // `destroy all` that clears each point's results.
   const size_t n = rows.size();

@@ -1,5 +1,6 @@
 #include "util/text.h"
 
+#include <atomic>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -28,7 +29,10 @@ void write_file_atomic(const std::string& path, const std::string& text) {
   namespace fs = std::filesystem;
   fs::path p(path);
   if (p.has_parent_path()) fs::create_directories(p.parent_path());
-  std::string tmp = fmt::format("{}.tmp.{}", path, ::getpid());
+  // pid + a per-process sequence: two threads writing the same path (one deck run twice at once by
+  // a pool) must not share a temporary file.
+  static std::atomic<unsigned long> seq{0};
+  std::string tmp = fmt::format("{}.tmp.{}.{}", path, ::getpid(), seq++);
   {
     std::ofstream out(tmp, std::ios::binary | std::ios::trunc);
     if (!out) throw Error(fmt::format("{}: cannot open for writing", tmp));

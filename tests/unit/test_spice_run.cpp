@@ -102,6 +102,7 @@ TEST(SpiceOutput, ClassifiesNgspiceLines) {
   EXPECT_EQ(spice::classify_line("Error: Transient op failed, timestep too small")->cls, "timestep too small");
   EXPECT_FALSE(spice::classify_line("tpd  =  6.227372e-12 targ=  1.087274e-10 trig=  1.025000e-10"));
   EXPECT_FALSE(spice::classify_line("Note: No compatibility mode selected!"));
+  EXPECT_FALSE(spice::classify_line("Circuit: * failure class: unknown subckt. X1 calls a cell"));
 }
 
 TEST(SpiceOutput, ReadsMeasLinesNotRusage) {

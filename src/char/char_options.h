@@ -1,0 +1,47 @@
+#pragma once
+// What a characterisation run is asked for: the index grids, the thresholds, the constraint
+// criteria and the resolution of the bisection, and the deck variables of the corner.
+#include <string>
+#include <vector>
+
+#include "deck/render.h"
+
+namespace ebcml::chr {
+
+struct CharOptions {
+  deck::Vars corner_vars;  // models, vdd, vcc, temp_c, corner, cells_dir (cli::corner_vars)
+  // NLDM grid of delay arcs: index_1 = 20-80 % input transition, index_2 = load on each output side.
+  std::vector<double> transitions_s;
+  std::vector<double> loads_f;
+  // Constraint grid: data (constrained pin) x clock (related pin) 20-80 % transitions, and the load
+  // on every output while constraints are searched.
+  std::vector<double> constraint_data_s;
+  std::vector<double> constraint_clock_s;
+  double constraint_load_f = 1e-15;
+  bool constraints = true;
+  // Slew thresholds (fractions of the measured output swing); delays are at the differential zero.
+  double slew_lower = 0.2, slew_upper = 0.8;
+  // Bisection: stop when the pass and fail ends are this close; pushout criterion: clock-to-Q may
+  // grow by this fraction over its value with the data far from the edge.
+  double resolution_s = 0.5e-12;
+  double pushout = 0.10;
+  // Time layout: an output must settle within settle_s + settle_ohm * C after its input ramp ends
+  // (checked: a point whose output still moves is an error, not a number).
+  double settle_s = 0.3e-9;
+  double settle_ohm = 40e3;
+  // Sequential decks wait settle_s + seq_settle_ohm * C after each event before the next one (the
+  // clock-to-Q runs check that the output has settled, before the edge and at the end).
+  double seq_settle_ohm = 20e3;
+  // Time step bounds (see max_step in tran_arc.h); measured: see the kitref report.
+  double step_ohm = 2e3;
+  double min_step_s = 1e-12, max_step_s = 20e-12;
+  // Setup/hold runs: largest step = this fraction of the faster of the clock and data transitions
+  // (within [min_step_s, max_step_s]). The ramps' corners are breakpoints. On sg13g2_dfrbp_1 at
+  // 18.6 ps clock and data, a quarter (4.65 ps) found the same boundaries to 0.01 ps as 1 ps
+  // steps (4.5x faster); a half (9.3 ps) moved the pushout boundary by 0.3 ps (< the resolution),
+  // a whole (18.6 ps) by 1.1 ps.
+  double constraint_step_fraction = 0.5;
+  int jobs = 1;
+};
+
+}  // namespace ebcml::chr

@@ -1,0 +1,189 @@
+#include "char/characterize.h"
+
+#include <chrono>
+#include <functional>
+#include <memory>
+
+#include <fmt/format.h>
+
+#include "char/arc_plan.h"
+#include "char/clock_to_q.h"
+#include "char/pin_cap.h"
+#include "char/seq_layout.h"
+#include "char/stimulus.h"
+#include "char/tran_arc.h"
+#include "spice/pool.h"
+#include "util/error.h"
+
+namespace ebcml::chr {
+
+namespace {
+
+// Other inputs' values while `pin` is probed for its capacitance: a sensitising state of one of
+// its arcs when there is one (the output then switches and its Miller charge is included), else
+// all other inputs at 0 with an active-low reset held inactive and a clock at its first level.
+std::map<std::string, bool> cap_state(const CellSpec& c, const std::string& pin, const std::vector<CombArc>& arcs) {
+  for (auto& a : arcs)
+    if (a.related == pin) return a.states.front();
+  std::map<std::string, bool> s;
+  for (auto& p : c.pins)
+    if (p.input && p.name != pin) s[p.name] = false;
+  if (!c.reset_pin.empty() && c.reset_pin != pin) s[c.reset_pin] = true;
+  if (!c.sequential.empty() && c.clock_pin != pin) s[c.clock_pin] = clock_polarity(c).l0;
+  return s;
+}
+
+liberty::Pin& pin_of(liberty::Cell& cell, const std::string& name) {
+  for (auto& p : cell.pins)
+    if (p.name == name) return p;
+  throw Error("internal: no pin " + name);
+}
+
+}  // namespace
+
+CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions& o) {
+  check_ports(c);
+  if (o.transitions_s.empty() || o.loads_f.empty())
+    throw Error(fmt::format("{}: cell {}: empty delay grid", c.netlist, c.name));
+  const bool seq = !c.sequential.empty();
+  std::vector<CombArc> arcs;
+  if (!seq) arcs = plan_combinational(c);
+  // A latch passes D to its outputs while transparent: one D -> output arc per output.
+  if (seq && clock_polarity(c).l0) {
+    for (auto& p : c.pins) {
+      if (p.input) continue;
+      std::map<std::string, bool> st = {{c.clock_pin, true}};
+      if (!c.reset_pin.empty()) st[c.reset_pin] = true;
+      arcs.push_back({p.name, c.data_pin, output_follows_state(c, p.name) ? +1 : -1, "", {st}});
+    }
+  }
+
+  std::vector<std::function<void()>> jobs;
+  std::vector<std::string> names;
+  std::vector<std::vector<ArcMeasurement>> arc_res(arcs.size());
+  for (size_t a = 0; a < arcs.size(); ++a) {
+    arc_res[a].resize(arcs[a].states.size());
+    for (size_t s = 0; s < arcs[a].states.size(); ++s) {
+      names.push_back(fmt::format("arc {}->{} {}", arcs[a].related, arcs[a].output, state_label(arcs[a].states[s])));
+      jobs.push_back([&, a, s] {
+        arc_res[a][s] = measure_tran_arc(eng, c, arcs[a].related, arcs[a].output, arcs[a].states[s], arcs[a].sense, o);
+      });
+    }
+  }
+  std::vector<std::string> inputs;
+  for (auto& p : c.pins)
+    if (p.input) inputs.push_back(p.name);
+  std::vector<PinCap> caps(inputs.size());
+  for (size_t i = 0; i < inputs.size(); ++i) {
+    names.push_back("pin_cap " + inputs[i]);
+    jobs.push_back([&, i] { caps[i] = measure_pin_cap(eng, c, inputs[i], cap_state(c, inputs[i], arcs), o); });
+  }
+  std::map<std::string, liberty::TimingArc> c2q;
+  std::vector<ConstraintColumn> cons;
+  std::vector<ConstraintJob> cjobs;
+  if (seq) {
+    c2q = clock_to_q_arcs(c, o);
+    for (size_t i = 0; i < o.transitions_s.size(); ++i) {
+      names.push_back(fmt::format("clock_to_q row {}", i));
+      jobs.push_back([&, i] { measure_clock_to_q_row(eng, c, o, i, c2q); });
+    }
+    if (o.constraints) {
+      cjobs = constraint_jobs(o);
+      if (clock_polarity(c).l0) {  // latch: hold not supported (see measure_constraint)
+        std::vector<ConstraintJob> keep;
+        for (auto& j : cjobs)
+          if (j.check == Check::Setup) keep.push_back(j);
+        cjobs = keep;
+      }
+      cons.resize(cjobs.size());
+      for (size_t i = 0; i < cjobs.size(); ++i) {
+        names.push_back(fmt::format("{} {} data {}", cjobs[i].check == Check::Setup ? "setup" : "hold",
+                                    cjobs[i].data_rise ? "rise" : "fall", cjobs[i].data_index));
+        jobs.push_back([&, i] { cons[i] = measure_constraint(eng, c, cjobs[i], o); });
+      }
+    }
+  }
+  std::vector<double> wall(jobs.size(), 0.0);
+  for (size_t k = 0; k < jobs.size(); ++k)
+    jobs[k] = [&, k, f = jobs[k]] {
+      auto t0 = std::chrono::steady_clock::now();
+      f();
+      wall[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    };
+  auto rep = spice::run_pool(jobs, o.jobs, c.name);
+  if (!rep.errors.empty())
+    throw Error(rep.errors.size() == 1 ? rep.errors.front()
+                                       : fmt::format("{} (and {} more failures)", rep.errors.front(), rep.errors.size() - 1));
+
+  CellResult r;
+  for (size_t k = 0; k < jobs.size(); ++k) r.job_wall_s.emplace_back(names[k], wall[k]);
+  liberty::Cell& cell = r.cell;
+  cell.name = c.name;
+  for (auto& [port, v] : c.supplies_v)
+    cell.pg_pins.push_back({port, port, v == 0.0 ? "primary_ground" : "primary_power"});
+  for (auto& p : c.pins) {
+    liberty::Pin lp;
+    lp.name = p.name;
+    lp.direction = p.input ? "input" : "output";
+    lp.clock = p.clock;
+    if (!p.input) lp.function = c.functions.at(p.name);
+    cell.pins.push_back(lp);
+  }
+  for (size_t i = 0; i < inputs.size(); ++i) {
+    pin_of(cell, inputs[i]).capacitance_f = caps[i].capacitance_f();
+    r.pin_cap_rise_fall_f[inputs[i]] = {caps[i].rise_f, caps[i].fall_f};
+  }
+  for (size_t a = 0; a < arcs.size(); ++a) {
+    ArcMeasurement m = arc_res[a][0];
+    for (size_t s = 1; s < arc_res[a].size(); ++s) {  // one sense in every state: keep the worst
+      keep_worst(m.cell_rise, arc_res[a][s].cell_rise);
+      keep_worst(m.cell_fall, arc_res[a][s].cell_fall);
+      keep_worst(m.rise_transition, arc_res[a][s].rise_transition);
+      keep_worst(m.fall_transition, arc_res[a][s].fall_transition);
+    }
+    liberty::TimingArc t;
+    t.related_pin = arcs[a].related;
+    t.timing_type = "combinational";
+    t.timing_sense = sense_name(arcs[a].sense);
+    t.when = arcs[a].when;
+    t.cell_rise = m.cell_rise;
+    t.cell_fall = m.cell_fall;
+    t.rise_transition = m.rise_transition;
+    t.fall_transition = m.fall_transition;
+    pin_of(cell, arcs[a].output).timing.push_back(t);
+  }
+  for (auto& [out, arc] : c2q) pin_of(cell, out).timing.push_back(arc);
+  if (seq) {
+    liberty::Sequential s;
+    s.kind = c.sequential;
+    if (c.sequential == "ff") {
+      s.clocked_on = c.clock_pin;
+      s.next_state = c.data_pin;
+    } else {
+      s.enable = c.clock_pin;
+      s.data_in = c.data_pin;
+    }
+    if (!c.reset_pin.empty()) s.clear = "!" + c.reset_pin;
+    cell.sequential = s;
+  }
+  if (seq && o.constraints && clock_polarity(c).l0)
+    cell.notes["hold"] = "hold_falling not characterised: a latch's hold has no clock-to-Q transition to push out";
+  r.constraints = assemble_constraints(c, cons, o);
+  for (auto& t : r.constraints) {
+    auto& dp = pin_of(cell, t.pin);
+    liberty::TimingArc* arc = nullptr;
+    for (auto& a : dp.timing)
+      if (a.timing_type == t.timing_type && a.related_pin == t.related_pin) arc = &a;
+    if (!arc) {
+      liberty::TimingArc a;
+      a.related_pin = t.related_pin;
+      a.timing_type = t.timing_type;
+      dp.timing.push_back(a);
+      arc = &dp.timing.back();
+    }
+    (t.data_rise ? arc->rise_constraint : arc->fall_constraint) = t.pushout;
+  }
+  return r;
+}
+
+}  // namespace ebcml::chr

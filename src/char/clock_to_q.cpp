@@ -1,0 +1,148 @@
+#include "char/clock_to_q.h"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "char/seq_layout.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::chr {
+
+namespace {
+
+double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
+  auto it = p.values.find(k);
+  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
+  return it->second;
+}
+
+std::string tag_safe(const std::string& s) {
+  std::string t;
+  for (char ch : s) t += std::isalnum(static_cast<unsigned char>(ch)) ? ch : '_';
+  return t;
+}
+
+}  // namespace
+
+std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const CellSpec& c, const CharOptions& o) {
+  std::map<std::string, liberty::TimingArc> arcs;
+  for (auto& p : c.pins) {
+    if (p.input) continue;
+    liberty::TimingArc a;
+    a.related_pin = c.clock_pin;
+    // A flip-flop captures on 0 -> 1; a latch transparent at 1 opens on 0 -> 1: both arcs are rising_edge.
+    a.timing_type = "rising_edge";
+    a.timing_sense = "non_unate";
+    liberty::Table t;
+    t.index_1 = o.transitions_s;
+    t.index_2 = o.loads_f;
+    t.values.assign(o.transitions_s.size(), std::vector<double>(o.loads_f.size(), 0.0));
+    a.cell_rise = a.cell_fall = a.rise_transition = a.fall_transition = t;
+    arcs[p.name] = a;
+  }
+  return arcs;
+}
+
+void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOptions& o, size_t row,
+                            std::map<std::string, liberty::TimingArc>& arcs) {
+  const bool latch = clock_polarity(c).l0;
+  deck::Vars v = seq_deck_vars(c, o, latch ? "enable to output" : "clock to output");
+  // Run 1 stores 1, run 2 stores 0. A flip-flop changes state at the capture edge tc1 (data da=db
+  // before it, dc from far ahead of it); a latch at its opening edge tr0 (data db set while closed).
+  const char* r1 = latch ? "011" : "001";
+  const char* r2 = latch ? "100" : "110";
+  v["run1"] = "1";
+  v["run2"] = "0";
+  v["r1_da"] = std::string(1, r1[0]);
+  v["r1_db"] = std::string(1, r1[1]);
+  v["r1_dc"] = std::string(1, r1[2]);
+  v["r2_da"] = std::string(1, r2[0]);
+  v["r2_db"] = std::string(1, r2[1]);
+  v["r2_dc"] = std::string(1, r2[2]);
+  const std::string frag = deck::decks_dir() + "/clock_to_q_output.control";
+  const std::string pub = deck::decks_dir() + "/clock_to_q_publish.control";
+  std::vector<std::string> outs;
+  std::string m1, m2, publish;
+  std::vector<std::string> outputs;
+  for (auto& p : c.pins) {
+    if (p.input) continue;
+    outs.push_back(p.name);
+    auto nodes_v = v;
+    auto op = c.pin(p.name);
+    // Output nodes as in every deck: the pair, or the node and its mid-level reference.
+    nodes_v["q_p"] = op.node_p;
+    nodes_v["q_n"] = op.differential ? op.node_n : "ebc_ref_" + op.name;
+    for (int run = 1; run <= 2; ++run) {
+      nodes_v["tag"] = fmt::format("r{}_{}", run, tag_safe(p.name));
+      (run == 1 ? m1 : m2) += deck::render_file(frag, nodes_v);
+      publish += deck::render_file(pub, nodes_v);
+      for (const char* k : {"o0", "o1", "e", "d", "s"}) outputs.push_back(fmt::format("ebc_{}_{}", k, nodes_v["tag"]));
+    }
+  }
+  v["measure_run1"] = m1;
+  v["measure_run2"] = m2;
+  v["publish"] = publish;
+
+  const std::string tpl = deck::decks_dir() + "/constraint.sp";
+  spice::SweepSpec spec;
+  spec.name = fmt::format("clock_to_q_{}_{}", c.name, row);
+  spec.base_deck = deck::render_file(tpl, v);
+  spec.body = deck::render_file(deck::decks_dir() + "/clock_to_q.control", v);
+  spec.outputs = outputs;
+  const double tdat = o.transitions_s.front();
+  std::map<std::string, spice::SweepColumn> cols;
+  const std::vector<std::string> alter = {"tck", "tdat", "cl", "tc0", "tr0", "trf", "tmid", "tc1", "tend", "tstep"};
+  const std::vector<std::string> plain = {"toff_ps", "tedge", "tsettle"};
+  const double tck = o.transitions_s.at(row);
+  for (double cl : o.loads_f) {
+    SeqLayout l = seq_layout(tck, tdat, cl, latch, o);
+    std::map<std::string, double> x = {{"tck", tck}, {"tdat", tdat}, {"cl", cl}, {"tc0", l.tc0}, {"tr0", l.tr0},
+                                       {"trf", l.trf}, {"tmid", l.tmid}, {"tc1", l.tc1}, {"tend", l.tend},
+                                       {"tstep", l.tstep}, {"toff_ps", -l.span * 1e12},
+                                       {"tedge", latch ? l.tr0 : l.tc1}, {"tsettle", l.tend - l.settle / 4}};
+    for (auto& [k, val] : x) cols[k].values.push_back(val);
+  }
+  for (auto& n : alter) spec.columns.push_back({n, true, cols[n].values});
+  for (auto& n : plain) spec.columns.push_back({n, false, cols[n].values});
+  auto res = eng.sweep(spec);
+
+  const size_t i = row;
+  for (size_t j = 0; j < o.loads_f.size(); ++j) {
+    const auto& p = res.points[j];
+    const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, j, spice::point_label(spec, j));
+    if (!p.ok) throw Error(p.error);
+    for (auto& out : outs) {
+      const PinSpec& op = c.pin(out);
+      const double nominal = (c.out_levels.high_v - c.out_levels.low_v) * (op.differential ? 2.0 : 1.0);
+      const bool follows = output_follows_state(c, out);
+      auto& arc = arcs.at(out);
+      for (int run = 1; run <= 2; ++run) {
+        const std::string tag = fmt::format("r{}_{}", run, tag_safe(out));
+        const std::string other = fmt::format("r{}_{}", 3 - run, tag_safe(out));
+        double o0 = value(p, "ebc_o0_" + tag, where), o1 = value(p, "ebc_o1_" + tag, where);
+        double sw = o1 - o0;
+        bool stored = run == 1;
+        bool expect_rise = stored == follows;
+        if (std::abs(sw) < 0.3 * nominal || (sw > 0) != expect_rise)
+          throw Error(fmt::format("{}: output {} went {} -> {} V on storing {}, expected a full {}", where, out,
+                                  format_double(o0), format_double(o1), stored ? 1 : 0, expect_rise ? "rise" : "fall"));
+        // Settled at the end of this run, and, before the edge, at the level the other run ends on.
+        if (std::abs(o1 - value(p, "ebc_e_" + tag, where)) > 0.01 * std::abs(sw) ||
+            std::abs(o0 - value(p, "ebc_o1_" + other, where)) > 0.01 * std::abs(sw))
+          throw Error(fmt::format("{}: output {} has not settled (before the edge or at the end of the run)", where, out));
+        double d = value(p, "ebc_d_" + tag, where), s = value(p, "ebc_s_" + tag, where);
+        if (expect_rise) {
+          arc.cell_rise->values[i][j] = d;
+          arc.rise_transition->values[i][j] = s;
+        } else {
+          arc.cell_fall->values[i][j] = d;
+          arc.fall_transition->values[i][j] = s;
+        }
+      }
+    }
+  }
+}
+
+}  // namespace ebcml::chr

@@ -1,0 +1,36 @@
+#pragma once
+// Compare our characterisation of a kit cell against the kit's shipped Liberty, table by table
+// (the shipped numbers are the reference only; ours come from our ngspice runs). Tables are matched
+// by pin, related_pin, timing_type and an equivalent `when`; constraint tables are oriented by their
+// template variables (ours: index_1 = clock, index_2 = data).
+#include <string>
+#include <vector>
+
+#include "liberty/model.h"
+#include "liberty/reader.h"
+
+namespace ebcml::chr {
+
+struct KitGrids {
+  std::vector<double> transitions_s, loads_f;                 // of the cell's delay tables
+  std::vector<double> constraint_data_s, constraint_clock_s;  // of its setup table, if any
+};
+
+// The grids of the cell's first delay table and first setup/hold table in the kit library.
+KitGrids kit_grids(const liberty::LibertyFile& lib, const std::string& cell);
+
+struct TableComparison {
+  std::string pin, related_pin, timing_type, when, table;
+  size_t n = 0;
+  double median_pct = 0, worst_pct = 0;
+  double worst_ours = 0, worst_kit = 0;  // the values at the worst point (s)
+};
+
+// Every table of `ours` that has a counterpart in the kit; an arc of ours without counterpart is
+// reported with n = 0.
+std::vector<TableComparison> compare_with_kit(const liberty::Cell& ours, const liberty::LibertyFile& lib);
+
+// Same Boolean condition (an empty `when` only matches an empty one).
+bool same_condition(const std::string& a, const std::string& b);
+
+}  // namespace ebcml::chr

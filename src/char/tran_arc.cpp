@@ -1,0 +1,148 @@
+#include "char/tran_arc.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "char/arc_plan.h"
+#include "char/stimulus.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::chr {
+
+namespace {
+
+constexpr double kT1 = 20e-12;        // first input ramp starts here (after the DC point)
+constexpr double kRampFraction = 0.6;  // 20-80 % of a linear ramp; the decks hold the same 0.6
+
+liberty::Table empty_table(const CharOptions& o) {
+  liberty::Table t;
+  t.index_1 = o.transitions_s;
+  t.index_2 = o.loads_f;
+  t.values.assign(o.transitions_s.size(), std::vector<double>(o.loads_f.size(), 0.0));
+  return t;
+}
+
+double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
+  auto it = p.values.find(k);
+  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
+  return it->second;
+}
+
+}  // namespace
+
+double max_step(double tin, double cl, const CharOptions& o) {
+  return std::clamp(std::max(tin, o.step_ohm * cl) / 40.0, o.min_step_s, o.max_step_s);
+}
+
+void keep_worst(liberty::Table& into, const liberty::Table& other) {
+  for (size_t i = 0; i < into.values.size(); ++i)
+    for (size_t j = 0; j < into.values[i].size(); ++j) into.values[i][j] = std::max(into.values[i][j], other.values[i][j]);
+}
+
+spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, const std::string& output,
+                               const std::map<std::string, bool>& side, const std::vector<double>& transitions_s,
+                               const std::vector<double>& loads_f, const std::string& body_file,
+                               const std::string& name_prefix, const CharOptions& o) {
+  check_ports(c);
+  for (auto& p : c.pins)
+    if (p.input && p.name != related && !side.count(p.name))
+      throw Error(fmt::format("{}: cell {}: input {} has no value while {} is driven", c.netlist, c.name, p.name, related));
+  const PinSpec& rp = c.pin(related);
+  auto in = input_nodes(c, rp);
+  auto out = output_nodes(c, c.pin(output));
+
+  deck::Vars v = o.corner_vars;
+  v["cell"] = c.name;
+  v["related"] = related;
+  v["output"] = output;
+  v["state"] = state_label(side);
+  v["netlist"] = c.netlist;
+  v["subckt"] = c.subckt;
+  v["ports"] = port_list(c);
+  v["supplies"] = supply_lines(c);
+  v["statics"] = static_lines(c, side);
+  v["loads"] = load_lines(c, "cl");
+  v["references"] = reference_lines(c);
+  v["in_p"] = in.p;
+  v["in_n"] = in.n;
+  v["in_p_v0"] = format_double(in.lp.v0);
+  v["in_p_v1"] = format_double(in.lp.v1);
+  v["in_n_v0"] = format_double(in.ln.v0);
+  v["in_n_v1"] = format_double(in.ln.v1);
+  v["out_p"] = out.p;
+  v["out_n"] = out.n;
+  v["t1"] = format_double(kT1);
+  v["slew_lo"] = format_double(o.slew_lower);
+  v["slew_hi"] = format_double(o.slew_upper);
+
+  spice::SweepSpec spec;
+  spec.name = fmt::format("{}_{}_{}_{}{}", name_prefix, c.name, related, output, side.empty() ? "" : "_" + state_label(side));
+  spec.base_deck = deck::render_file(deck::decks_dir() + "/tran_arc.sp", v);
+  spec.body = deck::render_file(deck::decks_dir() + "/" + body_file, v);
+  spice::SweepColumn tin{"tin"}, cl{"cl"}, tset{"tset"}, t2{"t2"}, tstop{"tstop"}, tstep{"tstep"};
+  for (double t : transitions_s)
+    for (double l : loads_f) {
+      double tfull = t / kRampFraction;
+      double ts = o.settle_s + o.settle_ohm * l;
+      tin.values.push_back(t);
+      cl.values.push_back(l);
+      tset.values.push_back(ts);
+      t2.values.push_back(kT1 + tfull + ts);
+      tstop.values.push_back(kT1 + 2 * (tfull + ts));
+      tstep.values.push_back(max_step(t, l, o));
+    }
+  spec.columns = {tin, cl, tset, t2, tstop, tstep};
+  return spec;
+}
+
+ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std::string& related,
+                                const std::string& output, const std::map<std::string, bool>& side,
+                                int expected_sense, const CharOptions& o) {
+  const std::string tpl = deck::decks_dir() + "/tran_arc.sp";
+  const PinSpec& op = c.pin(output);
+  auto spec = tran_arc_spec(c, related, output, side, o.transitions_s, o.loads_f, "tran_arc.control", "tran_arc", o);
+  spec.outputs = {"ebc_d1", "ebc_s1", "ebc_d2", "ebc_s2", "ebc_o0", "ebc_o1a", "ebc_o1", "ebc_o2a", "ebc_o2"};
+  auto res = eng.sweep(spec);
+
+  ArcMeasurement m;
+  m.cell_rise = m.cell_fall = m.rise_transition = m.fall_transition = empty_table(o);
+  const double nominal = (c.out_levels.high_v - c.out_levels.low_v) * (op.differential ? 2.0 : 1.0);
+  size_t k = 0;
+  for (size_t i = 0; i < o.transitions_s.size(); ++i)
+    for (size_t j = 0; j < o.loads_f.size(); ++j, ++k) {
+      const auto& p = res.points[k];
+      const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
+      if (!p.ok) throw Error(p.error);
+      double o0 = value(p, "ebc_o0", where), o1 = value(p, "ebc_o1", where), o2 = value(p, "ebc_o2", where);
+      double sw = o1 - o0;
+      if (std::abs(sw) < 0.3 * nominal || std::abs(o2 - o0) > 0.1 * std::abs(sw))
+        throw Error(fmt::format("{}: output {} did not switch and return (levels {} -> {} -> {} V): arc not sensitised",
+                                where, output, format_double(o0), format_double(o1), format_double(o2)));
+      if (std::abs(o1 - value(p, "ebc_o1a", where)) > 0.01 * std::abs(sw) ||
+          std::abs(o2 - value(p, "ebc_o2a", where)) > 0.01 * std::abs(sw))
+        throw Error(fmt::format("{}: output {} still moves at the end of its settle time", where, output));
+      bool rises_first = sw > 0;
+      if (rises_first != (expected_sense > 0))
+        throw Error(fmt::format("{}: output {} {} on a rising {}, but its function makes the arc {}", where, output,
+                                rises_first ? "rises" : "falls", related, sense_name(expected_sense)));
+      double d1 = value(p, "ebc_d1", where), s1 = value(p, "ebc_s1", where);
+      double d2 = value(p, "ebc_d2", where), s2 = value(p, "ebc_s2", where);
+      if (rises_first) {
+        m.cell_rise.values[i][j] = d1;
+        m.rise_transition.values[i][j] = s1;
+        m.cell_fall.values[i][j] = d2;
+        m.fall_transition.values[i][j] = s2;
+      } else {
+        m.cell_fall.values[i][j] = d1;
+        m.fall_transition.values[i][j] = s1;
+        m.cell_rise.values[i][j] = d2;
+        m.rise_transition.values[i][j] = s2;
+      }
+    }
+  return m;
+}
+
+}  // namespace ebcml::chr

@@ -1,0 +1,97 @@
+#include "fit/cell_dc_nm.h"
+
+#include <algorithm>
+
+#include <fmt/format.h>
+
+#include "cells/testbench.h"
+#include "deck/render.h"
+#include "sizing/probe.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::fit {
+
+namespace {
+
+// The probe input driven single-ended: P moves by vd, N stays at the common mode (the reference).
+std::string se_driven_input(const cells::Cell& c, const std::string& pin, const std::string& vd_node) {
+  std::string p = to_lower(pin);
+  std::string cm = fmt::format("(({})+({}))/2", cells::level_hi(c, pin), cells::level_lo(c, pin));
+  return fmt::format("B{0}_P {1}_p 0 V = {{{2}}} + v({3})\nV{0}_N {1}_n 0 {{{2}}}\n", pin, p, cm, vd_node);
+}
+
+}  // namespace
+
+CellDcNm measure_cell_dc_nm(spice::Engine& engine, const kit::Corner& corner, const cells::Cell& cell,
+                            const std::map<std::string, double>& params, DcMode mode) {
+  const bool se = mode == DcMode::single_ended;
+  const DcNmSpec ranges = default_dc_spec(cell.bipolar() ? Device::bipolar : Device::mos);
+  const sizing::Probe pr = sizing::probe_for(cell);
+  std::string inputs;
+  for (auto& pin : cell.inputs) {
+    if (pin == pr.pin)
+      inputs += se ? se_driven_input(cell, pin, "vd") : cells::dc_driven_input(cell, pin, "vd");
+    else
+      inputs += cells::static_input(cell, pin, pr.held.count(pin) ? pr.held.at(pin) : 0);
+  }
+  // probe out_p rises with the input's P side: the inverting view reads out_n.
+  const std::string out_inv = pr.out_n, out_other = pr.out_p;
+  const double vsup = cell.bipolar() ? corner.vcc_v : corner.vdd_v;
+  const bool sf = !cell.follower_tails.empty();
+  const double vsw = params.count("vsw") ? params.at("vsw") : cell.family.vswing_v;
+  deck::Vars v = {
+      {"models", kit::model_lines(corner)},
+      {"netlist", cell.netlist},
+      {"params", cells::param_line(cell, vsup, params)},
+      {"supplies", cells::supply_lines(cell)},
+      {"inputs", inputs},
+      {"instance", cells::instance_line(cell, "XDUT")},
+      {"range_v", format_double(se ? ranges.range_se_v : ranges.range_v)},
+      {"step_v", format_double(ranges.step_v)},
+      {"level_v", format_double(vsw / (se ? 4.0 : 2.0))},
+      {"out_inv", out_inv},
+      {"vo_expr", se ? fmt::format("v({}) - $vmid_s", out_inv) : fmt::format("v({}) - v({})", out_inv, out_other)},
+      {"vo_ac", se ? fmt::format("v({})", out_inv) : fmt::format("v({}) - v({})", out_inv, out_other)},
+      // The follower's shift (book §2.4.5, eq. 7.43): its gate is the pair's internal output X.
+      {"extra_name", "sf_shift"},
+      {"extra_expr", sf ? fmt::format("v(xdut.{}) - v({})", out_inv == "z_n" ? "x_n" : "x_p", out_inv) : "0*v(vd)"},
+  };
+  CellDcNm out;
+  DcNmResult& r = out.r;
+  r.cell = cell.name;
+  r.corner = corner.name;
+  r.device = cell.bipolar() ? Device::bipolar : Device::mos;
+  r.mode = mode;
+  r.temp_c = corner.temp_c;
+  r.deck_name = fmt::format("cell_dc_transfer[{}/{}/{}]", cell.name, corner.name, se ? "se" : "diff");
+  std::string text = deck::render_file(deck::decks_dir() + "/cell_dc_transfer.sp", v);
+  auto m = engine.measure(text, r.deck_name);
+  auto get = [&](const char* k) {
+    auto it = m.find(k);
+    if (it == m.end()) throw Error(fmt::format("{}: ran, but printed no '{}'", r.deck_name, k));
+    return it->second;
+  };
+  r.vbias_v = params.count("vbn") ? params.at("vbn") : 0.0;
+  r.iss_a = get("iss");
+  r.vmid_v = get("vmid");
+  r.voh_v = get("voh");
+  r.vol_v = get("vol");
+  r.vil_v = get("vil");
+  r.vih_v = get("vih");
+  r.voh_min_v = get("voh_min");
+  r.vol_max_v = get("vol_max");
+  r.av = -get("slope0");
+  r.vswing_v = r.voh_v - r.vol_v;
+  r.nm_h_v = r.voh_min_v - r.vih_v;
+  r.nm_l_v = r.vil_v - r.vol_max_v;
+  r.nm_v = std::min(r.nm_h_v, r.nm_l_v);
+  out.av_ac = get("av_ac");
+  out.sf_shift_v = get("sf_shift");
+  if (!(r.vil_v < r.vih_v) || !(r.vswing_v > 0))
+    throw Error(fmt::format("{}: transfer curve not inverting (V_IL {} V, V_IH {} V, swing {} V)", r.deck_name, r.vil_v,
+                            r.vih_v, r.vswing_v));
+  return out;
+}
+
+}  // namespace ebcml::fit

@@ -1,0 +1,184 @@
+#include "fit/delay_sweep.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+#include <fmt/format.h>
+
+#include "cells/testbench.h"
+#include "deck/render.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::fit {
+
+namespace {
+
+constexpr double kT0 = 20e-12;   // first edge of a sequential cell's clock (initialises the state)
+constexpr double kEdge = 1e-12;  // step-like input (book §6.2.2)
+constexpr int kRetries = 2;      // window x4 each
+
+// First guess of the window: 0.69 R_D (CL + C_self) with R_D = Vswing/(2 Iss) (eq. 7.15, 6.6), C_self
+// from the pair width; generous, since a short window only costs a re-run.
+double window_guess(const DelayPoint& p) {
+  double rd = p.at.vswing_v / (2 * p.at.iss_a);
+  double c_self = 10e-15 + 3e-9 * p.w_n_m;
+  return std::max(50e-12, 12 * 0.69 * rd * (p.at.cl_f + c_self));
+}
+
+// Event times of one window of length tp (a vector of the session), as `let` lines: combinational
+// edges at t0 and t0+tp, stop at t0+2tp; sequential clock edges at t0 (state), t0+tp and t0+2tp,
+// stop at t0+2.5tp. Each half window ends with a settling check over its last tenth.
+std::string event_times(bool seq) {
+  std::string s = seq ? "let first = p_t0 + tp\nlet second = first + tp\nlet stop = second + 0.5 * tp\n"
+                        "let td1 = first - 0.25 * tp\n"
+                      : "let first = p_t0\nlet second = first + tp\nlet stop = second + tp\nlet td1 = 0.5 * p_t0\n";
+  s += "let td2 = second - 0.25 * tp\nlet tchk1 = second - 2 * p_tedge\nlet tchk1e = second - 0.1 * tp\n";
+  s += "let tchk2 = stop - 2 * p_tedge\n";
+  s += seq ? "let tchk2e = stop - 0.05 * tp\n" : "let tchk2e = stop - 0.1 * tp\n";
+  return s;
+}
+
+}  // namespace
+
+DelayArc delay_arc(const cells::Cell& c) {
+  const std::string& k = c.kind;
+  if (!c.sequential.empty()) return {c.clock, {}, false};
+  if (k == "scl_buf" || k == "scl_buf_sf") return {"A", {}, false};
+  if (k == "scl_inv") return {"A", {}, true};
+  if (k == "scl_mux2") return {"A", {{"S", 0}, {"B", 0}}, false};  // data path, select steady
+  if (k == "scl_xor2") return {"A", {{"B", 0}}, false};
+  if (k == "scl_and2") return {"A", {{"B", 1}}, false};
+  throw Error(fmt::format("{}: no delay arc for cell kind '{}'", c.netlist, k));
+}
+
+std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
+                                       const std::vector<GridPoint>& grid, double av) {
+  // Size every distinct (Iss, Vswing) once.
+  std::vector<sizing::Target> targets;
+  std::map<std::pair<double, double>, size_t> target_of;
+  for (auto& g : grid) {
+    auto key = std::make_pair(g.iss_a, g.vswing_v);
+    if (!target_of.count(key)) {
+      target_of[key] = targets.size();
+      targets.push_back({g.iss_a, g.vswing_v, av});
+    }
+  }
+  sizing::Sizer sizer(eng, corner, cell);
+  auto sized = sizer.size(targets);
+
+  std::vector<DelayPoint> pts(grid.size());
+  for (size_t i = 0; i < grid.size(); ++i) {
+    const auto& s = sized[target_of.at({grid[i].iss_a, grid[i].vswing_v})];
+    pts[i].at = grid[i];
+    pts[i].region = s.region;
+    pts[i].params = s.params;
+    pts[i].w_n_m = s.params.count("w_n") ? s.params.at("w_n") : 0.0;
+    pts[i].iss_meas_a = s.iss_a;
+  }
+
+  const DelayArc arc = delay_arc(cell);
+  const bool seq = !cell.sequential.empty();
+  std::string inputs;
+  for (auto& pin : cell.inputs) {
+    if (pin == arc.input) {
+      inputs += seq ? cells::clock_input(cell, pin, "t0", "tper", "tedge")
+                    : cells::step_input(cell, pin, "t0", "t0+tper", "tedge");
+    } else if (seq && pin == cell.data) {
+      // D changes 0.2 T after the clock fell (clear of a latch's closing) and 0.3 T before the measured
+      // rising edge (a flip-flop's master has settled: no setup pushout).
+      inputs += cells::step_input(cell, pin, "t0+0.7*tper", "t0+1.7*tper", "tedge");
+    } else {
+      inputs += cells::static_input(cell, pin, arc.held.count(pin) ? arc.held.at(pin) : 0);
+    }
+  }
+  std::string in = to_lower(arc.input);
+  // The Z/Q pair by node name; an inverter's swap is in the instance's port mapping.
+  std::string out = to_lower(cell.outputs.begin()->first);
+  deck::Vars v = {{"cell", cell.name},
+                  {"pin", arc.input},
+                  {"models", kit::model_lines(corner)},
+                  {"netlist", cell.netlist},
+                  {"params", cells::param_line(cell, sizer.supply_v())},
+                  {"supplies", cells::supply_lines(cell)},
+                  {"inputs", inputs},
+                  {"instance", cells::instance_line(cell, "XDUT")},
+                  {"out_p", out + "_p"},
+                  {"out_n", out + "_n"}};
+  spice::SweepSpec base;
+  base.name = "delay_" + cell.name + "_" + corner.name;
+  base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);
+  // Sequential: the clock rises at t0 (setting the state), t0+T and t0+2T, and Q follows D (rises,
+  // then falls). Combinational: the input rises at t0 (the operating point is the settled state
+  // before it) and falls at t0+T.
+  base.body = deck::render_file(deck::decks_dir() + "/delay_tran_point.control",
+                                {{"vin", fmt::format("v({0}_p) - v({0}_n)", in)},
+                                 {"vout", fmt::format("v({0}_p) - v({0}_n)", out)},
+                                 {"out_first", arc.inverting ? "fall" : "rise"},
+                                 {"in_second", seq ? "rise" : "fall"},
+                                 {"out_second", arc.inverting ? "rise" : "fall"},
+                                 {"times", event_times(seq)}});
+  base.outputs = {"tp_in_rise", "tp_in_fall", "v_first", "v_first_early", "v_second", "v_second_early", "tper_used"};
+
+  std::vector<double> tper(pts.size()), kwin(pts.size(), seq ? 30.0 : 16.0);
+  // A sequential cell has half a period for its clock-to-Q edge and its master's settling.
+  for (size_t i = 0; i < pts.size(); ++i) tper[i] = window_guess(pts[i]) * (seq ? 2 : 1);
+  std::vector<size_t> todo(pts.size());
+  for (size_t i = 0; i < pts.size(); ++i) todo[i] = i;
+  std::vector<std::string> last_error(pts.size());
+  for (int attempt = 0; attempt <= kRetries && !todo.empty(); ++attempt) {
+    spice::SweepSpec spec = base;
+    std::map<std::string, spice::SweepColumn> cols;
+    auto add = [&](const std::string& k, double x, bool alter) {
+      auto& c = cols[k];
+      c.name = k;
+      c.alter = alter;
+      c.values.push_back(x);
+    };
+    for (size_t i : todo) {
+      for (auto& [k, x] : pts[i].params) add(k, x, true);
+      add("cl", pts[i].at.cl_f, true);
+      add("tper", tper[i], true);
+      add("kwin", kwin[i], false);
+    }
+    for (auto& [k, c] : cols) spec.columns.push_back(c);
+    spec.columns.push_back({"tedge", true, std::vector<double>(todo.size(), kEdge)});
+    spec.columns.push_back({"t0", true, std::vector<double>(todo.size(), kT0)});
+    auto r = eng.sweep(spec);
+    std::vector<size_t> again;
+    for (size_t j = 0; j < todo.size(); ++j) {
+      size_t i = todo[j];
+      const auto& pt = r.points[j];
+      auto& d = pts[i];
+      // Settled: the output switched (past half its static level) and stopped moving (less than 1 %
+      // of the swing over the last tenth of each half window). Leakage of the off devices at tiny
+      // Iss keeps the static levels below Vswing/2, so the level alone is no test.
+      double half = d.at.vswing_v / 2, sign = arc.inverting ? -1 : 1;
+      auto settled = [&](const char* v, const char* early, double s) {
+        return s * pt.values.at(v) > 0.5 * half && std::abs(pt.values.at(v) - pt.values.at(early)) < 0.01 * d.at.vswing_v;
+      };
+      bool ok = pt.ok && settled("v_first", "v_first_early", sign) && settled("v_second", "v_second_early", -sign) &&
+                pt.values.at("tp_in_rise") > 0 && pt.values.at("tp_in_fall") > 0;
+      if (ok) {
+        d.tp_rise_s = pt.values.at("tp_in_rise");
+        d.tp_fall_s = pt.values.at("tp_in_fall");
+        d.tau_s = 0.5 * (d.tp_rise_s + d.tp_fall_s);
+        continue;
+      }
+      last_error[i] = pt.ok ? fmt::format("{}: point Iss={} Vswing={} CL={}: output not settled in a {:.3g} s window "
+                                          "(v_first {:.3g} V, v_second {:.3g} V)",
+                                          base.name, d.at.iss_a, d.at.vswing_v, d.at.cl_f, pt.values.at("tper_used"),
+                                          pt.values.at("v_first"), pt.values.at("v_second"))
+                            : pt.error;
+      tper[i] *= 4;
+      kwin[i] *= 2;
+      again.push_back(i);
+    }
+    todo = again;
+  }
+  if (!todo.empty()) throw Error(last_error[todo.front()]);
+  return pts;
+}
+
+}  // namespace ebcml::fit

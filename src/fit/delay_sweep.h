@@ -1,0 +1,44 @@
+#pragma once
+// Measured propagation delays of one cell over a grid of (Iss, Vswing, CL), each point re-sized by
+// src/sizing for the assigned Av, all points of a window length in one ngspice session (generated
+// .control loop, alterparam, one model load). tau is the 50 % differential-crossing delay for a
+// step-like input (book §6.2.2), the mean of both edges; for latches and flip-flops it is CK -> Q.
+// A point whose output did not settle inside its window is re-run with a 4x longer window, never
+// defaulted; a point that still fails is an error naming the deck.
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cells/catalog.h"
+#include "kit/corner.h"
+#include "sizing/sizer.h"
+#include "spice/engine.h"
+
+namespace ebcml::fit {
+
+struct GridPoint {
+  double iss_a = 0, vswing_v = 0, cl_f = 0;
+};
+
+struct DelayPoint {
+  GridPoint at;
+  sizing::Region region = sizing::Region::M;
+  std::map<std::string, double> params;  // the sized cell
+  double w_n_m = 0;                      // pair width (0 for the bipolar latch)
+  double iss_meas_a = 0;                 // tail current the sizing measured
+  double tp_rise_s = 0, tp_fall_s = 0;   // output edge after the input's first and second edge
+  double tau_s = 0;                      // mean of the two
+};
+
+struct DelayArc {
+  std::string input;                 // driven pin (CK for sequential cells)
+  std::map<std::string, int> held;   // other inputs
+  bool inverting = false;            // output falls when the input rises
+};
+
+DelayArc delay_arc(const cells::Cell& c);
+
+std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
+                                       const std::vector<GridPoint>& grid, double av);
+
+}  // namespace ebcml::fit

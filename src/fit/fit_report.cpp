@@ -1,0 +1,142 @@
+#include "fit/fit_report.h"
+
+#include <cmath>
+#include <filesystem>
+
+#include <fmt/format.h>
+
+#include "report/gnuplot.h"
+#include "report/histogram.h"
+#include "report/markdown.h"
+#include "util/text.h"
+
+namespace ebcml::fit {
+
+namespace {
+
+std::string num(double x, const char* f = "{:.4g}") { return std::isfinite(x) ? fmt::format(fmt::runtime(f), x) : "n/a"; }
+
+std::string coeff_row(const Coeffs& c, const Form& f) {
+  std::string s = f.wn ? fmt::format("k = {} fF/um", num(c.k * 1e9)) : fmt::format("a = {} ps*V", num(c.a * 1e12));
+  s += fmt::format(", b = {} fF*mA/V, c = {} fF", num(c.b * 1e18), num(c.c * 1e15));
+  if (f.buffered) s += fmt::format(", d = {} V", num(c.d));
+  return s;
+}
+
+}  // namespace
+
+std::string fit_report_markdown(const FitResult& r) {
+  std::string md = fmt::format("# Delay fit: {} at {}\n\n", r.cell, r.corner);
+  md += fmt::format(
+      "Written by `ebcml fit {} --corner {}`. Every number below is an ngspice measurement or a fit to them.\n"
+      "tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges{}. "
+      "Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares "
+      "on the relative error (normalised columns) to alternate region-M points; tested on the other M points and "
+      "on all of L and H. Bound: worst unseen-M error <= {} %.\n\n",
+      r.cell, r.corner, r.cell.find("latch") != std::string::npos || r.cell.find("dff") != std::string::npos
+                            ? " (CK -> Q)"
+                            : "",
+      kBoundPct);
+  md += fmt::format("Grid: Vswing {} V; CL {} fF; Iss per swing: 2 in L, 8 in M, 3 in H ({} points, {} s wall incl. "
+                    "sizing, cache {}).\n\n",
+                    fmt::join(r.swings, ", "), [&] {
+                      std::vector<std::string> c;
+                      for (double x : r.cls) c.push_back(num(x * 1e15, "{:g}"));
+                      return fmt::format("{}", fmt::join(c, ", "));
+                    }(),
+                    r.points.size(), num(r.wall_s, "{:.0f}"), "by deck hash");
+  report::Table lim{{"Vswing (V)", "I_LOW (uA), eq. 7.21", "I_HIGH (uA), eq. 7.16"}, {}, {}};
+  for (size_t k = 0; k < r.swings.size(); ++k)
+    lim.rows.push_back({num(r.swings[k], "{:g}"), num(r.limits[k].first * 1e6, "{:.3g}"), num(r.limits[k].second * 1e6, "{:.3g}")});
+  md += report::markdown_table(lim) + "\n";
+
+  md += "## Forms and errors (%, |model - ngspice| / ngspice)\n\n";
+  report::Table t{{"form", "coefficients", "fit M (n, worst)", "unseen M (n, worst, median)", "L (n, worst)",
+                   "H (n, worst)", "meets 5 %"},
+                  {},
+                  {}};
+  for (size_t k = 0; k < r.forms.size(); ++k) {
+    const auto& f = r.forms[k];
+    if (!f.ok) {
+      t.rows.push_back({f.form.name(), f.error, "", "", "", "", "no"});
+      continue;
+    }
+    std::string co;
+    for (auto& [v, c] : f.model.by_swing)
+      co += (co.empty() ? "" : "; ") + (f.form.per_swing ? fmt::format("{} V: ", v) : "") + coeff_row(c, f.form);
+    std::string name = f.form.name();
+    if (static_cast<int>(k) == r.calculator) name += " (calculator)";
+    t.rows.push_back({name, co, fmt::format("{}, {:.2f}", f.fit_m.n, f.fit_m.worst_pct),
+                      fmt::format("{}, {:.2f}, {:.2f}", f.held_m.n, f.held_m.worst_pct, f.held_m.median_pct),
+                      fmt::format("{}, {:.1f}", f.l.n, f.l.worst_pct), fmt::format("{}, {:.1f}", f.h.n, f.h.worst_pct),
+                      f.held_m.worst_pct <= kBoundPct ? "yes" : "no"});
+  }
+  md += report::markdown_table(t) + "\n";
+
+  md += fmt::format("## Derived from eq. (7.2) at Vswing = {} V (per-swing fit), checked by ngspice at CL = {} fF\n\n",
+                    r.nominal_vswing_v, num(r.cl_check_f * 1e15, "{:g}"));
+  md += fmt::format("tau_min = 0.35 a/Vsw (7.3) = {} ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = {} uA; "
+                    "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA.\n\n",
+                    num(r.tau_min_s * 1e12), num(r.iss_opt_pdp_a * 1e6), num(r.iss_opt_delay_a * 1e6),
+                    num(r.tau_target_s * 1e12), num(r.iss_target_a * 1e6));
+  report::Table d{{"check", "Iss (uA)", "model / target (ps)", "ngspice (ps)", "error (%)"}, {}, {}};
+  for (auto& c : r.checks)
+    d.rows.push_back({c.what, num(c.iss_a * 1e6), num(c.model_tau_s * 1e12), num(c.sim_tau_s * 1e12), num(c.err_pct, "{:+.2f}")});
+  md += (r.checks.empty() ? std::string("(no derived check: a or b not positive, see the coefficients)\n")
+                          : report::markdown_table(d)) +
+        "\n";
+
+  const auto& calc = r.forms.at(static_cast<size_t>(r.calculator));
+  const FormResult* book = nullptr;
+  for (auto& f : r.forms)
+    if (f.ok && !f.form.buffered && !f.form.wn && !f.form.per_swing) book = &f;
+  auto hist = [&](const FormResult& f, const char* region, const RegionError& e) {
+    return fmt::format("{} in region {} ({} points):\n```\n{}```\n", f.form.name(), region, e.n,
+                       report::text_histogram(e.errors_pct, e.worst_pct > 50 ? 10.0 : e.worst_pct > 10 ? 2.0 : 1.0));
+  };
+  md += "## Error histograms, regions L and H (%)\n\n";
+  md += hist(calc, "L", calc.l) + hist(calc, "H", calc.h);
+  if (book && book != &calc) md += hist(*book, "L", book->l) + hist(*book, "H", book->h);
+  return md;
+}
+
+void write_fit_csv(const FitResult& r, const std::string& path) {
+  std::string out = "iss_a,vswing_v,cl_f,region,w_n_m,tau_s,training";
+  for (auto& f : r.forms) out += ",err_pct_" + f.form.name();
+  out += "\n";
+  for (size_t i = 0; i < r.points.size(); ++i) {
+    const auto& p = r.points[i];
+    out += fmt::format("{},{},{},{},{},{},{}", p.at.iss_a, p.at.vswing_v, p.at.cl_f, sizing::region_name(p.region),
+                       p.w_n_m, p.tau_s, r.training[i] ? 1 : 0);
+    DelaySample s{p.at.iss_a, p.at.vswing_v, p.at.cl_f, p.w_n_m, p.tau_s};
+    for (auto& f : r.forms) out += f.ok ? fmt::format(",{:.3f}", error_pct(f.model, s)) : std::string(",");
+    out += "\n";
+  }
+  write_file_atomic(path, out);
+}
+
+std::string write_fit_report(const FitResult& r, const std::string& dir) {
+  std::filesystem::create_directories(dir);
+  std::string path = dir + "/" + r.cell + ".md";
+  write_file_atomic(path, fit_report_markdown(r));
+  if (report::gnuplot_available()) {
+    std::filesystem::create_directories(dir + "/png");
+    const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
+    report::Series sim{"ngspice", {}, {}, "points"}, mod{f.form.name(), {}, {}, "points"};
+    report::Series err{"error %", {}, {}, "points"};
+    for (auto& p : r.points) {
+      DelaySample s{p.at.iss_a, p.at.vswing_v, p.at.cl_f, p.w_n_m, p.tau_s};
+      sim.x.push_back(p.at.iss_a * 1e6);
+      sim.y.push_back(p.tau_s * 1e12);
+      mod.x.push_back(p.at.iss_a * 1e6);
+      mod.y.push_back(f.model.tau(s) * 1e12);
+      err.x.push_back(p.at.iss_a * 1e6);
+      err.y.push_back(error_pct(f.model, s));
+    }
+    report::plot_png({dir + "/png/" + r.cell + "_delay.png", r.cell + ": delay vs Iss", "Iss (uA)", "tau (ps)", {sim, mod}});
+    report::plot_png({dir + "/png/" + r.cell + "_error.png", r.cell + ": model error vs Iss", "Iss (uA)", "error (%)", {err}});
+  }
+  return path;
+}
+
+}  // namespace ebcml::fit

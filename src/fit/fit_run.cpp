@@ -1,0 +1,194 @@
+#include "fit/fit_run.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "sizing/sizer.h"
+#include "util/error.h"
+
+namespace ebcml::fit {
+
+namespace {
+
+std::vector<double> log_space(double a, double b, int n) {
+  std::vector<double> v;
+  for (int i = 0; i < n; ++i) v.push_back(a * std::pow(b / a, n == 1 ? 0.0 : static_cast<double>(i) / (n - 1)));
+  return v;
+}
+
+RegionError summarize(std::vector<double> e) {
+  RegionError r;
+  r.n = static_cast<int>(e.size());
+  r.errors_pct = e;
+  if (e.empty()) return r;
+  for (double x : e) r.worst_pct = std::max(r.worst_pct, std::abs(x));
+  std::vector<double> a;
+  for (double x : e) a.push_back(std::abs(x));
+  std::sort(a.begin(), a.end());
+  r.median_pct = a.size() % 2 ? a[a.size() / 2] : 0.5 * (a[a.size() / 2 - 1] + a[a.size() / 2]);
+  return r;
+}
+
+DelaySample sample_of(const DelayPoint& p) {
+  return {p.at.iss_a, p.at.vswing_v, p.at.cl_f, p.w_n_m, p.tau_s};
+}
+
+}  // namespace
+
+FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell) {
+  auto t0 = std::chrono::steady_clock::now();
+  FitResult r;
+  r.cell = cell.name;
+  r.corner = corner.name;
+  r.nominal_vswing_v = cell.family.vswing_v;
+  r.av = cell.family.av;
+  r.cl_check_f = 10e-15;
+  const double v0 = r.nominal_vswing_v;
+  r.swings = {v0 - 0.1, v0, v0 + 0.1};
+  r.cls = {0.0, 5e-15, 15e-15, 40e-15};
+
+  // Grid: per swing, two Iss in L, eight in M (log spaced between I_LOW and I_HIGH), three in H
+  // (from 1.5 I_HIGH up to 30 I_HIGH or 3 mA).
+  // The bipolar latch has no I_LOW (its gain is fixed by the swing, eq. 2.10): eight values from
+  // 0.1 mA to 2.5 mA (npn13G2 Nx=1 stays below its 3 mA model limit), region M by convention.
+  sizing::Sizer sizer(eng, corner, cell);
+  std::vector<GridPoint> grid;
+  std::vector<sizing::Limits> lims;
+  if (!cell.bipolar()) lims = sizer.limits(r.swings, r.av);
+  for (size_t s = 0; s < r.swings.size(); ++s) {
+    double v = r.swings[s];
+    std::vector<double> iss;
+    if (cell.bipolar()) {
+      r.limits.push_back({0, 0});
+      iss = log_space(0.1e-3, 2.5e-3, 8);
+    } else {
+      const auto& lim = lims[s];
+      r.limits.push_back({lim.i_low_a, lim.i_high_a});
+      for (double k : {0.25, 0.5}) iss.push_back(lim.i_low_a * k);
+      for (double x : log_space(lim.i_low_a * 1.05, lim.i_high_a * 0.95, 8)) iss.push_back(x);
+      for (double x : log_space(lim.i_high_a * 1.5, std::min(3e-3, lim.i_high_a * 30), 3)) iss.push_back(x);
+    }
+    for (double i : iss)
+      for (double cl : r.cls) grid.push_back({i, v, cl});
+  }
+  r.points = measure_delays(eng, corner, cell, grid, r.av);
+  if (cell.bipolar())
+    for (auto& p : r.points) p.region = sizing::Region::M;
+
+  // Training set: every other M point along Iss for each (Vswing, CL); the rest is held out.
+  r.training.assign(r.points.size(), false);
+  for (double v : r.swings) {
+    for (double cl : r.cls) {
+      std::vector<size_t> m;
+      for (size_t i = 0; i < r.points.size(); ++i) {
+        const auto& p = r.points[i];
+        if (p.at.vswing_v == v && p.at.cl_f == cl && p.region == sizing::Region::M) m.push_back(i);
+      }
+      std::sort(m.begin(), m.end(), [&](size_t a, size_t b) { return r.points[a].at.iss_a < r.points[b].at.iss_a; });
+      for (size_t k = 0; k < m.size(); k += 2) r.training[m[k]] = true;
+    }
+  }
+  std::vector<DelaySample> train;
+  for (size_t i = 0; i < r.points.size(); ++i)
+    if (r.training[i]) train.push_back(sample_of(r.points[i]));
+
+  // Simplest first: the book's own form, then one change at a time. The buffered form (eq. 7.42)
+  // only for the source-follower cell; the W_n term only where a MOS pair is sized (eq. 7.23b).
+  std::vector<Form> forms;
+  for (bool buffered : {false, true}) {
+    if (buffered && cell.kind != "scl_buf_sf") continue;
+    for (bool wn : {false, true}) {
+      if (wn && cell.bipolar()) continue;
+      for (bool per : {false, true}) forms.push_back({buffered, wn, per});
+    }
+  }
+  for (const Form& f : forms) {
+    FormResult fr;
+    fr.form = f;
+    try {
+      fr.model = fit_delay(f, train);
+      fr.ok = true;
+    } catch (const Error& e) {
+      fr.error = e.what();
+      r.forms.push_back(fr);
+      continue;
+    }
+    std::vector<double> em_fit, em_held, el, eh;
+    for (size_t i = 0; i < r.points.size(); ++i) {
+      double e = error_pct(fr.model, sample_of(r.points[i]));
+      switch (r.points[i].region) {
+        case sizing::Region::L: el.push_back(e); break;
+        case sizing::Region::H: eh.push_back(e); break;
+        case sizing::Region::M: (r.training[i] ? em_fit : em_held).push_back(e); break;
+      }
+    }
+    fr.fit_m = summarize(em_fit);
+    fr.held_m = summarize(em_held);
+    fr.l = summarize(el);
+    fr.h = summarize(eh);
+    r.forms.push_back(fr);
+  }
+  // The calculator: the first form, in the order above (the book's own first), that meets the
+  // bound on unseen M points; if none does, the best one, and the result says so.
+  for (size_t k = 0; k < r.forms.size(); ++k) {
+    if (r.forms[k].ok && r.forms[k].held_m.worst_pct <= kBoundPct) {
+      r.calculator = static_cast<int>(k);
+      r.meets_bound = true;
+      break;
+    }
+  }
+  if (r.calculator < 0) {
+    for (size_t k = 0; k < r.forms.size(); ++k)
+      if (r.forms[k].ok && (r.calculator < 0 || r.forms[k].held_m.worst_pct < r.forms[r.calculator].held_m.worst_pct))
+        r.calculator = static_cast<int>(k);
+  }
+  if (r.calculator < 0) throw Error(fmt::format("{}: no delay form could be fitted", cell.netlist));
+
+  // Derivations use eq. 7.2's (a, b, c) at the nominal swing (the per-swing fit), where the book's
+  // form is exact in its own terms; each derived bias is checked by one ngspice run at CL = 10 fF.
+  for (auto& fr : r.forms)
+    if (fr.ok && !fr.form.buffered && !fr.form.wn && fr.form.per_swing) r.derived_from = fr.model.coeffs_for(v0);
+  const Coeffs& c = r.derived_from;
+  r.tau_min_s = tau_min_s(c, v0);
+  r.iss_opt_pdp_a = iss_opt_pdp_a(c, v0);
+  r.iss_opt_delay_a = iss_opt_delay_a(c, v0, r.cl_check_f);
+  r.tau_target_s = 3 * r.tau_min_s;  // a target halfway between the high-speed point (2 tau_min) and slow
+  r.iss_target_a = iss_for_delay_a(c, v0, r.cl_check_f, r.tau_target_s);
+  DelayModel book;
+  book.by_swing[0.0] = c;
+  std::vector<GridPoint> checks;
+  std::vector<DerivedCheck> dc;
+  auto add_check = [&](const std::string& what, double iss, double expect) {
+    if (!std::isfinite(iss) || iss <= 0 || !std::isfinite(expect)) return;
+    checks.push_back({iss, v0, r.cl_check_f});
+    dc.push_back({what, iss, expect, 0, 0});
+  };
+  add_check("Iss_opt_delay (7.10): delay 2 tau_min (7.9)", r.iss_opt_delay_a, 2 * r.tau_min_s);
+  add_check("Iss_opt_PDP (7.5)", r.iss_opt_pdp_a, book.tau({r.iss_opt_pdp_a, v0, r.cl_check_f, 0, 0}));
+  add_check("Iss for target 3 tau_min (7.7)", r.iss_target_a, r.tau_target_s);
+  r.target_err_pct = std::nan("");
+  if (!checks.empty()) {
+    auto sim = measure_delays(eng, corner, cell, checks, r.av);
+    for (size_t k = 0; k < dc.size(); ++k) {
+      dc[k].sim_tau_s = sim[k].tau_s;
+      dc[k].err_pct = 100 * (dc[k].model_tau_s - sim[k].tau_s) / sim[k].tau_s;
+    }
+    if (dc.back().what.rfind("Iss for target", 0) == 0) r.target_err_pct = dc.back().err_pct;
+  }
+  r.checks = dc;
+  r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return r;
+}
+
+std::string result_line(const FitResult& r) {
+  const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
+  return fmt::format("RESULT cell={} model={} m_worst_pct={:.2f} m_n={} l_worst_pct={:.2f} h_worst_pct={:.2f} "
+                     "target_err_pct={:.2f}",
+                     r.cell, f.form.name(), f.held_m.worst_pct, f.held_m.n, f.l.worst_pct, f.h.worst_pct,
+                     r.target_err_pct);
+}
+
+}  // namespace ebcml::fit

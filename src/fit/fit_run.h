@@ -1,0 +1,63 @@
+#pragma once
+// Use case 1 for one cell: plan the (Iss, Vswing, CL) grid over regions L, M and H of the sizing,
+// measure every point with ngspice, fit the delay forms on alternate M points, test them on the
+// held-out M points and on all of L and H, pick the calculator form that meets the bound, and check
+// what the book derives from the fit (eq. 7.3, 7.5, 7.7) by direct ngspice runs.
+#include <string>
+#include <vector>
+
+#include "cells/catalog.h"
+#include "fit/delay_sweep.h"
+#include "fit/scl_delay.h"
+#include "kit/corner.h"
+#include "spice/engine.h"
+
+namespace ebcml::fit {
+
+inline constexpr double kBoundPct = 5.0;  // acceptance: worst held-out error in region M
+
+struct RegionError {
+  int n = 0;
+  double worst_pct = 0, median_pct = 0;
+  std::vector<double> errors_pct;
+};
+
+struct FormResult {
+  Form form;
+  bool ok = false;  // fitted (enough samples, full rank)
+  std::string error;
+  DelayModel model;
+  RegionError fit_m, held_m, l, h;  // fit: training residual; held: unseen M points
+};
+
+struct DerivedCheck {
+  std::string what;        // tau_min (7.3) via Iss_opt_delay (7.10), Iss_opt_PDP (7.5), Iss for target (7.7)
+  double iss_a = 0;        // the derived bias
+  double model_tau_s = 0;  // what the model (or the target) says at that bias
+  double sim_tau_s = 0;    // ngspice
+  double err_pct = 0;
+};
+
+struct FitResult {
+  std::string cell, corner;
+  double nominal_vswing_v = 0, av = 0, cl_check_f = 0;
+  std::vector<double> swings, cls;
+  std::vector<std::pair<double, double>> limits;  // per swing: I_LOW, I_HIGH
+  std::vector<DelayPoint> points;
+  std::vector<bool> training;  // per point
+  std::vector<FormResult> forms;
+  int calculator = -1;  // index into forms: the first that meets the bound (or the best one)
+  bool meets_bound = false;
+  Coeffs derived_from;        // (a, b, c) the derivations use: eq. 7.2 at the nominal swing
+  double tau_min_s = 0, iss_opt_pdp_a = 0, iss_opt_delay_a = 0, tau_target_s = 0, iss_target_a = 0;
+  std::vector<DerivedCheck> checks;
+  double target_err_pct = 0;
+  double wall_s = 0;
+};
+
+FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell);
+
+// "RESULT cell=... model=... m_worst_pct=... m_n=... l_worst_pct=... h_worst_pct=... target_err_pct=..."
+std::string result_line(const FitResult& r);
+
+}  // namespace ebcml::fit

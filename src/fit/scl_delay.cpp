@@ -1,0 +1,141 @@
+#include "fit/scl_delay.h"
+
+#include <cmath>
+#include <limits>
+#include <set>
+
+#include <Eigen/Dense>
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+namespace ebcml::fit {
+
+namespace {
+
+constexpr double kK = 0.35;  // eq. (7.2): 0.69 R_D with R_D = Vswing/(2 Iss) (eq. 7.15)
+
+// tau = offset + sum_j theta_j col_j; theta = (a or k, b, c[, d]).
+struct Row {
+  double offset = 0;
+  std::vector<double> cols;
+};
+
+Row row_of(const Form& f, const DelaySample& s) {
+  const double v = s.vswing_v, i = s.iss_a;
+  Row r;
+  r.cols = {f.wn ? kK * v * s.w_n_m / i : kK / v, kK * v * v / (i * i), kK * v / i};
+  if (f.buffered) {
+    r.cols.push_back(s.cl_f / i);
+  } else {
+    r.offset = kK * v * s.cl_f / i;
+  }
+  return r;
+}
+
+std::vector<double> theta_of(const Form& f, const Coeffs& c) {
+  std::vector<double> th = {f.wn ? c.k : c.a, c.b, c.c};
+  if (f.buffered) th.push_back(c.d);
+  return th;
+}
+
+Coeffs coeffs_from(const Form& f, const Eigen::VectorXd& th) {
+  Coeffs c;
+  (f.wn ? c.k : c.a) = th[0];
+  c.b = th[1];
+  c.c = th[2];
+  if (f.buffered) c.d = th[3];
+  return c;
+}
+
+// Least squares on the relative error: rows divided by the measured tau, columns scaled to unit
+// norm (their natural sizes differ by many decades; unscaled, the CL/Iss column of eq. 7.42 is lost
+// to round-off).
+Coeffs solve(const Form& f, const std::vector<const DelaySample*>& ss) {
+  const size_t n = ss.size();
+  const size_t m = row_of(f, *ss.front()).cols.size();
+  if (n < m) throw Error(fmt::format("fit {}: {} samples for {} coefficients", f.name(), n, m));
+  Eigen::MatrixXd A(n, m);
+  Eigen::VectorXd y(n);
+  for (size_t r = 0; r < n; ++r) {
+    Row row = row_of(f, *ss[r]);
+    for (size_t j = 0; j < m; ++j) A(r, j) = row.cols[j] / ss[r]->tau_s;
+    y(r) = 1.0 - row.offset / ss[r]->tau_s;
+  }
+  Eigen::VectorXd scale = A.colwise().norm().transpose();
+  for (size_t j = 0; j < m; ++j) {
+    if (scale(j) == 0) throw Error(fmt::format("fit {}: column {} is all zero", f.name(), j));
+    A.col(j) /= scale(j);
+  }
+  Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(A);
+  if (qr.rank() < static_cast<Eigen::Index>(m))
+    throw Error(fmt::format("fit {}: rank {} < {} (the grid does not separate the terms)", f.name(), qr.rank(), m));
+  Eigen::VectorXd th = qr.solve(y).cwiseQuotient(scale);
+  return coeffs_from(f, th);
+}
+
+}  // namespace
+
+std::string Form::name() const {
+  return std::string(buffered ? "eq7.42" : "eq7.2") + (wn ? "-wn" : "") + (per_swing ? "-per-swing" : "");
+}
+
+const Coeffs& DelayModel::coeffs_for(double vswing_v) const {
+  if (!form.per_swing) return by_swing.begin()->second;
+  for (auto& [v, c] : by_swing)
+    if (std::abs(v - vswing_v) < 1e-9) return c;
+  throw Error(fmt::format("model {}: no coefficients for Vswing = {} V", form.name(), vswing_v));
+}
+
+double DelayModel::tau(const DelaySample& s) const {
+  Row r = row_of(form, s);
+  std::vector<double> th = theta_of(form, coeffs_for(s.vswing_v));
+  double t = r.offset;
+  for (size_t j = 0; j < th.size(); ++j) t += th[j] * r.cols[j];
+  return t;
+}
+
+DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) {
+  if (samples.empty()) throw Error(fmt::format("fit {}: no samples", form.name()));
+  DelayModel m;
+  m.form = form;
+  if (form.per_swing) {
+    std::set<double> swings;
+    for (auto& s : samples) swings.insert(s.vswing_v);
+    for (double v : swings) {
+      std::vector<const DelaySample*> ss;
+      for (auto& s : samples)
+        if (s.vswing_v == v) ss.push_back(&s);
+      m.by_swing[v] = solve(form, ss);
+    }
+  } else {
+    std::vector<const DelaySample*> ss;
+    for (auto& s : samples) ss.push_back(&s);
+    m.by_swing[0.0] = solve(form, ss);
+  }
+  return m;
+}
+
+double error_pct(const DelayModel& m, const DelaySample& s) { return 100.0 * (m.tau(s) - s.tau_s) / s.tau_s; }
+
+double tau_min_s(const Coeffs& c, double v) { return kK * c.a / v; }
+
+double iss_opt_pdp_a(const Coeffs& c, double v) {
+  if (c.a <= 0 || c.b <= 0) return std::numeric_limits<double>::quiet_NaN();
+  return std::sqrt(c.b / c.a) * std::pow(v, 1.5);
+}
+
+double iss_opt_delay_a(const Coeffs& c, double v, double cl) {
+  if (c.a <= 0 || c.c + cl <= 0) return std::numeric_limits<double>::quiet_NaN();
+  return (c.c + cl) / (2 * c.a) * v * v * (1 + std::sqrt(1 + 4 * c.a * c.b / ((c.c + cl) * v)));
+}
+
+double iss_for_delay_a(const Coeffs& c, double v, double cl, double tau) {
+  // eq. (7.7): the positive root of (tau - tau_min) Iss^2 - 0.35 V (c+CL) Iss - 0.35 b V^2 = 0;
+  // the book rounds 0.35/2 to 0.17 and 4/0.35 to 11.4.
+  double dt = tau - tau_min_s(c, v);
+  if (dt <= 0 || c.c + cl <= 0) return std::numeric_limits<double>::quiet_NaN();
+  return 0.5 * kK * v * (c.c + cl) / dt * (1 + std::sqrt(1 + 4 / kK * c.b * dt / ((c.c + cl) * (c.c + cl))));
+}
+
+}  // namespace ebcml::fit

@@ -1,0 +1,40 @@
+#pragma once
+// Shared by the characterisation tests: an engine on a fresh cache (every test runs ngspice), the
+// tt corner's deck variables, and kit cells as CellSpecs.
+#include <memory>
+#include <string>
+
+#include "char/cell_spec.h"
+#include "char/char_options.h"
+#include "char/kit_cell_spec.h"
+#include "spice/engine.h"
+#include "test_support.h"
+
+namespace ebcml::test {
+
+inline const liberty::LibertyFile& kit_lib() {
+  static auto f = liberty::LibertyFile::read(kit::find_kit().stdcell_lib_dir() + "/sg13g2_stdcell_typ_1p20V_25C.lib");
+  return f;
+}
+
+inline chr::CellSpec kit_cell(const std::string& name) {
+  return chr::kit_cell_spec(kit::find_kit().stdcell_spice(), kit_lib(), name, tt_corner().vdd_v);
+}
+
+inline std::unique_ptr<spice::Engine> fresh_engine(const std::string& tag) {
+  spice::RunOptions opt;
+  opt.work_root = fresh_dir(tag + "-work");
+  opt.timeout_s = 300;
+  return std::make_unique<spice::Engine>(kit::find_kit(), cache::Cache(fresh_dir(tag + "-cache")), opt);
+}
+
+inline chr::CharOptions tt_options() {
+  chr::CharOptions o;
+  const auto& c = tt_corner();
+  o.corner_vars = {{"models", kit::model_lines(c)}, {"vdd", "1.2"}, {"vcc", "2.5"}, {"temp_c", "25"},
+                   {"corner", c.name},              {"cells_dir", deck::project_dir() + "/cells"}};
+  o.jobs = 2;
+  return o;
+}
+
+}  // namespace ebcml::test
