@@ -12,3 +12,4 @@
 {{instance}}
 CLP {{out_p}} 0 {cl}
 CLN {{out_n}} 0 {cl}
+{{playback}}

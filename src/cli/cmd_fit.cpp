@@ -56,6 +56,10 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
     }
     fmt::print("{} cell(s) in {:.0f} s wall with {} jobs, {} ngspice runs\n", results.size(), wall, ctx.jobs,
                ctx.engine->runs());
+    if (results.size() > 1) {
+      std::string path = fit::write_fit_summary(results, dir, wall, ctx.jobs, ctx.engine->runs(), corner.name);
+      fmt::print("summary {}\n", path);
+    }
     for (auto& r : results) fmt::print("{}\n", fit::result_line(r));
     for (auto& r : results)
       if (!r.meets_bound) throw Error(fmt::format("{}: no delay form meets the {} % bound on unseen region-M points",

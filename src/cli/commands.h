@@ -14,5 +14,6 @@ void add_libcheck(CLI::App& app, GlobalOptions& g);
 void add_size(CLI::App& app, GlobalOptions& g);
 void add_static_levels(CLI::App& app, GlobalOptions& g);
 void add_fit(CLI::App& app, GlobalOptions& g);
+void add_playback(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

@@ -22,11 +22,13 @@ int main(int argc, char** argv) {
   ebcml::cli::add_size(app, g);
   ebcml::cli::add_static_levels(app, g);
   ebcml::cli::add_fit(app, g);
+  ebcml::cli::add_playback(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {
     return app.exit(e);
   } catch (const ebcml::Error& e) {
+    std::fflush(stdout);  // what was measured stays in front of the error
     std::fprintf(stderr, "ebcml: %s\n", e.what());
     return 1;
   } catch (const std::exception& e) {

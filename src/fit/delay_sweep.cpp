@@ -27,6 +27,15 @@ double window_guess(const DelayPoint& p) {
   return std::max(50e-12, 12 * 0.69 * rd * (p.at.cl_f + c_self));
 }
 
+// The delay model under playback: an instance driven by the same input pair as the cell, its own
+// outputs, the point's Iss, Vswing, CL and (MOS) pair width as parameters.
+std::string playback_lines(const std::string& in, const std::string& model_file, bool mos) {
+  return fmt::format(
+      "* the delay model, played back on the same input\n.include {}\n.param iss=1\n"
+      "XMODEL {}_p {}_n mout_p mout_n delay_model iss={{iss}} vsw={{vsw}} cl={{cl}} wn={{{}}}\n",
+      model_file, in, in, mos ? "w_n" : "0");
+}
+
 // Event times of one window of length tp (a vector of the session), as `let` lines: combinational
 // edges at t0 and t0+tp, stop at t0+2tp; sequential clock edges at t0 (state), t0+tp and t0+2tp,
 // stop at t0+2.5tp. Each half window ends with a settling check over its last tenth.
@@ -54,7 +63,8 @@ DelayArc delay_arc(const cells::Cell& c) {
 }
 
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
-                                       const std::vector<GridPoint>& grid, double av) {
+                                       const std::vector<GridPoint>& grid, double av,
+                                       const std::string& model_subckt) {
   // Size every distinct (Iss, Vswing) once.
   std::vector<sizing::Target> targets;
   std::map<std::pair<double, double>, size_t> target_of;
@@ -105,7 +115,8 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                   {"inputs", inputs},
                   {"instance", cells::instance_line(cell, "XDUT")},
                   {"out_p", out + "_p"},
-                  {"out_n", out + "_n"}};
+                  {"out_n", out + "_n"},
+                  {"playback", model_subckt.empty() ? "" : playback_lines(in, model_subckt, !cell.bipolar())}};
   spice::SweepSpec base;
   base.name = "delay_" + cell.name + "_" + corner.name;
   base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);
@@ -118,8 +129,18 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                                  {"out_first", arc.inverting ? "fall" : "rise"},
                                  {"in_second", seq ? "rise" : "fall"},
                                  {"out_second", arc.inverting ? "rise" : "fall"},
-                                 {"times", event_times(seq)}});
+                                 {"times", event_times(seq)},
+                                 {"playback_meas",
+                                  model_subckt.empty()
+                                      ? ""
+                                      : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"
+                                                    "meas tran m_rise trig vin val=0 td=$&td1 rise=1 targ vmod val=0 "
+                                                    "td=$&td1 rise=1\n"
+                                                    "meas tran m_fall trig vin val=0 td=$&td2 {0}=1 targ vmod val=0 "
+                                                    "td=$&td2 {0}=1\n",
+                                                    seq ? "rise" : "fall")}});
   base.outputs = {"tp_in_rise", "tp_in_fall", "v_first", "v_first_early", "v_second", "v_second_early", "tper_used"};
+  if (!model_subckt.empty()) base.outputs.insert(base.outputs.end(), {"m_rise", "m_fall"});
 
   std::vector<double> tper(pts.size()), kwin(pts.size(), seq ? 30.0 : 16.0);
   // A sequential cell has half a period for its clock-to-Q edge and its master's settling.
@@ -141,6 +162,10 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
       add("cl", pts[i].at.cl_f, true);
       add("tper", tper[i], true);
       add("kwin", kwin[i], false);
+      // A fifteenth of the delay resolves a cell's smooth edge; the played-back delay element passes
+      // the 1 ps input step through unsmoothed, read to half a step: 1/200 keeps that under 0.3 %.
+      add("kstep", model_subckt.empty() ? 15.0 : 200.0, false);
+      if (!model_subckt.empty()) add("iss", pts[i].at.iss_a, true);
     }
     for (auto& [k, c] : cols) spec.columns.push_back(c);
     spec.columns.push_back({"tedge", true, std::vector<double>(todo.size(), kEdge)});
@@ -164,6 +189,7 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
         d.tp_rise_s = pt.values.at("tp_in_rise");
         d.tp_fall_s = pt.values.at("tp_in_fall");
         d.tau_s = 0.5 * (d.tp_rise_s + d.tp_fall_s);
+        if (!model_subckt.empty()) d.model_tau_s = 0.5 * (pt.values.at("m_rise") + pt.values.at("m_fall"));
         continue;
       }
       last_error[i] = pt.ok ? fmt::format("{}: point Iss={} Vswing={} CL={}: output not settled in a {:.3g} s window "

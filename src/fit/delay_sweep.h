@@ -28,6 +28,7 @@ struct DelayPoint {
   double iss_meas_a = 0;                 // tail current the sizing measured
   double tp_rise_s = 0, tp_fall_s = 0;   // output edge after the input's first and second edge
   double tau_s = 0;                      // mean of the two
+  double model_tau_s = 0;                // playback: the delay model's element in the same run
 };
 
 struct DelayArc {
@@ -38,7 +39,11 @@ struct DelayArc {
 
 DelayArc delay_arc(const cells::Cell& c);
 
+// model_subckt: optional file with `.subckt delay_model in_p in_n out_p out_n iss= vsw= cl= wn=`
+// (a delay model played back in ngspice): driven by the same input, its delay is measured in the
+// same run.
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
-                                       const std::vector<GridPoint>& grid, double av);
+                                       const std::vector<GridPoint>& grid, double av,
+                                       const std::string& model_subckt = "");
 
 }  // namespace ebcml::fit

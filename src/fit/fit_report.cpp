@@ -73,8 +73,10 @@ std::string fit_report_markdown(const FitResult& r) {
   }
   md += report::markdown_table(t) + "\n";
 
-  md += fmt::format("## Derived from eq. (7.2) at Vswing = {} V (per-swing fit), checked by ngspice at CL = {} fF\n\n",
-                    r.nominal_vswing_v, num(r.cl_check_f * 1e15, "{:g}"));
+  const bool buffered = r.cell.find("_sf_") != std::string::npos;
+  md += fmt::format("## Derived from eq. ({}) at Vswing = {} V (per-swing fit), checked by ngspice at CL = {} fF\n\n",
+                    buffered ? "7.42; CL enters eq. 7.2's formulas as d CL/(0.35 Vsw)" : "7.2", r.nominal_vswing_v,
+                    num(r.cl_check_f * 1e15, "{:g}"));
   md += fmt::format("tau_min = 0.35 a/Vsw (7.3) = {} ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = {} uA; "
                     "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA.\n\n",
                     num(r.tau_min_s * 1e12), num(r.iss_opt_pdp_a * 1e6), num(r.iss_opt_delay_a * 1e6),
@@ -98,6 +100,31 @@ std::string fit_report_markdown(const FitResult& r) {
   md += hist(calc, "L", calc.l) + hist(calc, "H", calc.h);
   if (book && book != &calc) md += hist(*book, "L", book->l) + hist(*book, "H", book->h);
   return md;
+}
+
+std::string write_fit_summary(const std::vector<FitResult>& rs, const std::string& dir, double wall_s, int jobs,
+                              int runs, const std::string& corner) {
+  std::string md = fmt::format("# Delay fits at {}\n\nWritten by `ebcml fit` ({} cells, {:.0f} s wall with {} parallel "
+                               "ngspice jobs, {} ngspice sessions run; points already in the cache are not re-run). "
+                               "Unseen-M worst is the acceptance (<= {} %); L and H are extrapolations, reported.\n\n",
+                               corner, rs.size(), wall_s, jobs, runs, kBoundPct);
+  report::Table t{{"cell", "calculator form", "unseen M worst %", "n", "L worst %", "H worst %", "eq7.2 unseen M worst %",
+                   "target error %", "meets 5 %"},
+                  {},
+                  {}};
+  for (auto& r : rs) {
+    const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
+    double book = std::nan("");
+    for (auto& g : r.forms)
+      if (g.ok && !g.form.buffered && !g.form.wn && !g.form.per_swing) book = g.held_m.worst_pct;
+    t.rows.push_back({fmt::format("[{0}]({0}.md)", r.cell), f.form.name(), num(f.held_m.worst_pct, "{:.2f}"),
+                      std::to_string(f.held_m.n), num(f.l.worst_pct, "{:.1f}"), num(f.h.worst_pct, "{:.1f}"),
+                      num(book, "{:.1f}"), num(r.target_err_pct, "{:+.2f}"), r.meets_bound ? "yes" : "NO"});
+  }
+  md += report::markdown_table(t);
+  std::string path = dir + "/summary.md";
+  write_file_atomic(path, md);
+  return path;
 }
 
 void write_fit_csv(const FitResult& r, const std::string& path) {

@@ -131,15 +131,18 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
     fr.h = summarize(eh);
     r.forms.push_back(fr);
   }
-  // The calculator: the first form, in the order above (the book's own first), that meets the
-  // bound on unseen M points; if none does, the best one, and the result says so.
+  // The calculator: of the forms that meet the bound on unseen M points, the one with the smallest
+  // worst error over M and H together (H is where fast cells are biased; a form that only
+  // interpolates M is a poor calculator there); if none meets the bound, the best on M, and the
+  // result says so.
+  auto worst_mh = [](const FormResult& f) { return std::max(f.held_m.worst_pct, f.h.worst_pct); };
   for (size_t k = 0; k < r.forms.size(); ++k) {
-    if (r.forms[k].ok && r.forms[k].held_m.worst_pct <= kBoundPct) {
+    const auto& f = r.forms[k];
+    if (!f.ok || f.held_m.worst_pct > kBoundPct) continue;
+    if (r.calculator < 0 || worst_mh(f) < worst_mh(r.forms[static_cast<size_t>(r.calculator)]))
       r.calculator = static_cast<int>(k);
-      r.meets_bound = true;
-      break;
-    }
   }
+  r.meets_bound = r.calculator >= 0;
   if (r.calculator < 0) {
     for (size_t k = 0; k < r.forms.size(); ++k)
       if (r.forms[k].ok && (r.calculator < 0 || r.forms[k].held_m.worst_pct < r.forms[r.calculator].held_m.worst_pct))
@@ -147,17 +150,22 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
   }
   if (r.calculator < 0) throw Error(fmt::format("{}: no delay form could be fitted", cell.netlist));
 
-  // Derivations use eq. 7.2's (a, b, c) at the nominal swing (the per-swing fit), where the book's
-  // form is exact in its own terms; each derived bias is checked by one ngspice run at CL = 10 fF.
+  // Derivations use the book's (a, b, c) at the nominal swing (the per-swing fit, where eq. 7.2 is
+  // exact in its own terms; for the follower buffer eq. 7.42's, whose CL enters as d CL/Iss, i.e. as
+  // an effective load d CL/(0.35 Vsw) in eq. 7.2's terms). Each derived bias is checked by one
+  // ngspice run at CL = 10 fF.
+  const bool buffered = cell.kind == "scl_buf_sf";
   for (auto& fr : r.forms)
-    if (fr.ok && !fr.form.buffered && !fr.form.wn && fr.form.per_swing) r.derived_from = fr.model.coeffs_for(v0);
+    if (fr.ok && fr.form.buffered == buffered && !fr.form.wn && fr.form.per_swing) r.derived_from = fr.model.coeffs_for(v0);
   const Coeffs& c = r.derived_from;
+  r.cl_eff_f = buffered ? c.d * r.cl_check_f / (0.35 * v0) : r.cl_check_f;
   r.tau_min_s = tau_min_s(c, v0);
   r.iss_opt_pdp_a = iss_opt_pdp_a(c, v0);
-  r.iss_opt_delay_a = iss_opt_delay_a(c, v0, r.cl_check_f);
+  r.iss_opt_delay_a = iss_opt_delay_a(c, v0, r.cl_eff_f);
   r.tau_target_s = 3 * r.tau_min_s;  // a target halfway between the high-speed point (2 tau_min) and slow
-  r.iss_target_a = iss_for_delay_a(c, v0, r.cl_check_f, r.tau_target_s);
+  r.iss_target_a = iss_for_delay_a(c, v0, r.cl_eff_f, r.tau_target_s);
   DelayModel book;
+  book.form.buffered = buffered;
   book.by_swing[0.0] = c;
   std::vector<GridPoint> checks;
   std::vector<DerivedCheck> dc;

@@ -41,12 +41,13 @@ struct DerivedCheck {
 struct FitResult {
   std::string cell, corner;
   double nominal_vswing_v = 0, av = 0, cl_check_f = 0;
+  double cl_eff_f = 0;  // the check load in eq. 7.2's terms (eq. 7.42: d CL / (0.35 Vsw))
   std::vector<double> swings, cls;
   std::vector<std::pair<double, double>> limits;  // per swing: I_LOW, I_HIGH
   std::vector<DelayPoint> points;
   std::vector<bool> training;  // per point
   std::vector<FormResult> forms;
-  int calculator = -1;  // index into forms: the first that meets the bound (or the best one)
+  int calculator = -1;  // index into forms: meets the bound with the least M-and-H error (or the best on M)
   bool meets_bound = false;
   Coeffs derived_from;        // (a, b, c) the derivations use: eq. 7.2 at the nominal swing
   double tau_min_s = 0, iss_opt_pdp_a = 0, iss_opt_delay_a = 0, tau_target_s = 0, iss_target_a = 0;

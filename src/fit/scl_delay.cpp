@@ -116,6 +116,22 @@ DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) 
   return m;
 }
 
+std::string spice_expression(const DelayModel& m) {
+  auto one = [&](const Coeffs& c) {
+    std::string first = m.form.wn ? fmt::format("{:.9g}*0.35*vsw*wn/iss", c.k) : fmt::format("{:.9g}*0.35/vsw", c.a);
+    std::string load = m.form.buffered ? fmt::format("{:.9g}*cl/iss", c.d) : "0.35*vsw*cl/iss";
+    return fmt::format("({} + {:.9g}*0.35*vsw*vsw/(iss*iss) + {:.9g}*0.35*vsw/iss + {})", first, c.b, c.c, load);
+  };
+  if (!m.form.per_swing) return one(m.by_swing.begin()->second);
+  // Per swing: the coefficients of the nearest fitted swing.
+  std::vector<std::pair<double, const Coeffs*>> sw;
+  for (auto& [v, c] : m.by_swing) sw.push_back({v, &c});
+  std::string e = one(*sw.back().second);
+  for (size_t k = sw.size() - 1; k-- > 0;)
+    e = fmt::format("(vsw < {:.9g} ? {} : {})", 0.5 * (sw[k].first + sw[k + 1].first), one(*sw[k].second), e);
+  return e;
+}
+
 double error_pct(const DelayModel& m, const DelaySample& s) { return 100.0 * (m.tau(s) - s.tau_s) / s.tau_s; }
 
 double tau_min_s(const Coeffs& c, double v) { return kK * c.a / v; }
@@ -126,8 +142,12 @@ double iss_opt_pdp_a(const Coeffs& c, double v) {
 }
 
 double iss_opt_delay_a(const Coeffs& c, double v, double cl) {
+  // eq. (7.10) is the root of a/V^2 = b V/Iss^2 + (c+CL)/Iss (equality in 7.8). As printed, the
+  // radicand reads 1 + 4ab/((c+CL) V), which is not dimensionless; solving the quadratic gives
+  // 1 + 4ab/((c+CL)^2 V), used here (the unit test checks the delay is then 2 tau_min, eq. 7.9).
   if (c.a <= 0 || c.c + cl <= 0) return std::numeric_limits<double>::quiet_NaN();
-  return (c.c + cl) / (2 * c.a) * v * v * (1 + std::sqrt(1 + 4 * c.a * c.b / ((c.c + cl) * v)));
+  const double cc = c.c + cl;
+  return cc / (2 * c.a) * v * v * (1 + std::sqrt(1 + 4 * c.a * c.b / (cc * cc * v)));
 }
 
 double iss_for_delay_a(const Coeffs& c, double v, double cl, double tau) {

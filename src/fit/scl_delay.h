@@ -46,6 +46,10 @@ struct DelayModel {
 // Fits `form` to the samples; throws Error when the system is rank deficient (names the form).
 DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples);
 
+// The model as an ngspice parameter expression of iss, vsw, cl and wn (per-swing coefficients
+// chosen by vsw), for playing it back in a deck.
+std::string spice_expression(const DelayModel& m);
+
 // Relative error (model - measured)/measured, in %.
 double error_pct(const DelayModel& m, const DelaySample& s);
 

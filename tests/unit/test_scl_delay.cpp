@@ -1,0 +1,80 @@
+// The delay-model algebra of book §7.2: a least-squares fit recovers coefficients that generated
+// exact eq. (7.2)/(7.42) delays, and the derived biases satisfy the book's own definitions.
+#include <cmath>
+
+
+
+#include <gtest/gtest.h>
+
+#include "fit/scl_delay.h"
+#include "util/error.h"
+
+using namespace ebcml::fit;
+
+namespace {
+
+std::vector<DelaySample> grid(const Coeffs& c, bool buffered) {
+  std::vector<DelaySample> s;
+  for (double v : {0.5, 0.6, 0.7})
+    for (double i : {5e-6, 12e-6, 30e-6, 80e-6, 200e-6})
+      for (double cl : {0.0, 5e-15, 15e-15, 40e-15}) {
+        DelaySample d{i, v, cl, 0, 0};
+        // eq. (7.2); eq. (7.42) with the CL term d CL/Iss
+        double t = 0.35 * v * (c.a / (v * v) + c.b * v / (i * i) + c.c / i);
+        t += buffered ? c.d * cl / i : 0.35 * v * cl / i;
+        d.tau_s = t;
+        s.push_back(d);
+      }
+  return s;
+}
+
+}  // namespace
+
+TEST(SclDelay, FitRecoversTheBookCoefficients) {
+  Coeffs truth{40e-12, 0.04e-18, 1.5e-15, 0, 0};
+  auto m = fit_delay(Form{}, grid(truth, false));
+  const Coeffs& c = m.coeffs_for(0.6);
+  EXPECT_NEAR(c.a / truth.a, 1, 1e-9);
+  EXPECT_NEAR(c.b / truth.b, 1, 1e-9);
+  EXPECT_NEAR(c.c / truth.c, 1, 1e-9);
+  for (auto& s : grid(truth, false)) EXPECT_NEAR(error_pct(m, s), 0, 1e-7);
+}
+
+TEST(SclDelay, BufferedFormRecoversTheFreeLoadCoefficient) {
+  // Column scales differ by ~1e10 here: without normalised columns the d column is lost.
+  Coeffs truth{40e-12, 0.04e-18, 1.5e-15, 0.06, 0};
+  Form f;
+  f.buffered = true;
+  auto c = fit_delay(f, grid(truth, true)).coeffs_for(0.6);
+  EXPECT_NEAR(c.d / truth.d, 1, 1e-8);
+  EXPECT_NEAR(c.a / truth.a, 1, 1e-8);
+}
+
+TEST(SclDelay, PerSwingFitsEachSwingOnItsOwn) {
+  auto s = grid({40e-12, 0.04e-18, 1.5e-15, 0, 0}, false);
+  for (auto& d : s)  // a different a at 0.7 V only
+    if (d.vswing_v == 0.7) d.tau_s += 0.35 * 10e-12 / 0.7;
+  Form f;
+  f.per_swing = true;
+  auto m = fit_delay(f, s);
+  EXPECT_NEAR(m.coeffs_for(0.6).a, 40e-12, 1e-20);
+  EXPECT_NEAR(m.coeffs_for(0.7).a, 50e-12, 1e-20);
+  EXPECT_THROW(m.coeffs_for(0.65), ebcml::Error);
+}
+
+TEST(SclDelay, DerivedBiasesMeetTheirDefinitions) {
+  Coeffs c{40e-12, 0.04e-18, 1.5e-15, 0, 0};
+  const double v = 0.6, cl = 10e-15;
+  DelayModel m;
+  m.by_swing[0] = c;
+  auto tau = [&](double i) { return m.tau({i, v, cl, 0, 0}); };
+  // eq. (7.7) inverts eq. (7.2).
+  double target = 3 * tau_min_s(c, v);
+  EXPECT_NEAR(tau(iss_for_delay_a(c, v, cl, target)) / target, 1, 1e-9);
+  EXPECT_TRUE(std::isnan(iss_for_delay_a(c, v, cl, 0.9 * tau_min_s(c, v))));  // below tau_min: no bias
+  // eq. (7.10): the delay there is twice tau_min (eq. 7.9).
+  EXPECT_NEAR(tau(iss_opt_delay_a(c, v, cl)) / (2 * tau_min_s(c, v)), 1, 1e-9);
+  // eq. (7.5) minimises the power-delay product Iss * tau (eq. 7.4), independent of CL.
+  double i0 = iss_opt_pdp_a(c, v);
+  for (double k : {0.9, 1.1}) EXPECT_GT(k * i0 * tau(k * i0), i0 * tau(i0));
+}
