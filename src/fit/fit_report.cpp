@@ -118,10 +118,18 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
     for (auto& g : r.forms)
       if (g.ok && !g.form.buffered && !g.form.wn && !g.form.per_swing) book = g.held_m.worst_pct;
     t.rows.push_back({fmt::format("[{0}]({0}.md)", r.cell), f.form.name(), num(f.held_m.worst_pct, "{:.2f}"),
-                      std::to_string(f.held_m.n), num(f.l.worst_pct, "{:.1f}"), num(f.h.worst_pct, "{:.1f}"),
+                      std::to_string(f.held_m.n), f.l.n ? num(f.l.worst_pct, "{:.1f}") : "-",
+                      f.h.n ? num(f.h.worst_pct, "{:.1f}") : "-",
                       num(book, "{:.1f}"), num(r.target_err_pct, "{:+.2f}"), r.meets_bound ? "yes" : "NO"});
   }
   md += report::markdown_table(t);
+  std::string miss;
+  for (auto& r : rs)
+    if (!r.meets_bound) miss += (miss.empty() ? "" : ", ") + r.cell;
+  if (!miss.empty())
+    md += "\nNo form meets the bound for: " + miss +
+          ". The acceptance applies to the SCL cells; the npn13G2 latch is fitted with the same (MOS) form and "
+          "reported. Each cell's report shows every form's errors.\n";
   std::string path = dir + "/summary.md";
   write_file_atomic(path, md);
   return path;

@@ -1,0 +1,97 @@
+# Delay fit: scl_dff_p at tt_1p20V_25C
+
+Written by `ebcml fit scl_dff_p --corner tt_1p20V_25C`. Every number below is an ngspice measurement or a fit to them.
+tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges (CK -> Q). Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares on the relative error (normalised columns) to alternate region-M points; tested on the other M points and on all of L and H. Bound: worst unseen-M error <= 5 %.
+
+Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40 fF; Iss per swing: 2 in L, 8 in M, 3 in H (156 points, 0 s wall incl. sizing, cache by deck hash).
+
+| Vswing (V) | I_LOW (uA), eq. 7.21 | I_HIGH (uA), eq. 7.16 |
+| ---------- | -------------------- | --------------------- |
+| 0.5        | 1.86                 | 26.5                  |
+| 0.6        | 3.2                  | 29.8                  |
+| 0.7        | 7.42                 | 32.5                  |
+
+## Forms and errors (%, |model - ngspice| / ngspice)
+
+| form                  | coefficients                                                                                                                                                                         | fit M (n, worst) | unseen M (n, worst, median) | L (n, worst) | H (n, worst) | meets 5 % |
+| --------------------- | ------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------ | ---------------- | --------------------------- | ------------ | ------------ | --------- |
+| eq7.2                 | a = 417.7 ps*V, b = 0.02247 fF*mA/V, c = -3.087 fF                                                                                                                                   | 48, 17.90        | 40, 14.16, 3.19             | 32, 315.4    | 36, 80.2     | no        |
+| eq7.2-per-swing       | 0.5 V: a = 384.8 ps*V, b = -0.002099 fF*mA/V, c = 1.645 fF; 0.6 V: a = 358.1 ps*V, b = -0.001685 fF*mA/V, c = 0.628 fF; 0.7 V: a = 334.8 ps*V, b = -0.002425 fF*mA/V, c = 0.1682 fF  | 48, 2.91         | 40, 3.47, 0.84              | 32, 97.9     | 36, 45.0     | yes       |
+| eq7.2-wn (calculator) | k = 7.495 fF/um, b = 0.006747 fF*mA/V, c = -0.178 fF                                                                                                                                 | 48, 2.89         | 40, 2.83, 0.67              | 32, 56.0     | 36, 2.7      | yes       |
+| eq7.2-wn-per-swing    | 0.5 V: k = 7.415 fF/um, b = 0.001994 fF*mA/V, c = 0.6646 fF; 0.6 V: k = 7.294 fF/um, b = 0.003579 fF*mA/V, c = 0.3495 fF; 0.7 V: k = 7.06 fF/um, b = 0.002126 fF*mA/V, c = 0.5202 fF | 48, 0.82         | 40, 0.92, 0.24              | 32, 25.4     | 36, 6.5      | yes       |
+
+## Derived from eq. (7.2) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
+
+tau_min = 0.35 a/Vsw (7.3) = 208.9 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 10.59 uA; target 3 tau_min = 626.6 ps -> Iss (7.7) = 5.246 uA.
+
+| check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
+| ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
+| Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 10.59    | 417.8               | 412.7        | +1.21     |
+| Iss for target 3 tau_min (7.7)              | 5.246    | 626.6               | 627.2        | -0.09     |
+
+## Error histograms, regions L and H (%)
+
+eq7.2-wn in region L (32 points):
+```
+[0, 10) %     18 ##################
+[10, 20) %     7 #######
+[20, 30) %     2 ##
+[30, 40) %     2 ##
+[40, 50) %     1 #
+[50, 60) %     2 ##
+```
+eq7.2-wn in region H (36 points):
+```
+[-3, -2) %     8 ########
+[-2, -1) %     7 #######
+[-1, 0) %      9 #########
+[0, 1) %       9 #########
+[1, 2) %       3 ###
+```
+eq7.2 in region L (32 points):
+```
+[0, 10) %        3 ###
+[10, 20) %       5 #####
+[20, 30) %       4 ####
+[30, 40) %       2 ##
+[40, 50) %       3 ###
+[50, 60) %       1 #
+[60, 70) %       2 ##
+[70, 80) %       0 
+[80, 90) %       2 ##
+[90, 100) %      0 
+[100, 110) %     0 
+[110, 120) %     0 
+[120, 130) %     2 ##
+[130, 140) %     0 
+[140, 150) %     1 #
+[150, 160) %     1 #
+[160, 170) %     1 #
+[170, 180) %     1 #
+[180, 190) %     1 #
+[190, 200) %     0 
+[200, 210) %     0 
+[210, 220) %     1 #
+[220, 230) %     0 
+[230, 240) %     0 
+[240, 250) %     0 
+[250, 260) %     0 
+[260, 270) %     0 
+[270, 280) %     1 #
+[280, 290) %     0 
+[290, 300) %     0 
+[300, 310) %     0 
+[310, 320) %     1 #
+```
+eq7.2 in region H (36 points):
+```
+[0, 10) %      6 ######
+[10, 20) %     9 #########
+[20, 30) %     6 ######
+[30, 40) %     4 ####
+[40, 50) %     1 #
+[50, 60) %     6 ######
+[60, 70) %     0 
+[70, 80) %     3 ###
+[80, 90) %     1 #
+```
