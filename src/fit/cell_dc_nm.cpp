@@ -67,30 +67,10 @@ CellDcNm measure_cell_dc_nm(spice::Engine& engine, const kit::Corner& corner, co
   r.deck_name = fmt::format("cell_dc_transfer[{}/{}/{}]", cell.name, corner.name, se ? "se" : "diff");
   std::string text = deck::render_file(deck::decks_dir() + "/cell_dc_transfer.sp", v);
   auto m = engine.measure(text, r.deck_name);
-  auto get = [&](const char* k) {
-    auto it = m.find(k);
-    if (it == m.end()) throw Error(fmt::format("{}: ran, but printed no '{}'", r.deck_name, k));
-    return it->second;
-  };
   r.vbias_v = params.count("vbn") ? params.at("vbn") : 0.0;
-  r.iss_a = get("iss");
-  r.vmid_v = get("vmid");
-  r.voh_v = get("voh");
-  r.vol_v = get("vol");
-  r.vil_v = get("vil");
-  r.vih_v = get("vih");
-  r.voh_min_v = get("voh_min");
-  r.vol_max_v = get("vol_max");
-  r.av = -get("slope0");
-  r.vswing_v = r.voh_v - r.vol_v;
-  r.nm_h_v = r.voh_min_v - r.vih_v;
-  r.nm_l_v = r.vil_v - r.vol_max_v;
-  r.nm_v = std::min(r.nm_h_v, r.nm_l_v);
-  out.av_ac = get("av_ac");
-  out.sf_shift_v = get("sf_shift");
-  if (!(r.vil_v < r.vih_v) || !(r.vswing_v > 0))
-    throw Error(fmt::format("{}: transfer curve not inverting (V_IL {} V, V_IH {} V, swing {} V)", r.deck_name, r.vil_v,
-                            r.vih_v, r.vswing_v));
+  read_transfer(r, m);
+  out.av_ac = measured(r, m, "av_ac");
+  out.sf_shift_v = measured(r, m, "sf_shift");
   return out;
 }
 

@@ -186,29 +186,35 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
   r.deck_name = fmt::format("dc_transfer[{}/{}/{}]", cell.name, corner.name, se ? "se" : "diff");
   std::string text = deck::render_file(deck::decks_dir() + "/dc_transfer.sp", vars);
   auto m = engine.measure(text, r.deck_name);
-  auto get = [&](const char* k) {
-    auto it = m.find(k);
-    if (it == m.end()) throw Error(fmt::format("{}: ran, but printed no '{}'", r.deck_name, k));
-    return it->second;
-  };
-  r.vbias_v = get("vbias");
-  r.iss_a = get("iss");
-  r.vmid_v = get("vmid");
-  r.voh_v = get("voh");
-  r.vol_v = get("vol");
-  r.vil_v = get("vil");
-  r.vih_v = get("vih");
-  r.voh_min_v = get("voh_min");
-  r.vol_max_v = get("vol_max");
-  r.av = -get("slope0");
+  r.vbias_v = measured(r, m, "vbias");
+  read_transfer(r, m);
+  return r;
+}
+
+double measured(const DcNmResult& r, const std::map<std::string, double>& m, const char* key) {
+  auto it = m.find(key);
+  if (it == m.end()) throw Error(fmt::format("{}: ran, but printed no '{}'", r.deck_name, key));
+  return it->second;
+}
+
+void read_transfer(DcNmResult& r, const std::map<std::string, double>& m) {
+  r.iss_a = measured(r, m, "iss");
+  r.vmid_v = measured(r, m, "vmid");
+  r.voh_v = measured(r, m, "voh");
+  r.vol_v = measured(r, m, "vol");
+  r.vil_v = measured(r, m, "vil");
+  r.vih_v = measured(r, m, "vih");
+  r.voh_min_v = measured(r, m, "voh_min");
+  r.vol_max_v = measured(r, m, "vol_max");
+  r.av = -measured(r, m, "slope0");
   r.vswing_v = r.voh_v - r.vol_v;
+  // Unity-gain points (eq. 2.11): NM_H = V_OHmin - V_IHmin, NM_L = V_ILmax - V_OLmax, NM = min (2.12).
   r.nm_h_v = r.voh_min_v - r.vih_v;
   r.nm_l_v = r.vil_v - r.vol_max_v;
   r.nm_v = std::min(r.nm_h_v, r.nm_l_v);
   if (!(r.vil_v < r.vih_v) || !(r.vswing_v > 0))
     throw Error(fmt::format("{}: transfer curve not inverting (V_IL {} V, V_IH {} V, swing {} V)", r.deck_name, r.vil_v,
                             r.vih_v, r.vswing_v));
-  return r;
 }
 
 std::optional<double> nm_formula_v(const DcNmResult& r) {

@@ -16,6 +16,7 @@
 // session for the wanted supply current I_SS with the inputs balanced.
 // Conventional labels: NM_H = V_OHmin − V_IHmin, NM_L = V_ILmax − V_OLmax (the book's eq. 2.11
 // names them the other way round; NM = min is the same).
+#include <map>
 #include <optional>
 #include <string>
 
@@ -75,6 +76,12 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
 // V_T = kT/q of the corner (bipolar, both modes); eq. (2.47) at the measured differential V_SWING
 // and A_V (MOS, differential). nullopt where the book gives no formula (MOS single-ended).
 std::optional<double> nm_formula_v(const DcNmResult& r);
+
+// The measurement `key` of a DC transfer deck; an Error naming the deck when it printed none.
+double measured(const DcNmResult& r, const std::map<std::string, double>& meas, const char* key);
+// Levels, unity-gain points (eq. 2.11), gain at the threshold and NM (eq. 2.12) from the measurements
+// of decks/dc_transfer.sp or decks/cell_dc_transfer.sp; an Error when the curve does not invert.
+void read_transfer(DcNmResult& r, const std::map<std::string, double>& meas);
 
 // A cell on a buffer netlist (ports A_P A_N Z_P Z_N <supply> VSS <bias>, Z_P rising with A_P):
 // function "A" is the buffer; "!A" is the inverter, the same netlist with its outputs swapped
