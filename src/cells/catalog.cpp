@@ -4,11 +4,12 @@
 #include <set>
 
 #include <fmt/format.h>
-#include <yaml-cpp/yaml.h>
+
 
 #include "deck/render.h"
 #include "util/error.h"
 #include "util/text.h"
+#include "util/yaml.h"
 
 namespace fs = std::filesystem;
 
@@ -109,19 +110,6 @@ void update_subckt_defaults(const std::string& path, const std::map<std::string,
 
 namespace {
 
-std::string req_str(const YAML::Node& n, const char* key, const std::string& where) {
-  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
-  return n[key].as<std::string>();
-}
-
-double req_num(const YAML::Node& n, const char* key, const std::string& where) {
-  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
-  try {
-    return n[key].as<double>();
-  } catch (const YAML::Exception&) {
-    throw Error(fmt::format("{}: '{}' is not a number", where, key));
-  }
-}
 
 std::vector<std::string> str_list(const YAML::Node& n, const char* key, const std::string& where, bool required) {
   std::vector<std::string> out;
@@ -136,14 +124,7 @@ std::vector<std::string> str_list(const YAML::Node& n, const char* key, const st
 }  // namespace
 
 Catalog load_catalog(const std::string& yaml_path) {
-  YAML::Node root;
-  try {
-    root = YAML::LoadFile(yaml_path);
-  } catch (const YAML::BadFile&) {
-    throw Error(fmt::format("{}: cannot open cell catalog", yaml_path));
-  } catch (const YAML::Exception& e) {
-    throw Error(fmt::format("{}:{}: {}", yaml_path, e.mark.line + 1, e.msg));
-  }
+  YAML::Node root = load_yaml(yaml_path, "cell catalog");
   Catalog cat;
   cat.path = yaml_path;
   const std::string dir = fs::path(yaml_path).parent_path().string();
@@ -152,13 +133,13 @@ Catalog load_catalog(const std::string& yaml_path) {
     Family f;
     f.name = kv.first.as<std::string>();
     std::string where = fmt::format("{}: family {}", yaml_path, f.name);
-    f.supply = req_str(kv.second, "supply", where);
-    f.vswing_v = req_num(kv.second, "vswing_v", where);
-    f.av = req_num(kv.second, "av", where);
-    f.nm_v = req_num(kv.second, "nm_v", where);
-    f.level_shift_v = req_num(kv.second, "level_shift_v", where);
-    f.iss_a = req_num(kv.second, "iss_a", where);
-    f.reason = req_str(kv.second, "reason", where);
+    f.supply = yaml_string(kv.second, "supply", where);
+    f.vswing_v = yaml_number(kv.second, "vswing_v", where);
+    f.av = yaml_number(kv.second, "av", where);
+    f.nm_v = yaml_number(kv.second, "nm_v", where);
+    f.level_shift_v = yaml_number(kv.second, "level_shift_v", where);
+    f.iss_a = yaml_number(kv.second, "iss_a", where);
+    f.reason = yaml_string(kv.second, "reason", where);
     cat.families[f.name] = f;
   }
   std::map<std::string, std::string> netlist_of;  // cell -> netlist file (for same_as)
@@ -167,10 +148,10 @@ Catalog load_catalog(const std::string& yaml_path) {
     c.name = kv.first.as<std::string>();
     const auto& n = kv.second;
     std::string where = fmt::format("{}: cell {}", yaml_path, c.name);
-    c.kind = req_str(n, "kind", where);
-    c.load = req_str(n, "load", where);
+    c.kind = yaml_string(n, "kind", where);
+    c.load = yaml_string(n, "load", where);
     if (c.load != "pmos" && c.load != "rppd") throw Error(fmt::format("{}: load '{}' is neither pmos nor rppd", where, c.load));
-    std::string fam = req_str(n, "family", where);
+    std::string fam = yaml_string(n, "family", where);
     if (!cat.families.count(fam)) throw Error(fmt::format("{}: unknown family '{}'", where, fam));
     std::string file;
     if (n["same_as"]) {
@@ -227,8 +208,8 @@ Catalog load_catalog(const std::string& yaml_path) {
     c.follower_tails = str_list(n, "follower_tails", where, false);
     c.sequential = n["sequential"] ? n["sequential"].as<std::string>() : "";
     if (!c.sequential.empty()) {
-      c.clock = req_str(n, "clock", where);
-      c.data = req_str(n, "data", where);
+      c.clock = yaml_string(n, "clock", where);
+      c.data = yaml_string(n, "data", where);
       if (!c.input_levels.count(c.clock) || !c.input_levels.count(c.data))
         throw Error(fmt::format("{}: clock/data pin not among the pins", where));
     }

@@ -3,9 +3,10 @@
 #include <set>
 
 #include <fmt/format.h>
-#include <yaml-cpp/yaml.h>
+
 
 #include "util/error.h"
+#include "util/yaml.h"
 
 namespace ebcml::kit {
 
@@ -23,26 +24,11 @@ std::string section(const YAML::Node& n, const char* key, const std::set<std::st
   return v;
 }
 
-double number(const YAML::Node& n, const char* key, const std::string& where) {
-  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
-  try {
-    return n[key].as<double>();
-  } catch (const YAML::Exception&) {
-    throw Error(fmt::format("{}: '{}' is not a number", where, key));
-  }
-}
 
 }  // namespace
 
 std::vector<Corner> load_corners(const std::string& yaml_path) {
-  YAML::Node root;
-  try {
-    root = YAML::LoadFile(yaml_path);
-  } catch (const YAML::BadFile&) {
-    throw Error(fmt::format("{}: cannot open corners file", yaml_path));
-  } catch (const YAML::Exception& e) {
-    throw Error(fmt::format("{}:{}: {}", yaml_path, e.mark.line + 1, e.msg));
-  }
+  YAML::Node root = load_yaml(yaml_path, "corners file");
   if (!root["corners"] || !root["corners"].IsMap())
     throw Error(fmt::format("{}: no 'corners' map", yaml_path));
   std::vector<Corner> out;
@@ -54,9 +40,9 @@ std::vector<Corner> load_corners(const std::string& yaml_path) {
     c.mos = section(n, "mos", kMos, where);
     c.hbt = section(n, "hbt", kHbt, where);
     c.res = section(n, "res", kRes, where);
-    c.temp_c = number(n, "temp_c", where);
-    c.vdd_v = number(n, "vdd", where);
-    c.vcc_v = number(n, "vcc", where);
+    c.temp_c = yaml_number(n, "temp_c", where);
+    c.vdd_v = yaml_number(n, "vdd", where);
+    c.vcc_v = yaml_number(n, "vcc", where);
     if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)
       throw Error(fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
     if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(fmt::format("{}: supplies must be positive", where));
