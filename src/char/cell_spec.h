@@ -9,6 +9,13 @@
 
 namespace ebcml::chr {
 
+struct LogicLevels {
+  // Single-ended: low/high rails. Differential: each side swings between low and high, in
+  // opposite directions; the logical value is the sign of v(P) - v(N).
+  double low_v = 0.0;
+  double high_v = 1.2;
+};
+
 struct PinSpec {
   std::string name;  // logical (Liberty) pin name: A, CK, Z, Q
   bool input = true;
@@ -16,13 +23,9 @@ struct PinSpec {
   bool differential = false;
   std::string node_p;  // the netlist port: X_P (differential) or X (single-ended)
   std::string node_n;  // X_N for a differential pin, "" otherwise
-};
-
-struct LogicLevels {
-  // Single-ended: low/high rails. Differential: each side swings between low and high, in
-  // opposite directions; the logical value is the sign of v(P) - v(N).
-  double low_v = 0.0;
-  double high_v = 1.2;
+  // Levels of this pin when they differ from the cell's in_levels / out_levels: an SCL cell's
+  // lower-level inputs sit level_shift_v below its upper ones (cells/cells.yaml).
+  std::optional<LogicLevels> levels;
 };
 
 struct CellSpec {

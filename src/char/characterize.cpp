@@ -89,12 +89,6 @@ CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions
     }
     if (o.constraints) {
       cjobs = constraint_jobs(o);
-      if (clock_polarity(c).l0) {  // latch: hold not supported (see measure_constraint)
-        std::vector<ConstraintJob> keep;
-        for (auto& j : cjobs)
-          if (j.check == Check::Setup) keep.push_back(j);
-        cjobs = keep;
-      }
       cons.resize(cjobs.size());
       for (size_t i = 0; i < cjobs.size(); ++i) {
         names.push_back(fmt::format("{} {} data {}", cjobs[i].check == Check::Setup ? "setup" : "hold",
@@ -167,7 +161,7 @@ CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions
     cell.sequential = s;
   }
   if (seq && o.constraints && clock_polarity(c).l0)
-    cell.notes["hold"] = "hold_falling not characterised: a latch's hold has no clock-to-Q transition to push out";
+    cell.notes["hold"] = "hold_falling: the 10 % criterion bounds what a late data edge adds to the held output (no clock-to-Q to push out)";
   r.constraints = assemble_constraints(c, cons, o);
   for (auto& t : r.constraints) {
     auto& dp = pin_of(cell, t.pin);

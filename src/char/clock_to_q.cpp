@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "char/seq_layout.h"
+#include "char/sweep_retry.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -78,7 +79,7 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
       nodes_v["tag"] = fmt::format("r{}_{}", run, tag_safe(p.name));
       (run == 1 ? m1 : m2) += deck::render_file(frag, nodes_v);
       publish += deck::render_file(pub, nodes_v);
-      for (const char* k : {"o0", "o1", "e", "d", "s"}) outputs.push_back(fmt::format("ebc_{}_{}", k, nodes_v["tag"]));
+      for (const char* k : {"o0", "o1", "e", "w", "d", "s"}) outputs.push_back(fmt::format("ebc_{}_{}", k, nodes_v["tag"]));
     }
   }
   v["measure_run1"] = m1;
@@ -106,7 +107,7 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
   }
   for (auto& n : alter) spec.columns.push_back({n, true, cols[n].values});
   for (auto& n : plain) spec.columns.push_back({n, false, cols[n].values});
-  auto res = eng.sweep(spec);
+  auto res = sweep_with_step_retry(eng, spec);
 
   const size_t i = row;
   for (size_t j = 0; j < o.loads_f.size(); ++j) {
@@ -128,9 +129,14 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
         if (std::abs(sw) < 0.3 * nominal || (sw > 0) != expect_rise)
           throw Error(fmt::format("{}: output {} went {} -> {} V on storing {}, expected a full {}", where, out,
                                   format_double(o0), format_double(o1), stored ? 1 : 0, expect_rise ? "rise" : "fall"));
-        // Settled at the end of this run, and, before the edge, at the level the other run ends on.
+        // Settled at the end of this run and before the edge (no move by 1 % of the swing over the last
+        // quarter settle time), and before the edge in the state the other run ends in. That level may
+        // differ from the other run's end by a few %: a current-mode latch holds with its cross-coupled
+        // pair, whose gain of ~2 does not steer all of Iss, while its data pair drives the level
+        // (measured: 2.1 % of the swing on scl_dff_r at ss_1p08V_125C); 10 % still rules out a wrong state.
         if (std::abs(o1 - value(p, "ebc_e_" + tag, where)) > 0.01 * std::abs(sw) ||
-            std::abs(o0 - value(p, "ebc_o1_" + other, where)) > 0.01 * std::abs(sw))
+            std::abs(o0 - value(p, "ebc_w_" + tag, where)) > 0.01 * std::abs(sw) ||
+            std::abs(o0 - value(p, "ebc_o1_" + other, where)) > 0.1 * std::abs(sw))
           throw Error(fmt::format("{}: output {} has not settled (before the edge or at the end of the run)", where, out));
         double d = value(p, "ebc_d_" + tag, where), s = value(p, "ebc_s_" + tag, where);
         if (expect_rise) {

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "char/seq_layout.h"
+#include "char/sweep_retry.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -48,9 +49,6 @@ std::vector<ConstraintJob> constraint_jobs(const CharOptions& o) {
 spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, const CharOptions& o,
                                  const std::string& body_path) {
   const bool latch = clock_polarity(c).l0;
-  if (latch && job.check == Check::Hold)
-    throw Error(fmt::format("{}: cell {}: hold of a latch has no clock-to-Q transition to push out; not supported yet",
-                            c.netlist, c.name));
   const std::string kind =
       fmt::format("{} of data {}", timing_type_of(c, job.check), job.data_rise ? "rising" : "falling");
   deck::Vars v = seq_deck_vars(c, o, kind);
@@ -80,7 +78,9 @@ spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, co
   spec.base_deck = deck::render_file(tpl, v);
   spec.body = deck::render_file(body_path, v);
   spec.outputs = {"ebc_pf_lo", "ebc_pf_hi", "ebc_po_lo", "ebc_po_hi", "ebc_ref_s",
-                  "ebc_qold_v", "ebc_qnew_v", "ebc_u_fail", "ebc_ntran"};
+                  "ebc_qold_v", "ebc_qnew_v", "ebc_ntran"};
+  if (latch && job.check == Check::Hold) spec.outputs.insert(spec.outputs.end(), {"ebc_qhold_v", "ebc_uref_v"});
+  else spec.outputs.push_back("ebc_u_fail");
   const double tdat = o.constraint_data_s.at(job.data_index);
   std::map<std::string, spice::SweepColumn> cols;
   const std::vector<std::string> alter = {"tck", "tdat", "cl", "tc0", "tr0", "trf", "tmid", "tc1", "tend", "tstep"};
@@ -104,9 +104,15 @@ spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, co
   return spec;
 }
 
+std::string constraint_body(const CellSpec& c, const ConstraintJob& job) {
+  const bool latch_hold = clock_polarity(c).l0 && job.check == Check::Hold;
+  return deck::decks_dir() + (latch_hold ? "/constraint_latch_hold.control" : "/constraint.control");
+}
+
 ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const ConstraintJob& job,
                                     const CharOptions& o) {
-  auto spec = constraint_spec(c, job, o, deck::decks_dir() + "/constraint.control");
+  auto spec = constraint_spec(c, job, o, constraint_body(c, job));
+  const bool latch_hold = clock_polarity(c).l0 && job.check == Check::Hold;
   const std::string tpl = deck::decks_dir() + "/constraint.sp";
   const bool r = job.data_rise;
   const bool db = !r, dc = r;  // as in constraint_spec
@@ -114,7 +120,7 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const
   std::vector<double> fail_ps;
   for (auto& col : spec.columns)
     if (col.name == "fail_ps") fail_ps = col.values;
-  auto res = eng.sweep(spec);
+  auto res = sweep_with_step_retry(eng, spec);
 
   ConstraintColumn col;
   col.job = job;
@@ -127,10 +133,30 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const
     const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
     if (!p.ok) throw Error(p.error);
     double qo = value(p, "ebc_qold_v", where), qn = value(p, "ebc_qnew_v", where);
-    if (std::abs(qn - qo) < 0.3 * nominal || (qn > qo) != expect_rise)
+    if (latch_hold) {
+      // A latch holds db through its closing edge (no output transition): the far passing run must
+      // end where it started, the far failing run at the opposite level (dc while transparent).
+      const double qh = value(p, "ebc_qhold_v", where);
+      const bool flip_rises = dc == output_follows_state(c, q->name);
+      if (std::abs(qh - qo) > 0.1 * nominal)
+        throw Error(fmt::format("{}: reference run: output {} moved {} -> {} V through the closing edge with the data "
+                                "{} ps after it: the bracket holds no boundary",
+                                where, q->name, format_double(qo), format_double(qh), format_double(-fail_ps[k])));
+      // The closing edge alone (data far away) must not push the held output half way over: then
+      // there is no hold to bound.
+      if (value(p, "ebc_uref_v", where) >= 0.5)
+        throw Error(fmt::format("{}: with the data {} ps after the closing edge, output {} still moves {} of the way "
+                                "to the flipped level",
+                                where, format_double(-fail_ps[k]), q->name, format_double(value(p, "ebc_uref_v", where))));
+      if (std::abs(qn - qh) < 0.3 * nominal || (qn > qh) != flip_rises)
+        throw Error(fmt::format("{}: the far failing offset {} ps left output {} at {} V (held {} V): expected a full "
+                                "{}; the bracket holds no boundary",
+                                where, format_double(fail_ps[k]), q->name, format_double(qn), format_double(qh),
+                                flip_rises ? "rise" : "fall"));
+    } else if (std::abs(qn - qo) < 0.3 * nominal || (qn > qo) != expect_rise)
       throw Error(fmt::format("{}: reference run: output {} went {} -> {} V, expected a full {}", where, q->name,
                               format_double(qo), format_double(qn), expect_rise ? "rise" : "fall"));
-    if (value(p, "ebc_u_fail", where) >= 0.9)
+    if (!latch_hold && value(p, "ebc_u_fail", where) >= 0.9)
       throw Error(fmt::format("{}: the far failing offset {} ps still passes: the bracket holds no boundary", where,
                               format_double(fail_ps[k])));
     double pf_lo = value(p, "ebc_pf_lo", where), pf_hi = value(p, "ebc_pf_hi", where);

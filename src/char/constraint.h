@@ -5,7 +5,8 @@
 // bisection for the pass-fail boundary (the output reaches 90 % of its new level by the end of the
 // window) and one for the pushout boundary (also 50 % within 1.1 x the reference clock-to-Q).
 // Both stop when the pass and fail offsets are within CharOptions::resolution_s; the reported
-// constraint is the passing end. Liberty carries the pushout values.
+// constraint is the passing end. Liberty carries the pushout values. A latch's hold has no output
+// transition to push out: see constraint_body.
 #include <string>
 #include <vector>
 
@@ -50,6 +51,11 @@ struct ConstraintColumn {
 // tbefore (when the old output level is read).
 spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, const CharOptions& o,
                                  const std::string& body_path);
+
+// The control body measure_constraint runs: decks/constraint.control, or for the hold of a latch
+// decks/constraint_latch_hold.control (a latch's output does not switch at its closing edge: pass-fail
+// = the held level survives, and the 10 % criterion bounds what a late data edge adds to its disturbance).
+std::string constraint_body(const CellSpec& c, const ConstraintJob& job);
 
 ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const ConstraintJob& job,
                                     const CharOptions& o);

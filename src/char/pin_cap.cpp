@@ -6,6 +6,7 @@
 
 #include "char/stimulus.h"
 #include "char/tran_arc.h"
+#include "char/sweep_retry.h"
 #include "util/error.h"
 
 namespace ebcml::chr {
@@ -35,7 +36,7 @@ PinCap measure_pin_cap(spice::Engine& eng, const CellSpec& c, const std::string&
   loads.erase(std::unique(loads.begin(), loads.end()), loads.end());
   auto spec = tran_arc_spec(c, pin, output, side, o.transitions_s, loads, "pin_cap.control", "pin_cap", o);
   spec.outputs = {"ebc_q1", "ebc_q2", "ebc_q1l", "ebc_q2l"};
-  auto res = eng.sweep(spec);
+  auto res = sweep_with_step_retry(eng, spec);
   auto in = input_nodes(c, c.pin(pin));
   const double dv = in.lp.v1 - in.lp.v0;
   std::vector<double> r, f, rl, fl;

@@ -57,8 +57,8 @@ void check_ports(const CellSpec& c) {
       throw Error(fmt::format("{}: cell {}: {} is not a port of subckt {}", c.netlist, c.name, k, c.subckt));
 }
 
-PinNodes input_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, c.in_levels); }
-PinNodes output_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, c.out_levels); }
+PinNodes input_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
+PinNodes output_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.out_levels)); }
 
 std::string supply_lines(const CellSpec& c) {
   std::string s;

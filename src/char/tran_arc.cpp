@@ -7,6 +7,7 @@
 
 #include "char/arc_plan.h"
 #include "char/stimulus.h"
+#include "char/sweep_retry.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -105,7 +106,7 @@ ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std
   const PinSpec& op = c.pin(output);
   auto spec = tran_arc_spec(c, related, output, side, o.transitions_s, o.loads_f, "tran_arc.control", "tran_arc", o);
   spec.outputs = {"ebc_d1", "ebc_s1", "ebc_d2", "ebc_s2", "ebc_o0", "ebc_o1a", "ebc_o1", "ebc_o2a", "ebc_o2"};
-  auto res = eng.sweep(spec);
+  auto res = sweep_with_step_retry(eng, spec);
 
   ArcMeasurement m;
   m.cell_rise = m.cell_fall = m.rise_transition = m.fall_transition = empty_table(o);

@@ -4,6 +4,7 @@
 
 #include "cli/commands.h"
 #include "spice/runner.h"
+#include "sta/c2q_sidecar.h"
 #include "sta/libcheck.h"
 #include "util/error.h"
 
@@ -15,8 +16,11 @@ void add_libcheck(CLI::App& app, GlobalOptions&) {
   cmd->add_option("dir", *dir, "folder of Liberty files")->required();
   cmd->callback([dir] {
     auto s = sta::check_dir(*dir, spice::work_root_default());
-    // The clock-to-Q model comparison (book eq. 6.14 vs ngspice) reports here via
-    // s.set_c2q_model_worst_pct(pct); until then the RESULT line prints c2q_model_worst_pct=na.
+    // The clock-to-Q model comparison (book eq. 6.14 vs ngspice) of `ebcml liberty`, from the
+    // <stem>.c2q sidecars next to the libraries; without any, the RESULT line prints na.
+    std::vector<std::string> paths;
+    for (auto& l : s.libs) paths.push_back(l.lib_path);
+    if (auto w = sta::c2q_model_worst_pct(paths)) s.set_c2q_model_worst_pct(*w);
     for (auto& l : s.libs)
       if (!l.ok()) throw Error(l.errors.front());
     for (auto& l : s.libs)

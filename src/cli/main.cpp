@@ -23,6 +23,8 @@ int main(int argc, char** argv) {
   ebcml::cli::add_static_levels(app, g);
   ebcml::cli::add_fit(app, g);
   ebcml::cli::add_playback(app, g);
+  ebcml::cli::add_liberty(app, g);
+  ebcml::cli::add_divider(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -1,0 +1,42 @@
+#include "char/latch_c2q_model.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+namespace ebcml::chr {
+
+C2qModelTable latch_model_table(const fit::FitResult& mux_fit, const liberty::TimingArc& arc, const std::string& cell,
+                                const std::string& arc_name, double iss_a, double vswing_v, double w_n_m,
+                                double c_input_f) {
+  if (mux_fit.calculator < 0) throw Error(fmt::format("fit of {}: no calculator form", mux_fit.cell));
+  if (!arc.cell_rise || !arc.cell_fall)
+    throw Error(fmt::format("cell {}: arc {} has no cell_rise/cell_fall table", cell, arc_name));
+  const auto& form = mux_fit.forms.at(static_cast<size_t>(mux_fit.calculator));
+  C2qModelTable t;
+  t.cell = cell;
+  t.arc = arc_name;
+  t.fit_cell = mux_fit.cell;
+  t.fit_form = form.form.name();
+  t.iss_a = iss_a;
+  t.vswing_v = vswing_v;
+  t.w_n_m = w_n_m;
+  t.c_input_f = c_input_f;
+  t.transition_s = arc.cell_rise->index_1.front();
+  for (size_t j = 0; j < arc.cell_rise->index_2.size(); ++j) {
+    C2qModelRow r;
+    r.cl_f = arc.cell_rise->index_2[j];
+    r.cl_eff_f = r.cl_f + c_input_f;  // eq. (6.14)
+    r.model_s = form.model.tau({iss_a, vswing_v, r.cl_eff_f, w_n_m, 0.0});
+    r.measured_s = 0.5 * (arc.cell_rise->values[0][j] + arc.cell_fall->values[0][j]);
+    r.err_pct = 100.0 * (r.model_s - r.measured_s) / r.measured_s;
+    t.worst_pct = std::max(t.worst_pct, std::abs(r.err_pct));
+    t.rows.push_back(r);
+  }
+  return t;
+}
+
+}  // namespace ebcml::chr

@@ -1,0 +1,90 @@
+#pragma once
+// One Liberty library per corner for our cell set (cells/cells.yaml, every cell once, inverters and
+// AND2 included): each cell biased by Sizer::bias at the corner (netlist sizes, tail bias solved for
+// the family's Iss), characterised by the engine (NLDM arcs, pin capacitance, clock-to-Q, setup /
+// hold with both criteria), its pin capacitance set beside the book's eq. (6.13), and the latches'
+// and flip-flops' clock-to-Q beside the book's latch extension eq. (6.14) on our own scl_mux2 fit.
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cells/catalog.h"
+#include "char/characterize.h"
+#include "char/input_cap_model.h"
+#include "char/latch_c2q_model.h"
+#include "kit/corner.h"
+#include "liberty/model.h"
+#include "sizing/sizer.h"
+#include "spice/engine.h"
+
+namespace ebcml::chr {
+
+struct LibertyRunOptions {
+  std::vector<std::string> cells;  // empty: every cell of the catalog
+  CharOptions char_opt;            // grids, resolution, jobs, corner_vars (set per corner)
+  bool c2q_model = true;           // fit scl_mux2_p/r at the corner and compare (eq. 6.14)
+  bool step_check = true;          // re-run one latch's constraints at half the time step
+  bool keep_going = false;         // a failing cell is left out (and named in the header) instead of failing the run
+  // npn13G2 cells switch through R_C = 0.25 kOhm: output time constants of ~10 ps, against ~100 ps
+  // for SCL. Their largest time step is capped here (the step check measures what it leaves).
+  double bipolar_max_step_s = 4e-12;
+};
+
+// The options one cell runs with: the bipolar step cap applied, and the settle times (which cover
+// an output resistance up to kSettleRd_ohm, see cmd_liberty.cpp) scaled up by R_D / kSettleRd_ohm
+// when the cell's measured R_D = Vswing / (2 Iss) (eq. 7.15) is larger at this corner (PMOS loads
+// at ss: ~3 kOhm).
+inline constexpr double kSettleRd_ohm = 2e3;
+CharOptions cell_options(const cells::Cell& cell, const sizing::SizedPoint& bias, const LibertyRunOptions& o);
+
+struct CellRun {
+  const cells::Cell* cell = nullptr;
+  sizing::SizedPoint bias;
+  CellResult result;
+  std::map<std::string, std::optional<GateArea>> gate;  // per input pin
+  double area_um2 = 0;
+  double static_power_w = 0;
+  double wall_s = 0;
+  std::string error;  // the cell failed (keep_going): why, naming the deck
+};
+
+struct StepCheck {
+  std::string cell;
+  double fraction_a = 0, fraction_b = 0;  // constraint_step_fraction of the tables and of the re-run
+  double worst_delta_s = 0;               // largest |difference| over both criteria and every check
+  int values = 0;
+};
+
+struct CornerRun {
+  kit::Corner corner;
+  CharOptions opt;
+  double bipolar_max_step_s = 0;  // the step cap the npn13G2 cells ran with
+  double cox_f_per_m2 = 0;
+  std::vector<CellRun> cells;
+  std::map<std::string, fit::FitResult> fits;  // scl_mux2_p / scl_mux2_r at this corner
+  std::vector<C2qModelTable> c2q;              // CK->Q and D->Q model tables
+  std::optional<double> c2q_worst_pct;         // worst |error| of the CK->Q tables
+  std::vector<StepCheck> steps;  // one SCL latch and one npn latch
+  double resolution_measured_s = 0;  // widest final bisection bracket over every constraint value
+  double wall_s = 0;
+  int ngspice_runs = 0;
+  int step_retries = 0;  // points re-run at 1/sqrt(2) x the step after "timestep too small" (sweep_retry.h)
+};
+
+CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
+                     const LibertyRunOptions& o);
+
+// The library of a corner: cells in catalog order, pg pins on the family's supply, header comments
+// stating tool and version, the conventions, grids, units, thresholds, constraint criteria and the
+// measured resolution, each cell's Iss and Vswing, pin capacitance vs eq. (6.13).
+liberty::Library corner_library(const CornerRun& r);
+
+// The near-zero bound on constraint values (ps) the header states; must exceed the measured
+// resolution plus the step check's difference (checked in corner_library).
+inline constexpr double kConstraintAbsBound_s = 2e-12;
+
+// Sidecar next to the .lib (ebcml_<corner>.c2q) that `ebcml libcheck` reads for its RESULT line.
+std::string c2q_sidecar_text(const CornerRun& r);
+
+}  // namespace ebcml::chr

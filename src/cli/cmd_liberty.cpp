@@ -1,0 +1,134 @@
+// ebcml liberty --corner C [--corner C2 ...] -o DIR: one Liberty library per corner of our cell set
+// (DIR/ebcml_<corner>.lib), its clock-to-Q model sidecar (DIR/ebcml_<corner>.c2q, read by
+// `ebcml libcheck`) and reports/liberty.md. Last line per corner:
+// RESULT corner=<c> cells=<n> arcs=<m> left_out=<k> c2q_model_worst_pct=<x|na> wall_s=<s>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+
+#include <fmt/format.h>
+
+#include "cells/catalog.h"
+#include "char/liberty_report.h"
+#include "char/liberty_run.h"
+#include "cli/commands.h"
+#include "liberty/writer.h"
+#include "sta/c2q_sidecar.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace fs = std::filesystem;
+
+namespace ebcml::cli {
+
+namespace {
+
+std::vector<double> scaled(const std::vector<double>& v, double k) {
+  std::vector<double> out;
+  for (double x : v) out.push_back(x * k);
+  return out;
+}
+
+}  // namespace
+
+void add_liberty(CLI::App& app, GlobalOptions& g) {
+  struct Opts {
+    std::vector<std::string> corners{"tt_1p20V_25C"};
+    std::string out_dir;
+    std::vector<std::string> cells;
+    std::string report;
+    bool no_report = false;
+    bool keep_going = false;
+    bool no_constraints = false;
+    bool no_c2q_model = false;
+    bool no_step_check = false;
+    // Grids (see the header of each library). Transitions: our cells' own output transitions run
+    // from ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL input is ~25-50 fF
+    // per side (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
+    std::vector<double> transitions_ps{5, 20, 60, 150, 300};
+    std::vector<double> loads_ff{0, 10, 30, 60, 120};
+    std::vector<double> constraint_ps{10, 60, 200};
+    double constraint_load_ff = 30;
+    double resolution_ps = 0.5;
+  };
+  auto o = std::make_shared<Opts>();
+  auto* cmd = app.add_subcommand("liberty", "characterise the cell set and write one Liberty library per corner");
+  cmd->add_option("--corner", o->corners, "corner(s) from corners.yaml (repeatable)");
+  cmd->add_option("-o,--out", o->out_dir, "output folder for ebcml_<corner>.lib")->required();
+  cmd->add_option("--cells", o->cells, "only these cells (default: every cell of cells/cells.yaml)");
+  cmd->add_option("--report", o->report, "report file (default reports/liberty.md of the project)");
+  cmd->add_flag("--no-report", o->no_report, "do not write the report");
+  cmd->add_flag("--keep-going", o->keep_going, "leave a failing cell out (named in the header) instead of failing");
+  cmd->add_flag("--no-constraints", o->no_constraints, "skip setup/hold");
+  cmd->add_flag("--no-c2q-model", o->no_c2q_model, "skip the scl_mux2 fit and the eq. 6.14 comparison");
+  cmd->add_flag("--no-step-check", o->no_step_check, "skip the half-time-step re-run of one latch's constraints");
+  cmd->add_option("--transitions-ps", o->transitions_ps, "delay index_1: input transitions (20-80 %), ps");
+  cmd->add_option("--loads-ff", o->loads_ff, "delay index_2: load per output side, fF");
+  cmd->add_option("--constraint-ps", o->constraint_ps, "constraint grid (clock and data transitions), ps");
+  cmd->add_option("--constraint-load-ff", o->constraint_load_ff, "load per output side during setup/hold, fF");
+  cmd->add_option("--resolution-ps", o->resolution_ps, "bisection resolution of setup/hold, ps");
+  cmd->callback([&g, o] {
+    auto t0 = std::chrono::steady_clock::now();
+    auto ctx = open_context(g);
+    auto cat = cells::load_catalog(cells::default_catalog_path());
+    fs::create_directories(o->out_dir);
+    std::vector<chr::CornerRun> runs;
+    std::vector<std::string> libs;
+    std::vector<std::string> results;
+    for (auto& name : o->corners) {
+      const auto& corner = ctx.corner(name);
+      chr::LibertyRunOptions lo;
+      lo.cells = o->cells;
+      lo.keep_going = o->keep_going;
+      lo.c2q_model = !o->no_c2q_model;
+      lo.step_check = !o->no_step_check;
+      auto& co = lo.char_opt;
+      co.corner_vars = corner_vars(corner);
+      co.transitions_s = scaled(o->transitions_ps, 1e-12);
+      co.loads_f = scaled(o->loads_ff, 1e-15);
+      co.constraint_clock_s = co.constraint_data_s = scaled(o->constraint_ps, 1e-12);
+      co.constraint_load_f = o->constraint_load_ff * 1e-15;
+      co.constraints = !o->no_constraints;
+      co.resolution_s = o->resolution_ps * 1e-12;
+      // The decks fail a point whose output still moves by 1 % of its swing over the last quarter of
+      // its settle time: that needs ~7.5 time constants. SCL outputs settle through R_D = Vswing/(2 Iss)
+      // ~ 1.5 kOhm (eq. 7.15) with ~100 ps at no load (measured on scl_dlatch_r D->Q: 1.04 % left at
+      // 0.6 ns); 1 ns + 15 kOhm x C covers R_D up to 2 kOhm (npn latch: R_C = 0.25 kOhm).
+      co.settle_s = 1.0e-9;
+      co.settle_ohm = 15e3;
+      co.seq_settle_ohm = 15e3;
+      co.jobs = ctx.jobs;
+      auto r = chr::run_corner(*ctx.engine, corner, cat, lo);
+      auto lib = chr::corner_library(r);
+      std::string path = fmt::format("{}/ebcml_{}.lib", o->out_dir, corner.name);
+      liberty::write_library_file(lib, path);
+      write_file_atomic(sta::c2q_sidecar_path(path), chr::c2q_sidecar_text(r));
+      int arcs = 0, left = 0;
+      for (auto& c : lib.cells)
+        for (auto& p : c.pins) arcs += static_cast<int>(p.timing.size());
+      for (auto& c : r.cells) left += !c.error.empty();
+      for (auto& c : r.cells)
+        if (!c.error.empty()) std::fprintf(stderr, "ebcml: %s left out: %s\n", c.cell->name.c_str(), c.error.c_str());
+      fmt::print("{}: {} cells, {} timing groups, {:.0f} s, {} ngspice runs\n", path, lib.cells.size(), arcs, r.wall_s,
+                 r.ngspice_runs);
+      std::fflush(stdout);
+      results.push_back(fmt::format("RESULT corner={} cells={} arcs={} left_out={} c2q_model_worst_pct={} wall_s={:.0f}",
+                                    corner.name, lib.cells.size(), arcs, left,
+                                    r.c2q_worst_pct ? fmt::format("{:.3g}", *r.c2q_worst_pct) : "na", r.wall_s));
+      runs.push_back(std::move(r));
+      libs.push_back(path);
+    }
+    if (!o->no_report) {
+      std::string path = o->report.empty() ? deck::project_dir() + "/reports/liberty.md" : o->report;
+      std::string cmdline = "ebcml liberty -o " + o->out_dir;
+      for (auto& c : o->corners) cmdline += " --corner " + c;
+      write_file_atomic(path, chr::liberty_report(runs, libs, cmdline));
+      fmt::print("report {}\n", path);
+    }
+    fmt::print("wall {:.0f} s with {} jobs\n",
+               std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), ctx.jobs);
+    for (auto& l : results) fmt::print("{}\n", l);
+  });
+}
+
+}  // namespace ebcml::cli

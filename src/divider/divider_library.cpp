@@ -1,0 +1,141 @@
+#include "divider/divider_library.h"
+
+#include <filesystem>
+
+#include <fmt/format.h>
+
+#include "char/catalog_spec.h"
+#include "char/liberty_run.h"
+#include "char/pin_cap.h"
+#include "divider/divider_netlist.h"
+#include "liberty/model.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace fs = std::filesystem;
+
+namespace ebcml::divider {
+
+namespace {
+
+std::vector<double> scaled(const std::vector<double>& v, double k) {
+  std::vector<double> out;
+  for (double x : v) out.push_back(x * k);
+  return out;
+}
+
+// The options of `ebcml liberty` (src/cli/cmd_liberty.cpp defaults) for one latch: the library a
+// user of the whole cell set gets, restricted to the cell timed here.
+chr::LibertyRunOptions latch_run_options(const deck::Vars& corner_vars, const cells::Cell& latch, int jobs) {
+  chr::LibertyRunOptions lo;
+  lo.cells = {latch.name};
+  lo.c2q_model = false;   // the eq. 6.14 comparison is `ebcml liberty`'s business
+  lo.step_check = false;  // likewise the half-step re-run
+  auto& co = lo.char_opt;
+  co.corner_vars = corner_vars;
+  co.transitions_s = scaled({5, 20, 60, 150, 300}, 1e-12);
+  co.loads_f = scaled({0, 10, 30, 60, 120}, 1e-15);
+  co.constraint_clock_s = co.constraint_data_s = scaled({10, 60, 200}, 1e-12);
+  co.constraint_load_f = 30e-15;
+  co.constraints = true;
+  co.resolution_s = 0.5e-12;
+  // Twice `ebcml liberty`'s settle times: at ss_1p08V_125C scl_dlatch_p swings 1.29 V (its PMOS
+  // loads are weak there: R_D ~ 3 kOhm) and its clock-to-Q decks did not settle within 1 ns + 15 kOhm x C.
+  co.settle_s = 2.0e-9;
+  co.settle_ohm = 30e3;
+  co.seq_settle_ohm = 30e3;
+  co.jobs = jobs;
+  return lo;
+}
+
+}  // namespace
+
+std::string swap_library_text(const std::string& corner, double a_cap_f) {
+  liberty::Library lib;
+  lib.name = "ebcml_pair_swap_" + corner;
+  lib.corner = corner;
+  lib.header_comments = {
+      "ebc_pair_swap: the crossing of the two wires of a differential pair (written by ebcml divider).",
+      "Z = !A with no delay; the output transition equals the input transition (identity table). Its input",
+      "capacitance is that of the pin behind the crossing, so the driving net carries it; the net behind the",
+      "swap carries no wire of its own."};
+  liberty::Cell c;
+  c.name = kSwapCell;
+  liberty::Pin a, z;
+  a.name = "A";
+  a.direction = "input";
+  a.capacitance_f = a_cap_f;
+  z.name = "Z";
+  z.direction = "output";
+  z.function = "!A";
+  liberty::TimingArc t;
+  t.related_pin = "A";
+  t.timing_type = "combinational";
+  t.timing_sense = "negative_unate";
+  const std::vector<double> idx = {1e-12, 1e-9};  // linear: the identity holds beyond the ends too
+  t.cell_rise = t.cell_fall = liberty::Table{idx, {}, {{0.0, 0.0}}};
+  t.rise_transition = t.fall_transition = liberty::Table{idx, {}, {idx}};
+  z.timing.push_back(t);
+  c.pins = {a, z};
+  lib.cells.push_back(c);
+  return liberty::write_library(lib);
+}
+
+DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner, const deck::Vars& corner_vars,
+                              const cells::Catalog& cat, const cells::Cell& latch, const std::string& lib_dir,
+                              const std::string& out_dir, int jobs) {
+  DividerLibs r;
+  fs::create_directories(out_dir);
+  if (!lib_dir.empty()) {
+    r.latch_lib = fmt::format("{}/ebcml_{}.lib", lib_dir, corner.name);
+    if (!fs::exists(r.latch_lib))
+      throw Error(fmt::format("{}: no such library (run `ebcml liberty --corner {} -o {}`)", r.latch_lib, corner.name,
+                              lib_dir));
+    r.source = "ebcml liberty " + lib_dir;
+    sizing::Sizer sizer(eng, corner, latch);
+    r.bias = sizer.bias(latch.family.iss_a);
+  } else {
+    auto run = chr::run_corner(eng, corner, cat, latch_run_options(corner_vars, latch, jobs));
+    if (run.cells.size() != 1 || !run.cells.front().error.empty())
+      throw Error(fmt::format("{}: cell {} at {}: characterisation failed", latch.netlist, latch.name, corner.name));
+    r.bias = run.cells.front().bias;
+    liberty::Library lib = chr::corner_library(run);
+    r.latch_lib_engine = fmt::format("{}/ebcml_{}_{}_engine.lib", out_dir, corner.name, latch.name);
+    liberty::write_library_file(lib, r.latch_lib_engine);
+    // D of the closed latch: in a two-phase chain without borrowing, D switches only while its latch
+    // holds (the driver is transparent in the other phase). Closed, the D pair carries no current
+    // and no Miller charge: tt scl_dlatch_p 22.7 fF per side against 29.0 fF transparent; with the
+    // transparent value OpenSTA's CK->Q into the next latch was 6-7 % above ngspice (reports/divider.md).
+    const auto lo = latch_run_options(corner_vars, latch, jobs);
+    auto spec = chr::catalog_cell_spec(latch, corner, r.bias);
+    auto closed = chr::measure_pin_cap(eng, spec, latch.data, {{latch.clock, false}}, lo.char_opt);
+    for (auto& c : lib.cells)
+      for (auto& p : c.pins)
+        if (c.name == latch.name && p.name == latch.data) {
+          r.d_cap_transparent_f = p.capacitance_f;
+          p.capacitance_f = closed.capacitance_f();
+          c.notes["D capacitance"] = fmt::format(
+              "closed latch (CK = 0): {:.3f} fF (rise {:.3f}, fall {:.3f}); transparent {:.3f} fF (ebcml divider)",
+              closed.capacitance_f() * 1e15, closed.rise_f * 1e15, closed.fall_f * 1e15, p.capacitance_f * 1e15);
+        }
+    r.latch_lib = fmt::format("{}/ebcml_{}_{}.lib", out_dir, corner.name, latch.name);
+    liberty::write_library_file(lib, r.latch_lib);
+    r.source = "characterised for the divider (ebcml liberty grids; D capacitance of the closed latch)";
+  }
+  auto lib = liberty::LibertyFile::read(r.latch_lib);
+  auto d = lib.capacitance_f(latch.name, "D"), ck = lib.capacitance_f(latch.name, "CK");
+  if (!d || !ck) throw Error(fmt::format("{}: cell {} has no D/CK capacitance", r.latch_lib, latch.name));
+  r.d_cap_f = *d;
+  r.ck_cap_f = *ck;
+  r.swap_lib = fmt::format("{}/ebcml_pair_swap_{}.lib", out_dir, corner.name);
+  write_file_atomic(r.swap_lib, swap_library_text(corner.name, r.d_cap_f));
+  if (!r.latch_lib_engine.empty()) {
+    r.swap_lib_engine = fmt::format("{}/ebcml_pair_swap_{}_engine.lib", out_dir, corner.name);
+    write_file_atomic(r.swap_lib_engine, swap_library_text(corner.name, r.d_cap_transparent_f));
+  }
+  return r;
+}
+
+}  // namespace ebcml::divider

@@ -1,0 +1,206 @@
+#include "divider/divider_report.h"
+
+#include <algorithm>
+
+#include <fmt/format.h>
+
+#include "report/markdown.h"
+
+namespace ebcml::divider {
+
+namespace {
+
+std::string ps(double s) { return fmt::format("{:.1f}", s * 1e12); }
+std::string ghz(double hz) { return fmt::format("{:.3f}", hz * 1e-9); }
+std::string pct(double p) { return fmt::format("{:+.1f}", p); }
+std::string edge(bool rise) { return rise ? "rise" : "fall"; }
+
+std::string path_name(const StaPath& p) {
+  return fmt::format("{}/CK {} -> {}/Q -> {}/D {}", p.ends.start_inst, edge(p.ends.ck_rise), p.ends.start_inst,
+                     p.ends.end_inst, edge(p.ends.d_rise));
+}
+
+std::vector<report::Align> right_from(size_t first, size_t n) {
+  std::vector<report::Align> a(n, report::Align::right);
+  for (size_t i = 0; i < first && i < n; ++i) a[i] = report::Align::left;
+  return a;
+}
+
+// "a to b" over the finished runs of one number.
+template <class F>
+std::string range(const std::vector<DividerRun>& runs, F f) {
+  double lo = 1e300, hi = -1e300;
+  for (auto& r : runs)
+    if (r.error.empty()) {
+      lo = std::min(lo, f(r));
+      hi = std::max(hi, f(r));
+    }
+  if (lo > hi) return "n/a";
+  return fmt::format("{:+.1f} to {:+.1f} %", lo, hi);
+}
+
+}  // namespace
+
+std::string run_summary(const DividerRun& r) {
+  std::string s = fmt::format("{} {} ({}; Liberty: {})\n", r.corner, r.cell, r.libs.latch_lib, r.libs.source);
+  s += fmt::format("  bias vbn = {:.5g} V, swing {:.4g} V; D pin {:.2f} fF{}, CK pin {:.2f} fF\n",
+                   r.libs.bias.params.at("vbn"), r.libs.bias.vswing_v, r.libs.d_cap_f * 1e15,
+                   r.libs.d_cap_transparent_f > 0
+                       ? fmt::format(" (closed latch; transparent {:.2f} fF)", r.libs.d_cap_transparent_f * 1e15)
+                       : "",
+                   r.libs.ck_cap_f * 1e15);
+  for (auto& h : r.handoff)
+    s += fmt::format("  hand-off into {}: opening-edge setup {} ps = margin {} + CK->Q pushout {} ({} -> {} ps); "
+                     "D rise {}, fall {}; {} transients\n",
+                     h.inst, ps(h.setup_s), ps(h.margin_s), ps(h.c2q_boundary_s - h.c2q_ref_s), ps(h.c2q_ref_s),
+                     ps(h.c2q_boundary_s), ps(h.setup_rise_s), ps(h.setup_fall_s), h.transients);
+  s += fmt::format("  OpenSTA minimum period: {} ps with time borrowing (fmax {} GHz), {} ps hand-off (fmax {} GHz)\n",
+                   ps(r.sta.tmin_borrow_s), ghz(1 / r.sta.tmin_borrow_s), ps(r.sta.tmin_handoff_s),
+                   ghz(r.fmax_sta_hz()));
+  s += fmt::format("  ngspice minimum period: {} ps (fails at {} ps; {} transients; smallest output peak {:.3f} V): "
+                   "fmax {} GHz\n",
+                   ps(r.spice.t_pass_s), ps(r.spice.t_fail_s), r.spice.transients, r.spice.amp_v,
+                   ghz(r.spice.fmax_hz()));
+  s += fmt::format("  worst path at {} ps: {}: OpenSTA {} ps, ngspice {} ps (spread {} ps over {})\n", ps(r.sta.tpath_s),
+                   path_name(r.sta.path), ps(r.sta.path.delay_s()), ps(r.spice_path.delay_s),
+                   ps(r.spice_path.spread_s), r.spice_path.occurrences);
+  s += fmt::format("  path error {} %, fmax error {} % (hand-off), {} % (margin only), {} % (OpenSTA with borrowing)\n",
+                   pct(r.path_err_pct), pct(r.fmax_err_pct), pct(r.fmax_margin_err_pct), pct(r.fmax_borrow_err_pct));
+  if (!r.libs.latch_lib_engine.empty())
+    s += fmt::format("  with the engine's D capacitance (transparent latch): path {} ps ({} %), fmax {} GHz ({} %)\n",
+                     ps(r.sta_engine.path.delay_s()), pct(r.path_engine_err_pct), ghz(1 / r.sta_engine.tmin_handoff_s),
+                     pct(r.fmax_engine_err_pct));
+  s += fmt::format("  {:.0f} s, {} ngspice runs\n", r.wall_s, r.ngspice_runs);
+  return s;
+}
+
+std::string divider_report(const std::vector<DividerRun>& runs, const std::string& cmdline) {
+  std::string s = "# Divide-by-4: OpenSTA against ngspice\n\n";
+  s += fmt::format(
+      "Written by `{}` (src/divider/, tcl/divider.tcl, decks/divider*.{{sp,control}}, decks/latch_handoff.*). "
+      "Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.\n\n",
+      cmdline);
+
+  report::Table t;
+  t.header = {"corner", "latch", "worst path (OpenSTA)", "path STA ps", "path ngspice ps", "path err %",
+              "fmax STA GHz", "fmax ngspice GHz", "fmax err %", "fmax STA with borrowing GHz (err %)", "wall s"};
+  t.align = right_from(3, t.header.size());
+  std::vector<const DividerRun*> failed;
+  for (auto& r : runs) {
+    if (!r.error.empty()) {
+      failed.push_back(&r);
+      continue;
+    }
+    t.rows.push_back({r.corner, r.cell, path_name(r.sta.path), ps(r.sta.path.delay_s()), ps(r.spice_path.delay_s),
+                      pct(r.path_err_pct), ghz(r.fmax_sta_hz()), ghz(r.spice.fmax_hz()), pct(r.fmax_err_pct),
+                      fmt::format("{} ({})", ghz(1 / r.sta.tmin_borrow_s), pct(r.fmax_borrow_err_pct)),
+                      fmt::format("{:.0f}", r.wall_s)});
+  }
+  s += report::markdown_table(t);
+  if (!failed.empty()) {
+    s += "\nNot run to the end (no Liberty for the latch at that corner, see below):\n\n";
+    for (auto* r : failed) s += fmt::format("- {} {}: {}\n", r->corner, r->cell, r->error);
+  }
+
+  s += R"(
+## The circuit
+
+A 2-bit Johnson (twisted-ring) counter: two master-slave flip-flops of SCL D latches, four latches
+in a ring `l1 (CK = ckb) -> l2 (ck) -> l3 (ckb) -> l4 (ck)`, with the pair of `q4` swapped into `l1`.
+A Johnson counter of N flip-flops walks 2N states (00, 10, 11, 01 for N = 2), so every latch output
+has a period of four clock periods: a divide by 4 (q2 and q4 in quadrature). The clock is one ideal
+differential source at the CK (lower) levels; `ckb` and the twist are pair swaps, no inverter. In
+the Verilog a swap is `ebc_pair_swap` (zero delay, `!A`, output transition = input transition, its
+input capacitance that of the pin behind it). Wires q1..q4: 2, 3, 4, 5 fF per side at the driver
+and 10 ohm to the load pin, written once (`src/divider/divider_netlist.h`) into the SPEF OpenSTA
+reads (every driver annotated, checked) and into the ngspice netlist. Both sides use the same
+latch bias (`Sizer::bias` at the family's Iss), the same logic levels (the cell's measured swing,
+CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
+
+## How fmax is defined on each side
+
+- ngspice: bisection on the clock period (geometric, to 0.5 %) inside one session. A period passes
+  when, after 8 periods of warm-up, every latch output q1..q4 crosses zero at least 17 times, each
+  half period lies within 2 T +- 0.5 T (duty 50 +- 12.5 %), each full period within 4 T +- 2 %, and
+  the outputs follow in Johnson order (q2 rises within one T after q1, q3 after q2, q4 after q3, q1
+  falls within one T after q4 rises): 8 output periods of a correct divide-by-4. Start: the legal
+  state q1 = 1, q2 = q3 = q4 = 0 (a symmetric ring otherwise sits at its balanced DC point).
+- OpenSTA: `report_clock_min_period` gives 0 for a design of latches, so `tcl/divider.tcl` bisects
+  the period (to 0.05 ps) on "worst setup slack >= 0". Two readings of the latches:
+  - *with borrowing*, OpenSTA as it is: a D may arrive after the opening edge and borrow up to the
+    closing edge minus `setup_falling`; the borrowed time goes on through the D->Q arc. The limit it
+    finds is about CK->Q + setup_falling (two latch delays would fit in one period).
+  - *hand-off* (the fmax reported): `set_max_time_borrow 0` on every latch and, as setup
+    uncertainty on each latch's CK pin, its opening-edge setup measured in ngspice
+    (`src/divider/handoff.h`): the time the driving latch's output must cross before the receiving
+    latch opens for the receiver's CK->Q to stay within 10 % (the criterion of every setup in our
+    Liberty), plus that pushout, so that a D arriving right at the limit gets the same D-to-Q time
+    in OpenSTA as in the circuit. The limit is then 2 x (CK->Q + opening-edge setup).
+
+## Findings
+
+1. OpenSTA's borrowing reading overestimates fmax ()" + range(runs, [](auto& r) { return r.fmax_borrow_err_pct; }) +
+       R"(). In this ring each latch opens
+   exactly when the latch feeding it closes. A D that crosses just before the opening edge comes
+   from a driver that has only just crossed and continues by the slow regeneration of its hold pair;
+   the receiver's CK->Q then grows (table below: CK->Q with D long settled against CK->Q at the
+   limit); a D arriving after the opening edge is later still at Q. The Liberty D->Q arc
+   (the latch transparent long before D moves, its output following D's ramp from its start) is
+   much faster than that, and NLDM CK->Q assumes a settled D. Neither a Liberty `setup_rising` on a
+   latch (OpenSTA then takes the latch for a negative-level one) nor `non_seq_setup_rising` (checked
+   against the same-cycle edge) expresses a check at the opening edge, hence the hand-off reading.
+2. With the margin alone as opening-edge setup (no pushout) OpenSTA's fmax comes out )" +
+       range(runs, [](auto& r) { return r.fmax_margin_err_pct; }) + R"(: the ring
+   runs right at the setup boundary, where the real CK->Q is 10 % above the Liberty's.
+3. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
+   charge): tt scl_dlatch_p 29 fF per side. In the divider D switches only while its latch holds
+   (pair without current): ~20 fF. With the engine's (transparent) value the path error is )" +
+       range(runs, [](auto& r) { return r.path_engine_err_pct; }) + R"( and the
+   fmax error )" + range(runs, [](auto& r) { return r.fmax_engine_err_pct; }) + R"(; the divider's library carries the closed-latch value.
+)";
+
+  if (!failed.empty())
+    s += R"(4. Runs that stopped: )" + std::string(R"(the characterisation engine rejects scl_dlatch_p (netlist sized at tt) at
+   ss_1p08V_125C and ff_1p32V_m40C (errors above). At ss its PMOS loads are weak (`ebcml size
+   scl_dlatch_p --as-is --corner ss_1p08V_125C`: swing 1.29 V for 0.6 V) and its D->Q output still
+   moves at the end of the 2 ns settle time; at ff (swing 0.34 V, Av 1.35) the level it holds differs
+   from the level it passes by more than the clock-to-Q settle check allows. That is the cell at
+   those corners (the rppd-load latch is characterised there), not the divider: no Liberty, no
+   OpenSTA number, so no comparison.
+)") + "\n";
+  s += "\n## Opening-edge setups (hand-off) per run\n\n";
+  report::Table h;
+  h.header = {"corner", "latch", "into", "setup ps", "margin ps", "CK->Q ref ps", "CK->Q at limit ps", "transients"};
+  h.align = right_from(3, h.header.size());
+  for (auto& r : runs) {
+    if (!r.error.empty()) continue;
+    for (auto& x : r.handoff)
+      h.rows.push_back({r.corner, r.cell, x.inst, ps(x.setup_s), ps(x.margin_s), ps(x.c2q_ref_s),
+                        ps(x.c2q_boundary_s), std::to_string(x.transients)});
+  }
+  s += report::markdown_table(h);
+
+  s += "\n## Details per run\n\n";
+  report::Table d;
+  d.header = {"corner", "latch", "D pin fF (closed / transparent)", "STA Tmin borrow ps", "STA Tmin hand-off ps",
+              "ngspice Tmin ps (fails at)", "ngspice transients", "smallest output peak V", "path period ps",
+              "ngspice runs"};
+  d.align = right_from(2, d.header.size());
+  for (auto& r : runs) {
+    if (!r.error.empty()) continue;
+    d.rows.push_back(
+        {r.corner, r.cell,
+         r.libs.d_cap_transparent_f > 0 ? fmt::format("{:.2f} / {:.2f}", r.libs.d_cap_f * 1e15,
+                                                      r.libs.d_cap_transparent_f * 1e15)
+                                        : fmt::format("{:.2f}", r.libs.d_cap_f * 1e15),
+         ps(r.sta.tmin_borrow_s), ps(r.sta.tmin_handoff_s),
+         fmt::format("{} ({})", ps(r.spice.t_pass_s), ps(r.spice.t_fail_s)), std::to_string(r.spice.transients),
+         fmt::format("{:.3f}", r.spice.amp_v), ps(r.sta.tpath_s), std::to_string(r.ngspice_runs)});
+  }
+  s += report::markdown_table(d);
+  s += "\nThe path is compared at twice OpenSTA's hand-off minimum period (a clock where no latch runs at its limit),\n"
+       "ngspice measuring the launching CK crossing to the endpoint's D crossing over 4 output periods.\n";
+  return s;
+}
+
+}  // namespace ebcml::divider

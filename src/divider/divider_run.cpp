@@ -1,0 +1,65 @@
+#include "divider/divider_run.h"
+
+#include <algorithm>
+#include <chrono>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+namespace ebcml::divider {
+
+std::string DividerRun::result_line() const {
+  return fmt::format("RESULT corner={} variant={} path_err_pct={:.2f} fmax_err_pct={:.2f} fmax_spice_ghz={:.4f}", corner,
+                     variant, path_err_pct, fmax_err_pct, spice.fmax_hz() * 1e-9);
+}
+
+DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
+                       const std::string& variant, const DividerOptions& o) {
+  if (variant != "p" && variant != "r") throw Error(fmt::format("divider: variant '{}' is neither p nor r", variant));
+  auto t0 = std::chrono::steady_clock::now();
+  const int runs0 = eng.runs();
+  DividerRun r;
+  r.corner = corner.name;
+  r.variant = variant;
+  r.cell = "scl_dlatch_" + variant;
+  const cells::Cell& cell = cat.cell(r.cell);
+  const std::string work = fmt::format("{}/{}_{}", o.work_dir, corner.name, r.cell);
+  r.libs = divider_libraries(eng, corner, o.corner_vars, cat, cell, o.lib_dir, work, o.jobs);
+
+  DividerNetlist d = johnson_divider(cell.name, o.wire_cap_f, o.wire_res_ohm);
+  DividerSetup s;
+  s.corner = corner;
+  s.corner_vars = o.corner_vars;
+  s.cell = &cell;
+  s.bias = r.libs.bias;
+  s.tck_s = o.tck_s;
+  r.handoff = measure_handoff(eng, d, s, o.jobs);
+  r.sta = run_sta_divider(d, {r.libs.latch_lib, r.libs.swap_lib}, r.handoff, o.tck_s, 0.0, work + "/sta");
+
+  if (!r.libs.latch_lib_engine.empty())
+    r.sta_engine = run_sta_divider(d, {r.libs.latch_lib_engine, r.libs.swap_lib_engine}, r.handoff, o.tck_s, r.sta.tpath_s,
+                                   work + "/sta_engine");
+  // Bracket for ngspice from both OpenSTA readings, wide enough for either to be far off.
+  const double t_hi = 2.0 * std::max(r.sta.tmin_handoff_s, r.sta.tmin_borrow_s);
+  const double t_lo = 0.5 * std::min(r.sta.tmin_handoff_s, r.sta.tmin_borrow_s);
+  r.spice = spice_fmax(eng, d, s, t_hi, t_lo, o.check);
+  r.spice_path = spice_path(eng, d, s, r.sta.path.ends, r.sta.tpath_s);
+
+  r.path_err_pct = 100.0 * (r.sta.path.delay_s() / r.spice_path.delay_s - 1.0);
+  r.fmax_err_pct = 100.0 * (r.fmax_sta_hz() / r.spice.fmax_hz() - 1.0);
+  r.fmax_borrow_err_pct = 100.0 * ((1.0 / r.sta.tmin_borrow_s) / r.spice.fmax_hz() - 1.0);
+  r.fmax_margin_err_pct = 100.0 * ((1.0 / r.sta.tmin_margin_s) / r.spice.fmax_hz() - 1.0);
+  if (!r.libs.latch_lib_engine.empty()) {
+    if (r.sta_engine.path.ends.start_inst != r.sta.path.ends.start_inst ||
+        r.sta_engine.path.ends.end_inst != r.sta.path.ends.end_inst)
+      throw Error(fmt::format("divider {} {}: the worst path differs between the two libraries", corner.name, r.cell));
+    r.path_engine_err_pct = 100.0 * (r.sta_engine.path.delay_s() / r.spice_path.delay_s - 1.0);
+    r.fmax_engine_err_pct = 100.0 * ((1.0 / r.sta_engine.tmin_handoff_s) / r.spice.fmax_hz() - 1.0);
+  }
+  r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  r.ngspice_runs = eng.runs() - runs0;
+  return r;
+}
+
+}  // namespace ebcml::divider

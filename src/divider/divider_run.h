@@ -1,0 +1,50 @@
+#pragma once
+// One divider comparison (a corner, a latch variant): Liberty, hand-off setups, OpenSTA, ngspice.
+#include <string>
+#include <vector>
+
+#include "cells/catalog.h"
+#include "divider/divider_library.h"
+#include "divider/divider_netlist.h"
+#include "divider/handoff.h"
+#include "divider/spice_divider.h"
+#include "divider/sta_divider.h"
+#include "kit/corner.h"
+#include "spice/engine.h"
+
+namespace ebcml::divider {
+
+struct DividerOptions {
+  deck::Vars corner_vars;  // of the corner run (cli::corner_vars)
+  std::string lib_dir;   // `ebcml liberty` output, or "" to characterise the latch here
+  std::string work_dir;  // libraries, Verilog, SPEF, OpenSTA log
+  // Wire capacitance per side of q1..q4 (a few um of metal each) and the series resistance.
+  std::vector<double> wire_cap_f{2e-15, 3e-15, 4e-15, 5e-15};
+  double wire_res_ohm = 10;
+  double tck_s = 20e-12;
+  FmaxCheck check;
+  int jobs = 1;
+};
+
+struct DividerRun {
+  std::string corner, variant, cell;
+  DividerLibs libs;
+  std::vector<HandoffSetup> handoff;
+  StaResult sta;
+  StaResult sta_engine;  // with the engine's library (transparent-latch D capacitance), when replaced
+  FmaxResult spice;
+  PathResult spice_path;
+  double path_err_pct = 0, fmax_err_pct = 0, fmax_borrow_err_pct = 0, fmax_margin_err_pct = 0;
+  double path_engine_err_pct = 0, fmax_engine_err_pct = 0;  // with sta_engine
+  double wall_s = 0;
+  int ngspice_runs = 0;
+  std::string error;  // this corner/variant failed (the rest still runs): why, naming the deck
+
+  double fmax_sta_hz() const { return 1.0 / sta.tmin_handoff_s; }
+  std::string result_line() const;
+};
+
+DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
+                       const std::string& variant, const DividerOptions& o);
+
+}  // namespace ebcml::divider

@@ -1,0 +1,30 @@
+#pragma once
+// What the divider's decks share: the corner, the latch netlist, its bias (Sizer::bias at the
+// family's Iss, the vbn the Liberty was characterised with) and the logic levels: D/Q pairs at the
+// cell's own upper levels at this corner (its measured swing), the clock at the lower (CK) levels,
+// both from chr::pin_levels as in the Liberty; the clock's 20-80 % transition; the time step.
+#include <string>
+
+#include "cells/catalog.h"
+#include "deck/render.h"
+#include "divider/divider_netlist.h"
+#include "kit/corner.h"
+#include "sizing/sizer.h"
+
+namespace ebcml::divider {
+
+struct DividerSetup {
+  kit::Corner corner;
+  deck::Vars corner_vars;  // models, vdd, vcc, temp_c, corner, cells_dir (cli::corner_vars)
+  const cells::Cell* cell = nullptr;
+  sizing::SizedPoint bias;
+  double tck_s = 20e-12;      // clock transition, 20-80 % (the same value OpenSTA gets)
+  double max_step_s = 2e-12;  // largest ngspice time step
+  double pushout = 0.10;      // the 10 % criterion of the Liberty's constraints
+  double resolution_s = 0.5e-12;
+};
+
+// models, vdd, netlist, subckt, vbn, d_lo/d_hi, ck_lo/ck_hi, tck.
+deck::Vars setup_vars(const DividerSetup& s);
+
+}  // namespace ebcml::divider

@@ -1,0 +1,132 @@
+#include "divider/spice_divider.h"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "char/catalog_spec.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::divider {
+
+namespace {
+
+double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
+  auto it = p.values.find(k);
+  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
+  return it->second;
+}
+
+// The Johnson state q1 = 1, q2 = q3 = q4 = 0 on every node of the wires (driver and load side).
+std::string initial_state(const DividerNetlist& d, const DividerSetup& s) {
+  auto lv = chr::pin_levels(*s.cell, s.cell->data, s.corner.vdd_v, s.bias.vswing_v);
+  std::string ic;
+  for (auto& w : d.wires) {
+    const bool one = w.net == "q1";
+    for (auto nodes : {driver_nodes(d, w.net), load_nodes(d, w.net)}) {
+      ic += fmt::format(" v({})={} v({})={}", nodes.p, format_double(one ? lv.high_v : lv.low_v), nodes.n,
+                        format_double(one ? lv.low_v : lv.high_v));
+      if (w.res_ohm <= 0) break;  // one node pair only
+    }
+  }
+  return ic.substr(1);
+}
+
+deck::Vars divider_vars(const DividerNetlist& d, const DividerSetup& s) {
+  deck::Vars v = setup_vars(s);
+  v["instances"] = spice_instances(d);
+  v["wires"] = spice_wires(d);
+  v["ic"] = initial_state(d, s);
+  return v;
+}
+
+}  // namespace
+
+FmaxResult spice_fmax(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, double t_hi_s, double t_lo_s,
+                      const FmaxCheck& c) {
+  deck::Vars v = divider_vars(d, s);
+  v["half_tol"] = format_double(c.half_tol);
+  v["period_tol"] = format_double(c.period_tol);
+  v["duty_pct"] = format_double(100 * c.half_tol / 4);
+  std::string outputs, phases;
+  for (auto& w : d.wires) {
+    auto n = driver_nodes(d, w.net);
+    outputs += deck::render_file(deck::decks_dir() + "/divider_fmax_output.control",
+                                 {{"tag", w.net}, {"q_p", n.p}, {"q_n", n.n}, {"half_tol", v["half_tol"]},
+                                  {"period_tol", v["period_tol"]}});
+  }
+  // Johnson order: q1 -> q2 -> q3 -> q4 -> !q1, tper/2 apart.
+  for (auto [a, b, dir] : {std::tuple{"q1", "q2", "rise"}, std::tuple{"q2", "q3", "rise"},
+                           std::tuple{"q3", "q4", "rise"}, std::tuple{"q4", "q1", "fall"}})
+    phases += deck::render_file(deck::decks_dir() + "/divider_fmax_phase.control",
+                                {{"a", a}, {"b", b}, {"b_dir", dir}});
+  v["outputs"] = outputs;
+  v["phases"] = phases;
+  const std::string tpl = deck::decks_dir() + "/divider.sp";
+  spice::SweepSpec sp;
+  sp.name = fmt::format("divider_fmax_{}_{}", s.cell->name, s.corner.name);
+  sp.base_deck = deck::render_file(tpl, v);
+  sp.body = deck::render_file(deck::decks_dir() + "/divider_fmax.control", v);
+  sp.outputs = {"ebc_t_pass", "ebc_t_fail", "ebc_ok_hi", "ebc_ok_lo", "ebc_amp_v", "ebc_ntran"};
+  sp.columns = {{"t_hi", false, {t_hi_s}},
+                {"t_lo", false, {t_lo_s}},
+                {"nwarm", false, {double(c.nwarm)}},
+                {"ncheck", false, {double(c.ncheck)}},
+                {"tstep", false, {s.max_step_s}},
+                {"res", false, {c.rel_resolution}}};
+  auto r = eng.sweep(sp);
+  const auto& p = r.points.at(0);
+  const std::string where = fmt::format("{} [{}]", tpl, sp.name);
+  if (!p.ok) throw Error(p.error);
+  if (value(p, "ebc_ok_hi", where) < 0.5)
+    throw Error(fmt::format("{}: the divider does not divide by 4 at the passing guess {} ps", where,
+                            format_double(t_hi_s * 1e12)));
+  if (value(p, "ebc_ok_lo", where) > 0.5)
+    throw Error(fmt::format("{}: the divider still divides by 4 at the failing guess {} ps", where,
+                            format_double(t_lo_s * 1e12)));
+  FmaxResult f;
+  f.t_pass_s = value(p, "ebc_t_pass", where);
+  f.t_fail_s = value(p, "ebc_t_fail", where);
+  f.amp_v = value(p, "ebc_amp_v", where);
+  f.transients = static_cast<int>(std::lround(value(p, "ebc_ntran", where)));
+  if ((f.t_pass_s - f.t_fail_s) / f.t_pass_s > c.rel_resolution * 1.0001)
+    throw Error(fmt::format("{}: bisection stopped at {} / {} ps without reaching the resolution", where,
+                            format_double(f.t_fail_s * 1e12), format_double(f.t_pass_s * 1e12)));
+  return f;
+}
+
+PathResult spice_path(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, const PathEnds& pe,
+                      double tper_s, int nwarm, int occurrences) {
+  deck::Vars v = divider_vars(d, s);
+  auto ck = load_nodes(d, d.latch(pe.start_inst).ck_net);
+  auto dn = load_nodes(d, d.latch(pe.end_inst).d_net);
+  v["ck_p"] = ck.p;
+  v["ck_n"] = ck.n;
+  v["d_p"] = dn.p;
+  v["d_n"] = dn.n;
+  v["ck_dir"] = pe.ck_rise ? "rise" : "fall";
+  v["d_dir"] = pe.d_rise ? "rise" : "fall";
+  v["n"] = std::to_string(occurrences);
+  const std::string tpl = deck::decks_dir() + "/divider.sp";
+  spice::SweepSpec sp;
+  sp.name = fmt::format("divider_path_{}_{}_{}_{}", s.cell->name, s.corner.name, pe.start_inst, pe.end_inst);
+  sp.base_deck = deck::render_file(tpl, v);
+  sp.body = deck::render_file(deck::decks_dir() + "/divider_path.control", v);
+  sp.outputs = {"ebc_path_s", "ebc_spread_s"};
+  sp.columns = {{"tper", true, {tper_s}}, {"nwarm", false, {double(nwarm)}}, {"tstep", false, {s.max_step_s}}};
+  auto r = eng.sweep(sp);
+  const auto& p = r.points.at(0);
+  const std::string where = fmt::format("{} [{}]", tpl, sp.name);
+  if (!p.ok) throw Error(p.error);
+  PathResult out;
+  out.delay_s = value(p, "ebc_path_s", where);
+  out.spread_s = value(p, "ebc_spread_s", where);
+  out.occurrences = occurrences;
+  if (!(out.delay_s > 0) || out.delay_s > tper_s)
+    throw Error(fmt::format("{}: path delay {} ps is outside (0, tper = {} ps)", where, format_double(out.delay_s * 1e12),
+                            format_double(tper_s * 1e12)));
+  return out;
+}
+
+}  // namespace ebcml::divider

@@ -1,0 +1,110 @@
+#include "divider/sta_divider.h"
+
+#include <filesystem>
+#include <regex>
+
+#include <fmt/format.h>
+
+#include "deck/render.h"
+#include "sta/tool_run.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::divider {
+
+double parse_tmin(const std::string& out, const std::string& model, const std::string& where) {
+  const std::regex re("^EBC_TMIN model=" + model + R"( ps=([-+0-9.eE]+)\s*$)");
+  for (auto& l : split_lines(out)) {
+    std::smatch m;
+    if (std::regex_match(l, m, re)) return std::stod(m[1]) * 1e-12;
+  }
+  throw Error(fmt::format("{}: no EBC_TMIN line for model {}", where, model));
+}
+
+StaPath parse_path(const std::string& report, const std::string& where) {
+  // "   <cap> <slew> <delay> <time> ^ l4/CK (scl_dlatch_p)": the last number before the edge mark is
+  // the time; ^ rise, v fall.
+  static const std::regex pin_re(R"(^\s*(?:[-0-9.]+\s+)*([-0-9.]+)\s+([\^v])\s+(\S+)\s+\(\S+\)\s*$)");
+  static const std::regex arr_re(R"(^\s*([-0-9.]+)\s+data arrival time\s*$)");
+  StaPath p;
+  std::vector<std::tuple<double, bool, std::string>> pins;
+  bool arrival = false;
+  for (auto& l : split_lines(report)) {
+    std::smatch m;
+    if (!arrival && std::regex_match(l, m, pin_re)) pins.emplace_back(std::stod(m[1]), m[2] == "^", m[3].str());
+    if (std::regex_match(l, m, arr_re)) {
+      p.arrival_s = std::stod(m[1]) * 1e-12;
+      arrival = true;
+      break;
+    }
+  }
+  if (!arrival || pins.size() < 2) throw Error(fmt::format("{}: no data path in the report_checks output", where));
+  auto inst_pin = [&](const std::string& full, const std::string& pin) {
+    auto slash = full.rfind('/');
+    if (slash == std::string::npos || full.substr(slash + 1) != pin)
+      throw Error(fmt::format("{}: the worst path {} at {}, expected a latch {} pin", where,
+                              pin == "CK" ? "starts" : "ends", full, pin));
+    return full.substr(0, slash);
+  };
+  auto& [t0, r0, first] = pins.front();
+  auto& [t1, r1, last] = pins.back();
+  p.ends.start_inst = inst_pin(first, "CK");
+  p.ends.ck_rise = r0;
+  p.ends.end_inst = inst_pin(last, "D");
+  p.ends.d_rise = r1;
+  p.launch_s = t0 * 1e-12;
+  (void)t1;
+  return p;
+}
+
+StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string>& libs,
+                          const std::vector<HandoffSetup>& handoff, double tck_s, double tpath_s,
+                          const std::string& work_dir) {
+  std::filesystem::create_directories(work_dir);
+  StaResult r;
+  r.work_dir = work_dir;
+  const std::string v = work_dir + "/" + d.module + ".v", spef = work_dir + "/" + d.module + ".spef";
+  write_file_atomic(v, verilog(d));
+  write_file_atomic(spef, sta::write_spef(divider::spef(d)));
+  std::string lib_list, hand, margin;
+  for (auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + l;
+  for (auto& h : handoff) {
+    hand += fmt::format("{}{} {:.4f}", hand.empty() ? "" : " ", h.inst, h.setup_s * 1e12);
+    margin += fmt::format("{}{} {:.4f}", margin.empty() ? "" : " ", h.inst, h.margin_s * 1e12);
+  }
+  const std::string script = deck::project_dir() + "/tcl/divider.tcl";
+  auto run = sta::run_sta(script, {{"EBCML_LIBS", lib_list},
+                                   {"EBCML_NETLIST", v},
+                                   {"EBCML_SPEF", spef},
+                                   {"EBCML_TCK_PS", fmt::format("{:.4f}", tck_s * 1e12)},
+                                   {"EBCML_HANDOFF", hand},
+                                   {"EBCML_HANDOFF_MARGIN", margin},
+                                   {"EBCML_TPATH_PS", fmt::format("{:.4f}", tpath_s * 1e12)}});
+  const std::string log = work_dir + "/sta.log";
+  write_file_atomic(log, run.output);
+  r.log = run.output;
+  if (!run.ok()) throw Error(fmt::format("{}: {} (log {})", script, run.first_problem(), log));
+  // report_parasitic_annotation: "Found 0 unannotated drivers." and "Found 0 partially unannotated drivers."
+  static const std::regex ann_re(R"(Found (\d+) (partially )?unannotated drivers)");
+  int found = 0;
+  for (auto& l : split_lines(run.output)) {
+    std::smatch m;
+    if (!std::regex_search(l, m, ann_re)) continue;
+    ++found;
+    if (m[1] != "0") throw Error(fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", log, spef, trim(l)));
+  }
+  if (found != 2) throw Error(fmt::format("{}: no report_parasitic_annotation counts", log));
+  r.tmin_borrow_s = parse_tmin(run.output, "opensta_borrow", log);
+  r.tmin_handoff_s = parse_tmin(run.output, "handoff", log);
+  r.tmin_margin_s = parse_tmin(run.output, "handoff_margin", log);
+  static const std::regex tp_re(R"(EBC_TPATH ps=([-+0-9.eE]+))");
+  std::smatch m;
+  if (!std::regex_search(run.output, m, tp_re)) throw Error(fmt::format("{}: no EBC_TPATH line", log));
+  r.tpath_s = std::stod(m[1]) * 1e-12;
+  auto pos = run.output.find("EBC_TPATH");
+  r.path = parse_path(run.output.substr(pos), log);
+  r.path.report = run.output.substr(run.output.find('\n', pos) + 1);
+  return r;
+}
+
+}  // namespace ebcml::divider

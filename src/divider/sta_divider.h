@@ -1,0 +1,42 @@
+#pragma once
+// The divider in OpenSTA (tcl/divider.tcl): Verilog and SPEF written from the DividerNetlist, the
+// latch and pair-swap libraries read, the minimum period bisected under OpenSTA's own latch checks
+// (time borrowing) and under the hand-off reading (no borrowing, opening-edge setup per latch as
+// setup uncertainty on its CK pin), and the worst path at a relaxed period. Any Warning/Error line
+// from OpenSTA is an error naming its log.
+#include <string>
+#include <vector>
+
+#include "divider/divider_netlist.h"
+#include "divider/handoff.h"
+#include "divider/spice_divider.h"
+
+namespace ebcml::divider {
+
+struct StaPath {
+  PathEnds ends;
+  double launch_s = 0;   // launching clock edge time
+  double arrival_s = 0;  // data arrival time at the endpoint
+  double delay_s() const { return arrival_s - launch_s; }
+  std::string report;    // report_checks text
+};
+
+struct StaResult {
+  double tmin_borrow_s = 0;   // OpenSTA's latch checks as they are
+  double tmin_handoff_s = 0;  // no borrowing, opening-edge setup
+  double tmin_margin_s = 0;   // the same with the margin alone (no CK->Q pushout in the setup)
+  double tpath_s = 0;         // period of the path report
+  StaPath path;
+  std::string log;            // sta's whole output
+  std::string work_dir;       // Verilog, SPEF, log
+};
+
+StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string>& libs,
+                          const std::vector<HandoffSetup>& handoff, double tck_s, double tpath_s,
+                          const std::string& work_dir);
+
+// Parsers of tcl/divider.tcl's output (public for the tests).
+double parse_tmin(const std::string& out, const std::string& model, const std::string& where);
+StaPath parse_path(const std::string& report, const std::string& where);
+
+}  // namespace ebcml::divider

@@ -1,0 +1,67 @@
+# Time the divide-by-4 (ebcml divider) in OpenSTA: minimum clock period by bisection on the worst
+# slack under two readings of the latches, then the worst path at a relaxed period.
+#   EBCML_LIBS      Liberty files (space separated): the latch library and the pair-swap library
+#   EBCML_NETLIST   structural Verilog (module div4), EBCML_SPEF its wires
+#   EBCML_TCK_PS    clock transition (20-80 %), ps
+#   EBCML_HANDOFF   "inst setup_ps ..." the opening-edge setup of every latch (src/divider/handoff.h)
+#   EBCML_HANDOFF_MARGIN  the same without the CK->Q pushout (the margin alone)
+#   EBCML_TPATH_PS  period of the path report, ps (0: twice the hand-off minimum period)
+# Prints EBC_TMIN model=<m> ps=<T> for the readings, then report_checks of the worst path.
+# report_clock_min_period prints 0 for an all-latch design: the period is bisected instead, on
+# "worst setup slack >= 0" (latch checks included), to 0.05 ps.
+foreach lib $::env(EBCML_LIBS) { read_liberty $lib }
+read_verilog $::env(EBCML_NETLIST)
+link_design div4
+read_spef $::env(EBCML_SPEF)
+# Every driver must be annotated from the SPEF (the caller checks the counts).
+report_parasitic_annotation
+set tck $::env(EBCML_TCK_PS)
+set_load 0 [get_ports q4]
+
+proc clock_at {period} {
+  global tck
+  create_clock -name ck -period $period [get_ports ck]
+  set_clock_transition $tck [get_clocks ck]
+}
+
+# Smallest period (ps) with worst setup slack >= 0, between lo (failing) and hi (passing).
+proc min_period {lo hi} {
+  clock_at $hi
+  if {[sta::worst_slack_cmd max] < 0} { error "divider.tcl: period $hi ps does not pass" }
+  clock_at $lo
+  if {[sta::worst_slack_cmd max] >= 0} { error "divider.tcl: period $lo ps already passes" }
+  while {$hi - $lo > 0.05} {
+    set mid [expr {0.5 * ($lo + $hi)}]
+    clock_at $mid
+    if {[sta::worst_slack_cmd max] >= 0} { set hi $mid } else { set lo $mid }
+  }
+  return $hi
+}
+
+# 1. OpenSTA's latch checks as they are: data may arrive after the opening edge and borrow up to
+#    the closing edge minus setup_falling; the borrowed time passes on through the D->Q arc.
+set t_borrow [min_period 1 20000]
+puts [format "EBC_TMIN model=opensta_borrow ps=%.3f" $t_borrow]
+
+# 2. Hand-off without the pushout: no borrowing, opening-edge margin only (for the report).
+set_max_time_borrow 0 [get_pins */D]
+foreach {inst s} $::env(EBCML_HANDOFF_MARGIN) {
+  set_clock_uncertainty -setup $s [get_pins $inst/CK]
+}
+set t_margin [min_period 1 20000]
+puts [format "EBC_TMIN model=handoff_margin ps=%.3f" $t_margin]
+
+# 3. Hand-off: no borrowing (a late D costs more than it gains in these latches), and each latch
+#    needs its D this long before its opening edge for its CK->Q arc to hold (10 % pushout).
+set_max_time_borrow 0 [get_pins */D]
+foreach {inst s} $::env(EBCML_HANDOFF) {
+  set_clock_uncertainty -setup $s [get_pins $inst/CK]
+}
+set t_handoff [min_period 1 20000]
+puts [format "EBC_TMIN model=handoff ps=%.3f" $t_handoff]
+
+set tpath $::env(EBCML_TPATH_PS)
+if {$tpath <= 0} { set tpath [expr {2.0 * $t_handoff}] }
+clock_at $tpath
+puts [format "EBC_TPATH ps=%.3f" $tpath]
+report_checks -path_delay max -digits 3 -fields {slew cap}
