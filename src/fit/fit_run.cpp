@@ -96,13 +96,14 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
     if (r.training[i]) train.push_back(sample_of(r.points[i]));
 
   // Simplest first: the book's own form, then one change at a time. The buffered form (eq. 7.42)
-  // only for the source-follower cell; the W_n term only where a MOS pair is sized (eq. 7.23b).
+  // and its two-pole combination (fit/two_pole.h) only for the source-follower cell; the W_n term
+  // only where a MOS pair is sized (eq. 7.23b).
   std::vector<Form> forms;
-  for (bool buffered : {false, true}) {
-    if (buffered && cell.kind != "scl_buf_sf") continue;
+  for (int kind : {0, 1, 2}) {  // eq. 7.2, eq. 7.42, eq. 7.42 two-pole
+    if (kind > 0 && cell.kind != "scl_buf_sf") continue;
     for (bool wn : {false, true}) {
       if (wn && cell.bipolar()) continue;
-      for (bool per : {false, true}) forms.push_back({buffered, wn, per});
+      for (bool per : {false, true}) forms.push_back({kind > 0, wn, per, kind == 2});
     }
   }
   for (const Form& f : forms) {
@@ -156,7 +157,8 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
   // ngspice run at CL = 10 fF.
   const bool buffered = cell.kind == "scl_buf_sf";
   for (auto& fr : r.forms)
-    if (fr.ok && fr.form.buffered == buffered && !fr.form.wn && fr.form.per_swing) r.derived_from = fr.model.coeffs_for(v0);
+    if (fr.ok && fr.form.buffered == buffered && !fr.form.two_pole && !fr.form.wn && fr.form.per_swing)
+      r.derived_from = fr.model.coeffs_for(v0);
   const Coeffs& c = r.derived_from;
   r.cl_eff_f = buffered ? c.d * r.cl_check_f / (0.35 * v0) : r.cl_check_f;
   r.tau_min_s = tau_min_s(c, v0);

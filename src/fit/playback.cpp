@@ -35,7 +35,7 @@ PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cel
   }
   auto pts = measure_delays(eng, corner, cell, g, fit.av, file);
   for (size_t k = 0; k < pts.size(); ++k) {
-    PlaybackPoint p{g[k], pts[k].tau_s, pts[k].model_tau_s, 0};
+    PlaybackPoint p{g[k], pts[k].w_n_m, pts[k].tau_s, pts[k].model_tau_s, 0};
     p.err_pct = 100 * (p.model_tau_s - p.cell_tau_s) / p.cell_tau_s;
     // The element must carry the model's own number: a mismatch is a playback fault, not an error
     // of the model.

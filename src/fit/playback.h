@@ -11,6 +11,7 @@ namespace ebcml::fit {
 
 struct PlaybackPoint {
   GridPoint at;
+  double w_n_m = 0;        // the pair width the point was sized to
   double cell_tau_s = 0;   // the transistor netlist
   double model_tau_s = 0;  // the model's element, measured by ngspice
   double err_pct = 0;

@@ -7,6 +7,8 @@
 #include <Eigen/Dense>
 #include <fmt/format.h>
 
+#include "fit/lm_solve.h"
+#include "fit/two_pole.h"
 #include "util/error.h"
 
 namespace ebcml::fit {
@@ -14,8 +16,9 @@ namespace ebcml::fit {
 namespace {
 
 constexpr double kK = 0.35;  // eq. (7.2): 0.69 R_D with R_D = Vswing/(2 Iss) (eq. 7.15)
+const double kLn2 = std::log(2.0);
 
-// tau = offset + sum_j theta_j col_j; theta = (a or k, b, c[, d]).
+// tau = offset + sum_j theta_j col_j; theta = (a or k, b, c[, d[, e]]) (-2pole: tau1 from the first three).
 struct Row {
   double offset = 0;
   std::vector<double> cols;
@@ -36,6 +39,7 @@ Row row_of(const Form& f, const DelaySample& s) {
 std::vector<double> theta_of(const Form& f, const Coeffs& c) {
   std::vector<double> th = {f.wn ? c.k : c.a, c.b, c.c};
   if (f.buffered) th.push_back(c.d);
+  if (f.two_pole) th.push_back(c.e);
   return th;
 }
 
@@ -45,8 +49,18 @@ Coeffs coeffs_from(const Form& f, const Eigen::VectorXd& th) {
   c.b = th[1];
   c.c = th[2];
   if (f.buffered) c.d = th[3];
+  if (f.two_pole) c.e = th[4];
   return c;
 }
+
+// -2pole: tau1 from the internal gate's columns (eq. 7.2 at CL = 0, the first three), tau2 the follower's.
+double tau1_of(const Form& f, const DelaySample& s, const std::vector<double>& th) {
+  Row r = row_of(f, s);  // buffered: no CL offset
+  double t = 0;
+  for (size_t j = 0; j < 3; ++j) t += th[j] * r.cols[j];
+  return t / kLn2;
+}
+double tau2_of(const DelaySample& s, const std::vector<double>& th) { return th[3] * (s.cl_f + th[4]) / s.iss_a; }
 
 // Least squares on the relative error: rows divided by the measured tau, columns scaled to unit
 // norm (their natural sizes differ by many decades; unscaled, the CL/Iss column of eq. 7.42 is lost
@@ -74,10 +88,46 @@ Coeffs solve(const Form& f, const std::vector<const DelaySample*>& ss) {
   return coeffs_from(f, th);
 }
 
+// -2pole: Levenberg-Marquardt on the relative error, from the linear eq. 7.42 fit of the same
+// samples (its d CL/Iss is 0.69 tau2, so d starts at d/ln 2; C_gs,buf at 0).
+Coeffs solve_two_pole(const Form& f, const std::vector<const DelaySample*>& ss) {
+  const size_t n = ss.size();
+  if (n < 5) throw Error(fmt::format("fit {}: {} samples for 5 coefficients", f.name(), n));
+  Form lin = f;
+  lin.two_pole = false;
+  Coeffs c0 = solve(lin, ss);
+  c0.d /= kLn2;
+  c0.e = 0;
+  std::vector<double> th0 = theta_of(f, c0);
+  Eigen::VectorXd x0 = Eigen::Map<Eigen::VectorXd>(th0.data(), static_cast<Eigen::Index>(th0.size()));
+  auto problem = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r, Eigen::MatrixXd& J) {
+    std::vector<double> th(x.data(), x.data() + x.size());
+    r.resize(static_cast<Eigen::Index>(n));
+    J.resize(static_cast<Eigen::Index>(n), x.size());
+    for (size_t i = 0; i < n; ++i) {
+      const DelaySample& s = *ss[i];
+      const double t1 = tau1_of(f, s, th), t2 = tau2_of(s, th);
+      double g1 = 0, g2 = 0;
+      two_pole_t50_grad(t1, t2, g1, g2);
+      const auto k = static_cast<Eigen::Index>(i);
+      r(k) = two_pole_t50_s(t1, t2) / s.tau_s - 1;
+      Row row = row_of(f, s);
+      for (Eigen::Index j = 0; j < 3; ++j) J(k, j) = g1 * row.cols[static_cast<size_t>(j)] / kLn2 / s.tau_s;
+      J(k, 3) = g2 * (s.cl_f + th[4]) / s.iss_a / s.tau_s;
+      J(k, 4) = g2 * th[3] / s.iss_a / s.tau_s;
+    }
+  };
+  LmResult lm = lm_solve(problem, x0);
+  if (!lm.converged || !std::isfinite(lm.cost))
+    throw Error(fmt::format("fit {}: Levenberg-Marquardt did not converge in {} iterations", f.name(), lm.iterations));
+  return coeffs_from(f, lm.theta);
+}
+
 }  // namespace
 
 std::string Form::name() const {
-  return std::string(buffered ? "eq7.42" : "eq7.2") + (wn ? "-wn" : "") + (per_swing ? "-per-swing" : "");
+  return std::string(buffered ? "eq7.42" : "eq7.2") + (two_pole ? "-2pole" : "") + (wn ? "-wn" : "") +
+         (per_swing ? "-per-swing" : "");
 }
 
 const Coeffs& DelayModel::coeffs_for(double vswing_v) const {
@@ -87,9 +137,12 @@ const Coeffs& DelayModel::coeffs_for(double vswing_v) const {
   throw Error(fmt::format("model {}: no coefficients for Vswing = {} V", form.name(), vswing_v));
 }
 
-double DelayModel::tau(const DelaySample& s) const {
-  Row r = row_of(form, s);
+double DelayModel::tau(const DelaySample& sample) const {
+  DelaySample s = sample;
+  s.cl_f *= cl_gain;
   std::vector<double> th = theta_of(form, coeffs_for(s.vswing_v));
+  if (form.two_pole) return two_pole_t50_s(tau1_of(form, s, th), tau2_of(s, th));
+  Row r = row_of(form, s);
   double t = r.offset;
   for (size_t j = 0; j < th.size(); ++j) t += th[j] * r.cols[j];
   return t;
@@ -97,6 +150,10 @@ double DelayModel::tau(const DelaySample& s) const {
 
 DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) {
   if (samples.empty()) throw Error(fmt::format("fit {}: no samples", form.name()));
+  if (form.two_pole && !form.buffered) throw Error(fmt::format("fit {}: -2pole needs the buffered form", form.name()));
+  auto solve_form = [&](const std::vector<const DelaySample*>& ss) {
+    return form.two_pole ? solve_two_pole(form, ss) : solve(form, ss);
+  };
   DelayModel m;
   m.form = form;
   if (form.per_swing) {
@@ -106,21 +163,26 @@ DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) 
       std::vector<const DelaySample*> ss;
       for (auto& s : samples)
         if (s.vswing_v == v) ss.push_back(&s);
-      m.by_swing[v] = solve(form, ss);
+      m.by_swing[v] = solve_form(ss);
     }
   } else {
     std::vector<const DelaySample*> ss;
     for (auto& s : samples) ss.push_back(&s);
-    m.by_swing[0.0] = solve(form, ss);
+    m.by_swing[0.0] = solve_form(ss);
   }
   return m;
 }
 
 std::string spice_expression(const DelayModel& m) {
+  const std::string cl = m.cl_gain == 1.0 ? "cl" : fmt::format("({:.9g}*cl)", m.cl_gain);
   auto one = [&](const Coeffs& c) {
     std::string first = m.form.wn ? fmt::format("{:.9g}*0.35*vsw*wn/iss", c.k) : fmt::format("{:.9g}*0.35/vsw", c.a);
-    std::string load = m.form.buffered ? fmt::format("{:.9g}*cl/iss", c.d) : "0.35*vsw*cl/iss";
-    return fmt::format("({} + {:.9g}*0.35*vsw*vsw/(iss*iss) + {:.9g}*0.35*vsw/iss + {})", first, c.b, c.c, load);
+    std::string internal = fmt::format("{} + {:.9g}*0.35*vsw*vsw/(iss*iss) + {:.9g}*0.35*vsw/iss", first, c.b, c.c);
+    if (m.form.two_pole)
+      return two_pole_t50_expression(fmt::format("(({})/{:.9g})", internal, kLn2),
+                                     fmt::format("({:.9g}*({} + {:.9g})/iss)", c.d, cl, c.e));
+    std::string load = m.form.buffered ? fmt::format("{:.9g}*{}/iss", c.d, cl) : fmt::format("0.35*vsw*{}/iss", cl);
+    return fmt::format("({} + {})", internal, load);
   };
   if (!m.form.per_swing) return one(m.by_swing.begin()->second);
   // Per swing: the coefficients of the nearest fitted swing.

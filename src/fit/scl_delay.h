@@ -8,6 +8,11 @@
 //   -per-swing  one coefficient set per Vswing
 //   eq7.42      the buffered form of §7.5: the follower's (CL + Cgs,buf)/g_m,buf replaces R_D CL, so
 //               CL/Iss gets a free coefficient d (g_m,buf grows with I_SF = Iss)
+//   eq7.42-2pole the same two stages of eq. (6.7)/(7.42), the internal gate tau1 = (eq. 7.2 at CL = 0)/ln 2
+//               and the follower tau2 = (CL + C_gs,buf)/g_m,buf with g_m,buf = Iss/d (§6.3, eq. 6.8),
+//               combined as the 50 % point of two real poles (fit/two_pole.h) instead of their sum:
+//               the book's dominant-pole assumption (§6.3) fails when the follower runs at I_SF = Iss
+//               with W_sf = W_n, where tau2 reaches and passes tau1 as CL grows (nonlinear fit)
 // and what the book derives from (a, b, c): tau_min (7.3), Iss_opt_PDP (7.5), Iss_opt_delay (7.10),
 // Iss for a delay target (7.7).
 #include <map>
@@ -25,25 +30,32 @@ struct Form {
   bool buffered = false;  // eq. 7.42 instead of eq. 7.2
   bool wn = false;        // k W_n instead of a Iss/Vsw^2
   bool per_swing = false;
-  std::string name() const;  // eq7.2, eq7.2-wn, eq7.42-wn-per-swing, ...
+  bool two_pole = false;  // eq7.42-2pole (buffered only)
+  std::string name() const;  // eq7.2, eq7.2-wn, eq7.42-wn-per-swing, eq7.42-2pole-wn-per-swing, ...
 };
 
 struct Coeffs {
   double a = 0;  // [V*s]: a Iss/Vsw^2 is a capacitance (eq. 7.28)
   double b = 0;  // [F*A/V]: b Vsw/Iss is a capacitance (eq. 7.28)
   double c = 0;  // [F]
-  double d = 0;  // [V]: coefficient of CL/Iss in eq. 7.42 (eq. 7.2 fixes it at 0.35 Vsw)
+  double d = 0;  // [V]: coefficient of CL/Iss in eq. 7.42 (eq. 7.2 fixes it at 0.35 Vsw);
+                 //      -2pole: Iss/g_m,buf of the follower
   double k = 0;  // [F/m] of W_n (-wn)
+  double e = 0;  // [F]: -2pole: C_gs,buf of eq. 6.8 (tau2 = d (CL + e)/Iss)
 };
 
 struct DelayModel {
   Form form;
   std::map<double, Coeffs> by_swing;  // per-swing: one entry per swing; else key 0
+  // CL enters every form as cl_gain x CL: 1 for a fitted model; `ebcml faults` plants 1000 (a load
+  // read in the wrong unit) to show playback catching it.
+  double cl_gain = 1.0;
   double tau(const DelaySample& s) const;
   const Coeffs& coeffs_for(double vswing_v) const;
 };
 
-// Fits `form` to the samples; throws Error when the system is rank deficient (names the form).
+// Fits `form` to the samples; throws Error when the system is rank deficient or the nonlinear fit
+// (-2pole, started from the linear eq. 7.42 fit) does not converge (names the form).
 DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples);
 
 // The model as an ngspice parameter expression of iss, vsw, cl and wn (per-swing coefficients

@@ -2,11 +2,10 @@
 // exact eq. (7.2)/(7.42) delays, and the derived biases satisfy the book's own definitions.
 #include <cmath>
 
-
-
 #include <gtest/gtest.h>
 
 #include "fit/scl_delay.h"
+#include "fit/two_pole.h"
 #include "util/error.h"
 
 using namespace ebcml::fit;
@@ -77,4 +76,56 @@ TEST(SclDelay, DerivedBiasesMeetTheirDefinitions) {
   // eq. (7.5) minimises the power-delay product Iss * tau (eq. 7.4), independent of CL.
   double i0 = iss_opt_pdp_a(c, v);
   for (double k : {0.9, 1.1}) EXPECT_GT(k * i0 * tau(k * i0), i0 * tau(i0));
+}
+
+TEST(SclDelay, TwoPoleClosedFormFollowsTheExactStepResponse) {
+  // Limits: one pole alone is 0.69 tau; equal poles 1.678 tau (the sum 0.69 * 2 tau is 17 % short).
+  EXPECT_NEAR(two_pole_t50_exact_s(1e-10, 0) / (std::log(2.0) * 1e-10), 1, 1e-9);
+  EXPECT_NEAR(two_pole_t50_exact_s(1e-10, 1e-10) / 1.678347e-10, 1, 1e-5);
+  for (double r : {1e-3, 0.02, 0.1, 0.25, 0.5, 0.75, 0.9, 0.99, 1.0}) {
+    double exact = two_pole_t50_exact_s(1e-10, r * 1e-10);
+    EXPECT_NEAR(two_pole_t50_s(1e-10, r * 1e-10) / exact, 1, 1e-3) << "r = " << r;
+    EXPECT_DOUBLE_EQ(two_pole_t50_s(1e-10, r * 1e-10), two_pole_t50_s(r * 1e-10, 1e-10));  // symmetric
+    // The book's sum 0.69 (tau1 + tau2) (eq. 6.7) is short whenever the second pole counts.
+    EXPECT_GT(exact, std::log(2.0) * (1 + r) * 1e-10);
+  }
+  // The gradient matches finite differences.
+  for (double r : {0.1, 0.6}) {
+    double g1 = 0, g2 = 0, t1 = 1e-10, t2 = r * 1e-10, h = 1e-16;
+    two_pole_t50_grad(t1, t2, g1, g2);
+    EXPECT_NEAR(g1, (two_pole_t50_s(t1 + h, t2) - two_pole_t50_s(t1 - h, t2)) / (2 * h), 1e-4);
+    EXPECT_NEAR(g2, (two_pole_t50_s(t1, t2 + h) - two_pole_t50_s(t1, t2 - h)) / (2 * h), 1e-4);
+  }
+}
+
+TEST(SclDelay, TwoPoleFormRecoversFollowerCoefficientsTheLinearFormCannot) {
+  // Delays made by the two-pole combination of eq. (7.2) at CL = 0 and (CL + Cgs)/g_m,buf: the
+  // nonlinear fit recovers all five coefficients; the linear eq. (7.42) leaves an error that no
+  // choice of d removes (the CL slope falls from 1/g_m to 0.69/g_m as tau2 passes tau1).
+  Coeffs truth{40e-12, 0.04e-18, 1.5e-15, 0.06, 0, 0.5e-15};
+  Form f;
+  f.buffered = f.two_pole = true;
+  DelayModel gen;
+  gen.form = f;
+  gen.by_swing[0] = truth;
+  auto s = grid(truth, true);
+  for (auto& d : s) d.tau_s = gen.tau(d);
+  auto m = fit_delay(f, s);
+  const Coeffs& c = m.coeffs_for(0.6);
+  EXPECT_EQ(m.form.name(), "eq7.42-2pole");
+  for (auto [got, want] : {std::pair{c.a, truth.a}, {c.b, truth.b}, {c.c, truth.c}, {c.d, truth.d}, {c.e, truth.e}})
+    EXPECT_NEAR(got / want, 1, 1e-5);
+  for (auto& d : s) EXPECT_NEAR(error_pct(m, d), 0, 1e-4);
+  Form lin;
+  lin.buffered = true;
+  auto ml = fit_delay(lin, s);
+  double worst = 0;
+  for (auto& d : s) worst = std::max(worst, std::abs(error_pct(ml, d)));
+  EXPECT_GT(worst, 2.0);
+}
+
+TEST(SclDelay, TwoPoleNeedsTheBufferedForm) {
+  Form f;
+  f.two_pole = true;
+  EXPECT_THROW(fit_delay(f, grid({40e-12, 0.04e-18, 1.5e-15, 0, 0}, false)), ebcml::Error);
 }
