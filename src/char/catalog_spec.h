@@ -1,8 +1,8 @@
 #pragma once
 // CellSpec of one of our cells (cells/cells.yaml) at a corner: the netlist's own sizes (its parameter
-// defaults are the tt-sized nominal point) with the tail bias that Sizer::bias solved for Iss at
-// this corner, as a bias generator holding Iss would set it. Pins are differential pairs (X_P/X_N
-// = pin X); upper-level inputs swing between the supply and supply - Vswing/2, lower-level ones
+// defaults are the tt-sized nominal point) with the tail bias that Sizer::library_bias solved at
+// this corner, as a bias generator holding Iss (or, PMOS loads, the swing) would set it. Pins are
+// differential pairs (X_P/X_N = pin X); upper-level inputs swing between the supply and supply - Vswing/2, lower-level ones
 // sit level_shift_v below (book §2.5 series gating, reports/static-levels.md). An inverter is the
 // buffer's netlist with its output pair read the other way round.
 #include <string>

@@ -134,10 +134,14 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
         // differ from the other run's end by a few %: a current-mode latch holds with its cross-coupled
         // pair, whose gain of ~2 does not steer all of Iss, while its data pair drives the level
         // (measured: 2.1 % of the swing on scl_dff_r at ss_1p08V_125C); 10 % still rules out a wrong state.
-        if (std::abs(o1 - value(p, "ebc_e_" + tag, where)) > 0.01 * std::abs(sw) ||
-            std::abs(o0 - value(p, "ebc_w_" + tag, where)) > 0.01 * std::abs(sw) ||
-            std::abs(o0 - value(p, "ebc_o1_" + other, where)) > 0.1 * std::abs(sw))
-          throw Error(fmt::format("{}: output {} has not settled (before the edge or at the end of the run)", where, out));
+        const double e = value(p, "ebc_e_" + tag, where), w = value(p, "ebc_w_" + tag, where),
+                     other_end = value(p, "ebc_o1_" + other, where);
+        if (std::abs(o1 - e) > 0.01 * std::abs(sw) || std::abs(o0 - w) > 0.01 * std::abs(sw) ||
+            std::abs(o0 - other_end) > 0.1 * std::abs(sw))
+          throw Error(fmt::format("{}: output {} has not settled (before the edge {} V, a quarter settle time earlier "
+                                  "{} V, the other run's end {} V; at the end {} V, a quarter settle time earlier {} V)",
+                                  where, out, format_double(o0), format_double(w), format_double(other_end),
+                                  format_double(o1), format_double(e)));
         double d = value(p, "ebc_d_" + tag, where), s = value(p, "ebc_s_" + tag, where);
         if (expect_rise) {
           arc.cell_rise->values[i][j] = d;

@@ -87,6 +87,31 @@ StepCheck step_check(spice::Engine& eng, const CellRun& cr, const CellSpec& spec
 
 }  // namespace
 
+LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const LibraryGrids& g, int jobs) {
+  auto scaled = [](const std::vector<double>& v, double k) {
+    std::vector<double> out;
+    for (double x : v) out.push_back(x * k);
+    return out;
+  };
+  LibertyRunOptions lo;
+  auto& co = lo.char_opt;
+  co.corner_vars = corner_vars;
+  co.transitions_s = scaled(g.transitions_ps, 1e-12);
+  co.loads_f = scaled(g.loads_ff, 1e-15);
+  co.constraint_clock_s = co.constraint_data_s = scaled(g.constraint_ps, 1e-12);
+  co.constraint_load_f = g.constraint_load_ff * 1e-15;
+  co.resolution_s = g.resolution_ps * 1e-12;
+  // The decks fail a point whose output still moves by 1 % of its swing over the last quarter of
+  // its settle time: that needs ~7.5 time constants. SCL outputs settle through R_D = Vswing/(2 Iss)
+  // ~ 1.5 kOhm (eq. 7.15) with ~100 ps at no load (measured on scl_dlatch_r D->Q: 1.04 % left at
+  // 0.6 ns); 1 ns + 15 kOhm x C covers R_D up to 2 kOhm (npn latch: R_C = 0.25 kOhm).
+  co.settle_s = 1.0e-9;
+  co.settle_ohm = 15e3;
+  co.seq_settle_ohm = 15e3;
+  co.jobs = jobs;
+  return lo;
+}
+
 CharOptions cell_options(const cells::Cell& cell, const sizing::SizedPoint& bias, const LibertyRunOptions& o) {
   CharOptions c = o.char_opt;
   if (cell.bipolar()) c.max_step_s = std::min(c.max_step_s, o.bipolar_max_step_s);
@@ -123,7 +148,7 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
     work.push_back([&eng, &corner, &cr, &o] {
       try {
         sizing::Sizer sizer(eng, corner, *cr.cell);
-        cr.bias = sizer.bias(cr.cell->family.iss_a);
+        cr.bias = sizer.library_bias();
       } catch (const Error& e) {
         if (!o.keep_going) throw;
         cr.error = e.what();
@@ -170,8 +195,10 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
     const double vsup = cr.cell->bipolar() ? corner.vcc_v : corner.vdd_v;
     cr.static_power_w = vsup * (cr.bias.iss_a * static_cast<double>(cr.cell->tails.size()) + cr.bias.isf_a);
     lc.leakage_power_w = cr.static_power_w;
-    lc.notes["Iss"] = fmt::format("{:.4g} uA measured (target {:.4g} uA), VBN = {:.4g} V", cr.bias.iss_a * 1e6,
-                                  cr.cell->family.iss_a * 1e6, cr.bias.params.at("vbn"));
+    lc.notes["Iss"] = fmt::format("{:.4g} uA measured (target {:.4g} uA{}), VBN = {:.4g} V", cr.bias.iss_a * 1e6,
+                                  cr.bias.target.iss_a * 1e6,
+                                  cr.bias.target.iss_a == cr.cell->family.iss_a ? "" : ", the tail bias holds the swing",
+                                  cr.bias.params.at("vbn"));
     lc.notes["Vswing"] = fmt::format("{:.4g} V measured (differential, eq. 2.43)", cr.bias.vswing_v);
     lc.notes["variant"] = fmt::format("{} {}, {} load{}", cr.cell->family.name, cr.cell->kind, cr.cell->load,
                                       cr.cell->swap_outputs ? ", outputs swapped (inverter)" : "");
@@ -193,9 +220,9 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
       // D pin's, measured.
       const double cin = pin_cap(lc, cr.cell->data);
       const double w_n = cr.cell->default_params.at("w_n");
-      // The fit's samples carry the target (Iss, Vswing) each point was sized for (src/fit); the bias
-      // run holds this cell at the family's target, so the model is read there.
-      const double iss = cr.cell->family.iss_a, vsw = cr.cell->family.vswing_v;
+      // The fit's samples carry the target (Iss, Vswing) each point was sized for (src/fit); the model
+      // is read at the bias run's target (the family's Iss, or the Iss that holds the swing).
+      const double iss = cr.bias.target.iss_a, vsw = cr.cell->family.vswing_v;
       auto* ck = find_arc(lc, q, cr.cell->clock, "rising_edge");
       if (!ck) throw Error(fmt::format("cell {}: no rising_edge arc {} -> {}", lc.name, cr.cell->clock, q));
       r.c2q.push_back(latch_model_table(fitr, *ck, lc.name, "CK->Q", iss, vsw, w_n, cin));
@@ -245,7 +272,8 @@ liberty::Library corner_library(const CornerRun& r) {
   h.push_back("Differential pins: the netlist pair X_P/X_N is the Liberty pin X; its logic value is the sign of "
               "v(X_P) - v(X_N). An inverter is the buffer netlist with Z_P/Z_N read the other way round.");
   h.push_back("Bias ports VBN (tail), VBS (follower tails), VBP (cml_latch_p loads, VCC - 1.2 V) are set by a bias "
-              "generator holding Iss and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.");
+              "generator holding Iss (rppd-load SCL and npn13G2 cells) or the swing (PMOS-load SCL cells, whose triode "
+              "loads move with the corner) and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.");
   h.push_back("Input levels: an upper-level pin swings each side between the supply and supply - Vswing/2; "
               "lower-level pins (S of scl_mux2, B of scl_xor2/scl_and2, CK of scl_dlatch/scl_dff) sit 0.3 V lower "
               "(cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.");
@@ -298,7 +326,7 @@ liberty::Library corner_library(const CornerRun& r) {
                           "fF/um^2 measured (Cgg/(W L) of a 10x10 um sg13_lv_nmos in strong inversion, "
                           "decks/gate_cox.sp).",
                           r.cox_f_per_m2 * 1e3));
-  h.push_back("Cells (Iss, Vswing measured by Sizer::bias at this corner; pin capacitance measured / eq. 6.13):");
+  h.push_back("Cells (Iss, Vswing measured by Sizer::library_bias at this corner; pin capacitance measured / eq. 6.13):");
   for (auto& cr : r.cells) {
     if (!cr.error.empty()) {
       h.push_back(fmt::format("  {}: LEFT OUT: {}", cr.cell->name, cr.error));

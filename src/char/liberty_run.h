@@ -1,7 +1,7 @@
 #pragma once
 // One Liberty library per corner for our cell set (cells/cells.yaml, every cell once, inverters and
-// AND2 included): each cell biased by Sizer::bias at the corner (netlist sizes, tail bias solved for
-// the family's Iss), characterised by the engine (NLDM arcs, pin capacitance, clock-to-Q, setup /
+// AND2 included): each cell biased by Sizer::library_bias at the corner (netlist sizes, tail bias
+// solved for the family's Iss, or for its swing on PMOS loads), characterised by the engine (NLDM arcs, pin capacitance, clock-to-Q, setup /
 // hold with both criteria), its pin capacitance set beside the book's eq. (6.13), and the latches'
 // and flip-flops' clock-to-Q beside the book's latch extension eq. (6.14) on our own scl_mux2 fit.
 #include <map>
@@ -30,6 +30,20 @@ struct LibertyRunOptions {
   // for SCL. Their largest time step is capped here (the step check measures what it leaves).
   double bipolar_max_step_s = 4e-12;
 };
+
+// The index grids of our libraries. Transitions: our cells' own output transitions run from
+// ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL input is ~25-50 fF per side
+// (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
+struct LibraryGrids {
+  std::vector<double> transitions_ps{5, 20, 60, 150, 300};
+  std::vector<double> loads_ff{0, 10, 30, 60, 120};
+  std::vector<double> constraint_ps{10, 60, 200};  // clock and data transitions
+  double constraint_load_ff = 30;
+  double resolution_ps = 0.5;
+};
+
+// The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks).
+LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const LibraryGrids& g, int jobs);
 
 // The options one cell runs with: the bipolar step cap applied, and the settle times (which cover
 // an output resistance up to kSettleRd_ohm, see cmd_liberty.cpp) scaled up by R_D / kSettleRd_ohm

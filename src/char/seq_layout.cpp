@@ -20,7 +20,11 @@ SeqLayout seq_layout(double tck, double tdat, double cl, bool slow_return, const
   const double tckf = tck / 0.6, tdf = tdat / 0.6;
   l.settle = o.settle_s + o.seq_settle_ohm * cl;
   l.tc0 = 20e-12 + kFastEdge_s;
-  l.tmid = l.tc0 + l.settle / 2;
+  // A latch's data moves while it holds (before its opening edge under test): right after it has
+  // closed, so that the kick through the idle data pair, and its common source that recharges on a
+  // subthreshold current, die out over a whole settle time (measured on scl_dlatch_p at tt: still
+  // 10 mV of 600 mV moving 250 ps before the edge when the data moved half a settle time before it).
+  l.tmid = slow_return ? l.tc0 + kFastEdge_s + 50e-12 : l.tc0 + l.settle / 2;
   l.trf = slow_return ? tckf : kFastEdge_s;
   l.tr0 = l.tc0 + l.settle + l.trf / 2;
   // Data offsets up to a settle time beyond both ramps are on the safe side of any constraint.

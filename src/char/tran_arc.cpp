@@ -99,9 +99,16 @@ spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, co
   return spec;
 }
 
-ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std::string& related,
-                                const std::string& output, const std::map<std::string, bool>& side,
-                                int expected_sense, const CharOptions& o) {
+namespace {
+
+// An output still creeping at the end of its window: the window, not the cell, may be too short.
+struct NotSettled : Error {
+  using Error::Error;
+};
+
+ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::string& related,
+                            const std::string& output, const std::map<std::string, bool>& side, int expected_sense,
+                            const CharOptions& o) {
   const std::string tpl = deck::decks_dir() + "/tran_arc.sp";
   const PinSpec& op = c.pin(output);
   auto spec = tran_arc_spec(c, related, output, side, o.transitions_s, o.loads_f, "tran_arc.control", "tran_arc", o);
@@ -122,9 +129,12 @@ ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std
       if (std::abs(sw) < 0.3 * nominal || std::abs(o2 - o0) > 0.1 * std::abs(sw))
         throw Error(fmt::format("{}: output {} did not switch and return (levels {} -> {} -> {} V): arc not sensitised",
                                 where, output, format_double(o0), format_double(o1), format_double(o2)));
-      if (std::abs(o1 - value(p, "ebc_o1a", where)) > 0.01 * std::abs(sw) ||
-          std::abs(o2 - value(p, "ebc_o2a", where)) > 0.01 * std::abs(sw))
-        throw Error(fmt::format("{}: output {} still moves at the end of its settle time", where, output));
+      const double o1a = value(p, "ebc_o1a", where), o2a = value(p, "ebc_o2a", where);
+      if (std::abs(o1 - o1a) > 0.01 * std::abs(sw) || std::abs(o2 - o2a) > 0.01 * std::abs(sw))
+        throw NotSettled(fmt::format("{}: output {} still moves at the end of its settle time ({} -> {} V and {} -> {} V "
+                                "over the last quarter; 1 % of the swing is {} V)",
+                                where, output, format_double(o1a), format_double(o1), format_double(o2a),
+                                format_double(o2), format_double(0.01 * std::abs(sw))));
       bool rises_first = sw > 0;
       if (rises_first != (expected_sense > 0))
         throw Error(fmt::format("{}: output {} {} on a rising {}, but its function makes the arc {}", where, output,
@@ -144,6 +154,28 @@ ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std
       }
     }
   return m;
+}
+
+}  // namespace
+
+ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std::string& related,
+                                const std::string& output, const std::map<std::string, bool>& side,
+                                int expected_sense, const CharOptions& o) {
+  // A latch's idle pair shares its tail node with a switch that is off; that node recharges on a
+  // subthreshold current and drags the output for a nanosecond or more (scl_dlatch_p D->Q at
+  // ss_1p08V_125C: 8 mV of 595 mV over the last quarter of a 1.2 ns window). Such a sweep is run again
+  // with twice, then four times the settle time; what still creeps after that stays an error.
+  constexpr int kLongerWindows = 2;
+  CharOptions w = o;
+  for (int attempt = 0;; ++attempt) {
+    try {
+      return measure_once(eng, c, related, output, side, expected_sense, w);
+    } catch (const NotSettled&) {
+      if (attempt == kLongerWindows) throw;
+      w.settle_s *= 2;
+      w.settle_ohm *= 2;
+    }
+  }
 }
 
 }  // namespace ebcml::chr

@@ -21,16 +21,6 @@ namespace fs = std::filesystem;
 
 namespace ebcml::cli {
 
-namespace {
-
-std::vector<double> scaled(const std::vector<double>& v, double k) {
-  std::vector<double> out;
-  for (double x : v) out.push_back(x * k);
-  return out;
-}
-
-}  // namespace
-
 void add_liberty(CLI::App& app, GlobalOptions& g) {
   struct Opts {
     std::vector<std::string> corners{"tt_1p20V_25C"};
@@ -42,14 +32,7 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
     bool no_constraints = false;
     bool no_c2q_model = false;
     bool no_step_check = false;
-    // Grids (see the header of each library). Transitions: our cells' own output transitions run
-    // from ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL input is ~25-50 fF
-    // per side (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
-    std::vector<double> transitions_ps{5, 20, 60, 150, 300};
-    std::vector<double> loads_ff{0, 10, 30, 60, 120};
-    std::vector<double> constraint_ps{10, 60, 200};
-    double constraint_load_ff = 30;
-    double resolution_ps = 0.5;
+    chr::LibraryGrids grids;
   };
   auto o = std::make_shared<Opts>();
   auto* cmd = app.add_subcommand("liberty", "characterise the cell set and write one Liberty library per corner");
@@ -62,11 +45,11 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_flag("--no-constraints", o->no_constraints, "skip setup/hold");
   cmd->add_flag("--no-c2q-model", o->no_c2q_model, "skip the scl_mux2 fit and the eq. 6.14 comparison");
   cmd->add_flag("--no-step-check", o->no_step_check, "skip the half-time-step re-run of one latch's constraints");
-  cmd->add_option("--transitions-ps", o->transitions_ps, "delay index_1: input transitions (20-80 %), ps");
-  cmd->add_option("--loads-ff", o->loads_ff, "delay index_2: load per output side, fF");
-  cmd->add_option("--constraint-ps", o->constraint_ps, "constraint grid (clock and data transitions), ps");
-  cmd->add_option("--constraint-load-ff", o->constraint_load_ff, "load per output side during setup/hold, fF");
-  cmd->add_option("--resolution-ps", o->resolution_ps, "bisection resolution of setup/hold, ps");
+  cmd->add_option("--transitions-ps", o->grids.transitions_ps, "delay index_1: input transitions (20-80 %), ps");
+  cmd->add_option("--loads-ff", o->grids.loads_ff, "delay index_2: load per output side, fF");
+  cmd->add_option("--constraint-ps", o->grids.constraint_ps, "constraint grid (clock and data transitions), ps");
+  cmd->add_option("--constraint-load-ff", o->grids.constraint_load_ff, "load per output side during setup/hold, fF");
+  cmd->add_option("--resolution-ps", o->grids.resolution_ps, "bisection resolution of setup/hold, ps");
   cmd->callback([&g, o] {
     auto t0 = std::chrono::steady_clock::now();
     auto ctx = open_context(g);
@@ -77,27 +60,12 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
     std::vector<std::string> results;
     for (auto& name : o->corners) {
       const auto& corner = ctx.corner(name);
-      chr::LibertyRunOptions lo;
+      auto lo = chr::library_run_options(corner_vars(corner), o->grids, ctx.jobs);
       lo.cells = o->cells;
       lo.keep_going = o->keep_going;
       lo.c2q_model = !o->no_c2q_model;
       lo.step_check = !o->no_step_check;
-      auto& co = lo.char_opt;
-      co.corner_vars = corner_vars(corner);
-      co.transitions_s = scaled(o->transitions_ps, 1e-12);
-      co.loads_f = scaled(o->loads_ff, 1e-15);
-      co.constraint_clock_s = co.constraint_data_s = scaled(o->constraint_ps, 1e-12);
-      co.constraint_load_f = o->constraint_load_ff * 1e-15;
-      co.constraints = !o->no_constraints;
-      co.resolution_s = o->resolution_ps * 1e-12;
-      // The decks fail a point whose output still moves by 1 % of its swing over the last quarter of
-      // its settle time: that needs ~7.5 time constants. SCL outputs settle through R_D = Vswing/(2 Iss)
-      // ~ 1.5 kOhm (eq. 7.15) with ~100 ps at no load (measured on scl_dlatch_r D->Q: 1.04 % left at
-      // 0.6 ns); 1 ns + 15 kOhm x C covers R_D up to 2 kOhm (npn latch: R_C = 0.25 kOhm).
-      co.settle_s = 1.0e-9;
-      co.settle_ohm = 15e3;
-      co.seq_settle_ohm = 15e3;
-      co.jobs = ctx.jobs;
+      lo.char_opt.constraints = !o->no_constraints;
       auto r = chr::run_corner(*ctx.engine, corner, cat, lo);
       auto lib = chr::corner_library(r);
       std::string path = fmt::format("{}/ebcml_{}.lib", o->out_dir, corner.name);

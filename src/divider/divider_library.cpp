@@ -20,33 +20,13 @@ namespace ebcml::divider {
 
 namespace {
 
-std::vector<double> scaled(const std::vector<double>& v, double k) {
-  std::vector<double> out;
-  for (double x : v) out.push_back(x * k);
-  return out;
-}
-
-// The options of `ebcml liberty` (src/cli/cmd_liberty.cpp defaults) for one latch: the library a
-// user of the whole cell set gets, restricted to the cell timed here.
+// The options of `ebcml liberty` for one latch: the library a user of the whole cell set gets,
+// restricted to the cell timed here.
 chr::LibertyRunOptions latch_run_options(const deck::Vars& corner_vars, const cells::Cell& latch, int jobs) {
-  chr::LibertyRunOptions lo;
+  auto lo = chr::library_run_options(corner_vars, chr::LibraryGrids{}, jobs);
   lo.cells = {latch.name};
   lo.c2q_model = false;   // the eq. 6.14 comparison is `ebcml liberty`'s business
   lo.step_check = false;  // likewise the half-step re-run
-  auto& co = lo.char_opt;
-  co.corner_vars = corner_vars;
-  co.transitions_s = scaled({5, 20, 60, 150, 300}, 1e-12);
-  co.loads_f = scaled({0, 10, 30, 60, 120}, 1e-15);
-  co.constraint_clock_s = co.constraint_data_s = scaled({10, 60, 200}, 1e-12);
-  co.constraint_load_f = 30e-15;
-  co.constraints = true;
-  co.resolution_s = 0.5e-12;
-  // Twice `ebcml liberty`'s settle times: at ss_1p08V_125C scl_dlatch_p swings 1.29 V (its PMOS
-  // loads are weak there: R_D ~ 3 kOhm) and its clock-to-Q decks did not settle within 1 ns + 15 kOhm x C.
-  co.settle_s = 2.0e-9;
-  co.settle_ohm = 30e3;
-  co.seq_settle_ohm = 30e3;
-  co.jobs = jobs;
   return lo;
 }
 
@@ -95,7 +75,7 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner, con
                               lib_dir));
     r.source = "ebcml liberty " + lib_dir;
     sizing::Sizer sizer(eng, corner, latch);
-    r.bias = sizer.bias(latch.family.iss_a);
+    r.bias = sizer.library_bias();
   } else {
     auto run = chr::run_corner(eng, corner, cat, latch_run_options(corner_vars, latch, jobs));
     if (run.cells.size() != 1 || !run.cells.front().error.empty())

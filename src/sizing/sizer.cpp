@@ -128,6 +128,42 @@ SizedPoint Sizer::bias(double iss_a) {
   return o;
 }
 
+SizedPoint Sizer::bias_for_swing(double vswing_v) {
+  // Swing = Iss R_D (eq. 7.15), but a triode PMOS load's R_D rises steeply as its V_DS grows
+  // (scl_dlatch_p at ss_1p08V_125C: 0.38 V at 93 uA, 1.29 V at 200 uA). Until the target is
+  // bracketed, Iss is scaled by target/measured (at most 4x a step); then regula falsi (Illinois)
+  // inside the bracket, which stays positive.
+  constexpr int kMaxSessions = 16;
+  double iss_a = cell_.family.iss_a;
+  double lo_a = 0, hi_a = 0, lo_f = 0, hi_f = 0;  // Iss with the swing below / above; swing - target there
+  int last_side = 0;
+  SizedPoint o;
+  for (int k = 1; k <= kMaxSessions; ++k) {
+    o = bias(iss_a);
+    o.iterations = k;
+    o.target.vswing_v = vswing_v;
+    const double f = o.vswing_v - vswing_v;
+    if (std::abs(f / vswing_v) <= kSwingTol) return o;
+    const int side = f < 0 ? -1 : 1;
+    // Illinois: an end kept twice in a row has its residual halved, so the bracket closes from both sides.
+    if (side == last_side) (side < 0 ? hi_f : lo_f) *= 0.5;
+    (side < 0 ? lo_a : hi_a) = iss_a;
+    (side < 0 ? lo_f : hi_f) = f;
+    last_side = side;
+    if (lo_a > 0 && hi_a > 0)
+      iss_a = lo_a - lo_f * (hi_a - lo_a) / (hi_f - lo_f);
+    else
+      iss_a *= std::clamp(vswing_v / o.vswing_v, 0.25, 4.0);
+  }
+  throw Error(fmt::format("{}: at {} no tail current gives a swing of {} V in {} op sessions (last: {} V at Iss = {} A)",
+                          cell_.netlist, corner_.name, vswing_v, kMaxSessions, o.vswing_v, o.iss_a));
+}
+
+SizedPoint Sizer::library_bias() {
+  if (!cell_.bipolar() && cell_.load == "pmos") return bias_for_swing(cell_.family.vswing_v);
+  return bias(cell_.family.iss_a);
+}
+
 Limits Sizer::limits(double vswing_v, double av) { return limits(std::vector<double>{vswing_v}, av).front(); }
 
 std::vector<Limits> Sizer::limits(const std::vector<double>& swings, double av) {

@@ -51,6 +51,13 @@ class Sizer {
   // The committed netlist at this corner: sizes as they are (the netlist defaults), the tail bias
   // solved for iss_a; swing, Av and headroom measured. What a library at this corner uses.
   SizedPoint bias(double iss_a);
+  // The same, with Iss solved so that the measured swing is vswing_v (a swing-holding replica bias).
+  SizedPoint bias_for_swing(double vswing_v);
+  // What a library at this corner uses: a PMOS-load SCL cell (its loads' gates at VSS) is biased
+  // for the family's swing, every other cell for the family's Iss. The triode PMOS's resistance
+  // moves with the corner far more than rppd's: measured on scl_dlatch_p at ss_1p08V_125C with the
+  // Iss of tt, 1.29 V of swing for 0.6 V and every device of the stack out of saturation.
+  SizedPoint library_bias();
   // Bias of the corner's supply for this cell (VDD or VCC).
   double supply_v() const;
 

@@ -51,7 +51,7 @@ Run& shared_run() {
     o.constraint_data_s = {60e-12};
     o.constraint_load_f = 30e-15;
     o.resolution_s = kRes;
-    o.settle_s = 1.0e-9;  // as `ebcml liberty` (cmd_liberty.cpp says why)
+    o.settle_s = 1.0e-9;  // as `ebcml liberty` (chr::library_run_options says why)
     o.settle_ohm = o.seq_settle_ohm = 15e3;
     x.opt.cells = {"scl_buf_r", "scl_dlatch_r"};
     x.opt.c2q_model = false;
