@@ -14,7 +14,7 @@
 
 namespace ebcml::chr {
 
-// `bias`: Sizer::bias(Iss) of this cell at `corner` (the measured swing sets the logic levels, the
+// `bias`: Sizer::library_bias() of this cell at `corner` (the measured swing sets the logic levels, the
 // solved vbn / vbs the bias ports). VBP of cml_latch_p is VCC - 1.2 V (cells/cml_latch_p.sp).
 CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, const sizing::SizedPoint& bias);
 

@@ -25,6 +25,8 @@ int main(int argc, char** argv) {
   ebcml::cli::add_playback(app, g);
   ebcml::cli::add_liberty(app, g);
   ebcml::cli::add_divider(app, g);
+  ebcml::cli::add_faults(app, g);
+  ebcml::cli::add_check(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

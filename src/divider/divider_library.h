@@ -18,7 +18,7 @@ struct DividerLibs {
   std::string latch_lib;  // .lib holding the latch cell
   std::string swap_lib;   // .lib holding ebc_pair_swap
   std::string source;     // "ebcml liberty DIR" or "characterised for the divider"
-  sizing::SizedPoint bias;  // Sizer::bias at the family's Iss: the same vbn in Liberty and ngspice
+  sizing::SizedPoint bias;  // Sizer::library_bias: the same vbn in Liberty and ngspice
   double d_cap_f = 0;       // the latch's D pin capacitance (per side) in the library used
   double d_cap_transparent_f = 0;  // the engine's value (transparent latch), when replaced
   std::string latch_lib_engine;    // the library as the engine wrote it (transparent D), when replaced

@@ -114,7 +114,7 @@ the Verilog a swap is `ebc_pair_swap` (zero delay, `!A`, output transition = inp
 input capacitance that of the pin behind it). Wires q1..q4: 2, 3, 4, 5 fF per side at the driver
 and 10 ohm to the load pin, written once (`src/divider/divider_netlist.h`) into the SPEF OpenSTA
 reads (every driver annotated, checked) and into the ngspice netlist. Both sides use the same
-latch bias (`Sizer::bias` at the family's Iss), the same logic levels (the cell's measured swing,
+latch bias (`Sizer::library_bias`: the family's Iss, or the swing on PMOS loads), the same logic levels (the cell's measured swing,
 CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 
 ## How fmax is defined on each side

@@ -1,6 +1,6 @@
 #pragma once
-// What the divider's decks share: the corner, the latch netlist, its bias (Sizer::bias at the
-// family's Iss, the vbn the Liberty was characterised with) and the logic levels: D/Q pairs at the
+// What the divider's decks share: the corner, the latch netlist, its bias (Sizer::library_bias at
+// the corner, the vbn the Liberty was characterised with) and the logic levels: D/Q pairs at the
 // cell's own upper levels at this corner (its measured swing), the clock at the lower (CK) levels,
 // both from chr::pin_levels as in the Liberty; the clock's 20-80 % transition; the time step.
 #include <string>

@@ -1,0 +1,30 @@
+#pragma once
+// The kit reference (issue 7): kit standard cells characterised from the kit's own SPICE netlists by
+// our engine on the index grids of the kit's Liberty of the same corner, every table compared with
+// the shipped values (a reference only, never a source of our numbers). Prints a table per cell.
+#include <string>
+#include <vector>
+
+#include "cli/context.h"
+
+namespace ebcml::cli {
+
+struct KitrefOptions {
+  std::vector<std::string> cells;
+  std::string corner = "tt_1p20V_25C";
+  bool no_constraints = false;
+  double resolution_ps = 0.5;
+  double step_ohm = -1, max_step_ps = -1, constraint_step = -1;
+  std::string dump;
+  bool profile = false;
+};
+
+struct KitrefSummary {
+  int cells = 0, tables = 0;
+  double worst_median_pct = 0;  // the largest per-table median |ours - kit| / kit
+  double worst_pct = 0;
+};
+
+KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o);
+
+}  // namespace ebcml::cli

@@ -7,13 +7,17 @@ hold and clock-to-Q, and writes Liberty that OpenSTA and Yosys read. Design: `..
 
 ## On a fresh machine
 
-Set up, build and run the main job on the default cell:
+Set up, build and run the main job (use case 1: fit the book's delay model eq. 7.2 to one ngspice
+session of sweeps, derive tau_min, the PDP-optimal Iss and the Iss for a delay target, check each in
+ngspice) on the default cell, the rppd-load SCL buffer:
 
-    scripts/setup.sh && build/ebcml run tests/cases/scl_pair.sp
+    scripts/setup.sh && build/ebcml fit scl_buf_r
 
 Run the tests (what CI runs, after `scripts/setup.sh`):
 
     ctest --test-dir build --output-on-failure -j"$(nproc)"
+
+CI (`.ci/run`) then runs `build/ebcml check`, the CI sample from an empty cache (see Checks).
 
 The machine image provides ngspice (with OSDI), OpenSTA (`sta`), Yosys and the kit in
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `scripts/setup.sh` installs the rest from Debian by
@@ -28,8 +32,13 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml kitref CELL... [--corner C]` | characterise kit standard cells (kit SPICE netlists, kit index grids) and compare every table with the kit's shipped Liberty; last line `RESULT kitref_cells= tables= kitref_median_pct= kitref_worst_pct=` |
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct=` |
-| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::bias` at the corner) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out and names it; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
+| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out and names it; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning fails; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct=` |
+| `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
+| `ebcml fit CELL... [--corner C]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized), eq. 7.2 and its named variants fitted, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= target_err_pct=` |
+| `ebcml playback CELL... [--corner C]` | the fitted model as a delay element in ngspice against the transistor cell on points the fit never saw; last line `RESULT playback_cells= points= playback_worst_pct=` |
+| `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
+| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= playback_worst_pct= sta_warnings= elapsed_s=` |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz=` |
 
 Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`), `-j N` parallel
@@ -53,6 +62,17 @@ Key: hash (xxh3-128) of the rendered deck, the staged `.spiceinit`, every model/
 loads (followed through `.lib`/`.include`, plus the OSDI files) and `ngspice --version`. Value:
 the measured numbers only, or the error of a failed run; each entry carries a checksum, and a
 truncated or altered entry is re-run.
+
+## Checks
+
+`ebcml check` is what CI runs after the unit tests, afresh from an empty cache: the sample cells
+`scl_buf_r scl_inv_r scl_and2_r scl_xor2_r scl_mux2_r scl_dlatch_r scl_dlatch_p scl_dff_r` at
+`tt_1p20V_25C` and `ss_1p08V_125C` written as Liberty; OpenSTA reads each library, Yosys maps a
+4-bit counter onto it, OpenSTA times the netlist and writes and re-reads SDF (no warning allowed);
+the divide-by-4 (rppd latch, tt) in OpenSTA with the project's SPEF against ngspice (10 %); the
+fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
+`sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
+faults (all caught, baseline passing). Any failure exits non-zero after the summary.
 
 ## Benchmarks
 
