@@ -13,12 +13,6 @@ namespace ebcml::chr {
 
 namespace {
 
-double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
-  auto it = p.values.find(k);
-  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
-  return it->second;
-}
-
 std::string tag_safe(const std::string& s) {
   std::string t;
   for (char ch : s) t += std::isalnum(static_cast<unsigned char>(ch)) ? ch : '_';
@@ -122,7 +116,7 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
       for (int run = 1; run <= 2; ++run) {
         const std::string tag = fmt::format("r{}_{}", run, tag_safe(out));
         const std::string other = fmt::format("r{}_{}", 3 - run, tag_safe(out));
-        double o0 = value(p, "ebc_o0_" + tag, where), o1 = value(p, "ebc_o1_" + tag, where);
+        double o0 = spice::point_value(p, "ebc_o0_" + tag, where), o1 = spice::point_value(p, "ebc_o1_" + tag, where);
         double sw = o1 - o0;
         bool stored = run == 1;
         bool expect_rise = stored == follows;
@@ -134,15 +128,15 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
         // differ from the other run's end by a few %: a current-mode latch holds with its cross-coupled
         // pair, whose gain of ~2 does not steer all of Iss, while its data pair drives the level
         // (measured: 2.1 % of the swing on scl_dff_r at ss_1p08V_125C); 10 % still rules out a wrong state.
-        const double e = value(p, "ebc_e_" + tag, where), w = value(p, "ebc_w_" + tag, where),
-                     other_end = value(p, "ebc_o1_" + other, where);
+        const double e = spice::point_value(p, "ebc_e_" + tag, where), w = spice::point_value(p, "ebc_w_" + tag, where),
+                     other_end = spice::point_value(p, "ebc_o1_" + other, where);
         if (std::abs(o1 - e) > 0.01 * std::abs(sw) || std::abs(o0 - w) > 0.01 * std::abs(sw) ||
             std::abs(o0 - other_end) > 0.1 * std::abs(sw))
           throw Error(fmt::format("{}: output {} has not settled (before the edge {} V, a quarter settle time earlier "
                                   "{} V, the other run's end {} V; at the end {} V, a quarter settle time earlier {} V)",
                                   where, out, format_double(o0), format_double(w), format_double(other_end),
                                   format_double(o1), format_double(e)));
-        double d = value(p, "ebc_d_" + tag, where), s = value(p, "ebc_s_" + tag, where);
+        double d = spice::point_value(p, "ebc_d_" + tag, where), s = spice::point_value(p, "ebc_s_" + tag, where);
         if (expect_rise) {
           arc.cell_rise->values[i][j] = d;
           arc.rise_transition->values[i][j] = s;

@@ -15,12 +15,6 @@ namespace ebcml::chr {
 
 namespace {
 
-double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
-  auto it = p.values.find(k);
-  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
-  return it->second;
-}
-
 const PinSpec* first_output(const CellSpec& c) {
   for (auto& p : c.pins)
     if (!p.input) return &p;
@@ -132,11 +126,11 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const
     const auto& p = res.points[k];
     const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
     if (!p.ok) throw Error(p.error);
-    double qo = value(p, "ebc_qold_v", where), qn = value(p, "ebc_qnew_v", where);
+    double qo = spice::point_value(p, "ebc_qold_v", where), qn = spice::point_value(p, "ebc_qnew_v", where);
     if (latch_hold) {
       // A latch holds db through its closing edge (no output transition): the far passing run must
       // end where it started, the far failing run at the opposite level (dc while transparent).
-      const double qh = value(p, "ebc_qhold_v", where);
+      const double qh = spice::point_value(p, "ebc_qhold_v", where);
       const bool flip_rises = dc == output_follows_state(c, q->name);
       if (std::abs(qh - qo) > 0.1 * nominal)
         throw Error(fmt::format("{}: reference run: output {} moved {} -> {} V through the closing edge with the data "
@@ -144,10 +138,10 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const
                                 where, q->name, format_double(qo), format_double(qh), format_double(-fail_ps[k])));
       // The closing edge alone (data far away) must not push the held output half way over: then
       // there is no hold to bound.
-      if (value(p, "ebc_uref_v", where) >= 0.5)
+      if (spice::point_value(p, "ebc_uref_v", where) >= 0.5)
         throw Error(fmt::format("{}: with the data {} ps after the closing edge, output {} still moves {} of the way "
                                 "to the flipped level",
-                                where, format_double(-fail_ps[k]), q->name, format_double(value(p, "ebc_uref_v", where))));
+                                where, format_double(-fail_ps[k]), q->name, format_double(spice::point_value(p, "ebc_uref_v", where))));
       if (std::abs(qn - qh) < 0.3 * nominal || (qn > qh) != flip_rises)
         throw Error(fmt::format("{}: the far failing offset {} ps left output {} at {} V (held {} V): expected a full "
                                 "{}; the bracket holds no boundary",
@@ -156,17 +150,17 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const
     } else if (std::abs(qn - qo) < 0.3 * nominal || (qn > qo) != expect_rise)
       throw Error(fmt::format("{}: reference run: output {} went {} -> {} V, expected a full {}", where, q->name,
                               format_double(qo), format_double(qn), expect_rise ? "rise" : "fall"));
-    if (!latch_hold && value(p, "ebc_u_fail", where) >= 0.9)
+    if (!latch_hold && spice::point_value(p, "ebc_u_fail", where) >= 0.9)
       throw Error(fmt::format("{}: the far failing offset {} ps still passes: the bracket holds no boundary", where,
                               format_double(fail_ps[k])));
-    double pf_lo = value(p, "ebc_pf_lo", where), pf_hi = value(p, "ebc_pf_hi", where);
-    double po_lo = value(p, "ebc_po_lo", where), po_hi = value(p, "ebc_po_hi", where);
+    double pf_lo = spice::point_value(p, "ebc_pf_lo", where), pf_hi = spice::point_value(p, "ebc_pf_hi", where);
+    double po_lo = spice::point_value(p, "ebc_po_lo", where), po_hi = spice::point_value(p, "ebc_po_hi", where);
     col.passfail.push_back(sign * pf_hi * 1e-12);
     col.pushout.push_back(sign * po_hi * 1e-12);
     col.passfail_width.push_back(std::abs(pf_hi - pf_lo) * 1e-12);
     col.pushout_width.push_back(std::abs(po_hi - po_lo) * 1e-12);
-    col.ref_c2q.push_back(value(p, "ebc_ref_s", where));
-    col.transients += static_cast<int>(std::lround(value(p, "ebc_ntran", where)));
+    col.ref_c2q.push_back(spice::point_value(p, "ebc_ref_s", where));
+    col.transients += static_cast<int>(std::lround(spice::point_value(p, "ebc_ntran", where)));
   }
   return col;
 }

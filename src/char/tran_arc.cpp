@@ -26,12 +26,6 @@ liberty::Table empty_table(const CharOptions& o) {
   return t;
 }
 
-double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
-  auto it = p.values.find(k);
-  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
-  return it->second;
-}
-
 }  // namespace
 
 double max_step(double tin, double cl, const CharOptions& o) {
@@ -124,12 +118,12 @@ ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::st
       const auto& p = res.points[k];
       const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
       if (!p.ok) throw Error(p.error);
-      double o0 = value(p, "ebc_o0", where), o1 = value(p, "ebc_o1", where), o2 = value(p, "ebc_o2", where);
+      double o0 = spice::point_value(p, "ebc_o0", where), o1 = spice::point_value(p, "ebc_o1", where), o2 = spice::point_value(p, "ebc_o2", where);
       double sw = o1 - o0;
       if (std::abs(sw) < 0.3 * nominal || std::abs(o2 - o0) > 0.1 * std::abs(sw))
         throw Error(fmt::format("{}: output {} did not switch and return (levels {} -> {} -> {} V): arc not sensitised",
                                 where, output, format_double(o0), format_double(o1), format_double(o2)));
-      const double o1a = value(p, "ebc_o1a", where), o2a = value(p, "ebc_o2a", where);
+      const double o1a = spice::point_value(p, "ebc_o1a", where), o2a = spice::point_value(p, "ebc_o2a", where);
       if (std::abs(o1 - o1a) > 0.01 * std::abs(sw) || std::abs(o2 - o2a) > 0.01 * std::abs(sw))
         throw NotSettled(fmt::format("{}: output {} still moves at the end of its settle time ({} -> {} V and {} -> {} V "
                                 "over the last quarter; 1 % of the swing is {} V)",
@@ -139,8 +133,8 @@ ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::st
       if (rises_first != (expected_sense > 0))
         throw Error(fmt::format("{}: output {} {} on a rising {}, but its function makes the arc {}", where, output,
                                 rises_first ? "rises" : "falls", related, sense_name(expected_sense)));
-      double d1 = value(p, "ebc_d1", where), s1 = value(p, "ebc_s1", where);
-      double d2 = value(p, "ebc_d2", where), s2 = value(p, "ebc_s2", where);
+      double d1 = spice::point_value(p, "ebc_d1", where), s1 = spice::point_value(p, "ebc_s1", where);
+      double d2 = spice::point_value(p, "ebc_d2", where), s2 = spice::point_value(p, "ebc_s2", where);
       if (rises_first) {
         m.cell_rise.values[i][j] = d1;
         m.rise_transition.values[i][j] = s1;

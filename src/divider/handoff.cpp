@@ -20,12 +20,6 @@ constexpr double kT1 = 50e-12, kTd = 350e-12, kWref = 1.0e-9, kWfail = 20e-12;
 constexpr double kTopen = kTd + 100e-12 + kWref;
 constexpr double kTafter = 1.0e-9;  // B's output settles after topen
 
-double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
-  auto it = p.values.find(k);
-  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
-  return it->second;
-}
-
 }  // namespace
 
 std::vector<HandoffSetup> measure_handoff(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s,
@@ -87,11 +81,11 @@ std::vector<HandoffSetup> measure_handoff(spice::Engine& eng, const DividerNetli
       const std::string where =
           fmt::format("{} [{}]: point {} ({})", tpl, specs[dir].name, k, spice::point_label(specs[dir], k));
       if (!p.ok) throw Error(p.error);
-      if (value(p, "ebc_fail_passes", where) > 0.5)
+      if (spice::point_value(p, "ebc_fail_passes", where) > 0.5)
         throw Error(fmt::format("{}: the failing end w = {} ps still passes: the bracket holds no boundary", where,
                                 format_double(kWfail * 1e12)));
-      const double margin = value(p, "ebc_setup_s", where), c2q = value(p, "ebc_c2q_hi_s", where);
-      const double ref = value(p, "ebc_ref_s", where);
+      const double margin = spice::point_value(p, "ebc_setup_s", where), c2q = spice::point_value(p, "ebc_c2q_hi_s", where);
+      const double ref = spice::point_value(p, "ebc_ref_s", where);
       const double setup = margin + (c2q - ref);
       (dir ? h.setup_rise_s : h.setup_fall_s) = setup;
       if (dir == 0 || setup > h.setup_s) {
@@ -100,9 +94,9 @@ std::vector<HandoffSetup> measure_handoff(spice::Engine& eng, const DividerNetli
         h.c2q_boundary_s = c2q;
       }
       h.c2q_ref_s = std::max(h.c2q_ref_s, ref);
-      h.driver_c2q_s = std::max(h.driver_c2q_s, value(p, "ebc_c2qa_s", where));
-      h.width_s = std::max(h.width_s, (value(p, "ebc_whi_ps", where) - value(p, "ebc_wlo_ps", where)) * 1e-12);
-      h.transients += static_cast<int>(std::lround(value(p, "ebc_ntran", where)));
+      h.driver_c2q_s = std::max(h.driver_c2q_s, spice::point_value(p, "ebc_c2qa_s", where));
+      h.width_s = std::max(h.width_s, (spice::point_value(p, "ebc_whi_ps", where) - spice::point_value(p, "ebc_wlo_ps", where)) * 1e-12);
+      h.transients += static_cast<int>(std::lround(spice::point_value(p, "ebc_ntran", where)));
     }
   }
   return out;

@@ -12,12 +12,6 @@ namespace ebcml::divider {
 
 namespace {
 
-double value(const spice::SweepPoint& p, const std::string& k, const std::string& where) {
-  auto it = p.values.find(k);
-  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, k));
-  return it->second;
-}
-
 // The Johnson state q1 = 1, q2 = q3 = q4 = 0 on every node of the wires (driver and load side).
 std::string initial_state(const DividerNetlist& d, const DividerSetup& s) {
   auto lv = chr::pin_levels(*s.cell, s.cell->data, s.corner.vdd_v, s.bias.vswing_v);
@@ -79,17 +73,17 @@ FmaxResult spice_fmax(spice::Engine& eng, const DividerNetlist& d, const Divider
   const auto& p = r.points.at(0);
   const std::string where = fmt::format("{} [{}]", tpl, sp.name);
   if (!p.ok) throw Error(p.error);
-  if (value(p, "ebc_ok_hi", where) < 0.5)
+  if (spice::point_value(p, "ebc_ok_hi", where) < 0.5)
     throw Error(fmt::format("{}: the divider does not divide by 4 at the passing guess {} ps", where,
                             format_double(t_hi_s * 1e12)));
-  if (value(p, "ebc_ok_lo", where) > 0.5)
+  if (spice::point_value(p, "ebc_ok_lo", where) > 0.5)
     throw Error(fmt::format("{}: the divider still divides by 4 at the failing guess {} ps", where,
                             format_double(t_lo_s * 1e12)));
   FmaxResult f;
-  f.t_pass_s = value(p, "ebc_t_pass", where);
-  f.t_fail_s = value(p, "ebc_t_fail", where);
-  f.amp_v = value(p, "ebc_amp_v", where);
-  f.transients = static_cast<int>(std::lround(value(p, "ebc_ntran", where)));
+  f.t_pass_s = spice::point_value(p, "ebc_t_pass", where);
+  f.t_fail_s = spice::point_value(p, "ebc_t_fail", where);
+  f.amp_v = spice::point_value(p, "ebc_amp_v", where);
+  f.transients = static_cast<int>(std::lround(spice::point_value(p, "ebc_ntran", where)));
   if ((f.t_pass_s - f.t_fail_s) / f.t_pass_s > c.rel_resolution * 1.0001)
     throw Error(fmt::format("{}: bisection stopped at {} / {} ps without reaching the resolution", where,
                             format_double(f.t_fail_s * 1e12), format_double(f.t_pass_s * 1e12)));
@@ -120,8 +114,8 @@ PathResult spice_path(spice::Engine& eng, const DividerNetlist& d, const Divider
   const std::string where = fmt::format("{} [{}]", tpl, sp.name);
   if (!p.ok) throw Error(p.error);
   PathResult out;
-  out.delay_s = value(p, "ebc_path_s", where);
-  out.spread_s = value(p, "ebc_spread_s", where);
+  out.delay_s = spice::point_value(p, "ebc_path_s", where);
+  out.spread_s = spice::point_value(p, "ebc_spread_s", where);
   out.occurrences = occurrences;
   if (!(out.delay_s > 0) || out.delay_s > tper_s)
     throw Error(fmt::format("{}: path delay {} ps is outside (0, tper = {} ps)", where, format_double(out.delay_s * 1e12),

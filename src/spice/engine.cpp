@@ -11,6 +11,12 @@
 
 namespace ebcml::spice {
 
+double point_value(const SweepPoint& p, const std::string& key, const std::string& where) {
+  auto it = p.values.find(key);
+  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, key));
+  return it->second;
+}
+
 bool failure_is_deterministic(const std::string& error) {
   return error.find(": killed:") == std::string::npos && error.find(": not run:") == std::string::npos;
 }

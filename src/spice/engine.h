@@ -19,6 +19,9 @@ struct SweepPoint {
   std::map<std::string, double> values;
 };
 
+// The value `key` of a point; Error naming `where` (deck and point) when the session gave none.
+double point_value(const SweepPoint& p, const std::string& key, const std::string& where);
+
 struct SweepResult {
   std::vector<SweepPoint> points;  // one per row of the spec
   int cached = 0;                  // points served from the cache
