@@ -25,9 +25,8 @@ const Cell& Catalog::cell(const std::string& name) const {
 
 std::string default_catalog_path() { return deck::project_dir() + "/cells/cells.yaml"; }
 
-Subckt parse_subckt_file(const std::string& path) {
+std::vector<std::pair<int, std::string>> logical_lines(const std::string& path) {
   auto lines = split_lines(read_file(path));
-  // Join continuation lines, remembering where each logical line starts.
   std::vector<std::pair<int, std::string>> logical;
   for (size_t i = 0; i < lines.size(); ++i) {
     std::string l = trim(lines[i]);
@@ -40,6 +39,22 @@ Subckt parse_subckt_file(const std::string& path) {
       logical.emplace_back(static_cast<int>(i + 1), l);
     }
   }
+  return logical;
+}
+
+double param_value(const Cell& cell, const std::string& text, const std::string& where) {
+  std::string t = text;
+  if (!t.empty() && (t.front() == '{' || t.front() == '\'')) t = t.substr(1, t.size() - 2);
+  if (auto v = parse_number(t)) return *v;
+  auto it = cell.default_params.find(to_lower(trim(t)));
+  if (it == cell.default_params.end())
+    throw Error(fmt::format("{}: {}: parameter value '{}' is neither a number nor a subckt default", cell.netlist,
+                            where, text));
+  return it->second;
+}
+
+Subckt parse_subckt_file(const std::string& path) {
+  const auto logical = logical_lines(path);
   Subckt s;
   int subckt_line = 0;
   bool ended = false;

@@ -60,6 +60,14 @@ struct Subckt {
 };
 Subckt parse_subckt_file(const std::string& path);
 
+// The statements of a netlist file: continuation lines joined, comments dropped, each with the line
+// it starts on. Error naming the file:line of a continuation before any statement.
+std::vector<std::pair<int, std::string>> logical_lines(const std::string& path);
+
+// A device parameter in a cell's netlist: a number, or {name} / 'name' / name of a subckt default.
+// Error naming the netlist and `where` otherwise.
+double param_value(const Cell& cell, const std::string& text, const std::string& where);
+
 // Rewrites the default values of the .subckt's parameters in place (the netlist's defaults are the
 // sized nominal point); parameters not in the file are ignored.
 void update_subckt_defaults(const std::string& path, const std::map<std::string, double>& values);

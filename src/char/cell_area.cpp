@@ -9,34 +9,11 @@
 
 namespace ebcml::chr {
 
-namespace {
-
-double value(const cells::Cell& cell, std::string t, const std::string& dev) {
-  if (!t.empty() && t.front() == '{') t = t.substr(1, t.size() - 2);
-  if (auto v = parse_number(t)) return *v;
-  auto it = cell.default_params.find(to_lower(t));
-  if (it == cell.default_params.end())
-    throw Error(fmt::format("{}: device {}: '{}' is neither a number nor a subckt default", cell.netlist, dev, t));
-  return it->second;
-}
-
-}  // namespace
-
 double device_area_um2(const cells::Cell& cell) {
   // npn13G2 defaults of the kit's model card (sg13g2_hbt_mod.lib: le=0.96u we=0.12u per emitter).
   constexpr double kNpnLe = 0.96e-6, kNpnWe = 0.12e-6;
-  std::vector<std::string> logical;
-  for (auto& line : split_lines(read_file(cell.netlist))) {
-    std::string l = trim(line);
-    if (l.empty() || l[0] == '*') continue;
-    if (l[0] == '+') {
-      if (!logical.empty()) logical.back() += " " + l.substr(1);
-    } else {
-      logical.push_back(l);
-    }
-  }
   double area = 0;
-  for (auto& l : logical) {
+  for (auto& [line_no, l] : cells::logical_lines(cell.netlist)) {
     auto t = split_ws(l);
     if (t.empty() || (t[0][0] != 'X' && t[0][0] != 'x') || t.size() < 5) continue;
     std::map<std::string, std::string> p;
@@ -46,7 +23,7 @@ double device_area_um2(const cells::Cell& cell) {
       if (eq == std::string::npos) model = to_lower(t[i]);  // the last bare token is the model
       else p[to_lower(t[i].substr(0, eq))] = t[i].substr(eq + 1);
     }
-    auto get = [&](const char* k, double dflt) { return p.count(k) ? value(cell, p[k], t[0]) : dflt; };
+    auto get = [&](const char* k, double dflt) { return p.count(k) ? cells::param_value(cell, p[k], t[0]) : dflt; };
     if (model == "sg13_lv_nmos" || model == "sg13_lv_pmos" || model == "rppd") area += get("w", 0) * get("l", 0);
     else if (model == "npn13g2") area += get("nx", 1) * kNpnLe * kNpnWe;
     else throw Error(fmt::format("{}: device {}: model '{}' has no area rule", cell.netlist, t[0], model));

@@ -7,36 +7,10 @@
 
 namespace ebcml::chr {
 
-namespace {
-
-// A device parameter value: a number, or {name} / name of a subckt default.
-double param_value(const cells::Cell& cell, const std::string& text, const std::string& where) {
-  std::string t = text;
-  if (!t.empty() && (t.front() == '{' || t.front() == '\'')) t = t.substr(1, t.size() - 2);
-  if (auto v = parse_number(t)) return *v;
-  auto it = cell.default_params.find(to_lower(trim(t)));
-  if (it == cell.default_params.end())
-    throw Error(fmt::format("{}: {}: parameter value '{}' is neither a number nor a subckt default", cell.netlist,
-                            where, text));
-  return it->second;
-}
-
-}  // namespace
-
 std::optional<GateArea> pin_gate_area(const cells::Cell& cell, const std::string& pin) {
   const std::string node = to_lower(pin + "_P");
   GateArea g;
-  std::vector<std::string> logical;
-  for (auto& line : split_lines(read_file(cell.netlist))) {
-    std::string l = trim(line);
-    if (l.empty() || l[0] == '*') continue;
-    if (l[0] == '+') {
-      if (!logical.empty()) logical.back() += " " + l.substr(1);
-    } else {
-      logical.push_back(l);
-    }
-  }
-  for (auto& l : logical) {
+  for (auto& [line_no, l] : cells::logical_lines(cell.netlist)) {
     auto t = split_ws(l);
     // Xname d g s b sg13_lv_nmos w=.. l=.. ng=..
     if (t.size() < 6 || (t[0][0] != 'X' && t[0][0] != 'x') || to_lower(t[5]) != "sg13_lv_nmos") continue;
@@ -46,8 +20,8 @@ std::optional<GateArea> pin_gate_area(const cells::Cell& cell, const std::string
       auto eq = t[i].find('=');
       if (eq == std::string::npos) continue;
       std::string k = to_lower(t[i].substr(0, eq));
-      if (k == "w") w = param_value(cell, t[i].substr(eq + 1), t[0]);
-      if (k == "l") len = param_value(cell, t[i].substr(eq + 1), t[0]);
+      if (k == "w") w = cells::param_value(cell, t[i].substr(eq + 1), t[0]);
+      if (k == "l") len = cells::param_value(cell, t[i].substr(eq + 1), t[0]);
     }
     if (!(w > 0 && len > 0)) throw Error(fmt::format("{}: device {} has no w/l", cell.netlist, t[0]));
     ++g.gates;
