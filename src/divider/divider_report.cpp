@@ -160,14 +160,8 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 )";
 
   if (!failed.empty())
-    s += R"(4. Runs that stopped: )" + std::string(R"(the characterisation engine rejects scl_dlatch_p (netlist sized at tt) at
-   ss_1p08V_125C and ff_1p32V_m40C (errors above). At ss its PMOS loads are weak (`ebcml size
-   scl_dlatch_p --as-is --corner ss_1p08V_125C`: swing 1.29 V for 0.6 V) and its D->Q output still
-   moves at the end of the 2 ns settle time; at ff (swing 0.34 V, Av 1.35) the level it holds differs
-   from the level it passes by more than the clock-to-Q settle check allows. That is the cell at
-   those corners (the rppd-load latch is characterised there), not the divider: no Liberty, no
-   OpenSTA number, so no comparison.
-)") + "\n";
+    s += "4. Runs that stopped: each error above names its deck; without a Liberty or an ngspice number there is no "
+         "comparison.\n\n";
   s += "\n## Opening-edge setups (hand-off) per run\n\n";
   report::Table h;
   h.header = {"corner", "latch", "into", "setup ps", "margin ps", "CK->Q ref ps", "CK->Q at limit ps", "transients"};
