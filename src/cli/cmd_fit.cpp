@@ -53,6 +53,13 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
       const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
       fmt::print("{}: {} (unseen M worst {:.2f} % over {} points{}), report {}\n", r.cell, f.form.name(),
                  f.held_m.worst_pct, f.held_m.n, r.meets_bound ? "" : ", MISSES the 5 % bound", path);
+      fmt::print("  tau_min (7.3) {:.4g} ps; Iss_opt_PDP (7.5) {:.4g} uA; Iss_opt_delay (7.10) {:.4g} uA; "
+                 "target {:.4g} ps -> Iss (7.7) {:.4g} uA\n",
+                 r.tau_min_s * 1e12, r.iss_opt_pdp_a * 1e6, r.iss_opt_delay_a * 1e6, r.tau_target_s * 1e12,
+                 r.iss_target_a * 1e6);
+      for (auto& c : r.checks)
+        fmt::print("  {}: Iss {:.4g} uA, model/target {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", c.what,
+                   c.iss_a * 1e6, c.model_tau_s * 1e12, c.sim_tau_s * 1e12, c.err_pct);
     }
     fmt::print("{} cell(s) in {:.0f} s wall with {} jobs, {} ngspice runs\n", results.size(), wall, ctx.jobs,
                ctx.engine->runs());
