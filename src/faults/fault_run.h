@@ -51,8 +51,9 @@ struct FaultReport {
   bool baseline_passes() const;
 };
 
-// The cells the faults touch: scl_buf_r, scl_inv_r, scl_dlatch_r, scl_dff_r (all in `lo.cells`
-// form), their library from run_corner (served from the cache after `ebcml liberty`).
+// The cells the faults touch (scl_buf_r, scl_inv_r, scl_and2_r, scl_dlatch_r, scl_dlatch_p,
+// scl_dff_r; `lo.cells` is replaced by them) get their library from run_corner with `lo`'s grids
+// (served from the cache after `ebcml liberty` or `ebcml check`).
 FaultReport run_faults(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
                        chr::LibertyRunOptions lo, const std::string& work_dir);
 
