@@ -189,24 +189,20 @@ FaultReport run_faults(spice::Engine& eng, const kit::Corner& corner, const cell
   const auto& C = r.check_at;
   auto clean_value = [&](const ArcProbe& p) { return compare("-", p, base, at_c.at(p.cell)); };
 
-  // 1. The tail source's length doubled in the SCL latch (bias voltage unchanged): clock-to-Q.
-  {
-    const std::string name = "scl_dlatch_p", fault = "scl_dlatch_p tail XT length x2";
-    const std::string net = plant_netlist(runs.at(name)->cell->netlist, "XT", "l", 2.0, work_dir + "/tail_l_x2");
+  // A netlist fault: `param` of `instance` doubled in a copy of the cell (its bias voltages
+  // unchanged), the cell measured again at C, judged on both tables of the named arc.
+  auto netlist_fault = [&](const std::string& name, const std::string& instance, const std::string& fault,
+                           const std::string& pin, const std::string& related, const std::string& type) {
+    const std::string net = plant_netlist(runs.at(name)->cell->netlist, instance, "l", 2.0,
+                                          work_dir + "/" + instance + "_l_x2");
     auto spot = spot_check(eng, corner, *runs.at(name), lo, C, 0.5, net);
-    judge(fault,
-          {probe(name, "Q", "CK", "rising_edge", "cell_rise", C), probe(name, "Q", "CK", "rising_edge", "cell_fall", C)},
+    judge(fault, {probe(name, pin, related, type, "cell_rise", C), probe(name, pin, related, type, "cell_fall", C)},
           [&](const ArcProbe& p) { return compare(fault, p, base, spot); }, clean_value);
-  }
+  };
+  // 1. The tail source's length doubled in the SCL latch: clock-to-Q.
+  netlist_fault("scl_dlatch_p", "XT", "scl_dlatch_p tail XT length x2", "Q", "CK", "rising_edge");
   // 2. One transistor's length doubled: the buffer's input device XM1.
-  {
-    const std::string name = "scl_buf_r", fault = "scl_buf_r pair XM1 length x2";
-    const std::string net = plant_netlist(runs.at(name)->cell->netlist, "XM1", "l", 2.0, work_dir + "/xm1_l_x2");
-    auto spot = spot_check(eng, corner, *runs.at(name), lo, C, 0.5, net);
-    judge(fault,
-          {probe(name, "Z", "A", "combinational", "cell_rise", C), probe(name, "Z", "A", "combinational", "cell_fall", C)},
-          [&](const ArcProbe& p) { return compare(fault, p, base, spot); }, clean_value);
-  }
+  netlist_fault("scl_buf_r", "XM1", "scl_buf_r pair XM1 length x2", "Z", "A", "combinational");
   // 3. Setup and hold of the flip-flop written with the opposite sign.
   {
     const std::string fault = "scl_dff_r setup/hold sign swapped";

@@ -26,24 +26,6 @@ chr::CharOptions options() {
   return o;
 }
 
-// Q at the end of the window for data offsets `toff_s` (data centre minus clock centre).
-std::vector<double> probe(spice::Engine& eng, const chr::CellSpec& c, const chr::ConstraintJob& job,
-                          const chr::CharOptions& o, const std::vector<double>& toff_s) {
-  auto spec = chr::constraint_spec(c, job, o, test::case_path("constraint_probe.control"));
-  spec.name += "_probe";
-  spec.outputs = {"ebc_qe"};
-  for (auto& col : spec.columns) col.values.assign(toff_s.size(), col.values.at(0));
-  spice::SweepColumn p{"probe_ps", false, {}};
-  for (double t : toff_s) p.values.push_back(t * 1e12);
-  spec.columns.push_back(p);
-  auto res = eng.sweep(spec);
-  std::vector<double> q;
-  for (auto& pt : res.points) {
-    EXPECT_TRUE(pt.ok) << pt.error;
-    q.push_back(pt.ok ? pt.values.at("ebc_qe") : NAN);
-  }
-  return q;
-}
 
 void check(chr::Check which) {
   auto eng = test::fresh_engine(which == chr::Check::Setup ? "char-setup" : "char-hold");
@@ -67,7 +49,7 @@ void check(chr::Check which) {
   const double pass_off = setup ? -value : value;
   const double fail_off = setup ? pass_off + width : pass_off - width;
   const double step = setup ? kRes : -kRes;  // towards failing
-  auto q = probe(*eng, c, job, o, {pass_off - step, pass_off, fail_off, fail_off + step});
+  auto q = test::probe(*eng, c, job, o, {pass_off - step, pass_off, fail_off, fail_off + step});
   // The probe reads v(Q) - v(mid-level reference), +-0.6 V at 1.2 V. Rising data: setup stores 1
   // (Q goes low -> high); hold stores the 0 held before the data rises (high -> low).
   const double q_old = setup ? -0.6 : 0.6, q_new = -q_old;

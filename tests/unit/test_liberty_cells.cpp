@@ -74,24 +74,6 @@ const liberty::Pin& pin(const liberty::Cell& c, const std::string& name) {
   throw Error("no pin " + name);
 }
 
-// Q (differential) at the end of the window for data offsets `toff_s` (data centre minus clock centre).
-std::vector<double> probe(spice::Engine& eng, const chr::CellSpec& c, const chr::ConstraintJob& job,
-                          const chr::CharOptions& o, const std::vector<double>& toff_s) {
-  auto spec = chr::constraint_spec(c, job, o, test::case_path("constraint_probe.control"));
-  spec.name += "_probe";
-  spec.outputs = {"ebc_qe"};
-  for (auto& col : spec.columns) col.values.assign(toff_s.size(), col.values.at(0));
-  spice::SweepColumn p{"probe_ps", false, {}};
-  for (double t : toff_s) p.values.push_back(t * 1e12);
-  spec.columns.push_back(p);
-  auto res = eng.sweep(spec);
-  std::vector<double> q;
-  for (auto& pt : res.points) {
-    EXPECT_TRUE(pt.ok) << pt.error;
-    q.push_back(pt.ok ? pt.values.at("ebc_qe") : NAN);
-  }
-  return q;
-}
 
 }  // namespace
 
@@ -187,7 +169,7 @@ TEST(LibertyCells, LatchSetupAndHoldFlipWithinOneResolutionStep) {
     const double to_fail = setup ? 1 : -1;
     const double fail_off = pass_off + to_fail * w;
     chr::ConstraintJob job{setup ? chr::Check::Setup : chr::Check::Hold, true, 0};
-    auto q = probe(*sr.eng, spec, job, o,
+    auto q = test::probe(*sr.eng, spec, job, o,
                    {pass_off - 300e-12 * to_fail, pass_off + 300e-12 * to_fail, pass_off - to_fail * kRes, pass_off,
                     fail_off, fail_off + to_fail * kRes});
     const double q_pass = q[0], q_fail = q[1];  // far on each side
