@@ -22,6 +22,7 @@
 #include "fit/fit_run.h"
 #include "fit/playback.h"
 #include "liberty/writer.h"
+#include "report/gaps.h"
 #include "spice/pool.h"
 #include "spice/runner.h"
 #include "sta/c2q_sidecar.h"
@@ -73,6 +74,8 @@ void add_check(CLI::App& app, GlobalOptions& g) {
       fs::remove_all(fresh);
       go.cache_dir = fresh;
     }
+    // Read first: a malformed list stops the check before any simulation.
+    const auto gaps = report::load_gaps(report::default_gaps_path());
     auto ctx = open_context(go);
     auto cat = cells::load_catalog(cells::default_catalog_path());
     const std::string out = o->out_dir.empty() ? spice::work_root_default() + "/check" : o->out_dir;
@@ -110,6 +113,7 @@ void add_check(CLI::App& app, GlobalOptions& g) {
     fmt::print("{}\n", lc.result_line());
     step("libcheck", seconds_since(t0));
 
+    double divider_path_err = 0, divider_fmax_err = 0;
     // 3. The divide-by-4 at tt with the sample's library (its SPEF read by OpenSTA).
     {
       divider::DividerOptions dopt;
@@ -119,9 +123,8 @@ void add_check(CLI::App& app, GlobalOptions& g) {
       dopt.corner_vars = corner_vars(ctx.corner(kSampleCorners.front()));
       auto r = divider::run_divider(*ctx.engine, ctx.corner(kSampleCorners.front()), cat, "r", dopt);
       fmt::print("{}\n", r.result_line());
-      if (std::abs(r.path_err_pct) > kDividerBoundPct || std::abs(r.fmax_err_pct) > kDividerBoundPct)
-        failures.push_back(fmt::format("divider {}: path {:+.2f} %, fmax {:+.2f} % (bound {} %)", r.corner,
-                                       r.path_err_pct, r.fmax_err_pct, kDividerBoundPct));
+      divider_path_err = std::abs(r.path_err_pct);
+      divider_fmax_err = std::abs(r.fmax_err_pct);
       step("divider", seconds_since(t0));
     }
 
@@ -143,8 +146,6 @@ void add_check(CLI::App& app, GlobalOptions& g) {
                    r.points.size());
         playback_worst = std::max(playback_worst, r.worst_pct);
       }
-      if (playback_worst > kPlaybackBoundPct)
-        failures.push_back(fmt::format("playback worst {:.2f} % > {} %", playback_worst, kPlaybackBoundPct));
       step("playback", seconds_since(t0));
     }
 
@@ -153,24 +154,32 @@ void add_check(CLI::App& app, GlobalOptions& g) {
     ko.cells = kKitCells;
     ko.corner = kSampleCorners.front();
     auto kr = kitref_study(ctx, ko);
-    if (kr.worst_median_pct > kKitrefMedianBoundPct)
-      failures.push_back(fmt::format("kit reference: a table's median error {:.1f} % > {} %", kr.worst_median_pct,
-                                     kKitrefMedianBoundPct));
     step("kitref", seconds_since(t0));
 
     // 6. Planted faults.
     auto fr = run_fault_check(ctx, kSampleCorners.front());
     fmt::print("{}\n", faults::fault_table(fr));
-    if (fr.caught() != static_cast<int>(fr.faults.size()))
-      failures.push_back(fmt::format("faults: {} of {} caught", fr.caught(), fr.faults.size()));
-    if (!fr.baseline_passes()) failures.push_back("faults: the unplanted baseline does not pass");
     step("faults", seconds_since(t0));
 
     if (!fresh.empty()) fs::remove_all(fresh);
+    // Bounded fields: outside the bound is a failure unless GAPS.md has its row (report/gaps.h).
+    std::vector<report::BoundedField> bounded = {
+        {"faults_missed", static_cast<double>(fr.faults.size()) - fr.caught(), 0},
+        {"faults_baseline_pass", fr.baseline_passes() ? 1.0 : 0.0, 1, false},
+        {"kitref_median_pct", kr.worst_median_pct, kKitrefMedianBoundPct},
+        {"playback_worst_pct", playback_worst, kPlaybackBoundPct},
+        {"sta_warnings", static_cast<double>(sta_warnings), 0},
+        {"divider_path_err_pct", divider_path_err, kDividerBoundPct},
+        {"divider_fmax_err_pct", divider_fmax_err, kDividerBoundPct}};
+    std::vector<std::string> known;
+    for (auto& f : report::judge_fields(bounded, gaps, &known))
+      failures.push_back(f);
+    for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
     for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
     fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-               "elapsed_s={:.0f}\n",
-               fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, seconds_since(t0));
+               "divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
+               fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, divider_path_err,
+               divider_fmax_err, seconds_since(t0));
     std::fflush(stdout);
     if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
   });

@@ -67,7 +67,8 @@ TEST(Gnuplot, ScriptNamesEverySeriesAndTheOutput) {
 }
 
 TEST(Gnuplot, WritesAPngWhenInstalled) {
-  if (!report::gnuplot_available()) GTEST_SKIP() << "gnuplot not installed: plots are skipped";
+  // scripts/setup.sh installs gnuplot-nox: its absence is a broken set-up, not a skip.
+  ASSERT_TRUE(report::gnuplot_available()) << "gnuplot not on PATH (scripts/setup.sh installs gnuplot-nox)";
   report::Plot p;
   p.png_path = test::fresh_dir("gnuplot") + "/nm.png";
   p.series = {{"nm", {200, 300, 400}, {55, 92, 134}}};

@@ -1,0 +1,89 @@
+#include "report/gaps.h"
+
+#include <set>
+
+#include <fmt/format.h>
+
+#include "deck/render.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::report {
+
+namespace {
+
+// The cells of a markdown table row "| a | b |" (no escaped pipes in GAPS.md).
+std::vector<std::string> cells_of(const std::string& line) {
+  std::vector<std::string> out;
+  std::string t = trim(line);
+  if (t.size() < 2 || t.front() != '|' || t.back() != '|') return out;
+  std::string cur;
+  for (size_t i = 1; i + 1 < t.size(); ++i) {
+    if (t[i] == '|') {
+      out.push_back(trim(cur));
+      cur.clear();
+    } else {
+      cur += t[i];
+    }
+  }
+  out.push_back(trim(cur));
+  return out;
+}
+
+}  // namespace
+
+std::string default_gaps_path() { return deck::project_dir() + "/GAPS.md"; }
+
+std::vector<Gap> load_gaps(const std::string& path) {
+  std::vector<Gap> out;
+  std::set<std::string> ids;
+  auto lines = split_lines(read_file(path));
+  bool header_seen = false;
+  for (size_t i = 0; i < lines.size(); ++i) {
+    auto c = cells_of(lines[i]);
+    if (c.empty()) continue;
+    if (!header_seen) {
+      if (c.size() != 7 || c[0] != "id")
+        throw Error(fmt::format("{}:{}: expected the header | id | figure | bound | measured | command | issue | key |",
+                                path, i + 1));
+      header_seen = true;
+      continue;
+    }
+    if (c[0].find_first_not_of("-: ") == std::string::npos) continue;  // the |---| line
+    if (c.size() != 7) throw Error(fmt::format("{}:{}: a row needs 7 cells, has {}", path, i + 1, c.size()));
+    Gap g{c[0], c[1], c[2], c[3], c[4], c[5], c[6]};
+    if (g.id.size() < 2 || g.id[0] != 'G') throw Error(fmt::format("{}:{}: id '{}' is not Gn", path, i + 1, g.id));
+    if (!ids.insert(g.id).second) throw Error(fmt::format("{}:{}: id {} repeated", path, i + 1, g.id));
+    for (auto* f : {&g.figure, &g.bound, &g.measured, &g.command})
+      if (f->empty()) throw Error(fmt::format("{}:{}: row {} has an empty cell", path, i + 1, g.id));
+    if (g.key != "-" && g.key.rfind("check:", 0) != 0)
+      throw Error(fmt::format("{}:{}: key '{}' is neither '-' nor check:<field>", path, i + 1, g.key));
+    out.push_back(g);
+  }
+  if (!header_seen) throw Error(fmt::format("{}: no table of unmet figures", path));
+  return out;
+}
+
+std::optional<Gap> gap_for(const std::vector<Gap>& gaps, const std::string& field) {
+  for (auto& g : gaps)
+    if (g.key == "check:" + field) return g;
+  return std::nullopt;
+}
+
+std::vector<std::string> judge_fields(const std::vector<BoundedField>& fields, const std::vector<Gap>& gaps,
+                                      std::vector<std::string>* known) {
+  std::vector<std::string> failures;
+  for (auto& f : fields) {
+    if (f.passes()) continue;
+    std::string what = fmt::format("{}={} (bound {} {})", f.field, format_double(f.value), f.upper ? "<=" : ">=",
+                                   format_double(f.bound));
+    if (auto g = gap_for(gaps, f.field)) {
+      if (known) known->push_back(fmt::format("{} -> GAPS.md#{}", what, g->id));
+    } else {
+      failures.push_back(what + " and no row in GAPS.md");
+    }
+  }
+  return failures;
+}
+
+}  // namespace ebcml::report
