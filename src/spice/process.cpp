@@ -1,5 +1,6 @@
 #include "spice/process.h"
 
+#include <algorithm>
 #include <chrono>
 #include <csignal>
 #include <cstring>
@@ -11,6 +12,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/interrupt.h"
 
 extern char** environ;
 
@@ -38,17 +40,21 @@ ProcessResult run_process(const ProcessSpec& spec) {
   envp.push_back(nullptr);
 
   auto t0 = std::chrono::steady_clock::now();
-  pid_t pid = ::fork();
-  if (pid < 0) throw Error(fmt::format("{}: fork failed: {}", spec.argv[0], std::strerror(errno)));
-  if (pid == 0) {
-    ::setpgid(0, 0);
-    ::dup2(fds[1], 1);
-    ::dup2(fds[1], 2);
-    int devnull = ::open("/dev/null", O_RDONLY);
-    if (devnull >= 0) ::dup2(devnull, 0);
-    if (!spec.cwd.empty() && ::chdir(spec.cwd.c_str()) != 0) _exit(126);
-    ::execvpe(argv[0], argv.data(), envp.data());
-    _exit(127);
+  pid_t pid;
+  try {
+    pid = fork_child_group([&] {
+      ::dup2(fds[1], 1);
+      ::dup2(fds[1], 2);
+      int devnull = ::open("/dev/null", O_RDONLY);
+      if (devnull >= 0) ::dup2(devnull, 0);
+      if (!spec.cwd.empty() && ::chdir(spec.cwd.c_str()) != 0) _exit(126);
+      ::execvpe(argv[0], argv.data(), envp.data());
+      _exit(127);
+    });
+  } catch (const Error& e) {
+    ::close(fds[0]);
+    ::close(fds[1]);
+    throw Error(fmt::format("{}: {}", spec.argv[0], e.what()));
   }
   ::close(fds[1]);
 
@@ -56,17 +62,26 @@ ProcessResult run_process(const ProcessSpec& spec) {
   std::string pending;
   char buf[65536];
   bool open = true;
+  double next_progress_s = spec.progress_every_s;
   while (open) {
     int wait_ms = -1;
+    const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     if (spec.timeout_s > 0) {
-      double left = spec.timeout_s -
-                    std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      double left = spec.timeout_s - elapsed;
       if (left <= 0) {
         res.timed_out = true;
         ::kill(-pid, SIGKILL);
         break;
       }
       wait_ms = static_cast<int>(left * 1000) + 1;
+    }
+    if (spec.on_progress && spec.progress_every_s > 0) {
+      if (elapsed >= next_progress_s) {
+        spec.on_progress(elapsed);
+        while (next_progress_s <= elapsed) next_progress_s += spec.progress_every_s;
+      }
+      int until_ms = static_cast<int>((next_progress_s - elapsed) * 1000) + 1;
+      wait_ms = wait_ms < 0 ? until_ms : std::min(wait_ms, until_ms);
     }
     pollfd p{fds[0], POLLIN, 0};
     int r = ::poll(&p, 1, wait_ms);
@@ -95,6 +110,7 @@ ProcessResult run_process(const ProcessSpec& spec) {
   // Reap anything the child left in its group (ngspice spawns none, sta/yosys may).
   ::kill(-pid, SIGKILL);
   if (spec.on_line && !pending.empty()) spec.on_line(pending);
+  child_group_ended(pid);
   res.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   if (WIFSIGNALED(status)) {
     res.signal = WTERMSIG(status);

@@ -1,7 +1,8 @@
 #pragma once
 // Run one child process (ngspice, sta, yosys) with stdout and stderr merged into one pipe, so that
 // error lines stay in order with the result lines around them; a wall-clock timeout kills the whole
-// process group.
+// process group. Children are started through fork_child_group (util/interrupt.h), so SIGINT /
+// SIGTERM of ebcml kills them too.
 #include <functional>
 #include <map>
 #include <string>
@@ -23,6 +24,9 @@ struct ProcessSpec {
   std::map<std::string, std::string> env;  // added to / overriding the parent's environment
   double timeout_s = 0.0;                  // 0: no limit
   std::function<void(const std::string&)> on_line;  // called per complete output line, as it arrives
+  // Called every progress_every_s seconds of wall time while the child runs (0: never).
+  double progress_every_s = 0.0;
+  std::function<void(double elapsed_s)> on_progress;
 };
 
 ProcessResult run_process(const ProcessSpec& spec);

@@ -14,6 +14,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/interrupt.h"
 
 namespace ebcml {
 
@@ -32,6 +33,7 @@ void write_file_atomic(const std::string& path, const std::string& text) {
   // pid + a per-process sequence: two threads writing the same path (one deck run twice at once by
   // a pool) must not share a temporary file.
   static std::atomic<unsigned long> seq{0};
+  AtomicWriteScope scope;  // an interrupt waits for this write to end (util/interrupt.h)
   std::string tmp = fmt::format("{}.tmp.{}.{}", path, ::getpid(), seq++);
   {
     std::ofstream out(tmp, std::ios::binary | std::ios::trunc);
