@@ -1,6 +1,10 @@
 #include "cache/cache.h"
 
+#include <cerrno>
 #include <cstdio>
+#include <cstring>
+#include <fcntl.h>
+#include <unistd.h>
 #include <cstdlib>
 #include <filesystem>
 
@@ -95,6 +99,19 @@ std::optional<Entry> Cache::get(const std::string& key) const {
     fs::remove(p, ec);
     return std::nullopt;
   }
+}
+
+void Cache::probe_writable() const {
+  auto fail = [&](const std::string& cause) { return Error(fmt::format("cache: {}: not writable ({})", dir_, cause)); };
+  std::error_code ec;
+  fs::create_directories(dir_, ec);
+  if (ec) throw fail(ec.message());
+  if (!fs::is_directory(dir_, ec)) throw fail("not a directory");
+  std::string probe = fmt::format("{}/.probe.{}", dir_, ::getpid());
+  int fd = ::open(probe.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+  if (fd < 0) throw fail(std::strerror(errno));
+  ::close(fd);
+  ::unlink(probe.c_str());
 }
 
 void Cache::put(const std::string& key, const Entry& e) const { write_file_atomic(path_of(key), serialize(e)); }

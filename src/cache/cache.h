@@ -23,6 +23,9 @@ class Cache {
   std::optional<Entry> get(const std::string& key) const;
   void put(const std::string& key, const Entry& e) const;
   std::string path_of(const std::string& key) const;
+  // Throws Error "cache: <dir>: not writable (<cause>)" unless the folder exists or can be made and
+  // a file can be created in it; run before any simulation, so a bad path costs no run.
+  void probe_writable() const;
   const std::string& dir() const { return dir_; }
 
   static std::string serialize(const Entry& e);

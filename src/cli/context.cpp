@@ -10,8 +10,11 @@ Context open_context(const GlobalOptions& g) {
   ctx.kit = kit::find_kit();
   ctx.corners_file = g.corners_file.empty() ? deck::project_dir() + "/corners.yaml" : g.corners_file;
   ctx.corners = kit::load_corners(ctx.corners_file);
-  ctx.engine = std::make_unique<spice::Engine>(
-      ctx.kit, cache::Cache(g.cache_dir.empty() ? cache::Cache::default_dir() : g.cache_dir));
+  cache::Cache cache(g.cache_dir.empty() ? cache::Cache::default_dir() : g.cache_dir);
+  cache.probe_writable();
+  spice::RunOptions run;
+  run.timeout_s = g.timeout_s;
+  ctx.engine = std::make_unique<spice::Engine>(ctx.kit, std::move(cache), run);
   ctx.jobs = g.jobs > 0 ? g.jobs : spice::default_workers();
   return ctx;
 }

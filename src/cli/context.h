@@ -7,13 +7,15 @@
 #include "deck/render.h"
 #include "kit/corner.h"
 #include "spice/engine.h"
+#include "util/limits.h"
 
 namespace ebcml::cli {
 
 struct GlobalOptions {
   std::string cache_dir;     // "" -> Cache::default_dir()
   std::string corners_file;  // "" -> <project>/corners.yaml
-  int jobs = 0;              // 0 -> default_workers()
+  int jobs = 0;              // 0 -> default_workers(); checked positive when given
+  double timeout_s = limits::kRunTimeout_s;  // per ngspice run
 };
 
 struct Context {
@@ -26,6 +28,7 @@ struct Context {
   const kit::Corner& corner(const std::string& name) const { return kit::find_corner(corners, name, corners_file); }
 };
 
+// Loads the kit and corners and probes the cache folder (writable, before any simulation runs).
 Context open_context(const GlobalOptions& g);
 
 // Deck variables every template may use: models (the corner's .lib/.temp lines), vdd, vcc, temp_c,

@@ -1,10 +1,44 @@
 // ebcml: the ErrorBoundCML characterizer. Subcommands live in cmd_*.cpp.
 #include <cstdio>
+#include <string>
 
 #include <CLI/CLI.hpp>
+#include <fmt/format.h>
 
 #include "cli/commands.h"
+#include "cli/validators.h"
 #include "util/error.h"
+#include "util/interrupt.h"
+#include "util/limits.h"
+
+namespace {
+
+// The first word on the command line that is neither an option nor an option's value, checked
+// against the subcommands before CLI11 parses (which would only say "A subcommand is required").
+void check_subcommand_name(const CLI::App& app, int argc, char** argv) {
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a.empty() || a[0] == '-') {
+      const CLI::Option* opt = nullptr;
+      if (a.find('=') == std::string::npos) {
+        try {
+          opt = app.get_option(a);
+        } catch (const CLI::OptionNotFound&) {
+        }
+      }
+      if (opt && opt->get_type_size() > 0) ++i;  // skip its value
+      continue;
+    }
+    std::string known;
+    for (const auto* sub : app.get_subcommands({})) {
+      if (sub->get_name() == a) return;
+      known += (known.empty() ? "" : ", ") + sub->get_name();
+    }
+    throw ebcml::Error(fmt::format("unknown subcommand '{}' (known: {})", a, known));
+  }
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"ErrorBoundCML: characterize current-mode logic cells on IHP SG13G2 with ngspice"};
@@ -13,7 +47,11 @@ int main(int argc, char** argv) {
   ebcml::cli::GlobalOptions g;
   app.add_option("--cache", g.cache_dir, "result cache folder (default $EBCML_CACHE or ~/.cache/ebcml)");
   app.add_option("--corners", g.corners_file, "corner table (default corners.yaml of the project)");
-  app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: cores)");
+  app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: $EBCML_JOBS, else cores)")
+      ->check(ebcml::cli::positive("a positive whole number of ngspice processes"));
+  app.add_option("--timeout", g.timeout_s,
+                 fmt::format("wall-clock limit of one ngspice run, s (default {:.0f})", ebcml::limits::kRunTimeout_s))
+      ->check(ebcml::cli::positive("a positive number of seconds"));
   ebcml::cli::add_run(app, g);
   ebcml::cli::add_corners(app, g);
   ebcml::cli::add_kitref(app, g);
@@ -28,9 +66,14 @@ int main(int argc, char** argv) {
   ebcml::cli::add_faults(app, g);
   ebcml::cli::add_check(app, g);
   try {
+    // SIGINT/SIGTERM kill every ngspice child and leave the cache whole (util/interrupt.h).
+    ebcml::install_interrupt_handling();
+    check_subcommand_name(app, argc, argv);
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {
-    return app.exit(e);
+    if (e.get_exit_code() == 0) return app.exit(e);  // --help, --version
+    std::fprintf(stderr, "ebcml: %s\n", e.what());   // one line, like every other error
+    return e.get_exit_code();
   } catch (const ebcml::Error& e) {
     std::fflush(stdout);  // what was measured stays in front of the error
     std::fprintf(stderr, "ebcml: %s\n", e.what());

@@ -1,6 +1,7 @@
 #include "spice/pool.h"
 
 #include <atomic>
+#include <cerrno>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -15,7 +16,15 @@
 namespace ebcml::spice {
 
 int default_workers() {
-  if (const char* j = std::getenv("EBCML_JOBS"); j && std::atoi(j) > 0) return std::atoi(j);
+  // Checked like -j: a positive whole number, else an error (not silently "all cores").
+  if (const char* j = std::getenv("EBCML_JOBS"); j && *j) {
+    char* end = nullptr;
+    errno = 0;
+    long n = std::strtol(j, &end, 10);
+    if (errno != 0 || *end != '\0' || n < 1 || n > (1 << 20))
+      throw Error(fmt::format("EBCML_JOBS='{}': expected a positive whole number of ngspice processes", j));
+    return static_cast<int>(n);
+  }
   unsigned n = std::thread::hardware_concurrency();
   return n ? static_cast<int>(n) : 2;
 }

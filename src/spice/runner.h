@@ -7,11 +7,12 @@
 
 #include "kit/kit.h"
 #include "spice/output.h"
+#include "util/limits.h"
 
 namespace ebcml::spice {
 
 struct RunOptions {
-  double timeout_s = 900.0;
+  double timeout_s = limits::kRunTimeout_s;  // --timeout
   std::string work_root;  // "" -> work_root_default()
 };
 
@@ -34,5 +35,9 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
 // Finds the deck line a failure message points at (element, subckt, model, meas name or node); 0 if
 // none does.
 int locate_failure_line(const std::string& deck_text, const Failure& f);
+
+// The one-line error of a failed run: "<deck>[:line]: <class>: <ngspice's cause> [deck line: ...]".
+// A generic "Simulation interrupted due to error!" gives way to the ngspice line before it.
+std::string describe_failure(const std::string& deck_text, const std::string& deck_path, const Failure& f);
 
 }  // namespace ebcml::spice
