@@ -19,6 +19,8 @@ const std::vector<Rule>& rules() {
   static const std::vector<Rule> r = {
       {std::regex("timestep too small", icase), "timestep too small"},
       {std::regex("unknown subckt", icase), "unknown subckt"},
+      // A subcircuit instance with fewer or more nodes than the .subckt has pins.
+      {std::regex("too (few|many) parameters for subcircuit", icase), "subckt pin count"},
       {std::regex("can't find model|could not find a valid modelname|unable to find definition of model", icase),
        "unknown model"},
       {std::regex("could not find include file|library file .* not found|could not find library file", icase),

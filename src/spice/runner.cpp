@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <atomic>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
@@ -58,6 +59,9 @@ std::vector<std::string> clues(const Failure& f) {
 
 int locate_failure_line(const std::string& deck_text, const Failure& f) {
   auto lines = split_lines(deck_text);
+  // The first line is the title and '*' lines are comments: words there are not the cause.
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (i == 0 || trim(lines[i]).rfind('*', 0) == 0) lines[i].clear();
   for (const auto& clue : clues(f)) {
     std::string c = to_lower(clue);
     if (c.size() < 2) continue;
@@ -73,10 +77,29 @@ int locate_failure_line(const std::string& deck_text, const Failure& f) {
         if (t == c || t == "v(" + c + ")") return static_cast<int>(i + 1);
     }
     for (size_t i = 0; i < lines.size(); ++i)
-      if (to_lower(lines[i]).find(c) != std::string::npos && lines[i].rfind('*', 0) != 0)
+      if (to_lower(lines[i]).find(c) != std::string::npos)
         return static_cast<int>(i + 1);
   }
   return 0;
+}
+
+std::string describe_failure(const std::string& deck_text, const std::string& deck_path, const Failure& fail) {
+  Failure f = fail;
+  // "Simulation interrupted due to error!" says nothing: the line before it is ngspice's cause, and
+  // the deck line is found from that.
+  if (f.generic() && !f.context.empty() && f.context.rfind("Circuit:", 0) != 0 && f.context.rfind("Note:", 0) != 0) {
+    f.message = f.context + " (then: " + fail.message + ")";
+    f.context.clear();
+  }
+  int line = locate_failure_line(deck_text, f);
+  if (line <= 0) {
+    // "could not find a valid modelname" follows the element line ngspice echoed.
+    if (f.cls == "unknown model" && !f.context.empty()) f.message += " (" + f.context + ")";
+    return fmt::format("{}: {}: {}", deck_path, f.cls, f.message);
+  }
+  std::string text = trim(split_lines(deck_text)[static_cast<size_t>(line - 1)]);
+  if (text.size() > 60) text = text.substr(0, 57) + "...";
+  return fmt::format("{}:{}: {}: {} [deck line: {}]", deck_path, line, f.cls, f.message, text);
 }
 
 RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_name,
@@ -101,6 +124,14 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
   spec.cwd = dir;
   spec.env = kit::child_env(kit);
   spec.timeout_s = opt.timeout_s;
+  // A long run says it is still going, naming its deck (limits.h: how often).
+  const bool tty = ::isatty(2);
+  spec.progress_every_s = tty ? limits::kProgressEveryTty_s : limits::kProgressEveryLog_s;
+  spec.on_progress = [&](double elapsed_s) {
+    std::string line = fmt::format("ebcml: still running {} ({:.0f} s of the {:.0f} s limit)", out.deck_path,
+                                   elapsed_s, opt.timeout_s);
+    std::fprintf(stderr, tty ? "\r%-78s\n" : "%s\n", line.c_str());
+  };
   spec.on_line = [&](const std::string& line) {
     auto p = parser.feed(line);
     if (p && on_point) on_point(*p, out.deck_path);
@@ -127,11 +158,7 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
     fail = Failure{"error", fmt::format("ngspice exited with code {}", pr.exit_code)};
   }
   if (fail) {
-    int line = locate_failure_line(deck_text, *fail);
-    std::string msg = fail->message;
-    if (fail->cls == "unknown model" && !fail->context.empty()) msg += " (" + fail->context + ")";
-    out.error = line > 0 ? fmt::format("{}:{}: {}: {}", out.deck_path, line, fail->cls, msg)
-                         : fmt::format("{}: {}: {}", out.deck_path, fail->cls, msg);
+    out.error = describe_failure(deck_text, out.deck_path, *fail);
     write_file_atomic(dir + "/ngspice.log", pr.output);
     return out;
   }

@@ -2,6 +2,7 @@
 // failure class comes back as an error naming the deck, never as a number.
 #include <gtest/gtest.h>
 
+#include "spice/process.h"
 #include "spice/runner.h"
 #include "test_support.h"
 #include "util/text.h"
@@ -76,6 +77,7 @@ INSTANTIATE_TEST_SUITE_P(Classes, SpiceFailure,
                                            FailCase{"fail_singular.sp", "singular matrix", ""},
                                            FailCase{"fail_meas.sp", "measurement failed", ".meas"},
                                            FailCase{"fail_subckt.sp", "unknown subckt", "X1"},
+                                           FailCase{"fail_pins.sp", "subckt pin count", "X1"},
                                            FailCase{"fail_model.sp", "unknown model", "M1"},
                                            FailCase{"fail_include.sp", "missing include", ".include"}),
                          [](const auto& info) {
@@ -95,6 +97,42 @@ TEST(SpiceRun, TimeoutKillsAndReports) {
   EXPECT_FALSE(r.ok);
   EXPECT_NE(r.error.find(": killed: no result after 1 s (timeout)"), std::string::npos) << r.error;
   EXPECT_LT(r.wall_s, 10.0);
+}
+
+TEST(SpiceRun, PinCountMismatchNamesNgspiceCauseAndDeckLine) {
+  auto r = run_case("fail_pins.sp");
+  ASSERT_FALSE(r.ok);
+  EXPECT_NE(r.error.find("Too few parameters for subcircuit type \"scl_buf_r\""), std::string::npos) << r.error;
+  EXPECT_NE(r.error.find("[deck line: X1 a 0 0 scl_buf_r]"), std::string::npos) << r.error;
+  EXPECT_EQ(r.error.find("Simulation interrupted"), std::string::npos) << r.error;
+}
+
+TEST(SpiceRun, GenericAbortGivesWayToTheLineBeforeIt) {
+  // ngspice's "Simulation interrupted due to error!" after a cause no rule knows: the cause leads.
+  const std::string deck = "* title names nothing\nV1 a 0 1\nXfoo a 0 mycell\n.end\n";
+  spice::Failure f{"analysis aborted", "Simulation interrupted due to error!",
+                   "Some new complaint about \"mycell\" (instance: xxfoo)"};
+  std::string e = spice::describe_failure(deck, "/w/deck.sp", f);
+  EXPECT_EQ(e, "/w/deck.sp:3: analysis aborted: Some new complaint about \"mycell\" (instance: xxfoo) (then: "
+               "Simulation interrupted due to error!) [deck line: Xfoo a 0 mycell]");
+  // A context that is ngspice's echo of the title is no cause.
+  f.context = "Circuit: * title names nothing";
+  EXPECT_EQ(spice::describe_failure(deck, "/w/deck.sp", f),
+            "/w/deck.sp: analysis aborted: Simulation interrupted due to error!");
+}
+
+TEST(Process, ProgressIsReportedWhileWaiting) {
+  spice::ProcessSpec spec;
+  spec.argv = {"sleep", "1.1"};
+  spec.progress_every_s = 0.25;
+  std::vector<double> at;
+  spec.on_progress = [&](double s) { at.push_back(s); };
+  auto r = spice::run_process(spec);
+  EXPECT_EQ(r.exit_code, 0);
+  // At 0.25, 0.5, 0.75 and 1.0 s: one call per interval, in order, none after the child ended.
+  ASSERT_GE(at.size(), 3u);
+  EXPECT_LE(at.size(), 4u);
+  for (size_t i = 0; i < at.size(); ++i) EXPECT_NEAR(at[i], 0.25 * static_cast<double>(i + 1), 0.1);
 }
 
 TEST(SpiceOutput, ClassifiesNgspiceLines) {

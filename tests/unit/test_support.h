@@ -16,7 +16,9 @@ inline const kit::Corner& tt_corner() {
 }
 
 inline std::string render_case(const std::string& name) {
-  return deck::render_file(case_path(name), {{"models", kit::model_lines(tt_corner())}, {"vdd", "1.2"}});
+  return deck::render_file(case_path(name), {{"models", kit::model_lines(tt_corner())},
+                                            {"vdd", "1.2"},
+                                            {"cells_dir", deck::project_dir() + "/cells"}});
 }
 
 // A fresh folder under the build tree's temp area.
