@@ -8,6 +8,7 @@
 
 #include "char/arc_plan.h"
 #include "char/clock_to_q.h"
+#include "char/grid_check.h"
 #include "char/pin_cap.h"
 #include "char/seq_layout.h"
 #include "char/stimulus.h"
@@ -43,9 +44,8 @@ liberty::Pin& pin_of(liberty::Cell& cell, const std::string& name) {
 
 CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions& o) {
   check_ports(c);
-  if (o.transitions_s.empty() || o.loads_f.empty())
-    throw Error(fmt::format("{}: cell {}: empty delay grid", c.netlist, c.name));
   const bool seq = !c.sequential.empty();
+  check_char_grids(o, fmt::format("{}: cell {}", c.netlist, c.name), seq);
   std::vector<CombArc> arcs;
   if (!seq) arcs = plan_combinational(c);
   // A latch passes D to its outputs while transparent: one D -> output arc per output.

@@ -10,6 +10,7 @@
 #include "char/catalog_spec.h"
 #include "char/cell_area.h"
 #include "char/constraint.h"
+#include "char/grid_check.h"
 #include "char/sweep_retry.h"
 #include "fit/fit_run.h"
 #include "spice/pool.h"
@@ -93,6 +94,12 @@ LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const Libra
     for (double x : v) out.push_back(x * k);
     return out;
   };
+  // Named as the options of `ebcml liberty` that set them.
+  check_index(g.transitions_ps, "--transitions-ps", false);
+  check_index(g.loads_ff, "--loads-ff", true);
+  check_index(g.constraint_ps, "--constraint-ps", false);
+  check_value(g.constraint_load_ff, "--constraint-load-ff", true);
+  check_value(g.resolution_ps, "--resolution-ps", false);
   LibertyRunOptions lo;
   auto& co = lo.char_opt;
   co.corner_vars = corner_vars;
@@ -137,6 +144,8 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
     if (o.cells.empty() || std::find(o.cells.begin(), o.cells.end(), c.name) != o.cells.end()) {
       CellRun cr;
       cr.cell = &c;
+      cr.error = c.error;  // a catalog entry that failed to load (load_catalog keep_going)
+      if (!cr.error.empty() && !o.keep_going) throw Error(cr.error);
       r.cells.push_back(cr);
     }
   for (auto& n : o.cells) cat.cell(n);  // an unknown name is an error naming cells.yaml
@@ -144,7 +153,8 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
 
   // 1. Bias at this corner (netlist sizes, Iss held by the tail bias) and C_OX for eq. (6.13).
   std::vector<std::function<void()>> work;
-  for (auto& cr : r.cells)
+  for (auto& cr : r.cells) {
+    if (!cr.error.empty()) continue;
     work.push_back([&eng, &corner, &cr, &o] {
       try {
         sizing::Sizer sizer(eng, corner, *cr.cell);
@@ -154,6 +164,7 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
         cr.error = e.what();
       }
     });
+  }
   work.push_back([&] { r.cox_f_per_m2 = measure_cox_f_per_m2(eng, o.char_opt.corner_vars); });
   run_jobs(work, jobs, "bias " + corner.name);
 

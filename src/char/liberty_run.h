@@ -43,6 +43,7 @@ struct LibraryGrids {
 };
 
 // The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks).
+// Throws Error naming the option (--loads-ff ...) of a bad grid (grid_check.h) before any run.
 LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const LibraryGrids& g, int jobs);
 
 // The options one cell runs with: the bipolar step cap applied, and the settle times (which cover

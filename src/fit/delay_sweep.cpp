@@ -65,6 +65,11 @@ DelayArc delay_arc(const cells::Cell& c) {
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
                                        const std::vector<GridPoint>& grid, double av,
                                        const std::string& model_subckt) {
+  // The grid is planned from the sizing, not typed in; a bad point is still refused, never run.
+  for (auto& g : grid)
+    if (!(g.iss_a > 0) || !(g.vswing_v > 0) || !(g.cl_f >= 0))
+      throw Error(fmt::format("{}: fit grid point Iss={:g} A Vswing={:g} V CL={:g} F: Iss and Vswing must be positive, "
+                              "CL 0 or more", cell.name, g.iss_a, g.vswing_v, g.cl_f));
   // Size every distinct (Iss, Vswing) once.
   std::vector<sizing::Target> targets;
   std::map<std::pair<double, double>, size_t> target_of;

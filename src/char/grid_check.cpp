@@ -1,0 +1,48 @@
+#include "char/grid_check.h"
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+#include "util/limits.h"
+
+namespace ebcml::chr {
+
+namespace {
+std::string joined(const std::vector<double>& v) {
+  std::string s;
+  for (double x : v) s += (s.empty() ? "" : " ") + fmt::format("{:g}", x);
+  return s;
+}
+}  // namespace
+
+void check_value(double value, const std::string& name, bool zero_ok) {
+  if (zero_ok ? !(value >= 0) : !(value > 0))
+    throw Error(fmt::format("{} {:g}: must be {}", name, value, zero_ok ? "0 or more" : "positive"));
+}
+
+void check_index(const std::vector<double>& values, const std::string& name, bool zero_ok) {
+  if (values.empty()) throw Error(fmt::format("{}: empty grid", name));
+  if (values.size() > static_cast<size_t>(limits::kMaxIndexValues))
+    throw Error(fmt::format("{}: {} values, more than the {} an index may hold (a sweep deck grows with the grid)",
+                            name, values.size(), limits::kMaxIndexValues));
+  for (size_t i = 0; i < values.size(); ++i) {
+    check_value(values[i], name, zero_ok);
+    if (i > 0 && !(values[i] > values[i - 1]))
+      throw Error(fmt::format("{} {}: not strictly increasing ({:g} after {:g})", name, joined(values), values[i],
+                              values[i - 1]));
+  }
+}
+
+void check_char_grids(const CharOptions& o, const std::string& where, bool sequential) {
+  auto named = [&](const char* field) { return fmt::format("{}: {}", where, field); };
+  check_index(o.transitions_s, named("transitions_s"), false);
+  check_index(o.loads_f, named("loads_f"), true);
+  if (o.constraints && sequential) {
+    check_index(o.constraint_data_s, named("constraint_data_s"), false);
+    check_index(o.constraint_clock_s, named("constraint_clock_s"), false);
+    check_value(o.constraint_load_f, named("constraint_load_f"), true);
+    check_value(o.resolution_s, named("resolution_s"), false);
+  }
+}
+
+}  // namespace ebcml::chr

@@ -1,0 +1,48 @@
+// Index grids: positive (a load may be 0), strictly increasing, at most limits::kMaxIndexValues;
+// the error names the option or field and the value.
+#include <gtest/gtest.h>
+
+#include <functional>
+
+#include "char/grid_check.h"
+#include "util/error.h"
+#include "util/limits.h"
+
+using namespace ebcml;
+
+namespace {
+std::string error_of(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const Error& e) {
+    return e.what();
+  }
+  return "";
+}
+}  // namespace
+
+TEST(GridCheck, RefusesNegativeDuplicateDescendingAndOversizedIndexes) {
+  EXPECT_EQ(error_of([] { chr::check_index({0, 10, 30}, "--loads-ff", true); }), "");
+  EXPECT_EQ(error_of([] { chr::check_index({0, 10}, "--transitions-ps", false); }), "--transitions-ps 0: must be positive");
+  EXPECT_EQ(error_of([] { chr::check_index({-1, 2}, "--loads-ff", true); }), "--loads-ff -1: must be 0 or more");
+  EXPECT_EQ(error_of([] { chr::check_index({5, 5}, "--transitions-ps", false); }),
+            "--transitions-ps 5 5: not strictly increasing (5 after 5)");
+  EXPECT_EQ(error_of([] { chr::check_index({}, "--loads-ff", true); }), "--loads-ff: empty grid");
+  std::vector<double> big;
+  for (int i = 1; i <= limits::kMaxIndexValues; ++i) big.push_back(i);
+  EXPECT_EQ(error_of([&] { chr::check_index(big, "--loads-ff", true); }), "");
+  big.push_back(1000);
+  EXPECT_NE(error_of([&] { chr::check_index(big, "--loads-ff", true); }).find("17 values, more than the 16"),
+            std::string::npos);
+}
+
+TEST(GridCheck, ConstraintGridCountsOnlyForSequentialCells) {
+  chr::CharOptions o;
+  o.transitions_s = {10e-12, 50e-12};
+  o.loads_f = {0, 10e-15};
+  EXPECT_EQ(error_of([&] { chr::check_char_grids(o, "cell x", false); }), "");
+  EXPECT_EQ(error_of([&] { chr::check_char_grids(o, "cell x", true); }), "cell x: constraint_data_s: empty grid");
+  o.constraint_data_s = o.constraint_clock_s = {60e-12, 10e-12};
+  EXPECT_NE(error_of([&] { chr::check_char_grids(o, "cell x", true); }).find("constraint_data_s 6e-11 1e-11: not strictly"),
+            std::string::npos);
+}
