@@ -25,13 +25,32 @@ void add_run(CLI::App& app, GlobalOptions& g) {
   cmd->add_flag("--no-cache", o->no_cache, "run even when the deck is cached");
   cmd->callback([&g, o] {
     auto ctx = open_context(g);
-    auto vars = corner_vars(ctx.corner(o->corner));
+    // --set temp_c/vdd/vcc change the corner itself (and so its .temp line in {{models}}) and are
+    // held to the checks of corners.yaml; any other name must be a placeholder of the template.
+    kit::Corner corner = ctx.corner(o->corner);
+    std::string tpl = read_file(o->deck);
+    auto used = deck::placeholders(tpl);
+    std::map<std::string, double*> corner_fields{{"temp_c", &corner.temp_c}, {"vdd", &corner.vdd_v}, {"vcc", &corner.vcc_v}};
+    deck::Vars sets;
     for (auto& s : o->sets) {
       auto eq = s.find('=');
       if (eq == std::string::npos || eq == 0) throw Error(fmt::format("--set '{}': expected name=value", s));
-      vars[s.substr(0, eq)] = s.substr(eq + 1);
+      std::string key = s.substr(0, eq), value = s.substr(eq + 1);
+      auto field = corner_fields.find(key);
+      bool reaches = used.count(key) || (key == "temp_c" && used.count("models"));
+      if (!reaches) throw Error(fmt::format("--set {}: template {} has no placeholder '{}'", s, o->deck, key));
+      if (field == corner_fields.end()) {
+        sets[key] = value;
+        continue;
+      }
+      auto v = parse_number(value);
+      if (!v) throw Error(fmt::format("--set {}: '{}' is not a number", s, value));
+      *field->second = *v;
     }
-    std::string text = deck::render_file(o->deck, vars);
+    kit::check_corner(corner, fmt::format("--set: corner {}", corner.name));
+    auto vars = corner_vars(corner);
+    for (auto& [k, v] : sets) vars[k] = v;
+    std::string text = deck::render(tpl, vars, o->deck);
     std::string name = std::filesystem::path(o->deck).stem().string();
     std::map<std::string, double> meas;
     if (o->no_cache) {

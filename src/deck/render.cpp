@@ -58,6 +58,17 @@ std::string render(const std::string& text, const Vars& vars, const std::string&
   return out;
 }
 
+std::set<std::string> placeholders(const std::string& text) {
+  std::set<std::string> out;
+  for (size_t open = text.find("{{"); open != std::string::npos; open = text.find("{{", open + 2)) {
+    size_t close = text.find("}}", open + 2);
+    if (close == std::string::npos) break;
+    std::string key = trim(std::string_view(text).substr(open + 2, close - open - 2));
+    if (valid_name(key)) out.insert(key);
+  }
+  return out;
+}
+
 std::string render_file(const std::string& path, const Vars& vars) { return render(read_file(path), vars, path); }
 
 std::string project_dir() {

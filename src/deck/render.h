@@ -3,6 +3,7 @@
 // else (no logic in templates). A placeholder with no value, or a malformed one, is an error that
 // names the template.
 #include <map>
+#include <set>
 #include <string>
 
 namespace ebcml::deck {
@@ -10,6 +11,9 @@ namespace ebcml::deck {
 using Vars = std::map<std::string, std::string>;
 
 std::string render(const std::string& template_text, const Vars& vars, const std::string& template_name);
+// The placeholder names a template uses (malformed ones are left to render to report).
+std::set<std::string> placeholders(const std::string& template_text);
+
 std::string render_file(const std::string& template_path, const Vars& vars);
 
 // decks/ of the source tree (or $EBCML_HOME/decks).

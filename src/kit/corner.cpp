@@ -27,6 +27,12 @@ std::string section(const YAML::Node& n, const char* key, const std::set<std::st
 
 }  // namespace
 
+void check_corner(const Corner& c, const std::string& where) {
+  if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)
+    throw Error(fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
+  if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(fmt::format("{}: supplies must be positive", where));
+}
+
 std::vector<Corner> load_corners(const std::string& yaml_path) {
   YAML::Node root = load_yaml(yaml_path, "corners file");
   if (!root["corners"] || !root["corners"].IsMap())
@@ -43,9 +49,7 @@ std::vector<Corner> load_corners(const std::string& yaml_path) {
     c.temp_c = yaml_number(n, "temp_c", where);
     c.vdd_v = yaml_number(n, "vdd", where);
     c.vcc_v = yaml_number(n, "vcc", where);
-    if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)
-      throw Error(fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
-    if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(fmt::format("{}: supplies must be positive", where));
+    check_corner(c, where);
     out.push_back(c);
   }
   return out;

@@ -20,6 +20,10 @@ struct Corner {
 inline constexpr double kTempMinC = -40.0;
 inline constexpr double kTempMaxC = 125.0;
 
+// The range checks corners.yaml is held to (temperature -40..125 C, positive supplies); throws
+// Error prefixed by `where`.
+void check_corner(const Corner& c, const std::string& where);
+
 std::vector<Corner> load_corners(const std::string& yaml_path);
 const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name, const std::string& yaml_path);
 
