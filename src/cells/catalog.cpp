@@ -138,11 +138,11 @@ std::vector<std::string> str_list(const YAML::Node& n, const char* key, const st
 
 }  // namespace
 
-Catalog load_catalog(const std::string& yaml_path) {
+Catalog load_catalog(const std::string& yaml_path, bool keep_going) {
   YAML::Node root = load_yaml(yaml_path, "cell catalog");
   Catalog cat;
   cat.path = yaml_path;
-  const std::string dir = fs::path(yaml_path).parent_path().string();
+  const std::string dir = fs::absolute(yaml_path).parent_path().string();  // netlist paths are absolute
   if (!root["families"] || !root["cells"]) throw Error(fmt::format("{}: needs 'families' and 'cells'", yaml_path));
   for (auto kv : root["families"]) {
     Family f;
@@ -161,72 +161,77 @@ Catalog load_catalog(const std::string& yaml_path) {
   for (auto kv : root["cells"]) {
     Cell c;
     c.name = kv.first.as<std::string>();
-    const auto& n = kv.second;
-    std::string where = fmt::format("{}: cell {}", yaml_path, c.name);
-    c.kind = yaml_string(n, "kind", where);
-    c.load = yaml_string(n, "load", where);
-    if (c.load != "pmos" && c.load != "rppd") throw Error(fmt::format("{}: load '{}' is neither pmos nor rppd", where, c.load));
-    std::string fam = yaml_string(n, "family", where);
-    if (!cat.families.count(fam)) throw Error(fmt::format("{}: unknown family '{}'", where, fam));
-    std::string file;
-    if (n["same_as"]) {
-      std::string other = n["same_as"].as<std::string>();
-      if (!netlist_of.count(other)) throw Error(fmt::format("{}: same_as '{}' is not an earlier cell", where, other));
-      file = netlist_of[other];
-      c.swap_outputs = n["swap_outputs"] && n["swap_outputs"].as<bool>();
-    } else {
-      if (!n["netlist"]) throw Error(fmt::format("{}: no netlist", where));
-      file = (fs::path(dir) / n["netlist"].as<std::string>()).string();
-    }
-    if (!fs::exists(file)) throw Error(fmt::format("{}: netlist {} does not exist", where, file));
-    netlist_of[c.name] = file;
-    c.netlist = file;
-    Subckt sub = parse_subckt_file(file);
-    c.subckt = sub.name;
-    c.default_params = sub.params;
-    c.ports = str_list(n, "ports", where, true);
-    if (c.ports != sub.ports) {
-      std::string got, want;
-      for (auto& p : sub.ports) got += " " + p;
-      for (auto& p : c.ports) want += " " + p;
-      throw Error(fmt::format("{}: .subckt {} ports [{} ] differ from cells.yaml [{} ]", file, sub.name, got, want));
-    }
-    std::set<std::string> ports(c.ports.begin(), c.ports.end());
-    auto need_pair = [&](const std::string& pin) {
-      for (auto sfx : {"_P", "_N"})
-        if (!ports.count(pin + sfx))
-          throw Error(fmt::format("{}: pin {} has no port {}{} in .subckt {}", file, pin, pin, sfx, sub.name));
-    };
-    if (!n["pins"] || !n["outputs"]) throw Error(fmt::format("{}: needs 'pins' and 'outputs'", where));
-    for (auto p : n["pins"]) {
-      std::string pin = p.first.as<std::string>(), level = p.second.as<std::string>();
-      if (level != "upper" && level != "lower")
-        throw Error(fmt::format("{}: pin {} level '{}' is neither upper nor lower", where, pin, level));
-      need_pair(pin);
-      c.input_levels[pin] = level;
-    }
-    for (auto& port : c.ports) {  // inputs in port order
-      if (port.size() > 2 && port.substr(port.size() - 2) == "_P") {
-        std::string pin = port.substr(0, port.size() - 2);
-        if (c.input_levels.count(pin)) c.inputs.push_back(pin);
+    try {
+      const auto& n = kv.second;
+      std::string where = fmt::format("{}: cell {}", yaml_path, c.name);
+      c.kind = yaml_string(n, "kind", where);
+      c.load = yaml_string(n, "load", where);
+      if (c.load != "pmos" && c.load != "rppd") throw Error(fmt::format("{}: load '{}' is neither pmos nor rppd", where, c.load));
+      std::string fam = yaml_string(n, "family", where);
+      if (!cat.families.count(fam)) throw Error(fmt::format("{}: unknown family '{}'", where, fam));
+      std::string file;
+      if (n["same_as"]) {
+        std::string other = n["same_as"].as<std::string>();
+        if (!netlist_of.count(other)) throw Error(fmt::format("{}: same_as '{}' is not an earlier cell", where, other));
+        file = netlist_of[other];
+        c.swap_outputs = n["swap_outputs"] && n["swap_outputs"].as<bool>();
+      } else {
+        if (!n["netlist"]) throw Error(fmt::format("{}: no netlist", where));
+        file = (fs::path(dir) / n["netlist"].as<std::string>()).lexically_normal().string();
       }
-    }
-    for (auto p : n["outputs"]) {
-      std::string pin = p.first.as<std::string>();
-      need_pair(pin);
-      c.outputs[pin] = p.second.as<std::string>();
-    }
-    c.family = cat.families.at(fam);
-    if (!ports.count(c.family.supply))
-      throw Error(fmt::format("{}: no supply port {} in .subckt {}", file, c.family.supply, sub.name));
-    c.tails = str_list(n, "tail", where, true);
-    c.follower_tails = str_list(n, "follower_tails", where, false);
-    c.sequential = n["sequential"] ? n["sequential"].as<std::string>() : "";
-    if (!c.sequential.empty()) {
-      c.clock = yaml_string(n, "clock", where);
-      c.data = yaml_string(n, "data", where);
-      if (!c.input_levels.count(c.clock) || !c.input_levels.count(c.data))
-        throw Error(fmt::format("{}: clock/data pin not among the pins", where));
+      if (!fs::exists(file)) throw Error(fmt::format("{}: netlist {} does not exist", where, file));
+      netlist_of[c.name] = file;
+      c.netlist = file;
+      Subckt sub = parse_subckt_file(file);
+      c.subckt = sub.name;
+      c.default_params = sub.params;
+      c.ports = str_list(n, "ports", where, true);
+      if (c.ports != sub.ports) {
+        std::string got, want;
+        for (auto& p : sub.ports) got += " " + p;
+        for (auto& p : c.ports) want += " " + p;
+        throw Error(fmt::format("{}: .subckt {} ports [{} ] differ from cells.yaml [{} ]", file, sub.name, got, want));
+      }
+      std::set<std::string> ports(c.ports.begin(), c.ports.end());
+      auto need_pair = [&](const std::string& pin) {
+        for (auto sfx : {"_P", "_N"})
+          if (!ports.count(pin + sfx))
+            throw Error(fmt::format("{}: pin {} has no port {}{} in .subckt {}", file, pin, pin, sfx, sub.name));
+      };
+      if (!n["pins"] || !n["outputs"]) throw Error(fmt::format("{}: needs 'pins' and 'outputs'", where));
+      for (auto p : n["pins"]) {
+        std::string pin = p.first.as<std::string>(), level = p.second.as<std::string>();
+        if (level != "upper" && level != "lower")
+          throw Error(fmt::format("{}: pin {} level '{}' is neither upper nor lower", where, pin, level));
+        need_pair(pin);
+        c.input_levels[pin] = level;
+      }
+      for (auto& port : c.ports) {  // inputs in port order
+        if (port.size() > 2 && port.substr(port.size() - 2) == "_P") {
+          std::string pin = port.substr(0, port.size() - 2);
+          if (c.input_levels.count(pin)) c.inputs.push_back(pin);
+        }
+      }
+      for (auto p : n["outputs"]) {
+        std::string pin = p.first.as<std::string>();
+        need_pair(pin);
+        c.outputs[pin] = p.second.as<std::string>();
+      }
+      c.family = cat.families.at(fam);
+      if (!ports.count(c.family.supply))
+        throw Error(fmt::format("{}: no supply port {} in .subckt {}", file, c.family.supply, sub.name));
+      c.tails = str_list(n, "tail", where, true);
+      c.follower_tails = str_list(n, "follower_tails", where, false);
+      c.sequential = n["sequential"] ? n["sequential"].as<std::string>() : "";
+      if (!c.sequential.empty()) {
+        c.clock = yaml_string(n, "clock", where);
+        c.data = yaml_string(n, "data", where);
+        if (!c.input_levels.count(c.clock) || !c.input_levels.count(c.data))
+          throw Error(fmt::format("{}: clock/data pin not among the pins", where));
+      }
+    } catch (const Error& e) {
+      if (!keep_going) throw;
+      c.error = e.what();  // left out by the caller, named with this cause
     }
     cat.cells.push_back(std::move(c));
   }

@@ -36,6 +36,7 @@ struct Cell {
   std::string clock, data;
   std::map<std::string, double> default_params;  // the subckt's parameter defaults
   Family family;  // copied from the catalog's families
+  std::string error;  // load_catalog(keep_going): why this cell cannot be used ("" when it can)
 
   bool bipolar() const { return family.name == "cml"; }
 };
@@ -48,7 +49,9 @@ struct Catalog {
   const Cell& cell(const std::string& name) const;
 };
 
-Catalog load_catalog(const std::string& yaml_path);
+// keep_going: a cell whose entry or netlist is wrong stays in the list with `error` set (the
+// catalog's own structure, families and cells map, must still be right); otherwise that is an Error.
+Catalog load_catalog(const std::string& yaml_path, bool keep_going = false);
 std::string default_catalog_path();  // <project>/cells/cells.yaml
 
 // Parses a one-subckt netlist file: name, ports, parameter defaults. Throws Error naming the file

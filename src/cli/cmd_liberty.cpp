@@ -26,6 +26,7 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
     std::vector<std::string> corners{"tt_1p20V_25C"};
     std::string out_dir;
     std::vector<std::string> cells;
+    std::string catalog;
     std::string report;
     bool no_report = false;
     bool keep_going = false;
@@ -39,6 +40,7 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--corner", o->corners, "corner(s) from corners.yaml (repeatable)");
   cmd->add_option("-o,--out", o->out_dir, "output folder for ebcml_<corner>.lib")->required();
   cmd->add_option("--cells", o->cells, "only these cells (default: every cell of cells/cells.yaml)");
+  cmd->add_option("--catalog", o->catalog, "cell catalog (default cells/cells.yaml of the project)");
   cmd->add_option("--report", o->report, "report file (default reports/liberty.md of the project)");
   cmd->add_flag("--no-report", o->no_report, "do not write the report");
   cmd->add_flag("--keep-going", o->keep_going, "leave a failing cell out (named in the header) instead of failing");
@@ -53,7 +55,9 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->callback([&g, o] {
     auto t0 = std::chrono::steady_clock::now();
     auto ctx = open_context(g);
-    auto cat = cells::load_catalog(cells::default_catalog_path());
+    // A cell whose entry or netlist is wrong fails the run only when it is asked for (run_corner), and
+    // with --keep-going not even then: it is left out and named.
+    auto cat = cells::load_catalog(o->catalog.empty() ? cells::default_catalog_path() : o->catalog, true);
     fs::create_directories(o->out_dir);
     std::vector<chr::CornerRun> runs;
     std::vector<std::string> libs;
