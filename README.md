@@ -32,7 +32,7 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml kitref CELL... [--corner C]` | characterise kit standard cells (kit SPICE netlists, kit index grids) and compare every table with the kit's shipped Liberty; last line `RESULT kitref_cells= tables= kitref_median_pct= kitref_worst_pct=` |
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct=` |
-| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out and names it; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
+| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning fails; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct=` |
 | `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
 | `ebcml fit CELL... [--corner C]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized), eq. 7.2 and its named variants fitted, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= target_err_pct=` |
@@ -41,8 +41,14 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= playback_worst_pct= sta_warnings= elapsed_s=` |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz=` |
 
-Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`), `-j N` parallel
-ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (default
+Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`; checked writable
+before any run), `-j N` parallel ngspice processes (default `$EBCML_JOBS`, else the cores; either
+must be a positive whole number), `--timeout S` wall-clock limit of one ngspice run (default 900 s;
+while one runs long, a line naming its deck every 30 s on a terminal, every 300 s in a log),
+`--corners FILE`. SIGINT/SIGTERM kill every ngspice child, let cache writes in flight finish and exit
+128 + signal with one line; what was measured stays cached. Index grids (`liberty --transitions-ps
+--loads-ff --constraint-ps`) must be positive (a load may be 0) and strictly increasing, at most 16
+values each (`src/util/limits.h` says why). Failed decks are kept under `$EBCML_WORK` (default
 `/tmp/ebcml-work-$UID`) with their `ngspice.log` (`EBCML_KEEP=1` keeps every deck); every error names that deck file and line.
 
 ## Deck templates
@@ -50,7 +56,9 @@ ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (
 Templates are SPICE files with `{{name}}` placeholders and nothing else. Every template may use
 `{{models}}` (the corner's `.lib cornerMOSlv.lib …`, `cornerHBT`, `cornerRES` lines and `.temp`),
 `{{vdd}}`, `{{vcc}}`, `{{temp_c}}`, `{{corner}}`, `{{cells_dir}}`. A placeholder with no value is an
-error naming the template and line.
+error naming the template and line. `run --set name=value` must name a placeholder of the template;
+`--set temp_c|vdd|vcc=` change the corner (its `.temp` line too) and are held to the checks of
+`corners.yaml` (−40…125 °C, positive supplies).
 
 A sweep is one ngspice session: the points become vectors of a generated `.control` block that
 loops with `alterparam` + `reset`, printing `BEGIN k` and `POINT k name=value …` per point. Each
