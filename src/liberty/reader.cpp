@@ -195,7 +195,9 @@ class Parser {
   Token tok_;
 };
 
-std::vector<double> numbers(const std::string& s, const std::string& where) {
+}  // namespace
+
+std::vector<double> number_list(const std::string& s, const std::string& where) {
   std::vector<double> out;
   std::string cur;
   auto flush = [&] {
@@ -217,6 +219,8 @@ std::vector<double> numbers(const std::string& s, const std::string& where) {
   flush();
   return out;
 }
+
+namespace {
 
 bool is_time_variable(const std::string& v) {
   return v.find("transition") != std::string::npos || v.find("time") != std::string::npos;
@@ -296,12 +300,12 @@ RefTable LibertyFile::table_of(const Group& g, const std::string& where) const {
   auto i2 = g.complex_attr("index_2");
   auto vals = g.complex_attr("values");
   if (!i1 || !vals) throw Error(fmt::format("{}: table without index_1 or values", where));
-  for (double x : numbers(i1->at(0), where)) r.table.index_1.push_back(x * scale(r.variable_1));
+  for (double x : number_list(i1->at(0), where)) r.table.index_1.push_back(x * scale(r.variable_1));
   if (i2 && !r.variable_2.empty())
-    for (double x : numbers(i2->at(0), where)) r.table.index_2.push_back(x * scale(r.variable_2));
+    for (double x : number_list(i2->at(0), where)) r.table.index_2.push_back(x * scale(r.variable_2));
   for (auto& row : *vals) {
     std::vector<double> v;
-    for (double x : numbers(row, where)) v.push_back(x * time_s_);  // timing values are times
+    for (double x : number_list(row, where)) v.push_back(x * time_s_);  // timing values are times
     r.table.values.push_back(v);
   }
   const size_t cols = r.table.index_2.empty() ? r.table.index_1.size() : r.table.index_2.size();

@@ -59,6 +59,9 @@ class LibertyFile {
   RefTable table_of(const Group& g, const std::string& where) const;
 };
 
+// "5, 20, 60" -> {5, 20, 60} (an index_N or a values row, in library units); Error naming where.
+std::vector<double> number_list(const std::string& text, const std::string& where);
+
 // "1ns" -> 1e-9, "1ps" -> 1e-12; (1,pf) -> 1e-12 F.
 double time_unit_seconds(const std::string& text, const std::string& where);
 double cap_unit_farads(const std::vector<std::string>& args, const std::string& where);
