@@ -8,6 +8,7 @@
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
+#include <set>
 
 #include <unistd.h>
 
@@ -106,6 +107,18 @@ void add_check(CLI::App& app, GlobalOptions& g) {
     for (auto& l : lc.libs) {
       sta_warnings += l.sta_warnings;
       for (auto& e : l.errors) failures.push_back(e);
+    }
+    // Content checks (issue 11): every finding in <out>/content_errors.txt, the first of each kind here.
+    {
+      std::string all;
+      std::set<std::string> shown;
+      for (auto& l : lc.libs)
+        for (auto& e : l.content.errors) {
+          all += e.line + "\n";
+          if (shown.insert(e.kind).second) fmt::print("{}\n", e.line);
+        }
+      write_file_atomic(out + "/content_errors.txt", all);
+      fmt::print("{} (all in {}/content_errors.txt)\n", lc.content_summary(), out);
     }
     fmt::print("{}\n", lc.result_line());
     step("libcheck", seconds_since(t0));

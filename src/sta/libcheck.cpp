@@ -72,6 +72,7 @@ LibCheck check_library(const std::string& lib_path, const std::string& work_dir)
   LibCheck c;
   c.lib_path = lib_path;
   c.work_dir = work_dir;
+  c.content = liberty::check_content(lib_path);
   fs::remove_all(work_dir);
   fs::create_directories(work_dir + "/tmp");
   std::string tcl = deck::project_dir() + "/tcl";
@@ -88,7 +89,7 @@ LibCheck check_library(const std::string& lib_path, const std::string& work_dir)
   c.arcs = count_report_arcs(rd.output);
   if (!rd.ok()) fail("OpenSTA read check", rd.first_problem(), rd_log);
   else if (c.cells == 0) fail("OpenSTA read check", "no cell in the library", rd_log);
-  if (!c.ok()) return c;
+  if (!c.tools_ok()) return c;
   auto lib_cells = report_cell_names(rd.output);
 
   // 2. Yosys maps the counter. A private TMPDIR: ABC's temp files and Yosys' merged-SCL cache stay
@@ -106,8 +107,8 @@ LibCheck check_library(const std::string& lib_path, const std::string& work_dir)
   for (auto& t : types)
     if (!lib_cells.count(t)) fail("Yosys mapping", fmt::format("netlist instantiates '{}', not a library cell", t), netlist);
   if (types.empty()) fail("Yosys mapping", "mapped netlist has no cell", netlist);
-  c.yosys_ok = c.ok();
-  if (!c.ok()) return c;
+  c.yosys_ok = c.tools_ok();
+  if (!c.tools_ok()) return c;
 
   // 3. OpenSTA times the mapped netlist, writes SDF and reads it back.
   auto st = run_sta(tcl + "/sta_sdf.tcl",
@@ -130,6 +131,36 @@ bool LibcheckSummary::ok() const {
   return !libs.empty() && std::all_of(libs.begin(), libs.end(), [](auto& l) { return l.ok(); });
 }
 
+bool LibcheckSummary::tools_ok() const {
+  return !libs.empty() && std::all_of(libs.begin(), libs.end(), [](auto& l) { return l.tools_ok(); });
+}
+
+int LibcheckSummary::content_errors() const {
+  int n = 0;
+  for (auto& l : libs) n += static_cast<int>(l.content.errors.size());
+  return n;
+}
+
+std::map<std::string, int> LibcheckSummary::content_errors_by_kind() const {
+  std::map<std::string, int> n;
+  for (auto& l : libs)
+    for (auto& [k, v] : l.content.count_by_kind()) n[k] += v;
+  return n;
+}
+
+std::string LibcheckSummary::content_summary() const {
+  std::string kinds;
+  for (auto& [k, v] : content_errors_by_kind()) kinds += fmt::format(" {}={}", k, v);
+  int steps = 0, reproduced = 0;
+  for (auto& l : libs) {
+    steps += l.content.slew_steps;
+    reproduced += l.content.slew_steps_reproduced;
+  }
+  return fmt::format("content_errors={} by kind:{}; non-monotonic steps in input transition {}, {} stated "
+                     "re-measured",
+                     content_errors(), kinds.empty() ? " none" : kinds, steps, reproduced);
+}
+
 std::string LibcheckSummary::result_line() const {
   int cells = 0, arcs = 0, warnings = 0;
   bool yosys = !libs.empty();
@@ -139,9 +170,11 @@ std::string LibcheckSummary::result_line() const {
     warnings += l.sta_warnings;
     yosys = yosys && l.yosys_ok;
   }
-  return fmt::format("RESULT libs={} cells={} arcs={} sta_warnings={} yosys_ok={} c2q_model_worst_pct={}", libs.size(),
-                     cells, arcs, warnings, yosys ? 1 : 0,
-                     c2q_model_worst_pct ? fmt::format("{:.3g}", *c2q_model_worst_pct) : std::string("na"));
+  return fmt::format("RESULT libs={} cells={} arcs={} sta_warnings={} yosys_ok={} c2q_model_worst_pct={} "
+                     "content_errors={}",
+                     libs.size(), cells, arcs, warnings, yosys ? 1 : 0,
+                     c2q_model_worst_pct ? fmt::format("{:.3g}", *c2q_model_worst_pct) : std::string("na"),
+                     content_errors());
 }
 
 LibcheckSummary check_dir(const std::string& dir, const std::string& work_root) {
@@ -156,10 +189,10 @@ LibcheckSummary check_dir(const std::string& dir, const std::string& work_root) 
   std::string root = fmt::format("{}/libcheck-{}", work_root, ::getpid());
   for (auto& f : files) {
     s.libs.push_back(check_library(f, root + "/" + fs::path(f).stem().string()));
-    if (s.libs.back().ok()) fs::remove_all(s.libs.back().work_dir);
+    if (s.libs.back().tools_ok()) fs::remove_all(s.libs.back().work_dir);
   }
   std::error_code ec;
-  fs::remove(root, ec);  // only succeeds when empty, i.e. every library passed
+  fs::remove(root, ec);  // only succeeds when empty, i.e. every library passed the tool checks
   return s;
 }
 

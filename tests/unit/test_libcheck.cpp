@@ -38,6 +38,15 @@ const sta::LibCheck& only(const sta::LibcheckSummary& s) {
 
 std::string work_root() { return test::fresh_dir("libcheck-work"); }
 
+// What the content checks ask of every library and the writer test library does not carry (yet):
+// limits and the stated constraint accuracy (its constraint tables are exact planes).
+std::string with_limits_and_accuracy(std::string text) {
+  text.insert(text.find("  delay_model : table_lookup;\n"),
+              "  default_max_transition : 80;\n  default_max_capacitance : 20;\n");
+  text.insert(text.find("/*\n") + 3, "  Constraint values are accurate to +-1 ps (exact planes).\n");
+  return text;
+}
+
 }  // namespace
 
 TEST(Libcheck, SampleLibraryPassesAllChecks) {
@@ -45,10 +54,11 @@ TEST(Libcheck, SampleLibraryPassesAllChecks) {
   int arcs = 0;
   for (auto& c : lib.cells)
     for (auto& p : c.pins) arcs += static_cast<int>(p.timing.size());
-  std::string dir = lib_dir("sample", liberty::write_library(lib));
+  std::string dir = lib_dir("sample", with_limits_and_accuracy(liberty::write_library(lib)));
   auto s = sta::check_dir(dir, work_root());
   auto& c = only(s);
-  ASSERT_TRUE(s.ok()) << (c.errors.empty() ? "" : c.errors.front());
+  ASSERT_TRUE(s.ok()) << (c.errors.empty() ? (c.content.errors.empty() ? "" : c.content.errors.front().line)
+                                           : c.errors.front());
   EXPECT_EQ(c.cells, static_cast<int>(lib.cells.size()));
   EXPECT_EQ(c.arcs, arcs);
   EXPECT_EQ(c.sta_warnings, 0);
@@ -56,7 +66,7 @@ TEST(Libcheck, SampleLibraryPassesAllChecks) {
   // 4 flip-flops at least; the counter's next-state logic needs more than 4 gates.
   EXPECT_GT(c.mapped_cells, 8);
   EXPECT_EQ(s.result_line(), fmt::format("RESULT libs=1 cells={} arcs={} sta_warnings=0 yosys_ok=1 "
-                                         "c2q_model_worst_pct=na", lib.cells.size(), arcs));
+                                         "c2q_model_worst_pct=na content_errors=0", lib.cells.size(), arcs));
   s.set_c2q_model_worst_pct(3.25);
   EXPECT_NE(s.result_line().find("c2q_model_worst_pct=3.25"), std::string::npos);
 }
