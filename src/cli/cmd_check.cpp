@@ -109,6 +109,9 @@ void add_check(CLI::App& app, GlobalOptions& g) {
       for (auto& e : l.errors) failures.push_back(e);
     }
     // Content checks (issue 11): every finding in <out>/content_errors.txt, the first of each kind here.
+    // Counted, not yet a failure: the sample's libraries carry 693 today (no limits, non-monotonic
+    // steps in input transition, 4 constraint points off the smooth surface at ss) until the other
+    // items of issue 11 land; making them fail now would turn CI red (GAPS, issue 11).
     {
       std::string all;
       std::set<std::string> shown;

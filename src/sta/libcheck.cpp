@@ -131,10 +131,6 @@ bool LibcheckSummary::ok() const {
   return !libs.empty() && std::all_of(libs.begin(), libs.end(), [](auto& l) { return l.ok(); });
 }
 
-bool LibcheckSummary::tools_ok() const {
-  return !libs.empty() && std::all_of(libs.begin(), libs.end(), [](auto& l) { return l.tools_ok(); });
-}
-
 int LibcheckSummary::content_errors() const {
   int n = 0;
   for (auto& l : libs) n += static_cast<int>(l.content.errors.size());

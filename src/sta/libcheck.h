@@ -44,7 +44,6 @@ struct LibcheckSummary {
   void set_c2q_model_worst_pct(double pct) { c2q_model_worst_pct = pct; }
 
   bool ok() const;
-  bool tools_ok() const;
   int content_errors() const;
   std::map<std::string, int> content_errors_by_kind() const;
   // "content_errors=<n> by kind: clock_pin=<a> limits=<b> ...; slew steps <s>, <r> stated re-measured"

@@ -33,7 +33,7 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct=` |
 | `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out and names it; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
-| `ebcml libcheck DIR` | on every `.lib` in DIR: OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning fails; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct=` |
+| `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |
 | `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
 | `ebcml fit CELL... [--corner C]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized), eq. 7.2 and its named variants fitted, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= target_err_pct=` |
 | `ebcml playback CELL... [--corner C]` | the fitted model as a delay element in ngspice against the transistor cell on points the fit never saw; last line `RESULT playback_cells= points= playback_worst_pct=` |
@@ -72,7 +72,35 @@ truncated or altered entry is re-run.
 the divide-by-4 (rppd latch, tt) in OpenSTA with the project's SPEF against ngspice (10 %); the
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
 `sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
-faults (all caught, baseline passing). Any failure exits non-zero after the summary.
+faults (all caught, baseline passing). Any failure exits non-zero after the summary. The content checks of `libcheck` run on the
+sample's libraries too: their count by kind is printed and every finding written to
+`<out>/content_errors.txt`, but they do not fail `check` yet (issue 11: the regenerated libraries
+must reach `content_errors=0` first).
+
+## Library content checks
+
+`ebcml libcheck` (src/liberty/content_check.h) rejects, on every library, what a timing engineer
+would: a delay or transition that falls as the load grows; a non-monotonic step in input transition
+(a step whose sign is opposite to the previous one) unless re-measured; a negative transition; a
+negative `cell_rise`/`cell_fall` without a stated reason; a constraint point more than the stated
+accuracy off the table's least-squares quadratic surface (1, x, y, x², xy, y² over the index values,
+src/liberty/smooth_surface.h) unless re-measured; a pin without `max_transition` (inputs, outputs) or
+`max_capacitance` (outputs) and no `default_max_*`; a clock pin (related_pin of a setup, hold, edge or
+pulse-width group, or in an ff's `clocked_on` / a latch's `enable`) without `clock : true`; an index not
+strictly increasing; a `function`, `next_state`, `clocked_on`, `enable`, `data_in`, `clear`, `preset` or
+`when` that is no Liberty boolean expression over the cell's pins. The stated accuracy is the header
+sentence `Constraint values are accurate to +-A ps`. A library states the rest with two user attributes
+on the timing group, declared at library level (OpenSTA and Yosys read them with no warning):
+
+    define (ebcml_negative_delay_reason, timing, string);
+    define (ebcml_remeasured, timing, string);
+    timing () {
+      ebcml_negative_delay_reason : "<the measured reason>";
+      ebcml_remeasured : "cell_rise[1][0] cell_rise[2][0] rise_constraint[2][1]";
+
+`ebcml_remeasured` lists the points (`TABLE[i][j]`, index positions from 0) the characterizer re-ran at
+half the time step and found reproduced (src/liberty/arc_records.h); a step in input transition passes
+when both its points are listed, a constraint point when it is listed (it then leaves the fit).
 
 ## Benchmarks
 
