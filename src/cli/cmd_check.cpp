@@ -112,15 +112,15 @@ void add_check(CLI::App& app, GlobalOptions& g) {
       for (auto& e : l.errors) failures.push_back(e);
     }
     // Content checks (issue 11): every finding in <out>/content_errors.txt, the first of each kind here.
-    // Counted, not yet a failure: the sample's libraries carry 693 today (no limits, non-monotonic
-    // steps in input transition, 4 constraint points off the smooth surface at ss) until the other
-    // items of issue 11 land; making them fail now would turn CI red (GAPS, issue 11).
+    // A bounded field below (content_errors <= 0), held by its GAPS.md row while issue 11 is open.
+    int content_errors = 0;
     {
       std::string all;
       std::set<std::string> shown;
       for (auto& l : lc.libs)
         for (auto& e : l.content.errors) {
           all += e.line + "\n";
+          ++content_errors;
           if (shown.insert(e.kind).second) fmt::print("{}\n", e.line);
         }
       write_file_atomic(out + "/content_errors.txt", all);
@@ -185,6 +185,7 @@ void add_check(CLI::App& app, GlobalOptions& g) {
         {"kitref_median_pct", kr.worst_median_pct, kKitrefMedianBoundPct},
         {"playback_worst_pct", playback_worst, kPlaybackBoundPct},
         {"sta_warnings", static_cast<double>(sta_warnings), 0},
+        {"content_errors", static_cast<double>(content_errors), 0},
         {"divider_path_err_pct", divider_path_err, kDividerBoundPct},
         {"divider_fmax_err_pct", divider_fmax_err, kDividerBoundPct}};
     std::vector<std::string> known;
@@ -193,8 +194,8 @@ void add_check(CLI::App& app, GlobalOptions& g) {
     for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
     for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
     fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-               "divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
-               fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, divider_path_err,
+               "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
+               fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors, divider_path_err,
                divider_fmax_err, seconds_since(t0));
     std::fflush(stdout);
     if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));

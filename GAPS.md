@@ -29,3 +29,4 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | ~22 | `build/ebcml kitref sg13g2_dfrbp_1` | 14 | - |
 | G17 | Scale-out: `ebcml plan` / GNU parallel / `ebcml collect` gives a byte-identical library | byte-identical | not built | `build/ebcml plan …` → `parallel` → `build/ebcml collect DIR` | 14 | - |
 | G18 | `scl_and2_p` region limits I_LOW / I_HIGH (eqs. 7.21, 7.16) found by the sizer's search | converged | search does not converge (failed* in the report) | `build/ebcml static-levels` | 3 | - |
+| G19 | Liberty content errors (`ebcml libcheck`: limits, non-monotonic steps in input transition without re-measurement, constraint points off the smooth surface, negative delays) on samples / on the CI-sample libraries | 0 | 642 / 693 | `build/ebcml libcheck samples`; `build/ebcml check` | 11 | check:content_errors |
