@@ -5,7 +5,7 @@
 {{models}}
 .include {{netlist}}
 {{params}}
-.option noinit
+.option noinit{{op_options}}
 {{supplies}}
 VD vd 0 0
 {{inputs}}

@@ -9,6 +9,8 @@
 #include "cells/catalog.h"
 #include "cli/commands.h"
 #include "deck/render.h"
+#include "fit/cml_fit_report.h"
+#include "fit/cml_latch_fit.h"
 #include "fit/fit_report.h"
 #include "fit/fit_run.h"
 #include "spice/pool.h"
@@ -34,12 +36,16 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
     auto cat = cells::load_catalog(cells::default_catalog_path());
     const auto& corner = ctx.corner(o->corner);
     std::string dir = o->report_dir.empty() ? deck::project_dir() + "/reports/fit" : o->report_dir;
-    std::vector<const cells::Cell*> list;
-    for (auto& n : o->cells) list.push_back(&cat.cell(n));
+    // npn13G2 CML latches get the book's bipolar models (fit/cml_latch_fit.h); the SCL cells eq. (7.2).
+    std::vector<const cells::Cell*> list, cml;
+    for (auto& n : o->cells) (cat.cell(n).bipolar() ? cml : list).push_back(&cat.cell(n));
     std::vector<fit::FitResult> results(list.size());
+    std::vector<fit::CmlFitResult> cml_results(cml.size());
     std::vector<std::function<void()>> jobs;
     for (size_t k = 0; k < list.size(); ++k)
       jobs.push_back([&, k] { results[k] = fit::fit_cell(*ctx.engine, corner, *list[k]); });
+    for (size_t k = 0; k < cml.size(); ++k)
+      jobs.push_back([&, k] { cml_results[k] = fit::fit_cml_latch(*ctx.engine, corner, *cml[k]); });
     auto t0 = std::chrono::steady_clock::now();
     auto rep = spice::run_pool(jobs, ctx.jobs, "fit");
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -61,16 +67,31 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
         fmt::print("  {}: Iss {:.4g} uA, model/target {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", c.what,
                    c.iss_a * 1e6, c.model_tau_s * 1e12, c.sim_tau_s * 1e12, c.err_pct);
     }
-    fmt::print("{} cell(s) in {:.0f} s wall with {} jobs, {} ngspice runs\n", results.size(), wall, ctx.jobs,
-               ctx.engine->runs());
+    for (auto& r : cml_results) {
+      std::string path = fit::write_cml_fit_report(r, dir);
+      if (!o->csv_dir.empty()) fit::write_cml_fit_csv(r, o->csv_dir + "/" + r.cell + ".csv");
+      fmt::print("{}: peak f_T {:.1f} GHz at {:.3f} mA; report {}\n", r.cell, r.peak_ft_hz * 1e-9, r.peak_ic_a * 1e3, path);
+      for (const fit::CmlArcFit* a : {&r.ckq, &r.dq})
+        for (auto& m : a->models)
+          if (m.available)
+            fmt::print("  {} {}: unseen worst {:.2f} %, median {:.2f} % ({} points){}\n", fit::to_string(a->arc), m.name,
+                       m.unseen.worst_pct, m.unseen.median_pct, m.unseen.n, &m == &a->models[0] ? " (calculator)" : "");
+    }
+    fmt::print("{} cell(s) in {:.0f} s wall with {} jobs, {} ngspice runs\n", results.size() + cml_results.size(), wall,
+               ctx.jobs, ctx.engine->runs());
     if (results.size() > 1) {
       std::string path = fit::write_fit_summary(results, dir, wall, ctx.jobs, ctx.engine->runs(), corner.name);
       fmt::print("summary {}\n", path);
     }
     for (auto& r : results) fmt::print("{}\n", fit::result_line(r));
+    for (auto& r : cml_results) fmt::print("{}\n", fit::cml_result_line(r));
     for (auto& r : results)
       if (!r.meets_bound) throw Error(fmt::format("{}: no delay form meets the {} % bound on unseen region-M points",
                                                   r.cell, fit::kBoundPct));
+    for (auto& r : cml_results)
+      if (!r.meets_bound)
+        throw Error(fmt::format("{}: the accurate bipolar model misses the {} % bound on unseen points", r.cell,
+                                fit::kBoundPct));
   });
 }
 

@@ -65,6 +65,14 @@ DelayArc delay_arc(const cells::Cell& c) {
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
                                        const std::vector<GridPoint>& grid, double av,
                                        const std::string& model_subckt) {
+  DelayOptions o;
+  o.model_subckt = model_subckt;
+  return measure_delays(eng, corner, cell, grid, av, o);
+}
+
+std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
+                                       const std::vector<GridPoint>& grid, double av, const DelayOptions& opt) {
+  const std::string& model_subckt = opt.model_subckt;
   // Size every distinct (Iss, Vswing) once.
   std::vector<sizing::Target> targets;
   std::map<std::pair<double, double>, size_t> target_of;
@@ -86,16 +94,20 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
     pts[i].params = s.params;
     pts[i].w_n_m = s.params.count("w_n") ? s.params.at("w_n") : 0.0;
     pts[i].iss_meas_a = s.iss_a;
+    pts[i].vswing_meas_v = s.vswing_v;
+    if (opt.adjust) opt.adjust(pts[i]);
   }
 
-  const DelayArc arc = delay_arc(cell);
-  const bool seq = !cell.sequential.empty();
+  const DelayArc arc = opt.arc ? *opt.arc : delay_arc(cell);
+  // A sequential cell's clock arc runs on its clock; any other arc of it (D -> Q with the clock
+  // held) is timed like a combinational one.
+  const bool seq = !cell.sequential.empty() && arc.input == cell.clock;
   std::string inputs;
   for (auto& pin : cell.inputs) {
     if (pin == arc.input) {
       inputs += seq ? cells::clock_input(cell, pin, "t0", "tper", "tedge")
                     : cells::step_input(cell, pin, "t0", "t0+tper", "tedge");
-    } else if (seq && pin == cell.data) {
+    } else if (seq && pin == cell.data && !arc.held.count(pin)) {
       // D changes 0.2 T after the clock fell (clear of a latch's closing) and 0.3 T before the measured
       // rising edge (a flip-flop's master has settled: no setup pushout).
       inputs += cells::step_input(cell, pin, "t0+0.7*tper", "t0+1.7*tper", "tedge");
@@ -113,12 +125,12 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                   {"params", cells::param_line(cell, sizer.supply_v())},
                   {"supplies", cells::supply_lines(cell)},
                   {"inputs", inputs},
-                  {"instance", cells::instance_line(cell, "XDUT")},
+                  {"instance", cells::instance_line(cell, "XDUT") + (opt.extra_lines.empty() ? "" : "\n" + opt.extra_lines)},
                   {"out_p", out + "_p"},
                   {"out_n", out + "_n"},
                   {"playback", model_subckt.empty() ? "" : playback_lines(in, model_subckt, !cell.bipolar())}};
   spice::SweepSpec base;
-  base.name = "delay_" + cell.name + "_" + corner.name;
+  base.name = "delay_" + cell.name + "_" + corner.name + (opt.arc ? "_" + arc.input : "");
   base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);
   // Sequential: the clock rises at t0 (setting the state), t0+T and t0+2T, and Q follows D (rises,
   // then falls). Combinational: the input rises at t0 (the operating point is the settled state

@@ -19,7 +19,9 @@ std::vector<double> log_space(double a, double b, int n) {
   return v;
 }
 
-RegionError summarize(std::vector<double> e) {
+}  // namespace
+
+RegionError summarize_errors(std::vector<double> e) {
   RegionError r;
   r.n = static_cast<int>(e.size());
   r.errors_pct = e;
@@ -31,6 +33,8 @@ RegionError summarize(std::vector<double> e) {
   r.median_pct = a.size() % 2 ? a[a.size() / 2] : 0.5 * (a[a.size() / 2 - 1] + a[a.size() / 2]);
   return r;
 }
+
+namespace {
 
 DelaySample sample_of(const DelayPoint& p) {
   return {p.at.iss_a, p.at.vswing_v, p.at.cl_f, p.w_n_m, p.tau_s};
@@ -126,10 +130,10 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
         case sizing::Region::M: (r.training[i] ? em_fit : em_held).push_back(e); break;
       }
     }
-    fr.fit_m = summarize(em_fit);
-    fr.held_m = summarize(em_held);
-    fr.l = summarize(el);
-    fr.h = summarize(eh);
+    fr.fit_m = summarize_errors(em_fit);
+    fr.held_m = summarize_errors(em_held);
+    fr.l = summarize_errors(el);
+    fr.h = summarize_errors(eh);
     r.forms.push_back(fr);
   }
   // The calculator: of the forms that meet the bound on unseen M points, the one with the smallest

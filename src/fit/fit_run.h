@@ -22,6 +22,9 @@ struct RegionError {
   std::vector<double> errors_pct;
 };
 
+// n, worst |e| and median |e| of a list of relative errors (%).
+RegionError summarize_errors(std::vector<double> errors_pct);
+
 struct FormResult {
   Form form;
   bool ok = false;  // fitted (enough samples, full rank)

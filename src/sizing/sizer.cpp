@@ -238,7 +238,12 @@ spice::SweepSpec Sizer::op_spec() const {
                   {"params", cells::param_line(cell_, supply_v())},
                   {"supplies", cells::supply_lines(cell_)},
                   {"inputs", inputs},
-                  {"instance", cells::instance_line(cell_, "XDUT")}};
+                  {"instance", cells::instance_line(cell_, "XDUT")},
+                  // npn13G2's op from scratch can fail at single biases (Newton diverges through the
+                  // self-heating node: "temperature limiting function received NaN", measured on
+                  // cml_latch_r at Iss = 0.36 mA, VBN = 0.833 V); a 1 Tohm shunt on every node
+                  // (2.5 pA at VCC, 1e-8 of the smallest Iss) lets it converge. MOS decks unchanged.
+                  {"op_options", cell_.bipolar() ? " rshunt=1e12" : ""}};
   spice::SweepSpec s;
   s.name = "size_" + cell_.name + "_" + corner_.name;
   s.base_deck = deck::render_file(deck::decks_dir() + "/size_op.sp", v);
