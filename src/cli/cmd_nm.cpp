@@ -2,7 +2,8 @@
 // by row at the book's room-temperature V_T; (b) the real cells (cli/nm_study.cpp: the npn13G2 CML
 // latch held transparent, every SCL buffer variant) sized at their family's nominal point and
 // DC-swept in ngspice at the tt corners over temperature: the slope -1 points, NM_H, NM_L, NM,
-// compared with eq. (2.14)/(2.24) (bipolar) and eq. (2.47) (MOS).
+// compared with eq. (2.14)/(2.24) (bipolar) and eq. (2.47) (MOS); the bipolar rows also with the
+// transfer that keeps the card's resistances, high injection and self-heating (fit/bipolar_dc.h).
 #include <memory>
 #include <set>
 
@@ -70,8 +71,9 @@ void add_nm(CLI::App& app, GlobalOptions& g) {
                        report::text_histogram(all_pct, 10.0) + "```\n";
       write_file_atomic(o->report, md);
     }
-    fmt::print("RESULT table_rows={} table_worst_mv={:.2f} dc_cells={} dc_worst_pct={:.1f}\n", t23.rows.size(),
-               t23.check.worst_abs_mv(), names.size(), bipolar_worst_pct(rows, o->corners.front()));
+    fmt::print("RESULT table_rows={} table_worst_mv={:.2f} dc_cells={} dc_worst_pct={:.1f} dc_r_worst_pct={:.1f}\n",
+               t23.rows.size(), t23.check.worst_abs_mv(), names.size(), bipolar_worst_pct(rows, o->corners.front()),
+               bipolar_r_worst_pct(rows));
   });
 }
 

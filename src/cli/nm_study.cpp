@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "fit/noise_margin.h"
+#include "kit/npn_params.h"
 #include "spice/pool.h"
 #include "util/error.h"
 
@@ -44,6 +45,25 @@ std::vector<std::string> nm_cell_names() {
   // The library has no CML inverter cell: its latch held transparent (CK = 1) is one current switch
   // from D to Q, the CML inverter of book §2.2 with the clock pair's Vce in series with the tail.
   return {"cml_latch_r", "cml_latch_p", "scl_buf_r", "scl_buf_p", "scl_buf_sf_r", "scl_buf_sf_p"};
+}
+
+std::optional<double> NmRow::err_r_pct() const {
+  if (!with_r) return std::nullopt;
+  return (with_r->nm_v - m.r.nm_v) / m.r.nm_v * 100.0;
+}
+
+std::optional<double> NmRow::err_r_av_pct() const {
+  if (!with_r) return std::nullopt;
+  return (with_r->av - m.r.av) / m.r.av * 100.0;
+}
+
+double bipolar_r_worst_pct(const std::vector<NmRow>& rows) {
+  double w = 0;
+  for (auto& r : rows) {
+    if (auto e = r.err_r_pct()) w = std::max(w, std::fabs(*e));
+    if (auto e = r.err_r_av_pct()) w = std::max(w, std::fabs(*e));
+  }
+  return w;
 }
 
 std::optional<double> NmRow::err_pct() const {
@@ -86,6 +106,15 @@ std::vector<NmRow> run_nm_cells(Context& ctx, const cells::Catalog& cat, const s
           r.sized = p;
           r.m = fit::measure_cell_dc_nm(*ctx.engine, corner, cell, p.params, mode);
           r.formula_v = fit::nm_formula_v(r.m.r);
+          if (cell.bipolar()) {
+            // The switching pair's card at the corner and at the device's own temperature.
+            auto card_at = [&](double t) {
+              return kit::read_npn_params(ctx.kit.models_dir() + "/cornerHBT.lib", corner.hbt, t, 1.0);
+            };
+            const double vsw = p.params.count("vsw") ? p.params.at("vsw") : cell.family.vswing_v;
+            const bool se = mode == fit::DcMode::single_ended;
+            r.with_r = fit::bipolar_dc(card_at, corner.temp_c, p.iss_a, r.m.r.vswing_v, vsw / (se ? 4.0 : 2.0), mode);
+          }
           s->rows.push_back(r);
         }
       });
@@ -99,10 +128,11 @@ std::vector<NmRow> run_nm_cells(Context& ctx, const cells::Catalog& cat, const s
 report::Table nm_rows_table(const std::vector<NmRow>& rows) {
   using report::Align;
   report::Table dc{{"cell", "corner", "mode", "Iss (mA)", "V_SWING (mV)", "A_V", "A_V eq. 2.10", "V_IL (mV)",
-                    "V_IH (mV)", "NM_H (mV)", "NM_L (mV)", "NM meas (mV)", "NM formula (mV)", "formula", "error %"},
+                    "V_IH (mV)", "NM_H (mV)", "NM_L (mV)", "NM meas (mV)", "NM formula (mV)", "formula", "error %",
+                    "A_V with R", "error %", "NM with R (mV)", "error %"},
                    {Align::left, Align::left, Align::left, Align::right, Align::right, Align::right, Align::right,
                     Align::right, Align::right, Align::right, Align::right, Align::right, Align::right, Align::left,
-                    Align::right},
+                    Align::right, Align::right, Align::right, Align::right, Align::right},
                    {}};
   for (auto& rp : rows) {
     const auto& r = rp.m.r;
@@ -115,7 +145,11 @@ report::Table nm_rows_table(const std::vector<NmRow>& rows) {
                        mv(r.vswing_v), fmt::format("{:.3f}", r.av),
                        bip ? fmt::format("{:.3f}", r.vswing_v / (4 * fit::thermal_voltage_v(r.temp_c))) : "-",
                        mv(r.vil_v), mv(r.vih_v), mv(r.nm_h_v), mv(r.nm_l_v), mv(r.nm_v),
-                       rp.formula_v ? mv(*rp.formula_v) : "-", which, e ? fmt::format("{:+.1f}", *e) : "-"});
+                       rp.formula_v ? mv(*rp.formula_v) : "-", which, e ? fmt::format("{:+.1f}", *e) : "-",
+                       rp.with_r ? fmt::format("{:.3f}", rp.with_r->av) : "-",
+                       rp.with_r ? fmt::format("{:+.1f}", *rp.err_r_av_pct()) : "-",
+                       rp.with_r ? mv(rp.with_r->nm_v) : "-",
+                       rp.with_r ? fmt::format("{:+.1f}", *rp.err_r_pct()) : "-"});
   }
   return dc;
 }
@@ -129,7 +163,11 @@ std::string nm_rows_note() {
          "NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured "
          "differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal "
          "switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. "
-         "error % = (NM meas - NM formula)/NM formula.";
+         "error % = (NM meas - NM formula)/NM formula. \"with R\" (bipolar rows): the pair's transfer with the kit "
+         "card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing "
+         "and Iss (src/fit/bipolar_dc.h); its errors are (model - measured)/measured. The curve is odd, so it predicts "
+         "NM_H = NM_L; a load whose resistance moves with its voltage (the triode PMOS of cml_latch_p) shifts the "
+         "single-ended threshold off the output mid-swing reference and splits NM_H from NM_L, which it does not model.";
 }
 
 double bipolar_worst_pct(const std::vector<NmRow>& rows, const std::string& corner) {

@@ -10,6 +10,7 @@
 
 #include "cells/catalog.h"
 #include "cli/context.h"
+#include "fit/bipolar_dc.h"
 #include "fit/cell_dc_nm.h"
 #include "fit/nm_table.h"
 #include "report/markdown.h"
@@ -33,7 +34,10 @@ struct NmRow {
   sizing::SizedPoint sized;
   fit::CellDcNm m;
   std::optional<double> formula_v;
+  std::optional<fit::BipolarDc> with_r;  // bipolar: the transfer with r_e, r_b from the kit's card
   std::optional<double> err_pct() const;
+  std::optional<double> err_r_pct() const;     // NM with resistances vs measured
+  std::optional<double> err_r_av_pct() const;  // gain with resistances vs measured
 };
 
 // Sizes each (cell, corner) once at the family's nominal point and sweeps it in the modes of its
@@ -47,6 +51,8 @@ std::string nm_rows_note();
 
 // Worst |NM_dc − NM_formula|/NM_formula (%) of the bipolar rows at `corner`.
 double bipolar_worst_pct(const std::vector<NmRow>& rows, const std::string& corner);
+// Worst error (%) of the bipolar transfer with resistances over all rows: NM and gain.
+double bipolar_r_worst_pct(const std::vector<NmRow>& rows);
 
 // Runs jobs in the pool and throws the first error (with the count of the others).
 void run_jobs(Context& ctx, const std::vector<std::function<void()>>& jobs, const std::string& label);
