@@ -20,5 +20,6 @@ void add_divider(CLI::App& app, GlobalOptions& g);
 void add_faults(CLI::App& app, GlobalOptions& g);
 void add_check(CLI::App& app, GlobalOptions& g);
 void add_npn(CLI::App& app, GlobalOptions& g);
+void add_keep_alive(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

@@ -28,6 +28,7 @@ int main(int argc, char** argv) {
   ebcml::cli::add_faults(app, g);
   ebcml::cli::add_check(app, g);
   ebcml::cli::add_npn(app, g);
+  ebcml::cli::add_keep_alive(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {
