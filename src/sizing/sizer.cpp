@@ -239,11 +239,13 @@ spice::SweepSpec Sizer::op_spec() const {
                   {"supplies", cells::supply_lines(cell_)},
                   {"inputs", inputs},
                   {"instance", cells::instance_line(cell_, "XDUT")},
-                  // npn13G2's op from scratch can fail at single biases (Newton diverges through the
-                  // self-heating node: "temperature limiting function received NaN", measured on
-                  // cml_latch_r at Iss = 0.36 mA, VBN = 0.833 V); a 1 Tohm shunt on every node
-                  // (2.5 pA at VCC, 1e-8 of the smallest Iss) lets it converge. MOS decks unchanged.
-                  {"op_options", cell_.bipolar() ? " rshunt=1e12" : ""}};
+                  // npn13G2's op from scratch fails at single biases (Newton diverges through the
+                  // self-heating nodes: "temperature limiting function received NaN" on cml_latch_r at
+                  // tt, Iss = 0.36 mA, VBN = 0.833 V; source stepping failed at ss, Iss = 0.21 mA,
+                  // Vswing 0.6 V). A 1 Tohm shunt on every node (2.5 pA at VCC, 1e-8 of the smallest
+                  // Iss) and gmin at 1e-13 S (below the default 1e-12) let both converge. MOS decks
+                  // unchanged.
+                  {"op_options", cell_.bipolar() ? " rshunt=1e12 gmin=1e-13" : ""}};
   spice::SweepSpec s;
   s.name = "size_" + cell_.name + "_" + corner_.name;
   s.base_deck = deck::render_file(deck::decks_dir() + "/size_op.sp", v);

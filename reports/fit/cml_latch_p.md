@@ -1,6 +1,6 @@
 # Delay fit: cml_latch_p at tt_1p20V_25C
 
-Written by `ebcml fit cml_latch_p --corner tt_1p20V_25C` (0 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
+Written by `ebcml fit cml_latch_p --corner tt_1p20V_25C` (79 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
 
 Models (src/fit/cml_delay.h, octc_delay.h): the book's simple and accurate bipolar latch models (§4.9: CK -> Q by eq. 4.18 with 4.24 and eq. 4.22 with 4.25; D -> Q by eq. 4.20 with 4.24 and eq. 4.8 with 4.25), the accurate ones fitted by the functional (4.9) on the training points; the open-circuit time-constant peer of Kakani-Dai-Jaeger (eq. 1a-3c, K of eq. 4), unfitted; the MOS form eq. (7.2) the project used before, fitted by least squares on the same training points. The accurate model is the calculator (bound: unseen worst <= 5 %).
 
@@ -105,7 +105,7 @@ eq7.2-per-swing, unseen points (%):
 | eq7.2                          | yes    | 37.53, 5.03                | 35.63, 3.88              | 37.53                                                                        |
 | eq7.2-per-swing                | yes    | 20.59, 4.51                | 15.65, 3.57              | 20.59                                                                        |
 
-Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = 1.377, K_D = 5.628, K_bci = -2.534, K_bcx = -1.262, K_cs = -0.3342, C6 = 19.95 fF, K_L = 1.009, c_W = 1.076 fF/um.
+Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = 1.376, K_D = 5.628, K_bci = -2.534, K_bcx = -1.261, K_cs = -0.3339, C6 = 19.95 fF, K_L = 1.009, c_W = 1.076 fF/um.
 
 book (4.8)+(4.25), unseen points (%):
 ```
