@@ -75,6 +75,8 @@ double cbc0(const CmlBias& b) { return b.bci.cj0_f + b.bcx.cj0_f + b.cbco; }
 
 const char* to_string(CmlArc a) { return a == CmlArc::ck_q ? "CK->Q" : "D->Q"; }
 
+double cml_miller_load_f(const CmlCell& c, const CmlPoint& p) { return caps(c, cml_bias(c, p)).miller56; }
+
 double cml_simple_tau_s(const CmlCell& c, CmlArc arc, const CmlPoint& p) {
   const CmlBias b = cml_bias(c, p);
   const Caps k = caps(c, b);

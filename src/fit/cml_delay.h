@@ -41,6 +41,9 @@ const char* to_string(CmlArc a);
 
 // The simple models (no fitted coefficient).
 double cml_simple_tau_s(const CmlCell& c, CmlArc arc, const CmlPoint& p);
+// The cross-coupled pair's Miller input capacitance the latch adds to its load, eq. (4.24):
+// C_bcx5,6 (1 + I_SS R_C / (2 V_T)).
+double cml_miller_load_f(const CmlCell& c, const CmlPoint& p);
 
 // The accurate models: tau = x . basis(p), linear in
 //   CK -> Q (4.22): x = [K1, K1 K2, K1 K3, K1 K5, K1 K4, C6, K_L, c_W]

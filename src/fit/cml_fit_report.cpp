@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "fit/cml_delay.h"
 #include "fit/octc_delay.h"
 #include "report/histogram.h"
 #include "report/markdown.h"
@@ -109,9 +110,26 @@ std::string cml_fit_report_markdown(const CmlFitResult& r) {
         "r_mu of (1b)-(1d) as r_pi of the upper transistor (the book's eq. 4.19), and R_c beside r_bu as the resistance "
         "driving the data inputs (0: ideal sources). The paper gives no D -> Q form.\n\n";
   md += octc_k_table(r);
-  md += "\nK barely depends on the swing: the junctions sit far from their built-in potentials except B-E, where the "
-        "linear continuation above fc*pe (the kit's fc) takes over. What the OCTC sum misses is the diffusion charge "
-        "swept by a large signal: it uses the small-signal g_m tau_F, while the book's (4.6) takes 2 tau_F/R_C.\n";
+  // What the peer leaves out, at the grid's slowest unloaded point: the latch's own Miller load.
+  const DelayPoint* slow = nullptr;
+  for (auto& p : r.ckq.points)
+    if (p.at.cl_f == 0 && p.at.vswing_v == 0.5 && (!slow || p.at.iss_a < slow->at.iss_a)) slow = &p;
+  md += "\nK hardly moves with the swing (+-150 mV or the cell's own): the B-C and C-S junctions sit far from their "
+        "built-in potentials, and the B-E junction is past fc*pe where the kit's linear continuation makes C nearly "
+        "flat.";
+  if (slow) {
+    CmlCell cc;
+    cc.q = r.q;
+    const CmlPoint p = cml_point(*slow);
+    const double miller = cml_miller_load_f(cc, p), rc = p.vswing_v / (2 * p.iss_a);
+    md += fmt::format(
+        " What the peer leaves out is the latch's own load: the cross-coupled pair's Miller input capacitance "
+        "C_bcx5,6 (1 + g_m R_C) of the book's eq. (4.24), {} fF at Iss = {} mA, Vswing 0.5 V, i.e. 0.69 R_C C = {} ps "
+        "of the {} ps measured CK -> Q at CL = 0 ((2d)/(2e) count Q5's B-C once, without the gain).",
+        num(miller * 1e15, "{:.2f}"), num(p.iss_a * 1e3, "{:.3g}"), num(0.69 * rc * miller * 1e12, "{:.2f}"),
+        num(slow->tau_s * 1e12, "{:.2f}"));
+  }
+  md += "\n";
   return md;
 }
 

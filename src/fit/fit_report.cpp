@@ -136,8 +136,8 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
     if (!r.meets_bound) miss += (miss.empty() ? "" : ", ") + r.cell;
   if (!miss.empty())
     md += "\nNo form meets the bound for: " + miss +
-          ". The acceptance applies to the SCL cells; the npn13G2 latch is fitted with the same (MOS) form and "
-          "reported. Each cell's report shows every form's errors.\n";
+          ". Each cell's report shows every form's errors (the npn13G2 latches are fitted with the book's bipolar "
+          "models, fit/cml_latch_fit.h, and reported in their own files).\n";
   std::string path = dir + "/summary.md";
   write_file_atomic(path, md);
   return path;

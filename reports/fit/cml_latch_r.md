@@ -1,6 +1,6 @@
 # Delay fit: cml_latch_r at tt_1p20V_25C
 
-Written by `ebcml fit cml_latch_r --corner tt_1p20V_25C` (44 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
+Written by `ebcml fit cml_latch_r --corner tt_1p20V_25C` (0 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
 
 Models (src/fit/cml_delay.h, octc_delay.h): the book's simple and accurate bipolar latch models (§4.9: CK -> Q by eq. 4.18 with 4.24 and eq. 4.22 with 4.25; D -> Q by eq. 4.20 with 4.24 and eq. 4.8 with 4.25), the accurate ones fitted by the functional (4.9) on the training points; the open-circuit time-constant peer of Kakani-Dai-Jaeger (eq. 1a-3c, K of eq. 4), unfitted; the MOS form eq. (7.2) the project used before, fitted by least squares on the same training points. The accurate model is the calculator (bound: unseen worst <= 5 %).
 
@@ -182,4 +182,4 @@ K of eq. (4) at Iss = 0.818 mA, Vswing = 0.5 V (each node moves Vswing/2 peak to
 | B-C upper (C_bc3, C_bcx3, C_bc5, C_bcx5) | 0.000  | 1.0016        | 1.0011                     |
 
 
-K barely depends on the swing: the junctions sit far from their built-in potentials except B-E, where the linear continuation above fc*pe (the kit's fc) takes over. What the OCTC sum misses is the diffusion charge swept by a large signal: it uses the small-signal g_m tau_F, while the book's (4.6) takes 2 tau_F/R_C.
+K hardly moves with the swing (+-150 mV or the cell's own): the B-C and C-S junctions sit far from their built-in potentials, and the B-E junction is past fc*pe where the kit's linear continuation makes C nearly flat. What the peer leaves out is the latch's own load: the cross-coupled pair's Miller input capacitance C_bcx5,6 (1 + g_m R_C) of the book's eq. (4.24), 8.58 fF at Iss = 0.259 mA, Vswing 0.5 V, i.e. 0.69 R_C C = 5.72 ps of the 15.54 ps measured CK -> Q at CL = 0 ((2d)/(2e) count Q5's B-C once, without the gain).
