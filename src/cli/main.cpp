@@ -65,6 +65,8 @@ int main(int argc, char** argv) {
   ebcml::cli::add_divider(app, g);
   ebcml::cli::add_faults(app, g);
   ebcml::cli::add_check(app, g);
+  ebcml::cli::add_npn(app, g);
+  ebcml::cli::add_keep_alive(app, g);
   try {
     // SIGINT/SIGTERM kill every ngspice child and leave the cache whole (util/interrupt.h).
     ebcml::install_interrupt_handling();
