@@ -11,12 +11,11 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 
 | id | figure | bound | measured | command | issue | key |
 |---|---|---|---|---|---|---|
-| G1 | `cml_latch_r` delay fit, unseen worst (eq. 7.2 form; no bipolar model yet) | ≤ 5 % | 9.75 % | `build/ebcml fit cml_latch_r` | 13 | - |
-| G2 | `cml_latch_p` delay fit, unseen worst (eq. 7.2 form; no bipolar model yet) | ≤ 5 % | 32.0 % | `build/ebcml fit cml_latch_p` | 13 | - |
+| G1 | `cml_latch_r` / `cml_latch_p` delay fit (book (4.22)+(4.25)) at ss_1p08V_125C: no number ("timestep too small" on `_r`, negative coarse CK->Q on `_p`) | ≤ 5 % unseen worst | not measured (tt: 3.14 % / 1.89 %) | `build/ebcml fit cml_latch_r cml_latch_p --corner ss_1p08V_125C` | 13 | - |
 | G3 | `cml_latch_p` at ss_1p08V_125C: left out ("timestep too small" at the opening-edge ramp) | characterised | LEFT OUT | `build/ebcml liberty --corner ss_1p08V_125C --keep-going -o /tmp/l` | 13 | - |
 | G4 | SCL latch clock-to-Q prediction (eq. 6.14 from the MUX A->Z arc) against the Liberty CK->Q | ≤ 10 % | 30.2–36.4 % | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l` (`reports/liberty.md`) | 13 | - |
 | G5 | OpenSTA fmax of the divide-by-4 from the Liberty alone (no hand-off reading) against ngspice | ≤ 10 % | +76.6 to +83.4 % | `build/ebcml divider` (`reports/divider.md`) | 12 | - |
-| G6 | npn13G2 inverter noise margin against the DC sweep, differential / single-ended (only eqs. 2.14/2.24, no resistances) | ≤ 10 % | −26.9 to −41.4 % / −60.1 to −123 % | `build/ebcml nm` | 13 | - |
+| G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances (`_r`, and `_p` differential, are within 3.4 % / 8.3 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs ≈ 20 / 29 / 7 mV predicted at 25 / −40 / 125 °C (`dc_r_worst_pct=355.9`) | `build/ebcml nm` | 13 | - |
 | G7 | Delay-target Iss (eq. 7.7) checked in ngspice: `scl_dlatch_r`, `scl_dff_r`, `scl_buf_sf_p` | ≤ 5 % | +5.52 %, +5.68 %, −5.03 % | `build/ebcml fit scl_dlatch_r scl_dff_r scl_buf_sf_p` | 4 | - |
 | G8 | Liberty content: negative CK->Q / D->Q on `cml_latch_r` without a measured reason | 0 | 6 (tt), 7 (ss), 5 (ff) + 1 D->Q at ff | `build/ebcml libcheck samples` | 11 | - |
 | G9 | Liberty limits (`max_transition`, `max_capacitance`), power groups, `rise/fall_capacitance`, `min_pulse_width` | present | absent | `build/ebcml libcheck samples` | 11 | - |
