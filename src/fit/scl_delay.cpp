@@ -1,6 +1,7 @@
 #include "fit/scl_delay.h"
 
 #include <cmath>
+#include <iterator>
 #include <limits>
 #include <set>
 
@@ -137,15 +138,32 @@ const Coeffs& DelayModel::coeffs_for(double vswing_v) const {
   throw Error(fmt::format("model {}: no coefficients for Vswing = {} V", form.name(), vswing_v));
 }
 
-double DelayModel::tau(const DelaySample& sample) const {
-  DelaySample s = sample;
-  s.cl_f *= cl_gain;
-  std::vector<double> th = theta_of(form, coeffs_for(s.vswing_v));
+namespace {
+
+double tau_with(const Form& form, const Coeffs& c, const DelaySample& s) {
+  std::vector<double> th = theta_of(form, c);
   if (form.two_pole) return two_pole_t50_s(tau1_of(form, s, th), tau2_of(s, th));
   Row r = row_of(form, s);
   double t = r.offset;
   for (size_t j = 0; j < th.size(); ++j) t += th[j] * r.cols[j];
   return t;
+}
+
+}  // namespace
+
+double DelayModel::tau(const DelaySample& sample) const {
+  DelaySample s = sample;
+  s.cl_f *= cl_gain;
+  if (!form.per_swing) return tau_with(form, by_swing.begin()->second, s);
+  const double v = s.vswing_v, lo = by_swing.begin()->first, hi = by_swing.rbegin()->first;
+  constexpr double kEps = 1e-9;  // a fitted swing given in another rounding
+  if (v < lo - kEps || v > hi + kEps)
+    throw Error(fmt::format("model {}: Vswing = {} V outside the fitted swings {}..{} V", form.name(), v, lo, hi));
+  auto above = by_swing.lower_bound(v - kEps);
+  if (std::abs(above->first - v) <= kEps) return tau_with(form, above->second, s);
+  auto below = std::prev(above);
+  const double w = (v - below->first) / (above->first - below->first);
+  return (1 - w) * tau_with(form, below->second, s) + w * tau_with(form, above->second, s);
 }
 
 DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) {
@@ -171,27 +189,6 @@ DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) 
     m.by_swing[0.0] = solve_form(ss);
   }
   return m;
-}
-
-std::string spice_expression(const DelayModel& m) {
-  const std::string cl = m.cl_gain == 1.0 ? "cl" : fmt::format("({:.9g}*cl)", m.cl_gain);
-  auto one = [&](const Coeffs& c) {
-    std::string first = m.form.wn ? fmt::format("{:.9g}*0.35*vsw*wn/iss", c.k) : fmt::format("{:.9g}*0.35/vsw", c.a);
-    std::string internal = fmt::format("{} + {:.9g}*0.35*vsw*vsw/(iss*iss) + {:.9g}*0.35*vsw/iss", first, c.b, c.c);
-    if (m.form.two_pole)
-      return two_pole_t50_expression(fmt::format("(({})/{:.9g})", internal, kLn2),
-                                     fmt::format("({:.9g}*({} + {:.9g})/iss)", c.d, cl, c.e));
-    std::string load = m.form.buffered ? fmt::format("{:.9g}*{}/iss", c.d, cl) : fmt::format("0.35*vsw*{}/iss", cl);
-    return fmt::format("({} + {})", internal, load);
-  };
-  if (!m.form.per_swing) return one(m.by_swing.begin()->second);
-  // Per swing: the coefficients of the nearest fitted swing.
-  std::vector<std::pair<double, const Coeffs*>> sw;
-  for (auto& [v, c] : m.by_swing) sw.push_back({v, &c});
-  std::string e = one(*sw.back().second);
-  for (size_t k = sw.size() - 1; k-- > 0;)
-    e = fmt::format("(vsw < {:.9g} ? {} : {})", 0.5 * (sw[k].first + sw[k + 1].first), one(*sw[k].second), e);
-  return e;
 }
 
 double error_pct(const DelayModel& m, const DelaySample& s) { return 100.0 * (m.tau(s) - s.tau_s) / s.tau_s; }

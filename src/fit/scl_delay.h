@@ -50,17 +50,17 @@ struct DelayModel {
   // CL enters every form as cl_gain x CL: 1 for a fitted model; `ebcml faults` plants 1000 (a load
   // read in the wrong unit) to show playback catching it.
   double cl_gain = 1.0;
+  // The model's delay; continuous in Vswing: a per-swing model is interpolated linearly in Vswing
+  // between the delays of the two fitted swings around s.vswing_v (at a fitted swing, that swing's
+  // set alone). Throws naming the fitted swing range when a per-swing model is asked outside it.
   double tau(const DelaySample& s) const;
+  // The coefficient set fitted at exactly this swing (per-swing), or the single set.
   const Coeffs& coeffs_for(double vswing_v) const;
 };
 
 // Fits `form` to the samples; throws Error when the system is rank deficient or the nonlinear fit
 // (-2pole, started from the linear eq. 7.42 fit) does not converge (names the form).
 DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples);
-
-// The model as an ngspice parameter expression of iss, vsw, cl and wn (per-swing coefficients
-// chosen by vsw), for playing it back in a deck.
-std::string spice_expression(const DelayModel& m);
 
 // Relative error (model - measured)/measured, in %.
 double error_pct(const DelayModel& m, const DelaySample& s);

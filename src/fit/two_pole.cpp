@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 
-#include <fmt/format.h>
 
 namespace ebcml::fit {
 
@@ -50,13 +49,6 @@ double two_pole_t50_exact_s(double t1, double t2) {
     (step(m) < 0.5 ? lo : hi) = m;
   }
   return 0.5 * (lo + hi);
-}
-
-std::string two_pole_t50_expression(const std::string& t1, const std::string& t2) {
-  std::string big = fmt::format("max({}, {})", t1, t2), small = fmt::format("min({}, {})", t1, t2);
-  std::string r = fmt::format("({} / {})", small, big);
-  return fmt::format("({0} * ({1:.9g} + {2} + {2}*{2}*({3:.9g} + {2}*({4:.9g} + {2}*({5:.9g} + {2}*{6:.9g})))))", big,
-                     kLn2, r, kP[0], kP[1], kP[2], kP[3]);
 }
 
 }  // namespace ebcml::fit

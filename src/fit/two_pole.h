@@ -5,8 +5,6 @@
 // between 0.69 max + min (one pole dominant) and 1.68 tau (equal poles, 0.69 * 2 = 1.39 would be
 // 17 % short). Closed form: max * (ln 2 + r + r^2 P(r)), r = min/max, P a cubic fitted to the
 // exact solution (within 0.1 % of it for every r; the unit test checks against the exact root).
-#include <string>
-
 namespace ebcml::fit {
 
 // The closed form, and its partial derivatives (for the nonlinear fit).
@@ -15,8 +13,5 @@ void two_pole_t50_grad(double tau1_s, double tau2_s, double& d_tau1, double& d_t
 
 // The exact 50 % point of 1 - (tau2 e^(-t/tau2) - tau1 e^(-t/tau1)) / (tau2 - tau1), by bisection.
 double two_pole_t50_exact_s(double tau1_s, double tau2_s);
-
-// The closed form as an ngspice parameter expression of two sub-expressions.
-std::string two_pole_t50_expression(const std::string& tau1, const std::string& tau2);
 
 }  // namespace ebcml::fit

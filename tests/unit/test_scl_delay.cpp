@@ -61,6 +61,36 @@ TEST(SclDelay, PerSwingFitsEachSwingOnItsOwn) {
   EXPECT_THROW(m.coeffs_for(0.65), ebcml::Error);
 }
 
+// Between fitted swings the per-swing model is continuous: at 0.65 V it lies on the straight line
+// between the 0.6 V and 0.7 V sets' delays (each evaluated at 0.65 V), a quarter of the way at
+// 0.625 V; outside 0.5..0.7 V it refuses with the range in the message.
+TEST(SclDelay, PerSwingIsContinuousInSwingAndRefusesOutsideTheFittedSwings) {
+  Form f;
+  f.per_swing = true;
+  DelayModel m;
+  m.form = f;
+  m.by_swing[0.5] = {30e-12, 0.03e-18, 1e-15, 0, 0};
+  m.by_swing[0.6] = {40e-12, 0.04e-18, 1.5e-15, 0, 0};
+  m.by_swing[0.7] = {50e-12, 0.05e-18, 2e-15, 0, 0};
+  auto with = [&](const Coeffs& c, double v) {
+    DelayModel one;
+    one.by_swing[0] = c;
+    return one.tau({30e-6, v, 20e-15, 0, 0});
+  };
+  const double at = [&] { return m.tau({30e-6, 0.625, 20e-15, 0, 0}); }();
+  EXPECT_NEAR(at / (0.75 * with(m.by_swing[0.6], 0.625) + 0.25 * with(m.by_swing[0.7], 0.625)), 1, 1e-12);
+  EXPECT_DOUBLE_EQ(m.tau({30e-6, 0.6, 20e-15, 0, 0}), with(m.by_swing[0.6], 0.6));
+  // Continuous across a fitted swing: the limits from both sides meet.
+  const double below = m.tau({30e-6, 0.6 - 1e-7, 20e-15, 0, 0}), above = m.tau({30e-6, 0.6 + 1e-7, 20e-15, 0, 0});
+  EXPECT_NEAR(below / above, 1, 1e-5);
+  try {
+    m.tau({30e-6, 0.75, 20e-15, 0, 0});
+    FAIL() << "no error outside the fitted swings";
+  } catch (const ebcml::Error& e) {
+    EXPECT_NE(std::string(e.what()).find("0.5..0.7 V"), std::string::npos) << e.what();
+  }
+}
+
 TEST(SclDelay, DerivedBiasesMeetTheirDefinitions) {
   Coeffs c{40e-12, 0.04e-18, 1.5e-15, 0, 0};
   const double v = 0.6, cl = 10e-15;
