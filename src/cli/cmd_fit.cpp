@@ -24,11 +24,13 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
     std::string corner = "tt_1p20V_25C";
     std::string report_dir;
     std::string csv_dir;
+    std::string arc;
   };
   auto o = std::make_shared<Opts>();
   auto* cmd = app.add_subcommand("fit", "fit the book's delay model (eq. 7.2) per cell and check it against ngspice");
   cmd->add_option("cells", o->cells, "cell names from cells/cells.yaml")->required();
   cmd->add_option("--corner", o->corner, "corner name");
+  cmd->add_option("--arc", o->arc, "input pin or IN->OUT (default: each cell's default arc, e.g. A->Z, CK->Q)");
   cmd->add_option("--report-dir", o->report_dir, "where CELL.md goes (default reports/fit of the project)");
   cmd->add_option("--csv-dir", o->csv_dir, "also write every measured point with each form's error as CELL.csv");
   cmd->callback([&g, o] {
@@ -43,7 +45,7 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
     std::vector<fit::CmlFitResult> cml_results(cml.size());
     std::vector<std::function<void()>> jobs;
     for (size_t k = 0; k < list.size(); ++k)
-      jobs.push_back([&, k] { results[k] = fit::fit_cell(*ctx.engine, corner, *list[k]); });
+      jobs.push_back([&, k] { results[k] = fit::fit_cell(*ctx.engine, corner, *list[k], o->arc); });
     for (size_t k = 0; k < cml.size(); ++k)
       jobs.push_back([&, k] { cml_results[k] = fit::fit_cml_latch(*ctx.engine, corner, *cml[k]); });
     auto t0 = std::chrono::steady_clock::now();
@@ -55,10 +57,12 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
     }
     for (auto& r : results) {
       std::string path = fit::write_fit_report(r, dir);
-      if (!o->csv_dir.empty()) fit::write_fit_csv(r, o->csv_dir + "/" + r.cell + ".csv");
+      if (!o->csv_dir.empty()) fit::write_fit_csv(r, o->csv_dir + "/" + r.stem + ".csv");
       const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
-      fmt::print("{}: {} (unseen M worst {:.2f} % over {} points{}), report {}\n", r.cell, f.form.name(),
-                 f.held_m.worst_pct, f.held_m.n, r.meets_bound ? "" : ", MISSES the 5 % bound", path);
+      fmt::print("{} {}: {} (unseen M worst {:.2f} % over {} points{}; between swings {:.2f} %; stated bound {:.2f} %), "
+                 "report {}\n",
+                 r.cell, fit::arc_name(r.arc), f.form.name(), f.held_m.worst_pct, f.held_m.n,
+                 r.meets_bound ? "" : ", MISSES the 5 % bound", f.between.worst_pct, r.bound_pct, path);
       fmt::print("  tau_min (7.3) {:.4g} ps; Iss_opt_PDP (7.5) {:.4g} uA; Iss_opt_delay (7.10) {:.4g} uA; "
                  "target {:.4g} ps -> Iss (7.7) {:.4g} uA\n",
                  r.tau_min_s * 1e12, r.iss_opt_pdp_a * 1e6, r.iss_opt_delay_a * 1e6, r.tau_target_s * 1e12,

@@ -28,12 +28,12 @@ double window_guess(const DelayPoint& p) {
 }
 
 // The delay model under playback: an instance driven by the same input pair as the cell, its own
-// outputs, the point's Iss, Vswing, CL and (MOS) pair width as parameters.
-std::string playback_lines(const std::string& in, const std::string& model_file, bool mos) {
+// outputs, the point's model delay as its parameter.
+std::string playback_lines(const std::string& in, const std::string& model_file) {
   return fmt::format(
-      "* the delay model, played back on the same input\n.include {}\n.param iss=1\n"
-      "XMODEL {}_p {}_n mout_p mout_n delay_model iss={{iss}} vsw={{vsw}} cl={{cl}} wn={{{}}}\n",
-      model_file, in, in, mos ? "w_n" : "0");
+      "* the delay model, played back on the same input\n.include {}\n.param td_model=1e-12\n"
+      "XMODEL {}_p {}_n mout_p mout_n delay_model td={{td_model}}\n",
+      model_file, in, in);
 }
 
 // Event times of one window of length tp (a vector of the session), as `let` lines: combinational
@@ -51,28 +51,53 @@ std::string event_times(bool seq) {
 
 }  // namespace
 
-DelayArc delay_arc(const cells::Cell& c) {
+DelayArc delay_arc(const cells::Cell& c, const std::string& arc) {
   const std::string& k = c.kind;
-  if (!c.sequential.empty()) return {c.clock, {}, false};
-  if (k == "scl_buf" || k == "scl_buf_sf") return {"A", {}, false};
-  if (k == "scl_inv") return {"A", {}, true};
-  if (k == "scl_mux2") return {"A", {{"S", 0}, {"B", 0}}, false};  // data path, select steady
-  if (k == "scl_xor2") return {"A", {{"B", 0}}, false};
-  if (k == "scl_and2") return {"A", {{"B", 1}}, false};
+  const std::string out = c.outputs.begin()->first;
+  auto none = [&] { return Error(fmt::format("{}: no delay arc '{}' for cell kind '{}'", c.netlist, arc, k)); };
+  // "S" or "S->Z"
+  const auto sep = arc.find("->");
+  const std::string input = arc.substr(0, sep);
+  if (sep != std::string::npos && arc.substr(sep + 2) != out) throw none();
+  if (!c.sequential.empty()) {
+    if (input.empty() || input == c.clock) return {c.clock, {}, false, out};
+    // D -> Q of a latch held transparent (measured as a combinational arc).
+    if (input == c.data && c.sequential == "latch") return {c.data, {{c.clock, 1}}, false, out};
+    throw none();
+  }
+  if (k == "scl_buf" || k == "scl_buf_sf") {
+    if (!input.empty() && input != "A") throw none();
+    return {"A", {}, false, out};
+  }
+  if (k == "scl_inv") {
+    if (!input.empty() && input != "A") throw none();
+    return {"A", {}, true, out};
+  }
+  if (k == "scl_mux2") {
+    if (input.empty() || input == "A") return {"A", {{"S", 0}, {"B", 0}}, false, out};  // data path, select steady
+    if (input == "B") return {"B", {{"S", 1}, {"A", 0}}, false, out};
+    // The select (lower-level) pair steers Iss between data pairs at opposite values: Z = S ? B : A.
+    if (input == "S") return {"S", {{"A", 0}, {"B", 1}}, false, out};
+    throw none();
+  }
+  if (k == "scl_xor2") {
+    if (input.empty() || input == "A") return {"A", {{"B", 0}}, false, out};
+    if (input == "B") return {"B", {{"A", 0}}, false, out};
+    throw none();
+  }
+  if (k == "scl_and2") {
+    if (input.empty() || input == "A") return {"A", {{"B", 1}}, false, out};
+    if (input == "B") return {"B", {{"A", 1}}, false, out};
+    throw none();
+  }
   throw Error(fmt::format("{}: no delay arc for cell kind '{}'", c.netlist, k));
 }
 
-std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
-                                       const std::vector<GridPoint>& grid, double av,
-                                       const std::string& model_subckt) {
-  DelayOptions o;
-  o.model_subckt = model_subckt;
-  return measure_delays(eng, corner, cell, grid, av, o);
-}
+std::string arc_name(const DelayArc& a) { return a.input + "->" + a.output; }
 
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
                                        const std::vector<GridPoint>& grid, double av, const DelayOptions& opt) {
-  const std::string& model_subckt = opt.model_subckt;
+  const PlaybackModel* model = opt.model;
   // The grid is planned from the sizing, not typed in; a bad point is still refused, never run.
   for (auto& g : grid)
     if (!(g.iss_a > 0) || !(g.vswing_v > 0) || !(g.cl_f >= 0))
@@ -133,7 +158,7 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                   {"instance", cells::instance_line(cell, "XDUT") + (opt.extra_lines.empty() ? "" : "\n" + opt.extra_lines)},
                   {"out_p", out + "_p"},
                   {"out_n", out + "_n"},
-                  {"playback", model_subckt.empty() ? "" : playback_lines(in, model_subckt, !cell.bipolar())}};
+                  {"playback", model ? playback_lines(in, model->subckt) : ""}};
   spice::SweepSpec base;
   base.name = "delay_" + cell.name + "_" + corner.name + (opt.arc ? "_" + arc.input : "");
   base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);
@@ -148,16 +173,15 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                                  {"out_second", arc.inverting ? "rise" : "fall"},
                                  {"times", event_times(seq)},
                                  {"playback_meas",
-                                  model_subckt.empty()
-                                      ? ""
-                                      : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"
+                                  !model ? ""
+                                         : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"
                                                     "meas tran m_rise trig vin val=0 td=$&td1 rise=1 targ vmod val=0 "
                                                     "td=$&td1 rise=1\n"
                                                     "meas tran m_fall trig vin val=0 td=$&td2 {0}=1 targ vmod val=0 "
                                                     "td=$&td2 {0}=1\n",
                                                     seq ? "rise" : "fall")}});
   base.outputs = {"tp_in_rise", "tp_in_fall", "v_first", "v_first_early", "v_second", "v_second_early", "tper_used"};
-  if (!model_subckt.empty()) base.outputs.insert(base.outputs.end(), {"m_rise", "m_fall"});
+  if (model) base.outputs.insert(base.outputs.end(), {"m_rise", "m_fall"});
 
   std::vector<double> tper(pts.size()), kwin(pts.size(), seq ? 30.0 : 16.0);
   // A sequential cell has half a period for its clock-to-Q edge and its master's settling.
@@ -181,8 +205,8 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
       add("kwin", kwin[i], false);
       // A fifteenth of the delay resolves a cell's smooth edge; the played-back delay element passes
       // the 1 ps input step through unsmoothed, read to half a step: 1/200 keeps that under 0.3 %.
-      add("kstep", model_subckt.empty() ? 15.0 : 200.0, false);
-      if (!model_subckt.empty()) add("iss", pts[i].at.iss_a, true);
+      add("kstep", model ? 200.0 : 15.0, false);
+      if (model) add("td_model", model->td_s(pts[i]), true);
     }
     for (auto& [k, c] : cols) spec.columns.push_back(c);
     spec.columns.push_back({"tedge", true, std::vector<double>(todo.size(), kEdge)});
@@ -206,7 +230,7 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
         d.tp_rise_s = pt.values.at("tp_in_rise");
         d.tp_fall_s = pt.values.at("tp_in_fall");
         d.tau_s = 0.5 * (d.tp_rise_s + d.tp_fall_s);
-        if (!model_subckt.empty()) d.model_tau_s = 0.5 * (pt.values.at("m_rise") + pt.values.at("m_fall"));
+        if (model) d.model_tau_s = 0.5 * (pt.values.at("m_rise") + pt.values.at("m_fall"));
         continue;
       }
       last_error[i] = pt.ok ? fmt::format("{}: point Iss={} Vswing={} CL={}: output not settled in a {:.3g} s window "

@@ -38,28 +38,37 @@ struct DelayArc {
   std::string input;                 // driven pin (CK for sequential cells)
   std::map<std::string, int> held;   // other inputs
   bool inverting = false;            // output falls when the input rises
+  std::string output;                // the measured pin (Z, Q); delay_arc fills it
 };
 
-DelayArc delay_arc(const cells::Cell& c);
+// The arc a fit measures. `arc` is an input pin ("S") or "S->Z"; empty: the cell's default arc (the
+// data input A with the other inputs steady; CK for sequential cells). A named input: that input
+// switching with the others held so that the output follows it, e.g. the MUX's select S (the
+// lower-level pair, book §6.4.1, eq. 6.11) with A = 0, B = 1, or a latch's D with its clock held
+// transparent. Throws naming the netlist when the cell has no such arc.
+DelayArc delay_arc(const cells::Cell& c, const std::string& arc = "");
+std::string arc_name(const DelayArc& a);  // "S->Z"
+
+// A delay model played back in ngspice: `subckt` is a file with `.subckt delay_model in_p in_n
+// out_p out_n td=` (an ideal delay element), `td_s` gives each sized point its delay. Driven by the
+// same input as the cell, the element's delay is measured in the same run.
+struct PlaybackModel {
+  std::string subckt;
+  std::function<double(const DelayPoint&)> td_s;
+};
 
 // What a delay run may change from the cell's own arc (delay_arc) and testbench.
 struct DelayOptions {
   // Another arc than delay_arc(cell): a sequential cell's data input with its clock held
   // (held: {{"CK", 1}}) is measured as a combinational arc (D -> Q of a transparent latch).
   std::optional<DelayArc> arc;
-  std::string model_subckt;  // see below
+  const PlaybackModel* model = nullptr;  // a delay model played back beside the cell
   std::string extra_lines;   // more deck lines after the DUT (e.g. a keep-alive current source)
   // Edits a sized point before it is simulated (e.g. the tail bias of a keep-alive split).
   std::function<void(DelayPoint&)> adjust;
 };
 
-// model_subckt: optional file with `.subckt delay_model in_p in_n out_p out_n iss= vsw= cl= wn=`
-// (a delay model played back in ngspice): driven by the same input, its delay is measured in the
-// same run.
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
-                                       const std::vector<GridPoint>& grid, double av,
-                                       const std::string& model_subckt = "");
-std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
-                                       const std::vector<GridPoint>& grid, double av, const DelayOptions& opt);
+                                       const std::vector<GridPoint>& grid, double av, const DelayOptions& opt = {});
 
 }  // namespace ebcml::fit

@@ -27,17 +27,20 @@ std::string coeff_row(const Coeffs& c, const Form& f) {
 }  // namespace
 
 std::string fit_report_markdown(const FitResult& r) {
-  std::string md = fmt::format("# Delay fit: {} at {}\n\n", r.cell, r.corner);
+  std::string md = fmt::format("# Delay fit: {} {} at {}\n\n", r.cell, arc_name(r.arc), r.corner);
   md += fmt::format(
-      "Written by `ebcml fit {} --corner {}`. Every number below is an ngspice measurement or a fit to them.\n"
+      "Written by `ebcml fit {} --corner {}{}`. Every number below is an ngspice measurement or a fit to them.\n"
       "tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges{}. "
       "Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares "
       "on the relative error (normalised columns) to alternate region-M points; tested on the other M points and "
-      "on all of L and H. Bound: worst unseen-M error <= {} %.\n\n",
-      r.cell, r.corner, r.cell.find("latch") != std::string::npos || r.cell.find("dff") != std::string::npos
+      "on all of L and H. Bound: worst unseen-M error <= {} %. Between swings: unseen points at the swings halfway "
+      "between the fitted ones (two Iss in that swing's region M, one in H, loads 10 and 60 fF), where a per-swing "
+      "form interpolates linearly in Vswing. The calculator (`ebcml predict`) answers from I_LOW to the top of the H "
+      "grid; its stated bound is its worst over unseen M, H and between swings: {:.2f} %.\n\n",
+      r.cell, r.corner, r.stem == r.cell ? "" : " --arc " + r.arc.input, r.cell.find("latch") != std::string::npos || r.cell.find("dff") != std::string::npos
                             ? " (CK -> Q)"
                             : "",
-      kBoundPct);
+      kBoundPct, r.bound_pct);
   if (r.cell.find("_sf_") != std::string::npos)
     md += "Buffered forms (book §7.5): eq7.42 replaces CL/Iss by d CL/Iss (the follower's CL/g_m,buf, eq. 6.8, "
           "added to the internal gate, eq. 6.7). eq7.42-2pole keeps the same two stages but combines them as the "
@@ -60,13 +63,13 @@ std::string fit_report_markdown(const FitResult& r) {
 
   md += "## Forms and errors (%, |model - ngspice| / ngspice)\n\n";
   report::Table t{{"form", "coefficients", "fit M (n, worst)", "unseen M (n, worst, median)", "L (n, worst)",
-                   "H (n, worst)", "meets 5 %"},
+                   "H (n, worst)", "between swings (n, worst)", "meets 5 %"},
                   {},
                   {}};
   for (size_t k = 0; k < r.forms.size(); ++k) {
     const auto& f = r.forms[k];
     if (!f.ok) {
-      t.rows.push_back({f.form.name(), f.error, "", "", "", "", "no"});
+      t.rows.push_back({f.form.name(), f.error, "", "", "", "", "", "no"});
       continue;
     }
     std::string co;
@@ -77,7 +80,7 @@ std::string fit_report_markdown(const FitResult& r) {
     t.rows.push_back({name, co, fmt::format("{}, {:.2f}", f.fit_m.n, f.fit_m.worst_pct),
                       fmt::format("{}, {:.2f}, {:.2f}", f.held_m.n, f.held_m.worst_pct, f.held_m.median_pct),
                       fmt::format("{}, {:.1f}", f.l.n, f.l.worst_pct), fmt::format("{}, {:.1f}", f.h.n, f.h.worst_pct),
-                      f.held_m.worst_pct <= kBoundPct ? "yes" : "no"});
+                      fmt::format("{}, {:.2f}", f.between.n, f.between.worst_pct), f.held_m.worst_pct <= kBoundPct ? "yes" : "no"});
   }
   md += report::markdown_table(t) + "\n";
 
@@ -116,8 +119,8 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
                                "ngspice jobs, {} ngspice sessions run; points already in the cache are not re-run). "
                                "Unseen-M worst is the acceptance (<= {} %); L and H are extrapolations, reported.\n\n",
                                corner, rs.size(), wall_s, jobs, runs, kBoundPct);
-  report::Table t{{"cell", "calculator form", "unseen M worst %", "n", "L worst %", "H worst %", "eq7.2 unseen M worst %",
-                   "target error %", "meets 5 %"},
+  report::Table t{{"cell", "calculator form", "unseen M worst %", "n", "L worst %", "H worst %", "between swings worst %",
+                   "eq7.2 unseen M worst %", "target error %", "meets 5 %"},
                   {},
                   {}};
   for (auto& r : rs) {
@@ -125,9 +128,9 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
     double book = std::nan("");
     for (auto& g : r.forms)
       if (g.ok && !g.form.buffered && !g.form.wn && !g.form.per_swing) book = g.held_m.worst_pct;
-    t.rows.push_back({fmt::format("[{0}]({0}.md)", r.cell), f.form.name(), num(f.held_m.worst_pct, "{:.2f}"),
+    t.rows.push_back({fmt::format("[{0}]({0}.md)", r.stem), f.form.name(), num(f.held_m.worst_pct, "{:.2f}"),
                       std::to_string(f.held_m.n), f.l.n ? num(f.l.worst_pct, "{:.1f}") : "-",
-                      f.h.n ? num(f.h.worst_pct, "{:.1f}") : "-",
+                      f.h.n ? num(f.h.worst_pct, "{:.1f}") : "-", num(f.between.worst_pct, "{:.2f}"),
                       num(book, "{:.1f}"), num(r.target_err_pct, "{:+.2f}"), r.meets_bound ? "yes" : "NO"});
   }
   md += report::markdown_table(t);
@@ -160,7 +163,7 @@ void write_fit_csv(const FitResult& r, const std::string& path) {
 
 std::string write_fit_report(const FitResult& r, const std::string& dir) {
   std::filesystem::create_directories(dir);
-  std::string path = dir + "/" + r.cell + ".md";
+  std::string path = dir + "/" + r.stem + ".md";
   write_file_atomic(path, fit_report_markdown(r));
   if (report::gnuplot_available()) {
     std::filesystem::create_directories(dir + "/png");
@@ -176,8 +179,8 @@ std::string write_fit_report(const FitResult& r, const std::string& dir) {
       err.x.push_back(p.at.iss_a * 1e6);
       err.y.push_back(error_pct(f.model, s));
     }
-    report::plot_png({dir + "/png/" + r.cell + "_delay.png", r.cell + ": delay vs Iss", "Iss (uA)", "tau (ps)", {sim, mod}});
-    report::plot_png({dir + "/png/" + r.cell + "_error.png", r.cell + ": model error vs Iss", "Iss (uA)", "error (%)", {err}});
+    report::plot_png({dir + "/png/" + r.stem + "_delay.png", r.stem + ": delay vs Iss", "Iss (uA)", "tau (ps)", {sim, mod}});
+    report::plot_png({dir + "/png/" + r.stem + "_error.png", r.stem + ": model error vs Iss", "Iss (uA)", "error (%)", {err}});
   }
   return path;
 }

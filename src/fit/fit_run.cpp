@@ -42,17 +42,30 @@ DelaySample sample_of(const DelayPoint& p) {
 
 }  // namespace
 
-FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell) {
+FitAxes fit_axes(const cells::Cell& cell) {
+  const double v0 = cell.family.vswing_v;
+  return {{v0 - 0.1, v0, v0 + 0.1}, {0.0, 5e-15, 15e-15, 40e-15, 150e-15}};
+}
+
+double iss_top_a(double i_high_a) { return std::min(3e-3, 30 * i_high_a); }
+
+FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const std::string& arc_input) {
   auto t0 = std::chrono::steady_clock::now();
   FitResult r;
   r.cell = cell.name;
   r.corner = corner.name;
+  r.arc = delay_arc(cell, arc_input);
+  const bool default_arc = r.arc.input == delay_arc(cell).input;
+  r.stem = cell.name + (default_arc ? "" : "_" + r.arc.input);
+  DelayOptions opt;
+  if (!default_arc) opt.arc = r.arc;
   r.nominal_vswing_v = cell.family.vswing_v;
   r.av = cell.family.av;
   r.cl_check_f = 10e-15;
   const double v0 = r.nominal_vswing_v;
-  r.swings = {v0 - 0.1, v0, v0 + 0.1};
-  r.cls = {0.0, 5e-15, 15e-15, 40e-15};
+  const FitAxes axes = fit_axes(cell);
+  r.swings = axes.swings;
+  r.cls = axes.cls;
 
   // Grid: per swing, two Iss in L, eight in M (log spaced between I_LOW and I_HIGH), three in H
   // (from 1.5 I_HIGH up to 30 I_HIGH or 3 mA).
@@ -73,14 +86,33 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
       r.limits.push_back({lim.i_low_a, lim.i_high_a});
       for (double k : {0.25, 0.5}) iss.push_back(lim.i_low_a * k);
       for (double x : log_space(lim.i_low_a * 1.05, lim.i_high_a * 0.95, 8)) iss.push_back(x);
-      for (double x : log_space(lim.i_high_a * 1.5, std::min(3e-3, lim.i_high_a * 30), 3)) iss.push_back(x);
+      for (double x : log_space(lim.i_high_a * 1.5, iss_top_a(lim.i_high_a), 3)) iss.push_back(x);
     }
     for (double i : iss)
       for (double cl : r.cls) grid.push_back({i, v, cl});
   }
-  r.points = measure_delays(eng, corner, cell, grid, r.av);
+  r.points = measure_delays(eng, corner, cell, grid, r.av, opt);
   if (cell.bipolar())
     for (auto& p : r.points) p.region = sizing::Region::M;
+
+  // Unseen points between the fitted swings, where the per-swing forms interpolate (scl_delay.h):
+  // halfway swings, Iss at two fractions of that swing's own region M and one in H, loads off the
+  // CL grid.
+  {
+    std::vector<double> mid;
+    for (size_t s = 0; s + 1 < r.swings.size(); ++s) mid.push_back(0.5 * (r.swings[s] + r.swings[s + 1]));
+    std::vector<sizing::Limits> mid_lims;
+    if (!cell.bipolar()) mid_lims = sizer.limits(mid, r.av);
+    std::vector<GridPoint> g;
+    for (size_t s = 0; s < mid.size(); ++s) {
+      const double lo = cell.bipolar() ? 0.1e-3 : mid_lims[s].i_low_a, hi = cell.bipolar() ? 2.5e-3 : mid_lims[s].i_high_a;
+      std::vector<double> iss = {lo * std::pow(hi / lo, 0.3), lo * std::pow(hi / lo, 0.75)};
+      if (!cell.bipolar()) iss.push_back(std::sqrt(1.5 * hi * iss_top_a(hi)));  // mid-H (log)
+      for (double i : iss)
+        for (double cl : {10e-15, 60e-15}) g.push_back({i, mid[s], cl});
+    }
+    r.between = measure_delays(eng, corner, cell, g, r.av, opt);
+  }
 
   // Training set: every other M point along Iss for each (Vswing, CL); the rest is held out.
   r.training.assign(r.points.size(), false);
@@ -130,6 +162,9 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
         case sizing::Region::M: (r.training[i] ? em_fit : em_held).push_back(e); break;
       }
     }
+    std::vector<double> eb;
+    for (auto& p : r.between) eb.push_back(error_pct(fr.model, sample_of(p)));
+    fr.between = summarize_errors(eb);
     fr.fit_m = summarize_errors(em_fit);
     fr.held_m = summarize_errors(em_held);
     fr.l = summarize_errors(el);
@@ -154,6 +189,8 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
         r.calculator = static_cast<int>(k);
   }
   if (r.calculator < 0) throw Error(fmt::format("{}: no delay form could be fitted", cell.netlist));
+  const auto& calc = r.forms[static_cast<size_t>(r.calculator)];
+  r.bound_pct = std::max({calc.held_m.worst_pct, calc.h.worst_pct, calc.between.worst_pct});
 
   // Derivations use the book's (a, b, c) at the nominal swing (the per-swing fit, where eq. 7.2 is
   // exact in its own terms; for the follower buffer eq. 7.42's, whose CL enters as d CL/Iss, i.e. as
@@ -185,7 +222,7 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
   add_check("Iss for target 3 tau_min (7.7)", r.iss_target_a, r.tau_target_s);
   r.target_err_pct = std::nan("");
   if (!checks.empty()) {
-    auto sim = measure_delays(eng, corner, cell, checks, r.av);
+    auto sim = measure_delays(eng, corner, cell, checks, r.av, opt);
     for (size_t k = 0; k < dc.size(); ++k) {
       dc[k].sim_tau_s = sim[k].tau_s;
       dc[k].err_pct = 100 * (dc[k].model_tau_s - sim[k].tau_s) / sim[k].tau_s;
@@ -199,10 +236,10 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
 
 std::string result_line(const FitResult& r) {
   const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
-  return fmt::format("RESULT cell={} model={} m_worst_pct={:.2f} m_n={} l_worst_pct={:.2f} h_worst_pct={:.2f} "
-                     "target_err_pct={:.2f}",
-                     r.cell, f.form.name(), f.held_m.worst_pct, f.held_m.n, f.l.worst_pct, f.h.worst_pct,
-                     r.target_err_pct);
+  return fmt::format("RESULT cell={} arc={} model={} m_worst_pct={:.2f} m_n={} l_worst_pct={:.2f} h_worst_pct={:.2f} "
+                     "between_worst_pct={:.2f} target_err_pct={:.2f}",
+                     r.cell, arc_name(r.arc), f.form.name(), f.held_m.worst_pct, f.held_m.n, f.l.worst_pct,
+                     f.h.worst_pct, f.between.worst_pct, r.target_err_pct);
 }
 
 }  // namespace ebcml::fit

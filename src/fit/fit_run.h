@@ -31,7 +31,19 @@ struct FormResult {
   std::string error;
   DelayModel model;
   RegionError fit_m, held_m, l, h;  // fit: training residual; held: unseen M points
+  RegionError between;              // unseen points between the fitted swings (M and H), loads off the grid
 };
+
+// The grid's axes, the one place they are defined: Vswing (the nominal +- 0.1 V) and CL (up to
+// 150 fF: the Liberty load grid's 120 fF per side plus a latch's hold-pair input capacitance, eq.
+// 6.14, ~30 fF, so that the calculator answers across a library's loads and the latch model).
+struct FitAxes {
+  std::vector<double> swings, cls;
+};
+FitAxes fit_axes(const cells::Cell& cell);
+// The top of the grid's region H at a swing whose I_HIGH (eq. 7.16) is i_high_a: 30 I_HIGH, at most
+// 3 mA. The calculator answers from I_LOW up to it.
+double iss_top_a(double i_high_a);
 
 struct DerivedCheck {
   std::string what;        // tau_min (7.3) via Iss_opt_delay (7.10), Iss_opt_PDP (7.5), Iss for target (7.7)
@@ -43,15 +55,21 @@ struct DerivedCheck {
 
 struct FitResult {
   std::string cell, corner;
+  DelayArc arc;  // the measured arc (delay_arc: the cell's default, or a named input such as the MUX's S)
+  std::string stem;  // reports: the cell, with "_S" for a non-default arc
   double nominal_vswing_v = 0, av = 0, cl_check_f = 0;
   double cl_eff_f = 0;  // the check load in eq. 7.2's terms (eq. 7.42: d CL / (0.35 Vsw))
   std::vector<double> swings, cls;
   std::vector<std::pair<double, double>> limits;  // per swing: I_LOW, I_HIGH
   std::vector<DelayPoint> points;
   std::vector<bool> training;  // per point
+  std::vector<DelayPoint> between;  // unseen points at the swings halfway between the fitted ones
   std::vector<FormResult> forms;
   int calculator = -1;  // index into forms: meets the bound with the least M-and-H error (or the best on M)
   bool meets_bound = false;
+  // The calculator's stated error bound: its worst |error| over the unseen points, on the fitted
+  // swings (held-out M, all of H) and between them (`between`), in %.
+  double bound_pct = 0;
   Coeffs derived_from;        // (a, b, c) the derivations use: eq. 7.2 at the nominal swing
   double tau_min_s = 0, iss_opt_pdp_a = 0, iss_opt_delay_a = 0, tau_target_s = 0, iss_target_a = 0;
   std::vector<DerivedCheck> checks;
@@ -59,7 +77,9 @@ struct FitResult {
   double wall_s = 0;
 };
 
-FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell);
+// arc_input: "" for the cell's default arc, or a named input (delay_arc).
+FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
+                   const std::string& arc_input = "");
 
 // "RESULT cell=... model=... m_worst_pct=... m_n=... l_worst_pct=... h_worst_pct=... target_err_pct=..."
 std::string result_line(const FitResult& r);
