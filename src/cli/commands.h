@@ -15,6 +15,7 @@ void add_size(CLI::App& app, GlobalOptions& g);
 void add_static_levels(CLI::App& app, GlobalOptions& g);
 void add_fit(CLI::App& app, GlobalOptions& g);
 void add_playback(CLI::App& app, GlobalOptions& g);
+void add_predict(CLI::App& app, GlobalOptions& g);
 void add_liberty(CLI::App& app, GlobalOptions& g);
 void add_divider(CLI::App& app, GlobalOptions& g);
 void add_faults(CLI::App& app, GlobalOptions& g);

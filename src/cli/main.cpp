@@ -61,6 +61,7 @@ int main(int argc, char** argv) {
   ebcml::cli::add_static_levels(app, g);
   ebcml::cli::add_fit(app, g);
   ebcml::cli::add_playback(app, g);
+  ebcml::cli::add_predict(app, g);
   ebcml::cli::add_liberty(app, g);
   ebcml::cli::add_divider(app, g);
   ebcml::cli::add_faults(app, g);

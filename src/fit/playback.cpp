@@ -1,48 +1,62 @@
 #include "fit/playback.h"
 
 #include <cmath>
-#include <filesystem>
 
 #include <fmt/format.h>
 
 #include "deck/deck_hash.h"
 #include "deck/render.h"
+#include "fit/delay_calculator.h"
+#include "sizing/sizer.h"
 #include "spice/runner.h"
 #include "util/error.h"
 #include "util/text.h"
 
 namespace ebcml::fit {
 
-PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit) {
+PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
+                        const std::vector<double>& swings_in, const std::vector<double>& cls_in) {
   const auto& f = fit.forms.at(static_cast<size_t>(fit.calculator));
   PlaybackResult res;
   res.cell = cell.name;
+  res.arc = arc_name(fit.arc);
   res.form = f.form.name();
-  std::string text = deck::render_file(deck::decks_dir() + "/delay_model.sp",
-                                       {{"cell", cell.name}, {"form", res.form}, {"td", spice_expression(f.model)}});
+  res.bound_pct = fit.bound_pct;
+  std::string text = deck::render_file(deck::decks_dir() + "/delay_model.sp", {{"cell", cell.name}, {"form", res.form}});
   std::string file = fmt::format("{}/playback/{}-{}.sp", spice::work_root_default(), cell.name,
                                  deck::text_hash(text).substr(0, 12));
   write_file_atomic(file, text);
 
   // Unseen points: Iss at fractions of region M's log span that no grid point sits on, CL values
   // not in the grid.
-  std::vector<GridPoint> g;
-  for (size_t s = 0; s < fit.swings.size(); ++s) {
-    double lo = fit.limits[s].first, hi = fit.limits[s].second;
-    if (cell.bipolar()) lo = 0.1e-3, hi = 2.5e-3;
-    for (double frac : {0.2, 0.45, 0.7, 0.9})
-      for (double cl : {3e-15, 25e-15}) g.push_back({lo * std::pow(hi / lo, frac), fit.swings[s], cl});
+  const std::vector<double> swings = swings_in.empty() ? fit.swings : swings_in;
+  const std::vector<double> cls = cls_in.empty() ? std::vector<double>{3e-15, 25e-15} : cls_in;
+  for (double v : swings)
+    for (double cl : cls) check_fitted_axes(cell, {0, v, cl});
+  std::vector<std::pair<double, double>> lims;
+  if (swings_in.empty()) {
+    lims = fit.limits;
+  } else if (!cell.bipolar()) {
+    for (auto& l : sizing::Sizer(eng, corner, cell).limits(swings, fit.av)) lims.push_back({l.i_low_a, l.i_high_a});
   }
-  auto pts = measure_delays(eng, corner, cell, g, fit.av, file);
+  std::vector<GridPoint> g;
+  for (size_t s = 0; s < swings.size(); ++s) {
+    double lo = cell.bipolar() ? 0.1e-3 : lims[s].first, hi = cell.bipolar() ? 2.5e-3 : lims[s].second;
+    for (double frac : {0.2, 0.45, 0.7, 0.9})
+      for (double cl : cls) g.push_back({lo * std::pow(hi / lo, frac), swings[s], cl});
+  }
+  PlaybackModel model{file, [&](const DelayPoint& p) { return calculator_tau_s(fit, p.at, p.w_n_m); }};
+  DelayOptions opt;
+  opt.model = &model;
+  if (fit.arc.input != delay_arc(cell).input) opt.arc = fit.arc;  // as fit_cell measured it
+  auto pts = measure_delays(eng, corner, cell, g, fit.av, opt);
   for (size_t k = 0; k < pts.size(); ++k) {
-    PlaybackPoint p{g[k], pts[k].w_n_m, pts[k].tau_s, pts[k].model_tau_s, 0};
+    PlaybackPoint p{g[k], pts[k].w_n_m, pts[k].tau_s, calculator_tau_s(fit, g[k], pts[k].w_n_m), pts[k].model_tau_s, 0};
     p.err_pct = 100 * (p.model_tau_s - p.cell_tau_s) / p.cell_tau_s;
-    // The element must carry the model's own number: a mismatch is a playback fault, not an error
-    // of the model.
-    double expect = f.model.tau({g[k].iss_a, g[k].vswing_v, g[k].cl_f, pts[k].w_n_m, 0});
-    if (std::abs(p.model_tau_s / expect - 1) > 0.005)
+    // The element must carry the calculator's number (read to half a 1 ps input step, delay_sweep.cpp).
+    if (std::abs(p.element_tau_s / p.model_tau_s - 1) > 0.005)
       throw Error(fmt::format("{}: played-back delay {} s differs from the model's {} s at Iss={} A", file,
-                              p.model_tau_s, expect, g[k].iss_a));
+                              p.element_tau_s, p.model_tau_s, g[k].iss_a));
     res.worst_pct = std::max(res.worst_pct, std::abs(p.err_pct));
     res.points.push_back(p);
   }

@@ -1,10 +1,9 @@
 * Testbench of the played-back delay model (decks/delay_model.sp): a differential step through the
 * model element; its delay read at the 50 % differential crossing.
 .include {{model}}
-.param iss=20u vsw=0.6 cl=10f wn=4u
 VIP ip 0 PWL(0 1.05 100p 1.05 110p 1.2)
 VIN in 0 PWL(0 1.2 100p 1.2 110p 1.05)
-XMODEL ip in op on delay_model iss={iss} vsw={vsw} cl={cl} wn={wn}
+XMODEL ip in op on delay_model td={{td}}
 EDI di 0 ip in 1
 EDO do 0 op on 1
 .tran 0.05p 2n

@@ -16,7 +16,7 @@ TEST(DelaySweep, LoadSlopeIsPointSixNineRdInRegionM) {
   std::vector<fit::GridPoint> g;
   for (double iss : {20e-6, 60e-6})
     for (double cl : {5e-15, 25e-15}) g.push_back({iss, 0.6, cl});
-  auto pts = fit::measure_delays(eng, test::tt_corner(), cell, g, 2.0, fit::delay_arc(cell));
+  auto pts = fit::measure_delays(eng, test::tt_corner(), cell, g, 2.0);
   for (size_t k = 0; k < pts.size(); k += 2) {
     const auto& a = pts[k];
     const auto& b = pts[k + 1];
