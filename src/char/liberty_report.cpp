@@ -125,21 +125,27 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
     s += "### Clock-to-Q vs the book's latch extension (eq. 6.14)\n\n";
     for (auto& [name, f] : r.fits) {
       const auto& fr = f.forms.at(static_cast<size_t>(f.calculator));
-      s += fmt::format("- fit {}: {} (unseen region-M worst {:.2f} % over {} points)\n", name, fr.form.name(),
-                       fr.held_m.worst_pct, fr.held_m.n);
+      s += fmt::format("- fit {}: {} (unseen region-M worst {:.2f} % over {} points; stated bound {:.2f} %)\n", name,
+                       fr.form.name(), fr.held_m.worst_pct, fr.held_m.n, f.bound_pct);
     }
-    s += "\nPrediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and Vswing the latch is biased for (the fit labels its points by target), the latch's w_n, and "
+    s += "\nPrediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), "
+         "its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target "
+         "Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the "
+         "W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner "
+         "as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off "
+         "the one-finger sizing curve the fit's k W_n term was identified on), and "
          "CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling "
          "pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's "
          "rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.\n\n";
-    report::Table m{{"cell", "arc", "C_input (fF)", "CL (fF)", "CL' (fF)", "model (ps)", "measured (ps)", "error %"},
+    report::Table m{{"cell", "arc", "W_n (um)", "C_input (fF)", "CL (fF)", "CL' (fF)", "model (ps)", "measured (ps)",
+                     "error %"},
                     {Align::left, Align::left, Align::right, Align::right, Align::right, Align::right, Align::right,
-                     Align::right},
+                     Align::right, Align::right},
                     {}};
     for (auto& tb : r.c2q)
       for (size_t k = 0; k < tb.rows.size(); ++k) {
         auto& row = tb.rows[k];
-        m.rows.push_back({k ? "" : tb.cell, k ? "" : tb.arc, k ? "" : f2(tb.c_input_f * 1e15), f1(row.cl_f * 1e15),
+        m.rows.push_back({k ? "" : tb.cell, k ? "" : tb.arc, k ? "" : f2(tb.w_n_m * 1e6), k ? "" : f2(tb.c_input_f * 1e15), f1(row.cl_f * 1e15),
                           f1(row.cl_eff_f * 1e15), f1(row.model_s * 1e12), f1(row.measured_s * 1e12),
                           fmt::format("{:+.1f}", row.err_pct)});
       }
@@ -149,6 +155,7 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
     s += report::markdown_table(w) + "\n";
     if (r.c2q_worst_pct)
       s += fmt::format("Worst CK->Q |error| (libcheck's c2q_model_worst_pct): {:.1f} %.\n\n", *r.c2q_worst_pct);
+    if (r.dq_worst_pct) s += fmt::format("Worst D->Q |error|: {:.1f} %.\n\n", *r.dq_worst_pct);
   }
   return s;
 }
@@ -175,14 +182,15 @@ std::string liberty_report(const std::vector<CornerRun>& runs, const std::vector
                      list(o.transitions_s, 1e12), list(o.loads_f, 1e15), list(o.constraint_clock_s, 1e12),
                      list(o.constraint_data_s, 1e12), o.constraint_load_f * 1e15);
   }
-  report::Table sum{{"corner", "cells", "left out", "wall (s)", "jobs", "c2q model worst %"},
-                    {Align::left, Align::right, Align::right, Align::right, Align::right, Align::right},
+  report::Table sum{{"corner", "cells", "left out", "wall (s)", "jobs", "CK->Q model worst %", "D->Q model worst %"},
+                    {Align::left, Align::right, Align::right, Align::right, Align::right, Align::right, Align::right},
                     {}};
   for (auto& r : runs) {
     int ok = 0, bad = 0;
     for (auto& c : r.cells) (c.error.empty() ? ok : bad)++;
     sum.rows.push_back({r.corner.name, std::to_string(ok), std::to_string(bad), fmt::format("{:.0f}", r.wall_s),
-                        std::to_string(r.opt.jobs), r.c2q_worst_pct ? f1(*r.c2q_worst_pct) : "na"});
+                        std::to_string(r.opt.jobs), r.c2q_worst_pct ? f1(*r.c2q_worst_pct) : "na",
+                        r.dq_worst_pct ? f1(*r.dq_worst_pct) : "na"});
   }
   s += report::markdown_table(sum) + "\n";
   for (size_t k = 0; k < runs.size(); ++k) s += corner_section(runs[k], libs.at(k));

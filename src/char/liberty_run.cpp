@@ -168,19 +168,24 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
   work.push_back([&] { r.cox_f_per_m2 = measure_cox_f_per_m2(eng, o.char_opt.corner_vars); });
   run_jobs(work, jobs, "bias " + corner.name);
 
-  // 2. The scl_mux2 fits the latch model needs (one per load variant of a latch or flip-flop present).
+  // 2. The scl_mux2 fits the latch model needs (one per load variant of a latch or flip-flop present):
+  //    the select arc S->Z for CK->Q (the lower-level pair, eq. 6.11) and the data arc A->Z for D->Q
+  //    (the upper-level pair, eq. 6.12), book §6.5.
   if (o.c2q_model) {
     std::vector<std::string> muxes;
     for (auto& cr : r.cells)
       if (has_model(*cr.cell) && cr.error.empty() &&
           std::find(muxes.begin(), muxes.end(), mux_for(*cr.cell)) == muxes.end())
         muxes.push_back(mux_for(*cr.cell));
-    std::vector<fit::FitResult> fits(muxes.size());
+    std::vector<std::pair<std::string, std::string>> todo;  // mux, arc input
+    for (auto& m : muxes)
+      for (const char* in : {"S", "A"}) todo.push_back({m, in});
+    std::vector<fit::FitResult> fits(todo.size());
     work.clear();
-    for (size_t k = 0; k < muxes.size(); ++k)
-      work.push_back([&, k] { fits[k] = fit::fit_cell(eng, corner, cat.cell(muxes[k])); });
+    for (size_t k = 0; k < todo.size(); ++k)
+      work.push_back([&, k] { fits[k] = fit::fit_cell(eng, corner, cat.cell(todo[k].first), todo[k].second); });
     run_jobs(work, jobs, "mux fit " + corner.name);
-    for (size_t k = 0; k < muxes.size(); ++k) r.fits[muxes[k]] = fits[k];
+    for (auto& f : fits) r.fits[f.cell + " " + fit::arc_name(f.arc)] = f;
   }
 
   // 3. Characterise every cell (each cell's sweeps run on the pool).
@@ -220,26 +225,35 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
           for (double x : row) r.resolution_measured_s = std::max(r.resolution_measured_s, x);
   }
 
-  // 4. Clock-to-Q (and D->Q) against eq. (6.14) with the scl_mux2 fit.
+  // 4. Clock-to-Q against eq. (6.11) with (6.14) on the scl_mux2 select-arc fit, D->Q against
+  //    eq. (6.12) with (6.14) on its data-arc fit.
   if (o.c2q_model) {
     for (auto& cr : r.cells) {
       if (!cr.error.empty() || !has_model(*cr.cell)) continue;
-      const auto& fitr = r.fits.at(mux_for(*cr.cell));
       const auto& lc = cr.result.cell;
       const std::string q = cr.cell->outputs.begin()->first;
       // The hold pair has the sampling pair's W_n, L_n (cells/*.sp): its eq. (6.13) capacitance is the
       // D pin's, measured.
       const double cin = pin_cap(lc, cr.cell->data);
-      const double w_n = cr.cell->default_params.at("w_n");
-      // The fit's samples carry the target (Iss, Vswing) each point was sized for (src/fit); the model
-      // is read at the bias run's target (the family's Iss, or the Iss that holds the swing).
-      const double iss = cr.bias.target.iss_a, vsw = cr.cell->family.vswing_v;
+      // The model is read at the bias run's target Iss (the family's, or the one that holds the swing)
+      // and the swing the latch has at this corner (a fixed rppd load moves it: 0.655 V at ss), for
+      // the MUX designed at the latch's nominal point at the nominal corner (latch_c2q_model.h).
+      const double iss = cr.bias.target.iss_a, vsw = cr.bias.vswing_v;
+      const auto& mux = cat.cell(mux_for(*cr.cell));
+      if (!o.design_corner) throw Error(fmt::format("cell {}: the latch model needs the design corner", lc.name));
+      const auto& fam = cr.cell->family;
+      const auto design = sizing::Sizer(eng, *o.design_corner, mux).size({{fam.iss_a, fam.vswing_v, fam.av}}).front();
+      const double w_n = design.params.at("w_n");
       auto* ck = find_arc(lc, q, cr.cell->clock, "rising_edge");
       if (!ck) throw Error(fmt::format("cell {}: no rising_edge arc {} -> {}", lc.name, cr.cell->clock, q));
-      r.c2q.push_back(latch_model_table(fitr, *ck, lc.name, "CK->Q", iss, vsw, w_n, cin));
+      r.c2q.push_back(
+          latch_model_table(eng, corner, mux, r.fits.at(mux.name + " S->Z"), *ck, lc.name, "CK->Q", iss, vsw, w_n, cin));
       r.c2q_worst_pct = std::max(r.c2q_worst_pct.value_or(0.0), r.c2q.back().worst_pct);
-      if (auto* dq = find_arc(lc, q, cr.cell->data, "combinational"))
-        r.c2q.push_back(latch_model_table(fitr, *dq, lc.name, "D->Q", iss, vsw, w_n, cin));
+      if (auto* dq = find_arc(lc, q, cr.cell->data, "combinational")) {
+        r.c2q.push_back(
+            latch_model_table(eng, corner, mux, r.fits.at(mux.name + " A->Z"), *dq, lc.name, "D->Q", iss, vsw, w_n, cin));
+        r.dq_worst_pct = std::max(r.dq_worst_pct.value_or(0.0), r.c2q.back().worst_pct);
+      }
     }
   }
 
@@ -354,8 +368,8 @@ liberty::Library corner_library(const CornerRun& r) {
                             cr.bias.vswing_v, caps));
   }
   if (r.c2q_worst_pct)
-    h.push_back(fmt::format("Clock-to-Q vs the book's latch extension (eq. 6.14 on our scl_mux2 fit): worst |error| "
-                            "{:.3g} % (reports/liberty.md).",
+    h.push_back(fmt::format("Clock-to-Q vs the book's latch extension (eq. 6.11 with 6.14 on our scl_mux2 S->Z fit): "
+                            "worst |error| {:.3g} % (reports/liberty.md).",
                             *r.c2q_worst_pct));
   for (auto& cr : r.cells)
     if (cr.error.empty()) lib.cells.push_back(cr.result.cell);
@@ -364,7 +378,8 @@ liberty::Library corner_library(const CornerRun& r) {
 }
 
 std::string c2q_sidecar_text(const CornerRun& r) {
-  std::string s = fmt::format("# ebcml {}: clock-to-Q vs book eq. (6.14) on the scl_mux2 fit, corner {}\n",
+  std::string s = fmt::format("# ebcml {}: clock-to-Q vs book eq. (6.11) with (6.14) on the scl_mux2 S->Z fit "
+                              "(D->Q: eq. 6.12 with 6.14 on A->Z), corner {}\n",
                               EBCML_VERSION, r.corner.name);
   for (auto& t : r.c2q) s += fmt::format("# {} {} worst_pct {:.4g}\n", t.cell, t.arc, t.worst_pct);
   if (r.c2q_worst_pct) s += fmt::format("c2q_model_worst_pct {:.6g}\n", *r.c2q_worst_pct);

@@ -24,6 +24,8 @@ struct LibertyRunOptions {
   std::vector<std::string> cells;  // empty: every cell of the catalog
   CharOptions char_opt;            // grids, resolution, jobs, corner_vars (set per corner)
   bool c2q_model = true;           // fit scl_mux2_p/r at the corner and compare (eq. 6.14)
+  // The corner the cells were sized at (kit::kNominalCorner): the latch model's MUX design width.
+  std::optional<kit::Corner> design_corner;
   bool step_check = true;          // re-run one latch's constraints at half the time step
   bool keep_going = false;         // a failing cell is left out (and named in the header) instead of failing the run
   // npn13G2 cells switch through R_C = 0.25 kOhm: output time constants of ~10 ps, against ~100 ps
@@ -77,9 +79,10 @@ struct CornerRun {
   double bipolar_max_step_s = 0;  // the step cap the npn13G2 cells ran with
   double cox_f_per_m2 = 0;
   std::vector<CellRun> cells;
-  std::map<std::string, fit::FitResult> fits;  // scl_mux2_p / scl_mux2_r at this corner
+  std::map<std::string, fit::FitResult> fits;  // "scl_mux2_r S->Z", "scl_mux2_r A->Z", ... at this corner
   std::vector<C2qModelTable> c2q;              // CK->Q and D->Q model tables
   std::optional<double> c2q_worst_pct;         // worst |error| of the CK->Q tables
+  std::optional<double> dq_worst_pct;          // worst |error| of the D->Q tables
   std::vector<StepCheck> steps;  // one SCL latch and one npn latch
   double resolution_measured_s = 0;  // widest final bisection bracket over every constraint value
   double wall_s = 0;

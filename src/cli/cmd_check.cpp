@@ -95,6 +95,7 @@ void add_check(CLI::App& app, GlobalOptions& g) {
       const auto& corner = ctx.corner(name);
       auto lo = chr::library_run_options(corner_vars(corner), chr::LibraryGrids{}, ctx.jobs);
       lo.cells = kSampleCells;
+      lo.design_corner = ctx.corner(kit::kNominalCorner);
       auto run = chr::run_corner(*ctx.engine, corner, cat, lo);
       const std::string path = fmt::format("{}/ebcml_{}.lib", lib_dir, corner.name);
       liberty::write_library_file(chr::corner_library(run), path);

@@ -1,7 +1,7 @@
 // ebcml liberty --corner C [--corner C2 ...] -o DIR: one Liberty library per corner of our cell set
 // (DIR/ebcml_<corner>.lib), its clock-to-Q model sidecar (DIR/ebcml_<corner>.c2q, read by
 // `ebcml libcheck`) and reports/liberty.md. Last line per corner:
-// RESULT corner=<c> cells=<n> arcs=<m> left_out=<k> c2q_model_worst_pct=<x|na> wall_s=<s>
+// RESULT corner=<c> cells=<n> arcs=<m> left_out=<k> c2q_model_worst_pct=<x|na> dq_model_worst_pct=<y|na> wall_s=<s>
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
@@ -68,6 +68,7 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
       lo.cells = o->cells;
       lo.keep_going = o->keep_going;
       lo.c2q_model = !o->no_c2q_model;
+      lo.design_corner = ctx.corner(kit::kNominalCorner);
       lo.step_check = !o->no_step_check;
       lo.char_opt.constraints = !o->no_constraints;
       auto r = chr::run_corner(*ctx.engine, corner, cat, lo);
@@ -84,9 +85,11 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
       fmt::print("{}: {} cells, {} timing groups, {:.0f} s, {} ngspice runs\n", path, lib.cells.size(), arcs, r.wall_s,
                  r.ngspice_runs);
       std::fflush(stdout);
-      results.push_back(fmt::format("RESULT corner={} cells={} arcs={} left_out={} c2q_model_worst_pct={} wall_s={:.0f}",
-                                    corner.name, lib.cells.size(), arcs, left,
-                                    r.c2q_worst_pct ? fmt::format("{:.3g}", *r.c2q_worst_pct) : "na", r.wall_s));
+      auto pct = [](const std::optional<double>& x) { return x ? fmt::format("{:.3g}", *x) : std::string("na"); };
+      results.push_back(fmt::format("RESULT corner={} cells={} arcs={} left_out={} c2q_model_worst_pct={} "
+                                    "dq_model_worst_pct={} wall_s={:.0f}",
+                                    corner.name, lib.cells.size(), arcs, left, pct(r.c2q_worst_pct),
+                                    pct(r.dq_worst_pct), r.wall_s));
       runs.push_back(std::move(r));
       libs.push_back(path);
     }

@@ -33,12 +33,12 @@ void check_fitted_axes(const cells::Cell& cell, const GridPoint& at) {
   check_in(cell, "CL", at.cl_f, ax.cls.front(), ax.cls.back(), 1e-15, "fF", "the fit's loads");
 }
 
-Prediction predict(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
-                   const GridPoint& at) {
+namespace {
+
+Prediction checked(sizing::Sizer& sizer, const cells::Cell& cell, const FitResult& fit, const GridPoint& at) {
   check_fitted_axes(cell, at);
   Prediction p;
   p.at = at;
-  sizing::Sizer sizer(eng, corner, cell);
   if (cell.bipolar()) {
     // No region M (the gain is fixed by the swing, eq. 2.10): the grid's Iss span.
     p.iss_low_a = p.iss_high_a = fit.points.front().at.iss_a;
@@ -55,11 +55,29 @@ Prediction predict(spice::Engine& eng, const kit::Corner& corner, const cells::C
              fmt::format("regions M and H at Vswing {:.4g} V: I_LOW eq. 7.21 .. min(30 I_HIGH eq. 7.16, 3 mA)",
                          at.vswing_v));
   }
+  p.bound_pct = fit.bound_pct;
+  return p;
+}
+
+}  // namespace
+
+Prediction predict(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
+                   const GridPoint& at) {
+  sizing::Sizer sizer(eng, corner, cell);
+  Prediction p = checked(sizer, cell, fit, at);
   // Sized as measure_delays sizes the fit's points (the same Sizer call for one target).
   const auto sized = sizer.size({{at.iss_a, at.vswing_v, fit.av}}).front();
   p.w_n_m = sized.params.count("w_n") ? sized.params.at("w_n") : 0.0;
   p.tau_s = calculator_tau_s(fit, at, p.w_n_m);
-  p.bound_pct = fit.bound_pct;
+  return p;
+}
+
+Prediction predict_for_width(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
+                             const FitResult& fit, const GridPoint& at, double w_n_m) {
+  sizing::Sizer sizer(eng, corner, cell);
+  Prediction p = checked(sizer, cell, fit, at);
+  p.w_n_m = w_n_m;
+  p.tau_s = calculator_tau_s(fit, at, w_n_m);
   return p;
 }
 

@@ -35,4 +35,9 @@ void check_fitted_axes(const cells::Cell& cell, const GridPoint& at);
 Prediction predict(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
                    const GridPoint& at);
 
+// The same at a given pair width instead of the one the point sizes to: a fixed design (a library
+// cell's netlist, sized once at the nominal corner) read at another corner.
+Prediction predict_for_width(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
+                             const FitResult& fit, const GridPoint& at, double w_n_m);
+
 }  // namespace ebcml::fit

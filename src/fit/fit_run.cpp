@@ -44,7 +44,7 @@ DelaySample sample_of(const DelayPoint& p) {
 
 FitAxes fit_axes(const cells::Cell& cell) {
   const double v0 = cell.family.vswing_v;
-  return {{v0 - 0.1, v0, v0 + 0.1}, {0.0, 5e-15, 15e-15, 40e-15, 150e-15}};
+  return {{v0 - 0.1, v0, v0 + 0.1}, {0.0, 5e-15, 15e-15, 40e-15, 200e-15}};
 }
 
 double iss_top_a(double i_high_a) { return std::min(3e-3, 30 * i_high_a); }

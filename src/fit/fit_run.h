@@ -35,8 +35,9 @@ struct FormResult {
 };
 
 // The grid's axes, the one place they are defined: Vswing (the nominal +- 0.1 V) and CL (up to
-// 150 fF: the Liberty load grid's 120 fF per side plus a latch's hold-pair input capacitance, eq.
-// 6.14, ~30 fF, so that the calculator answers across a library's loads and the latch model).
+// 200 fF: the Liberty load grid's 120 fF per side plus a latch's hold-pair input capacitance, eq.
+// 6.14, 25-33 fF over the corners, with room, so that the calculator answers across a library's
+// loads and the latch model).
 struct FitAxes {
   std::vector<double> swings, cls;
 };

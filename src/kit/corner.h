@@ -17,6 +17,9 @@ struct Corner {
   double vcc_v = 2.5;  // bipolar supply (pg_pin VCC)
 };
 
+// The corner the cells are sized at (their netlists' defaults, `ebcml size`).
+inline constexpr const char* kNominalCorner = "tt_1p20V_25C";
+
 inline constexpr double kTempMinC = -40.0;
 inline constexpr double kTempMaxC = 125.0;
 
