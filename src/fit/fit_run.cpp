@@ -44,7 +44,9 @@ DelaySample sample_of(const DelayPoint& p) {
 
 FitAxes fit_axes(const cells::Cell& cell) {
   const double v0 = cell.family.vswing_v;
-  return {{v0 - 0.1, v0, v0 + 0.1}, {0.0, 5e-15, 15e-15, 40e-15, 200e-15}};
+  // The MUX's fit is also read by the latch model at CL' = CL + C_input (eq. 6.14).
+  const double top = cell.kind == "scl_mux2" ? 200e-15 : 120e-15;
+  return {{v0 - 0.1, v0, v0 + 0.1}, {0.0, 5e-15, 15e-15, 40e-15, top}};
 }
 
 double iss_top_a(double i_high_a) { return std::min(3e-3, 30 * i_high_a); }

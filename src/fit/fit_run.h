@@ -34,10 +34,10 @@ struct FormResult {
   RegionError between;              // unseen points between the fitted swings (M and H), loads off the grid
 };
 
-// The grid's axes, the one place they are defined: Vswing (the nominal +- 0.1 V) and CL (up to
-// 200 fF: the Liberty load grid's 120 fF per side plus a latch's hold-pair input capacitance, eq.
-// 6.14, 25-33 fF over the corners, with room, so that the calculator answers across a library's
-// loads and the latch model).
+// The grid's axes, the one place they are defined: Vswing (the nominal +- 0.1 V) and CL up to the
+// Liberty load grid's 120 fF per side, so that the calculator answers across a library's loads; the
+// MUX's up to 200 fF, since the latch model reads it at CL + C_input (eq. 6.14: 25-33 fF over the
+// corners).
 struct FitAxes {
   std::vector<double> swings, cls;
 };
