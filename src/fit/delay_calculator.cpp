@@ -1,7 +1,5 @@
 #include "fit/delay_calculator.h"
 
-#include <algorithm>
-
 #include <fmt/format.h>
 
 #include "sizing/sizer.h"
@@ -28,6 +26,10 @@ double calculator_tau_s(const FitResult& fit, const GridPoint& at, double w_n_m)
 }
 
 void check_fitted_axes(const cells::Cell& cell, const GridPoint& at) {
+  if (cell.bipolar())
+    throw Error(fmt::format("{}: the calculator answers the SCL cells' fit (eq. 7.2); the npn13G2 latch's is the "
+                            "bipolar latch model of `ebcml fit {}` (fit/cml_latch_fit.h)",
+                            cell.netlist, cell.name));
   const FitAxes ax = fit_axes(cell);
   check_in(cell, "Vswing", at.vswing_v, ax.swings.front(), ax.swings.back(), 1, "V", "the fit's swings");
   check_in(cell, "CL", at.cl_f, ax.cls.front(), ax.cls.back(), 1e-15, "fF", "the fit's loads");
@@ -39,22 +41,12 @@ Prediction checked(sizing::Sizer& sizer, const cells::Cell& cell, const FitResul
   check_fitted_axes(cell, at);
   Prediction p;
   p.at = at;
-  if (cell.bipolar()) {
-    // No region M (the gain is fixed by the swing, eq. 2.10): the grid's Iss span.
-    p.iss_low_a = p.iss_high_a = fit.points.front().at.iss_a;
-    for (auto& q : fit.points) {
-      p.iss_low_a = std::min(p.iss_low_a, q.at.iss_a);
-      p.iss_high_a = std::max(p.iss_high_a, q.at.iss_a);
-    }
-    check_in(cell, "Iss", at.iss_a, p.iss_low_a, p.iss_high_a, 1e-6, "uA", "the fit's Iss span");
-  } else {
-    const auto lim = sizer.limits(at.vswing_v, fit.av);
-    p.iss_low_a = lim.i_low_a;
-    p.iss_high_a = iss_top_a(lim.i_high_a);
-    check_in(cell, "Iss", at.iss_a, p.iss_low_a, p.iss_high_a, 1e-6, "uA",
-             fmt::format("regions M and H at Vswing {:.4g} V: I_LOW eq. 7.21 .. min(30 I_HIGH eq. 7.16, 3 mA)",
-                         at.vswing_v));
-  }
+  const auto lim = sizer.limits(at.vswing_v, fit.av);
+  p.iss_low_a = lim.i_low_a;
+  p.iss_high_a = iss_top_a(lim.i_high_a);
+  check_in(cell, "Iss", at.iss_a, p.iss_low_a, p.iss_high_a, 1e-6, "uA",
+           fmt::format("regions M and H at Vswing {:.4g} V: I_LOW eq. 7.21 .. min(30 I_HIGH eq. 7.16, 3 mA)",
+                       at.vswing_v));
   p.bound_pct = fit.bound_pct;
   return p;
 }

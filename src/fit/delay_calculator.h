@@ -5,8 +5,8 @@
 // the fit's sweeps size theirs (book §7.3), with the fit's stated error bound (its worst unseen
 // error on and between the fitted swings). Only inside the fitted ranges: Vswing and CL within the
 // grid's axes (fit_axes), Iss within the grid's regions M and H at that swing (I_LOW eq. 7.21 up to
-// iss_top_a; region L, where the pair is at minimum width, is extrapolation; for the bipolar latch the
-// grid's Iss span).
+// iss_top_a; region L, where the pair is at minimum width, is extrapolation). SCL cells only: the
+// npn13G2 latch has its own calculator (fit/cml_latch_fit.h).
 #include <string>
 
 #include "cells/catalog.h"
@@ -18,7 +18,7 @@ namespace ebcml::fit {
 
 struct Prediction {
   GridPoint at;
-  double w_n_m = 0;                      // pair width the point sizes to (0 for the bipolar latch)
+  double w_n_m = 0;                      // pair width the point sizes to
   double iss_low_a = 0, iss_high_a = 0;  // the Iss range answered at this swing
   double tau_s = 0;
   double bound_pct = 0;                  // FitResult::bound_pct
@@ -27,8 +27,8 @@ struct Prediction {
 // The one evaluation: the calculator form of `fit` at a sized point.
 double calculator_tau_s(const FitResult& fit, const GridPoint& at, double w_n_m);
 
-// Vswing and CL against the grid's axes, before anything is run. Throws one line naming the netlist
-// and the range.
+// Vswing and CL against the grid's axes (and an SCL cell), before anything is run. Throws one line
+// naming the netlist and the range.
 void check_fitted_axes(const cells::Cell& cell, const GridPoint& at);
 
 // Checks the ranges, sizes the point and evaluates it.

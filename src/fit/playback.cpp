@@ -36,12 +36,12 @@ PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cel
   std::vector<std::pair<double, double>> lims;
   if (swings_in.empty()) {
     lims = fit.limits;
-  } else if (!cell.bipolar()) {
+  } else {
     for (auto& l : sizing::Sizer(eng, corner, cell).limits(swings, fit.av)) lims.push_back({l.i_low_a, l.i_high_a});
   }
   std::vector<GridPoint> g;
   for (size_t s = 0; s < swings.size(); ++s) {
-    double lo = cell.bipolar() ? 0.1e-3 : lims[s].first, hi = cell.bipolar() ? 2.5e-3 : lims[s].second;
+    const double lo = lims[s].first, hi = lims[s].second;
     for (double frac : {0.2, 0.45, 0.7, 0.9})
       for (double cl : cls) g.push_back({lo * std::pow(hi / lo, frac), swings[s], cl});
   }

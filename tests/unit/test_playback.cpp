@@ -81,7 +81,7 @@ TEST(Playback, PredictAgreesWithPlaybackAtItsPoint) {
     }
   };
   refused({p.at.iss_a, 0.8, 35e-15}, "outside the fitted range 0.5..0.7 V");
-  refused({p.at.iss_a, 0.65, 250e-15}, "outside the fitted range 0..200 fF");
+  refused({p.at.iss_a, 0.65, 150e-15}, "outside the fitted range 0..120 fF");
   refused({p.at.iss_a * 1e3, 0.65, 35e-15}, "regions M and H at Vswing 0.65 V");
   refused({p.at.iss_a * 1e-3, 0.65, 35e-15}, "regions M and H at Vswing 0.65 V");
 }
