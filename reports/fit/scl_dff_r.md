@@ -1,9 +1,9 @@
-# Delay fit: scl_dff_r at tt_1p20V_25C
+# Delay fit: scl_dff_r CK->Q at tt_1p20V_25C
 
 Written by `ebcml fit scl_dff_r --corner tt_1p20V_25C`. Every number below is an ngspice measurement or a fit to them.
-tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges (CK -> Q). Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares on the relative error (normalised columns) to alternate region-M points; tested on the other M points and on all of L and H. Bound: worst unseen-M error <= 5 %.
+tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges (CK -> Q). Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares on the relative error (normalised columns) to alternate region-M points; tested on the other M points and on all of L and H. Bound: worst unseen-M error <= 5 %. Between swings: unseen points at the swings halfway between the fitted ones (two Iss in that swing's region M, one in H, loads 10 and 60 fF), where a per-swing form interpolates linearly in Vswing. The calculator (`ebcml predict`) answers from I_LOW to the top of the H grid; its stated bound is its worst over unseen M, H and between swings: 1.13 %.
 
-Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40 fF; Iss per swing: 2 in L, 8 in M, 3 in H (156 points, 0 s wall incl. sizing, cache by deck hash).
+Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 in M, 3 in H (195 points, 0 s wall incl. sizing, cache by deck hash).
 
 | Vswing (V) | I_LOW (uA), eq. 7.21 | I_HIGH (uA), eq. 7.16 |
 | ---------- | -------------------- | --------------------- |
@@ -13,29 +13,29 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40 fF; Iss per swing: 2 in L, 8 in M,
 
 ## Forms and errors (%, |model - ngspice| / ngspice)
 
-| form                            | coefficients                                                                                                                                                                         | fit M (n, worst) | unseen M (n, worst, median) | L (n, worst) | H (n, worst) | meets 5 % |
-| ------------------------------- | ------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------ | ---------------- | --------------------------- | ------------ | ------------ | --------- |
-| eq7.2                           | a = 234.8 ps*V, b = 0.03531 fF*mA/V, c = 3.432 fF                                                                                                                                    | 48, 27.79        | 36, 27.93, 9.83             | 36, 87.6     | 36, 39.8     | no        |
-| eq7.2-per-swing                 | 0.5 V: a = 307.6 ps*V, b = 0.008046 fF*mA/V, c = 6.499 fF; 0.6 V: a = 234.8 ps*V, b = -0.03663 fF*mA/V, c = 8.755 fF; 0.7 V: a = 183.9 ps*V, b = -0.1095 fF*mA/V, c = 9.748 fF       | 48, 5.10         | 36, 9.79, 2.77              | 36, 264.6    | 36, 11.4     | no        |
-| eq7.2-wn                        | k = 7.901 fF/um, b = 0.05023 fF*mA/V, c = -0.2824 fF                                                                                                                                 | 48, 1.00         | 36, 0.85, 0.26              | 36, 7.4      | 36, 1.5      | yes       |
-| eq7.2-wn-per-swing (calculator) | 0.5 V: k = 7.911 fF/um, b = 0.05011 fF*mA/V, c = -0.3145 fF; 0.6 V: k = 7.899 fF/um, b = 0.05359 fF*mA/V, c = -0.5672 fF; 0.7 V: k = 7.958 fF/um, b = 0.06295 fF*mA/V, c = -0.828 fF | 48, 0.49         | 36, 1.11, 0.21              | 36, 28.7     | 36, 0.9      | yes       |
+| form                            | coefficients                                                                                                                                                                        | fit M (n, worst) | unseen M (n, worst, median) | L (n, worst) | H (n, worst) | between swings (n, worst) | meets 5 % |
+| ------------------------------- | ----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- | ---------------- | --------------------------- | ------------ | ------------ | ------------------------- | --------- |
+| eq7.2                           | a = 234.4 ps*V, b = 0.03444 fF*mA/V, c = 3.516 fF                                                                                                                                   | 60, 27.60        | 45, 27.94, 8.16             | 45, 87.6     | 45, 39.6     | 12, 22.28                 | no        |
+| eq7.2-per-swing                 | 0.5 V: a = 307.1 ps*V, b = 0.007236 fF*mA/V, c = 6.597 fF; 0.6 V: a = 234.3 ps*V, b = -0.03788 fF*mA/V, c = 8.866 fF; 0.7 V: a = 183.5 ps*V, b = -0.1113 fF*mA/V, c = 9.839 fF      | 60, 5.22         | 45, 10.03, 2.25             | 45, 267.7    | 45, 11.2     | 12, 9.81                  | no        |
+| eq7.2-wn                        | k = 7.901 fF/um, b = 0.0503 fF*mA/V, c = -0.2906 fF                                                                                                                                 | 60, 1.05         | 45, 0.83, 0.26              | 45, 7.5      | 45, 1.5      | 12, 0.77                  | yes       |
+| eq7.2-wn-per-swing (calculator) | 0.5 V: k = 7.912 fF/um, b = 0.05022 fF*mA/V, c = -0.3276 fF; 0.6 V: k = 7.898 fF/um, b = 0.05362 fF*mA/V, c = -0.571 fF; 0.7 V: k = 7.955 fF/um, b = 0.06293 fF*mA/V, c = -0.825 fF | 60, 0.64         | 45, 1.13, 0.24              | 45, 28.6     | 45, 0.9      | 12, 0.54                  | yes       |
 
 ## Derived from eq. (7.2) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 137 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 27.53 uA; target 3 tau_min = 411 ps -> Iss (7.7) = 13.09 uA.
+tau_min = 0.35 a/Vsw (7.3) = 136.7 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 27.73 uA; target 3 tau_min = 410 ps -> Iss (7.7) = 13.17 uA.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
-| Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 27.53    | 274                 | 266          | +3.01     |
-| Iss for target 3 tau_min (7.7)              | 13.09    | 411                 | 388.9        | +5.68     |
+| Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 27.73    | 273.3               | 265.2        | +3.05     |
+| Iss for target 3 tau_min (7.7)              | 13.17    | 410                 | 387.3        | +5.84     |
 
 ## Error histograms, regions L and H (%)
 
-eq7.2-wn-per-swing in region L (36 points):
+eq7.2-wn-per-swing in region L (45 points):
 ```
-[0, 2) %       2 ##
-[2, 4) %       7 #######
-[4, 6) %       8 ########
+[0, 2) %       5 #####
+[2, 4) %      11 ###########
+[4, 6) %      10 ##########
 [6, 8) %       6 ######
 [8, 10) %      5 #####
 [10, 12) %     2 ##
@@ -49,16 +49,16 @@ eq7.2-wn-per-swing in region L (36 points):
 [26, 28) %     0 
 [28, 30) %     1 #
 ```
-eq7.2-wn-per-swing in region H (36 points):
+eq7.2-wn-per-swing in region H (45 points):
 ```
-[-1, 0) %    36 ####################################
+[-1, 0) %    45 #############################################
 ```
-eq7.2 in region L (36 points):
+eq7.2 in region L (45 points):
 ```
-[-20, -10) %     7 #######
-[-10, 0) %      13 #############
-[0, 10) %        7 #######
-[10, 20) %       5 #####
+[-20, -10) %     9 #########
+[-10, 0) %      15 ###############
+[0, 10) %       13 #############
+[10, 20) %       4 ####
 [20, 30) %       2 ##
 [30, 40) %       0 
 [40, 50) %       1 #
@@ -67,11 +67,11 @@ eq7.2 in region L (36 points):
 [70, 80) %       0 
 [80, 90) %       1 #
 ```
-eq7.2 in region H (36 points):
+eq7.2 in region H (45 points):
 ```
-[-22, -20) %     3 ###
+[-22, -20) %     4 ####
 [-20, -18) %     5 #####
-[-18, -16) %     4 ####
+[-18, -16) %     6 ######
 [-16, -14) %     0 
 [-14, -12) %     0 
 [-12, -10) %     0 
@@ -82,10 +82,10 @@ eq7.2 in region H (36 points):
 [-2, 0) %        0 
 [0, 2) %         0 
 [2, 4) %         0 
-[4, 6) %         4 ####
-[6, 8) %         0 
-[8, 10) %        4 ####
-[10, 12) %       4 ####
+[4, 6) %         5 #####
+[6, 8) %         2 ##
+[8, 10) %        3 ###
+[10, 12) %       5 #####
 [12, 14) %       0 
 [14, 16) %       0 
 [16, 18) %       0 
@@ -93,11 +93,11 @@ eq7.2 in region H (36 points):
 [20, 22) %       0 
 [22, 24) %       0 
 [24, 26) %       0 
-[26, 28) %       0 
-[28, 30) %       0 
+[26, 28) %       1 #
+[28, 30) %       1 #
 [30, 32) %       2 ##
 [32, 34) %       2 ##
-[34, 36) %       2 ##
+[34, 36) %       3 ###
 [36, 38) %       2 ##
 [38, 40) %       4 ####
 ```

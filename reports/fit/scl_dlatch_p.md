@@ -1,9 +1,9 @@
-# Delay fit: scl_dlatch_p at tt_1p20V_25C
+# Delay fit: scl_dlatch_p CK->Q at tt_1p20V_25C
 
 Written by `ebcml fit scl_dlatch_p --corner tt_1p20V_25C`. Every number below is an ngspice measurement or a fit to them.
-tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges (CK -> Q). Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares on the relative error (normalised columns) to alternate region-M points; tested on the other M points and on all of L and H. Bound: worst unseen-M error <= 5 %.
+tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges (CK -> Q). Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares on the relative error (normalised columns) to alternate region-M points; tested on the other M points and on all of L and H. Bound: worst unseen-M error <= 5 %. Between swings: unseen points at the swings halfway between the fitted ones (two Iss in that swing's region M, one in H, loads 10 and 60 fF), where a per-swing form interpolates linearly in Vswing. The calculator (`ebcml predict`) answers from I_LOW to the top of the H grid; its stated bound is its worst over unseen M, H and between swings: 2.80 %.
 
-Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40 fF; Iss per swing: 2 in L, 8 in M, 3 in H (156 points, 0 s wall incl. sizing, cache by deck hash).
+Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 in M, 3 in H (195 points, 0 s wall incl. sizing, cache by deck hash).
 
 | Vswing (V) | I_LOW (uA), eq. 7.21 | I_HIGH (uA), eq. 7.16 |
 | ---------- | -------------------- | --------------------- |
@@ -13,45 +13,45 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40 fF; Iss per swing: 2 in L, 8 in M,
 
 ## Forms and errors (%, |model - ngspice| / ngspice)
 
-| form                  | coefficients                                                                                                                                                                          | fit M (n, worst) | unseen M (n, worst, median) | L (n, worst) | H (n, worst) | meets 5 % |
-| --------------------- | ------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- | ---------------- | --------------------------- | ------------ | ------------ | --------- |
-| eq7.2                 | a = 412.2 ps*V, b = 0.02204 fF*mA/V, c = -3.022 fF                                                                                                                                    | 48, 17.32        | 40, 13.55, 3.22             | 32, 307.2    | 36, 80.7     | no        |
-| eq7.2-per-swing       | 0.5 V: a = 378.7 ps*V, b = -0.001994 fF*mA/V, c = 1.627 fF; 0.6 V: a = 354.7 ps*V, b = -0.001356 fF*mA/V, c = 0.5702 fF; 0.7 V: a = 333.8 ps*V, b = -0.001644 fF*mA/V, c = 0.05445 fF | 48, 2.55         | 40, 3.85, 0.58              | 32, 96.3     | 36, 46.9     | yes       |
-| eq7.2-wn (calculator) | k = 7.39 fF/um, b = 0.006482 fF*mA/V, c = -0.1418 fF                                                                                                                                  | 48, 2.76         | 40, 2.80, 0.68              | 32, 50.7     | 36, 2.1      | yes       |
-| eq7.2-wn-per-swing    | 0.5 V: k = 7.296 fF/um, b = 0.002032 fF*mA/V, c = 0.6627 fF; 0.6 V: k = 7.225 fF/um, b = 0.003851 fF*mA/V, c = 0.2956 fF; 0.7 V: k = 7.04 fF/um, b = 0.002895 fF*mA/V, c = 0.4053 fF  | 48, 0.71         | 40, 1.10, 0.37              | 32, 25.1     | 36, 5.3      | yes       |
+| form                  | coefficients                                                                                                                                                                          | fit M (n, worst) | unseen M (n, worst, median) | L (n, worst) | H (n, worst) | between swings (n, worst) | meets 5 % |
+| --------------------- | ------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- | ---------------- | --------------------------- | ------------ | ------------ | ------------------------- | --------- |
+| eq7.2                 | a = 412.2 ps*V, b = 0.02206 fF*mA/V, c = -3.025 fF                                                                                                                                    | 60, 17.34        | 50, 13.57, 2.34             | 40, 307.4    | 45, 80.7     | 12, 40.60                 | no        |
+| eq7.2-per-swing       | 0.5 V: a = 378.6 ps*V, b = -0.002018 fF*mA/V, c = 1.631 fF; 0.6 V: a = 354.8 ps*V, b = -0.001306 fF*mA/V, c = 0.5609 fF; 0.7 V: a = 333.9 ps*V, b = -0.001589 fF*mA/V, c = 0.04622 fF | 60, 2.57         | 50, 3.84, 0.57              | 40, 96.8     | 45, 46.9     | 12, 20.40                 | yes       |
+| eq7.2-wn (calculator) | k = 7.392 fF/um, b = 0.006504 fF*mA/V, c = -0.1471 fF                                                                                                                                 | 60, 2.75         | 50, 2.80, 0.67              | 40, 51.1     | 45, 2.1      | 12, 1.25                  | yes       |
+| eq7.2-wn-per-swing    | 0.5 V: k = 7.295 fF/um, b = 0.001999 fF*mA/V, c = 0.6679 fF; 0.6 V: k = 7.229 fF/um, b = 0.003935 fF*mA/V, c = 0.2811 fF; 0.7 V: k = 7.041 fF/um, b = 0.002947 fF*mA/V, c = 0.3975 fF | 60, 1.22         | 50, 1.17, 0.38              | 40, 25.6     | 45, 5.3      | 12, 2.92                  | yes       |
 
 ## Derived from eq. (7.2) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 206.9 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 10.65 uA; target 3 tau_min = 620.7 ps -> Iss (7.7) = 5.286 uA.
+tau_min = 0.35 a/Vsw (7.3) = 207 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 10.64 uA; target 3 tau_min = 620.9 ps -> Iss (7.7) = 5.282 uA.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
-| Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 10.65    | 413.8               | 410.8        | +0.72     |
-| Iss for target 3 tau_min (7.7)              | 5.286    | 620.7               | 624.9        | -0.67     |
+| Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 10.64    | 413.9               | 411          | +0.71     |
+| Iss for target 3 tau_min (7.7)              | 5.282    | 620.9               | 625.6        | -0.75     |
 
 ## Error histograms, regions L and H (%)
 
-eq7.2-wn in region L (32 points):
+eq7.2-wn in region L (40 points):
 ```
-[0, 10) %     18 ##################
+[0, 10) %     26 ##########################
 [10, 20) %     7 #######
 [20, 30) %     2 ##
 [30, 40) %     3 ###
 [40, 50) %     0 
 [50, 60) %     2 ##
 ```
-eq7.2-wn in region H (36 points):
+eq7.2-wn in region H (45 points):
 ```
-[-3, -2) %     4 ####
-[-2, -1) %    12 ############
-[-1, 0) %     11 ###########
-[0, 1) %       7 #######
+[-3, -2) %     5 #####
+[-2, -1) %    13 #############
+[-1, 0) %     17 #################
+[0, 1) %       8 ########
 [1, 2) %       2 ##
 ```
-eq7.2 in region L (32 points):
+eq7.2 in region L (40 points):
 ```
-[0, 10) %        3 ###
-[10, 20) %       5 #####
+[0, 10) %       10 ##########
+[10, 20) %       6 ######
 [20, 30) %       4 ####
 [30, 40) %       3 ###
 [40, 50) %       2 ##
@@ -82,15 +82,15 @@ eq7.2 in region L (32 points):
 [290, 300) %     0 
 [300, 310) %     1 #
 ```
-eq7.2 in region H (36 points):
+eq7.2 in region H (45 points):
 ```
-[0, 10) %      6 ######
-[10, 20) %     9 #########
-[20, 30) %     6 ######
+[0, 10) %     10 ##########
+[10, 20) %    10 ##########
+[20, 30) %     8 ########
 [30, 40) %     4 ####
-[40, 50) %     1 #
+[40, 50) %     2 ##
 [50, 60) %     6 ######
-[60, 70) %     0 
+[60, 70) %     1 #
 [70, 80) %     3 ###
 [80, 90) %     1 #
 ```
