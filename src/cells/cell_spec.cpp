@@ -1,10 +1,10 @@
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 
 #include <fmt/format.h>
 
 #include "util/error.h"
 
-namespace ebcml::chr {
+namespace ebcml::cells {
 
 const PinSpec& CellSpec::pin(const std::string& n) const {
   for (auto& p : pins)
@@ -12,4 +12,4 @@ const PinSpec& CellSpec::pin(const std::string& n) const {
   throw Error(fmt::format("{}: cell {} has no pin {}", netlist, name, n));
 }
 
-}  // namespace ebcml::chr
+}  // namespace ebcml::cells

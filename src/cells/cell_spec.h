@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-namespace ebcml::chr {
+namespace ebcml::cells {
 
 struct LogicLevels {
   // Single-ended: low/high rails. Differential: each side swings between low and high, in
@@ -48,4 +48,4 @@ struct CellSpec {
   const PinSpec& pin(const std::string& n) const;
 };
 
-}  // namespace ebcml::chr
+}  // namespace ebcml::cells

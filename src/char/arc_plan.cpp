@@ -25,7 +25,7 @@ std::string when_of(const std::map<std::string, bool>& side, const std::vector<s
 
 }  // namespace
 
-std::vector<CombArc> plan_combinational(const CellSpec& c) {
+std::vector<CombArc> plan_combinational(const cells::CellSpec& c) {
   std::vector<CombArc> arcs;
   for (auto& out : c.pins) {
     if (out.input) continue;
@@ -34,7 +34,7 @@ std::vector<CombArc> plan_combinational(const CellSpec& c) {
       throw Error(fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, out.name));
     LogicFunction f(fit->second, c.name + "/" + out.name);
     for (auto& v : f.variables()) {
-      const PinSpec& p = c.pin(v);  // throws for a name that is no pin
+      const cells::PinSpec& p = c.pin(v);  // throws for a name that is no pin
       if (!p.input) throw Error(fmt::format("{}: cell {}: function of {} reads output {}", c.netlist, c.name, out.name, v));
     }
     const auto& vars = f.variables();

@@ -9,7 +9,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 
 namespace ebcml::chr {
 
@@ -20,7 +20,7 @@ struct CombArc {
   std::vector<std::map<std::string, bool>> states;  // side-input states simulated
 };
 
-std::vector<CombArc> plan_combinational(const CellSpec& c);
+std::vector<CombArc> plan_combinational(const cells::CellSpec& c);
 
 std::string sense_name(int sense);  // positive_unate / negative_unate
 

@@ -6,19 +6,19 @@
 
 namespace ebcml::chr {
 
-LogicLevels pin_levels(const cells::Cell& cell, const std::string& pin, double vsup_v, double vswing_v) {
+cells::LogicLevels pin_levels(const cells::Cell& cell, const std::string& pin, double vsup_v, double vswing_v) {
   auto it = cell.input_levels.find(pin);
   const double shift = (it != cell.input_levels.end() && it->second == "lower") ? cell.family.level_shift_v : 0.0;
   // Each side of a pair moves by Vswing/2 (eq. 2.43: Vswing is the differential swing).
   return {vsup_v - shift - vswing_v / 2, vsup_v - shift};
 }
 
-CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, const sizing::SizedPoint& bias) {
+cells::CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, const sizing::SizedPoint& bias) {
   const double vsup = cell.bipolar() ? corner.vcc_v : corner.vdd_v;
   if (!(bias.vswing_v > 0))
     throw Error(fmt::format("{}: cell {} at {}: no measured swing from the bias run", cell.netlist, cell.name,
                             corner.name));
-  CellSpec c;
+  cells::CellSpec c;
   c.name = cell.name;
   c.subckt = cell.subckt;
   c.netlist = cell.netlist;
@@ -38,7 +38,7 @@ CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, c
   c.out_levels = pin_levels(cell, "", vsup, bias.vswing_v);
   c.in_levels = c.out_levels;
   for (auto& in : cell.inputs) {
-    PinSpec p;
+    cells::PinSpec p;
     p.name = in;
     p.input = true;
     p.clock = !cell.sequential.empty() && in == cell.clock;
@@ -49,7 +49,7 @@ CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, c
     c.pins.push_back(p);
   }
   for (auto& [out, function] : cell.outputs) {
-    PinSpec p;
+    cells::PinSpec p;
     p.name = out;
     p.input = false;
     p.differential = true;

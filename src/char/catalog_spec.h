@@ -8,7 +8,7 @@
 #include <string>
 
 #include "cells/catalog.h"
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "kit/corner.h"
 #include "sizing/sizer.h"
 
@@ -16,9 +16,9 @@ namespace ebcml::chr {
 
 // `bias`: Sizer::library_bias() of this cell at `corner` (the measured swing sets the logic levels, the
 // solved vbn / vbs the bias ports). VBP of cml_latch_p is VCC - 1.2 V (cells/cml_latch_p.sp).
-CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, const sizing::SizedPoint& bias);
+cells::CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, const sizing::SizedPoint& bias);
 
 // The levels of input `pin` (upper or lower) for a differential swing `vswing_v` at supply `vsup_v`.
-LogicLevels pin_levels(const cells::Cell& cell, const std::string& pin, double vsup_v, double vswing_v);
+cells::LogicLevels pin_levels(const cells::Cell& cell, const std::string& pin, double vsup_v, double vswing_v);
 
 }  // namespace ebcml::chr

@@ -22,7 +22,7 @@ namespace {
 // Other inputs' values while `pin` is probed for its capacitance: a sensitising state of one of
 // its arcs when there is one (the output then switches and its Miller charge is included), else
 // all other inputs at 0 with an active-low reset held inactive and a clock at its first level.
-std::map<std::string, bool> cap_state(const CellSpec& c, const std::string& pin, const std::vector<CombArc>& arcs) {
+std::map<std::string, bool> cap_state(const cells::CellSpec& c, const std::string& pin, const std::vector<CombArc>& arcs) {
   for (auto& a : arcs)
     if (a.related == pin) return a.states.front();
   std::map<std::string, bool> s;
@@ -41,7 +41,7 @@ liberty::Pin& pin_of(liberty::Cell& cell, const std::string& name) {
 
 }  // namespace
 
-CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions& o) {
+CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const CharOptions& o) {
   check_ports(c);
   if (o.transitions_s.empty() || o.loads_f.empty())
     throw Error(fmt::format("{}: cell {}: empty delay grid", c.netlist, c.name));

@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "char/constraint.h"
 #include "liberty/model.h"
@@ -25,6 +25,6 @@ struct CellResult {
   std::vector<std::pair<std::string, double>> job_wall_s;
 };
 
-CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions& o);
+CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const CharOptions& o);
 
 }  // namespace ebcml::chr

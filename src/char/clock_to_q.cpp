@@ -21,7 +21,7 @@ std::string tag_safe(const std::string& s) {
 
 }  // namespace
 
-std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const CellSpec& c, const CharOptions& o) {
+std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const cells::CellSpec& c, const CharOptions& o) {
   std::map<std::string, liberty::TimingArc> arcs;
   for (auto& p : c.pins) {
     if (p.input) continue;
@@ -40,7 +40,7 @@ std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const CellSpec& c, con
   return arcs;
 }
 
-void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOptions& o, size_t row,
+void measure_clock_to_q_row(spice::Engine& eng, const cells::CellSpec& c, const CharOptions& o, size_t row,
                             std::map<std::string, liberty::TimingArc>& arcs) {
   const bool latch = clock_polarity(c).l0;
   deck::Vars v = seq_deck_vars(c, o, latch ? "enable to output" : "clock to output");
@@ -109,7 +109,7 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
     const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, j, spice::point_label(spec, j));
     if (!p.ok) throw Error(p.error);
     for (auto& out : outs) {
-      const PinSpec& op = c.pin(out);
+      const cells::PinSpec& op = c.pin(out);
       const double nominal = (c.out_levels.high_v - c.out_levels.low_v) * (op.differential ? 2.0 : 1.0);
       const bool follows = output_follows_state(c, out);
       auto& arc = arcs.at(out);

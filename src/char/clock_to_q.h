@@ -6,7 +6,7 @@
 #include <map>
 #include <string>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "liberty/model.h"
 #include "spice/engine.h"
@@ -16,8 +16,8 @@ namespace ebcml::chr {
 // Output pin -> arc (related_pin = clock, timing_type rising_edge, non_unate) with zeroed tables
 // on the grid; measure_clock_to_q_row fills row `row` (one clock transition, every load) in one
 // sweep session. Rows are independent jobs; each writes only its own row.
-std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const CellSpec& c, const CharOptions& o);
-void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOptions& o, size_t row,
+std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const cells::CellSpec& c, const CharOptions& o);
+void measure_clock_to_q_row(spice::Engine& eng, const cells::CellSpec& c, const CharOptions& o, size_t row,
                             std::map<std::string, liberty::TimingArc>& arcs);
 
 }  // namespace ebcml::chr

@@ -15,7 +15,7 @@ namespace ebcml::chr {
 
 namespace {
 
-const PinSpec* first_output(const CellSpec& c) {
+const cells::PinSpec* first_output(const cells::CellSpec& c) {
   for (auto& p : c.pins)
     if (!p.input) return &p;
   throw Error(fmt::format("{}: cell {} has no output", c.netlist, c.name));
@@ -25,7 +25,7 @@ const char* check_name(Check c) { return c == Check::Setup ? "setup" : "hold"; }
 
 }  // namespace
 
-std::string timing_type_of(const CellSpec& c, Check check) {
+std::string timing_type_of(const cells::CellSpec& c, Check check) {
   // A flip-flop is checked against its rising capture edge; a latch transparent at 1 against its
   // falling (closing) edge.
   const bool latch = clock_polarity(c).l0;
@@ -40,7 +40,7 @@ std::vector<ConstraintJob> constraint_jobs(const CharOptions& o) {
   return jobs;
 }
 
-spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, const CharOptions& o,
+spice::SweepSpec constraint_spec(const cells::CellSpec& c, const ConstraintJob& job, const CharOptions& o,
                                  const std::string& body_path) {
   const bool latch = clock_polarity(c).l0;
   const std::string kind =
@@ -61,7 +61,7 @@ spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, co
   v["data_trigger"] = latch ? "1" : "0";
   v["res_ps"] = format_double(o.resolution_s * 1e12);
   v["pushout"] = format_double(o.pushout);
-  const PinSpec* q = first_output(c);
+  const cells::PinSpec* q = first_output(c);
   v["q_p"] = q->node_p;
   v["q_n"] = q->differential ? q->node_n : "ebc_ref_" + q->name;
 
@@ -98,19 +98,19 @@ spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, co
   return spec;
 }
 
-std::string constraint_body(const CellSpec& c, const ConstraintJob& job) {
+std::string constraint_body(const cells::CellSpec& c, const ConstraintJob& job) {
   const bool latch_hold = clock_polarity(c).l0 && job.check == Check::Hold;
   return deck::decks_dir() + (latch_hold ? "/constraint_latch_hold.control" : "/constraint.control");
 }
 
-ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const ConstraintJob& job,
+ConstraintColumn measure_constraint(spice::Engine& eng, const cells::CellSpec& c, const ConstraintJob& job,
                                     const CharOptions& o) {
   auto spec = constraint_spec(c, job, o, constraint_body(c, job));
   const bool latch_hold = clock_polarity(c).l0 && job.check == Check::Hold;
   const std::string tpl = deck::decks_dir() + "/constraint.sp";
   const bool r = job.data_rise;
   const bool db = !r, dc = r;  // as in constraint_spec
-  const PinSpec* q = first_output(c);
+  const cells::PinSpec* q = first_output(c);
   std::vector<double> fail_ps;
   for (auto& col : spec.columns)
     if (col.name == "fail_ps") fail_ps = col.values;
@@ -165,7 +165,7 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const
   return col;
 }
 
-std::vector<ConstraintTable> assemble_constraints(const CellSpec& c, const std::vector<ConstraintColumn>& cols,
+std::vector<ConstraintTable> assemble_constraints(const cells::CellSpec& c, const std::vector<ConstraintColumn>& cols,
                                                   const CharOptions& o) {
   std::vector<ConstraintTable> out;
   if (cols.empty()) return out;

@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "liberty/model.h"
 #include "spice/engine.h"
@@ -49,21 +49,21 @@ struct ConstraintColumn {
 // `body_path` rendered with the same variables (tests probe single offsets with their own body).
 // Columns: the time layout (altered), pass_ps / fail_ps (the far passing and failing offsets) and
 // tbefore (when the old output level is read).
-spice::SweepSpec constraint_spec(const CellSpec& c, const ConstraintJob& job, const CharOptions& o,
+spice::SweepSpec constraint_spec(const cells::CellSpec& c, const ConstraintJob& job, const CharOptions& o,
                                  const std::string& body_path);
 
 // The control body measure_constraint runs: decks/constraint.control, or for the hold of a latch
 // decks/constraint_latch_hold.control (a latch's output does not switch at its closing edge: pass-fail
 // = the held level survives, and the 10 % criterion bounds what a late data edge adds to its disturbance).
-std::string constraint_body(const CellSpec& c, const ConstraintJob& job);
+std::string constraint_body(const cells::CellSpec& c, const ConstraintJob& job);
 
-ConstraintColumn measure_constraint(spice::Engine& eng, const CellSpec& c, const ConstraintJob& job,
+ConstraintColumn measure_constraint(spice::Engine& eng, const cells::CellSpec& c, const ConstraintJob& job,
                                     const CharOptions& o);
 
 // Gathers the columns into tables (one per check x data edge).
-std::vector<ConstraintTable> assemble_constraints(const CellSpec& c, const std::vector<ConstraintColumn>& cols,
+std::vector<ConstraintTable> assemble_constraints(const cells::CellSpec& c, const std::vector<ConstraintColumn>& cols,
                                                   const CharOptions& o);
 
-std::string timing_type_of(const CellSpec& c, Check check);
+std::string timing_type_of(const cells::CellSpec& c, Check check);
 
 }  // namespace ebcml::chr

@@ -24,10 +24,10 @@ std::vector<std::string> subckt_ports(const std::string& spice_path, const std::
   throw Error(fmt::format("{}: no .subckt {}", spice_path, subckt));
 }
 
-CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile& lib, const std::string& cell,
+cells::CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile& lib, const std::string& cell,
                        double vdd_v) {
   const liberty::Group& g = lib.cell(cell);
-  CellSpec c;
+  cells::CellSpec c;
   c.name = cell;
   c.subckt = cell;
   c.netlist = spice_path;
@@ -37,7 +37,7 @@ CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile
   c.out_levels = {0.0, vdd_v};
   for (auto* p : g.children("pin")) {
     if (p->args.empty()) continue;
-    PinSpec ps;
+    cells::PinSpec ps;
     ps.name = p->args[0];
     ps.node_p = ps.name;
     std::string dir = p->attr("direction").value_or("");

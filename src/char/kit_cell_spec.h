@@ -4,12 +4,12 @@
 // logic, not its numbers), supplies at the corner's VDD. Single-ended pins, rails as logic levels.
 #include <string>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "liberty/reader.h"
 
 namespace ebcml::chr {
 
-CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile& lib, const std::string& cell,
+cells::CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile& lib, const std::string& cell,
                        double vdd_v);
 
 // The .subckt port list of `subckt` in a SPICE file; throws Error naming the file when absent.

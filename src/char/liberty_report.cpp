@@ -158,7 +158,7 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
 std::string liberty_report(const std::vector<CornerRun>& runs, const std::vector<std::string>& libs,
                            const std::string& command_line) {
   std::string s = "# Liberty libraries of the cell set\n\n";
-  s += fmt::format("Written by `{}` (src/cli/cmd_liberty.cpp, src/char/liberty_run.cpp). Every table value is an "
+  s += fmt::format("Written by `{}` (src/study/liberty_libraries.cpp, src/char/liberty_run.cpp). Every table value is an "
                    "ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by "
                    "Sizer::library_bias (netlist sizes, tail bias solved for Iss, or for the swing on PMOS loads). Conventions, grids and criteria are in each library's "
                    "header.\n\n",

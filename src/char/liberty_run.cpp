@@ -60,7 +60,7 @@ std::string list(const std::vector<double>& v, double scale) {
 
 // Half the time step on one latch's constraints at the middle of the constraint grid: the change is
 // the time-discretisation part of the constraint error (the bracket width is the other part).
-StepCheck step_check(spice::Engine& eng, const CellRun& cr, const CellSpec& spec, const CharOptions& base) {
+StepCheck step_check(spice::Engine& eng, const CellRun& cr, const cells::CellSpec& spec, const CharOptions& base) {
   StepCheck sc;
   sc.cell = cr.cell->name;
   CharOptions o = base;
@@ -177,7 +177,7 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
     if (!cr.error.empty()) continue;
     auto tc = std::chrono::steady_clock::now();
     try {
-      CellSpec spec = catalog_cell_spec(*cr.cell, corner, cr.bias);
+      cells::CellSpec spec = catalog_cell_spec(*cr.cell, corner, cr.bias);
       cr.result = characterize(eng, spec, cell_options(*cr.cell, cr.bias, o));
     } catch (const Error& e) {
       if (!o.keep_going) throw;

@@ -21,7 +21,7 @@ double median(std::vector<double> v) {
 
 }  // namespace
 
-PinCap measure_pin_cap(spice::Engine& eng, const CellSpec& c, const std::string& pin,
+PinCap measure_pin_cap(spice::Engine& eng, const cells::CellSpec& c, const std::string& pin,
                        const std::map<std::string, bool>& side, const CharOptions& o) {
   std::string output;
   for (auto& p : c.pins)

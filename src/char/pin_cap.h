@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "spice/engine.h"
 
@@ -23,7 +23,7 @@ struct PinCap {
 };
 
 // `side`: the other inputs' logic values (a sensitising state where there is one).
-PinCap measure_pin_cap(spice::Engine& eng, const CellSpec& c, const std::string& pin,
+PinCap measure_pin_cap(spice::Engine& eng, const cells::CellSpec& c, const std::string& pin,
                        const std::map<std::string, bool>& side, const CharOptions& o);
 
 }  // namespace ebcml::chr

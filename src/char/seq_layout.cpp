@@ -35,13 +35,13 @@ SeqLayout seq_layout(double tck, double tdat, double cl, bool slow_return, const
   return l;
 }
 
-ClockPolarity clock_polarity(const CellSpec& c) {
+ClockPolarity clock_polarity(const cells::CellSpec& c) {
   if (c.sequential == "ff") return {false};
   if (c.sequential == "latch") return {true};
   throw Error(fmt::format("{}: cell {}: sequential kind '{}' is neither ff nor latch", c.netlist, c.name, c.sequential));
 }
 
-deck::Vars seq_deck_vars(const CellSpec& c, const CharOptions& o, const std::string& kind) {
+deck::Vars seq_deck_vars(const cells::CellSpec& c, const CharOptions& o, const std::string& kind) {
   check_ports(c);
   if (c.clock_pin.empty() || c.data_pin.empty())
     throw Error(fmt::format("{}: cell {}: sequential cell without clock or data pin", c.netlist, c.name));
@@ -82,7 +82,7 @@ deck::Vars seq_deck_vars(const CellSpec& c, const CharOptions& o, const std::str
   return v;
 }
 
-bool output_follows_state(const CellSpec& c, const std::string& pin) {
+bool output_follows_state(const cells::CellSpec& c, const std::string& pin) {
   auto it = c.functions.find(pin);
   if (it == c.functions.end()) throw Error(fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, pin));
   LogicFunction f(it->second, c.name + "/" + pin);

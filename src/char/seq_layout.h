@@ -5,7 +5,7 @@
 // bracket fits between the first capture and the end of the run.
 #include <string>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "deck/render.h"
 
@@ -29,13 +29,13 @@ SeqLayout seq_layout(double tck, double tdat, double cl, bool slow_return, const
 struct ClockPolarity {
   bool l0 = false;  // the clock's logic value before the first capture edge
 };
-ClockPolarity clock_polarity(const CellSpec& c);
+ClockPolarity clock_polarity(const cells::CellSpec& c);
 
 // Deck variables of constraint.sp for this cell (nodes, levels, supplies, statics, loads).
-deck::Vars seq_deck_vars(const CellSpec& c, const CharOptions& o, const std::string& kind);
+deck::Vars seq_deck_vars(const cells::CellSpec& c, const CharOptions& o, const std::string& kind);
 
 // 1 when output `pin` of a sequential cell carries the stored state, 0 when its complement
 // (functions IQ / IQN, or any expression of them).
-bool output_follows_state(const CellSpec& c, const std::string& pin);
+bool output_follows_state(const cells::CellSpec& c, const std::string& pin);
 
 }  // namespace ebcml::chr

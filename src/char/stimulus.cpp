@@ -11,9 +11,9 @@ namespace ebcml::chr {
 
 namespace {
 
-double mid(const LogicLevels& l) { return 0.5 * (l.low_v + l.high_v); }
+double mid(const cells::LogicLevels& l) { return 0.5 * (l.low_v + l.high_v); }
 
-PinNodes nodes_of(const PinSpec& p, const LogicLevels& l) {
+PinNodes nodes_of(const cells::PinSpec& p, const cells::LogicLevels& l) {
   PinNodes n;
   n.p = p.node_p;
   n.differential = p.differential;
@@ -30,13 +30,13 @@ PinNodes nodes_of(const PinSpec& p, const LogicLevels& l) {
 
 }  // namespace
 
-std::string port_list(const CellSpec& c) {
+std::string port_list(const cells::CellSpec& c) {
   std::string s;
   for (auto& p : c.ports) s += (s.empty() ? "" : " ") + p;
   return s;
 }
 
-void check_ports(const CellSpec& c) {
+void check_ports(const cells::CellSpec& c) {
   std::set<std::string> known;
   for (auto& [k, v] : c.supplies_v) known.insert(k);
   for (auto& [k, v] : c.bias_v) known.insert(k);
@@ -57,17 +57,17 @@ void check_ports(const CellSpec& c) {
       throw Error(fmt::format("{}: cell {}: {} is not a port of subckt {}", c.netlist, c.name, k, c.subckt));
 }
 
-PinNodes input_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
-PinNodes output_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.out_levels)); }
+PinNodes input_nodes(const cells::CellSpec& c, const cells::PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
+PinNodes output_nodes(const cells::CellSpec& c, const cells::PinSpec& p) { return nodes_of(p, p.levels.value_or(c.out_levels)); }
 
-std::string supply_lines(const CellSpec& c) {
+std::string supply_lines(const cells::CellSpec& c) {
   std::string s;
   for (auto& [port, v] : c.supplies_v) s += fmt::format("V_{0} {0} 0 {1}\n", port, format_double(v));
   for (auto& [port, v] : c.bias_v) s += fmt::format("VB_{0} {0} 0 {1}\n", port, format_double(v));
   return s;
 }
 
-std::string static_lines(const CellSpec& c, const std::map<std::string, bool>& values) {
+std::string static_lines(const cells::CellSpec& c, const std::map<std::string, bool>& values) {
   std::string s;
   for (auto& [name, val] : values) {
     auto n = input_nodes(c, c.pin(name));
@@ -77,7 +77,7 @@ std::string static_lines(const CellSpec& c, const std::map<std::string, bool>& v
   return s;
 }
 
-std::string load_lines(const CellSpec& c, const std::string& param) {
+std::string load_lines(const cells::CellSpec& c, const std::string& param) {
   std::string s;
   for (auto& p : c.pins) {
     if (p.input) continue;
@@ -87,7 +87,7 @@ std::string load_lines(const CellSpec& c, const std::string& param) {
   return s;
 }
 
-std::string reference_lines(const CellSpec& c) {
+std::string reference_lines(const cells::CellSpec& c) {
   std::string s;
   for (auto& p : c.pins) {
     if (p.input || p.differential) continue;

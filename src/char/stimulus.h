@@ -7,7 +7,7 @@
 #include <map>
 #include <string>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 
 namespace ebcml::chr {
 
@@ -23,19 +23,19 @@ struct PinNodes {
 };
 
 // Nets carry the port names; every port of the subckt must be a supply, a bias or a pin node.
-std::string port_list(const CellSpec& c);
-void check_ports(const CellSpec& c);  // throws Error naming the netlist and the stray port
+std::string port_list(const cells::CellSpec& c);
+void check_ports(const cells::CellSpec& c);  // throws Error naming the netlist and the stray port
 
-PinNodes input_nodes(const CellSpec& c, const PinSpec& p);
-PinNodes output_nodes(const CellSpec& c, const PinSpec& p);
+PinNodes input_nodes(const cells::CellSpec& c, const cells::PinSpec& p);
+PinNodes output_nodes(const cells::CellSpec& c, const cells::PinSpec& p);
 
-std::string supply_lines(const CellSpec& c);
+std::string supply_lines(const cells::CellSpec& c);
 // DC sources holding the listed input pins at logic values.
-std::string static_lines(const CellSpec& c, const std::map<std::string, bool>& values);
+std::string static_lines(const cells::CellSpec& c, const std::map<std::string, bool>& values);
 // `param` (a .param name such as cl) on every side of every output pin.
-std::string load_lines(const CellSpec& c, const std::string& param);
+std::string load_lines(const cells::CellSpec& c, const std::string& param);
 // Sources holding the reference node of every single-ended output at mid-level.
-std::string reference_lines(const CellSpec& c);
+std::string reference_lines(const cells::CellSpec& c);
 
 // "A=1 B=0" for messages and deck comments; "none" when empty.
 std::string state_label(const std::map<std::string, bool>& values);

@@ -37,7 +37,7 @@ void keep_worst(liberty::Table& into, const liberty::Table& other) {
     for (size_t j = 0; j < into.values[i].size(); ++j) into.values[i][j] = std::max(into.values[i][j], other.values[i][j]);
 }
 
-spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, const std::string& output,
+spice::SweepSpec tran_arc_spec(const cells::CellSpec& c, const std::string& related, const std::string& output,
                                const std::map<std::string, bool>& side, const std::vector<double>& transitions_s,
                                const std::vector<double>& loads_f, const std::string& body_file,
                                const std::string& name_prefix, const CharOptions& o) {
@@ -45,7 +45,7 @@ spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, co
   for (auto& p : c.pins)
     if (p.input && p.name != related && !side.count(p.name))
       throw Error(fmt::format("{}: cell {}: input {} has no value while {} is driven", c.netlist, c.name, p.name, related));
-  const PinSpec& rp = c.pin(related);
+  const cells::PinSpec& rp = c.pin(related);
   auto in = input_nodes(c, rp);
   auto out = output_nodes(c, c.pin(output));
 
@@ -100,11 +100,11 @@ struct NotSettled : Error {
   using Error::Error;
 };
 
-ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::string& related,
+ArcMeasurement measure_once(spice::Engine& eng, const cells::CellSpec& c, const std::string& related,
                             const std::string& output, const std::map<std::string, bool>& side, int expected_sense,
                             const CharOptions& o) {
   const std::string tpl = deck::decks_dir() + "/tran_arc.sp";
-  const PinSpec& op = c.pin(output);
+  const cells::PinSpec& op = c.pin(output);
   auto spec = tran_arc_spec(c, related, output, side, o.transitions_s, o.loads_f, "tran_arc.control", "tran_arc", o);
   spec.outputs = {"ebc_d1", "ebc_s1", "ebc_d2", "ebc_s2", "ebc_o0", "ebc_o1a", "ebc_o1", "ebc_o2a", "ebc_o2"};
   auto res = sweep_with_step_retry(eng, spec);
@@ -152,7 +152,7 @@ ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::st
 
 }  // namespace
 
-ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std::string& related,
+ArcMeasurement measure_tran_arc(spice::Engine& eng, const cells::CellSpec& c, const std::string& related,
                                 const std::string& output, const std::map<std::string, bool>& side,
                                 int expected_sense, const CharOptions& o) {
   // A latch's idle pair shares its tail node with a switch that is off; that node recharges on a

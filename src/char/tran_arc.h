@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "liberty/model.h"
 #include "spice/engine.h"
@@ -20,13 +20,13 @@ struct ArcMeasurement {
 
 // `expected_sense` (+1/-1) comes from the function; a measured edge direction that contradicts it
 // is an error naming the deck. Throws Error naming the deck and point for any failed point.
-ArcMeasurement measure_tran_arc(spice::Engine& eng, const CellSpec& c, const std::string& related,
+ArcMeasurement measure_tran_arc(spice::Engine& eng, const cells::CellSpec& c, const std::string& related,
                                 const std::string& output, const std::map<std::string, bool>& side,
                                 int expected_sense, const CharOptions& o);
 
 // The sweep over transitions x loads on decks/tran_arc.sp with the given control body (a file under
 // decks/), without outputs; the caller names the outputs it reads.
-spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, const std::string& output,
+spice::SweepSpec tran_arc_spec(const cells::CellSpec& c, const std::string& related, const std::string& output,
                                const std::map<std::string, bool>& side, const std::vector<double>& transitions_s,
                                const std::vector<double>& loads_f, const std::string& body_file,
                                const std::string& name_prefix, const CharOptions& o);

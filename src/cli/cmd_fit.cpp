@@ -1,29 +1,13 @@
 // ebcml fit CELL...: use case 1 — fit the book's delay model (eq. 7.2) per cell from ngspice
-// sweeps, test it on unseen points, derive tau_min / Iss_opt_PDP / Iss for a target and check them.
-#include <chrono>
-#include <cstdio>
-#include <mutex>
-
-#include <fmt/format.h>
-
-#include "cells/catalog.h"
+// sweeps, test it on unseen points, derive tau_min / Iss_opt_PDP / Iss for a target and check them
+// (src/study/fit_cells.h).
 #include "cli/commands.h"
-#include "deck/render.h"
-#include "fit/fit_report.h"
-#include "fit/fit_run.h"
-#include "spice/pool.h"
-#include "util/error.h"
+#include "study/fit_cells.h"
 
 namespace ebcml::cli {
 
 void add_fit(CLI::App& app, GlobalOptions& g) {
-  struct Opts {
-    std::vector<std::string> cells;
-    std::string corner = "tt_1p20V_25C";
-    std::string report_dir;
-    std::string csv_dir;
-  };
-  auto o = std::make_shared<Opts>();
+  auto o = std::make_shared<study::FitOptions>();
   auto* cmd = app.add_subcommand("fit", "fit the book's delay model (eq. 7.2) per cell and check it against ngspice");
   cmd->add_option("cells", o->cells, "cell names from cells/cells.yaml")->required();
   cmd->add_option("--corner", o->corner, "corner name");
@@ -31,46 +15,7 @@ void add_fit(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--csv-dir", o->csv_dir, "also write every measured point with each form's error as CELL.csv");
   cmd->callback([&g, o] {
     auto ctx = open_context(g);
-    auto cat = cells::load_catalog(cells::default_catalog_path());
-    const auto& corner = ctx.corner(o->corner);
-    std::string dir = o->report_dir.empty() ? deck::project_dir() + "/reports/fit" : o->report_dir;
-    std::vector<const cells::Cell*> list;
-    for (auto& n : o->cells) list.push_back(&cat.cell(n));
-    std::vector<fit::FitResult> results(list.size());
-    std::vector<std::function<void()>> jobs;
-    for (size_t k = 0; k < list.size(); ++k)
-      jobs.push_back([&, k] { results[k] = fit::fit_cell(*ctx.engine, corner, *list[k]); });
-    auto t0 = std::chrono::steady_clock::now();
-    auto rep = spice::run_pool(jobs, ctx.jobs, "fit");
-    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    if (!rep.errors.empty()) {
-      for (size_t k = 1; k < rep.errors.size(); ++k) std::fprintf(stderr, "ebcml: %s\n", rep.errors[k].c_str());
-      throw Error(rep.errors.front());
-    }
-    for (auto& r : results) {
-      std::string path = fit::write_fit_report(r, dir);
-      if (!o->csv_dir.empty()) fit::write_fit_csv(r, o->csv_dir + "/" + r.cell + ".csv");
-      const auto& f = r.forms.at(static_cast<size_t>(r.calculator));
-      fmt::print("{}: {} (unseen M worst {:.2f} % over {} points{}), report {}\n", r.cell, f.form.name(),
-                 f.held_m.worst_pct, f.held_m.n, r.meets_bound ? "" : ", MISSES the 5 % bound", path);
-      fmt::print("  tau_min (7.3) {:.4g} ps; Iss_opt_PDP (7.5) {:.4g} uA; Iss_opt_delay (7.10) {:.4g} uA; "
-                 "target {:.4g} ps -> Iss (7.7) {:.4g} uA\n",
-                 r.tau_min_s * 1e12, r.iss_opt_pdp_a * 1e6, r.iss_opt_delay_a * 1e6, r.tau_target_s * 1e12,
-                 r.iss_target_a * 1e6);
-      for (auto& c : r.checks)
-        fmt::print("  {}: Iss {:.4g} uA, model/target {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", c.what,
-                   c.iss_a * 1e6, c.model_tau_s * 1e12, c.sim_tau_s * 1e12, c.err_pct);
-    }
-    fmt::print("{} cell(s) in {:.0f} s wall with {} jobs, {} ngspice runs\n", results.size(), wall, ctx.jobs,
-               ctx.engine->runs());
-    if (results.size() > 1) {
-      std::string path = fit::write_fit_summary(results, dir, wall, ctx.jobs, ctx.engine->runs(), corner.name);
-      fmt::print("summary {}\n", path);
-    }
-    for (auto& r : results) fmt::print("{}\n", fit::result_line(r));
-    for (auto& r : results)
-      if (!r.meets_bound) throw Error(fmt::format("{}: no delay form meets the {} % bound on unseen region-M points",
-                                                  r.cell, fit::kBoundPct));
+    study::fit_cells(ctx, *o);
   });
 }
 

@@ -1,16 +1,16 @@
 // ebcml kitref CELL...: characterise kit standard cells from the kit's own SPICE netlists with our
 // engine on the index grids of the kit's Liberty of the same corner, and compare every table with
-// the shipped values (reference only). Last line:
+// the shipped values (reference only; src/study/kitref_study.h). Last line:
 // RESULT kitref_cells=<n> tables=<t> kitref_median_pct=<worst per-table median> kitref_worst_pct=<x>
 #include <fmt/format.h>
 
 #include "cli/commands.h"
-#include "cli/kitref_study.h"
+#include "study/kitref_study.h"
 
 namespace ebcml::cli {
 
 void add_kitref(CLI::App& app, GlobalOptions& g) {
-  auto o = std::make_shared<KitrefOptions>();
+  auto o = std::make_shared<study::KitrefOptions>();
   auto* cmd = app.add_subcommand("kitref", "characterise kit standard cells and compare with the kit's Liberty");
   cmd->add_option("cells", o->cells, "kit cells, e.g. sg13g2_inv_1 sg13g2_dfrbp_1")->required();
   cmd->add_option("--corner", o->corner, "corner (the kit's library of the same name is the reference)");
@@ -24,9 +24,7 @@ void add_kitref(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--dump", o->dump, "write every measured table value to this text file");
   cmd->callback([&g, o] {
     auto ctx = open_context(g);
-    auto s = kitref_study(ctx, *o);
-    fmt::print("RESULT kitref_cells={} tables={} kitref_median_pct={:.1f} kitref_worst_pct={:.1f}\n", s.cells, s.tables,
-               s.worst_median_pct, s.worst_pct);
+    fmt::print("{}\n", study::kitref_study(ctx, *o).result_line());
   });
 }
 

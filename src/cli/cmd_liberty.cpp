@@ -1,40 +1,12 @@
 // ebcml liberty --corner C [--corner C2 ...] -o DIR: one Liberty library per corner of our cell set
-// (DIR/ebcml_<corner>.lib), its clock-to-Q model sidecar (DIR/ebcml_<corner>.c2q, read by
-// `ebcml libcheck`) and reports/liberty.md. Last line per corner:
-// RESULT corner=<c> cells=<n> arcs=<m> left_out=<k> c2q_model_worst_pct=<x|na> wall_s=<s>
-#include <chrono>
-#include <cstdio>
-#include <filesystem>
-
-#include <fmt/format.h>
-
-#include "cells/catalog.h"
-#include "char/liberty_report.h"
-#include "char/liberty_run.h"
+// (src/study/liberty_libraries.h).
 #include "cli/commands.h"
-#include "liberty/writer.h"
-#include "sta/c2q_sidecar.h"
-#include "util/error.h"
-#include "util/text.h"
-
-namespace fs = std::filesystem;
+#include "study/liberty_libraries.h"
 
 namespace ebcml::cli {
 
 void add_liberty(CLI::App& app, GlobalOptions& g) {
-  struct Opts {
-    std::vector<std::string> corners{"tt_1p20V_25C"};
-    std::string out_dir;
-    std::vector<std::string> cells;
-    std::string report;
-    bool no_report = false;
-    bool keep_going = false;
-    bool no_constraints = false;
-    bool no_c2q_model = false;
-    bool no_step_check = false;
-    chr::LibraryGrids grids;
-  };
-  auto o = std::make_shared<Opts>();
+  auto o = std::make_shared<study::LibertyOptions>();
   auto* cmd = app.add_subcommand("liberty", "characterise the cell set and write one Liberty library per corner");
   cmd->add_option("--corner", o->corners, "corner(s) from corners.yaml (repeatable)");
   cmd->add_option("-o,--out", o->out_dir, "output folder for ebcml_<corner>.lib")->required();
@@ -51,51 +23,8 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--constraint-load-ff", o->grids.constraint_load_ff, "load per output side during setup/hold, fF");
   cmd->add_option("--resolution-ps", o->grids.resolution_ps, "bisection resolution of setup/hold, ps");
   cmd->callback([&g, o] {
-    auto t0 = std::chrono::steady_clock::now();
     auto ctx = open_context(g);
-    auto cat = cells::load_catalog(cells::default_catalog_path());
-    fs::create_directories(o->out_dir);
-    std::vector<chr::CornerRun> runs;
-    std::vector<std::string> libs;
-    std::vector<std::string> results;
-    for (auto& name : o->corners) {
-      const auto& corner = ctx.corner(name);
-      auto lo = chr::library_run_options(corner_vars(corner), o->grids, ctx.jobs);
-      lo.cells = o->cells;
-      lo.keep_going = o->keep_going;
-      lo.c2q_model = !o->no_c2q_model;
-      lo.step_check = !o->no_step_check;
-      lo.char_opt.constraints = !o->no_constraints;
-      auto r = chr::run_corner(*ctx.engine, corner, cat, lo);
-      auto lib = chr::corner_library(r);
-      std::string path = fmt::format("{}/ebcml_{}.lib", o->out_dir, corner.name);
-      liberty::write_library_file(lib, path);
-      write_file_atomic(sta::c2q_sidecar_path(path), chr::c2q_sidecar_text(r));
-      int arcs = 0, left = 0;
-      for (auto& c : lib.cells)
-        for (auto& p : c.pins) arcs += static_cast<int>(p.timing.size());
-      for (auto& c : r.cells) left += !c.error.empty();
-      for (auto& c : r.cells)
-        if (!c.error.empty()) std::fprintf(stderr, "ebcml: %s left out: %s\n", c.cell->name.c_str(), c.error.c_str());
-      fmt::print("{}: {} cells, {} timing groups, {:.0f} s, {} ngspice runs\n", path, lib.cells.size(), arcs, r.wall_s,
-                 r.ngspice_runs);
-      std::fflush(stdout);
-      results.push_back(fmt::format("RESULT corner={} cells={} arcs={} left_out={} c2q_model_worst_pct={} wall_s={:.0f}",
-                                    corner.name, lib.cells.size(), arcs, left,
-                                    r.c2q_worst_pct ? fmt::format("{:.3g}", *r.c2q_worst_pct) : "na", r.wall_s));
-      runs.push_back(std::move(r));
-      libs.push_back(path);
-    }
-    if (!o->no_report) {
-      std::string path = o->report.empty() ? deck::project_dir() + "/reports/liberty.md" : o->report;
-      std::string cmdline = "ebcml liberty -o " + o->out_dir;
-      for (auto& c : o->corners) cmdline += " --corner " + c;
-      write_file_atomic(path, chr::liberty_report(runs, libs, cmdline));
-      fmt::print("report {}\n", path);
-    }
-    fmt::print("wall {:.0f} s with {} jobs\n",
-               std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), ctx.jobs);
-    for (auto& l : results) fmt::print("{}\n", l);
+    study::liberty_libraries(ctx, *o);
   });
 }
 

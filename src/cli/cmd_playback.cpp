@@ -1,50 +1,18 @@
 // ebcml playback CELL...: the fitted delay model as a delay element in ngspice, against the
-// transistor netlist on points the fit never saw.
-#include <fmt/format.h>
-
-#include "cells/catalog.h"
+// transistor netlist on points the fit never saw (src/study/playback_cells.h).
 #include "cli/commands.h"
-#include "fit/playback.h"
-#include "spice/pool.h"
-#include "util/error.h"
+#include "study/playback_cells.h"
 
 namespace ebcml::cli {
 
 void add_playback(CLI::App& app, GlobalOptions& g) {
-  struct Opts {
-    std::vector<std::string> cells;
-    std::string corner = "tt_1p20V_25C";
-  };
-  auto o = std::make_shared<Opts>();
+  auto o = std::make_shared<study::PlaybackOptions>();
   auto* cmd = app.add_subcommand("playback", "play the fitted delay model back in ngspice against the cell");
   cmd->add_option("cells", o->cells, "cell names from cells/cells.yaml")->required();
   cmd->add_option("--corner", o->corner, "corner name");
   cmd->callback([&g, o] {
     auto ctx = open_context(g);
-    auto cat = cells::load_catalog(cells::default_catalog_path());
-    const auto& corner = ctx.corner(o->corner);
-    std::vector<fit::PlaybackResult> res(o->cells.size());
-    std::vector<std::function<void()>> jobs;
-    for (size_t k = 0; k < o->cells.size(); ++k)
-      jobs.push_back([&, k] {
-        const auto& cell = cat.cell(o->cells[k]);
-        res[k] = fit::playback(*ctx.engine, corner, cell, fit::fit_cell(*ctx.engine, corner, cell));
-      });
-    auto rep = spice::run_pool(jobs, ctx.jobs, "playback");
-    if (!rep.errors.empty()) throw Error(rep.errors.front());
-    double worst = 0;
-    size_t n = 0;
-    fmt::print("{:<14} {:<22} {:>10} {:>6} {:>8} {:>12} {:>12} {:>8}\n", "cell", "model", "Iss (uA)", "Vsw", "CL (fF)",
-               "ngspice (ps)", "model (ps)", "err %");
-    for (auto& r : res) {
-      for (auto& p : r.points)
-        fmt::print("{:<14} {:<22} {:>10.3g} {:>6.2f} {:>8.3g} {:>12.4g} {:>12.4g} {:>+8.2f}\n", r.cell, r.form,
-                   p.at.iss_a * 1e6, p.at.vswing_v, p.at.cl_f * 1e15, p.cell_tau_s * 1e12, p.model_tau_s * 1e12,
-                   p.err_pct);
-      worst = std::max(worst, r.worst_pct);
-      n += r.points.size();
-    }
-    fmt::print("RESULT playback_cells={} points={} playback_worst_pct={:.2f}\n", res.size(), n, worst);
+    study::playback_report(ctx, *o);
   });
 }
 

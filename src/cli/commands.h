@@ -2,9 +2,14 @@
 // Each subcommand registers itself on the CLI11 app from its own file (cmd_<name>.cpp).
 #include <CLI/CLI.hpp>
 
-#include "cli/context.h"
+#include "study/context.h"
 
 namespace ebcml::cli {
+
+// Every command opens its context (kit, corners, cache, engine) from the global options.
+using study::Context;
+using study::GlobalOptions;
+using study::open_context;
 
 void add_run(CLI::App& app, GlobalOptions& g);
 void add_corners(CLI::App& app, GlobalOptions& g);

@@ -1,4 +1,4 @@
-#include "fit/cell_dc_nm.h"
+#include "nm/cell_dc_nm.h"
 
 #include <algorithm>
 
@@ -10,7 +10,7 @@
 #include "util/error.h"
 #include "util/text.h"
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 namespace {
 
@@ -74,4 +74,4 @@ CellDcNm measure_cell_dc_nm(spice::Engine& engine, const kit::Corner& corner, co
   return out;
 }
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

@@ -10,11 +10,11 @@
 #include <string>
 
 #include "cells/catalog.h"
-#include "fit/dc_nm.h"
+#include "nm/dc_nm.h"
 #include "kit/corner.h"
 #include "spice/engine.h"
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 struct CellDcNm {
   DcNmResult r;      // levels, slope −1 points, margins (r.iss_a: supply current at v_i = 0)
@@ -30,4 +30,4 @@ struct CellDcNm {
 CellDcNm measure_cell_dc_nm(spice::Engine& engine, const kit::Corner& corner, const cells::Cell& cell,
                             const std::map<std::string, double>& params, DcMode mode);
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

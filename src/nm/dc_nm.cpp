@@ -1,4 +1,4 @@
-#include "fit/dc_nm.h"
+#include "nm/dc_nm.h"
 
 #include <algorithm>
 #include <filesystem>
@@ -7,11 +7,11 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
-#include "fit/noise_margin.h"
+#include "nm/noise_margin.h"
 #include "util/error.h"
 #include "util/text.h"
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 const char* to_string(Device d) { return d == Device::bipolar ? "bipolar" : "mos"; }
 const char* to_string(DcMode m) { return m == DcMode::single_ended ? "single-ended" : "differential"; }
@@ -80,7 +80,7 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
   throw Error(fmt::format("{}: no .subckt {}", netlist, subckt));
 }
 
-const chr::PinSpec& find_pin(const chr::CellSpec& c, const std::string& name) {
+const cells::PinSpec& find_pin(const cells::CellSpec& c, const std::string& name) {
   for (auto& p : c.pins)
     if (p.name == name) return p;
   throw Error(fmt::format("{}: cell {} has no pin {}", c.netlist, c.name, name));
@@ -223,10 +223,10 @@ std::optional<double> nm_formula_v(const DcNmResult& r) {
   return std::nullopt;
 }
 
-chr::CellSpec buffer_cell(const std::string& name, const std::string& netlist, const std::string& subckt,
+cells::CellSpec buffer_cell(const std::string& name, const std::string& netlist, const std::string& subckt,
                           const std::string& supply_port, double supply_v, const std::string& bias_port,
                           double bias_v, const std::string& function) {
-  chr::CellSpec c;
+  cells::CellSpec c;
   c.name = name;
   c.netlist = netlist;
   c.subckt = subckt;
@@ -240,4 +240,4 @@ chr::CellSpec buffer_cell(const std::string& name, const std::string& netlist, c
   return c;
 }
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

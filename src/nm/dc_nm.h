@@ -20,11 +20,11 @@
 #include <optional>
 #include <string>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "kit/corner.h"
 #include "spice/engine.h"
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 enum class Device { bipolar, mos };
 enum class DcMode { single_ended, differential };
@@ -33,7 +33,7 @@ const char* to_string(Device d);
 const char* to_string(DcMode m);
 
 struct DcNmSpec {
-  chr::CellSpec cell;         // netlist, subckt, ports, pins, supplies_v, bias_v, functions
+  cells::CellSpec cell;         // netlist, subckt, ports, pins, supplies_v, bias_v, functions
   Device device = Device::bipolar;
   std::string in_pin = "A";   // differential input pin (ports <in>_P / <in>_N via cell.pins)
   std::string out_pin = "Z";  // differential output pin
@@ -86,8 +86,8 @@ void read_transfer(DcNmResult& r, const std::map<std::string, double>& meas);
 // A cell on a buffer netlist (ports A_P A_N Z_P Z_N <supply> VSS <bias>, Z_P rising with A_P):
 // function "A" is the buffer; "!A" is the inverter, the same netlist with its outputs swapped
 // (pin Z = (Z_N, Z_P)).
-chr::CellSpec buffer_cell(const std::string& name, const std::string& netlist, const std::string& subckt,
+cells::CellSpec buffer_cell(const std::string& name, const std::string& netlist, const std::string& subckt,
                           const std::string& supply_port, double supply_v, const std::string& bias_port,
                           double bias_v, const std::string& function = "A");
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

@@ -1,14 +1,14 @@
-#include "fit/nm_table.h"
+#include "nm/nm_table.h"
 
 #include <cmath>
 
 #include <fmt/format.h>
 
-#include "fit/noise_margin.h"
+#include "nm/noise_margin.h"
 #include "util/error.h"
 #include "util/text.h"
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 std::vector<NmTableRow> load_nm_table(const std::string& csv_path) {
   std::vector<NmTableRow> rows;
@@ -73,4 +73,4 @@ VtRange vt_range_reproducing(const std::vector<NmTableRow>& rows, double tol_mv,
   return r;
 }
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

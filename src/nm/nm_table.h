@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 struct NmTableRow {
   double rc_iss_mv = 0, vswing_mv = 0, nm_book_mv = 0;
@@ -35,4 +35,4 @@ struct VtRange {
 VtRange vt_range_reproducing(const std::vector<NmTableRow>& rows, double tol_mv, double lo_v = 0.020,
                              double hi_v = 0.030);
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

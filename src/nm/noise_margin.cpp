@@ -1,4 +1,4 @@
-#include "fit/noise_margin.h"
+#include "nm/noise_margin.h"
 
 #include <cmath>
 
@@ -6,7 +6,7 @@
 
 #include "util/error.h"
 
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 namespace {
 
@@ -68,4 +68,4 @@ double nm_mos_simple_v(double vswing_v, double av) {
   return vswing_v / 2.0 * (1.0 - std::sqrt(2.0) / av);
 }
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

@@ -3,7 +3,7 @@
 // All voltages in volts. "vswing_v" is the logic swing V_SWING as the book uses it in each formula:
 // the differential swing 2·R·I_SS (eq. 2.9, 2.43) for differential gates, R_C·I_SS (eq. 2.19) for
 // the single-ended bipolar gate.
-namespace ebcml::fit {
+namespace ebcml::nm {
 
 inline constexpr double kBoltzmannOverCharge_VperK = 8.617333262e-5;  // k/q (CODATA 2018, exact k and q)
 
@@ -46,4 +46,4 @@ double nm_mos_v(double vswing_v, double av);
 // Eq. (2.47), second form: (V_SWING/2)·(1 − √2/A_V), for A_V ≫ 1/√2.
 double nm_mos_simple_v(double vswing_v, double av);
 
-}  // namespace ebcml::fit
+}  // namespace ebcml::nm

@@ -1,9 +1,9 @@
-#include "cli/context.h"
+#include "study/context.h"
 
 #include "spice/pool.h"
 #include "util/text.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 Context open_context(const GlobalOptions& g) {
   Context ctx;
@@ -25,4 +25,4 @@ deck::Vars corner_vars(const kit::Corner& c) {
           {"cells_dir", deck::project_dir() + "/cells"}};
 }
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

@@ -8,7 +8,7 @@
 #include "kit/corner.h"
 #include "spice/engine.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 struct GlobalOptions {
   std::string cache_dir;     // "" -> Cache::default_dir()
@@ -32,4 +32,4 @@ Context open_context(const GlobalOptions& g);
 // corner, cells_dir.
 deck::Vars corner_vars(const kit::Corner& c);
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

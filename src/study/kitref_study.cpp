@@ -1,4 +1,4 @@
-#include "cli/kitref_study.h"
+#include "study/kitref_study.h"
 
 #include <algorithm>
 #include <chrono>
@@ -13,7 +13,7 @@
 #include "util/error.h"
 #include "util/text.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 namespace {
 
@@ -29,6 +29,11 @@ std::string kit_lib_path(const kit::Kit& kit, const std::string& corner) {
 
 }  // namespace
 
+std::string KitrefSummary::result_line() const {
+  return fmt::format("RESULT kitref_cells={} tables={} kitref_median_pct={:.1f} kitref_worst_pct={:.1f}", cells, tables,
+                     worst_median_pct, worst_pct);
+}
+
 KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   std::string dump;
   auto t0 = std::chrono::steady_clock::now();
@@ -37,7 +42,7 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   int tables = 0;
   double worst_median = 0, worst = 0;
   for (auto& name : o.cells) {
-    chr::CellSpec spec = chr::kit_cell_spec(ctx.kit.stdcell_spice(), lib, name, corner.vdd_v);
+    cells::CellSpec spec = chr::kit_cell_spec(ctx.kit.stdcell_spice(), lib, name, corner.vdd_v);
     chr::KitGrids grids = chr::kit_grids(lib, name);
     chr::CharOptions opt;
     opt.corner_vars = corner_vars(corner);
@@ -113,4 +118,4 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   return {static_cast<int>(o.cells.size()), tables, worst_median, worst};
 }
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

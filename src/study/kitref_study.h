@@ -5,9 +5,9 @@
 #include <string>
 #include <vector>
 
-#include "cli/context.h"
+#include "study/context.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 struct KitrefOptions {
   std::vector<std::string> cells;
@@ -23,8 +23,10 @@ struct KitrefSummary {
   int cells = 0, tables = 0;
   double worst_median_pct = 0;  // the largest per-table median |ours - kit| / kit
   double worst_pct = 0;
+  // RESULT kitref_cells=<n> tables=<t> kitref_median_pct=<worst per-table median> kitref_worst_pct=<x>
+  std::string result_line() const;
 };
 
 KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o);
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

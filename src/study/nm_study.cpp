@@ -1,4 +1,4 @@
-#include "cli/nm_study.h"
+#include "study/nm_study.h"
 
 #include <cmath>
 #include <functional>
@@ -6,11 +6,11 @@
 
 #include <fmt/format.h>
 
-#include "fit/noise_margin.h"
+#include "nm/noise_margin.h"
 #include "spice/pool.h"
 #include "util/error.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 namespace {
 std::string mv(double v, int prec = 1) { return fmt::format("{:.{}f}", v * 1e3, prec); }
@@ -18,11 +18,11 @@ std::string mv(double v, int prec = 1) { return fmt::format("{:.{}f}", v * 1e3, 
 
 Table23 table_2_3(const std::string& csv_path) {
   Table23 t;
-  t.rows = fit::load_nm_table(csv_path);
-  const double vt = fit::kBookRoomVt_v;
-  t.check = fit::check_nm_table(t.rows, vt);
-  const auto range = fit::vt_range_reproducing(t.rows, 0.5);
-  const auto at300 = fit::check_nm_table(t.rows, fit::thermal_voltage_v(300.0 - 273.15));
+  t.rows = nm::load_nm_table(csv_path);
+  const double vt = nm::kBookRoomVt_v;
+  t.check = nm::check_nm_table(t.rows, vt);
+  const auto range = nm::vt_range_reproducing(t.rows, 0.5);
+  const auto at300 = nm::check_nm_table(t.rows, nm::thermal_voltage_v(300.0 - 273.15));
   using report::Align;
   t.table = {{"R_C*I_SS (mV)", "V_SWING (mV)", "NM book (mV)", "NM eq. 2.24 (mV)", "diff (mV)", "book line"},
              {Align::right, Align::right, Align::right, Align::right, Align::right, Align::right},
@@ -35,7 +35,7 @@ Table23 table_2_3(const std::string& csv_path) {
       "V_T = {:.1f} mV: the book's room temperature (§2.2.1: \"room temperature (i.e., by assuming V_T ≈ 25 mV)\"), "
       "kT/q at {:.1f} K. Worst row V_SWING = {:g} mV: {:+.2f} mV. Every row rounds to the book's value for "
       "V_T in [{:.3f}, {:.3f}] mV; with kT/q at 300 K ({:.2f} mV) the worst row is off by {:.2f} mV.",
-      vt * 1e3, vt / fit::kBoltzmannOverCharge_VperK, t.rows[t.check.worst].vswing_mv, t.check.err_mv[t.check.worst],
+      vt * 1e3, vt / nm::kBoltzmannOverCharge_VperK, t.rows[t.check.worst].vswing_mv, t.check.err_mv[t.check.worst],
       range.lo_v * 1e3, range.hi_v * 1e3, at300.vt_v * 1e3, at300.worst_abs_mv());
   return t;
 }
@@ -78,14 +78,14 @@ std::vector<NmRow> run_nm_cells(Context& ctx, const cells::Catalog& cat, const s
         sizing::Sizer sizer(*ctx.engine, corner, cell);
         const auto& f = cell.family;
         auto p = sizer.size({{f.iss_a, f.vswing_v, f.av}}).front();
-        std::vector<fit::DcMode> modes = {fit::DcMode::differential};
-        if (cell.bipolar()) modes.insert(modes.begin(), fit::DcMode::single_ended);  // eq. 2.24 and 2.14
+        std::vector<nm::DcMode> modes = {nm::DcMode::differential};
+        if (cell.bipolar()) modes.insert(modes.begin(), nm::DcMode::single_ended);  // eq. 2.24 and 2.14
         for (auto mode : modes) {
           NmRow r;
           r.cell = cell.name;
           r.sized = p;
-          r.m = fit::measure_cell_dc_nm(*ctx.engine, corner, cell, p.params, mode);
-          r.formula_v = fit::nm_formula_v(r.m.r);
+          r.m = nm::measure_cell_dc_nm(*ctx.engine, corner, cell, p.params, mode);
+          r.formula_v = nm::nm_formula_v(r.m.r);
           s->rows.push_back(r);
         }
       });
@@ -107,13 +107,13 @@ report::Table nm_rows_table(const std::vector<NmRow>& rows) {
   for (auto& rp : rows) {
     const auto& r = rp.m.r;
     auto e = rp.err_pct();
-    const bool bip = r.device == fit::Device::bipolar;
+    const bool bip = r.device == nm::Device::bipolar;
     const char* which = !rp.formula_v ? "none"
-                        : bip ? (r.mode == fit::DcMode::differential ? "eq. 2.14" : "eq. 2.24")
+                        : bip ? (r.mode == nm::DcMode::differential ? "eq. 2.14" : "eq. 2.24")
                               : "eq. 2.47";
-    dc.rows.push_back({r.cell, r.corner, fit::to_string(r.mode), fmt::format("{:.4f}", rp.sized.iss_a * 1e3),
+    dc.rows.push_back({r.cell, r.corner, nm::to_string(r.mode), fmt::format("{:.4f}", rp.sized.iss_a * 1e3),
                        mv(r.vswing_v), fmt::format("{:.3f}", r.av),
-                       bip ? fmt::format("{:.3f}", r.vswing_v / (4 * fit::thermal_voltage_v(r.temp_c))) : "-",
+                       bip ? fmt::format("{:.3f}", r.vswing_v / (4 * nm::thermal_voltage_v(r.temp_c))) : "-",
                        mv(r.vil_v), mv(r.vih_v), mv(r.nm_h_v), mv(r.nm_l_v), mv(r.nm_v),
                        rp.formula_v ? mv(*rp.formula_v) : "-", which, e ? fmt::format("{:+.1f}", *e) : "-"});
   }
@@ -135,9 +135,9 @@ std::string nm_rows_note() {
 double bipolar_worst_pct(const std::vector<NmRow>& rows, const std::string& corner) {
   double w = 0;
   for (auto& r : rows)
-    if (r.m.r.device == fit::Device::bipolar && r.m.r.corner == corner && r.err_pct())
+    if (r.m.r.device == nm::Device::bipolar && r.m.r.corner == corner && r.err_pct())
       w = std::max(w, std::fabs(*r.err_pct()));
   return w;
 }
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

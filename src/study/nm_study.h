@@ -1,7 +1,7 @@
 #pragma once
 // What `ebcml nm` and `ebcml static-levels` share: (a) eq. (2.24) against the book's Table 2.3;
 // (b) the real cells sized by src/sizing at their family's nominal point at each corner, then
-// DC-swept (fit::measure_cell_dc_nm): the npn13G2 CML latch held transparent (CK = 1, D -> Q: the
+// DC-swept (nm::measure_cell_dc_nm): the npn13G2 CML latch held transparent (CK = 1, D -> Q: the
 // library's CML inverter stage) single-ended and differential, and every SCL buffer variant
 // differential, against eq. (2.14)/(2.24) (bipolar) and eq. (2.47) (MOS).
 #include <optional>
@@ -9,17 +9,17 @@
 #include <vector>
 
 #include "cells/catalog.h"
-#include "cli/context.h"
-#include "fit/cell_dc_nm.h"
-#include "fit/nm_table.h"
+#include "study/context.h"
+#include "nm/cell_dc_nm.h"
+#include "nm/nm_table.h"
 #include "report/markdown.h"
 #include "sizing/sizer.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 struct Table23 {
-  std::vector<fit::NmTableRow> rows;
-  fit::NmTableCheck check;
+  std::vector<nm::NmTableRow> rows;
+  nm::NmTableCheck check;
   report::Table table;
   std::string note;
 };
@@ -31,7 +31,7 @@ std::vector<std::string> nm_cell_names();
 struct NmRow {
   std::string cell;
   sizing::SizedPoint sized;
-  fit::CellDcNm m;
+  nm::CellDcNm m;
   std::optional<double> formula_v;
   std::optional<double> err_pct() const;
 };
@@ -51,4 +51,4 @@ double bipolar_worst_pct(const std::vector<NmRow>& rows, const std::string& corn
 // Runs jobs in the pool and throws the first error (with the count of the others).
 void run_jobs(Context& ctx, const std::vector<std::function<void()>>& jobs, const std::string& label);
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

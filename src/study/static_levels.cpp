@@ -1,4 +1,4 @@
-#include "cli/static_levels.h"
+#include "study/static_levels.h"
 
 #include <memory>
 
@@ -6,7 +6,7 @@
 
 #include "util/error.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 namespace {
 
@@ -42,7 +42,7 @@ StaticLevels measure_static_levels(Context& ctx, const cells::Catalog& cat, cons
       } catch (const Error& e) {
         slot->limits_error = e.what();
       }
-      slot->nm = fit::measure_cell_dc_nm(*ctx.engine, tt, cell, slot->sized.params, fit::DcMode::differential);
+      slot->nm = nm::measure_cell_dc_nm(*ctx.engine, tt, cell, slot->sized.params, nm::DcMode::differential);
     });
   }
   // Headroom at every corner, one sizing per netlist and corner.
@@ -94,4 +94,4 @@ StaticLevels measure_static_levels(Context& ctx, const cells::Catalog& cat, cons
   return s;
 }
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

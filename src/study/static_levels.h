@@ -9,19 +9,19 @@
 #include <vector>
 
 #include "cells/catalog.h"
-#include "cli/context.h"
-#include "cli/nm_study.h"
+#include "study/context.h"
+#include "study/nm_study.h"
 #include "sizing/gmid_limit.h"
 #include "sizing/sizer.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 struct CellAtTt {
   const cells::Cell* cell = nullptr;
   sizing::SizedPoint sized;
   sizing::Limits limits;
   std::string limits_error;  // the sizer could not bracket I_LOW / I_HIGH (shown in the report)
-  fit::CellDcNm nm;  // differential DC sweep
+  nm::CellDcNm nm;  // differential DC sweep
 };
 
 struct ShiftTrial {
@@ -46,4 +46,4 @@ struct StaticLevels {
 
 StaticLevels measure_static_levels(Context& ctx, const cells::Catalog& cat, const std::vector<std::string>& nm_corners);
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

@@ -1,21 +1,22 @@
 // ebcml static-levels --report FILE: the static-level report of the cell set (use case 4, issue 3),
-// every number measured by ngspice in this run or the cache (cli/static_levels.cpp): sizes, swing,
+// every number measured by ngspice in this run or the cache (study/static_levels.cpp): sizes, swing,
 // gain and noise margin of each cell at tt, the kit's gain limit, region limits (eq. 7.21, 7.16),
 // stack headroom at every corner, the lower-level input shift, and the noise margins vs
 // eq. (2.14)/(2.24)/(2.47) with the book's Table 2.3.
+#include "study/static_levels_report.h"
+
 #include <algorithm>
 #include <cmath>
 #include <memory>
 
 #include <fmt/format.h>
 
-#include "cli/commands.h"
-#include "cli/static_levels.h"
-#include "fit/noise_margin.h"
+#include "nm/noise_margin.h"
 #include "sizing/probe.h"
+#include "study/static_levels.h"
 #include "util/text.h"
 
-namespace ebcml::cli {
+namespace ebcml::study {
 
 namespace {
 
@@ -57,8 +58,8 @@ std::string cells_section(const StaticLevels& s) {
     const auto& f = cell.family;
     std::string bias = fmt::format("VBN {}", mv(p.params.at("vbn"), 0));
     if (!cell.follower_tails.empty()) bias += fmt::format(", VBS {}", mv(p.params.at("vbs"), 0));
-    const double av210 = p.vswing_v / (4 * fit::thermal_voltage_v(c.nm.r.temp_c));
-    const double nm_f = *fit::nm_formula_v(c.nm.r);
+    const double av210 = p.vswing_v / (4 * nm::thermal_voltage_v(c.nm.r.temp_c));
+    const double nm_f = *nm::nm_formula_v(c.nm.r);
     t.rows.push_back({cell.name, sizing::region_name(p.region), sizes_of(cell, p.params), bias,
                       fmt::format("{:.1f}", p.iss_a * 1e6), mv(p.vswing_v), pct(p.vswing_v, f.vswing_v),
                       fmt::format("{:.3f}", p.av),
@@ -90,7 +91,7 @@ std::string latch_gain_section(const StaticLevels& s) {
   for (auto& c : s.at_tt) {
     if (!c.cell->bipolar()) continue;
     const auto& r = c.nm.r;
-    const double vt = fit::thermal_voltage_v(r.temp_c);
+    const double vt = nm::thermal_voltage_v(r.temp_c);
     const double av210 = c.sized.vswing_v / (4 * vt);
     // Degenerated pair: A_V = gm R_C / (1 + gm R_E) with gm = (Iss/2)/V_T, so
     // R_E = (A_V,2.10/A_V - 1) 2 V_T / Iss, from the electrical (ac) gain.
@@ -100,7 +101,7 @@ std::string latch_gain_section(const StaticLevels& s) {
     t.rows.push_back({c.cell->name, fmt::format("{:.3f}", c.sized.av), fmt::format("{:.3f}", r.av),
                       fmt::format("{:.3f}", c.nm.av_ac), fmt::format("{:.3f}", av210),
                       fmt::format("{:.3f}", c.nm.av_ac / av210), fmt::format("{:.1f}", re), mv(r.nm_v),
-                      mv(fit::nm_bipolar_v(r.vswing_v, vt)), mv(fit::nm_bipolar_v(r.vswing_v, vt_eff))});
+                      mv(nm::nm_bipolar_v(r.vswing_v, vt)), mv(nm::nm_bipolar_v(r.vswing_v, vt_eff))});
   }
   return fmt::format(
       "## Gain of the npn13G2 latch\n\nThe bipolar gain is not a sizing variable: eq. 2.10 gives A_V = V_SWING/(4 V_T) "
@@ -229,41 +230,30 @@ std::string level_shift_section(const StaticLevels& s, const cells::Catalog& cat
 
 }  // namespace
 
-void add_static_levels(CLI::App& app, GlobalOptions& g) {
-  struct Opts {
-    std::string table = deck::project_dir() + "/tests/fixtures/alioto_palumbo_table_2_3.csv";
-    std::string report = deck::project_dir() + "/reports/static-levels.md";
-    std::vector<std::string> nm_corners = {"tt_1p20V_25C", "tt_1p20V_m40C", "tt_1p20V_125C"};
-  };
-  auto o = std::make_shared<Opts>();
-  auto* cmd = app.add_subcommand("static-levels", "the static-level report of the cell set (reports/static-levels.md)");
-  cmd->add_option("--report", o->report, "markdown file to write");
-  cmd->add_option("--table", o->table, "the book's Table 2.3 as CSV");
-  cmd->callback([&g, o] {
-    const auto t23 = table_2_3(o->table);
-    auto ctx = open_context(g);
-    const auto cat = cells::load_catalog(cells::default_catalog_path());
-    const auto s = measure_static_levels(ctx, cat, o->nm_corners);
-    const double worst_pct = bipolar_worst_pct(s.nm, s.tt);
-    std::string md = fmt::format(
-        "# Static levels of the cell set\n\nWritten by `ebcml static-levels` (src/cli/cmd_static_levels.cpp); every "
-        "number is from ngspice on the IHP SG13G2 kit (corners.yaml) unless marked as a model parameter or a book "
-        "value.\n\n");
-    md += cells_section(s) + "\n" + latch_gain_section(s) + "\n" + gain_limit_section(s, cat) + "\n" +
-          headroom_section(s, cat) + "\n" + level_shift_section(s, cat) + "\n";
-    md += "## Noise margin: DC sweeps vs the book\n\n" + report::markdown_table(nm_rows_table(s.nm)) + "\n" +
-          nm_rows_note() + "\n\n## Noise margin: book Table 2.3 vs eq. (2.24)\n\n" + report::markdown_table(t23.table) +
-          "\n" + t23.note + "\n";
-    write_file_atomic(o->report, md);
-    double min_tail = 1e9;
-    for (auto& [cell, m] : s.by_corner)
-      if (!cat.cell(cell).bipolar())
-        for (auto& [cn, p] : m) min_tail = std::min(min_tail, p.headroom_v.at("tail"));
-    fmt::print("wrote {}\n", o->report);
-    fmt::print("RESULT cells={} corners={} av_max={:.2f} min_tail_headroom_mv={:.0f} table_worst_mv={:.2f} "
-               "dc_worst_pct={:.1f}\n",
-               s.at_tt.size(), s.corners.size(), s.gmid.av_max(), min_tail * 1e3, t23.check.worst_abs_mv(), worst_pct);
-  });
+void static_levels_report(const GlobalOptions& g, const StaticLevelsOptions& o) {
+  const auto t23 = table_2_3(o.table);
+  auto ctx = open_context(g);
+  const auto cat = cells::load_catalog(cells::default_catalog_path());
+  const auto s = measure_static_levels(ctx, cat, o.nm_corners);
+  const double worst_pct = bipolar_worst_pct(s.nm, s.tt);
+  std::string md = fmt::format(
+      "# Static levels of the cell set\n\nWritten by `ebcml static-levels` (src/study/static_levels_report.cpp); every "
+      "number is from ngspice on the IHP SG13G2 kit (corners.yaml) unless marked as a model parameter or a book "
+      "value.\n\n");
+  md += cells_section(s) + "\n" + latch_gain_section(s) + "\n" + gain_limit_section(s, cat) + "\n" +
+        headroom_section(s, cat) + "\n" + level_shift_section(s, cat) + "\n";
+  md += "## Noise margin: DC sweeps vs the book\n\n" + report::markdown_table(nm_rows_table(s.nm)) + "\n" +
+        nm_rows_note() + "\n\n## Noise margin: book Table 2.3 vs eq. (2.24)\n\n" + report::markdown_table(t23.table) +
+        "\n" + t23.note + "\n";
+  write_file_atomic(o.report, md);
+  double min_tail = 1e9;
+  for (auto& [cell, m] : s.by_corner)
+    if (!cat.cell(cell).bipolar())
+      for (auto& [cn, p] : m) min_tail = std::min(min_tail, p.headroom_v.at("tail"));
+  fmt::print("wrote {}\n", o.report);
+  fmt::print("RESULT cells={} corners={} av_max={:.2f} min_tail_headroom_mv={:.0f} table_worst_mv={:.2f} "
+             "dc_worst_pct={:.1f}\n",
+             s.at_tt.size(), s.corners.size(), s.gmid.av_max(), min_tail * 1e3, t23.check.worst_abs_mv(), worst_pct);
 }
 
-}  // namespace ebcml::cli
+}  // namespace ebcml::study

@@ -7,7 +7,7 @@
 #include <memory>
 #include <string>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/constraint.h"
 #include "char/char_options.h"
 #include "char/kit_cell_spec.h"
@@ -21,7 +21,7 @@ inline const liberty::LibertyFile& kit_lib() {
   return f;
 }
 
-inline chr::CellSpec kit_cell(const std::string& name) {
+inline cells::CellSpec kit_cell(const std::string& name) {
   return chr::kit_cell_spec(kit::find_kit().stdcell_spice(), kit_lib(), name, tt_corner().vdd_v);
 }
 
@@ -43,7 +43,7 @@ inline chr::CharOptions tt_options() {
 
 // Q (differential) at the end of a constraint window for data offsets `toff_s` (data centre minus
 // clock centre): tests/cases/constraint_probe.control on the cell's constraint deck.
-inline std::vector<double> probe(spice::Engine& eng, const chr::CellSpec& c, const chr::ConstraintJob& job,
+inline std::vector<double> probe(spice::Engine& eng, const cells::CellSpec& c, const chr::ConstraintJob& job,
                                  const chr::CharOptions& o, const std::vector<double>& toff_s) {
   auto spec = chr::constraint_spec(c, job, o, case_path("constraint_probe.control"));
   spec.name += "_probe";

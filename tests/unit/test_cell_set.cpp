@@ -15,8 +15,8 @@
 #include <gtest/gtest.h>
 
 #include "cells/catalog.h"
-#include "fit/cell_dc_nm.h"
-#include "fit/noise_margin.h"
+#include "nm/cell_dc_nm.h"
+#include "nm/noise_margin.h"
 #include "sizing/sizer.h"
 #include "spice/pool.h"
 #include "test_support.h"
@@ -34,7 +34,7 @@ TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
   ASSERT_EQ(netlists.size(), 16u);               // 7 kinds + AND2, two load variants each
 
   std::map<std::string, sizing::SizedPoint> sized;
-  std::map<std::string, fit::CellDcNm> dc;
+  std::map<std::string, nm::CellDcNm> dc;
   std::mutex mu;
   std::vector<std::function<void()>> jobs;
   for (auto* c : netlists)
@@ -51,7 +51,7 @@ TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
       sizing::Sizer sizer(eng, tt, c);
       const auto& f = c.family;
       auto p = sizer.size({{f.iss_a, f.vswing_v, f.av}}).front();  // the same op decks: from the cache
-      auto m = fit::measure_cell_dc_nm(eng, tt, c, p.params, fit::DcMode::differential);
+      auto m = nm::measure_cell_dc_nm(eng, tt, c, p.params, nm::DcMode::differential);
       std::lock_guard<std::mutex> lock(mu);
       dc[name] = m;
     });
@@ -68,7 +68,7 @@ TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
       EXPECT_NEAR(p.av, f.av, 0.03 * f.av) << c->name;  // acceptance: 3 %
     }
   }
-  const double vt = fit::thermal_voltage_v(tt.temp_c);
+  const double vt = nm::thermal_voltage_v(tt.temp_c);
   for (auto name : {"cml_latch_r", "cml_latch_p"}) {
     const auto& p = sized.at(name);
     const auto& m = dc.at(name);
@@ -78,7 +78,7 @@ TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
     // margin below eq. 2.14; a symmetric pair has equal margins.
     EXPECT_LT(m.r.av, m.r.vswing_v / (4 * vt)) << name;
     EXPECT_GT(m.r.nm_v, 0.0) << name;
-    EXPECT_LT(m.r.nm_v, fit::nm_bipolar_v(m.r.vswing_v, vt)) << name;
+    EXPECT_LT(m.r.nm_v, nm::nm_bipolar_v(m.r.vswing_v, vt)) << name;
     EXPECT_NEAR(m.r.nm_h_v, m.r.nm_l_v, 2e-3) << name;
   }
 }

@@ -24,8 +24,8 @@ TEST(CharLogic, EvaluatesLibertyOperators) {
 
 namespace {
 
-CellSpec comb_cell(const std::string& fn, const std::vector<std::string>& ins) {
-  CellSpec c;
+cells::CellSpec comb_cell(const std::string& fn, const std::vector<std::string>& ins) {
+  cells::CellSpec c;
   c.name = "t";
   c.netlist = "t.sp";
   for (auto& i : ins) c.pins.push_back({i, true, false, false, i, ""});

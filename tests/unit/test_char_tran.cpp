@@ -64,7 +64,7 @@ TEST(CharTran, NandSideInputHeldLowIsNotSensitisedAndSaysSo) {
 // The project's own differential cell: pin A is the pair A_P/A_N driven by two opposite ramps, Z
 // is read as v(Z_P) - v(Z_N); the engine needs nothing else from the cell than its CellSpec.
 TEST(CharTran, DifferentialSclBufferIsCharacterisedThroughItsPairs) {
-  chr::CellSpec c;
+  cells::CellSpec c;
   c.name = "scl_buf_r";
   c.subckt = "scl_buf_r";
   c.netlist = deck::project_dir() + "/cells/scl_buf_r.sp";

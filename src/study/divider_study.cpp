@@ -1,0 +1,63 @@
+#include "study/divider_study.h"
+
+#include <chrono>
+#include <cstdio>
+
+#include <fmt/format.h>
+
+#include "cells/catalog.h"
+#include "divider/divider_report.h"
+#include "divider/divider_run.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::study {
+
+void divider_study(Context& ctx, const DividerStudyOptions& o) {
+  auto t0 = std::chrono::steady_clock::now();
+  auto cat = cells::load_catalog(cells::default_catalog_path());
+  divider::DividerOptions dopt;
+  dopt.lib_dir = o.lib_dir;
+  dopt.work_dir = o.work_dir.empty() ? spice::work_root_default() + "/divider" : o.work_dir;
+  dopt.jobs = ctx.jobs;
+  std::vector<divider::DividerRun> runs;
+  for (auto& c : o.corners)
+    for (auto& v : o.variants) {
+      dopt.corner_vars = corner_vars(ctx.corner(c));
+      divider::DividerRun r;
+      try {
+        r = divider::run_divider(*ctx.engine, ctx.corner(c), cat, v, dopt);
+        fmt::print("{}", divider::run_summary(r));
+      } catch (const Error& e) {
+        r.corner = c;
+        r.variant = v;
+        r.cell = "scl_dlatch_" + v;
+        r.error = e.what();
+        std::fprintf(stderr, "ebcml: divider %s %s: %s\n", c.c_str(), r.cell.c_str(), e.what());
+      }
+      std::fflush(stdout);
+      runs.push_back(std::move(r));
+    }
+  if (!o.no_report) {
+    std::string path = o.report.empty() ? deck::project_dir() + "/reports/divider.md" : o.report;
+    std::string cmdline = "ebcml -j " + std::to_string(ctx.jobs) + " divider";
+    for (auto& c : o.corners) cmdline += " --corner " + c;
+    for (auto& v : o.variants) cmdline += " --variant " + v;
+    if (!o.lib_dir.empty()) cmdline += " --lib-dir " + o.lib_dir;
+    write_file_atomic(path, divider::divider_report(runs, cmdline));
+    fmt::print("report {}\n", path);
+  }
+  fmt::print("wall {:.0f} s with {} jobs\n",
+             std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), ctx.jobs);
+  int failed = 0;
+  for (auto& r : runs) {
+    if (r.error.empty())
+      fmt::print("{}\n", r.result_line());
+    else
+      ++failed;
+  }
+  if (failed) throw Error(fmt::format("divider: {} of {} corner/variant runs failed (see above)", failed, runs.size()));
+}
+
+}  // namespace ebcml::study

@@ -1,0 +1,22 @@
+#pragma once
+// `ebcml fit CELL...`: use case 1 — fit the book's delay model (eq. 7.2) per cell from ngspice
+// sweeps, test it on unseen points, derive tau_min / Iss_opt_PDP / Iss for a target and check them;
+// one report per cell (reports/fit/CELL.md) and a summary for several.
+#include <string>
+#include <vector>
+
+#include "study/context.h"
+
+namespace ebcml::study {
+
+struct FitOptions {
+  std::vector<std::string> cells;
+  std::string corner = "tt_1p20V_25C";
+  std::string report_dir;  // "" -> reports/fit of the project
+  std::string csv_dir;     // "" -> no CSV
+};
+
+// Throws Error when a cell has no delay form within fit::kBoundPct on unseen region-M points.
+void fit_cells(Context& ctx, const FitOptions& o);
+
+}  // namespace ebcml::study

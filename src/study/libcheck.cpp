@@ -1,0 +1,27 @@
+#include "study/libcheck.h"
+
+#include <fmt/format.h>
+
+#include "spice/runner.h"
+#include "sta/c2q_sidecar.h"
+#include "sta/libcheck.h"
+#include "util/error.h"
+
+namespace ebcml::study {
+
+void check_libraries(const std::string& dir) {
+  auto s = sta::check_dir(dir, spice::work_root_default());
+  // The clock-to-Q model comparison (book eq. 6.14 vs ngspice) of `ebcml liberty`, from the
+  // <stem>.c2q sidecars next to the libraries; without any, the RESULT line prints na.
+  std::vector<std::string> paths;
+  for (auto& l : s.libs) paths.push_back(l.lib_path);
+  if (auto w = sta::c2q_model_worst_pct(paths)) s.set_c2q_model_worst_pct(*w);
+  for (auto& l : s.libs)
+    if (!l.ok()) throw Error(l.errors.front());
+  for (auto& l : s.libs)
+    fmt::print("{}: cells={} arcs={} mapped_counter_cells={} sta_warnings={} yosys_ok={}\n", l.lib_path, l.cells,
+               l.arcs, l.mapped_cells, l.sta_warnings, l.yosys_ok ? 1 : 0);
+  fmt::print("{}\n", s.result_line());
+}
+
+}  // namespace ebcml::study

@@ -1,0 +1,20 @@
+#pragma once
+// `ebcml run DECK.sp`: render a deck template for a corner, run it (or read it from the cache) and
+// print its measurements.
+#include <string>
+#include <vector>
+
+#include "study/context.h"
+
+namespace ebcml::study {
+
+struct RunDeckOptions {
+  std::string deck;
+  std::string corner = "tt_1p20V_25C";
+  std::vector<std::string> sets;  // name=value placeholder values
+  bool no_cache = false;
+};
+
+void run_deck(Context& ctx, const RunDeckOptions& o);
+
+}  // namespace ebcml::study

@@ -1,6 +1,6 @@
 # Liberty libraries of the cell set
 
-Written by `ebcml liberty -o /tmp/libs2 --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C` (src/cli/cmd_liberty.cpp, src/char/liberty_run.cpp). Every table value is an ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by Sizer::bias (netlist sizes, tail bias solved for Iss). Conventions, grids and criteria are in each library's header.
+Written by `ebcml liberty -o /tmp/libs2 --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C` (src/study/liberty_libraries.cpp, src/char/liberty_run.cpp). Every table value is an ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by Sizer::bias (netlist sizes, tail bias solved for Iss). Conventions, grids and criteria are in each library's header.
 
 Grids: transition {5, 20, 60, 150, 300} ps x load {0, 10, 30, 60, 120} fF per side; constraints clock {10, 60, 200} ps x data {10, 60, 200} ps at 30 fF.
 

@@ -1,6 +1,6 @@
 # Static levels of the cell set
 
-Written by `ebcml static-levels` (src/cli/cmd_static_levels.cpp); every number is from ngspice on the IHP SG13G2 kit (corners.yaml) unless marked as a model parameter or a book value.
+Written by `ebcml static-levels` (src/study/static_levels_report.cpp); every number is from ngspice on the IHP SG13G2 kit (corners.yaml) unless marked as a model parameter or a book value.
 
 ## Cells at tt_1p20V_25C
 
