@@ -8,6 +8,7 @@
 
 #include "deck/render.h"
 #include "kit/corner.h"
+#include "kit/corner_vars.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
 #include "spice/sweep.h"
@@ -25,7 +26,7 @@ int main(int argc, char** argv) {
     spice::SweepSpec spec;
     spec.name = "bench_scl_pair";
     spec.base_deck = deck::render_file(deck::project_dir() + "/tests/cases/sweep_pair.sp",
-                                       {{"models", kit::model_lines(tt)}});
+                                       kit::corner_vars(tt));
     spice::SweepColumn bias{"iss_bias", true, {}}, cl{"cl", true, {}}, tstop{"tstop", false, {}};
     for (int i = 0; i < n; ++i) {
       bias.values.push_back(0.50 + 0.01 * (i % 10));

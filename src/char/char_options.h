@@ -1,15 +1,15 @@
 #pragma once
 // What a characterisation run is asked for: the index grids, the thresholds, the constraint
-// criteria and the resolution of the bisection, and the deck variables of the corner.
+// criteria and the resolution of the bisection, and the corner.
 #include <string>
 #include <vector>
 
-#include "deck/render.h"
+#include "kit/corner.h"
 
 namespace ebcml::chr {
 
 struct CharOptions {
-  deck::Vars corner_vars;  // models, vdd, vcc, temp_c, corner, cells_dir (cli::corner_vars)
+  kit::Corner corner;  // its deck variables: kit::corner_vars
   // NLDM grid of delay arcs: index_1 = 20-80 % input transition, index_2 = load on each output side.
   std::vector<double> transitions_s;
   std::vector<double> loads_f;

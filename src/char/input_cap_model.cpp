@@ -2,6 +2,7 @@
 
 #include <fmt/format.h>
 
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -31,9 +32,9 @@ std::optional<GateArea> pin_gate_area(const cells::Cell& cell, const std::string
   return g;
 }
 
-double measure_cox_f_per_m2(spice::Engine& eng, const deck::Vars& corner_vars) {
+double measure_cox_f_per_m2(spice::Engine& eng, const kit::Corner& corner) {
   const std::string tpl = deck::decks_dir() + "/gate_cox.sp";
-  auto m = eng.measure(deck::render_file(tpl, corner_vars), "gate_cox");
+  auto m = eng.measure(deck::render_file(tpl, kit::corner_vars(corner)), "gate_cox");
   auto it = m.find("cox_f_per_m2");
   if (it == m.end() || !(it->second > 0)) throw Error(fmt::format("{}: no positive cox_f_per_m2 printed", tpl));
   return it->second;

@@ -8,7 +8,7 @@
 #include <string>
 
 #include "cells/catalog.h"
-#include "deck/render.h"
+#include "kit/corner.h"
 #include "spice/engine.h"
 
 namespace ebcml::chr {
@@ -22,9 +22,9 @@ struct GateArea {
 // the pin drives no MOS gate (the npn13G2 latch: eq. 6.13 is a MOS formula).
 std::optional<GateArea> pin_gate_area(const cells::Cell& cell, const std::string& pin);
 
-// Effective C_OX of sg13_lv_nmos at the corner of `corner_vars` (F/m^2): Cgg / (W L) of a 10 um x
+// Effective C_OX of sg13_lv_nmos at `corner` (F/m^2): Cgg / (W L) of a 10 um x
 // 10 um device in strong inversion (decks/gate_cox.sp).
-double measure_cox_f_per_m2(spice::Engine& eng, const deck::Vars& corner_vars);
+double measure_cox_f_per_m2(spice::Engine& eng, const kit::Corner& corner);
 
 // eq. (6.13) summed over the gates of the pin side.
 inline double eq613_input_cap_f(const GateArea& g, double cox_f_per_m2) { return 2.0 / 3.0 * g.wl_m2 * cox_f_per_m2; }

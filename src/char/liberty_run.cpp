@@ -87,7 +87,7 @@ StepCheck step_check(spice::Engine& eng, const CellRun& cr, const cells::CellSpe
 
 }  // namespace
 
-LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const LibraryGrids& g, int jobs) {
+LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGrids& g, int jobs) {
   auto scaled = [](const std::vector<double>& v, double k) {
     std::vector<double> out;
     for (double x : v) out.push_back(x * k);
@@ -95,7 +95,7 @@ LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const Libra
   };
   LibertyRunOptions lo;
   auto& co = lo.char_opt;
-  co.corner_vars = corner_vars;
+  co.corner = corner;
   co.transitions_s = scaled(g.transitions_ps, 1e-12);
   co.loads_f = scaled(g.loads_ff, 1e-15);
   co.constraint_clock_s = co.constraint_data_s = scaled(g.constraint_ps, 1e-12);
@@ -154,7 +154,7 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
         cr.error = e.what();
       }
     });
-  work.push_back([&] { r.cox_f_per_m2 = measure_cox_f_per_m2(eng, o.char_opt.corner_vars); });
+  work.push_back([&] { r.cox_f_per_m2 = measure_cox_f_per_m2(eng, o.char_opt.corner); });
   run_jobs(work, jobs, "bias " + corner.name);
 
   // 2. The scl_mux2 fits the latch model needs (one per load variant of a latch or flip-flop present).

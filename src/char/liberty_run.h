@@ -22,7 +22,7 @@ namespace ebcml::chr {
 
 struct LibertyRunOptions {
   std::vector<std::string> cells;  // empty: every cell of the catalog
-  CharOptions char_opt;            // grids, resolution, jobs, corner_vars (set per corner)
+  CharOptions char_opt;            // grids, resolution, jobs, corner (set per corner)
   bool c2q_model = true;           // fit scl_mux2_p/r at the corner and compare (eq. 6.14)
   bool step_check = true;          // re-run one latch's constraints at half the time step
   bool keep_going = false;         // a failing cell is left out (and named in the header) instead of failing the run
@@ -43,7 +43,7 @@ struct LibraryGrids {
 };
 
 // The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks).
-LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const LibraryGrids& g, int jobs);
+LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGrids& g, int jobs);
 
 // The options one cell runs with: the bipolar step cap applied, and the settle times (which cover
 // an output resistance up to kSettleRd_ohm, see cmd_liberty.cpp) scaled up by R_D / kSettleRd_ohm

@@ -7,6 +7,7 @@
 #include "char/stimulus.h"
 #include "char/tran_arc.h"
 #include "char/sweep_retry.h"
+#include "deck/render.h"
 #include "util/error.h"
 
 namespace ebcml::chr {

@@ -7,6 +7,7 @@
 #include "char/logic_function.h"
 #include "char/stimulus.h"
 #include "char/tran_arc.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -51,7 +52,7 @@ deck::Vars seq_deck_vars(const cells::CellSpec& c, const CharOptions& o, const s
   std::map<std::string, bool> statics;
   // An active-low asynchronous reset is held inactive.
   if (!c.reset_pin.empty()) statics[c.reset_pin] = true;
-  deck::Vars v = o.corner_vars;
+  deck::Vars v = kit::corner_vars(o.corner);
   v["cell"] = c.name;
   v["data"] = c.data_pin;
   v["clock"] = c.clock_pin;

@@ -8,6 +8,7 @@
 #include "char/arc_plan.h"
 #include "char/stimulus.h"
 #include "char/sweep_retry.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -49,7 +50,7 @@ spice::SweepSpec tran_arc_spec(const cells::CellSpec& c, const std::string& rela
   auto in = input_nodes(c, rp);
   auto out = output_nodes(c, c.pin(output));
 
-  deck::Vars v = o.corner_vars;
+  deck::Vars v = kit::corner_vars(o.corner);
   v["cell"] = c.name;
   v["related"] = related;
   v["output"] = output;

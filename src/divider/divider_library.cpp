@@ -22,8 +22,8 @@ namespace {
 
 // The options of `ebcml liberty` for one latch: the library a user of the whole cell set gets,
 // restricted to the cell timed here.
-chr::LibertyRunOptions latch_run_options(const deck::Vars& corner_vars, const cells::Cell& latch, int jobs) {
-  auto lo = chr::library_run_options(corner_vars, chr::LibraryGrids{}, jobs);
+chr::LibertyRunOptions latch_run_options(const kit::Corner& corner, const cells::Cell& latch, int jobs) {
+  auto lo = chr::library_run_options(corner, chr::LibraryGrids{}, jobs);
   lo.cells = {latch.name};
   lo.c2q_model = false;   // the eq. 6.14 comparison is `ebcml liberty`'s business
   lo.step_check = false;  // likewise the half-step re-run
@@ -63,7 +63,7 @@ std::string swap_library_text(const std::string& corner, double a_cap_f) {
   return liberty::write_library(lib);
 }
 
-DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner, const deck::Vars& corner_vars,
+DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
                               const cells::Catalog& cat, const cells::Cell& latch, const std::string& lib_dir,
                               const std::string& out_dir, int jobs) {
   DividerLibs r;
@@ -77,7 +77,7 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner, con
     sizing::Sizer sizer(eng, corner, latch);
     r.bias = sizer.library_bias();
   } else {
-    auto run = chr::run_corner(eng, corner, cat, latch_run_options(corner_vars, latch, jobs));
+    auto run = chr::run_corner(eng, corner, cat, latch_run_options(corner, latch, jobs));
     if (run.cells.size() != 1 || !run.cells.front().error.empty())
       throw Error(fmt::format("{}: cell {} at {}: characterisation failed", latch.netlist, latch.name, corner.name));
     r.bias = run.cells.front().bias;
@@ -88,7 +88,7 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner, con
     // holds (the driver is transparent in the other phase). Closed, the D pair carries no current
     // and no Miller charge: tt scl_dlatch_p 22.7 fF per side against 29.0 fF transparent; with the
     // transparent value OpenSTA's CK->Q into the next latch was 6-7 % above ngspice (reports/divider.md).
-    const auto lo = latch_run_options(corner_vars, latch, jobs);
+    const auto lo = latch_run_options(corner, latch, jobs);
     auto spec = chr::catalog_cell_spec(latch, corner, r.bias);
     auto closed = chr::measure_pin_cap(eng, spec, latch.data, {{latch.clock, false}}, lo.char_opt);
     for (auto& c : lib.cells)

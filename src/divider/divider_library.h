@@ -27,8 +27,7 @@ struct DividerLibs {
 };
 
 // `lib_dir`: an `ebcml liberty` output folder or "" (characterise here, writing to `out_dir`).
-// `corner_vars`: the corner's deck variables (cli::corner_vars).
-DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner, const deck::Vars& corner_vars,
+DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
                               const cells::Catalog& cat, const cells::Cell& latch, const std::string& lib_dir,
                               const std::string& out_dir, int jobs);
 

@@ -25,12 +25,11 @@ DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cell
   r.cell = "scl_dlatch_" + variant;
   const cells::Cell& cell = cat.cell(r.cell);
   const std::string work = fmt::format("{}/{}_{}", o.work_dir, corner.name, r.cell);
-  r.libs = divider_libraries(eng, corner, o.corner_vars, cat, cell, o.lib_dir, work, o.jobs);
+  r.libs = divider_libraries(eng, corner, cat, cell, o.lib_dir, work, o.jobs);
 
   DividerNetlist d = johnson_divider(cell.name, o.wire_cap_f, o.wire_res_ohm);
   DividerSetup s;
   s.corner = corner;
-  s.corner_vars = o.corner_vars;
   s.cell = &cell;
   s.bias = r.libs.bias;
   s.tck_s = o.tck_s;

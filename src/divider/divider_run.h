@@ -15,7 +15,6 @@
 namespace ebcml::divider {
 
 struct DividerOptions {
-  deck::Vars corner_vars;  // of the corner run (cli::corner_vars)
   std::string lib_dir;   // `ebcml liberty` output, or "" to characterise the latch here
   std::string work_dir;  // libraries, Verilog, SPEF, OpenSTA log
   // Wire capacitance per side of q1..q4 (a few um of metal each) and the series resistance.

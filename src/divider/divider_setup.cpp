@@ -1,12 +1,13 @@
 #include "divider/divider_setup.h"
 
 #include "char/catalog_spec.h"
+#include "kit/corner_vars.h"
 #include "util/text.h"
 
 namespace ebcml::divider {
 
 deck::Vars setup_vars(const DividerSetup& s) {
-  deck::Vars v = s.corner_vars;
+  deck::Vars v = kit::corner_vars(s.corner);
   const double vdd = s.corner.vdd_v;
   auto d = chr::pin_levels(*s.cell, s.cell->data, vdd, s.bias.vswing_v);
   auto ck = chr::pin_levels(*s.cell, s.cell->clock, vdd, s.bias.vswing_v);

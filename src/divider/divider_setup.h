@@ -15,7 +15,6 @@ namespace ebcml::divider {
 
 struct DividerSetup {
   kit::Corner corner;
-  deck::Vars corner_vars;  // models, vdd, vcc, temp_c, corner, cells_dir (cli::corner_vars)
   const cells::Cell* cell = nullptr;
   sizing::SizedPoint bias;
   double tck_s = 20e-12;      // clock transition, 20-80 % (the same value OpenSTA gets)

@@ -8,6 +8,7 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -106,17 +107,17 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
   std::string in = to_lower(arc.input);
   // The Z/Q pair by node name; an inverter's swap is in the instance's port mapping.
   std::string out = to_lower(cell.outputs.begin()->first);
-  deck::Vars v = {{"cell", cell.name},
-                  {"pin", arc.input},
-                  {"models", kit::model_lines(corner)},
-                  {"netlist", cell.netlist},
-                  {"params", cells::param_line(cell, sizer.supply_v())},
-                  {"supplies", cells::supply_lines(cell)},
-                  {"inputs", inputs},
-                  {"instance", cells::instance_line(cell, "XDUT")},
-                  {"out_p", out + "_p"},
-                  {"out_n", out + "_n"},
-                  {"playback", model_subckt.empty() ? "" : playback_lines(in, model_subckt, !cell.bipolar())}};
+  deck::Vars v = kit::corner_vars(corner);
+  v.insert({{"cell", cell.name},
+            {"pin", arc.input},
+            {"netlist", cell.netlist},
+            {"params", cells::param_line(cell, sizer.supply_v())},
+            {"supplies", cells::supply_lines(cell)},
+            {"inputs", inputs},
+            {"instance", cells::instance_line(cell, "XDUT")},
+            {"out_p", out + "_p"},
+            {"out_n", out + "_n"},
+            {"playback", model_subckt.empty() ? "" : playback_lines(in, model_subckt, !cell.bipolar())}});
   spice::SweepSpec base;
   base.name = "delay_" + cell.name + "_" + corner.name;
   base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);

@@ -6,6 +6,7 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "kit/corner_vars.h"
 #include "sizing/probe.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -40,8 +41,8 @@ CellDcNm measure_cell_dc_nm(spice::Engine& engine, const kit::Corner& corner, co
   const double vsup = cell.bipolar() ? corner.vcc_v : corner.vdd_v;
   const bool sf = !cell.follower_tails.empty();
   const double vsw = params.count("vsw") ? params.at("vsw") : cell.family.vswing_v;
-  deck::Vars v = {
-      {"models", kit::model_lines(corner)},
+  deck::Vars v = kit::corner_vars(corner);
+  v.insert({
       {"netlist", cell.netlist},
       {"params", cells::param_line(cell, vsup, params)},
       {"supplies", cells::supply_lines(cell)},
@@ -56,7 +57,7 @@ CellDcNm measure_cell_dc_nm(spice::Engine& engine, const kit::Corner& corner, co
       // The follower's shift (book §2.4.5, eq. 7.43): its gate is the pair's internal output X.
       {"extra_name", "sf_shift"},
       {"extra_expr", sf ? fmt::format("v(xdut.{}) - v({})", out_inv == "z_n" ? "x_n" : "x_p", out_inv) : "0*v(vd)"},
-  };
+  });
   CellDcNm out;
   DcNmResult& r = out.r;
   r.cell = cell.name;

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "kit/corner_vars.h"
 #include "nm/noise_margin.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -154,8 +155,8 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
   for (auto& p : want) inst_ports += (inst_ports.empty() ? "" : " ") + to_lower(p);
 
   const bool se = mode == DcMode::single_ended;
-  deck::Vars vars = {
-      {"models", kit::model_lines(corner)},
+  deck::Vars vars = kit::corner_vars(corner);
+  vars.insert({
       {"netlist", std::filesystem::absolute(cell.netlist).string()},
       {"supplies", supplies},
       {"bias_node", to_lower(spec.bias_port)},
@@ -176,7 +177,7 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
       {"step_v", format_double(spec.step_v)},
       {"out_inv", out_inv},
       {"vo_expr", se ? fmt::format("v({}) - $vmid_s", out_inv) : fmt::format("v({}) - v({})", out_inv, out_other)},
-  };
+  });
   DcNmResult r;
   r.cell = cell.name;
   r.corner = corner.name;

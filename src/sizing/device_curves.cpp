@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -94,7 +95,7 @@ DeviceCurves measure_curves(spice::Engine& eng, const kit::Corner& corner, doubl
     meas += fmt::format("meas dc {} find idn when gmid={} fall=1\n", level_name(g), g);
   spice::SweepSpec spec;
   spec.name = "curves_" + corner.name;
-  spec.base_deck = deck::render_file(deck::decks_dir() + "/curves.sp", {{"models", kit::model_lines(corner)}});
+  spec.base_deck = deck::render_file(deck::decks_dir() + "/curves.sp", kit::corner_vars(corner));
   spec.body = deck::render_file(deck::decks_dir() + "/curves_point.control", {{"gmid_meas", meas}});
   spec.columns = {{"w_n", true, {}}, {"w_p", true, {}}, {"l_p", true, {}}, {"l_r", true, {}}, {"vsw", true, {}}};
   // Points 0..n-1 walk the PMOS length at Wmin, n..2n-1 its width at Lmin; NMOS width and rppd

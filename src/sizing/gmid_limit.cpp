@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 
 namespace ebcml::sizing {
@@ -26,7 +27,7 @@ GmIdLimit measure_gmid_limit(spice::Engine& eng, const kit::Corner& corner, doub
   const std::vector<double> w = {0.15e-6, 1e-6, 10e-6, 100e-6, 300e-6};
   spice::SweepSpec s;
   s.name = "gmid_limit_" + corner.name;
-  s.base_deck = deck::render_file(deck::decks_dir() + "/gmid_limit.sp", {{"models", kit::model_lines(corner)}});
+  s.base_deck = deck::render_file(deck::decks_dir() + "/gmid_limit.sp", kit::corner_vars(corner));
   s.body = deck::render_file(deck::decks_dir() + "/gmid_limit_point.control", {});
   s.columns = {{"w_n", true, {}}, {"g_a", false, {}}, {"g_b", false, {}}, {"g_c", false, {}}};
   for (double x : w) {

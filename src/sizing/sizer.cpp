@@ -7,6 +7,7 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "kit/corner_vars.h"
 #include "sizing/probe.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -231,14 +232,14 @@ spice::SweepSpec Sizer::op_spec() const {
     follower += fmt::format(" + @n.xdut.{}.nsg13_lv_nmos[ids]", t);
     follower_gm += fmt::format(" + @n.xdut.{}.nsg13_lv_nmos[gm]", t);
   }
-  deck::Vars v = {{"cell", cell_.name},
-                  {"pin", pr.pin},
-                  {"models", kit::model_lines(corner_)},
-                  {"netlist", cell_.netlist},
-                  {"params", cells::param_line(cell_, supply_v())},
-                  {"supplies", cells::supply_lines(cell_)},
-                  {"inputs", inputs},
-                  {"instance", cells::instance_line(cell_, "XDUT")}};
+  deck::Vars v = kit::corner_vars(corner_);
+  v.insert({{"cell", cell_.name},
+            {"pin", pr.pin},
+            {"netlist", cell_.netlist},
+            {"params", cells::param_line(cell_, supply_v())},
+            {"supplies", cells::supply_lines(cell_)},
+            {"inputs", inputs},
+            {"instance", cells::instance_line(cell_, "XDUT")}});
   spice::SweepSpec s;
   s.name = "size_" + cell_.name + "_" + corner_.name;
   s.base_deck = deck::render_file(deck::decks_dir() + "/size_op.sp", v);

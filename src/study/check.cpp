@@ -82,7 +82,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   std::vector<std::string> lib_paths;
   for (auto& name : kSampleCorners) {
     const auto& corner = ctx.corner(name);
-    auto lo = chr::library_run_options(corner_vars(corner), chr::LibraryGrids{}, ctx.jobs);
+    auto lo = chr::library_run_options(corner, chr::LibraryGrids{}, ctx.jobs);
     lo.cells = kSampleCells;
     auto run = chr::run_corner(*ctx.engine, corner, cat, lo);
     const std::string path = fmt::format("{}/ebcml_{}.lib", lib_dir, corner.name);
@@ -110,7 +110,6 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     dopt.lib_dir = lib_dir;
     dopt.work_dir = out + "/divider";
     dopt.jobs = ctx.jobs;
-    dopt.corner_vars = corner_vars(ctx.corner(kSampleCorners.front()));
     auto r = divider::run_divider(*ctx.engine, ctx.corner(kSampleCorners.front()), cat, "r", dopt);
     fmt::print("{}\n", r.result_line());
     divider_path_err = std::abs(r.path_err_pct);

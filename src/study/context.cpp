@@ -16,13 +16,4 @@ Context open_context(const GlobalOptions& g) {
   return ctx;
 }
 
-deck::Vars corner_vars(const kit::Corner& c) {
-  return {{"models", kit::model_lines(c)},
-          {"vdd", format_double(c.vdd_v)},
-          {"vcc", format_double(c.vcc_v)},
-          {"temp_c", format_double(c.temp_c)},
-          {"corner", c.name},
-          {"cells_dir", deck::project_dir() + "/cells"}};
-}
-
 }  // namespace ebcml::study

@@ -28,8 +28,4 @@ struct Context {
 
 Context open_context(const GlobalOptions& g);
 
-// Deck variables every template may use: models (the corner's .lib/.temp lines), vdd, vcc, temp_c,
-// corner, cells_dir.
-deck::Vars corner_vars(const kit::Corner& c);
-
 }  // namespace ebcml::study

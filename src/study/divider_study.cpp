@@ -24,7 +24,6 @@ void divider_study(Context& ctx, const DividerStudyOptions& o) {
   std::vector<divider::DividerRun> runs;
   for (auto& c : o.corners)
     for (auto& v : o.variants) {
-      dopt.corner_vars = corner_vars(ctx.corner(c));
       divider::DividerRun r;
       try {
         r = divider::run_divider(*ctx.engine, ctx.corner(c), cat, v, dopt);

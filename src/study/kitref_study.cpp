@@ -45,7 +45,7 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
     cells::CellSpec spec = chr::kit_cell_spec(ctx.kit.stdcell_spice(), lib, name, corner.vdd_v);
     chr::KitGrids grids = chr::kit_grids(lib, name);
     chr::CharOptions opt;
-    opt.corner_vars = corner_vars(corner);
+    opt.corner = corner;
     opt.transitions_s = grids.transitions_s;
     opt.loads_f = grids.loads_f;
     opt.constraint_data_s = grids.constraint_data_s;

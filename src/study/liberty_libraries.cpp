@@ -26,7 +26,7 @@ void liberty_libraries(Context& ctx, const LibertyOptions& o) {
   std::vector<std::string> results;
   for (auto& name : o.corners) {
     const auto& corner = ctx.corner(name);
-    auto lo = chr::library_run_options(corner_vars(corner), o.grids, ctx.jobs);
+    auto lo = chr::library_run_options(corner, o.grids, ctx.jobs);
     lo.cells = o.cells;
     lo.keep_going = o.keep_going;
     lo.c2q_model = !o.no_c2q_model;

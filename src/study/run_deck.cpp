@@ -4,13 +4,14 @@
 
 #include <fmt/format.h>
 
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
 namespace ebcml::study {
 
 void run_deck(Context& ctx, const RunDeckOptions& o) {
-  auto vars = corner_vars(ctx.corner(o.corner));
+  auto vars = kit::corner_vars(ctx.corner(o.corner));
   for (auto& s : o.sets) {
     auto eq = s.find('=');
     if (eq == std::string::npos || eq == 0) throw Error(fmt::format("--set '{}': expected name=value", s));

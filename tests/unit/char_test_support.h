@@ -34,9 +34,7 @@ inline std::unique_ptr<spice::Engine> fresh_engine(const std::string& tag) {
 
 inline chr::CharOptions tt_options() {
   chr::CharOptions o;
-  const auto& c = tt_corner();
-  o.corner_vars = {{"models", kit::model_lines(c)}, {"vdd", "1.2"}, {"vcc", "2.5"}, {"temp_c", "25"},
-                   {"corner", c.name},              {"cells_dir", deck::project_dir() + "/cells"}};
+  o.corner = tt_corner();
   o.jobs = 2;
   return o;
 }

@@ -104,7 +104,6 @@ TEST(Divider, NgspiceDividesByFourSlowlyAndNotFast) {
   const auto& cell = cat.cell("scl_dlatch_p");
   divider::DividerSetup s;
   s.corner = test::tt_corner();
-  s.corner_vars = test::tt_options().corner_vars;
   s.cell = &cell;
   sizing::Sizer sizer(*eng, s.corner, cell);
   s.bias = sizer.bias(cell.family.iss_a);

@@ -95,7 +95,7 @@ TEST(Faults, PlantedTimeUnitReadsBackThousandfold) {
 
 TEST(Faults, LongerInputDeviceSlowsTheBufferBeyondRepeatability) {
   auto eng = test::fresh_engine("faults-spot");
-  auto lo = chr::library_run_options(test::tt_options().corner_vars, chr::LibraryGrids{}, 2);
+  auto lo = chr::library_run_options(test::tt_corner(), chr::LibraryGrids{}, 2);
   lo.cells = {"scl_buf_r"};
   lo.c2q_model = false;
   lo.step_check = false;

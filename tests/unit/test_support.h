@@ -4,6 +4,7 @@
 
 #include "deck/render.h"
 #include "kit/corner.h"
+#include "kit/corner_vars.h"
 #include "kit/kit.h"
 
 namespace ebcml::test {
@@ -16,7 +17,7 @@ inline const kit::Corner& tt_corner() {
 }
 
 inline std::string render_case(const std::string& name) {
-  return deck::render_file(case_path(name), {{"models", kit::model_lines(tt_corner())}, {"vdd", "1.2"}});
+  return deck::render_file(case_path(name), kit::corner_vars(tt_corner()));
 }
 
 // A fresh folder under the build tree's temp area.
