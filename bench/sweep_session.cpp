@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "defaults.h"
 #include "kit/corner.h"
 #include "kit/corner_vars.h"
 #include "kit/kit.h"
@@ -22,7 +23,7 @@ int main(int argc, char** argv) {
     int n = argc > 1 ? std::atoi(argv[1]) : 100;
     auto kit = kit::find_kit();
     auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
-    const auto& tt = kit::find_corner(corners, "tt_1p20V_25C", "corners.yaml");
+    const auto& tt = kit::find_corner(corners, defaults::kCorner, "corners.yaml");
     spice::SweepSpec spec;
     spec.name = "bench_scl_pair";
     spec.base_deck = deck::render_file(deck::project_dir() + "/tests/cases/sweep_pair.sp",

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "kit/corner.h"
 
 namespace ebcml::chr {
@@ -23,15 +24,16 @@ struct CharOptions {
   double slew_lower = 0.2, slew_upper = 0.8;
   // Bisection: stop when the pass and fail ends are this close; pushout criterion: clock-to-Q may
   // grow by this fraction over its value with the data far from the edge.
-  double resolution_s = 0.5e-12;
+  double resolution_s = defaults::kResolution_ps * 1e-12;
   double pushout = 0.10;
   // Time layout: an output must settle within settle_s + settle_ohm * C after its input ramp ends
   // (checked: a point whose output still moves is an error, not a number).
-  double settle_s = 0.3e-9;
-  double settle_ohm = 40e3;
+  // These are the CMOS values (kit cells); chr::library_run_options sets the current-mode ones.
+  double settle_s = defaults::kCmosSettle.settle_s;
+  double settle_ohm = defaults::kCmosSettle.settle_ohm;
   // Sequential decks wait settle_s + seq_settle_ohm * C after each event before the next one (the
   // clock-to-Q runs check that the output has settled, before the edge and at the end).
-  double seq_settle_ohm = 20e3;
+  double seq_settle_ohm = defaults::kCmosSettle.seq_settle_ohm;
   // Time step bounds (see max_step in tran_arc.h); measured: see the kitref report.
   double step_ohm = 2e3;
   double min_step_s = 1e-12, max_step_s = 20e-12;

@@ -101,13 +101,10 @@ LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGr
   co.constraint_clock_s = co.constraint_data_s = scaled(g.constraint_ps, 1e-12);
   co.constraint_load_f = g.constraint_load_ff * 1e-15;
   co.resolution_s = g.resolution_ps * 1e-12;
-  // The decks fail a point whose output still moves by 1 % of its swing over the last quarter of
-  // its settle time: that needs ~7.5 time constants. SCL outputs settle through R_D = Vswing/(2 Iss)
-  // ~ 1.5 kOhm (eq. 7.15) with ~100 ps at no load (measured on scl_dlatch_r D->Q: 1.04 % left at
-  // 0.6 ns); 1 ns + 15 kOhm x C covers R_D up to 2 kOhm (npn latch: R_C = 0.25 kOhm).
-  co.settle_s = 1.0e-9;
-  co.settle_ohm = 15e3;
-  co.seq_settle_ohm = 15e3;
+  // Current-mode outputs, not CMOS ones: the settle times of defaults.h (the reason is there).
+  co.settle_s = defaults::kCurrentModeSettle.settle_s;
+  co.settle_ohm = defaults::kCurrentModeSettle.settle_ohm;
+  co.seq_settle_ohm = defaults::kCurrentModeSettle.seq_settle_ohm;
   co.jobs = jobs;
   return lo;
 }

@@ -13,6 +13,7 @@
 #include "char/characterize.h"
 #include "char/input_cap_model.h"
 #include "char/latch_c2q_model.h"
+#include "defaults.h"
 #include "kit/corner.h"
 #include "liberty/model.h"
 #include "sizing/sizer.h"
@@ -31,18 +32,17 @@ struct LibertyRunOptions {
   double bipolar_max_step_s = 4e-12;
 };
 
-// The index grids of our libraries. Transitions: our cells' own output transitions run from
-// ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL input is ~25-50 fF per side
-// (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
+// The index grids of our libraries (their reasons in defaults.h).
 struct LibraryGrids {
-  std::vector<double> transitions_ps{5, 20, 60, 150, 300};
-  std::vector<double> loads_ff{0, 10, 30, 60, 120};
-  std::vector<double> constraint_ps{10, 60, 200};  // clock and data transitions
-  double constraint_load_ff = 30;
-  double resolution_ps = 0.5;
+  std::vector<double> transitions_ps = defaults::kTransitions_ps;
+  std::vector<double> loads_ff = defaults::kLoads_ff;
+  std::vector<double> constraint_ps = defaults::kConstraint_ps;  // clock and data transitions
+  double constraint_load_ff = defaults::kConstraintLoad_ff;
+  double resolution_ps = defaults::kResolution_ps;
 };
 
-// The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks).
+// The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks),
+// with the current-mode settle times (defaults::kCurrentModeSettle) in place of CharOptions' own.
 LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGrids& g, int jobs);
 
 // The options one cell runs with: the bipolar step cap applied, and the settle times (which cover

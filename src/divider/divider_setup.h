@@ -7,6 +7,7 @@
 
 #include "cells/catalog.h"
 #include "deck/render.h"
+#include "defaults.h"
 #include "divider/divider_netlist.h"
 #include "kit/corner.h"
 #include "sizing/sizer.h"
@@ -20,7 +21,7 @@ struct DividerSetup {
   double tck_s = 20e-12;      // clock transition, 20-80 % (the same value OpenSTA gets)
   double max_step_s = 2e-12;  // largest ngspice time step
   double pushout = 0.10;      // the 10 % criterion of the Liberty's constraints
-  double resolution_s = 0.5e-12;
+  double resolution_s = defaults::kResolution_ps * 1e-12;
 };
 
 // models, vdd, netlist, subckt, vbn, d_lo/d_hi, ck_lo/ck_hi, tck.

@@ -16,6 +16,7 @@
 #include <vector>
 
 #include "char/liberty_run.h"
+#include "defaults.h"
 #include "faults/arc_probe.h"
 #include "faults/spot_check.h"
 
@@ -42,7 +43,7 @@ struct FaultReport {
   double bracket_s = 0;                            // widest final bisection bracket of the library
   int rep_delay_n = 0, rep_constraint_n = 0;
   double tol_delay_rel = 0, tol_constraint_s = 0;
-  double fit_bound_rel = 0.05;  // the fit's acceptance (issue 4), held by the unplanted playback
+  double fit_bound_rel = defaults::kFitBoundPct / 100;  // the fit's acceptance (issue 4), held by the unplanted playback
   std::vector<FaultRow> baseline;  // one per fault: its arcs, unplanted
   std::vector<FaultRow> faults;
   double wall_s = 0;

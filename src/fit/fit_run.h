@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "cells/catalog.h"
+#include "defaults.h"
 #include "fit/delay_sweep.h"
 #include "fit/scl_delay.h"
 #include "kit/corner.h"
@@ -14,7 +15,7 @@
 
 namespace ebcml::fit {
 
-inline constexpr double kBoundPct = 5.0;  // acceptance: worst held-out error in region M
+inline constexpr double kBoundPct = defaults::kFitBoundPct;  // acceptance: worst held-out error in region M
 
 struct RegionError {
   int n = 0;

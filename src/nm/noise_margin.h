@@ -3,9 +3,11 @@
 // All voltages in volts. "vswing_v" is the logic swing V_SWING as the book uses it in each formula:
 // the differential swing 2·R·I_SS (eq. 2.9, 2.43) for differential gates, R_C·I_SS (eq. 2.19) for
 // the single-ended bipolar gate.
+#include "defaults.h"
+
 namespace ebcml::nm {
 
-inline constexpr double kBoltzmannOverCharge_VperK = 8.617333262e-5;  // k/q (CODATA 2018, exact k and q)
+using defaults::kBoltzmannOverCharge_VperK;  // k/q
 
 // The book's room temperature: "at room temperature (i.e., by assuming V_T ≈ 25 mV)" (book §2.2.1,
 // the example of Fig. 2.2); Tables 2.2 and 2.3 are computed with it (checked row by row in

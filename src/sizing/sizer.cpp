@@ -7,6 +7,7 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "defaults.h"
 #include "kit/corner_vars.h"
 #include "sizing/probe.h"
 #include "util/error.h"
@@ -22,7 +23,7 @@ constexpr double kTailDensity = 15.0;      // A/m = uA/um of the NMOS tail at l_
 // far outside their ratings before the bias loop has moved.
 constexpr double kVbnMos = 0.45, kVbnNpn = 0.7;
 
-double thermal_voltage(double temp_c) { return 8.617333262e-5 * (temp_c + 273.15); }
+double thermal_voltage(double temp_c) { return defaults::kBoltzmannOverCharge_VperK * (temp_c + 273.15); }
 
 // One finger per device: the kit's pre-layout junction areas then scale smoothly with W. Rounded
 // finger counts (W/2um) step the drain capacitance per width by up to a quarter where ng goes 1 -> 2

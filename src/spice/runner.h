@@ -5,13 +5,14 @@
 #include <functional>
 #include <string>
 
+#include "defaults.h"
 #include "kit/kit.h"
 #include "spice/output.h"
 
 namespace ebcml::spice {
 
 struct RunOptions {
-  double timeout_s = 900.0;
+  double timeout_s = defaults::kNgspiceTimeout_s;
   std::string work_root;  // "" -> work_root_default()
 };
 

@@ -17,6 +17,7 @@
 
 #include "cells/catalog.h"
 #include "char/liberty_run.h"
+#include "defaults.h"
 #include "divider/divider_run.h"
 #include "liberty/writer.h"
 #include "report/gaps.h"
@@ -40,14 +41,10 @@ namespace {
 // cells the planted faults touch, rppd loads, and the PMOS-load latch (faults/fault_run.h).
 const std::vector<std::string> kSampleCells = {"scl_buf_r",   "scl_inv_r",    "scl_and2_r", "scl_xor2_r",
                                                "scl_mux2_r",  "scl_dlatch_r", "scl_dlatch_p", "scl_dff_r"};
-const std::vector<std::string> kSampleCorners = {"tt_1p20V_25C", "ss_1p08V_125C"};
+const std::vector<std::string> kSampleCorners = {defaults::kCorner, "ss_1p08V_125C"};
 const std::vector<std::string> kKitCells = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
                                             "sg13g2_dfrbp_1"};
 const std::vector<std::string> kPlaybackCells = {"scl_buf_r", "scl_mux2_r"};
-// Acceptance bounds (issues 4, 6, 7).
-constexpr double kPlaybackBoundPct = 5.0;
-constexpr double kKitrefMedianBoundPct = 25.0;
-constexpr double kDividerBoundPct = 10.0;
 
 double seconds_since(std::chrono::steady_clock::time_point t0) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -147,11 +144,11 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   std::vector<report::BoundedField> bounded = {
       {"faults_missed", static_cast<double>(fr.faults.size()) - fr.caught(), 0},
       {"faults_baseline_pass", fr.baseline_passes() ? 1.0 : 0.0, 1, false},
-      {"kitref_median_pct", kr.worst_median_pct, kKitrefMedianBoundPct},
-      {"playback_worst_pct", playback_worst, kPlaybackBoundPct},
+      {"kitref_median_pct", kr.worst_median_pct, defaults::kKitrefMedianBoundPct},
+      {"playback_worst_pct", playback_worst, defaults::kPlaybackBoundPct},
       {"sta_warnings", static_cast<double>(sta_warnings), 0},
-      {"divider_path_err_pct", divider_path_err, kDividerBoundPct},
-      {"divider_fmax_err_pct", divider_fmax_err, kDividerBoundPct}};
+      {"divider_path_err_pct", divider_path_err, defaults::kDividerBoundPct},
+      {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct}};
   std::vector<std::string> known;
   for (auto& f : report::judge_fields(bounded, gaps, &known))
     failures.push_back(f);

@@ -6,12 +6,13 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
 
 struct DividerStudyOptions {
-  std::vector<std::string> corners{"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"};
+  std::vector<std::string> corners = defaults::kTtSsFfCorners;
   std::vector<std::string> variants{"p", "r"};
   std::string lib_dir, report, work_dir;  // "": characterise the latch; reports/divider.md; $EBCML_WORK/divider
   bool no_report = false;

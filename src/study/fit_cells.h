@@ -5,13 +5,14 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
 
 struct FitOptions {
   std::vector<std::string> cells;
-  std::string corner = "tt_1p20V_25C";
+  std::string corner = defaults::kCorner;
   std::string report_dir;  // "" -> reports/fit of the project
   std::string csv_dir;     // "" -> no CSV
 };

@@ -5,15 +5,16 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
 
 struct KitrefOptions {
   std::vector<std::string> cells;
-  std::string corner = "tt_1p20V_25C";
+  std::string corner = defaults::kCorner;
   bool no_constraints = false;
-  double resolution_ps = 0.5;
+  double resolution_ps = defaults::kResolution_ps;
   double step_ohm = -1, max_step_ps = -1, constraint_step = -1;
   std::string dump;
   bool profile = false;

@@ -7,12 +7,13 @@
 #include <vector>
 
 #include "char/liberty_run.h"
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
 
 struct LibertyOptions {
-  std::vector<std::string> corners{"tt_1p20V_25C"};
+  std::vector<std::string> corners{defaults::kCorner};
   std::string out_dir;
   std::vector<std::string> cells;  // empty: every cell of cells/cells.yaml
   std::string report;              // "" -> reports/liberty.md of the project

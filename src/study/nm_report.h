@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "deck/render.h"
+#include "defaults.h"
 #include "study/context.h"
 #include "study/nm_study.h"
 
@@ -16,7 +17,7 @@ namespace ebcml::study {
 
 struct NmOptions {
   std::string table = deck::project_dir() + "/tests/fixtures/alioto_palumbo_table_2_3.csv";
-  std::vector<std::string> corners = {"tt_1p20V_25C", "tt_1p20V_m40C", "tt_1p20V_125C"};
+  std::vector<std::string> corners = defaults::kNmCorners;
   std::vector<std::string> cells = nm_cell_names();
   std::string report, plot;  // "" -> not written
 };

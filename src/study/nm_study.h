@@ -9,11 +9,11 @@
 #include <vector>
 
 #include "cells/catalog.h"
-#include "study/context.h"
 #include "nm/cell_dc_nm.h"
 #include "nm/nm_table.h"
 #include "report/markdown.h"
 #include "sizing/sizer.h"
+#include "study/context.h"
 
 namespace ebcml::study {
 

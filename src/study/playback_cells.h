@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cells/catalog.h"
+#include "defaults.h"
 #include "fit/playback.h"
 #include "study/context.h"
 
@@ -12,7 +13,7 @@ namespace ebcml::study {
 
 struct PlaybackOptions {
   std::vector<std::string> cells;
-  std::string corner = "tt_1p20V_25C";
+  std::string corner = defaults::kCorner;
 };
 
 // Fits and plays back each cell at `corner`, in the context's pool; the first error is thrown.

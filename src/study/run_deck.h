@@ -4,13 +4,14 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
 
 struct RunDeckOptions {
   std::string deck;
-  std::string corner = "tt_1p20V_25C";
+  std::string corner = defaults::kCorner;
   std::vector<std::string> sets;  // name=value placeholder values
   bool no_cache = false;
 };

@@ -5,12 +5,13 @@
 // or eq. (2.14) (bipolar) at the swing and gain of that sweep.
 #include <string>
 
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
 
 struct SizeOptions {
-  std::string cell, corner = "tt_1p20V_25C";
+  std::string cell, corner = defaults::kCorner;
   double iss_a = 0, vswing_v = 0, av = 0;  // 0: the family's
   bool update = false;                     // write the sizes as the netlist's parameter defaults
   bool as_is = false;                      // keep the netlist's sizes, solve only the tail bias

@@ -9,10 +9,10 @@
 #include <vector>
 
 #include "cells/catalog.h"
-#include "study/context.h"
-#include "study/nm_study.h"
 #include "sizing/gmid_limit.h"
 #include "sizing/sizer.h"
+#include "study/context.h"
+#include "study/nm_study.h"
 
 namespace ebcml::study {
 

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "deck/render.h"
+#include "defaults.h"
 #include "study/context.h"
 
 namespace ebcml::study {
@@ -12,7 +13,7 @@ namespace ebcml::study {
 struct StaticLevelsOptions {
   std::string table = deck::project_dir() + "/tests/fixtures/alioto_palumbo_table_2_3.csv";
   std::string report = deck::project_dir() + "/reports/static-levels.md";
-  std::vector<std::string> nm_corners = {"tt_1p20V_25C", "tt_1p20V_m40C", "tt_1p20V_125C"};
+  std::vector<std::string> nm_corners = defaults::kNmCorners;
 };
 
 // Measures, writes the report and prints its RESULT line.

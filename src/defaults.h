@@ -1,0 +1,56 @@
+#pragma once
+// The project's defaults in one place: corners, grids, the bisection resolution, settle times, the
+// acceptance bounds of `ebcml check`, the ngspice timeout, and physical constants. Option structs and
+// commands take their defaults from here; a command-line option may still override them. It sits at
+// the top of src/ because every stage reads it and none owns it.
+#include <string>
+#include <vector>
+
+namespace ebcml::defaults {
+
+// Corners (corners.yaml). The reference corner of every command.
+inline const std::string kCorner = "tt_1p20V_25C";
+// The typical process over temperature: the noise-margin sweeps (`ebcml nm`, `ebcml static-levels`).
+inline const std::vector<std::string> kNmCorners = {"tt_1p20V_25C", "tt_1p20V_m40C", "tt_1p20V_125C"};
+// The corners the kit ships Liberty for (typ/slow/fast): `ebcml divider`.
+inline const std::vector<std::string> kTtSsFfCorners = {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"};
+
+// Index grids of our libraries (`ebcml liberty`, chr::LibraryGrids). Transitions: our cells' own
+// output transitions run from ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL
+// input is ~25-50 fF per side (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
+inline const std::vector<double> kTransitions_ps = {5, 20, 60, 150, 300};
+inline const std::vector<double> kLoads_ff = {0, 10, 30, 60, 120};
+inline const std::vector<double> kConstraint_ps = {10, 60, 200};  // clock and data transitions
+inline constexpr double kConstraintLoad_ff = 30;
+
+// Bisection resolution of setup/hold: stop when the pass and fail ends are this close.
+inline constexpr double kResolution_ps = 0.5;
+
+// Settle times: an output must settle within settle_s + settle_ohm x C after its input ramp ends;
+// sequential decks wait settle_s + seq_settle_ohm x C after each event.
+struct SettleTimes {
+  double settle_s, settle_ohm, seq_settle_ohm;
+};
+// chr::CharOptions' own values, which the kit's CMOS cells (`ebcml kitref`) run with.
+inline constexpr SettleTimes kCmosSettle = {0.3e-9, 40e3, 20e3};
+// Our current-mode library (chr::library_run_options replaces the above by these). The decks fail a
+// point whose output still moves by 1 % of its swing over the last quarter of its settle time: that
+// needs ~7.5 time constants. SCL outputs settle through R_D = Vswing/(2 Iss) ~ 1.5 kOhm (eq. 7.15)
+// with ~100 ps at no load (measured on scl_dlatch_r D->Q: 1.04 % left at 0.6 ns); 1 ns + 15 kOhm x C
+// covers R_D up to 2 kOhm (npn latch: R_C = 0.25 kOhm).
+inline constexpr SettleTimes kCurrentModeSettle = {1.0e-9, 15e3, 15e3};
+
+// Acceptance bounds (issues 4, 6, 7; MISSION.md). The delay fit: worst held-out error in region M;
+// its playback in ngspice on unseen points is held to the same bound.
+inline constexpr double kFitBoundPct = 5.0;
+inline constexpr double kPlaybackBoundPct = kFitBoundPct;
+inline constexpr double kKitrefMedianBoundPct = 25.0;
+inline constexpr double kDividerBoundPct = 10.0;
+
+// Wall-clock limit of one ngspice run (spice::RunOptions).
+inline constexpr double kNgspiceTimeout_s = 900.0;
+
+// k/q (CODATA 2018, exact k and q): the thermal voltage V_T = kT/q.
+inline constexpr double kBoltzmannOverCharge_VperK = 8.617333262e-5;
+
+}  // namespace ebcml::defaults
