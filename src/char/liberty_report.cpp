@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "char/corner_library.h"
 #include "report/markdown.h"
 
 namespace ebcml::chr {

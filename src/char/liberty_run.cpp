@@ -39,24 +39,10 @@ const liberty::TimingArc* find_arc(const liberty::Cell& c, const std::string& ou
   return nullptr;
 }
 
-double pin_cap(const liberty::Cell& c, const std::string& pin) {
-  for (auto& p : c.pins)
-    if (p.name == pin) return p.capacitance_f;
-  throw Error(fmt::format("cell {}: no pin {}", c.name, pin));
-}
-
 // The scl_mux2 of the same load variant: the book's latch is "the MUX/XOR gate equally designed".
 std::string mux_for(const cells::Cell& c) { return c.load == "pmos" ? "scl_mux2_p" : "scl_mux2_r"; }
 
 bool has_model(const cells::Cell& c) { return c.kind == "scl_dlatch" || c.kind == "scl_dff"; }
-
-std::string ps(double s) { return fmt::format("{:.4g}", s * 1e12); }
-std::string ff(double f) { return fmt::format("{:.4g}", f * 1e15); }
-std::string list(const std::vector<double>& v, double scale) {
-  std::string s;
-  for (double x : v) s += (s.empty() ? "" : ", ") + fmt::format("{:.4g}", x * scale);
-  return s;
-}
 
 // Half the time step on one latch's constraints at the middle of the constraint grid: the change is
 // the time-discretisation part of the constraint error (the bracket width is the other part).
@@ -86,6 +72,12 @@ StepCheck step_check(spice::Engine& eng, const CellRun& cr, const cells::CellSpe
 }
 
 }  // namespace
+
+double pin_cap(const liberty::Cell& c, const std::string& pin) {
+  for (auto& p : c.pins)
+    if (p.name == pin) return p.capacitance_f;
+  throw Error(fmt::format("cell {}: no pin {}", c.name, pin));
+}
 
 LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGrids& g, int jobs) {
   auto scaled = [](const std::vector<double>& v, double k) {
@@ -242,120 +234,6 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
   r.ngspice_runs = eng.runs() - runs0;
   r.step_retries = step_retries() - retries0;
   return r;
-}
-
-liberty::Library corner_library(const CornerRun& r) {
-  const auto& k = r.corner;
-  const auto& o = r.opt;
-  liberty::Library lib;
-  lib.name = "ebcml_" + k.name;
-  lib.corner = k.name;
-  lib.nom_voltage_v = k.vdd_v;
-  lib.nom_temperature_c = k.temp_c;
-  lib.voltage_map = {{"VDD", k.vdd_v}, {"VCC", k.vcc_v}, {"VSS", 0.0}};
-  lib.slew_lower_pct = 100 * o.slew_lower;
-  lib.slew_upper_pct = 100 * o.slew_upper;
-  double step_delta = 0;
-  for (auto& sc : r.steps) step_delta = std::max(step_delta, sc.worst_delta_s);
-  if (o.constraints && r.resolution_measured_s + step_delta > kConstraintAbsBound_s)
-    throw Error(fmt::format("library {}: measured constraint resolution {} ps + step check {} ps exceeds the stated "
-                            "absolute bound {} ps",
-                            lib.name, ps(r.resolution_measured_s), ps(step_delta), ps(kConstraintAbsBound_s)));
-  auto& h = lib.header_comments;
-  h.push_back(fmt::format("ebcml {} (ErrorBoundCML characterizer), corner {}: {} / {} / {}, {} C, VDD = {} V, VCC = {} V.",
-                          EBCML_VERSION, k.name, k.mos, k.hbt, k.res, k.temp_c, k.vdd_v, k.vcc_v));
-  h.push_back("Every table value is an ngspice measurement (cached by deck hash); nothing comes from a formula or a "
-              "shipped library.");
-  h.push_back("Differential pins: the netlist pair X_P/X_N is the Liberty pin X; its logic value is the sign of "
-              "v(X_P) - v(X_N). An inverter is the buffer netlist with Z_P/Z_N read the other way round.");
-  h.push_back("Bias ports VBN (tail), VBS (follower tails), VBP (cml_latch_p loads, VCC - 1.2 V) are set by a bias "
-              "generator holding Iss (rppd-load SCL and npn13G2 cells) or the swing (PMOS-load SCL cells, whose triode "
-              "loads move with the corner) and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.");
-  h.push_back("Input levels: an upper-level pin swings each side between the supply and supply - Vswing/2; "
-              "lower-level pins (S of scl_mux2, B of scl_xor2/scl_and2, CK of scl_dlatch/scl_dff) sit 0.3 V lower "
-              "(cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.");
-  h.push_back("Thresholds: delays between the differential zero crossings of input and output (50 %); transitions "
-              "between 20 % and 80 % of the output's measured differential swing.");
-  h.push_back("Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance "
-              "and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn "
-              "device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.");
-  h.push_back(fmt::format("Delay grid: index_1 = input transition (20-80 %) {{{}}} ps, index_2 = load per output "
-                          "side {{{}}} fF.",
-                          list(o.transitions_s, 1e12), list(o.loads_f, 1e15)));
-  if (o.constraints)
-    h.push_back(fmt::format("Constraint grid: index_1 = related (clock) transition {{{}}} ps, index_2 = constrained "
-                            "(data) transition {{{}}} ps, load {} fF per output side.",
-                            list(o.constraint_clock_s, 1e12), list(o.constraint_data_s, 1e12), ff(o.constraint_load_f)));
-  h.push_back("Combinational arcs: an input with one sense in every state of the others is one unate arc (each "
-              "sensitising state simulated, the worst kept). MUX select S and both XOR2 inputs change sense with "
-              "the other inputs: one unate arc per state with a `when` condition; no arc is non_unate.");
-  h.push_back("Sequential: latches (transparent at CK = 1): CK->Q rising_edge (the opening edge), D->Q combinational "
-              "(transparent), setup_falling/hold_falling on D; flip-flops: rising_edge CK->Q, setup_rising/hold_rising.");
-  if (o.constraints) {
-    h.push_back("Constraints: bisection on the data offset inside one ngspice session, two criteria: pass-fail (the "
-                "output reaches 90 % of its new level by the end of the window) and 10 % pushout (the output also "
-                "crosses 50 % within 1.1 x the reference clock-to-Q; a latch's setup counts from the data edge, "
-                "i.e. D->Q). A latch's hold has no output transition: pass-fail = the held level survives (within "
-                "10 % at the end), 10 % criterion = the data edge adds at most 10 % of the swing to the disturbance of the held output (over what the closing edge alone leaves). "
-                "This library carries the 10 % values; reports/liberty.md shows both side by side.");
-    std::string step;
-    for (auto& sc : r.steps)
-      step += fmt::format("; halving the time step on {} ({} values at the grid's middle) moved them by at most {} ps",
-                          sc.cell, sc.values, ps(sc.worst_delta_s));
-    h.push_back(fmt::format("Bisection resolution: requested {} ps; measured widest final bracket {} ps{}. Constraint "
-                            "values are accurate to +-{} ps absolute (> bracket + step change); values within {} ps "
-                            "of zero are zero within that bound.",
-                            ps(o.resolution_s), ps(r.resolution_measured_s), step, ps(kConstraintAbsBound_s),
-                            ps(kConstraintAbsBound_s)));
-  }
-  h.push_back(fmt::format("Time step: largest step {} ps (npn13G2 cells {} ps); setup/hold runs {} of the faster "
-                          "transition within that. Settle time after each event: {} ns + {} kOhm x load, scaled by "
-                          "R_D / 2 kOhm for a cell whose measured R_D = Vswing/(2 Iss) exceeds 2 kOhm; a point whose "
-                          "output still moves by 1 % of its swing is an error.",
-                          ps(o.max_step_s), ps(r.bipolar_max_step_s), o.constraint_step_fraction,
-                          o.settle_s * 1e9, o.settle_ohm * 1e-3) +
-              (r.step_retries ? fmt::format(" {} points that hit \"timestep too small\" (a run ending a whole number of steps after its last breakpoint) ran again at 1/sqrt(2) x "
-                                            "the step.",
-                                            r.step_retries)
-                              : ""));
-  h.push_back(fmt::format("Pin capacitance: charge into the pin's P side over the input ramp / its voltage step, "
-                          "median over the grid. Book eq. (6.13) predicts 2/3 W_n L_n C_OX per gate with C_OX = {:.4g} "
-                          "fF/um^2 measured (Cgg/(W L) of a 10x10 um sg13_lv_nmos in strong inversion, "
-                          "decks/gate_cox.sp).",
-                          r.cox_f_per_m2 * 1e3));
-  h.push_back("Cells (Iss, Vswing measured by Sizer::library_bias at this corner; pin capacitance measured / eq. 6.13):");
-  for (auto& cr : r.cells) {
-    if (!cr.error.empty()) {
-      h.push_back(fmt::format("  {}: LEFT OUT: {}", cr.cell->name, cr.error));
-      continue;
-    }
-    std::string caps;
-    for (auto& in : cr.cell->inputs) {
-      const auto& g = cr.gate.at(in);
-      double m = pin_cap(cr.result.cell, in);
-      caps += fmt::format(" {}={} fF", in, ff(m));
-      if (g) caps += fmt::format(" (6.13: {} fF)", ff(eq613_input_cap_f(*g, r.cox_f_per_m2)));
-    }
-    h.push_back(fmt::format("  {}: Iss = {:.4g} uA, Vswing = {:.4g} V;{}", cr.cell->name, cr.bias.iss_a * 1e6,
-                            cr.bias.vswing_v, caps));
-  }
-  if (r.c2q_worst_pct)
-    h.push_back(fmt::format("Clock-to-Q vs the book's latch extension (eq. 6.14 on our scl_mux2 fit): worst |error| "
-                            "{:.3g} % (reports/liberty.md).",
-                            *r.c2q_worst_pct));
-  for (auto& cr : r.cells)
-    if (cr.error.empty()) lib.cells.push_back(cr.result.cell);
-  if (lib.cells.empty()) throw Error(fmt::format("library {}: no cell was characterised", lib.name));
-  return lib;
-}
-
-std::string c2q_sidecar_text(const CornerRun& r) {
-  std::string s = fmt::format("# ebcml {}: clock-to-Q vs book eq. (6.14) on the scl_mux2 fit, corner {}\n",
-                              EBCML_VERSION, r.corner.name);
-  for (auto& t : r.c2q) s += fmt::format("# {} {} worst_pct {:.4g}\n", t.cell, t.arc, t.worst_pct);
-  if (r.c2q_worst_pct) s += fmt::format("c2q_model_worst_pct {:.6g}\n", *r.c2q_worst_pct);
-  else s += "c2q_model_worst_pct na\n";
-  return s;
 }
 
 }  // namespace ebcml::chr

@@ -89,16 +89,7 @@ struct CornerRun {
 CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
                      const LibertyRunOptions& o);
 
-// The library of a corner: cells in catalog order, pg pins on the family's supply, header comments
-// stating tool and version, the conventions, grids, units, thresholds, constraint criteria and the
-// measured resolution, each cell's Iss and Vswing, pin capacitance vs eq. (6.13).
-liberty::Library corner_library(const CornerRun& r);
-
-// The near-zero bound on constraint values (ps) the header states; must exceed the measured
-// resolution plus the step check's difference (checked in corner_library).
-inline constexpr double kConstraintAbsBound_s = 2e-12;
-
-// Sidecar next to the .lib (ebcml_<corner>.c2q) that `ebcml libcheck` reads for its RESULT line.
-std::string c2q_sidecar_text(const CornerRun& r);
+// The capacitance of `pin` in a characterised cell (Error naming the cell when it has no such pin).
+double pin_cap(const liberty::Cell& c, const std::string& pin);
 
 }  // namespace ebcml::chr

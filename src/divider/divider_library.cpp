@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "char/catalog_spec.h"
+#include "char/corner_library.h"
 #include "char/liberty_run.h"
 #include "char/pin_cap.h"
 #include "divider/divider_netlist.h"

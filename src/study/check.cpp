@@ -16,6 +16,7 @@
 #include <fmt/format.h>
 
 #include "cells/catalog.h"
+#include "char/corner_library.h"
 #include "char/liberty_run.h"
 #include "defaults.h"
 #include "divider/divider_run.h"

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "cells/catalog.h"
+#include "char/corner_library.h"
 #include "char/liberty_report.h"
 #include "liberty/writer.h"
 #include "sta/c2q_sidecar.h"

@@ -8,6 +8,7 @@
 #include <filesystem>
 
 #include "cells/catalog.h"
+#include "char/corner_library.h"
 #include "char/liberty_run.h"
 #include "char_test_support.h"
 #include "faults/arc_probe.h"

@@ -12,6 +12,7 @@
 #include "cells/catalog.h"
 #include "char/catalog_spec.h"
 #include "char/constraint.h"
+#include "char/corner_library.h"
 #include "char/input_cap_model.h"
 #include "char/liberty_run.h"
 #include "char_test_support.h"
