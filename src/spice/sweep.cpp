@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "deck/render.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -34,35 +35,27 @@ std::string sweep_deck(const SweepSpec& spec, const std::vector<size_t>& rows) {
   }
   std::string d = base;
   if (!d.empty() && d.back() != '\n') d += '\n';
-  d += ".control\n";
-  // One thread per session: the pool runs one session per core, and ngspice's own OpenMP threads
-  // (two unless told) spin against each other when there are more threads than cores.
-  d += "set num_threads=1\n";
-  // Point vectors are made before any analysis, so they live in the const plot and survive the
-  // `destroy all` that clears each point's results.
+  // The loop is decks/sweep.control; the points' values, the per-point parameter lines and the body
+  // are generated here. Each fills whole lines of the template (no final newline).
   const size_t n = rows.size();
-  // ngspice refuses to index a length-1 vector ("indexing a scalar"): give it at least two slots.
+  std::vector<std::string> vectors, params, body;
   for (auto& c : spec.columns) {
-    d += fmt::format("let pv_{} = vector({})\n", c.name, std::max<size_t>(n, 2));
-    for (size_t k = 0; k < n; ++k) d += fmt::format("let pv_{}[{}] = {}\n", c.name, k, format_double(c.values[rows[k]]));
+    vectors.push_back(fmt::format("let pv_{} = vector({})", c.name, std::max<size_t>(n, 2)));
+    for (size_t k = 0; k < n; ++k)
+      vectors.push_back(fmt::format("let pv_{}[{}] = {}", c.name, k, format_double(c.values[rows[k]])));
+    params.push_back(fmt::format("  let p_{0} = pv_{0}[k]", c.name));
+    if (c.alter) params.push_back(fmt::format("  alterparam {0} = $&p_{0}", c.name));
   }
-  d += "let k = 0\n";
-  d += fmt::format("while k < {}\n", n);
-  d += "  echo \"BEGIN $&k\"\n";
-  for (auto& c : spec.columns) {
-    d += fmt::format("  let p_{0} = pv_{0}[k]\n", c.name);
-    if (c.alter) d += fmt::format("  alterparam {0} = $&p_{0}\n", c.name);
-  }
-  d += "  reset\n";
-  for (auto& line : split_lines(spec.body)) d += "  " + line + "\n";
+  for (auto& line : split_lines(spec.body)) body.push_back("  " + line);
   std::string outs;
   for (auto& o : spec.outputs) outs += fmt::format(" {0}=$&{0}", o);
-  d += fmt::format("  echo \"POINT $&k{}\"\n", outs);
-  d += "  destroy all\n";
-  d += "  let k = k + 1\n";
-  d += "end\n";
-  d += "quit\n";
-  d += ".endc\n.end\n";
+  auto lines = [](const std::vector<std::string>& v) { return fmt::format("{}", fmt::join(v, "\n")); };
+  d += deck::render_file(deck::decks_dir() + "/sweep.control",
+                         {{"point_vectors", lines(vectors)},
+                          {"points", std::to_string(n)},
+                          {"point_params", lines(params)},
+                          {"body", lines(body)},
+                          {"outputs", outs}});
   return d;
 }
 

@@ -1,8 +1,8 @@
 #pragma once
-// One ngspice session for a whole sweep: the points become vectors in a generated .control block
-// that loops over them with alterparam + reset, so the models load once. Each point prints
-// "BEGIN k" before its analysis and "POINT k name=value ..." after it; a point that fails is
-// reported with its parameters while the others still return.
+// One ngspice session for a whole sweep: the points become vectors in the .control block of
+// decks/sweep.control, which loops over them with alterparam + reset, so the models load once. Each
+// point prints "BEGIN k" before its analysis and "POINT k name=value ..." after it; a point that
+// fails is reported with its parameters while the others still return.
 #include <string>
 #include <vector>
 
