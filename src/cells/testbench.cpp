@@ -2,6 +2,7 @@
 
 #include <fmt/format.h>
 
+#include "deck/spice_line.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -12,6 +13,12 @@ bool lower(const Cell& c, const std::string& pin) {
   auto it = c.input_levels.find(pin);
   if (it == c.input_levels.end()) throw Error(fmt::format("{}: cell {} has no input pin {}", c.netlist, c.name, pin));
   return it->second == "lower";
+}
+
+// The sources V<pin>_P / V<pin>_N of a differential input pair (node stem `p`).
+std::string pair_sources(const std::string& pin, const std::string& p, const std::string& vp, const std::string& vn) {
+  return deck::vsource("V" + pin + "_P", p + "_p", "0", vp) + "\n" + deck::vsource("V" + pin + "_N", p + "_n", "0", vn) +
+         "\n";
 }
 }  // namespace
 
@@ -33,14 +40,14 @@ std::string node_of(const Cell& c, const std::string& port, const std::string& p
 
 std::string instance_line(const Cell& c, const std::string& inst, const std::string& node_prefix,
                           const std::string& param_prefix) {
-  std::string line = inst;
-  for (auto& port : c.ports) line += " " + node_of(c, port, node_prefix);
-  line += " " + c.subckt;
+  std::vector<std::string> nodes;
+  for (auto& port : c.ports) nodes.push_back(node_of(c, port, node_prefix));
+  std::string params;
   for (auto& [name, value] : c.default_params) {
     (void)value;
-    line += fmt::format(" {0}={{{1}{0}}}", name, param_prefix);
+    params += fmt::format("{}{}={}", params.empty() ? "" : " ", name, deck::brace(param_prefix + name));
   }
-  return line;
+  return deck::instance(inst, nodes, c.subckt, params);
 }
 
 std::string param_line(const Cell& c, double vsup_v, const std::map<std::string, double>& overrides) {
@@ -57,25 +64,26 @@ std::string param_line(const Cell& c, double vsup_v, const std::map<std::string,
 }
 
 std::string supply_lines(const Cell& c) {
-  std::string s = "VSUP sup 0 {vsup}\nVBN vbn 0 {vbn}\n";
+  std::string s = deck::vsource("VSUP", "sup", "0", deck::brace("vsup")) + "\n" +
+                  deck::vsource("VBN", "vbn", "0", deck::brace("vbn")) + "\n";
   for (auto& port : c.ports) {
-    if (port == "VBS") s += "VBS vbs 0 {vbs}\n";
+    if (port == "VBS") s += deck::vsource("VBS", "vbs", "0", deck::brace("vbs")) + "\n";
     // PMOS loads of the bipolar latch: gate at VCC - 1.2 V (cml_latch_p.sp).
-    if (port == "VBP") s += "VBP vbp 0 {vsup-1.2}\n";
+    if (port == "VBP") s += deck::vsource("VBP", "vbp", "0", deck::brace("vsup-1.2")) + "\n";
   }
   return s;
 }
 
 std::string static_input(const Cell& c, const std::string& pin, int value) {
   std::string hi = level_hi(c, pin), lo = level_lo(c, pin), p = to_lower(pin);
-  return fmt::format("V{0}_P {1}_p 0 {{{2}}}\nV{0}_N {1}_n 0 {{{3}}}\n", pin, p, value ? hi : lo, value ? lo : hi);
+  return pair_sources(pin, p, deck::brace(value ? hi : lo), deck::brace(value ? lo : hi));
 }
 
 std::string dc_driven_input(const Cell& c, const std::string& pin, const std::string& vd_node) {
   std::string p = to_lower(pin);
   std::string cm = fmt::format("(({})+({}))/2", level_hi(c, pin), level_lo(c, pin));
-  return fmt::format("B{0}_P {1}_p 0 V = {{{2}}} + v({3})/2\nB{0}_N {1}_n 0 V = {{{2}}} - v({3})/2\n", pin, p, cm,
-                     vd_node);
+  return deck::bsource_v("B" + pin + "_P", p + "_p", "0", fmt::format("{} + v({})/2", deck::brace(cm), vd_node)) + "\n" +
+         deck::bsource_v("B" + pin + "_N", p + "_n", "0", fmt::format("{} - v({})/2", deck::brace(cm), vd_node)) + "\n";
 }
 
 std::string step_input(const Cell& c, const std::string& pin, const std::string& rise_at, const std::string& fall_at,
@@ -85,7 +93,7 @@ std::string step_input(const Cell& c, const std::string& pin, const std::string&
     return fmt::format("PWL(0 {{{0}}} {{{2}}} {{{0}}} {{{2}+{4}}} {{{1}}} {{{3}}} {{{1}}} {{{3}+{4}}} {{{0}}})", a, b,
                        rise_at, fall_at, edge);
   };
-  return fmt::format("V{0}_P {1}_p 0 {2}\nV{0}_N {1}_n 0 {3}\n", pin, p, pwl(lo, hi), pwl(hi, lo));
+  return pair_sources(pin, p, pwl(lo, hi), pwl(hi, lo));
 }
 
 std::string clock_input(const Cell& c, const std::string& pin, const std::string& start, const std::string& period,
@@ -94,7 +102,7 @@ std::string clock_input(const Cell& c, const std::string& pin, const std::string
   auto pulse = [&](const std::string& a, const std::string& b) {
     return fmt::format("PULSE({{{0}}} {{{1}}} {{{2}}} {{{4}}} {{{4}}} {{{3}/2-{4}}} {{{3}}})", a, b, start, period, edge);
   };
-  return fmt::format("V{0}_P {1}_p 0 {2}\nV{0}_N {1}_n 0 {3}\n", pin, p, pulse(lo, hi), pulse(hi, lo));
+  return pair_sources(pin, p, pulse(lo, hi), pulse(hi, lo));
 }
 
 }  // namespace ebcml::cells

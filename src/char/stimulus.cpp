@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "deck/spice_line.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -62,8 +63,8 @@ PinNodes output_nodes(const cells::CellSpec& c, const cells::PinSpec& p) { retur
 
 std::string supply_lines(const cells::CellSpec& c) {
   std::string s;
-  for (auto& [port, v] : c.supplies_v) s += fmt::format("V_{0} {0} 0 {1}\n", port, format_double(v));
-  for (auto& [port, v] : c.bias_v) s += fmt::format("VB_{0} {0} 0 {1}\n", port, format_double(v));
+  for (auto& [port, v] : c.supplies_v) s += deck::vsource("V_" + port, port, "0", v) + "\n";
+  for (auto& [port, v] : c.bias_v) s += deck::vsource("VB_" + port, port, "0", v) + "\n";
   return s;
 }
 
@@ -71,8 +72,8 @@ std::string static_lines(const cells::CellSpec& c, const std::map<std::string, b
   std::string s;
   for (auto& [name, val] : values) {
     auto n = input_nodes(c, c.pin(name));
-    s += fmt::format("VS_{}_P {} 0 {}\n", name, n.p, format_double(val ? n.lp.v1 : n.lp.v0));
-    if (n.differential) s += fmt::format("VS_{}_N {} 0 {}\n", name, n.n, format_double(val ? n.ln.v1 : n.ln.v0));
+    s += deck::vsource("VS_" + name + "_P", n.p, "0", val ? n.lp.v1 : n.lp.v0) + "\n";
+    if (n.differential) s += deck::vsource("VS_" + name + "_N", n.n, "0", val ? n.ln.v1 : n.ln.v0) + "\n";
   }
   return s;
 }
@@ -81,8 +82,8 @@ std::string load_lines(const cells::CellSpec& c, const std::string& param) {
   std::string s;
   for (auto& p : c.pins) {
     if (p.input) continue;
-    s += fmt::format("CL_{}_P {} 0 {{{}}}\n", p.name, p.node_p, param);
-    if (p.differential) s += fmt::format("CL_{}_N {} 0 {{{}}}\n", p.name, p.node_n, param);
+    s += deck::capacitor("CL_" + p.name + "_P", p.node_p, "0", deck::brace(param)) + "\n";
+    if (p.differential) s += deck::capacitor("CL_" + p.name + "_N", p.node_n, "0", deck::brace(param)) + "\n";
   }
   return s;
 }
@@ -92,7 +93,7 @@ std::string reference_lines(const cells::CellSpec& c) {
   for (auto& p : c.pins) {
     if (p.input || p.differential) continue;
     auto n = output_nodes(c, p);
-    s += fmt::format("VREF_{} {} 0 {}\n", p.name, n.n, format_double(n.ln.v0));
+    s += deck::vsource("VREF_" + p.name, n.n, "0", n.ln.v0) + "\n";
   }
   return s;
 }

@@ -2,6 +2,7 @@
 
 #include <fmt/format.h>
 
+#include "deck/spice_line.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -137,7 +138,7 @@ std::string spice_instances(const DividerNetlist& d) {
   std::string s;
   for (auto& l : d.latches) {
     auto dn = load_nodes(d, l.d_net), ck = load_nodes(d, l.ck_net), q = driver_nodes(d, l.q_net);
-    s += fmt::format("X{} {} {} {} {} {} {} sup 0 vbn {}\n", l.inst, dn.p, dn.n, ck.p, ck.n, q.p, q.n, d.latch_cell);
+    s += deck::instance("X" + l.inst, {dn.p, dn.n, ck.p, ck.n, q.p, q.n, "sup", "0", "vbn"}, d.latch_cell) + "\n";
   }
   return s;
 }
@@ -147,8 +148,8 @@ std::string spice_wires(const DividerNetlist& d) {
   for (auto& w : d.wires) {
     auto a = driver_nodes(d, w.net), b = load_nodes(d, w.net);
     for (auto& [side, na, nb] : {std::tuple{"P", a.p, b.p}, std::tuple{"N", a.n, b.n}}) {
-      s += fmt::format("CW_{}_{} {} 0 {}\n", w.net, side, na, format_double(w.cap_f));
-      if (w.res_ohm > 0) s += fmt::format("RW_{}_{} {} {} {}\n", w.net, side, na, nb, format_double(w.res_ohm));
+      s += deck::capacitor(fmt::format("CW_{}_{}", w.net, side), na, "0", w.cap_f) + "\n";
+      if (w.res_ohm > 0) s += deck::resistor(fmt::format("RW_{}_{}", w.net, side), na, nb, w.res_ohm) + "\n";
     }
   }
   return s;

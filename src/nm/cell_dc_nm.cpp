@@ -6,6 +6,7 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "deck/spice_line.h"
 #include "kit/corner_vars.h"
 #include "sizing/probe.h"
 #include "util/error.h"
@@ -19,7 +20,8 @@ namespace {
 std::string se_driven_input(const cells::Cell& c, const std::string& pin, const std::string& vd_node) {
   std::string p = to_lower(pin);
   std::string cm = fmt::format("(({})+({}))/2", cells::level_hi(c, pin), cells::level_lo(c, pin));
-  return fmt::format("B{0}_P {1}_p 0 V = {{{2}}} + v({3})\nV{0}_N {1}_n 0 {{{2}}}\n", pin, p, cm, vd_node);
+  return deck::bsource_v("B" + pin + "_P", p + "_p", "0", fmt::format("{} + v({})", deck::brace(cm), vd_node)) + "\n" +
+         deck::vsource("V" + pin + "_N", p + "_n", "0", deck::brace(cm)) + "\n";
 }
 
 }  // namespace

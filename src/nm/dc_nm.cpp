@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "deck/spice_line.h"
 #include "kit/corner_vars.h"
 #include "nm/noise_margin.h"
 #include "util/error.h"
@@ -132,7 +133,7 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
   std::set<std::string> known = {upper(in.node_p), upper(in.node_n), upper(out.node_p), upper(out.node_n)};
   for (auto& [port, v] : cell.supplies_v) {
     double volts = supply_at_corner(port, v, corner);
-    supplies += fmt::format("V{} {} 0 {}\n", upper(port), to_lower(port), format_double(volts));
+    supplies += deck::vsource("V" + upper(port), to_lower(port), "0", volts) + "\n";
     known.insert(upper(port));
     if (upper(port) == upper(spec.supply_port)) supply_v = volts;
   }
@@ -145,7 +146,7 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
       bias_found = true;
       continue;  // VBIAS in the template, solved for I_SS
     }
-    supplies += fmt::format("VB_{} {} 0 {}\n", upper(port), to_lower(port), format_double(v));
+    supplies += deck::vsource("VB_" + upper(port), to_lower(port), "0", v) + "\n";
   }
   if (!bias_found) throw Error(fmt::format("{}: cell {}: no bias port {}", cell.netlist, cell.name, spec.bias_port));
   for (auto& p : want)
