@@ -52,9 +52,18 @@ Templates are SPICE files with `{{name}}` placeholders and nothing else. Every t
 `{{vdd}}`, `{{vcc}}`, `{{temp_c}}`, `{{corner}}`, `{{cells_dir}}`. A placeholder with no value is an
 error naming the template and line.
 
-A sweep is one ngspice session: the points become vectors of a generated `.control` block that
-loops with `alterparam` + `reset`, printing `BEGIN k` and `POINT k name=value …` per point. Each
-finished point is cached as it arrives, so a killed sweep resumes.
+A sweep is one ngspice session: the points become vectors of the `.control` block of
+`decks/sweep.control`, which loops with `alterparam` + `reset`, printing `BEGIN k` and
+`POINT k name=value …` per point. Each finished point is cached as it arrives, so a killed sweep
+resumes. Element and source lines that testbenches generate (supplies, inputs, loads, instances)
+come from one module, `src/deck/spice_line.h`.
+
+## Source layout
+
+One folder per stage (`../shared/DESIGN.md` has the list); `src/cli/` only registers each
+subcommand's options and calls one function of `src/study/` (one file per command: `study/check.cpp`
+is the CI sample, `study/static_levels_report.cpp` the static-level report, …). Defaults (corners,
+grids, resolution, settle times, bounds, timeout) are in `src/defaults.h`.
 
 ## Cache
 
@@ -73,6 +82,11 @@ the divide-by-4 (rppd latch, tt) in OpenSTA with the project's SPEF against ngsp
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
 `sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
 faults (all caught, baseline passing). Any failure exits non-zero after the summary.
+
+Golden tests (`tests/golden/`, run by ctest): the Liberty writer's output on a fixed hand-built
+library and OpenSTA's `report_lib_cell` / `report_checks` log on each `samples/` library, diffed
+against their `.ok` files (version, date and path lines dropped); after a reviewed change,
+`EBCML_GOLDEN_UPDATE=1 ctest --test-dir build -R golden` rewrites them.
 
 ## Benchmarks
 
