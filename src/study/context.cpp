@@ -1,7 +1,7 @@
 #include "study/context.h"
 
+#include "deck/render.h"
 #include "spice/pool.h"
-#include "util/text.h"
 
 namespace ebcml::study {
 

@@ -4,7 +4,6 @@
 #include <string>
 #include <vector>
 
-#include "deck/render.h"
 #include "kit/corner.h"
 #include "spice/engine.h"
 

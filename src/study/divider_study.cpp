@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "cells/catalog.h"
+#include "deck/render.h"
 #include "divider/divider_report.h"
 #include "divider/divider_run.h"
 #include "spice/runner.h"

@@ -9,6 +9,7 @@
 #include "cells/catalog.h"
 #include "char/corner_library.h"
 #include "char/liberty_report.h"
+#include "deck/render.h"
 #include "liberty/writer.h"
 #include "sta/c2q_sidecar.h"
 #include "util/error.h"

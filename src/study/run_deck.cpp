@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "deck/render.h"
 #include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
