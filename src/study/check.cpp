@@ -22,7 +22,6 @@
 #include "divider/divider_run.h"
 #include "liberty/writer.h"
 #include "report/gaps.h"
-#include "spice/pool.h"
 #include "spice/runner.h"
 #include "sta/c2q_sidecar.h"
 #include "sta/libcheck.h"
