@@ -1,6 +1,7 @@
 #pragma once
 // The project's defaults in one place: corners, grids, the bisection resolution, settle times, the
-// acceptance bounds of `ebcml check`, the ngspice timeout, and physical constants. Option structs and
+// acceptance bounds of `ebcml check`, the ngspice timeout and progress interval, the limits on what a
+// user may ask for, and physical constants. Option structs and
 // commands take their defaults from here; a command-line option may still override them. It sits at
 // the top of src/ because every stage reads it and none owns it.
 #include <string>
@@ -46,9 +47,28 @@ inline constexpr double kFitBoundPct = 5.0;
 inline constexpr double kPlaybackBoundPct = kFitBoundPct;
 inline constexpr double kKitrefMedianBoundPct = 25.0;
 inline constexpr double kDividerBoundPct = 10.0;
+// The count fields of `ebcml check`: none may be non-zero (a row of GAPS.md may hold one, e.g.
+// content_errors while issue 11 is open).
+inline constexpr double kMaxFaultsMissed = 0;
+inline constexpr double kMaxStaWarnings = 0;
+inline constexpr double kMaxContentErrors = 0;
 
-// Wall-clock limit of one ngspice run (spice::RunOptions).
+// Wall-clock limit of one ngspice process (spice::RunOptions; --timeout overrides it). The longest
+// sessions of `ebcml liberty` (a flip-flop's constraint bisection at ss) take a few minutes; 900 s
+// leaves room for a loaded machine and still ends a hopeless deck.
 inline constexpr double kNgspiceTimeout_s = 900.0;
+
+// While one run is waited on, a progress line every this many seconds: often on a terminal, rarely
+// in a log (CI) so that a long run does not fill it.
+inline constexpr double kProgressEveryTty_s = 30.0;
+inline constexpr double kProgressEveryLog_s = 300.0;
+
+// Most values in one index of an NLDM or constraint table (--transitions-ps, --loads-ff,
+// --constraint-ps, and grids read from a Liberty file). Liberty libraries use 5 to 8 (the kit's
+// sg13g2 tables are 7 x 7, ours 5 x 5); a sweep deck holds one point per grid cell, so its size and
+// ngspice's memory grow with the product: a 1000 x 1000 grid built a 222 MB deck and an ngspice
+// past 2 GB. 16 x 16 = 256 points per arc is over 5 times a usual table and stays small.
+inline constexpr int kMaxIndexValues = 16;
 
 // k/q (CODATA 2018, exact k and q): the thermal voltage V_T = kT/q.
 inline constexpr double kBoltzmannOverCharge_VperK = 8.617333262e-5;

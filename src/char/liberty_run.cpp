@@ -126,6 +126,8 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
     if (o.cells.empty() || std::find(o.cells.begin(), o.cells.end(), c.name) != o.cells.end()) {
       CellRun cr;
       cr.cell = &c;
+      cr.error = c.error;  // a catalog entry that failed to load (load_catalog keep_going)
+      if (!cr.error.empty() && !o.keep_going) throw Error(cr.error);
       r.cells.push_back(cr);
     }
   for (auto& n : o.cells) cat.cell(n);  // an unknown name is an error naming cells.yaml
@@ -133,7 +135,8 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
 
   // 1. Bias at this corner (netlist sizes, Iss held by the tail bias) and C_OX for eq. (6.13).
   std::vector<std::function<void()>> work;
-  for (auto& cr : r.cells)
+  for (auto& cr : r.cells) {
+    if (!cr.error.empty()) continue;
     work.push_back([&eng, &corner, &cr, &o] {
       try {
         sizing::Sizer sizer(eng, corner, *cr.cell);
@@ -143,6 +146,7 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
         cr.error = e.what();
       }
     });
+  }
   work.push_back([&] { r.cox_f_per_m2 = measure_cox_f_per_m2(eng, o.char_opt.corner); });
   run_jobs(work, jobs, "bias " + corner.name);
 

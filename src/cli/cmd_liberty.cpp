@@ -1,5 +1,6 @@
 // ebcml liberty --corner C [--corner C2 ...] -o DIR: one Liberty library per corner of our cell set
 // (src/study/liberty_libraries.h).
+#include "char/grid_check.h"
 #include "cli/commands.h"
 #include "study/liberty_libraries.h"
 
@@ -11,6 +12,7 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--corner", o->corners, "corner(s) from corners.yaml (repeatable)");
   cmd->add_option("-o,--out", o->out_dir, "output folder for ebcml_<corner>.lib")->required();
   cmd->add_option("--cells", o->cells, "only these cells (default: every cell of cells/cells.yaml)");
+  cmd->add_option("--catalog", o->catalog, "cell catalog (default cells/cells.yaml of the project)");
   cmd->add_option("--report", o->report, "report file (default reports/liberty.md of the project)");
   cmd->add_flag("--no-report", o->no_report, "do not write the report");
   cmd->add_flag("--keep-going", o->keep_going, "leave a failing cell out (named in the header) instead of failing");
@@ -23,6 +25,12 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--constraint-load-ff", o->grids.constraint_load_ff, "load per output side during setup/hold, fF");
   cmd->add_option("--resolution-ps", o->grids.resolution_ps, "bisection resolution of setup/hold, ps");
   cmd->callback([&g, o] {
+    // The grids are checked before anything runs (char/grid_check.h), named as the options.
+    chr::check_index(o->grids.transitions_ps, "--transitions-ps", false);
+    chr::check_index(o->grids.loads_ff, "--loads-ff", true);
+    chr::check_index(o->grids.constraint_ps, "--constraint-ps", false);
+    chr::check_value(o->grids.constraint_load_ff, "--constraint-load-ff", true);
+    chr::check_value(o->grids.resolution_ps, "--resolution-ps", false);
     auto ctx = open_context(g);
     study::liberty_libraries(ctx, *o);
   });

@@ -4,12 +4,14 @@
 // divide-by-4 is timed in OpenSTA with the project's SPEF against ngspice (divider/); the fitted
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
-// RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w> elapsed_s=<t>
+// RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w>
+//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> elapsed_s=<t>
 #include "study/check.h"
 
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
+#include <set>
 
 #include <unistd.h>
 
@@ -97,6 +99,21 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     sta_warnings += l.sta_warnings;
     for (auto& e : l.errors) failures.push_back(e);
   }
+  // Content checks (issue 11): every finding in <out>/content_errors.txt, the first of each kind here.
+  // A bounded field below, held by its GAPS.md row while issue 11 is open.
+  int content_errors = 0;
+  {
+    std::string all;
+    std::set<std::string> shown;
+    for (auto& l : lc.libs)
+      for (auto& e : l.content.errors) {
+        all += e.line + "\n";
+        ++content_errors;
+        if (shown.insert(e.kind).second) fmt::print("{}\n", e.line);
+      }
+    write_file_atomic(out + "/content_errors.txt", all);
+    fmt::print("{} (all in {}/content_errors.txt)\n", lc.content_summary(), out);
+  }
   fmt::print("{}\n", lc.result_line());
   step("libcheck", seconds_since(t0));
 
@@ -142,11 +159,12 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   if (!fresh.empty()) fs::remove_all(fresh);
   // Bounded fields: outside the bound is a failure unless GAPS.md has its row (report/gaps.h).
   std::vector<report::BoundedField> bounded = {
-      {"faults_missed", static_cast<double>(fr.faults.size()) - fr.caught(), 0},
+      {"faults_missed", static_cast<double>(fr.faults.size()) - fr.caught(), defaults::kMaxFaultsMissed},
       {"faults_baseline_pass", fr.baseline_passes() ? 1.0 : 0.0, 1, false},
       {"kitref_median_pct", kr.worst_median_pct, defaults::kKitrefMedianBoundPct},
       {"playback_worst_pct", playback_worst, defaults::kPlaybackBoundPct},
-      {"sta_warnings", static_cast<double>(sta_warnings), 0},
+      {"sta_warnings", static_cast<double>(sta_warnings), defaults::kMaxStaWarnings},
+      {"content_errors", static_cast<double>(content_errors), defaults::kMaxContentErrors},
       {"divider_path_err_pct", divider_path_err, defaults::kDividerBoundPct},
       {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct}};
   std::vector<std::string> known;
@@ -155,9 +173,9 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
   for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-             "divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
-             fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, divider_path_err,
-             divider_fmax_err, seconds_since(t0));
+             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
+             fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors,
+             divider_path_err, divider_fmax_err, seconds_since(t0));
   std::fflush(stdout);
   if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "kit/corner.h"
 #include "spice/engine.h"
 
@@ -12,7 +13,8 @@ namespace ebcml::study {
 struct GlobalOptions {
   std::string cache_dir;     // "" -> Cache::default_dir()
   std::string corners_file;  // "" -> <project>/corners.yaml
-  int jobs = 0;              // 0 -> default_workers()
+  int jobs = 0;              // 0 -> default_workers(); checked positive when given
+  double timeout_s = defaults::kNgspiceTimeout_s;  // per ngspice run
 };
 
 struct Context {
@@ -25,6 +27,7 @@ struct Context {
   const kit::Corner& corner(const std::string& name) const { return kit::find_corner(corners, name, corners_file); }
 };
 
+// Loads the kit and corners and probes the cache folder (writable, before any simulation runs).
 Context open_context(const GlobalOptions& g);
 
 }  // namespace ebcml::study

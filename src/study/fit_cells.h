@@ -17,7 +17,9 @@ struct FitOptions {
   std::string csv_dir;     // "" -> no CSV
 };
 
-// Throws Error when a cell has no delay form within fit::kBoundPct on unseen region-M points.
+// npn13G2 CML latches get the book's bipolar models (fit/cml_latch_fit.h), the SCL cells eq. (7.2).
+// Throws Error when a cell has no delay form within fit::kBoundPct on unseen region-M points (for a
+// CML latch: when its accurate model misses the bound on unseen points).
 void fit_cells(Context& ctx, const FitOptions& o);
 
 }  // namespace ebcml::study

@@ -1,5 +1,7 @@
 #include "study/libcheck.h"
 
+#include <cstdio>
+
 #include <fmt/format.h>
 
 #include "spice/runner.h"
@@ -17,11 +19,21 @@ void check_libraries(const std::string& dir) {
   for (auto& l : s.libs) paths.push_back(l.lib_path);
   if (auto w = sta::c2q_model_worst_pct(paths)) s.set_c2q_model_worst_pct(*w);
   for (auto& l : s.libs)
-    if (!l.ok()) throw Error(l.errors.front());
+    if (!l.tools_ok()) throw Error(l.errors.front());
   for (auto& l : s.libs)
-    fmt::print("{}: cells={} arcs={} mapped_counter_cells={} sta_warnings={} yosys_ok={}\n", l.lib_path, l.cells,
-               l.arcs, l.mapped_cells, l.sta_warnings, l.yosys_ok ? 1 : 0);
+    for (auto& e : l.content.errors) fmt::print("{}\n", e.line);
+  for (auto& l : s.libs)
+    fmt::print("{}: cells={} arcs={} mapped_counter_cells={} sta_warnings={} yosys_ok={} content_errors={}\n",
+               l.lib_path, l.cells, l.arcs, l.mapped_cells, l.sta_warnings, l.yosys_ok ? 1 : 0,
+               l.content.errors.size());
+  fmt::print("{}\n", s.content_summary());
   fmt::print("{}\n", s.result_line());
+  for (auto& l : s.libs)
+    if (!l.content.ok()) {
+      std::fflush(stdout);
+      throw Error(fmt::format("libcheck {}: {} content error(s), first: {}", dir, s.content_errors(),
+                              l.content.errors.front().line));
+    }
 }
 
 }  // namespace ebcml::study

@@ -21,7 +21,9 @@ namespace ebcml::study {
 
 void liberty_libraries(Context& ctx, const LibertyOptions& o) {
   auto t0 = std::chrono::steady_clock::now();
-  auto cat = cells::load_catalog(cells::default_catalog_path());
+  // A cell whose entry or netlist is wrong fails the run only when it is asked for (run_corner), and
+  // with --keep-going not even then: it is left out and named.
+  auto cat = cells::load_catalog(o.catalog.empty() ? cells::default_catalog_path() : o.catalog, true);
   fs::create_directories(o.out_dir);
   std::vector<chr::CornerRun> runs;
   std::vector<std::string> libs;

@@ -15,7 +15,8 @@ namespace ebcml::study {
 struct LibertyOptions {
   std::vector<std::string> corners{defaults::kCorner};
   std::string out_dir;
-  std::vector<std::string> cells;  // empty: every cell of cells/cells.yaml
+  std::vector<std::string> cells;  // empty: every cell of the catalog
+  std::string catalog;             // "" -> cells/cells.yaml of the project
   std::string report;              // "" -> reports/liberty.md of the project
   bool no_report = false;
   bool keep_going = false;

@@ -50,8 +50,9 @@ void nm_report(const GlobalOptions& g, const NmOptions& o) {
                      report::text_histogram(all_pct, 10.0) + "```\n";
     write_file_atomic(o.report, md);
   }
-  fmt::print("RESULT table_rows={} table_worst_mv={:.2f} dc_cells={} dc_worst_pct={:.1f}\n", t23.rows.size(),
-             t23.check.worst_abs_mv(), names.size(), bipolar_worst_pct(rows, o.corners.front()));
+  fmt::print("RESULT table_rows={} table_worst_mv={:.2f} dc_cells={} dc_worst_pct={:.1f} dc_r_worst_pct={:.1f}\n",
+             t23.rows.size(), t23.check.worst_abs_mv(), names.size(), bipolar_worst_pct(rows, o.corners.front()),
+             bipolar_r_worst_pct(rows));
 }
 
 }  // namespace ebcml::study

@@ -3,8 +3,9 @@
 // by row at the book's room-temperature V_T; (b) the real cells (nm_study.h: the npn13G2 CML latch
 // held transparent, every SCL buffer variant) sized at their family's nominal point and DC-swept in
 // ngspice at the tt corners over temperature: the slope -1 points, NM_H, NM_L, NM, compared with
-// eq. (2.14)/(2.24) (bipolar) and eq. (2.47) (MOS). Printed, and optionally written as markdown and
-// a PNG.
+// eq. (2.14)/(2.24) (bipolar) and eq. (2.47) (MOS); the bipolar rows also with the transfer that
+// keeps the card's resistances, high injection and self-heating (nm/bipolar_dc.h). Printed, and
+// optionally written as markdown and a PNG.
 #include <string>
 #include <vector>
 
@@ -22,7 +23,7 @@ struct NmOptions {
   std::string report, plot;  // "" -> not written
 };
 
-// Last line: RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=
+// Last line: RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=
 void nm_report(const GlobalOptions& g, const NmOptions& o);
 
 }  // namespace ebcml::study

@@ -12,7 +12,9 @@ namespace ebcml::study {
 struct RunDeckOptions {
   std::string deck;
   std::string corner = defaults::kCorner;
-  std::vector<std::string> sets;  // name=value placeholder values
+  // name=value placeholder values; temp_c/vdd/vcc change the corner (checked as corners.yaml is),
+  // any other name must be a placeholder of the template
+  std::vector<std::string> sets;
   bool no_cache = false;
 };
 
