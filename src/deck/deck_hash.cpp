@@ -10,6 +10,7 @@
 
 #include "spice/process.h"
 #include "util/error.h"
+#include "deck/render.h"
 #include "util/text.h"
 
 namespace fs = std::filesystem;
@@ -59,6 +60,21 @@ std::string expand_kit_vars(std::string s, const kit::Kit& kit) {
   return s;
 }
 
+}  // namespace
+
+std::string portable(std::string s, const kit::Kit& kit) {
+  for (auto [dir, name] : {std::pair<std::string, std::string>{project_dir(), "@PROJECT@"}, {kit.root, "@KIT@"}}) {
+    if (dir.empty()) continue;
+    for (size_t p = 0; (p = s.find(dir, p)) != std::string::npos;) {
+      s.replace(p, dir.size(), name);
+      p += name.size();
+    }
+  }
+  return s;
+}
+
+namespace {
+
 class FileHasher {
  public:
   explicit FileHasher(const kit::Kit& kit) : kit_(kit) {
@@ -75,7 +91,7 @@ class FileHasher {
     }
     if (!seen.insert(path).second) return;
     const auto& entry = digest(path);
-    acc += path + ":" + entry.hash + "\n";
+    acc += portable(path, kit_) + ":" + entry.hash + "\n";
     for (auto& child : entry.children) add(child, fs::path(path).parent_path().string(), acc, seen);
   }
 
@@ -104,7 +120,7 @@ class FileHasher {
     if (it != memo_.end()) return it->second;
     Entry e;
     std::string text = read_file(path);
-    e.hash = text_hash(text);
+    e.hash = text_hash(portable(text, kit_));
     bool binary = path.size() > 5 && path.substr(path.size() - 5) == ".osdi";
     if (!binary) e.children = loaded_files(text);
     return memo_.emplace(stamp, std::move(e)).first->second;
@@ -129,7 +145,7 @@ std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const s
     hasher = h.get();
   }
   // The engine's own version: a change to how output is read or classified is a different key.
-  std::string acc = std::string("engine:") + kEngineVersion + "\ndeck:" + text_hash(deck_text) + "\n";
+  std::string acc = std::string("engine:") + kEngineVersion + "\ndeck:" + text_hash(portable(deck_text, kit)) + "\n";
   std::set<std::string> seen;
   hasher->add(kit.spiceinit(), "", acc, seen);
   for (auto& f : loaded_files(deck_text)) hasher->add(f, deck_dir, acc, seen);

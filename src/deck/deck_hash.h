@@ -14,6 +14,11 @@ inline constexpr const char* kEngineVersion = "6";
 
 std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_dir = "");
 
+// The text with the project's folder written @PROJECT@ and the kit's @KIT@: a key must not depend on
+// where the checkout or the kit lies, so two clones (a worktree and CI, the hosts of a planned run)
+// share entries. Applied to the deck, to every loaded file's text and to its path.
+std::string portable(std::string text, const kit::Kit& kit);
+
 // Hex digest of arbitrary text (xxh3-128).
 std::string text_hash(const std::string& text);
 

@@ -63,6 +63,14 @@ TEST(DeckHash, ChangesWithDeckAndIncludedFiles) {
   EXPECT_NE(h1, deck::deck_hash(kit, deck));
 }
 
+TEST(DeckHash, KeyDoesNotDependOnWhereTheCheckoutOrKitLies) {
+  auto kit = kit::find_kit();
+  std::string deck = ".include " + deck::project_dir() + "/cells/scl_buf_r.sp\n.lib " + kit.models_dir() +
+                     "/cornerMOSlv.lib mos_tt\n";
+  EXPECT_EQ(deck::portable(deck, kit), ".include @PROJECT@/cells/scl_buf_r.sp\n.lib @KIT@/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n");
+  EXPECT_NE(deck::deck_hash(kit, deck), deck::deck_hash(kit, deck + "* other\n"));
+}
+
 namespace {
 
 spice::SweepSpec pair_sweep(int n, int slow_from = -1) {
