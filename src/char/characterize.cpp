@@ -8,6 +8,8 @@
 
 #include "char/arc_plan.h"
 #include "char/clock_to_q.h"
+#include "char/latch_clock_threshold.h"
+#include "char/negative_delay.h"
 #include "char/pin_cap.h"
 #include "char/seq_layout.h"
 #include "char/stimulus.h"
@@ -79,13 +81,15 @@ CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions
     jobs.push_back([&, i] { caps[i] = measure_pin_cap(eng, c, inputs[i], cap_state(c, inputs[i], arcs), o); });
   }
   std::map<std::string, liberty::TimingArc> c2q;
+  std::map<std::string, CrossLevels> c2q_levels;
   std::vector<ConstraintColumn> cons;
   std::vector<ConstraintJob> cjobs;
   if (seq) {
     c2q = clock_to_q_arcs(c, o);
+    for (auto& [out, arc] : c2q) c2q_levels[out] = {*arc.cell_rise, *arc.cell_fall};
     for (size_t i = 0; i < o.transitions_s.size(); ++i) {
       names.push_back(fmt::format("clock_to_q row {}", i));
-      jobs.push_back([&, i] { measure_clock_to_q_row(eng, c, o, i, c2q); });
+      jobs.push_back([&, i] { measure_clock_to_q_row(eng, c, o, i, c2q, c2q_levels); });
     }
     if (o.constraints) {
       cjobs = constraint_jobs(o);
@@ -129,12 +133,7 @@ CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions
   }
   for (size_t a = 0; a < arcs.size(); ++a) {
     ArcMeasurement m = arc_res[a][0];
-    for (size_t s = 1; s < arc_res[a].size(); ++s) {  // one sense in every state: keep the worst
-      keep_worst(m.cell_rise, arc_res[a][s].cell_rise);
-      keep_worst(m.cell_fall, arc_res[a][s].cell_fall);
-      keep_worst(m.rise_transition, arc_res[a][s].rise_transition);
-      keep_worst(m.fall_transition, arc_res[a][s].fall_transition);
-    }
+    for (size_t s = 1; s < arc_res[a].size(); ++s) keep_worst(m, arc_res[a][s]);  // one sense in every state
     liberty::TimingArc t;
     t.related_pin = arcs[a].related;
     t.timing_type = "combinational";
@@ -144,9 +143,23 @@ CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions
     t.cell_fall = m.cell_fall;
     t.rise_transition = m.rise_transition;
     t.fall_transition = m.fall_transition;
+    auto related = input_nodes(c, c.pin(arcs[a].related));
+    if (auto note = negative_delay_note(t, arcs[a].output, m.input_at_cross, input_amplitude_v(related), std::nullopt))
+      cell.notes[negative_delay_key(t.related_pin, arcs[a].output)] = *note;
     pin_of(cell, arcs[a].output).timing.push_back(t);
   }
-  for (auto& [out, arc] : c2q) pin_of(cell, out).timing.push_back(arc);
+  // A clock-to-Q below zero on a latch: measure the static clock threshold that explains it (once).
+  std::optional<ClockThreshold> th;
+  for (auto& [out, arc] : c2q) {
+    const auto clock = input_nodes(c, c.pin(c.clock_pin));  // a sequential cell's c2q arcs only
+    auto note = negative_delay_note(arc, out, c2q_levels.at(out), input_amplitude_v(clock), std::nullopt);
+    if (note && clock_polarity(c).l0) {
+      if (!th) th = measure_latch_clock_threshold(eng, c, o);
+      note = negative_delay_note(arc, out, c2q_levels.at(out), th->amplitude_v, th->vth_v);
+    }
+    if (note) cell.notes[negative_delay_key(arc.related_pin, out)] = *note;
+    pin_of(cell, out).timing.push_back(arc);
+  }
   if (seq) {
     liberty::Sequential s;
     s.kind = c.sequential;
@@ -177,6 +190,7 @@ CellResult characterize(spice::Engine& eng, const CellSpec& c, const CharOptions
     }
     (t.data_rise ? arc->rise_constraint : arc->fall_constraint) = t.pushout;
   }
+  require_negative_delay_reasons(cell, c.netlist);
   return r;
 }
 

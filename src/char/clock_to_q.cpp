@@ -41,7 +41,7 @@ std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const CellSpec& c, con
 }
 
 void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOptions& o, size_t row,
-                            std::map<std::string, liberty::TimingArc>& arcs) {
+                            std::map<std::string, liberty::TimingArc>& arcs, std::map<std::string, CrossLevels>& levels) {
   const bool latch = clock_polarity(c).l0;
   deck::Vars v = seq_deck_vars(c, o, latch ? "enable to output" : "clock to output");
   // Run 1 stores 1, run 2 stores 0. A flip-flop changes state at the capture edge tc1 (data da=db
@@ -73,7 +73,7 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
       nodes_v["tag"] = fmt::format("r{}_{}", run, tag_safe(p.name));
       (run == 1 ? m1 : m2) += deck::render_file(frag, nodes_v);
       publish += deck::render_file(pub, nodes_v);
-      for (const char* k : {"o0", "o1", "e", "w", "d", "s"}) outputs.push_back(fmt::format("ebc_{}_{}", k, nodes_v["tag"]));
+      for (const char* k : {"o0", "o1", "e", "w", "d", "s", "c"}) outputs.push_back(fmt::format("ebc_{}_{}", k, nodes_v["tag"]));
     }
   }
   v["measure_run1"] = m1;
@@ -93,9 +93,18 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
   const double tck = o.transitions_s.at(row);
   for (double cl : o.loads_f) {
     SeqLayout l = seq_layout(tck, tdat, cl, latch, o);
+    // The data's third level equals its second in both runs (it moves at tmid). A flip-flop's data
+    // edge at tc1 + toff is the far-ahead capture data (toff = -span); a latch has no edge there, yet
+    // the source still has its corners. At -span they fell on the opening edge's corners: the data
+    // ramp starts at tc1 - span - tdat/1.2 = tr0 + tck/1.2 - tdat/0.6, which is the clock's ramp
+    // start tr0 - tck/1.2 whenever tdat = tck; computed along two paths the two breakpoints lay
+    // 2e-25 s apart, and ngspice gave up there (cml_latch_p at ss_1p08V_125C, 5 ps clock: "timestep
+    // too small" at 1.04e-9 s on the tail's collector). After the closing edge (+span) those corners
+    // lie a settle time from any clock corner.
+    const double toff = latch ? l.span : -l.span;
     std::map<std::string, double> x = {{"tck", tck}, {"tdat", tdat}, {"cl", cl}, {"tc0", l.tc0}, {"tr0", l.tr0},
                                        {"trf", l.trf}, {"tmid", l.tmid}, {"tc1", l.tc1}, {"tend", l.tend},
-                                       {"tstep", l.tstep}, {"toff_ps", -l.span * 1e12},
+                                       {"tstep", l.tstep}, {"toff_ps", toff * 1e12},
                                        {"tedge", latch ? l.tr0 : l.tc1}, {"tsettle", l.tend - l.settle / 4}};
     for (auto& [k, val] : x) cols[k].values.push_back(val);
   }
@@ -137,12 +146,15 @@ void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOpt
                                   where, out, format_double(o0), format_double(w), format_double(other_end),
                                   format_double(o1), format_double(e)));
         double d = spice::point_value(p, "ebc_d_" + tag, where), s = spice::point_value(p, "ebc_s_" + tag, where);
+        const double lv = spice::point_value(p, "ebc_c_" + tag, where);
         if (expect_rise) {
           arc.cell_rise->values[i][j] = d;
           arc.rise_transition->values[i][j] = s;
+          levels.at(out).rise_v.values[i][j] = lv;
         } else {
           arc.cell_fall->values[i][j] = d;
           arc.fall_transition->values[i][j] = s;
+          levels.at(out).fall_v.values[i][j] = lv;
         }
       }
     }

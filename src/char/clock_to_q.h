@@ -8,6 +8,7 @@
 
 #include "char/cell_spec.h"
 #include "char/char_options.h"
+#include "char/negative_delay.h"
 #include "liberty/model.h"
 #include "spice/engine.h"
 
@@ -17,7 +18,9 @@ namespace ebcml::chr {
 // on the grid; measure_clock_to_q_row fills row `row` (one clock transition, every load) in one
 // sweep session. Rows are independent jobs; each writes only its own row.
 std::map<std::string, liberty::TimingArc> clock_to_q_arcs(const CellSpec& c, const CharOptions& o);
+// `levels` (output -> tables on the same grid) receives the clock's differential voltage when the
+// output crossed its zero.
 void measure_clock_to_q_row(spice::Engine& eng, const CellSpec& c, const CharOptions& o, size_t row,
-                            std::map<std::string, liberty::TimingArc>& arcs);
+                            std::map<std::string, liberty::TimingArc>& arcs, std::map<std::string, CrossLevels>& levels);
 
 }  // namespace ebcml::chr

@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "char/negative_delay.h"
 #include "report/markdown.h"
 
 namespace ebcml::chr {
@@ -77,6 +78,19 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
   s += "### Cells and pin capacitance\n\nPin capacitance: charge into the P side over the input ramp / its step, "
        "median over the grid (rise/fall). eq. (6.13): 2/3 W_n L_n C_OX per gate on the pin's P node.\n\n" +
        report::markdown_table(t) + "\n";
+
+  // Every delay below zero with the measured reason the library writes beside it (char/negative_delay.h).
+  std::string neg;
+  for (auto& cr : r.cells) {
+    if (!cr.error.empty()) continue;
+    for (auto& [key, note] : cr.result.cell.notes)
+      if (key.rfind(kNegativeDelayPrefix, 0) == 0)
+        neg += fmt::format("- {} {}: {}.\n", cr.cell->name, key.substr(kNegativeDelayPrefix.size()), note);
+  }
+  s += "### Delays below zero\n\n" +
+       (neg.empty() ? std::string("None: every cell_rise and cell_fall value is at or above zero.\n\n")
+                    : "Each is written with this measured reason beside it in its cell (a delay below zero without one "
+                      "is refused).\n\n" + neg + "\n");
 
   bool any_cons = false;
   report::Table ct{{"cell", "check", "data", "pass-fail (ps)", "10 % (ps)", "10 % − pass-fail (ps)", "middle point p-f / 10 %",

@@ -10,6 +10,7 @@
 #include "char/catalog_spec.h"
 #include "char/cell_area.h"
 #include "char/constraint.h"
+#include "char/negative_delay.h"
 #include "char/sweep_retry.h"
 #include "fit/fit_run.h"
 #include "spice/pool.h"
@@ -279,6 +280,15 @@ liberty::Library corner_library(const CornerRun& r) {
               "(cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.");
   h.push_back("Thresholds: delays between the differential zero crossings of input and output (50 %); transitions "
               "between 20 % and 80 % of the output's measured differential swing.");
+  std::string negative;
+  for (auto& cr : r.cells)
+    for (auto& [key, note] : cr.result.cell.notes)
+      if (cr.error.empty() && key.rfind(kNegativeDelayPrefix, 0) == 0)
+        negative += fmt::format("{}{} {}", negative.empty() ? "" : ", ", cr.cell->name, key.substr(kNegativeDelayPrefix.size()));
+  h.push_back("Delay edges: each output edge of a delay arc is measured from the DC operating point of the level "
+              "before it (npn13G2's self-heating, kit rth x cth ~ 5 ns, would otherwise give an edge the thermal "
+              "memory of the one before). A delay below zero is written only with its measured reason as a comment "
+              "in its cell: " + (negative.empty() ? std::string("none in this library.") : negative + "."));
   h.push_back("Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance "
               "and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn "
               "device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.");

@@ -1,5 +1,6 @@
 #include "char/stimulus.h"
 
+#include <cmath>
 #include <set>
 
 #include <fmt/format.h>
@@ -59,6 +60,11 @@ void check_ports(const CellSpec& c) {
 
 PinNodes input_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
 PinNodes output_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.out_levels)); }
+
+double input_amplitude_v(const PinNodes& n) {
+  const double step = std::abs(n.lp.v1 - n.lp.v0);
+  return n.differential ? step : step / 2;
+}
 
 std::string supply_lines(const CellSpec& c) {
   std::string s;

@@ -28,6 +28,8 @@ void check_ports(const CellSpec& c);  // throws Error naming the netlist and the
 
 PinNodes input_nodes(const CellSpec& c, const PinSpec& p);
 PinNodes output_nodes(const CellSpec& c, const PinSpec& p);
+// v(P) - v(N) of the pin runs from -amplitude to +amplitude between its logic levels (V).
+double input_amplitude_v(const PinNodes& n);
 
 std::string supply_lines(const CellSpec& c);
 // DC sources holding the listed input pins at logic values.

@@ -32,9 +32,22 @@ double max_step(double tin, double cl, const CharOptions& o) {
   return std::clamp(std::max(tin, o.step_ohm * cl) / 40.0, o.min_step_s, o.max_step_s);
 }
 
-void keep_worst(liberty::Table& into, const liberty::Table& other) {
-  for (size_t i = 0; i < into.values.size(); ++i)
-    for (size_t j = 0; j < into.values[i].size(); ++j) into.values[i][j] = std::max(into.values[i][j], other.values[i][j]);
+void keep_worst(ArcMeasurement& into, const ArcMeasurement& other) {
+  for (size_t i = 0; i < into.cell_rise.values.size(); ++i)
+    for (size_t j = 0; j < into.cell_rise.values[i].size(); ++j) {
+      if (other.cell_rise.values[i][j] > into.cell_rise.values[i][j]) {
+        into.cell_rise.values[i][j] = other.cell_rise.values[i][j];
+        into.input_at_cross.rise_v.values[i][j] = other.input_at_cross.rise_v.values[i][j];
+      }
+      if (other.cell_fall.values[i][j] > into.cell_fall.values[i][j]) {
+        into.cell_fall.values[i][j] = other.cell_fall.values[i][j];
+        into.input_at_cross.fall_v.values[i][j] = other.input_at_cross.fall_v.values[i][j];
+      }
+      auto& rt = into.rise_transition.values[i][j];
+      auto& ft = into.fall_transition.values[i][j];
+      rt = std::max(rt, other.rise_transition.values[i][j]);
+      ft = std::max(ft, other.fall_transition.values[i][j]);
+    }
 }
 
 spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, const std::string& output,
@@ -106,11 +119,12 @@ ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::st
   const std::string tpl = deck::decks_dir() + "/tran_arc.sp";
   const PinSpec& op = c.pin(output);
   auto spec = tran_arc_spec(c, related, output, side, o.transitions_s, o.loads_f, "tran_arc.control", "tran_arc", o);
-  spec.outputs = {"ebc_d1", "ebc_s1", "ebc_d2", "ebc_s2", "ebc_o0", "ebc_o1a", "ebc_o1", "ebc_o2a", "ebc_o2"};
+  spec.outputs = {"ebc_d1", "ebc_s1", "ebc_c1", "ebc_d2", "ebc_s2", "ebc_c2", "ebc_o0", "ebc_o1a", "ebc_o1", "ebc_o2a", "ebc_o2"};
   auto res = sweep_with_step_retry(eng, spec);
 
   ArcMeasurement m;
   m.cell_rise = m.cell_fall = m.rise_transition = m.fall_transition = empty_table(o);
+  m.input_at_cross.rise_v = m.input_at_cross.fall_v = empty_table(o);
   const double nominal = (c.out_levels.high_v - c.out_levels.low_v) * (op.differential ? 2.0 : 1.0);
   size_t k = 0;
   for (size_t i = 0; i < o.transitions_s.size(); ++i)
@@ -135,16 +149,21 @@ ArcMeasurement measure_once(spice::Engine& eng, const CellSpec& c, const std::st
                                 rises_first ? "rises" : "falls", related, sense_name(expected_sense)));
       double d1 = spice::point_value(p, "ebc_d1", where), s1 = spice::point_value(p, "ebc_s1", where);
       double d2 = spice::point_value(p, "ebc_d2", where), s2 = spice::point_value(p, "ebc_s2", where);
+      double c1 = spice::point_value(p, "ebc_c1", where), c2 = spice::point_value(p, "ebc_c2", where);
       if (rises_first) {
         m.cell_rise.values[i][j] = d1;
         m.rise_transition.values[i][j] = s1;
+        m.input_at_cross.rise_v.values[i][j] = c1;
         m.cell_fall.values[i][j] = d2;
         m.fall_transition.values[i][j] = s2;
+        m.input_at_cross.fall_v.values[i][j] = c2;
       } else {
         m.cell_fall.values[i][j] = d1;
         m.fall_transition.values[i][j] = s1;
+        m.input_at_cross.fall_v.values[i][j] = c1;
         m.cell_rise.values[i][j] = d2;
         m.rise_transition.values[i][j] = s2;
+        m.input_at_cross.rise_v.values[i][j] = c2;
       }
     }
   return m;

@@ -1,14 +1,15 @@
 #pragma once
 // One delay arc over the NLDM grid (input transition x load) as ONE ngspice sweep session
-// (decks/tran_arc.sp + decks/tran_arc.control): each point drives the related pin up and down once
-// and reads both output edges, so a point yields cell_rise, cell_fall, rise_transition and
-// fall_transition together.
+// (decks/tran_arc.sp + decks/tran_arc.control): each point drives the related pin up (run 1) and down
+// (run 2), each edge from the DC operating point of the level before it, and reads the output edge
+// of each, so a point yields cell_rise, cell_fall, rise_transition and fall_transition together.
 #include <map>
 #include <string>
 #include <vector>
 
 #include "char/cell_spec.h"
 #include "char/char_options.h"
+#include "char/negative_delay.h"
 #include "liberty/model.h"
 #include "spice/engine.h"
 
@@ -16,6 +17,7 @@ namespace ebcml::chr {
 
 struct ArcMeasurement {
   liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
+  CrossLevels input_at_cross;  // the related pin's level when the output crossed (V)
 };
 
 // `expected_sense` (+1/-1) comes from the function; a measured edge direction that contradicts it
@@ -36,7 +38,8 @@ spice::SweepSpec tran_arc_spec(const CellSpec& c, const std::string& related, co
 // breakpoints, so a fast ramp into a large load needs no small steps.
 double max_step(double tin, double cl, const CharOptions& o);
 
-// Elementwise max of two tables on the same grid (worst state of a unate arc).
-void keep_worst(liberty::Table& into, const liberty::Table& other);
+// Worst state of a unate arc, point by point: the larger delay (with the input level it was measured
+// at) and the larger transition.
+void keep_worst(ArcMeasurement& into, const ArcMeasurement& other);
 
 }  // namespace ebcml::chr
