@@ -5,6 +5,7 @@
   Bias ports VBN (tail), VBS (follower tails), VBP (cml_latch_p loads, VCC - 1.2 V) are set by a bias generator holding Iss (rppd-load SCL and npn13G2 cells) or the swing (PMOS-load SCL cells, whose triode loads move with the corner) and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.
   Input levels: an upper-level pin swings each side between the supply and supply - Vswing/2; lower-level pins (S of scl_mux2, B of scl_xor2/scl_and2, CK of scl_dlatch/scl_dff) sit 0.3 V lower (cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.
   Thresholds: delays between the differential zero crossings of input and output (50 %); transitions between 20 % and 80 % of the output's measured differential swing.
+  Delay edges: each output edge of a delay arc is measured from the DC operating point of the level before it (npn13G2's self-heating, kit rth x cth ~ 5 ns, would otherwise give an edge the thermal memory of the one before). A delay below zero is written only with its measured reason as a comment in its cell: cml_latch_r CK->Q.
   Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.
   Delay grid: index_1 = input transition (20-80 %) {5, 20, 60, 150, 300} ps, index_2 = load per output side {0, 10, 30, 60, 120} fF.
   Constraint grid: index_1 = related (clock) transition {10, 60, 200} ps, index_2 = constrained (data) transition {10, 60, 200} ps, load 30 fF per output side.
@@ -105,7 +106,7 @@ library (ebcml_ff_1p32V_m40C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("22.9048, 33.232, 53.0028, 81.9663, 138.902", \
+          values ("22.9048, 33.232, 53.0028, 81.9663, 138.88", \
                   "21.9275, 30.0366, 48.3852, 77.0643, 134.128", \
                   "23.6047, 32.6214, 49.305, 72.9941, 128.95", \
                   "24.3762, 34.885, 53.8099, 79.5983, 129.688", \
@@ -123,11 +124,11 @@ library (ebcml_ff_1p32V_m40C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("27.4278, 47.1239, 85.5894, 142.411, 255.344", \
+          values ("27.4278, 47.1239, 85.5894, 142.411, 255.33", \
                   "22.4256, 41.6484, 82.3674, 140.87, 254.935", \
-                  "42.2405, 49.809, 81.9303, 137.966, 251.546", \
-                  "87.1115, 93.7223, 112.856, 151.997, 256.334", \
-                  "166.491, 170.435, 182.914, 210.245, 286.997");
+                  "42.2405, 49.809, 81.9303, 137.966, 251.544", \
+                  "87.1115, 93.7223, 112.856, 151.997, 256.332", \
+                  "166.491, 170.435, 182.914, 210.245, 286.995");
         }
       }
     }
@@ -164,7 +165,7 @@ library (ebcml_ff_1p32V_m40C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("22.9048, 33.232, 53.0028, 81.9663, 138.902", \
+          values ("22.9048, 33.232, 53.0028, 81.9663, 138.88", \
                   "21.9275, 30.0366, 48.3852, 77.0643, 134.128", \
                   "23.6047, 32.6214, 49.305, 72.9941, 128.95", \
                   "24.3762, 34.885, 53.8099, 79.5983, 129.688", \
@@ -182,11 +183,11 @@ library (ebcml_ff_1p32V_m40C) {
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("27.4278, 47.1239, 85.5894, 142.411, 255.344", \
+          values ("27.4278, 47.1239, 85.5894, 142.411, 255.33", \
                   "22.4256, 41.6484, 82.3674, 140.87, 254.935", \
-                  "42.2405, 49.809, 81.9303, 137.966, 251.546", \
-                  "87.1115, 93.7223, 112.856, 151.997, 256.334", \
-                  "166.491, 170.435, 182.914, 210.245, 286.997");
+                  "42.2405, 49.809, 81.9303, 137.966, 251.544", \
+                  "87.1115, 93.7223, 112.856, 151.997, 256.332", \
+                  "166.491, 170.435, 182.914, 210.245, 286.995");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -247,7 +248,7 @@ library (ebcml_ff_1p32V_m40C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("26.8401, 37.2675, 57.1253, 86.252, 143.563", \
+          values ("26.8401, 37.2675, 57.1253, 86.252, 143.542", \
                   "25.5456, 34.0137, 52.3339, 80.9183, 138.294", \
                   "28.3959, 36.7775, 52.2099, 75.9463, 131.777", \
                   "30.3246, 40.1691, 58.1422, 83.0409, 131.753", \
@@ -265,7 +266,7 @@ library (ebcml_ff_1p32V_m40C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("37.2195, 57.2321, 96.4481, 154.162, 268.372", \
+          values ("37.2195, 57.2321, 96.4481, 154.162, 268.348", \
                   "31.9256, 51.8154, 92.7206, 152.025, 267.612", \
                   "48.2508, 57.3307, 90.5281, 147.472, 263.022", \
                   "91.7802, 99.1087, 118.466, 158.793, 265.637", \
@@ -288,9 +289,9 @@ library (ebcml_ff_1p32V_m40C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("39.2187, 50.5067, 71.5661, 101.626, 159.728", \
+          values ("39.2187, 50.5067, 71.5661, 101.626, 159.71", \
                   "34.7562, 45.5348, 66.5245, 96.7241, 155.036", \
-                  "33.9122, 43.2345, 60.6978, 90.1431, 148.73", \
+                  "33.9122, 43.2345, 60.6978, 90.1431, 148.731", \
                   "30.9588, 41.7737, 61.6153, 89.1316, 142.294", \
                   "21.3957, 33.4898, 56.1278, 87.0293, 143.041");
         }
@@ -306,7 +307,7 @@ library (ebcml_ff_1p32V_m40C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("56.1053, 75.6204, 113.839, 170.398, 283.049", \
+          values ("56.1053, 75.6204, 113.839, 170.398, 283.054", \
                   "53.4137, 74.2177, 113.623, 170.793, 283.603", \
                   "57.0705, 75.1445, 113.01, 169.639, 283.885", \
                   "98.645, 108.068, 130.95, 181.166, 287.976", \
@@ -404,11 +405,11 @@ library (ebcml_ff_1p32V_m40C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("75.054, 84.6606, 103.825, 132.489, 189.487", \
-                  "69.883, 79.4077, 98.5219, 127.184, 184.314", \
-                  "65.9606, 74.4842, 92.6272, 120.847, 177.782", \
-                  "73.4696, 81.6696, 97.9282, 122.505, 174.445", \
-                  "80.5716, 89.8689, 107.768, 133.477, 183.512");
+          values ("75.0507, 84.6562, 103.818, 132.478, 189.44", \
+                  "69.8791, 79.4027, 98.5145, 127.172, 184.293", \
+                  "65.9563, 74.4787, 92.619, 120.834, 177.761", \
+                  "73.4648, 81.6639, 97.9205, 122.494, 174.424", \
+                  "80.5657, 89.8621, 107.76, 133.465, 183.493");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -422,11 +423,11 @@ library (ebcml_ff_1p32V_m40C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("131.707, 150.796, 188.859, 245.785, 359.367", \
-                  "129.019, 148.592, 187.343, 244.907, 359.052", \
-                  "124.442, 143.712, 182.226, 240.07, 356.675", \
-                  "138.977, 155.047, 189.753, 243.729, 354.763", \
-                  "202.663, 212.507, 234.672, 273.947, 373.11");
+          values ("131.694, 150.78, 188.838, 245.757, 359.326", \
+                  "129.006, 148.576, 187.323, 244.878, 359.016", \
+                  "124.43, 143.697, 182.206, 240.043, 356.639", \
+                  "138.967, 155.033, 189.733, 243.702, 354.729", \
+                  "202.647, 212.492, 234.653, 273.92, 373.078");
         }
       }
       timing () {
@@ -436,38 +437,38 @@ library (ebcml_ff_1p32V_m40C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("114.405, 124.201, 143.724, 172.86, 230.663", \
-                  "110.104, 119.904, 139.401, 168.48, 226.239", \
-                  "105.796, 115.487, 134.863, 163.875, 221.6", \
-                  "107.497, 116.671, 134.537, 161.798, 218.941", \
+          values ("114.404, 124.2, 143.722, 172.858, 230.659", \
+                  "110.105, 119.905, 139.404, 168.483, 226.293", \
+                  "105.796, 115.486, 134.863, 163.875, 221.603", \
+                  "107.497, 116.672, 134.537, 161.799, 218.94", \
                   "106.057, 117.091, 137.914, 167.28, 223.097");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("114.405, 124.201, 143.724, 172.86, 230.663", \
-                  "110.104, 119.904, 139.401, 168.48, 226.239", \
-                  "105.796, 115.487, 134.863, 163.875, 221.6", \
-                  "107.497, 116.671, 134.537, 161.798, 218.941", \
+          values ("114.404, 124.2, 143.722, 172.858, 230.659", \
+                  "110.105, 119.905, 139.404, 168.483, 226.293", \
+                  "105.796, 115.486, 134.863, 163.875, 221.603", \
+                  "107.497, 116.672, 134.537, 161.799, 218.94", \
                   "106.057, 117.091, 137.914, 167.28, 223.097");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("136.708, 154.622, 190.885, 246.087, 357.923", \
-                  "136.259, 154.246, 190.604, 245.882, 357.778", \
-                  "133.508, 151.799, 188.685, 244.543, 357.066", \
-                  "133.591, 150.825, 186.449, 241.28, 353.335", \
-                  "161.424, 175.415, 204.061, 251.745, 359.211");
+          values ("136.708, 154.622, 190.885, 246.087, 357.912", \
+                  "136.259, 154.246, 190.603, 245.882, 357.789", \
+                  "133.508, 151.8, 188.684, 244.543, 357.064", \
+                  "133.59, 150.824, 186.449, 241.28, 353.339", \
+                  "161.424, 175.415, 204.061, 251.744, 359.207");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("136.708, 154.622, 190.885, 246.087, 357.923", \
-                  "136.259, 154.246, 190.604, 245.882, 357.778", \
-                  "133.508, 151.799, 188.685, 244.543, 357.066", \
-                  "133.591, 150.825, 186.449, 241.28, 353.335", \
-                  "161.424, 175.415, 204.061, 251.745, 359.211");
+          values ("136.708, 154.622, 190.885, 246.087, 357.912", \
+                  "136.259, 154.246, 190.603, 245.882, 357.789", \
+                  "133.508, 151.8, 188.684, 244.543, 357.064", \
+                  "133.59, 150.824, 186.449, 241.28, 353.339", \
+                  "161.424, 175.415, 204.061, 251.744, 359.207");
         }
       }
     }
@@ -492,7 +493,7 @@ library (ebcml_ff_1p32V_m40C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 27.2691;
+      capacitance : 27.273;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -591,6 +592,7 @@ library (ebcml_ff_1p32V_m40C) {
     /* Iss = 999.8 uA measured (target 1000 uA), VBN = 0.9141 V */
     /* Vswing = 0.479 V measured (differential, eq. 2.43) */
     /* hold = hold_falling: the 10 % criterion bounds what a late data edge adds to the held output (no clock-to-Q to push out) */
+    /* negative delay CK->Q = 10 of 50 cell_rise/cell_fall values below 0, down to -22.94 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 22.0 mV short of its zero (of +-240 mV: 45.4 % into its ramp); the latch's static clock threshold is -25.3 mV (44.7 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention) */
     /* variant = cml cml_latch, rppd load */
     area : 5.0234;
     cell_leakage_power : 2.74956e+06;
@@ -676,11 +678,11 @@ library (ebcml_ff_1p32V_m40C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("2.5935, 4.02359, 7.25295, 12.3754, 22.0668", \
-                  "2.98017, 4.72362, 7.8656, 12.5922, 22.3009", \
-                  "2.54581, 4.76589, 8.74997, 14.0244, 23.6567", \
-                  "1.03584, 3.46962, 8.17195, 14.7226, 26.3791", \
-                  "-1.37725, 1.16514, 6.19441, 13.5331, 27.2828");
+          values ("2.80269, 4.21427, 7.46835, 12.5788, 22.2025", \
+                  "3.80513, 5.54553, 8.6817, 13.3855, 23.0375", \
+                  "4.9934, 7.18664, 11.1206, 16.3276, 25.8312", \
+                  "7.06317, 9.42427, 13.98, 20.3239, 31.5822", \
+                  "10.4198, 12.8083, 17.5394, 24.4491, 37.3939");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -694,11 +696,11 @@ library (ebcml_ff_1p32V_m40C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.05612, 7.27561, 13.9049, 24.0169, 43.9967", \
-                  "7.87096, 9.76595, 14.8178, 24.3067, 43.8655", \
-                  "20.0373, 21.0693, 24.1537, 30.598, 46.7657", \
-                  "48.8208, 49.2996, 51.0089, 54.8563, 65.5483", \
-                  "97.1177, 97.3645, 98.3081, 100.631, 107.795");
+          values ("4.11235, 7.32604, 13.9113, 24.0321, 43.9954", \
+                  "7.86048, 9.7634, 14.8548, 24.3553, 43.92", \
+                  "20.0344, 21.1019, 24.2111, 30.6059, 46.834", \
+                  "48.7549, 49.2518, 51.0146, 54.8661, 65.634", \
+                  "96.9988, 97.2478, 98.2037, 100.578, 107.754");
         }
       }
       timing () {
@@ -708,8 +710,8 @@ library (ebcml_ff_1p32V_m40C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.15631, 5.55947, 8.89059, 14.0007, 24.2485", \
-                  "3.85088, 5.76553, 9.11329, 14.0154, 23.9235", \
+          values ("4.15375, 5.54331, 8.89088, 13.9717, 23.8436", \
+                  "3.85088, 5.76553, 9.12704, 14.0169, 23.9612", \
                   "0.752885, 3.79008, 8.57949, 14.4412, 24.6485", \
                   "-7.3673, -3.19623, 3.5123, 11.7299, 25.1607", \
                   "-22.9386, -17.3588, -8.51341, 2.28535, 20.1134");
@@ -717,8 +719,8 @@ library (ebcml_ff_1p32V_m40C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.15631, 5.55947, 8.89059, 14.0007, 24.2485", \
-                  "3.85088, 5.76553, 9.11329, 14.0154, 23.9235", \
+          values ("4.15375, 5.54331, 8.89088, 13.9717, 23.8436", \
+                  "3.85088, 5.76553, 9.12704, 14.0169, 23.9612", \
                   "0.752885, 3.79008, 8.57949, 14.4412, 24.6485", \
                   "-7.3673, -3.19623, 3.5123, 11.7299, 25.1607", \
                   "-22.9386, -17.3588, -8.51341, 2.28535, 20.1134");
@@ -726,18 +728,18 @@ library (ebcml_ff_1p32V_m40C) {
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("3.92131, 7.16681, 13.8313, 23.9429, 43.9038", \
-                  "5.48696, 8.09261, 13.7221, 23.6309, 43.5931", \
-                  "11.0441, 14.0416, 19.6633, 27.9484, 45.3825", \
+          values ("3.91505, 7.16309, 13.8315, 23.9281, 43.9231", \
+                  "5.48696, 8.09173, 13.7273, 23.6458, 43.6218", \
+                  "11.0441, 14.0416, 19.6633, 27.9484, 45.3851", \
                   "21.1791, 25.207, 31.9858, 41.1922, 58.3434", \
                   "34.5179, 39.8894, 48.6542, 59.8119, 79.1594");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("3.92131, 7.16681, 13.8313, 23.9429, 43.9038", \
-                  "5.48696, 8.09261, 13.7221, 23.6309, 43.5931", \
-                  "11.0441, 14.0416, 19.6633, 27.9484, 45.3825", \
+          values ("3.91505, 7.16309, 13.8315, 23.9281, 43.9231", \
+                  "5.48696, 8.09173, 13.7273, 23.6458, 43.6218", \
+                  "11.0441, 14.0416, 19.6633, 27.9484, 45.3851", \
                   "21.1791, 25.207, 31.9858, 41.1922, 58.3434", \
                   "34.5179, 39.8894, 48.6542, 59.8119, 79.1594");
         }

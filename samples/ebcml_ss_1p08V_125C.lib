@@ -5,6 +5,7 @@
   Bias ports VBN (tail), VBS (follower tails), VBP (cml_latch_p loads, VCC - 1.2 V) are set by a bias generator holding Iss (rppd-load SCL and npn13G2 cells) or the swing (PMOS-load SCL cells, whose triode loads move with the corner) and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.
   Input levels: an upper-level pin swings each side between the supply and supply - Vswing/2; lower-level pins (S of scl_mux2, B of scl_xor2/scl_and2, CK of scl_dlatch/scl_dff) sit 0.3 V lower (cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.
   Thresholds: delays between the differential zero crossings of input and output (50 %); transitions between 20 % and 80 % of the output's measured differential swing.
+  Delay edges: each output edge of a delay arc is measured from the DC operating point of the level before it (npn13G2's self-heating, kit rth x cth ~ 5 ns, would otherwise give an edge the thermal memory of the one before). A delay below zero is written only with its measured reason as a comment in its cell: cml_latch_r CK->Q.
   Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.
   Delay grid: index_1 = input transition (20-80 %) {5, 20, 60, 150, 300} ps, index_2 = load per output side {0, 10, 30, 60, 120} fF.
   Constraint grid: index_1 = related (clock) transition {10, 60, 200} ps, index_2 = constrained (data) transition {10, 60, 200} ps, load 30 fF per output side.
@@ -105,7 +106,7 @@ library (ebcml_ss_1p08V_125C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("26.3577, 38.6491, 62.405, 97.3034, 166.058", \
+          values ("26.3577, 38.6491, 62.405, 97.3034, 166.072", \
                   "24.4549, 34.6407, 57.1762, 91.9296, 160.886", \
                   "26.4384, 36.9116, 55.3039, 86.0196, 154.277", \
                   "27.2202, 39.2837, 61.0977, 91.5265, 151.766", \
@@ -123,11 +124,11 @@ library (ebcml_ss_1p08V_125C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("34.0097, 57.8979, 104.416, 173.123, 309.604", \
-                  "27.4838, 52.3337, 101.263, 171.661, 309.309", \
-                  "45.2048, 55.983, 98.593, 167.266, 306.035", \
-                  "90.3729, 99.3679, 123.386, 177.969, 307.751", \
-                  "169.812, 175.551, 193.007, 229.789, 332.895");
+          values ("34.0097, 57.8979, 104.416, 173.123, 309.602", \
+                  "27.4838, 52.3337, 101.263, 171.661, 309.31", \
+                  "45.2048, 55.983, 98.5932, 167.266, 306.036", \
+                  "90.3729, 99.3679, 123.386, 177.969, 307.75", \
+                  "169.812, 175.551, 193.007, 229.79, 332.896");
         }
       }
     }
@@ -164,7 +165,7 @@ library (ebcml_ss_1p08V_125C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("26.3577, 38.6491, 62.405, 97.3034, 166.058", \
+          values ("26.3577, 38.6491, 62.405, 97.3034, 166.072", \
                   "24.4549, 34.6407, 57.1762, 91.9296, 160.886", \
                   "26.4384, 36.9116, 55.3039, 86.0196, 154.277", \
                   "27.2202, 39.2837, 61.0977, 91.5265, 151.766", \
@@ -182,11 +183,11 @@ library (ebcml_ss_1p08V_125C) {
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("34.0097, 57.8979, 104.416, 173.123, 309.604", \
-                  "27.4838, 52.3337, 101.263, 171.661, 309.309", \
-                  "45.2048, 55.983, 98.593, 167.266, 306.035", \
-                  "90.3729, 99.3679, 123.386, 177.969, 307.751", \
-                  "169.812, 175.551, 193.007, 229.789, 332.895");
+          values ("34.0097, 57.8979, 104.416, 173.123, 309.602", \
+                  "27.4838, 52.3337, 101.263, 171.661, 309.31", \
+                  "45.2048, 55.983, 98.5932, 167.266, 306.036", \
+                  "90.3729, 99.3679, 123.386, 177.969, 307.75", \
+                  "169.812, 175.551, 193.007, 229.79, 332.896");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -247,10 +248,10 @@ library (ebcml_ss_1p08V_125C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("31.1214, 43.5754, 67.471, 102.606, 171.818", \
-                  "29.0566, 39.6416, 62.1308, 96.8379, 166.186", \
-                  "32.0429, 41.8712, 59.2278, 89.8987, 158.161", \
-                  "34.115, 45.3346, 66.0477, 95.403, 154.392", \
+          values ("31.1214, 43.5754, 67.471, 102.607, 171.819", \
+                  "29.0566, 39.6416, 62.1308, 96.838, 166.187", \
+                  "32.0429, 41.8712, 59.2278, 89.8988, 158.162", \
+                  "34.115, 45.3346, 66.0477, 95.403, 154.393", \
                   "35.0186, 47.7755, 71.5654, 104.198, 164.896");
         }
         rise_transition (delay_template_5x5) {
@@ -265,10 +266,10 @@ library (ebcml_ss_1p08V_125C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("45.9456, 70.4676, 118.172, 188.187, 326.546", \
+          values ("45.9456, 70.4676, 118.172, 188.186, 326.546", \
                   "39.779, 65.0131, 114.526, 186.166, 325.9", \
                   "52.2161, 66.7503, 110.09, 180.111, 321.581", \
-                  "97.1263, 106.809, 130.253, 187.877, 320.825", \
+                  "97.1263, 106.809, 130.253, 187.877, 320.826", \
                   "173.375, 180.204, 198.653, 235.687, 342.327");
         }
       }
@@ -288,10 +289,10 @@ library (ebcml_ss_1p08V_125C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("45.5612, 58.7937, 83.6168, 119.196, 188.172", \
-                  "41.0656, 53.9199, 78.7435, 114.473, 183.666", \
-                  "40.448, 50.992, 72.6096, 108.134, 177.577", \
-                  "39.2019, 51.8479, 75.1439, 107.526, 172.194", \
+          values ("45.5612, 58.7937, 83.6168, 119.196, 188.176", \
+                  "41.0656, 53.9199, 78.7435, 114.474, 183.668", \
+                  "40.448, 50.992, 72.6096, 108.134, 177.579", \
+                  "39.2019, 51.8479, 75.1439, 107.526, 172.195", \
                   "31.6628, 45.8621, 72.3776, 108.706, 175.216");
         }
         rise_transition (delay_template_5x5) {
@@ -306,11 +307,11 @@ library (ebcml_ss_1p08V_125C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("68.5652, 91.965, 138.037, 206.352, 342.399", \
-                  "66.1573, 90.7532, 137.882, 206.713, 342.875", \
+          values ("68.5652, 91.965, 138.037, 206.352, 342.397", \
+                  "66.1573, 90.7532, 137.882, 206.714, 342.875", \
                   "68.0775, 90.7004, 136.452, 205.259, 343.737", \
-                  "110.557, 122.007, 154.307, 216.345, 346.345", \
-                  "191.826, 200.366, 222.258, 262.169, 375.025");
+                  "110.557, 122.007, 154.307, 216.345, 346.344", \
+                  "191.826, 200.366, 222.258, 262.169, 375.024");
         }
       }
     }
@@ -404,11 +405,11 @@ library (ebcml_ss_1p08V_125C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("85.0984, 96.7482, 119.984, 154.724, 223.823", \
-                  "79.4608, 91.0284, 114.229, 148.991, 218.252", \
-                  "73.6848, 84.3105, 106.664, 141.093, 210.242", \
-                  "80.6048, 90.3429, 109.787, 138.731, 204.627", \
-                  "87.9627, 98.7554, 119.662, 150.055, 210.357");
+          values ("85.096, 96.7444, 119.977, 154.711, 223.797", \
+                  "79.4565, 91.0225, 114.22, 148.976, 218.228", \
+                  "73.6773, 84.3008, 106.65, 141.073, 210.213", \
+                  "80.5949, 90.3312, 109.771, 138.709, 204.593", \
+                  "87.9501, 98.741, 119.644, 150.031, 210.325");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -422,11 +423,11 @@ library (ebcml_ss_1p08V_125C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("152.401, 175.6, 221.821, 290.896, 428.66", \
-                  "149.597, 173.326, 220.289, 290.031, 428.383", \
-                  "143.282, 166.88, 213.968, 284.581, 426.373", \
-                  "154.178, 175.038, 218.569, 285.458, 422.001", \
-                  "214.145, 226.952, 254.796, 310.252, 435.435");
+          values ("152.374, 175.569, 221.782, 290.851, 428.621", \
+                  "149.571, 173.296, 220.251, 289.988, 428.342", \
+                  "143.26, 166.851, 213.933, 284.539, 426.336", \
+                  "154.158, 175.013, 218.537, 285.422, 421.966", \
+                  "214.123, 226.929, 254.77, 310.22, 435.408");
         }
       }
       timing () {
@@ -436,37 +437,37 @@ library (ebcml_ss_1p08V_125C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("129.306, 141.241, 164.974, 200.314, 270.353", \
-                  "125.299, 137.217, 160.9, 196.165, 266.168", \
-                  "121.378, 133.148, 156.631, 191.728, 261.549", \
-                  "124.103, 134.86, 156.476, 190.322, 259.476", \
-                  "125.547, 138.545, 163.145, 197.982, 264.069");
+          values ("129.305, 141.24, 164.973, 200.313, 270.342", \
+                  "125.299, 137.217, 160.901, 196.173, 266.183", \
+                  "121.378, 133.149, 156.631, 191.729, 261.556", \
+                  "124.103, 134.86, 156.476, 190.321, 259.479", \
+                  "125.547, 138.545, 163.145, 197.982, 264.072");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("129.306, 141.241, 164.974, 200.314, 270.353", \
-                  "125.299, 137.217, 160.9, 196.165, 266.168", \
-                  "121.378, 133.148, 156.631, 191.728, 261.549", \
-                  "124.103, 134.86, 156.476, 190.322, 259.476", \
-                  "125.547, 138.545, 163.145, 197.982, 264.069");
+          values ("129.305, 141.24, 164.973, 200.313, 270.342", \
+                  "125.299, 137.217, 160.901, 196.173, 266.183", \
+                  "121.378, 133.149, 156.631, 191.729, 261.556", \
+                  "124.103, 134.86, 156.476, 190.321, 259.479", \
+                  "125.547, 138.545, 163.145, 197.982, 264.072");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("157.953, 179.671, 223.677, 290.672, 426.373", \
-                  "157.759, 179.524, 223.578, 290.599, 426.314", \
-                  "156.243, 178.22, 222.601, 289.943, 425.975", \
-                  "159.595, 180.133, 222.523, 288.18, 423.318", \
+          values ("157.954, 179.671, 223.677, 290.672, 426.357", \
+                  "157.759, 179.523, 223.578, 290.598, 426.309", \
+                  "156.243, 178.219, 222.601, 289.942, 425.976", \
+                  "159.596, 180.132, 222.523, 288.181, 423.32", \
                   "194.079, 209.712, 243.814, 303.97, 432.248");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("157.953, 179.671, 223.677, 290.672, 426.373", \
-                  "157.759, 179.524, 223.578, 290.599, 426.314", \
-                  "156.243, 178.22, 222.601, 289.943, 425.975", \
-                  "159.595, 180.133, 222.523, 288.18, 423.318", \
+          values ("157.954, 179.671, 223.677, 290.672, 426.357", \
+                  "157.759, 179.523, 223.578, 290.598, 426.309", \
+                  "156.243, 178.219, 222.601, 289.942, 425.976", \
+                  "159.596, 180.132, 222.523, 288.181, 423.32", \
                   "194.079, 209.712, 243.814, 303.97, 432.248");
         }
       }
@@ -591,6 +592,7 @@ library (ebcml_ss_1p08V_125C) {
     /* Iss = 999.9 uA measured (target 1000 uA), VBN = 0.8181 V */
     /* Vswing = 0.519 V measured (differential, eq. 2.43) */
     /* hold = hold_falling: the 10 % criterion bounds what a late data edge adds to the held output (no clock-to-Q to push out) */
+    /* negative delay CK->Q = 14 of 50 cell_rise/cell_fall values below 0, down to -46.83 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 48.6 mV short of its zero (of +-260 mV: 40.6 % into its ramp); the latch's static clock threshold is -68.7 mV (36.8 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention) */
     /* variant = cml cml_latch, rppd load */
     area : 5.0234;
     cell_leakage_power : 2.24974e+06;
@@ -676,11 +678,11 @@ library (ebcml_ss_1p08V_125C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.08054, 5.58569, 9.17742, 14.7126, 25.6519", \
-                  "4.87355, 6.84335, 10.3863, 15.4599, 26.064", \
-                  "4.75648, 7.21852, 11.7595, 17.8589, 28.7635", \
-                  "3.64712, 6.30567, 11.499, 18.8982, 32.3583", \
-                  "1.81736, 4.56267, 10.0144, 18.0497, 33.4236");
+          values ("4.22259, 5.74477, 9.34867, 14.8842, 25.8128", \
+                  "5.50122, 7.46682, 10.9893, 16.0526, 26.6214", \
+                  "6.61816, 9.05917, 13.5585, 19.5994, 30.3958", \
+                  "8.23359, 10.8331, 15.9141, 23.1502, 36.3031", \
+                  "10.7901, 13.4179, 18.6405, 26.3456, 41.0997");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -694,11 +696,11 @@ library (ebcml_ss_1p08V_125C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("5.92931, 9.51499, 16.7493, 27.8525, 49.9079", \
-                  "11.7494, 13.6333, 18.8353, 28.79, 49.9344", \
-                  "30.1581, 31.2233, 34.2365, 40.3172, 56.5076", \
-                  "73.4671, 73.9986, 75.5808, 79.2244, 89.3144", \
-                  "146.164, 146.44, 147.309, 149.443, 155.989");
+          values ("5.99158, 9.55227, 16.7678, 27.8786, 49.9347", \
+                  "11.7586, 13.6269, 18.8776, 28.8068, 49.9848", \
+                  "30.1518, 31.2276, 34.242, 40.3262, 56.5011", \
+                  "73.4347, 73.952, 75.5464, 79.2169, 89.3335", \
+                  "146.042, 146.31, 147.202, 149.348, 155.949");
         }
       }
       timing () {
@@ -708,8 +710,8 @@ library (ebcml_ss_1p08V_125C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("7.10844, 8.73307, 12.2691, 17.8097, 28.8403", \
-                  "6.92397, 9.09547, 12.886, 18.1232, 29.0183", \
+          values ("7.11858, 8.71558, 12.271, 17.8096, 28.8003", \
+                  "6.92397, 9.09782, 12.8863, 18.1567, 29.0831", \
                   "1.52558, 5.1912, 11.1212, 18.338, 30.3732", \
                   "-15.0576, -9.50417, -0.532815, 10.3167, 27.6469", \
                   "-46.8319, -39.2174, -26.8526, -11.8654, 12.0785");
@@ -717,8 +719,8 @@ library (ebcml_ss_1p08V_125C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("7.10844, 8.73307, 12.2691, 17.8097, 28.8403", \
-                  "6.92397, 9.09547, 12.886, 18.1232, 29.0183", \
+          values ("7.11858, 8.71558, 12.271, 17.8096, 28.8003", \
+                  "6.92397, 9.09782, 12.8863, 18.1567, 29.0831", \
                   "1.52558, 5.1912, 11.1212, 18.338, 30.3732", \
                   "-15.0576, -9.50417, -0.532815, 10.3167, 27.6469", \
                   "-46.8319, -39.2174, -26.8526, -11.8654, 12.0785");
@@ -726,18 +728,18 @@ library (ebcml_ss_1p08V_125C) {
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("5.92321, 9.42193, 16.6066, 27.5818, 49.5358", \
-                  "8.84306, 11.3569, 17.1973, 27.7379, 49.2548", \
-                  "16.5178, 20.061, 26.3644, 35.2737, 53.7709", \
+          values ("5.90929, 9.41529, 16.6044, 27.5718, 49.485", \
+                  "8.84593, 11.3582, 17.2069, 27.7556, 49.2888", \
+                  "16.5178, 20.061, 26.3644, 35.2737, 53.7901", \
                   "28.7799, 34.0073, 42.7024, 53.8313, 73.4738", \
                   "42.9566, 50.267, 62.2301, 76.9907, 101.368");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("5.92321, 9.42193, 16.6066, 27.5818, 49.5358", \
-                  "8.84306, 11.3569, 17.1973, 27.7379, 49.2548", \
-                  "16.5178, 20.061, 26.3644, 35.2737, 53.7709", \
+          values ("5.90929, 9.41529, 16.6044, 27.5718, 49.485", \
+                  "8.84593, 11.3582, 17.2069, 27.7556, 49.2888", \
+                  "16.5178, 20.061, 26.3644, 35.2737, 53.7901", \
                   "28.7799, 34.0073, 42.7024, 53.8313, 73.4738", \
                   "42.9566, 50.267, 62.2301, 76.9907, 101.368");
         }

@@ -5,6 +5,7 @@
   Bias ports VBN (tail), VBS (follower tails), VBP (cml_latch_p loads, VCC - 1.2 V) are set by a bias generator holding Iss (rppd-load SCL and npn13G2 cells) or the swing (PMOS-load SCL cells, whose triode loads move with the corner) and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.
   Input levels: an upper-level pin swings each side between the supply and supply - Vswing/2; lower-level pins (S of scl_mux2, B of scl_xor2/scl_and2, CK of scl_dlatch/scl_dff) sit 0.3 V lower (cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.
   Thresholds: delays between the differential zero crossings of input and output (50 %); transitions between 20 % and 80 % of the output's measured differential swing.
+  Delay edges: each output edge of a delay arc is measured from the DC operating point of the level before it (npn13G2's self-heating, kit rth x cth ~ 5 ns, would otherwise give an edge the thermal memory of the one before). A delay below zero is written only with its measured reason as a comment in its cell: cml_latch_r CK->Q.
   Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.
   Delay grid: index_1 = input transition (20-80 %) {5, 20, 60, 150, 300} ps, index_2 = load per output side {0, 10, 30, 60, 120} fF.
   Constraint grid: index_1 = related (clock) transition {10, 60, 200} ps, index_2 = constrained (data) transition {10, 60, 200} ps, load 30 fF per output side.
@@ -105,7 +106,7 @@ library (ebcml_tt_1p20V_25C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("24.456, 35.7278, 57.4058, 89.1927, 151.763", \
+          values ("24.456, 35.7278, 57.4058, 89.1927, 151.764", \
                   "22.9261, 31.9928, 52.3536, 83.9414, 146.681", \
                   "24.6163, 34.309, 51.8749, 78.8184, 140.718", \
                   "25.409, 36.6125, 56.8128, 84.7672, 139.518", \
@@ -123,9 +124,9 @@ library (ebcml_tt_1p20V_25C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("30.4711, 52.1611, 94.4477, 156.936, 281.078", \
+          values ("30.4711, 52.1611, 94.4477, 156.936, 281.077", \
                   "24.6298, 46.5704, 91.2578, 155.444, 280.73", \
-                  "43.3415, 52.1905, 89.5849, 151.752, 277.181", \
+                  "43.3415, 52.1905, 89.5849, 151.752, 277.182", \
                   "86.9644, 94.8921, 117.141, 163.436, 280.384", \
                   "164.507, 169.403, 184.526, 216.945, 307.004");
         }
@@ -164,7 +165,7 @@ library (ebcml_tt_1p20V_25C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("24.456, 35.7278, 57.4058, 89.1927, 151.763", \
+          values ("24.456, 35.7278, 57.4058, 89.1927, 151.764", \
                   "22.9261, 31.9928, 52.3536, 83.9414, 146.681", \
                   "24.6163, 34.309, 51.8749, 78.8184, 140.718", \
                   "25.409, 36.6125, 56.8128, 84.7672, 139.518", \
@@ -182,9 +183,9 @@ library (ebcml_tt_1p20V_25C) {
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("30.4711, 52.1611, 94.4477, 156.936, 281.078", \
+          values ("30.4711, 52.1611, 94.4477, 156.936, 281.077", \
                   "24.6298, 46.5704, 91.2578, 155.444, 280.73", \
-                  "43.3415, 52.1905, 89.5849, 151.752, 277.181", \
+                  "43.3415, 52.1905, 89.5849, 151.752, 277.182", \
                   "86.9644, 94.8921, 117.141, 163.436, 280.384", \
                   "164.507, 169.403, 184.526, 216.945, 307.004");
         }
@@ -247,7 +248,7 @@ library (ebcml_tt_1p20V_25C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("28.777, 40.1898, 61.9972, 94.0261, 157.071", \
+          values ("28.777, 40.1898, 61.9972, 94.0261, 157.055", \
                   "26.9928, 36.4428, 56.7644, 88.3191, 151.452", \
                   "29.7492, 38.7952, 55.0696, 82.1227, 144.009", \
                   "31.7649, 42.2079, 61.3712, 88.3263, 141.744", \
@@ -265,11 +266,11 @@ library (ebcml_tt_1p20V_25C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("41.2436, 63.4111, 106.675, 170.255, 295.979", \
+          values ("41.2436, 63.4111, 106.675, 170.255, 295.976", \
                   "35.2135, 57.859, 102.935, 168.171, 295.301", \
-                  "49.5434, 61.1128, 99.3673, 162.723, 290.515", \
-                  "92.3359, 100.942, 122.611, 171.395, 291.263", \
-                  "166.77, 172.606, 188.706, 221.349, 313.949");
+                  "49.5434, 61.1128, 99.3673, 162.723, 290.516", \
+                  "92.3359, 100.942, 122.611, 171.395, 291.264", \
+                  "166.77, 172.606, 188.706, 221.349, 313.948");
         }
       }
       timing () {
@@ -288,9 +289,9 @@ library (ebcml_tt_1p20V_25C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("41.931, 54.1946, 77.1434, 109.999, 173.612", \
-                  "37.142, 48.9472, 71.8751, 104.88, 168.73", \
-                  "36.034, 46.0272, 65.2798, 97.8897, 162.063", \
+          values ("41.931, 54.1946, 77.1434, 109.999, 173.606", \
+                  "37.142, 48.9472, 71.8751, 104.88, 168.731", \
+                  "36.034, 46.0272, 65.2798, 97.8897, 162.064", \
                   "33.6176, 45.1922, 66.5123, 96.3459, 155.215", \
                   "24.8032, 37.8148, 62.0468, 95.1665, 155.9");
         }
@@ -306,7 +307,7 @@ library (ebcml_tt_1p20V_25C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("61.4117, 82.8478, 124.922, 187.242, 311.381", \
+          values ("61.4117, 82.8478, 124.922, 187.242, 311.38", \
                   "58.6816, 81.4418, 124.723, 187.654, 311.919", \
                   "60.6729, 81.2723, 123.327, 186.114, 312.484", \
                   "100.504, 111.401, 138.706, 195.965, 315.01", \
@@ -404,11 +405,11 @@ library (ebcml_tt_1p20V_25C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("79.7588, 90.3403, 111.441, 142.997, 205.757", \
-                  "74.1974, 84.7003, 105.765, 137.335, 200.239", \
-                  "69.1517, 78.6765, 98.8439, 130.048, 192.823", \
-                  "76.2326, 85.1542, 102.928, 129.518, 188.167", \
-                  "83.4397, 93.3926, 112.599, 140.416, 195.276");
+          values ("79.7568, 90.3372, 111.436, 142.987, 205.721", \
+                  "74.1941, 84.6958, 105.758, 137.323, 200.217", \
+                  "69.1468, 78.6701, 98.8344, 130.034, 192.799", \
+                  "76.2265, 85.1469, 102.918, 129.505, 188.14", \
+                  "83.4321, 93.3837, 112.587, 140.4, 195.252");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -422,11 +423,11 @@ library (ebcml_tt_1p20V_25C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("141.485, 162.525, 204.469, 267.184, 392.297", \
-                  "138.715, 160.276, 202.949, 266.322, 392.034", \
-                  "133.119, 154.485, 197.13, 261.096, 389.796", \
-                  "144.89, 163.386, 202.559, 262.906, 386.395", \
-                  "204.917, 216.368, 241.98, 288.768, 401.058");
+          values ("141.469, 162.505, 204.442, 267.148, 392.252", \
+                  "138.698, 160.255, 202.921, 266.286, 391.985", \
+                  "133.103, 154.465, 197.103, 261.06, 389.75", \
+                  "144.876, 163.368, 202.532, 262.872, 386.35", \
+                  "204.9, 216.349, 241.958, 288.736, 401.016");
         }
       }
       timing () {
@@ -436,38 +437,38 @@ library (ebcml_tt_1p20V_25C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("120.706, 131.521, 153.061, 185.184, 248.886", \
-                  "116.18, 126.995, 148.507, 180.575, 244.243", \
-                  "111.427, 122.126, 143.511, 175.5, 239.106", \
-                  "112.956, 122.918, 142.398, 172.873, 236.039", \
-                  "112.525, 124.335, 146.708, 178.48, 239.337");
+          values ("120.704, 131.519, 153.06, 185.182, 248.877", \
+                  "116.181, 126.995, 148.51, 180.579, 244.29", \
+                  "111.427, 122.127, 143.511, 175.5, 239.108", \
+                  "112.956, 122.918, 142.398, 172.872, 236.037", \
+                  "112.525, 124.335, 146.708, 178.48, 239.338");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("120.706, 131.521, 153.061, 185.184, 248.886", \
-                  "116.18, 126.995, 148.507, 180.575, 244.243", \
-                  "111.427, 122.126, 143.511, 175.5, 239.106", \
-                  "112.956, 122.918, 142.398, 172.873, 236.039", \
-                  "112.525, 124.335, 146.708, 178.48, 239.337");
+          values ("120.704, 131.519, 153.06, 185.182, 248.877", \
+                  "116.181, 126.995, 148.51, 180.579, 244.29", \
+                  "111.427, 122.127, 143.511, 175.5, 239.108", \
+                  "112.956, 122.918, 142.398, 172.872, 236.037", \
+                  "112.525, 124.335, 146.708, 178.48, 239.338");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("146.647, 166.398, 206.397, 267.266, 390.523", \
-                  "146.233, 166.059, 206.148, 267.084, 390.399", \
-                  "143.552, 163.724, 204.375, 265.897, 389.791", \
-                  "143.005, 162.198, 201.638, 262.241, 385.96", \
-                  "169.399, 184.769, 216.183, 271.37, 390.576");
+          values ("146.648, 166.399, 206.396, 267.266, 390.515", \
+                  "146.233, 166.059, 206.147, 267.087, 390.403", \
+                  "143.552, 163.724, 204.376, 265.896, 389.791", \
+                  "143.005, 162.198, 201.638, 262.239, 385.961", \
+                  "169.399, 184.769, 216.182, 271.368, 390.575");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("146.647, 166.398, 206.397, 267.266, 390.523", \
-                  "146.233, 166.059, 206.148, 267.084, 390.399", \
-                  "143.552, 163.724, 204.375, 265.897, 389.791", \
-                  "143.005, 162.198, 201.638, 262.241, 385.96", \
-                  "169.399, 184.769, 216.183, 271.37, 390.576");
+          values ("146.648, 166.399, 206.396, 267.266, 390.515", \
+                  "146.233, 166.059, 206.147, 267.087, 390.403", \
+                  "143.552, 163.724, 204.376, 265.896, 389.791", \
+                  "143.005, 162.198, 201.638, 262.239, 385.961", \
+                  "169.399, 184.769, 216.182, 271.368, 390.575");
         }
       }
     }
@@ -591,6 +592,7 @@ library (ebcml_tt_1p20V_25C) {
     /* Iss = 999.7 uA measured (target 1000 uA), VBN = 0.8803 V */
     /* Vswing = 0.5019 V measured (differential, eq. 2.43) */
     /* hold = hold_falling: the 10 % criterion bounds what a late data edge adds to the held output (no clock-to-Q to push out) */
+    /* negative delay CK->Q = 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention) */
     /* variant = cml cml_latch, rppd load */
     area : 5.0234;
     cell_leakage_power : 2.49929e+06;
@@ -676,11 +678,11 @@ library (ebcml_tt_1p20V_25C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("3.20269, 4.6691, 8.07842, 13.4423, 23.769", \
-                  "3.79672, 5.64839, 8.97893, 13.8851, 24.0642", \
-                  "3.51469, 5.85461, 10.1097, 15.7774, 26.0032", \
-                  "2.19651, 4.74574, 9.69508, 16.6677, 29.1851", \
-                  "0.0633343, 2.70873, 7.9542, 15.6472, 30.2095");
+          values ("3.37875, 4.83621, 8.28072, 13.5973, 23.9164", \
+                  "4.52697, 6.37404, 9.6802, 14.5418, 24.7221", \
+                  "5.67896, 7.99595, 12.2035, 17.7973, 27.861", \
+                  "7.52883, 10.0106, 14.8304, 21.6163, 33.7825", \
+                  "10.4977, 13.0073, 17.9871, 25.2989, 39.1445");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
@@ -694,11 +696,11 @@ library (ebcml_tt_1p20V_25C) {
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.85515, 8.28575, 15.188, 25.8148, 46.8124", \
-                  "9.5373, 11.4252, 16.5231, 26.338, 46.742", \
-                  "24.3232, 25.3963, 28.4611, 34.7409, 51.0869", \
-                  "59.265, 59.7207, 61.4417, 65.1676, 75.617", \
-                  "117.95, 118.211, 119.105, 121.344, 128.256");
+          values ("4.89664, 8.30851, 15.2109, 25.8391, 46.8185", \
+                  "9.5343, 11.4413, 16.6279, 26.3847, 46.7872", \
+                  "24.3293, 25.4014, 28.4786, 34.7885, 51.1348", \
+                  "59.1938, 59.7441, 61.3977, 65.1781, 75.7094", \
+                  "117.818, 118.078, 119.014, 121.264, 128.193");
         }
       }
       timing () {
@@ -708,8 +710,8 @@ library (ebcml_tt_1p20V_25C) {
         cell_rise (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("5.39275, 6.89353, 10.3742, 15.6725, 26.3709", \
-                  "5.21945, 7.23613, 10.7723, 15.8055, 26.2053", \
+          values ("5.39597, 6.88433, 10.3753, 15.6656, 26.0855", \
+                  "5.21945, 7.23613, 10.7777, 15.8483, 26.2843", \
                   "1.23628, 4.58187, 9.87892, 16.334, 27.3278", \
                   "-9.85407, -5.09179, 2.57641, 11.9156, 26.9897", \
                   "-31.1607, -24.7289, -14.4091, -1.85984, 18.4597");
@@ -717,8 +719,8 @@ library (ebcml_tt_1p20V_25C) {
         cell_fall (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("5.39275, 6.89353, 10.3742, 15.6725, 26.3709", \
-                  "5.21945, 7.23613, 10.7723, 15.8055, 26.2053", \
+          values ("5.39597, 6.88433, 10.3753, 15.6656, 26.0855", \
+                  "5.21945, 7.23613, 10.7777, 15.8483, 26.2843", \
                   "1.23628, 4.58187, 9.87892, 16.334, 27.3278", \
                   "-9.85407, -5.09179, 2.57641, 11.9156, 26.9897", \
                   "-31.1607, -24.7289, -14.4091, -1.85984, 18.4597");
@@ -726,18 +728,18 @@ library (ebcml_tt_1p20V_25C) {
         rise_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.78813, 8.16139, 15.1535, 25.6814, 46.6412", \
-                  "6.79805, 9.43066, 15.206, 25.5194, 46.3466", \
-                  "13.2568, 16.5573, 22.5367, 31.1475, 49.2447", \
+          values ("4.76916, 8.17001, 15.1518, 25.6674, 46.7548", \
+                  "6.813, 9.43163, 15.2221, 25.5481, 46.359", \
+                  "13.2568, 16.5573, 22.5367, 31.1475, 49.2079", \
                   "24.524, 29.101, 36.7534, 46.8413, 65.122", \
                   "38.371, 44.6276, 54.8457, 67.5805, 89.2165");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("5, 20, 60, 150, 300");
           index_2 ("0, 10, 30, 60, 120");
-          values ("4.78813, 8.16139, 15.1535, 25.6814, 46.6412", \
-                  "6.79805, 9.43066, 15.206, 25.5194, 46.3466", \
-                  "13.2568, 16.5573, 22.5367, 31.1475, 49.2447", \
+          values ("4.76916, 8.17001, 15.1518, 25.6674, 46.7548", \
+                  "6.813, 9.43163, 15.2221, 25.5481, 46.359", \
+                  "13.2568, 16.5573, 22.5367, 31.1475, 49.2079", \
                   "24.524, 29.101, 36.7534, 46.8413, 65.122", \
                   "38.371, 44.6276, 54.8457, 67.5805, 89.2165");
         }

@@ -1,20 +1,20 @@
 # Liberty libraries of the cell set
 
-Written by `ebcml liberty -o /tmp/libs2 --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C` (src/cli/cmd_liberty.cpp, src/char/liberty_run.cpp). Every table value is an ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by Sizer::bias (netlist sizes, tail bias solved for Iss). Conventions, grids and criteria are in each library's header.
+Written by `ebcml liberty -o /tmp/npnl-libs --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C` (src/cli/cmd_liberty.cpp, src/char/liberty_run.cpp). Every table value is an ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by Sizer::library_bias (netlist sizes, tail bias solved for Iss, or for the swing on PMOS loads). Conventions, grids and criteria are in each library's header.
 
 Grids: transition {5, 20, 60, 150, 300} ps x load {0, 10, 30, 60, 120} fF per side; constraints clock {10, 60, 200} ps x data {10, 60, 200} ps at 30 fF.
 
 | corner        | cells | left out | wall (s) | jobs | c2q model worst % |
 | ------------- | ----: | -------: | -------: | ---: | ----------------: |
-| tt_1p20V_25C  |    18 |        0 |        0 |    5 |              30.7 |
-| ss_1p08V_125C |    17 |        1 |      153 |    5 |              36.4 |
-| ff_1p32V_m40C |    18 |        0 |        0 |    5 |              30.3 |
-| sf_1p20V_25C  |    18 |        0 |      421 |    5 |              30.2 |
-| fs_1p20V_25C  |    18 |        0 |      485 |    5 |              30.9 |
+| tt_1p20V_25C  |    18 |        0 |     1276 |    3 |              30.7 |
+| ss_1p08V_125C |    18 |        0 |      827 |    3 |              36.4 |
+| ff_1p32V_m40C |    18 |        0 |     1133 |    3 |              30.3 |
+| sf_1p20V_25C  |    18 |        0 |     1337 |    3 |              30.2 |
+| fs_1p20V_25C  |    18 |        0 |      897 |    3 |              30.9 |
 
 ## tt_1p20V_25C
 
-`/tmp/libs2/ebcml_tt_1p20V_25C.lib`: 18 cells, 48 timing groups; wall 0 s with 5 jobs, 0 ngspice runs (cached points are not runs); 1 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.55 fF/µm² (decks/gate_cox.sp).
+`/tmp/npnl-libs/ebcml_tt_1p20V_25C.lib`: 18 cells, 48 timing groups; wall 1276 s with 3 jobs, 208 ngspice runs (cached points are not runs); 1 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.55 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -22,38 +22,45 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_p    |     200.0 |       600.9 |    1 | A            |   33.91 (33.76/34.07) |           31.70 |        1.07 |      0.0 |
+| scl_buf_p    |     200.0 |       600.9 |    1 | A            |   33.91 (33.76/34.07) |           31.70 |        1.07 |      3.9 |
 | scl_buf_r    |     200.0 |       598.0 |    1 | A            |   28.82 (28.86/28.79) |           26.30 |        1.10 |      0.0 |
-| scl_inv_p    |     200.0 |       600.9 |    1 | A            |   33.91 (33.76/34.07) |           31.70 |        1.07 |      0.0 |
-| scl_inv_r    |     200.0 |       598.0 |    1 | A            |   28.82 (28.86/28.79) |           26.30 |        1.10 |      0.0 |
-| scl_buf_sf_p |     200.0 |       600.2 |    1 | A            |   42.72 (42.71/42.74) |           39.31 |        1.09 |      0.0 |
-| scl_buf_sf_r |     200.0 |       598.7 |    1 | A            |   34.93 (35.43/34.43) |           30.35 |        1.15 |      0.0 |
-| scl_mux2_p   |     200.0 |       599.8 |    4 | A            |   30.72 (31.01/30.44) |           28.83 |        1.07 |      0.0 |
+| scl_inv_p    |     200.0 |       600.9 |    1 | A            |   33.91 (33.76/34.07) |           31.70 |        1.07 |      3.9 |
+| scl_inv_r    |     200.0 |       598.0 |    1 | A            |   28.82 (28.86/28.79) |           26.30 |        1.10 |      3.1 |
+| scl_buf_sf_p |     200.0 |       600.2 |    1 | A            |   42.72 (42.71/42.74) |           39.31 |        1.09 |      7.3 |
+| scl_buf_sf_r |     200.0 |       598.7 |    1 | A            |   34.93 (35.43/34.43) |           30.35 |        1.15 |      6.2 |
+| scl_mux2_p   |     200.0 |       599.8 |    4 | A            |   30.72 (31.01/30.44) |           28.83 |        1.07 |     34.8 |
 |              |           |             |      | B            |   30.72 (31.01/30.44) |           28.83 |        1.07 |          |
 |              |           |             |      | S            |   30.93 (33.33/28.54) |           28.83 |        1.07 |          |
-| scl_mux2_r   |     200.0 |       598.9 |    4 | A            |   26.74 (27.10/26.38) |           24.56 |        1.09 |      0.0 |
+| scl_mux2_r   |     200.0 |       598.9 |    4 | A            |   26.74 (27.10/26.38) |           24.56 |        1.09 |     33.6 |
 |              |           |             |      | B            |   26.74 (27.10/26.38) |           24.56 |        1.09 |          |
 |              |           |             |      | S            |   27.27 (29.59/24.96) |           24.56 |        1.11 |          |
-| scl_xor2_p   |     200.0 |       599.9 |    4 | A (2 gates)  |   50.94 (51.29/50.60) |           57.96 |        0.88 |      0.0 |
+| scl_xor2_p   |     200.0 |       599.9 |    4 | A (2 gates)  |   50.94 (51.29/50.60) |           57.96 |        0.88 |     25.6 |
 |              |           |             |      | B            |   31.06 (33.46/28.67) |           28.98 |        1.07 |          |
-| scl_xor2_r   |     200.0 |       598.9 |    4 | A (2 gates)  |   43.80 (44.57/43.03) |           49.48 |        0.89 |      0.0 |
+| scl_xor2_r   |     200.0 |       598.9 |    4 | A (2 gates)  |   43.80 (44.57/43.03) |           49.48 |        0.89 |     23.1 |
 |              |           |             |      | B            |   27.43 (29.75/25.11) |           24.74 |        1.11 |          |
-| scl_and2_p   |     200.0 |       599.7 |    2 | A            |   31.41 (31.42/31.39) |           28.83 |        1.09 |      0.0 |
+| scl_and2_p   |     200.0 |       599.7 |    2 | A            |   31.41 (31.42/31.39) |           28.83 |        1.09 |     10.3 |
 |              |           |             |      | B            |   31.35 (33.28/29.43) |           28.83 |        1.09 |          |
 | scl_and2_r   |     200.0 |       598.9 |    2 | A            |   27.26 (27.44/27.08) |           24.56 |        1.11 |      0.0 |
 |              |           |             |      | B            |   27.69 (29.64/25.73) |           24.56 |        1.13 |          |
-| scl_dlatch_p |     200.0 |       599.7 |    4 | D            |   29.04 (29.50/28.57) |           28.47 |        1.02 |      0.0 |
+| scl_dlatch_p |     200.0 |       599.7 |    4 | D            |   29.04 (29.50/28.57) |           28.47 |        1.02 |    121.2 |
 |              |           |             |      | CK           |   30.53 (32.95/28.11) |           28.47 |        1.07 |          |
-| scl_dlatch_r |     200.0 |       598.8 |    4 | D            |   25.27 (25.81/24.73) |           24.17 |        1.05 |      0.0 |
+| scl_dlatch_r |     200.0 |       598.8 |    4 | D            |   25.27 (25.81/24.73) |           24.17 |        1.05 |    108.2 |
 |              |           |             |      | CK           |   26.81 (29.10/24.51) |           24.17 |        1.11 |          |
-| scl_dff_p    |     200.0 |       599.7 |    3 | D            |   29.18 (29.76/28.60) |           28.47 |        1.03 |      0.0 |
+| scl_dff_p    |     200.0 |       599.7 |    3 | D            |   29.18 (29.76/28.60) |           28.47 |        1.03 |    232.6 |
 |              |           |             |      | CK (2 gates) |   62.79 (66.71/58.87) |           56.94 |        1.10 |          |
-| scl_dff_r    |     200.0 |       598.8 |    3 | D            |   25.52 (26.26/24.78) |           24.17 |        1.06 |      0.0 |
+| scl_dff_r    |     200.0 |       598.8 |    3 | D            |   25.52 (26.26/24.78) |           24.17 |        1.06 |    188.8 |
 |              |           |             |      | CK (2 gates) |   55.48 (59.50/51.46) |           48.35 |        1.15 |          |
-| cml_latch_p  |     999.7 |       500.7 |    4 | D            |      7.26 (7.75/6.76) |         - (npn) |           - |      0.0 |
+| cml_latch_p  |     999.7 |       500.7 |    4 | D            |      7.26 (7.75/6.76) |         - (npn) |           - |    194.4 |
 |              |           |             |      | CK           |      2.11 (2.62/1.60) |         - (npn) |           - |          |
-| cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |      0.0 |
+| cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |    136.6 |
 |              |           |             |      | CK           |      2.11 (2.61/1.60) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -27.37 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 27.4 mV short of its zero (of +-250 mV: 44.5 % into its ramp); the latch's static clock threshold is -41.7 mV (41.7 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
@@ -103,20 +110,20 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 |              |       |              |    60.0 |     89.0 |      162.8 |         202.4 |   -19.6 |
 |              |       |              |   120.0 |    149.0 |      225.8 |         266.4 |   -15.3 |
 | scl_dlatch_p | D->Q  |        29.04 |     0.0 |     29.0 |       99.8 |          95.1 |    +4.9 |
-|              |       |              |    10.0 |     39.0 |      110.3 |         105.6 |    +4.4 |
+|              |       |              |    10.0 |     39.0 |      110.3 |         105.7 |    +4.3 |
 |              |       |              |    30.0 |     59.0 |      131.3 |         126.7 |    +3.6 |
 |              |       |              |    60.0 |     89.0 |      162.8 |         158.2 |    +2.9 |
-|              |       |              |   120.0 |    149.0 |      225.8 |         220.8 |    +2.2 |
+|              |       |              |   120.0 |    149.0 |      225.8 |         220.9 |    +2.2 |
 | scl_dlatch_r | CK->Q |        25.27 |     0.0 |     25.3 |       85.2 |         120.7 |   -29.4 |
 |              |       |              |    10.0 |     35.3 |       95.7 |         131.5 |   -27.3 |
 |              |       |              |    30.0 |     55.3 |      116.7 |         153.1 |   -23.8 |
 |              |       |              |    60.0 |     85.3 |      148.2 |         185.2 |   -20.0 |
-|              |       |              |   120.0 |    145.3 |      211.2 |         248.9 |   -15.2 |
+|              |       |              |   120.0 |    145.3 |      211.2 |         248.9 |   -15.1 |
 | scl_dlatch_r | D->Q  |        25.27 |     0.0 |     25.3 |       85.2 |          79.8 |    +6.8 |
 |              |       |              |    10.0 |     35.3 |       95.7 |          90.3 |    +5.9 |
 |              |       |              |    30.0 |     55.3 |      116.7 |         111.4 |    +4.7 |
 |              |       |              |    60.0 |     85.3 |      148.2 |         143.0 |    +3.6 |
-|              |       |              |   120.0 |    145.3 |      211.2 |         205.7 |    +2.6 |
+|              |       |              |   120.0 |    145.3 |      211.2 |         205.7 |    +2.7 |
 | scl_dff_p    | CK->Q |        29.18 |     0.0 |     29.2 |       99.9 |         138.7 |   -28.0 |
 |              |       |              |    10.0 |     39.2 |      110.4 |         149.9 |   -26.3 |
 |              |       |              |    30.0 |     59.2 |      131.4 |         171.6 |   -23.4 |
@@ -141,11 +148,7 @@ Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 30.7 %.
 
 ## ss_1p08V_125C
 
-`/tmp/libs2/ebcml_ss_1p08V_125C.lib`: 17 cells, 44 timing groups; wall 153 s with 5 jobs, 88 ngspice runs (cached points are not runs); 47 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 11.84 fF/µm² (decks/gate_cox.sp).
-
-Cells that failed at this corner (left out of the library):
-
-- cml_latch_p: /tmp/ebcml-work-0/clock_to_q_cml_latch_p_0-2cd410579179-13927-251/deck.sp: point 0 (tck=5e-12 tdat=5e-12 cl=0 tc0=4e-11 tr0=1.0441666666666668e-09 trf=8.333333333333334e-12 tmid=1.1000000000000001e-10 tc1=2.0525000000000005e-09 tend=4.065e-09 tstep=1e-12 toff_ps=-1008.3333333333335 tedge=1.0441666666666668e-09 tsettle=3.8150000000000006e-09): timestep too small: doAnalyses: TRAN:  Timestep too small; time = 1.04e-09, timestep = 1.25e-24: trouble with node "q.xdut.xqt.qnpn13g2#collector" (re-run at 1/sqrt(2) x the time step failed too: /tmp/ebcml-work-0/clock_to_q_cml_latch_p_0_step_retry-268aed176583-13927-253/deck.sp: point 0 (tck=5e-12 tdat=5e-12 cl=0 tc0=4e-11 tr0=1.0441666666666668e-09 trf=8.333333333333334e-12 tmid=1.1000000000000001e-10 tc1=2.0525000000000005e-09 tend=4.065e-09 tstep=7.071067811865476e-13 toff_ps=-1008.3333333333335 tedge=1.0441666666666668e-09 tsettle=3.8150000000000006e-09): timestep too small: doAnalyses: TRAN:  Timestep too small; time = 1.04e-09, timestep = 8.83884e-25: trouble with node "q.xdut.xqt.qnpn13g2#collector")
+`/tmp/npnl-libs/ebcml_ss_1p08V_125C.lib`: 18 cells, 48 timing groups; wall 827 s with 3 jobs, 228 ngspice runs (cached points are not runs); 43 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 11.84 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -153,36 +156,45 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_p    |     126.4 |       598.2 |    1 | A            |   29.96 (30.03/29.89) |           29.90 |        1.00 |      3.0 |
-| scl_buf_r    |     200.0 |       654.7 |    1 | A            |   27.06 (27.02/27.11) |           24.81 |        1.09 |      0.0 |
-| scl_inv_p    |     126.4 |       598.2 |    1 | A            |   29.96 (30.03/29.89) |           29.90 |        1.00 |      3.2 |
-| scl_inv_r    |     200.0 |       654.7 |    1 | A            |   27.06 (27.02/27.11) |           24.81 |        1.09 |      0.0 |
-| scl_buf_sf_p |     125.8 |       599.6 |    1 | A            |   37.11 (37.14/37.07) |           37.08 |        1.00 |      6.0 |
-| scl_buf_sf_r |     200.0 |       640.4 |    1 | A            |   33.00 (33.33/32.68) |           28.63 |        1.15 |      0.0 |
-| scl_mux2_p   |     126.8 |       598.5 |    4 | A            |   27.23 (27.62/26.83) |           27.19 |        1.00 |     14.0 |
+| scl_buf_p    |     126.4 |       598.2 |    1 | A            |   29.96 (30.03/29.89) |           29.90 |        1.00 |      3.8 |
+| scl_buf_r    |     200.0 |       654.7 |    1 | A            |   27.06 (27.02/27.11) |           24.81 |        1.09 |      2.6 |
+| scl_inv_p    |     126.4 |       598.2 |    1 | A            |   29.96 (30.03/29.89) |           29.90 |        1.00 |      4.0 |
+| scl_inv_r    |     200.0 |       654.7 |    1 | A            |   27.06 (27.02/27.11) |           24.81 |        1.09 |      2.7 |
+| scl_buf_sf_p |     125.8 |       599.6 |    1 | A            |   37.11 (37.14/37.07) |           37.08 |        1.00 |      6.9 |
+| scl_buf_sf_r |     200.0 |       640.4 |    1 | A            |   33.00 (33.33/32.68) |           28.63 |        1.15 |      5.2 |
+| scl_mux2_p   |     126.8 |       598.5 |    4 | A            |   27.23 (27.62/26.83) |           27.19 |        1.00 |     25.9 |
 |              |           |             |      | B            |   27.23 (27.62/26.83) |           27.19 |        1.00 |          |
 |              |           |             |      | S            |   27.12 (28.45/25.79) |           27.19 |        1.00 |          |
-| scl_mux2_r   |     200.0 |       653.3 |    4 | A            |   25.11 (25.37/24.86) |           23.17 |        1.08 |      0.0 |
+| scl_mux2_r   |     200.0 |       653.3 |    4 | A            |   25.11 (25.37/24.86) |           23.17 |        1.08 |     18.4 |
 |              |           |             |      | B            |   25.11 (25.37/24.86) |           23.17 |        1.08 |          |
 |              |           |             |      | S            |   25.39 (27.15/23.62) |           23.17 |        1.10 |          |
-| scl_xor2_p   |     126.9 |       598.4 |    4 | A (2 gates)  |   47.72 (47.79/47.65) |           54.68 |        0.87 |      8.7 |
+| scl_xor2_p   |     126.9 |       598.4 |    4 | A (2 gates)  |   47.72 (47.79/47.65) |           54.68 |        0.87 |     16.8 |
 |              |           |             |      | B            |   27.24 (28.57/25.92) |           27.34 |        1.00 |          |
-| scl_xor2_r   |     200.0 |       651.3 |    4 | A (2 gates)  |   41.60 (42.26/40.94) |           46.67 |        0.89 |      0.0 |
+| scl_xor2_r   |     200.0 |       651.3 |    4 | A (2 gates)  |   41.60 (42.26/40.94) |           46.67 |        0.89 |     14.9 |
 |              |           |             |      | B            |   25.55 (27.32/23.77) |           23.34 |        1.09 |          |
-| scl_and2_p   |     126.8 |       598.2 |    2 | A            |   27.75 (27.93/27.56) |           27.19 |        1.02 |      4.2 |
+| scl_and2_p   |     126.8 |       598.2 |    2 | A            |   27.75 (27.93/27.56) |           27.19 |        1.02 |     10.1 |
 |              |           |             |      | B            |   27.47 (28.43/26.51) |           27.19 |        1.01 |          |
-| scl_and2_r   |     200.0 |       652.4 |    2 | A            |   25.61 (25.69/25.52) |           23.17 |        1.11 |      0.0 |
+| scl_and2_r   |     200.0 |       652.4 |    2 | A            |   25.61 (25.69/25.52) |           23.17 |        1.11 |      4.8 |
 |              |           |             |      | B            |   25.74 (27.23/24.25) |           23.17 |        1.11 |          |
-| scl_dlatch_p |     126.6 |       598.1 |    4 | D            |   25.99 (26.41/25.57) |           26.86 |        0.97 |     37.4 |
+| scl_dlatch_p |     126.6 |       598.1 |    4 | D            |   25.99 (26.41/25.57) |           26.86 |        0.97 |    106.5 |
 |              |           |             |      | CK           |   26.82 (28.20/25.43) |           26.86 |        1.00 |          |
-| scl_dlatch_r |     200.0 |       655.3 |    4 | D            |   23.80 (24.21/23.39) |           22.80 |        1.04 |      0.0 |
+| scl_dlatch_r |     200.0 |       655.3 |    4 | D            |   23.80 (24.21/23.39) |           22.80 |        1.04 |     90.3 |
 |              |           |             |      | CK           |   24.93 (26.67/23.19) |           22.80 |        1.09 |          |
-| scl_dff_p    |     126.6 |       598.1 |    3 | D            |   26.09 (26.58/25.59) |           26.86 |        0.97 |     71.6 |
+| scl_dff_p    |     126.6 |       598.1 |    3 | D            |   26.09 (26.58/25.59) |           26.86 |        0.97 |    247.2 |
 |              |           |             |      | CK (2 gates) |   54.60 (56.61/52.58) |           53.71 |        1.02 |          |
-| scl_dff_r    |     200.0 |       655.3 |    3 | D            |   24.04 (24.62/23.46) |           22.80 |        1.05 |      0.0 |
+| scl_dff_r    |     200.0 |       655.3 |    3 | D            |   24.04 (24.62/23.46) |           22.80 |        1.05 |    174.3 |
 |              |           |             |      | CK (2 gates) |   51.28 (53.89/48.67) |           45.61 |        1.12 |          |
-| cml_latch_r  |     999.9 |       519.0 |    4 | D            |      8.28 (9.74/6.82) |         - (npn) |           - |      0.0 |
+| cml_latch_p  |     999.9 |       718.3 |    4 | D            |      7.93 (8.88/6.99) |         - (npn) |           - |      0.0 |
+|              |           |             |      | CK           |      2.45 (3.25/1.66) |         - (npn) |           - |          |
+| cml_latch_r  |     999.9 |       519.0 |    4 | D            |      8.28 (9.74/6.82) |         - (npn) |           - |     13.1 |
 |              |           |             |      | CK           |      2.48 (3.63/1.33) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 4 of 50 cell_rise/cell_fall values below 0, down to -13.77 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 19.8 mV short of its zero (of +-359 mV: 47.2 % into its ramp); the latch's static clock threshold is -54.9 mV (42.4 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 14 of 50 cell_rise/cell_fall values below 0, down to -46.83 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 48.6 mV short of its zero (of +-260 mV: 40.6 % into its ramp); the latch's static clock threshold is -68.7 mV (36.8 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
@@ -206,12 +218,16 @@ Ranges over the constraint grid (clock x data transition); the middle point is i
 | scl_dff_r    | setup_rising  | fall |    56.2 .. 77.3 | 159.5 .. 200.7 |           99.6 .. 129.7 |            65.5 / 178.2 |             0.44 |        208 |
 | scl_dff_r    | hold_rising   | rise |  -56.3 .. -30.9 |  -14.7 .. 20.9 |            38.3 .. 51.8 |            -45.0 / -0.4 |             0.44 |        222 |
 | scl_dff_r    | hold_rising   | fall |  -56.3 .. -30.9 |  -14.7 .. 20.9 |            38.3 .. 51.8 |            -45.0 / -0.4 |             0.44 |        222 |
+| cml_latch_p  | setup_falling | rise |     5.6 .. 19.2 |    8.5 .. 34.5 |             0.0 .. 29.0 |             11.4 / 11.4 |             0.44 |        149 |
+| cml_latch_p  | setup_falling | fall |     5.6 .. 19.2 |    8.5 .. 34.5 |             0.0 .. 29.0 |             11.4 / 11.4 |             0.44 |        149 |
+| cml_latch_p  | hold_falling  | rise |   -14.8 .. -4.8 |    1.8 .. 37.7 |            11.8 .. 50.1 |              -9.8 / 8.7 |             0.44 |        243 |
+| cml_latch_p  | hold_falling  | fall |   -14.8 .. -4.8 |    1.8 .. 37.7 |            11.8 .. 50.1 |              -9.8 / 8.7 |             0.44 |        243 |
 | cml_latch_r  | setup_falling | rise |   -17.1 .. 11.8 |   -9.4 .. 38.5 |             0.0 .. 55.5 |               7.2 / 7.2 |             0.44 |        159 |
 | cml_latch_r  | setup_falling | fall |   -17.1 .. 11.8 |   -9.4 .. 38.5 |             0.0 .. 55.5 |               7.2 / 7.2 |             0.44 |        159 |
 | cml_latch_r  | hold_falling  | rise |    -5.9 .. 18.6 |    3.2 .. 67.0 |             8.2 .. 63.1 |             -4.5 / 14.4 |             0.44 |        233 |
 | cml_latch_r  | hold_falling  | fall |    -5.9 .. 18.6 |    3.2 .. 67.0 |             8.2 .. 63.1 |             -4.5 / 14.4 |             0.44 |        233 |
 
-Bisection: requested resolution 0.50 ps, widest final bracket 0.50 ps; halving the time step (fraction 0.5 -> 0.25 of the faster transition, and the step cap) on scl_dlatch_p moved 8 values by at most 0.00 ps; halving the time step (fraction 0.5 -> 0.25 of the faster transition, and the step cap) on cml_latch_r moved 8 values by at most 0.00 ps. Stated absolute bound: ±2 ps.
+Bisection: requested resolution 0.50 ps, widest final bracket 0.50 ps; halving the time step (fraction 0.5 -> 0.25 of the faster transition, and the step cap) on scl_dlatch_p moved 8 values by at most 0.00 ps; halving the time step (fraction 0.5 -> 0.25 of the faster transition, and the step cap) on cml_latch_p moved 8 values by at most 0.00 ps. Stated absolute bound: ±2 ps.
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
@@ -236,7 +252,7 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 |              |       |              |    10.0 |     33.8 |       94.2 |         141.2 |   -33.3 |
 |              |       |              |    30.0 |     53.8 |      115.2 |         165.0 |   -30.2 |
 |              |       |              |    60.0 |     83.8 |      146.7 |         200.3 |   -26.8 |
-|              |       |              |   120.0 |    143.8 |      209.7 |         270.4 |   -22.4 |
+|              |       |              |   120.0 |    143.8 |      209.7 |         270.3 |   -22.4 |
 | scl_dlatch_r | D->Q  |        23.80 |     0.0 |     23.8 |       83.7 |          85.1 |    -1.6 |
 |              |       |              |    10.0 |     33.8 |       94.2 |          96.7 |    -2.6 |
 |              |       |              |    30.0 |     53.8 |      115.2 |         120.0 |    -4.0 |
@@ -266,7 +282,7 @@ Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 36.4 %.
 
 ## ff_1p32V_m40C
 
-`/tmp/libs2/ebcml_ff_1p32V_m40C.lib`: 18 cells, 48 timing groups; wall 0 s with 5 jobs, 0 ngspice runs (cached points are not runs); 2 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 13.2 fF/µm² (decks/gate_cox.sp).
+`/tmp/npnl-libs/ebcml_ff_1p32V_m40C.lib`: 18 cells, 48 timing groups; wall 1133 s with 3 jobs, 258 ngspice runs (cached points are not runs); 2 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 13.2 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -274,38 +290,45 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_p    |     314.8 |       599.2 |    1 | A            |   38.76 (38.56/38.96) |           33.36 |        1.16 |      0.0 |
-| scl_buf_r    |     200.0 |       543.9 |    1 | A            |   30.91 (31.05/30.76) |           27.68 |        1.12 |      0.0 |
-| scl_inv_p    |     314.8 |       599.2 |    1 | A            |   38.76 (38.56/38.96) |           33.36 |        1.16 |      0.0 |
-| scl_inv_r    |     200.0 |       543.9 |    1 | A            |   30.91 (31.05/30.76) |           27.68 |        1.12 |      0.0 |
-| scl_buf_sf_p |     315.3 |       597.3 |    1 | A            |   49.30 (49.40/49.19) |           41.37 |        1.19 |      0.0 |
-| scl_buf_sf_r |     200.0 |       550.2 |    1 | A            |   37.22 (37.88/36.57) |           31.94 |        1.17 |      0.0 |
-| scl_mux2_p   |     315.1 |       599.3 |    4 | A            |   35.09 (35.37/34.81) |           30.34 |        1.16 |      0.0 |
+| scl_buf_p    |     314.8 |       599.2 |    1 | A            |   38.76 (38.56/38.96) |           33.36 |        1.16 |      3.5 |
+| scl_buf_r    |     200.0 |       543.9 |    1 | A            |   30.91 (31.05/30.76) |           27.68 |        1.12 |      3.1 |
+| scl_inv_p    |     314.8 |       599.2 |    1 | A            |   38.76 (38.56/38.96) |           33.36 |        1.16 |      3.9 |
+| scl_inv_r    |     200.0 |       543.9 |    1 | A            |   30.91 (31.05/30.76) |           27.68 |        1.12 |      3.1 |
+| scl_buf_sf_p |     315.3 |       597.3 |    1 | A            |   49.30 (49.40/49.19) |           41.37 |        1.19 |      7.3 |
+| scl_buf_sf_r |     200.0 |       550.2 |    1 | A            |   37.22 (37.88/36.57) |           31.94 |        1.17 |      6.0 |
+| scl_mux2_p   |     315.1 |       599.3 |    4 | A            |   35.09 (35.37/34.81) |           30.34 |        1.16 |     26.9 |
 |              |           |             |      | B            |   35.09 (35.37/34.81) |           30.34 |        1.16 |          |
 |              |           |             |      | S            |   35.35 (38.70/31.99) |           30.34 |        1.17 |          |
-| scl_mux2_r   |     200.0 |       545.3 |    4 | A            |   28.66 (29.14/28.19) |           25.85 |        1.11 |      0.0 |
+| scl_mux2_r   |     200.0 |       545.3 |    4 | A            |   28.66 (29.14/28.19) |           25.85 |        1.11 |     20.9 |
 |              |           |             |      | B            |   28.66 (29.14/28.19) |           25.85 |        1.11 |          |
 |              |           |             |      | S            |   29.30 (31.92/26.68) |           25.85 |        1.13 |          |
-| scl_xor2_p   |     315.0 |       599.3 |    4 | A (2 gates)  |   54.55 (55.13/53.97) |           60.99 |        0.89 |      0.0 |
+| scl_xor2_p   |     315.0 |       599.3 |    4 | A (2 gates)  |   54.55 (55.13/53.97) |           60.99 |        0.89 |     20.7 |
 |              |           |             |      | B            |   35.50 (38.87/32.12) |           30.50 |        1.16 |          |
-| scl_xor2_r   |     200.0 |       545.9 |    4 | A (2 gates)  |   46.33 (47.19/45.48) |           52.07 |        0.89 |      0.0 |
+| scl_xor2_r   |     200.0 |       545.9 |    4 | A (2 gates)  |   46.33 (47.19/45.48) |           52.07 |        0.89 |     14.9 |
 |              |           |             |      | B            |   29.46 (32.08/26.83) |           26.03 |        1.13 |          |
-| scl_and2_p   |     315.1 |       599.3 |    2 | A            |   35.85 (35.85/35.86) |           30.34 |        1.18 |      0.0 |
+| scl_and2_p   |     315.1 |       599.3 |    2 | A            |   35.85 (35.85/35.86) |           30.34 |        1.18 |      8.5 |
 |              |           |             |      | B            |   36.01 (39.09/32.92) |           30.34 |        1.19 |          |
-| scl_and2_r   |     200.0 |       545.7 |    2 | A            |   29.22 (29.50/28.93) |           25.85 |        1.13 |      0.0 |
+| scl_and2_r   |     200.0 |       545.7 |    2 | A            |   29.22 (29.50/28.93) |           25.85 |        1.13 |      6.2 |
 |              |           |             |      | B            |   29.75 (32.00/27.51) |           25.85 |        1.15 |          |
-| scl_dlatch_p |     315.3 |       599.2 |    4 | D            |   32.91 (33.42/32.40) |           29.96 |        1.10 |      0.0 |
+| scl_dlatch_p |     315.3 |       599.2 |    4 | D            |   32.91 (33.42/32.40) |           29.96 |        1.10 |    102.5 |
 |              |           |             |      | CK           |   34.78 (38.08/31.47) |           29.96 |        1.16 |          |
-| scl_dlatch_r |     200.0 |       544.7 |    4 | D            |   27.03 (27.70/26.37) |           25.44 |        1.06 |      0.0 |
+| scl_dlatch_r |     200.0 |       544.7 |    4 | D            |   27.03 (27.70/26.37) |           25.44 |        1.06 |     56.4 |
 |              |           |             |      | CK           |   28.80 (31.39/26.21) |           25.44 |        1.13 |          |
-| scl_dff_p    |     315.3 |       599.2 |    3 | D            |   33.10 (33.74/32.46) |           29.96 |        1.10 |      0.0 |
+| scl_dff_p    |     315.3 |       599.2 |    3 | D            |   33.10 (33.74/32.46) |           29.96 |        1.10 |    196.7 |
 |              |           |             |      | CK (2 gates) |   72.13 (78.48/65.78) |           59.92 |        1.20 |          |
-| scl_dff_r    |     200.0 |       544.7 |    3 | D            |   27.27 (28.14/26.40) |           25.44 |        1.07 |      0.0 |
+| scl_dff_r    |     200.0 |       544.7 |    3 | D            |   27.27 (28.14/26.41) |           25.44 |        1.07 |    143.5 |
 |              |           |             |      | CK (2 gates) |   59.88 (64.62/55.14) |           50.88 |        1.18 |          |
-| cml_latch_p  |     999.8 |       345.2 |    4 | D            |      6.67 (6.92/6.42) |         - (npn) |           - |      0.0 |
+| cml_latch_p  |     999.8 |       345.2 |    4 | D            |      6.67 (6.92/6.42) |         - (npn) |           - |    253.2 |
 |              |           |             |      | CK           |      1.85 (2.15/1.56) |         - (npn) |           - |          |
-| cml_latch_r  |     999.8 |       479.0 |    4 | D            |      6.35 (6.63/6.07) |         - (npn) |           - |      0.0 |
+| cml_latch_r  |     999.8 |       479.0 |    4 | D            |      6.35 (6.63/6.07) |         - (npn) |           - |    132.0 |
 |              |           |             |      | CK           |      1.85 (2.05/1.64) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 18 of 50 cell_rise/cell_fall values below 0, down to -45.53 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.4 mV short of its zero (of +-173 mV: 40.9 % into its ramp); the latch's static clock threshold is -34.0 mV (40.2 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 10 of 50 cell_rise/cell_fall values below 0, down to -22.94 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 22.0 mV short of its zero (of +-240 mV: 45.4 % into its ramp); the latch's static clock threshold is -25.3 mV (44.7 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
@@ -357,7 +380,7 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 | scl_dlatch_p | D->Q  |        32.91 |     0.0 |     32.9 |       66.2 |          62.1 |    +6.6 |
 |              |       |              |    10.0 |     42.9 |       72.8 |          68.8 |    +5.9 |
 |              |       |              |    30.0 |     62.9 |       86.1 |          82.1 |    +4.9 |
-|              |       |              |    60.0 |     92.9 |      106.1 |         102.2 |    +3.9 |
+|              |       |              |    60.0 |     92.9 |      106.1 |         102.1 |    +3.9 |
 |              |       |              |   120.0 |    152.9 |      146.1 |         142.0 |    +2.9 |
 | scl_dlatch_r | CK->Q |        27.03 |     0.0 |     27.0 |       87.4 |         114.4 |   -23.6 |
 |              |       |              |    10.0 |     37.0 |       97.9 |         124.2 |   -21.1 |
@@ -367,15 +390,15 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 | scl_dlatch_r | D->Q  |        27.03 |     0.0 |     27.0 |       87.4 |          75.1 |   +16.5 |
 |              |       |              |    10.0 |     37.0 |       97.9 |          84.7 |   +15.7 |
 |              |       |              |    30.0 |     57.0 |      118.9 |         103.8 |   +14.6 |
-|              |       |              |    60.0 |     87.0 |      150.4 |         132.5 |   +13.5 |
-|              |       |              |   120.0 |    147.0 |      213.4 |         189.5 |   +12.7 |
+|              |       |              |    60.0 |     87.0 |      150.4 |         132.5 |   +13.6 |
+|              |       |              |   120.0 |    147.0 |      213.4 |         189.4 |   +12.7 |
 | scl_dff_p    | CK->Q |        33.10 |     0.0 |     33.1 |       66.3 |          95.1 |   -30.3 |
 |              |       |              |    10.0 |     43.1 |       72.9 |         102.0 |   -28.5 |
 |              |       |              |    30.0 |     63.1 |       86.3 |         115.5 |   -25.3 |
 |              |       |              |    60.0 |     93.1 |      106.3 |         135.6 |   -21.6 |
 |              |       |              |   120.0 |    153.1 |      146.2 |         175.2 |   -16.6 |
 | scl_dff_r    | CK->Q |        27.27 |     0.0 |     27.3 |       87.7 |         117.1 |   -25.1 |
-|              |       |              |    10.0 |     37.3 |       98.2 |         126.9 |   -22.7 |
+|              |       |              |    10.0 |     37.3 |       98.2 |         126.9 |   -22.6 |
 |              |       |              |    30.0 |     57.3 |      119.2 |         146.3 |   -18.5 |
 |              |       |              |    60.0 |     87.3 |      150.7 |         175.0 |   -13.9 |
 |              |       |              |   120.0 |    147.3 |      213.7 |         231.8 |    -7.8 |
@@ -393,7 +416,7 @@ Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 30.3 %.
 
 ## sf_1p20V_25C
 
-`/tmp/libs2/ebcml_sf_1p20V_25C.lib`: 18 cells, 48 timing groups; wall 421 s with 5 jobs, 155 ngspice runs (cached points are not runs); 2 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.33 fF/µm² (decks/gate_cox.sp).
+`/tmp/npnl-libs/ebcml_sf_1p20V_25C.lib`: 18 cells, 48 timing groups; wall 1337 s with 3 jobs, 253 ngspice runs (cached points are not runs); 2 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.33 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -401,38 +424,45 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_p    |     223.4 |       597.4 |    1 | A            |   34.06 (33.91/34.21) |           31.14 |        1.09 |      0.0 |
-| scl_buf_r    |     200.0 |       598.5 |    1 | A            |   28.38 (28.46/28.31) |           25.84 |        1.10 |      0.0 |
-| scl_inv_p    |     223.4 |       597.4 |    1 | A            |   34.06 (33.91/34.21) |           31.14 |        1.09 |      0.0 |
-| scl_inv_r    |     200.0 |       598.5 |    1 | A            |   28.38 (28.46/28.31) |           25.84 |        1.10 |      0.0 |
-| scl_buf_sf_p |     224.1 |       599.7 |    1 | A            |   43.11 (43.17/43.05) |           38.62 |        1.12 |      0.0 |
-| scl_buf_sf_r |     200.0 |       601.4 |    1 | A            |   34.41 (34.98/33.84) |           29.82 |        1.15 |      0.0 |
-| scl_mux2_p   |     223.7 |       597.4 |    4 | A            |   30.84 (31.14/30.54) |           28.32 |        1.09 |      0.0 |
+| scl_buf_p    |     223.4 |       597.4 |    1 | A            |   34.06 (33.91/34.21) |           31.14 |        1.09 |      4.6 |
+| scl_buf_r    |     200.0 |       598.5 |    1 | A            |   28.38 (28.46/28.31) |           25.84 |        1.10 |      3.1 |
+| scl_inv_p    |     223.4 |       597.4 |    1 | A            |   34.06 (33.91/34.21) |           31.14 |        1.09 |      4.2 |
+| scl_inv_r    |     200.0 |       598.5 |    1 | A            |   28.38 (28.46/28.31) |           25.84 |        1.10 |      3.2 |
+| scl_buf_sf_p |     224.1 |       599.7 |    1 | A            |   43.11 (43.17/43.05) |           38.62 |        1.12 |      8.1 |
+| scl_buf_sf_r |     200.0 |       601.4 |    1 | A            |   34.41 (34.98/33.84) |           29.82 |        1.15 |      7.0 |
+| scl_mux2_p   |     223.7 |       597.4 |    4 | A            |   30.84 (31.14/30.54) |           28.32 |        1.09 |     32.8 |
 |              |           |             |      | B            |   30.84 (31.14/30.54) |           28.32 |        1.09 |          |
 |              |           |             |      | S            |   31.20 (33.82/28.58) |           28.32 |        1.10 |          |
-| scl_mux2_r   |     200.0 |       599.6 |    4 | A            |   26.33 (26.72/25.93) |           24.13 |        1.09 |      0.0 |
+| scl_mux2_r   |     200.0 |       599.6 |    4 | A            |   26.33 (26.72/25.93) |           24.13 |        1.09 |     27.4 |
 |              |           |             |      | B            |   26.33 (26.72/25.93) |           24.13 |        1.09 |          |
 |              |           |             |      | S            |   26.93 (29.25/24.60) |           24.13 |        1.12 |          |
-| scl_xor2_p   |     223.6 |       597.4 |    4 | A (2 gates)  |   50.31 (50.78/49.83) |           56.94 |        0.88 |      3.0 |
+| scl_xor2_p   |     223.6 |       597.4 |    4 | A (2 gates)  |   50.31 (50.78/49.83) |           56.94 |        0.88 |     22.7 |
 |              |           |             |      | B            |   31.33 (33.95/28.71) |           28.47 |        1.10 |          |
-| scl_xor2_r   |     200.0 |       599.9 |    4 | A (2 gates)  |   43.11 (43.90/42.32) |           48.61 |        0.89 |      4.9 |
+| scl_xor2_r   |     200.0 |       599.9 |    4 | A (2 gates)  |   43.11 (43.90/42.32) |           48.61 |        0.89 |     19.0 |
 |              |           |             |      | B            |   27.08 (29.41/24.75) |           24.30 |        1.11 |          |
-| scl_and2_p   |     223.7 |       597.4 |    2 | A            |   31.53 (31.56/31.51) |           28.32 |        1.11 |      4.0 |
+| scl_and2_p   |     223.7 |       597.4 |    2 | A            |   31.53 (31.56/31.51) |           28.32 |        1.11 |     11.5 |
 |              |           |             |      | B            |   31.66 (33.83/29.49) |           28.32 |        1.12 |          |
-| scl_and2_r   |     200.0 |       599.8 |    2 | A            |   26.84 (27.06/26.63) |           24.13 |        1.11 |      3.1 |
+| scl_and2_r   |     200.0 |       599.8 |    2 | A            |   26.84 (27.06/26.63) |           24.13 |        1.11 |      8.1 |
 |              |           |             |      | B            |   27.33 (29.29/25.36) |           24.13 |        1.13 |          |
-| scl_dlatch_p |     223.7 |       597.4 |    4 | D            |   29.11 (29.62/28.60) |           27.97 |        1.04 |     32.0 |
+| scl_dlatch_p |     223.7 |       597.4 |    4 | D            |   29.11 (29.62/28.60) |           27.97 |        1.04 |    136.8 |
 |              |           |             |      | CK           |   30.78 (33.40/28.16) |           27.97 |        1.10 |          |
-| scl_dlatch_r |     200.0 |       599.4 |    4 | D            |   24.91 (25.50/24.32) |           23.75 |        1.05 |     27.6 |
+| scl_dlatch_r |     200.0 |       599.4 |    4 | D            |   24.91 (25.50/24.32) |           23.75 |        1.05 |     92.9 |
 |              |           |             |      | CK           |   26.50 (28.82/24.17) |           23.75 |        1.12 |          |
-| scl_dff_p    |     223.7 |       597.4 |    3 | D            |   29.29 (29.91/28.67) |           27.97 |        1.05 |     63.7 |
+| scl_dff_p    |     223.7 |       597.4 |    3 | D            |   29.29 (29.91/28.67) |           27.97 |        1.05 |    187.1 |
 |              |           |             |      | CK (2 gates) |   63.39 (67.77/59.01) |           55.94 |        1.13 |          |
-| scl_dff_r    |     200.0 |       599.4 |    3 | D            |   25.17 (25.95/24.39) |           23.75 |        1.06 |     57.8 |
+| scl_dff_r    |     200.0 |       599.4 |    3 | D            |   25.17 (25.95/24.39) |           23.75 |        1.06 |    194.9 |
 |              |           |             |      | CK (2 gates) |   54.73 (58.71/50.74) |           47.50 |        1.15 |          |
-| cml_latch_p  |     999.7 |       432.3 |    4 | D            |      7.40 (7.97/6.82) |         - (npn) |           - |     93.6 |
+| cml_latch_p  |     999.7 |       432.3 |    4 | D            |      7.40 (7.97/6.82) |         - (npn) |           - |    214.2 |
 |              |           |             |      | CK           |      2.11 (2.71/1.52) |         - (npn) |           - |          |
-| cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |     78.6 |
+| cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |    218.0 |
 |              |           |             |      | CK           |      2.11 (2.61/1.60) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 14 of 50 cell_rise/cell_fall values below 0, down to -41.13 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 35.6 mV short of its zero (of +-216 mV: 41.8 % into its ramp); the latch's static clock threshold is -47.3 mV (39.1 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
@@ -483,14 +513,14 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 |              |       |              |   120.0 |    149.1 |      202.1 |         237.5 |   -14.9 |
 | scl_dlatch_p | D->Q  |        29.11 |     0.0 |     29.1 |       89.4 |          83.7 |    +6.9 |
 |              |       |              |    10.0 |     39.1 |       98.8 |          93.1 |    +6.2 |
-|              |       |              |    30.0 |     59.1 |      117.6 |         111.8 |    +5.2 |
+|              |       |              |    30.0 |     59.1 |      117.6 |         111.8 |    +5.1 |
 |              |       |              |    60.0 |     89.1 |      145.7 |         139.9 |    +4.2 |
-|              |       |              |   120.0 |    149.1 |      202.1 |         195.7 |    +3.3 |
+|              |       |              |   120.0 |    149.1 |      202.1 |         195.7 |    +3.2 |
 | scl_dlatch_r | CK->Q |        24.91 |     0.0 |     24.9 |       85.0 |         119.5 |   -28.9 |
 |              |       |              |    10.0 |     34.9 |       95.5 |         130.3 |   -26.7 |
 |              |       |              |    30.0 |     54.9 |      116.5 |         151.8 |   -23.3 |
 |              |       |              |    60.0 |     84.9 |      148.0 |         184.0 |   -19.6 |
-|              |       |              |   120.0 |    144.9 |      211.0 |         247.8 |   -14.8 |
+|              |       |              |   120.0 |    144.9 |      211.0 |         247.7 |   -14.8 |
 | scl_dlatch_r | D->Q  |        24.91 |     0.0 |     24.9 |       85.0 |          78.9 |    +7.7 |
 |              |       |              |    10.0 |     34.9 |       95.5 |          89.5 |    +6.7 |
 |              |       |              |    30.0 |     54.9 |      116.5 |         110.6 |    +5.4 |
@@ -520,7 +550,7 @@ Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 30.2 %.
 
 ## fs_1p20V_25C
 
-`/tmp/libs2/ebcml_fs_1p20V_25C.lib`: 18 cells, 48 timing groups; wall 485 s with 5 jobs, 261 ngspice runs (cached points are not runs); 0 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.77 fF/µm² (decks/gate_cox.sp).
+`/tmp/npnl-libs/ebcml_fs_1p20V_25C.lib`: 18 cells, 48 timing groups; wall 897 s with 3 jobs, 256 ngspice runs (cached points are not runs); 0 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.77 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -528,38 +558,45 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_p    |     183.0 |       602.6 |    1 | A            |   33.96 (33.81/34.11) |           32.27 |        1.05 |      2.3 |
-| scl_buf_r    |     200.0 |       597.8 |    1 | A            |   29.31 (29.32/29.29) |           26.78 |        1.09 |      1.7 |
-| scl_inv_p    |     183.0 |       602.6 |    1 | A            |   33.96 (33.81/34.11) |           32.27 |        1.05 |      2.6 |
-| scl_inv_r    |     200.0 |       597.8 |    1 | A            |   29.31 (29.32/29.29) |           26.78 |        1.09 |      2.0 |
-| scl_buf_sf_p |     182.1 |       600.0 |    1 | A            |   42.57 (42.51/42.63) |           40.02 |        1.06 |      4.4 |
-| scl_buf_sf_r |     200.0 |       598.4 |    1 | A            |   35.48 (35.93/35.03) |           30.90 |        1.15 |      3.8 |
-| scl_mux2_p   |     183.2 |       602.5 |    4 | A            |   30.78 (31.06/30.50) |           29.35 |        1.05 |      8.7 |
+| scl_buf_p    |     183.0 |       602.6 |    1 | A            |   33.96 (33.81/34.11) |           32.27 |        1.05 |      4.0 |
+| scl_buf_r    |     200.0 |       597.8 |    1 | A            |   29.31 (29.32/29.29) |           26.78 |        1.09 |      3.1 |
+| scl_inv_p    |     183.0 |       602.6 |    1 | A            |   33.96 (33.81/34.11) |           32.27 |        1.05 |      4.3 |
+| scl_inv_r    |     200.0 |       597.8 |    1 | A            |   29.31 (29.32/29.29) |           26.78 |        1.09 |      3.4 |
+| scl_buf_sf_p |     182.1 |       600.0 |    1 | A            |   42.57 (42.51/42.63) |           40.02 |        1.06 |      7.2 |
+| scl_buf_sf_r |     200.0 |       598.4 |    1 | A            |   35.48 (35.93/35.03) |           30.90 |        1.15 |      5.8 |
+| scl_mux2_p   |     183.2 |       602.5 |    4 | A            |   30.78 (31.06/30.50) |           29.35 |        1.05 |     20.6 |
 |              |           |             |      | B            |   30.78 (31.06/30.50) |           29.35 |        1.05 |          |
 |              |           |             |      | S            |   30.82 (33.05/28.58) |           29.35 |        1.05 |          |
-| scl_mux2_r   |     200.0 |       598.6 |    4 | A            |   27.19 (27.53/26.85) |           25.01 |        1.09 |      8.0 |
+| scl_mux2_r   |     200.0 |       598.6 |    4 | A            |   27.19 (27.53/26.85) |           25.01 |        1.09 |     16.1 |
 |              |           |             |      | B            |   27.19 (27.53/26.85) |           25.01 |        1.09 |          |
 |              |           |             |      | S            |   27.64 (29.98/25.30) |           25.01 |        1.11 |          |
-| scl_xor2_p   |     183.2 |       602.5 |    4 | A (2 gates)  |   51.59 (51.84/51.34) |           59.01 |        0.87 |      6.1 |
+| scl_xor2_p   |     183.2 |       602.5 |    4 | A (2 gates)  |   51.59 (51.84/51.34) |           59.01 |        0.87 |     14.5 |
 |              |           |             |      | B            |   30.94 (33.18/28.71) |           29.50 |        1.05 |          |
-| scl_xor2_r   |     200.0 |       598.6 |    4 | A (2 gates)  |   44.52 (45.29/43.76) |           50.37 |        0.88 |      5.0 |
+| scl_xor2_r   |     200.0 |       598.6 |    4 | A (2 gates)  |   44.52 (45.29/43.76) |           50.37 |        0.88 |     13.5 |
 |              |           |             |      | B            |   27.80 (30.15/25.46) |           25.19 |        1.10 |          |
-| scl_and2_p   |     183.2 |       602.5 |    2 | A            |   31.45 (31.47/31.44) |           29.35 |        1.07 |      4.0 |
+| scl_and2_p   |     183.2 |       602.5 |    2 | A            |   31.45 (31.47/31.44) |           29.35 |        1.07 |      6.4 |
 |              |           |             |      | B            |   31.20 (32.97/29.43) |           29.35 |        1.06 |          |
-| scl_and2_r   |     200.0 |       598.7 |    2 | A            |   27.72 (27.88/27.56) |           25.01 |        1.11 |      3.6 |
+| scl_and2_r   |     200.0 |       598.7 |    2 | A            |   27.72 (27.88/27.56) |           25.01 |        1.11 |      6.1 |
 |              |           |             |      | B            |   28.05 (30.04/26.06) |           25.01 |        1.12 |          |
-| scl_dlatch_p |     183.2 |       602.5 |    4 | D            |   29.13 (29.57/28.69) |           28.98 |        1.01 |     39.8 |
+| scl_dlatch_p |     183.2 |       602.5 |    4 | D            |   29.13 (29.57/28.69) |           28.98 |        1.01 |     85.9 |
 |              |           |             |      | CK           |   30.43 (32.70/28.15) |           28.98 |        1.05 |          |
-| scl_dlatch_r |     200.0 |       598.6 |    4 | D            |   25.68 (26.19/25.17) |           24.61 |        1.04 |     34.5 |
+| scl_dlatch_r |     200.0 |       598.6 |    4 | D            |   25.68 (26.19/25.17) |           24.61 |        1.04 |     70.4 |
 |              |           |             |      | CK           |   27.17 (29.51/24.84) |           24.61 |        1.10 |          |
-| scl_dff_p    |     183.2 |       602.5 |    3 | D            |   29.25 (29.81/28.70) |           28.98 |        1.01 |     72.2 |
+| scl_dff_p    |     183.2 |       602.5 |    3 | D            |   29.25 (29.81/28.70) |           28.98 |        1.01 |    129.2 |
 |              |           |             |      | CK (2 gates) |   62.54 (66.18/58.90) |           57.97 |        1.08 |          |
-| scl_dff_r    |     200.0 |       598.6 |    3 | D            |   25.92 (26.63/25.20) |           24.61 |        1.05 |     55.8 |
+| scl_dff_r    |     200.0 |       598.6 |    3 | D            |   25.92 (26.63/25.20) |           24.61 |        1.05 |     98.8 |
 |              |           |             |      | CK (2 gates) |   56.26 (60.34/52.17) |           49.22 |        1.14 |          |
-| cml_latch_p  |     999.7 |       567.2 |    4 | D            |      7.10 (7.55/6.65) |         - (npn) |           - |     92.0 |
+| cml_latch_p  |     999.7 |       567.2 |    4 | D            |      7.10 (7.55/6.65) |         - (npn) |           - |    157.7 |
 |              |           |             |      | CK           |      2.10 (2.55/1.66) |         - (npn) |           - |          |
-| cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |     68.4 |
+| cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |    133.1 |
 |              |           |             |      | CK           |      2.11 (2.61/1.60) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 8 of 50 cell_rise/cell_fall values below 0, down to -18.60 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 21.1 mV short of its zero (of +-284 mV: 46.3 % into its ramp); the latch's static clock threshold is -37.9 mV (43.3 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
@@ -608,21 +645,21 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 |              |       |              |    30.0 |     59.1 |      143.3 |         186.0 |   -23.0 |
 |              |       |              |    60.0 |     89.1 |      177.7 |         221.5 |   -19.8 |
 |              |       |              |   120.0 |    149.1 |      246.4 |         291.8 |   -15.6 |
-| scl_dlatch_p | D->Q  |        29.13 |     0.0 |     29.1 |      108.9 |         105.5 |    +3.2 |
-|              |       |              |    10.0 |     39.1 |      120.3 |         117.1 |    +2.8 |
-|              |       |              |    30.0 |     59.1 |      143.3 |         140.1 |    +2.2 |
-|              |       |              |    60.0 |     89.1 |      177.7 |         174.7 |    +1.7 |
-|              |       |              |   120.0 |    149.1 |      246.4 |         243.3 |    +1.3 |
+| scl_dlatch_p | D->Q  |        29.13 |     0.0 |     29.1 |      108.9 |         105.6 |    +3.1 |
+|              |       |              |    10.0 |     39.1 |      120.3 |         117.2 |    +2.7 |
+|              |       |              |    30.0 |     59.1 |      143.3 |         140.3 |    +2.1 |
+|              |       |              |    60.0 |     89.1 |      177.7 |         174.8 |    +1.6 |
+|              |       |              |   120.0 |    149.1 |      246.4 |         243.5 |    +1.2 |
 | scl_dlatch_r | CK->Q |        25.68 |     0.0 |     25.7 |       85.5 |         121.6 |   -29.7 |
 |              |       |              |    10.0 |     35.7 |       96.0 |         132.5 |   -27.5 |
 |              |       |              |    30.0 |     55.7 |      117.0 |         154.0 |   -24.0 |
 |              |       |              |    60.0 |     85.7 |      148.5 |         186.1 |   -20.2 |
 |              |       |              |   120.0 |    145.7 |      211.5 |         249.8 |   -15.3 |
 | scl_dlatch_r | D->Q  |        25.68 |     0.0 |     25.7 |       85.5 |          80.7 |    +6.0 |
-|              |       |              |    10.0 |     35.7 |       96.0 |          91.2 |    +5.2 |
+|              |       |              |    10.0 |     35.7 |       96.0 |          91.2 |    +5.3 |
 |              |       |              |    30.0 |     55.7 |      117.0 |         112.3 |    +4.2 |
 |              |       |              |    60.0 |     85.7 |      148.5 |         143.9 |    +3.2 |
-|              |       |              |   120.0 |    145.7 |      211.5 |         206.7 |    +2.4 |
+|              |       |              |   120.0 |    145.7 |      211.5 |         206.6 |    +2.4 |
 | scl_dff_p    | CK->Q |        29.25 |     0.0 |     29.3 |      109.0 |         151.2 |   -27.9 |
 |              |       |              |    10.0 |     39.3 |      120.5 |         163.4 |   -26.3 |
 |              |       |              |    30.0 |     59.3 |      143.4 |         187.4 |   -23.5 |
@@ -637,7 +674,7 @@ Prediction: the scl_mux2 fit (A -> Z, step input) at the family target Iss and V
 | cell         | arc   | worst \|error\| % |
 | ------------ | ----- | ----------------: |
 | scl_dlatch_p | CK->Q |              27.3 |
-| scl_dlatch_p | D->Q  |               3.2 |
+| scl_dlatch_p | D->Q  |               3.1 |
 | scl_dlatch_r | CK->Q |              29.7 |
 | scl_dlatch_r | D->Q  |               6.0 |
 | scl_dff_p    | CK->Q |              27.9 |
