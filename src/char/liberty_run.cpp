@@ -10,6 +10,7 @@
 #include "char/catalog_spec.h"
 #include "char/cell_area.h"
 #include "char/constraint.h"
+#include "char/negative_delay.h"
 #include "char/sweep_retry.h"
 #include "fit/fit_run.h"
 #include "spice/pool.h"
