@@ -3,7 +3,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
-#include "util/limits.h"
+#include "defaults.h"
 
 namespace ebcml::chr {
 
@@ -22,9 +22,9 @@ void check_value(double value, const std::string& name, bool zero_ok) {
 
 void check_index(const std::vector<double>& values, const std::string& name, bool zero_ok) {
   if (values.empty()) throw Error(fmt::format("{}: empty grid", name));
-  if (values.size() > static_cast<size_t>(limits::kMaxIndexValues))
+  if (values.size() > static_cast<size_t>(defaults::kMaxIndexValues))
     throw Error(fmt::format("{}: {} values, more than the {} an index may hold (a sweep deck grows with the grid)",
-                            name, values.size(), limits::kMaxIndexValues));
+                            name, values.size(), defaults::kMaxIndexValues));
   for (size_t i = 0; i < values.size(); ++i) {
     check_value(values[i], name, zero_ok);
     if (i > 0 && !(values[i] > values[i - 1]))

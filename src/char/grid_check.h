@@ -1,7 +1,7 @@
 #pragma once
 // Index grids are checked before anything runs: every value positive (a load may be 0: an unloaded
 // output is a point Liberty tables carry), strictly increasing (a Liberty index must be, and a
-// duplicate is a wasted run), at most limits::kMaxIndexValues values. Errors name the option or
+// duplicate is a wasted run), at most defaults::kMaxIndexValues values. Errors name the option or
 // field and the offending value.
 #include <string>
 #include <vector>

@@ -5,6 +5,8 @@
 
 #include <fmt/format.h>
 
+#include "char/corner_library.h"
+#include "char/negative_delay.h"
 #include "report/markdown.h"
 
 namespace ebcml::chr {
@@ -77,6 +79,19 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
   s += "### Cells and pin capacitance\n\nPin capacitance: charge into the P side over the input ramp / its step, "
        "median over the grid (rise/fall). eq. (6.13): 2/3 W_n L_n C_OX per gate on the pin's P node.\n\n" +
        report::markdown_table(t) + "\n";
+
+  // Every delay below zero with the measured reason the library writes beside it (char/negative_delay.h).
+  std::string neg;
+  for (auto& cr : r.cells) {
+    if (!cr.error.empty()) continue;
+    for (auto& [key, note] : cr.result.cell.notes)
+      if (key.rfind(kNegativeDelayPrefix, 0) == 0)
+        neg += fmt::format("- {} {}: {}.\n", cr.cell->name, key.substr(kNegativeDelayPrefix.size()), note);
+  }
+  s += "### Delays below zero\n\n" +
+       (neg.empty() ? std::string("None: every cell_rise and cell_fall value is at or above zero.\n\n")
+                    : "Each is written with this measured reason beside it in its cell (a delay below zero without one "
+                      "is refused).\n\n" + neg + "\n");
 
   bool any_cons = false;
   report::Table ct{{"cell", "check", "data", "pass-fail (ps)", "10 % (ps)", "10 % − pass-fail (ps)", "middle point p-f / 10 %",
@@ -165,7 +180,7 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
 std::string liberty_report(const std::vector<CornerRun>& runs, const std::vector<std::string>& libs,
                            const std::string& command_line) {
   std::string s = "# Liberty libraries of the cell set\n\n";
-  s += fmt::format("Written by `{}` (src/cli/cmd_liberty.cpp, src/char/liberty_run.cpp). Every table value is an "
+  s += fmt::format("Written by `{}` (src/study/liberty_libraries.cpp, src/char/liberty_run.cpp). Every table value is an "
                    "ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by "
                    "Sizer::library_bias (netlist sizes, tail bias solved for Iss, or for the swing on PMOS loads). Conventions, grids and criteria are in each library's "
                    "header.\n\n",

@@ -13,6 +13,7 @@
 #include "char/characterize.h"
 #include "char/input_cap_model.h"
 #include "char/latch_c2q_model.h"
+#include "defaults.h"
 #include "kit/corner.h"
 #include "liberty/model.h"
 #include "sizing/sizer.h"
@@ -22,9 +23,9 @@ namespace ebcml::chr {
 
 struct LibertyRunOptions {
   std::vector<std::string> cells;  // empty: every cell of the catalog
-  CharOptions char_opt;            // grids, resolution, jobs, corner_vars (set per corner)
+  CharOptions char_opt;            // grids, resolution, jobs, corner (set per corner)
   bool c2q_model = true;           // fit scl_mux2_p/r at the corner and compare (eq. 6.14)
-  // The corner the cells were sized at (kit::kNominalCorner): the latch model's MUX design width.
+  // The corner the cells were sized at (defaults::kSizingCorner): the latch model's MUX design width.
   std::optional<kit::Corner> design_corner;
   bool step_check = true;          // re-run one latch's constraints at half the time step
   bool keep_going = false;         // a failing cell is left out (and named in the header) instead of failing the run
@@ -33,20 +34,18 @@ struct LibertyRunOptions {
   double bipolar_max_step_s = 4e-12;
 };
 
-// The index grids of our libraries. Transitions: our cells' own output transitions run from
-// ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL input is ~25-50 fF per side
-// (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
+// The index grids of our libraries (their reasons in defaults.h).
 struct LibraryGrids {
-  std::vector<double> transitions_ps{5, 20, 60, 150, 300};
-  std::vector<double> loads_ff{0, 10, 30, 60, 120};
-  std::vector<double> constraint_ps{10, 60, 200};  // clock and data transitions
-  double constraint_load_ff = 30;
-  double resolution_ps = 0.5;
+  std::vector<double> transitions_ps = defaults::kTransitions_ps;
+  std::vector<double> loads_ff = defaults::kLoads_ff;
+  std::vector<double> constraint_ps = defaults::kConstraint_ps;  // clock and data transitions
+  double constraint_load_ff = defaults::kConstraintLoad_ff;
+  double resolution_ps = defaults::kResolution_ps;
 };
 
-// The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks).
-// Throws Error naming the option (--loads-ff ...) of a bad grid (grid_check.h) before any run.
-LibertyRunOptions library_run_options(const deck::Vars& corner_vars, const LibraryGrids& g, int jobs);
+// The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks),
+// with the current-mode settle times (defaults::kCurrentModeSettle) in place of CharOptions' own.
+LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGrids& g, int jobs);
 
 // The options one cell runs with: the bipolar step cap applied, and the settle times (which cover
 // an output resistance up to kSettleRd_ohm, see cmd_liberty.cpp) scaled up by R_D / kSettleRd_ohm
@@ -93,16 +92,7 @@ struct CornerRun {
 CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
                      const LibertyRunOptions& o);
 
-// The library of a corner: cells in catalog order, pg pins on the family's supply, header comments
-// stating tool and version, the conventions, grids, units, thresholds, constraint criteria and the
-// measured resolution, each cell's Iss and Vswing, pin capacitance vs eq. (6.13).
-liberty::Library corner_library(const CornerRun& r);
-
-// The near-zero bound on constraint values (ps) the header states; must exceed the measured
-// resolution plus the step check's difference (checked in corner_library).
-inline constexpr double kConstraintAbsBound_s = 2e-12;
-
-// Sidecar next to the .lib (ebcml_<corner>.c2q) that `ebcml libcheck` reads for its RESULT line.
-std::string c2q_sidecar_text(const CornerRun& r);
+// The capacitance of `pin` in a characterised cell (Error naming the cell when it has no such pin).
+double pin_cap(const liberty::Cell& c, const std::string& pin);
 
 }  // namespace ebcml::chr

@@ -7,6 +7,7 @@
 #include "char/stimulus.h"
 #include "char/tran_arc.h"
 #include "char/sweep_retry.h"
+#include "deck/render.h"
 #include "util/error.h"
 
 namespace ebcml::chr {
@@ -21,7 +22,7 @@ double median(std::vector<double> v) {
 
 }  // namespace
 
-PinCap measure_pin_cap(spice::Engine& eng, const CellSpec& c, const std::string& pin,
+PinCap measure_pin_cap(spice::Engine& eng, const cells::CellSpec& c, const std::string& pin,
                        const std::map<std::string, bool>& side, const CharOptions& o) {
   std::string output;
   for (auto& p : c.pins)

@@ -9,7 +9,7 @@
 #include "cli/validators.h"
 #include "util/error.h"
 #include "util/interrupt.h"
-#include "util/limits.h"
+#include "defaults.h"
 
 namespace {
 
@@ -50,7 +50,7 @@ int main(int argc, char** argv) {
   app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: $EBCML_JOBS, else cores)")
       ->check(ebcml::cli::positive("a positive whole number of ngspice processes"));
   app.add_option("--timeout", g.timeout_s,
-                 fmt::format("wall-clock limit of one ngspice run, s (default {:.0f})", ebcml::limits::kRunTimeout_s))
+                 fmt::format("wall-clock limit of one ngspice run, s (default {:.0f})", ebcml::defaults::kNgspiceTimeout_s))
       ->check(ebcml::cli::positive("a positive number of seconds"));
   ebcml::cli::add_run(app, g);
   ebcml::cli::add_corners(app, g);

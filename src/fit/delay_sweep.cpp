@@ -8,6 +8,8 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "deck/spice_line.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -30,10 +32,10 @@ double window_guess(const DelayPoint& p) {
 // The delay model under playback: an instance driven by the same input pair as the cell, its own
 // outputs, the point's model delay as its parameter.
 std::string playback_lines(const std::string& in, const std::string& model_file) {
-  return fmt::format(
-      "* the delay model, played back on the same input\n.include {}\n.param td_model=1e-12\n"
-      "XMODEL {}_p {}_n mout_p mout_n delay_model td={{td_model}}\n",
-      model_file, in, in);
+  return fmt::format("* the delay model, played back on the same input\n.include {}\n.param td_model=1e-12\n{}\n",
+                     model_file,
+                     deck::instance("XMODEL", {in + "_p", in + "_n", "mout_p", "mout_n"}, "delay_model",
+                                    "td=" + deck::brace("td_model")));
 }
 
 // Event times of one window of length tp (a vector of the session), as `let` lines: combinational
@@ -148,17 +150,17 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
   std::string in = to_lower(arc.input);
   // The Z/Q pair by node name; an inverter's swap is in the instance's port mapping.
   std::string out = to_lower(cell.outputs.begin()->first);
-  deck::Vars v = {{"cell", cell.name},
-                  {"pin", arc.input},
-                  {"models", kit::model_lines(corner)},
-                  {"netlist", cell.netlist},
-                  {"params", cells::param_line(cell, sizer.supply_v())},
-                  {"supplies", cells::supply_lines(cell)},
-                  {"inputs", inputs},
-                  {"instance", cells::instance_line(cell, "XDUT") + (opt.extra_lines.empty() ? "" : "\n" + opt.extra_lines)},
-                  {"out_p", out + "_p"},
-                  {"out_n", out + "_n"},
-                  {"playback", model ? playback_lines(in, model->subckt) : ""}};
+  deck::Vars v = kit::corner_vars(corner);
+  v.insert({{"cell", cell.name},
+            {"pin", arc.input},
+            {"netlist", cell.netlist},
+            {"params", cells::param_line(cell, sizer.supply_v())},
+            {"supplies", cells::supply_lines(cell)},
+            {"inputs", inputs},
+            {"instance", cells::instance_line(cell, "XDUT") + (opt.extra_lines.empty() ? "" : "\n" + opt.extra_lines)},
+            {"out_p", out + "_p"},
+            {"out_n", out + "_n"},
+            {"playback", model ? playback_lines(in, model->subckt) : ""}});
   spice::SweepSpec base;
   base.name = "delay_" + cell.name + "_" + corner.name + (opt.arc ? "_" + arc.input : "");
   base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);

@@ -43,10 +43,12 @@ DelaySample sample_of(const DelayPoint& p) {
 }  // namespace
 
 FitAxes fit_axes(const cells::Cell& cell) {
-  const double v0 = cell.family.vswing_v;
+  const double v0 = cell.family.vswing_v, dv = defaults::kFitSwingStep_V;
+  FitAxes a{{v0 - dv, v0, v0 + dv}, {}};
+  for (double c : defaults::kFitLoads_ff) a.cls.push_back(c * 1e-15);
   // The MUX's fit is also read by the latch model at CL' = CL + C_input (eq. 6.14).
-  const double top = cell.kind == "scl_mux2" ? 200e-15 : 120e-15;
-  return {{v0 - 0.1, v0, v0 + 0.1}, {0.0, 5e-15, 15e-15, 40e-15, top}};
+  if (cell.kind == "scl_mux2") a.cls.back() = defaults::kFitMuxTopLoad_ff * 1e-15;
+  return a;
 }
 
 double iss_top_a(double i_high_a) { return std::min(3e-3, 30 * i_high_a); }

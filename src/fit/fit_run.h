@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "cells/catalog.h"
+#include "defaults.h"
 #include "fit/delay_sweep.h"
 #include "fit/scl_delay.h"
 #include "kit/corner.h"
@@ -14,7 +15,7 @@
 
 namespace ebcml::fit {
 
-inline constexpr double kBoundPct = 5.0;  // acceptance: worst held-out error in region M
+inline constexpr double kBoundPct = defaults::kFitBoundPct;  // acceptance: worst held-out error in region M
 
 struct RegionError {
   int n = 0;
@@ -34,10 +35,8 @@ struct FormResult {
   RegionError between;              // unseen points between the fitted swings (M and H), loads off the grid
 };
 
-// The grid's axes, the one place they are defined: Vswing (the nominal +- 0.1 V) and CL up to the
-// Liberty load grid's 120 fF per side, so that the calculator answers across a library's loads; the
-// MUX's up to 200 fF, since the latch model reads it at CL + C_input (eq. 6.14: 25-33 fF over the
-// corners).
+// The grid's axes, from defaults.h (kFitSwingStep_V, kFitLoads_ff, kFitMuxTopLoad_ff): Vswing the
+// nominal +- 0.1 V and CL up to 120 fF per side (the MUX's to 200 fF).
 struct FitAxes {
   std::vector<double> swings, cls;
 };

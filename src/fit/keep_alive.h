@@ -5,7 +5,7 @@
 // Measured against the plain latch at the same I_SS, swing and load: CK -> Q delay (the paper's
 // 363 -> 313 ps on its divider) and the output levels: transparent, held, and held with D against
 // the stored value (where the steered keep-alive current cuts the swing: the paper's "trade noise
-// margin for speed"), with the noise margin the reduced swing leaves (fit/bipolar_dc.h).
+// margin for speed"), with the noise margin the reduced swing leaves (nm/bipolar_dc.h).
 #include <string>
 #include <vector>
 
@@ -22,7 +22,7 @@ inline const std::vector<double> kKeepAliveLoadsF = {0.0, 20e-15};
 struct KeepAliveLevels {
   double vbn_v = 0, i_total_a = 0;
   double v_transparent = 0, v_hold = 0, v_hold_against = 0;  // differential output level v(Q_P) - v(Q_N) (V)
-  // NM of the next gate (the plain latch's transfer, fit/bipolar_dc.h) driven by the held-against
+  // NM of the next gate (the plain latch's transfer, nm/bipolar_dc.h) driven by the held-against
   // level: the transparent-state NM less the level lost.
   double nm_hold_against_v = 0;
 };

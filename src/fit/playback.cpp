@@ -30,7 +30,9 @@ PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cel
   // Unseen points: Iss at fractions of region M's log span that no grid point sits on, CL values
   // not in the grid.
   const std::vector<double> swings = swings_in.empty() ? fit.swings : swings_in;
-  const std::vector<double> cls = cls_in.empty() ? std::vector<double>{3e-15, 25e-15} : cls_in;
+  std::vector<double> cls = cls_in;
+  if (cls.empty())
+    for (double c : defaults::kPlaybackLoads_ff) cls.push_back(c * 1e-15);
   for (double v : swings)
     for (double cl : cls) check_fitted_axes(cell, {0, v, cl});
   std::vector<std::pair<double, double>> lims;

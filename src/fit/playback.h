@@ -28,7 +28,7 @@ struct PlaybackResult {
   double worst_pct = 0;
 };
 
-// swings / cls empty: the fitted swings and loads of 3 and 25 fF; else these (inside the fitted
+// swings / cls empty: the fitted swings and defaults::kPlaybackLoads_ff (3 and 25 fF); else these (inside the fitted
 // axes). Iss at 0.2, 0.45, 0.7 and 0.9 of region M's log span at each swing.
 PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
                         const std::vector<double>& swings = {}, const std::vector<double>& cls = {});

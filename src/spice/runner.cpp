@@ -126,7 +126,7 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
   spec.timeout_s = opt.timeout_s;
   // A long run says it is still going, naming its deck (limits.h: how often).
   const bool tty = ::isatty(2);
-  spec.progress_every_s = tty ? limits::kProgressEveryTty_s : limits::kProgressEveryLog_s;
+  spec.progress_every_s = tty ? defaults::kProgressEveryTty_s : defaults::kProgressEveryLog_s;
   spec.on_progress = [&](double elapsed_s) {
     std::string line = fmt::format("ebcml: still running {} ({:.0f} s of the {:.0f} s limit)", out.deck_path,
                                    elapsed_s, opt.timeout_s);

@@ -5,14 +5,14 @@
 #include <functional>
 #include <string>
 
+#include "defaults.h"
 #include "kit/kit.h"
 #include "spice/output.h"
-#include "util/limits.h"
 
 namespace ebcml::spice {
 
 struct RunOptions {
-  double timeout_s = limits::kRunTimeout_s;  // --timeout
+  double timeout_s = defaults::kNgspiceTimeout_s;  // --timeout
   std::string work_root;  // "" -> work_root_default()
 };
 

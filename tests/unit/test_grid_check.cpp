@@ -1,4 +1,4 @@
-// Index grids: positive (a load may be 0), strictly increasing, at most limits::kMaxIndexValues;
+// Index grids: positive (a load may be 0), strictly increasing, at most defaults::kMaxIndexValues;
 // the error names the option or field and the value.
 #include <gtest/gtest.h>
 
@@ -6,7 +6,7 @@
 
 #include "char/grid_check.h"
 #include "util/error.h"
-#include "util/limits.h"
+#include "defaults.h"
 
 using namespace ebcml;
 
@@ -29,7 +29,7 @@ TEST(GridCheck, RefusesNegativeDuplicateDescendingAndOversizedIndexes) {
             "--transitions-ps 5 5: not strictly increasing (5 after 5)");
   EXPECT_EQ(error_of([] { chr::check_index({}, "--loads-ff", true); }), "--loads-ff: empty grid");
   std::vector<double> big;
-  for (int i = 1; i <= limits::kMaxIndexValues; ++i) big.push_back(i);
+  for (int i = 1; i <= defaults::kMaxIndexValues; ++i) big.push_back(i);
   EXPECT_EQ(error_of([&] { chr::check_index(big, "--loads-ff", true); }), "");
   big.push_back(1000);
   EXPECT_NE(error_of([&] { chr::check_index(big, "--loads-ff", true); }).find("17 values, more than the 16"),

@@ -30,7 +30,7 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml run DECK.sp [--corner C] [--set name=value]` | render a deck template for a corner, run ngspice (or read the cache), print its measurements |
 | `ebcml corners` | the corner table (`corners.yaml`): kit sections, temperature, VDD, VCC |
 | `ebcml kitref CELL... [--corner C]` | characterise kit standard cells (kit SPICE netlists, kit index grids) and compare every table with the kit's shipped Liberty; last line `RESULT kitref_cells= tables= kitref_median_pct= kitref_worst_pct=` |
-| `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer with the kit card's r_e, r_b, high-injection knee and self-heating (`src/fit/bipolar_dc.h`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
+| `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer with the kit card's r_e, r_b, high-injection knee and self-heating (`src/nm/bipolar_dc.h`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct=` |
 | `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |
@@ -51,7 +51,7 @@ while one runs long, a line naming its deck every 30 s on a terminal, every 300 
 `--corners FILE`. SIGINT/SIGTERM kill every ngspice child, let cache writes in flight finish and exit
 128 + signal with one line; what was measured stays cached. Index grids (`liberty --transitions-ps
 --loads-ff --constraint-ps`) must be positive (a load may be 0) and strictly increasing, at most 16
-values each (`src/util/limits.h` says why). Failed decks are kept under `$EBCML_WORK` (default
+values each (`src/defaults.h` says why). Failed decks are kept under `$EBCML_WORK` (default
 `/tmp/ebcml-work-$UID`) with their `ngspice.log` (`EBCML_KEEP=1` keeps every deck); every error names that deck file and line.
 
 ## Deck templates
@@ -63,9 +63,18 @@ error naming the template and line. `run --set name=value` must name a placehold
 `--set temp_c|vdd|vcc=` change the corner (its `.temp` line too) and are held to the checks of
 `corners.yaml` (−40…125 °C, positive supplies).
 
-A sweep is one ngspice session: the points become vectors of a generated `.control` block that
-loops with `alterparam` + `reset`, printing `BEGIN k` and `POINT k name=value …` per point. Each
-finished point is cached as it arrives, so a killed sweep resumes.
+A sweep is one ngspice session: the points become vectors of the `.control` block of
+`decks/sweep.control`, which loops with `alterparam` + `reset`, printing `BEGIN k` and
+`POINT k name=value …` per point. Each finished point is cached as it arrives, so a killed sweep
+resumes. Element and source lines that testbenches generate (supplies, inputs, loads, instances)
+come from one module, `src/deck/spice_line.h`.
+
+## Source layout
+
+One folder per stage (`../shared/DESIGN.md` has the list); `src/cli/` only registers each
+subcommand's options and calls one function of `src/study/` (one file per command: `study/check.cpp`
+is the CI sample, `study/static_levels_report.cpp` the static-level report, …). Defaults (corners,
+grids, resolution, settle times, bounds, timeout, the limits on grid sizes) are in `src/defaults.h`.
 
 ## Cache
 
@@ -112,6 +121,11 @@ on the timing group, declared at library level (OpenSTA and Yosys read them with
 `ebcml_remeasured` lists the points (`TABLE[i][j]`, index positions from 0) the characterizer re-ran at
 half the time step and found reproduced (src/liberty/arc_records.h); a step in input transition passes
 when both its points are listed, a constraint point when it is listed (it then leaves the fit).
+
+Golden tests (`tests/golden/`, run by ctest): the Liberty writer's output on a fixed hand-built
+library and OpenSTA's `report_lib_cell` / `report_checks` log on each `samples/` library, diffed
+against their `.ok` files (version, date and path lines dropped); after a reviewed change,
+`EBCML_GOLDEN_UPDATE=1 ctest --test-dir build -R golden` rewrites them.
 
 ## Benchmarks
 

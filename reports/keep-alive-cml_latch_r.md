@@ -24,4 +24,4 @@ Written by `ebcml keep-alive cml_latch_r --corner tt_1p20V_25C`. The paper's "ke
 | 0.776    | plain      | 2.479        | 250.1                  | 249.7           | 249.3                      | 124.4                    |
 | 0.776    | keep-alive | 2.479        | 250.2                  | 249.7           | 146.0                      | 21.2                     |
 
-Level: v(Q_P) - v(Q_N), half the differential swing (R_C I_SS when fully switched). Total I: the supply current, emitter followers included. Held, D against: CK low with D switched against the stored value, where the keep-alive current flows into the opposite output. NM of the next gate: the plain latch's transfer with the card's resistances, high injection and self-heating (src/fit/bipolar_dc.h) at its transparent swing, less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of the receiver).
+Level: v(Q_P) - v(Q_N), half the differential swing (R_C I_SS when fully switched). Total I: the supply current, emitter followers included. Held, D against: CK low with D switched against the stored value, where the keep-alive current flows into the opposite output. NM of the next gate: the plain latch's transfer with the card's resistances, high injection and self-heating (src/nm/bipolar_dc.h) at its transparent swing, less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of the receiver).

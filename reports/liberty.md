@@ -55,6 +55,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 | cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |    175.4 |
 |              |           |             |      | CK           |      2.11 (2.61/1.60) |         - (npn) |           - |          |
 
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -27.37 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 27.4 mV short of its zero (of +-250 mV: 44.5 % into its ramp); the latch's static clock threshold is -41.7 mV (41.7 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+
 ### Setup and hold: both criteria
 
 Ranges over the constraint grid (clock x data transition); the middle point is index [1][1]. pass-fail: the output reaches 90 % of its new level by the end of the window; 10 %: clock-to-Q pushout ≤ 10 % (latch setup: D->Q pushout; latch hold: the data edge adds ≤ 10 % of the swing to the held output's disturbance). The library carries the 10 % column.
@@ -188,6 +195,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 | cml_latch_r  |     999.9 |       519.0 |    4 | D            |      8.28 (9.74/6.82) |         - (npn) |           - |    169.2 |
 |              |           |             |      | CK           |      2.48 (3.63/1.33) |         - (npn) |           - |          |
 
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 4 of 50 cell_rise/cell_fall values below 0, down to -13.77 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 19.8 mV short of its zero (of +-359 mV: 47.2 % into its ramp); the latch's static clock threshold is -54.9 mV (42.4 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 14 of 50 cell_rise/cell_fall values below 0, down to -46.83 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 48.6 mV short of its zero (of +-260 mV: 40.6 % into its ramp); the latch's static clock threshold is -68.7 mV (36.8 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+
 ### Setup and hold: both criteria
 
 Ranges over the constraint grid (clock x data transition); the middle point is index [1][1]. pass-fail: the output reaches 90 % of its new level by the end of the window; 10 %: clock-to-Q pushout ≤ 10 % (latch setup: D->Q pushout; latch hold: the data edge adds ≤ 10 % of the swing to the held output's disturbance). The library carries the 10 % column.
@@ -314,6 +328,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 |              |           |             |      | CK           |      1.85 (2.15/1.56) |         - (npn) |           - |          |
 | cml_latch_r  |     999.8 |       479.0 |    4 | D            |      6.35 (6.63/6.07) |         - (npn) |           - |     78.7 |
 |              |           |             |      | CK           |      1.85 (2.05/1.64) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 18 of 50 cell_rise/cell_fall values below 0, down to -45.53 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.4 mV short of its zero (of +-173 mV: 40.9 % into its ramp); the latch's static clock threshold is -34.0 mV (40.2 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 10 of 50 cell_rise/cell_fall values below 0, down to -22.94 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 22.0 mV short of its zero (of +-240 mV: 45.4 % into its ramp); the latch's static clock threshold is -25.3 mV (44.7 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
@@ -446,6 +467,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 | cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |    164.3 |
 |              |           |             |      | CK           |      2.11 (2.61/1.60) |         - (npn) |           - |          |
 
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 14 of 50 cell_rise/cell_fall values below 0, down to -41.13 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 35.6 mV short of its zero (of +-216 mV: 41.8 % into its ramp); the latch's static clock threshold is -47.3 mV (39.1 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+
 ### Setup and hold: both criteria
 
 Ranges over the constraint grid (clock x data transition); the middle point is index [1][1]. pass-fail: the output reaches 90 % of its new level by the end of the window; 10 %: clock-to-Q pushout ≤ 10 % (latch setup: D->Q pushout; latch hold: the data edge adds ≤ 10 % of the swing to the held output's disturbance). The library carries the 10 % column.
@@ -576,6 +604,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 |              |           |             |      | CK           |      2.10 (2.55/1.66) |         - (npn) |           - |          |
 | cml_latch_r  |     999.7 |       501.9 |    4 | D            |      7.29 (7.83/6.74) |         - (npn) |           - |    157.8 |
 |              |           |             |      | CK           |      2.11 (2.61/1.60) |         - (npn) |           - |          |
+
+### Delays below zero
+
+Each is written with this measured reason beside it in its cell (a delay below zero without one is refused).
+
+- cml_latch_p CK->Q: 8 of 50 cell_rise/cell_fall values below 0, down to -18.60 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 21.1 mV short of its zero (of +-284 mV: 46.3 % into its ramp); the latch's static clock threshold is -37.9 mV (43.3 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
+- cml_latch_r CK->Q: 12 of 50 cell_rise/cell_fall values below 0, down to -31.16 ps at 300 ps, 0 fF: the output crossed its 50 % while CK was 31.3 mV short of its zero (of +-251 mV: 43.8 % into its ramp); the latch's static clock threshold is -40.6 mV (41.9 % into the rising clock's ramp; DC sweep with Q holding the old value, decks/latch_clock_threshold.sp): the hold pair gives way before the clock pair is balanced, so a slow clock edge reaches the switching point well before its 50 % point and the fast cell switches there. Physical, kept (Liberty's 50 % convention).
 
 ### Setup and hold: both criteria
 
