@@ -13,7 +13,7 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 |---|---|---|---|---|---|---|
 | G1 | `cml_latch_r` / `cml_latch_p` delay fit (book (4.22)+(4.25)) at ss_1p08V_125C: no number ("timestep too small" on `_r`, negative coarse CK->Q on `_p`) | ≤ 5 % unseen worst | not measured (tt: 3.14 % / 1.89 %) | `build/ebcml fit cml_latch_r cml_latch_p --corner ss_1p08V_125C` | 13 | - |
 | G3 | `cml_latch_p` at ss_1p08V_125C: left out ("timestep too small" at the opening-edge ramp) | characterised | LEFT OUT | `build/ebcml liberty --corner ss_1p08V_125C --keep-going -o /tmp/l` | 13 | - |
-| G4 | SCL latch clock-to-Q prediction (eq. 6.11 with 6.14 from the MUX select arc S->Z; D->Q by eq. 6.12 is within 5.5 % at every corner) against the Liberty CK->Q, worst over `scl_dlatch_p/r`, `scl_dff_p/r` | ≤ 10 % | 14.7 (tt), 19.1 (ss), 9.1 (ff), 15.0 (sf), 14.4 (fs) %; always an over-prediction, worst at CL = 0 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C --cells scl_dlatch_r scl_dlatch_p scl_dff_r scl_dff_p -o /tmp/l` (`RESULT ... c2q_model_worst_pct=`) | 13 | - |
+| G4 | SCL latch clock-to-Q prediction (eq. 6.11 with 6.14 from the MUX select arc S->Z; D->Q by eq. 6.12 is within 5.6 % at every corner) against the Liberty CK->Q, worst over `scl_dlatch_p/r`, `scl_dff_p/r` | ≤ 10 % | 14.7 (tt), 19.1 (ss), 9.1 (ff), 15.0 (sf), 14.4 (fs) %; always an over-prediction, worst at CL = 0 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C --cells scl_dlatch_r scl_dlatch_p scl_dff_r scl_dff_p -o /tmp/l` (`RESULT ... c2q_model_worst_pct=`) | 13 | - |
 | G5 | OpenSTA fmax of the divide-by-4 from the Liberty alone (no hand-off reading) against ngspice | ≤ 10 % | +76.6 to +83.4 % | `build/ebcml divider` (`reports/divider.md`) | 12 | - |
 | G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances (`_r`, and `_p` differential, are within 3.4 % / 8.3 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs ≈ 20 / 29 / 7 mV predicted at 25 / −40 / 125 °C (`dc_r_worst_pct=355.9`) | `build/ebcml nm` | 13 | - |
 | G7 | Delay-target Iss (eq. 7.7) checked in ngspice: `scl_dlatch_r`, `scl_dff_r`, `scl_buf_sf_p` | ≤ 5 % | +5.68 %, +5.84 %, −8.27 % | `build/ebcml fit scl_dlatch_r scl_dff_r scl_buf_sf_p` | 4 | - |
@@ -28,6 +28,6 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | ~22 | `build/ebcml kitref sg13g2_dfrbp_1` | 14 | - |
 | G17 | Scale-out: `ebcml plan` / GNU parallel / `ebcml collect` gives a byte-identical library | byte-identical | not built | `build/ebcml plan …` → `parallel` → `build/ebcml collect DIR` | 14 | - |
 | G18 | `scl_and2_p` region limits I_LOW / I_HIGH (eqs. 7.21, 7.16) found by the sizer's search | converged | search does not converge (failed* in the report) | `build/ebcml static-levels` | 3 | - |
-| G19 | Liberty content errors (`ebcml libcheck`: limits, non-monotonic steps in input transition without re-measurement, constraint points off the smooth surface, negative delays) on samples / on the CI-sample libraries | 0 | 642 / 693 | `build/ebcml libcheck samples`; `build/ebcml check` | 11 | check:content_errors |
+| G19 | Liberty content errors (`ebcml libcheck`: limits, non-monotonic steps in input transition without re-measurement, constraint points off the smooth surface, negative delays) on samples / on the CI-sample libraries | 0 | 642 / 697 | `build/ebcml libcheck samples`; `build/ebcml check` | 11 | check:content_errors |
 | G20 | `scl_buf_sf_p` delay fit (eq. 7.42 two-pole) on the CL grid up to the Liberty loads' 120 fF (it met 5 % on the old 0–40 fF grid: 3.00 %) | ≤ 5 % unseen-M worst | 6.29 % (H 9.98 %, between swings 7.21 %) | `build/ebcml fit scl_buf_sf_p` | 13 | - |
 | G21 | `ebcml predict` answered within its stated bound at held-out off-grid points (Vswing 0.55/0.65 V, CL 35/80 fF): `scl_buf_r` | within the bound | 2.435 % against the stated 2.433 % (Iss 400.7 µA, 0.55 V, 80 fF); `scl_mux2_r/p` A->Z and S->Z, `scl_xor2_p` within | `build/ebcml playback scl_buf_r --vswing 0.55 0.65 --cl 35e-15 80e-15` (`within_bound=`) | 13 | - |
