@@ -4,8 +4,10 @@
 # Vswing is the book's differential logic swing V_OH - V_OL of v(X_P) - v(X_N) = 2 R_D Iss
 # (eq. 2.43); each output node moves by Vswing/2. Levels of a pin:
 #   upper: high = supply, low = supply - Vswing/2 (what a cell output gives)
-#   lower: both shifted down by level_shift_v (series-gated lower pair; driven from a cell with a
-#          common-mode resistor above its loads, see reports/static-levels.md)
+#   lower: both shifted down by level_shift_v (series-gated lower pair; driven by the level shifter
+#          scl_ls_r, whose loads hang from a common-mode resistor, output_level: lower)
+# output_level: the levels an output gives (default upper). A lower-level output may feed only
+# lower-level inputs and an upper-level output only upper-level ones (ebcml design checks every net).
 # Av is the small-signal differential gain at the logic threshold (eq. 2.44), NM from eq. 2.47
 # (MOS) or eq. 2.14 (bipolar).
 families:
@@ -40,6 +42,9 @@ cells:
   scl_buf_r:     {kind: scl_buf, family: scl, load: rppd, netlist: scl_buf_r.sp,
                   ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
                   pins: {A: upper}, outputs: {Z: "A"}, tail: [xt]}
+  scl_ls_r:      {kind: scl_ls, family: scl, load: rppd, netlist: scl_ls_r.sp,
+                  ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
+                  pins: {A: upper}, outputs: {Z: "A"}, output_level: lower, tail: [xt]}
   # The inverter is the buffer with its outputs swapped: no netlist of its own.
   scl_inv_p:     {kind: scl_inv, family: scl, load: pmos, same_as: scl_buf_p, swap_outputs: true,
                   ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],

@@ -216,6 +216,11 @@ Catalog load_catalog(const std::string& yaml_path) {
       need_pair(pin);
       c.outputs[pin] = p.second.as<std::string>();
     }
+    if (n["output_level"]) {
+      c.output_level = n["output_level"].as<std::string>();
+      if (c.output_level != "upper" && c.output_level != "lower")
+        throw Error(fmt::format("{}: output_level '{}' is neither upper nor lower", where, c.output_level));
+    }
     c.family = cat.families.at(fam);
     if (!ports.count(c.family.supply))
       throw Error(fmt::format("{}: no supply port {} in .subckt {}", file, c.family.supply, sub.name));

@@ -21,7 +21,7 @@ struct Family {
 
 struct Cell {
   std::string name;
-  std::string kind;    // scl_buf, scl_inv, scl_buf_sf, scl_mux2, scl_xor2, scl_and2, scl_dlatch, scl_dff, cml_latch
+  std::string kind;    // scl_buf, scl_inv, scl_buf_sf, scl_ls, scl_mux2, scl_xor2, scl_and2, scl_dlatch, scl_dff, cml_latch
   std::string load;    // pmos, rppd
   std::string netlist; // absolute path
   std::string subckt;  // subckt name inside the netlist
@@ -30,6 +30,7 @@ struct Cell {
   std::map<std::string, std::string> input_levels;  // pin -> upper/lower (in port order of first appearance)
   std::vector<std::string> inputs;                  // logical input pins in port order
   std::map<std::string, std::string> outputs;       // pin -> Liberty function
+  std::string output_level = "upper";               // the levels every output gives: upper or lower
   std::vector<std::string> tails;                   // tail device instances (for their current)
   std::vector<std::string> follower_tails;
   std::string sequential;  // "", "latch", "ff"

@@ -34,9 +34,12 @@ CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, c
     // PMOS loads of the bipolar latch: gate at VCC - 1.2 V (cells/cml_latch_p.sp, cells/testbench.cpp).
     if (port == "VBP") c.bias_v[port] = vsup - 1.2;
   }
-  // What a cell of this family outputs at this corner: the upper levels at the measured swing.
-  c.out_levels = pin_levels(cell, "", vsup, bias.vswing_v);
-  c.in_levels = c.out_levels;
+  // What a cell of this family outputs at this corner: the upper levels at the measured swing (the
+  // level shifter: the lower ones).
+  c.in_levels = pin_levels(cell, "", vsup, bias.vswing_v);
+  c.out_levels = c.in_levels;
+  if (cell.output_level == "lower") c.out_levels = {c.in_levels.low_v - cell.family.level_shift_v,
+                                                    c.in_levels.high_v - cell.family.level_shift_v};
   for (auto& in : cell.inputs) {
     PinSpec p;
     p.name = in;

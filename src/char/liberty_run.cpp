@@ -276,7 +276,11 @@ liberty::Library corner_library(const CornerRun& r) {
               "loads move with the corner) and are not Liberty pins. SCL cells sit on VDD, npn13G2 CML cells on VCC.");
   h.push_back("Input levels: an upper-level pin swings each side between the supply and supply - Vswing/2; "
               "lower-level pins (S of scl_mux2, B of scl_xor2/scl_and2, CK of scl_dlatch/scl_dff) sit 0.3 V lower "
-              "(cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner.");
+              "(cells/cells.yaml level_shift_v); Vswing = the cell's swing measured at this corner. Every output is "
+              "upper-level except that of the level shifter scl_ls_r (loads under a common-mode resistor, Z = A, "
+              "lower-level output): a net feeds lower-level pins only through scl_ls_r, which `ebcml design` inserts "
+              "after mapping (keep it out of synthesis: dont_use scl_ls_*); a netlist joining an upper-level output "
+              "to a lower-level pin is rejected.");
   h.push_back("Thresholds: delays between the differential zero crossings of input and output (50 %); transitions "
               "between 20 % and 80 % of the output's measured differential swing.");
   h.push_back("Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance "

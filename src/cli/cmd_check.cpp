@@ -1,7 +1,8 @@
 // ebcml check: the CI sample, afresh from an empty cache (issue 7). A fixed small set of our cells
 // at two corners is characterised and written as Liberty; OpenSTA reads every library, Yosys maps a
 // counter onto each and OpenSTA times it with SDF written and read back (sta/libcheck.h); the
-// divide-by-4 is timed in OpenSTA with the project's SPEF against ngspice (divider/); the fitted
+// divide-by-4 is timed in OpenSTA with the project's SPEF against ngspice (divider/); the divide-by-4
+// as RTL is synthesized, timed from the library alone and run at transistor level (design/); the fitted
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w> elapsed_s=<t>
@@ -18,6 +19,7 @@
 #include "cli/commands.h"
 #include "cli/fault_check.h"
 #include "cli/kitref_study.h"
+#include "design/design_flow.h"
 #include "divider/divider_run.h"
 #include "fit/fit_run.h"
 #include "fit/playback.h"
@@ -36,17 +38,22 @@ namespace ebcml::cli {
 namespace {
 
 // The CI sample: every cell kind Yosys needs to map the counter (AND2, inverter, flip-flop) and the
-// cells the planted faults touch, rppd loads, and the PMOS-load latch (faults/fault_run.h).
-const std::vector<std::string> kSampleCells = {"scl_buf_r",   "scl_inv_r",    "scl_and2_r", "scl_xor2_r",
-                                               "scl_mux2_r",  "scl_dlatch_r", "scl_dlatch_p", "scl_dff_r"};
+// cells the planted faults touch, rppd loads, the PMOS-load latch (faults/fault_run.h), and the level
+// shifter a synthesized design needs (design/levels.h).
+const std::vector<std::string> kSampleCells = {"scl_buf_r",  "scl_inv_r",    "scl_and2_r",   "scl_xor2_r", "scl_mux2_r",
+                                               "scl_dlatch_r", "scl_dlatch_p", "scl_dff_r", "scl_ls_r"};
+// The smallest design of tests/cases/designs, synthesized, timed and run at tt (issue 12).
+const char* kDesignRtl = "tests/cases/designs/div4.v";
+constexpr double kDesignFmaxResolution = 0.02;
 const std::vector<std::string> kSampleCorners = {"tt_1p20V_25C", "ss_1p08V_125C"};
 const std::vector<std::string> kKitCells = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
                                             "sg13g2_dfrbp_1"};
 const std::vector<std::string> kPlaybackCells = {"scl_buf_r", "scl_mux2_r"};
-// Acceptance bounds (issues 4, 6, 7).
+// Acceptance bounds (issues 4, 6, 7, 12).
 constexpr double kPlaybackBoundPct = 5.0;
 constexpr double kKitrefMedianBoundPct = 25.0;
 constexpr double kDividerBoundPct = 10.0;
+constexpr double kDesignBoundPct = 10.0;
 
 double seconds_since(std::chrono::steady_clock::time_point t0) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -123,6 +130,33 @@ void add_check(CLI::App& app, GlobalOptions& g) {
         failures.push_back(fmt::format("divider {}: path {:+.2f} %, fmax {:+.2f} % (bound {} %)", r.corner,
                                        r.path_err_pct, r.fmax_err_pct, kDividerBoundPct));
       step("divider", seconds_since(t0));
+    }
+
+    // 3b. The smallest design: Yosys onto the sample's tt library, OpenSTA from the library alone,
+    //     ngspice on the same netlist: function against Icarus Verilog, path, fmax, power.
+    {
+      design::FlowOptions fo;
+      fo.rtl = deck::project_dir() + "/" + kDesignRtl;
+      fo.lib_dir = lib_dir;
+      fo.work_dir = out + "/design";
+      fo.corners = {ctx.corner(kSampleCorners.front())};
+      fo.corner_vars[kSampleCorners.front()] = corner_vars(fo.corners.front());
+      fo.cycles = 16;
+      fo.jobs = ctx.jobs;
+      fo.design.fmax_rel_res = kDesignFmaxResolution;
+      auto res = design::run_design_flow(*ctx.engine, cat, fo);
+      for (auto& r : res.runs) {
+        if (!r.error.empty()) throw Error(r.error);
+        fmt::print("{}\n", r.result_line());
+        if (!r.function.pass) failures.push_back(fmt::format("design {} {}: {}", r.top, r.corner, r.function.first_failure));
+        for (auto [what, ok, v] : {std::tuple{"path", r.path_measured, r.path_err_pct},
+                                   std::tuple{"fmax", r.fmax.has_value(), r.fmax_err_pct},
+                                   std::tuple{"power", true, r.power_err_pct}})
+          if (!ok || std::abs(v) > kDesignBoundPct)
+            failures.push_back(fmt::format("design {} {}: {} {} (bound {} %)", r.top, r.corner, what,
+                                           ok ? fmt::format("{:+.2f} %", v) : "not measured", kDesignBoundPct));
+      }
+      step("design", seconds_since(t0));
     }
 
     // 4. Playback of the fitted delay model.

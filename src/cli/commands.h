@@ -17,6 +17,7 @@ void add_fit(CLI::App& app, GlobalOptions& g);
 void add_playback(CLI::App& app, GlobalOptions& g);
 void add_liberty(CLI::App& app, GlobalOptions& g);
 void add_divider(CLI::App& app, GlobalOptions& g);
+void add_design(CLI::App& app, GlobalOptions& g);
 void add_faults(CLI::App& app, GlobalOptions& g);
 void add_check(CLI::App& app, GlobalOptions& g);
 

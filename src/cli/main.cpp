@@ -25,6 +25,7 @@ int main(int argc, char** argv) {
   ebcml::cli::add_playback(app, g);
   ebcml::cli::add_liberty(app, g);
   ebcml::cli::add_divider(app, g);
+  ebcml::cli::add_design(app, g);
   ebcml::cli::add_faults(app, g);
   ebcml::cli::add_check(app, g);
   try {

@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "sta/report_path.h"
 #include "sta/tool_run.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -22,23 +23,9 @@ double parse_tmin(const std::string& out, const std::string& model, const std::s
 }
 
 StaPath parse_path(const std::string& report, const std::string& where) {
-  // "   <cap> <slew> <delay> <time> ^ l4/CK (scl_dlatch_p)": the last number before the edge mark is
-  // the time; ^ rise, v fall.
-  static const std::regex pin_re(R"(^\s*(?:[-0-9.]+\s+)*([-0-9.]+)\s+([\^v])\s+(\S+)\s+\(\S+\)\s*$)");
-  static const std::regex arr_re(R"(^\s*([-0-9.]+)\s+data arrival time\s*$)");
+  const auto rp = sta::parse_report_path(report, where);
   StaPath p;
-  std::vector<std::tuple<double, bool, std::string>> pins;
-  bool arrival = false;
-  for (auto& l : split_lines(report)) {
-    std::smatch m;
-    if (!arrival && std::regex_match(l, m, pin_re)) pins.emplace_back(std::stod(m[1]), m[2] == "^", m[3].str());
-    if (std::regex_match(l, m, arr_re)) {
-      p.arrival_s = std::stod(m[1]) * 1e-12;
-      arrival = true;
-      break;
-    }
-  }
-  if (!arrival || pins.size() < 2) throw Error(fmt::format("{}: no data path in the report_checks output", where));
+  p.arrival_s = rp.arrival_s;
   auto inst_pin = [&](const std::string& full, const std::string& pin) {
     auto slash = full.rfind('/');
     if (slash == std::string::npos || full.substr(slash + 1) != pin)
@@ -46,14 +33,13 @@ StaPath parse_path(const std::string& report, const std::string& where) {
                               pin == "CK" ? "starts" : "ends", full, pin));
     return full.substr(0, slash);
   };
-  auto& [t0, r0, first] = pins.front();
-  auto& [t1, r1, last] = pins.back();
-  p.ends.start_inst = inst_pin(first, "CK");
-  p.ends.ck_rise = r0;
-  p.ends.end_inst = inst_pin(last, "D");
-  p.ends.d_rise = r1;
-  p.launch_s = t0 * 1e-12;
-  (void)t1;
+  const auto& first = rp.pins.front();
+  const auto& last = rp.pins.back();
+  p.ends.start_inst = inst_pin(first.pin, "CK");
+  p.ends.ck_rise = first.rise;
+  p.ends.end_inst = inst_pin(last.pin, "D");
+  p.ends.d_rise = last.rise;
+  p.launch_s = first.time_s;
   return p;
 }
 

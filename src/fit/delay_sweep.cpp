@@ -54,7 +54,7 @@ std::string event_times(bool seq) {
 DelayArc delay_arc(const cells::Cell& c) {
   const std::string& k = c.kind;
   if (!c.sequential.empty()) return {c.clock, {}, false};
-  if (k == "scl_buf" || k == "scl_buf_sf") return {"A", {}, false};
+  if (k == "scl_buf" || k == "scl_buf_sf" || k == "scl_ls") return {"A", {}, false};
   if (k == "scl_inv") return {"A", {}, true};
   if (k == "scl_mux2") return {"A", {{"S", 0}, {"B", 0}}, false};  // data path, select steady
   if (k == "scl_xor2") return {"A", {{"B", 0}}, false};

@@ -8,7 +8,7 @@ namespace ebcml::sizing {
 
 Probe probe_for(const cells::Cell& c) {
   const std::string& k = c.kind;
-  if (k == "scl_buf" || k == "scl_buf_sf") return {"A", {}, "z_p", "z_n", "xm1", ""};
+  if (k == "scl_buf" || k == "scl_buf_sf" || k == "scl_ls") return {"A", {}, "z_p", "z_n", "xm1", ""};
   if (k == "scl_inv") return {"A", {}, "z_n", "z_p", "xm1", ""};  // Z = !A: the swing read the other way
   if (k == "scl_mux2") return {"A", {{"S", 0}, {"B", 0}}, "z_p", "z_n", "xma1", "xms2"};  // S = 0 selects A
   if (k == "scl_xor2") return {"A", {{"B", 0}}, "z_p", "z_n", "xma1", "xmb2"};            // B = 0: Z = A

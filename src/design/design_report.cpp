@@ -1,0 +1,205 @@
+#include "design/design_report.h"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "design/levels.h"
+#include "report/markdown.h"
+#include "util/error.h"
+
+namespace ebcml::design {
+
+namespace {
+
+std::string ps(double s) { return fmt::format("{:.1f}", s * 1e12); }
+std::string ghz(double hz) { return fmt::format("{:.3f}", hz * 1e-9); }
+std::string pct(double p) { return fmt::format("{:+.1f}", p); }
+std::string mw(double w) { return fmt::format("{:.3f}", w * 1e3); }
+std::string edge(bool rise) { return rise ? "rise" : "fall"; }
+bool within(double p) { return std::fabs(p) <= 10.0; }
+
+std::string path_text(const StaPathReport& p) {
+  return fmt::format("{} {} -> {} {}", p.start().pin, edge(p.start().rise), p.end().pin, edge(p.end().rise));
+}
+
+std::vector<report::Align> right_from(size_t first, size_t n) {
+  std::vector<report::Align> a(n, report::Align::right);
+  for (size_t i = 0; i < first && i < n; ++i) a[i] = report::Align::left;
+  return a;
+}
+
+std::string cells_text(const DesignRun& r) {
+  std::string s;
+  for (auto& [c, k] : r.counts) s += fmt::format("{}{} {}", s.empty() ? "" : ", ", k, c);
+  return s;
+}
+
+}  // namespace
+
+HandoffCrossCheck handoff_cross_check(spice::Engine& eng, const cells::Catalog& cat, const FlowOptions& o) {
+  HandoffCrossCheck h;
+  divider::DividerOptions d;
+  d.lib_dir = o.lib_dir;
+  d.work_dir = o.work_dir + "/divider";
+  d.jobs = o.jobs;
+  for (auto& c : o.corners) {
+    d.corner_vars = o.corner_vars.at(c.name);
+    divider::DividerRun r;
+    try {
+      r = divider::run_divider(eng, c, cat, "r", d);
+    } catch (const Error& e) {
+      r.corner = c.name;
+      r.variant = "r";
+      r.error = e.what();
+    }
+    h.runs.push_back(std::move(r));
+  }
+  return h;
+}
+
+std::string design_summary(const FlowResult& f) {
+  std::string s;
+  const auto& in = f.input;
+  s += fmt::format("design {} ({}): {} cells, {} level shifters; RTL reference over {} cycles ({})\n", in.netlist.top,
+                   in.rtl, in.netlist.insts.size(), in.shifters, in.stim.cycles, in.expected.log);
+  for (auto& r : f.runs) {
+    if (!r.error.empty()) {
+      s += fmt::format("{}: FAILED: {}\n", r.corner, r.error);
+      continue;
+    }
+    s += fmt::format("{} ({}):\n", r.corner, r.lib);
+    s += fmt::format("  OpenSTA: minimum period {} ps (fmax {} GHz; report_clock_min_period {} ps); worst setup path {} "
+                     "= {} ps at {} ps; worst hold slack {} ps ({}); report_power {} mW (leakage {} mW)\n",
+                     ps(r.sta.tmin_s), ghz(1 / r.sta.tmin_s), ps(r.sta.clock_min_period_s), path_text(r.sta.setup),
+                     ps(r.sta.setup.delay_s()), ps(r.sta.treport_s), ps(r.sta.hold.slack_s), path_text(r.sta.hold),
+                     mw(r.sta.power_w), mw(r.sta.leakage_w));
+    s += fmt::format("  ngspice at {} ps: function {} over {} cycles{}; path {} ps (worst of {} cycles it fired{}); "
+                     "power {} mW\n",
+                     ps(r.check_run.tper_s), r.function.pass ? "pass" : "FAIL", r.function.cycles,
+                     r.function.pass ? "" : ": " + r.function.first_failure,
+                     r.path_measured ? ps(r.spice_path_s) : "n/a", r.path_occurrences,
+                     r.path_measured ? fmt::format(", cycle {}", r.path_cycle) : "", mw(r.check_run.power_w));
+    if (r.fmax)
+      s += fmt::format("  ngspice fmax {} GHz (passes {} ps, fails {} ps: {}; {} trials)\n", ghz(r.fmax->fmax_hz()),
+                       ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s), r.fmax->at_fail.first_failure, r.fmax->trials);
+    s += fmt::format("  errors: path {} %, fmax {} %, power {} %; {} ngspice runs, {:.0f} s\n",
+                     r.path_measured ? pct(r.path_err_pct) : "n/a", r.fmax ? pct(r.fmax_err_pct) : "n/a",
+                     pct(r.power_err_pct), r.ngspice_runs, r.wall_s);
+  }
+  return s;
+}
+
+std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const FlowOptions& o, const std::string& cmdline) {
+  const auto& in = f.input;
+  const auto& d = o.design;
+  std::string s = fmt::format("# Design {}: OpenSTA against ngspice on the same synthesized netlist\n\n", in.netlist.top);
+  s += fmt::format(
+      "Written by `{}` (src/design/). The RTL `{}` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: "
+      "dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and "
+      "the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a "
+      "lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + "
+      "create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; "
+      "nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, "
+      "one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock "
+      "at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.\n\n",
+      cmdline, in.rtl);
+  s += fmt::format("- Netlist: {} cells after the level pass, {} of them level shifters", in.netlist.insts.size(), in.shifters);
+  if (!f.runs.empty()) s += fmt::format(" ({})", cells_text(f.runs.front()));
+  s += fmt::format(".\n- Wires (SPEF and deck alike): {}.\n", d.wires.describe());
+  s += fmt::format("- Stimulus: clock transition {} ps (20-80 %), inputs {} ps transition {} ps after each rising edge "
+                   "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles of pseudo-random input "
+                   "vectors, the same in Icarus Verilog (tcl/design_tb.v) and ngspice.\n",
+                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles);
+  s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
+                   "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
+                   "checked at {:.2f} x OpenSTA's minimum period. ngspice fmax: geometric bisection on the period of "
+                   "the same check, to {:.1f} %.\n",
+                   100 * kSettledFraction, d.check_factor, 100 * d.fmax_rel_res);
+  s += "- Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start "
+       "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "
+       "the same pins in the same run, in every cycle where the endpoint ends on the named edge, and keeps the "
+       "worst. Power: report_power (the Liberty's cell_leakage_power = Vsup x tail currents, plus switching) "
+       "against ngspice's average VDD power over the checked cycles.\n\n";
+
+  report::Table t{{"corner", "cells", "STA Tmin (ps)", "STA fmax (GHz)", "ngspice fmax (GHz)", "fmax err %",
+                   "STA path (ps)", "ngspice path (ps)", "path err %", "STA power (mW)", "ngspice power (mW)",
+                   "power err %", "function", "hold slack (ps)"},
+                  right_from(1, 14), {}};
+  for (auto& r : f.runs) {
+    if (!r.error.empty()) {
+      t.rows.push_back({r.corner, "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "error", "-"});
+      continue;
+    }
+    t.rows.push_back({r.corner, std::to_string(r.cells), ps(r.sta.tmin_s), ghz(1 / r.sta.tmin_s),
+                      r.fmax ? ghz(r.fmax->fmax_hz()) : "-", r.fmax ? pct(r.fmax_err_pct) : "-",
+                      ps(r.sta.setup.delay_s()), r.path_measured ? ps(r.spice_path_s) : "not fired",
+                      r.path_measured ? pct(r.path_err_pct) : "-", mw(r.sta.power_w), mw(r.check_run.power_w),
+                      pct(r.power_err_pct),
+                      fmt::format("{} ({} cycles at {} ps)", r.function.pass ? "pass" : "FAIL", r.function.cycles,
+                                  ps(r.check_run.tper_s)),
+                      ps(r.sta.hold.slack_s)});
+  }
+  s += report::markdown_table(t) + "\n";
+
+  s += "## Per corner\n\n";
+  for (auto& r : f.runs) {
+    if (!r.error.empty()) {
+      s += fmt::format("- {}: failed: {}\n", r.corner, r.error);
+      continue;
+    }
+    s += fmt::format("- {}: worst setup path {} ({} ps, slack {} ps at {} ps); worst hold path {} (slack {} ps); "
+                     "report_clock_min_period {} ps; ngspice path fired in {} of {} cycles{}; function worst margin "
+                     "{:.0f} % of Vswing/2",
+                     r.corner, path_text(r.sta.setup), ps(r.sta.setup.delay_s()), ps(r.sta.setup.slack_s),
+                     ps(r.sta.treport_s), path_text(r.sta.hold), ps(r.sta.hold.slack_s),
+                     r.sta.clock_min_period_s > 0 ? ps(r.sta.clock_min_period_s) : "none", r.path_occurrences,
+                     r.function.cycles, r.path_measured ? fmt::format(" (worst in cycle {})", r.path_cycle) : "",
+                     100 * r.function.worst_margin);
+    if (!r.function.pass) s += fmt::format("; first failure: {}", r.function.first_failure);
+    if (r.fmax)
+      s += fmt::format("; fmax bracket {} / {} ps, at the failing end: {}", ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s),
+                       r.fmax->at_fail.first_failure);
+    s += fmt::format("; power: report_power {} mW = leakage {} + switching {} + internal {}; {} ngspice runs, {:.0f} s.\n",
+                     mw(r.sta.power_w), mw(r.sta.leakage_w), mw(r.sta.switching_w), mw(r.sta.internal_w), r.ngspice_runs,
+                     r.wall_s);
+  }
+
+  std::string gaps;
+  for (auto& r : f.runs) {
+    if (!r.error.empty()) continue;
+    auto gap = [&](const char* what, bool ok, const std::string& measured) {
+      if (!ok) gaps += fmt::format("- {} {}: {} (bound 10 %)\n", r.corner, what, measured);
+    };
+    if (!r.function.pass) gaps += fmt::format("- {} function at {} ps: {}\n", r.corner, ps(r.check_run.tper_s), r.function.first_failure);
+    gap("worst setup path", r.path_measured && within(r.path_err_pct),
+        r.path_measured ? pct(r.path_err_pct) + " %" : "the path never fired in the stimulus");
+    if (r.fmax) gap("fmax", within(r.fmax_err_pct), pct(r.fmax_err_pct) + " %");
+    gap("report_power", within(r.power_err_pct), pct(r.power_err_pct) + " %");
+  }
+  s += "\n## Outside the bounds\n\n" + (gaps.empty() ? std::string("None.\n") : gaps);
+
+  if (!h.runs.empty()) {
+    s += "\n## Cross-check: the divider's hand-off reading\n\n"
+         "`ebcml divider --variant r` (src/divider/) at the same corners: its latch ring timed by OpenSTA from the "
+         "Liberty alone (time borrowing) and with the hand-off reading (an opening-edge setup per latch measured in "
+         "ngspice and injected as clock uncertainty). This flow injects nothing; the column on the right is its "
+         "library-alone error on this design.\n\n";
+    report::Table ht{{"corner", "divider fmax err %, Liberty alone", "divider fmax err %, hand-off", "this design fmax err %"},
+                     right_from(1, 4), {}};
+    for (size_t i = 0; i < h.runs.size(); ++i) {
+      const auto& dr = h.runs[i];
+      std::string mine = "-";
+      for (auto& r : f.runs)
+        if (r.corner == dr.corner && r.error.empty() && r.fmax) mine = pct(r.fmax_err_pct);
+      if (!dr.error.empty())
+        ht.rows.push_back({dr.corner, "error: " + dr.error, "-", mine});
+      else
+        ht.rows.push_back({dr.corner, pct(dr.fmax_borrow_err_pct), pct(dr.fmax_err_pct), mine});
+    }
+    s += report::markdown_table(ht);
+  }
+  return s;
+}
+
+}  // namespace ebcml::design

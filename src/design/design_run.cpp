@@ -1,0 +1,149 @@
+#include "design/design_run.h"
+
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+
+#include <fmt/format.h>
+
+#include "design/design_library.h"
+#include "design/levels.h"
+#include "design/verilog_writer.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::design {
+
+namespace {
+
+double pct(double a, double b) { return 100.0 * (a / b - 1.0); }
+
+std::string fmt_pct(bool ok, double v) { return ok ? fmt::format("{:.2f}", v) : "na"; }
+
+// The endpoint of OpenSTA's setup path as a probe: the start is a flip-flop's clock pin or an input
+// (then the launching edge is the clock port's).
+PathProbe probe_of(const StaPathReport& p, const Netlist& n, const std::string& where) {
+  auto split = [&](const std::string& full) {
+    auto slash = full.rfind('/');
+    if (slash == std::string::npos) return PinRef{"", full};
+    return PinRef{full.substr(0, slash), full.substr(slash + 1)};
+  };
+  PathProbe pr;
+  const auto s = split(p.start().pin), e = split(p.end().pin);
+  pr.start = (s.inst.empty() || p.start().cell == "in") ? PinRef{"", ""} : s;
+  if (e.inst.empty()) throw Error(fmt::format("{}: the worst setup path ends at the port {}, not a register", where, e.pin));
+  pr.end = e;
+  pr.end_net = n.inst(e.inst).pins.at(e.pin);
+  pr.end_rise = p.end().rise;
+  return pr;
+}
+
+}  // namespace
+
+std::string DesignRun::result_line() const {
+  return fmt::format("RESULT design={} corner={} function={} path_err_pct={} fmax_err_pct={} power_err_pct={:.2f} cells={}",
+                     top, corner, function.pass ? "pass" : "fail", fmt_pct(path_measured, path_err_pct),
+                     fmt_pct(fmax.has_value(), fmax_err_pct), power_err_pct, cells);
+}
+
+DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
+                     const std::string& lib, const DesignOptions& o, const std::string& work_dir) {
+  const auto t0 = std::chrono::steady_clock::now();
+  const int runs0 = eng.runs();
+  std::filesystem::create_directories(work_dir);
+  const Netlist& n = in.netlist;
+  DesignRun r;
+  r.top = n.top;
+  r.corner = corner.name;
+  r.lib = lib;
+  r.counts = cell_counts(n);
+  r.cells = static_cast<int>(n.insts.size());
+  r.shifters = in.shifters;
+
+  check_levels(n, cat, o.clock);  // the gate: never time or simulate a netlist with a level violation
+  const auto wires = net_wires(n, cat, o.wires);
+  r.verilog = work_dir + "/" + n.top + ".v";
+  r.spef = work_dir + "/" + n.top + ".spef";
+  write_file_atomic(r.verilog, write_verilog(n));
+  write_file_atomic(r.spef, sta::write_spef(design_spef(n, wires)));
+
+  StaInputs si;
+  si.libs = {lib};
+  si.verilog = r.verilog;
+  si.spef = r.spef;
+  si.top = n.top;
+  si.clock = o.clock;
+  si.tck_s = o.tck_s;
+  si.tin_s = o.tin_s;
+  si.din_s = o.din_s;
+  si.cout_f = o.cout_f;
+  r.sta = run_sta_design(si, work_dir + "/sta");
+
+  SpiceNetlist sn(n, cat, wires);
+  DesignSpiceSetup ss;
+  ss.corner = corner;
+  ss.corner_vars = o.corner_vars;
+  ss.netlist = &n;
+  ss.spice = &sn;
+  ss.clock_port = o.clock;
+  std::vector<std::string> types;
+  for (auto& [c, k] : r.counts) types.push_back(c);
+  const auto biases = cell_biases(eng, corner, cat, types);
+  for (auto& [c, b] : biases) ss.vbn_v[c] = b.vbn_v;
+  // The sources' levels: the flip-flop's swing at this corner (what drives its D and CK in the Liberty).
+  const auto& ff = biases.count("scl_dff_r") ? biases.at("scl_dff_r") : biases.begin()->second;
+  r.vswing_v = ss.vswing_v = ff.vswing_v;
+  ss.level_shift_v = cat.cell(kLevelShifter).family.level_shift_v;
+  ss.tck_s = o.tck_s;
+  ss.tin_s = o.tin_s;
+  ss.din_s = o.din_s;
+  ss.cout_f = o.cout_f;
+  ss.max_step_s = o.max_step_s;
+  ss.stim = in.stim;
+  ss.outputs = in.expected.outputs;
+  ss.init = n.init;
+  const PathProbe probe = probe_of(r.sta.setup, n, r.sta.log);
+
+  auto trial = [&](double tper) {
+    auto run = run_design_spice(eng, ss, tper, probe);
+    return std::make_pair(run, check_function(in.expected, run.samples, r.vswing_v));
+  };
+  const double tcheck = o.check_factor * r.sta.tmin_s;
+  auto [run, fc] = trial(tcheck);
+  r.check_run = run;
+  r.function = fc;
+  for (auto& [k, d] : run.path)
+    if (d > r.spice_path_s) {
+      r.spice_path_s = d;
+      r.path_cycle = k;
+    }
+  r.path_occurrences = static_cast<int>(run.path.size());
+  r.path_measured = r.path_occurrences > 0;
+  if (r.path_measured) r.path_err_pct = pct(r.sta.setup.delay_s(), r.spice_path_s);
+  r.power_err_pct = pct(r.sta.power_w, run.power_w);
+
+  if (o.fmax) {
+    const double t_hi = fc.pass ? tcheck : o.t_hi_factor * r.sta.tmin_s;
+    const std::string where = fmt::format("{}/design.sp [design_{}_{}]", deck::decks_dir(), n.top, corner.name);
+    std::vector<double> t_lo;
+    for (double k : o.t_lo_factors) t_lo.push_back(k * r.sta.tmin_s);
+    // The trials run the first fmax_cycles cycles of the same stimulus (the check above ran them all).
+    DesignSpiceSetup sf = ss;
+    Expected ef = in.expected;
+    const int nf = std::min(o.fmax_cycles, sf.stim.cycles);
+    sf.stim.cycles = nf;
+    sf.stim.values.resize(nf);
+    ef.values.resize(nf);
+    auto fmax_trial = [&](double tper) {
+      if (tper == tcheck) return r.function;  // the check's run covers these cycles and more
+      return check_function(ef, run_design_spice(eng, sf, tper, probe).samples, r.vswing_v);
+    };
+    r.fmax = bisect_fmax(fmax_trial, t_hi, t_lo, o.fmax_rel_res, where);
+    r.fmax_err_pct = pct(1.0 / r.sta.tmin_s, r.fmax->fmax_hz());
+  }
+  r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  r.ngspice_runs = eng.runs() - runs0;
+  return r;
+}
+
+}  // namespace ebcml::design

@@ -1,0 +1,75 @@
+#pragma once
+// One design at one corner, end to end: the mapped netlist (synthesised once, shared by the corners),
+// its wires, OpenSTA from the library alone, the RTL reference, and ngspice on the same netlist: the
+// function at 1.1 x OpenSTA's minimum period (path and power measured in the same run), then fmax by
+// bisection. The comparisons of the issue: path_err_pct, fmax_err_pct, power_err_pct.
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cells/catalog.h"
+#include "design/fmax.h"
+#include "design/netlist.h"
+#include "design/rtl_sim.h"
+#include "design/spice_design.h"
+#include "design/sta_design.h"
+#include "design/wires.h"
+#include "kit/corner.h"
+#include "spice/engine.h"
+
+namespace ebcml::design {
+
+struct DesignOptions {
+  std::string clock = "clk";
+  deck::Vars corner_vars;
+  WireModel wires;
+  double tck_s = 20e-12;   // clock transition 20-80 %
+  double tin_s = 20e-12;   // input transition 20-80 %
+  double din_s = 30e-12;   // input delay after the rising edge (beyond the flip-flops' hold)
+  double cout_f = 5e-15;   // output load per side
+  // Largest ngspice step. Measured on div4 at tt (one 16-cycle run): 5 ps against 2 ps moved the
+  // path by 0.13 ps (0.06 %) and the power by 0.01 % at 1.6x less CPU; 10 ps moved the path 0.5 ps.
+  double max_step_s = 5e-12;
+  int fmax_cycles = 16;       // cycles of each bisection trial (the check at check_factor runs them all)
+  double check_factor = 1.1;  // the function check runs at this x OpenSTA's minimum period
+  double fmax_rel_res = 0.01;
+  std::vector<double> t_lo_factors{0.8, 0.5};  // the bisection's failing guesses, x OpenSTA's minimum period
+  double t_hi_factor = 2.0;   // its passing guess when 1.1 x fails
+  bool fmax = true;
+};
+
+// What the corners share: the netlist after the level pass, the RTL reference and its stimulus.
+struct DesignInput {
+  std::string rtl;
+  Netlist netlist;
+  int shifters = 0;
+  Stimulus stim;
+  Expected expected;
+  std::string mapped_v;  // Yosys' own output
+};
+
+struct DesignRun {
+  std::string top, corner, lib;
+  int cells = 0, shifters = 0;
+  std::map<std::string, int> counts;
+  std::string verilog, spef;
+  StaDesign sta;
+  SpiceRun check_run;        // at check_factor x tmin
+  FunctionCheck function;
+  std::optional<FmaxSearch> fmax;
+  double spice_path_s = 0;   // worst over the cycles the path fired
+  int path_cycle = -1, path_occurrences = 0;
+  double path_err_pct = 0, fmax_err_pct = 0, power_err_pct = 0;
+  bool path_measured = false;
+  double vswing_v = 0;
+  double wall_s = 0;
+  int ngspice_runs = 0;
+  std::string error;  // this corner failed (the others still run): why
+
+  std::string result_line() const;
+};
+
+DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
+                     const std::string& lib, const DesignOptions& o, const std::string& work_dir);
+
+}  // namespace ebcml::design

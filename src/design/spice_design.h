@@ -1,0 +1,58 @@
+#pragma once
+// One transistor-level run of a design at one clock period (decks/design.sp with
+// design_sample.control, design_path.control and design_power.control), through the engine (cached by
+// deck hash): the outputs sampled just before every capturing edge, the worst setup path OpenSTA
+// named measured in every cycle where it fires, and the average supply power over the checked cycles.
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "design/spice_netlist.h"
+#include "design/stimulus.h"
+#include "kit/corner.h"
+#include "deck/render.h"
+#include "spice/engine.h"
+
+namespace ebcml::design {
+
+struct DesignSpiceSetup {
+  kit::Corner corner;
+  deck::Vars corner_vars;
+  const Netlist* netlist = nullptr;
+  const SpiceNetlist* spice = nullptr;
+  std::string clock_port;
+  std::map<std::string, double> vbn_v;  // tail bias per cell type
+  double vswing_v = 0.6;   // the levels of the sources: the flip-flop's measured swing at this corner
+  double level_shift_v = 0.3;
+  double tck_s = 20e-12;   // clock transition 20-80 % (set_clock_transition)
+  double tin_s = 20e-12;   // input transition 20-80 % (set_input_transition)
+  double din_s = 30e-12;   // input delay after the rising clock crossing (set_input_delay)
+  double cout_f = 5e-15;   // output load per side (set_load)
+  double max_step_s = 2e-12;
+  Stimulus stim;
+  std::vector<std::string> outputs;   // output port bit nets, sampled
+  std::map<std::string, bool> init;   // register net -> initial value (.ic)
+};
+
+// The path to measure: the launching clock pair (a flip-flop's CK pin, or the clock port for a path
+// from an input) and the endpoint's data pin, with its direction.
+struct PathProbe {
+  PinRef start;       // inst/CK, or the clock port (inst "")
+  PinRef end;         // inst/D
+  std::string end_net;
+  bool end_rise = true;
+};
+
+struct SpiceRun {
+  double tper_s = 0;
+  std::vector<std::vector<double>> samples;  // samples[k][j]: v(P) - v(N) of output j before edge k + 1
+  std::vector<std::pair<int, double>> path;  // (cycle, delay) of every cycle the path fired
+  double power_w = 0;
+  std::string deck_name;
+};
+
+SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s,
+                          const std::optional<PathProbe>& probe);
+
+}  // namespace ebcml::design

@@ -1,0 +1,98 @@
+#include "design/sta_design.h"
+
+#include <filesystem>
+#include <regex>
+
+#include <fmt/format.h>
+
+#include "deck/render.h"
+#include "sta/tool_run.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::design {
+
+namespace {
+
+std::string section(const std::string& out, const std::string& mark, const std::string& next, const std::string& where) {
+  auto a = out.find(mark + "\n");
+  if (a == std::string::npos) throw Error(fmt::format("{}: no {} section", where, mark));
+  a += mark.size() + 1;
+  auto b = next.empty() ? std::string::npos : out.find(next + "\n", a);
+  return out.substr(a, b == std::string::npos ? std::string::npos : b - a);
+}
+
+double ps_value(const std::string& out, const std::regex& re, const std::string& what, const std::string& where) {
+  std::smatch m;
+  if (!std::regex_search(out, m, re)) throw Error(fmt::format("{}: no {} line", where, what));
+  return std::stod(m[1]) * 1e-12;
+}
+
+}  // namespace
+
+StaPathReport parse_path_report(const std::string& text, double din_s, const std::string& where) {
+  StaPathReport r;
+  r.text = text;
+  r.path = sta::parse_report_path(text, where);
+  // A path from an input port starts "input external delay" after the clock edge at the source.
+  r.launch_s = r.start().cell == "in" ? r.start().time_s - din_s : r.start().time_s;
+  static const std::regex slack_re(R"(([-0-9.]+)\s+slack \((MET|VIOLATED)\))");
+  r.slack_s = ps_value(text, slack_re, "slack", where);
+  return r;
+}
+
+void parse_power(const std::string& text, StaDesign& r, const std::string& where) {
+  static const std::regex re(R"(^Total\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)\s+([-0-9.eE+]+))");
+  for (auto& l : split_lines(text)) {
+    std::smatch m;
+    if (!std::regex_search(l, m, re)) continue;
+    r.internal_w = std::stod(m[1]);
+    r.switching_w = std::stod(m[2]);
+    r.leakage_w = std::stod(m[3]);
+    r.power_w = std::stod(m[4]);
+    return;
+  }
+  throw Error(fmt::format("{}: no Total line in report_power", where));
+}
+
+StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
+  std::filesystem::create_directories(work_dir);
+  std::string libs;
+  for (auto& l : in.libs) libs += (libs.empty() ? "" : " ") + l;
+  const std::string script = deck::project_dir() + "/tcl/design.tcl";
+  auto run = sta::run_sta(script, {{"EBCML_LIBS", libs},
+                                   {"EBCML_NETLIST", in.verilog},
+                                   {"EBCML_TOP", in.top},
+                                   {"EBCML_SPEF", in.spef},
+                                   {"EBCML_CLOCK", in.clock},
+                                   {"EBCML_TCK_PS", fmt::format("{:.4f}", in.tck_s * 1e12)},
+                                   {"EBCML_TIN_PS", fmt::format("{:.4f}", in.tin_s * 1e12)},
+                                   {"EBCML_DIN_PS", fmt::format("{:.4f}", in.din_s * 1e12)},
+                                   {"EBCML_COUT_FF", fmt::format("{:.4f}", in.cout_f * 1e15)},
+                                   {"EBCML_TREPORT_PS", fmt::format("{:.4f}", in.treport_s * 1e12)}});
+  StaDesign r;
+  r.log = work_dir + "/sta.log";
+  write_file_atomic(r.log, run.output);
+  if (!run.ok()) throw Error(fmt::format("{}: {} (log {})", script, run.first_problem(), r.log));
+  static const std::regex ann_re(R"(Found (\d+) (partially )?unannotated drivers)");
+  int found = 0;
+  for (auto& l : split_lines(run.output)) {
+    std::smatch m;
+    if (!std::regex_search(l, m, ann_re)) continue;
+    ++found;
+    if (m[1] != "0") throw Error(fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", r.log, in.spef, trim(l)));
+  }
+  if (found != 2) throw Error(fmt::format("{}: no report_parasitic_annotation counts", r.log));
+  static const std::regex tmin_re(R"(EBC_TMIN ps=([-+0-9.eE]+))"), trep_re(R"(EBC_TREPORT ps=([-+0-9.eE]+))");
+  static const std::regex cmp_re(R"(period_min = ([-+0-9.eE]+))");
+  r.tmin_s = ps_value(run.output, tmin_re, "EBC_TMIN", r.log);
+  r.treport_s = ps_value(run.output, trep_re, "EBC_TREPORT", r.log);
+  std::smatch m;
+  if (std::regex_search(run.output, m, cmp_re)) r.clock_min_period_s = std::stod(m[1]) * 1e-12;
+  r.setup = parse_path_report(section(run.output, "EBC_SETUP_PATH", "EBC_HOLD_PATH", r.log), in.din_s, r.log);
+  r.hold = parse_path_report(section(run.output, "EBC_HOLD_PATH", "EBC_POWER", r.log), in.din_s, r.log);
+  parse_power(section(run.output, "EBC_POWER", "", r.log), r, r.log);
+  return r;
+}
+
+}  // namespace ebcml::design

@@ -1,0 +1,175 @@
+// `ebcml design` (src/design/) without ngspice: the hand-written netlist with a planted level
+// violation read through Yosys and rejected by name, the level pass that mends it, the SPEF and
+// deck elements of one netlist, the RTL reference of the divide-by-4 in Icarus Verilog, the function
+// check and the fmax bisection on synthetic trials, and the OpenSTA report parsers.
+#include <gtest/gtest.h>
+
+#include "cells/catalog.h"
+#include "design/fmax.h"
+#include "design/function_check.h"
+#include "design/levels.h"
+#include "design/rtl_sim.h"
+#include "design/spice_netlist.h"
+#include "design/sta_design.h"
+#include "design/stimulus.h"
+#include "design/synth.h"
+#include "design/wires.h"
+#include "test_support.h"
+#include "util/error.h"
+
+using namespace ebcml;
+
+namespace {
+
+const cells::Catalog& catalog() {
+  static auto cat = cells::load_catalog(cells::default_catalog_path());
+  return cat;
+}
+
+design::Netlist planted() {
+  return design::read_netlist(test::case_path("designs/planted_level_violation.v"), "planted",
+                              test::fresh_dir("design-planted"))
+      .netlist;
+}
+
+}  // namespace
+
+TEST(Design, PlantedLevelViolationIsRejectedByInstanceAndPin) {
+  auto n = planted();
+  ASSERT_EQ(n.insts.size(), 3u);
+  try {
+    design::check_levels(n, catalog(), "clk");
+    FAIL() << "the planted violation passed";
+  } catch (const Error& e) {
+    const std::string m = e.what();
+    EXPECT_NE(m.find("planted_level_violation.v: instance u2 (scl_and2_r) pin B is a lower-level input fed by net na "
+                     "at the upper level (driver u1/Z (scl_inv_r)) without the level shifter scl_ls_r"),
+              std::string::npos)
+        << m;
+  }
+}
+
+TEST(Design, LevelPassShiftsEveryLowerInputAndNothingElse) {
+  auto n = planted();
+  EXPECT_EQ(design::insert_level_shifters(n, catalog(), "clk"), 1);
+  EXPECT_NO_THROW(design::check_levels(n, catalog(), "clk"));
+  const auto& ls = n.inst("ls0");
+  EXPECT_EQ(ls.cell, "scl_ls_r");
+  EXPECT_EQ(ls.pins.at("A"), "na");
+  EXPECT_EQ(n.inst("u2").pins.at("B"), ls.pins.at("Z"));
+  EXPECT_EQ(n.inst("u2").pins.at("A"), "b");        // the upper input is untouched
+  EXPECT_EQ(n.inst("u3").pins.at("CK"), "clk");     // the clock port is already at the lower levels
+  // The clock on an upper-level pin cannot be shifted up: rejected.
+  for (auto& i : n.insts)
+    if (i.name == "u2") i.pins["A"] = "clk";
+  EXPECT_THROW(design::check_levels(n, catalog(), "clk"), Error);
+}
+
+TEST(Design, SpefAndDeckCarryTheSameWires) {
+  auto n = planted();
+  design::insert_level_shifters(n, catalog(), "clk");
+  design::WireModel wm;
+  const auto wires = design::net_wires(n, catalog(), wm);
+  const std::string spef = sta::write_spef(design::design_spef(n, wires));
+  // na: driver u1/Z, one load (the shifter's A): 1 + 1 fF, 10 ohm.
+  EXPECT_NE(spef.find("*D_NET na 2\n*CONN\n*I u1:Z O\n*I ls0:A I\n*CAP\n1 u1:Z 2\n*RES\n1 u1:Z ls0:A 10\n*END"),
+            std::string::npos)
+      << spef;
+  design::SpiceNetlist sn(n, catalog(), wires);
+  const std::string x = sn.instances();
+  // The inverter is its buffer netlist with the output pair read the other way round.
+  EXPECT_NE(x.find("Xu1 w_a_l0_p w_a_l0_n w_na_n w_na_p sup 0 vbn_scl_inv_r scl_buf_r"), std::string::npos) << x;
+  EXPECT_NE(x.find("Xls0 w_na_l0_p w_na_l0_n w_nls0_p w_nls0_n sup 0 vbn_scl_ls_r scl_ls_r"), std::string::npos) << x;
+  const std::string w = sn.wire_elements();
+  EXPECT_NE(w.find("CW_w_na_P w_na_p 0 2e-15"), std::string::npos) << w;
+  EXPECT_NE(w.find("RW_w_na_0_N w_na_n w_na_l0_n 10"), std::string::npos) << w;
+}
+
+TEST(Design, IcarusRunsTheDivideByFourRtl) {
+  // Johnson counter {q0, ~q1} from 00: 01, 11, 10, 00, ... after the edges.
+  const std::string rtl = test::case_path("designs/div4.v");
+  design::Netlist n;
+  n.top = "div4";
+  n.source = rtl;
+  n.ports = {{"clk", true, {"clk"}}, {"q", false, {"q[0]", "q[1]"}}};
+  auto stim = design::make_stimulus(n, "clk", 16);
+  EXPECT_TRUE(stim.inputs.empty());
+  auto e = design::simulate_rtl(rtl, n, "clk", stim, test::fresh_dir("design-rtl"));
+  ASSERT_EQ(e.outputs, (std::vector<std::string>{"q[0]", "q[1]"}));
+  const int want[4][2] = {{1, 0}, {1, 1}, {0, 1}, {0, 0}};  // q[0], q[1]
+  for (int k = 0; k < 16; ++k) {
+    EXPECT_EQ(e.values[k][0], bool(want[k % 4][0])) << "cycle " << k;
+    EXPECT_EQ(e.values[k][1], bool(want[k % 4][1])) << "cycle " << k;
+  }
+}
+
+TEST(Design, StimulusIsRepeatableAndCoversBothValues) {
+  design::Netlist n;
+  n.ports = {{"clk", true, {"clk"}}, {"a", true, {"a[0]", "a[1]"}}, {"s", false, {"s"}}};
+  auto a = design::make_stimulus(n, "clk", 32), b = design::make_stimulus(n, "clk", 32);
+  EXPECT_EQ(a.values, b.values);
+  int ones = 0;
+  for (auto& v : a.values) ones += v[0] + v[1];
+  EXPECT_GT(ones, 16);
+  EXPECT_LT(ones, 48);
+}
+
+TEST(Design, FunctionCheckNamesTheCycleAndSignal) {
+  design::Expected e;
+  e.outputs = {"q[0]", "q[1]"};
+  e.values = {{true, false}, {false, false}, {true, true}};
+  // Full level Vswing/2 = 0.3 V: 0.2 V is settled, 0.1 V is not (under half), a wrong sign fails.
+  auto ok = design::check_function(e, {{0.3, -0.3}, {-0.2, -0.25}, {0.29, 0.3}}, 0.6);
+  EXPECT_TRUE(ok.pass);
+  auto late = design::check_function(e, {{0.3, -0.3}, {-0.2, -0.25}, {0.29, 0.1}}, 0.6);
+  EXPECT_FALSE(late.pass);
+  EXPECT_EQ(late.fail_cycle, 2);
+  EXPECT_EQ(late.fail_signal, "q[1]");
+  auto wrong = design::check_function(e, {{0.3, -0.3}, {0.2, -0.25}, {0.29, 0.3}}, 0.6);
+  EXPECT_EQ(wrong.fail_cycle, 1);
+  EXPECT_NE(wrong.first_failure.find("wrong sign"), std::string::npos) << wrong.first_failure;
+}
+
+TEST(Design, FmaxBisectionClosesOnTheBoundary) {
+  const double boundary = 377e-12;
+  int calls = 0;
+  auto trial = [&](double t) {
+    ++calls;
+    design::FunctionCheck c;
+    c.pass = t >= boundary;
+    return c;
+  };
+  auto f = design::bisect_fmax(trial, 450e-12, {320e-12, 200e-12}, 0.01, "test");
+  EXPECT_GE(f.t_pass_s, boundary);
+  EXPECT_LT(f.t_fail_s, boundary);
+  EXPECT_LE((f.t_pass_s - f.t_fail_s) / f.t_pass_s, 0.01);
+  EXPECT_EQ(f.trials, calls);
+  // A lower guess that passes becomes the passing end; none failing is an error.
+  EXPECT_THROW(design::bisect_fmax(trial, 450e-12, {400e-12}, 0.01, "test"), Error);
+  EXPECT_THROW(design::bisect_fmax(trial, 300e-12, {200e-12}, 0.01, "test"), Error);
+}
+
+TEST(Design, ParsesOpenStaPathsAndPower) {
+  // Lines of an OpenSTA 3.1 report (tcl/design.tcl on counter4_en) as input.
+  const std::string setup =
+      "Startpoint: en (input port clocked by clk)\n"
+      "     Cap     Slew    Delay     Time   Description\n"
+      "                     0.000    0.000   clock clk (rise edge)\n"
+      "                     0.000    0.000   clock network delay (propagated)\n"
+      "                    30.000   30.000 ^ input external delay\n"
+      "  56.511   20.000    0.000   30.000 ^ en (in)\n"
+      "  56.511  204.249  126.584  156.584 ^ u0/Z (scl_and2_r)\n"
+      "          119.472    0.000  688.041 v u7/D (scl_dff_r)\n"
+      "                            688.041   data arrival time\n"
+      "                            163.209   slack (MET)\n";
+  auto p = design::parse_path_report(setup, 30e-12, "test");
+  EXPECT_EQ(p.start().pin, "en");
+  EXPECT_EQ(p.end().pin, "u7/D");
+  EXPECT_FALSE(p.end().rise);
+  EXPECT_NEAR(p.delay_s(), 688.041e-12, 1e-15);  // from the clock edge at the source
+  EXPECT_NEAR(p.slack_s, 163.209e-12, 1e-15);
+  design::StaDesign r;
+  design::parse_power("Total                0.000000e+00 4.0e-05 1.200020e-03 1.240020e-03 100.0%\n", r, "test");
+  EXPECT_DOUBLE_EQ(r.leakage_w, 1.200020e-03);
+  EXPECT_DOUBLE_EQ(r.power_w, 1.240020e-03);
+}
