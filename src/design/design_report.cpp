@@ -114,8 +114,8 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
                    "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
                    "checked at {:.2f} x OpenSTA's minimum period. ngspice fmax: geometric bisection on the period of "
-                   "the same check, to {:.1f} %.\n",
-                   100 * kSettledFraction, d.check_factor, 100 * d.fmax_rel_res);
+                   "the same check over the first {} cycles, to {:.1f} %. Largest ngspice step {} ps.\n",
+                   100 * kSettledFraction, d.check_factor, d.fmax_cycles, 100 * d.fmax_rel_res, ps(d.max_step_s));
   s += "- Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start "
        "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "
        "the same pins in the same run, in every cycle where the endpoint ends on the named edge, and keeps the "

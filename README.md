@@ -40,6 +40,7 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
 | `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= playback_worst_pct= sta_warnings= elapsed_s=` |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz=` |
+| `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period, the worst path and supply power in the same run, fmax by bisection; `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= cells=` |
 
 Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`), `-j N` parallel
 ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (default
@@ -66,10 +67,12 @@ truncated or altered entry is re-run.
 ## Checks
 
 `ebcml check` is what CI runs after the unit tests, afresh from an empty cache: the sample cells
-`scl_buf_r scl_inv_r scl_and2_r scl_xor2_r scl_mux2_r scl_dlatch_r scl_dlatch_p scl_dff_r` at
+`scl_buf_r scl_inv_r scl_and2_r scl_xor2_r scl_mux2_r scl_dlatch_r scl_dlatch_p scl_dff_r scl_ls_r` at
 `tt_1p20V_25C` and `ss_1p08V_125C` written as Liberty; OpenSTA reads each library, Yosys maps a
 4-bit counter onto it, OpenSTA times the netlist and writes and re-reads SDF (no warning allowed);
 the divide-by-4 (rppd latch, tt) in OpenSTA with the project's SPEF against ngspice (10 %); the
+divide-by-4 as RTL (`tests/cases/designs/div4.v`) through `ebcml design` at tt on the sample's library (function
+over 16 cycles, path, fmax and power within 10 %); the
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
 `sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
 faults (all caught, baseline passing). Any failure exits non-zero after the summary.
