@@ -83,9 +83,9 @@ std::string design_summary(const FlowResult& f) {
     if (r.fmax)
       s += fmt::format("  ngspice fmax {} GHz (passes {} ps, fails {} ps: {}; {} trials)\n", ghz(r.fmax->fmax_hz()),
                        ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s), r.fmax->at_fail.first_failure, r.fmax->trials);
-    s += fmt::format("  errors: path {} %, fmax {} %, power {} %; {} ngspice runs, {:.0f} s\n",
+    s += fmt::format("  errors: path {} %, fmax {} %, power {} % (leakage alone {} %); {} ngspice runs, {:.0f} s\n",
                      r.path_measured ? pct(r.path_err_pct) : "n/a", r.fmax ? pct(r.fmax_err_pct) : "n/a",
-                     pct(r.power_err_pct), r.ngspice_runs, r.wall_s);
+                     pct(r.power_err_pct), pct(r.leakage_err_pct), r.ngspice_runs, r.wall_s);
   }
   return s;
 }
@@ -120,22 +120,25 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
        "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "
        "the same pins in the same run, in every cycle where the endpoint ends on the named edge, and keeps the "
        "worst. Power: report_power (the Liberty's cell_leakage_power = Vsup x tail currents, plus switching) "
-       "against ngspice's average VDD power over the checked cycles.\n\n";
+       "against ngspice's average VDD power over the checked cycles. An SCL gate steers a constant tail current, so "
+       "its supply power is static: the leakage term carries it, and the switching term OpenSTA adds (C V^2 f per "
+       "net, at its default activity) has no counterpart in the circuit; the Liberty has no internal_power yet "
+       "(issue 11).\n\n";
 
   report::Table t{{"corner", "cells", "STA Tmin (ps)", "STA fmax (GHz)", "ngspice fmax (GHz)", "fmax err %",
                    "STA path (ps)", "ngspice path (ps)", "path err %", "STA power (mW)", "ngspice power (mW)",
-                   "power err %", "function", "hold slack (ps)"},
-                  right_from(1, 14), {}};
+                   "power err %", "leakage err %", "function", "hold slack (ps)"},
+                  right_from(1, 15), {}};
   for (auto& r : f.runs) {
     if (!r.error.empty()) {
-      t.rows.push_back({r.corner, "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "error", "-"});
+      t.rows.push_back({r.corner, "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "-", "error", "-"});
       continue;
     }
     t.rows.push_back({r.corner, std::to_string(r.cells), ps(r.sta.tmin_s), ghz(1 / r.sta.tmin_s),
                       r.fmax ? ghz(r.fmax->fmax_hz()) : "-", r.fmax ? pct(r.fmax_err_pct) : "-",
                       ps(r.sta.setup.delay_s()), r.path_measured ? ps(r.spice_path_s) : "not fired",
                       r.path_measured ? pct(r.path_err_pct) : "-", mw(r.sta.power_w), mw(r.check_run.power_w),
-                      pct(r.power_err_pct),
+                      pct(r.power_err_pct), pct(r.leakage_err_pct),
                       fmt::format("{} ({} cycles at {} ps)", r.function.pass ? "pass" : "FAIL", r.function.cycles,
                                   ps(r.check_run.tper_s)),
                       ps(r.sta.hold.slack_s)});
@@ -160,9 +163,10 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
     if (r.fmax)
       s += fmt::format("; fmax bracket {} / {} ps, at the failing end: {}", ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s),
                        r.fmax->at_fail.first_failure);
-    s += fmt::format("; power: report_power {} mW = leakage {} + switching {} + internal {}; {} ngspice runs, {:.0f} s.\n",
-                     mw(r.sta.power_w), mw(r.sta.leakage_w), mw(r.sta.switching_w), mw(r.sta.internal_w), r.ngspice_runs,
-                     r.wall_s);
+    s += fmt::format("; power: report_power {} mW = leakage {} + switching {} + internal {} (leakage alone against "
+                     "ngspice {} %); {} ngspice runs, {:.0f} s.\n",
+                     mw(r.sta.power_w), mw(r.sta.leakage_w), mw(r.sta.switching_w), mw(r.sta.internal_w),
+                     pct(r.leakage_err_pct), r.ngspice_runs, r.wall_s);
   }
 
   std::string gaps;

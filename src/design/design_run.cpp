@@ -121,6 +121,7 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   r.path_measured = r.path_occurrences > 0;
   if (r.path_measured) r.path_err_pct = pct(r.sta.setup.delay_s(), r.spice_path_s);
   r.power_err_pct = pct(r.sta.power_w, run.power_w);
+  r.leakage_err_pct = pct(r.sta.leakage_w, run.power_w);
 
   if (o.fmax) {
     const double t_hi = fc.pass ? tcheck : o.t_hi_factor * r.sta.tmin_s;

@@ -60,6 +60,10 @@ struct DesignRun {
   double spice_path_s = 0;   // worst over the cycles the path fired
   int path_cycle = -1, path_occurrences = 0;
   double path_err_pct = 0, fmax_err_pct = 0, power_err_pct = 0;
+  // report_power's leakage alone (the Liberty's cell_leakage_power = Vsup x tail currents) against
+  // ngspice: an SCL gate draws its tail current whatever it does, so its supply power is static; the
+  // switching term OpenSTA adds (C V^2 f of each net) has no counterpart in a current-steering cell.
+  double leakage_err_pct = 0;
   bool path_measured = false;
   double vswing_v = 0;
   double wall_s = 0;

@@ -31,7 +31,7 @@ TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
   std::vector<const cells::Cell*> netlists;
   for (auto& c : cat.cells)
     if (!c.swap_outputs) netlists.push_back(&c);  // inverter entries share the buffer's netlist
-  ASSERT_EQ(netlists.size(), 16u);               // 7 kinds + AND2, two load variants each
+  ASSERT_EQ(netlists.size(), 17u);               // 7 kinds + AND2, two load variants each, the level shifter
 
   std::map<std::string, sizing::SizedPoint> sized;
   std::map<std::string, fit::CellDcNm> dc;

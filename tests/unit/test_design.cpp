@@ -1,7 +1,8 @@
 // `ebcml design` (src/design/) without ngspice: the hand-written netlist with a planted level
 // violation read through Yosys and rejected by name, the level pass that mends it, the SPEF and
 // deck elements of one netlist, the RTL reference of the divide-by-4 in Icarus Verilog, the function
-// check and the fmax bisection on synthetic trials, and the OpenSTA report parsers.
+// check and the fmax bisection on synthetic trials, the OpenSTA report parsers, and the level
+// shifter's output levels in ngspice.
 #include <gtest/gtest.h>
 
 #include "cells/catalog.h"
@@ -14,8 +15,12 @@
 #include "design/stimulus.h"
 #include "design/synth.h"
 #include "design/wires.h"
+#include "kit/kit.h"
+#include "sizing/sizer.h"
+#include "spice/engine.h"
 #include "test_support.h"
 #include "util/error.h"
+#include "util/text.h"
 
 using namespace ebcml;
 
@@ -172,4 +177,26 @@ TEST(Design, ParsesOpenStaPathsAndPower) {
   design::parse_power("Total                0.000000e+00 4.0e-05 1.200020e-03 1.240020e-03 100.0%\n", r, "test");
   EXPECT_DOUBLE_EQ(r.leakage_w, 1.200020e-03);
   EXPECT_DOUBLE_EQ(r.power_w, 1.240020e-03);
+}
+
+TEST(Design, LevelShifterOutputSitsOneLevelShiftBelowTheBuffer) {
+  // Both cells biased as their Liberty is (Sizer::library_bias at tt), A = 1 at the upper levels.
+  static spice::Engine eng(kit::find_kit(), cache::Cache(test::fresh_dir("design-ls-cache")));
+  const auto& tt = test::tt_corner();
+  sizing::Sizer sb(eng, tt, catalog().cell("scl_buf_r")), sl(eng, tt, catalog().cell("scl_ls_r"));
+  const auto pb = sb.library_bias(), pl = sl.library_bias();
+  const std::string deck = deck::render_file(
+      test::case_path("ls_levels.sp"), {{"models", kit::model_lines(tt)},
+                                        {"vdd", "1.2"},
+                                        {"cells_dir", deck::project_dir() + "/cells"},
+                                        {"vbn_buf", format_double(pb.params.at("vbn"))},
+                                        {"vbn_ls", format_double(pl.params.at("vbn"))}});
+  const auto m = eng.measure(deck, "ls_levels");
+  const double shift = catalog().cell("scl_ls_r").family.level_shift_v;
+  // The buffer gives the upper levels (1.2 / 1.2 - Vswing/2); the shifter the same shifted by R_D Iss =
+  // Vswing/2 = level_shift_v within 5 % (its common-mode resistor is the load resistor doubled).
+  EXPECT_NEAR(m.at("ebc_buf_hi"), 1.2, 0.01);
+  EXPECT_NEAR(m.at("ebc_buf_hi") - m.at("ebc_ls_hi"), shift, 0.05 * shift);
+  EXPECT_NEAR(m.at("ebc_buf_lo") - m.at("ebc_ls_lo"), shift, 0.05 * shift);
+  EXPECT_NEAR(m.at("ebc_ls_hi") - m.at("ebc_ls_lo"), m.at("ebc_buf_hi") - m.at("ebc_buf_lo"), 0.02);
 }

@@ -30,7 +30,7 @@ const cells::Catalog& catalog() {
 
 TEST(Catalog, EveryCellHasItsNetlistPortsAndPins) {
   const auto& cat = catalog();
-  EXPECT_EQ(cat.cells.size(), 18u);  // 7 kinds + AND2 in two load variants, and two inverter entries
+  EXPECT_EQ(cat.cells.size(), 19u);  // 7 kinds + AND2 in two load variants, two inverter entries, scl_ls_r
   for (auto& c : cat.cells) {
     EXPECT_TRUE(std::filesystem::exists(c.netlist)) << c.name;
     EXPECT_FALSE(c.outputs.empty()) << c.name;
