@@ -74,18 +74,21 @@ std::string design_summary(const FlowResult& f) {
                      ps(r.sta.tmin_s), ghz(1 / r.sta.tmin_s), ps(r.sta.clock_min_period_s), path_text(r.sta.setup),
                      ps(r.sta.setup.delay_s()), ps(r.sta.treport_s), ps(r.sta.hold.slack_s), path_text(r.sta.hold),
                      mw(r.sta.power_w), mw(r.sta.leakage_w));
-    s += fmt::format("  ngspice at {} ps: function {} over {} cycles{}; path {} ps (worst of {} cycles it fired{}); "
+    s += fmt::format("  ngspice at {} ps: function {} over {} cycles{}; endpoint settles {} ps after the edge (latest of the {} cycles it moved in{}); "
                      "power {} mW\n",
                      ps(r.check_run.tper_s), r.function.pass ? "pass" : "FAIL", r.function.cycles,
                      r.function.pass ? "" : ": " + r.function.first_failure,
                      r.path_measured ? ps(r.spice_path_s) : "n/a", r.path_occurrences,
-                     r.path_measured ? fmt::format(", cycle {}", r.path_cycle) : "", mw(r.check_run.power_w));
+                     r.path_measured ? fmt::format(", cycle {}, {}", r.path_cycle, edge(r.spice_path_rise)) : "",
+                     mw(r.check_run.power_w));
+    s += fmt::format("  capture windows at {} ps: worst CK->Q {:.3f} x its reference at {} ps ({})\n", ps(r.check_run.tper_s),
+                     r.capture.worst_ratio, ps(r.t_ref_s), r.capture.worst);
     if (r.fmax)
       s += fmt::format("  ngspice fmax {} GHz (passes {} ps, fails {} ps: {}; {} trials)\n", ghz(r.fmax->fmax_hz()),
-                       ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s), r.fmax->at_fail.first_failure, r.fmax->trials);
-    s += fmt::format("  errors: path {} %, fmax {} %, power {} % (leakage alone {} %); {} ngspice runs, {:.0f} s\n",
+                       ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s), r.fmax->at_fail.failure, r.fmax->trials);
+    s += fmt::format("  errors: path {} %, fmax {} %, power {} % (leakage alone {} %); {:.0f} s\n",
                      r.path_measured ? pct(r.path_err_pct) : "n/a", r.fmax ? pct(r.fmax_err_pct) : "n/a",
-                     pct(r.power_err_pct), pct(r.leakage_err_pct), r.ngspice_runs, r.wall_s);
+                     pct(r.power_err_pct), pct(r.leakage_err_pct), r.wall_s);
   }
   return s;
 }
@@ -113,13 +116,18 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
                    ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles);
   s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
                    "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
-                   "checked at {:.2f} x OpenSTA's minimum period. ngspice fmax: geometric bisection on the period of "
-                   "the same check over the first {} cycles, to {:.1f} %. Largest ngspice step {} ps.\n",
-                   100 * kSettledFraction, d.check_factor, d.fmax_cycles, 100 * d.fmax_rel_res, ps(d.max_step_s));
+                   "checked at {:.2f} x OpenSTA's minimum period. Capture windows: a register misses its window when "
+                   "its CK->Q exceeds {:.2f} x its own CK->Q (same edge direction) at {:.1f} x the minimum period, the "
+                   "10 % pushout that defines every setup in our Liberty. ngspice fmax: geometric bisection on the "
+                   "period until the function fails or a register misses its capture window, over the first {} cycles, "
+                   "to {:.1f} %. Largest ngspice step {} ps.\n",
+                   100 * kSettledFraction, d.check_factor, 1 + kCapturePushout, d.t_hi_factor, d.fmax_cycles,
+                   100 * d.fmax_rel_res, ps(d.max_step_s));
   s += "- Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start "
        "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "
-       "the same pins in the same run, in every cycle where the endpoint ends on the named edge, and keeps the "
-       "worst. Power: report_power (the Liberty's cell_leakage_power = Vsup x tail currents, plus switching) "
+       "the same pins in the same run: in every cycle where the endpoint's D moves, from the launching edge to its "
+       "last crossing before the next edge (a hazard counts: D has settled only after its last crossing), and keeps "
+       "the latest. Power: report_power (the Liberty's cell_leakage_power = Vsup x tail currents, plus switching) "
        "against ngspice's average VDD power over the checked cycles. An SCL gate steers a constant tail current, so "
        "its supply power is static: the leakage term carries it, and the switching term OpenSTA adds (C V^2 f per "
        "net, at its default activity) has no counterpart in the circuit; the Liberty has no internal_power yet "
@@ -136,7 +144,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
     }
     t.rows.push_back({r.corner, std::to_string(r.cells), ps(r.sta.tmin_s), ghz(1 / r.sta.tmin_s),
                       r.fmax ? ghz(r.fmax->fmax_hz()) : "-", r.fmax ? pct(r.fmax_err_pct) : "-",
-                      ps(r.sta.setup.delay_s()), r.path_measured ? ps(r.spice_path_s) : "not fired",
+                      ps(r.sta.setup.delay_s()), r.path_measured ? ps(r.spice_path_s) : "never moved",
                       r.path_measured ? pct(r.path_err_pct) : "-", mw(r.sta.power_w), mw(r.check_run.power_w),
                       pct(r.power_err_pct), pct(r.leakage_err_pct),
                       fmt::format("{} ({} cycles at {} ps)", r.function.pass ? "pass" : "FAIL", r.function.cycles,
@@ -152,21 +160,23 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       continue;
     }
     s += fmt::format("- {}: worst setup path {} ({} ps, slack {} ps at {} ps); worst hold path {} (slack {} ps); "
-                     "report_clock_min_period {} ps; ngspice path fired in {} of {} cycles{}; function worst margin "
+                     "report_clock_min_period {} ps; the endpoint moved in {} of {} cycles{}; function worst margin "
                      "{:.0f} % of Vswing/2",
                      r.corner, path_text(r.sta.setup), ps(r.sta.setup.delay_s()), ps(r.sta.setup.slack_s),
                      ps(r.sta.treport_s), path_text(r.sta.hold), ps(r.sta.hold.slack_s),
                      r.sta.clock_min_period_s > 0 ? ps(r.sta.clock_min_period_s) : "none", r.path_occurrences,
-                     r.function.cycles, r.path_measured ? fmt::format(" (worst in cycle {})", r.path_cycle) : "",
+                     r.function.cycles,
+                     r.path_measured ? fmt::format(" (latest in cycle {}, {})", r.path_cycle, edge(r.spice_path_rise)) : "",
                      100 * r.function.worst_margin);
     if (!r.function.pass) s += fmt::format("; first failure: {}", r.function.first_failure);
+    s += fmt::format("; worst CK->Q at the check period {:.3f} x its reference ({})", r.capture.worst_ratio, r.capture.worst);
     if (r.fmax)
       s += fmt::format("; fmax bracket {} / {} ps, at the failing end: {}", ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s),
-                       r.fmax->at_fail.first_failure);
+                       r.fmax->at_fail.failure);
     s += fmt::format("; power: report_power {} mW = leakage {} + switching {} + internal {} (leakage alone against "
-                     "ngspice {} %); {} ngspice runs, {:.0f} s.\n",
+                     "ngspice {} %); {:.0f} s.\n",
                      mw(r.sta.power_w), mw(r.sta.leakage_w), mw(r.sta.switching_w), mw(r.sta.internal_w),
-                     pct(r.leakage_err_pct), r.ngspice_runs, r.wall_s);
+                     pct(r.leakage_err_pct), r.wall_s);
   }
 
   std::string gaps;
@@ -177,7 +187,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
     };
     if (!r.function.pass) gaps += fmt::format("- {} function at {} ps: {}\n", r.corner, ps(r.check_run.tper_s), r.function.first_failure);
     gap("worst setup path", r.path_measured && within(r.path_err_pct),
-        r.path_measured ? pct(r.path_err_pct) + " %" : "the path never fired in the stimulus");
+        r.path_measured ? pct(r.path_err_pct) + " %" : "the endpoint never moved in the stimulus");
     if (r.fmax) gap("fmax", within(r.fmax_err_pct), pct(r.fmax_err_pct) + " %");
     gap("report_power", within(r.power_err_pct), pct(r.power_err_pct) + " %");
   }

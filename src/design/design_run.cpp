@@ -34,7 +34,6 @@ PathProbe probe_of(const StaPathReport& p, const Netlist& n, const std::string& 
   if (e.inst.empty()) throw Error(fmt::format("{}: the worst setup path ends at the port {}, not a register", where, e.pin));
   pr.end = e;
   pr.end_net = n.inst(e.inst).pins.at(e.pin);
-  pr.end_rise = p.end().rise;
   return pr;
 }
 
@@ -49,7 +48,6 @@ std::string DesignRun::result_line() const {
 DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
                      const std::string& lib, const DesignOptions& o, const std::string& work_dir) {
   const auto t0 = std::chrono::steady_clock::now();
-  const int runs0 = eng.runs();
   std::filesystem::create_directories(work_dir);
   const Netlist& n = in.netlist;
   DesignRun r;
@@ -104,18 +102,27 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   ss.init = n.init;
   const PathProbe probe = probe_of(r.sta.setup, n, r.sta.log);
 
-  auto trial = [&](double tper) {
-    auto run = run_design_spice(eng, ss, tper, probe);
-    return std::make_pair(run, check_function(in.expected, run.samples, r.vswing_v));
-  };
+  // The fmax trials and the reference run use the first fmax_cycles cycles of the same stimulus.
+  DesignSpiceSetup sf = ss;
+  Expected ef = in.expected;
+  const int nf = std::min(o.fmax_cycles, sf.stim.cycles);
+  sf.stim.cycles = nf;
+  sf.stim.values.resize(nf);
+  ef.values.resize(nf);
+  // Reference CK->Q of every register at a relaxed period (D long settled), for the capture window.
+  r.t_ref_s = o.t_hi_factor * r.sta.tmin_s;
+  const auto ref = c2q_reference(run_design_spice(eng, sf, r.t_ref_s, std::nullopt).c2q);
+
   const double tcheck = o.check_factor * r.sta.tmin_s;
-  auto [run, fc] = trial(tcheck);
-  r.check_run = run;
-  r.function = fc;
-  for (auto& [k, d] : run.path)
-    if (d > r.spice_path_s) {
-      r.spice_path_s = d;
-      r.path_cycle = k;
+  r.check_run = run_design_spice(eng, ss, tcheck, probe);
+  const auto& run = r.check_run;
+  r.function = check_function(in.expected, run.samples, r.vswing_v);
+  r.capture = check_capture(run.c2q, ref, kCapturePushout);
+  for (auto& p : run.path)
+    if (p.delay_s > r.spice_path_s) {
+      r.spice_path_s = p.delay_s;
+      r.path_cycle = p.cycle;
+      r.spice_path_rise = p.rise;
     }
   r.path_occurrences = static_cast<int>(run.path.size());
   r.path_measured = r.path_occurrences > 0;
@@ -124,26 +131,23 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   r.leakage_err_pct = pct(r.sta.leakage_w, run.power_w);
 
   if (o.fmax) {
-    const double t_hi = fc.pass ? tcheck : o.t_hi_factor * r.sta.tmin_s;
+    auto verdict = [](const FunctionCheck& f, const CaptureCheck& c) {
+      return Verdict{f.pass && c.pass, !f.pass ? f.first_failure : c.first_failure};
+    };
+    const Verdict at_check = verdict(r.function, r.capture);
+    const double t_hi = at_check.pass ? tcheck : r.t_ref_s;
     const std::string where = fmt::format("{}/design.sp [design_{}_{}]", deck::decks_dir(), n.top, corner.name);
     std::vector<double> t_lo;
     for (double k : o.t_lo_factors) t_lo.push_back(k * r.sta.tmin_s);
-    // The trials run the first fmax_cycles cycles of the same stimulus (the check above ran them all).
-    DesignSpiceSetup sf = ss;
-    Expected ef = in.expected;
-    const int nf = std::min(o.fmax_cycles, sf.stim.cycles);
-    sf.stim.cycles = nf;
-    sf.stim.values.resize(nf);
-    ef.values.resize(nf);
     auto fmax_trial = [&](double tper) {
-      if (tper == tcheck) return r.function;  // the check's run covers these cycles and more
-      return check_function(ef, run_design_spice(eng, sf, tper, probe).samples, r.vswing_v);
+      if (tper == tcheck) return at_check;  // the check's run covers these cycles and more
+      const auto t = run_design_spice(eng, sf, tper, std::nullopt);
+      return verdict(check_function(ef, t.samples, r.vswing_v), check_capture(t.c2q, ref, kCapturePushout));
     };
     r.fmax = bisect_fmax(fmax_trial, t_hi, t_lo, o.fmax_rel_res, where);
     r.fmax_err_pct = pct(1.0 / r.sta.tmin_s, r.fmax->fmax_hz());
   }
   r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  r.ngspice_runs = eng.runs() - runs0;
   return r;
 }
 

@@ -1,14 +1,16 @@
 #pragma once
 // One design at one corner, end to end: the mapped netlist (synthesised once, shared by the corners),
 // its wires, OpenSTA from the library alone, the RTL reference, and ngspice on the same netlist: the
-// function at 1.1 x OpenSTA's minimum period (path and power measured in the same run), then fmax by
-// bisection. The comparisons of the issue: path_err_pct, fmax_err_pct, power_err_pct.
+// registers' reference CK->Q at a relaxed period, the function at 1.1 x OpenSTA's minimum period
+// (path, power and capture windows measured in the same run), then fmax by bisection. The comparisons of the issue: path_err_pct, fmax_err_pct, power_err_pct.
 #include <optional>
 #include <string>
 #include <vector>
 
 #include "cells/catalog.h"
+#include "design/capture_check.h"
 #include "design/fmax.h"
+#include "design/function_check.h"
 #include "design/netlist.h"
 #include "design/rtl_sim.h"
 #include "design/spice_design.h"
@@ -34,7 +36,7 @@ struct DesignOptions {
   double check_factor = 1.1;  // the function check runs at this x OpenSTA's minimum period
   double fmax_rel_res = 0.01;
   std::vector<double> t_lo_factors{0.8, 0.5};  // the bisection's failing guesses, x OpenSTA's minimum period
-  double t_hi_factor = 2.0;   // its passing guess when 1.1 x fails
+  double t_hi_factor = 2.0;   // the relaxed period of the reference CK->Q, and the passing guess when 1.1 x fails
   bool fmax = true;
 };
 
@@ -56,8 +58,11 @@ struct DesignRun {
   StaDesign sta;
   SpiceRun check_run;        // at check_factor x tmin
   FunctionCheck function;
+  CaptureCheck capture;      // at the check period, against the reference CK->Q at t_ref_s
+  double t_ref_s = 0;
   std::optional<FmaxSearch> fmax;
-  double spice_path_s = 0;   // worst over the cycles the path fired
+  double spice_path_s = 0;   // the endpoint's latest settling over the cycles it moved in
+  bool spice_path_rise = true;  // the direction of that last crossing
   int path_cycle = -1, path_occurrences = 0;
   double path_err_pct = 0, fmax_err_pct = 0, power_err_pct = 0;
   // report_power's leakage alone (the Liberty's cell_leakage_power = Vsup x tail currents) against
@@ -67,7 +72,6 @@ struct DesignRun {
   bool path_measured = false;
   double vswing_v = 0;
   double wall_s = 0;
-  int ngspice_runs = 0;
   std::string error;  // this corner failed (the others still run): why
 
   std::string result_line() const;

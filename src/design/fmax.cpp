@@ -9,14 +9,14 @@
 
 namespace ebcml::design {
 
-FmaxSearch bisect_fmax(const std::function<FunctionCheck(double)>& trial, double t_hi_s,
+FmaxSearch bisect_fmax(const std::function<Verdict(double)>& trial, double t_hi_s,
                        const std::vector<double>& t_lo_s, double rel_res, const std::string& where) {
   FmaxSearch f;
   auto hi = trial(t_hi_s);
   ++f.trials;
   if (!hi.pass)
     throw Error(fmt::format("{}: the design fails at the passing guess {} ps: {}", where, format_double(t_hi_s * 1e12),
-                            hi.first_failure));
+                            hi.failure));
   f.t_pass_s = t_hi_s;
   for (double lo : t_lo_s) {
     auto c = trial(lo);

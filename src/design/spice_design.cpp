@@ -93,16 +93,19 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
                                {"ncyc", std::to_string(ncyc)}, {"tper", format_double(tper_s)},
                                {"tsample", format_double(tsample)}});
   }
+  const auto regs = s.spice->registers();
+  for (size_t i = 0; i < regs.size(); ++i)
+    meas += deck::render_file(decks + "/design_c2q.control",
+                              {{"inst", regs[i].inst}, {"tag", fmt::format("r{}", i)}, {"ck_p", regs[i].ck.p},
+                               {"ck_n", regs[i].ck.n}, {"q_p", regs[i].q.p}, {"q_n", regs[i].q.n},
+                               {"ncyc", std::to_string(ncyc)}, {"tper", format_double(tper_s)},
+                               {"tsample", format_double(tsample)}});
   if (probe) {
     const auto c = probe->start.inst.empty() ? ck : s.spice->load(s.clock_port, probe->start);
     const auto d = s.spice->load(probe->end_net, probe->end);
     meas += deck::render_file(decks + "/design_path.control",
-                              {{"ck_p", c.p}, {"ck_n", c.n}, {"d_p", d.p}, {"d_n", d.n},
-                               {"d_dir", probe->end_rise ? "rise" : "fall"},
-                               {"before", probe->end_rise ? "ebc_d0 lt 0" : "ebc_d0 gt 0"},
-                               {"after", probe->end_rise ? "ebc_d1 gt 0" : "ebc_d1 lt 0"},
-                               {"ncyc", std::to_string(ncyc)}, {"tper", format_double(tper_s)},
-                               {"tsample", format_double(tsample)}});
+                              {{"ck_p", c.p}, {"ck_n", c.n}, {"d_p", d.p}, {"d_n", d.n}, {"ncyc", std::to_string(ncyc)},
+                               {"tper", format_double(tper_s)}, {"tsample", format_double(tsample)}});
   }
   meas += deck::render_file(decks + "/design_power.control",
                             {{"t0", format_double(0.5 * tper_s)}, {"t1", format_double((ncyc + 0.5) * tper_s)},
@@ -126,9 +129,15 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
     r.samples.push_back(row);
     if (probe) {
       auto it = values.find(fmt::format("ebc_path_c{}", k));
-      if (it != values.end()) r.path.emplace_back(k, it->second);
+      if (it != values.end()) r.path.push_back({k, it->second, get(fmt::format("ebc_rise_c{}", k)) > 0.5});
     }
   }
+  for (size_t i = 0; i < regs.size(); ++i)
+    for (int k = 0; k < ncyc; ++k) {
+      auto it = values.find(fmt::format("ebc_c2q_r{}_c{}", i, k));
+      if (it != values.end())
+        r.c2q.push_back({regs[i].inst, k, it->second, get(fmt::format("ebc_c2qr_r{}_c{}", i, k)) > 0.5});
+    }
   r.power_w = get("ebc_power_w");
   return r;
 }

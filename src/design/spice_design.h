@@ -1,13 +1,15 @@
 #pragma once
 // One transistor-level run of a design at one clock period (decks/design.sp with
-// design_sample.control, design_path.control and design_power.control), through the engine (cached by
-// deck hash): the outputs sampled just before every capturing edge, the worst setup path OpenSTA
-// named measured in every cycle where it fires, and the average supply power over the checked cycles.
+// design_sample.control, design_c2q.control, design_path.control and design_power.control), through the engine (cached by
+// deck hash): the outputs sampled just before every capturing edge, every register's CK->Q in every
+// cycle it toggles (design_c2q.control), the worst setup path OpenSTA
+// named measured in every cycle where its endpoint moves, and the average supply power over the checked cycles.
 #include <map>
 #include <optional>
 #include <string>
 #include <vector>
 
+#include "design/capture_check.h"
 #include "design/spice_netlist.h"
 #include "design/stimulus.h"
 #include "kit/corner.h"
@@ -36,18 +38,25 @@ struct DesignSpiceSetup {
 };
 
 // The path to measure: the launching clock pair (a flip-flop's CK pin, or the clock port for a path
-// from an input) and the endpoint's data pin, with its direction.
+// from an input) and the endpoint's data pin.
 struct PathProbe {
-  PinRef start;       // inst/CK, or the clock port (inst "")
-  PinRef end;         // inst/D
+  PinRef start;  // inst/CK, or the clock port (inst "")
+  PinRef end;    // inst/D
   std::string end_net;
-  bool end_rise = true;
+};
+
+// The endpoint's settling in one cycle: launching edge to its last crossing before the next edge.
+struct PathSample {
+  int cycle = 0;
+  double delay_s = 0;
+  bool rise = true;  // the direction of that last crossing
 };
 
 struct SpiceRun {
   double tper_s = 0;
   std::vector<std::vector<double>> samples;  // samples[k][j]: v(P) - v(N) of output j before edge k + 1
-  std::vector<std::pair<int, double>> path;  // (cycle, delay) of every cycle the path fired
+  std::vector<PathSample> path;              // every cycle in which the endpoint's data pin moved
+  std::vector<C2qSample> c2q;                // every register, every cycle its output toggled
   double power_w = 0;
   std::string deck_name;
 };

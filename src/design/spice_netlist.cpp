@@ -59,6 +59,19 @@ std::vector<std::string> SpiceNetlist::cell_types() const {
   return {s.begin(), s.end()};
 }
 
+std::vector<RegisterNodes> SpiceNetlist::registers() const {
+  std::vector<RegisterNodes> r;
+  for (auto& i : n_.insts) {
+    const auto& c = catalog_cell(cat_, i.cell, n_.source);
+    if (c.sequential != "ff") continue;
+    const std::string& q = c.outputs.begin()->first;
+    auto nodes = driver(i.pins.at(q));
+    if (c.swap_outputs) std::swap(nodes.p, nodes.n);
+    r.push_back({i.name, load(i.pins.at(c.clock), {i.name, c.clock}), nodes});
+  }
+  return r;
+}
+
 std::string SpiceNetlist::includes() const {
   std::set<std::string> files;
   for (auto& c : cell_types()) files.insert(catalog_cell(cat_, c, n_.source).netlist);

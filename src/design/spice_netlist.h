@@ -20,6 +20,12 @@ struct PairNodes {
   std::string p, n;
 };
 
+// A flip-flop of the netlist: its clock pair (at its CK pin) and its output pair (at the driver).
+struct RegisterNodes {
+  std::string inst;
+  PairNodes ck, q;
+};
+
 class SpiceNetlist {
  public:
   SpiceNetlist(const Netlist& n, const cells::Catalog& cat, const std::vector<NetWire>& wires);
@@ -34,6 +40,7 @@ class SpiceNetlist {
   std::string output_loads(double cout_f) const;                    // C per side on each output port
   std::string biases(const std::map<std::string, double>& vbn_v) const;  // VBN_<cell> per cell type
   std::vector<std::string> cell_types() const;
+  std::vector<RegisterNodes> registers() const;  // every flip-flop (cells.yaml sequential: ff)
 
  private:
   const Netlist& n_;

@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include "cells/catalog.h"
+#include "design/capture_check.h"
 #include "design/fmax.h"
 #include "design/function_check.h"
 #include "design/levels.h"
@@ -140,9 +141,7 @@ TEST(Design, FmaxBisectionClosesOnTheBoundary) {
   int calls = 0;
   auto trial = [&](double t) {
     ++calls;
-    design::FunctionCheck c;
-    c.pass = t >= boundary;
-    return c;
+    return design::Verdict{t >= boundary, t >= boundary ? "" : "late"};
   };
   auto f = design::bisect_fmax(trial, 450e-12, {320e-12, 200e-12}, 0.01, "test");
   EXPECT_GE(f.t_pass_s, boundary);
@@ -199,4 +198,18 @@ TEST(Design, LevelShifterOutputSitsOneLevelShiftBelowTheBuffer) {
   EXPECT_NEAR(m.at("ebc_buf_hi") - m.at("ebc_ls_hi"), shift, 0.05 * shift);
   EXPECT_NEAR(m.at("ebc_buf_lo") - m.at("ebc_ls_lo"), shift, 0.05 * shift);
   EXPECT_NEAR(m.at("ebc_ls_hi") - m.at("ebc_ls_lo"), m.at("ebc_buf_hi") - m.at("ebc_buf_lo"), 0.02);
+}
+
+TEST(Design, CaptureWindowIsTheLibertysTenPercentPushout) {
+  // Reference: u7 rises in 180 ps and falls in 170 ps at the relaxed period.
+  auto ref = design::c2q_reference({{"u7", 1, 179e-12, true}, {"u7", 3, 181e-12, true}, {"u7", 2, 170e-12, false}});
+  EXPECT_NEAR(ref.at({"u7", true}), 180e-12, 1e-15);
+  // 197 ps rising is 1.094 x: inside; 188 ps falling is 1.106 x: outside, and named by cycle.
+  auto c = design::check_capture({{"u7", 4, 197e-12, true}, {"u7", 2, 188e-12, false}, {"u9", 1, 300e-12, true}}, ref,
+                                 design::kCapturePushout);
+  EXPECT_FALSE(c.pass);
+  EXPECT_EQ(c.checked, 2);  // u9 has no reference
+  EXPECT_NE(c.first_failure.find("cycle 2, u7/Q fall"), std::string::npos) << c.first_failure;
+  EXPECT_NEAR(c.worst_ratio, 188.0 / 170.0, 1e-9);
+  EXPECT_TRUE(design::check_capture({{"u7", 4, 197e-12, true}}, ref, design::kCapturePushout).pass);
 }
