@@ -44,7 +44,7 @@ void add_design(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--report", o->report, "report file (default reports/design-<top>.md of the project)");
   cmd->add_flag("--no-report", o->no_report, "do not write the report");
   cmd->add_option("--work", o->flow.work_dir, "folder for libraries, netlists, SPEF and logs (default $EBCML_WORK/design)");
-  cmd->callback([&g, o, cmd] {
+  cmd->callback([&g, o] {
     auto t0 = std::chrono::steady_clock::now();
     auto ctx = open_context(g);
     auto cat = cells::load_catalog(cells::default_catalog_path());
@@ -76,15 +76,19 @@ void add_design(CLI::App& app, GlobalOptions& g) {
     }
     fmt::print("wall {:.0f} s with {} jobs\n",
                std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), ctx.jobs);
-    int failed = 0;
+    int failed = 0, wrong = 0;
     for (auto& r : res.runs) {
       if (r.error.empty())
         fmt::print("{}\n", r.result_line());
       else
         ++failed;
+      if (r.error.empty() && !r.function.pass) ++wrong;
     }
-    (void)cmd;
+    std::fflush(stdout);
     if (failed) throw Error(fmt::format("design: {} of {} corner runs failed (see above)", failed, res.runs.size()));
+    if (wrong)
+      throw Error(fmt::format("design: the transistor-level function differs from the RTL at {} of {} corners (see above)",
+                              wrong, res.runs.size()));
   });
 }
 
