@@ -119,9 +119,9 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
                    "checked at {:.2f} x OpenSTA's minimum period. Capture windows: a register misses its window when "
                    "its CK->Q exceeds {:.2f} x its own CK->Q (same edge direction) at {:.1f} x the minimum period, the "
                    "10 % pushout that defines every setup in our Liberty. ngspice fmax: geometric bisection on the "
-                   "period until the function fails or a register misses its capture window, over the first {} cycles, "
-                   "to {:.1f} %. Largest ngspice step {} ps.\n",
-                   100 * kSettledFraction, d.check_factor, 1 + kCapturePushout, d.t_hi_factor, d.fmax_cycles,
+                   "period until the function fails or a register misses its capture window, over all cycles, to "
+                   "{:.1f} %. Largest ngspice step {} ps.\n",
+                   100 * kSettledFraction, d.check_factor, 1 + kCapturePushout, d.t_hi_factor,
                    100 * d.fmax_rel_res, ps(d.max_step_s));
   s += "- Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start "
        "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "

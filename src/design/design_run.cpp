@@ -102,16 +102,9 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   ss.init = n.init;
   const PathProbe probe = probe_of(r.sta.setup, n, r.sta.log);
 
-  // The fmax trials and the reference run use the first fmax_cycles cycles of the same stimulus.
-  DesignSpiceSetup sf = ss;
-  Expected ef = in.expected;
-  const int nf = std::min(o.fmax_cycles, sf.stim.cycles);
-  sf.stim.cycles = nf;
-  sf.stim.values.resize(nf);
-  ef.values.resize(nf);
   // Reference CK->Q of every register at a relaxed period (D long settled), for the capture window.
   r.t_ref_s = o.t_hi_factor * r.sta.tmin_s;
-  const auto ref = c2q_reference(run_design_spice(eng, sf, r.t_ref_s, std::nullopt).c2q);
+  const auto ref = c2q_reference(run_design_spice(eng, ss, r.t_ref_s, std::nullopt).c2q);
 
   const double tcheck = o.check_factor * r.sta.tmin_s;
   r.check_run = run_design_spice(eng, ss, tcheck, probe);
@@ -140,9 +133,11 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
     std::vector<double> t_lo;
     for (double k : o.t_lo_factors) t_lo.push_back(k * r.sta.tmin_s);
     auto fmax_trial = [&](double tper) {
-      if (tper == tcheck) return at_check;  // the check's run covers these cycles and more
-      const auto t = run_design_spice(eng, sf, tper, std::nullopt);
-      return verdict(check_function(ef, t.samples, r.vswing_v), check_capture(t.c2q, ref, kCapturePushout));
+      if (tper == tcheck) return at_check;  // that run is the check itself
+      // Every trial runs the whole stimulus: the cycles that sensitise the worst path may come late
+      // (adder4_reg: cycle 18 of 24; with the first 16 only, fmax came out 35 % too high).
+      const auto t = run_design_spice(eng, ss, tper, std::nullopt);
+      return verdict(check_function(in.expected, t.samples, r.vswing_v), check_capture(t.c2q, ref, kCapturePushout));
     };
     r.fmax = bisect_fmax(fmax_trial, t_hi, t_lo, o.fmax_rel_res, where);
     r.fmax_err_pct = pct(1.0 / r.sta.tmin_s, r.fmax->fmax_hz());

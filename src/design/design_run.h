@@ -32,7 +32,6 @@ struct DesignOptions {
   // Largest ngspice step. Measured on div4 at tt (one 16-cycle run): 5 ps against 2 ps moved the
   // path by 0.13 ps (0.06 %) and the power by 0.01 % at 1.6x less CPU; 10 ps moved the path 0.5 ps.
   double max_step_s = 5e-12;
-  int fmax_cycles = 16;       // cycles of each bisection trial (the check at check_factor runs them all)
   double check_factor = 1.1;  // the function check runs at this x OpenSTA's minimum period
   double fmax_rel_res = 0.01;
   std::vector<double> t_lo_factors{0.8, 0.5};  // the bisection's failing guesses, x OpenSTA's minimum period
