@@ -5,26 +5,24 @@ Written by `ebcml -j 3 design tests/cases/designs/adder4_reg.v --corner tt_1p20V
 - Netlist: 41 cells after the level pass, 10 of them level shifters (10 scl_and2_r, 5 scl_dff_r, 9 scl_inv_r, 10 scl_ls_r, 7 scl_xor2_r).
 - Wires (SPEF and deck alike): per net and side, 1 fF at the driver + 1 fF per load pin; 10 ohm from the driver to each load pin, each side.
 - Stimulus: clock transition 20.0 ps (20-80 %), inputs 20.0 ps transition 30.0 ps after each rising edge (set_input_delay), outputs loaded with 5 fF per side (set_load); 24 cycles of pseudo-random input vectors, the same in Icarus Verilog (tcl/design_tb.v) and ngspice.
-- Function: every output just before every capturing edge must have the RTL's sign and at least 50 % of its full level Vswing/2 (a register still on its way has missed its capture window); checked at 1.10 x OpenSTA's minimum period. Capture windows: a register misses its window when its CK->Q exceeds 1.10 x its own CK->Q (same edge direction) at 2.0 x the minimum period, the 10 % pushout that defines every setup in our Liberty. ngspice fmax: geometric bisection on the period until the function fails or a register misses its capture window, over the first 16 cycles, to 1.0 %. Largest ngspice step 5.0 ps.
+- Function: every output just before every capturing edge must have the RTL's sign and at least 50 % of its full level Vswing/2 (a register still on its way has missed its capture window); checked at 1.10 x OpenSTA's minimum period. Capture windows: a register misses its window when its CK->Q exceeds 1.10 x its own CK->Q (same edge direction) at 2.0 x the minimum period, the 10 % pushout that defines every setup in our Liberty. ngspice fmax: geometric bisection on the period until the function fails or a register misses its capture window, over all cycles, to 1.0 %. Largest ngspice step 5.0 ps.
 - Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures the same pins in the same run: in every cycle where the endpoint's D moves, from the launching edge to its last crossing before the next edge (a hazard counts: D has settled only after its last crossing), and keeps the latest. Power: report_power (the Liberty's cell_leakage_power = Vsup x tail currents, plus switching) against ngspice's average VDD power over the checked cycles. An SCL gate steers a constant tail current, so its supply power is static: the leakage term carries it, and the switching term OpenSTA adds (C V^2 f per net, at its default activity) has no counterpart in the circuit; the Liberty has no internal_power yet (issue 11).
 
 | corner        | cells | STA Tmin (ps) | STA fmax (GHz) | ngspice fmax (GHz) | fmax err % | STA path (ps) | ngspice path (ps) | path err % | STA power (mW) | ngspice power (mW) | power err % | leakage err % |                      function | hold slack (ps) |
 | ------------- | ----: | ------------: | -------------: | -----------------: | ---------: | ------------: | ----------------: | ---------: | -------------: | -----------------: | ----------: | ------------: | ----------------------------: | --------------: |
-| tt_1p20V_25C  |    41 |        1567.6 |          0.638 |              0.987 |      -35.3 |        1413.1 |            1348.5 |       +4.8 |         11.139 |             11.047 |        +0.8 |          -0.1 | pass (24 cycles at 1724.3 ps) |            77.4 |
-| ss_1p08V_125C |    41 |        1661.8 |          0.602 |              0.917 |      -34.4 |        1498.0 |            1461.0 |       +2.5 |         10.008 |              9.773 |        +2.4 |          +1.7 | pass (24 cycles at 1827.9 ps) |            78.9 |
-| ff_1p32V_m40C |    41 |        1515.9 |          0.660 |              1.020 |      -35.3 |        1364.5 |            1296.5 |       +5.2 |         12.276 |             12.213 |        +0.5 |          -0.6 | pass (24 cycles at 1667.5 ps) |            72.4 |
+| tt_1p20V_25C  |    41 |        1567.6 |          0.638 |              0.667 |       -4.3 |        1413.1 |            1348.5 |       +4.8 |         11.139 |             11.047 |        +0.8 |          -0.1 | pass (24 cycles at 1724.3 ps) |            77.4 |
+| ss_1p08V_125C |    41 |        1661.8 |          0.602 |              0.616 |       -2.4 |        1498.0 |            1461.0 |       +2.5 |         10.008 |              9.773 |        +2.4 |          +1.7 | pass (24 cycles at 1827.9 ps) |            78.9 |
+| ff_1p32V_m40C |    41 |        1515.9 |          0.660 |              0.689 |       -4.3 |        1364.5 |            1296.5 |       +5.2 |         12.276 |             12.213 |        +0.5 |          -0.6 | pass (24 cycles at 1667.5 ps) |            72.4 |
 
 ## Per corner
 
-- tt_1p20V_25C: worst setup path b[1] rise -> u30/D fall (1413.1 ps, slack 156.8 ps at 1724.3 ps); worst hold path a[0] fall -> u26/D rise (slack 77.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.033 x its reference (cycle 0, u28/Q rise: CK->Q 133.8 ps = 1.033 x 129.6 ps); fmax bracket 1013.5 / 1006.1 ps, at the failing end: cycle 7, s[4]: RTL 1, ngspice -0.307 V (wrong sign of the 0.299 V level); power: report_power 11.139 mW = leakage 11.040 + switching 0.099 + internal 0.000 (leakage alone against ngspice -0.1 %); 1044 s.
-- ss_1p08V_125C: worst setup path b[1] rise -> u30/D fall (1498.0 ps, slack 166.2 ps at 1827.9 ps); worst hold path a[0] fall -> u26/D rise (slack 78.9 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.027 x its reference (cycle 0, u28/Q rise: CK->Q 144.1 ps = 1.027 x 140.3 ps); fmax bracket 1090.3 / 1082.3 ps, at the failing end: cycle 7, s[4]: RTL 1, ngspice -0.327 V (wrong sign of the 0.328 V level); power: report_power 10.008 mW = leakage 9.936 + switching 0.072 + internal 0.000 (leakage alone against ngspice +1.7 %); 1051 s.
-- ff_1p32V_m40C: worst setup path b[1] rise -> u30/D fall (1364.5 ps, slack 151.6 ps at 1667.5 ps); worst hold path a[0] fall -> u26/D rise (slack 72.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.031 x its reference (cycle 0, u28/Q rise: CK->Q 126.1 ps = 1.031 x 122.3 ps); fmax bracket 980.1 / 973.0 ps, at the failing end: cycle 7, s[4]: RTL 1, ngspice -0.279 V (wrong sign of the 0.272 V level); power: report_power 12.276 mW = leakage 12.144 + switching 0.132 + internal 0.000 (leakage alone against ngspice -0.6 %); 1033 s.
+- tt_1p20V_25C: worst setup path b[1] rise -> u30/D fall (1413.1 ps, slack 156.8 ps at 1724.3 ps); worst hold path a[0] fall -> u26/D rise (slack 77.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.035 x its reference (cycle 0, u30/Q rise: CK->Q 133.9 ps = 1.035 x 129.3 ps); fmax bracket 1500.1 / 1485.2 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 144.9 ps = 1.127 x 128.6 ps (more than 10 % pushout: missed its capture window); power: report_power 11.139 mW = leakage 11.040 + switching 0.099 + internal 0.000 (leakage alone against ngspice -0.1 %); 1084 s.
+- ss_1p08V_125C: worst setup path b[1] rise -> u30/D fall (1498.0 ps, slack 166.2 ps at 1827.9 ps); worst hold path a[0] fall -> u26/D rise (slack 78.9 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.029 x its reference (cycle 0, u30/Q rise: CK->Q 144.2 ps = 1.029 x 140.1 ps); fmax bracket 1622.2 / 1606.1 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 157.2 ps = 1.128 x 139.4 ps (more than 10 % pushout: missed its capture window); power: report_power 10.008 mW = leakage 9.936 + switching 0.072 + internal 0.000 (leakage alone against ngspice +1.7 %); 1095 s.
+- ff_1p32V_m40C: worst setup path b[1] rise -> u30/D fall (1364.5 ps, slack 151.6 ps at 1667.5 ps); worst hold path a[0] fall -> u26/D rise (slack 72.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.034 x its reference (cycle 0, u30/Q rise: CK->Q 126.2 ps = 1.034 x 122.0 ps); fmax bracket 1450.7 / 1436.3 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 135.0 ps = 1.112 x 121.4 ps (more than 10 % pushout: missed its capture window); power: report_power 12.276 mW = leakage 12.144 + switching 0.132 + internal 0.000 (leakage alone against ngspice -0.6 %); 1077 s.
 
 ## Outside the bounds
 
-- tt_1p20V_25C fmax: -35.3 % (bound 10 %)
-- ss_1p08V_125C fmax: -34.4 % (bound 10 %)
-- ff_1p32V_m40C fmax: -35.3 % (bound 10 %)
+None.
 
 ## Cross-check: the divider's hand-off reading
 
@@ -32,6 +30,6 @@ Written by `ebcml -j 3 design tests/cases/designs/adder4_reg.v --corner tt_1p20V
 
 | corner        | divider fmax err %, Liberty alone | divider fmax err %, hand-off | this design fmax err % |
 | ------------- | --------------------------------: | ---------------------------: | ---------------------: |
-| tt_1p20V_25C  |                             +71.0 |                         -3.2 |                  -35.3 |
-| ss_1p08V_125C |                             +74.7 |                         -2.6 |                  -34.4 |
-| ff_1p32V_m40C |                             +72.6 |                         -2.5 |                  -35.3 |
+| tt_1p20V_25C  |                             +71.0 |                         -3.2 |                   -4.3 |
+| ss_1p08V_125C |                             +74.7 |                         -2.6 |                   -2.4 |
+| ff_1p32V_m40C |                             +72.6 |                         -2.5 |                   -4.3 |
