@@ -33,7 +33,6 @@ FlowResult run_design_flow(spice::Engine& eng, const cells::Catalog& cat, const 
     in.mapped_v = s.mapped_v;
     in.shifters = insert_level_shifters(in.netlist, cat, o.design.clock);
   }
-  check_levels(in.netlist, cat, o.design.clock);
   if (!in.netlist.port_of_net(o.design.clock))
     throw Error(fmt::format("{}: no clock port {} (--clock)", in.netlist.source, o.design.clock));
   in.stim = make_stimulus(in.netlist, o.design.clock, o.cycles);
