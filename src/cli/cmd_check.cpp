@@ -2,7 +2,8 @@
 // at two corners is characterised and written as Liberty; OpenSTA reads every library, Yosys maps a
 // counter onto each and OpenSTA times it with SDF written and read back (sta/libcheck.h); the
 // divide-by-4 is timed in OpenSTA with the project's SPEF against ngspice (divider/); the divide-by-4
-// as RTL is synthesized, timed from the library alone and run at transistor level (design/); the fitted
+// and the counter as RTL are synthesized, timed from the library alone and run at transistor level
+// (design/); the fitted
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w> elapsed_s=<t>
@@ -42,8 +43,9 @@ namespace {
 // shifter a synthesized design needs (design/levels.h).
 const std::vector<std::string> kSampleCells = {"scl_buf_r",  "scl_inv_r",    "scl_and2_r",   "scl_xor2_r", "scl_mux2_r",
                                                "scl_dlatch_r", "scl_dlatch_p", "scl_dff_r", "scl_ls_r"};
-// The smallest design of tests/cases/designs, synthesized, timed and run at tt (issue 12).
-const char* kDesignRtl = "tests/cases/designs/div4.v";
+// Designs of tests/cases/designs synthesized, timed and run at tt (issue 12): the smallest, and the
+// counter, whose carry chain runs through level shifters (15 cells, ~1.5 min on 2 cores).
+const std::vector<std::string> kDesignRtls = {"tests/cases/designs/div4.v", "tests/cases/designs/counter4_en.v"};
 constexpr double kDesignFmaxResolution = 0.02;
 const std::vector<std::string> kSampleCorners = {"tt_1p20V_25C", "ss_1p08V_125C"};
 const std::vector<std::string> kKitCells = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
@@ -132,11 +134,11 @@ void add_check(CLI::App& app, GlobalOptions& g) {
       step("divider", seconds_since(t0));
     }
 
-    // 3b. The smallest design: Yosys onto the sample's tt library, OpenSTA from the library alone,
-    //     ngspice on the same netlist: function against Icarus Verilog, path, fmax, power.
-    {
+    // 3b. Designs: Yosys onto the sample's tt library, OpenSTA from the library alone, ngspice on the
+    //     same netlist: function against Icarus Verilog, path, fmax, power.
+    for (auto& rtl : kDesignRtls) {
       design::FlowOptions fo;
-      fo.rtl = deck::project_dir() + "/" + kDesignRtl;
+      fo.rtl = deck::project_dir() + "/" + rtl;
       fo.lib_dir = lib_dir;
       fo.work_dir = out + "/design";
       fo.corners = {ctx.corner(kSampleCorners.front())};
@@ -156,7 +158,7 @@ void add_check(CLI::App& app, GlobalOptions& g) {
             failures.push_back(fmt::format("design {} {}: {} {} (bound {} %)", r.top, r.corner, what,
                                            ok ? fmt::format("{:+.2f} %", v) : "not measured", kDesignBoundPct));
       }
-      step("design", seconds_since(t0));
+      step("design " + rtl, seconds_since(t0));
     }
 
     // 4. Playback of the fitted delay model.

@@ -71,8 +71,9 @@ truncated or altered entry is re-run.
 `tt_1p20V_25C` and `ss_1p08V_125C` written as Liberty; OpenSTA reads each library, Yosys maps a
 4-bit counter onto it, OpenSTA times the netlist and writes and re-reads SDF (no warning allowed);
 the divide-by-4 (rppd latch, tt) in OpenSTA with the project's SPEF against ngspice (10 %); the
-divide-by-4 as RTL (`tests/cases/designs/div4.v`) through `ebcml design` at tt on the sample's library (function
-over 16 cycles, path, fmax and power within 10 %); the
+divide-by-4 and the 4-bit counter as RTL (`tests/cases/designs/div4.v`, `counter4_en.v`: its carry chain runs
+through level shifters) through `ebcml design` at tt on the sample's library (function over 16 cycles, path, fmax
+and power within 10 %); the
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
 `sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
 faults (all caught, baseline passing). Any failure exits non-zero after the summary.
