@@ -64,6 +64,7 @@ int main(int argc, char** argv) {
   ebcml::cli::add_predict(app, g);
   ebcml::cli::add_liberty(app, g);
   ebcml::cli::add_divider(app, g);
+  ebcml::cli::add_design(app, g);
   ebcml::cli::add_faults(app, g);
   ebcml::cli::add_check(app, g);
   ebcml::cli::add_npn(app, g);

@@ -5,7 +5,8 @@
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w>
-//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> elapsed_s=<t>
+//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> design_path_err_pct=<dp>
+//        design_fmax_err_pct=<df> design_power_err_pct=<dw> elapsed_s=<t>
 #include "study/check.h"
 
 #include <chrono>
@@ -21,6 +22,8 @@
 #include "char/corner_library.h"
 #include "char/liberty_run.h"
 #include "defaults.h"
+#include "deck/render.h"
+#include "design/design_flow.h"
 #include "divider/divider_run.h"
 #include "liberty/writer.h"
 #include "report/gaps.h"
@@ -40,9 +43,14 @@ namespace ebcml::study {
 namespace {
 
 // The CI sample: every cell kind Yosys needs to map the counter (AND2, inverter, flip-flop) and the
-// cells the planted faults touch, rppd loads, and the PMOS-load latch (faults/fault_run.h).
-const std::vector<std::string> kSampleCells = {"scl_buf_r",   "scl_inv_r",    "scl_and2_r", "scl_xor2_r",
-                                               "scl_mux2_r",  "scl_dlatch_r", "scl_dlatch_p", "scl_dff_r"};
+// cells the planted faults touch, rppd loads, the PMOS-load latch (faults/fault_run.h), and the level
+// shifter a synthesized design needs (design/levels.h).
+const std::vector<std::string> kSampleCells = {"scl_buf_r",    "scl_inv_r",    "scl_and2_r", "scl_xor2_r", "scl_mux2_r",
+                                               "scl_dlatch_r", "scl_dlatch_p", "scl_dff_r",  "scl_ls_r"};
+// Designs of tests/cases/designs synthesized, timed and run at tt (issue 12): the smallest, and the
+// counter, whose carry chain runs through level shifters (15 cells, ~1.5 min on 2 cores).
+const std::vector<std::string> kDesignRtls = {"tests/cases/designs/div4.v", "tests/cases/designs/counter4_en.v"};
+constexpr double kDesignFmaxResolution = 0.02;
 const std::vector<std::string> kSampleCorners = {defaults::kCorner, "ss_1p08V_125C"};
 const std::vector<std::string> kKitCells = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
                                             "sg13g2_dfrbp_1"};
@@ -132,6 +140,36 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     step("divider", seconds_since(t0));
   }
 
+  // 3b. Designs: Yosys onto the sample's tt library, OpenSTA from the library alone, ngspice on the
+  //     same netlist: function against Icarus Verilog, path, fmax, power (worst over the designs).
+  double design_path_err = 0, design_fmax_err = 0, design_power_err = 0;
+  int design_function_fails = 0;
+  for (auto& rtl : kDesignRtls) {
+    design::FlowOptions fo;
+    fo.rtl = deck::project_dir() + "/" + rtl;
+    fo.lib_dir = lib_dir;
+    fo.work_dir = out + "/design";
+    fo.corners = {ctx.corner(kSampleCorners.front())};
+    fo.cycles = 16;
+    fo.jobs = ctx.jobs;
+    fo.design.fmax_rel_res = kDesignFmaxResolution;
+    auto res = design::run_design_flow(*ctx.engine, cat, fo);
+    for (auto& r : res.runs) {
+      if (!r.error.empty()) throw Error(r.error);
+      fmt::print("{}\n", r.result_line());
+      if (!r.function.pass) {
+        ++design_function_fails;
+        failures.push_back(fmt::format("design {} {}: {}", r.top, r.corner, r.function.first_failure));
+      }
+      if (!r.path_measured || !r.fmax)
+        failures.push_back(fmt::format("design {} {}: path or fmax not measured", r.top, r.corner));
+      design_path_err = std::max(design_path_err, std::abs(r.path_err_pct));
+      design_fmax_err = std::max(design_fmax_err, std::abs(r.fmax_err_pct));
+      design_power_err = std::max(design_power_err, std::abs(r.power_err_pct));
+    }
+    step("design " + rtl, seconds_since(t0));
+  }
+
   // 4. Playback of the fitted delay model.
   double playback_worst = 0;
   {
@@ -167,16 +205,21 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       {"sta_warnings", static_cast<double>(sta_warnings), defaults::kMaxStaWarnings},
       {"content_errors", static_cast<double>(content_errors), defaults::kMaxContentErrors},
       {"divider_path_err_pct", divider_path_err, defaults::kDividerBoundPct},
-      {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct}};
+      {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct},
+      {"design_function_fails", static_cast<double>(design_function_fails), 0},
+      {"design_path_err_pct", design_path_err, defaults::kDesignBoundPct},
+      {"design_fmax_err_pct", design_fmax_err, defaults::kDesignBoundPct},
+      {"design_power_err_pct", design_power_err, defaults::kDesignBoundPct}};
   std::vector<std::string> known;
   for (auto& f : report::judge_fields(bounded, gaps, &known))
     failures.push_back(f);
   for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
   for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
+             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} design_path_err_pct={:.2f} "
+             "design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} elapsed_s={:.0f}\n",
              fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors,
-             divider_path_err, divider_fmax_err, seconds_since(t0));
+             divider_path_err, divider_fmax_err, design_path_err, design_fmax_err, design_power_err, seconds_since(t0));
   std::fflush(stdout);
   if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }
