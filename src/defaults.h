@@ -37,6 +37,17 @@ inline constexpr double kFitMuxTopLoad_ff = 200;
 // `ebcml playback`'s loads when --cl is not given: two values off the fit's grid.
 inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 
+// npn13G2 delay decks (`ebcml fit cml_latch_*`): the largest transient step, in input edges. With
+// self-heating (VBIC rth) at 100-150 C, ngspice's Newton on the first step into a 1 ps clock edge
+// that follows a long flat stretch (steps up to tper/100) sometimes reaches a NaN; ngspice clears a
+// NaN of the thermal node only once per process (the op's "temperature limiting function received
+// NaN" uses it) and every smaller retry fails to "timestep too small". Measured on cml_latch_r at
+// ss_1p08V_125C (Iss 2.07 mA, 0.6 V, 100 fF) over 15 clock periods 1.1-6.7 ns: 7/15 runs failed at
+// the default step, 9/15 at a 10 ps limit, 5/15 at 3 ps, 0/15 at 2 ps and at 1 ps; 0/15 with
+// self-heating off, 0/15 at 25 and 75 C. One edge keeps the Newton start within reach at every
+// edge.
+inline constexpr double kNpnTranMaxStepEdges = 1.0;
+
 // Bisection resolution of setup/hold: stop when the pass and fail ends are this close.
 inline constexpr double kResolution_ps = 0.5;
 

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "cells/testbench.h"
+#include "defaults.h"
 #include "deck/render.h"
 #include "deck/spice_line.h"
 #include "kit/corner_vars.h"
@@ -174,6 +175,9 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                                  {"in_second", seq ? "rise" : "fall"},
                                  {"out_second", arc.inverting ? "rise" : "fall"},
                                  {"times", event_times(seq)},
+                                 // npn13G2: a step limit (defaults.h says why); MOS decks unchanged.
+                                 {"tran_tmax", cell.bipolar() ? fmt::format(" 0 {:g}", defaults::kNpnTranMaxStepEdges * kEdge)
+                                                              : ""},
                                  {"playback_meas",
                                   !model ? ""
                                          : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"
