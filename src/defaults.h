@@ -48,6 +48,12 @@ inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 // edge.
 inline constexpr double kNpnTranMaxStepEdges = 1.0;
 
+// Hold check of a latch before its delay fit (fit/latch_hold.h): CK high for kLatchHoldLoad_s loads
+// the state (CK -> Q is 10-60 ps over the npn grid), then kLatchHoldTime_s of hold against the
+// opposite D: some 10 of the longest fit windows (tper up to ~0.5 ns at Iss 10 %).
+inline constexpr double kLatchHoldLoad_s = 0.5e-9;
+inline constexpr double kLatchHoldTime_s = 5e-9;
+
 // Bisection resolution of setup/hold: stop when the pass and fail ends are this close.
 inline constexpr double kResolution_ps = 0.5;
 

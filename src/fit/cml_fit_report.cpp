@@ -102,6 +102,17 @@ std::string cml_fit_report_markdown(const CmlFitResult& r) {
   md += fmt::format("Grid: Iss {} mA (10 % ... 100 % of the peak-f_T current, log-spaced; training: the 1st, 3rd, ..., "
                     "9th, unseen: the others); Vswing {} V; CL {} fF.\n\n",
                     fmt::join(iss, ", "), fmt::join(r.swings, ", "), fmt::join(cls, ", "));
+  if (r.not_holding.empty()) {
+    md += "Hold check (fit/latch_hold.h): the cell holds its state at every grid (Iss, Vswing).\n\n";
+  } else {
+    md += "Hold check (fit/latch_hold.h): no latch at these grid points (Q did not keep its loaded state against the "
+          "opposite D in hold), so they have no CK -> Q delay and are left out of both arcs:\n\n";
+    for (auto& h : r.not_holding)
+      md += fmt::format("- Iss {} mA, Vswing {} V: Q {} V after loading, {} V at the end of the hold\n",
+                        num(h.target.iss_a * 1e3, "{:.3g}"), num(h.target.vswing_v, "{:g}"), num(h.v_loaded_v, "{:.3f}"),
+                        num(h.v_end_v, "{:.3f}"));
+    md += "\n";
+  }
   md += arc_section(r.ckq) + arc_section(r.dq);
   md += "## The OCTC peer: readings and K\n\n";
   md += "Eq. (3a) of the paper sums tau_pi, tau_bcil, tau_bc1 and tau_csl, but eq. (1a)-(1d) define no tau_bc1. The "

@@ -8,6 +8,7 @@
 
 #include <fmt/format.h>
 
+#include "fit/latch_hold.h"
 #include "fit/octc_delay.h"
 #include "sizing/npn_ft.h"
 #include "spice/pool.h"
@@ -141,11 +142,23 @@ CmlFitResult fit_cml_latch(spice::Engine& eng, const kit::Corner& corner, const 
                     std::pow(kCmlIssHiFrac / kCmlIssLoFrac, static_cast<double>(k) / (kCmlIssPoints - 1)));
   r.swings = kCmlSwingsV;
   r.cls = kCmlLoadsF;
+  // A point where the cell does not hold its state in hold is no latch there and has no CK -> Q
+  // delay to fit: it is listed in the report, not measured (fit/latch_hold.h).
+  std::vector<sizing::Target> targets;
+  for (double v : r.swings)
+    for (double iss : r.iss) targets.push_back({iss, v, cell.family.av});
+  std::vector<bool> holds;
+  for (auto& h : check_latch_hold(eng, corner, cell, targets)) {
+    holds.push_back(h.holds);
+    if (!h.holds) r.not_holding.push_back(h);
+  }
   std::vector<GridPoint> grid;
   std::vector<bool> training;
+  size_t t = 0;
   for (double v : r.swings)
-    for (int k = 0; k < kCmlIssPoints; ++k)
+    for (int k = 0; k < kCmlIssPoints; ++k, ++t)
       for (double cl : r.cls) {
+        if (!holds[t]) continue;
         grid.push_back({r.iss[static_cast<size_t>(k)], v, cl});
         training.push_back(k % 2 == 0);
       }
@@ -187,9 +200,9 @@ std::string cml_result_line(const CmlFitResult& r) {
   const auto both = summarize_errors(all);
   return fmt::format(
       "RESULT cell={} model=book4.22+4.25/4.8+4.25 m_worst_pct={:.2f} m_median_pct={:.2f} m_n={} ckq_worst_pct={:.2f} "
-      "dq_worst_pct={:.2f} eq72_worst_pct={:.2f} octc_worst_pct={:.2f} simple_worst_pct={:.2f}",
+      "dq_worst_pct={:.2f} eq72_worst_pct={:.2f} octc_worst_pct={:.2f} simple_worst_pct={:.2f} not_holding={}",
       r.cell, both.worst_pct, both.median_pct, both.n, c.worst_pct, d.worst_pct, worst("eq7.2-per-swing"),
-      worst("OCTC +-150"), worst("book simple"));
+      worst("OCTC +-150"), worst("book simple"), r.not_holding.size());
 }
 
 }  // namespace ebcml::fit

@@ -15,6 +15,7 @@
 #include "fit/cml_delay.h"
 #include "fit/delay_sweep.h"
 #include "fit/fit_run.h"
+#include "fit/latch_hold.h"
 #include "fit/scl_delay.h"
 #include "kit/corner.h"
 #include "kit/npn_params.h"
@@ -51,6 +52,7 @@ struct CmlFitResult {
   kit::NpnParams q;
   double peak_ic_a = 0, peak_ft_hz = 0;
   std::vector<double> iss, swings, cls;
+  std::vector<HoldCheck> not_holding;  // grid (Iss, Vswing) where the cell lost its state in hold
   CmlArcFit ckq, dq;
   bool meets_bound = false;  // accurate model, both arcs, unseen worst <= kBoundPct
   double wall_s = 0;

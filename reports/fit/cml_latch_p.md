@@ -1,6 +1,6 @@
 # Delay fit: cml_latch_p at tt_1p20V_25C
 
-Written by `ebcml fit cml_latch_p --corner tt_1p20V_25C` (146 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
+Written by `ebcml fit cml_latch_p --corner tt_1p20V_25C` (41 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
 
 Models (src/fit/cml_delay.h, octc_delay.h): the book's simple and accurate bipolar latch models (§4.9: CK -> Q by eq. 4.18 with 4.24 and eq. 4.22 with 4.25; D -> Q by eq. 4.20 with 4.24 and eq. 4.8 with 4.25), the accurate ones fitted by the functional (4.9) on the training points; the open-circuit time-constant peer of Kakani-Dai-Jaeger (eq. 1a-3c, K of eq. 4), unfitted; the MOS form eq. (7.2) the project used before, fitted by least squares on the same training points. The accurate model is the calculator (bound: unseen worst <= 5 %).
 
@@ -8,26 +8,28 @@ npn13G2 (Nx = 1) from `sg13g2_hbt_mod.lib`, section `hbt_typ` of cornerHBT.lib, 
 
 Grid: Iss 0.259, 0.345, 0.46, 0.613, 0.818, 1.09, 1.45, 1.94, 2.59 mA (10 % ... 100 % of the peak-f_T current, log-spaced; training: the 1st, 3rd, ..., 9th, unseen: the others); Vswing 0.4, 0.5, 0.6 V; CL 0, 20, 50, 100 fF.
 
+Hold check (fit/latch_hold.h): the cell holds its state at every grid (Iss, Vswing).
+
 ## CK->Q (108 points: 60 training, 48 unseen)
 
 | model                           | fitted | training (worst, median %) | unseen (worst, median %) | all points worst % |
 | ------------------------------- | ------ | -------------------------- | ------------------------ | ------------------ |
-| book (4.22)+(4.25) (calculator) | yes    | 1.54, 0.31                 | 1.22, 0.23               | 1.54               |
-| book simple (4.18)+(4.24)       | no     | -                          | 60.78, 20.12             | 66.44              |
-| OCTC +-150 mV                   | no     | -                          | 65.35, 33.13             | 68.74              |
-| OCTC at the cell's swing        | no     | -                          | 65.37, 33.14             | 68.76              |
-| eq7.2                           | yes    | 31.73, 3.43                | 27.71, 3.48              | 31.73              |
-| eq7.2-per-swing                 | yes    | 15.90, 4.12                | 11.26, 3.36              | 15.90              |
+| book (4.22)+(4.25) (calculator) | yes    | 1.61, 0.28                 | 1.38, 0.22               | 1.61               |
+| book simple (4.18)+(4.24)       | no     | -                          | 60.93, 20.14             | 66.54              |
+| OCTC +-150 mV                   | no     | -                          | 65.48, 33.11             | 68.83              |
+| OCTC at the cell's swing        | no     | -                          | 65.51, 33.12             | 68.85              |
+| eq7.2                           | yes    | 31.67, 3.35                | 27.28, 3.44              | 31.67              |
+| eq7.2-per-swing                 | yes    | 15.55, 4.17                | 10.94, 3.36              | 15.55              |
 
-Coefficients of book (4.22)+(4.25) (eq. 4.9 on the training points): K1 = 2.671, K2 = 1.65, K3 = -1.472, K4 = -0.3292, K5 = -1.211, C6 = 48.12 fF, K_L = 1.022, c_W = 1.154 fF/um.
+Coefficients of book (4.22)+(4.25) (eq. 4.9 on the training points): K1 = 2.723, K2 = 1.616, K3 = -1.457, K4 = -0.3272, K5 = -1.201, C6 = 48.33 fF, K_L = 1.019, c_W = 1.15 fF/um.
 
 book (4.22)+(4.25), unseen points (%):
 ```
 [-1, -0.5) %     1 #
-[-0.5, 0) %     27 ###########################
-[0, 0.5) %      13 #############
-[0.5, 1) %       5 #####
-[1, 1.5) %       2 ##
+[-0.5, 0) %     25 #########################
+[0, 0.5) %      16 ################
+[0.5, 1) %       3 ###
+[1, 1.5) %       3 ###
 ```
 book simple (4.18)+(4.24), unseen points (%):
 ```
@@ -42,8 +44,8 @@ book simple (4.18)+(4.24), unseen points (%):
 OCTC +-150 mV, unseen points (%):
 ```
 [-70, -60) %     2 ##
-[-60, -50) %    11 ###########
-[-50, -40) %     3 ###
+[-60, -50) %    12 ############
+[-50, -40) %     2 ##
 [-40, -30) %    12 ############
 [-30, -20) %    10 ##########
 [-20, -10) %    10 ##########
@@ -51,8 +53,8 @@ OCTC +-150 mV, unseen points (%):
 OCTC at the cell's swing, unseen points (%):
 ```
 [-70, -60) %     2 ##
-[-60, -50) %    11 ###########
-[-50, -40) %     3 ###
+[-60, -50) %    12 ############
+[-50, -40) %     2 ##
 [-40, -30) %    12 ############
 [-30, -20) %    10 ##########
 [-20, -10) %    10 ##########
@@ -84,14 +86,14 @@ eq7.2, unseen points (%):
 eq7.2-per-swing, unseen points (%):
 ```
 [-8, -6) %     4 ####
-[-6, -4) %     7 #######
+[-6, -4) %     6 ######
 [-4, -2) %    12 ############
-[-2, 0) %      9 #########
+[-2, 0) %     10 ##########
 [0, 2) %       3 ###
 [2, 4) %       4 ####
 [4, 6) %       3 ###
-[6, 8) %       4 ####
-[8, 10) %      0 
+[6, 8) %       3 ###
+[8, 10) %      1 #
 [10, 12) %     2 ##
 ```
 
@@ -99,22 +101,22 @@ eq7.2-per-swing, unseen points (%):
 
 | model                          | fitted | training (worst, median %) | unseen (worst, median %) | all points worst %                                                           |
 | ------------------------------ | ------ | -------------------------- | ------------------------ | ---------------------------------------------------------------------------- |
-| book (4.8)+(4.25) (calculator) | yes    | 1.88, 0.24                 | 1.89, 0.30               | 1.89                                                                         |
-| book simple (4.20)+(4.24)      | no     | -                          | 69.76, 17.40             | 76.17                                                                        |
+| book (4.8)+(4.25) (calculator) | yes    | 1.69, 0.20                 | 1.71, 0.29               | 1.71                                                                         |
+| book simple (4.20)+(4.24)      | no     | -                          | 69.82, 17.37             | 76.20                                                                        |
 | OCTC                           | -      | n/a                        | n/a                      | the paper gives CK -> Q only (data inputs held, step on the clock pair, §2)  |
-| eq7.2                          | yes    | 37.53, 5.03                | 35.63, 3.88              | 37.53                                                                        |
-| eq7.2-per-swing                | yes    | 20.59, 4.51                | 15.65, 3.57              | 20.59                                                                        |
+| eq7.2                          | yes    | 37.50, 5.01                | 35.46, 3.88              | 37.50                                                                        |
+| eq7.2-per-swing                | yes    | 20.53, 4.54                | 15.48, 3.55              | 20.53                                                                        |
 
-Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = 1.376, K_D = 5.628, K_bci = -2.534, K_bcx = -1.261, K_cs = -0.3339, C6 = 19.95 fF, K_L = 1.009, c_W = 1.076 fF/um.
+Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = 1.32, K_D = 5.745, K_bci = -2.442, K_bcx = -1.4, K_cs = -0.3948, C6 = 20.21 fF, K_L = 1.01, c_W = 1.074 fF/um.
 
 book (4.8)+(4.25), unseen points (%):
 ```
 [-1.5, -1) %     1 #
 [-1, -0.5) %     6 ######
-[-0.5, 0) %     25 #########################
-[0, 0.5) %      13 #############
-[0.5, 1) %       2 ##
-[1, 1.5) %       0 
+[-0.5, 0) %     24 ########################
+[0, 0.5) %      15 ###############
+[0.5, 1) %       0 
+[1, 1.5) %       1 #
 [1.5, 2) %       1 #
 ```
 book simple (4.20)+(4.24), unseen points (%):
@@ -131,8 +133,8 @@ eq7.2, unseen points (%):
 ```
 [-16, -14) %     2 ##
 [-14, -12) %     1 #
-[-12, -10) %     2 ##
-[-10, -8) %      2 ##
+[-12, -10) %     3 ###
+[-10, -8) %      1 #
 [-8, -6) %       4 ####
 [-6, -4) %       3 ###
 [-4, -2) %       6 ######
@@ -187,4 +189,4 @@ K of eq. (4) at Iss = 0.818 mA, Vswing = 0.5 V (each node moves Vswing/2 peak to
 | B-C upper (C_bc3, C_bcx3, C_bc5, C_bcx5) | 0.000  | 1.0016        | 1.0011                     |
 
 
-K hardly moves with the swing (+-150 mV or the cell's own): the B-C and C-S junctions sit far from their built-in potentials, and the B-E junction is past fc*pe where the kit's linear continuation makes C nearly flat. What the peer leaves out is the latch's own load: the cross-coupled pair's Miller input capacitance C_bcx5,6 (1 + g_m R_C) of the book's eq. (4.24), 8.58 fF at Iss = 0.259 mA, Vswing 0.5 V, i.e. 0.69 R_C C = 5.72 ps of the 16.99 ps measured CK -> Q at CL = 0 ((2d)/(2e) count Q5's B-C once, without the gain).
+K hardly moves with the swing (+-150 mV or the cell's own): the B-C and C-S junctions sit far from their built-in potentials, and the B-E junction is past fc*pe where the kit's linear continuation makes C nearly flat. What the peer leaves out is the latch's own load: the cross-coupled pair's Miller input capacitance C_bcx5,6 (1 + g_m R_C) of the book's eq. (4.24), 8.58 fF at Iss = 0.259 mA, Vswing 0.5 V, i.e. 0.69 R_C C = 5.72 ps of the 16.98 ps measured CK -> Q at CL = 0 ((2d)/(2e) count Q5's B-C once, without the gain).
