@@ -89,9 +89,11 @@ std::string fit_report_markdown(const FitResult& r) {
                     buffered ? "7.42; CL enters eq. 7.2's formulas as d CL/(0.35 Vsw)" : "7.2", r.nominal_vswing_v,
                     num(r.cl_check_f * 1e15, "{:g}"));
   md += fmt::format("tau_min = 0.35 a/Vsw (7.3) = {} ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = {} uA; "
-                    "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA.\n\n",
+                    "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA, and {} uA as the root of the "
+                    "calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate "
+                    "inversion breaks). The target's stated error is the calculator root's.\n\n",
                     num(r.tau_min_s * 1e12), num(r.iss_opt_pdp_a * 1e6), num(r.iss_opt_delay_a * 1e6),
-                    num(r.tau_target_s * 1e12), num(r.iss_target_a * 1e6));
+                    num(r.tau_target_s * 1e12), num(r.iss_target_a * 1e6), num(r.iss_target_calc_a * 1e6));
   report::Table d{{"check", "Iss (uA)", "model / target (ps)", "ngspice (ps)", "error (%)"}, {}, {}};
   for (auto& c : r.checks)
     d.rows.push_back({c.what, num(c.iss_a * 1e6), num(c.model_tau_s * 1e12), num(c.sim_tau_s * 1e12), num(c.err_pct, "{:+.2f}")});

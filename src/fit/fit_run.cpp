@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "fit/delay_calculator.h"
 #include "sizing/sizer.h"
 #include "util/error.h"
 
@@ -17,6 +18,35 @@ std::vector<double> log_space(double a, double b, int n) {
   std::vector<double> v;
   for (int i = 0; i < n; ++i) v.push_back(a * std::pow(b / a, n == 1 ? 0.0 : static_cast<double>(i) / (n - 1)));
   return v;
+}
+
+// Secant in ln Iss on ln(calculator tau / target); each step sizes its Iss (cached ngspice runs). NaN
+// when it leaves the Iss range the calculator answers (I_LOW .. iss_top_a) or does not settle.
+double calculator_root_a(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& r,
+                         double v, double cl, double tau_s, double iss0_a) {
+  const double nan = std::nan("");
+  if (!std::isfinite(tau_s) || !std::isfinite(iss0_a) || iss0_a <= 0 || r.calculator < 0) return nan;
+  sizing::Sizer sizer(eng, corner, cell);
+  const auto lim = sizer.limits(v, r.av);
+  const double lo = lim.i_low_a, hi = iss_top_a(lim.i_high_a);
+  auto f = [&](double x) {
+    const double iss = std::exp(x);
+    const auto sz = sizer.size({{iss, v, r.av}}).front();
+    const double w = sz.params.count("w_n") ? sz.params.at("w_n") : 0.0;
+    return std::log(calculator_tau_s(r, {iss, v, cl}, w) / tau_s);
+  };
+  double x0 = std::log(iss0_a), x1 = x0 + 0.05, f0 = f(x0);
+  for (int it = 0; it < 20; ++it) {
+    if (std::exp(x1) < lo || std::exp(x1) > hi) return nan;
+    const double f1 = f(x1);
+    if (std::abs(f1) < 1e-4) return std::exp(x1);  // 0.01 % of the target
+    if (f1 == f0) return nan;
+    const double x2 = x1 - f1 * (x1 - x0) / (f1 - f0);
+    x0 = x1;
+    f0 = f1;
+    x1 = x2;
+  }
+  return nan;
 }
 
 }  // namespace
@@ -224,6 +254,13 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
   add_check("Iss_opt_delay (7.10): delay 2 tau_min (7.9)", r.iss_opt_delay_a, 2 * r.tau_min_s);
   add_check("Iss_opt_PDP (7.5)", r.iss_opt_pdp_a, book.tau({r.iss_opt_pdp_a, v0, r.cl_check_f, 0, 0}));
   add_check("Iss for target 3 tau_min (7.7)", r.iss_target_a, r.tau_target_s);
+  // The same target on the calculator: eq. (7.7) is the root of the plain form, whose a Iss/Vsw^2
+  // (W_n ~ Iss/Vsw^2, eq. 7.23b) moderate inversion breaks (its unseen-M worst reaches 10 % on
+  // scl_dlatch_r, and the (7.7) bias missed by 5.7 %). Root of calculator tau(Iss) = target at the
+  // width each Iss sizes to, by secant steps in ln Iss from the (7.7) bias.
+  r.iss_target_calc_a = calculator_root_a(eng, corner, cell, r, v0, r.cl_check_f, r.tau_target_s,
+                                           std::isfinite(r.iss_target_a) ? r.iss_target_a : r.iss_opt_delay_a);
+  add_check("Iss for target 3 tau_min, calculator's root", r.iss_target_calc_a, r.tau_target_s);
   r.target_err_pct = std::nan("");
   if (!checks.empty()) {
     auto sim = measure_delays(eng, corner, cell, checks, r.av, opt);
@@ -231,7 +268,7 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
       dc[k].sim_tau_s = sim[k].tau_s;
       dc[k].err_pct = 100 * (dc[k].model_tau_s - sim[k].tau_s) / sim[k].tau_s;
     }
-    if (dc.back().what.rfind("Iss for target", 0) == 0) r.target_err_pct = dc.back().err_pct;
+    if (dc.back().what.rfind("Iss for target 3 tau_min, calculator", 0) == 0) r.target_err_pct = dc.back().err_pct;
   }
   r.checks = dc;
   r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

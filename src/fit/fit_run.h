@@ -72,8 +72,9 @@ struct FitResult {
   double bound_pct = 0;
   Coeffs derived_from;        // (a, b, c) the derivations use: eq. 7.2 at the nominal swing
   double tau_min_s = 0, iss_opt_pdp_a = 0, iss_opt_delay_a = 0, tau_target_s = 0, iss_target_a = 0;
+  double iss_target_calc_a = 0;  // the same target met by the calculator form (its root in Iss)
   std::vector<DerivedCheck> checks;
-  double target_err_pct = 0;
+  double target_err_pct = 0;  // the calculator's root against ngspice at the target, in %
   double wall_s = 0;
 };
 

@@ -35,7 +35,7 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 | `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |
 | `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
-| `ebcml fit CELL... [--corner C] [--arc ARC]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized; `--arc S` fits another input's arc, e.g. the MUX's select), eq. 7.2 and its named variants fitted, checked on unseen points on and between the fitted swings, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= arc= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= between_worst_pct= target_err_pct=`; the npn13G2 latches `cml_latch_r/p` instead get the book's bipolar models (§4.9: simple eq. 4.18/4.20 with 4.24, accurate eq. 4.22/4.8 with 4.25 fitted by eq. 4.9, the calculator), the Kakani-Dai-Jaeger OCTC peer and eq. 7.2 on Iss 10-100 % of the peak-f_T current x CL 0-100 fF x Vswing 0.4/0.5/0.6 V, CK->Q and D->Q; last line `RESULT cell= model= m_worst_pct= m_median_pct= m_n= ckq_worst_pct= dq_worst_pct= eq72_worst_pct= octc_worst_pct= simple_worst_pct=` |
+| `ebcml fit CELL... [--corner C] [--arc ARC]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized; `--arc S` fits another input's arc, e.g. the MUX's select), eq. 7.2 and its named variants fitted, checked on unseen points on and between the fitted swings, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7, and as the root of the calculator form, whose error is `target_err_pct`) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= arc= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= between_worst_pct= target_err_pct=`; the npn13G2 latches `cml_latch_r/p` instead get the book's bipolar models (§4.9: simple eq. 4.18/4.20 with 4.24, accurate eq. 4.22/4.8 with 4.25 fitted by eq. 4.9, the calculator), the Kakani-Dai-Jaeger OCTC peer and eq. 7.2 on Iss 10-100 % of the peak-f_T current x CL 0-100 fF x Vswing 0.4/0.5/0.6 V, CK->Q and D->Q; last line `RESULT cell= model= m_worst_pct= m_median_pct= m_n= ckq_worst_pct= dq_worst_pct= eq72_worst_pct= octc_worst_pct= simple_worst_pct= not_holding=` (grid points where a hold check found no latch, left out and listed) |
 | `ebcml npn [--corner C ...] [--report FILE]` | npn13G2 (Nx = 1): its VBIC parameters read from the kit's card per corner (`src/kit/npn_params.h`), f_T(I_C) and the peak-f_T current in ngspice (`decks/npn_ft.sp`), the card's depletion capacitances against VBIC's op values; writes `reports/npn13g2.md`; last line `RESULT npn corner= peak_ic_ma= peak_ft_ghz= cap_worst_pct=` |
 | `ebcml keep-alive [CELL] [--corner C]` | the keep-alive bias split of Kakani-Dai-Jaeger on the CML latch (20 % of the clock pair's current to the data pair, total unchanged) at 10-30 % of the peak-f_T current: CK->Q and held levels against the plain bias; writes `reports/keep-alive-CELL.md`; last line `RESULT cell= corner= ckq_change_pct_min= ckq_change_pct_max= swing_against_change_pct=` |
 | `ebcml playback CELL... [--corner C] [--arc ARC] [--vswing V...] [--cl C...]` | the calculator's delay (the same evaluation as `predict`) as a delay element in ngspice against the transistor cell on points the fit never saw (default: the fitted swings, CL 3 and 25 fF; or the swings and loads given); last line `RESULT playback_cells= points= playback_worst_pct= bound_pct= within_bound=` |

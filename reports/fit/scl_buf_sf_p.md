@@ -32,13 +32,14 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 
 
 ## Derived from eq. (7.42; CL enters eq. 7.2's formulas as d CL/(0.35 Vsw)) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 118.4 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = 2.584 uA; Iss_opt_delay (7.10) = 5.417 uA; target 3 tau_min = 355.2 ps -> Iss (7.7) = 3.151 uA.
+tau_min = 0.35 a/Vsw (7.3) = 118.4 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = 2.584 uA; Iss_opt_delay (7.10) = 5.417 uA; target 3 tau_min = 355.2 ps -> Iss (7.7) = 3.151 uA, and 3.497 uA as the root of the calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate inversion breaks). The target's stated error is the calculator root's.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
 | Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 5.417    | 236.8               | 261.3        | -9.37     |
 | Iss_opt_PDP (7.5)                           | 2.584    | 428.5               | 391.7        | +9.38     |
 | Iss for target 3 tau_min (7.7)              | 3.151    | 355.2               | 387.2        | -8.27     |
+| Iss for target 3 tau_min, calculator's root | 3.497    | 355.2               | 356          | -0.23     |
 
 ## Error histograms, regions L and H (%)
 

@@ -5,7 +5,7 @@ tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2)
 
 Buffered forms (book §7.5): eq7.42 replaces CL/Iss by d CL/Iss (the follower's CL/g_m,buf, eq. 6.8, added to the internal gate, eq. 6.7). eq7.42-2pole keeps the same two stages but combines them as the 50 % point of two real poles, tau1 = (eq. 7.2 at CL = 0)/ln 2 and tau2 = d (CL + e)/Iss (d = Iss/g_m,buf, e = C_gs,buf), instead of summing 0.69 tau1 + 0.69 tau2: the book assumes the follower's pole is at least ten times away (§6.3), which fails here (I_SF = Iss, W_sf = W_n: tau2 passes tau1 as CL grows). Fitted by Levenberg-Marquardt on the relative error from the eq7.42 fit.
 
-Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 in M, 3 in H (195 points, 0 s wall incl. sizing, cache by deck hash).
+Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 in M, 3 in H (195 points, 55 s wall incl. sizing, cache by deck hash).
 
 | Vswing (V) | I_LOW (uA), eq. 7.21 | I_HIGH (uA), eq. 7.16 |
 | ---------- | -------------------- | --------------------- |
@@ -32,13 +32,14 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 
 
 ## Derived from eq. (7.42; CL enters eq. 7.2's formulas as d CL/(0.35 Vsw)) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 70.11 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = 8.584 uA; Iss_opt_delay (7.10) = 21.65 uA; target 3 tau_min = 210.3 ps -> Iss (7.7) = 12.16 uA.
+tau_min = 0.35 a/Vsw (7.3) = 70.11 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = 8.584 uA; Iss_opt_delay (7.10) = 21.65 uA; target 3 tau_min = 210.3 ps -> Iss (7.7) = 12.16 uA, and 12.19 uA as the root of the calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate inversion breaks). The target's stated error is the calculator root's.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
 | Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 21.65    | 140.2               | 141.2        | -0.70     |
 | Iss_opt_PDP (7.5)                           | 8.584    | 289.3               | 294.5        | -1.78     |
 | Iss for target 3 tau_min (7.7)              | 12.16    | 210.3               | 211.2        | -0.38     |
+| Iss for target 3 tau_min, calculator's root | 12.19    | 210.3               | 210.6        | -0.14     |
 
 ## Error histograms, regions L and H (%)
 

@@ -22,12 +22,13 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 
 
 ## Derived from eq. (7.2) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 136.7 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 27.73 uA; target 3 tau_min = 410 ps -> Iss (7.7) = 13.17 uA.
+tau_min = 0.35 a/Vsw (7.3) = 136.7 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 27.73 uA; target 3 tau_min = 410 ps -> Iss (7.7) = 13.17 uA, and 11.97 uA as the root of the calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate inversion breaks). The target's stated error is the calculator root's.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
 | Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 27.73    | 273.3               | 265.2        | +3.05     |
 | Iss for target 3 tau_min (7.7)              | 13.17    | 410                 | 387.3        | +5.84     |
+| Iss for target 3 tau_min, calculator's root | 11.97    | 410                 | 412.3        | -0.57     |
 
 ## Error histograms, regions L and H (%)
 

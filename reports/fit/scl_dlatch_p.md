@@ -3,7 +3,7 @@
 Written by `ebcml fit scl_dlatch_p --corner tt_1p20V_25C`. Every number below is an ngspice measurement or a fit to them.
 tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges (CK -> Q). Model: eq. (7.2) of book §7.2, tau = 0.35 Vsw (a/Vsw^2 + b Vsw/Iss^2 + (c+CL)/Iss), fitted by least squares on the relative error (normalised columns) to alternate region-M points; tested on the other M points and on all of L and H. Bound: worst unseen-M error <= 5 %. Between swings: unseen points at the swings halfway between the fitted ones (two Iss in that swing's region M, one in H, loads 10 and 60 fF), where a per-swing form interpolates linearly in Vswing. The calculator (`ebcml predict`) answers from I_LOW to the top of the H grid; its stated bound is its worst over unseen M, H and between swings: 2.80 %.
 
-Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 in M, 3 in H (195 points, 0 s wall incl. sizing, cache by deck hash).
+Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 in M, 3 in H (195 points, 94 s wall incl. sizing, cache by deck hash).
 
 | Vswing (V) | I_LOW (uA), eq. 7.21 | I_HIGH (uA), eq. 7.16 |
 | ---------- | -------------------- | --------------------- |
@@ -22,12 +22,13 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 
 
 ## Derived from eq. (7.2) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 207 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 10.64 uA; target 3 tau_min = 620.9 ps -> Iss (7.7) = 5.282 uA.
+tau_min = 0.35 a/Vsw (7.3) = 207 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 10.64 uA; target 3 tau_min = 620.9 ps -> Iss (7.7) = 5.282 uA, and 5.259 uA as the root of the calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate inversion breaks). The target's stated error is the calculator root's.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
 | Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 10.64    | 413.9               | 411          | +0.71     |
 | Iss for target 3 tau_min (7.7)              | 5.282    | 620.9               | 625.6        | -0.75     |
+| Iss for target 3 tau_min, calculator's root | 5.259    | 620.9               | 627          | -0.97     |
 
 ## Error histograms, regions L and H (%)
 

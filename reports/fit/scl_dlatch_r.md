@@ -22,12 +22,13 @@ Grid: Vswing 0.5, 0.6, 0.7 V; CL 0, 5, 15, 40, 120 fF; Iss per swing: 2 in L, 8 
 
 ## Derived from eq. (7.2) at Vswing = 0.6 V (per-swing fit), checked by ngspice at CL = 10 fF
 
-tau_min = 0.35 a/Vsw (7.3) = 133 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 28.57 uA; target 3 tau_min = 399.1 ps -> Iss (7.7) = 13.61 uA.
+tau_min = 0.35 a/Vsw (7.3) = 133 ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = n/a uA; Iss_opt_delay (7.10) = 28.57 uA; target 3 tau_min = 399.1 ps -> Iss (7.7) = 13.61 uA, and 12.36 uA as the root of the calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate inversion breaks). The target's stated error is the calculator root's.
 
 | check                                       | Iss (uA) | model / target (ps) | ngspice (ps) | error (%) |
 | ------------------------------------------- | -------- | ------------------- | ------------ | --------- |
 | Iss_opt_delay (7.10): delay 2 tau_min (7.9) | 28.57    | 266.1               | 259          | +2.72     |
 | Iss for target 3 tau_min (7.7)              | 13.61    | 399.1               | 377.7        | +5.68     |
+| Iss for target 3 tau_min, calculator's root | 12.36    | 399.1               | 402          | -0.71     |
 
 ## Error histograms, regions L and H (%)
 
