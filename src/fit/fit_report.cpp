@@ -20,7 +20,7 @@ std::string coeff_row(const Coeffs& c, const Form& f) {
   std::string s = f.wn ? fmt::format("k = {} fF/um", num(c.k * 1e9)) : fmt::format("a = {} ps*V", num(c.a * 1e12));
   s += fmt::format(", b = {} fF*mA/V, c = {} fF", num(c.b * 1e18), num(c.c * 1e15));
   if (f.buffered) s += fmt::format(", d = {} V", num(c.d));
-  if (f.two_pole) s += fmt::format(", e = {} fF", num(c.e * 1e15));
+  if (f.two_pole) s += f.wn ? fmt::format(", e = {} fF/um", num(c.e * 1e9)) : fmt::format(", e = {} fF", num(c.e * 1e15));
   return s;
 }
 
@@ -45,7 +45,7 @@ std::string fit_report_markdown(const FitResult& r) {
     md += "Buffered forms (book §7.5): eq7.42 replaces CL/Iss by d CL/Iss (the follower's CL/g_m,buf, eq. 6.8, "
           "added to the internal gate, eq. 6.7). eq7.42-2pole keeps the same two stages but combines them as the "
           "50 % point of two real poles, tau1 = (eq. 7.2 at CL = 0)/ln 2 and tau2 = d (CL + e)/Iss (d = "
-          "Iss/g_m,buf, e = C_gs,buf), instead of summing 0.69 tau1 + 0.69 tau2: the book assumes the follower's "
+          "Iss/g_m,buf, e = C_gs,buf; with -wn e W_n, as the follower is sized W_sf = W_n), instead of summing 0.69 tau1 + 0.69 tau2: the book assumes the follower's "
           "pole is at least ten times away (§6.3), which fails here (I_SF = Iss, W_sf = W_n: tau2 passes tau1 as "
           "CL grows). Fitted by Levenberg-Marquardt on the relative error from the eq7.42 fit.\n\n";
   md += fmt::format("Grid: Vswing {} V; CL {} fF; Iss per swing: 2 in L, 8 in M, 3 in H ({} points, {} s wall incl. "

@@ -61,7 +61,14 @@ double tau1_of(const Form& f, const DelaySample& s, const std::vector<double>& t
   for (size_t j = 0; j < 3; ++j) t += th[j] * r.cols[j];
   return t / kLn2;
 }
-double tau2_of(const DelaySample& s, const std::vector<double>& th) { return th[3] * (s.cl_f + th[4]) / s.iss_a; }
+// The follower's own load e: with -wn, C_gs,buf and its source junctions scale with its width, and the
+// sizing sets W_sf = W_n (book §7.5), so e is per metre of W_n, as k is for the pair's capacitance.
+double self_load_f(const Form& f, const DelaySample& s, const std::vector<double>& th) {
+  return f.wn ? th[4] * s.w_n_m : th[4];
+}
+double tau2_of(const Form& f, const DelaySample& s, const std::vector<double>& th) {
+  return th[3] * (s.cl_f + self_load_f(f, s, th)) / s.iss_a;
+}
 
 // Least squares on the relative error: rows divided by the measured tau, columns scaled to unit
 // norm (their natural sizes differ by many decades; unscaled, the CL/Iss column of eq. 7.42 is lost
@@ -107,15 +114,15 @@ Coeffs solve_two_pole(const Form& f, const std::vector<const DelaySample*>& ss) 
     J.resize(static_cast<Eigen::Index>(n), x.size());
     for (size_t i = 0; i < n; ++i) {
       const DelaySample& s = *ss[i];
-      const double t1 = tau1_of(f, s, th), t2 = tau2_of(s, th);
+      const double t1 = tau1_of(f, s, th), t2 = tau2_of(f, s, th);
       double g1 = 0, g2 = 0;
       two_pole_t50_grad(t1, t2, g1, g2);
       const auto k = static_cast<Eigen::Index>(i);
       r(k) = two_pole_t50_s(t1, t2) / s.tau_s - 1;
       Row row = row_of(f, s);
       for (Eigen::Index j = 0; j < 3; ++j) J(k, j) = g1 * row.cols[static_cast<size_t>(j)] / kLn2 / s.tau_s;
-      J(k, 3) = g2 * (s.cl_f + th[4]) / s.iss_a / s.tau_s;
-      J(k, 4) = g2 * th[3] / s.iss_a / s.tau_s;
+      J(k, 3) = g2 * (s.cl_f + self_load_f(f, s, th)) / s.iss_a / s.tau_s;
+      J(k, 4) = g2 * th[3] * (f.wn ? s.w_n_m : 1.0) / s.iss_a / s.tau_s;
     }
   };
   LmResult lm = lm_solve(problem, x0);
@@ -142,7 +149,7 @@ namespace {
 
 double tau_with(const Form& form, const Coeffs& c, const DelaySample& s) {
   std::vector<double> th = theta_of(form, c);
-  if (form.two_pole) return two_pole_t50_s(tau1_of(form, s, th), tau2_of(s, th));
+  if (form.two_pole) return two_pole_t50_s(tau1_of(form, s, th), tau2_of(form, s, th));
   Row r = row_of(form, s);
   double t = r.offset;
   for (size_t j = 0; j < th.size(); ++j) t += th[j] * r.cols[j];

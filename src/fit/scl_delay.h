@@ -41,7 +41,7 @@ struct Coeffs {
   double d = 0;  // [V]: coefficient of CL/Iss in eq. 7.42 (eq. 7.2 fixes it at 0.35 Vsw);
                  //      -2pole: Iss/g_m,buf of the follower
   double k = 0;  // [F/m] of W_n (-wn)
-  double e = 0;  // [F]: -2pole: C_gs,buf of eq. 6.8 (tau2 = d (CL + e)/Iss)
+  double e = 0;  // -2pole: C_gs,buf of eq. 6.8, tau2 = d (CL + e)/Iss [F]; with -wn e W_n [F/m of W_n]
 };
 
 struct DelayModel {

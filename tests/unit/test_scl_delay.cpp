@@ -154,6 +154,33 @@ TEST(SclDelay, TwoPoleFormRecoversFollowerCoefficientsTheLinearFormCannot) {
   EXPECT_GT(worst, 2.0);
 }
 
+TEST(SclDelay, TwoPoleWnScalesTheFollowersOwnLoadWithItsWidth) {
+  // -wn: the follower (W_sf = W_n) loads itself with e W_n. Delays made so, with W_n ~ Iss as region
+  // M sizes it: the fit recovers e per metre, and the same data read with a fixed e (the scl_buf_sf_p
+  // case before: 6.29 % unseen M, 4.36 % with e W_n) cannot be fitted exactly.
+  Coeffs truth{0, 0.04e-18, 1.5e-15, 0.06, 3e-9, 1.2e-9};  // k 3 fF/um, e 1.2 fF/um
+  Form f;
+  f.buffered = f.two_pole = f.wn = true;
+  DelayModel gen;
+  gen.form = f;
+  gen.by_swing[0] = truth;
+  auto s = grid({40e-12, 0.04e-18, 1.5e-15, 0.06, 0, 0}, true);
+  for (auto& d : s) {
+    d.cl_f *= 3;  // loads up to 120 fF, where the follower's pole passes the gate's
+    d.w_n_m = d.iss_a / (d.vswing_v * d.vswing_v) * 0.05;  // ~ eq. 7.23b
+    d.tau_s = gen.tau(d);
+  }
+  auto m = fit_delay(f, s);
+  EXPECT_NEAR(m.coeffs_for(0.6).e / truth.e, 1, 1e-4);
+  for (auto& d : s) EXPECT_NEAR(error_pct(m, d), 0, 1e-3);
+  Form fixed = f;
+  fixed.wn = false;
+  auto mf = fit_delay(fixed, s);
+  double worst = 0;
+  for (auto& d : s) worst = std::max(worst, std::abs(error_pct(mf, d)));
+  EXPECT_GT(worst, 1.0);
+}
+
 TEST(SclDelay, TwoPoleNeedsTheBufferedForm) {
   Form f;
   f.two_pole = true;
