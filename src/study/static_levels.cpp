@@ -51,13 +51,27 @@ StaticLevels measure_static_levels(Context& ctx, const cells::Catalog& cat, cons
     if (!cell.swap_outputs)
       for (auto& c : ctx.corners) hr.push_back({&cell, &c});
   std::vector<sizing::SizedPoint> hr_out(hr.size());
+  std::vector<std::string> hr_err(hr.size());
+  // A corner where a cell's nominal point does not size is shown beside the cell; it does not hide
+  // the other cells' numbers.
   for (size_t i = 0; i < hr.size(); ++i)
-    jobs.push_back([&ctx, &hr, &hr_out, i] { hr_out[i] = size_nominal(ctx, *hr[i].second, *hr[i].first); });
+    jobs.push_back([&ctx, &hr, &hr_out, &hr_err, i] {
+      try {
+        hr_out[i] = size_nominal(ctx, *hr[i].second, *hr[i].first);
+      } catch (const Error& e) {
+        hr_err[i] = e.what();
+      }
+    });
   // The gain limit: Av = 4 (book §7.3.1), 3, and the assigned 2 at the family's swing.
   const auto& scl = cat.families.at("scl");
   jobs.push_back([&ctx, &tt, &s, &scl] { s.gmid = sizing::measure_gmid_limit(*ctx.engine, tt, scl.vswing_v, {4.0, 3.0, scl.av}); });
   run_jobs(ctx, jobs, "static-levels");
-  for (size_t i = 0; i < hr.size(); ++i) s.by_corner[hr[i].first->name][hr[i].second->name] = hr_out[i];
+  for (size_t i = 0; i < hr.size(); ++i) {
+    if (hr_err[i].empty())
+      s.by_corner[hr[i].first->name][hr[i].second->name] = hr_out[i];
+    else
+      s.by_corner_error[hr[i].first->name][hr[i].second->name] = hr_err[i];
+  }
 
   // Noise margins at the tt corners (the follower's shift comes with the SF buffer's rows).
   s.nm = run_nm_cells(ctx, cat, nm_cell_names(), nm_corners);

@@ -38,6 +38,8 @@ struct StaticLevels {
   std::vector<CellAtTt> at_tt;        // catalog order
   // netlist cell -> corner -> sized point (headroom); inverter entries share the buffer's netlist
   std::map<std::string, std::map<std::string, sizing::SizedPoint>> by_corner;
+  // netlist cell -> corner -> why its nominal point did not size there (shown, not hiding the others)
+  std::map<std::string, std::map<std::string, std::string>> by_corner_error;
   sizing::GmIdLimit gmid;
   std::vector<NmRow> nm;              // nm_study rows at the tt corners
   std::vector<ShiftTrial> shift;      // scl_mux2_r with the lower inputs shifted as a follower would

@@ -167,12 +167,17 @@ std::string headroom_section(const StaticLevels& s, const cells::Catalog& cat) {
   }
   double worst = 1e9;
   std::string worst_at;
-  std::vector<std::string> low, triode;
+  std::vector<std::string> low, triode, failed;
   for (auto& cell : cat.cells) {
     if (cell.swap_outputs) continue;
     const bool two = !sizing::probe_for(cell).lower_on.empty();
     std::vector<std::string> row = {cell.name};
     for (auto& cn : s.corners) {
+      if (s.by_corner_error.count(cell.name) && s.by_corner_error.at(cell.name).count(cn)) {
+        row.push_back("failed†");
+        failed.push_back(fmt::format("- {} at {}: {}", cell.name, cn, s.by_corner_error.at(cell.name).at(cn)));
+        continue;
+      }
       const auto& h = s.by_corner.at(cell.name).at(cn).headroom_v;
       row.push_back(fmt::format("{}/{}/{}", mv(h.at("tail"), 0), two ? mv(h.at("lower"), 0) : "-", mv(h.at("upper"), 0)));
       if (!cell.bipolar() && h.at("tail") < worst) {
@@ -195,7 +200,9 @@ std::string headroom_section(const StaticLevels& s, const cells::Catalog& cat) {
       "V_DSAT (the conducting transistor's drain sits at the output low level, V_SWING/2 below its gate, so it "
       "enters triode when its threshold (with body effect) falls below about V_SWING/2, i.e. hot): {}.\n\n{}\n",
       mv(worst, 0), worst_at, low.empty() ? "none" : fmt::format("{}", fmt::join(low, "; ")),
-      triode.empty() ? "none" : fmt::format("{}", fmt::join(triode, "; ")), report::markdown_table(t));
+      triode.empty() ? "none" : fmt::format("{}", fmt::join(triode, "; ")),
+      report::markdown_table(t) +
+          (failed.empty() ? "" : fmt::format("\n† the nominal point did not size:\n{}\n", fmt::join(failed, "\n"))));
 }
 
 std::string level_shift_section(const StaticLevels& s, const cells::Catalog& cat) {
@@ -247,13 +254,16 @@ void static_levels_report(const GlobalOptions& g, const StaticLevelsOptions& o) 
         "\n" + t23.note + "\n";
   write_file_atomic(o.report, md);
   double min_tail = 1e9;
+  size_t not_sized = 0;
+  for (auto& [cell, m] : s.by_corner_error) not_sized += m.size();
   for (auto& [cell, m] : s.by_corner)
     if (!cat.cell(cell).bipolar())
       for (auto& [cn, p] : m) min_tail = std::min(min_tail, p.headroom_v.at("tail"));
   fmt::print("wrote {}\n", o.report);
   fmt::print("RESULT cells={} corners={} av_max={:.2f} min_tail_headroom_mv={:.0f} table_worst_mv={:.2f} "
-             "dc_worst_pct={:.1f}\n",
-             s.at_tt.size(), s.corners.size(), s.gmid.av_max(), min_tail * 1e3, t23.check.worst_abs_mv(), worst_pct);
+             "dc_worst_pct={:.1f} headroom_not_sized={}\n",
+             s.at_tt.size(), s.corners.size(), s.gmid.av_max(), min_tail * 1e3, t23.check.worst_abs_mv(), worst_pct,
+             not_sized);
 }
 
 }  // namespace ebcml::study

@@ -8,27 +8,28 @@ Sized by `ebcml size` (book §7.3, Table 7.1) at the family's nominal point (cel
 
 | cell         | region | sizes W/L (µm), fingers                                                           | bias (mV)        |  Iss (µA) | V_SWING (mV) | err % |   A_V | err % / eq. 2.10 | NM meas (mV) | NM formula (mV) | err % |  I_LOW (µA) |  I_HIGH (µA) |
 | ------------ | ------ | --------------------------------------------------------------------------------- | ---------------- | --------: | -----------: | ----: | ----: | ---------------: | -----------: | --------------: | ----: | ----------: | -----------: |
-| scl_buf_p    | H      | pair 24.5/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 448          |     200.1 |        598.6 | -0.23 | 1.997 |            -0.16 |         98.0 |           129.0 | -24.0 |        3.45 |           27 |
-| scl_buf_r    | M      | pair 20.3/0.13 (1f); load rppd 0.5/2.68; tail 13.3/0.26                           | VBN 449          |     199.9 |        598.6 | -0.23 | 2.003 |            +0.14 |         98.3 |           129.3 | -24.0 |        3.81 |          764 |
-| scl_inv_p    | H      | pair 24.5/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 448          |     200.1 |        598.6 | -0.23 | 1.997 |            -0.16 |         98.0 |           129.0 | -24.0 |        3.45 |           27 |
-| scl_inv_r    | M      | pair 20.3/0.13 (1f); load rppd 0.5/2.68; tail 13.3/0.26                           | VBN 449          |     199.9 |        598.6 | -0.23 | 2.003 |            +0.14 |         98.3 |           129.3 | -24.0 |        3.81 |          764 |
-| scl_buf_sf_p | H      | pair 29.5/0.13 (1f); load PMOS 1.52/0.13 (1f); tail 13.3/0.26; follower 29.5/0.13 | VBN 448, VBS 454 |     199.9 |        601.1 | +0.18 | 2.001 |            +0.04 |         98.6 |           129.7 | -24.0 |        2.88 |           32 |
-| scl_buf_sf_r | M      | pair 22.1/0.13 (1f); load rppd 0.5/3.21; tail 13.3/0.26; follower 22.1/0.13       | VBN 449, VBS 455 |     200.1 |        601.3 | +0.22 | 1.997 |            -0.16 |         98.7 |           129.5 | -23.8 |        3.49 |          897 |
-| scl_mux2_p   | H      | pair 21.7/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     199.7 |        598.9 | -0.18 | 1.988 |            -0.58 |        100.8 |           128.5 | -21.6 |        3.65 |           27 |
-| scl_mux2_r   | M      | pair 18.5/0.13 (1f); load rppd 0.5/2.7; tail 13.3/0.26                            | VBN 463          |     199.9 |        601.0 | +0.17 | 1.999 |            -0.06 |        100.1 |           129.6 | -22.8 |        3.98 |          766 |
-| scl_xor2_p   | H      | pair 21.8/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     199.6 |        598.7 | -0.22 | 1.985 |            -0.75 |        101.2 |           128.2 | -21.1 |        3.65 |           27 |
-| scl_xor2_r   | M      | pair 18.6/0.13 (1f); load rppd 0.5/2.7; tail 13.3/0.26                            | VBN 463          |     199.9 |        600.9 | +0.15 | 1.999 |            -0.05 |        100.9 |           129.6 | -22.2 |        3.98 |          768 |
-| scl_and2_p   | H      | pair 21.7/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     199.7 |        598.8 | -0.20 | 1.986 |            -0.68 |        100.3 |           128.3 | -21.8 |     failed* |      failed* |
-| scl_and2_r   | M      | pair 18.5/0.13 (1f); load rppd 0.5/2.7; tail 13.3/0.26                            | VBN 463          |     199.9 |        601.1 | +0.18 | 1.999 |            -0.06 |         99.8 |           129.6 | -23.0 |        3.98 |          767 |
-| scl_dlatch_p | H      | pair 21.6/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     199.8 |        599.2 | -0.14 | 1.991 |            -0.45 |        101.2 |           128.7 | -21.4 |        3.81 |           27 |
-| scl_dlatch_r | M      | pair 18.2/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 463          |     199.9 |        600.2 | +0.04 | 1.998 |            -0.08 |        100.0 |           129.4 | -22.7 |        4.15 |          765 |
-| scl_dff_p    | H      | pair 21.6/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     199.8 |        599.2 | -0.14 | 1.991 |            -0.45 |        101.2 |           128.7 | -21.4 |        3.81 |           27 |
-| scl_dff_r    | M      | pair 18.2/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 463          |     199.9 |        600.2 | +0.04 | 1.998 |            -0.08 |        100.0 |           129.4 | -22.7 |        4.15 |          765 |
-| cml_latch_p  | H      | npn Nx=1; load PMOS 9.92/0.13 (1f)                                                | VBN 880          |     998.3 |        501.0 | +0.19 | 2.901 |   eq. 2.10: 4.87 |        119.1 |           177.0 | -32.7 |           - |           26 |
-| cml_latch_r  | H      | npn Nx=1; load rppd 0.788/0.5                                                     | VBN 880          |     998.3 |        500.0 | +0.00 | 2.998 |   eq. 2.10: 4.87 |        120.6 |           176.5 | -31.7 |           - |          638 |
+| scl_buf_p    | H      | pair 25/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                       | VBN 448          |     200.0 |        602.0 | +0.33 | 2.016 |            +0.79 |         99.8 |           130.8 | -23.7 |        3.20 |           30 |
+| scl_buf_r    | M      | pair 20.2/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 449          |     200.0 |        601.1 | +0.18 | 2.008 |            +0.40 |         99.1 |           130.2 | -23.9 |        3.20 |          767 |
+| scl_ls_r     | M      | pair 20.1/0.13 (1f); load rppd 0.5/2.73; tail 13.3/0.26                           | VBN 452          |     200.0 |        600.0 | +0.00 | 1.998 |            -0.11 |         90.1 |           129.3 | -30.3 |     failed* |      failed* |
+| scl_inv_p    | H      | pair 25/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                       | VBN 448          |     200.0 |        602.0 | +0.33 | 2.016 |            +0.79 |         99.8 |           130.8 | -23.7 |        3.20 |           30 |
+| scl_inv_r    | M      | pair 20.2/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 449          |     200.0 |        601.1 | +0.18 | 2.008 |            +0.40 |         99.1 |           130.2 | -23.9 |        3.20 |          767 |
+| scl_buf_sf_p | H      | pair 30.9/0.13 (1f); load PMOS 1.53/0.13 (1f); tail 13.3/0.26; follower 30.9/0.13 | VBN 448, VBS 454 |     200.0 |        597.8 | -0.36 | 2.016 |            +0.81 |         98.7 |           129.9 | -24.0 |        2.08 |           32 |
+| scl_buf_sf_r | M      | pair 22.6/0.13 (1f); load rppd 0.5/3.22; tail 13.3/0.26; follower 22.6/0.13       | VBN 449, VBS 455 |     200.0 |        602.8 | +0.46 | 2.012 |            +0.59 |         99.9 |           130.8 | -23.6 |        3.20 |          960 |
+| scl_mux2_p   | H      | pair 22.9/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     200.0 |        602.8 | +0.46 | 2.023 |            +1.16 |        103.7 |           131.5 | -21.1 |        3.20 |           30 |
+| scl_mux2_r   | M      | pair 18.8/0.13 (1f); load rppd 0.5/2.7; tail 13.3/0.26                            | VBN 463          |     200.0 |        601.5 | +0.25 | 2.010 |            +0.51 |        101.0 |           130.4 | -22.6 |        3.20 |          770 |
+| scl_xor2_p   | H      | pair 22.4/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     200.0 |        598.2 | -0.30 | 1.999 |            -0.03 |        102.0 |           129.0 | -21.0 |        3.20 |           30 |
+| scl_xor2_r   | M      | pair 18.9/0.13 (1f); load rppd 0.5/2.71; tail 13.3/0.26                           | VBN 463          |     200.0 |        602.0 | +0.33 | 2.011 |            +0.55 |        101.9 |           130.6 | -22.0 |        3.20 |          772 |
+| scl_and2_p   | H      | pair 22.3/0.13 (1f); load PMOS 1.69/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     200.0 |        598.3 | -0.28 | 1.999 |            -0.04 |        101.0 |           129.0 | -21.7 |        3.20 |           30 |
+| scl_and2_r   | M      | pair 18.9/0.13 (1f); load rppd 0.5/2.7; tail 13.3/0.26                            | VBN 463          |     200.0 |        601.8 | +0.30 | 2.012 |            +0.59 |        100.8 |           130.6 | -22.8 |        3.20 |          771 |
+| scl_dlatch_p | H      | pair 22.5/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     200.0 |        601.9 | +0.31 | 2.020 |            +1.01 |        103.6 |           131.1 | -21.0 |        3.20 |           30 |
+| scl_dlatch_r | M      | pair 18.6/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 463          |     200.0 |        601.0 | +0.16 | 2.010 |            +0.50 |        101.0 |           130.3 | -22.5 |        3.20 |          767 |
+| scl_dff_p    | H      | pair 22.5/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                     | VBN 462          |     200.0 |        601.9 | +0.31 | 2.020 |            +1.01 |        103.6 |           131.1 | -21.0 |        3.20 |           30 |
+| scl_dff_r    | M      | pair 18.6/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 463          |     200.0 |        601.0 | +0.16 | 2.010 |            +0.50 |        101.0 |           130.3 | -22.5 |        3.20 |          767 |
+| cml_latch_p  | H      | npn Nx=1; load PMOS 9.92/0.13 (1f)                                                | VBN 880          |    1000.0 |        502.4 | +0.49 | 2.907 |   eq. 2.10: 4.89 |        119.7 |           177.6 | -32.6 |           - |           26 |
+| cml_latch_r  | H      | npn Nx=1; load rppd 0.788/0.5                                                     | VBN 880          |     999.7 |        500.8 | +0.17 | 3.001 |   eq. 2.10: 4.87 |        120.9 |           176.9 | -31.6 |           - |          634 |
 
 \* the region limits could not be found:
-- scl_and2_p: /work/main/cells/scl_and2_p.sp: sizing did not converge in 20 op sessions at Iss=5.385615158490849e-06 A Vswing=0.6 V Av=2 (last: swing 0.608197 V, Av 2.00996, Iss 5.39873e-06 A)
+- scl_ls_r: /work/wt/fitgaps/cells/scl_ls_r.sp: sizing point Iss=0.0007611760000000002 Vswing=0.6: the tail reaches only 0.000712157 A
 
 
 ## Gain of the npn13G2 latch
@@ -37,8 +38,8 @@ The bipolar gain is not a sizing variable: eq. 2.10 gives A_V = V_SWING/(4 V_T) 
 
 | cell        |  A_V op ±1 mV | A_V DC sweep | A_V ac | A_V eq. 2.10 | ac / eq. 2.10 |  R_E,eq (Ω) | NM meas (mV) | NM eq. 2.14 (mV) | NM eq. 2.14 at V_T,eff (mV) |
 | ----------- | ------------: | -----------: | -----: | -----------: | ------------: | ----------: | -----------: | ---------------: | --------------------------: |
-| cml_latch_p |         2.901 |        2.902 |  2.484 |        4.875 |         0.510 |        49.5 |        119.1 |            177.0 |                       152.8 |
-| cml_latch_r |         2.998 |        2.999 |  2.577 |        4.865 |         0.530 |        45.7 |        120.6 |            176.5 |                       154.0 |
+| cml_latch_p |         2.907 |        2.908 |  2.489 |        4.889 |         0.509 |        49.6 |        119.7 |            177.6 |                       153.4 |
+| cml_latch_r |         3.001 |        3.002 |  2.580 |        4.873 |         0.529 |        45.7 |        120.9 |            176.9 |                       154.3 |
 
 
 ## Gain limit of the kit
@@ -56,26 +57,31 @@ A_V = gm R_D with gm = (gm/Id) Iss/2 and R_D = V_SWING/(2 Iss) (eq. 2.44, 7.15):
 
 ## Stack headroom at every corner
 
-tail/lower/upper in mV, on the conducting path with the probe input high (the sized nominal point of each corner): V_DS - V_DSAT of the tail, the lower (clock/select) and the upper (data) NMOS for SCL; V_CE of the tail, the clock and the data transistor for the npn13G2 latch (saturation below ~0.3 V). "-": one-level cell. Smallest SCL tail headroom: 50 mV (scl_dlatch_r at ss_1p08V_125C). Tail headroom below 30 mV (the tail leaves saturation, Iss then follows the supply and the input common mode): none. Switching devices below V_DSAT (the conducting transistor's drain sits at the output low level, V_SWING/2 below its gate, so it enters triode when its threshold (with body effect) falls below about V_SWING/2, i.e. hot): scl_buf_p upper at tt_1p20V_125C (-29 mV); scl_buf_r upper at tt_1p20V_125C (-17 mV); scl_buf_sf_p upper at ss_1p08V_125C (-41 mV); scl_buf_sf_p upper at tt_1p20V_125C (-94 mV); scl_buf_sf_r upper at ss_1p08V_125C (-15 mV); scl_buf_sf_r upper at tt_1p20V_125C (-78 mV); scl_mux2_p upper at tt_1p20V_125C (-22 mV); scl_mux2_r upper at tt_1p20V_125C (-12 mV); scl_xor2_p upper at tt_1p20V_125C (-25 mV); scl_xor2_r upper at tt_1p20V_125C (-14 mV); scl_and2_p upper at tt_1p20V_125C (-23 mV); scl_and2_r upper at tt_1p20V_125C (-12 mV); scl_dlatch_p upper at tt_1p20V_125C (-20 mV); scl_dlatch_r upper at tt_1p20V_125C (-10 mV); scl_dff_p upper at tt_1p20V_125C (-20 mV); scl_dff_r upper at tt_1p20V_125C (-10 mV).
+tail/lower/upper in mV, on the conducting path with the probe input high (the sized nominal point of each corner): V_DS - V_DSAT of the tail, the lower (clock/select) and the upper (data) NMOS for SCL; V_CE of the tail, the clock and the data transistor for the npn13G2 latch (saturation below ~0.3 V). "-": one-level cell. Smallest SCL tail headroom: 50 mV (scl_dlatch_r at ss_1p08V_125C). Tail headroom below 30 mV (the tail leaves saturation, Iss then follows the supply and the input common mode): none. Switching devices below V_DSAT (the conducting transistor's drain sits at the output low level, V_SWING/2 below its gate, so it enters triode when its threshold (with body effect) falls below about V_SWING/2, i.e. hot): scl_buf_p upper at tt_1p20V_125C (-29 mV); scl_buf_r upper at tt_1p20V_125C (-15 mV); scl_ls_r upper at tt_1p20V_25C (-158 mV); scl_ls_r upper at ff_1p32V_m40C (-124 mV); scl_ls_r upper at sf_1p20V_25C (-133 mV); scl_ls_r upper at fs_1p20V_25C (-177 mV); scl_ls_r upper at tt_1p20V_m40C (-110 mV); scl_buf_sf_p upper at ss_1p08V_125C (-40 mV); scl_buf_sf_p upper at tt_1p20V_125C (-92 mV); scl_buf_sf_r upper at ss_1p08V_125C (-17 mV); scl_buf_sf_r upper at tt_1p20V_125C (-79 mV); scl_mux2_p upper at tt_1p20V_125C (-23 mV); scl_mux2_r upper at tt_1p20V_125C (-13 mV); scl_xor2_p upper at tt_1p20V_125C (-25 mV); scl_xor2_r upper at tt_1p20V_125C (-15 mV); scl_and2_p upper at tt_1p20V_125C (-23 mV); scl_and2_r upper at tt_1p20V_125C (-13 mV); scl_dlatch_p upper at tt_1p20V_125C (-20 mV); scl_dlatch_r upper at tt_1p20V_125C (-10 mV); scl_dff_p upper at tt_1p20V_125C (-20 mV); scl_dff_r upper at tt_1p20V_125C (-10 mV).
 
 | cell         | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C | sf_1p20V_25C | fs_1p20V_25C | tt_1p20V_m40C | tt_1p20V_125C |
 | ------------ | -----------: | ------------: | ------------: | -----------: | -----------: | ------------: | ------------: |
-| scl_buf_p    |     477/-/91 |      370/-/24 |     607/-/110 |    447/-/122 |     503/-/63 |     449/-/148 |     535/-/-29 |
-| scl_buf_r    |    461/-/101 |      339/-/46 |     593/-/118 |    431/-/133 |     484/-/76 |     428/-/160 |     519/-/-17 |
-| scl_buf_sf_p |     488/-/31 |     387/-/-41 |      615/-/56 |     458/-/66 |      515/-/4 |      458/-/93 |     550/-/-94 |
-| scl_buf_sf_r |     464/-/45 |     349/-/-15 |      599/-/64 |     435/-/79 |     489/-/19 |     431/-/107 |     530/-/-78 |
-| scl_mux2_p   |   185/115/97 |     80/101/32 |   316/120/115 |  154/118/127 |   216/113/69 |   153/123/155 |    258/89/-22 |
-| scl_mux2_r   |  170/110/105 |      52/96/51 |   303/115/122 |  138/113/137 |   198/108/80 |   134/116/165 |    241/87/-12 |
-| scl_xor2_p   |   185/115/97 |     81/101/31 |   316/120/115 |  155/118/127 |   216/113/69 |   154/124/155 |    260/89/-25 |
-| scl_xor2_r   |  171/110/104 |      54/96/49 |   304/115/121 |  138/113/136 |   197/108/79 |   134/116/165 |    242/87/-14 |
-| scl_and2_p   |   185/115/97 |     80/101/32 |   316/120/115 |  154/118/127 |   216/113/69 |   153/123/155 |    259/89/-23 |
-| scl_and2_r   |  170/110/105 |      52/96/51 |   303/115/122 |  138/113/137 |   197/108/80 |   134/116/165 |    241/87/-12 |
-| scl_dlatch_p |   185/115/97 |     78/101/34 |   315/119/116 |  153/118/129 |   214/113/70 |   153/123/156 |    254/89/-20 |
-| scl_dlatch_r |  168/110/107 |      50/96/52 |   302/114/122 |  137/113/138 |   196/108/81 |   133/115/166 |    237/87/-10 |
-| scl_dff_p    |   185/115/97 |     78/101/34 |   315/119/116 |  153/118/129 |   214/113/70 |   153/123/156 |    254/89/-20 |
-| scl_dff_r    |  168/110/107 |      50/96/52 |   302/114/122 |  137/113/138 |   196/108/81 |   133/115/166 |    237/87/-10 |
-| cml_latch_p  |  746/873/631 |   637/795/567 |   916/918/666 |  746/873/631 |  746/873/631 |   650/920/679 |   906/794/550 |
-| cml_latch_r  |  746/873/631 |   637/795/567 |   916/918/666 |  746/873/631 |  746/873/631 |   650/920/679 |   906/794/549 |
+| scl_buf_p    |     479/-/88 |      375/-/20 |     608/-/109 |    449/-/120 |     505/-/61 |     450/-/147 |     536/-/-29 |
+| scl_buf_r    |    461/-/100 |      339/-/46 |     593/-/117 |    431/-/132 |     485/-/75 |     428/-/161 |     516/-/-15 |
+| scl_ls_r     |   389/-/-158 |       failed† |    544/-/-124 |   377/-/-133 |   395/-/-177 |    384/-/-110 |       failed† |
+| scl_buf_sf_p |     492/-/30 |     384/-/-40 |      612/-/57 |     456/-/67 |      511/-/6 |      463/-/92 |     551/-/-92 |
+| scl_buf_sf_r |     466/-/43 |     348/-/-17 |      597/-/65 |     436/-/76 |     491/-/17 |     432/-/105 |     532/-/-79 |
+| scl_mux2_p   |   190/116/93 |     80/101/33 |   318/120/114 |  156/119/125 |   216/113/69 |   155/124/153 |    258/89/-23 |
+| scl_mux2_r   |  172/111/104 |      53/96/49 |   303/115/121 |  139/114/136 |   198/108/78 |   134/115/165 |    242/87/-13 |
+| scl_xor2_p   |   188/116/95 |     79/101/33 |   318/121/114 |  155/119/128 |   217/114/69 |   155/124/153 |    259/89/-25 |
+| scl_xor2_r   |  172/111/103 |      54/97/48 |   303/115/120 |  140/114/135 |   199/109/77 |   134/116/164 |    244/87/-15 |
+| scl_and2_p   |   188/115/96 |     80/101/33 |   318/120/114 |  157/119/125 |   216/114/69 |   155/124/153 |    259/89/-23 |
+| scl_and2_r   |  172/111/104 |      53/96/49 |   303/115/121 |  139/114/136 |   199/108/78 |   134/116/165 |    242/87/-13 |
+| scl_dlatch_p |   188/116/94 |     78/101/34 |   317/120/115 |  155/119/126 |   217/114/67 |   154/124/154 |    255/89/-20 |
+| scl_dlatch_r |  170/110/105 |      50/96/52 |   302/114/122 |  138/113/137 |   197/108/79 |   133/115/166 |    237/86/-10 |
+| scl_dff_p    |   188/116/94 |     78/101/34 |   317/120/115 |  155/119/126 |   217/114/67 |   154/124/154 |    255/89/-20 |
+| scl_dff_r    |  170/110/105 |      50/96/52 |   302/114/122 |  138/113/137 |   197/108/79 |   133/115/166 |    237/86/-10 |
+| cml_latch_p  |  746/873/630 |   637/795/567 |   916/918/667 |  746/873/632 |  746/873/631 |   650/920/681 |   906/794/550 |
+| cml_latch_r  |  746/873/631 |   637/795/567 |   916/918/665 |  746/873/631 |  746/873/631 |   650/920/679 |   906/794/551 |
+
+† the nominal point did not size:
+- scl_ls_r at ss_1p08V_125C: /work/wt/fitgaps/cells/scl_ls_r.sp: sizing point Iss=0.0002 Vswing=0.6: the tail reaches only 0.000180446 A
+- scl_ls_r at tt_1p20V_125C: /work/wt/fitgaps/cells/scl_ls_r.sp: sizing point Iss=0.0002 Vswing=0.6: the tail reaches only 0.00019313 A
 
 
 ## Level shift of the lower-level inputs
@@ -84,52 +90,52 @@ Series-gated cells (MUX2 S, XOR2/AND2 B, latch/flip-flop CK) take their lower-pa
 
 | cell         | corner        | V_SHIFT = v(X) - v(Z) (mV) |
 | ------------ | ------------- | -------------------------: |
-| scl_buf_sf_r | tt_1p20V_25C  |                      515.2 |
-| scl_buf_sf_r | tt_1p20V_m40C |                      578.3 |
-| scl_buf_sf_r | tt_1p20V_125C |                      391.4 |
-| scl_buf_sf_p | tt_1p20V_25C  |                      495.8 |
-| scl_buf_sf_p | tt_1p20V_m40C |                      555.5 |
-| scl_buf_sf_p | tt_1p20V_125C |                      373.2 |
+| scl_buf_sf_r | tt_1p20V_25C  |                      513.2 |
+| scl_buf_sf_r | tt_1p20V_m40C |                      577.3 |
+| scl_buf_sf_r | tt_1p20V_125C |                      389.3 |
+| scl_buf_sf_p | tt_1p20V_25C  |                      492.1 |
+| scl_buf_sf_p | tt_1p20V_m40C |                      551.0 |
+| scl_buf_sf_p | tt_1p20V_125C |                      373.5 |
 
 scl_mux2_r sized at its nominal point with its lower inputs shifted by the chosen V_LS and by the follower's shift measured at tt_1p20V_25C (headroom as in the table above):
 
 | lower-input shift            | VDD (V) | V_LS (mV) | result | tail (mV) | lower (mV) | upper (mV) | V_SWING (mV) |   A_V |
 | ---------------------------- | ------: | --------: | ------ | --------: | ---------: | ---------: | -----------: | ----: |
-| chosen: common-mode resistor |    1.20 |       300 | sized  |     169.7 |      110.2 |      105.4 |        601.0 | 1.999 |
-| source follower              |    1.20 |       515 | sized  |     -22.1 |      300.6 |      105.0 |        599.7 | 2.000 |
-| source follower              |    1.50 |       515 | sized  |     270.4 |      306.7 |      122.2 |        600.6 | 1.998 |
+| chosen: common-mode resistor |    1.20 |       300 | sized  |     171.5 |      110.7 |      104.0 |        601.5 | 2.010 |
+| source follower              |    1.20 |       513 | sized  |     -19.6 |      298.9 |      103.9 |        601.4 | 2.008 |
+| source follower              |    1.50 |       513 | sized  |     274.4 |      305.5 |      120.3 |        601.6 | 2.014 |
 
 
 ## Noise margin: DC sweeps vs the book
 
-| cell         | corner        | mode         | Iss (mA) | V_SWING (mV) |   A_V | A_V eq. 2.10 | V_IL (mV) | V_IH (mV) | NM_H (mV) | NM_L (mV) | NM meas (mV) | NM formula (mV) | formula  | error % |
-| ------------ | ------------- | ------------ | -------: | -----------: | ----: | -----------: | --------: | --------: | --------: | --------: | -----------: | --------------: | -------- | ------: |
-| cml_latch_r  | tt_1p20V_25C  | single-ended |   0.9983 |        237.3 | 1.499 |        2.309 |     -62.8 |      62.4 |      20.9 |      20.0 |         20.0 |            67.8 | eq. 2.24 |   -70.4 |
-| cml_latch_r  | tt_1p20V_25C  | differential |   0.9983 |        500.0 | 2.999 |        4.865 |     -97.4 |      97.4 |     120.6 |     120.6 |        120.6 |           176.5 | eq. 2.14 |   -31.7 |
-| cml_latch_r  | tt_1p20V_m40C | single-ended |   0.9985 |        245.4 | 1.731 |        3.053 |     -63.6 |      63.5 |      30.8 |      30.3 |         30.3 |            76.0 | eq. 2.24 |   -60.1 |
-| cml_latch_r  | tt_1p20V_m40C | differential |   0.9985 |        500.5 | 3.461 |        6.228 |     -88.8 |      88.9 |     136.9 |     136.9 |        136.9 |           187.3 | eq. 2.14 |   -26.9 |
-| cml_latch_r  | tt_1p20V_125C | single-ended |   0.9992 |        220.9 | 1.233 |        1.609 |     -54.3 |      53.5 |       9.0 |       7.4 |          7.4 |            59.3 | eq. 2.24 |   -87.6 |
-| cml_latch_r  | tt_1p20V_125C | differential |   0.9992 |        501.1 | 2.466 |        3.651 |    -108.7 |     108.7 |      98.1 |      98.1 |         98.1 |           163.6 | eq. 2.14 |   -40.1 |
-| cml_latch_p  | tt_1p20V_25C  | single-ended |   0.9983 |        236.8 | 1.451 |        2.304 |     -51.4 |      74.2 |       4.2 |      35.5 |          4.2 |            67.6 | eq. 2.24 |   -93.8 |
-| cml_latch_p  | tt_1p20V_25C  | differential |   0.9983 |        501.0 | 2.902 |        4.875 |     -99.3 |      99.3 |     119.1 |     119.1 |        119.1 |           177.0 | eq. 2.14 |   -32.7 |
-| cml_latch_p  | tt_1p20V_m40C | single-ended |   0.9985 |        245.3 | 1.670 |        3.052 |     -54.5 |      73.2 |      17.8 |      42.1 |         17.8 |            76.0 | eq. 2.24 |   -76.6 |
-| cml_latch_p  | tt_1p20V_m40C | differential |   0.9985 |        501.2 | 3.340 |        6.236 |     -90.5 |      90.5 |     135.5 |     135.5 |        135.5 |           187.6 | eq. 2.14 |   -27.8 |
-| cml_latch_p  | tt_1p20V_125C | single-ended |   0.9983 |        218.8 | 1.194 |        1.594 |     -38.7 |      67.1 |     -13.5 |      28.2 |        -13.5 |            58.7 | eq. 2.24 |  -123.0 |
-| cml_latch_p  | tt_1p20V_125C | differential |   0.9983 |        500.1 | 2.388 |        3.644 |    -110.4 |     110.4 |      95.6 |      95.6 |         95.6 |           163.2 | eq. 2.14 |   -41.4 |
-| scl_buf_r    | tt_1p20V_25C  | differential |   0.1999 |        598.6 | 2.003 |            - |    -145.7 |     145.7 |      98.3 |      98.3 |         98.3 |           129.3 | eq. 2.47 |   -24.0 |
-| scl_buf_r    | tt_1p20V_m40C | differential |   0.2001 |        601.4 | 2.008 |            - |    -149.4 |     149.4 |     100.2 |     100.2 |        100.2 |           130.2 | eq. 2.47 |   -23.1 |
-| scl_buf_r    | tt_1p20V_125C | differential |   0.2000 |        600.5 | 2.001 |            - |    -143.6 |     143.6 |      93.3 |      93.3 |         93.3 |           129.6 | eq. 2.47 |   -28.0 |
-| scl_buf_p    | tt_1p20V_25C  | differential |   0.2001 |        598.6 | 1.997 |            - |    -144.2 |     144.2 |      98.0 |      98.0 |         98.0 |           129.0 | eq. 2.47 |   -24.0 |
-| scl_buf_p    | tt_1p20V_m40C | differential |   0.2000 |        600.9 | 2.001 |            - |    -146.7 |     146.7 |     101.8 |     101.8 |        101.8 |           129.7 | eq. 2.47 |   -21.5 |
-| scl_buf_p    | tt_1p20V_125C | differential |   0.2001 |        600.6 | 1.997 |            - |    -143.0 |     143.0 |      92.2 |      92.2 |         92.2 |           129.4 | eq. 2.47 |   -28.7 |
-| scl_buf_sf_r | tt_1p20V_25C  | differential |   0.2001 |        601.3 | 1.997 |            - |    -146.6 |     146.6 |      98.7 |      98.7 |         98.7 |           129.5 | eq. 2.47 |   -23.8 |
-| scl_buf_sf_r | tt_1p20V_m40C | differential |   0.2001 |        600.0 | 1.997 |            - |    -149.4 |     149.4 |      99.5 |      99.5 |         99.5 |           129.2 | eq. 2.47 |   -23.0 |
-| scl_buf_sf_r | tt_1p20V_125C | differential |   0.1999 |        599.0 | 1.996 |            - |    -143.3 |     143.3 |      92.5 |      92.5 |         92.5 |           128.9 | eq. 2.47 |   -28.2 |
-| scl_buf_sf_p | tt_1p20V_25C  | differential |   0.1999 |        600.9 | 2.001 |            - |    -144.1 |     144.1 |      98.6 |      98.6 |         98.6 |           129.7 | eq. 2.47 |   -24.0 |
-| scl_buf_sf_p | tt_1p20V_m40C | differential |   0.2000 |        599.8 | 1.994 |            - |    -145.7 |     145.7 |     101.9 |     101.9 |        101.9 |           129.0 | eq. 2.47 |   -21.0 |
-| scl_buf_sf_p | tt_1p20V_125C | differential |   0.2001 |        600.3 | 1.992 |            - |    -143.0 |     143.0 |      91.3 |      91.3 |         91.3 |           129.0 | eq. 2.47 |   -29.2 |
+| cell         | corner        | mode         | Iss (mA) | V_SWING (mV) |   A_V | A_V eq. 2.10 | V_IL (mV) | V_IH (mV) | NM_H (mV) | NM_L (mV) | NM meas (mV) | NM formula (mV) | formula  | error % | A_V with R | error % | NM with R (mV) | error % |
+| ------------ | ------------- | ------------ | -------: | -----------: | ----: | -----------: | --------: | --------: | --------: | --------: | -----------: | --------------: | -------- | ------: | ---------: | ------: | -------------: | ------: |
+| cml_latch_r  | tt_1p20V_25C  | single-ended |   0.9997 |        237.7 | 1.501 |        2.313 |     -62.9 |      62.6 |      21.0 |      20.1 |         20.1 |            67.9 | eq. 2.24 |   -70.3 |      1.479 |    -1.5 |           19.8 |    -1.9 |
+| cml_latch_r  | tt_1p20V_25C  | differential |   0.9997 |        500.8 | 3.002 |        4.873 |     -97.5 |      97.5 |     120.9 |     120.9 |        120.9 |           176.9 | eq. 2.14 |   -31.6 |      2.946 |    -1.9 |          119.2 |    -1.4 |
+| cml_latch_r  | tt_1p20V_m40C | single-ended |   0.9985 |        245.7 | 1.733 |        3.057 |     -63.6 |      63.5 |      31.0 |      30.4 |         30.4 |            76.1 | eq. 2.24 |   -60.0 |      1.697 |    -2.1 |           29.4 |    -3.3 |
+| cml_latch_r  | tt_1p20V_m40C | differential |   0.9985 |        501.2 | 3.466 |        6.236 |     -88.9 |      88.9 |     137.2 |     137.2 |        137.2 |           187.6 | eq. 2.14 |   -26.9 |      3.385 |    -2.3 |          135.1 |    -1.6 |
+| cml_latch_r  | tt_1p20V_125C | single-ended |   1.0000 |        219.4 | 1.225 |        1.599 |     -53.5 |      52.6 |       8.6 |       7.0 |          7.0 |            58.9 | eq. 2.24 |   -88.2 |      1.206 |    -1.6 |            7.2 |    +3.4 |
+| cml_latch_r  | tt_1p20V_125C | differential |   1.0000 |        497.9 | 2.450 |        3.628 |    -108.3 |     108.3 |      96.7 |      96.7 |         96.7 |           162.2 | eq. 2.14 |   -40.4 |      2.399 |    -2.1 |           95.3 |    -1.5 |
+| cml_latch_p  | tt_1p20V_25C  | single-ended |   1.0000 |        237.4 | 1.454 |        2.310 |     -51.6 |      74.5 |       4.3 |      35.7 |          4.3 |            67.9 | eq. 2.24 |   -93.6 |      1.478 |    +1.6 |           19.7 |  +355.9 |
+| cml_latch_p  | tt_1p20V_25C  | differential |   1.0000 |        502.4 | 2.908 |        4.889 |     -99.5 |      99.5 |     119.7 |     119.7 |        119.7 |           177.6 | eq. 2.14 |   -32.6 |      2.955 |    +1.6 |          119.9 |    +0.2 |
+| cml_latch_p  | tt_1p20V_m40C | single-ended |   0.9985 |        243.7 | 1.660 |        3.032 |     -54.2 |      72.8 |      17.3 |      41.5 |         17.3 |            75.3 | eq. 2.24 |   -77.1 |      1.683 |    +1.4 |           28.6 |   +66.0 |
+| cml_latch_p  | tt_1p20V_m40C | differential |   0.9985 |        497.9 | 3.320 |        6.195 |     -90.3 |      90.3 |     134.1 |     134.1 |        134.1 |           186.1 | eq. 2.14 |   -28.0 |      3.363 |    +1.3 |          133.6 |    -0.4 |
+| cml_latch_p  | tt_1p20V_125C | single-ended |   1.0000 |        218.7 | 1.193 |        1.593 |     -38.6 |      67.0 |     -13.6 |      28.2 |        -13.6 |            58.7 | eq. 2.24 |  -123.1 |      1.202 |    +0.7 |            7.0 |  -151.5 |
+| cml_latch_p  | tt_1p20V_125C | differential |   1.0000 |        500.0 | 2.386 |        3.643 |    -110.4 |     110.4 |      95.5 |      95.5 |         95.5 |           163.1 | eq. 2.14 |   -41.5 |      2.409 |    +0.9 |           96.1 |    +0.6 |
+| scl_buf_r    | tt_1p20V_25C  | differential |   0.2000 |        601.1 | 2.008 |            - |    -146.1 |     146.1 |      99.1 |      99.1 |         99.1 |           130.2 | eq. 2.47 |   -23.9 |          - |       - |              - |       - |
+| scl_buf_r    | tt_1p20V_m40C | differential |   0.2000 |        600.6 | 2.003 |            - |    -149.4 |     149.4 |      99.7 |      99.7 |         99.7 |           129.8 | eq. 2.47 |   -23.2 |          - |       - |              - |       - |
+| scl_buf_r    | tt_1p20V_125C | differential |   0.2000 |        602.3 | 1.991 |            - |    -144.6 |     144.6 |      93.2 |      93.2 |         93.2 |           129.4 | eq. 2.47 |   -28.0 |          - |       - |              - |       - |
+| scl_buf_p    | tt_1p20V_25C  | differential |   0.2000 |        602.0 | 2.016 |            - |    -144.3 |     144.3 |      99.8 |      99.8 |         99.8 |           130.8 | eq. 2.47 |   -23.7 |          - |       - |              - |       - |
+| scl_buf_p    | tt_1p20V_m40C | differential |   0.2000 |        601.2 | 2.012 |            - |    -146.2 |     146.2 |     102.6 |     102.6 |        102.6 |           130.5 | eq. 2.47 |   -21.3 |          - |       - |              - |       - |
+| scl_buf_p    | tt_1p20V_125C | differential |   0.2000 |        597.8 | 1.995 |            - |    -142.3 |     142.3 |      91.5 |      91.5 |         91.5 |           128.6 | eq. 2.47 |   -28.9 |          - |       - |              - |       - |
+| scl_buf_sf_r | tt_1p20V_25C  | differential |   0.2000 |        602.8 | 2.012 |            - |    -146.3 |     146.3 |      99.9 |      99.9 |         99.9 |           130.8 | eq. 2.47 |   -23.6 |          - |       - |              - |       - |
+| scl_buf_sf_r | tt_1p20V_m40C | differential |   0.2000 |        602.0 | 2.007 |            - |    -149.5 |     149.5 |     100.6 |     100.6 |        100.6 |           130.3 | eq. 2.47 |   -22.8 |          - |       - |              - |       - |
+| scl_buf_sf_r | tt_1p20V_125C | differential |   0.2000 |        597.2 | 2.000 |            - |    -142.7 |     142.7 |      92.4 |      92.4 |         92.4 |           128.8 | eq. 2.47 |   -28.3 |          - |       - |              - |       - |
+| scl_buf_sf_p | tt_1p20V_25C  | differential |   0.2000 |        597.7 | 2.016 |            - |    -142.6 |     142.6 |      98.7 |      98.7 |         98.7 |           129.9 | eq. 2.47 |   -24.0 |          - |       - |              - |       - |
+| scl_buf_sf_p | tt_1p20V_m40C | differential |   0.2000 |        597.4 | 2.017 |            - |    -143.9 |     143.9 |     102.8 |     102.8 |        102.8 |           129.9 | eq. 2.47 |   -20.9 |          - |       - |              - |       - |
+| scl_buf_sf_p | tt_1p20V_125C | differential |   0.2000 |        597.4 | 1.985 |            - |    -142.5 |     142.5 |      90.3 |      90.3 |         90.3 |           128.0 | eq. 2.47 |   -29.4 |          - |       - |              - |       - |
 
-Each cell sized by `ebcml size` at its family's nominal point (cells.yaml) at that corner, then one DC sweep of its probe input (the latch's D with CK = 1, the buffer's A), other inputs held. Differential: v_i = v(P)-v(N), v_o = falling output minus the other; single-ended: v_i = v(D_P)-V_REF with D_N at V_REF, v_o = v(Q_N)-V_REF, V_REF = the mid-swing of the cell's own output levels. V_OH, V_OL at the input's logic levels (v_i = ±V_SWING/2 differential, ±V_SWING/4 single-ended); NM_H = V_OHmin-V_IHmin, NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. error % = (NM meas - NM formula)/NM formula.
+Each cell sized by `ebcml size` at its family's nominal point (cells.yaml) at that corner, then one DC sweep of its probe input (the latch's D with CK = 1, the buffer's A), other inputs held. Differential: v_i = v(P)-v(N), v_o = falling output minus the other; single-ended: v_i = v(D_P)-V_REF with D_N at V_REF, v_o = v(Q_N)-V_REF, V_REF = the mid-swing of the cell's own output levels. V_OH, V_OL at the input's logic levels (v_i = ±V_SWING/2 differential, ±V_SWING/4 single-ended); NM_H = V_OHmin-V_IHmin, NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. error % = (NM meas - NM formula)/NM formula. "with R" (bipolar rows): the pair's transfer with the kit card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. The curve is odd, so it predicts NM_H = NM_L; a load whose resistance moves with its voltage (the triode PMOS of cml_latch_p) shifts the single-ended threshold off the output mid-swing reference and splits NM_H from NM_L, which it does not model.
 
 ## Noise margin: book Table 2.3 vs eq. (2.24)
 
