@@ -24,6 +24,7 @@
 
 #include "nm/dc_nm.h"
 #include "kit/npn_params.h"
+#include "nm/pmos_load.h"
 
 namespace ebcml::nm {
 
@@ -36,11 +37,19 @@ struct BipolarDc {
   double amp_v = 0;       // A
   double av = 0;          // gain at the threshold
   double vih_v = 0, voh_min_v = 0, nm_v = 0;
+  double nm_h_v = 0, nm_l_v = 0;  // equal (nm_v) for the odd curve of a linear load
 };
 
 // card_at(T): the card at temperature T (kit::read_npn_params). vswing_v: the measured swing
 // (differential, or of the single output); level_v: the input level where it was read.
+// load: a PMOS load's measured curve (nm/pmos_load.h) instead of the linear R_C. Its triode drop
+// grows faster than the current, so the output at the balanced pair (x = 0) sits above the
+// mid-swing reference: single-ended, the curve is shifted and NM_H != NM_L (measured on cml_latch_p:
+// V_IL -51.6, V_IH +74.5 mV at 25 C). Then v_o(x) = -(V_L(I_SS (1+x)/2) - V_mid) single-ended,
+// V_L(I_SS (1-x)/2) - V_L(I_SS (1+x)/2) differential, V_mid the middle of the levels at +-level_v;
+// the slope -1 points are found on each side of x = 0, NM = min(NM_H, NM_L) (eq. 2.12), and the
+// swing comes from the curve (vswing_v is not used).
 BipolarDc bipolar_dc(const std::function<kit::NpnParams(double)>& card_at, double temp_c, double iss_a,
-                     double vswing_v, double level_v, DcMode mode);
+                     double vswing_v, double level_v, DcMode mode, const LoadCurve* load = nullptr);
 
 }  // namespace ebcml::nm

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <functional>
 #include <memory>
+#include <optional>
 
 #include <fmt/format.h>
 
@@ -113,7 +114,11 @@ std::vector<NmRow> run_nm_cells(Context& ctx, const cells::Catalog& cat, const s
             };
             const double vsw = p.params.count("vsw") ? p.params.at("vsw") : cell.family.vswing_v;
             const bool se = mode == nm::DcMode::single_ended;
-            r.with_r = nm::bipolar_dc(card_at, corner.temp_c, p.iss_a, r.m.r.vswing_v, vsw / (se ? 4.0 : 2.0), mode);
+            // A PMOS load by its measured curve (nm/pmos_load.h), an rppd by its linear R_C.
+            std::optional<nm::LoadCurve> load;
+            if (cell.load == "pmos") load = nm::measure_pmos_load(*ctx.engine, corner, p.params, cell.family.vswing_v);
+            r.with_r = nm::bipolar_dc(card_at, corner.temp_c, p.iss_a, r.m.r.vswing_v, vsw / (se ? 4.0 : 2.0), mode,
+                                      load ? &*load : nullptr);
           }
           s->rows.push_back(r);
         }
@@ -165,9 +170,10 @@ std::string nm_rows_note() {
          "switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. "
          "error % = (NM meas - NM formula)/NM formula. \"with R\" (bipolar rows): the pair's transfer with the kit "
          "card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing "
-         "and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. The curve is odd, so it predicts "
-         "NM_H = NM_L; a load whose resistance moves with its voltage (the triode PMOS of cml_latch_p) shifts the "
-         "single-ended threshold off the output mid-swing reference and splits NM_H from NM_L, which it does not model.";
+         "and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. With the linear R_C of an rppd load "
+         "the curve is odd (NM_H = NM_L); the triode PMOS load of cml_latch_p, whose resistance grows with its drop, is "
+         "taken by its curve measured in ngspice (decks/pmos_load_iv.sp): the output of the balanced pair then sits "
+         "above the mid-swing reference, which shifts the single-ended threshold and splits NM_H from NM_L.";
 }
 
 double bipolar_worst_pct(const std::vector<NmRow>& rows, const std::string& corner) {

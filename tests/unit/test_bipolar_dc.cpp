@@ -40,6 +40,43 @@ TEST(BipolarDc, IdealLimitIsTheBookCurve) {
   }
 }
 
+// A load given by its curve (the PMOS path, nm/pmos_load.h) that is a linear resistor gives the odd
+// curve's gain and noise margin, in both modes.
+TEST(BipolarDc, LinearLoadCurveIsTheResistorLoad) {
+  kit::NpnParams q;
+  q.temp_c = 25;
+  q.nf = 1;
+  q.is = 1e-17;
+  q.ibei = 1e-30;
+  q.nei = 1;
+  q.iben = 0;
+  q.nen = 2;
+  q.ikf = 1e12;
+  q.rth = 0;
+  q.re = 20;
+  auto card_at = [&](double t) {
+    kit::NpnParams c = q;
+    c.temp_c = t;
+    return c;
+  };
+  const double iss = 1e-3;
+  for (auto mode : {nm::DcMode::differential, nm::DcMode::single_ended}) {
+    const bool se = mode == nm::DcMode::single_ended;
+    const double vsw = se ? 0.25 : 0.5, level = se ? 0.125 : 0.25;
+    auto lin = nm::bipolar_dc(card_at, 25, iss, vsw, level, mode);
+    const double r_c = (se ? 2 : 1) * lin.amp_v / iss;
+    nm::LoadCurve c;
+    for (int k = 0; k <= 1000; ++k) {
+      c.current_a.push_back(k * 1.2 * iss / 1000);
+      c.drop_v.push_back(r_c * c.current_a.back());
+    }
+    auto cur = nm::bipolar_dc(card_at, 25, iss, vsw, level, mode, &c);
+    EXPECT_NEAR(cur.av / lin.av, 1, 1e-3) << nm::to_string(mode);
+    EXPECT_NEAR(cur.nm_h_v, lin.nm_v, 2e-4) << nm::to_string(mode);
+    EXPECT_NEAR(cur.nm_l_v, lin.nm_v, 2e-4) << nm::to_string(mode);
+  }
+}
+
 TEST(BipolarDc, PredictsTheLatchsDcSweep) {
   auto k = kit::find_kit();
   spice::Engine eng(k, cache::Cache(test::fresh_dir("bipdc-cache")));
