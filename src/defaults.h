@@ -46,6 +46,8 @@ inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 // the default step, 9/15 at a 10 ps limit, 5/15 at 3 ps, 0/15 at 2 ps and at 1 ps; 0/15 with
 // self-heating off, 0/15 at 25 and 75 C. One edge keeps the Newton start within reach at every
 // edge.
+// Applied as min(ts, this) (fit/delay_sweep.cpp): a bare tmax above the pass's own step ts would
+// loosen ngspice's default limit (ts) in the fine pass; it did (cml_latch_r tt worst 3.14 -> 4.06 %).
 inline constexpr double kNpnTranMaxStepEdges = 1.0;
 
 // Hold check of a latch before its delay fit (fit/latch_hold.h): CK high for kLatchHoldLoad_s loads

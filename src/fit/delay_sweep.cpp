@@ -175,9 +175,13 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                                  {"in_second", seq ? "rise" : "fall"},
                                  {"out_second", arc.inverting ? "rise" : "fall"},
                                  {"times", event_times(seq)},
-                                 // npn13G2: a step limit (defaults.h says why); MOS decks unchanged.
-                                 {"tran_tmax", cell.bipolar() ? fmt::format(" 0 {:g}", defaults::kNpnTranMaxStepEdges * kEdge)
-                                                              : ""},
+                                 // npn13G2: the step limited to min(ts, the limit of defaults.h): a
+                                 // bare tmax above ts would loosen ngspice's own limit (ts, when below
+                                 // tstop/50) in the fine pass. MOS decks render unchanged.
+                                 {"tmax_let", cell.bipolar() ? fmt::format("\nlet tm = ts + ({0:g} - ts) * (ts gt {0:g})",
+                                                                           defaults::kNpnTranMaxStepEdges * kEdge)
+                                                             : ""},
+                                 {"tran_tmax", cell.bipolar() ? " 0 $&tm" : ""},
                                  {"playback_meas",
                                   !model ? ""
                                          : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"

@@ -1,6 +1,6 @@
 # Delay fit: cml_latch_p at tt_1p20V_25C
 
-Written by `ebcml fit cml_latch_p --corner tt_1p20V_25C` (41 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
+Written by `ebcml fit cml_latch_p --corner tt_1p20V_25C` (72 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
 
 Models (src/fit/cml_delay.h, octc_delay.h): the book's simple and accurate bipolar latch models (§4.9: CK -> Q by eq. 4.18 with 4.24 and eq. 4.22 with 4.25; D -> Q by eq. 4.20 with 4.24 and eq. 4.8 with 4.25), the accurate ones fitted by the functional (4.9) on the training points; the open-circuit time-constant peer of Kakani-Dai-Jaeger (eq. 1a-3c, K of eq. 4), unfitted; the MOS form eq. (7.2) the project used before, fitted by least squares on the same training points. The accurate model is the calculator (bound: unseen worst <= 5 %).
 
@@ -14,21 +14,21 @@ Hold check (fit/latch_hold.h): the cell holds its state at every grid (Iss, Vswi
 
 | model                           | fitted | training (worst, median %) | unseen (worst, median %) | all points worst % |
 | ------------------------------- | ------ | -------------------------- | ------------------------ | ------------------ |
-| book (4.22)+(4.25) (calculator) | yes    | 1.61, 0.28                 | 1.38, 0.22               | 1.61               |
-| book simple (4.18)+(4.24)       | no     | -                          | 60.93, 20.14             | 66.54              |
-| OCTC +-150 mV                   | no     | -                          | 65.48, 33.11             | 68.83              |
-| OCTC at the cell's swing        | no     | -                          | 65.51, 33.12             | 68.85              |
-| eq7.2                           | yes    | 31.67, 3.35                | 27.28, 3.44              | 31.67              |
-| eq7.2-per-swing                 | yes    | 15.55, 4.17                | 10.94, 3.36              | 15.55              |
+| book (4.22)+(4.25) (calculator) | yes    | 1.62, 0.31                 | 1.28, 0.25               | 1.62               |
+| book simple (4.18)+(4.24)       | no     | -                          | 60.78, 20.11             | 66.44              |
+| OCTC +-150 mV                   | no     | -                          | 65.35, 33.11             | 68.74              |
+| OCTC at the cell's swing        | no     | -                          | 65.37, 33.12             | 68.76              |
+| eq7.2                           | yes    | 31.74, 3.42                | 27.70, 3.46              | 31.74              |
+| eq7.2-per-swing                 | yes    | 15.90, 4.12                | 11.25, 3.36              | 15.90              |
 
-Coefficients of book (4.22)+(4.25) (eq. 4.9 on the training points): K1 = 2.723, K2 = 1.616, K3 = -1.457, K4 = -0.3272, K5 = -1.201, C6 = 48.33 fF, K_L = 1.019, c_W = 1.15 fF/um.
+Coefficients of book (4.22)+(4.25) (eq. 4.9 on the training points): K1 = 2.659, K2 = 1.637, K3 = -1.462, K4 = -0.3261, K5 = -1.203, C6 = 47.75 fF, K_L = 1.021, c_W = 1.154 fF/um.
 
 book (4.22)+(4.25), unseen points (%):
 ```
-[-1, -0.5) %     1 #
-[-0.5, 0) %     25 #########################
-[0, 0.5) %      16 ################
-[0.5, 1) %       3 ###
+[-1, -0.5) %     2 ##
+[-0.5, 0) %     26 ##########################
+[0, 0.5) %      12 ############
+[0.5, 1) %       5 #####
 [1, 1.5) %       3 ###
 ```
 book simple (4.18)+(4.24), unseen points (%):
@@ -44,8 +44,8 @@ book simple (4.18)+(4.24), unseen points (%):
 OCTC +-150 mV, unseen points (%):
 ```
 [-70, -60) %     2 ##
-[-60, -50) %    12 ############
-[-50, -40) %     2 ##
+[-60, -50) %    11 ###########
+[-50, -40) %     3 ###
 [-40, -30) %    12 ############
 [-30, -20) %    10 ##########
 [-20, -10) %    10 ##########
@@ -53,8 +53,8 @@ OCTC +-150 mV, unseen points (%):
 OCTC at the cell's swing, unseen points (%):
 ```
 [-70, -60) %     2 ##
-[-60, -50) %    12 ############
-[-50, -40) %     2 ##
+[-60, -50) %    11 ###########
+[-50, -40) %     3 ###
 [-40, -30) %    12 ############
 [-30, -20) %    10 ##########
 [-20, -10) %    10 ##########
@@ -86,14 +86,14 @@ eq7.2, unseen points (%):
 eq7.2-per-swing, unseen points (%):
 ```
 [-8, -6) %     4 ####
-[-6, -4) %     6 ######
+[-6, -4) %     7 #######
 [-4, -2) %    12 ############
-[-2, 0) %     10 ##########
+[-2, 0) %      9 #########
 [0, 2) %       3 ###
 [2, 4) %       4 ####
 [4, 6) %       3 ###
-[6, 8) %       3 ###
-[8, 10) %      1 #
+[6, 8) %       4 ####
+[8, 10) %      0 
 [10, 12) %     2 ##
 ```
 
@@ -101,22 +101,22 @@ eq7.2-per-swing, unseen points (%):
 
 | model                          | fitted | training (worst, median %) | unseen (worst, median %) | all points worst %                                                           |
 | ------------------------------ | ------ | -------------------------- | ------------------------ | ---------------------------------------------------------------------------- |
-| book (4.8)+(4.25) (calculator) | yes    | 1.69, 0.20                 | 1.71, 0.29               | 1.71                                                                         |
-| book simple (4.20)+(4.24)      | no     | -                          | 69.82, 17.37             | 76.20                                                                        |
+| book (4.8)+(4.25) (calculator) | yes    | 1.81, 0.22                 | 1.81, 0.30               | 1.81                                                                         |
+| book simple (4.20)+(4.24)      | no     | -                          | 69.76, 17.39             | 76.17                                                                        |
 | OCTC                           | -      | n/a                        | n/a                      | the paper gives CK -> Q only (data inputs held, step on the clock pair, §2)  |
-| eq7.2                          | yes    | 37.50, 5.01                | 35.46, 3.88              | 37.50                                                                        |
-| eq7.2-per-swing                | yes    | 20.53, 4.54                | 15.48, 3.55              | 20.53                                                                        |
+| eq7.2                          | yes    | 37.52, 5.03                | 35.63, 3.87              | 37.52                                                                        |
+| eq7.2-per-swing                | yes    | 20.59, 4.52                | 15.65, 3.58              | 20.59                                                                        |
 
-Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = 1.32, K_D = 5.745, K_bci = -2.442, K_bcx = -1.4, K_cs = -0.3948, C6 = 20.21 fF, K_L = 1.01, c_W = 1.074 fF/um.
+Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = 1.33, K_D = 5.637, K_bci = -2.433, K_bcx = -1.356, K_cs = -0.3757, C6 = 20.12 fF, K_L = 1.01, c_W = 1.075 fF/um.
 
 book (4.8)+(4.25), unseen points (%):
 ```
 [-1.5, -1) %     1 #
 [-1, -0.5) %     6 ######
 [-0.5, 0) %     24 ########################
-[0, 0.5) %      15 ###############
-[0.5, 1) %       0 
-[1, 1.5) %       1 #
+[0, 0.5) %      13 #############
+[0.5, 1) %       3 ###
+[1, 1.5) %       0 
 [1.5, 2) %       1 #
 ```
 book simple (4.20)+(4.24), unseen points (%):
@@ -133,8 +133,8 @@ eq7.2, unseen points (%):
 ```
 [-16, -14) %     2 ##
 [-14, -12) %     1 #
-[-12, -10) %     3 ###
-[-10, -8) %      1 #
+[-12, -10) %     2 ##
+[-10, -8) %      2 ##
 [-8, -6) %       4 ####
 [-6, -4) %       3 ###
 [-4, -2) %       6 ######
