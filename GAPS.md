@@ -13,7 +13,7 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 |---|---|---|---|---|---|---|
 | G4 | SCL latch clock-to-Q prediction (eq. 6.11 with 6.14 from the MUX select arc S->Z; D->Q by eq. 6.12 is within 5.6 % at every corner) against the Liberty CK->Q, worst over `scl_dlatch_p/r`, `scl_dff_p/r` | ≤ 10 % | 14.7 (tt), 19.1 (ss), 9.1 (ff), 15.0 (sf), 14.4 (fs) %; always an over-prediction, worst at CL = 0 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C --cells scl_dlatch_r scl_dlatch_p scl_dff_r scl_dff_p -o /tmp/l` (`RESULT ... c2q_model_worst_pct=`) | 13 | - |
 | G5 | OpenSTA fmax of the divide-by-4 from the Liberty alone (no hand-off reading) against ngspice | ≤ 10 % | +71 to +83 % | `build/ebcml divider` (`reports/divider.md`) | 12 | - |
-| G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances and the PMOS load's measured curve (`_r`, and `_p` differential, are within 3.4 % / 2.4 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs 2.3 / 14.9 / −16.1 mV predicted at 25 / −40 / 125 °C: −46 / −14 / +18 % (`dc_r_worst_pct=46.0`; was 20 / 29 / 7 mV, 355.9 %, with a linear load). The load curve now gives the threshold shift; the model stays 2.0-2.5 mV low, and the NM is near zero, so the relative error is large | `build/ebcml nm` | 13 | - |
+| G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances and the PMOS load's measured curve (`_r`, and `_p` differential, are within 3.4 % / 2.4 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs 2.3 / 14.9 / −16.1 mV predicted at 25 / −40 / 125 °C: −46 / −14 / +18 % (`dc_r_worst_pct=46.0`; was 20 / 29 / 7 mV, 355.9 %, with a linear load). The load curve now gives the threshold shift (swing within 0.2 mV; 25 °C: V_IL −51.2 / V_IH 75.2 mV model vs −51.6 / 74.5 measured, V_OH 77.6 vs 78.8); NM_H stays 2.0-2.5 mV low on a near-zero NM, so the relative error is large | `build/ebcml nm` | 13 | - |
 | G9 | Liberty limits (`max_transition`, `max_capacitance`), power groups, `rise/fall_capacitance`, `min_pulse_width` | present | absent | `build/ebcml libcheck samples` | 11 | - |
 | G10 | Interpolation error bound on every arc (off-grid ngspice points), median / worst | ≤ 2 % / ≤ 5 % | not measured | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l` | 11 | - |
 | G11 | OpenSTA `report_power` against ngspice average supply power (divider, counter) | ≤ 10 % | internal power 0 (no power groups) | `build/ebcml divider` | 11 | - |
