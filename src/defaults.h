@@ -37,6 +37,25 @@ inline constexpr double kFitMuxTopLoad_ff = 200;
 // `ebcml playback`'s loads when --cl is not given: two values off the fit's grid.
 inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 
+// npn13G2 delay decks (`ebcml fit cml_latch_*`): the largest transient step, in input edges. With
+// self-heating (VBIC rth) at 100-150 C, ngspice's Newton on the first step into a 1 ps clock edge
+// that follows a long flat stretch (steps up to tper/100) sometimes reaches a NaN; ngspice clears a
+// NaN of the thermal node only once per process (the op's "temperature limiting function received
+// NaN" uses it) and every smaller retry fails to "timestep too small". Measured on cml_latch_r at
+// ss_1p08V_125C (Iss 2.07 mA, 0.6 V, 100 fF) over 15 clock periods 1.1-6.7 ns: 7/15 runs failed at
+// the default step, 9/15 at a 10 ps limit, 5/15 at 3 ps, 0/15 at 2 ps and at 1 ps; 0/15 with
+// self-heating off, 0/15 at 25 and 75 C. One edge keeps the Newton start within reach at every
+// edge.
+// Applied as min(ts, this) (fit/delay_sweep.cpp): a bare tmax above the pass's own step ts would
+// loosen ngspice's default limit (ts) in the fine pass; it did (cml_latch_r tt worst 3.14 -> 4.06 %).
+inline constexpr double kNpnTranMaxStepEdges = 1.0;
+
+// Hold check of a latch before its delay fit (fit/latch_hold.h): CK high for kLatchHoldLoad_s loads
+// the state (CK -> Q is 10-60 ps over the npn grid), then kLatchHoldTime_s of hold against the
+// opposite D: some 10 of the longest fit windows (tper up to ~0.5 ns at Iss 10 %).
+inline constexpr double kLatchHoldLoad_s = 0.5e-9;
+inline constexpr double kLatchHoldTime_s = 5e-9;
+
 // Bisection resolution of setup/hold: stop when the pass and fail ends are this close.
 inline constexpr double kResolution_ps = 0.5;
 

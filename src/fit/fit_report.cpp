@@ -20,7 +20,7 @@ std::string coeff_row(const Coeffs& c, const Form& f) {
   std::string s = f.wn ? fmt::format("k = {} fF/um", num(c.k * 1e9)) : fmt::format("a = {} ps*V", num(c.a * 1e12));
   s += fmt::format(", b = {} fF*mA/V, c = {} fF", num(c.b * 1e18), num(c.c * 1e15));
   if (f.buffered) s += fmt::format(", d = {} V", num(c.d));
-  if (f.two_pole) s += fmt::format(", e = {} fF", num(c.e * 1e15));
+  if (f.two_pole) s += f.wn ? fmt::format(", e = {} fF/um", num(c.e * 1e9)) : fmt::format(", e = {} fF", num(c.e * 1e15));
   return s;
 }
 
@@ -45,7 +45,7 @@ std::string fit_report_markdown(const FitResult& r) {
     md += "Buffered forms (book §7.5): eq7.42 replaces CL/Iss by d CL/Iss (the follower's CL/g_m,buf, eq. 6.8, "
           "added to the internal gate, eq. 6.7). eq7.42-2pole keeps the same two stages but combines them as the "
           "50 % point of two real poles, tau1 = (eq. 7.2 at CL = 0)/ln 2 and tau2 = d (CL + e)/Iss (d = "
-          "Iss/g_m,buf, e = C_gs,buf), instead of summing 0.69 tau1 + 0.69 tau2: the book assumes the follower's "
+          "Iss/g_m,buf, e = C_gs,buf; with -wn e W_n, as the follower is sized W_sf = W_n), instead of summing 0.69 tau1 + 0.69 tau2: the book assumes the follower's "
           "pole is at least ten times away (§6.3), which fails here (I_SF = Iss, W_sf = W_n: tau2 passes tau1 as "
           "CL grows). Fitted by Levenberg-Marquardt on the relative error from the eq7.42 fit.\n\n";
   md += fmt::format("Grid: Vswing {} V; CL {} fF; Iss per swing: 2 in L, 8 in M, 3 in H ({} points, {} s wall incl. "
@@ -89,9 +89,11 @@ std::string fit_report_markdown(const FitResult& r) {
                     buffered ? "7.42; CL enters eq. 7.2's formulas as d CL/(0.35 Vsw)" : "7.2", r.nominal_vswing_v,
                     num(r.cl_check_f * 1e15, "{:g}"));
   md += fmt::format("tau_min = 0.35 a/Vsw (7.3) = {} ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = {} uA; "
-                    "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA.\n\n",
+                    "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA, and {} uA as the root of the "
+                    "calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate "
+                    "inversion breaks). The target's stated error is the calculator root's.\n\n",
                     num(r.tau_min_s * 1e12), num(r.iss_opt_pdp_a * 1e6), num(r.iss_opt_delay_a * 1e6),
-                    num(r.tau_target_s * 1e12), num(r.iss_target_a * 1e6));
+                    num(r.tau_target_s * 1e12), num(r.iss_target_a * 1e6), num(r.iss_target_calc_a * 1e6));
   report::Table d{{"check", "Iss (uA)", "model / target (ps)", "ngspice (ps)", "error (%)"}, {}, {}};
   for (auto& c : r.checks)
     d.rows.push_back({c.what, num(c.iss_a * 1e6), num(c.model_tau_s * 1e12), num(c.sim_tau_s * 1e12), num(c.err_pct, "{:+.2f}")});

@@ -1,6 +1,6 @@
 # Delay fit: cml_latch_r at tt_1p20V_25C
 
-Written by `ebcml fit cml_latch_r --corner tt_1p20V_25C` (96 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
+Written by `ebcml fit cml_latch_r --corner tt_1p20V_25C` (46 s wall incl. sizing; cached points are not re-run). Every delay is an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; CK -> Q on a clock edge with D steady, D -> Q with CK held high (transparent).
 
 Models (src/fit/cml_delay.h, octc_delay.h): the book's simple and accurate bipolar latch models (§4.9: CK -> Q by eq. 4.18 with 4.24 and eq. 4.22 with 4.25; D -> Q by eq. 4.20 with 4.24 and eq. 4.8 with 4.25), the accurate ones fitted by the functional (4.9) on the training points; the open-circuit time-constant peer of Kakani-Dai-Jaeger (eq. 1a-3c, K of eq. 4), unfitted; the MOS form eq. (7.2) the project used before, fitted by least squares on the same training points. The accurate model is the calculator (bound: unseen worst <= 5 %).
 
@@ -8,18 +8,20 @@ npn13G2 (Nx = 1) from `sg13g2_hbt_mod.lib`, section `hbt_typ` of cornerHBT.lib, 
 
 Grid: Iss 0.259, 0.345, 0.46, 0.613, 0.818, 1.09, 1.45, 1.94, 2.59 mA (10 % ... 100 % of the peak-f_T current, log-spaced; training: the 1st, 3rd, ..., 9th, unseen: the others); Vswing 0.4, 0.5, 0.6 V; CL 0, 20, 50, 100 fF.
 
+Hold check (fit/latch_hold.h): the cell holds its state at every grid (Iss, Vswing).
+
 ## CK->Q (108 points: 60 training, 48 unseen)
 
 | model                           | fitted | training (worst, median %) | unseen (worst, median %) | all points worst % |
 | ------------------------------- | ------ | -------------------------- | ------------------------ | ------------------ |
-| book (4.22)+(4.25) (calculator) | yes    | 7.05, 0.42                 | 3.14, 0.47               | 7.05               |
-| book simple (4.18)+(4.24)       | no     | -                          | 24.88, 6.86              | 27.07              |
-| OCTC +-150 mV                   | no     | -                          | 50.45, 19.01             | 52.61              |
-| OCTC at the cell's swing        | no     | -                          | 50.45, 19.02             | 52.61              |
-| eq7.2                           | yes    | 12.56, 0.96                | 7.76, 0.83               | 12.56              |
-| eq7.2-per-swing                 | yes    | 2.41, 0.73                 | 2.46, 0.82               | 2.46               |
+| book (4.22)+(4.25) (calculator) | yes    | 7.05, 0.40                 | 3.14, 0.46               | 7.05               |
+| book simple (4.18)+(4.24)       | no     | -                          | 24.88, 6.83              | 27.07              |
+| OCTC +-150 mV                   | no     | -                          | 50.45, 18.98             | 52.60              |
+| OCTC at the cell's swing        | no     | -                          | 50.46, 18.99             | 52.60              |
+| eq7.2                           | yes    | 12.56, 0.97                | 7.76, 0.81               | 12.56              |
+| eq7.2-per-swing                 | yes    | 2.41, 0.70                 | 2.46, 0.81               | 2.46               |
 
-Coefficients of book (4.22)+(4.25) (eq. 4.9 on the training points): K1 = 1.546, K2 = 3.525, K3 = -1.276, K4 = -0.1941, K5 = -0.991, C6 = 33.62 fF, K_L = 1.022.
+Coefficients of book (4.22)+(4.25) (eq. 4.9 on the training points): K1 = 1.553, K2 = 3.508, K3 = -1.277, K4 = -0.1952, K5 = -0.9924, C6 = 33.7 fF, K_L = 1.022.
 
 book (4.22)+(4.25), unseen points (%):
 ```
@@ -28,13 +30,13 @@ book (4.22)+(4.25), unseen points (%):
 [-2.5, -2) %     1 #
 [-2, -1.5) %     1 #
 [-1.5, -1) %     1 #
-[-1, -0.5) %     5 #####
-[-0.5, 0) %      8 ########
-[0, 0.5) %      17 #################
+[-1, -0.5) %     4 ####
+[-0.5, 0) %     14 ##############
+[0, 0.5) %      12 ############
 [0.5, 1) %      10 ##########
 [1, 1.5) %       1 #
-[1.5, 2) %       0 
-[2, 2.5) %       2 ##
+[1.5, 2) %       1 #
+[2, 2.5) %       1 #
 ```
 book simple (4.18)+(4.24), unseen points (%):
 ```
@@ -89,7 +91,8 @@ eq7.2, unseen points (%):
 ```
 eq7.2-per-swing, unseen points (%):
 ```
-[-1.5, -1) %    10 ##########
+[-2, -1.5) %     1 #
+[-1.5, -1) %     9 #########
 [-1, -0.5) %    12 ############
 [-0.5, 0) %      6 ######
 [0, 0.5) %       6 ######
@@ -103,13 +106,13 @@ eq7.2-per-swing, unseen points (%):
 
 | model                          | fitted | training (worst, median %) | unseen (worst, median %) | all points worst %                                                           |
 | ------------------------------ | ------ | -------------------------- | ------------------------ | ---------------------------------------------------------------------------- |
-| book (4.8)+(4.25) (calculator) | yes    | 1.93, 0.34                 | 2.16, 0.35               | 2.16                                                                         |
-| book simple (4.20)+(4.24)      | no     | -                          | 14.09, 2.39              | 15.61                                                                        |
+| book (4.8)+(4.25) (calculator) | yes    | 1.95, 0.36                 | 2.18, 0.36               | 2.18                                                                         |
+| book simple (4.20)+(4.24)      | no     | -                          | 14.09, 2.37              | 15.61                                                                        |
 | OCTC                           | -      | n/a                        | n/a                      | the paper gives CK -> Q only (data inputs held, step on the clock pair, §2)  |
-| eq7.2                          | yes    | 6.70, 0.69                 | 7.41, 0.47               | 7.41                                                                         |
-| eq7.2-per-swing                | yes    | 3.07, 0.56                 | 2.56, 0.59               | 3.07                                                                         |
+| eq7.2                          | yes    | 6.70, 0.68                 | 7.41, 0.47               | 7.41                                                                         |
+| eq7.2-per-swing                | yes    | 3.06, 0.56                 | 2.56, 0.58               | 3.06                                                                         |
 
-Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = -3.237, K_D = 3.606, K_bci = -1.748, K_bcx = 3.031, K_cs = 1.55, C6 = 10.85 fF, K_L = 1.016.
+Coefficients of book (4.8)+(4.25) (eq. 4.9 on the training points): K_be = -3.237, K_D = 3.598, K_bci = -1.74, K_bcx = 3.032, K_cs = 1.55, C6 = 10.85 fF, K_L = 1.016.
 
 book (4.8)+(4.25), unseen points (%):
 ```
@@ -143,8 +146,8 @@ book simple (4.20)+(4.24), unseen points (%):
 eq7.2, unseen points (%):
 ```
 [-3, -2) %     2 ##
-[-2, -1) %     6 ######
-[-1, 0) %     19 ###################
+[-2, -1) %     7 #######
+[-1, 0) %     18 ##################
 [0, 1) %      15 ###############
 [1, 2) %       0 
 [2, 3) %       3 ###
