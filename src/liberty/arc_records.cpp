@@ -32,7 +32,11 @@ std::string format_remeasured(const std::set<TablePoint>& points, bool two_d) {
 
 std::vector<std::string> arc_record_defines() {
   return {fmt::format("define ({}, timing, string);", kNegativeDelayReasonAttr),
-          fmt::format("define ({}, timing, string);", kRemeasuredAttr)};
+          fmt::format("define ({}, timing, string);", kRemeasuredAttr),
+          fmt::format("define ({}, timing, float);", kInterpErrorPsAttr),
+          fmt::format("define ({}, timing, float);", kInterpErrorPctAttr),
+          fmt::format("define ({}, timing, float);", kRepeatabilityPsAttr),
+          fmt::format("define ({}, timing, integer);", kErrorPointsAttr)};
 }
 
 }  // namespace ebcml::liberty

@@ -4,8 +4,11 @@
 // has an ambiguous unit. Every table value comes from a cached ngspice measurement.
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
+
+#include "liberty/arc_records.h"
 
 namespace ebcml::liberty {
 
@@ -25,18 +28,41 @@ struct TimingArc {
   std::string when;          // optional condition (state-dependent arcs)
   std::optional<Table> cell_rise, cell_fall, rise_transition, fall_transition;
   std::optional<Table> rise_constraint, fall_constraint;
+  // What the library states about the group (liberty/arc_records.h): the measured reason of a delay
+  // below zero, the points re-measured at half the time step and reproduced, the measured error bound.
+  std::string negative_delay_reason;
+  std::set<TablePoint> remeasured;
+  std::optional<ArcErrorBound> error_bound;
+};
+
+// internal_power group of an output pin: the energy per output transition above the static supply
+// current (rise_power / fall_power over input transition x load, J), related to one input.
+struct InternalPower {
+  std::string related_pin;
+  std::string when;
+  std::optional<Table> rise_power, fall_power;  // values in J
+};
+
+// leakage_power group: the static power in one state of the cell's pins.
+struct LeakageState {
+  std::string when;
+  double power_w = 0.0;
 };
 
 struct Pin {
   std::string name;       // logical pin: the pair X_P/X_N of the netlist is pin X
   std::string direction;  // input, output
   double capacitance_f = 0.0;
+  std::optional<double> rise_capacitance_f, fall_capacitance_f;  // measured separately (inputs)
   bool clock = false;
   std::string function;   // outputs
   std::string related_power_pin = "VDD";
   std::string related_ground_pin = "VSS";
   std::optional<double> max_capacitance_f;
+  std::optional<double> max_transition_s;
+  std::optional<double> min_pulse_width_high_s, min_pulse_width_low_s;  // clock pins
   std::vector<TimingArc> timing;
+  std::vector<InternalPower> internal_power;
 };
 
 struct PgPin {
@@ -60,6 +86,8 @@ struct Cell {
   std::vector<Pin> pins;
   std::optional<Sequential> sequential;
   double leakage_power_w = 0.0;         // static power: current-mode cells burn Iss*VDD always
+  std::vector<LeakageState> leakage;    // per state (`when`), measured
+  bool dont_use = false;                // kept out of synthesis (Yosys dfflibmap / abc)
   std::map<std::string, std::string> notes;  // written as comments in the cell: Iss, Vswing, variant
 };
 
@@ -72,6 +100,7 @@ struct Library {
   std::vector<std::pair<std::string, double>> voltage_map;  // VDD 1.2, VSS 0, VCC 2.5
   double slew_lower_pct = 20, slew_upper_pct = 80;          // of the (differential) swing
   double input_threshold_pct = 50, output_threshold_pct = 50;
+  std::optional<double> default_max_transition_s, default_max_capacitance_f;
   std::vector<std::string> header_comments;  // tool+version, differential-pin convention, criteria, ...
   std::vector<Cell> cells;
 };

@@ -20,13 +20,20 @@ std::string num(double v, const std::string& where) {
   return fmt::format("{:.6g}", v);
 }
 
+// A string attribute's text: no double quote or line break inside.
+std::string quoted(const std::string& text) {
+  std::string t;
+  for (char ch : text) t += ch == '"' ? '\'' : (ch == '\n' ? ' ' : ch);
+  return t;
+}
+
 std::string comment(const std::string& text) {
   std::string t = text;
   for (size_t p; (p = t.find("*/")) != std::string::npos;) t.replace(p, 2, "* /");
   return t;
 }
 
-enum class Kind { delay, constraint };
+enum class Kind { delay, constraint, power };
 
 // ABC's Liberty reader needs index_1/index_2 in every lu_table_template (it crashed reading tables
 // whose template had none), so a template is one grid: kind + index values. The first grid of a
@@ -41,12 +48,12 @@ struct Templates {
   std::map<std::string, size_t> by_key;
 
   static std::string shape(Kind k, const Table& t) {
-    std::string base = k == Kind::delay ? "delay_template_" : "constraint_template_";
+    std::string base = k == Kind::delay ? "delay_template_" : k == Kind::power ? "power_template_" : "constraint_template_";
     if (t.index_2.empty()) return fmt::format("{}{}", base, t.index_1.size());
     return fmt::format("{}{}x{}", base, t.index_1.size(), t.index_2.size());
   }
   static std::string key(Kind k, const std::string& i1, const std::string& i2) {
-    return fmt::format("{}|{}|{}", k == Kind::delay ? 'd' : 'c', i1, i2);
+    return fmt::format("{}|{}|{}", k == Kind::delay ? 'd' : k == Kind::power ? 'p' : 'c', i1, i2);
   }
   const std::string& add(Kind k, const Table& t, const std::string& i1, const std::string& i2) {
     auto [it, fresh] = by_key.emplace(key(k, i1, i2), entries.size());
@@ -85,7 +92,9 @@ struct Out {
 void write_table(Out& o, Templates& tp, int d, const char* group, Kind k, const Table& t, const std::string& where) {
   std::string w = where + " " + group;
   check_table(t, w);
-  double s2 = k == Kind::delay ? kCapUnitPerF : kTimeUnitPerS;  // delay index_2 is the output load
+  // delay and power index_2 is the output load; power values are energies
+  double s2 = k == Kind::constraint ? kTimeUnitPerS : kCapUnitPerF;
+  double sv = k == Kind::power ? kEnergyUnitPerJ : kTimeUnitPerS;
   std::string i1 = join(t.index_1, kTimeUnitPerS, w), i2 = join(t.index_2, s2, w);
   o.line(d, fmt::format("{} ({}) {{", group, tp.add(k, t, i1, i2)));
   o.line(d + 1, fmt::format("index_1 (\"{}\");", i1));
@@ -94,7 +103,7 @@ void write_table(Out& o, Templates& tp, int d, const char* group, Kind k, const 
   std::string vals = "values (";
   for (size_t r = 0; r < t.values.size(); ++r) {
     if (r) vals += ", \\\n" + pad;
-    vals += "\"" + join(t.values[r], kTimeUnitPerS, w) + "\"";
+    vals += "\"" + join(t.values[r], sv, w) + "\"";
   }
   o.line(d + 1, vals + ");");
   o.line(d, "}");
@@ -129,12 +138,38 @@ void write_arc(Out& o, Templates& tp, const TimingArc& a, const std::string& whe
   if (!a.timing_sense.empty()) o.line(4, fmt::format("timing_sense : {};", a.timing_sense));
   if (!a.timing_type.empty()) o.line(4, fmt::format("timing_type : {};", a.timing_type));
   if (!a.when.empty()) o.line(4, fmt::format("when : \"{}\";", a.when));
+  if (!a.negative_delay_reason.empty())
+    o.line(4, fmt::format("{} : \"{}\";", kNegativeDelayReasonAttr, quoted(a.negative_delay_reason)));
+  if (!a.remeasured.empty()) {
+    const bool two_d = (a.cell_rise && !a.cell_rise->index_2.empty()) ||
+                       (a.rise_constraint && !a.rise_constraint->index_2.empty()) ||
+                       (a.fall_constraint && !a.fall_constraint->index_2.empty());
+    o.line(4, fmt::format("{} : \"{}\";", kRemeasuredAttr, format_remeasured(a.remeasured, two_d)));
+  }
+  if (a.error_bound) {
+    const auto& b = *a.error_bound;
+    o.line(4, fmt::format("{} : {};", kInterpErrorPsAttr, num(b.worst_abs_s * kTimeUnitPerS, w)));
+    if (b.worst_pct) o.line(4, fmt::format("{} : {};", kInterpErrorPctAttr, num(*b.worst_pct, w)));
+    o.line(4, fmt::format("{} : {};", kRepeatabilityPsAttr, num(b.repeat_s * kTimeUnitPerS, w)));
+    o.line(4, fmt::format("{} : {};", kErrorPointsAttr, b.points));
+  }
   if (a.cell_rise) write_table(o, tp, 4, "cell_rise", Kind::delay, *a.cell_rise, w);
   if (a.cell_fall) write_table(o, tp, 4, "cell_fall", Kind::delay, *a.cell_fall, w);
   if (a.rise_transition) write_table(o, tp, 4, "rise_transition", Kind::delay, *a.rise_transition, w);
   if (a.fall_transition) write_table(o, tp, 4, "fall_transition", Kind::delay, *a.fall_transition, w);
   if (a.rise_constraint) write_table(o, tp, 4, "rise_constraint", Kind::constraint, *a.rise_constraint, w);
   if (a.fall_constraint) write_table(o, tp, 4, "fall_constraint", Kind::constraint, *a.fall_constraint, w);
+  o.line(3, "}");
+}
+
+void write_internal_power(Out& o, Templates& tp, const InternalPower& p, const std::string& where) {
+  if (p.related_pin.empty()) throw Error(fmt::format("liberty {}: internal_power without related_pin", where));
+  std::string w = fmt::format("{} internal_power from {}", where, p.related_pin);
+  o.line(3, "internal_power () {");
+  o.line(4, fmt::format("related_pin : \"{}\";", p.related_pin));
+  if (!p.when.empty()) o.line(4, fmt::format("when : \"{}\";", p.when));
+  if (p.rise_power) write_table(o, tp, 4, "rise_power", Kind::power, *p.rise_power, w);
+  if (p.fall_power) write_table(o, tp, 4, "fall_power", Kind::power, *p.fall_power, w);
   o.line(3, "}");
 }
 
@@ -145,7 +180,14 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
   o.line(1, fmt::format("cell ({}) {{", c.name));
   for (auto& [k, v] : c.notes) o.line(2, fmt::format("/* {} = {} */", comment(k), comment(v)));
   o.line(2, fmt::format("area : {};", num(c.area_um2, where + " area")));
+  if (c.dont_use) o.line(2, "dont_use : true;");
   o.line(2, fmt::format("cell_leakage_power : {};", num(c.leakage_power_w * kPowerUnitPerW, where + " leakage")));
+  for (auto& l : c.leakage) {
+    o.line(2, "leakage_power () {");
+    if (!l.when.empty()) o.line(3, fmt::format("when : \"{}\";", l.when));
+    o.line(3, fmt::format("value : {};", num(l.power_w * kPowerUnitPerW, where + " leakage_power")));
+    o.line(2, "}");
+  }
   for (auto& g : c.pg_pins) {
     if (!vmap.count(g.voltage_name))
       throw Error(fmt::format("liberty {}: pg_pin {} names voltage '{}' that is not in voltage_map", where, g.name,
@@ -164,6 +206,16 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
     if (p.clock) o.line(3, "clock : true;");
     if (p.direction == "input" || p.capacitance_f != 0.0)
       o.line(3, fmt::format("capacitance : {};", num(p.capacitance_f * kCapUnitPerF, pw + " capacitance")));
+    if (p.rise_capacitance_f)
+      o.line(3, fmt::format("rise_capacitance : {};", num(*p.rise_capacitance_f * kCapUnitPerF, pw + " rise_capacitance")));
+    if (p.fall_capacitance_f)
+      o.line(3, fmt::format("fall_capacitance : {};", num(*p.fall_capacitance_f * kCapUnitPerF, pw + " fall_capacitance")));
+    if (p.max_transition_s)
+      o.line(3, fmt::format("max_transition : {};", num(*p.max_transition_s * kTimeUnitPerS, pw + " max_transition")));
+    if (p.min_pulse_width_high_s)
+      o.line(3, fmt::format("min_pulse_width_high : {};", num(*p.min_pulse_width_high_s * kTimeUnitPerS, pw + " min_pulse_width_high")));
+    if (p.min_pulse_width_low_s)
+      o.line(3, fmt::format("min_pulse_width_low : {};", num(*p.min_pulse_width_low_s * kTimeUnitPerS, pw + " min_pulse_width_low")));
     if (p.max_capacitance_f)
       o.line(3, fmt::format("max_capacitance : {};", num(*p.max_capacitance_f * kCapUnitPerF, pw + " max_capacitance")));
     if (!p.function.empty()) o.line(3, fmt::format("function : \"{}\";", p.function));
@@ -175,6 +227,7 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
       o.line(3, fmt::format("related_ground_pin : {};", p.related_ground_pin));
     }
     for (auto& a : p.timing) write_arc(o, tp, a, pw);
+    for (auto& ip : p.internal_power) write_internal_power(o, tp, ip, pw);
     o.line(2, "}");
   }
   o.line(1, "}");
@@ -206,6 +259,11 @@ std::string write_library(const Library& lib) {
     o.line(1, fmt::format("slew_upper_threshold_pct_{} : {};", e, num(lib.slew_upper_pct, w)));
   }
   o.line(1, "slew_derate_from_library : 1;");
+  if (lib.default_max_transition_s)
+    o.line(1, fmt::format("default_max_transition : {};", num(*lib.default_max_transition_s * kTimeUnitPerS, w)));
+  if (lib.default_max_capacitance_f)
+    o.line(1, fmt::format("default_max_capacitance : {};", num(*lib.default_max_capacitance_f * kCapUnitPerF, w)));
+  for (auto& d : arc_record_defines()) o.line(1, d);
   o.line(1, fmt::format("nom_process : {};", num(lib.nom_process, w)));
   o.line(1, fmt::format("nom_voltage : {};", num(lib.nom_voltage_v, w)));
   o.line(1, fmt::format("nom_temperature : {};", num(lib.nom_temperature_c, w)));
@@ -224,11 +282,14 @@ std::string write_library(const Library& lib) {
   Out cells;
   for (auto& c : lib.cells) write_cell(cells, tp, lib, c);
   for (auto& e : tp.entries) {
-    o.line(1, fmt::format("lu_table_template ({}) {{", e.name));
-    o.line(2, e.kind == Kind::delay ? "variable_1 : input_net_transition;" : "variable_1 : related_pin_transition;");
+    const bool power = e.kind == Kind::power;
+    o.line(1, fmt::format("{} ({}) {{", power ? "power_lut_template" : "lu_table_template", e.name));
+    o.line(2, power                   ? "variable_1 : input_transition_time;"
+              : e.kind == Kind::delay ? "variable_1 : input_net_transition;"
+                                      : "variable_1 : related_pin_transition;");
     if (!e.index_2.empty())
-      o.line(2, e.kind == Kind::delay ? "variable_2 : total_output_net_capacitance;"
-                                      : "variable_2 : constrained_pin_transition;");
+      o.line(2, e.kind == Kind::constraint ? "variable_2 : constrained_pin_transition;"
+                                           : "variable_2 : total_output_net_capacitance;");
     o.line(2, fmt::format("index_1 (\"{}\");", e.index_1));
     if (!e.index_2.empty()) o.line(2, fmt::format("index_2 (\"{}\");", e.index_2));
     o.line(1, "}");

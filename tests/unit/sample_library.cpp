@@ -57,6 +57,9 @@ Pin input(const std::string& name, double cap_f, const std::string& pwr = "VDD")
   p.name = name;
   p.direction = "input";
   p.capacitance_f = cap_f;
+  p.rise_capacitance_f = 1.05 * cap_f;
+  p.fall_capacitance_f = 0.95 * cap_f;
+  p.max_transition_s = 80e-12;
   p.related_power_pin = pwr;
   return p;
 }
@@ -68,8 +71,24 @@ Pin output(const std::string& name, const std::string& function, std::vector<Tim
   p.direction = "output";
   p.function = function;
   p.max_capacitance_f = 20e-15;
+  p.max_transition_s = 80e-12;
   p.related_power_pin = pwr;
   p.timing = std::move(arcs);
+  // Energy per output edge above the static current: E = e0 + 0.1 x CL x (1 V)^2.
+  for (auto& a : p.timing) {
+    if (a.timing_type != "combinational") continue;
+    InternalPower ip;
+    ip.related_pin = a.related_pin;
+    ip.when = a.when;
+    Table e{kSlew_s, kLoad_f, {}};
+    for (double tin : kSlew_s) {
+      std::vector<double> row;
+      for (double cl : kLoad_f) row.push_back(1e-15 + 0.01 * tin * 1e-3 + 0.1 * cl);
+      e.values.push_back(row);
+    }
+    ip.rise_power = ip.fall_power = e;
+    p.internal_power.push_back(ip);
+  }
   return p;
 }
 
@@ -78,6 +97,7 @@ Cell cell(const std::string& name, double area, double iss_a, double vdd_v, cons
   c.name = name;
   c.area_um2 = area;
   c.leakage_power_w = iss_a * vdd_v;  // tail current flows always
+  c.leakage = {{"", iss_a * vdd_v}};
   c.pg_pins = {{pwr, pwr, "primary_power"}, {"VSS", "VSS", "primary_ground"}};
   c.notes = {{"Iss", "100uA"}, {"Vswing", "0.4V"}};
   return c;
@@ -108,11 +128,13 @@ Cell latch(const std::string& name, const std::string& pwr, double vdd_v) {
               constraint_arc("CK", "hold_falling", -3e-12, -0.1, 0.2)};
   Pin ck = input("CK", 3e-15, pwr);
   ck.clock = true;
-  c.pins = {d, ck,
-            output("Q", "IQ",
-                   {delay_arc("D", "combinational", "positive_unate", 15e-12),
-                    delay_arc("CK", "rising_edge", "non_unate", 18e-12)},
-                   pwr)};
+  ck.min_pulse_width_high_s = 30e-12;
+  ck.min_pulse_width_low_s = 28e-12;
+  TimingArc ckq = delay_arc("CK", "rising_edge", "non_unate", 18e-12);
+  ckq.error_bound = liberty::ArcErrorBound{0.4e-12, 1.2, 0.05e-12, 16};
+  ckq.remeasured = {{"cell_rise", 0, 1}, {"cell_rise", 1, 1}};
+  c.pins = {d, ck, output("Q", "IQ", {delay_arc("D", "combinational", "positive_unate", 15e-12), ckq}, pwr)};
+  c.dont_use = pwr == "VCC";
   return c;
 }
 
@@ -139,6 +161,8 @@ Library sample_library() {
   lib.name = "ebcml_test_tt_1p20V_25C";
   lib.corner = "tt_1p20V_25C";
   lib.voltage_map = {{"VDD", 1.2}, {"VSS", 0.0}, {"VCC", 2.5}};
+  lib.default_max_transition_s = 80e-12;
+  lib.default_max_capacitance_f = 20e-15;
   lib.header_comments = {"ebcml writer test library: RC-shaped tables, not characterisation data",
                          "Differential pins: pair A_P/A_N is pin A, value = sign of v(A_P) - v(A_N)"};
   lib.cells = {comb("scl_buf", {"A"}, "A", {"positive_unate"}),
