@@ -19,13 +19,32 @@ inline const std::vector<std::string> kNmCorners = {"tt_1p20V_25C", "tt_1p20V_m4
 // The corners the kit ships Liberty for (typ/slow/fast): `ebcml divider`.
 inline const std::vector<std::string> kTtSsFfCorners = {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"};
 
-// Index grids of our libraries (`ebcml liberty`, chr::LibraryGrids). Transitions: our cells' own
-// output transitions run from ~15 ps (npn latch, no load) to ~300 ps (SCL at 120 fF); loads: one SCL
-// input is ~25-50 fF per side (eq. 6.13 and measured), so 0..120 fF covers fanouts up to ~3-4.
-inline const std::vector<double> kTransitions_ps = {5, 20, 60, 150, 300};
-inline const std::vector<double> kLoads_ff = {0, 10, 30, 60, 120};
-inline const std::vector<double> kConstraint_ps = {10, 60, 200};  // clock and data transitions
+// Index grids of our libraries (`ebcml liberty`, chr::LibraryGrids), per cell family (issue 11 item 3):
+// every slew and load a design of the family can present lies inside the index, and what lies outside
+// is a max_transition / max_capacitance violation (liberty/limits.h), never a silent extrapolation.
+// SCL (VDD): loads up to 520 fF per side, over 8 x the family's largest input pin (scl_dff_p CK, ~63 fF
+// with its two gates); transitions up to 2400 ps, the largest output transition at that load (PMOS
+// loads at ss_1p08V_125C: ~2.0 ns at small input slews, ~2.3 ns at 2.5 ns ones; measured on
+// scl_buf_p/scl_dff_p, `ebcml liberty --transitions-ps 5 ... 2560 --loads-ff 0 ... 600`). Roughly
+// geometric (x2) steps: delay and transition are near-linear in load and smooth in slew, and the
+// midpoint interpolation error of every arc is measured (char/arc_error_bound.h).
+inline const std::vector<double> kTransitions_ps = {5, 10, 20, 40, 80, 160, 320, 640, 1280, 2400};
+inline const std::vector<double> kLoads_ff = {0, 10, 25, 50, 100, 200, 350, 520};
+// Setup/hold (clock and data transitions): up to 600 ps, the slews the divider's and the counter's
+// D and CK nets carry with margin (a slower net is a max_transition violation on D / CK).
+inline const std::vector<double> kConstraint_ps = {10, 50, 200, 600};
 inline constexpr double kConstraintLoad_ff = 30;
+// The npn13G2 CML family (VCC): inputs of ~2-8 fF, loads up to 60 fF (8 x cml_latch D's 7.3 fF),
+// output transitions up to ~60 ps there (R_C = 0.25 kOhm; cml_latch_p at ss: 54 ps at 60 fF, 64 ps
+// with a 100 ps input), so transitions up to 65 ps.
+inline const std::vector<double> kCmlTransitions_ps = {3, 6, 10, 16, 25, 40, 65};
+inline const std::vector<double> kCmlLoads_ff = {0, 5, 10, 20, 40, 60};
+inline const std::vector<double> kCmlConstraint_ps = {5, 20, 65};
+// The CI sample (`ebcml check`, 2 cores): the same ranges on 4 x 4 points, so that the libraries CI
+// checks still span every slew and load of the designs while costing less than one full grid.
+inline const std::vector<double> kCiTransitions_ps = {5, 40, 320, 2400};
+inline const std::vector<double> kCiLoads_ff = {0, 50, 200, 520};
+inline const std::vector<double> kCiConstraint_ps = {10, 100, 600};
 
 // The delay fit's grid (`ebcml fit`, fit::fit_axes): swings the family's nominal +- kFitSwingStep_V;
 // loads per side up to the Liberty load grid's top (kLoads_ff, 120 fF), so that the calculator
@@ -39,6 +58,16 @@ inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 
 // Bisection resolution of setup/hold: stop when the pass and fail ends are this close.
 inline constexpr double kResolution_ps = 0.5;
+// The accuracy our libraries state for constraint values (header "accurate to +-A ps"): it must exceed
+// the widest final bracket plus the half-time-step change (checked when a library is assembled).
+inline constexpr double kConstraintAccuracy_ps = 2.0;
+
+// Off-grid points per table at which the CI sample measures each arc's interpolation error (the full
+// run measures every midpoint; char/arc_error_bound.h).
+inline constexpr int kCiErrorPoints = 4;
+// The interpolation error in % is relative to the ngspice value, or to the table's intrinsic value
+// (its smallest transition and load) where the value is smaller: a delay that crosses zero at a slow
+// input (a clock's threshold reached before its 50 % point) has no relative error of its own.
 
 // Settle times: an output must settle within settle_s + settle_ohm x C after its input ramp ends;
 // sequential decks wait settle_s + seq_settle_ohm x C after each event.

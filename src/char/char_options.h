@@ -43,6 +43,16 @@ struct CharOptions {
   // steps (4.5x faster); a half (9.3 ps) moved the pushout boundary by 0.3 ps (< the resolution),
   // a whole (18.6 ps) by 1.1 ps.
   double constraint_step_fraction = 0.5;
+  // Library truth (issue 11; chr::library_run_options turns them on, the kit reference leaves them off):
+  // re-measure at half the time step every point of a non-monotonic step in input transition and every
+  // constraint point off the smooth surface (char/slew_remeasure.h, char/constraint_remeasure.h), and
+  // measure each arc's interpolation error at this many off-grid points per table (-1: every midpoint,
+  // 0: none; char/arc_error_bound.h).
+  bool remeasure = false;
+  int error_points = 0;
+  // The stated accuracy of constraint values (the header's "+-A ps"); a re-measured constraint
+  // reproduces when it lands within it.
+  double constraint_accuracy_s = defaults::kConstraintAccuracy_ps * 1e-12;
   int jobs = 1;
 };
 

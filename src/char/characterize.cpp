@@ -1,5 +1,6 @@
 #include "char/characterize.h"
 
+#include <algorithm>
 #include <chrono>
 #include <functional>
 #include <memory>
@@ -9,6 +10,7 @@
 #include "char/arc_plan.h"
 #include "char/clock_to_q.h"
 #include "char/grid_check.h"
+#include "char/internal_power.h"
 #include "char/latch_clock_threshold.h"
 #include "char/negative_delay.h"
 #include "char/pin_cap.h"
@@ -36,6 +38,30 @@ std::map<std::string, bool> cap_state(const cells::CellSpec& c, const std::strin
   return s;
 }
 
+// Runs the jobs on the pool, each one's wall time recorded under its name; the first failure throws.
+void run_timed(std::vector<std::function<void()>>& jobs, const std::vector<std::string>& names, int workers,
+               const std::string& label, std::vector<std::pair<std::string, double>>& wall_s) {
+  std::vector<double> wall(jobs.size(), 0.0);
+  for (size_t k = 0; k < jobs.size(); ++k)
+    jobs[k] = [&wall, k, f = jobs[k]] {
+      auto t0 = std::chrono::steady_clock::now();
+      f();
+      wall[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    };
+  auto rep = spice::run_pool(jobs, workers, label);
+  if (!rep.errors.empty())
+    throw Error(rep.errors.size() == 1 ? rep.errors.front()
+                                       : fmt::format("{} (and {} more failures)", rep.errors.front(), rep.errors.size() - 1));
+  for (size_t k = 0; k < jobs.size(); ++k) wall_s.emplace_back(names[k], wall[k]);
+}
+
+// The supply the cell's outputs switch against (VDD for SCL, VCC for npn13G2): its largest supply.
+double supply_voltage(const cells::CellSpec& c) {
+  double v = 0;
+  for (auto& [port, x] : c.supplies_v) v = std::max(v, x);
+  return v;
+}
+
 liberty::Pin& pin_of(liberty::Cell& cell, const std::string& name) {
   for (auto& p : cell.pins)
     if (p.name == name) return p;
@@ -60,6 +86,7 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     }
   }
 
+  CellResult r;
   std::vector<std::function<void()>> jobs;
   std::vector<std::string> names;
   std::vector<std::vector<ArcMeasurement>> arc_res(arcs.size());
@@ -80,16 +107,14 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     names.push_back("pin_cap " + inputs[i]);
     jobs.push_back([&, i] { caps[i] = measure_pin_cap(eng, c, inputs[i], cap_state(c, inputs[i], arcs), o); });
   }
-  std::map<std::string, liberty::TimingArc> c2q;
-  std::map<std::string, CrossLevels> c2q_levels;
+  std::map<std::string, ArcMeasurement> c2q;
   std::vector<ConstraintColumn> cons;
   std::vector<ConstraintJob> cjobs;
   if (seq) {
-    c2q = clock_to_q_arcs(c, o);
-    for (auto& [out, arc] : c2q) c2q_levels[out] = {*arc.cell_rise, *arc.cell_fall};
+    c2q = clock_to_q_tables(c, o);
     for (size_t i = 0; i < o.transitions_s.size(); ++i) {
       names.push_back(fmt::format("clock_to_q row {}", i));
-      jobs.push_back([&, i] { measure_clock_to_q_row(eng, c, o, i, c2q, c2q_levels); });
+      jobs.push_back([&, i] { measure_clock_to_q_row(eng, c, o, i, c2q); });
     }
     if (o.constraints) {
       cjobs = constraint_jobs(o);
@@ -101,20 +126,60 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
       }
     }
   }
-  std::vector<double> wall(jobs.size(), 0.0);
-  for (size_t k = 0; k < jobs.size(); ++k)
-    jobs[k] = [&, k, f = jobs[k]] {
-      auto t0 = std::chrono::steady_clock::now();
-      f();
-      wall[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    };
-  auto rep = spice::run_pool(jobs, o.jobs, c.name);
-  if (!rep.errors.empty())
-    throw Error(rep.errors.size() == 1 ? rep.errors.front()
-                                       : fmt::format("{} (and {} more failures)", rep.errors.front(), rep.errors.size() - 1));
+  run_timed(jobs, names, o.jobs, c.name, r.job_wall_s);
 
-  CellResult r;
-  for (size_t k = 0; k < jobs.size(); ++k) r.job_wall_s.emplace_back(names[k], wall[k]);
+  // Worst state of each unate arc.
+  std::vector<ArcMeasurement> comb(arcs.size());
+  for (size_t a = 0; a < arcs.size(); ++a) {
+    comb[a] = arc_res[a][0];
+    for (size_t s = 1; s < arc_res[a].size(); ++s) keep_worst(comb[a], arc_res[a][s]);  // one sense in every state
+  }
+  r.constraints = assemble_constraints(c, cons, o);
+
+  // What the library states about each arc (issue 11): non-monotonic steps in input transition and
+  // constraint points off the smooth surface re-measured, the interpolation error at off-grid points.
+  jobs.clear();
+  names.clear();
+  std::vector<ArcTruth> comb_truth(arcs.size());
+  for (size_t a = 0; a < arcs.size(); ++a) {
+    names.push_back(fmt::format("truth {}->{}", arcs[a].related, arcs[a].output));
+    jobs.push_back([&, a] {
+      // Every sensitising state at the points, the worst kept (as the table was made).
+      PointMeasurer f = [&, a](const std::vector<ArcPoint>& pts, const std::string& name) {
+        std::vector<PointEdges> worst;
+        for (size_t s = 0; s < arcs[a].states.size(); ++s) {
+          auto e = measure_tran_points(eng, c, arcs[a].related, arcs[a].output, arcs[a].states[s], arcs[a].sense, pts,
+                                       name, o);
+          if (s == 0) worst = e;
+          else
+            for (size_t k = 0; k < e.size(); ++k) keep_worst(worst[k], e[k]);
+        }
+        return worst;
+      };
+      comb_truth[a] = arc_truth(comb[a], f, o,
+                                fmt::format("{}->{} combinational{}", arcs[a].related, arcs[a].output,
+                                            arcs[a].when.empty() ? "" : " when " + arcs[a].when));
+    });
+  }
+  std::map<std::string, ArcTruth> c2q_truth;
+  for (auto& [out, m] : c2q) c2q_truth[out];
+  for (auto& [out, m] : c2q) {
+    names.push_back(fmt::format("truth {}->{}", c.clock_pin, out));
+    jobs.push_back([&, out = out] {
+      PointMeasurer f = [&, out](const std::vector<ArcPoint>& pts, const std::string& name) {
+        return measure_clock_to_q_points(eng, c, o, pts, name).at(out);
+      };
+      c2q_truth[out] = arc_truth(c2q.at(out), f, o, fmt::format("{}->{} rising_edge", c.clock_pin, out));
+    });
+  }
+  std::map<std::string, ArcTruth> cons_truth;  // by timing type
+  for (auto& t : r.constraints) cons_truth[t.timing_type];
+  for (auto& [type, tr] : cons_truth) {
+    names.push_back("truth " + type);
+    jobs.push_back([&, type = type] { cons_truth[type] = constraint_truth(eng, c, type, r.constraints, o); });
+  }
+  run_timed(jobs, names, o.jobs, c.name + " truth", r.job_wall_s);
+
   liberty::Cell& cell = r.cell;
   cell.name = c.name;
   for (auto& [port, v] : c.supplies_v)
@@ -128,12 +193,15 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     cell.pins.push_back(lp);
   }
   for (size_t i = 0; i < inputs.size(); ++i) {
-    pin_of(cell, inputs[i]).capacitance_f = caps[i].capacitance_f();
+    auto& lp = pin_of(cell, inputs[i]);
+    lp.capacitance_f = caps[i].capacitance_f();
+    lp.rise_capacitance_f = caps[i].rise_f;
+    lp.fall_capacitance_f = caps[i].fall_f;
     r.pin_cap_rise_fall_f[inputs[i]] = {caps[i].rise_f, caps[i].fall_f};
   }
+  const double vsup = supply_voltage(c);
   for (size_t a = 0; a < arcs.size(); ++a) {
-    ArcMeasurement m = arc_res[a][0];
-    for (size_t s = 1; s < arc_res[a].size(); ++s) keep_worst(m, arc_res[a][s]);  // one sense in every state
+    const ArcMeasurement& m = comb[a];
     liberty::TimingArc t;
     t.related_pin = arcs[a].related;
     t.timing_type = "combinational";
@@ -143,22 +211,36 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     t.cell_fall = m.cell_fall;
     t.rise_transition = m.rise_transition;
     t.fall_transition = m.fall_transition;
+    apply_truth(t, comb_truth[a]);
     auto related = input_nodes(c, c.pin(arcs[a].related));
-    if (auto note = negative_delay_note(t, arcs[a].output, m.input_at_cross, input_amplitude_v(related), std::nullopt))
+    if (auto note = negative_delay_note(t, arcs[a].output, m.input_at_cross, input_amplitude_v(related), std::nullopt)) {
       cell.notes[negative_delay_key(t.related_pin, arcs[a].output)] = *note;
-    pin_of(cell, arcs[a].output).timing.push_back(t);
+      t.negative_delay_reason = *note;
+    }
+    auto& op = pin_of(cell, arcs[a].output);
+    op.timing.push_back(t);
+    op.internal_power.push_back(internal_power(t.related_pin, t.when, m.rise_energy, m.fall_energy, vsup));
   }
+  r.truth = comb_truth;
   // A clock-to-Q below zero on a latch: measure the static clock threshold that explains it (once).
   std::optional<ClockThreshold> th;
-  for (auto& [out, arc] : c2q) {
+  for (auto& [out, m] : c2q) {
+    liberty::TimingArc arc = clock_to_q_arc(c, m);
+    apply_truth(arc, c2q_truth.at(out));
     const auto clock = input_nodes(c, c.pin(c.clock_pin));  // a sequential cell's c2q arcs only
-    auto note = negative_delay_note(arc, out, c2q_levels.at(out), input_amplitude_v(clock), std::nullopt);
+    auto note = negative_delay_note(arc, out, m.input_at_cross, input_amplitude_v(clock), std::nullopt);
     if (note && clock_polarity(c).l0) {
       if (!th) th = measure_latch_clock_threshold(eng, c, o);
-      note = negative_delay_note(arc, out, c2q_levels.at(out), th->amplitude_v, th->vth_v);
+      note = negative_delay_note(arc, out, m.input_at_cross, th->amplitude_v, th->vth_v);
     }
-    if (note) cell.notes[negative_delay_key(arc.related_pin, out)] = *note;
-    pin_of(cell, out).timing.push_back(arc);
+    if (note) {
+      cell.notes[negative_delay_key(arc.related_pin, out)] = *note;
+      arc.negative_delay_reason = *note;
+    }
+    auto& op = pin_of(cell, out);
+    op.timing.push_back(arc);
+    op.internal_power.push_back(internal_power(arc.related_pin, "", m.rise_energy, m.fall_energy, vsup));
+    r.truth.push_back(c2q_truth.at(out));
   }
   if (seq) {
     liberty::Sequential s;
@@ -175,7 +257,6 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
   }
   if (seq && o.constraints && clock_polarity(c).l0)
     cell.notes["hold"] = "hold_falling: the 10 % criterion bounds what a late data edge adds to the held output (no clock-to-Q to push out)";
-  r.constraints = assemble_constraints(c, cons, o);
   for (auto& t : r.constraints) {
     auto& dp = pin_of(cell, t.pin);
     liberty::TimingArc* arc = nullptr;
@@ -189,7 +270,9 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
       arc = &dp.timing.back();
     }
     (t.data_rise ? arc->rise_constraint : arc->fall_constraint) = t.pushout;
+    if (auto it = cons_truth.find(t.timing_type); it != cons_truth.end()) apply_truth(*arc, it->second);
   }
+  for (auto& [type, tr] : cons_truth) r.truth.push_back(tr);
   require_negative_delay_reasons(cell, c.netlist);
   return r;
 }

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "cells/cell_spec.h"
+#include "char/arc_truth.h"
 #include "char/char_options.h"
 #include "char/constraint.h"
 #include "liberty/model.h"
@@ -21,6 +22,8 @@ struct CellResult {
   std::vector<ConstraintTable> constraints;
   // Per input pin: capacitance from rising and from falling edges (median over the grid), F.
   std::map<std::string, std::pair<double, double>> pin_cap_rise_fall_f;
+  // What the library states about each timing group (re-measured points, error bound).
+  std::vector<ArcTruth> truth;
   // Wall time of every job (sweep session or cached read), for run-time reports.
   std::vector<std::pair<std::string, double>> job_wall_s;
 };

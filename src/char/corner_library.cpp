@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "liberty/limits.h"
 #include "util/error.h"
 
 namespace ebcml::chr {
@@ -66,13 +67,23 @@ liberty::Library corner_library(const CornerRun& r) {
   h.push_back("Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance "
               "and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn "
               "device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.");
-  h.push_back(fmt::format("Delay grid: index_1 = input transition (20-80 %) {{{}}} ps, index_2 = load per output "
+  h.push_back(fmt::format("Delay grid{}: index_1 = input transition (20-80 %) {{{}}} ps, index_2 = load per output "
                           "side {{{}}} fF.",
-                          list(o.transitions_s, 1e12), list(o.loads_f, 1e15)));
+                          r.family_grids.empty() ? "" : " (SCL cells)", list(o.transitions_s, 1e12), list(o.loads_f, 1e15)));
   if (o.constraints)
-    h.push_back(fmt::format("Constraint grid: index_1 = related (clock) transition {{{}}} ps, index_2 = constrained "
+    h.push_back(fmt::format("Constraint grid{}: index_1 = related (clock) transition {{{}}} ps, index_2 = constrained "
                             "(data) transition {{{}}} ps, load {} fF per output side.",
-                            list(o.constraint_clock_s, 1e12), list(o.constraint_data_s, 1e12), ff(o.constraint_load_f)));
+                            r.family_grids.empty() ? "" : " (SCL cells)", list(o.constraint_clock_s, 1e12),
+                            list(o.constraint_data_s, 1e12), ff(o.constraint_load_f)));
+  for (auto& [fam, g] : r.family_grids)
+    h.push_back(fmt::format("Grids of the {} family: delay transitions {{{}}} ps x loads {{{}}} fF; constraint "
+                            "transitions {{{}}} ps (its edges and inputs are an order of magnitude faster and smaller).",
+                            fam, list(g.transitions_s, 1e12), list(g.loads_f, 1e15), list(g.constraint_s, 1e12)));
+  h.push_back("Limits (from the characterised range, liberty/limits.h): max_transition on an input = the top of the "
+              "transition index of its arcs (delay or constraint); on an output = the top of its delay tables' "
+              "transition index; max_capacitance = the top of the load index, lowered to where the output's "
+              "transition reaches its max_transition; default_max_* = the smallest of these. Outside them OpenSTA "
+              "reports a violation (report_check_types -max_slew -max_capacitance) instead of extrapolating.");
   h.push_back("Combinational arcs: an input with one sense in every state of the others is one unate arc (each "
               "sensitising state simulated, the worst kept). MUX select S and both XOR2 inputs change sense with "
               "the other inputs: one unate arc per state with a `when` condition; no arc is non_unate.");
@@ -133,6 +144,7 @@ liberty::Library corner_library(const CornerRun& r) {
   for (auto& cr : r.cells)
     if (cr.error.empty()) lib.cells.push_back(cr.result.cell);
   if (lib.cells.empty()) throw Error(fmt::format("library {}: no cell was characterised", lib.name));
+  liberty::set_limits(lib);
   return lib;
 }
 

@@ -4,6 +4,7 @@
 #include <string>
 
 #include "char/liberty_run.h"
+#include "defaults.h"
 #include "liberty/model.h"
 
 namespace ebcml::chr {
@@ -15,7 +16,7 @@ liberty::Library corner_library(const CornerRun& r);
 
 // The near-zero bound on constraint values (ps) the header states; must exceed the measured
 // resolution plus the step check's difference (checked in corner_library).
-inline constexpr double kConstraintAbsBound_s = 2e-12;
+inline constexpr double kConstraintAbsBound_s = defaults::kConstraintAccuracy_ps * 1e-12;
 
 // Sidecar next to the .lib (ebcml_<corner>.c2q) that `ebcml libcheck` reads for its RESULT line.
 std::string c2q_sidecar_text(const CornerRun& r);

@@ -80,6 +80,14 @@ double pin_cap(const liberty::Cell& c, const std::string& pin) {
   throw Error(fmt::format("cell {}: no pin {}", c.name, pin));
 }
 
+LibraryGrids LibraryGrids::ci() {
+  LibraryGrids g;
+  g.transitions_ps = defaults::kCiTransitions_ps;
+  g.loads_ff = defaults::kCiLoads_ff;
+  g.constraint_ps = defaults::kCiConstraint_ps;
+  return g;
+}
+
 LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGrids& g, int jobs) {
   auto scaled = [](const std::vector<double>& v, double k) {
     std::vector<double> out;
@@ -87,6 +95,8 @@ LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGr
     return out;
   };
   LibertyRunOptions lo;
+  for (auto& [fam, fg] : g.family)
+    lo.family_grids[fam] = {scaled(fg.transitions_ps, 1e-12), scaled(fg.loads_ff, 1e-15), scaled(fg.constraint_ps, 1e-12)};
   auto& co = lo.char_opt;
   co.corner = corner;
   co.transitions_s = scaled(g.transitions_ps, 1e-12);
@@ -99,11 +109,18 @@ LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGr
   co.settle_ohm = defaults::kCurrentModeSettle.settle_ohm;
   co.seq_settle_ohm = defaults::kCurrentModeSettle.seq_settle_ohm;
   co.jobs = jobs;
+  co.remeasure = true;
+  co.error_points = -1;
   return lo;
 }
 
 CharOptions cell_options(const cells::Cell& cell, const sizing::SizedPoint& bias, const LibertyRunOptions& o) {
   CharOptions c = o.char_opt;
+  if (auto it = o.family_grids.find(cell.family.name); it != o.family_grids.end()) {
+    c.transitions_s = it->second.transitions_s;
+    c.loads_f = it->second.loads_f;
+    c.constraint_clock_s = c.constraint_data_s = it->second.constraint_s;
+  }
   if (cell.bipolar()) c.max_step_s = std::min(c.max_step_s, o.bipolar_max_step_s);
   const double rd = bias.vswing_v / (2 * bias.iss_a);
   if (rd > kSettleRd_ohm) {
@@ -123,6 +140,10 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
   r.corner = corner;
   r.opt = o.char_opt;
   r.bipolar_max_step_s = std::min(o.char_opt.max_step_s, o.bipolar_max_step_s);
+  for (auto& [fam, g] : o.family_grids)
+    for (auto& c : cat.cells)
+      if (c.family.name == fam && (o.cells.empty() || std::find(o.cells.begin(), o.cells.end(), c.name) != o.cells.end()))
+        r.family_grids[fam] = g;
   for (auto& c : cat.cells)
     if (o.cells.empty() || std::find(o.cells.begin(), o.cells.end(), c.name) != o.cells.end()) {
       CellRun cr;

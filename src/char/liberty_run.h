@@ -21,6 +21,11 @@
 
 namespace ebcml::chr {
 
+// The grids of one family in SI (what CharOptions holds).
+struct FamilyGridSi {
+  std::vector<double> transitions_s, loads_f, constraint_s;
+};
+
 struct LibertyRunOptions {
   std::vector<std::string> cells;  // empty: every cell of the catalog
   CharOptions char_opt;            // grids, resolution, jobs, corner (set per corner)
@@ -32,16 +37,30 @@ struct LibertyRunOptions {
   // npn13G2 cells switch through R_C = 0.25 kOhm: output time constants of ~10 ps, against ~100 ps
   // for SCL. Their largest time step is capped here (the step check measures what it leaves).
   double bipolar_max_step_s = 4e-12;
+  // Families whose grids differ from char_opt's (cell_options applies them).
+  std::map<std::string, FamilyGridSi> family_grids;
 };
 
-// The index grids of our libraries (their reasons in defaults.h).
+// The index grids of one cell family, ps and fF.
+struct FamilyGrid {
+  std::vector<double> transitions_ps, loads_ff, constraint_ps;
+};
+
+// The index grids of our libraries (their reasons in defaults.h): the SCL grid for every cell, unless
+// its family has its own (the npn13G2 CML family: fF inputs, ps edges).
 struct LibraryGrids {
   std::vector<double> transitions_ps = defaults::kTransitions_ps;
   std::vector<double> loads_ff = defaults::kLoads_ff;
   std::vector<double> constraint_ps = defaults::kConstraint_ps;  // clock and data transitions
+  std::map<std::string, FamilyGrid> family = {
+      {"cml", {defaults::kCmlTransitions_ps, defaults::kCmlLoads_ff, defaults::kCmlConstraint_ps}}};
   double constraint_load_ff = defaults::kConstraintLoad_ff;
   double resolution_ps = defaults::kResolution_ps;
+
+  // The CI sample's grids (defaults::kCi*): the same ranges, fewer points.
+  static LibraryGrids ci();
 };
+
 
 // The run options of `ebcml liberty` at a corner (every cell, constraints, model and step checks),
 // with the current-mode settle times (defaults::kCurrentModeSettle) in place of CharOptions' own.
@@ -75,6 +94,7 @@ struct StepCheck {
 struct CornerRun {
   kit::Corner corner;
   CharOptions opt;
+  std::map<std::string, FamilyGridSi> family_grids;  // the families that ran on their own grids
   double bipolar_max_step_s = 0;  // the step cap the npn13G2 cells ran with
   double cox_f_per_m2 = 0;
   std::vector<CellRun> cells;

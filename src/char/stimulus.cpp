@@ -74,6 +74,14 @@ std::string supply_lines(const cells::CellSpec& c) {
   return s;
 }
 
+std::string supply_power_expr(const cells::CellSpec& c) {
+  std::string s;
+  for (auto& [port, v] : c.supplies_v)
+    if (v != 0.0) s += fmt::format("{}{}*i(V_{})", s.empty() ? "" : "+", format_double(v), port);
+  if (s.empty()) throw Error(fmt::format("{}: cell {}: no supply above 0 V", c.netlist, c.name));
+  return "-(" + s + ")";
+}
+
 std::string static_lines(const cells::CellSpec& c, const std::map<std::string, bool>& values) {
   std::string s;
   for (auto& [name, val] : values) {

@@ -32,6 +32,10 @@ PinNodes output_nodes(const cells::CellSpec& c, const cells::PinSpec& p);
 double input_amplitude_v(const PinNodes& n);
 
 std::string supply_lines(const cells::CellSpec& c);
+// ngspice vector expression of the power the cell draws from its supplies (W): the sum over the
+// non-zero supplies of -V x i(V_<port>) (i(V) is the current into the source's + terminal). The bias
+// ports are not counted: their generator is not part of the cell.
+std::string supply_power_expr(const cells::CellSpec& c);
 // DC sources holding the listed input pins at logic values.
 std::string static_lines(const cells::CellSpec& c, const std::map<std::string, bool>& values);
 // `param` (a .param name such as cl) on every side of every output pin.

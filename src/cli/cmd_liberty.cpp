@@ -19,13 +19,17 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_flag("--no-constraints", o->no_constraints, "skip setup/hold");
   cmd->add_flag("--no-c2q-model", o->no_c2q_model, "skip the scl_mux2 fit and the eq. 6.14 comparison");
   cmd->add_flag("--no-step-check", o->no_step_check, "skip the half-time-step re-run of one latch's constraints");
-  cmd->add_option("--transitions-ps", o->grids.transitions_ps, "delay index_1: input transitions (20-80 %), ps");
-  cmd->add_option("--loads-ff", o->grids.loads_ff, "delay index_2: load per output side, fF");
-  cmd->add_option("--constraint-ps", o->grids.constraint_ps, "constraint grid (clock and data transitions), ps");
+  auto* tr = cmd->add_option("--transitions-ps", o->grids.transitions_ps,
+                             "delay index_1: input transitions (20-80 %), ps (every family; default per family)");
+  auto* ld = cmd->add_option("--loads-ff", o->grids.loads_ff, "delay index_2: load per output side, fF (every family)");
+  auto* cs = cmd->add_option("--constraint-ps", o->grids.constraint_ps,
+                             "constraint grid (clock and data transitions), ps (every family)");
   cmd->add_option("--constraint-load-ff", o->grids.constraint_load_ff, "load per output side during setup/hold, fF");
   cmd->add_option("--resolution-ps", o->grids.resolution_ps, "bisection resolution of setup/hold, ps");
-  cmd->callback([&g, o] {
+  cmd->callback([&g, o, tr, ld, cs] {
     // The grids are checked before anything runs (char/grid_check.h), named as the options.
+    // A grid given on the command line applies to every family (the families' own grids are dropped).
+    if (tr->count() || ld->count() || cs->count()) o->grids.family.clear();
     chr::check_index(o->grids.transitions_ps, "--transitions-ps", false);
     chr::check_index(o->grids.loads_ff, "--loads-ff", true);
     chr::check_index(o->grids.constraint_ps, "--constraint-ps", false);

@@ -11,6 +11,7 @@
 #include "liberty/bool_expr.h"
 #include "liberty/reader.h"
 #include "liberty/smooth_surface.h"
+#include "liberty/table_math.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -224,24 +225,19 @@ class Checker {
                                               lib_value(b)));
         }
       for (auto& line : lines_along(t.table, slew_axis)) {
-        int prev_sign = 0;
-        for (size_t k = 1; k < line.size(); ++k) {
-          double d = value_at(t.table, line[k]) - value_at(t.table, line[k - 1]);
-          int sign = (d > 0) - (d < 0);
-          if (sign == 0) continue;
-          if (prev_sign != 0 && sign != prev_sign) {
-            ++r_.slew_steps;
-            if (listed(line[k - 1]) && listed(line[k])) {
-              ++r_.slew_steps_reproduced;
-            } else {
-              add("slew_step", fmt::format("{}: {} -> {} goes {} ({} to {}) after going {}, not stated re-measured at "
-                                           "half the time step",
-                                           aw, point(name, t, line[k - 1]), point(name, t, line[k]),
-                                           sign > 0 ? "up" : "down", lib_value(value_at(t.table, line[k - 1])),
-                                           lib_value(value_at(t.table, line[k])), prev_sign > 0 ? "up" : "down"));
-            }
+        std::vector<double> vals;
+        for (auto q : line) vals.push_back(value_at(t.table, q));
+        for (auto [a, b] : reversed_steps(vals)) {
+          ++r_.slew_steps;
+          if (listed(line[a]) && listed(line[b])) {
+            ++r_.slew_steps_reproduced;
+            continue;
           }
-          prev_sign = sign;
+          const double d = vals[b] - vals[a];
+          add("slew_step", fmt::format("{}: {} -> {} goes {} ({} to {}) after going {}, not stated re-measured at "
+                                       "half the time step",
+                                       aw, point(name, t, line[a]), point(name, t, line[b]), d > 0 ? "up" : "down",
+                                       lib_value(vals[a]), lib_value(vals[b]), d > 0 ? "down" : "up"));
         }
       }
       for (auto& line : lines_along(t.table, 1))

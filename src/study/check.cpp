@@ -81,7 +81,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   std::vector<std::string> lib_paths;
   for (auto& name : kSampleCorners) {
     const auto& corner = ctx.corner(name);
-    auto lo = chr::library_run_options(corner, chr::LibraryGrids{}, ctx.jobs);
+    auto lo = chr::library_run_options(corner, chr::LibraryGrids::ci(), ctx.jobs);
     lo.cells = kSampleCells;
     lo.design_corner = ctx.corner(defaults::kSizingCorner);
     auto run = chr::run_corner(*ctx.engine, corner, cat, lo);

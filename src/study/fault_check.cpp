@@ -13,7 +13,7 @@ namespace ebcml::study {
 faults::FaultReport run_fault_check(Context& ctx, const std::string& corner_name) {
   auto cat = cells::load_catalog(cells::default_catalog_path());
   const auto& corner = ctx.corner(corner_name);
-  auto lo = chr::library_run_options(corner, chr::LibraryGrids{}, ctx.jobs);
+  auto lo = chr::library_run_options(corner, chr::LibraryGrids::ci(), ctx.jobs);
   return faults::run_faults(*ctx.engine, corner, cat, lo, spice::work_root_default() + "/faults/" + corner.name);
 }
 

@@ -1,0 +1,43 @@
+#pragma once
+// What a library states about one timing group beyond its tables (issue 11): the points re-measured at
+// half the time step and reproduced (char/slew_remeasure.h, char/constraint_remeasure.h) and the
+// measured interpolation error at off-grid points (char/arc_error_bound.h). Made per arc after the
+// tables, written as the group's user attributes (liberty/arc_records.h) and listed in the report.
+#include <optional>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "cells/cell_spec.h"
+#include "char/arc_error_bound.h"
+#include "char/char_options.h"
+#include "char/constraint.h"
+#include "char/slew_remeasure.h"
+#include "liberty/model.h"
+#include "spice/engine.h"
+
+namespace ebcml::chr {
+
+struct ArcTruth {
+  std::string arc;  // "A->Z combinational when ...", "CK->Q rising_edge", "CK->D setup_falling"
+  std::set<liberty::TablePoint> remeasured;
+  int steps = 0, reproduced_steps = 0, fixed_steps = 0;  // non-monotonic steps in input transition
+  int off_surface = 0, reproduced_points = 0;            // constraint points off the smooth surface
+  int points = 0;                                         // points re-measured
+  double worst_change_s = 0;                              // largest change a re-measurement made
+  std::optional<ErrorBoundResult> error;
+};
+
+// A delay arc (its four tables in m on the delay grid): re-measure its steps (o.remeasure, m changes),
+// then its error bound (o.error_points).
+ArcTruth arc_truth(ArcMeasurement& m, const PointMeasurer& f, const CharOptions& o, const std::string& label);
+
+// The setup or hold group `timing_type` (its rise and fall tables in `tables`, changed by the
+// re-measurement).
+ArcTruth constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const std::string& timing_type,
+                          std::vector<ConstraintTable>& tables, const CharOptions& o);
+
+// The group's attributes from the truth: ebcml_remeasured and the error bound.
+void apply_truth(liberty::TimingArc& a, const ArcTruth& t);
+
+}  // namespace ebcml::chr
