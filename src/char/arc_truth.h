@@ -37,6 +37,11 @@ ArcTruth arc_truth(ArcMeasurement& m, const PointMeasurer& f, const CharOptions&
 ArcTruth constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const std::string& timing_type,
                           std::vector<ConstraintTable>& tables, const CharOptions& o);
 
+// The min_pulse_width group of the clock pin (`tables`: the high pulse with data_rise = true, the low
+// pulse with data_rise = false; 1-D over the clock transition).
+ArcTruth pulse_width_truth(spice::Engine& eng, const cells::CellSpec& c, std::vector<ConstraintTable>& tables,
+                           const CharOptions& o);
+
 // The group's attributes from the truth: ebcml_remeasured and the error bound.
 void apply_truth(liberty::TimingArc& a, const ArcTruth& t);
 

@@ -50,6 +50,10 @@ struct CharOptions {
   // 0: none; char/arc_error_bound.h).
   bool remeasure = false;
   int error_points = 0;
+  // leakage_power per input state (char/leakage_states.h) and min_pulse_width on the clock pins of
+  // latches and flip-flops (char/pulse_width.h).
+  bool leakage_states = false;
+  bool pulse_width = false;
   // The stated accuracy of constraint values (the header's "+-A ps"); a re-measured constraint
   // reproduces when it lands within it.
   double constraint_accuracy_s = defaults::kConstraintAccuracy_ps * 1e-12;

@@ -14,6 +14,7 @@
 #include "char/latch_clock_threshold.h"
 #include "char/negative_delay.h"
 #include "char/pin_cap.h"
+#include "char/pulse_width.h"
 #include "char/seq_layout.h"
 #include "char/stimulus.h"
 #include "char/tran_arc.h"
@@ -62,6 +63,28 @@ double supply_voltage(const cells::CellSpec& c) {
   return v;
 }
 
+// The min_pulse_width table of the clock's high (or low) pulse over the constraint clock grid.
+ConstraintTable pulse_width_table(spice::Engine& eng, const cells::CellSpec& c, bool high, const CharOptions& o) {
+  std::vector<ArcPoint> pts;
+  for (double t : o.constraint_clock_s) pts.push_back({t, 0.0, 1.0});
+  const auto w = measure_pulse_width(eng, c, high, pts, o);
+  ConstraintTable t;
+  t.pin = t.related_pin = c.clock_pin;
+  t.timing_type = "min_pulse_width";
+  t.data_rise = high;
+  liberty::Table e;
+  e.index_1 = o.constraint_clock_s;
+  e.values.assign(1, std::vector<double>(pts.size(), 0.0));
+  t.pushout = t.passfail = t.pushout_width = t.passfail_width = e;
+  for (size_t k = 0; k < w.size(); ++k) {
+    t.pushout.values[0][k] = w[k].pushout;
+    t.passfail.values[0][k] = w[k].passfail;
+    t.pushout_width.values[0][k] = w[k].pushout_width;
+    t.passfail_width.values[0][k] = w[k].passfail_width;
+  }
+  return t;
+}
+
 liberty::Pin& pin_of(liberty::Cell& cell, const std::string& name) {
   for (auto& p : cell.pins)
     if (p.name == name) return p;
@@ -107,6 +130,11 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     names.push_back("pin_cap " + inputs[i]);
     jobs.push_back([&, i] { caps[i] = measure_pin_cap(eng, c, inputs[i], cap_state(c, inputs[i], arcs), o); });
   }
+  if (o.leakage_states) {
+    r.leakage.emplace();
+    names.push_back("leakage states");
+    jobs.push_back([&] { *r.leakage = measure_leakage_states(eng, c, o); });
+  }
   std::map<std::string, ArcMeasurement> c2q;
   std::vector<ConstraintColumn> cons;
   std::vector<ConstraintJob> cjobs;
@@ -115,6 +143,13 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     for (size_t i = 0; i < o.transitions_s.size(); ++i) {
       names.push_back(fmt::format("clock_to_q row {}", i));
       jobs.push_back([&, i] { measure_clock_to_q_row(eng, c, o, i, c2q); });
+    }
+    if (o.pulse_width) {
+      r.pulse_width.resize(has_low_pulse(c) ? 2 : 1);
+      for (size_t k = 0; k < r.pulse_width.size(); ++k) {
+        names.push_back(fmt::format("min pulse width {}", k == 0 ? "high" : "low"));
+        jobs.push_back([&, k] { r.pulse_width[k] = pulse_width_table(eng, c, k == 0, o); });
+      }
     }
     if (o.constraints) {
       cjobs = constraint_jobs(o);
@@ -178,10 +213,20 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     names.push_back("truth " + type);
     jobs.push_back([&, type = type] { cons_truth[type] = constraint_truth(eng, c, type, r.constraints, o); });
   }
+  std::optional<ArcTruth> pw_truth;
+  if (!r.pulse_width.empty()) {
+    pw_truth.emplace();
+    names.push_back("truth min_pulse_width");
+    jobs.push_back([&] { *pw_truth = pulse_width_truth(eng, c, r.pulse_width, o); });
+  }
   run_timed(jobs, names, o.jobs, c.name + " truth", r.job_wall_s);
 
   liberty::Cell& cell = r.cell;
   cell.name = c.name;
+  if (r.leakage) {
+    cell.leakage = r.leakage->states;
+    cell.leakage_power_w = r.leakage->mean_w;
+  }
   for (auto& [port, v] : c.supplies_v)
     cell.pg_pins.push_back({port, port, v == 0.0 ? "primary_ground" : "primary_power"});
   for (auto& p : c.pins) {
@@ -273,6 +318,15 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     if (auto it = cons_truth.find(t.timing_type); it != cons_truth.end()) apply_truth(*arc, it->second);
   }
   for (auto& [type, tr] : cons_truth) r.truth.push_back(tr);
+  if (pw_truth) {
+    liberty::TimingArc a;
+    a.related_pin = c.clock_pin;
+    a.timing_type = "min_pulse_width";
+    for (auto& t : r.pulse_width) (t.data_rise ? a.rise_constraint : a.fall_constraint) = t.pushout;
+    apply_truth(a, *pw_truth);
+    pin_of(cell, c.clock_pin).timing.push_back(a);
+    r.truth.push_back(*pw_truth);
+  }
   require_negative_delay_reasons(cell, c.netlist);
   return r;
 }

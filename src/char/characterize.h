@@ -4,12 +4,14 @@
 // input pin capacitances; independent sweeps run in parallel on run_pool. A failed point is an
 // error naming its deck; nothing gets a default value.
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "cells/cell_spec.h"
 #include "char/arc_truth.h"
 #include "char/char_options.h"
+#include "char/leakage_states.h"
 #include "char/constraint.h"
 #include "liberty/model.h"
 #include "spice/engine.h"
@@ -22,6 +24,10 @@ struct CellResult {
   std::vector<ConstraintTable> constraints;
   // Per input pin: capacitance from rising and from falling edges (median over the grid), F.
   std::map<std::string, std::pair<double, double>> pin_cap_rise_fall_f;
+  // min_pulse_width of the clock pin (high: data_rise = true, low: false; 1-D over the clock transition).
+  std::vector<ConstraintTable> pulse_width;
+  // Static power per input state (CharOptions::leakage_states).
+  std::optional<LeakageStates> leakage;
   // What the library states about each timing group (re-measured points, error bound).
   std::vector<ArcTruth> truth;
   // Wall time of every job (sweep session or cached read), for run-time reports.

@@ -31,17 +31,25 @@ std::vector<ConstraintPoint> measure_constraint_points(spice::Engine& eng, const
   return out;
 }
 
-ConstraintRemeasure remeasure_constraints(spice::Engine& eng, const cells::CellSpec& c, Check check, ConstraintTable& t,
-                                          const CharOptions& o) {
+namespace {
+
+double& at(liberty::Table& t, size_t i, size_t j) { return t.index_2.empty() ? t.values.at(0).at(i) : t.values.at(i).at(j); }
+
+}  // namespace
+
+ConstraintRemeasure remeasure_constraints(ConstraintTable& t, const ConstraintMeasurer& measure, double accuracy_s) {
   constexpr int kRounds = 3;
   ConstraintRemeasure r;
+  const bool one_d = t.pushout.index_2.empty();
   auto off_surface = [&]() {
     std::vector<std::pair<size_t, size_t>> out;
     auto res = liberty::smooth_surface_residuals(t.pushout, r.reproduced);
     if (!res) return out;
-    for (size_t i = 0; i < res->size(); ++i)
-      for (size_t j = 0; j < (*res)[i].size(); ++j)
-        if (std::abs((*res)[i][j]) > o.constraint_accuracy_s && !r.reproduced.count({i, j})) out.push_back({i, j});
+    for (size_t a = 0; a < res->size(); ++a)
+      for (size_t b = 0; b < (*res)[a].size(); ++b) {
+        const std::pair<size_t, size_t> pos = one_d ? std::pair<size_t, size_t>{b, 0} : std::pair<size_t, size_t>{a, b};
+        if (std::abs((*res)[a][b]) > accuracy_s && !r.reproduced.count(pos)) out.push_back(pos);
+      }
     return out;
   };
   auto todo = off_surface();
@@ -50,17 +58,17 @@ ConstraintRemeasure remeasure_constraints(spice::Engine& eng, const cells::CellS
   for (int round = 0; round < kRounds && !todo.empty(); ++round) {
     scale /= 2;
     std::vector<ArcPoint> pts;
-    for (auto [i, j] : todo) pts.push_back({t.pushout.index_1[i], t.pushout.index_2[j], scale});
-    const auto fine = measure_constraint_points(eng, c, check, t.data_rise, pts, o);
+    for (auto [i, j] : todo) pts.push_back({t.pushout.index_1[i], one_d ? 0.0 : t.pushout.index_2[j], scale});
+    const auto fine = measure(pts);
     for (size_t k = 0; k < todo.size(); ++k) {
       auto [i, j] = todo[k];
-      const double change = std::abs(fine[k].pushout - t.pushout.values[i][j]);
+      const double change = std::abs(fine[k].pushout - at(t.pushout, i, j));
       r.worst_change_s = std::max(r.worst_change_s, change);
-      if (change <= o.constraint_accuracy_s) r.reproduced.insert({i, j});
-      t.pushout.values[i][j] = fine[k].pushout;
-      t.passfail.values[i][j] = fine[k].passfail;
-      t.pushout_width.values[i][j] = fine[k].pushout_width;
-      t.passfail_width.values[i][j] = fine[k].passfail_width;
+      if (change <= accuracy_s) r.reproduced.insert({i, j});
+      at(t.pushout, i, j) = fine[k].pushout;
+      at(t.passfail, i, j) = fine[k].passfail;
+      at(t.pushout_width, i, j) = fine[k].pushout_width;
+      at(t.passfail_width, i, j) = fine[k].passfail_width;
       ++r.points;
     }
     todo = off_surface();

@@ -6,6 +6,7 @@
 // finer one is written) and is stated re-measured (ebcml_remeasured). One that does not was numerical:
 // the finer value replaces it and the table is judged again (a quarter of the step and resolution,
 // then an eighth).
+#include <functional>
 #include <set>
 #include <utility>
 #include <vector>
@@ -35,9 +36,11 @@ struct ConstraintRemeasure {
   double worst_change_s = 0;
 };
 
-// Re-measures the pushout table of `t` (what Liberty carries); the pass-fail table follows at the same
-// points. `check` is the table's setup/hold.
-ConstraintRemeasure remeasure_constraints(spice::Engine& eng, const cells::CellSpec& c, Check check, ConstraintTable& t,
-                                          const CharOptions& o);
+// The table's values at points (step_scale 0.5, 0.25, ...), as measure_constraint_points returns them.
+using ConstraintMeasurer = std::function<std::vector<ConstraintPoint>(const std::vector<ArcPoint>&)>;
+
+// Re-measures the pushout table of `t` (what Liberty carries; 2-D, or 1-D with (i, 0) positions); the
+// pass-fail table and the bracket widths follow at the same points.
+ConstraintRemeasure remeasure_constraints(ConstraintTable& t, const ConstraintMeasurer& measure, double accuracy_s);
 
 }  // namespace ebcml::chr

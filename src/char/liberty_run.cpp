@@ -111,6 +111,8 @@ LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGr
   co.jobs = jobs;
   co.remeasure = true;
   co.error_points = -1;
+  co.leakage_states = true;
+  co.pulse_width = true;
   return lo;
 }
 
@@ -214,7 +216,9 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
     // tail + the followers' I_SF), with Iss and I_SF as measured by the bias run.
     const double vsup = cr.cell->bipolar() ? corner.vcc_v : corner.vdd_v;
     cr.static_power_w = vsup * (cr.bias.iss_a * static_cast<double>(cr.cell->tails.size()) + cr.bias.isf_a);
-    lc.leakage_power_w = cr.static_power_w;
+    // The npn13G2 family sits on VCC (2.5 V): synthesis of VDD logic must never pick it (corner_library
+    // states why it stays in the one library of the corner).
+    lc.dont_use = cr.cell->family.supply != "VDD";
     lc.notes["Iss"] = fmt::format("{:.4g} uA measured (target {:.4g} uA{}), VBN = {:.4g} V", cr.bias.iss_a * 1e6,
                                   cr.bias.target.iss_a * 1e6,
                                   cr.bias.target.iss_a == cr.cell->family.iss_a ? "" : ", the tail bias holds the swing",

@@ -60,7 +60,6 @@ struct Pin {
   std::string related_ground_pin = "VSS";
   std::optional<double> max_capacitance_f;
   std::optional<double> max_transition_s;
-  std::optional<double> min_pulse_width_high_s, min_pulse_width_low_s;  // clock pins
   std::vector<TimingArc> timing;
   std::vector<InternalPower> internal_power;
 };

@@ -212,10 +212,6 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
       o.line(3, fmt::format("fall_capacitance : {};", num(*p.fall_capacitance_f * kCapUnitPerF, pw + " fall_capacitance")));
     if (p.max_transition_s)
       o.line(3, fmt::format("max_transition : {};", num(*p.max_transition_s * kTimeUnitPerS, pw + " max_transition")));
-    if (p.min_pulse_width_high_s)
-      o.line(3, fmt::format("min_pulse_width_high : {};", num(*p.min_pulse_width_high_s * kTimeUnitPerS, pw + " min_pulse_width_high")));
-    if (p.min_pulse_width_low_s)
-      o.line(3, fmt::format("min_pulse_width_low : {};", num(*p.min_pulse_width_low_s * kTimeUnitPerS, pw + " min_pulse_width_low")));
     if (p.max_capacitance_f)
       o.line(3, fmt::format("max_capacitance : {};", num(*p.max_capacitance_f * kCapUnitPerF, pw + " max_capacitance")));
     if (!p.function.empty()) o.line(3, fmt::format("function : \"{}\";", p.function));

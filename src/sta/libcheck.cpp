@@ -9,6 +9,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "liberty/reader.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -107,6 +108,35 @@ LibCheck check_library(const std::string& lib_path, const std::string& work_dir)
   for (auto& t : types)
     if (!lib_cells.count(t)) fail("Yosys mapping", fmt::format("netlist instantiates '{}', not a library cell", t), netlist);
   if (types.empty()) fail("Yosys mapping", "mapped netlist has no cell", netlist);
+  // 2b. A design with latches maps onto a latch the library allows (issue 11: never a dont_use cell,
+  //     such as the npn13G2 latch on VCC), when the library has one.
+  std::set<std::string> dont_use, latches;
+  const auto parsed = liberty::LibertyFile::read(lib_path);
+  for (auto* g : parsed.library().children("cell")) {
+    const std::string name = g->args.empty() ? "" : g->args[0];
+    if (g->attr("dont_use").value_or("") == "true") dont_use.insert(name);
+    else if (!g->children("latch").empty()) latches.insert(name);
+  }
+  for (auto& t : types)
+    if (dont_use.count(t)) fail("Yosys mapping", fmt::format("counter instantiates dont_use cell '{}'", t), netlist);
+  if (!latches.empty()) {
+    std::string lnet = work_dir + "/latch2_mapped.v";
+    auto yl = run_yosys(tcl + "/yosys_map.tcl", {{"EBCML_LIB", lib},
+                                                  {"EBCML_NETLIST", lnet},
+                                                  {"EBCML_DESIGN", tcl + "/designs/latch2.v"},
+                                                  {"EBCML_TOP", "latch2"},
+                                                  {"TMPDIR", work_dir + "/tmp"}});
+    std::string yl_log = save_log(work_dir, "yosys_latch2.log", yl);
+    if (!yl.ok()) {
+      fail("Yosys mapping (latch2)", yl.first_problem(), yl_log);
+    } else {
+      for (auto& t : instance_types(read_file(lnet))) {
+        if (dont_use.count(t)) fail("Yosys mapping (latch2)", fmt::format("latch mapped onto dont_use cell '{}'", t), lnet);
+        if (latches.count(t)) c.mapped_latches.insert(t);
+      }
+      if (c.mapped_latches.empty()) fail("Yosys mapping (latch2)", "no latch cell of the library in the netlist", lnet);
+    }
+  }
   c.yosys_ok = c.tools_ok();
   if (!c.tools_ok()) return c;
 

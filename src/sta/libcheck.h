@@ -3,12 +3,15 @@
 //  1. OpenSTA reads it and reports every cell (tcl/read_check.tcl),
 //  2. Yosys maps tcl/designs/counter4.v onto it with dfflibmap + abc, only library cells remaining
 //     (tcl/yosys_map.tcl),
+//     and, when the library has a latch, tcl/designs/latch2.v: no dont_use cell may appear (the
+//     npn13G2 cells on VCC carry dont_use, issue 11), and the latches map onto a library latch,
 //  3. OpenSTA times the mapped netlist, writes SDF and reads it back fully annotated (tcl/sta_sdf.tcl).
 // A check passes when the tool exits 0 and prints no line matching ^(Warning|Error).
 //  4. The content checks of liberty/content_check.h (monotonic tables, signs, smooth constraints,
 //     limits, clock pins, indices, expressions): every finding is a content error.
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -25,6 +28,7 @@ struct LibCheck {
   int sta_warnings = 0;  // problem lines of both OpenSTA runs
   bool yosys_ok = false;
   int mapped_cells = 0;  // instances in the mapped counter
+  std::set<std::string> mapped_latches;  // latch cells Yosys chose for tcl/designs/latch2.v
   std::vector<std::string> errors;  // tool checks, one line each: "<lib>: <check>: <problem> (log <file>)"
   liberty::ContentReport content;    // content checks, one line per finding
 

@@ -22,10 +22,14 @@ void check_libraries(const std::string& dir) {
     if (!l.tools_ok()) throw Error(l.errors.front());
   for (auto& l : s.libs)
     for (auto& e : l.content.errors) fmt::print("{}\n", e.line);
-  for (auto& l : s.libs)
-    fmt::print("{}: cells={} arcs={} mapped_counter_cells={} sta_warnings={} yosys_ok={} content_errors={}\n",
-               l.lib_path, l.cells, l.arcs, l.mapped_cells, l.sta_warnings, l.yosys_ok ? 1 : 0,
-               l.content.errors.size());
+  for (auto& l : s.libs) {
+    std::string latches;
+    for (auto& t : l.mapped_latches) latches += (latches.empty() ? "" : ",") + t;
+    fmt::print("{}: cells={} arcs={} mapped_counter_cells={} latch2_latches={} sta_warnings={} yosys_ok={} "
+               "content_errors={}\n",
+               l.lib_path, l.cells, l.arcs, l.mapped_cells, latches.empty() ? "none" : latches, l.sta_warnings,
+               l.yosys_ok ? 1 : 0, l.content.errors.size());
+  }
   fmt::print("{}\n", s.content_summary());
   fmt::print("{}\n", s.result_line());
   for (auto& l : s.libs)

@@ -128,8 +128,11 @@ Cell latch(const std::string& name, const std::string& pwr, double vdd_v) {
               constraint_arc("CK", "hold_falling", -3e-12, -0.1, 0.2)};
   Pin ck = input("CK", 3e-15, pwr);
   ck.clock = true;
-  ck.min_pulse_width_high_s = 30e-12;
-  ck.min_pulse_width_low_s = 28e-12;
+  TimingArc mpw;
+  mpw.related_pin = "CK";
+  mpw.timing_type = "min_pulse_width";
+  mpw.rise_constraint = Table{kConstraintSlew_s, {}, {{30e-12, 40e-12, 140e-12}}};
+  ck.timing = {mpw};
   TimingArc ckq = delay_arc("CK", "rising_edge", "non_unate", 18e-12);
   ckq.error_bound = liberty::ArcErrorBound{0.4e-12, 1.2, 0.05e-12, 16};
   ckq.remeasured = {{"cell_rise", 0, 1}, {"cell_rise", 1, 1}};
