@@ -89,6 +89,8 @@ inline constexpr double kFitBoundPct = 5.0;
 inline constexpr double kPlaybackBoundPct = kFitBoundPct;
 inline constexpr double kKitrefMedianBoundPct = 25.0;
 inline constexpr double kDividerBoundPct = 10.0;
+// OpenSTA report_power against ngspice's average supply power of the same netlist (issue 11 item 4).
+inline constexpr double kPowerBoundPct = 10.0;
 // The count fields of `ebcml check`: none may be non-zero (a row of GAPS.md may hold one, e.g.
 // content_errors while issue 11 is open).
 inline constexpr double kMaxFaultsMissed = 0;

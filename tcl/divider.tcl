@@ -6,7 +6,9 @@
 #   EBCML_HANDOFF   "inst setup_ps ..." the opening-edge setup of every latch (src/divider/handoff.h)
 #   EBCML_HANDOFF_MARGIN  the same without the CK->Q pushout (the margin alone)
 #   EBCML_TPATH_PS  period of the path report, ps (0: twice the hand-off minimum period)
-# Prints EBC_TMIN model=<m> ps=<T> for the readings, then report_checks of the worst path.
+# Prints EBC_TMIN model=<m> ps=<T> for the readings, then report_checks of the worst path and, at that
+# period, report_power (EBC_POWER) with every latch output toggling twice in four clock periods (the
+# divide-by-4's own activity, as ngspice runs it).
 # report_clock_min_period prints 0 for an all-latch design: the period is bisected instead, on
 # "worst setup slack >= 0" (latch checks included), to 0.05 ps.
 foreach lib $::env(EBCML_LIBS) { read_liberty $lib }
@@ -24,16 +26,27 @@ proc clock_at {period} {
   set_clock_transition $tck [get_clocks ck]
 }
 
-# Smallest period (ps) with worst setup slack >= 0, between lo (failing) and hi (passing).
-proc min_period {lo hi} {
+# Whether the clock at its current period passes: worst setup slack >= 0 and, with_pw, no
+# min_pulse_width violation (the clock pins' min_pulse_width groups against the clock's half periods).
+proc passes {with_pw} {
+  if {[sta::worst_slack_cmd max] < 0} { return 0 }
+  if {$with_pw} {
+    with_output_to_variable v { report_check_types -min_pulse_width -violators }
+    if {[string match "*VIOLATED*" $v]} { return 0 }
+  }
+  return 1
+}
+
+# Smallest period (ps) that passes, between lo (failing) and hi (passing).
+proc min_period {lo hi {with_pw 0}} {
   clock_at $hi
-  if {[sta::worst_slack_cmd max] < 0} { error "divider.tcl: period $hi ps does not pass" }
+  if {![passes $with_pw]} { error "divider.tcl: period $hi ps does not pass" }
   clock_at $lo
-  if {[sta::worst_slack_cmd max] >= 0} { error "divider.tcl: period $lo ps already passes" }
+  if {[passes $with_pw]} { error "divider.tcl: period $lo ps already passes" }
   while {$hi - $lo > 0.05} {
     set mid [expr {0.5 * ($lo + $hi)}]
     clock_at $mid
-    if {[sta::worst_slack_cmd max] >= 0} { set hi $mid } else { set lo $mid }
+    if {[passes $with_pw]} { set hi $mid } else { set lo $mid }
   }
   return $hi
 }
@@ -42,6 +55,10 @@ proc min_period {lo hi} {
 #    the closing edge minus setup_falling; the borrowed time passes on through the D->Q arc.
 set t_borrow [min_period 1 20000]
 puts [format "EBC_TMIN model=opensta_borrow ps=%.3f" $t_borrow]
+
+# 1b. The same with the latches' min_pulse_width checked too (OpenSTA's own checks, no hand-off reading).
+set t_borrow_pw [min_period 1 20000 1]
+puts [format "EBC_TMIN model=opensta_borrow_pw ps=%.3f" $t_borrow_pw]
 
 # 2. Hand-off without the pushout: no borrowing, opening-edge margin only (for the report).
 set_max_time_borrow 0 [get_pins */D]
@@ -65,3 +82,11 @@ if {$tpath <= 0} { set tpath [expr {2.0 * $t_handoff}] }
 clock_at $tpath
 puts [format "EBC_TPATH ps=%.3f" $tpath]
 report_checks -path_delay max -digits 3 -fields {slew cap}
+set_power_activity -pins [get_pins */Q] -activity 0.5
+with_output_to_variable pw { report_power -digits 6 }
+puts $pw
+foreach line [split $pw "\n"] {
+  if {[regexp {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> pi ps pl pt]} {
+    puts [format "EBC_POWER internal=%s switching=%s leakage=%s total=%s" $pi $ps $pl $pt]
+  }
+}

@@ -28,28 +28,32 @@ std::vector<std::pair<double, double>> midpoints(const liberty::Table& t, int co
   return out;
 }
 
-ErrorBoundResult measure_error_bound(const std::vector<std::pair<std::string, const liberty::Table*>>& tables,
-                                     const TableMeasurer& measure, int count, bool relative) {
-  ErrorBoundResult r;
-  if (tables.empty() || count == 0) return r;
-  const liberty::Table& grid = *tables.front().second;
+ErrorPlan plan_error_points(const liberty::Table& grid, int count) {
+  ErrorPlan p;
+  if (count == 0) return p;
   const auto mids = midpoints(grid, count);
-  if (mids.empty()) return r;
+  for (auto [x1, x2] : mids) p.points.push_back({x1, x2, 1.0});
+  p.midpoints = mids.size();
   const size_t n_rep = std::min<size_t>(mids.size(), defaults::kCiErrorPoints);
-  std::vector<ArcPoint> pts;
-  for (auto [x1, x2] : mids) pts.push_back({x1, x2, 1.0});
-  for (size_t k = 0; k < n_rep; ++k) pts.push_back({mids[k].first, mids[k].second, 0.5});
-  const auto got = measure(pts, "error_bound");
-  if (got.size() != pts.size()) throw Error("internal: error-bound measurement returned the wrong number of points");
-  r.bound.points = static_cast<int>(mids.size());
+  for (size_t k = 0; k < n_rep; ++k) p.points.push_back({mids[k].first, mids[k].second, 0.5});
+  return p;
+}
+
+ErrorBoundResult finish_error_bound(const std::vector<std::pair<std::string, const liberty::Table*>>& tables,
+                                    const ErrorPlan& plan, const std::vector<std::map<std::string, double>>& got,
+                                    bool relative) {
+  ErrorBoundResult r;
+  if (plan.midpoints == 0) return r;
+  if (got.size() != plan.points.size()) throw Error("internal: error-bound measurement returned the wrong number of points");
+  r.bound.points = static_cast<int>(plan.midpoints);
   if (relative) r.bound.worst_pct = 0.0;
   for (auto& [name, t] : tables) {
-    const double intrinsic = std::abs(t->index_2.empty() ? t->values[0][0] : t->values[0][0]);
-    for (size_t k = 0; k < mids.size(); ++k) {
+    const double intrinsic = std::abs(t->values[0][0]);
+    for (size_t k = 0; k < plan.midpoints; ++k) {
       ErrorSample e;
       e.table = name;
-      e.x1 = mids[k].first;
-      e.x2 = mids[k].second;
+      e.x1 = plan.points[k].tin_s;
+      e.x2 = plan.points[k].cl_f;
       e.direct = got[k].at(name);
       e.interp = liberty::interpolate(*t, e.x1, e.x2);
       const double err = std::abs(e.interp - e.direct);
@@ -60,10 +64,18 @@ ErrorBoundResult measure_error_bound(const std::vector<std::pair<std::string, co
       }
       r.samples.push_back(e);
     }
-    for (size_t k = 0; k < n_rep; ++k)
-      r.bound.repeat_s = std::max(r.bound.repeat_s, std::abs(got[mids.size() + k].at(name) - got[k].at(name)));
+    for (size_t k = plan.midpoints; k < plan.points.size(); ++k)
+      r.bound.repeat_s = std::max(r.bound.repeat_s, std::abs(got[k].at(name) - got[k - plan.midpoints].at(name)));
   }
   return r;
+}
+
+ErrorBoundResult measure_error_bound(const std::vector<std::pair<std::string, const liberty::Table*>>& tables,
+                                     const TableMeasurer& measure, int count, bool relative) {
+  if (tables.empty()) return {};
+  const auto plan = plan_error_points(*tables.front().second, count);
+  if (plan.points.empty()) return {};
+  return finish_error_bound(tables, plan, measure(plan.points, "error_bound"), relative);
 }
 
 TableMeasurer delay_tables(std::function<std::vector<PointEdges>(const std::vector<ArcPoint>&, const std::string&)> f) {

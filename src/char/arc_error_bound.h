@@ -36,7 +36,21 @@ struct ErrorBoundResult {
 // that spreads the first few over the table (its corners and middle).
 std::vector<std::pair<double, double>> midpoints(const liberty::Table& t, int count);
 
-// `tables` share one grid. `relative`: the tables are delays/transitions (pct is computed).
+// The points to run: the midpoints at the full step, then the first defaults::kCiErrorPoints of them
+// again at half the step (the repeatability).
+struct ErrorPlan {
+  std::vector<ArcPoint> points;
+  size_t midpoints = 0;
+};
+ErrorPlan plan_error_points(const liberty::Table& grid, int count);
+
+// The bound from the measured points (one map per plan point); `tables` share the plan's grid.
+// `relative`: the tables are delays/transitions (pct is computed).
+ErrorBoundResult finish_error_bound(const std::vector<std::pair<std::string, const liberty::Table*>>& tables,
+                                    const ErrorPlan& plan, const std::vector<std::map<std::string, double>>& measured,
+                                    bool relative);
+
+// plan + measure (one call) + finish.
 ErrorBoundResult measure_error_bound(const std::vector<std::pair<std::string, const liberty::Table*>>& tables,
                                      const TableMeasurer& measure, int count, bool relative);
 

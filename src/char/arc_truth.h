@@ -1,8 +1,13 @@
 #pragma once
 // What a library states about one timing group beyond its tables (issue 11): the points re-measured at
 // half the time step and reproduced (char/slew_remeasure.h, char/constraint_remeasure.h) and the
-// measured interpolation error at off-grid points (char/arc_error_bound.h). Made per arc after the
+// measured interpolation error at off-grid points (char/arc_error_bound.h). Made per group after its
 // tables, written as the group's user attributes (liberty/arc_records.h) and listed in the report.
+//
+// The work of a group is a set of independent jobs for the pool (a re-measurement per table, the
+// off-grid points in sessions of one input transition or one data transition each: the midpoints do
+// not depend on the table values), then `finish`, which compares the final tables with the midpoints.
+#include <functional>
 #include <optional>
 #include <set>
 #include <string>
@@ -28,19 +33,25 @@ struct ArcTruth {
   std::optional<ErrorBoundResult> error;
 };
 
-// A delay arc (its four tables in m on the delay grid): re-measure its steps (o.remeasure, m changes),
-// then its error bound (o.error_points).
-ArcTruth arc_truth(ArcMeasurement& m, const PointMeasurer& f, const CharOptions& o, const std::string& label);
+struct TruthWork {
+  std::vector<std::function<void()>> jobs;
+  std::vector<std::string> names;
+  std::function<ArcTruth()> finish;  // after every job has run
+};
+
+// A delay arc (its four tables in m on the delay grid; m changes when re-measured, and must outlive the
+// work): re-measure its steps (o.remeasure), its error bound (o.error_points).
+TruthWork delay_truth(ArcMeasurement& m, const PointMeasurer& f, const CharOptions& o, const std::string& label);
 
 // The setup or hold group `timing_type` (its rise and fall tables in `tables`, changed by the
 // re-measurement).
-ArcTruth constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const std::string& timing_type,
-                          std::vector<ConstraintTable>& tables, const CharOptions& o);
+TruthWork constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const std::string& timing_type,
+                           std::vector<ConstraintTable>& tables, const CharOptions& o);
 
 // The min_pulse_width group of the clock pin (`tables`: the high pulse with data_rise = true, the low
 // pulse with data_rise = false; 1-D over the clock transition).
-ArcTruth pulse_width_truth(spice::Engine& eng, const cells::CellSpec& c, std::vector<ConstraintTable>& tables,
-                           const CharOptions& o);
+TruthWork pulse_width_truth(spice::Engine& eng, const cells::CellSpec& c, std::vector<ConstraintTable>& tables,
+                            const CharOptions& o);
 
 // The group's attributes from the truth: ebcml_remeasured and the error bound.
 void apply_truth(liberty::TimingArc& a, const ArcTruth& t);

@@ -173,53 +173,49 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
 
   // What the library states about each arc (issue 11): non-monotonic steps in input transition and
   // constraint points off the smooth surface re-measured, the interpolation error at off-grid points.
+  // Every group's jobs go on one pool; each group is finished when all have run.
   jobs.clear();
   names.clear();
-  std::vector<ArcTruth> comb_truth(arcs.size());
+  std::vector<TruthWork> works;
+  auto add = [&](TruthWork w) {
+    jobs.insert(jobs.end(), w.jobs.begin(), w.jobs.end());
+    names.insert(names.end(), w.names.begin(), w.names.end());
+    works.push_back(std::move(w));
+  };
   for (size_t a = 0; a < arcs.size(); ++a) {
-    names.push_back(fmt::format("truth {}->{}", arcs[a].related, arcs[a].output));
-    jobs.push_back([&, a] {
-      // Every sensitising state at the points, the worst kept (as the table was made).
-      PointMeasurer f = [&, a](const std::vector<ArcPoint>& pts, const std::string& name) {
-        std::vector<PointEdges> worst;
-        for (size_t s = 0; s < arcs[a].states.size(); ++s) {
-          auto e = measure_tran_points(eng, c, arcs[a].related, arcs[a].output, arcs[a].states[s], arcs[a].sense, pts,
-                                       name, o);
-          if (s == 0) worst = e;
-          else
-            for (size_t k = 0; k < e.size(); ++k) keep_worst(worst[k], e[k]);
-        }
-        return worst;
-      };
-      comb_truth[a] = arc_truth(comb[a], f, o,
-                                fmt::format("{}->{} combinational{}", arcs[a].related, arcs[a].output,
-                                            arcs[a].when.empty() ? "" : " when " + arcs[a].when));
-    });
+    // Every sensitising state at the points, the worst kept (as the table was made).
+    PointMeasurer f = [&, a](const std::vector<ArcPoint>& pts, const std::string& name) {
+      std::vector<PointEdges> worst;
+      for (size_t s = 0; s < arcs[a].states.size(); ++s) {
+        auto e = measure_tran_points(eng, c, arcs[a].related, arcs[a].output, arcs[a].states[s], arcs[a].sense, pts,
+                                     name, o);
+        if (s == 0) worst = e;
+        else
+          for (size_t k = 0; k < e.size(); ++k) keep_worst(worst[k], e[k]);
+      }
+      return worst;
+    };
+    add(delay_truth(comb[a], f, o,
+                    fmt::format("{}->{} combinational{}", arcs[a].related, arcs[a].output,
+                                arcs[a].when.empty() ? "" : " when " + arcs[a].when)));
   }
-  std::map<std::string, ArcTruth> c2q_truth;
-  for (auto& [out, m] : c2q) c2q_truth[out];
   for (auto& [out, m] : c2q) {
-    names.push_back(fmt::format("truth {}->{}", c.clock_pin, out));
-    jobs.push_back([&, out = out] {
-      PointMeasurer f = [&, out](const std::vector<ArcPoint>& pts, const std::string& name) {
-        return measure_clock_to_q_points(eng, c, o, pts, name).at(out);
-      };
-      c2q_truth[out] = arc_truth(c2q.at(out), f, o, fmt::format("{}->{} rising_edge", c.clock_pin, out));
-    });
+    PointMeasurer f = [&, out = out](const std::vector<ArcPoint>& pts, const std::string& name) {
+      return measure_clock_to_q_points(eng, c, o, pts, name).at(out);
+    };
+    add(delay_truth(m, f, o, fmt::format("{}->{} rising_edge", c.clock_pin, out)));
   }
-  std::map<std::string, ArcTruth> cons_truth;  // by timing type
-  for (auto& t : r.constraints) cons_truth[t.timing_type];
-  for (auto& [type, tr] : cons_truth) {
-    names.push_back("truth " + type);
-    jobs.push_back([&, type = type] { cons_truth[type] = constraint_truth(eng, c, type, r.constraints, o); });
-  }
-  std::optional<ArcTruth> pw_truth;
-  if (!r.pulse_width.empty()) {
-    pw_truth.emplace();
-    names.push_back("truth min_pulse_width");
-    jobs.push_back([&] { *pw_truth = pulse_width_truth(eng, c, r.pulse_width, o); });
-  }
+  std::vector<std::string> cons_types;
+  for (auto& t : r.constraints)
+    if (std::find(cons_types.begin(), cons_types.end(), t.timing_type) == cons_types.end())
+      cons_types.push_back(t.timing_type);
+  for (auto& type : cons_types) add(constraint_truth(eng, c, type, r.constraints, o));
+  if (!r.pulse_width.empty()) add(pulse_width_truth(eng, c, r.pulse_width, o));
   run_timed(jobs, names, o.jobs, c.name + " truth", r.job_wall_s);
+  // In the order added: the combinational arcs, the clock-to-output arcs, the constraint groups, the pulse width.
+  std::vector<ArcTruth> truths;
+  for (auto& w : works) truths.push_back(w.finish());
+  size_t next_truth = 0;
 
   liberty::Cell& cell = r.cell;
   cell.name = c.name;
@@ -256,7 +252,8 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     t.cell_fall = m.cell_fall;
     t.rise_transition = m.rise_transition;
     t.fall_transition = m.fall_transition;
-    apply_truth(t, comb_truth[a]);
+    apply_truth(t, truths[next_truth]);
+    r.truth.push_back(truths[next_truth++]);
     auto related = input_nodes(c, c.pin(arcs[a].related));
     if (auto note = negative_delay_note(t, arcs[a].output, m.input_at_cross, input_amplitude_v(related), std::nullopt)) {
       cell.notes[negative_delay_key(t.related_pin, arcs[a].output)] = *note;
@@ -266,12 +263,12 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     op.timing.push_back(t);
     op.internal_power.push_back(internal_power(t.related_pin, t.when, m.rise_energy, m.fall_energy, vsup));
   }
-  r.truth = comb_truth;
   // A clock-to-Q below zero on a latch: measure the static clock threshold that explains it (once).
   std::optional<ClockThreshold> th;
   for (auto& [out, m] : c2q) {
     liberty::TimingArc arc = clock_to_q_arc(c, m);
-    apply_truth(arc, c2q_truth.at(out));
+    apply_truth(arc, truths[next_truth]);
+    r.truth.push_back(truths[next_truth++]);
     const auto clock = input_nodes(c, c.pin(c.clock_pin));  // a sequential cell's c2q arcs only
     auto note = negative_delay_note(arc, out, m.input_at_cross, input_amplitude_v(clock), std::nullopt);
     if (note && clock_polarity(c).l0) {
@@ -285,7 +282,6 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
     auto& op = pin_of(cell, out);
     op.timing.push_back(arc);
     op.internal_power.push_back(internal_power(arc.related_pin, "", m.rise_energy, m.fall_energy, vsup));
-    r.truth.push_back(c2q_truth.at(out));
   }
   if (seq) {
     liberty::Sequential s;
@@ -315,17 +311,19 @@ CellResult characterize(spice::Engine& eng, const cells::CellSpec& c, const Char
       arc = &dp.timing.back();
     }
     (t.data_rise ? arc->rise_constraint : arc->fall_constraint) = t.pushout;
-    if (auto it = cons_truth.find(t.timing_type); it != cons_truth.end()) apply_truth(*arc, it->second);
+    const size_t k = std::find(cons_types.begin(), cons_types.end(), t.timing_type) - cons_types.begin();
+    apply_truth(*arc, truths[next_truth + k]);
   }
-  for (auto& [type, tr] : cons_truth) r.truth.push_back(tr);
-  if (pw_truth) {
+  for (size_t k = 0; k < cons_types.size(); ++k) r.truth.push_back(truths[next_truth++]);
+  if (!r.pulse_width.empty()) {
+    const ArcTruth& pw = truths[next_truth++];
     liberty::TimingArc a;
     a.related_pin = c.clock_pin;
     a.timing_type = "min_pulse_width";
     for (auto& t : r.pulse_width) (t.data_rise ? a.rise_constraint : a.fall_constraint) = t.pushout;
-    apply_truth(a, *pw_truth);
+    apply_truth(a, pw);
     pin_of(cell, c.clock_pin).timing.push_back(a);
-    r.truth.push_back(*pw_truth);
+    r.truth.push_back(pw);
   }
   require_negative_delay_reasons(cell, c.netlist);
   return r;

@@ -64,9 +64,25 @@ liberty::Library corner_library(const CornerRun& r) {
               "before it (npn13G2's self-heating, kit rth x cth ~ 5 ns, would otherwise give an edge the thermal "
               "memory of the one before). A delay below zero is written only with its measured reason as a comment "
               "in its cell: " + (negative.empty() ? std::string("none in this library.") : negative + "."));
-  h.push_back("Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW. Capacitance "
-              "and load are per side of a pair (a load index C means C on each of X_P and X_N). area = sum of drawn "
-              "device areas in um^2 (not a layout); cell_leakage_power = static power Vsup x tail currents.");
+  h.push_back("Units: time 1ps, capacitance 1fF, voltage 1V, current 1uA, resistance 1kohm, power 1nW, internal_power "
+              "tables 1fJ (1 fF x 1 V^2). Capacitance and load are per side of a pair (a load index C means C on each of "
+              "X_P and X_N); rise_capacitance / fall_capacitance from the rising and the falling input ramp, "
+              "capacitance their mean. area = sum of drawn device areas in um^2 (not a layout).");
+  h.push_back("Power: a current-mode cell draws its tail currents whatever it does, so its power is static. "
+              "leakage_power per state of the input pins (`when`): the supply power measured with the inputs held "
+              "there (a latch's or flip-flop's stored value both ways, the mean written); cell_leakage_power = the "
+              "mean over the states. internal_power per timing arc: rise_power / fall_power = the supply energy of "
+              "that output edge in the arc's own transient (from the input edge to the end of the settle window) "
+              "MINUS the static power (the old level's until the output crosses, the new level's after) MINUS "
+              "1/2 x CL x Vsup^2 (CL = the load index): the dynamic energy above the static current, less the "
+              "switching energy OpenSTA adds per output transition as if the load were charged from the rail. An SCL "
+              "or CML edge takes almost no net charge from the supply (one side's load charges while the other's "
+              "discharges into the tail), so these values are near -1/2 CL Vsup^2 and report_power's internal + "
+              "switching is the small dynamic part it really is.");
+  h.push_back("Supply families: the npn13G2 CML cells sit on VCC and carry dont_use: synthesis of VDD logic (Yosys "
+              "dfflibmap/abc) never picks them, while OpenSTA still times them where a netlist instantiates them. They "
+              "stay in the corner's one library (one library per corner, with the VCC voltage_map) rather than a "
+              "library of their own, so that a mixed netlist links against one file per corner.");
   h.push_back(fmt::format("Delay grid{}: index_1 = input transition (20-80 %) {{{}}} ps, index_2 = load per output "
                           "side {{{}}} fF.",
                           r.family_grids.empty() ? "" : " (SCL cells)", list(o.transitions_s, 1e12), list(o.loads_f, 1e15)));
@@ -106,6 +122,20 @@ liberty::Library corner_library(const CornerRun& r) {
                             ps(o.resolution_s), ps(r.resolution_measured_s), step, ps(kConstraintAbsBound_s),
                             ps(kConstraintAbsBound_s)));
   }
+  h.push_back("Measured truth of every timing group (liberty/arc_records.h): ebcml_interp_error_ps / "
+              "ebcml_interp_error_pct = the worst |bilinear interpolation of its tables - direct ngspice| at the "
+              "midpoints between index values (% relative to the ngspice value, or to the table's intrinsic value "
+              "where the value is smaller; setup/hold/pulse width in ps only), ebcml_repeatability_ps = how much "
+              "those direct values move at half the time step, ebcml_error_points = how many midpoints; "
+              "ebcml_remeasured = the points of non-monotonic steps in input transition (and of constraints off "
+              "their smooth surface) that were re-run at half the time step and reproduced; a step that did not "
+              "reproduce was numerical and carries the finer values. ebcml_negative_delay_reason on a group with "
+              "a delay below zero: its measured reason.");
+  h.push_back("min_pulse_width (clock pins of latches and flip-flops, 1-D over the clock transition; rise_constraint = "
+              "high pulse, fall_constraint = low pulse): the narrowest pulse (between its 50 % points) that still moves "
+              "the output to new data and leaves it there, with the 10 % criterion of the constraints; the narrowest "
+              "considered is the one whose ramps just meet (tck/0.6). A latch's closed (low) phase has no failure of "
+              "its own and is not written.");
   h.push_back(fmt::format("Time step: largest step {} ps (npn13G2 cells {} ps); setup/hold runs {} of the faster "
                           "transition within that. Settle time after each event: {} ns + {} kOhm x load, scaled by "
                           "R_D / 2 kOhm for a cell whose measured R_D = Vswing/(2 Iss) exceeds 2 kOhm; a point whose "

@@ -7,6 +7,7 @@
 
 #include "char/corner_library.h"
 #include "char/negative_delay.h"
+#include "char/truth_report.h"
 #include "report/markdown.h"
 
 namespace ebcml::chr {
@@ -136,6 +137,8 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
     s += fmt::format(". Stated absolute bound: ±{:.0f} ps.\n\n", kConstraintAbsBound_s * 1e12);
   }
 
+  s += truth_section(r);
+
   if (!r.c2q.empty()) {
     s += "### Clock-to-Q vs the book's latch extension (eq. 6.14)\n\n";
     for (auto& [name, f] : r.fits) {
@@ -197,15 +200,25 @@ std::string liberty_report(const std::vector<CornerRun>& runs, const std::vector
                      list(o.transitions_s, 1e12), list(o.loads_f, 1e15), list(o.constraint_clock_s, 1e12),
                      list(o.constraint_data_s, 1e12), o.constraint_load_f * 1e15);
   }
-  report::Table sum{{"corner", "cells", "left out", "wall (s)", "jobs", "CK->Q model worst %", "D->Q model worst %"},
-                    {Align::left, Align::right, Align::right, Align::right, Align::right, Align::right, Align::right},
+  report::Table sum{{"corner", "cells", "left out", "wall (s)", "jobs", "CK->Q model worst %", "D->Q model worst %",
+                     "interpolation error median / worst % (delay arcs)", "setup/hold/mpw worst (ps)"},
+                    {Align::left, Align::right, Align::right, Align::right, Align::right, Align::right, Align::right,
+                     Align::right, Align::right},
                     {}};
   for (auto& r : runs) {
     int ok = 0, bad = 0;
     for (auto& c : r.cells) (c.error.empty() ? ok : bad)++;
     sum.rows.push_back({r.corner.name, std::to_string(ok), std::to_string(bad), fmt::format("{:.0f}", r.wall_s),
                         std::to_string(r.opt.jobs), r.c2q_worst_pct ? f1(*r.c2q_worst_pct) : "na",
-                        r.dq_worst_pct ? f1(*r.dq_worst_pct) : "na"});
+                        r.dq_worst_pct ? f1(*r.dq_worst_pct) : "na",
+                        [&] {
+                          auto e = error_summary(r);
+                          return e ? fmt::format("{:.2f} / {:.2f}", e->median_pct, e->worst_pct) : std::string("na");
+                        }(),
+                        [&] {
+                          auto e = error_summary(r);
+                          return e ? fmt::format("{:.2f}", e->constraint_worst_ps) : std::string("na");
+                        }()});
   }
   s += report::markdown_table(sum) + "\n";
   for (size_t k = 0; k < runs.size(); ++k) s += corner_section(runs[k], libs.at(k));

@@ -33,15 +33,17 @@ chr::LibertyRunOptions latch_run_options(const kit::Corner& corner, const cells:
 
 }  // namespace
 
-std::string swap_library_text(const std::string& corner, double a_cap_f) {
+std::string swap_library_text(const std::string& corner, double a_cap_f, double vdd_v) {
   liberty::Library lib;
   lib.name = "ebcml_pair_swap_" + corner;
   lib.corner = corner;
+  lib.nom_voltage_v = vdd_v;
   lib.header_comments = {
       "ebc_pair_swap: the crossing of the two wires of a differential pair (written by ebcml divider).",
       "Z = !A with no delay; the output transition equals the input transition (identity table). Its input",
       "capacitance is that of the pin behind the crossing, so the driving net carries it; the net behind the",
-      "swap carries no wire of its own."};
+      "swap carries no wire of its own. Its internal_power is -1/2 CL V^2: a wire crossing draws nothing from the",
+      "supply, and OpenSTA adds 1/2 CL V^2 of switching power per output transition (as our cells state)."};
   liberty::Cell c;
   c.name = kSwapCell;
   liberty::Pin a, z;
@@ -59,6 +61,9 @@ std::string swap_library_text(const std::string& corner, double a_cap_f) {
   t.cell_rise = t.cell_fall = liberty::Table{idx, {}, {{0.0, 0.0}}};
   t.rise_transition = t.fall_transition = liberty::Table{idx, {}, {idx}};
   z.timing.push_back(t);
+  liberty::Table e{idx, {0.0, 1e-12}, {}};
+  for (size_t i = 0; i < idx.size(); ++i) e.values.push_back({0.0, -0.5 * 1e-12 * vdd_v * vdd_v});
+  z.internal_power.push_back({"A", "", e, e});
   c.pins = {a, z};
   lib.cells.push_back(c);
   return liberty::write_library(lib);
@@ -111,10 +116,10 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
   r.d_cap_f = *d;
   r.ck_cap_f = *ck;
   r.swap_lib = fmt::format("{}/ebcml_pair_swap_{}.lib", out_dir, corner.name);
-  write_file_atomic(r.swap_lib, swap_library_text(corner.name, r.d_cap_f));
+  write_file_atomic(r.swap_lib, swap_library_text(corner.name, r.d_cap_f, corner.vdd_v));
   if (!r.latch_lib_engine.empty()) {
     r.swap_lib_engine = fmt::format("{}/ebcml_pair_swap_{}_engine.lib", out_dir, corner.name);
-    write_file_atomic(r.swap_lib_engine, swap_library_text(corner.name, r.d_cap_transparent_f));
+    write_file_atomic(r.swap_lib_engine, swap_library_text(corner.name, r.d_cap_transparent_f, corner.vdd_v));
   }
   return r;
 }

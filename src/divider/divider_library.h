@@ -33,7 +33,8 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
 
 // The swap cell: input A with capacitance `a_cap_f` (the pin behind the swap: the crossing itself
 // has none, but OpenSTA must see the load pin's capacitance on the driving net), output Z = !A with
-// zero delay and output transition = input transition (an identity table), negative_unate.
-std::string swap_library_text(const std::string& corner, double a_cap_f);
+// zero delay and output transition = input transition (an identity table), negative_unate; internal
+// power -1/2 CL V^2 per output edge (the crossing draws nothing, OpenSTA adds 1/2 CL V^2 switching).
+std::string swap_library_text(const std::string& corner, double a_cap_f, double vdd_v);
 
 }  // namespace ebcml::divider

@@ -83,7 +83,8 @@ std::string divider_report(const std::vector<DividerRun>& runs, const std::strin
 
   report::Table t;
   t.header = {"corner", "latch", "worst path (OpenSTA)", "path STA ps", "path ngspice ps", "path err %",
-              "fmax STA GHz", "fmax ngspice GHz", "fmax err %", "fmax STA with borrowing GHz (err %)", "wall s"};
+              "fmax STA GHz", "fmax ngspice GHz", "fmax err %", "fmax STA with borrowing GHz (err %)",
+              "... and min_pulse_width GHz (err %)", "power STA / ngspice µW (err %)", "wall s"};
   t.align = right_from(3, t.header.size());
   std::vector<const DividerRun*> failed;
   for (auto& r : runs) {
@@ -94,6 +95,9 @@ std::string divider_report(const std::vector<DividerRun>& runs, const std::strin
     t.rows.push_back({r.corner, r.cell, path_name(r.sta.path), ps(r.sta.path.delay_s()), ps(r.spice_path.delay_s),
                       pct(r.path_err_pct), ghz(r.fmax_sta_hz()), ghz(r.spice.fmax_hz()), pct(r.fmax_err_pct),
                       fmt::format("{} ({})", ghz(1 / r.sta.tmin_borrow_s), pct(r.fmax_borrow_err_pct)),
+                      fmt::format("{} ({})", ghz(1 / r.sta.tmin_borrow_pw_s), pct(r.fmax_borrow_pw_err_pct)),
+                      fmt::format("{:.1f} / {:.1f} ({})", r.sta.power.total_w * 1e6, r.spice_power_w * 1e6,
+                                  pct(r.power_err_pct)),
                       fmt::format("{:.0f}", r.wall_s)});
   }
   s += report::markdown_table(t);
@@ -157,6 +161,21 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
    (pair without current): ~20 fF. With the engine's (transparent) value the path error is )" +
        range(runs, [](auto& r) { return r.path_engine_err_pct; }) + R"( and the
    fmax error )" + range(runs, [](auto& r) { return r.fmax_engine_err_pct; }) + R"(; the divider's library carries the closed-latch value.
+4. min_pulse_width (issue 11): each latch's CK pin carries the narrowest high pulse that still moves
+   Q to new data and keeps it (bisection in ngspice, the 10 % criterion; `src/char/pulse_width.h`).
+   OpenSTA's own reading with borrowing and that check (`report_check_types -min_pulse_width` at every
+   trial period, no hand-off setup) comes out )" +
+       range(runs, [](auto& r) { return r.fmax_borrow_pw_err_pct; }) + R"( against ngspice (borrowing alone:
+   )" + range(runs, [](auto& r) { return r.fmax_borrow_err_pct; }) + R"(). A half period at least the minimum
+   pulse is a necessary condition of a latch ring, not the hand-off: the pulse a latch needs alone, D
+   long settled, is shorter than the half period in which the ring must also pass the value on through
+   the next latch's regeneration, so the hand-off reading stays the fmax reported.
+5. Power (issue 11): `report_power` at the path period with each latch output toggling twice in four
+   clock periods, against the average supply power of the same netlist in ngspice over 4 output
+   periods (`decks/divider_power.control`): )" +
+       range(runs, [](auto& r) { return r.power_err_pct; }) + R"(. A current-mode latch draws its tail
+   current in every state; the Liberty's internal_power removes the 1/2 C V^2 OpenSTA adds as switching
+   power (the pair swap too), so internal + switching is the small dynamic part the supply really gives.
 )";
 
   if (!failed.empty())

@@ -10,9 +10,13 @@
 namespace ebcml::divider {
 
 std::string DividerRun::result_line() const {
-  return fmt::format("RESULT corner={} variant={} path_err_pct={:.2f} fmax_err_pct={:.2f} fmax_spice_ghz={:.4f}", corner,
-                     variant, path_err_pct, fmax_err_pct, spice.fmax_hz() * 1e-9);
+  return fmt::format("RESULT corner={} variant={} path_err_pct={:.2f} fmax_err_pct={:.2f} fmax_spice_ghz={:.4f} "
+                     "fmax_borrow_pw_err_pct={:.2f} power_err_pct={:.2f}",
+                     corner, variant, path_err_pct, fmax_err_pct, spice.fmax_hz() * 1e-9, fmax_borrow_pw_err_pct,
+                     power_err_pct);
 }
+
+double power_error_pct(double sta_total_w, double spice_avg_w) { return 100.0 * (sta_total_w / spice_avg_w - 1.0); }
 
 DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
                        const std::string& variant, const DividerOptions& o) {
@@ -44,10 +48,13 @@ DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cell
   const double t_lo = 0.5 * std::min(r.sta.tmin_handoff_s, r.sta.tmin_borrow_s);
   r.spice = spice_fmax(eng, d, s, t_hi, t_lo, o.check);
   r.spice_path = spice_path(eng, d, s, r.sta.path.ends, r.sta.tpath_s);
+  r.spice_power_w = spice_power_w(eng, d, s, r.sta.tpath_s);
+  r.power_err_pct = power_error_pct(r.sta.power.total_w, r.spice_power_w);
 
   r.path_err_pct = 100.0 * (r.sta.path.delay_s() / r.spice_path.delay_s - 1.0);
   r.fmax_err_pct = 100.0 * (r.fmax_sta_hz() / r.spice.fmax_hz() - 1.0);
   r.fmax_borrow_err_pct = 100.0 * ((1.0 / r.sta.tmin_borrow_s) / r.spice.fmax_hz() - 1.0);
+  r.fmax_borrow_pw_err_pct = 100.0 * ((1.0 / r.sta.tmin_borrow_pw_s) / r.spice.fmax_hz() - 1.0);
   r.fmax_margin_err_pct = 100.0 * ((1.0 / r.sta.tmin_margin_s) / r.spice.fmax_hz() - 1.0);
   if (!r.libs.latch_lib_engine.empty()) {
     if (r.sta_engine.path.ends.start_inst != r.sta.path.ends.start_inst ||

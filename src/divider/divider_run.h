@@ -33,7 +33,10 @@ struct DividerRun {
   StaResult sta_engine;  // with the engine's library (transparent-latch D capacitance), when replaced
   FmaxResult spice;
   PathResult spice_path;
+  double spice_power_w = 0;  // average supply power in ngspice at the path report's period
   double path_err_pct = 0, fmax_err_pct = 0, fmax_borrow_err_pct = 0, fmax_margin_err_pct = 0;
+  double fmax_borrow_pw_err_pct = 0;  // OpenSTA's own checks with min_pulse_width
+  double power_err_pct = 0;           // report_power total against ngspice's average supply power
   double path_engine_err_pct = 0, fmax_engine_err_pct = 0;  // with sta_engine
   double wall_s = 0;
   int ngspice_runs = 0;
@@ -42,6 +45,9 @@ struct DividerRun {
   double fmax_sta_hz() const { return 1.0 / sta.tmin_handoff_s; }
   std::string result_line() const;
 };
+
+// report_power against the average supply power of the same netlist in ngspice, % (any design).
+double power_error_pct(double sta_total_w, double spice_avg_w);
 
 DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
                        const std::string& variant, const DividerOptions& o);

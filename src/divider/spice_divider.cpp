@@ -90,6 +90,28 @@ FmaxResult spice_fmax(spice::Engine& eng, const DividerNetlist& d, const Divider
   return f;
 }
 
+double spice_power_w(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, double tper_s, int nwarm,
+                     int ncheck) {
+  deck::Vars v = divider_vars(d, s);
+  const std::string tpl = deck::decks_dir() + "/divider.sp";
+  spice::SweepSpec sp;
+  sp.name = fmt::format("divider_power_{}_{}", s.cell->name, s.corner.name);
+  sp.base_deck = deck::render_file(tpl, v);
+  sp.body = deck::render_file(deck::decks_dir() + "/divider_power.control", v);
+  sp.outputs = {"ebc_power_w"};
+  sp.columns = {{"tper", true, {tper_s}},
+                {"nwarm", false, {double(nwarm)}},
+                {"ncheck", false, {double(ncheck)}},
+                {"tstep", false, {s.max_step_s}}};
+  auto r = eng.sweep(sp);
+  const auto& p = r.points.at(0);
+  const std::string where = fmt::format("{} [{}]", tpl, sp.name);
+  if (!p.ok) throw Error(p.error);
+  const double w = spice::point_value(p, "ebc_power_w", where);
+  if (!(w > 0)) throw Error(fmt::format("{}: average supply power {} W is not positive", where, format_double(w)));
+  return w;
+}
+
 PathResult spice_path(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, const PathEnds& pe,
                       double tper_s, int nwarm, int occurrences) {
   deck::Vars v = divider_vars(d, s);

@@ -48,6 +48,10 @@ struct PathResult {
   int occurrences = 0;
 };
 
+// The average supply power of the running divider at period tper_s (decks/divider_power.control), W.
+double spice_power_w(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, double tper_s, int nwarm = 12,
+                     int ncheck = 4);
+
 PathResult spice_path(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, const PathEnds& p,
                       double tper_s, int nwarm = 12, int occurrences = 4);
 

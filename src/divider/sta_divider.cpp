@@ -12,6 +12,14 @@
 
 namespace ebcml::divider {
 
+StaPower parse_power(const std::string& out, const std::string& where) {
+  static const std::regex re(
+      R"(EBC_POWER internal=([-+0-9.eE]+) switching=([-+0-9.eE]+) leakage=([-+0-9.eE]+) total=([-+0-9.eE]+))");
+  std::smatch m;
+  if (!std::regex_search(out, m, re)) throw Error(fmt::format("{}: no EBC_POWER line (report_power)", where));
+  return {std::stod(m[1]), std::stod(m[2]), std::stod(m[3]), std::stod(m[4])};
+}
+
 double parse_tmin(const std::string& out, const std::string& model, const std::string& where) {
   const std::regex re("^EBC_TMIN model=" + model + R"( ps=([-+0-9.eE]+)\s*$)");
   for (auto& l : split_lines(out)) {
@@ -95,6 +103,7 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
   }
   if (found != 2) throw Error(fmt::format("{}: no report_parasitic_annotation counts", log));
   r.tmin_borrow_s = parse_tmin(run.output, "opensta_borrow", log);
+  r.tmin_borrow_pw_s = parse_tmin(run.output, "opensta_borrow_pw", log);
   r.tmin_handoff_s = parse_tmin(run.output, "handoff", log);
   r.tmin_margin_s = parse_tmin(run.output, "handoff_margin", log);
   static const std::regex tp_re(R"(EBC_TPATH ps=([-+0-9.eE]+))");
@@ -104,6 +113,7 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
   auto pos = run.output.find("EBC_TPATH");
   r.path = parse_path(run.output.substr(pos), log);
   r.path.report = run.output.substr(run.output.find('\n', pos) + 1);
+  r.power = parse_power(run.output, log);
   return r;
 }
 

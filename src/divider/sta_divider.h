@@ -21,12 +21,19 @@ struct StaPath {
   std::string report;    // report_checks text
 };
 
+// report_power's Total row (W) at the path report's period.
+struct StaPower {
+  double internal_w = 0, switching_w = 0, leakage_w = 0, total_w = 0;
+};
+
 struct StaResult {
   double tmin_borrow_s = 0;   // OpenSTA's latch checks as they are
+  double tmin_borrow_pw_s = 0;  // the same with the clock pins' min_pulse_width checked
   double tmin_handoff_s = 0;  // no borrowing, opening-edge setup
   double tmin_margin_s = 0;   // the same with the margin alone (no CK->Q pushout in the setup)
   double tpath_s = 0;         // period of the path report
   StaPath path;
+  StaPower power;             // report_power at tpath_s
   std::string log;            // sta's whole output
   std::string work_dir;       // Verilog, SPEF, log
 };
@@ -38,5 +45,6 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
 // Parsers of tcl/divider.tcl's output (public for the tests).
 double parse_tmin(const std::string& out, const std::string& model, const std::string& where);
 StaPath parse_path(const std::string& report, const std::string& where);
+StaPower parse_power(const std::string& out, const std::string& where);
 
 }  // namespace ebcml::divider

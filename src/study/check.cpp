@@ -5,7 +5,8 @@
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w>
-//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> elapsed_s=<t>
+//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
+//        elapsed_s=<t>
 #include "study/check.h"
 
 #include <chrono>
@@ -82,6 +83,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   for (auto& name : kSampleCorners) {
     const auto& corner = ctx.corner(name);
     auto lo = chr::library_run_options(corner, chr::LibraryGrids::ci(), ctx.jobs);
+    lo.char_opt.error_points = defaults::kCiErrorPoints;  // a few per table in CI, every midpoint in a full run
     lo.cells = kSampleCells;
     lo.design_corner = ctx.corner(defaults::kSizingCorner);
     auto run = chr::run_corner(*ctx.engine, corner, cat, lo);
@@ -118,7 +120,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   fmt::print("{}\n", lc.result_line());
   step("libcheck", seconds_since(t0));
 
-  double divider_path_err = 0, divider_fmax_err = 0;
+  double divider_path_err = 0, divider_fmax_err = 0, divider_power_err = 0;
   // 3. The divide-by-4 at tt with the sample's library (its SPEF read by OpenSTA).
   {
     divider::DividerOptions dopt;
@@ -129,6 +131,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     fmt::print("{}\n", r.result_line());
     divider_path_err = std::abs(r.path_err_pct);
     divider_fmax_err = std::abs(r.fmax_err_pct);
+    divider_power_err = std::abs(r.power_err_pct);
     step("divider", seconds_since(t0));
   }
 
@@ -167,16 +170,18 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       {"sta_warnings", static_cast<double>(sta_warnings), defaults::kMaxStaWarnings},
       {"content_errors", static_cast<double>(content_errors), defaults::kMaxContentErrors},
       {"divider_path_err_pct", divider_path_err, defaults::kDividerBoundPct},
-      {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct}};
+      {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct},
+      {"divider_power_err_pct", divider_power_err, defaults::kPowerBoundPct}};
   std::vector<std::string> known;
   for (auto& f : report::judge_fields(bounded, gaps, &known))
     failures.push_back(f);
   for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
   for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} elapsed_s={:.0f}\n",
+             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} divider_power_err_pct={:.2f} "
+             "elapsed_s={:.0f}\n",
              fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors,
-             divider_path_err, divider_fmax_err, seconds_since(t0));
+             divider_path_err, divider_fmax_err, divider_power_err, seconds_since(t0));
   std::fflush(stdout);
   if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }

@@ -14,6 +14,13 @@ faults::FaultReport run_fault_check(Context& ctx, const std::string& corner_name
   auto cat = cells::load_catalog(cells::default_catalog_path());
   const auto& corner = ctx.corner(corner_name);
   auto lo = chr::library_run_options(corner, chr::LibraryGrids::ci(), ctx.jobs);
+  // The faults compare tables with tables (each planted copy against the unplanted one, both made the
+  // same way): the library's statements about itself (re-measurement, error bound, pulse width, leakage
+  // per state) are not what they probe.
+  lo.char_opt.remeasure = false;
+  lo.char_opt.error_points = 0;
+  lo.char_opt.pulse_width = false;
+  lo.char_opt.leakage_states = false;
   return faults::run_faults(*ctx.engine, corner, cat, lo, spice::work_root_default() + "/faults/" + corner.name);
 }
 

@@ -9,6 +9,7 @@
 #include "cells/catalog.h"
 #include "char/corner_library.h"
 #include "char/liberty_report.h"
+#include "char/truth_report.h"
 #include "deck/render.h"
 #include "liberty/writer.h"
 #include "sta/c2q_sidecar.h"
@@ -52,10 +53,14 @@ void liberty_libraries(Context& ctx, const LibertyOptions& o) {
                r.ngspice_runs);
     std::fflush(stdout);
     auto pct = [](const std::optional<double>& x) { return x ? fmt::format("{:.3g}", *x) : std::string("na"); };
+    const auto eb = chr::error_summary(r);
     results.push_back(fmt::format("RESULT corner={} cells={} arcs={} left_out={} c2q_model_worst_pct={} "
-                                  "dq_model_worst_pct={} wall_s={:.0f}",
+                                  "dq_model_worst_pct={} interp_median_pct={} interp_worst_pct={} "
+                                  "constraint_interp_worst_ps={} wall_s={:.0f}",
                                   corner.name, lib.cells.size(), arcs, left, pct(r.c2q_worst_pct),
-                                  pct(r.dq_worst_pct), r.wall_s));
+                                  pct(r.dq_worst_pct), pct(eb ? std::optional<double>(eb->median_pct) : std::nullopt),
+                                  pct(eb ? std::optional<double>(eb->worst_pct) : std::nullopt),
+                                  pct(eb ? std::optional<double>(eb->constraint_worst_ps) : std::nullopt), r.wall_s));
     runs.push_back(std::move(r));
     libs.push_back(path);
   }

@@ -59,7 +59,7 @@ TEST(Divider, StaReadsTheSpefAndTimesBothReadings) {
     if (c.name == "scl_dlatch")
       for (auto& p : c.pins)
         if (p.name == "D") d_cap = p.capacitance_f;
-  write_file_atomic(dir + "/swap.lib", divider::swap_library_text("tt_1p20V_25C", d_cap));
+  write_file_atomic(dir + "/swap.lib", divider::swap_library_text("tt_1p20V_25C", d_cap, 1.2));
   auto d = sample_divider("scl_dlatch");
   const double s = 7e-12;
   std::vector<divider::HandoffSetup> h;
