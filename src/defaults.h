@@ -27,8 +27,10 @@ inline const std::vector<std::string> kTtSsFfCorners = {"tt_1p20V_25C", "ss_1p08
 // loads at ss_1p08V_125C: ~2.0 ns at small input slews, ~2.3 ns at 2.5 ns ones; measured on
 // scl_buf_p/scl_dff_p, `ebcml liberty --transitions-ps 5 ... 2560 --loads-ff 0 ... 600`). Roughly
 // geometric (x2) steps: delay and transition are near-linear in load and smooth in slew, and the
-// midpoint interpolation error of every arc is measured (char/arc_error_bound.h).
-inline const std::vector<double> kTransitions_ps = {5, 10, 20, 40, 80, 160, 320, 640, 1280, 2400};
+// midpoint interpolation error of every arc is measured (char/arc_error_bound.h). 1800 ps: a slow clock
+// reaches a flip-flop's switching threshold early, and its CK->Q falls steeply there (scl_dff_r at tt:
+// 6.6 % between 1280 and 2400 ps alone).
+inline const std::vector<double> kTransitions_ps = {5, 10, 20, 40, 80, 160, 320, 640, 1280, 1800, 2400};
 inline const std::vector<double> kLoads_ff = {0, 10, 25, 50, 100, 200, 350, 520};
 // Setup/hold (clock and data transitions): up to 600 ps, the slews the divider's and the counter's
 // D and CK nets carry with margin (a slower net is a max_transition violation on D / CK).

@@ -63,17 +63,24 @@ double supply_voltage(const cells::CellSpec& c) {
   return v;
 }
 
-// The min_pulse_width table of the clock's high (or low) pulse over the constraint clock grid.
+// The min_pulse_width table of the clock's high (or low) pulse: the delay grid's transitions up to the
+// clock pin's limit (the constraint grid's top), and that top. One bisection per point, so a fine index
+// is cheap, and the width has a kink where the ramp (tck/0.6) takes over from what the cell needs.
 ConstraintTable pulse_width_table(spice::Engine& eng, const cells::CellSpec& c, bool high, const CharOptions& o) {
+  const double top = o.constraint_clock_s.back();
+  std::vector<double> index;
+  for (double t : o.transitions_s)
+    if (t < top * (1 - 1e-9)) index.push_back(t);
+  index.push_back(top);
   std::vector<ArcPoint> pts;
-  for (double t : o.constraint_clock_s) pts.push_back({t, 0.0, 1.0});
+  for (double t : index) pts.push_back({t, 0.0, 1.0});
   const auto w = measure_pulse_width(eng, c, high, pts, o);
   ConstraintTable t;
   t.pin = t.related_pin = c.clock_pin;
   t.timing_type = "min_pulse_width";
   t.data_rise = high;
   liberty::Table e;
-  e.index_1 = o.constraint_clock_s;
+  e.index_1 = index;
   e.values.assign(1, std::vector<double>(pts.size(), 0.0));
   t.pushout = t.passfail = t.pushout_width = t.passfail_width = e;
   for (size_t k = 0; k < w.size(); ++k) {

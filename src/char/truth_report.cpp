@@ -48,20 +48,34 @@ std::optional<ErrorSummary> error_summary(const CornerRun& r) {
 std::string truth_section(const CornerRun& r) {
   std::string s;
   // 1. Error bound and re-measurement per arc.
-  report::Table t{{"cell", "arc", "off-grid points", "worst |interp − ngspice| (ps)", "worst %", "repeatability (ps)",
-                   "re-measured: steps reproduced / fixed", "constraint points off surface / reproduced"},
-                  {Align::left, Align::left, Align::right, Align::right, Align::right, Align::right, Align::right,
-                   Align::right},
+  report::Table t{{"cell", "arc", "off-grid points", "worst |interp − ngspice| (ps)", "worst %", "worst at",
+                   "repeatability (ps)", "re-measured: steps reproduced / fixed", "constraint points off surface / reproduced"},
+                  {Align::left, Align::left, Align::right, Align::right, Align::right, Align::left, Align::right,
+                   Align::right, Align::right},
                   {}};
   for (auto& cr : r.cells) {
     if (!cr.error.empty()) continue;
     bool first = true;
     for (auto& a : cr.result.truth) {
       const bool eb = a.error && a.error->bound.points > 0;
+      // Where the worst is: by % for a delay arc, by ps otherwise.
+      std::string at = "-";
+      if (eb) {
+        const ErrorSample* w = nullptr;
+        for (auto& e : a.error->samples) {
+          const double k = is_delay(a) ? e.pct : std::abs(e.interp - e.direct);
+          if (!w || k > (is_delay(a) ? w->pct : std::abs(w->interp - w->direct))) w = &e;
+        }
+        if (w)
+          at = is_delay(a) ? fmt::format("{} {:.4g} ps, {:.4g} fF ({:.1f} vs {:.1f} ps)", w->table, w->x1 * 1e12,
+                                         w->x2 * 1e15, w->interp * 1e12, w->direct * 1e12)
+                           : fmt::format("{} {:.4g} / {:.4g} ps ({:.1f} vs {:.1f} ps)", w->table, w->x1 * 1e12,
+                                         w->x2 * 1e12, w->interp * 1e12, w->direct * 1e12);
+      }
       t.rows.push_back(
           {first ? cr.cell->name : "", a.arc, eb ? std::to_string(a.error->bound.points) : "-",
            eb ? fmt::format("{:.2f}", a.error->bound.worst_abs_s * 1e12) : "-",
-           eb && a.error->bound.worst_pct ? fmt::format("{:.2f}", *a.error->bound.worst_pct) : "-",
+           eb && a.error->bound.worst_pct ? fmt::format("{:.2f}", *a.error->bound.worst_pct) : "-", at,
            eb ? fmt::format("{:.3f}", a.error->bound.repeat_s * 1e12) : "-",
            is_delay(a) ? fmt::format("{} / {} of {}", a.reproduced_steps, a.fixed_steps, a.steps) : "-",
            is_delay(a) ? "-" : fmt::format("{} / {}", a.off_surface, a.reproduced_points)});
