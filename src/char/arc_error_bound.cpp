@@ -11,8 +11,10 @@
 namespace ebcml::chr {
 
 std::vector<std::pair<double, double>> midpoints(const liberty::Table& t, int count) {
-  const size_t n1 = t.index_1.size() - 1, n2 = t.index_2.empty() ? 1 : t.index_2.size() - 1;
   if (t.index_1.size() < 2) return {};
+  // A one-value index_2 (or none) has no midpoint: the points lie on its one value.
+  const bool one2 = t.index_2.size() < 2;
+  const size_t n1 = t.index_1.size() - 1, n2 = one2 ? 1 : t.index_2.size() - 1;
   std::vector<std::pair<size_t, size_t>> order = {{0, 0}, {n1 - 1, n2 - 1}, {n1 / 2, n2 / 2}, {0, n2 - 1}, {n1 - 1, 0}};
   for (size_t i = 0; i < n1; ++i)
     for (size_t j = 0; j < n2; ++j) order.push_back({i, j});
@@ -22,7 +24,7 @@ std::vector<std::pair<double, double>> midpoints(const liberty::Table& t, int co
     if (!seen.insert({i, j}).second) continue;
     if (count >= 0 && static_cast<int>(out.size()) >= count) break;
     const double x1 = 0.5 * (t.index_1[i] + t.index_1[i + 1]);
-    const double x2 = t.index_2.empty() ? 0.0 : 0.5 * (t.index_2[j] + t.index_2[j + 1]);
+    const double x2 = t.index_2.empty() ? 0.0 : one2 ? t.index_2[0] : 0.5 * (t.index_2[j] + t.index_2[j + 1]);
     out.push_back({x1, x2});
   }
   return out;

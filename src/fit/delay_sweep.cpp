@@ -67,7 +67,7 @@ DelayArc delay_arc(const cells::Cell& c, const std::string& arc) {
     if (input == c.data && c.sequential == "latch") return {c.data, {{c.clock, 1}}, false, out};
     throw none();
   }
-  if (k == "scl_buf" || k == "scl_buf_sf") {
+  if (k == "scl_buf" || k == "scl_buf_sf" || k == "scl_ls") {
     if (!input.empty() && input != "A") throw none();
     return {"A", {}, false, out};
   }

@@ -108,6 +108,14 @@ TEST(ArcErrorBound, MidpointErrorOfACurvedTableIsTheBilinearOne) {
   EXPECT_EQ(chr::measure_error_bound({{"cell_rise", &m.cell_rise}}, f, 4, true).bound.points, 4);
 }
 
+TEST(ArcErrorBound, OneLoadColumnGivesPointsOnThatLoad) {
+  // A one-value load index has no midpoint: every point lies on that load (it once read past the index).
+  const auto mids = chr::midpoints(grid({5e-12, 300e-12}, {20e-15}, [](double, double) { return 0.0; }), -1);
+  ASSERT_EQ(mids.size(), 1u);
+  EXPECT_DOUBLE_EQ(mids[0].first, 152.5e-12);
+  EXPECT_DOUBLE_EQ(mids[0].second, 20e-15);
+}
+
 TEST(InternalPower, SubtractsTheSwitchingEnergyOpenStaAdds) {
   liberty::Table e{{5e-12}, {0, 100e-15}, {{2e-15, 2e-15}}};
   auto p = chr::internal_power("A", "", e, e, 1.2);

@@ -1,0 +1,81 @@
+#pragma once
+// One design at one corner, end to end: the mapped netlist (synthesised once, shared by the corners),
+// its wires, OpenSTA from the library alone, the RTL reference, and ngspice on the same netlist: the
+// registers' reference CK->Q at a relaxed period, the function at 1.1 x OpenSTA's minimum period
+// (path, power and capture windows measured in the same run), then fmax by bisection. The comparisons of the issue: path_err_pct, fmax_err_pct, power_err_pct.
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cells/catalog.h"
+#include "design/capture_check.h"
+#include "design/fmax.h"
+#include "design/function_check.h"
+#include "design/netlist.h"
+#include "design/rtl_sim.h"
+#include "design/spice_design.h"
+#include "design/sta_design.h"
+#include "design/wires.h"
+#include "kit/corner.h"
+#include "spice/engine.h"
+
+namespace ebcml::design {
+
+struct DesignOptions {
+  std::string clock = "clk";
+  WireModel wires;
+  double tck_s = 20e-12;   // clock transition 20-80 %
+  double tin_s = 20e-12;   // input transition 20-80 %
+  double din_s = 30e-12;   // input delay after the rising edge (beyond the flip-flops' hold)
+  double cout_f = 5e-15;   // output load per side
+  // Largest ngspice step. Measured on div4 at tt (one 16-cycle run): 5 ps against 2 ps moved the
+  // path by 0.13 ps (0.06 %) and the power by 0.01 % at 1.6x less CPU; 10 ps moved the path 0.5 ps.
+  double max_step_s = 5e-12;
+  double check_factor = 1.1;  // the function check runs at this x OpenSTA's minimum period
+  double fmax_rel_res = 0.01;
+  std::vector<double> t_lo_factors{0.8, 0.5};  // the bisection's failing guesses, x OpenSTA's minimum period
+  double t_hi_factor = 2.0;   // the relaxed period of the reference CK->Q, and the passing guess when 1.1 x fails
+  bool fmax = true;
+};
+
+// What the corners share: the netlist after the level pass, the RTL reference and its stimulus.
+struct DesignInput {
+  std::string rtl;
+  Netlist netlist;
+  int shifters = 0;
+  Stimulus stim;
+  Expected expected;
+  std::string mapped_v;  // Yosys' own output
+};
+
+struct DesignRun {
+  std::string top, corner, lib;
+  int cells = 0, shifters = 0;
+  std::map<std::string, int> counts;
+  std::string verilog, spef;
+  StaDesign sta;
+  SpiceRun check_run;        // at check_factor x tmin
+  FunctionCheck function;
+  CaptureCheck capture;      // at the check period, against the reference CK->Q at t_ref_s
+  double t_ref_s = 0;
+  std::optional<FmaxSearch> fmax;
+  double spice_path_s = 0;   // the endpoint's latest settling over the cycles it moved in
+  bool spice_path_rise = true;  // the direction of that last crossing
+  int path_cycle = -1, path_occurrences = 0;
+  double path_err_pct = 0, fmax_err_pct = 0, power_err_pct = 0;
+  // report_power's leakage alone (the Liberty's cell_leakage_power = Vsup x tail currents) against
+  // ngspice: an SCL gate draws its tail current whatever it does, so its supply power is static; the
+  // switching term OpenSTA adds (C V^2 f of each net) has no counterpart in a current-steering cell.
+  double leakage_err_pct = 0;
+  bool path_measured = false;
+  double vswing_v = 0;
+  double wall_s = 0;
+  std::string error;  // this corner failed (the others still run): why
+
+  std::string result_line() const;
+};
+
+DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
+                     const std::string& lib, const DesignOptions& o, const std::string& work_dir);
+
+}  // namespace ebcml::design

@@ -1,0 +1,27 @@
+#pragma once
+// `ebcml design RTL.v`: Yosys maps the RTL onto our Liberty, OpenSTA times it from the library alone,
+// ngspice runs the same netlist at transistor level and the two are compared (src/design/). Writes
+// reports/design-<top>.md. Last line per corner:
+// RESULT design=<top> corner=<c> function=pass path_err_pct=<x> fmax_err_pct=<y> power_err_pct=<z> cells=<n>
+#include <string>
+#include <vector>
+
+#include "defaults.h"
+#include "design/design_flow.h"
+#include "study/context.h"
+
+namespace ebcml::study {
+
+struct DesignStudyOptions {
+  design::FlowOptions flow;  // corners are filled from `corners`
+  std::vector<std::string> corners = defaults::kTtSsFfCorners;
+  std::string report;        // "": reports/design-<top>.md of the project
+  bool no_report = false, no_fmax = false, no_handoff = false;
+  double max_step_ps = 0;    // 0: DesignOptions' default
+};
+
+// A failing corner is reported and the others still run; then an Error names the count, as it does
+// when the transistor-level function differs from the RTL.
+void design_study(Context& ctx, DesignStudyOptions o);
+
+}  // namespace ebcml::study
