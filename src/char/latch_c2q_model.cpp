@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "fit/delay_calculator.h"
+#include "fit/fit_run.h"
 #include "util/error.h"
 
 namespace ebcml::chr {
@@ -28,10 +29,14 @@ C2qModelTable latch_model_table(spice::Engine& eng, const kit::Corner& corner, c
   t.c_input_f = c_input_f;
   t.w_n_m = w_n_design_m;
   t.transition_s = arc.cell_rise->index_1.front();
+  // The model answers inside the MUX fit's loads only (defaults::kFitMuxTopLoad_ff): the library's load
+  // grid reaches further (to 520 fF, for the designs' nets), and those columns are not compared.
+  const double top_f = fit::fit_axes(mux).cls.back();
   for (size_t j = 0; j < arc.cell_rise->index_2.size(); ++j) {
     C2qModelRow r;
     r.cl_f = arc.cell_rise->index_2[j];
     r.cl_eff_f = r.cl_f + c_input_f;  // eq. (6.14)
+    if (r.cl_eff_f > top_f * (1 + 1e-9)) continue;
     r.model_s = fit::predict_for_width(eng, corner, mux, mux_fit, {iss_a, vswing_v, r.cl_eff_f}, w_n_design_m).tau_s;
     r.measured_s = 0.5 * (arc.cell_rise->values[0][j] + arc.cell_fall->values[0][j]);
     r.err_pct = 100.0 * (r.model_s - r.measured_s) / r.measured_s;

@@ -16,3 +16,10 @@ set_input_transition 20 [all_inputs]
 set_load 10 [all_outputs]
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
+# Limits (issue 11 item 3): within them no net is flagged; the output loaded far beyond the library's
+# max_capacitance (and so its slew beyond max_transition) must be reported, not extrapolated silently.
+puts "EBC_LIMITS clean"
+report_check_types -max_slew -max_capacitance -min_pulse_width -violators
+set_load 5000 [get_ports z]
+puts "EBC_LIMITS overloaded z"
+report_check_types -max_slew -max_capacitance -violators
