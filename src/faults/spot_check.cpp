@@ -17,6 +17,10 @@ liberty::Cell spot_check(spice::Engine& eng, const kit::Corner& corner, const ch
   o.max_step_s *= step_scale;
   o.step_ohm *= step_scale;
   o.constraint_step_fraction *= step_scale;
+  // The spot check compares timing tables: the library's other statements (per-state leakage, pulse
+  // width, re-measurement, error bound) are not re-run at the scaled step.
+  o.leakage_states = o.pulse_width = o.remeasure = false;
+  o.error_points = 0;
   return chr::characterize(eng, spec, o).cell;
 }
 
