@@ -56,7 +56,9 @@ LeakageStates measure_leakage_states(spice::Engine& eng, const cells::CellSpec& 
   v["loads"] = load_lines(c, "cl");
   v["references"] = reference_lines(c);
   v["supply_power"] = supply_power_expr(c);
-  const double tphase = o.settle_s + o.settle_ohm * o.loads_f.front();
+  // Twice the settle time per phase: a PMOS-load latch made transparent in the last phase still moved
+  // by 10 mV (3 % of its swing) over the last quarter of one settle time at ss; in two, by 1.3 mV.
+  const double tphase = 2 * (o.settle_s + o.settle_ohm * o.loads_f.front());
   v["tphase"] = format_double(tphase);
   v["tfast"] = format_double(kFastEdge_s);
   v["tstep"] = format_double(o.max_step_s);
