@@ -9,7 +9,8 @@
 #   EBCML_TREPORT_PS  period of the path and power reports (0: 1.1 x the minimum period)
 # Prints EBC_TMIN ps=<T> (bisection on the worst setup slack, to 0.05 ps; report_clock_min_period as
 # a cross-check, which counts register-to-register paths only), then at EBC_TREPORT: the worst setup
-# path, the worst hold path and report_power.
+# path, the worst hold path, report_power and (EBC_LIMITS) every pin outside the library's
+# max_transition / max_capacitance (a slew or load beyond the characterised index).
 foreach lib $::env(EBCML_LIBS) { read_liberty $lib }
 read_verilog $::env(EBCML_NETLIST)
 link_design $::env(EBCML_TOP)
@@ -63,3 +64,5 @@ puts "EBC_HOLD_PATH"
 report_checks -path_delay min -digits 3 -fields {slew cap}
 puts "EBC_POWER"
 report_power -digits 6
+puts "EBC_LIMITS"
+report_check_types -max_slew -max_capacitance -violators

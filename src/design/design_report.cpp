@@ -126,11 +126,12 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
        "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "
        "the same pins in the same run: in every cycle where the endpoint's D moves, from the launching edge to its "
        "last crossing before the next edge (a hazard counts: D has settled only after its last crossing), and keeps "
-       "the latest. Power: report_power (the Liberty's cell_leakage_power = Vsup x tail currents, plus switching) "
-       "against ngspice's average VDD power over the checked cycles. An SCL gate steers a constant tail current, so "
-       "its supply power is static: the leakage term carries it, and the switching term OpenSTA adds (C V^2 f per "
-       "net, at its default activity) has no counterpart in the circuit; the Liberty has no internal_power yet "
-       "(issue 11).\n\n";
+       "the latest. Power: report_power (leakage_power per input state, the switching OpenSTA adds, and the "
+       "internal_power tables) against ngspice's average VDD power over the checked cycles. An SCL gate steers a "
+       "constant tail current, so its supply power is almost all static; each internal_power value is the supply "
+       "energy measured on its edge less 1/2 CL Vsup^2, so that internal plus switching is what the edge draws "
+       "above the static current (char/internal_power.h). Limits: report_check_types -max_slew -max_capacitance "
+       "lists every pin whose slew or load lies outside the Liberty's index (none expected).\n\n";
 
   report::Table t{{"corner", "cells", "STA Tmin (ps)", "STA fmax (GHz)", "ngspice fmax (GHz)", "fmax err %",
                    "STA path (ps)", "ngspice path (ps)", "path err %", "STA power (mW)", "ngspice power (mW)",
@@ -173,9 +174,9 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       s += fmt::format("; fmax bracket {} / {} ps, at the failing end: {}", ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s),
                        r.fmax->at_fail.failure);
     s += fmt::format("; power: report_power {} mW = leakage {} + switching {} + internal {} (leakage alone against "
-                     "ngspice {} %); {:.0f} s.\n",
+                     "ngspice {} %); pins outside max_transition / max_capacitance: {}; {:.0f} s.\n",
                      mw(r.sta.power_w), mw(r.sta.leakage_w), mw(r.sta.switching_w), mw(r.sta.internal_w),
-                     pct(r.leakage_err_pct), r.wall_s);
+                     pct(r.leakage_err_pct), r.sta.limit_violations, r.wall_s);
   }
 
   std::string gaps;

@@ -40,9 +40,10 @@ PathProbe probe_of(const StaPathReport& p, const Netlist& n, const std::string& 
 }  // namespace
 
 std::string DesignRun::result_line() const {
-  return fmt::format("RESULT design={} corner={} function={} path_err_pct={} fmax_err_pct={} power_err_pct={:.2f} cells={}",
+  return fmt::format("RESULT design={} corner={} function={} path_err_pct={} fmax_err_pct={} power_err_pct={:.2f} cells={} "
+                     "limit_violations={}",
                      top, corner, function.pass ? "pass" : "fail", fmt_pct(path_measured, path_err_pct),
-                     fmt_pct(fmax.has_value(), fmax_err_pct), power_err_pct, cells);
+                     fmt_pct(fmax.has_value(), fmax_err_pct), power_err_pct, cells, sta.limit_violations);
 }
 
 DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,

@@ -91,7 +91,9 @@ StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
   if (std::regex_search(run.output, m, cmp_re)) r.clock_min_period_s = std::stod(m[1]) * 1e-12;
   r.setup = parse_path_report(section(run.output, "EBC_SETUP_PATH", "EBC_HOLD_PATH", r.log), in.din_s, r.log);
   r.hold = parse_path_report(section(run.output, "EBC_HOLD_PATH", "EBC_POWER", r.log), in.din_s, r.log);
-  parse_power(section(run.output, "EBC_POWER", "", r.log), r, r.log);
+  parse_power(section(run.output, "EBC_POWER", "EBC_LIMITS", r.log), r, r.log);
+  for (auto& l : split_lines(section(run.output, "EBC_LIMITS", "", r.log)))
+    if (l.find("(VIOLATED)") != std::string::npos) ++r.limit_violations;
   return r;
 }
 

@@ -33,6 +33,9 @@ struct StaDesign {
   double treport_s = 0;
   StaPathReport setup, hold;
   double power_w = 0, internal_w = 0, switching_w = 0, leakage_w = 0;  // report_power Total
+  // Pins outside the Liberty's max_transition / max_capacitance at the report period (report_check_types
+  // -violators): a slew or load beyond the characterised index, which OpenSTA would extrapolate.
+  int limit_violations = 0;
   std::string log;                // file holding OpenSTA's output
 };
 

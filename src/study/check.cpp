@@ -6,7 +6,8 @@
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w>
 //        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
-//        design_path_err_pct=<dp> design_fmax_err_pct=<df> design_power_err_pct=<dw> elapsed_s=<t>
+//        design_path_err_pct=<dp> design_fmax_err_pct=<df> design_power_err_pct=<dw>
+//        design_limit_violations=<v> elapsed_s=<t>
 #include "study/check.h"
 
 #include <chrono>
@@ -145,7 +146,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   // 3b. Designs: Yosys onto the sample's tt library, OpenSTA from the library alone, ngspice on the
   //     same netlist: function against Icarus Verilog, path, fmax, power (worst over the designs).
   double design_path_err = 0, design_fmax_err = 0, design_power_err = 0;
-  int design_function_fails = 0;
+  int design_function_fails = 0, design_limit_violations = 0;
   for (auto& rtl : kDesignRtls) {
     design::FlowOptions fo;
     fo.rtl = deck::project_dir() + "/" + rtl;
@@ -168,6 +169,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       design_path_err = std::max(design_path_err, std::abs(r.path_err_pct));
       design_fmax_err = std::max(design_fmax_err, std::abs(r.fmax_err_pct));
       design_power_err = std::max(design_power_err, std::abs(r.power_err_pct));
+      design_limit_violations += r.sta.limit_violations;
     }
     step("design " + rtl, seconds_since(t0));
   }
@@ -212,7 +214,9 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       {"design_function_fails", static_cast<double>(design_function_fails), 0},
       {"design_path_err_pct", design_path_err, defaults::kDesignBoundPct},
       {"design_fmax_err_pct", design_fmax_err, defaults::kDesignBoundPct},
-      {"design_power_err_pct", design_power_err, defaults::kDesignBoundPct}};
+      {"design_power_err_pct", design_power_err, defaults::kDesignBoundPct},
+      // every slew and load OpenSTA sees in the designs inside the Liberty's index (issue 11 item 3)
+      {"design_limit_violations", static_cast<double>(design_limit_violations), 0}};
   std::vector<std::string> known;
   for (auto& f : report::judge_fields(bounded, gaps, &known))
     failures.push_back(f);
@@ -220,10 +224,11 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
              "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} divider_power_err_pct={:.2f} "
-             "design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} elapsed_s={:.0f}\n",
+             "design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} design_limit_violations={} "
+             "elapsed_s={:.0f}\n",
              fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors,
              divider_path_err, divider_fmax_err, divider_power_err, design_path_err, design_fmax_err, design_power_err,
-             seconds_since(t0));
+             design_limit_violations, seconds_since(t0));
   std::fflush(stdout);
   if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }
