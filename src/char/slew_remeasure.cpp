@@ -12,7 +12,10 @@ namespace ebcml::chr {
 
 namespace {
 
-constexpr int kRounds = 3;  // half, quarter, eighth of the step
+// Half the step down to 1/32: a step that appears only at a finer step (the values moved) needs one
+// more round to be reproduced or gone (scl_buf_r at ff, 520 fF: 1006.31 -> 1006.10 ps was still open
+// after an eighth).
+constexpr int kRounds = 5;
 
 using Pos = std::pair<size_t, size_t>;
 // A step of one table: its table, column and the two index_1 positions.

@@ -6,7 +6,7 @@
 // before, where the previous step starts): a step that is still there with the same signs is
 // reproduced and both its points are stated re-measured (ebcml_remeasured, liberty/arc_records.h);
 // one that is gone was numerical, and the finer values stay in the table. A table changed by the finer
-// values is searched again (a quarter, then an eighth of the step) until no step is left that is not
+// values is searched again (a quarter, an eighth, ... down to 1/32 of the step) until no step is left that is not
 // reproduced.
 #include <functional>
 #include <set>

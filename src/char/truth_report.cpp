@@ -91,7 +91,7 @@ std::string truth_section(const CornerRun& r) {
          "step). % is relative to the ngspice value, or to the table's intrinsic value (smallest transition and "
          "load) where the value is smaller (a delay that crosses zero at a slow clock has no relative error of "
          "its own); setup, hold and pulse width are judged in ps. Re-measured: the non-monotonic steps in input "
-         "transition found in the first tables, reproduced at half (then a quarter, an eighth of) the time step "
+         "transition found in the first tables, reproduced at half (then a quarter, ... down to 1/32 of) the time step "
          "and listed in `ebcml_remeasured`, or gone at the finer step (numerical: the finer values kept); "
          "constraint points off the smooth surface by more than the stated accuracy, re-run with half the step "
          "and half the bisection resolution.\n\n" +
