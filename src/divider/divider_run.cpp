@@ -57,10 +57,13 @@ DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cell
   r.fmax_borrow_pw_err_pct = 100.0 * ((1.0 / r.sta.tmin_borrow_pw_s) / r.spice.fmax_hz() - 1.0);
   r.fmax_margin_err_pct = 100.0 * ((1.0 / r.sta.tmin_margin_s) / r.spice.fmax_hz() - 1.0);
   if (!r.libs.latch_lib_engine.empty()) {
+    // The ring's latch-to-latch paths differ by about 1 ps: with the other D capacitance OpenSTA may pick
+    // another pair as the worst; ngspice then measures that pair's path in its own run.
+    double spice_engine_s = r.spice_path.delay_s;
     if (r.sta_engine.path.ends.start_inst != r.sta.path.ends.start_inst ||
         r.sta_engine.path.ends.end_inst != r.sta.path.ends.end_inst)
-      throw Error(fmt::format("divider {} {}: the worst path differs between the two libraries", corner.name, r.cell));
-    r.path_engine_err_pct = 100.0 * (r.sta_engine.path.delay_s() / r.spice_path.delay_s - 1.0);
+      spice_engine_s = spice_path(eng, d, s, r.sta_engine.path.ends, r.sta.tpath_s).delay_s;
+    r.path_engine_err_pct = 100.0 * (r.sta_engine.path.delay_s() / spice_engine_s - 1.0);
     r.fmax_engine_err_pct = 100.0 * ((1.0 / r.sta_engine.tmin_handoff_s) / r.spice.fmax_hz() - 1.0);
   }
   r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
