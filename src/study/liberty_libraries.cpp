@@ -68,6 +68,8 @@ void liberty_libraries(Context& ctx, const LibertyOptions& o) {
     std::string path = o.report.empty() ? deck::project_dir() + "/reports/liberty.md" : o.report;
     std::string cmdline = "ebcml liberty -o " + o.out_dir;
     for (auto& c : o.corners) cmdline += " --corner " + c;
+    if (!o.cells.empty()) cmdline += " --cells";
+    for (auto& c : o.cells) cmdline += " " + c;
     write_file_atomic(path, chr::liberty_report(runs, libs, cmdline));
     fmt::print("report {}\n", path);
   }

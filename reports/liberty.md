@@ -1,6 +1,6 @@
 # Liberty libraries of the cell set
 
-Written by `ebcml liberty -o /tmp/lt-samples --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (src/study/liberty_libraries.cpp, src/char/liberty_run.cpp). Every table value is an ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by Sizer::library_bias (netlist sizes, tail bias solved for Iss, or for the swing on PMOS loads). Conventions, grids and criteria are in each library's header.
+Written by `ebcml liberty -o /tmp/lt-samples --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cells scl_buf_r scl_inv_r scl_and2_r scl_dlatch_r scl_dff_r cml_latch_r` (src/study/liberty_libraries.cpp, src/char/liberty_run.cpp). Every table value is an ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by Sizer::library_bias (netlist sizes, tail bias solved for Iss, or for the swing on PMOS loads). Conventions, grids and criteria are in each library's header.
 
 Grids: transition {5, 10, 20, 40, 80, 160, 320, 640, 1280, 1800, 2400} ps x load {0, 10, 25, 50, 100, 200, 350, 520} fF per side; constraints clock {10, 50, 200, 600} ps x data {10, 50, 200, 600} ps at 30 fF.
 
