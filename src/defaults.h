@@ -95,8 +95,7 @@ inline constexpr double kDividerBoundPct = 10.0;
 inline constexpr double kPowerBoundPct = 10.0;
 // A synthesized design against ngspice: worst path, fmax and report_power (issue 12).
 inline constexpr double kDesignBoundPct = 10.0;
-// The count fields of `ebcml check`: none may be non-zero (a row of GAPS.md may hold one, e.g.
-// content_errors while issue 11 is open).
+// The count fields of `ebcml check`: none may be non-zero (a row of GAPS.md may hold one).
 inline constexpr double kMaxFaultsMissed = 0;
 inline constexpr double kMaxStaWarnings = 0;
 inline constexpr double kMaxContentErrors = 0;

@@ -111,7 +111,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     for (auto& e : l.errors) failures.push_back(e);
   }
   // Content checks (issue 11): every finding in <out>/content_errors.txt, the first of each kind here.
-  // A bounded field below, held by its GAPS.md row while issue 11 is open.
+  // A bounded field below (0).
   int content_errors = 0;
   {
     std::string all;
