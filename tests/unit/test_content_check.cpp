@@ -31,6 +31,12 @@ const std::string kSample = "samples/ebcml_tt_1p20V_25C.lib";
 
 std::string sample_text() { return read_file(deck::project_dir() + "/" + kSample); }
 
+// The sample without its ebcml_remeasured statements (the regenerated samples state their reproduced
+// steps and re-measured constraint points): a mutation test states its own.
+std::string sample_text_unstated() {
+  return std::regex_replace(sample_text(), std::regex(R"( *ebcml_remeasured : "[^"]*";\n)"), "");
+}
+
 size_t find_or_fail(const std::string& text, const std::string& what, size_t from) {
   size_t at = text.find(what, from);
   if (at == std::string::npos) throw Error(fmt::format("test: '{}' not found in {}", what, kSample));
@@ -219,7 +225,7 @@ TEST(ContentCheck, MissingLimitsFail) {
 TEST(ContentCheck, SlewStepNeedsBothPointsStatedRemeasured) {
   // Column 0 of scl_buf_r cell_rise made 10, 5, 15, 20, 25 (library units, below any loaded value):
   // one reversal, at [1][0] -> [2][0] (down, then up); the other columns keep their sample values.
-  std::string t = sample_text();
+  std::string t = sample_text_unstated();
   edit_table(t, "scl_buf_r", "related_pin : \"A\"", "cell_rise", [](size_t i, size_t j, double v) {
     const double col[] = {10, 5, 15, 20, 25};
     return j == 0 && i < 5 ? col[i] : v;
@@ -241,9 +247,9 @@ TEST(ContentCheck, SlewStepNeedsBothPointsStatedRemeasured) {
   EXPECT_EQ(b.sta_warnings, 0);
   // A malformed entry, and one naming a point the group lacks.
   std::string bad = t;
-  insert_after(bad, "scl_buf_r", "related_pin : \"A\"", "ebcml_remeasured : \"cell_rise[1] cell_rise[9][0]\";");
+  insert_after(bad, "scl_buf_r", "related_pin : \"A\"", "ebcml_remeasured : \"cell_rise[1] cell_rise[20][0]\";");
   auto m = libcheck("remeasured_bad", bad);
-  EXPECT_EQ(errors_of(m, "remeasured_record", {"cell_rise[9][0]", "no such point"}).size(), 1u);
+  EXPECT_EQ(errors_of(m, "remeasured_record", {"cell_rise[20][0]", "no such point"}).size(), 1u);
   bad = t;
   insert_after(bad, "scl_buf_r", "related_pin : \"A\"", "ebcml_remeasured : \"cell_rise(1)\";");
   EXPECT_EQ(errors_of(libcheck("remeasured_malformed", bad), "remeasured_record", {"'cell_rise(1)' is not TABLE[i]"}).size(), 1u);
@@ -251,7 +257,7 @@ TEST(ContentCheck, SlewStepNeedsBothPointsStatedRemeasured) {
 
 TEST(ContentCheck, ConstraintJumpOffTheSmoothSurfaceFails) {
   // scl_dff_r setup_rising rise_constraint made a plane (smooth), then one point lifted by 30 ps.
-  std::string t = sample_text();
+  std::string t = sample_text_unstated();
   auto plane = [](size_t i, size_t j, double) { return 20.0 + 3.0 * i + 2.0 * j; };
   edit_table(t, "scl_dff_r", "timing_type : setup_rising;", "rise_constraint", plane);
   const std::vector<std::string> jump = {"cell scl_dff_r pin D arc CK->D setup_rising: rise_constraint[1][1] (",
