@@ -13,11 +13,10 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 |---|---|---|---|---|---|---|
 | G1 | `cml_latch_r` / `cml_latch_p` delay fit (book (4.22)+(4.25)) at ss_1p08V_125C: no number ("timestep too small" on `_r`, negative coarse CK->Q on `_p`) | ≤ 5 % unseen worst | not measured (tt: 3.14 % / 1.89 %) | `build/ebcml fit cml_latch_r cml_latch_p --corner ss_1p08V_125C` | 13 | - |
 | G4 | SCL latch clock-to-Q prediction (eq. 6.11 with 6.14 from the MUX select arc S->Z; D->Q by eq. 6.12 is within 5.6 % at every corner) against the Liberty CK->Q, worst over `scl_dlatch_p/r`, `scl_dff_p/r` | ≤ 10 % | 14.7 (tt), 19.1 (ss), 9.1 (ff), 15.0 (sf), 14.4 (fs) %; always an over-prediction, worst at CL = 0 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --corner sf_1p20V_25C --corner fs_1p20V_25C --cells scl_dlatch_r scl_dlatch_p scl_dff_r scl_dff_p -o /tmp/l` (`RESULT ... c2q_model_worst_pct=`) | 13 | - |
-| G5 | OpenSTA fmax of the divide-by-4 from the Liberty alone (no hand-off reading) against ngspice | ≤ 10 % | +71 to +83 % | `build/ebcml divider` (`reports/divider.md`) | 12 | - |
+| G5 | OpenSTA fmax of the divide-by-4 from the Liberty alone (no hand-off reading) against ngspice | ≤ 10 % | +68.4 to +74.6 % with borrowing; +42.2 to +54.2 % with the clock pins' min_pulse_width checked as well (tt/ss/ff, both variants) | `build/ebcml divider` (`reports/divider.md`) | 12 | - |
 | G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances (`_r`, and `_p` differential, are within 3.4 % / 8.3 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs ≈ 20 / 29 / 7 mV predicted at 25 / −40 / 125 °C (`dc_r_worst_pct=355.9`) | `build/ebcml nm` | 13 | - |
 | G7 | Delay-target Iss (eq. 7.7) checked in ngspice: `scl_dlatch_r`, `scl_dff_r`, `scl_buf_sf_p` | ≤ 5 % | +5.68 %, +5.84 %, −8.27 % | `build/ebcml fit scl_dlatch_r scl_dff_r scl_buf_sf_p` | 4 | - |
 | G10 | Interpolation error bound on every arc (every off-grid midpoint measured in ngspice against the NLDM bilinear reading), median / worst over the delay arcs | ≤ 2 % / ≤ 5 % | 4.29 / 6.53 % tt, 4.25 / 7.23 % ss, 4.45 / 5.33 % ff (6 sample cells; worst at small slews and loads, e.g. `scl_and2_r` rise_transition at 60 ps, 5 fF: 51.8 vs 48.6 ps); a finer grid there is not yet run | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cells scl_buf_r scl_inv_r scl_and2_r scl_dlatch_r scl_dff_r cml_latch_r -o /tmp/l` (`RESULT ... interp_median_pct= interp_worst_pct=`) | 11 | - |
-| G11 | OpenSTA `report_power` against ngspice average supply power (divider, counter) | ≤ 10 % | internal power 0 (no power groups) | `build/ebcml divider` | 11 | - |
 | G13 | `lfsr8` fmax, OpenSTA from the Liberty alone against ngspice (its worst path fires only as an XOR hazard that returns D to its old value; other three designs within 10 %) | ≤ 10 % | −13.4 % tt, −11.6 % ss, −13.4 % ff | `build/ebcml design tests/cases/designs/lfsr8.v --lib-dir DIR` | 12 | - |
 | G14 | Kit reference: all 84 cells, 20 timing types, six corners | ≥ 74 cells, 20 types | 5–8 cells, typ only; `dllrq_1`, `sdfbbp_1` stop the run | `build/ebcml kitref --all` | 14 | - |
 | G15 | Kit reference on extracted netlists (Magic), median per table | ≤ 10 % | not built | `build/ebcml kitref --all` | 14 | - |

@@ -1,15 +1,15 @@
 # Divide-by-4: OpenSTA against ngspice
 
-Written by `ebcml -j 5 divider --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --variant p --variant r` (src/divider/, tcl/divider.tcl, decks/divider*.{sp,control}, decks/latch_handoff.*). Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.
+Written by `ebcml -j 2 divider --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --variant p --variant r` (src/divider/, tcl/divider.tcl, decks/divider*.{sp,control}, decks/latch_handoff.*). Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.
 
-| corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz | fmax ngspice GHz | fmax err % | fmax STA with borrowing GHz (err %) | wall s |
-| ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | -----------: | ---------------: | ---------: | ----------------------------------: | -----: |
-| tt_1p20V_25C  | scl_dlatch_p | l4/CK rise -> l4/Q -> l1/D rise |       162.5 |           160.7 |       +1.1 |        2.609 |            2.485 |       +5.0 |                       4.391 (+76.7) |      0 |
-| tt_1p20V_25C  | scl_dlatch_r | l4/CK rise -> l4/Q -> l1/D rise |       142.7 |           140.0 |       +1.9 |        2.777 |            2.767 |       +0.4 |                       4.936 (+78.4) |      0 |
-| ss_1p08V_125C | scl_dlatch_p | l4/CK rise -> l4/Q -> l1/D rise |       248.2 |           245.9 |       +0.9 |        1.549 |            1.642 |       -5.6 |                       2.900 (+76.6) |      0 |
-| ss_1p08V_125C | scl_dlatch_r | l4/CK rise -> l4/Q -> l1/D rise |       153.7 |           150.6 |       +2.1 |        2.572 |            2.562 |       +0.4 |                       4.617 (+80.2) |      0 |
-| ff_1p32V_m40C | scl_dlatch_p | l4/CK rise -> l4/Q -> l1/D rise |       109.4 |           107.9 |       +1.5 |        3.521 |            3.525 |       -0.1 |                       6.413 (+81.9) |      0 |
-| ff_1p32V_m40C | scl_dlatch_r | l4/CK rise -> l4/Q -> l1/D rise |       135.0 |           133.1 |       +1.4 |        2.893 |            2.857 |       +1.2 |                       5.241 (+83.4) |      0 |
+| corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz | fmax ngspice GHz | fmax err % | fmax STA with borrowing GHz (err %) | ... and min_pulse_width GHz (err %) |  power STA / ngspice µW (err %) | wall s |
+| ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | -----------: | ---------------: | ---------: | ----------------------------------: | ----------------------------------: | ------------------------------: | -----: |
+| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       169.7 |           159.6 |       +6.3 |        2.524 |            2.480 |       +1.8 |                       4.176 (+68.4) |                       3.603 (+45.3) |            961.9 / 957.4 (+0.5) |     10 |
+| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       149.1 |           139.0 |       +7.3 |        2.696 |            2.763 |       -2.4 |                       4.759 (+72.2) |                       3.979 (+44.0) |            961.5 / 956.9 (+0.5) |      5 |
+| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.0 |           244.2 |       +4.4 |        1.526 |            1.646 |       -7.3 |                       2.815 (+71.0) |                       2.340 (+42.2) |            548.6 / 545.9 (+0.5) |    814 |
+| ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       159.5 |           149.4 |       +6.7 |        2.510 |            2.562 |       -2.0 |                       4.474 (+74.6) |                       3.660 (+42.8) |            865.1 / 857.7 (+0.9) |     70 |
+| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       115.9 |           107.2 |       +8.1 |        3.383 |            3.529 |       -4.1 |                       6.011 (+70.3) |                       5.443 (+54.2) |          1666.3 / 1659.7 (+0.4) |    556 |
+| ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       141.9 |           132.2 |       +7.4 |        2.798 |            2.864 |       -2.3 |                       4.976 (+73.7) |                       4.281 (+49.4) |          1057.4 / 1053.4 (+0.4) |     81 |
 
 ## The circuit
 
@@ -47,7 +47,7 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 
 ## Findings
 
-1. OpenSTA's borrowing reading overestimates fmax (+76.6 to +83.4 %). In this ring each latch opens
+1. OpenSTA's borrowing reading overestimates fmax (+68.4 to +74.6 %). In this ring each latch opens
    exactly when the latch feeding it closes. A D that crosses just before the opening edge comes
    from a driver that has only just crossed and continues by the slow regeneration of its hold pair;
    the receiver's CK->Q then grows (table below: CK->Q with D long settled against CK->Q at the
@@ -56,12 +56,25 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
    much faster than that, and NLDM CK->Q assumes a settled D. Neither a Liberty `setup_rising` on a
    latch (OpenSTA then takes the latch for a negative-level one) nor `non_seq_setup_rising` (checked
    against the same-cycle edge) expresses a check at the opening edge, hence the hand-off reading.
-2. With the margin alone as opening-edge setup (no pushout) OpenSTA's fmax comes out +2.0 to +14.4 %: the ring
+2. With the margin alone as opening-edge setup (no pushout) OpenSTA's fmax comes out +0.2 to +10.9 %: the ring
    runs right at the setup boundary, where the real CK->Q is 10 % above the Liberty's.
 3. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
    charge): tt scl_dlatch_p 29 fF per side. In the divider D switches only while its latch holds
-   (pair without current): ~20 fF. With the engine's (transparent) value the path error is +3.8 to +7.0 % and the
-   fmax error -7.6 to +1.3 %; the divider's library carries the closed-latch value.
+   (pair without current): ~20 fF. With the engine's (transparent) value the path error is +4.3 to +8.0 % and the
+   fmax error -8.3 to +0.9 %; the divider's library carries the closed-latch value.
+4. min_pulse_width (issue 11): each latch's CK pin carries the narrowest high pulse that still moves
+   Q to new data and keeps it (bisection in ngspice, the 10 % criterion; `src/char/pulse_width.h`).
+   OpenSTA's own reading with borrowing and that check (`report_check_types -min_pulse_width` at every
+   trial period, no hand-off setup) comes out +42.2 to +54.2 % against ngspice (borrowing alone:
+   +68.4 to +74.6 %). A half period at least the minimum
+   pulse is a necessary condition of a latch ring, not the hand-off: the pulse a latch needs alone, D
+   long settled, is shorter than the half period in which the ring must also pass the value on through
+   the next latch's regeneration, so the hand-off reading stays the fmax reported.
+5. Power (issue 11): `report_power` at the path period with each latch output toggling twice in four
+   clock periods, against the average supply power of the same netlist in ngspice over 4 output
+   periods (`decks/divider_power.control`): +0.4 to +0.9 %. A current-mode latch draws its tail
+   current in every state; the Liberty's internal_power removes the 1/2 C V^2 OpenSTA adds as switching
+   power (the pair swap too), so internal + switching is the small dynamic part the supply really gives.
 
 ## Opening-edge setups (hand-off) per run
 
@@ -96,12 +109,12 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 
 | corner        | latch        | D pin fF (closed / transparent) | STA Tmin borrow ps | STA Tmin hand-off ps | ngspice Tmin ps (fails at) | ngspice transients | smallest output peak V | path period ps | ngspice runs |
 | ------------- | ------------ | ------------------------------: | -----------------: | -------------------: | -------------------------: | -----------------: | ---------------------: | -------------: | -----------: |
-| tt_1p20V_25C  | scl_dlatch_p |                   22.67 / 29.04 |              227.7 |                383.3 |              402.5 (401.0) |                 11 |                  0.301 |          766.6 |            0 |
-| tt_1p20V_25C  | scl_dlatch_r |                   19.44 / 25.27 |              202.6 |                360.1 |              361.4 (360.0) |                 11 |                  0.303 |          720.2 |            0 |
-| ss_1p08V_125C | scl_dlatch_p |                   21.95 / 25.99 |              344.8 |                645.4 |              609.1 (606.7) |                 11 |                  0.297 |         1290.8 |            0 |
-| ss_1p08V_125C | scl_dlatch_r |                   18.79 / 23.80 |              216.6 |                388.8 |              390.4 (388.9) |                 11 |                  0.331 |          777.6 |            0 |
-| ff_1p32V_m40C | scl_dlatch_p |                   24.19 / 32.91 |              155.9 |                284.0 |              283.7 (282.6) |                 11 |                  0.305 |          568.0 |            0 |
-| ff_1p32V_m40C | scl_dlatch_r |                   20.31 / 27.03 |              190.8 |                345.7 |              350.0 (348.6) |                 11 |                  0.278 |          691.4 |            0 |
+| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |              239.4 |                396.2 |              403.3 (401.8) |                 11 |                  0.302 |          792.4 |            1 |
+| tt_1p20V_25C  | scl_dlatch_r |                   19.38 / 26.18 |              210.1 |                370.9 |              361.9 (360.5) |                 11 |                  0.304 |          741.7 |            1 |
+| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |              355.3 |                655.3 |              607.5 (605.1) |                 11 |                  0.296 |         1310.5 |           78 |
+| ss_1p08V_125C | scl_dlatch_r |                   18.97 / 24.62 |              223.5 |                398.4 |              390.3 (388.8) |                 11 |                  0.331 |          796.7 |            5 |
+| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |              166.4 |                295.6 |              283.3 (282.3) |                 11 |                  0.305 |          591.1 |          105 |
+| ff_1p32V_m40C | scl_dlatch_r |                   20.31 / 28.05 |              201.0 |                357.4 |              349.1 (347.8) |                 11 |                  0.277 |          714.9 |            5 |
 
 The path is compared at twice OpenSTA's hand-off minimum period (a clock where no latch runs at its limit),
 ngspice measuring the launching CK crossing to the endpoint's D crossing over 4 output periods.
