@@ -16,7 +16,7 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G5 | OpenSTA fmax of the divide-by-4 from the Liberty alone (no hand-off reading) against ngspice | ≤ 10 % | +68.4 to +74.6 % with borrowing; +42.2 to +54.2 % with the clock pins' min_pulse_width checked as well (tt/ss/ff, both variants) | `build/ebcml divider` (`reports/divider.md`) | 12 | - |
 | G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances (`_r`, and `_p` differential, are within 3.4 % / 8.3 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs ≈ 20 / 29 / 7 mV predicted at 25 / −40 / 125 °C (`dc_r_worst_pct=355.9`) | `build/ebcml nm` | 13 | - |
 | G7 | Delay-target Iss (eq. 7.7) checked in ngspice: `scl_dlatch_r`, `scl_dff_r`, `scl_buf_sf_p` | ≤ 5 % | +5.68 %, +5.84 %, −8.27 % | `build/ebcml fit scl_dlatch_r scl_dff_r scl_buf_sf_p` | 4 | - |
-| G10 | Interpolation error bound on every arc (every off-grid midpoint measured in ngspice against the NLDM bilinear reading), median / worst over the delay arcs | ≤ 2 % / ≤ 5 % | 4.29 / 6.53 % tt, 4.25 / 7.23 % ss, 4.45 / 5.33 % ff (6 sample cells; worst at small slews and loads, e.g. `scl_and2_r` rise_transition at 60 ps, 5 fF: 51.8 vs 48.6 ps); a finer grid there is not yet run | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cells scl_buf_r scl_inv_r scl_and2_r scl_dlatch_r scl_dff_r cml_latch_r -o /tmp/l` (`RESULT ... interp_median_pct= interp_worst_pct=`) | 11 | - |
+| G10 | Interpolation error bound on every arc (every off-grid midpoint measured in ngspice against the NLDM bilinear reading), median / worst over the delay arcs | ≤ 2 % / ≤ 5 % | full cell set at tt (19 cells, 37 delay arcs): 3.70 / 6.97 % (worst `scl_and2_p` A->Z); samples (6 cells): 4.29 / 6.53 % tt, 4.25 / 7.23 % ss, 4.45 / 5.33 % ff; worst at small slews and loads (e.g. `scl_and2_r` rise_transition at 60 ps, 5 fF: 51.8 vs 48.6 ps); a finer grid there is not yet run | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l` (`RESULT ... interp_median_pct= interp_worst_pct=`) | 11 | - |
 | G13 | `lfsr8` fmax, OpenSTA from the Liberty alone against ngspice (its worst path fires only as an XOR hazard that returns D to its old value; other three designs within 10 %) | ≤ 10 % | −13.4 % tt, −11.6 % ss, −13.4 % ff | `build/ebcml design tests/cases/designs/lfsr8.v --lib-dir DIR` | 12 | - |
 | G14 | Kit reference: all 84 cells, 20 timing types, six corners | ≥ 74 cells, 20 types | 5–8 cells, typ only; `dllrq_1`, `sdfbbp_1` stop the run | `build/ebcml kitref --all` | 14 | - |
 | G15 | Kit reference on extracted netlists (Magic), median per table | ≤ 10 % | not built | `build/ebcml kitref --all` | 14 | - |
@@ -25,3 +25,4 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G18 | `scl_and2_p` region limits I_LOW / I_HIGH (eqs. 7.21, 7.16) found by the sizer's search | converged | search does not converge (failed* in the report) | `build/ebcml static-levels` | 3 | - |
 | G20 | `scl_buf_sf_p` delay fit (eq. 7.42 two-pole) on the CL grid up to the Liberty loads' 120 fF (it met 5 % on the old 0–40 fF grid: 3.00 %) | ≤ 5 % unseen-M worst | 6.29 % (H 9.98 %, between swings 7.21 %) | `build/ebcml fit scl_buf_sf_p` | 13 | - |
 | G21 | `ebcml predict` answered within its stated bound at held-out off-grid points (Vswing 0.55/0.65 V, CL 35/80 fF): `scl_buf_r` | within the bound | 2.435 % against the stated 2.433 % (Iss 400.7 µA, 0.55 V, 80 fF); `scl_mux2_r/p` A->Z and S->Z, `scl_xor2_p` within | `build/ebcml playback scl_buf_r --vswing 0.55 0.65 --cl 35e-15 80e-15` (`within_bound=`) | 13 | - |
+| G22 | Liberty content errors on the full cell set (`ebcml libcheck`), the samples and the CI sample at 0 | 0 | 54 at tt, all `load_monotonic` on `scl_buf_sf_p` (30) / `scl_buf_sf_r` (24): the source follower's transition falls as the load grows at small loads (e.g. fall_transition 109.8 -> 109.0 ps from 0 to 10 fF at 5 ps); not yet re-measured or explained | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l && build/ebcml libcheck /tmp/l` | 11 | - |
