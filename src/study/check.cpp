@@ -5,8 +5,9 @@
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w>
-//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> design_path_err_pct=<dp>
-//        design_fmax_err_pct=<df> design_power_err_pct=<dw> elapsed_s=<t>
+//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
+//        design_path_err_pct=<dp> design_fmax_err_pct=<df> design_power_err_pct=<dw>
+//        design_limit_violations=<v> elapsed_s=<t>
 #include "study/check.h"
 
 #include <chrono>
@@ -89,7 +90,8 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   std::vector<std::string> lib_paths;
   for (auto& name : kSampleCorners) {
     const auto& corner = ctx.corner(name);
-    auto lo = chr::library_run_options(corner, chr::LibraryGrids{}, ctx.jobs);
+    auto lo = chr::library_run_options(corner, chr::LibraryGrids::ci(), ctx.jobs);
+    lo.char_opt.error_points = defaults::kCiErrorPoints;  // a few per table in CI, every midpoint in a full run
     lo.cells = kSampleCells;
     lo.design_corner = ctx.corner(defaults::kSizingCorner);
     auto run = chr::run_corner(*ctx.engine, corner, cat, lo);
@@ -109,7 +111,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     for (auto& e : l.errors) failures.push_back(e);
   }
   // Content checks (issue 11): every finding in <out>/content_errors.txt, the first of each kind here.
-  // A bounded field below, held by its GAPS.md row while issue 11 is open.
+  // A bounded field below (0).
   int content_errors = 0;
   {
     std::string all;
@@ -126,7 +128,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   fmt::print("{}\n", lc.result_line());
   step("libcheck", seconds_since(t0));
 
-  double divider_path_err = 0, divider_fmax_err = 0;
+  double divider_path_err = 0, divider_fmax_err = 0, divider_power_err = 0;
   // 3. The divide-by-4 at tt with the sample's library (its SPEF read by OpenSTA).
   {
     divider::DividerOptions dopt;
@@ -137,13 +139,14 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     fmt::print("{}\n", r.result_line());
     divider_path_err = std::abs(r.path_err_pct);
     divider_fmax_err = std::abs(r.fmax_err_pct);
+    divider_power_err = std::abs(r.power_err_pct);
     step("divider", seconds_since(t0));
   }
 
   // 3b. Designs: Yosys onto the sample's tt library, OpenSTA from the library alone, ngspice on the
   //     same netlist: function against Icarus Verilog, path, fmax, power (worst over the designs).
   double design_path_err = 0, design_fmax_err = 0, design_power_err = 0;
-  int design_function_fails = 0;
+  int design_function_fails = 0, design_limit_violations = 0;
   for (auto& rtl : kDesignRtls) {
     design::FlowOptions fo;
     fo.rtl = deck::project_dir() + "/" + rtl;
@@ -166,6 +169,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       design_path_err = std::max(design_path_err, std::abs(r.path_err_pct));
       design_fmax_err = std::max(design_fmax_err, std::abs(r.fmax_err_pct));
       design_power_err = std::max(design_power_err, std::abs(r.power_err_pct));
+      design_limit_violations += r.sta.limit_violations;
     }
     step("design " + rtl, seconds_since(t0));
   }
@@ -206,20 +210,25 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       {"content_errors", static_cast<double>(content_errors), defaults::kMaxContentErrors},
       {"divider_path_err_pct", divider_path_err, defaults::kDividerBoundPct},
       {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct},
+      {"divider_power_err_pct", divider_power_err, defaults::kPowerBoundPct},
       {"design_function_fails", static_cast<double>(design_function_fails), 0},
       {"design_path_err_pct", design_path_err, defaults::kDesignBoundPct},
       {"design_fmax_err_pct", design_fmax_err, defaults::kDesignBoundPct},
-      {"design_power_err_pct", design_power_err, defaults::kDesignBoundPct}};
+      {"design_power_err_pct", design_power_err, defaults::kDesignBoundPct},
+      // every slew and load OpenSTA sees in the designs inside the Liberty's index (issue 11 item 3)
+      {"design_limit_violations", static_cast<double>(design_limit_violations), 0}};
   std::vector<std::string> known;
   for (auto& f : report::judge_fields(bounded, gaps, &known))
     failures.push_back(f);
   for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
   for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} design_path_err_pct={:.2f} "
-             "design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} elapsed_s={:.0f}\n",
+             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} divider_power_err_pct={:.2f} "
+             "design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} design_limit_violations={} "
+             "elapsed_s={:.0f}\n",
              fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors,
-             divider_path_err, divider_fmax_err, design_path_err, design_fmax_err, design_power_err, seconds_since(t0));
+             divider_path_err, divider_fmax_err, divider_power_err, design_path_err, design_fmax_err, design_power_err,
+             design_limit_violations, seconds_since(t0));
   std::fflush(stdout);
   if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }

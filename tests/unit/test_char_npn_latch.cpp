@@ -34,6 +34,7 @@ const kit::Corner& corner(const std::string& name) {
 chr::LibertyRunOptions latch_options(const kit::Corner& k, const std::string& cell, std::vector<double> transitions_s) {
   auto o = chr::library_run_options(k, chr::LibraryGrids{}, 2);
   o.cells = {cell};
+  o.family_grids.clear();  // the grids below, not the CML family's own
   o.char_opt.transitions_s = std::move(transitions_s);
   o.char_opt.loads_f = {0.0};
   o.char_opt.constraints = false;
