@@ -1,5 +1,7 @@
 #include "char/kit_cell_spec.h"
 
+#include <optional>
+
 #include <fmt/format.h>
 
 #include "util/error.h"
@@ -41,39 +43,45 @@ CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile
     ps.name = p->args[0];
     ps.node_p = ps.name;
     std::string dir = p->attr("direction").value_or("");
+    if (dir == "internal") continue;  // a statetable's node (the clock gates' int_GATE), no port
     if (dir != "input" && dir != "output")
       throw Error(fmt::format("{}:{}: pin {} of {}: direction '{}' not handled", lib.path(), p->line, ps.name, cell, dir));
     ps.input = dir == "input";
     ps.clock = p->attr("clock").value_or("") == "true";
     if (!ps.input) {
       auto f = p->attr("function");
+      if (!f) f = p->attr("state_function");  // the clock gates: "CLK * int_GATE"
       if (!f) throw Error(fmt::format("{}:{}: output {} of {} has no function", lib.path(), p->line, ps.name, cell));
       c.functions[ps.name] = *f;
     }
     c.pins.push_back(ps);
   }
-  auto strip_not = [&](std::string s, int line) {
-    s = trim(s);
-    if (s.size() > 1 && s[0] == '!') return trim(s.substr(1));
-    throw Error(fmt::format("{}:{}: cell {}: only active-low clear (\"!PIN\") is handled, not \"{}\"", lib.path(), line,
-                            cell, s));
+  // The fields of the project's own sequential engine (characterize.h): a rising-edge ff or a
+  // high-enable latch with plain clock and data pins and at most an active-low clear. Other kit cells
+  // (negative latches, scan flops, set/reset, clock gates) leave them empty: the kit reference plans
+  // those from their Liberty logic (kit_scenario.h).
+  auto plain = [](const std::string& s) { return !s.empty() && s.find_first_of("!*&|+^ ()") == std::string::npos; };
+  auto clear_pin = [&](const liberty::Group& s) -> std::optional<std::string> {
+    auto cl = s.attr("clear");
+    if (!cl) return std::string();
+    std::string t = trim(*cl);
+    if (t.size() > 1 && t[0] == '!' && plain(trim(t.substr(1)))) return trim(t.substr(1));
+    return std::nullopt;
   };
-  if (auto ffs = g.children("ff"); !ffs.empty()) {
-    c.sequential = "ff";
-    c.clock_pin = trim(ffs[0]->attr("clocked_on").value_or(""));
-    c.data_pin = trim(ffs[0]->attr("next_state").value_or(""));
-    if (auto cl = ffs[0]->attr("clear")) c.reset_pin = strip_not(*cl, ffs[0]->line);
-  } else if (auto ls = g.children("latch"); !ls.empty()) {
-    c.sequential = "latch";
-    c.clock_pin = trim(ls[0]->attr("enable").value_or(""));
-    c.data_pin = trim(ls[0]->attr("data_in").value_or(""));
-    if (auto cl = ls[0]->attr("clear")) c.reset_pin = strip_not(*cl, ls[0]->line);
-  }
-  if (!c.sequential.empty()) {
-    if (c.clock_pin.empty() || c.data_pin.empty() || c.clock_pin.find_first_of("!*&|+^ ") != std::string::npos ||
-        c.data_pin.find_first_of("!*&|+^ ") != std::string::npos)
-      throw Error(fmt::format("{}: cell {}: clock '{}' / data '{}' must be plain pins", lib.path(), cell, c.clock_pin,
-                              c.data_pin));
+  auto ffs = g.children("ff");
+  auto ls = g.children("latch");
+  const liberty::Group* sg = !ffs.empty() ? ffs[0] : !ls.empty() ? ls[0] : nullptr;
+  if (sg) {
+    const bool ff = !ffs.empty();
+    std::string ck = trim(sg->attr(ff ? "clocked_on" : "enable").value_or(""));
+    std::string d = trim(sg->attr(ff ? "next_state" : "data_in").value_or(""));
+    auto rst = clear_pin(*sg);
+    if (plain(ck) && plain(d) && rst && !sg->attr("preset")) {
+      c.sequential = ff ? "ff" : "latch";
+      c.clock_pin = ck;
+      c.data_pin = d;
+      c.reset_pin = *rst;
+    }
   }
   return c;
 }

@@ -1,0 +1,163 @@
+#include "char/kit_delay.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "char/kit_deck.h"
+#include "char/sweep_retry.h"
+#include "char/tran_arc.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::chr {
+
+namespace {
+
+liberty::Table empty_table(const std::vector<double>& t, const std::vector<double>& l) {
+  liberty::Table x;
+  x.index_1 = t;
+  x.index_2 = l;
+  x.values.assign(t.size(), std::vector<double>(l.size(), 0.0));
+  return x;
+}
+
+void worst_into(std::optional<liberty::Table>& into, const liberty::Table& t) {
+  if (!into) into = t;
+  else keep_worst(*into, t);
+}
+
+struct NotSettled : Error {
+  using Error::Error;
+};
+
+KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
+                                const std::vector<double>& tin, const std::vector<double>& loads,
+                                const KitOptions& ko) {
+  const CharOptions& o = ko.base;
+  const double vdd = c.supplies_v.at("VDD");
+  KitTopology topo = kit_delay_topology(m, d.tests);
+  const std::string title = fmt::format("{} {} -> {} {}{}", d.arc.timing_type, d.arc.related, d.arc.pin,
+                                        d.arc.when.empty() ? "" : "when " + d.arc.when + " ", d.state);
+  spice::SweepSpec spec;
+  spec.name = fmt::format("kit_delay_{}_{}_{}_{}{}", c.name, d.arc.related, d.arc.pin, d.arc.timing_type,
+                          d.arc.when.empty() ? "" : "_" + d.arc.when);
+  spec.base_deck = kit_base_deck(c, m, topo, o.corner_vars, vdd, ko.rpull_ohm, title);
+  std::string tests;
+  for (size_t j = 0; j < d.tests.size(); ++j) {
+    const auto& t = d.tests[j];
+    deck::Vars v = {{"j", std::to_string(j)}, {"pin", t.edge.pin}, {"dir", t.edge.to ? "rising" : "falling"},
+                    {"out", t.output}, {"from", logic_name(t.from)}, {"to", logic_name(t.to)},
+                    {"vmid", format_double(0.5 * vdd)}, {"vdd", format_double(vdd)},
+                    {"slew_lo", format_double(o.slew_lower)}, {"slew_hi", format_double(o.slew_upper)},
+                    {"disable_pct", format_double(ko.disable_pct)},
+                    {"disable_sign", t.from == Logic::L1 ? "-1" : "1"}};
+    tests += deck::render_file(deck::decks_dir() + (t.to == Logic::Z ? "/kit_delay_disable.control" : "/kit_delay_test.control"), v);
+    for (const char* k : {"o0", "o1", "e", "d", "s"}) spec.outputs.push_back(fmt::format("ebc_{}_{}", k, j));
+  }
+  spec.body = deck::render_file(deck::decks_dir() + "/kit_delay.control", {{"cell", c.name}, {"title", title}, {"tests", tests}});
+  // Columns: every edge's centre and ramp, the load and step (altered), the measuring windows.
+  std::map<std::string, spice::SweepColumn> cols;
+  std::vector<std::string> order;
+  auto put = [&](const std::string& n, bool alter, double v) {
+    if (!cols.count(n)) {
+      cols[n] = {n, alter, {}};
+      order.push_back(n);
+    }
+    cols[n].values.push_back(v);
+  };
+  for (double t : tin)
+    for (double l : loads) {
+      KitTimes x = kit_delay_times(topo, t, l, o);
+      for (size_t k = 0; k < x.te.size(); ++k) {
+        put(fmt::format("te{}", k), true, x.te[k]);
+        put(fmt::format("tf{}", k), true, x.tf[k]);
+      }
+      put("cl", true, l);
+      put("tstep", true, x.tstep);
+      put("tend", false, x.tend);
+      for (size_t j = 0; j < x.tb.size(); ++j) {
+        put(fmt::format("tb{}", j), false, x.tb[j]);
+        put(fmt::format("tw{}", j), false, x.tw[j]);
+        put(fmt::format("ts{}", j), false, x.ts[j]);
+      }
+    }
+  for (auto& n : order) spec.columns.push_back(cols[n]);
+  auto res = sweep_with_step_retry(eng, spec);
+
+  KitDelayTables r;
+  const std::string tpl = deck::decks_dir() + "/kit_seq.sp";
+  for (size_t j = 0; j < d.tests.size(); ++j) {
+    const auto& t = d.tests[j];
+    const bool rise = t.to == Logic::L1 || (t.to == Logic::Z && t.from == Logic::L0);
+    liberty::Table dl = empty_table(tin, loads), sl = dl;
+    size_t k = 0;
+    for (size_t i = 0; i < tin.size(); ++i)
+      for (size_t jj = 0; jj < loads.size(); ++jj, ++k) {
+        const auto& p = res.points[k];
+        const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
+        if (!p.ok) throw Error(p.error);
+        auto val = [&](const char* key) { return spice::point_value(p, fmt::format("ebc_{}_{}", key, j), where); };
+        const double o0 = val("o0"), o1 = val("o1"), e = val("e");
+        if (t.to == Logic::Z) {
+          if (std::abs(o0 - (t.from == Logic::L1 ? vdd : 0.0)) > 0.1 * vdd)
+            throw Error(fmt::format("{}: test {}: output {} at {} V before the disable, not driven {}", where, j,
+                                    t.output, format_double(o0), logic_name(t.from)));
+        } else {
+          const double sw = o1 - o0;
+          if (std::abs(sw) < 0.5 * vdd || (sw > 0) != rise)
+            throw Error(fmt::format("{}: test {}: output {} went {} -> {} V, not the planned {} -> {}", where, j, t.output,
+                                    format_double(o0), format_double(o1), logic_name(t.from), logic_name(t.to)));
+          if (std::abs(o1 - e) > 0.01 * std::abs(sw))
+            throw NotSettled(fmt::format("{}: test {}: output {} still moves at the end of its window ({} -> {} V over "
+                                         "the last quarter)", where, j, t.output, format_double(e), format_double(o1)));
+        }
+        dl.values[i][jj] = val("d");
+        sl.values[i][jj] = val("s");
+      }
+    (rise ? r.cell_rise : r.cell_fall) = dl;
+    (rise ? r.rise_transition : r.fall_transition) = sl;
+  }
+  r.transients = static_cast<int>(res.points.size());
+  return r;
+}
+
+}  // namespace
+
+KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
+                                 const std::vector<double>& tin, const std::vector<double>& loads,
+                                 const KitOptions& ko) {
+  KitDelayTables r;
+  if (!d.side_states.empty()) {
+    CharOptions o = ko.base;
+    o.transitions_s = tin;
+    o.loads_f = loads;
+    for (size_t s = 0; s < d.side_states.size(); ++s) {
+      ArcMeasurement a = measure_tran_arc(eng, c, d.arc.related, d.arc.pin, d.side_states[s], d.senses[s], o);
+      worst_into(r.cell_rise, a.cell_rise);
+      worst_into(r.cell_fall, a.cell_fall);
+      worst_into(r.rise_transition, a.rise_transition);
+      worst_into(r.fall_transition, a.fall_transition);
+      r.transients += static_cast<int>(tin.size() * loads.size());
+    }
+    if (!d.rise) r.cell_rise.reset(), r.rise_transition.reset();
+    if (!d.fall) r.cell_fall.reset(), r.fall_transition.reset();
+    return r;
+  }
+  // An output still creeping at the end of its window: run again with twice, then four times the
+  // settle times (as tran_arc does); what still creeps stays an error.
+  KitOptions w = ko;
+  for (int attempt = 0;; ++attempt) {
+    try {
+      return measure_sequence(eng, c, m, d, tin, loads, w);
+    } catch (const NotSettled&) {
+      if (attempt == 2) throw;
+      w.base.settle_s *= 2;
+      w.base.settle_ohm *= 2;
+      w.base.seq_settle_ohm *= 2;
+    }
+  }
+}
+
+}  // namespace ebcml::chr

@@ -1,0 +1,139 @@
+// The kit cell logic model (Liberty ff / latch / statetable / three_state read from the kit's typ
+// library) and the plans made from it: each property below is the cell's documented behaviour
+// (the kit's Verilog models say the same), checked on the model the kit reference plans with.
+#include <gtest/gtest.h>
+
+#include "char/kit_logic.h"
+#include "char/kit_scenario.h"
+#include "kit/kit.h"
+#include "liberty/reader.h"
+
+using namespace ebcml;
+using namespace ebcml::chr;
+
+namespace {
+
+const liberty::LibertyFile& lib() {
+  static auto f = liberty::LibertyFile::read(kit::find_kit().stdcell_lib_dir() + "/sg13g2_stdcell_typ_1p20V_25C.lib");
+  return f;
+}
+
+KitLogic::Vec vec(const KitLogic& m, const std::map<std::string, bool>& v) {
+  KitLogic::Vec x = 0;
+  for (auto& [p, b] : v) x = m.with(x, p, b);
+  return x;
+}
+
+const KitCheckPlan& check(const KitCellPlan& p, const std::string& pin, const std::string& type, bool rise) {
+  for (auto& c : p.checks)
+    if (c.arc.pin == pin && c.arc.timing_type == type && c.constrained_rise == rise) return c;
+  throw std::runtime_error("no check " + pin + " " + type);
+}
+
+}  // namespace
+
+TEST(KitLogic, ResetFlopCapturesOnTheRisingClockAndClearsAsynchronously) {
+  KitLogic m(lib(), "sg13g2_dfrbp_1");
+  auto a = vec(m, {{"CLK", false}, {"D", true}, {"RESET_B", true}});
+  auto b = vec(m, {{"CLK", true}, {"D", true}, {"RESET_B", true}});
+  auto s = m.power_up(a);
+  EXPECT_EQ(m.output("Q", s, a), Logic::X);
+  s = m.step(s, a, b);
+  EXPECT_EQ(m.output("Q", s, b), Logic::L1);
+  EXPECT_EQ(m.output("Q_N", s, b), Logic::L0);
+  auto c = m.with(b, "RESET_B", false);
+  s = m.step(s, b, c);
+  EXPECT_EQ(m.output("Q", s, c), Logic::L0);
+}
+
+TEST(KitLogic, NegativeLatchIsTransparentWhileGateNIsLow) {
+  KitLogic m(lib(), "sg13g2_dllrq_1");
+  auto open = vec(m, {{"GATE_N", false}, {"D", true}, {"RESET_B", true}});
+  auto s = m.power_up(open);
+  EXPECT_EQ(m.output("Q", s, open), Logic::L1);
+  auto closed = m.with(open, "GATE_N", true);
+  s = m.step(s, open, closed);
+  auto d0 = m.with(closed, "D", false);
+  s = m.step(s, closed, d0);
+  EXPECT_EQ(m.output("Q", s, d0), Logic::L1);  // holds while closed
+}
+
+TEST(KitLogic, ClockGateStatetablePassesTheClockOnlyWhenEnabledWhileLow) {
+  KitLogic m(lib(), "sg13g2_lgcp_1");
+  EXPECT_EQ(m.kind_name(), "statetable");
+  auto lo = vec(m, {{"CLK", false}, {"GATE", true}});
+  auto s = m.power_up(lo);
+  auto hi = m.with(lo, "CLK", true);
+  s = m.step(s, lo, hi);
+  EXPECT_EQ(m.output("GCLK", s, hi), Logic::L1);
+  auto gate0 = m.with(hi, "GATE", false);  // GATE falls while CLK is high: held
+  s = m.step(s, hi, gate0);
+  EXPECT_EQ(m.output("GCLK", s, gate0), Logic::L1);
+}
+
+TEST(KitLogic, ThreeStateBufferFloatsWhenTeBIsHigh) {
+  KitLogic m(lib(), "sg13g2_ebufn_2");
+  auto on = vec(m, {{"A", true}, {"TE_B", false}});
+  auto s = m.power_up(on);
+  EXPECT_EQ(m.output("Z", s, on), Logic::L1);
+  auto off = m.with(on, "TE_B", true);
+  s = m.step(s, on, off);
+  EXPECT_EQ(m.output("Z", s, off), Logic::Z);
+  EXPECT_EQ(s.held.at(0), Logic::L1);  // the load keeps the last driven level
+}
+
+TEST(KitLogic, BothAsyncControlsFollowClearPresetVar) {
+  KitLogic m(lib(), "sg13g2_sdfbbp_1");
+  auto v = vec(m, {{"RESET_B", false}, {"SET_B", false}});
+  auto s = m.power_up(v);
+  EXPECT_EQ(m.output("Q", s, v), Logic::L1);  // clear_preset_var1 : H
+  EXPECT_EQ(m.output("Q_N", s, v), Logic::L0);
+}
+
+TEST(KitScenario, FlopSetupSwitchesOnTheClockAndHoldToo) {
+  KitLogic m(lib(), "sg13g2_dfrbp_1");
+  auto p = plan_kit_cell(m, lib(), "sg13g2_dfrbp_1");
+  const auto& su = check(p, "D", "setup_rising", true);
+  EXPECT_EQ(su.outcome, KitCheckPlan::Outcome::Switching);
+  EXPECT_FALSE(su.trigger_constrained);  // the clock edge moves Q
+  EXPECT_EQ(su.out_pass, Logic::L1);
+  const auto& rm = check(p, "RESET_B", "removal_rising", true);
+  EXPECT_EQ(rm.outcome, KitCheckPlan::Outcome::Holding);  // Q must stay cleared
+  const auto& mpw = check(p, "RESET_B", "min_pulse_width", false);
+  EXPECT_EQ(mpw.outcome, KitCheckPlan::Outcome::Switching);
+}
+
+TEST(KitScenario, LatchSetupIsTriggeredByTheDataEdge) {
+  KitLogic m(lib(), "sg13g2_dlhq_1");
+  auto p = plan_kit_cell(m, lib(), "sg13g2_dlhq_1");
+  const auto& su = check(p, "D", "setup_falling", false);
+  EXPECT_TRUE(su.trigger_constrained);
+  EXPECT_EQ(check(p, "D", "hold_falling", true).outcome, KitCheckPlan::Outcome::Holding);
+}
+
+TEST(KitScenario, NonSeqSetupOfSetAgainstReset) {
+  KitLogic m(lib(), "sg13g2_sdfbbp_1");
+  auto p = plan_kit_cell(m, lib(), "sg13g2_sdfbbp_1");
+  const auto& c = check(p, "SET_B", "non_seq_setup_rising", true);
+  // Both asserted hold Q at 1 (clear_preset_var1); SET_B released first leaves the clear alone: Q falls.
+  EXPECT_EQ(c.out0, Logic::L1);
+  EXPECT_EQ(c.out_pass, Logic::L0);
+}
+
+TEST(KitScenario, EveryTimingCellOfTheTypLibraryIsPlanned) {
+  int cells = 0, groups = 0;
+  for (auto* g : lib().library().children("cell")) {
+    if (g->args.empty()) continue;
+    const std::string name = g->args[0];
+    if (!kit_no_timing_reason(lib(), name).empty()) continue;
+    KitLogic m(lib(), name);
+    auto p = plan_kit_cell(m, lib(), name);
+    if (p.delays.empty() && p.checks.empty()) continue;
+    ++cells;
+    groups += static_cast<int>(p.delays.size() + p.checks.size());
+    EXPECT_TRUE(p.notes.empty()) << name << ": " << p.notes.front();
+    for (auto& d : p.delays) EXPECT_TRUE(!d.side_states.empty() || !d.tests.empty()) << name << " " << d.arc.pin;
+  }
+  EXPECT_EQ(cells, 74);
+  EXPECT_GT(groups, 400);
+}
