@@ -35,14 +35,13 @@ KitTopology kit_delay_topology(const KitLogic& m, const std::vector<KitDelayTest
   t.start = tests.front().seq.start;
   for (size_t j = 0; j < tests.size(); ++j) {
     const auto& x = tests[j];
-    if (m.has_three_state()) {
-      // The pull holds a floating output at the level the plan gives its load: before an enable, the
-      // held level; before a disable, the opposite of the driven level (the way it drifts).
-      Logic lv = x.to == Logic::Z ? (x.from == Logic::L1 ? Logic::L0 : Logic::L1) : x.seq.s0.held.at(out_index(m, x.output));
-      if (x.from == Logic::Z || x.to == Logic::Z)
-        t.pull[x.output].push_back({t.edges.size(), lv == Logic::L1});
-    }
     add_setup(t, x.seq.setup);
+    if (m.has_three_state() && (x.from == Logic::Z || x.to == Logic::Z)) {
+      // A disable is read with the output held at the other rail, from half a settle time before
+      // the test edge (kit_options.h); an enable needs none: the load holds the floating level.
+      const bool dis = x.to == Logic::Z;
+      t.pull[x.output].push_back({t.edges.size(), x.from != Logic::L1, dis});
+    }
     t.edges.push_back({x.edge.pin, x.edge.to, KitDeckEdge::Ramp::Related, false, static_cast<int>(j)});
   }
   return t;
@@ -63,7 +62,9 @@ KitTopology kit_check_topology(const KitLogic& /*m*/, const KitCheckPlan& c) {
 
 KitTimes kit_delay_times(const KitTopology& t, double tin, double cl, const CharOptions& o) {
   KitTimes x;
-  double now = kT0;
+  // With a held three-state output, room before the first edge for the hold to settle.
+  double now = kT0 + (t.pull.empty() ? 0.0 : settle_setup(cl, o));
+  x.tpre = settle_setup(cl, o);
   const double f_in = tin / kRampFraction;
   for (auto& e : t.edges) {
     const double ramp = e.ramp == KitDeckEdge::Ramp::Fast ? kFastEdge_s : f_in;
@@ -74,6 +75,8 @@ KitTimes kit_delay_times(const KitTopology& t, double tin, double cl, const Char
     now = centre + ramp / 2 + gap;
     if (e.test >= 0) {
       x.tb.push_back(centre - ramp / 2);
+      // (not on the ramp's own corner: a breakpoint's first point is the least accurate)
+      x.th.push_back(centre - ramp / 2 - x.tpre / 4);
       x.tw.push_back(now - 2e-12);
       x.ts.push_back(now - 2e-12 - gap / 4);
     }
@@ -136,6 +139,7 @@ std::string kit_base_deck(const CellSpec& c, const KitLogic& m, const KitTopolog
   v["supplies"] = supply_lines(c);
   std::string params;
   for (size_t k = 0; k < t.edges.size(); ++k) params += fmt::format(" te{0}={1}n tf{0}=20p", k, k + 1);
+  if (!t.pull.empty()) params += " tpre=100p";
   v["params"] = params;
   // One source per input: its start level, then a ramp per edge.
   std::string src;
@@ -156,19 +160,23 @@ std::string kit_base_deck(const CellSpec& c, const KitLogic& m, const KitTopolog
   v["sources"] = src;
   v["loads"] = load_lines(c, "cl");
   std::string pull;
-  for (auto& [out, levels] : t.pull) {
-    bool level = levels.front().second;
-    std::string pwl = fmt::format("0 {}", format_double(level ? vdd : 0.0));
-    for (size_t i = 1; i < levels.size(); ++i) {
-      if (levels[i].second == level) continue;
-      // The level changes a fast ramp before the first edge of that test's sequence.
-      const size_t k = levels[i].first;
-      pwl += fmt::format(" {{te{0}-tf{0}/2-40p}} {1} {{te{0}-tf{0}/2-20p}} {2}", k, format_double(level ? vdd : 0.0),
-                         format_double(levels[i].second ? vdd : 0.0));
-      level = levels[i].second;
+  for (auto& [out, steps] : t.pull) {
+    // A disable test holds the output at the other rail through a resistor to a level source (a
+    // linear element: its current, read by the 0 V source VPM, is solved exactly). The level flips
+    // tpre (the settle time after the last setup edge) before each disable test's edge starts. Enable tests need no hold.
+    bool any = false;
+    for (auto& st : steps) any = any || st.on;
+    if (!any) continue;
+    std::string lv = fmt::format("0 {}", format_double(steps.front().level ? vdd : 0.0));
+    bool level = steps.front().level;
+    for (auto& st : steps) {
+      if (!st.on || st.level == level) continue;
+      lv += fmt::format(" {{te{0}-tf{0}/2-tpre}} {1} {{te{0}-tf{0}/2-tpre+1p}} {2}", st.edge,
+                        format_double(level ? vdd : 0.0), format_double(st.level ? vdd : 0.0));
+      level = st.level;
     }
-    pull += fmt::format("VPULL_{0} ebc_pull_{0} 0 pwl({1})\nRPULL_{0} {0} ebc_pull_{0} {2}\n", out, pwl,
-                        format_double(rpull_ohm));
+    pull += fmt::format("VPULL_{0} ebc_pull_{0} 0 pwl({1})\nVPM_{0} {0} ebc_pm_{0} 0\nRPULL_{0} ebc_pm_{0} ebc_pull_{0} {2}\n",
+                        out, lv, format_double(rpull_ohm));
   }
   v["pull"] = pull;
   return deck::render_file(deck::decks_dir() + "/kit_seq.sp", v);

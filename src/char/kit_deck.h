@@ -2,8 +2,8 @@
 // The testbench of a planned kit-cell sequence (decks/kit_seq.sp): every input pin a piecewise-linear
 // source that holds its start value and ramps at each of its edges; edge k is centred at te<k> with
 // a full ramp tf<k> (= 20-80 % transition / 0.6, the same 0.6 as tran_arc.sp); the edge under search
-// sits at te<k> + toff. Every output carries cl; a three-state output also sees rpull to a level
-// source that keeps a floating output where the plan says its load holds it. The time layout of one
+// sits at te<k> + toff. Every output carries cl; during a three-state disable test the output sees
+// rpull towards the other level (so that it moves once disabled). The time layout of one
 // point (transitions, load) places the edges so that every event settles before the next.
 #include <string>
 #include <vector>
@@ -27,8 +27,12 @@ struct KitDeckEdge {
 struct KitTopology {
   KitLogic::Vec start = 0;
   std::vector<KitDeckEdge> edges;
-  // Per three-state output: the level its pull source takes from edge k on (k, level).
-  std::map<std::string, std::vector<std::pair<size_t, bool>>> pull;
+  // Per three-state output: from edge k on, the pull towards a level is on or off (k, level, on).
+  struct Pull {
+    size_t edge = 0;
+    bool level = false, on = false;
+  };
+  std::map<std::string, std::vector<Pull>> pull;
   // Check layout: index of the related and constrained (or first and second pulse) edges.
   int related = -1, constrained = -1;
   bool pulse = false;
@@ -39,8 +43,10 @@ struct KitTimes {
   std::vector<double> te, tf;
   double tend = 0;
   std::vector<double> tb, tw, ts;  // per delay test: ramp start, window end, a quarter settle earlier
+  std::vector<double> th;          // per delay test: where a held output's current is read before it
   // checks: where the test block starts (levels before it), the search range and its far ends (ps)
   double tb_block = 0, pass_far_ps = 0, fail_far_ps = 0, tstep = 0;
+  double tpre = 0;  // a three-state hold switches this long before its test edge
 };
 
 // Topology of delay tests run one after another in one transient.

@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "char/kit_deck.h"
+#include "char/stimulus.h"
 #include "char/sweep_retry.h"
 #include "char/tran_arc.h"
 #include "util/error.h"
@@ -35,6 +36,8 @@ struct NotSettled : Error {
 KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                 const std::vector<double>& tin, const std::vector<double>& loads,
                                 const KitOptions& ko) {
+  bool disable = true;
+  for (auto& t : d.tests) disable = disable && t.to == Logic::Z;
   const CharOptions& o = ko.base;
   const double vdd = c.supplies_v.at("VDD");
   KitTopology topo = kit_delay_topology(m, d.tests);
@@ -51,8 +54,7 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
                     {"out", t.output}, {"from", logic_name(t.from)}, {"to", logic_name(t.to)},
                     {"vmid", format_double(0.5 * vdd)}, {"vdd", format_double(vdd)},
                     {"slew_lo", format_double(o.slew_lower)}, {"slew_hi", format_double(o.slew_upper)},
-                    {"disable_pct", format_double(ko.disable_pct)},
-                    {"disable_sign", t.from == Logic::L1 ? "-1" : "1"}};
+                    {"disable_pct", format_double(ko.disable_pct)}};
     tests += deck::render_file(deck::decks_dir() + (t.to == Logic::Z ? "/kit_delay_disable.control" : "/kit_delay_test.control"), v);
     for (const char* k : {"o0", "o1", "e", "d", "s"}) spec.outputs.push_back(fmt::format("ebc_{}_{}", k, j));
   }
@@ -75,10 +77,14 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
         put(fmt::format("tf{}", k), true, x.tf[k]);
       }
       put("cl", true, l);
-      put("tstep", true, x.tstep);
+      if (!topo.pull.empty()) put("tpre", true, x.tpre);
+      // A disable is read on a current that falls to a few uA over a slow ramp: the finest step
+      // (at 20 ps, sg13g2_ebufn_2's 1->Z at 1.263 ns read -1192 ps; at 1 ps, 59 ps).
+      put("tstep_s", false, disable ? o.min_step_s : x.tstep);
       put("tend", false, x.tend);
       for (size_t j = 0; j < x.tb.size(); ++j) {
         put(fmt::format("tb{}", j), false, x.tb[j]);
+        if (!topo.pull.empty()) put(fmt::format("th{}", j), false, x.th[j]);
         put(fmt::format("tw{}", j), false, x.tw[j]);
         put(fmt::format("ts{}", j), false, x.ts[j]);
       }
@@ -101,9 +107,10 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
         auto val = [&](const char* key) { return spice::point_value(p, fmt::format("ebc_{}_{}", key, j), where); };
         const double o0 = val("o0"), o1 = val("o1"), e = val("e");
         if (t.to == Logic::Z) {
-          if (std::abs(o0 - (t.from == Logic::L1 ? vdd : 0.0)) > 0.1 * vdd)
-            throw Error(fmt::format("{}: test {}: output {} at {} V before the disable, not driven {}", where, j,
-                                    t.output, format_double(o0), logic_name(t.from)));
+          // o0/o1: the held output's current before the edge and at the end (A)
+          if (std::abs(o0) < 1e-6 || std::abs(o1) > 0.02 * std::abs(o0))
+            throw Error(fmt::format("{}: test {}: held output {} carried {} A before the disable and {} A after: not "
+                                    "a driver letting go", where, j, t.output, format_double(o0), format_double(o1)));
         } else {
           const double sw = o1 - o0;
           if (std::abs(sw) < 0.5 * vdd || (sw > 0) != rise)
@@ -126,8 +133,20 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
 }  // namespace
 
 KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
-                                 const std::vector<double>& tin, const std::vector<double>& loads,
-                                 const KitOptions& ko) {
+                                 const std::vector<double>& tin, const std::vector<double>& total_loads,
+                                 double own_cap_f, const KitOptions& ko) {
+  std::vector<double> loads;
+  for (double l : total_loads) {
+    if (l - own_cap_f <= 0)
+      throw Error(fmt::format("{}: cell {} pin {}: load {} F is no more than the pin's own {} F", c.netlist, c.name,
+                              d.arc.pin, format_double(l), format_double(own_cap_f)));
+    loads.push_back(l - own_cap_f);
+  }
+  auto reindex = [&](KitDelayTables t) {
+    for (auto* x : {&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition})
+      if (*x) (*x)->index_2 = total_loads;
+    return t;
+  };
   KitDelayTables r;
   if (!d.side_states.empty()) {
     CharOptions o = ko.base;
@@ -143,14 +162,27 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const Ki
     }
     if (!d.rise) r.cell_rise.reset(), r.rise_transition.reset();
     if (!d.fall) r.cell_fall.reset(), r.fall_transition.reset();
-    return r;
+    return reindex(r);
   }
+  // A disable's tables have one value per input transition (the kit repeats it along the load,
+  // as the time a driver takes to let go does not depend on what it drove): measured at the
+  // smallest load, repeated along the row.
+  bool disable = true;
+  for (auto& t : d.tests) disable = disable && t.to == Logic::Z;
+  auto widen = [&](KitDelayTables t) {
+    if (!disable) return t;
+    for (auto* x : {&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition})
+      if (*x)
+        for (auto& row : (*x)->values) row.assign(loads.size(), row.front());
+    return t;
+  };
+  const std::vector<double> run_loads = disable ? std::vector<double>{loads.front()} : loads;
   // An output still creeping at the end of its window: run again with twice, then four times the
   // settle times (as tran_arc does); what still creeps stays an error.
   KitOptions w = ko;
   for (int attempt = 0;; ++attempt) {
     try {
-      return measure_sequence(eng, c, m, d, tin, loads, w);
+      return reindex(widen(measure_sequence(eng, c, m, d, tin, run_loads, w)));
     } catch (const NotSettled&) {
       if (attempt == 2) throw;
       w.base.settle_s *= 2;
@@ -158,6 +190,56 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const Ki
       w.base.seq_settle_ohm *= 2;
     }
   }
+}
+
+KitOutputCap measure_kit_output_cap(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const std::string& out,
+                                    const std::vector<double>& tin, const KitOptions& ko) {
+  const CharOptions& o = ko.base;
+  const double vdd = c.supplies_v.at("VDD");
+  std::optional<KitLogic::Vec> off;
+  for (KitLogic::Vec v = 0; v < (KitLogic::Vec{1} << m.inputs().size()) && !off; ++v)
+    if (m.output(out, m.power_up(v), v) == Logic::Z) off = v;
+  if (!off) throw Error(fmt::format("{}: cell {}: no input state leaves {} floating", c.netlist, c.name, out));
+  deck::Vars v = o.corner_vars;
+  v["cell"] = c.name;
+  v["out"] = out;
+  v["state"] = m.label(*off);
+  v["netlist"] = c.netlist;
+  v["subckt"] = c.subckt;
+  v["ports"] = port_list(c);
+  v["supplies"] = supply_lines(c);
+  v["statics"] = static_lines(c, m.values(*off));
+  v["vdd"] = format_double(vdd);
+  spice::SweepSpec spec;
+  spec.name = fmt::format("kit_out_cap_{}_{}", c.name, out);
+  spec.base_deck = deck::render_file(deck::decks_dir() + "/kit_out_cap.sp", v);
+  spec.body = deck::render_file(deck::decks_dir() + "/kit_out_cap.control", {});
+  spec.outputs = {"ebc_q1", "ebc_q2"};
+  spice::SweepColumn ct{"tin", true, {}}, c1{"t1", true, {}}, c2{"t2", true, {}}, cs{"tstop", true, {}},
+      st{"tstep_s", false, {}};
+  for (double t : tin) {
+    const double full = t / 0.6, settle = o.settle_s;
+    ct.values.push_back(t);
+    c1.values.push_back(20e-12);
+    c2.values.push_back(20e-12 + full + settle);
+    cs.values.push_back(20e-12 + 2 * (full + settle));
+    st.values.push_back(std::clamp(t / 40.0, o.min_step_s, o.max_step_s));
+  }
+  spec.columns = {ct, c1, c2, cs, st};
+  auto res = sweep_with_step_retry(eng, spec);
+  std::vector<double> r, f;
+  for (size_t k = 0; k < res.points.size(); ++k) {
+    const auto& p = res.points[k];
+    if (!p.ok) throw Error(p.error);
+    const std::string where = fmt::format("{}/kit_out_cap.sp [{}]: point {}", deck::decks_dir(), spec.name, k);
+    r.push_back(-spice::point_value(p, "ebc_q1", where) / vdd);
+    f.push_back(spice::point_value(p, "ebc_q2", where) / vdd);
+  }
+  auto med = [](std::vector<double> x) {
+    std::sort(x.begin(), x.end());
+    return x.size() % 2 ? x[x.size() / 2] : 0.5 * (x[x.size() / 2 - 1] + x[x.size() / 2]);
+  };
+  return {med(r), med(f)};
 }
 
 }  // namespace ebcml::chr

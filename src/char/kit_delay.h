@@ -21,8 +21,20 @@ struct KitDelayTables {
   int transients = 0;
 };
 
+// `loads_f` is the kit's index_2, total_output_net_capacitance: it holds the output pin's own
+// capacitance where the library declares one (a three-state output: the kit's index_2 of those is
+// the usual grid plus the pin's capacitance), so the load put on the output is loads_f - own_cap_f;
+// the tables keep loads_f as their index_2.
 KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                  const std::vector<double>& transitions_s, const std::vector<double>& loads_f,
-                                 const KitOptions& ko);
+                                 double own_cap_f, const KitOptions& ko);
+
+// Capacitance of a three-state output while disabled (decks/kit_out_cap.sp): the charge a source
+// ramping the pin delivers, divided by VDD, median over `transitions_s`, rising and falling.
+struct KitOutputCap {
+  double rise_f = 0, fall_f = 0;
+};
+KitOutputCap measure_kit_output_cap(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const std::string& out,
+                                    const std::vector<double>& transitions_s, const KitOptions& ko);
 
 }  // namespace ebcml::chr

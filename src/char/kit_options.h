@@ -8,10 +8,15 @@ namespace ebcml::chr {
 
 struct KitOptions {
   CharOptions base;
-  // A floating three-state output is read against this resistor to the level its load is held at
-  // (before an enable) or drifts to (after a disable).
-  double rpull_ohm = 10e3;
-  // A disable is complete when the output has left its driven level by this share of VDD.
+  // A three-state disable is measured with the output held at the other rail through this
+  // resistance (the driver then carries its full current) until the driver's current has fallen
+  // to disable_pct of what it was: a disabled output carries no current whatever the load. Inferred
+  // from the kit's own tables, which do not depend on the load: on sg13g2_ebufn_2 at tt this gives
+  // 38.7/101.8/224.7 ps (0->Z) and 24.6/30.3/103 ps (1->Z) at 18.6/329/2507 ps input transitions
+  // against the kit's 46.1/109.7/236.9 and 27.6/31.9/95.6 ps; a 10 kOhm pull with a 10 %-of-VDD
+  // voltage criterion gives 35/154 and 18.7/-802 ps (the output moves while a slow enable still
+  // turns the driver off).
+  double rpull_ohm = 10.0;
   double disable_pct = 10.0;
   // The root search of one constraint point gives up after this many transients (an error naming
   // the point, never a value); a converging point takes ~10.

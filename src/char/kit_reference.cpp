@@ -83,6 +83,39 @@ KitGrids kit_grids(const liberty::LibertyFile& lib, const std::string& cell) {
   return g;
 }
 
+TableComparison compare_table(const liberty::Table& o, const liberty::RefTable& rt, bool constraint,
+                              const std::string& where) {
+  TableComparison c;
+  c.table = where;
+  c.constraint = constraint;
+  liberty::Table k = rt.table;
+  // 2-D constraint tables: ours index_1 = related; a 1-D table (min_pulse_width) stays as it is.
+  if (rt.variable_1 == "constrained_pin_transition" && !k.index_2.empty()) k = transpose(k);
+  if (!same_index(k.index_1, o.index_1) || !same_index(k.index_2, o.index_2) || k.values.size() != o.values.size())
+    throw Error(fmt::format("{}: index grids differ from ours", where));
+  std::vector<double> errs, abs_errs;
+  for (size_t i = 0; i < o.values.size(); ++i)
+    for (size_t j = 0; j < o.values[i].size(); ++j) {
+      const double d = std::abs(o.values[i][j] - k.values[i][j]);
+      double e = 100.0 * d / std::abs(k.values[i][j]);
+      if (constraint && d <= kConstraintAbsAgree_s) e = 0.0;
+      errs.push_back(e);
+      abs_errs.push_back(d);
+      if (c.n == 0 || e > c.worst_pct || (e == c.worst_pct && d > c.worst_abs_s)) {
+        c.worst_pct = e;
+        c.worst_ours = o.values[i][j];
+        c.worst_kit = k.values[i][j];
+        c.worst_i = i;
+        c.worst_j = j;
+      }
+      c.worst_abs_s = std::max(c.worst_abs_s, d);
+      ++c.n;
+    }
+  c.median_pct = median(errs);
+  c.median_abs_s = median(abs_errs);
+  return c;
+}
+
 std::vector<TableComparison> compare_with_kit(const liberty::Cell& ours, const liberty::LibertyFile& lib) {
   std::vector<TableComparison> out;
   for (auto& pin : ours.pins) {
@@ -98,31 +131,15 @@ std::vector<TableComparison> compare_with_kit(const liberty::Cell& ours, const l
           {"rise_constraint", &arc.rise_constraint}, {"fall_constraint", &arc.fall_constraint}};
       for (auto& [name, t] : tabs) {
         if (!t->has_value()) continue;
-        TableComparison c{pin.name, arc.related_pin, arc.timing_type, arc.when, name};
-        if (!ref || !ref->tables.count(name)) {
-          out.push_back(c);
-          continue;
-        }
-        const auto& rt = ref->tables.at(name);
-        liberty::Table k = rt.table;
-        if (rt.variable_1 == "constrained_pin_transition") k = transpose(k);  // ours: clock first
-        const liberty::Table& o = **t;
-        if (!same_index(k.index_1, o.index_1) || !same_index(k.index_2, o.index_2))
-          throw Error(fmt::format("{}: cell {} pin {} {} {}: index grids differ from ours", lib.path(), ours.name,
-                                  pin.name, arc.timing_type, name));
-        std::vector<double> errs;
-        for (size_t i = 0; i < o.values.size(); ++i)
-          for (size_t j = 0; j < o.values[i].size(); ++j) {
-            double e = 100.0 * std::abs(o.values[i][j] - k.values[i][j]) / std::abs(k.values[i][j]);
-            errs.push_back(e);
-            if (c.n == 0 || e >= c.worst_pct) {
-              c.worst_pct = e;
-              c.worst_ours = o.values[i][j];
-              c.worst_kit = k.values[i][j];
-            }
-            ++c.n;
-          }
-        c.median_pct = median(errs);
+        TableComparison c;
+        if (ref && ref->tables.count(name))
+          c = compare_table(**t, ref->tables.at(name), name.find("constraint") != std::string::npos,
+                            fmt::format("{}: cell {} pin {} {} {}", lib.path(), ours.name, pin.name, arc.timing_type, name));
+        c.pin = pin.name;
+        c.related_pin = arc.related_pin;
+        c.timing_type = arc.timing_type;
+        c.when = arc.when;
+        c.table = name;
         out.push_back(c);
       }
     }

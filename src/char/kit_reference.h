@@ -24,7 +24,21 @@ struct TableComparison {
   size_t n = 0;
   double median_pct = 0, worst_pct = 0;
   double worst_ours = 0, worst_kit = 0;  // the values at the worst point (s)
+  size_t worst_i = 0, worst_j = 0;       // its indices in our orientation
+  // Constraint tables: a value within kConstraintAbsAgree_s of the kit's counts as agreeing (its
+  // relative error is taken as 0); the absolute differences are reported beside.
+  bool constraint = false;
+  double median_abs_s = 0, worst_abs_s = 0;
 };
+
+// The mission's absolute bound on constraints (2 ps): near zero a relative error says nothing.
+inline constexpr double kConstraintAbsAgree_s = 2e-12;
+
+// One table of ours against the kit's (oriented by its template variables: constraint tables are
+// turned so that index_1 is the related pin's transition, as ours); Error naming the file when the
+// grids differ.
+TableComparison compare_table(const liberty::Table& ours, const liberty::RefTable& kit, bool constraint,
+                              const std::string& where);
 
 // Every table of `ours` that has a counterpart in the kit; an arc of ours without counterpart is
 // reported with n = 0.

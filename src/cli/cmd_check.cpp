@@ -152,7 +152,7 @@ void add_check(CLI::App& app, GlobalOptions& g) {
     // 5. Kit reference.
     KitrefOptions ko;
     ko.cells = kKitCells;
-    ko.corner = kSampleCorners.front();
+    ko.corners = {kSampleCorners.front()};
     auto kr = kitref_study(ctx, ko);
     step("kitref", seconds_since(t0));
 

@@ -1,32 +1,46 @@
-// ebcml kitref CELL...: characterise kit standard cells from the kit's own SPICE netlists with our
-// engine on the index grids of the kit's Liberty of the same corner, and compare every table with
-// the shipped values (reference only). Last line:
-// RESULT kitref_cells=<n> tables=<t> kitref_median_pct=<worst per-table median> kitref_worst_pct=<x>
+// ebcml kitref [CELL...|--all]: characterise kit standard cells from the kit's own SPICE netlists
+// (and/or the netlists Magic extracts from the kit's GDS) with our engine on the index grids of the
+// kit's Liberty of the same corner, and compare every table with the shipped values (reference
+// only). Last line:
+// RESULT kitref_cells=<n> timing_types=<k> tables=<t> corners=<c> plain_median_pct=<x>
+//        extracted_median_pct=<y> worst_pct=<w> transients_per_constraint_point=<p>
 #include <fmt/format.h>
 
 #include "cli/commands.h"
 #include "cli/kitref_study.h"
+#include "util/error.h"
 
 namespace ebcml::cli {
 
 void add_kitref(CLI::App& app, GlobalOptions& g) {
   auto o = std::make_shared<KitrefOptions>();
   auto* cmd = app.add_subcommand("kitref", "characterise kit standard cells and compare with the kit's Liberty");
-  cmd->add_option("cells", o->cells, "kit cells, e.g. sg13g2_inv_1 sg13g2_dfrbp_1")->required();
-  cmd->add_option("--corner", o->corner, "corner (the kit's library of the same name is the reference)");
-  cmd->add_flag("--no-constraints", o->no_constraints, "skip setup/hold");
-  cmd->add_option("--resolution-ps", o->resolution_ps, "bisection resolution of setup/hold (ps)");
+  cmd->add_option("cells", o->cells, "kit cells, e.g. sg13g2_inv_1 sg13g2_dfrbp_1");
+  cmd->add_flag("--all", o->all, "every cell of the kit library (cells without timing listed apart)");
+  cmd->add_option("--corner", o->corners, "corner(s); the kit's library of the same name is the reference")
+      ->expected(1, -1);
+  cmd->add_option("--netlist", o->netlist, "plain (the kit's SPICE), extracted (Magic, kit GDS) or both")
+      ->check(CLI::IsMember({"plain", "extracted", "both"}));
+  cmd->add_flag("--no-constraints", o->no_constraints, "skip the constraint tables");
+  cmd->add_option("--resolution-ps", o->resolution_ps, "root-search resolution of constraints (ps)");
   cmd->add_option("--step-ohm", o->step_ohm, "time-step rule: output time scale = this x load (default 2k)");
   cmd->add_option("--max-step-ps", o->max_step_ps, "largest time step (default 20 ps)");
   cmd->add_option("--constraint-step", o->constraint_step,
-                  "setup/hold time step as a fraction of the faster transition (default 0.25)");
-  cmd->add_flag("--profile", o->profile, "print the wall time of every sweep session");
+                  "constraint time step as a fraction of the faster transition (default 0.5)");
+  cmd->add_option("--report", o->report, "write the markdown report here (e.g. reports/kitref.md)");
+  cmd->add_option("-o,--liberty-dir", o->liberty_dir, "write our Liberty of the kit cells into this folder");
+  cmd->add_flag("--verbose", o->verbose, "every table of every cell");
   cmd->add_option("--dump", o->dump, "write every measured table value to this text file");
   cmd->callback([&g, o] {
+    if (o->cells.empty() && !o->all) throw Error("kitref: name kit cells or give --all");
     auto ctx = open_context(g);
     auto s = kitref_study(ctx, *o);
-    fmt::print("RESULT kitref_cells={} tables={} kitref_median_pct={:.1f} kitref_worst_pct={:.1f}\n", s.cells, s.tables,
-               s.worst_median_pct, s.worst_pct);
+    const auto& r = s.result;
+    fmt::print("RESULT kitref_cells={} timing_types={} tables={} corners={} plain_median_pct={:.1f} "
+               "extracted_median_pct={} worst_pct={:.1f} transients_per_constraint_point={:.2f}\n",
+               r.cells_ok, r.timing_types, r.tables, o->corners.size(), r.plain_median_pct,
+               o->netlist == "plain" ? std::string("na") : fmt::format("{:.1f}", r.extracted_median_pct), r.worst_pct,
+               r.transients_per_point);
   });
 }
 

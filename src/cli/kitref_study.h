@@ -1,28 +1,31 @@
 #pragma once
-// The kit reference (issue 7): kit standard cells characterised from the kit's own SPICE netlists by
-// our engine on the index grids of the kit's Liberty of the same corner, every table compared with
-// the shipped values (a reference only, never a source of our numbers). Prints a table per cell.
+// The kit reference (issues 7, 14) from the command line: kit standard cells characterised by our
+// engine on the kit's own grids, every table compared with the kit's Liberty (chr::kit_study).
 #include <string>
 #include <vector>
 
+#include "char/kit_study.h"
 #include "cli/context.h"
 
 namespace ebcml::cli {
 
 struct KitrefOptions {
   std::vector<std::string> cells;
-  std::string corner = "tt_1p20V_25C";
+  bool all = false;
+  std::vector<std::string> corners = {"tt_1p20V_25C"};
+  std::string netlist = "plain";  // plain, extracted, both
   bool no_constraints = false;
   double resolution_ps = 0.5;
   double step_ohm = -1, max_step_ps = -1, constraint_step = -1;
-  std::string dump;
-  bool profile = false;
+  std::string dump, report, liberty_dir;
+  bool verbose = false;
 };
 
 struct KitrefSummary {
   int cells = 0, tables = 0;
-  double worst_median_pct = 0;  // the largest per-table median |ours - kit| / kit
+  double worst_median_pct = 0;  // the largest per-table median |ours - kit| / kit (2 ps rule on constraints)
   double worst_pct = 0;
+  chr::KitStudyResult result;
 };
 
 KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o);
