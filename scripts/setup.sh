@@ -5,7 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 pkgs=(build-essential cmake pkg-config libeigen3-dev libgtest-dev libcli11-dev libyaml-cpp-dev
-      libfmt-dev libxxhash-dev gnuplot-nox)
+      libfmt-dev libxxhash-dev gnuplot-nox parallel)
 missing=()
 for p in "${pkgs[@]}"; do dpkg -s "$p" >/dev/null 2>&1 || missing+=("$p"); done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -45,6 +45,11 @@ std::map<std::string, bool> cap_state(const KitLogic& m, const KitCellPlan& plan
   return vals;
 }
 
+std::vector<double> crop(std::vector<double> v, int n) {
+  if (n > 0 && v.size() > static_cast<size_t>(n)) v.resize(static_cast<size_t>(n));
+  return v;
+}
+
 }  // namespace
 
 std::string kit_cell_kind(const KitLogic& m, const liberty::LibertyFile& lib, const std::string& cell) {
@@ -157,7 +162,8 @@ KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::Liber
         if (!v) v = lib.pin(cell, d.arc.pin).attr("capacitance");
         own = v ? parse_number(*v).value_or(0.0) * lib.cap_unit_f() : 0.0;
       }
-      jobs_.push_back(guarded([st = st_, d, gi, own, ps, tin = ps.grid->table.index_1, loads = ps.grid->table.index_2] {
+      jobs_.push_back(guarded([st = st_, d, gi, own, ps, tin = crop(ps.grid->table.index_1, ko.max_grid),
+                               loads = crop(ps.grid->table.index_2, ko.max_grid)] {
         KitDelayTables t = measure_kit_delay(st->eng, st->spec, st->logic, d, tin, loads, own, st->ko);
         std::lock_guard<std::mutex> l(st->mu);
         auto& g = st->groups[gi];
@@ -192,6 +198,8 @@ KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::Liber
       throw Error(fmt::format("{}: cell {} pin {} {}: constraint template variables {}, {} not handled", lib.path(),
                               cell, c.arc.pin, c.arc.timing_type, kt.variable_1, kt.variable_2));
     }
+    rel = crop(rel, ko.max_grid);
+    con = crop(con, ko.max_grid);
     s.groups[gi].state += (s.groups[gi].state.empty() ? "" : "; ") + tname.substr(0, 4) + ": " + c.state;
     s.groups[gi].outcome = c.outcome == KitCheckPlan::Outcome::Switching ? "switching"
                            : c.outcome == KitCheckPlan::Outcome::Holding ? "holding" : "through";
@@ -215,7 +223,8 @@ KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::Liber
     for (auto& pin : s.logic.inputs()) {
       auto side = cap_state(s.logic, s.plan, pin);
       names_.push_back(fmt::format("{} pin_cap {}", cell, pin));
-      jobs_.push_back(guarded([st = st_, pin, side, tin = grid.table.index_1, loads = grid.table.index_2] {
+      jobs_.push_back(guarded([st = st_, pin, side, tin = crop(grid.table.index_1, ko.max_grid),
+                               loads = crop(grid.table.index_2, ko.max_grid)] {
         CharOptions o = st->ko.base;
         o.transitions_s = tin;
         o.loads_f = loads;

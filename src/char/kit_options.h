@@ -26,6 +26,9 @@ struct KitOptions {
   double cold_step_ps = 20.0;
   double warm_step_min_ps = 2.0;
   double pf_step_ps = 2.0;
+  // Keep only the first max_grid entries of every index (0: the whole grid): for tests that must
+  // stay short; the comparison then takes the same corner of the kit's table.
+  int max_grid = 0;
 };
 
 }  // namespace ebcml::chr

@@ -91,6 +91,22 @@ TableComparison compare_table(const liberty::Table& o, const liberty::RefTable& 
   liberty::Table k = rt.table;
   // 2-D constraint tables: ours index_1 = related; a 1-D table (min_pulse_width) stays as it is.
   if (rt.variable_1 == "constrained_pin_transition" && !k.index_2.empty()) k = transpose(k);
+  // Ours may cover only the first entries of each index (KitOptions::max_grid): compare those.
+  auto prefix = [](const std::vector<double>& a, const std::vector<double>& b) {
+    return b.size() < a.size() && same_index(std::vector<double>(a.begin(), a.begin() + b.size()), b);
+  };
+  if (k.index_2.empty()) {  // one row over index_1
+    if (prefix(k.index_1, o.index_1)) {
+      k.index_1.resize(o.index_1.size());
+      for (auto& row : k.values) row.resize(o.index_1.size());
+    }
+  } else {
+    if (prefix(k.index_1, o.index_1)) k.index_1.resize(o.index_1.size()), k.values.resize(o.index_1.size());
+    if (prefix(k.index_2, o.index_2)) {
+      k.index_2.resize(o.index_2.size());
+      for (auto& row : k.values) row.resize(o.index_2.size());
+    }
+  }
   if (!same_index(k.index_1, o.index_1) || !same_index(k.index_2, o.index_2) || k.values.size() != o.values.size())
     throw Error(fmt::format("{}: index grids differ from ours", where));
   std::vector<double> errs, abs_errs;

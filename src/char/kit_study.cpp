@@ -13,6 +13,7 @@
 #include "char/kit_cell_spec.h"
 #include "kit/extract.h"
 #include "liberty/writer.h"
+#include "spice/plan.h"
 #include "spice/pool.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -121,6 +122,11 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
         for (auto& g : r.groups)
           res.states[r.cell][fmt::format("{} {} {} {}", g.arc.pin, g.arc.related, g.arc.timing_type, g.arc.when)] =
               g.state + (g.outcome.empty() ? "" : " (" + g.outcome + ")");
+        if (!r.error.empty() && r.error.find(spice::kPlannedMark) != std::string::npos) {
+          ++res.planned;
+          fmt::print("PLANNED {}: {} job(s) not in the cache\n", tag, r.failed_jobs);
+          continue;
+        }
         if (!r.error.empty()) {
           res.failed.push_back({tag, fmt::format("{} ({} failing job{})", r.error, r.failed_jobs, r.failed_jobs > 1 ? "s" : "")});
           failed_cells.insert(r.cell);

@@ -19,5 +19,6 @@ void add_liberty(CLI::App& app, GlobalOptions& g);
 void add_divider(CLI::App& app, GlobalOptions& g);
 void add_faults(CLI::App& app, GlobalOptions& g);
 void add_check(CLI::App& app, GlobalOptions& g);
+void add_collect(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

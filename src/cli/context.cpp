@@ -1,5 +1,6 @@
 #include "cli/context.h"
 
+#include "spice/plan.h"
 #include "spice/pool.h"
 #include "util/text.h"
 
@@ -13,6 +14,7 @@ Context open_context(const GlobalOptions& g) {
   ctx.engine = std::make_unique<spice::Engine>(
       ctx.kit, cache::Cache(g.cache_dir.empty() ? cache::Cache::default_dir() : g.cache_dir));
   ctx.jobs = g.jobs > 0 ? g.jobs : spice::default_workers();
+  if (!g.plan_dir.empty()) ctx.engine->set_planner(std::make_shared<spice::Planner>(g.plan_dir, ctx.kit));
   return ctx;
 }
 

@@ -14,6 +14,7 @@ struct GlobalOptions {
   std::string cache_dir;     // "" -> Cache::default_dir()
   std::string corners_file;  // "" -> <project>/corners.yaml
   int jobs = 0;              // 0 -> default_workers()
+  std::string plan_dir;      // `ebcml plan DIR <command>`: write jobs instead of running (spice/plan.h)
 };
 
 struct Context {

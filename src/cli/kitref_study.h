@@ -19,6 +19,7 @@ struct KitrefOptions {
   double step_ohm = -1, max_step_ps = -1, constraint_step = -1;
   std::string dump, report, liberty_dir;
   bool verbose = false;
+  int max_grid = 0;
 };
 
 struct KitrefSummary {

@@ -1,12 +1,33 @@
 // ebcml: the ErrorBoundCML characterizer. Subcommands live in cmd_*.cpp.
 #include <cstdio>
+#include <string>
+#include <vector>
 
 #include <CLI/CLI.hpp>
 
 #include "cli/commands.h"
+#include "spice/plan.h"
 #include "util/error.h"
 
 int main(int argc, char** argv) {
+  // `ebcml [global options] plan DIR <command> ...` is `ebcml --plan DIR <command> ...` (spice/plan.h).
+  std::vector<std::string> args(argv, argv + argc);
+  for (size_t i = 1; i < args.size(); ++i) {
+    const std::string& a = args[i];
+    if (a == "-j" || a == "--jobs" || a == "--cache" || a == "--corners" || a == "--plan") {
+      ++i;  // its value
+      continue;
+    }
+    if (!a.empty() && a[0] == '-') continue;
+    if (a == "plan" && i + 1 < args.size()) {
+      args[i] = "--plan";  // the next argument, DIR, becomes its value
+    }
+    break;  // the first positional argument is the subcommand
+  }
+  std::vector<char*> av;
+  for (auto& a : args) av.push_back(a.data());
+  argc = static_cast<int>(av.size());
+  argv = av.data();
   CLI::App app{"ErrorBoundCML: characterize current-mode logic cells on IHP SG13G2 with ngspice"};
   app.require_subcommand(1);
   app.set_version_flag("--version", EBCML_VERSION);
@@ -14,6 +35,8 @@ int main(int argc, char** argv) {
   app.add_option("--cache", g.cache_dir, "result cache folder (default $EBCML_CACHE or ~/.cache/ebcml)");
   app.add_option("--corners", g.corners_file, "corner table (default corners.yaml of the project)");
   app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: cores)");
+  app.add_option("--plan", g.plan_dir, "write the runs that are not cached as jobs into this folder "
+                                       "(`ebcml plan DIR <command>`; then GNU parallel or slurm.sh, then `ebcml collect DIR`)");
   ebcml::cli::add_run(app, g);
   ebcml::cli::add_corners(app, g);
   ebcml::cli::add_kitref(app, g);
@@ -27,8 +50,13 @@ int main(int argc, char** argv) {
   ebcml::cli::add_divider(app, g);
   ebcml::cli::add_faults(app, g);
   ebcml::cli::add_check(app, g);
+  ebcml::cli::add_collect(app, g);
   try {
     app.parse(argc, argv);
+    if (!g.plan_dir.empty())
+      std::printf("PLAN %d jobs written to %s/jobs.txt: cd %s && parallel -j8 < jobs.txt (or sbatch "
+                  "--array=1-N slurm.sh), then ebcml collect %s and run the command again\n",
+                  ebcml::spice::planned_jobs_written(), g.plan_dir.c_str(), g.plan_dir.c_str(), g.plan_dir.c_str());
   } catch (const CLI::ParseError& e) {
     return app.exit(e);
   } catch (const ebcml::Error& e) {

@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "deck/deck_hash.h"
+#include "spice/plan.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -31,6 +32,7 @@ std::map<std::string, double> Engine::measure(const std::string& deck_text, cons
     if (!e->ok) throw Error(e->error);
     return e->values;
   }
+  if (planner_) throw Error(fmt::format("{}: {}{}", deck_name, kPlannedMark, planner_->add_deck(deck_name, deck_text, key)));
   RunOutcome r = run_uncached(deck_text, deck_name);
   if (!r.ok) {
     if (failure_is_deterministic(r.error)) cache_.put(key, {false, r.error, {}});
@@ -69,6 +71,13 @@ SweepResult Engine::sweep(const SweepSpec& spec) {
   if (todo.empty()) return res;
 
   std::string deck_text = sweep_deck(spec, todo);
+  if (planner_) {
+    std::vector<std::string> ks, labels;
+    for (size_t row : todo) ks.push_back(keys[row]), labels.push_back(point_label(spec, row));
+    const std::string job = planner_->add_sweep(spec.name, deck_text, ks, labels);
+    for (size_t row : todo) res.points[row] = {false, fmt::format("{}: {}{}", spec.name, kPlannedMark, job), {}};
+    return res;
+  }
   std::vector<bool> seen(todo.size(), false);
   auto store = [&](const Point& p, const std::string& deck_path) {
     if (p.index < 0 || static_cast<size_t>(p.index) >= todo.size()) return;

@@ -3,6 +3,7 @@
 // only its points that are not cached yet (so a sweep killed halfway resumes), in one session.
 #include <atomic>
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -12,6 +13,8 @@
 #include "spice/sweep.h"
 
 namespace ebcml::spice {
+
+class Planner;
 
 struct SweepPoint {
   bool ok = false;
@@ -41,6 +44,11 @@ class Engine {
 
   SweepResult sweep(const SweepSpec& spec);
 
+  // Scale-out (spice/plan.h): with a planner, what is not cached is written out as a job instead of
+  // run, and its points come back failed with an error holding kPlannedMark.
+  void set_planner(std::shared_ptr<Planner> p) { planner_ = std::move(p); }
+  const std::shared_ptr<Planner>& planner() const { return planner_; }
+
   const kit::Kit& kit() const { return kit_; }
   const cache::Cache& cache() const { return cache_; }
   int runs() const { return runs_; }
@@ -50,6 +58,7 @@ class Engine {
   cache::Cache cache_;
   RunOptions opt_;
   std::atomic<int> runs_{0};
+  std::shared_ptr<Planner> planner_;
 };
 
 // A failure that depends on the machine (timeout, kill) is not stored; a deck's own failure is.

@@ -3,8 +3,13 @@
 // (the kit's Verilog models say the same), checked on the model the kit reference plans with.
 #include <gtest/gtest.h>
 
+#include <filesystem>
+
 #include "char/kit_logic.h"
 #include "char/kit_scenario.h"
+#include "char/kit_study.h"
+#include "deck/render.h"
+#include "kit/corner.h"
 #include "kit/kit.h"
 #include "liberty/reader.h"
 
@@ -136,4 +141,27 @@ TEST(KitScenario, EveryTimingCellOfTheTypLibraryIsPlanned) {
   }
   EXPECT_EQ(cells, 74);
   EXPECT_GT(groups, 400);
+}
+
+// Every library the kit ships has a corner of the same name whose supply and temperature are the
+// library's own (nom_voltage, nom_temperature): the kit reference simulates each at its own.
+TEST(KitCorners, EveryShippedLibraryHasItsCorner) {
+  auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
+  int n = 0;
+  for (auto& e : std::filesystem::directory_iterator(kit::find_kit().stdcell_lib_dir())) {
+    const std::string f = e.path().filename().string();
+    if (e.path().extension() != ".lib") continue;
+    // sg13g2_stdcell_typ_1p20V_25C.lib -> tt_1p20V_25C
+    std::string rest = f.substr(std::string("sg13g2_stdcell_").size());
+    rest = rest.substr(0, rest.size() - 4);
+    const std::string proc = rest.substr(0, rest.find('_'));
+    const std::string name = (proc == "typ" ? "tt" : proc == "slow" ? "ss" : "ff") + rest.substr(rest.find('_'));
+    const auto& c = kit::find_corner(corners, name, "corners.yaml");
+    EXPECT_EQ(chr::kit_lib_path(kit::find_kit(), name), e.path().string());
+    auto L = liberty::LibertyFile::read(e.path().string());
+    EXPECT_DOUBLE_EQ(c.vdd_v, std::stod(*L.library().attr("nom_voltage"))) << name;
+    EXPECT_DOUBLE_EQ(c.temp_c, std::stod(*L.library().attr("nom_temperature"))) << name;
+    ++n;
+  }
+  EXPECT_EQ(n, 6);
 }

@@ -21,7 +21,8 @@ CI (`.ci/run`) then runs `build/ebcml check`, the CI sample from an empty cache 
 
 The machine image provides ngspice (with OSDI), OpenSTA (`sta`), Yosys and the kit in
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `scripts/setup.sh` installs the rest from Debian by
-name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
+name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot, GNU parallel. Extracted kit netlists
+need Magic on PATH (`ebcml kitref --netlist extracted`).
 
 ## Commands
 
@@ -29,7 +30,9 @@ name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot.
 |---|---|
 | `ebcml run DECK.sp [--corner C] [--set name=value]` | render a deck template for a corner, run ngspice (or read the cache), print its measurements |
 | `ebcml corners` | the corner table (`corners.yaml`): kit sections, temperature, VDD, VCC |
-| `ebcml kitref CELL... [--corner C]` | characterise kit standard cells (kit SPICE netlists, kit index grids) and compare every table with the kit's shipped Liberty; last line `RESULT kitref_cells= tables= kitref_median_pct= kitref_worst_pct=` |
+| `ebcml kitref CELL...\|--all [--corner C...] [--netlist plain\|extracted\|both] [--report FILE] [-o DIR]` | characterise kit standard cells on the kit's own grids and compare every table with the kit's shipped Liberty of the same corner: every timing_type the kit uses (combinational, rising/falling_edge, clear/preset, three_state_enable/disable, setup/hold, recovery/removal, non_seq, min_pulse_width; `when` states), planned from the cell's Liberty logic; constraints by an in-session root search (Illinois + bisection, 0.5 ps); `--netlist extracted` characterises the netlists Magic extracts from the kit's GDS (kept under the cache); cells without timing are listed apart, a failing cell is named and the run goes on; `--report` writes the markdown report (`reports/kitref.md`), `-o` our Liberty of the kit cells; last line `RESULT kitref_cells= timing_types= tables= corners= plain_median_pct= extracted_median_pct= worst_pct= transients_per_constraint_point=` |
+| `ebcml plan DIR <command ...>` | run `<command>` without running ngspice: every deck or sweep session not in the cache is written to `DIR/jobs/` with a line in `DIR/jobs.txt` (one `ngspice -b` session each) and `DIR/slurm.sh`; see Scale-out |
+| `ebcml collect DIR` | read the finished jobs of `DIR` into the cache by their deck hashes; last line `RESULT jobs= finished= not_run= points= failed_points= decks=` |
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct=` |
 | `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out and names it; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
@@ -62,6 +65,25 @@ Key: hash (xxh3-128) of the rendered deck, the staged `.spiceinit`, every model/
 loads (followed through `.lib`/`.include`, plus the OSDI files) and `ngspice --version`. Value:
 the measured numbers only, or the error of a failed run; each entry carries a checksum, and a
 truncated or altered entry is re-run.
+
+## Scale-out
+
+The built-in pool runs ngspice sessions on this machine (`-j N`). To spread them over more machines,
+let an existing engine run them and read the results back:
+
+    build/ebcml plan /shared/plan kitref --all --corner ss_1p08V_125C    # writes jobs, runs nothing
+    cd /shared/plan && parallel -j 8 < jobs.txt                          # here, or across hosts:
+    parallel -j 8 --sshlogin 8/host1,8/host2 --workdir /shared/plan < jobs.txt
+    sbatch --array=1-$(wc -l < jobs.txt) slurm.sh                        # or on a Slurm cluster
+    build/ebcml collect /shared/plan                                      # results into the cache
+    build/ebcml kitref --all --corner ss_1p08V_125C                       # reads them, writes the report
+
+Each line of `jobs.txt` is one `ngspice -b` session run from the plan folder; the hosts need ngspice
+with OSDI, the kit at `$PDK_ROOT` (the same path, or `PDK_ROOT` set there) and the plan folder on a
+shared path (extracted netlists live under the cache: put `--cache` on the shared path too). A run
+that depends on another's result (a point re-run with a smaller step, a longer settle window) shows
+up in the next `plan`: repeat plan, run, collect until `plan` writes 0 jobs. The results are the
+same numbers the pool gets: `tests/cli/plan_collect.sh` checks that the Liberty is byte-identical.
 
 ## Checks
 
