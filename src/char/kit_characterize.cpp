@@ -92,6 +92,7 @@ struct KitCellWork::State {
   std::vector<KitGroupResult> groups;
   std::map<std::string, size_t> group_index;
   std::map<std::string, PinCap> caps;
+  std::map<std::string, KitPinCapState> caps_half;
   std::mutex mu;
   std::string error;
   int failed = 0;
@@ -229,8 +230,10 @@ KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::Liber
         o.transitions_s = tin;
         o.loads_f = loads;
         PinCap c = measure_pin_cap(st->eng, st->spec, pin, side, o);
+        auto half = measure_kit_pin_cap_states(st->eng, st->spec, st->logic, pin, tin, loads, st->ko, &side);
         std::lock_guard<std::mutex> l(st->mu);
         st->caps[pin] = c;
+        st->caps_half[pin] = half.front();
       }));
     }
   }
@@ -243,6 +246,7 @@ KitCellResult KitCellWork::finish() {
   r.kind = kit_cell_kind(s.logic, s.lib, s.cell);
   r.groups = s.groups;
   r.caps = s.caps;
+  r.caps_half = s.caps_half;
   r.error = s.error;
   r.failed_jobs = s.failed;
   liberty::Cell& c = r.liberty;

@@ -15,6 +15,7 @@
 #include "char/kit_logic.h"
 #include "char/kit_options.h"
 #include "char/kit_scenario.h"
+#include "char/kit_pin_cap.h"
 #include "char/pin_cap.h"
 #include "liberty/model.h"
 #include "liberty/reader.h"
@@ -36,7 +37,8 @@ struct KitGroupResult {
 struct KitCellResult {
   std::string cell, kind;  // kind: see kit_cell_kind
   std::vector<KitGroupResult> groups;
-  std::map<std::string, PinCap> caps;  // per input pin
+  std::map<std::string, PinCap> caps;  // per input pin (the engine's pin_cap: charge over the ramp)
+  std::map<std::string, KitPinCapState> caps_half;  // same state, charge to the 50 % point (kit_pin_cap.h)
   std::string error;                   // the first failing job's error; "" when every job passed
   int failed_jobs = 0;
   liberty::Cell liberty;  // our measurements as a Liberty cell (the kit's logic, our numbers)

@@ -142,6 +142,8 @@ std::vector<std::pair<Vec, State>> kit_power_up_starts(const KitLogic& m) {
   return out;
 }
 
+std::vector<std::pair<Vec, State>> kit_reachable(const KitLogic& m) { return reach_from(m, kit_power_up_starts(m)).order; }
+
 std::optional<std::vector<KitEdge>> kit_path(const KitLogic& m, const std::vector<std::pair<Vec, State>>& from, Vec v,
                                              const State& s, Vec* start) {
   Reach r = reach_from(m, from);

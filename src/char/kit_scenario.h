@@ -101,6 +101,9 @@ std::optional<std::vector<KitEdge>> kit_path(const KitLogic& m,
                                              const std::vector<std::pair<KitLogic::Vec, KitLogic::State>>& from,
                                              KitLogic::Vec v, const KitLogic::State& s, KitLogic::Vec* start);
 
+// Every (inputs, state) reachable from power-up by single-pin changes, nearest first.
+std::vector<std::pair<KitLogic::Vec, KitLogic::State>> kit_reachable(const KitLogic& m);
+
 // Every start from power-up: each input vector with its power-up state.
 std::vector<std::pair<KitLogic::Vec, KitLogic::State>> kit_power_up_starts(const KitLogic& m);
 

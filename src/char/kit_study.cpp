@@ -5,12 +5,14 @@
 #include <cstdio>
 #include <filesystem>
 #include <memory>
+#include <mutex>
 #include <set>
 #include <sys/resource.h>
 
 #include <fmt/format.h>
 
 #include "char/kit_cell_spec.h"
+#include "char/kit_pin_cap.h"
 #include "kit/extract.h"
 #include "liberty/writer.h"
 #include "spice/plan.h"
@@ -194,6 +196,8 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
           row.fall_f = cap.fall_f;
           row.rise_settled_f = cap.rise_settled_f;
           row.fall_settled_f = cap.fall_settled_f;
+          if (auto h = r.caps_half.find(pin); h != r.caps_half.end())
+            row.rise_half_f = h->second.rise_half_f, row.fall_half_f = h->second.fall_half_f;
           auto num = [&](const char* a) {
             auto v = pg.attr(a);
             return v ? parse_number(*v).value_or(0.0) * lib.cap_unit_f() : 0.0;
@@ -205,6 +209,59 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
         }
         fmt::print("{:<34} {:<24} {:>3} tables, worst table median {:5.1f} % ({})\n", tag, r.kind, ntab, worst_med,
                    worst_tab);
+      }
+      if (o.cap_states) {
+        // Clock, reset, set and gate pins: their capacitance in every state (one pool).
+        std::vector<std::function<void()>> cjobs;
+        std::mutex mu;
+        for (auto& c : work_cells) {
+          KitLogic m(lib, c);
+          CellSpec spec = kit_cell_spec(kind == "plain" ? kit.stdcell_spice() : netlists.at(c), lib, c, sc.corner.vdd_v);
+          std::vector<double> tin, loads;
+          for (auto& t : lib.timings(c, m.outputs().front()))
+            for (auto& [n, tab] : t.tables)
+              if (tin.empty() && tab.variable_2 == "total_output_net_capacitance") tin = tab.table.index_1, loads = tab.table.index_2;
+          for (auto& pin : m.inputs()) {
+            const auto& pg = lib.pin(c, pin);
+            const bool want = pg.attr("clock").value_or("") == "true" || pin.find("RESET") != std::string::npos ||
+                              pin.find("SET") != std::string::npos || pin.find("GATE") != std::string::npos;
+            if (!want || tin.empty()) continue;
+            KitPinCapStates row{sc.corner.name, kind, c, pin};
+            auto num = [&](const char* a) {
+              auto v = pg.attr(a);
+              return v ? parse_number(*v).value_or(0.0) * lib.cap_unit_f() : 0.0;
+            };
+            auto range = [&](const char* a, double& lo, double& hi) {
+              if (auto r = pg.complex_attr(a); r && r->size() == 2)
+                lo = parse_number((*r)[0]).value_or(0) * lib.cap_unit_f(), hi = parse_number((*r)[1]).value_or(0) * lib.cap_unit_f();
+            };
+            row.kit_rise_f = num("rise_capacitance");
+            row.kit_fall_f = num("fall_capacitance");
+            range("rise_capacitance_range", row.kit_rise_min_f, row.kit_rise_max_f);
+            range("fall_capacitance_range", row.kit_fall_min_f, row.kit_fall_max_f);
+            cjobs.push_back([&, row, spec, m, pin, tin, loads, ko]() mutable {
+              try {
+                row.states = measure_kit_pin_cap_states(eng, spec, m, pin, tin, loads, ko);
+              } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> l(mu);
+                res.failed.push_back({row.cell + " pin capacitance states of " + pin, e.what()});
+                return;
+              }
+              std::lock_guard<std::mutex> l(mu);
+              res.cap_states.push_back(row);
+            });
+          }
+        }
+        spice::run_pool(cjobs, o.jobs, fmt::format("pin capacitance states {} {}", sc.corner.name, kind));
+        for (auto& r : res.cap_states) {
+          if (r.corner != sc.corner.name || r.netlist != kind) continue;
+          fmt::print("{} pin {}: kit rise {:.3f} fF [{:.3f}, {:.3f}], fall {:.3f} fF [{:.3f}, {:.3f}]\n", r.cell, r.pin,
+                     r.kit_rise_f * 1e15, r.kit_rise_min_f * 1e15, r.kit_rise_max_f * 1e15, r.kit_fall_f * 1e15,
+                     r.kit_fall_min_f * 1e15, r.kit_fall_max_f * 1e15);
+          for (auto& st : r.states)
+            fmt::print("    ours rise {:.3f} fall {:.3f} fF (to 50 %: {:.3f} / {:.3f})  in {}\n", st.rise_f * 1e15,
+                       st.fall_f * 1e15, st.rise_half_f * 1e15, st.fall_half_f * 1e15, st.state);
+        }
       }
       if (!o.liberty_dir.empty()) {
         liberty::Library L;

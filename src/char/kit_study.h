@@ -36,6 +36,7 @@ struct KitStudyOptions {
   std::string liberty_dir;  // our libraries of the kit cells ("" for none)
   std::string dump;         // every measured value, one per line ("" for none)
   bool verbose = false;     // every table of every cell on stdout
+  bool cap_states = false;  // clock/reset/set/gate pins: capacitance in every reachable state
 };
 
 // One compared table with where it came from.
@@ -49,6 +50,15 @@ struct KitPinCapRow {
   bool clock = false;
   double rise_f = 0, fall_f = 0, kit_rise_f = 0, kit_fall_f = 0, kit_f = 0;
   double rise_settled_f = 0, fall_settled_f = 0;
+  double rise_half_f = 0, fall_half_f = 0;  // charge to the 50 % point / (VDD / 2)
+};
+
+// A pin's capacitance over the states the cell can be in, against the kit's value and range.
+struct KitPinCapStates {
+  std::string corner, netlist, cell, pin;
+  std::vector<KitPinCapState> states;
+  double kit_rise_f = 0, kit_fall_f = 0;
+  double kit_rise_min_f = 0, kit_rise_max_f = 0, kit_fall_min_f = 0, kit_fall_max_f = 0;
 };
 
 struct KitCornerRun {
@@ -60,6 +70,7 @@ struct KitCornerRun {
 struct KitStudyResult {
   std::vector<KitTableRow> rows;
   std::vector<KitPinCapRow> caps;
+  std::vector<KitPinCapStates> cap_states;
   std::vector<KitCornerRun> runs;
   std::vector<std::pair<std::string, std::string>> no_timing;  // cell, reason
   std::vector<std::pair<std::string, std::string>> failed;     // "corner netlist cell", error

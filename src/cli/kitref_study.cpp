@@ -17,6 +17,7 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   if (o.constraint_step > 0) so.ko.base.constraint_step_fraction = o.constraint_step;
   if (o.max_step_ps > 0) so.ko.base.max_step_s = o.max_step_ps * 1e-12;
   so.ko.max_grid = o.max_grid;
+  so.cap_states = o.cap_states;
   so.jobs = ctx.jobs;
   so.cache_dir = ctx.engine->cache().dir();
   so.liberty_dir = o.liberty_dir;

@@ -20,6 +20,7 @@ struct KitrefOptions {
   std::string dump, report, liberty_dir;
   bool verbose = false;
   int max_grid = 0;
+  bool cap_states = false;
 };
 
 struct KitrefSummary {

@@ -122,28 +122,54 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
   s += markdown_table(t) + "\n";
 
   // Pin capacitance of clock and reset/set pins.
-  s += "\n## Pin capacitance of clock, reset and set pins\n\n"
-       "Ours: the charge the ideal source delivers over the input's own ramp divided by VDD, median over the "
-       "grid's transitions at the smallest, middle and largest load, in a state where the pin's edge is "
-       "sensitised (`src/char/pin_cap.*`); `settled`: the charge up to full settling. Kit: `rise_capacitance` / "
-       "`fall_capacitance` (and `capacitance`).\n\n";
-  Table ct{{"cell", "pin", "corner", "netlist", "rise fF", "kit rise fF", "rise %", "fall fF", "kit fall fF", "fall %",
-            "settled rise/fall fF"},
+  s += "\n## Pin capacitance of clock, reset, set and gate pins\n\n"
+       "Two readings of the same ramps (rise and fall apart), in a state where the pin's edge is sensitised: "
+       "`ramp`: the charge the ideal source delivers over the whole input ramp / VDD (the engine's "
+       "`pin_cap`), `to 50 %`: the charge up to the input's 50 % point / (VDD / 2), what a driver has "
+       "delivered when its delay is read. Medians over the grid's transitions at the smallest, middle and "
+       "largest load. Kit: `rise_capacitance` / `fall_capacitance`.\n\n";
+  Table ct{{"cell", "pin", "corner", "netlist", "rise ramp fF", "rise to 50 % fF", "kit rise fF", "fall ramp fF",
+            "fall to 50 % fF", "kit fall fF"},
            {Align::left, Align::left, Align::left, Align::left, Align::right, Align::right, Align::right,
-            Align::right, Align::right, Align::right, Align::right},
+            Align::right, Align::right, Align::right},
            {}};
+  auto ff = [](double f) { return fmt::format("{:.3f}", f * 1e15); };
+  auto pct = [](double a, double b) { return b > 0 ? fmt::format(" ({:+.0f} %)", 100 * (a - b) / b) : std::string(); };
   for (auto& c : r.caps) {
     const bool interesting = c.clock || c.pin.find("RESET") != std::string::npos || c.pin.find("SET") != std::string::npos ||
                              c.pin.find("GATE") != std::string::npos;
     if (!interesting) continue;
-    auto pct = [](double a, double b) { return b > 0 ? fmt::format("{:+.1f}", 100 * (a - b) / b) : std::string("-"); };
-    ct.rows.push_back({c.cell, c.pin, c.corner, c.netlist, fmt::format("{:.3f}", c.rise_f * 1e15),
-                       fmt::format("{:.3f}", c.kit_rise_f * 1e15), pct(c.rise_f, c.kit_rise_f),
-                       fmt::format("{:.3f}", c.fall_f * 1e15), fmt::format("{:.3f}", c.kit_fall_f * 1e15),
-                       pct(c.fall_f, c.kit_fall_f),
-                       fmt::format("{:.3f}/{:.3f}", c.rise_settled_f * 1e15, c.fall_settled_f * 1e15)});
+    ct.rows.push_back({c.cell, c.pin, c.corner, c.netlist, ff(c.rise_f) + pct(c.rise_f, c.kit_rise_f),
+                       ff(c.rise_half_f) + pct(c.rise_half_f, c.kit_rise_f), ff(c.kit_rise_f),
+                       ff(c.fall_f) + pct(c.fall_f, c.kit_fall_f), ff(c.fall_half_f) + pct(c.fall_half_f, c.kit_fall_f),
+                       ff(c.kit_fall_f)});
   }
   s += markdown_table(ct) + "\n";
+  if (!r.cap_states.empty()) {
+    s += "\nThe same pins in every state the cell can reach (other inputs, stored bit): our lowest and highest "
+         "value against the kit's `rise_capacitance_range` / `fall_capacitance_range`.\n\n";
+    Table st{{"cell", "pin", "netlist", "states", "rise ramp fF", "rise to 50 % fF", "kit rise range fF",
+              "fall ramp fF", "fall to 50 % fF", "kit fall range fF"},
+             {Align::left, Align::left, Align::left, Align::right, Align::right, Align::right, Align::right,
+              Align::right, Align::right, Align::right},
+             {}};
+    for (auto& c : r.cap_states) {
+      if (c.states.empty()) continue;
+      auto span = [&](auto get) {
+        double lo = 1e9, hi = -1e9;
+        for (auto& x : c.states) lo = std::min(lo, get(x)), hi = std::max(hi, get(x));
+        return fmt::format("{:.3f}-{:.3f}", lo * 1e15, hi * 1e15);
+      };
+      st.rows.push_back({c.cell, c.pin, c.netlist, std::to_string(c.states.size()),
+                         span([](const chr::KitPinCapState& x) { return x.rise_f; }),
+                         span([](const chr::KitPinCapState& x) { return x.rise_half_f; }),
+                         fmt::format("{:.3f}-{:.3f}", c.kit_rise_min_f * 1e15, c.kit_rise_max_f * 1e15),
+                         span([](const chr::KitPinCapState& x) { return x.fall_f; }),
+                         span([](const chr::KitPinCapState& x) { return x.fall_half_f; }),
+                         fmt::format("{:.3f}-{:.3f}", c.kit_fall_min_f * 1e15, c.kit_fall_max_f * 1e15)});
+    }
+    s += markdown_table(st) + "\n";
+  }
 
   s += "\n## Cells without timing\n\n";
   for (auto& [c, why] : r.no_timing) s += fmt::format("- `{}`: {}\n", c, why);
