@@ -81,7 +81,7 @@ KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const Kit
   for (size_t a = 0; a < outer_t.size(); ++a) body += fmt::format("set ebc_hasref_{} = \"0\"\n", a);
   for (const char* v : {"ap", "bp", "af", "bf", "fap", "fbp", "gra", "grb", "slope", "xs"})
     body += fmt::format("set ebc_{} = \"0\"\n", v);
-  const std::string tpl = deck::decks_dir() + "/kit_check_point_v2.control";
+  const std::string tpl = deck::decks_dir() + "/kit_check_point.control";
   for (size_t i = 0; i < pts.size(); ++i) {
     const double tr = pulse ? constrained_s[pts[i].ci] : rel[pts[i].ri], tc = constrained_s[pts[i].ci];
     KitTimes x = kit_check_times(topo, p, tr, tc, cl, o);

@@ -62,7 +62,9 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
   for (const auto& sc : corners) {
     const auto lib = liberty::LibertyFile::read(kit_lib_path(kit, sc.corner.name));
     std::vector<std::string> cells = o.cells;
-    if (o.all) {
+    const bool subset = &sc != &corners.front() && !o.subset_cells.empty();
+    if (subset) cells = o.subset_cells;
+    if (o.all && !subset) {
       cells.clear();
       for (auto* g : lib.library().children("cell"))
         if (!g->args.empty()) cells.push_back(g->args[0]);

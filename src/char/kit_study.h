@@ -27,6 +27,8 @@ struct KitStudyCorner {
 struct KitStudyOptions {
   std::vector<std::string> cells;  // empty with all = true: every cell of the library
   bool all = false;
+  // Corners after the first: only these cells (when given), to keep a full library run to one corner.
+  std::vector<std::string> subset_cells;
   std::vector<std::string> netlists = {"plain"};  // plain, extracted
   bool constraints = true;
   KitOptions ko;

@@ -30,6 +30,8 @@ void add_kitref(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--report", o->report, "write the markdown report here (e.g. reports/kitref.md)");
   cmd->add_option("-o,--liberty-dir", o->liberty_dir, "write our Liberty of the kit cells into this folder");
   cmd->add_flag("--verbose", o->verbose, "every table of every cell");
+  cmd->add_option("--corner-subset", o->subset_cells,
+                  "at the corners after the first, only these cells (the first corner keeps --all/CELL...)");
   cmd->add_flag("--cap-states", o->cap_states, "clock/reset/set/gate pins: capacitance in every reachable state");
   cmd->add_option("--max-grid", o->max_grid, "only the first N entries of every index (short tests)");
   cmd->add_option("--dump", o->dump, "write every measured table value to this text file");

@@ -18,6 +18,7 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   if (o.max_step_ps > 0) so.ko.base.max_step_s = o.max_step_ps * 1e-12;
   so.ko.max_grid = o.max_grid;
   so.cap_states = o.cap_states;
+  so.subset_cells = o.subset_cells;
   so.jobs = ctx.jobs;
   so.cache_dir = ctx.engine->cache().dir();
   so.liberty_dir = o.liberty_dir;

@@ -21,6 +21,7 @@ struct KitrefOptions {
   bool verbose = false;
   int max_grid = 0;
   bool cap_states = false;
+  std::vector<std::string> subset_cells;
 };
 
 struct KitrefSummary {
