@@ -79,8 +79,7 @@ KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const Kit
       "set ebc_qo = \"0\"\nset ebc_qn = \"1\"\nset ebc_uav = \"0\"\n",
       table, pts.size());
   for (size_t a = 0; a < outer_t.size(); ++a) body += fmt::format("set ebc_hasref_{} = \"0\"\n", a);
-  for (const char* v : {"ap", "bp", "af", "bf", "fap", "fbp", "gra", "grb", "slope", "xs"})
-    body += fmt::format("set ebc_{} = \"0\"\n", v);
+  for (const char* v : {"ap", "bp", "af", "bf", "fap", "fbp"}) body += fmt::format("set ebc_{} = \"0\"\n", v);
   const std::string tpl = deck::decks_dir() + "/kit_check_point.control";
   for (size_t i = 0; i < pts.size(); ++i) {
     const double tr = pulse ? constrained_s[pts[i].ci] : rel[pts[i].ri], tc = constrained_s[pts[i].ci];
@@ -120,7 +119,6 @@ KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const Kit
         {"pushout1", num(1.0 + o.pushout)},
         {"res", num(o.resolution_s * 1e12)},
         {"halfres", num(0.5 * o.resolution_s * 1e12)},
-        {"qres", num(0.25 * o.resolution_s * 1e12)},
         {"o", std::to_string(oi)},
         {"guess", guess_block("po", oi, ni, idx, outer_t, inner_t, cold, ko.cold_step_ps, ko.warm_step_min_ps) +
                       guess_block("gap", oi, ni, idx, outer_t, inner_t, 0.0, ko.pf_step_ps, ko.pf_step_ps)},
