@@ -93,6 +93,7 @@ struct KitCellWork::State {
   std::map<std::string, size_t> group_index;
   std::map<std::string, PinCap> caps;
   std::map<std::string, KitPinCapState> caps_half;
+  KitArcMemo memo;
   std::mutex mu;
   std::string error;
   int failed = 0;
@@ -165,7 +166,7 @@ KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::Liber
       }
       jobs_.push_back(guarded([st = st_, d, gi, own, ps, tin = crop(ps.grid->table.index_1, ko.max_grid),
                                loads = crop(ps.grid->table.index_2, ko.max_grid)] {
-        KitDelayTables t = measure_kit_delay(st->eng, st->spec, st->logic, d, tin, loads, own, st->ko);
+        KitDelayTables t = measure_kit_delay(st->eng, st->spec, st->logic, d, tin, loads, own, st->ko, &st->memo);
         std::lock_guard<std::mutex> l(st->mu);
         auto& g = st->groups[gi];
         if (ps.rise && t.cell_rise) g.tables["cell_rise"] = *t.cell_rise;

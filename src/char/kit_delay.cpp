@@ -134,7 +134,7 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
 
 KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                  const std::vector<double>& tin, const std::vector<double>& total_loads,
-                                 double own_cap_f, const KitOptions& ko) {
+                                 double own_cap_f, const KitOptions& ko, KitArcMemo* memo) {
   std::vector<double> loads;
   for (double l : total_loads) {
     if (l - own_cap_f <= 0)
@@ -153,7 +153,11 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const Ki
     o.transitions_s = tin;
     o.loads_f = loads;
     for (size_t s = 0; s < d.side_states.size(); ++s) {
-      ArcMeasurement a = measure_tran_arc(eng, c, d.arc.related, d.arc.pin, d.side_states[s], d.senses[s], o);
+      auto run = [&] { return measure_tran_arc(eng, c, d.arc.related, d.arc.pin, d.side_states[s], d.senses[s], o); };
+      std::string key = fmt::format("{}|{}|{}|{}", d.arc.related, d.arc.pin, state_label(d.side_states[s]), d.senses[s]);
+      for (double x : tin) key += "|" + format_double(x);
+      for (double x : loads) key += "|" + format_double(x);
+      ArcMeasurement a = memo ? memo->get(key, run) : run();
       worst_into(r.cell_rise, a.cell_rise);
       worst_into(r.cell_fall, a.cell_fall);
       worst_into(r.rise_transition, a.rise_transition);
@@ -190,6 +194,25 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const Ki
       w.base.seq_settle_ohm *= 2;
     }
   }
+}
+
+ArcMeasurement KitArcMemo::get(const std::string& key, const std::function<ArcMeasurement()>& run) {
+  std::shared_ptr<Entry> e;
+  {
+    std::lock_guard<std::mutex> l(mu_);
+    auto& slot = entries_[key];
+    if (!slot) slot = std::make_shared<Entry>();
+    e = slot;
+  }
+  std::call_once(e->once, [&] {
+    try {
+      e->value = run();
+    } catch (...) {
+      e->error = std::current_exception();
+    }
+  });
+  if (e->error) std::rethrow_exception(e->error);
+  return e->value;
 }
 
 KitOutputCap measure_kit_output_cap(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const std::string& out,
