@@ -45,9 +45,35 @@ std::string guess_block(const std::string& what, size_t o, size_t n, const std::
 
 }  // namespace
 
+namespace {
+
+KitCheckTable measure_once(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+                           const std::vector<double>& related_s, const std::vector<double>& constrained_s, double cl,
+                           const KitOptions& ko);
+
+}  // namespace
+
 KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
                                 const std::vector<double>& related_s, const std::vector<double>& constrained_s,
                                 double cl, const KitOptions& ko) {
+  try {
+    return measure_once(eng, c, m, p, related_s, constrained_s, cl, ko);
+  } catch (const Error& e) {
+    // A probe that stops with "timestep too small" ends the session: the table once more with every
+    // step cap scaled by 1/sqrt(2) (sweep_retry.h gives the reason).
+    if (to_lower(e.what()).find("timestep too small") == std::string::npos) throw;
+    KitOptions k2 = ko;
+    k2.base.constraint_step_fraction *= 0.70710678118654752;
+    k2.base.max_step_s *= 0.70710678118654752;
+    return measure_once(eng, c, m, p, related_s, constrained_s, cl, k2);
+  }
+}
+
+namespace {
+
+KitCheckTable measure_once(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+                           const std::vector<double>& related_s, const std::vector<double>& constrained_s, double cl,
+                           const KitOptions& ko) {
   const CharOptions& o = ko.base;
   const bool pulse = p.kind == KitCheckKind::Pulse;
   const double vdd = c.supplies_v.at("VDD");
@@ -171,5 +197,7 @@ KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const Kit
   t.points = static_cast<int>(pts.size());
   return t;
 }
+
+}  // namespace
 
 }  // namespace ebcml::chr

@@ -33,6 +33,32 @@ struct NotSettled : Error {
   using Error::Error;
 };
 
+// The kit decks read their step from the plain column tstep_s: points that failed with "timestep
+// too small" run once more with it scaled by 1/sqrt(2) (the reason is sweep_retry.h's: a run's end a
+// whole number of capped steps after a breakpoint; sg13g2_ebufn_8's enable at 20 ps stopped 2.5e-23 s
+// short of its end, at 14.1 ps it ran through).
+spice::SweepResult sweep_kit(spice::Engine& eng, const spice::SweepSpec& spec) {
+  auto res = eng.sweep(spec);
+  std::vector<size_t> rows;
+  for (size_t k = 0; k < res.points.size(); ++k)
+    if (!res.points[k].ok && to_lower(res.points[k].error).find("timestep too small") != std::string::npos)
+      rows.push_back(k);
+  if (rows.empty()) return res;
+  spice::SweepSpec again = spec;
+  again.name += "_step_retry";
+  for (auto& c : again.columns) {
+    std::vector<double> v;
+    for (size_t k : rows) v.push_back(c.values.at(k) * (c.name == "tstep_s" ? 0.70710678118654752 : 1.0));
+    c.values = v;
+  }
+  auto r2 = eng.sweep(again);
+  for (size_t i = 0; i < rows.size(); ++i) {
+    if (r2.points[i].ok) res.points[rows[i]] = r2.points[i];
+    else res.points[rows[i]].error += " (re-run at 1/sqrt(2) x the time step failed too: " + r2.points[i].error + ")";
+  }
+  return res;
+}
+
 KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                 const std::vector<double>& tin, const std::vector<double>& loads,
                                 const KitOptions& ko) {
@@ -90,7 +116,7 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
       }
     }
   for (auto& n : order) spec.columns.push_back(cols[n]);
-  auto res = sweep_with_step_retry(eng, spec);
+  auto res = sweep_kit(eng, spec);
 
   KitDelayTables r;
   const std::string tpl = deck::decks_dir() + "/kit_seq.sp";
@@ -153,7 +179,19 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const Ki
     o.transitions_s = tin;
     o.loads_f = loads;
     for (size_t s = 0; s < d.side_states.size(); ++s) {
-      auto run = [&] { return measure_tran_arc(eng, c, d.arc.related, d.arc.pin, d.side_states[s], d.senses[s], o); };
+      // A slow cell (the delay cells: several hundred ps) may not have switched within tran_arc's
+      // settle window at the smallest load: run again with four, then sixteen times the window.
+      auto run = [&] {
+        CharOptions w = o;
+        for (int attempt = 0;; ++attempt) {
+          try {
+            return measure_tran_arc(eng, c, d.arc.related, d.arc.pin, d.side_states[s], d.senses[s], w);
+          } catch (const Error& e) {
+            if (attempt == 2 || std::string(e.what()).find("did not switch and return") == std::string::npos) throw;
+            w.settle_s *= 4;
+          }
+        }
+      };
       std::string key = fmt::format("{}|{}|{}|{}", d.arc.related, d.arc.pin, state_label(d.side_states[s]), d.senses[s]);
       for (double x : tin) key += "|" + format_double(x);
       for (double x : loads) key += "|" + format_double(x);
