@@ -303,7 +303,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
           c.related = {t.related_pin, fam->rising};
           c.constrained = {pin, rise};
         }
-        std::optional<std::tuple<int, int, int, size_t, size_t>> best_key;
+        std::optional<std::tuple<int, size_t, int, int, int, size_t>> best_key;
         for (size_t k = 0; k < reach.order.size(); ++k) {
           const Node& n = reach.order[k];
           const Vec v0 = n.first;
@@ -354,7 +354,12 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
               else if (o1 == o0) oc = KitCheckPlan::Outcome::Holding, rank = 1;
               else continue;  // glitches on the passing order: not a clean check
             }
-            auto key = std::make_tuple(rank, m.async_active(v0), reach.depth.at(n), k, oi);
+            // Where the constrained pin's edge can move the output either way (a scan enable
+            // choosing between D and SCD), the output that moves the same way as the pin: the kit's
+            // choice (on sg13g2_sdfrbpq_2 SCE setup fall_constraint the falling Q agrees with the
+            // kit's table to 5 ps, the rising Q is off by 108 ps).
+            const int same_way = pulse ? 0 : (((op == Logic::L1) == c.constrained.to) ? 0 : 1);
+            auto key = std::make_tuple(rank, oi, same_way, m.async_active(v0), reach.depth.at(n), k);
             if (best_key && !(key < *best_key)) continue;
             best_key = key;
             c.seq = sequence_to(n, std::nullopt);

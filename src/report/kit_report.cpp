@@ -1,11 +1,13 @@
 #include "report/kit_report.h"
 
 #include <algorithm>
+#include <filesystem>
 #include <map>
 #include <set>
 
 #include <fmt/format.h>
 
+#include "deck/render.h"
 #include "report/markdown.h"
 #include "util/text.h"
 
@@ -177,6 +179,9 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
     s += "\n## Failed\n\n";
     for (auto& [c, e] : r.failed) s += fmt::format("- `{}`: {}\n", c, e);
   }
+  // Findings written by hand beside the generated tables (reports/kitref_notes.md), kept across runs.
+  const std::string notes = deck::project_dir() + "/reports/kitref_notes.md";
+  if (std::filesystem::exists(notes)) s += "\n" + read_file(notes);
   s += "\n" + result_line + "\n";
   return s;
 }
