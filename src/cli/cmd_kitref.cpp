@@ -8,6 +8,7 @@
 
 #include "cli/commands.h"
 #include "cli/kitref_study.h"
+#include "report/kit_report.h"
 #include "util/error.h"
 
 namespace ebcml::cli {
@@ -39,12 +40,7 @@ void add_kitref(CLI::App& app, GlobalOptions& g) {
     if (o->cells.empty() && !o->all) throw Error("kitref: name kit cells or give --all");
     auto ctx = open_context(g);
     auto s = kitref_study(ctx, *o);
-    const auto& r = s.result;
-    fmt::print("RESULT kitref_cells={} timing_types={} tables={} corners={} plain_median_pct={:.1f} "
-               "extracted_median_pct={} worst_pct={:.1f} transients_per_constraint_point={:.2f}\n",
-               r.cells_ok, r.timing_types, r.tables, o->corners.size(), r.plain_median_pct,
-               o->netlist == "plain" ? std::string("na") : fmt::format("{:.1f}", r.extracted_median_pct), r.worst_pct,
-               r.transients_per_point);
+    fmt::print("{}\n", report::kit_result_line(s.result, static_cast<int>(o->corners.size()), o->netlist != "plain"));
   });
 }
 
