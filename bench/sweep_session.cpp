@@ -7,7 +7,9 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "defaults.h"
 #include "kit/corner.h"
+#include "kit/corner_vars.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
 #include "spice/sweep.h"
@@ -21,11 +23,11 @@ int main(int argc, char** argv) {
     int n = argc > 1 ? std::atoi(argv[1]) : 100;
     auto kit = kit::find_kit();
     auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
-    const auto& tt = kit::find_corner(corners, "tt_1p20V_25C", "corners.yaml");
+    const auto& tt = kit::find_corner(corners, defaults::kCorner, "corners.yaml");
     spice::SweepSpec spec;
     spec.name = "bench_scl_pair";
     spec.base_deck = deck::render_file(deck::project_dir() + "/tests/cases/sweep_pair.sp",
-                                       {{"models", kit::model_lines(tt)}});
+                                       kit::corner_vars(tt));
     spice::SweepColumn bias{"iss_bias", true, {}}, cl{"cl", true, {}}, tstop{"tstop", false, {}};
     for (int i = 0; i < n; ++i) {
       bias.values.push_back(0.50 + 0.01 * (i % 10));

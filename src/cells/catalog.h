@@ -21,7 +21,7 @@ struct Family {
 
 struct Cell {
   std::string name;
-  std::string kind;    // scl_buf, scl_inv, scl_buf_sf, scl_mux2, scl_xor2, scl_and2, scl_dlatch, scl_dff, cml_latch
+  std::string kind;    // scl_buf, scl_inv, scl_buf_sf, scl_ls, scl_mux2, scl_xor2, scl_and2, scl_dlatch, scl_dff, cml_latch
   std::string load;    // pmos, rppd
   std::string netlist; // absolute path
   std::string subckt;  // subckt name inside the netlist
@@ -30,12 +30,14 @@ struct Cell {
   std::map<std::string, std::string> input_levels;  // pin -> upper/lower (in port order of first appearance)
   std::vector<std::string> inputs;                  // logical input pins in port order
   std::map<std::string, std::string> outputs;       // pin -> Liberty function
+  std::string output_level = "upper";               // the levels every output gives: upper or lower
   std::vector<std::string> tails;                   // tail device instances (for their current)
   std::vector<std::string> follower_tails;
   std::string sequential;  // "", "latch", "ff"
   std::string clock, data;
   std::map<std::string, double> default_params;  // the subckt's parameter defaults
   Family family;  // copied from the catalog's families
+  std::string error;  // load_catalog(keep_going): why this cell cannot be used ("" when it can)
 
   bool bipolar() const { return family.name == "cml"; }
 };
@@ -48,7 +50,9 @@ struct Catalog {
   const Cell& cell(const std::string& name) const;
 };
 
-Catalog load_catalog(const std::string& yaml_path);
+// keep_going: a cell whose entry or netlist is wrong stays in the list with `error` set (the
+// catalog's own structure, families and cells map, must still be right); otherwise that is an Error.
+Catalog load_catalog(const std::string& yaml_path, bool keep_going = false);
 std::string default_catalog_path();  // <project>/cells/cells.yaml
 
 // Parses a one-subckt netlist file: name, ports, parameter defaults. Throws Error naming the file

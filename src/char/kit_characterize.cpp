@@ -1,5 +1,6 @@
 #include "char/kit_characterize.h"
 
+#include <optional>
 #include <algorithm>
 #include <mutex>
 
@@ -83,7 +84,7 @@ std::string kit_cell_kind(const KitLogic& m, const liberty::LibertyFile& lib, co
 
 struct KitCellWork::State {
   spice::Engine& eng;
-  CellSpec spec;
+  cells::CellSpec spec;
   const liberty::LibertyFile& lib;
   std::string cell;
   KitOptions ko;
@@ -97,11 +98,11 @@ struct KitCellWork::State {
   std::mutex mu;
   std::string error;
   int failed = 0;
-  State(spice::Engine& e, CellSpec s, const liberty::LibertyFile& l, const std::string& c, const KitOptions& o)
+  State(spice::Engine& e, cells::CellSpec s, const liberty::LibertyFile& l, const std::string& c, const KitOptions& o)
       : eng(e), spec(std::move(s)), lib(l), cell(c), ko(o), logic(l, c) {}
 };
 
-KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::LibertyFile& lib, const std::string& cell,
+KitCellWork::KitCellWork(spice::Engine& eng, cells::CellSpec spec, const liberty::LibertyFile& lib, const std::string& cell,
                          const KitOptions& ko)
     : st_(std::make_shared<State>(eng, std::move(spec), lib, cell, ko)) {
   State& s = *st_;
@@ -230,8 +231,17 @@ KitCellWork::KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::Liber
         CharOptions o = st->ko.base;
         o.transitions_s = tin;
         o.loads_f = loads;
-        PinCap c = measure_pin_cap(st->eng, st->spec, pin, side, o);
+        // Two independent sessions: the second is tried even when the first fails, so that a plan
+        // (spice/plan.h) writes both in one round; the first failure is thrown afterwards.
+        PinCap c;
+        std::optional<Error> first;
+        try {
+          c = measure_pin_cap(st->eng, st->spec, pin, side, o);
+        } catch (const Error& e) {
+          first = e;
+        }
         auto half = measure_kit_pin_cap_states(st->eng, st->spec, st->logic, pin, tin, loads, st->ko, &side);
+        if (first) throw *first;
         std::lock_guard<std::mutex> l(st->mu);
         st->caps[pin] = c;
         st->caps_half[pin] = half.front();

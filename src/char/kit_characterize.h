@@ -11,7 +11,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/kit_logic.h"
 #include "char/kit_options.h"
 #include "char/kit_scenario.h"
@@ -47,7 +47,7 @@ struct KitCellResult {
 // A cell's jobs for a pool; after they ran, finish() assembles the result.
 class KitCellWork {
  public:
-  KitCellWork(spice::Engine& eng, CellSpec spec, const liberty::LibertyFile& lib, const std::string& cell,
+  KitCellWork(spice::Engine& eng, cells::CellSpec spec, const liberty::LibertyFile& lib, const std::string& cell,
               const KitOptions& ko);
   std::vector<std::function<void()>>& jobs() { return jobs_; }
   const std::vector<std::string>& job_names() const { return names_; }

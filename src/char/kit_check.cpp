@@ -1,3 +1,4 @@
+#include "kit/corner_vars.h"
 #include "char/kit_check.h"
 
 #include <cmath>
@@ -47,13 +48,13 @@ std::string guess_block(const std::string& what, size_t o, size_t n, const std::
 
 namespace {
 
-KitCheckTable measure_once(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+KitCheckTable measure_once(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
                            const std::vector<double>& related_s, const std::vector<double>& constrained_s, double cl,
                            const KitOptions& ko);
 
 }  // namespace
 
-KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+KitCheckTable measure_kit_check(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
                                 const std::vector<double>& related_s, const std::vector<double>& constrained_s,
                                 double cl, const KitOptions& ko) {
   try {
@@ -71,7 +72,7 @@ KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const Kit
 
 namespace {
 
-KitCheckTable measure_once(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+KitCheckTable measure_once(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
                            const std::vector<double>& related_s, const std::vector<double>& constrained_s, double cl,
                            const KitOptions& ko) {
   const CharOptions& o = ko.base;
@@ -156,7 +157,7 @@ KitCheckTable measure_once(spice::Engine& eng, const CellSpec& c, const KitLogic
   spice::SweepSpec spec;
   spec.name = fmt::format("kit_check_{}_{}_{}_{}_{}", c.name, p.arc.pin, p.arc.related, p.arc.timing_type,
                           p.constrained_rise ? "rise" : "fall");
-  spec.base_deck = kit_base_deck(c, m, topo, o.corner_vars, vdd, ko.rpull_ohm, title);
+  spec.base_deck = kit_base_deck(c, m, topo, kit::corner_vars(o.corner), vdd, ko.rpull_ohm, title);
   for (size_t i = 0; i < pts.size(); ++i) {
     for (const char* k : {"r_po", "r_pf", "w_po", "w_pf", "ref", "nt", "lim"}) {
       body += fmt::format("let ebc_{0}{1} = $ebc_{0}_{1}\n", k, i);

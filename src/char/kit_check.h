@@ -8,7 +8,7 @@
 // and reference delay) is shared by the points with the same trigger transition.
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/kit_logic.h"
 #include "char/kit_options.h"
 #include "char/kit_scenario.h"
@@ -28,7 +28,7 @@ struct KitCheckTable {
 };
 
 // `related_s` x `constrained_s`: the kit table's own grid (a pulse uses constrained_s only); load cl.
-KitCheckTable measure_kit_check(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+KitCheckTable measure_kit_check(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
                                 const std::vector<double>& related_s, const std::vector<double>& constrained_s,
                                 double cl, const KitOptions& ko);
 

@@ -128,7 +128,7 @@ KitTimes kit_check_times(const KitTopology& t, const KitCheckPlan& c, double t_r
   return x;
 }
 
-std::string kit_base_deck(const CellSpec& c, const KitLogic& m, const KitTopology& t, const deck::Vars& corner_vars,
+std::string kit_base_deck(const cells::CellSpec& c, const KitLogic& m, const KitTopology& t, const deck::Vars& corner_vars,
                           double vdd, double rpull_ohm, const std::string& title) {
   deck::Vars v = corner_vars;
   v["cell"] = c.name;

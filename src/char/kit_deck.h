@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/char_options.h"
 #include "char/kit_logic.h"
 #include "char/kit_scenario.h"
@@ -61,7 +61,7 @@ KitTimes kit_check_times(const KitTopology& t, const KitCheckPlan& c, double t_r
                          const CharOptions& o);
 
 // decks/kit_seq.sp rendered for the cell and topology; `title` says what the deck measures.
-std::string kit_base_deck(const CellSpec& c, const KitLogic& m, const KitTopology& t, const deck::Vars& corner_vars,
+std::string kit_base_deck(const cells::CellSpec& c, const KitLogic& m, const KitTopology& t, const deck::Vars& corner_vars,
                           double vdd, double rpull_ohm, const std::string& title);
 
 // "alterparam te3 = 1.2e-09" lines for every edge of a point, and cl.

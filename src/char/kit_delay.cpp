@@ -1,3 +1,4 @@
+#include "kit/corner_vars.h"
 #include "char/kit_delay.h"
 
 #include <algorithm>
@@ -24,9 +25,14 @@ liberty::Table empty_table(const std::vector<double>& t, const std::vector<doubl
   return x;
 }
 
+// Elementwise max of two tables on the same grid (the worst state of an arc without `when`).
 void worst_into(std::optional<liberty::Table>& into, const liberty::Table& t) {
-  if (!into) into = t;
-  else keep_worst(*into, t);
+  if (!into) {
+    into = t;
+    return;
+  }
+  for (size_t i = 0; i < into->values.size(); ++i)
+    for (size_t j = 0; j < into->values[i].size(); ++j) into->values[i][j] = std::max(into->values[i][j], t.values[i][j]);
 }
 
 struct NotSettled : Error {
@@ -59,7 +65,7 @@ spice::SweepResult sweep_kit(spice::Engine& eng, const spice::SweepSpec& spec) {
   return res;
 }
 
-KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
+KitDelayTables measure_sequence(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                 const std::vector<double>& tin, const std::vector<double>& loads,
                                 const KitOptions& ko) {
   bool disable = true;
@@ -72,7 +78,7 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
   spice::SweepSpec spec;
   spec.name = fmt::format("kit_delay_{}_{}_{}_{}{}", c.name, d.arc.related, d.arc.pin, d.arc.timing_type,
                           d.arc.when.empty() ? "" : "_" + d.arc.when);
-  spec.base_deck = kit_base_deck(c, m, topo, o.corner_vars, vdd, ko.rpull_ohm, title);
+  spec.base_deck = kit_base_deck(c, m, topo, kit::corner_vars(o.corner), vdd, ko.rpull_ohm, title);
   std::string tests;
   for (size_t j = 0; j < d.tests.size(); ++j) {
     const auto& t = d.tests[j];
@@ -158,7 +164,7 @@ KitDelayTables measure_sequence(spice::Engine& eng, const CellSpec& c, const Kit
 
 }  // namespace
 
-KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
+KitDelayTables measure_kit_delay(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                  const std::vector<double>& tin, const std::vector<double>& total_loads,
                                  double own_cap_f, const KitOptions& ko, KitArcMemo* memo) {
   std::vector<double> loads;
@@ -253,7 +259,7 @@ ArcMeasurement KitArcMemo::get(const std::string& key, const std::function<ArcMe
   return e->value;
 }
 
-KitOutputCap measure_kit_output_cap(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const std::string& out,
+KitOutputCap measure_kit_output_cap(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const std::string& out,
                                     const std::vector<double>& tin, const KitOptions& ko) {
   const CharOptions& o = ko.base;
   const double vdd = c.supplies_v.at("VDD");
@@ -261,7 +267,7 @@ KitOutputCap measure_kit_output_cap(spice::Engine& eng, const CellSpec& c, const
   for (KitLogic::Vec v = 0; v < (KitLogic::Vec{1} << m.inputs().size()) && !off; ++v)
     if (m.output(out, m.power_up(v), v) == Logic::Z) off = v;
   if (!off) throw Error(fmt::format("{}: cell {}: no input state leaves {} floating", c.netlist, c.name, out));
-  deck::Vars v = o.corner_vars;
+  deck::Vars v = kit::corner_vars(o.corner);
   v["cell"] = c.name;
   v["out"] = out;
   v["state"] = m.label(*off);

@@ -12,7 +12,7 @@
 #include <optional>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/kit_logic.h"
 #include "char/kit_options.h"
 #include "char/kit_scenario.h"
@@ -48,7 +48,7 @@ struct KitDelayTables {
 // capacitance where the library declares one (a three-state output: the kit's index_2 of those is
 // the usual grid plus the pin's capacitance), so the load put on the output is loads_f - own_cap_f;
 // the tables keep loads_f as their index_2.
-KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
+KitDelayTables measure_kit_delay(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                  const std::vector<double>& transitions_s, const std::vector<double>& loads_f,
                                  double own_cap_f, const KitOptions& ko, KitArcMemo* memo = nullptr);
 
@@ -57,7 +57,7 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const CellSpec& c, const Ki
 struct KitOutputCap {
   double rise_f = 0, fall_f = 0;
 };
-KitOutputCap measure_kit_output_cap(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const std::string& out,
+KitOutputCap measure_kit_output_cap(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const std::string& out,
                                     const std::vector<double>& transitions_s, const KitOptions& ko);
 
 }  // namespace ebcml::chr

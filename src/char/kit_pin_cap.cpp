@@ -1,3 +1,4 @@
+#include "kit/corner_vars.h"
 #include "char/kit_pin_cap.h"
 
 #include <algorithm>
@@ -23,7 +24,7 @@ double median(std::vector<double> v) {
 
 }  // namespace
 
-std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const CellSpec& c, const KitLogic& m,
+std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m,
                                                        const std::string& pin, const std::vector<double>& tin,
                                                        const std::vector<double>& all_loads, const KitOptions& ko,
                                                        const std::map<std::string, bool>* only) {
@@ -59,7 +60,7 @@ std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const
     KitTopology topo = kit_delay_topology(m, {up, down});
     spice::SweepSpec spec;
     spec.name = fmt::format("kit_pin_cap_{}_{}_{}", c.name, pin, label);
-    spec.base_deck = kit_base_deck(c, m, topo, o.corner_vars, vdd, ko.rpull_ohm, "pin capacitance of " + pin + ", " + label);
+    spec.base_deck = kit_base_deck(c, m, topo, kit::corner_vars(o.corner), vdd, ko.rpull_ohm, "pin capacitance of " + pin + ", " + label);
     spec.body = deck::render_file(deck::decks_dir() + "/kit_pin_cap.control",
                                   {{"cell", c.name}, {"pin", pin}, {"title", label}});
     spec.outputs = {"ebc_q0", "ebc_q1", "ebc_q0h", "ebc_q1h"};

@@ -9,7 +9,7 @@
 #include <string>
 #include <vector>
 
-#include "char/cell_spec.h"
+#include "cells/cell_spec.h"
 #include "char/kit_logic.h"
 #include "char/kit_options.h"
 #include "spice/engine.h"
@@ -24,7 +24,7 @@ struct KitPinCapState {
 
 // Every reachable state, or with `only` just the state whose other inputs are those values (the
 // first such stored bit).
-std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const CellSpec& c, const KitLogic& m,
+std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m,
                                                        const std::string& pin, const std::vector<double>& transitions_s,
                                                        const std::vector<double>& loads_f, const KitOptions& ko,
                                                        const std::map<std::string, bool>* only = nullptr);

@@ -83,14 +83,14 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
       if (kind == "extracted") netlists = kit::extracted_netlists(kit, o.cache_dir, timed);
       else if (kind != "plain") throw Error(fmt::format("netlist kind '{}': expected plain or extracted", kind));
       KitOptions ko = o.ko;
-      ko.base.corner_vars = sc.vars;
+      ko.base.corner = sc.corner;
       std::vector<std::unique_ptr<KitCellWork>> works;
       std::vector<std::string> work_cells;
       std::vector<std::function<void()>> checks, others;
       for (auto& c : timed) {
         const std::string tag = fmt::format("{} {} {}", sc.corner.name, kind, c);
         try {
-          CellSpec spec = kit_cell_spec(kind == "plain" ? kit.stdcell_spice() : netlists.at(c), lib, c, sc.corner.vdd_v);
+          cells::CellSpec spec = kit_cell_spec(kind == "plain" ? kit.stdcell_spice() : netlists.at(c), lib, c, sc.corner.vdd_v);
           auto w = std::make_unique<KitCellWork>(eng, spec, lib, c, ko);
           for (size_t k = 0; k < w->jobs().size(); ++k) {
             const bool check = w->job_names()[k].find("constraint") != std::string::npos ||
@@ -218,7 +218,7 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
         std::mutex mu;
         for (auto& c : work_cells) {
           KitLogic m(lib, c);
-          CellSpec spec = kit_cell_spec(kind == "plain" ? kit.stdcell_spice() : netlists.at(c), lib, c, sc.corner.vdd_v);
+          cells::CellSpec spec = kit_cell_spec(kind == "plain" ? kit.stdcell_spice() : netlists.at(c), lib, c, sc.corner.vdd_v);
           std::vector<double> tin, loads;
           for (auto& t : lib.timings(c, m.outputs().front()))
             for (auto& [n, tab] : t.tables)

@@ -21,7 +21,6 @@ namespace ebcml::chr {
 
 struct KitStudyCorner {
   kit::Corner corner;
-  deck::Vars vars;  // the corner's deck variables (models, vdd, ...)
 };
 
 struct KitStudyOptions {

@@ -7,6 +7,7 @@
 #include "char/logic_function.h"
 #include "char/stimulus.h"
 #include "char/tran_arc.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -35,13 +36,13 @@ SeqLayout seq_layout(double tck, double tdat, double cl, bool slow_return, const
   return l;
 }
 
-ClockPolarity clock_polarity(const CellSpec& c) {
+ClockPolarity clock_polarity(const cells::CellSpec& c) {
   if (c.sequential == "ff") return {false};
   if (c.sequential == "latch") return {true};
   throw Error(fmt::format("{}: cell {}: sequential kind '{}' is neither ff nor latch", c.netlist, c.name, c.sequential));
 }
 
-deck::Vars seq_deck_vars(const CellSpec& c, const CharOptions& o, const std::string& kind) {
+deck::Vars seq_deck_vars(const cells::CellSpec& c, const CharOptions& o, const std::string& kind) {
   check_ports(c);
   if (c.clock_pin.empty() || c.data_pin.empty())
     throw Error(fmt::format("{}: cell {}: sequential cell without clock or data pin", c.netlist, c.name));
@@ -51,7 +52,7 @@ deck::Vars seq_deck_vars(const CellSpec& c, const CharOptions& o, const std::str
   std::map<std::string, bool> statics;
   // An active-low asynchronous reset is held inactive.
   if (!c.reset_pin.empty()) statics[c.reset_pin] = true;
-  deck::Vars v = o.corner_vars;
+  deck::Vars v = kit::corner_vars(o.corner);
   v["cell"] = c.name;
   v["data"] = c.data_pin;
   v["clock"] = c.clock_pin;
@@ -82,7 +83,7 @@ deck::Vars seq_deck_vars(const CellSpec& c, const CharOptions& o, const std::str
   return v;
 }
 
-bool output_follows_state(const CellSpec& c, const std::string& pin) {
+bool output_follows_state(const cells::CellSpec& c, const std::string& pin) {
   auto it = c.functions.find(pin);
   if (it == c.functions.end()) throw Error(fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, pin));
   LogicFunction f(it->second, c.name + "/" + pin);

@@ -1,9 +1,11 @@
 #include "char/stimulus.h"
 
+#include <cmath>
 #include <set>
 
 #include <fmt/format.h>
 
+#include "deck/spice_line.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -11,9 +13,9 @@ namespace ebcml::chr {
 
 namespace {
 
-double mid(const LogicLevels& l) { return 0.5 * (l.low_v + l.high_v); }
+double mid(const cells::LogicLevels& l) { return 0.5 * (l.low_v + l.high_v); }
 
-PinNodes nodes_of(const PinSpec& p, const LogicLevels& l) {
+PinNodes nodes_of(const cells::PinSpec& p, const cells::LogicLevels& l) {
   PinNodes n;
   n.p = p.node_p;
   n.differential = p.differential;
@@ -30,13 +32,13 @@ PinNodes nodes_of(const PinSpec& p, const LogicLevels& l) {
 
 }  // namespace
 
-std::string port_list(const CellSpec& c) {
+std::string port_list(const cells::CellSpec& c) {
   std::string s;
   for (auto& p : c.ports) s += (s.empty() ? "" : " ") + p;
   return s;
 }
 
-void check_ports(const CellSpec& c) {
+void check_ports(const cells::CellSpec& c) {
   std::set<std::string> known;
   for (auto& [k, v] : c.supplies_v) known.insert(k);
   for (auto& [k, v] : c.bias_v) known.insert(k);
@@ -57,42 +59,47 @@ void check_ports(const CellSpec& c) {
       throw Error(fmt::format("{}: cell {}: {} is not a port of subckt {}", c.netlist, c.name, k, c.subckt));
 }
 
-PinNodes input_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
-PinNodes output_nodes(const CellSpec& c, const PinSpec& p) { return nodes_of(p, p.levels.value_or(c.out_levels)); }
+PinNodes input_nodes(const cells::CellSpec& c, const cells::PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
+PinNodes output_nodes(const cells::CellSpec& c, const cells::PinSpec& p) { return nodes_of(p, p.levels.value_or(c.out_levels)); }
 
-std::string supply_lines(const CellSpec& c) {
+double input_amplitude_v(const PinNodes& n) {
+  const double step = std::abs(n.lp.v1 - n.lp.v0);
+  return n.differential ? step : step / 2;
+}
+
+std::string supply_lines(const cells::CellSpec& c) {
   std::string s;
-  for (auto& [port, v] : c.supplies_v) s += fmt::format("V_{0} {0} 0 {1}\n", port, format_double(v));
-  for (auto& [port, v] : c.bias_v) s += fmt::format("VB_{0} {0} 0 {1}\n", port, format_double(v));
+  for (auto& [port, v] : c.supplies_v) s += deck::vsource("V_" + port, port, "0", v) + "\n";
+  for (auto& [port, v] : c.bias_v) s += deck::vsource("VB_" + port, port, "0", v) + "\n";
   return s;
 }
 
-std::string static_lines(const CellSpec& c, const std::map<std::string, bool>& values) {
+std::string static_lines(const cells::CellSpec& c, const std::map<std::string, bool>& values) {
   std::string s;
   for (auto& [name, val] : values) {
     auto n = input_nodes(c, c.pin(name));
-    s += fmt::format("VS_{}_P {} 0 {}\n", name, n.p, format_double(val ? n.lp.v1 : n.lp.v0));
-    if (n.differential) s += fmt::format("VS_{}_N {} 0 {}\n", name, n.n, format_double(val ? n.ln.v1 : n.ln.v0));
+    s += deck::vsource("VS_" + name + "_P", n.p, "0", val ? n.lp.v1 : n.lp.v0) + "\n";
+    if (n.differential) s += deck::vsource("VS_" + name + "_N", n.n, "0", val ? n.ln.v1 : n.ln.v0) + "\n";
   }
   return s;
 }
 
-std::string load_lines(const CellSpec& c, const std::string& param) {
+std::string load_lines(const cells::CellSpec& c, const std::string& param) {
   std::string s;
   for (auto& p : c.pins) {
     if (p.input) continue;
-    s += fmt::format("CL_{}_P {} 0 {{{}}}\n", p.name, p.node_p, param);
-    if (p.differential) s += fmt::format("CL_{}_N {} 0 {{{}}}\n", p.name, p.node_n, param);
+    s += deck::capacitor("CL_" + p.name + "_P", p.node_p, "0", deck::brace(param)) + "\n";
+    if (p.differential) s += deck::capacitor("CL_" + p.name + "_N", p.node_n, "0", deck::brace(param)) + "\n";
   }
   return s;
 }
 
-std::string reference_lines(const CellSpec& c) {
+std::string reference_lines(const cells::CellSpec& c) {
   std::string s;
   for (auto& p : c.pins) {
     if (p.input || p.differential) continue;
     auto n = output_nodes(c, p);
-    s += fmt::format("VREF_{} {} 0 {}\n", p.name, n.n, format_double(n.ln.v0));
+    s += deck::vsource("VREF_" + p.name, n.n, "0", n.ln.v0) + "\n";
   }
   return s;
 }

@@ -7,6 +7,7 @@
 
 #include "cells/catalog.h"
 #include "deck/render.h"
+#include "defaults.h"
 #include "divider/divider_netlist.h"
 #include "kit/corner.h"
 #include "sizing/sizer.h"
@@ -15,13 +16,12 @@ namespace ebcml::divider {
 
 struct DividerSetup {
   kit::Corner corner;
-  deck::Vars corner_vars;  // models, vdd, vcc, temp_c, corner, cells_dir (cli::corner_vars)
   const cells::Cell* cell = nullptr;
   sizing::SizedPoint bias;
   double tck_s = 20e-12;      // clock transition, 20-80 % (the same value OpenSTA gets)
   double max_step_s = 2e-12;  // largest ngspice time step
   double pushout = 0.10;      // the 10 % criterion of the Liberty's constraints
-  double resolution_s = 0.5e-12;
+  double resolution_s = defaults::kResolution_ps * 1e-12;
 };
 
 // models, vdd, netlist, subckt, vbn, d_lo/d_hi, ck_lo/ck_hi, tck.

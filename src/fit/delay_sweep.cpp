@@ -8,6 +8,8 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "deck/spice_line.h"
+#include "kit/corner_vars.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -28,12 +30,12 @@ double window_guess(const DelayPoint& p) {
 }
 
 // The delay model under playback: an instance driven by the same input pair as the cell, its own
-// outputs, the point's Iss, Vswing, CL and (MOS) pair width as parameters.
-std::string playback_lines(const std::string& in, const std::string& model_file, bool mos) {
-  return fmt::format(
-      "* the delay model, played back on the same input\n.include {}\n.param iss=1\n"
-      "XMODEL {}_p {}_n mout_p mout_n delay_model iss={{iss}} vsw={{vsw}} cl={{cl}} wn={{{}}}\n",
-      model_file, in, in, mos ? "w_n" : "0");
+// outputs, the point's model delay as its parameter.
+std::string playback_lines(const std::string& in, const std::string& model_file) {
+  return fmt::format("* the delay model, played back on the same input\n.include {}\n.param td_model=1e-12\n{}\n",
+                     model_file,
+                     deck::instance("XMODEL", {in + "_p", in + "_n", "mout_p", "mout_n"}, "delay_model",
+                                    "td=" + deck::brace("td_model")));
 }
 
 // Event times of one window of length tp (a vector of the session), as `let` lines: combinational
@@ -51,20 +53,58 @@ std::string event_times(bool seq) {
 
 }  // namespace
 
-DelayArc delay_arc(const cells::Cell& c) {
+DelayArc delay_arc(const cells::Cell& c, const std::string& arc) {
   const std::string& k = c.kind;
-  if (!c.sequential.empty()) return {c.clock, {}, false};
-  if (k == "scl_buf" || k == "scl_buf_sf") return {"A", {}, false};
-  if (k == "scl_inv") return {"A", {}, true};
-  if (k == "scl_mux2") return {"A", {{"S", 0}, {"B", 0}}, false};  // data path, select steady
-  if (k == "scl_xor2") return {"A", {{"B", 0}}, false};
-  if (k == "scl_and2") return {"A", {{"B", 1}}, false};
+  const std::string out = c.outputs.begin()->first;
+  auto none = [&] { return Error(fmt::format("{}: no delay arc '{}' for cell kind '{}'", c.netlist, arc, k)); };
+  // "S" or "S->Z"
+  const auto sep = arc.find("->");
+  const std::string input = arc.substr(0, sep);
+  if (sep != std::string::npos && arc.substr(sep + 2) != out) throw none();
+  if (!c.sequential.empty()) {
+    if (input.empty() || input == c.clock) return {c.clock, {}, false, out};
+    // D -> Q of a latch held transparent (measured as a combinational arc).
+    if (input == c.data && c.sequential == "latch") return {c.data, {{c.clock, 1}}, false, out};
+    throw none();
+  }
+  if (k == "scl_buf" || k == "scl_buf_sf" || k == "scl_ls") {
+    if (!input.empty() && input != "A") throw none();
+    return {"A", {}, false, out};
+  }
+  if (k == "scl_inv") {
+    if (!input.empty() && input != "A") throw none();
+    return {"A", {}, true, out};
+  }
+  if (k == "scl_mux2") {
+    if (input.empty() || input == "A") return {"A", {{"S", 0}, {"B", 0}}, false, out};  // data path, select steady
+    if (input == "B") return {"B", {{"S", 1}, {"A", 0}}, false, out};
+    // The select (lower-level) pair steers Iss between data pairs at opposite values: Z = S ? B : A.
+    if (input == "S") return {"S", {{"A", 0}, {"B", 1}}, false, out};
+    throw none();
+  }
+  if (k == "scl_xor2") {
+    if (input.empty() || input == "A") return {"A", {{"B", 0}}, false, out};
+    if (input == "B") return {"B", {{"A", 0}}, false, out};
+    throw none();
+  }
+  if (k == "scl_and2") {
+    if (input.empty() || input == "A") return {"A", {{"B", 1}}, false, out};
+    if (input == "B") return {"B", {{"A", 1}}, false, out};
+    throw none();
+  }
   throw Error(fmt::format("{}: no delay arc for cell kind '{}'", c.netlist, k));
 }
 
+std::string arc_name(const DelayArc& a) { return a.input + "->" + a.output; }
+
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
-                                       const std::vector<GridPoint>& grid, double av,
-                                       const std::string& model_subckt) {
+                                       const std::vector<GridPoint>& grid, double av, const DelayOptions& opt) {
+  const PlaybackModel* model = opt.model;
+  // The grid is planned from the sizing, not typed in; a bad point is still refused, never run.
+  for (auto& g : grid)
+    if (!(g.iss_a > 0) || !(g.vswing_v > 0) || !(g.cl_f >= 0))
+      throw Error(fmt::format("{}: fit grid point Iss={:g} A Vswing={:g} V CL={:g} F: Iss and Vswing must be positive, "
+                              "CL 0 or more", cell.name, g.iss_a, g.vswing_v, g.cl_f));
   // Size every distinct (Iss, Vswing) once.
   std::vector<sizing::Target> targets;
   std::map<std::pair<double, double>, size_t> target_of;
@@ -86,16 +126,20 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
     pts[i].params = s.params;
     pts[i].w_n_m = s.params.count("w_n") ? s.params.at("w_n") : 0.0;
     pts[i].iss_meas_a = s.iss_a;
+    pts[i].vswing_meas_v = s.vswing_v;
+    if (opt.adjust) opt.adjust(pts[i]);
   }
 
-  const DelayArc arc = delay_arc(cell);
-  const bool seq = !cell.sequential.empty();
+  const DelayArc arc = opt.arc ? *opt.arc : delay_arc(cell);
+  // A sequential cell's clock arc runs on its clock; any other arc of it (D -> Q with the clock
+  // held) is timed like a combinational one.
+  const bool seq = !cell.sequential.empty() && arc.input == cell.clock;
   std::string inputs;
   for (auto& pin : cell.inputs) {
     if (pin == arc.input) {
       inputs += seq ? cells::clock_input(cell, pin, "t0", "tper", "tedge")
                     : cells::step_input(cell, pin, "t0", "t0+tper", "tedge");
-    } else if (seq && pin == cell.data) {
+    } else if (seq && pin == cell.data && !arc.held.count(pin)) {
       // D changes 0.2 T after the clock fell (clear of a latch's closing) and 0.3 T before the measured
       // rising edge (a flip-flop's master has settled: no setup pushout).
       inputs += cells::step_input(cell, pin, "t0+0.7*tper", "t0+1.7*tper", "tedge");
@@ -106,19 +150,19 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
   std::string in = to_lower(arc.input);
   // The Z/Q pair by node name; an inverter's swap is in the instance's port mapping.
   std::string out = to_lower(cell.outputs.begin()->first);
-  deck::Vars v = {{"cell", cell.name},
-                  {"pin", arc.input},
-                  {"models", kit::model_lines(corner)},
-                  {"netlist", cell.netlist},
-                  {"params", cells::param_line(cell, sizer.supply_v())},
-                  {"supplies", cells::supply_lines(cell)},
-                  {"inputs", inputs},
-                  {"instance", cells::instance_line(cell, "XDUT")},
-                  {"out_p", out + "_p"},
-                  {"out_n", out + "_n"},
-                  {"playback", model_subckt.empty() ? "" : playback_lines(in, model_subckt, !cell.bipolar())}};
+  deck::Vars v = kit::corner_vars(corner);
+  v.insert({{"cell", cell.name},
+            {"pin", arc.input},
+            {"netlist", cell.netlist},
+            {"params", cells::param_line(cell, sizer.supply_v())},
+            {"supplies", cells::supply_lines(cell)},
+            {"inputs", inputs},
+            {"instance", cells::instance_line(cell, "XDUT") + (opt.extra_lines.empty() ? "" : "\n" + opt.extra_lines)},
+            {"out_p", out + "_p"},
+            {"out_n", out + "_n"},
+            {"playback", model ? playback_lines(in, model->subckt) : ""}});
   spice::SweepSpec base;
-  base.name = "delay_" + cell.name + "_" + corner.name;
+  base.name = "delay_" + cell.name + "_" + corner.name + (opt.arc ? "_" + arc.input : "");
   base.base_deck = deck::render_file(deck::decks_dir() + "/delay_tran.sp", v);
   // Sequential: the clock rises at t0 (setting the state), t0+T and t0+2T, and Q follows D (rises,
   // then falls). Combinational: the input rises at t0 (the operating point is the settled state
@@ -131,16 +175,15 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
                                  {"out_second", arc.inverting ? "rise" : "fall"},
                                  {"times", event_times(seq)},
                                  {"playback_meas",
-                                  model_subckt.empty()
-                                      ? ""
-                                      : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"
+                                  !model ? ""
+                                         : fmt::format("let vmod = v(mout_p) - v(mout_n)\n"
                                                     "meas tran m_rise trig vin val=0 td=$&td1 rise=1 targ vmod val=0 "
                                                     "td=$&td1 rise=1\n"
                                                     "meas tran m_fall trig vin val=0 td=$&td2 {0}=1 targ vmod val=0 "
                                                     "td=$&td2 {0}=1\n",
                                                     seq ? "rise" : "fall")}});
   base.outputs = {"tp_in_rise", "tp_in_fall", "v_first", "v_first_early", "v_second", "v_second_early", "tper_used"};
-  if (!model_subckt.empty()) base.outputs.insert(base.outputs.end(), {"m_rise", "m_fall"});
+  if (model) base.outputs.insert(base.outputs.end(), {"m_rise", "m_fall"});
 
   std::vector<double> tper(pts.size()), kwin(pts.size(), seq ? 30.0 : 16.0);
   // A sequential cell has half a period for its clock-to-Q edge and its master's settling.
@@ -164,8 +207,8 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
       add("kwin", kwin[i], false);
       // A fifteenth of the delay resolves a cell's smooth edge; the played-back delay element passes
       // the 1 ps input step through unsmoothed, read to half a step: 1/200 keeps that under 0.3 %.
-      add("kstep", model_subckt.empty() ? 15.0 : 200.0, false);
-      if (!model_subckt.empty()) add("iss", pts[i].at.iss_a, true);
+      add("kstep", model ? 200.0 : 15.0, false);
+      if (model) add("td_model", model->td_s(pts[i]), true);
     }
     for (auto& [k, c] : cols) spec.columns.push_back(c);
     spec.columns.push_back({"tedge", true, std::vector<double>(todo.size(), kEdge)});
@@ -189,7 +232,7 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
         d.tp_rise_s = pt.values.at("tp_in_rise");
         d.tp_fall_s = pt.values.at("tp_in_fall");
         d.tau_s = 0.5 * (d.tp_rise_s + d.tp_fall_s);
-        if (!model_subckt.empty()) d.model_tau_s = 0.5 * (pt.values.at("m_rise") + pt.values.at("m_fall"));
+        if (model) d.model_tau_s = 0.5 * (pt.values.at("m_rise") + pt.values.at("m_fall"));
         continue;
       }
       last_error[i] = pt.ok ? fmt::format("{}: point Iss={} Vswing={} CL={}: output not settled in a {:.3g} s window "

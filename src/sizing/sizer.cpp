@@ -7,6 +7,8 @@
 
 #include "cells/testbench.h"
 #include "deck/render.h"
+#include "defaults.h"
+#include "kit/corner_vars.h"
 #include "sizing/probe.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -21,7 +23,7 @@ constexpr double kTailDensity = 15.0;      // A/m = uA/um of the NMOS tail at l_
 // far outside their ratings before the bias loop has moved.
 constexpr double kVbnMos = 0.45, kVbnNpn = 0.7;
 
-double thermal_voltage(double temp_c) { return 8.617333262e-5 * (temp_c + 273.15); }
+double thermal_voltage(double temp_c) { return defaults::kBoltzmannOverCharge_VperK * (temp_c + 273.15); }
 
 // One finger per device: the kit's pre-layout junction areas then scale smoothly with W. Rounded
 // finger counts (W/2um) step the drain capacitance per width by up to a quarter where ng goes 1 -> 2
@@ -231,14 +233,21 @@ spice::SweepSpec Sizer::op_spec() const {
     follower += fmt::format(" + @n.xdut.{}.nsg13_lv_nmos[ids]", t);
     follower_gm += fmt::format(" + @n.xdut.{}.nsg13_lv_nmos[gm]", t);
   }
-  deck::Vars v = {{"cell", cell_.name},
-                  {"pin", pr.pin},
-                  {"models", kit::model_lines(corner_)},
-                  {"netlist", cell_.netlist},
-                  {"params", cells::param_line(cell_, supply_v())},
-                  {"supplies", cells::supply_lines(cell_)},
-                  {"inputs", inputs},
-                  {"instance", cells::instance_line(cell_, "XDUT")}};
+  deck::Vars v = kit::corner_vars(corner_);
+  v.insert({{"cell", cell_.name},
+            {"pin", pr.pin},
+            {"netlist", cell_.netlist},
+            {"params", cells::param_line(cell_, supply_v())},
+            {"supplies", cells::supply_lines(cell_)},
+            {"inputs", inputs},
+            {"instance", cells::instance_line(cell_, "XDUT")},
+            // npn13G2's op from scratch fails at single biases (Newton diverges through the
+            // self-heating nodes: "temperature limiting function received NaN" on cml_latch_r at
+            // tt, Iss = 0.36 mA, VBN = 0.833 V; source stepping failed at ss, Iss = 0.21 mA,
+            // Vswing 0.6 V). A 1 Tohm shunt on every node (2.5 pA at VCC, 1e-8 of the smallest
+            // Iss) and gmin at 1e-13 S (below the default 1e-12) let both converge. MOS decks
+            // unchanged.
+            {"op_options", cell_.bipolar() ? " rshunt=1e12 gmin=1e-13" : ""}});
   spice::SweepSpec s;
   s.name = "size_" + cell_.name + "_" + corner_.name;
   s.base_deck = deck::render_file(deck::decks_dir() + "/size_op.sp", v);

@@ -4,6 +4,7 @@
 // than the resolution, and the point must take at most the transients the search is allowed.
 #include <gtest/gtest.h>
 
+#include "kit/corner_vars.h"
 #include "char/kit_check.h"
 #include "char/kit_deck.h"
 #include "char/kit_scenario.h"
@@ -22,13 +23,13 @@ struct Probe {
 };
 
 // Transients of the check's own deck at offsets x_ps (ps), read independently of the search.
-std::vector<Probe> probe(spice::Engine& eng, const CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
+std::vector<Probe> probe(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitCheckPlan& p,
                          const KitTimes& x, double cl, const KitOptions& ko, const std::vector<double>& x_ps,
                          double tp) {
   KitTopology topo = kit_check_topology(m, p);
   spice::SweepSpec spec;
   spec.name = "kit_check_probe";
-  spec.base_deck = kit_base_deck(c, m, topo, ko.base.corner_vars, 1.2, ko.rpull_ohm, "probe");
+  spec.base_deck = kit_base_deck(c, m, topo, kit::corner_vars(ko.base.corner), 1.2, ko.rpull_ohm, "probe");
   const std::string tb = format_double(x.tb_block - 1e-12), te = format_double(x.tend);
   spec.body = kit_alter_lines(x, cl) + "reset\ntran " + format_double(x.tstep) + " " + format_double(x.tend + 2e-12) +
               "\nmeas tran ebc_q0 find v(" + p.output + ") at=" + tb + "\nmeas tran ebc_qe find v(" + p.output +

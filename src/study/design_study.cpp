@@ -1,0 +1,60 @@
+#include "study/design_study.h"
+
+#include <chrono>
+#include <cstdio>
+
+#include <fmt/format.h>
+
+#include "cells/catalog.h"
+#include "deck/render.h"
+#include "design/design_report.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace ebcml::study {
+
+void design_study(Context& ctx, DesignStudyOptions o) {
+  auto t0 = std::chrono::steady_clock::now();
+  auto cat = cells::load_catalog(cells::default_catalog_path());
+  auto& f = o.flow;
+  if (f.work_dir.empty()) f.work_dir = spice::work_root_default() + "/design";
+  for (auto& c : o.corners) f.corners.push_back(ctx.corner(c));
+  f.design.fmax = !o.no_fmax;
+  if (o.max_step_ps > 0) f.design.max_step_s = o.max_step_ps * 1e-12;
+  f.jobs = ctx.jobs;
+  auto res = design::run_design_flow(*ctx.engine, cat, f);
+  for (auto& r : res.runs)
+    if (!r.error.empty()) std::fprintf(stderr, "ebcml: design %s %s: %s\n", r.top.c_str(), r.corner.c_str(), r.error.c_str());
+  design::HandoffCrossCheck handoff;
+  if (!o.no_handoff) handoff = design::handoff_cross_check(*ctx.engine, cat, f);
+  fmt::print("{}", design::design_summary(res));
+  if (!o.no_report) {
+    std::string path = o.report.empty()
+                           ? fmt::format("{}/reports/design-{}.md", deck::project_dir(), res.input.netlist.top)
+                           : o.report;
+    std::string cmdline = "ebcml -j " + std::to_string(ctx.jobs) + " design " + f.rtl;
+    for (auto& c : o.corners) cmdline += " --corner " + c;
+    if (!f.lib_dir.empty()) cmdline += " --lib-dir " + f.lib_dir;
+    if (!f.netlist.empty()) cmdline += " --netlist " + f.netlist;
+    write_file_atomic(path, design::design_report(res, handoff, f, cmdline));
+    fmt::print("report {}\n", path);
+  }
+  fmt::print("wall {:.0f} s with {} jobs\n",
+             std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), ctx.jobs);
+  int failed = 0, wrong = 0;
+  for (auto& r : res.runs) {
+    if (r.error.empty())
+      fmt::print("{}\n", r.result_line());
+    else
+      ++failed;
+    if (r.error.empty() && !r.function.pass) ++wrong;
+  }
+  std::fflush(stdout);
+  if (failed) throw Error(fmt::format("design: {} of {} corner runs failed (see above)", failed, res.runs.size()));
+  if (wrong)
+    throw Error(fmt::format("design: the transistor-level function differs from the RTL at {} of {} corners (see above)",
+                            wrong, res.runs.size()));
+}
+
+}  // namespace ebcml::study

@@ -33,19 +33,29 @@ need Magic on PATH (`ebcml kitref --netlist extracted`).
 | `ebcml kitref CELL...\|--all [--corner C...] [--netlist plain\|extracted\|both] [--report FILE] [-o DIR]` | characterise kit standard cells on the kit's own grids and compare every table with the kit's shipped Liberty of the same corner: every timing_type the kit uses (combinational, rising/falling_edge, clear/preset, three_state_enable/disable, setup/hold, recovery/removal, non_seq, min_pulse_width; `when` states), planned from the cell's Liberty logic; constraints by an in-session root search (Illinois + bisection, 0.5 ps); `--netlist extracted` characterises the netlists Magic extracts from the kit's GDS (kept under the cache); cells without timing are listed apart, a failing cell is named and the run goes on; `--report` writes the markdown report (`reports/kitref.md`), `-o` our Liberty of the kit cells; last line `RESULT kitref_cells= timing_types= tables= corners= plain_median_pct= extracted_median_pct= worst_pct= transients_per_constraint_point=` |
 | `ebcml plan DIR <command ...>` | run `<command>` without running ngspice: every deck or sweep session not in the cache is written to `DIR/jobs/` with a line in `DIR/jobs.txt` (one `ngspice -b` session each) and `DIR/slurm.sh`; see Scale-out |
 | `ebcml collect DIR` | read the finished jobs of `DIR` into the cache by their deck hashes; last line `RESULT jobs= finished= not_run= points= failed_points= decks=` |
-| `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct=` |
+| `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer with the kit card's r_e, r_b, high-injection knee and self-heating (`src/nm/bipolar_dc.h`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct=` |
-| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (eq. 6.14 clock-to-Q model error, read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out and names it; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= wall_s=` |
-| `ebcml libcheck DIR` | on every `.lib` in DIR: OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning fails; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct=` |
+| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
+| `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |
 | `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
-| `ebcml fit CELL... [--corner C]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized), eq. 7.2 and its named variants fitted, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= target_err_pct=` |
-| `ebcml playback CELL... [--corner C]` | the fitted model as a delay element in ngspice against the transistor cell on points the fit never saw; last line `RESULT playback_cells= points= playback_worst_pct=` |
+| `ebcml fit CELL... [--corner C] [--arc ARC]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized; `--arc S` fits another input's arc, e.g. the MUX's select), eq. 7.2 and its named variants fitted, checked on unseen points on and between the fitted swings, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= arc= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= between_worst_pct= target_err_pct=`; the npn13G2 latches `cml_latch_r/p` instead get the book's bipolar models (§4.9: simple eq. 4.18/4.20 with 4.24, accurate eq. 4.22/4.8 with 4.25 fitted by eq. 4.9, the calculator), the Kakani-Dai-Jaeger OCTC peer and eq. 7.2 on Iss 10-100 % of the peak-f_T current x CL 0-100 fF x Vswing 0.4/0.5/0.6 V, CK->Q and D->Q; last line `RESULT cell= model= m_worst_pct= m_median_pct= m_n= ckq_worst_pct= dq_worst_pct= eq72_worst_pct= octc_worst_pct= simple_worst_pct=` |
+| `ebcml npn [--corner C ...] [--report FILE]` | npn13G2 (Nx = 1): its VBIC parameters read from the kit's card per corner (`src/kit/npn_params.h`), f_T(I_C) and the peak-f_T current in ngspice (`decks/npn_ft.sp`), the card's depletion capacitances against VBIC's op values; writes `reports/npn13g2.md`; last line `RESULT npn corner= peak_ic_ma= peak_ft_ghz= cap_worst_pct=` |
+| `ebcml keep-alive [CELL] [--corner C]` | the keep-alive bias split of Kakani-Dai-Jaeger on the CML latch (20 % of the clock pair's current to the data pair, total unchanged) at 10-30 % of the peak-f_T current: CK->Q and held levels against the plain bias; writes `reports/keep-alive-CELL.md`; last line `RESULT cell= corner= ckq_change_pct_min= ckq_change_pct_max= swing_against_change_pct=` |
+| `ebcml playback CELL... [--corner C] [--arc ARC] [--vswing V...] [--cl C...]` | the calculator's delay (the same evaluation as `predict`) as a delay element in ngspice against the transistor cell on points the fit never saw (default: the fitted swings, CL 3 and 25 fF; or the swings and loads given); last line `RESULT playback_cells= points= playback_worst_pct= bound_pct= within_bound=` |
+| `ebcml predict CELL --iss I --vswing V --cl C [--corner C] [--arc ARC]` | the fitted SCL delay model as a calculator: the delay at any point inside the fitted ranges (Vswing and CL of the fit's grid, interpolated between fitted swings; Iss from I_LOW to the top of region H) with the fit's stated error bound; outside them one line naming the range; last line `RESULT cell= arc= corner= model= tau_ps= bound_pct=` |
 | `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
 | `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= playback_worst_pct= sta_warnings= elapsed_s=` |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz=` |
+| `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period, the worst path and supply power in the same run, fmax by bisection; `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= cells=` |
 
-Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`), `-j N` parallel
-ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (default
+Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`; checked writable
+before any run), `-j N` parallel ngspice processes (default `$EBCML_JOBS`, else the cores; either
+must be a positive whole number), `--timeout S` wall-clock limit of one ngspice run (default 900 s;
+while one runs long, a line naming its deck every 30 s on a terminal, every 300 s in a log),
+`--corners FILE`. SIGINT/SIGTERM kill every ngspice child, let cache writes in flight finish and exit
+128 + signal with one line; what was measured stays cached. Index grids (`liberty --transitions-ps
+--loads-ff --constraint-ps`) must be positive (a load may be 0) and strictly increasing, at most 16
+values each (`src/defaults.h` says why). Failed decks are kept under `$EBCML_WORK` (default
 `/tmp/ebcml-work-$UID`) with their `ngspice.log` (`EBCML_KEEP=1` keeps every deck); every error names that deck file and line.
 
 ## Deck templates
@@ -53,11 +63,22 @@ ngspice processes, `--corners FILE`. Failed decks are kept under `$EBCML_WORK` (
 Templates are SPICE files with `{{name}}` placeholders and nothing else. Every template may use
 `{{models}}` (the corner's `.lib cornerMOSlv.lib …`, `cornerHBT`, `cornerRES` lines and `.temp`),
 `{{vdd}}`, `{{vcc}}`, `{{temp_c}}`, `{{corner}}`, `{{cells_dir}}`. A placeholder with no value is an
-error naming the template and line.
+error naming the template and line. `run --set name=value` must name a placeholder of the template;
+`--set temp_c|vdd|vcc=` change the corner (its `.temp` line too) and are held to the checks of
+`corners.yaml` (−40…125 °C, positive supplies).
 
-A sweep is one ngspice session: the points become vectors of a generated `.control` block that
-loops with `alterparam` + `reset`, printing `BEGIN k` and `POINT k name=value …` per point. Each
-finished point is cached as it arrives, so a killed sweep resumes.
+A sweep is one ngspice session: the points become vectors of the `.control` block of
+`decks/sweep.control`, which loops with `alterparam` + `reset`, printing `BEGIN k` and
+`POINT k name=value …` per point. Each finished point is cached as it arrives, so a killed sweep
+resumes. Element and source lines that testbenches generate (supplies, inputs, loads, instances)
+come from one module, `src/deck/spice_line.h`.
+
+## Source layout
+
+One folder per stage (`../shared/DESIGN.md` has the list); `src/cli/` only registers each
+subcommand's options and calls one function of `src/study/` (one file per command: `study/check.cpp`
+is the CI sample, `study/static_levels_report.cpp` the static-level report, …). Defaults (corners,
+grids, resolution, settle times, bounds, timeout, the limits on grid sizes) are in `src/defaults.h`.
 
 ## Cache
 
@@ -88,13 +109,49 @@ same numbers the pool gets: `tests/cli/plan_collect.sh` checks that the Liberty 
 ## Checks
 
 `ebcml check` is what CI runs after the unit tests, afresh from an empty cache: the sample cells
-`scl_buf_r scl_inv_r scl_and2_r scl_xor2_r scl_mux2_r scl_dlatch_r scl_dlatch_p scl_dff_r` at
+`scl_buf_r scl_inv_r scl_and2_r scl_xor2_r scl_mux2_r scl_dlatch_r scl_dlatch_p scl_dff_r scl_ls_r` at
 `tt_1p20V_25C` and `ss_1p08V_125C` written as Liberty; OpenSTA reads each library, Yosys maps a
 4-bit counter onto it, OpenSTA times the netlist and writes and re-reads SDF (no warning allowed);
 the divide-by-4 (rppd latch, tt) in OpenSTA with the project's SPEF against ngspice (10 %); the
+divide-by-4 and the 4-bit counter as RTL (`tests/cases/designs/div4.v`, `counter4_en.v`: its carry chain runs
+through level shifters) through `ebcml design` at tt on the sample's library (function over 16 cycles, path, fmax
+and power within 10 %); the
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
 `sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
-faults (all caught, baseline passing). Any failure exits non-zero after the summary.
+faults (all caught, baseline passing). Any failure exits non-zero after the summary. The content checks of `libcheck` run on the
+sample's libraries too: their count by kind is printed and every finding written to
+`<out>/content_errors.txt`, but they do not fail `check` yet (issue 11: the regenerated libraries
+must reach `content_errors=0` first).
+
+## Library content checks
+
+`ebcml libcheck` (src/liberty/content_check.h) rejects, on every library, what a timing engineer
+would: a delay or transition that falls as the load grows; a non-monotonic step in input transition
+(a step whose sign is opposite to the previous one) unless re-measured; a negative transition; a
+negative `cell_rise`/`cell_fall` without a stated reason; a constraint point more than the stated
+accuracy off the table's least-squares quadratic surface (1, x, y, x², xy, y² over the index values,
+src/liberty/smooth_surface.h) unless re-measured; a pin without `max_transition` (inputs, outputs) or
+`max_capacitance` (outputs) and no `default_max_*`; a clock pin (related_pin of a setup, hold, edge or
+pulse-width group, or in an ff's `clocked_on` / a latch's `enable`) without `clock : true`; an index not
+strictly increasing; a `function`, `next_state`, `clocked_on`, `enable`, `data_in`, `clear`, `preset` or
+`when` that is no Liberty boolean expression over the cell's pins. The stated accuracy is the header
+sentence `Constraint values are accurate to +-A ps`. A library states the rest with two user attributes
+on the timing group, declared at library level (OpenSTA and Yosys read them with no warning):
+
+    define (ebcml_negative_delay_reason, timing, string);
+    define (ebcml_remeasured, timing, string);
+    timing () {
+      ebcml_negative_delay_reason : "<the measured reason>";
+      ebcml_remeasured : "cell_rise[1][0] cell_rise[2][0] rise_constraint[2][1]";
+
+`ebcml_remeasured` lists the points (`TABLE[i][j]`, index positions from 0) the characterizer re-ran at
+half the time step and found reproduced (src/liberty/arc_records.h); a step in input transition passes
+when both its points are listed, a constraint point when it is listed (it then leaves the fit).
+
+Golden tests (`tests/golden/`, run by ctest): the Liberty writer's output on a fixed hand-built
+library and OpenSTA's `report_lib_cell` / `report_checks` log on each `samples/` library, diffed
+against their `.ok` files (version, date and path lines dropped); after a reviewed change,
+`EBCML_GOLDEN_UPDATE=1 ctest --test-dir build -R golden` rewrites them.
 
 ## Benchmarks
 
