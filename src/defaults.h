@@ -58,7 +58,8 @@ inline constexpr SettleTimes kCurrentModeSettle = {1.0e-9, 15e3, 15e3};
 // its playback in ngspice on unseen points is held to the same bound.
 inline constexpr double kFitBoundPct = 5.0;
 inline constexpr double kPlaybackBoundPct = kFitBoundPct;
-inline constexpr double kKitrefMedianBoundPct = 25.0;
+inline constexpr double kKitrefMedianBoundPct = 25.0;           // plain kit netlists (MISSION.md)
+inline constexpr double kKitrefExtractedMedianBoundPct = 10.0;  // extracted netlists (MISSION.md)
 inline constexpr double kDividerBoundPct = 10.0;
 // A synthesized design against ngspice: worst path, fmax and report_power (issue 12).
 inline constexpr double kDesignBoundPct = 10.0;

@@ -20,10 +20,6 @@ void add_setup(KitTopology& t, const std::vector<KitEdge>& edges) {
   for (auto& e : edges) t.edges.push_back({e.pin, e.to, KitDeckEdge::Ramp::Fast, false, -1});
 }
 
-size_t out_index(const KitLogic& m, const std::string& out) {
-  return static_cast<size_t>(std::find(m.outputs().begin(), m.outputs().end(), out) - m.outputs().begin());
-}
-
 double settle_setup(double cl, const CharOptions& o) { return o.settle_s + o.seq_settle_ohm * cl; }
 double settle_meas(double cl, const CharOptions& o) { return o.settle_s + o.settle_ohm * cl; }
 

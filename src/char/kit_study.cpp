@@ -128,6 +128,7 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
               g.state + (g.outcome.empty() ? "" : " (" + g.outcome + ")");
         if (!r.error.empty() && r.error.find(spice::kPlannedMark) != std::string::npos) {
           ++res.planned;
+          res.planned_runs.push_back(tag);
           fmt::print("PLANNED {}: {} job(s) not in the cache\n", tag, r.failed_jobs);
           continue;
         }

@@ -79,6 +79,7 @@ struct KitStudyResult {
   std::map<std::string, std::map<std::string, std::string>> states;  // cell -> "pin related type when" -> state
   int cells_ok = 0;          // cells characterised without failure in every run
   int planned = 0;           // cell runs left to jobs (plan mode, spice/plan.h)
+  std::vector<std::string> planned_runs;  // "corner netlist cell" of those: not measured in this run
   int timing_types = 0;      // distinct timing_type with a compared table
   int tables = 0;
   double plain_median_pct = 0, extracted_median_pct = 0;  // worst per-table median of each kind

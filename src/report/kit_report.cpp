@@ -7,6 +7,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "deck/render.h"
 #include "report/markdown.h"
 #include "util/text.h"
@@ -85,6 +86,39 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
                        std::to_string(run.limited_points)});
   s += markdown_table(rt) + "\n";
   s += fmt::format("Processes: {} ngspice sessions at a time.\n", o.jobs);
+
+  // Corner x netlist: the figures of the acceptance (every table's median <= 25 % plain, <= 10 %
+  // extracted) and the median over all tables.
+  {
+    struct Sum {
+      std::vector<double> medians;
+      std::set<std::string> cells;
+      int over = 0;
+      double worst_median = 0;
+      std::string worst_table;
+    };
+    std::map<std::pair<std::string, std::string>, Sum> sums;
+    for (auto& row : r.rows) {
+      auto& x = sums[{row.corner, row.netlist}];
+      x.medians.push_back(row.cmp.median_pct);
+      x.cells.insert(row.cell);
+      if (row.cmp.median_pct > (row.netlist == "plain" ? defaults::kKitrefMedianBoundPct : defaults::kKitrefExtractedMedianBoundPct)) ++x.over;
+      if (row.cmp.median_pct >= x.worst_median) {
+        x.worst_median = row.cmp.median_pct;
+        x.worst_table = fmt::format("{} {} {}->{}{} {}", row.cell, row.cmp.timing_type, row.cmp.related_pin,
+                                    row.cmp.pin, row.cmp.when.empty() ? "" : " when " + row.cmp.when, row.cmp.table);
+      }
+    }
+    s += "\n## Summary per corner and netlist\n\n`median %`: the median over all compared tables of each table's "
+         "median relative error; `over bound`: tables whose median exceeds 25 % (plain) or 10 % (extracted).\n\n";
+    Table sm{{"corner", "netlist", "cells", "tables", "median %", "over bound", "worst table median %", "worst table"},
+             {Align::left, Align::left, Align::right, Align::right, Align::right, Align::right, Align::right, Align::left},
+             {}};
+    for (auto& [k, x] : sums)
+      sm.rows.push_back({k.first, k.second, std::to_string(x.cells.size()), std::to_string(x.medians.size()),
+                         f1(median(x.medians)), std::to_string(x.over), f1(x.worst_median), x.worst_table});
+    s += markdown_table(sm) + "\n";
+  }
 
   // Kind x timing_type x corner x netlist.
   struct Agg {
@@ -175,6 +209,11 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
 
   s += "\n## Cells without timing\n\n";
   for (auto& [c, why] : r.no_timing) s += fmt::format("- `{}`: {}\n", c, why);
+  if (!r.planned_runs.empty()) {
+    s += "\n## Not measured\n\nRuns whose ngspice sessions were not in the cache when this report was written "
+         "(left as jobs by `ebcml plan`; no number of theirs is above):\n\n";
+    for (auto& c : r.planned_runs) s += fmt::format("- `{}`\n", c);
+  }
   if (!r.failed.empty()) {
     s += "\n## Failed\n\n";
     for (auto& [c, e] : r.failed) s += fmt::format("- `{}`: {}\n", c, e);
