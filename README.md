@@ -106,6 +106,21 @@ that depends on another's result (a point re-run with a smaller step, a longer s
 up in the next `plan`: repeat plan, run, collect until `plan` writes 0 jobs. The results are the
 same numbers the pool gets: `tests/cli/plan_collect.sh` checks that the Liberty is byte-identical.
 
+On a cluster, step by step (the plan folder and the cache on a file system every node mounts):
+
+1. `build/ebcml --cache /shared/cache plan /shared/plan kitref --all --netlist both --corner C...`
+   on the login node: it runs no ngspice; Magic extracts the cells first (under the cache).
+2. GNU parallel over ssh hosts: `parallel -j 8 --sshlogin 8/node1,8/node2 --env PDK_ROOT
+   --workdir /shared/plan --joblog /shared/plan/joblog < jobs.txt` (`--env` passes the kit path;
+   `--resume-failed --joblog ...` re-runs only what failed). Or Slurm: `cd /shared/plan && sbatch
+   --array=1-$(wc -l < jobs.txt)%64 slurm.sh` (`%64`: at most 64 tasks at once; split the range into
+   several `sbatch` calls when it exceeds the site's `MaxArraySize`). Each task runs line
+   `$SLURM_ARRAY_TASK_ID` of `jobs.txt` and writes `ngspice.out` beside its deck.
+3. `build/ebcml --cache /shared/cache collect /shared/plan`: `not_run=` counts jobs without output
+   (run them again); a job that failed in ngspice is stored as that failure, as a local run would be.
+4. Repeat 1-3 with a fresh plan folder until `plan` prints `PLAN 0 jobs`; then the command itself
+   (without `plan`) reads everything from the cache and writes the report.
+
 ## Checks
 
 `ebcml check` is what CI runs after the unit tests, afresh from an empty cache: the sample cells
