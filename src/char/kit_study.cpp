@@ -247,7 +247,9 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
                 row.states = measure_kit_pin_cap_states(eng, spec, m, pin, tin, loads, ko);
               } catch (const std::exception& e) {
                 std::lock_guard<std::mutex> l(mu);
-                res.failed.push_back({row.cell + " pin capacitance states of " + pin, e.what()});
+                const std::string tag = fmt::format("{} {} {} pin capacitance states of {}", row.corner, row.netlist, row.cell, pin);
+                if (std::string(e.what()).find(spice::kPlannedMark) != std::string::npos) res.planned_runs.push_back(tag);
+                else res.failed.push_back({tag, e.what()});
                 return;
               }
               std::lock_guard<std::mutex> l(mu);
