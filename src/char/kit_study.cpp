@@ -126,23 +126,26 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
         for (auto& g : r.groups)
           res.states[r.cell][fmt::format("{} {} {} {}", g.arc.pin, g.arc.related, g.arc.timing_type, g.arc.when)] =
               g.state + (g.outcome.empty() ? "" : " (" + g.outcome + ")");
-        if (!r.error.empty() && r.error.find(spice::kPlannedMark) != std::string::npos) {
+        // Left to a plan (spice/plan.h): the tables already in the cache are still compared; the
+        // cell counts as not measured and writes no Liberty.
+        const bool planned = !r.error.empty() && r.error.find(spice::kPlannedMark) != std::string::npos;
+        if (planned) {
           ++res.planned;
-          res.planned_runs.push_back(tag);
+          res.planned_runs.push_back(fmt::format("{} ({} session(s) not in the cache)", tag, r.failed_jobs));
           fmt::print("PLANNED {}: {} job(s) not in the cache\n", tag, r.failed_jobs);
-          continue;
-        }
-        if (!r.error.empty()) {
+        } else if (!r.error.empty()) {
           res.failed.push_back({tag, fmt::format("{} ({} failing job{})", r.error, r.failed_jobs, r.failed_jobs > 1 ? "s" : "")});
           failed_cells.insert(r.cell);
           ++run.cells_failed;
           fmt::print("FAILED {}: {}\n", tag, r.error);
           continue;
         }
-        ++run.cells_ok;
-        ok_cells.insert(r.cell);
-        lib_cells.push_back(r.liberty);
-        if (!o.dump.empty()) dump += dump_tables(sc.corner.name + " " + kind, r);
+        if (!planned) {
+          ++run.cells_ok;
+          ok_cells.insert(r.cell);
+          lib_cells.push_back(r.liberty);
+          if (!o.dump.empty()) dump += dump_tables(sc.corner.name + " " + kind, r);
+        }
         // Compare every group with the kit's.
         double worst_med = 0;
         std::string worst_tab;

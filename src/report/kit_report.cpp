@@ -211,7 +211,7 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
   for (auto& [c, why] : r.no_timing) s += fmt::format("- `{}`: {}\n", c, why);
   if (!r.planned_runs.empty()) {
     s += "\n## Not measured\n\nRuns whose ngspice sessions were not in the cache when this report was written "
-         "(left as jobs by `ebcml plan`; no number of theirs is above):\n\n";
+         "(left as jobs by `ebcml plan`): the tables of theirs that were in the cache are compared above, the rest is not measured, and the cell is not counted as characterised:\n\n";
     for (auto& c : r.planned_runs) s += fmt::format("- `{}`\n", c);
   }
   if (!r.failed.empty()) {
