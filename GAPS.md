@@ -24,7 +24,6 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G14 | Kit reference: all 84 cells, 20 timing types, six corners | ≥ 74 cells, 20 types | 5–8 cells, typ only; `dllrq_1`, `sdfbbp_1` stop the run | `build/ebcml kitref --all` | 14 | - |
 | G15 | Kit reference on extracted netlists (Magic), median per table | ≤ 10 % | not built | `build/ebcml kitref --all` | 14 | - |
 | G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | ~22 | `build/ebcml kitref sg13g2_dfrbp_1` | 14 | - |
-| G17 | Scale-out: `ebcml plan` / GNU parallel / `ebcml collect` gives a byte-identical library | byte-identical | not built | `build/ebcml plan …` → `parallel` → `build/ebcml collect DIR` | 14 | - |
 | G18 | `scl_and2_p` region limits I_LOW / I_HIGH (eqs. 7.21, 7.16) found by the sizer's search | converged | search does not converge (failed* in the report) | `build/ebcml static-levels` | 3 | - |
 | G19 | Liberty content errors (`ebcml libcheck`: limits, non-monotonic steps in input transition without re-measurement, constraint points off the smooth surface, negative delays) on samples / on the CI-sample libraries | 0 | 642 / 697 | `build/ebcml libcheck samples`; `build/ebcml check` | 11 | check:content_errors |
 | G20 | `scl_buf_sf_p` delay fit (eq. 7.42 two-pole) on the CL grid up to the Liberty loads' 120 fF (it met 5 % on the old 0–40 fF grid: 3.00 %) | ≤ 5 % unseen-M worst | 6.29 % (H 9.98 %, between swings 7.21 %) | `build/ebcml fit scl_buf_sf_p` | 13 | - |
