@@ -49,3 +49,21 @@ the points with the same trigger transition, and each root starts from its neigh
 bisection), each bracket <= 0.5 ps. The pushout root costs 4-6 (Illinois on a smooth function), the
 pass-fail root 4-7 (a step in the offset: bisection from a guessed bracket). A Newton step with the
 previous point's slope saved nothing (13.6 against 13.4 per point on `sg13g2_dfrbp_1`).
+
+## The runs behind this report (16 Dec 2026, -j 3 on a shared 8-core machine)
+
+This report is written from the cache by the last command below; its run-time table shows only the
+time to read the cache. The measured runs, in order (all `build/ebcml -j 3 kitref ...`):
+- `--all --netlist both --corner tt_1p20V_25C` (stopped after the plain library): typ plain, 73 of
+  74 timed cells, 2228 constraint points at 11.75 transients each; wall 6590 s, CPU 18435 s (one
+  `sg13g2_ebufn_8` enable session ran about 25 min alone at the tail); `sg13g2_slgcp_1` failed,
+  named (`tran_arc` CLK->GCLK with GATE=1: the output edge is not inside the measurement window).
+- `sg13g2_inv_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_buf_4 sg13g2_ebufn_2 --netlist both --corner`
+  the five other corners: 5 cells each, 0 failed, 58-97 s wall per corner and netlist.
+- `--all --netlist both --no-constraints --cap-states --corner tt_1p20V_25C`: the extracted
+  delays, stopped at the deadline (the cells it did not reach are listed under Not measured).
+- Report: `build/ebcml plan DIR kitref --all --netlist both --cap-states --corner tt_1p20V_25C
+  tt_1p50V_25C ss_1p08V_125C ss_1p35V_125C ff_1p32V_m40C ff_1p65V_m40C --corner-subset sg13g2_inv_1
+  sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_buf_4 sg13g2_ebufn_2 --report reports/kitref.md`.
+  The corners after typ_1p20V run the five-cell subset only (`--corner-subset`); their sequential
+  cells, and the extracted constraints at typ, are not measured.
