@@ -21,9 +21,9 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G11 | OpenSTA `report_power` against ngspice average supply power (divider, counter) | ≤ 10 % | internal power 0 (no power groups) | `build/ebcml divider` | 11 | - |
 | G12 | Yosys maps latches onto an SCL latch, never `cml_latch_*` | 0 npn cells mapped | every latch mapped to `cml_latch_r` | `build/ebcml libcheck samples` | 11 | - |
 | G13 | `lfsr8` fmax, OpenSTA from the Liberty alone against ngspice (its worst path fires only as an XOR hazard that returns D to its old value; other three designs within 10 %) | ≤ 10 % | −13.4 % tt, −11.6 % ss, −13.4 % ff | `build/ebcml design tests/cases/designs/lfsr8.v --lib-dir DIR` | 12 | - |
-| G14 | Kit reference: all 84 cells, 20 timing types, six corners | ≥ 74 cells, 20 types | 5–8 cells, typ only; `dllrq_1`, `sdfbbp_1` stop the run | `build/ebcml kitref --all` | 14 | - |
-| G15 | Kit reference on extracted netlists (Magic), median per table | ≤ 10 % | not built | `build/ebcml kitref --all` | 14 | - |
-| G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | ~22 | `build/ebcml kitref sg13g2_dfrbp_1` | 14 | - |
+| G14 | Kit reference: all 84 cells (74 with timing), 20 timing types, six corners; every table's median on plain netlists | ≥ 74 cells, 20 types, 6 corners; each table median ≤ 25 % | typ_1p20V: 73 of 74 cells (`sg13g2_slgcp_1` fails: CLK->GCLK edge outside the tran_arc window), 20 types, 1185 tables, median 2.4 %, 13 tables over 25 % (SCE hold_rising of `sdfbbp_1`/`sdfrbp*`/`sdfrbpq*` 25-45 %, `lgcp_1` GATE hold 31/52 %, `ebufn_2/4/8` enable cell_fall 34 %); the other five corners measured on 5 cells only (`inv_1 nor2_1 a21oi_1 buf_4 ebufn_2`, `--corner-subset`): medians 2.6-3.7 %, `ebufn_2` enable cell_fall 26-39 % at ss_1p08V/ss_1p35V/ff_1p32V; sequential cells at those corners not measured | `build/ebcml kitref --all --netlist both --corner tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ss_1p35V_125C ff_1p32V_m40C ff_1p65V_m40C` (`reports/kitref.md`) | 14 | - |
+| G15 | Kit reference on extracted netlists (Magic), each table's median | ≤ 10 % (goal 3 %) | measured on 5 cells (`inv_1 nor2_1 a21oi_1 buf_4 ebufn_2`) at all six corners: medians 2.5-3.6 %, tables over 10 %: `ebufn_2` three_state enable/disable (worst 35.8 % enable cell_fall, ss_1p08V); the other 69 cells and all constraint tables on extracted netlists not measured | `build/ebcml kitref --all --netlist both --corner tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ss_1p35V_125C ff_1p32V_m40C ff_1p65V_m40C` (`reports/kitref.md`) | 14 | - |
+| G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | 11.75 per point over typ_1p20V's 2228 points (Illinois + bisection in one session) | `build/ebcml kitref --all` (`corner ... transients per point`) | 14 | - |
 | G18 | `scl_and2_p` region limits I_LOW / I_HIGH (eqs. 7.21, 7.16) found by the sizer's search | converged | search does not converge (failed* in the report) | `build/ebcml static-levels` | 3 | - |
 | G19 | Liberty content errors (`ebcml libcheck`: limits, non-monotonic steps in input transition without re-measurement, constraint points off the smooth surface, negative delays) on samples / on the CI-sample libraries | 0 | 642 / 697 | `build/ebcml libcheck samples`; `build/ebcml check` | 11 | check:content_errors |
 | G20 | `scl_buf_sf_p` delay fit (eq. 7.42 two-pole) on the CL grid up to the Liberty loads' 120 fF (it met 5 % on the old 0–40 fF grid: 3.00 %) | ≤ 5 % unseen-M worst | 6.29 % (H 9.98 %, between swings 7.21 %) | `build/ebcml fit scl_buf_sf_p` | 13 | - |
