@@ -85,7 +85,11 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
                        run.constraint_points ? fmt::format("{:.2f}", double(run.constraint_transients) / run.constraint_points) : "-",
                        std::to_string(run.limited_points)});
   s += markdown_table(rt) + "\n";
-  s += fmt::format("Processes: {} ngspice sessions at a time.\n", o.jobs);
+  if (r.planned > 0)
+    s += "Written under `ebcml plan` (results read from the cache): the times above are those of reading it, "
+         "not of the runs that measured them.\n";
+  else
+    s += fmt::format("Processes: {} ngspice sessions at a time.\n", o.jobs);
 
   // Corner x netlist: the figures of the acceptance (every table's median <= 25 % plain, <= 10 %
   // extracted) and the median over all tables.

@@ -33,8 +33,8 @@ absolute differences are listed beside.
 
 | corner        | netlist   | cells | failed | wall s | CPU s | constraint points | transients / point | pulse points at the ramp bound |
 | ------------- | --------- | ----: | -----: | -----: | ----: | ----------------: | -----------------: | -----------------------------: |
-| tt_1p20V_25C  | plain     |    73 |      1 |    0.4 |   0.0 |              2228 |              11.75 |                            111 |
-| tt_1p20V_25C  | extracted |     5 |      0 |    0.4 |   0.0 |                 8 |               5.50 |                              6 |
+| tt_1p20V_25C  | plain     |    73 |      1 |    0.3 |   0.0 |              2228 |              11.75 |                            111 |
+| tt_1p20V_25C  | extracted |     5 |      0 |    0.3 |   0.0 |                 8 |               5.50 |                              6 |
 | tt_1p50V_25C  | plain     |     5 |      0 |    0.0 |   0.0 |                 0 |                  - |                              0 |
 | tt_1p50V_25C  | extracted |     5 |      0 |    0.0 |   0.0 |                 0 |                  - |                              0 |
 | ss_1p08V_125C | plain     |     5 |      0 |    0.0 |   0.0 |                 0 |                  - |                              0 |
@@ -46,7 +46,7 @@ absolute differences are listed beside.
 | ff_1p65V_m40C | plain     |     5 |      0 |    0.0 |   0.0 |                 0 |                  - |                              0 |
 | ff_1p65V_m40C | extracted |     5 |      0 |    0.0 |   0.0 |                 0 |                  - |                              0 |
 
-Processes: 8 ngspice sessions at a time.
+Written under `ebcml plan` (results read from the cache): the times above are those of reading it, not of the runs that measured them.
 
 ## Summary per corner and netlist
 
@@ -228,25 +228,25 @@ The same pins in every state the cell can reach (other inputs, stored bit): our 
 
 | cell            | pin     | netlist | states | rise ramp fF | rise to 50 % fF | kit rise range fF | fall ramp fF | fall to 50 % fF | kit fall range fF |
 | --------------- | ------- | ------- | -----: | -----------: | --------------: | ----------------: | -----------: | --------------: | ----------------: |
-| sg13g2_dfrbpq_1 | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.482-6.005 |  3.812-4.285 |     3.902-3.957 |       4.728-5.254 |
-| sg13g2_dfrbp_2  | CLK     | plain   |      6 |  3.738-3.746 |     2.851-2.859 |       2.730-3.178 |  3.737-3.740 |     2.747-2.749 |       2.545-3.084 |
-| sg13g2_dfrbpq_1 | CLK     | plain   |      6 |  3.739-3.744 |     2.850-2.859 |       2.722-3.169 |  3.740-3.741 |     2.747-2.754 |       2.537-3.075 |
-| sg13g2_dfrbpq_2 | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.520-6.050 |  3.808-4.285 |     3.895-3.950 |       4.764-5.298 |
-| sg13g2_dfrbp_2  | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.534-6.501 |  3.808-4.285 |     3.895-3.950 |       4.775-5.317 |
-| sg13g2_dlhq_1   | GATE    | plain   |      4 |  3.213-3.221 |     2.406-2.416 |       2.330-2.814 |  3.215-3.217 |     2.413-2.419 |       1.688-2.718 |
 | sg13g2_dfrbp_1  | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.488-6.449 |  3.812-4.285 |     3.902-3.957 |       4.730-5.269 |
+| sg13g2_dfrbp_2  | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.534-6.501 |  3.808-4.285 |     3.895-3.950 |       4.775-5.317 |
+| sg13g2_dfrbpq_2 | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.520-6.050 |  3.808-4.285 |     3.895-3.950 |       4.764-5.298 |
+| sg13g2_dfrbpq_1 | RESET_B | plain   |      4 |  3.929-4.418 |     3.727-3.779 |       4.482-6.005 |  3.812-4.285 |     3.902-3.957 |       4.728-5.254 |
+| sg13g2_dfrbpq_1 | CLK     | plain   |      6 |  3.739-3.744 |     2.850-2.859 |       2.722-3.169 |  3.740-3.741 |     2.747-2.754 |       2.537-3.075 |
+| sg13g2_dfrbp_2  | CLK     | plain   |      6 |  3.738-3.746 |     2.851-2.859 |       2.730-3.178 |  3.737-3.740 |     2.747-2.749 |       2.545-3.084 |
 | sg13g2_dfrbp_1  | CLK     | plain   |      6 |  3.740-3.744 |     2.850-2.859 |       2.717-3.169 |  3.740-3.741 |     2.747-2.754 |       2.536-3.075 |
 | sg13g2_dfrbpq_2 | CLK     | plain   |      6 |  3.738-3.744 |     2.852-2.859 |       2.729-3.178 |  3.737-3.740 |     2.747-2.749 |       2.546-3.084 |
-| sg13g2_dlhr_1   | RESET_B | plain   |      4 |  2.864-3.679 |     2.830-2.938 |       2.843-3.596 |  2.791-3.571 |     2.733-2.799 |       2.824-3.197 |
-| sg13g2_dlhrq_1  | RESET_B | plain   |      4 |  2.691-3.460 |     2.634-2.742 |       2.639-3.392 |  2.618-3.346 |     2.599-2.650 |       2.669-3.030 |
-| sg13g2_lgcp_1   | CLK     | plain   |      2 |  5.509-6.164 |     4.652-4.733 |       4.378-5.764 |  5.447-6.064 |     4.644-4.683 |       4.524-5.175 |
-| sg13g2_dllrq_1  | GATE_N  | plain   |      4 |  3.218-3.219 |     2.413-2.420 |       2.322-2.803 |  3.218-3.220 |     2.423-2.424 |       1.973-2.713 |
-| sg13g2_dllr_1   | RESET_B | plain   |      4 |  2.864-3.679 |     2.830-2.938 |       2.808-3.563 |  2.791-3.571 |     2.733-2.799 |       2.784-3.159 |
-| sg13g2_dllr_1   | GATE_N  | plain   |      4 |  3.218-3.219 |     2.413-2.420 |       1.738-2.858 |  3.218-3.221 |     2.423-2.424 |       2.444-2.769 |
-| sg13g2_dllrq_1  | RESET_B | plain   |      4 |  2.691-3.460 |     2.634-2.742 |       2.582-3.688 |  2.618-3.346 |     2.599-2.650 |       2.655-3.016 |
 | sg13g2_dlhr_1   | GATE    | plain   |      6 |  3.213-3.219 |     2.406-2.416 |       2.316-2.791 |  3.215-3.218 |     2.416-2.421 |       1.670-2.702 |
+| sg13g2_dlhq_1   | GATE    | plain   |      4 |  3.213-3.221 |     2.406-2.416 |       2.330-2.814 |  3.215-3.217 |     2.413-2.419 |       1.688-2.718 |
+| sg13g2_dlhr_1   | RESET_B | plain   |      4 |  2.864-3.679 |     2.830-2.938 |       2.843-3.596 |  2.791-3.571 |     2.733-2.799 |       2.824-3.197 |
+| sg13g2_dllr_1   | GATE_N  | plain   |      4 |  3.218-3.219 |     2.413-2.420 |       1.738-2.858 |  3.218-3.221 |     2.423-2.424 |       2.444-2.769 |
+| sg13g2_dlhrq_1  | RESET_B | plain   |      4 |  2.691-3.460 |     2.634-2.742 |       2.639-3.392 |  2.618-3.346 |     2.599-2.650 |       2.669-3.030 |
 | sg13g2_dlhrq_1  | GATE    | plain   |      6 |  3.213-3.219 |     2.406-2.416 |       2.342-2.812 |  3.215-3.218 |     2.416-2.421 |       1.692-2.725 |
 | sg13g2_lgcp_1   | GATE    | plain   |      3 |  2.373-3.072 |     2.359-2.581 |       2.300-2.823 |  2.400-3.012 |     2.322-2.477 |       2.038-2.317 |
+| sg13g2_dllrq_1  | GATE_N  | plain   |      4 |  3.218-3.219 |     2.413-2.420 |       2.322-2.803 |  3.218-3.220 |     2.423-2.424 |       1.973-2.713 |
+| sg13g2_lgcp_1   | CLK     | plain   |      2 |  5.509-6.164 |     4.652-4.733 |       4.378-5.764 |  5.447-6.064 |     4.644-4.683 |       4.524-5.175 |
+| sg13g2_dllr_1   | RESET_B | plain   |      4 |  2.864-3.679 |     2.830-2.938 |       2.808-3.563 |  2.791-3.571 |     2.733-2.799 |       2.784-3.159 |
+| sg13g2_dllrq_1  | RESET_B | plain   |      4 |  2.691-3.460 |     2.634-2.742 |       2.582-3.688 |  2.618-3.346 |     2.599-2.650 |       2.655-3.016 |
 
 
 ## Cells without timing
@@ -267,17 +267,17 @@ The same pins in every state the cell can reach (other inputs, stored bit): our 
 Runs whose ngspice sessions were not in the cache when this report was written (left as jobs by `ebcml plan`): the tables of theirs that were in the cache are compared above, the rest is not measured, and the cell is not counted as characterised:
 
 - `tt_1p20V_25C plain sg13g2_sdfrbp_1 pin capacitance states of CLK`
-- `tt_1p20V_25C plain sg13g2_sdfrbp_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C plain sg13g2_sdfrbpq_1 pin capacitance states of CLK`
-- `tt_1p20V_25C plain sg13g2_sdfrbp_2 pin capacitance states of RESET_B`
-- `tt_1p20V_25C plain sg13g2_sdfrbpq_2 pin capacitance states of CLK`
 - `tt_1p20V_25C plain sg13g2_sdfrbp_2 pin capacitance states of CLK`
-- `tt_1p20V_25C plain sg13g2_slgcp_1 pin capacitance states of CLK`
-- `tt_1p20V_25C plain sg13g2_sdfrbpq_2 pin capacitance states of RESET_B`
+- `tt_1p20V_25C plain sg13g2_sdfrbp_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C plain sg13g2_sdfrbp_2 pin capacitance states of RESET_B`
+- `tt_1p20V_25C plain sg13g2_sdfrbpq_1 pin capacitance states of CLK`
 - `tt_1p20V_25C plain sg13g2_sdfrbpq_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C plain sg13g2_sdfrbpq_2 pin capacitance states of CLK`
+- `tt_1p20V_25C plain sg13g2_slgcp_1 pin capacitance states of CLK`
 - `tt_1p20V_25C plain sg13g2_slgcp_1 pin capacitance states of GATE`
-- `tt_1p20V_25C plain sg13g2_sdfbbp_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C plain sg13g2_sdfrbpq_2 pin capacitance states of RESET_B`
 - `tt_1p20V_25C plain sg13g2_sdfbbp_1 pin capacitance states of CLK`
+- `tt_1p20V_25C plain sg13g2_sdfbbp_1 pin capacitance states of RESET_B`
 - `tt_1p20V_25C plain sg13g2_sdfbbp_1 pin capacitance states of SET_B`
 - `tt_1p20V_25C extracted sg13g2_a21o_1 (11 session(s) not in the cache)`
 - `tt_1p20V_25C extracted sg13g2_a21o_2 (11 session(s) not in the cache)`
@@ -348,38 +348,38 @@ Runs whose ngspice sessions were not in the cache when this report was written (
 - `tt_1p20V_25C extracted sg13g2_slgcp_1 (14 session(s) not in the cache)`
 - `tt_1p20V_25C extracted sg13g2_xnor2_1 (8 session(s) not in the cache)`
 - `tt_1p20V_25C extracted sg13g2_xor2_1 (8 session(s) not in the cache)`
-- `tt_1p20V_25C extracted sg13g2_dfrbp_2 pin capacitance states of CLK`
-- `tt_1p20V_25C extracted sg13g2_dfrbp_2 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_dfrbp_1 pin capacitance states of CLK`
-- `tt_1p20V_25C extracted sg13g2_dfrbp_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_dlhq_1 pin capacitance states of GATE`
-- `tt_1p20V_25C extracted sg13g2_dfrbpq_2 pin capacitance states of RESET_B`
 - `tt_1p20V_25C extracted sg13g2_dfrbpq_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_dfrbp_1 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_dfrbpq_1 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_dfrbp_2 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_dfrbp_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_dfrbpq_2 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_dlhq_1 pin capacitance states of GATE`
+- `tt_1p20V_25C extracted sg13g2_dfrbp_2 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_dlhrq_1 pin capacitance states of GATE`
 - `tt_1p20V_25C extracted sg13g2_dfrbpq_2 pin capacitance states of CLK`
-- `tt_1p20V_25C extracted sg13g2_dlhr_1 pin capacitance states of GATE`
 - `tt_1p20V_25C extracted sg13g2_dlhrq_1 pin capacitance states of RESET_B`
 - `tt_1p20V_25C extracted sg13g2_dllr_1 pin capacitance states of GATE_N`
 - `tt_1p20V_25C extracted sg13g2_dllr_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_dllrq_1 pin capacitance states of GATE_N`
-- `tt_1p20V_25C extracted sg13g2_lgcp_1 pin capacitance states of CLK`
-- `tt_1p20V_25C extracted sg13g2_lgcp_1 pin capacitance states of GATE`
-- `tt_1p20V_25C extracted sg13g2_dllrq_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_sdfrbp_1 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_dlhr_1 pin capacitance states of GATE`
 - `tt_1p20V_25C extracted sg13g2_dlhr_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_dllrq_1 pin capacitance states of GATE_N`
+- `tt_1p20V_25C extracted sg13g2_lgcp_1 pin capacitance states of GATE`
+- `tt_1p20V_25C extracted sg13g2_lgcp_1 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_sdfrbp_1 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_sdfrbp_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_dllrq_1 pin capacitance states of RESET_B`
+- `tt_1p20V_25C extracted sg13g2_sdfrbp_2 pin capacitance states of RESET_B`
 - `tt_1p20V_25C extracted sg13g2_sdfbbp_1 pin capacitance states of CLK`
 - `tt_1p20V_25C extracted sg13g2_sdfbbp_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_sdfrbp_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_sdfbbp_1 pin capacitance states of SET_B`
-- `tt_1p20V_25C extracted sg13g2_dfrbpq_1 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_sdfrbp_2 pin capacitance states of CLK`
 - `tt_1p20V_25C extracted sg13g2_sdfrbpq_1 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_sdfrbp_2 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_sdfrbpq_1 pin capacitance states of CLK`
-- `tt_1p20V_25C extracted sg13g2_slgcp_1 pin capacitance states of GATE`
+- `tt_1p20V_25C extracted sg13g2_sdfbbp_1 pin capacitance states of SET_B`
 - `tt_1p20V_25C extracted sg13g2_sdfrbpq_2 pin capacitance states of CLK`
 - `tt_1p20V_25C extracted sg13g2_slgcp_1 pin capacitance states of CLK`
-- `tt_1p20V_25C extracted sg13g2_sdfrbp_2 pin capacitance states of CLK`
+- `tt_1p20V_25C extracted sg13g2_sdfrbpq_1 pin capacitance states of CLK`
 - `tt_1p20V_25C extracted sg13g2_sdfrbpq_2 pin capacitance states of RESET_B`
-- `tt_1p20V_25C extracted sg13g2_dlhrq_1 pin capacitance states of GATE`
+- `tt_1p20V_25C extracted sg13g2_slgcp_1 pin capacitance states of GATE`
 
 ## Failed
 
