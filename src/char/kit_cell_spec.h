@@ -1,5 +1,5 @@
 #pragma once
-// CellSpec of a kit standard cell (sg13g2_*): ports from the .subckt line of the kit's SPICE
+// cells::CellSpec of a kit standard cell (sg13g2_*): ports from the .subckt line of the kit's SPICE
 // netlist, pins, directions, functions and the ff/latch group from the kit's Liberty (the cell's
 // logic, not its numbers), supplies at the corner's VDD. Single-ended pins, rails as logic levels.
 #include <string>

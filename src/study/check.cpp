@@ -190,7 +190,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   // 5. Kit reference.
   KitrefOptions ko;
   ko.cells = kKitCells;
-  ko.corner = kSampleCorners.front();
+  ko.corners = {kSampleCorners.front()};
   auto kr = kitref_study(ctx, ko);
   step("kitref", seconds_since(t0));
 

@@ -1,6 +1,7 @@
 #include "study/context.h"
 
 #include "deck/render.h"
+#include "spice/plan.h"
 #include "spice/pool.h"
 
 namespace ebcml::study {
@@ -16,6 +17,7 @@ Context open_context(const GlobalOptions& g) {
   run.timeout_s = g.timeout_s;
   ctx.engine = std::make_unique<spice::Engine>(ctx.kit, std::move(cache), run);
   ctx.jobs = g.jobs > 0 ? g.jobs : spice::default_workers();
+  if (!g.plan_dir.empty()) ctx.engine->set_planner(std::make_shared<spice::Planner>(g.plan_dir, ctx.kit));
   return ctx;
 }
 
