@@ -44,7 +44,14 @@ cells:
                   pins: {A: upper}, outputs: {Z: "A"}, tail: [xt]}
   scl_ls_r:      {kind: scl_ls, family: scl, load: rppd, netlist: scl_ls_r.sp,
                   ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],
-                  pins: {A: upper}, outputs: {Z: "A"}, output_level: lower, tail: [xt]}
+                  pins: {A: upper}, outputs: {Z: "A"}, output_level: lower, tail: [xt],
+                  av: 1.6,
+                  av_reason: "Its pair's drains sit the 0.3 V shift below those of a buffer: at the
+                    threshold the conducting device's drain is V_SWING/4 + 0.3 V = 0.45 V below its
+                    gate, in triode where the threshold falls (hot). Measured with `ebcml size scl_ls_r
+                    --corner tt_1p20V_125C --av A` (shift 0.3 V, swing 0.6 V): Av = 1.6 sizes, 1.7 and
+                    1.8 do not (the gain peaks and the loop runs the pair wide until the tail leaves its
+                    range); ss_1p08V_125C sizes at 2.0. The gates it drives restore the level."}
   # The inverter is the buffer with its outputs swapped: no netlist of its own.
   scl_inv_p:     {kind: scl_inv, family: scl, load: pmos, same_as: scl_buf_p, swap_outputs: true,
                   ports: [A_P, A_N, Z_P, Z_N, VDD, VSS, VBN],

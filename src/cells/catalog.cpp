@@ -223,6 +223,12 @@ Catalog load_catalog(const std::string& yaml_path, bool keep_going) {
           throw Error(fmt::format("{}: output_level '{}' is neither upper nor lower", where, c.output_level));
       }
       c.family = cat.families.at(fam);
+      // A cell whose kind cannot give the family's gain at every corner has its own target, with the
+      // measured reason beside it (cells.yaml av_reason).
+      if (n["av"]) {
+        c.family.av = yaml_number(n, "av", where);
+        c.av_reason = yaml_string(n, "av_reason", where);
+      }
       if (!ports.count(c.family.supply))
         throw Error(fmt::format("{}: no supply port {} in .subckt {}", file, c.family.supply, sub.name));
       c.tails = str_list(n, "tail", where, true);

@@ -36,7 +36,8 @@ struct Cell {
   std::string sequential;  // "", "latch", "ff"
   std::string clock, data;
   std::map<std::string, double> default_params;  // the subckt's parameter defaults
-  Family family;  // copied from the catalog's families
+  Family family;  // copied from the catalog's families; av replaced by the cell's own (cells.yaml av)
+  std::string av_reason;  // why the cell has its own av ("" when it has the family's)
   std::string error;  // load_catalog(keep_going): why this cell cannot be used ("" when it can)
 
   bool bipolar() const { return family.name == "cml"; }

@@ -38,6 +38,7 @@ struct State {
   double prev_load_u = 0, prev_swing = 0;  // the last different load aspect and the swing it gave
   bool has_prev_load = false;
   double vbn = 0, vbs = 0;
+  double l_cm = 0;  // level shifter: length of the common-mode resistor, by the measured shift
   bool converged = false;
 };
 
@@ -58,6 +59,17 @@ std::string headroom_lines(const cells::Cell& c, const Probe& pr) {
   auto expr = [&](const std::string& dev) { return dev.empty() ? std::string("0") : mos(dev); };
   return fmt::format("let hr_tail = {}\nlet hr_upper = {}\nlet hr_lower = {}\n", expr(c.tails.front()),
                      expr(pr.upper_on), expr(pr.lower_on));
+}
+
+// The level shifter's common-mode resistor XCM (cells/scl_ls_r.sp) carries the whole Iss: its drop
+// is the shift of both output levels, sized for cells.yaml level_shift_v on its own. Tied to the loads
+// (l_cm = 2 l_r) the shift grows with every step the swing loop takes on R_D: at tt_1p20V_125C the
+// pair then sits deeper in triode (its drains V_SWING/4 + shift below its gates at the threshold) and
+// the swing tops out at 0.555 V (ideal 200 uA tail, l_r 2.4..3.3 um).
+bool has_cm_resistor(const cells::Cell& c) { return c.default_params.count("l_cm") > 0; }
+
+std::string level_shift_line(const cells::Cell& c) {
+  return has_cm_resistor(c) ? "let lshift = v(sup) - v(xdut.vl)\n" : "let lshift = 0\n";
 }
 
 double min_load_u(const cells::Cell& c) {
@@ -91,6 +103,7 @@ static void read_measured(SizedPoint& o, const spice::SweepPoint& pt) {
                   {"lower", pt.values.at("hr_lower")}};
   o.params["vbn"] = pt.values.at("vbn_out");
   o.params["vbs"] = pt.values.at("vbs_out");
+  o.level_shift_v = pt.values.at("lshift");
 }
 
 const char* region_name(Region r) { return r == Region::L ? "L" : r == Region::M ? "M" : "H"; }
@@ -272,9 +285,9 @@ spice::SweepSpec Sizer::op_spec() const {
                                                  "let vsnew = $s_vbs + dvs\n"
                                                  "set s_vbs = \"$&vsnew\""},
                               {"follower_current", follower},
-                              {"headroom", headroom_lines(cell_, pr)},
+                              {"headroom", headroom_lines(cell_, pr) + level_shift_line(cell_)},
                               {"vout", fmt::format("v({}) - v({})", pr.out_p, pr.out_n)}});
-  s.outputs = {"swing", "av", "itail", "isf", "vbn_out", "vbs_out", "hr_tail", "hr_upper", "hr_lower"};
+  s.outputs = {"swing", "av", "itail", "isf", "vbn_out", "vbs_out", "hr_tail", "hr_upper", "hr_lower", "lshift"};
   return s;
 }
 
@@ -343,6 +356,14 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
         } else {
           p["w_r"] = w;
           p["l_r"] = l;
+          if (has_cm_resistor(cell_)) {
+            // Twice the load's width: the load's current density at Iss/2 (the netlist's rule); the
+            // length starts at twice the load's (R_CM = R_D, a shift of V_SWING/2) and then follows
+            // the measured shift.
+            if (st[i].l_cm <= 0) st[i].l_cm = 2 * l;
+            p["w_cm"] = 2 * w;
+            p["l_cm"] = st[i].l_cm;
+          }
         }
       }
       p["vsw"] = t.vswing_v;
@@ -380,7 +401,10 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       // pair's gain is fixed by the swing (eq. 2.10): neither is a sizing target.
       bool av_free = cell_.bipolar() || o.params.at("w_n") <= kWmin * 1.0001;
       bool isf_ok = cell_.follower_tails.empty() || std::abs(o.isf_a / (2 * t.iss_a) - 1) < kIssTol;
-      if (std::abs(e_sw) < kSwingTol && (av_free || std::abs(e_av) < kAvTol) && std::abs(e_i) < kIssTol && isf_ok) {
+      const double shift_v = cell_.family.level_shift_v;
+      bool shift_ok = !has_cm_resistor(cell_) || std::abs(o.level_shift_v / shift_v - 1) < kSwingTol;
+      if (std::abs(e_sw) < kSwingTol && (av_free || std::abs(e_av) < kAvTol) && std::abs(e_i) < kIssTol && isf_ok &&
+          shift_ok) {
         st[i].converged = true;
         o.load_u = st[i].load_u;
         o.region = region_of(cell_, o.params);
@@ -394,6 +418,9 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       if (o.vswing_v <= 0 || o.av <= 0)
         throw Error(fmt::format("{}: sizing point Iss={} Vswing={}: the cell does not switch (swing {} V, Av {})",
                                 cell_.netlist, t.iss_a, t.vswing_v, o.vswing_v, o.av));
+      // Common-mode resistor: R_CM ~ L at its fixed width, and its drop R_CM Iss at Iss met (above).
+      if (has_cm_resistor(cell_))
+        st[i].l_cm *= std::clamp(shift_v / o.level_shift_v, 1 / 1.4, 1.4);
       // Load: the swing scales with R_D ~ L/W = e^u; near minimum size the devices depart from that
       // (narrow-width effects), so the slope is measured by secant once two aspects were tried;
       // at most x1.4 a step.

@@ -32,6 +32,7 @@ struct SizedPoint {
   std::map<std::string, double> params;  // subckt parameters and the testbench biases vbn, vbs
   // Measured on the sized cell by ngspice.
   double vswing_v = 0, av = 0, iss_a = 0, isf_a = 0;
+  double level_shift_v = 0;  // level shifter: drop of its common-mode resistor (0 for other cells)
   std::map<std::string, double> headroom_v;  // tail / lower / upper: Vds - Vdsat (MOS), Vce (npn)
   int iterations = 0;
 };

@@ -51,7 +51,7 @@ std::string cells_section(const StaticLevels& s) {
                   {Align::left, Align::left, Align::left, Align::left, Align::right, Align::right, Align::right,
                    Align::right, Align::right, Align::right, Align::right, Align::right, Align::right, Align::right},
                   {}};
-  std::string failed;
+  std::string failed, own_av;
   for (auto& c : s.at_tt) {
     const auto& cell = *c.cell;
     const auto& p = c.sized;
@@ -68,7 +68,9 @@ std::string cells_section(const StaticLevels& s) {
                       !c.limits_error.empty() ? "failed*" : cell.bipolar() ? "-" : fmt::format("{:.2f}", c.limits.i_low_a * 1e6),
                       !c.limits_error.empty() ? "failed*" : fmt::format("{:.0f}", c.limits.i_high_a * 1e6)});
     if (!c.limits_error.empty()) failed += fmt::format("\n- {}: {}", cell.name, c.limits_error);
+    if (!cell.av_reason.empty()) own_av += fmt::format("\n- {}: A_V = {:g} ({})", cell.name, f.av, cell.av_reason);
   }
+  if (!own_av.empty()) failed += "\nCells with their own gain target (cells.yaml av, err % against it):" + own_av + "\n";
   if (!failed.empty()) failed = "\n\\* the region limits could not be found:" + failed + "\n";
   const auto& scl = s.at_tt.front().cell->family;
   return fmt::format(

@@ -10,7 +10,7 @@ Sized by `ebcml size` (book §7.3, Table 7.1) at the family's nominal point (cel
 | ------------ | ------ | --------------------------------------------------------------------------------- | ---------------- | --------: | -----------: | ----: | ----: | ---------------: | -----------: | --------------: | ----: | ----------: | -----------: |
 | scl_buf_p    | H      | pair 25/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                       | VBN 448          |     200.0 |        602.0 | +0.33 | 2.016 |            +0.79 |         99.8 |           130.8 | -23.7 |        3.20 |           30 |
 | scl_buf_r    | M      | pair 20.2/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 449          |     200.0 |        601.1 | +0.18 | 2.008 |            +0.40 |         99.1 |           130.2 | -23.9 |        3.20 |          767 |
-| scl_ls_r     | M      | pair 20.1/0.13 (1f); load rppd 0.5/2.73; tail 13.3/0.26                           | VBN 452          |     200.0 |        600.0 | +0.00 | 1.998 |            -0.11 |         90.1 |           129.3 | -30.3 |     failed* |      failed* |
+| scl_ls_r     | M      | pair 7.73/0.13 (1f); load rppd 0.5/2.8; tail 13.3/0.26                            | VBN 455          |     200.0 |        602.6 | +0.44 | 1.607 |            +0.44 |         61.6 |           102.9 | -40.1 |        5.70 |          822 |
 | scl_inv_p    | H      | pair 25/0.13 (1f); load PMOS 1.68/0.13 (1f); tail 13.3/0.26                       | VBN 448          |     200.0 |        602.0 | +0.33 | 2.016 |            +0.79 |         99.8 |           130.8 | -23.7 |        3.20 |           30 |
 | scl_inv_r    | M      | pair 20.2/0.13 (1f); load rppd 0.5/2.69; tail 13.3/0.26                           | VBN 449          |     200.0 |        601.1 | +0.18 | 2.008 |            +0.40 |         99.1 |           130.2 | -23.9 |        3.20 |          767 |
 | scl_buf_sf_p | H      | pair 30.9/0.13 (1f); load PMOS 1.53/0.13 (1f); tail 13.3/0.26; follower 30.9/0.13 | VBN 448, VBS 454 |     200.0 |        597.8 | -0.36 | 2.016 |            +0.81 |         98.7 |           129.9 | -24.0 |        2.08 |           32 |
@@ -29,7 +29,9 @@ Sized by `ebcml size` (book §7.3, Table 7.1) at the family's nominal point (cel
 | cml_latch_r  | H      | npn Nx=1; load rppd 0.788/0.5                                                     | VBN 880          |     999.7 |        500.8 | +0.17 | 3.001 |   eq. 2.10: 4.87 |        120.9 |           176.9 | -31.6 |           - |          634 |
 
 \* the region limits could not be found:
-- scl_ls_r: /work/wt/fitgaps/cells/scl_ls_r.sp: sizing point Iss=0.0007611760000000002 Vswing=0.6: the tail reaches only 0.000712157 A
+Cells with their own gain target (cells.yaml av, err % against it):
+- scl_ls_r: A_V = 1.6 (Its pair's drains sit the 0.3 V shift below those of a buffer: at the threshold the conducting device's drain is V_SWING/4 + 0.3 V = 0.45 V below its gate, in triode where the threshold falls (hot). Measured with `ebcml size scl_ls_r --corner tt_1p20V_125C --av A` (shift 0.3 V, swing 0.6 V): Av = 1.6 sizes, 1.7 and 1.8 do not (the gain peaks and the loop runs the pair wide until the tail leaves its range); ss_1p08V_125C sizes at 2.0. The gates it drives restore the level.)
+
 
 
 ## Gain of the npn13G2 latch
@@ -57,13 +59,13 @@ A_V = gm R_D with gm = (gm/Id) Iss/2 and R_D = V_SWING/(2 Iss) (eq. 2.44, 7.15):
 
 ## Stack headroom at every corner
 
-tail/lower/upper in mV, on the conducting path with the probe input high (the sized nominal point of each corner): V_DS - V_DSAT of the tail, the lower (clock/select) and the upper (data) NMOS for SCL; V_CE of the tail, the clock and the data transistor for the npn13G2 latch (saturation below ~0.3 V). "-": one-level cell. Smallest SCL tail headroom: 50 mV (scl_dlatch_r at ss_1p08V_125C). Tail headroom below 30 mV (the tail leaves saturation, Iss then follows the supply and the input common mode): none. Switching devices below V_DSAT (the conducting transistor's drain sits at the output low level, V_SWING/2 below its gate, so it enters triode when its threshold (with body effect) falls below about V_SWING/2, i.e. hot): scl_buf_p upper at tt_1p20V_125C (-29 mV); scl_buf_r upper at tt_1p20V_125C (-15 mV); scl_ls_r upper at tt_1p20V_25C (-158 mV); scl_ls_r upper at ff_1p32V_m40C (-124 mV); scl_ls_r upper at sf_1p20V_25C (-133 mV); scl_ls_r upper at fs_1p20V_25C (-177 mV); scl_ls_r upper at tt_1p20V_m40C (-110 mV); scl_buf_sf_p upper at ss_1p08V_125C (-40 mV); scl_buf_sf_p upper at tt_1p20V_125C (-92 mV); scl_buf_sf_r upper at ss_1p08V_125C (-17 mV); scl_buf_sf_r upper at tt_1p20V_125C (-79 mV); scl_mux2_p upper at tt_1p20V_125C (-23 mV); scl_mux2_r upper at tt_1p20V_125C (-13 mV); scl_xor2_p upper at tt_1p20V_125C (-25 mV); scl_xor2_r upper at tt_1p20V_125C (-15 mV); scl_and2_p upper at tt_1p20V_125C (-23 mV); scl_and2_r upper at tt_1p20V_125C (-13 mV); scl_dlatch_p upper at tt_1p20V_125C (-20 mV); scl_dlatch_r upper at tt_1p20V_125C (-10 mV); scl_dff_p upper at tt_1p20V_125C (-20 mV); scl_dff_r upper at tt_1p20V_125C (-10 mV).
+tail/lower/upper in mV, on the conducting path with the probe input high (the sized nominal point of each corner): V_DS - V_DSAT of the tail, the lower (clock/select) and the upper (data) NMOS for SCL; V_CE of the tail, the clock and the data transistor for the npn13G2 latch (saturation below ~0.3 V). "-": one-level cell. Smallest SCL tail headroom: 50 mV (scl_dlatch_r at ss_1p08V_125C). Tail headroom below 30 mV (the tail leaves saturation, Iss then follows the supply and the input common mode): none. Switching devices below V_DSAT (the conducting transistor's drain sits at the output low level, V_SWING/2 below its gate, so it enters triode when its threshold (with body effect) falls below about V_SWING/2, i.e. hot): scl_buf_p upper at tt_1p20V_125C (-29 mV); scl_buf_r upper at tt_1p20V_125C (-15 mV); scl_ls_r upper at tt_1p20V_25C (-130 mV); scl_ls_r upper at ss_1p08V_125C (-166 mV); scl_ls_r upper at ff_1p32V_m40C (-125 mV); scl_ls_r upper at sf_1p20V_25C (-102 mV); scl_ls_r upper at fs_1p20V_25C (-152 mV); scl_ls_r upper at tt_1p20V_m40C (-85 mV); scl_ls_r upper at tt_1p20V_125C (-218 mV); scl_buf_sf_p upper at ss_1p08V_125C (-40 mV); scl_buf_sf_p upper at tt_1p20V_125C (-92 mV); scl_buf_sf_r upper at ss_1p08V_125C (-17 mV); scl_buf_sf_r upper at tt_1p20V_125C (-79 mV); scl_mux2_p upper at tt_1p20V_125C (-23 mV); scl_mux2_r upper at tt_1p20V_125C (-13 mV); scl_xor2_p upper at tt_1p20V_125C (-25 mV); scl_xor2_r upper at tt_1p20V_125C (-15 mV); scl_and2_p upper at tt_1p20V_125C (-23 mV); scl_and2_r upper at tt_1p20V_125C (-13 mV); scl_dlatch_p upper at tt_1p20V_125C (-20 mV); scl_dlatch_r upper at tt_1p20V_125C (-10 mV); scl_dff_p upper at tt_1p20V_125C (-20 mV); scl_dff_r upper at tt_1p20V_125C (-10 mV).
 
 | cell         | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C | sf_1p20V_25C | fs_1p20V_25C | tt_1p20V_m40C | tt_1p20V_125C |
 | ------------ | -----------: | ------------: | ------------: | -----------: | -----------: | ------------: | ------------: |
 | scl_buf_p    |     479/-/88 |      375/-/20 |     608/-/109 |    449/-/120 |     505/-/61 |     450/-/147 |     536/-/-29 |
 | scl_buf_r    |    461/-/100 |      339/-/46 |     593/-/117 |    431/-/132 |     485/-/75 |     428/-/161 |     516/-/-15 |
-| scl_ls_r     |   389/-/-158 |       failed† |    544/-/-124 |   377/-/-133 |   395/-/-177 |    384/-/-110 |       failed† |
+| scl_ls_r     |   316/-/-130 |    171/-/-166 |    454/-/-125 |   300/-/-102 |   325/-/-152 |     305/-/-85 |    297/-/-218 |
 | scl_buf_sf_p |     492/-/30 |     384/-/-40 |      612/-/57 |     456/-/67 |      511/-/6 |      463/-/92 |     551/-/-92 |
 | scl_buf_sf_r |     466/-/43 |     348/-/-17 |      597/-/65 |     436/-/76 |     491/-/17 |     432/-/105 |     532/-/-79 |
 | scl_mux2_p   |   190/116/93 |     80/101/33 |   318/120/114 |  156/119/125 |   216/113/69 |   155/124/153 |    258/89/-23 |
@@ -78,10 +80,6 @@ tail/lower/upper in mV, on the conducting path with the probe input high (the si
 | scl_dff_r    |  170/110/105 |      50/96/52 |   302/114/122 |  138/113/137 |   197/108/79 |   133/115/166 |    237/86/-10 |
 | cml_latch_p  |  746/873/630 |   637/795/567 |   916/918/667 |  746/873/632 |  746/873/631 |   650/920/681 |   906/794/550 |
 | cml_latch_r  |  746/873/631 |   637/795/567 |   916/918/665 |  746/873/631 |  746/873/631 |   650/920/679 |   906/794/551 |
-
-† the nominal point did not size:
-- scl_ls_r at ss_1p08V_125C: /work/wt/fitgaps/cells/scl_ls_r.sp: sizing point Iss=0.0002 Vswing=0.6: the tail reaches only 0.000180446 A
-- scl_ls_r at tt_1p20V_125C: /work/wt/fitgaps/cells/scl_ls_r.sp: sizing point Iss=0.0002 Vswing=0.6: the tail reaches only 0.00019313 A
 
 
 ## Level shift of the lower-level inputs
@@ -116,12 +114,12 @@ scl_mux2_r sized at its nominal point with its lower inputs shifted by the chose
 | cml_latch_r  | tt_1p20V_m40C | differential |   0.9985 |        501.2 | 3.466 |        6.236 |     -88.9 |      88.9 |     137.2 |     137.2 |        137.2 |           187.6 | eq. 2.14 |   -26.9 |      3.385 |    -2.3 |          135.1 |    -1.6 |
 | cml_latch_r  | tt_1p20V_125C | single-ended |   1.0000 |        219.4 | 1.225 |        1.599 |     -53.5 |      52.6 |       8.6 |       7.0 |          7.0 |            58.9 | eq. 2.24 |   -88.2 |      1.206 |    -1.6 |            7.2 |    +3.4 |
 | cml_latch_r  | tt_1p20V_125C | differential |   1.0000 |        497.9 | 2.450 |        3.628 |    -108.3 |     108.3 |      96.7 |      96.7 |         96.7 |           162.2 | eq. 2.14 |   -40.4 |      2.399 |    -2.1 |           95.3 |    -1.5 |
-| cml_latch_p  | tt_1p20V_25C  | single-ended |   1.0000 |        237.4 | 1.454 |        2.310 |     -51.6 |      74.5 |       4.3 |      35.7 |          4.3 |            67.9 | eq. 2.24 |   -93.6 |      1.478 |    +1.6 |           19.7 |  +355.9 |
-| cml_latch_p  | tt_1p20V_25C  | differential |   1.0000 |        502.4 | 2.908 |        4.889 |     -99.5 |      99.5 |     119.7 |     119.7 |        119.7 |           177.6 | eq. 2.14 |   -32.6 |      2.955 |    +1.6 |          119.9 |    +0.2 |
-| cml_latch_p  | tt_1p20V_m40C | single-ended |   0.9985 |        243.7 | 1.660 |        3.032 |     -54.2 |      72.8 |      17.3 |      41.5 |         17.3 |            75.3 | eq. 2.24 |   -77.1 |      1.683 |    +1.4 |           28.6 |   +66.0 |
-| cml_latch_p  | tt_1p20V_m40C | differential |   0.9985 |        497.9 | 3.320 |        6.195 |     -90.3 |      90.3 |     134.1 |     134.1 |        134.1 |           186.1 | eq. 2.14 |   -28.0 |      3.363 |    +1.3 |          133.6 |    -0.4 |
-| cml_latch_p  | tt_1p20V_125C | single-ended |   1.0000 |        218.7 | 1.193 |        1.593 |     -38.6 |      67.0 |     -13.6 |      28.2 |        -13.6 |            58.7 | eq. 2.24 |  -123.1 |      1.202 |    +0.7 |            7.0 |  -151.5 |
-| cml_latch_p  | tt_1p20V_125C | differential |   1.0000 |        500.0 | 2.386 |        3.643 |    -110.4 |     110.4 |      95.5 |      95.5 |         95.5 |           163.1 | eq. 2.14 |   -41.5 |      2.409 |    +0.9 |           96.1 |    +0.6 |
+| cml_latch_p  | tt_1p20V_25C  | single-ended |   1.0000 |        237.4 | 1.454 |        2.310 |     -51.6 |      74.5 |       4.3 |      35.7 |          4.3 |            67.9 | eq. 2.24 |   -93.6 |      1.429 |    -1.7 |            2.3 |   -46.0 |
+| cml_latch_p  | tt_1p20V_25C  | differential |   1.0000 |        502.4 | 2.908 |        4.889 |     -99.5 |      99.5 |     119.7 |     119.7 |        119.7 |           177.6 | eq. 2.14 |   -32.6 |      2.859 |    -1.7 |          118.8 |    -0.8 |
+| cml_latch_p  | tt_1p20V_m40C | single-ended |   0.9985 |        243.7 | 1.660 |        3.032 |     -54.2 |      72.8 |      17.3 |      41.5 |         17.3 |            75.3 | eq. 2.24 |   -77.1 |      1.621 |    -2.4 |           14.9 |   -13.6 |
+| cml_latch_p  | tt_1p20V_m40C | differential |   0.9985 |        497.9 | 3.320 |        6.195 |     -90.3 |      90.3 |     134.1 |     134.1 |        134.1 |           186.1 | eq. 2.14 |   -28.0 |      3.241 |    -2.4 |          132.4 |    -1.3 |
+| cml_latch_p  | tt_1p20V_125C | single-ended |   1.0000 |        218.7 | 1.193 |        1.593 |     -38.6 |      67.0 |     -13.6 |      28.2 |        -13.6 |            58.7 | eq. 2.24 |  -123.1 |      1.174 |    -1.6 |          -16.1 |   +18.5 |
+| cml_latch_p  | tt_1p20V_125C | differential |   1.0000 |        500.0 | 2.386 |        3.643 |    -110.4 |     110.4 |      95.5 |      95.5 |         95.5 |           163.1 | eq. 2.14 |   -41.5 |      2.348 |    -1.6 |           95.3 |    -0.2 |
 | scl_buf_r    | tt_1p20V_25C  | differential |   0.2000 |        601.1 | 2.008 |            - |    -146.1 |     146.1 |      99.1 |      99.1 |         99.1 |           130.2 | eq. 2.47 |   -23.9 |          - |       - |              - |       - |
 | scl_buf_r    | tt_1p20V_m40C | differential |   0.2000 |        600.6 | 2.003 |            - |    -149.4 |     149.4 |      99.7 |      99.7 |         99.7 |           129.8 | eq. 2.47 |   -23.2 |          - |       - |              - |       - |
 | scl_buf_r    | tt_1p20V_125C | differential |   0.2000 |        602.3 | 1.991 |            - |    -144.6 |     144.6 |      93.2 |      93.2 |         93.2 |           129.4 | eq. 2.47 |   -28.0 |          - |       - |              - |       - |
@@ -135,7 +133,7 @@ scl_mux2_r sized at its nominal point with its lower inputs shifted by the chose
 | scl_buf_sf_p | tt_1p20V_m40C | differential |   0.2000 |        597.4 | 2.017 |            - |    -143.9 |     143.9 |     102.8 |     102.8 |        102.8 |           129.9 | eq. 2.47 |   -20.9 |          - |       - |              - |       - |
 | scl_buf_sf_p | tt_1p20V_125C | differential |   0.2000 |        597.4 | 1.985 |            - |    -142.5 |     142.5 |      90.3 |      90.3 |         90.3 |           128.0 | eq. 2.47 |   -29.4 |          - |       - |              - |       - |
 
-Each cell sized by `ebcml size` at its family's nominal point (cells.yaml) at that corner, then one DC sweep of its probe input (the latch's D with CK = 1, the buffer's A), other inputs held. Differential: v_i = v(P)-v(N), v_o = falling output minus the other; single-ended: v_i = v(D_P)-V_REF with D_N at V_REF, v_o = v(Q_N)-V_REF, V_REF = the mid-swing of the cell's own output levels. V_OH, V_OL at the input's logic levels (v_i = ±V_SWING/2 differential, ±V_SWING/4 single-ended); NM_H = V_OHmin-V_IHmin, NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. error % = (NM meas - NM formula)/NM formula. "with R" (bipolar rows): the pair's transfer with the kit card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. The curve is odd, so it predicts NM_H = NM_L; a load whose resistance moves with its voltage (the triode PMOS of cml_latch_p) shifts the single-ended threshold off the output mid-swing reference and splits NM_H from NM_L, which it does not model.
+Each cell sized by `ebcml size` at its family's nominal point (cells.yaml) at that corner, then one DC sweep of its probe input (the latch's D with CK = 1, the buffer's A), other inputs held. Differential: v_i = v(P)-v(N), v_o = falling output minus the other; single-ended: v_i = v(D_P)-V_REF with D_N at V_REF, v_o = v(Q_N)-V_REF, V_REF = the mid-swing of the cell's own output levels. V_OH, V_OL at the input's logic levels (v_i = ±V_SWING/2 differential, ±V_SWING/4 single-ended); NM_H = V_OHmin-V_IHmin, NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. error % = (NM meas - NM formula)/NM formula. "with R" (bipolar rows): the pair's transfer with the kit card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. With the linear R_C of an rppd load the curve is odd (NM_H = NM_L); the triode PMOS load of cml_latch_p, whose resistance grows with its drop, is taken by its curve measured in ngspice (decks/pmos_load_iv.sp): the output of the balanced pair then sits above the mid-swing reference, which shifts the single-ended threshold and splits NM_H from NM_L.
 
 ## Noise margin: book Table 2.3 vs eq. (2.24)
 
