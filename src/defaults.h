@@ -37,6 +37,16 @@ inline constexpr double kFitMuxTopLoad_ff = 200;
 // `ebcml playback`'s loads when --cl is not given: two values off the fit's grid.
 inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 
+// Transient step of the delay decks as a fraction of the delay (decks/delay_tran_point.control:
+// ts = tau0 / kstep). A fifteenth resolves a cell's smooth edge (the fit); the played-back delay
+// element passes the 1 ps input step through unsmoothed, read to half a step: 1/200 keeps that under
+// 0.3 %. The fit's stated bound adds the spread of its worst unseen point read at all three steps
+// (fit/fit_run.cpp): the same point reads -2.445 / -2.435 / -2.421 % at tau/15, /200, /400 on
+// scl_buf_r (GAPS.md G21), so a bound read at one step is not resolved below that spread.
+inline constexpr double kDelayStepFit = 15.0;
+inline constexpr double kDelayStepPlayback = 200.0;
+inline constexpr double kDelayStepFine = 400.0;
+
 // npn13G2 delay decks (`ebcml fit cml_latch_*`): the largest transient step, in input edges. With
 // self-heating (VBIC rth) at 100-150 C, ngspice's Newton on the first step into a 1 ps clock edge
 // that follows a long flat stretch (steps up to tper/100) sometimes reaches a NaN; ngspice clears a

@@ -213,9 +213,8 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
       add("cl", pts[i].at.cl_f, true);
       add("tper", tper[i], true);
       add("kwin", kwin[i], false);
-      // A fifteenth of the delay resolves a cell's smooth edge; the played-back delay element passes
-      // the 1 ps input step through unsmoothed, read to half a step: 1/200 keeps that under 0.3 %.
-      add("kstep", model ? 200.0 : 15.0, false);
+      // Step as a fraction of the delay (defaults.h): the fit's, the playback's, or the one asked.
+      add("kstep", opt.kstep > 0 ? opt.kstep : model ? defaults::kDelayStepPlayback : defaults::kDelayStepFit, false);
       if (model) add("td_model", model->td_s(pts[i]), true);
     }
     for (auto& [k, c] : cols) spec.columns.push_back(c);

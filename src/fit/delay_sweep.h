@@ -66,6 +66,7 @@ struct DelayOptions {
   std::string extra_lines;   // more deck lines after the DUT (e.g. a keep-alive current source)
   // Edits a sized point before it is simulated (e.g. the tail bias of a keep-alive split).
   std::function<void(DelayPoint&)> adjust;
+  double kstep = 0;  // transient step = delay / kstep; 0: defaults.h's for the fit or the playback
 };
 
 std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,

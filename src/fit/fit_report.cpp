@@ -36,11 +36,13 @@ std::string fit_report_markdown(const FitResult& r) {
       "on all of L and H. Bound: worst unseen-M error <= {} %. Between swings: unseen points at the swings halfway "
       "between the fitted ones (two Iss in that swing's region M, one in H, loads 10 and 60 fF), where a per-swing "
       "form interpolates linearly in Vswing. The calculator (`ebcml predict`) answers from I_LOW to the top of the H "
-      "grid; its stated bound is its worst over unseen M, H and between swings: {:.2f} %.\n\n",
+      "grid; its stated bound is its worst over unseen M, H and between swings ({:.3f} %) plus the spread of that "
+      "point's error read at the delay decks' steps tau/15 (the fit's), tau/200 (the playback's) and tau/400 "
+      "({:.3f} %; src/defaults.h): {:.2f} %.\n\n",
       r.cell, r.corner, r.stem == r.cell ? "" : " --arc " + r.arc.input, r.cell.find("latch") != std::string::npos || r.cell.find("dff") != std::string::npos
                             ? " (CK -> Q)"
                             : "",
-      kBoundPct, r.bound_pct);
+      kBoundPct, r.unseen_worst_pct, r.step_resolution_pct, r.bound_pct);
   if (r.cell.find("_sf_") != std::string::npos)
     md += "Buffered forms (book §7.5): eq7.42 replaces CL/Iss by d CL/Iss (the follower's CL/g_m,buf, eq. 6.8, "
           "added to the internal gate, eq. 6.7). eq7.42-2pole keeps the same two stages but combines them as the "

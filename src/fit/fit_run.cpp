@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "fit/delay_calculator.h"
 #include "sizing/sizer.h"
 #include "util/error.h"
@@ -224,7 +225,34 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
   }
   if (r.calculator < 0) throw Error(fmt::format("{}: no delay form could be fitted", cell.netlist));
   const auto& calc = r.forms[static_cast<size_t>(r.calculator)];
-  r.bound_pct = std::max({calc.held_m.worst_pct, calc.h.worst_pct, calc.between.worst_pct});
+  r.unseen_worst_pct = std::max({calc.held_m.worst_pct, calc.h.worst_pct, calc.between.worst_pct});
+  {
+    // The worst unseen point read again at the playback's step and a finer one: the spread of its
+    // error over the three steps is the measurement's own resolution, added to the bound.
+    const DelayPoint* worst = nullptr;
+    double worst_abs = -1;
+    auto consider = [&](const DelayPoint& p) {
+      const double e = std::abs(error_pct(calc.model, sample_of(p)));
+      if (e > worst_abs) worst_abs = e, worst = &p;
+    };
+    for (size_t i = 0; i < r.points.size(); ++i)
+      if (r.points[i].region == sizing::Region::H || (r.points[i].region == sizing::Region::M && !r.training[i]))
+        consider(r.points[i]);
+    for (auto& p : r.between) consider(p);
+    if (worst) {
+      double lo = error_pct(calc.model, sample_of(*worst)), hi = lo;
+      for (double k : {defaults::kDelayStepPlayback, defaults::kDelayStepFine}) {
+        DelayOptions o = opt;
+        o.kstep = k;
+        const auto again = measure_delays(eng, corner, cell, {worst->at}, r.av, o).front();
+        const double e = error_pct(calc.model, sample_of(again));
+        lo = std::min(lo, e);
+        hi = std::max(hi, e);
+      }
+      r.step_resolution_pct = hi - lo;
+    }
+  }
+  r.bound_pct = r.unseen_worst_pct + r.step_resolution_pct;
 
   // Derivations use the book's (a, b, c) at the nominal swing (the per-swing fit, where eq. 7.2 is
   // exact in its own terms; for the follower buffer eq. 7.42's, whose CL enters as d CL/Iss, i.e. as

@@ -69,7 +69,11 @@ struct FitResult {
   bool meets_bound = false;
   // The calculator's stated error bound: its worst |error| over the unseen points, on the fitted
   // swings (held-out M, all of H) and between them (`between`), in %.
+  // It is that worst plus the spread of the worst point's error read at the three delay steps of
+  // defaults.h (the playback reads at another step than the fit: its own resolution).
   double bound_pct = 0;
+  double unseen_worst_pct = 0;     // the worst |error| at the fit's step
+  double step_resolution_pct = 0;  // max - min of the worst point's error at tau/15, /200, /400
   Coeffs derived_from;        // (a, b, c) the derivations use: eq. 7.2 at the nominal swing
   double tau_min_s = 0, iss_opt_pdp_a = 0, iss_opt_delay_a = 0, tau_target_s = 0, iss_target_a = 0;
   double iss_target_calc_a = 0;  // the same target met by the calculator form (its root in Iss)

@@ -68,6 +68,10 @@ TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
       EXPECT_NEAR(p.av, f.av, 0.03 * f.av) << c->name;  // acceptance: 3 %
     }
   }
+  // The level shifter's common-mode resistor, sized on its own: its measured drop is the shift the
+  // lower-level inputs are characterized at (cells.yaml level_shift_v), within the swing's 1 %.
+  const auto& ls = cat.cell("scl_ls_r");
+  EXPECT_NEAR(sized.at("scl_ls_r").level_shift_v, ls.family.level_shift_v, 0.01 * ls.family.level_shift_v);
   const double vt = nm::thermal_voltage_v(tt.temp_c);
   for (auto name : {"cml_latch_r", "cml_latch_p"}) {
     const auto& p = sized.at(name);

@@ -68,6 +68,9 @@ TEST(Catalog, MalformedNetlistMissingPinAndMissingNetlistAreErrors) {
   std::string no_netlist = cell;
   no_netlist.replace(no_netlist.find("x.sp"), 4, "none.sp");
   expect_error(fam + no_netlist, good, "none.sp does not exist");
+  std::string own_av = cell;
+  own_av.replace(own_av.find("tail: [xt]"), 10, "tail: [xt], av: 1.5");
+  expect_error(fam + own_av, good, "cell x: missing 'av_reason'");
 }
 
 TEST(Sizing, BufferMeetsSwingAndGainInEachRegion) {
