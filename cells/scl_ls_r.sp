@@ -4,7 +4,7 @@
 * flows through XCM, so both output levels sit R_CM Iss lower. XCM is twice the load's width (the
 * load's current density) with its length sized on its own for R_CM Iss = level_shift_v of cells.yaml
 * (src/sizing/sizer.cpp, the measured drop): tied to the loads (l_cm = 2 l_r) the shift grew with
-* every step of the swing loop and the cell did not size hot (GAPS.md G22). Its gain target is its own
+* every step of the swing loop and the cell did not size hot (the former GAPS.md row G22). Its gain target is its own
 * (cells.yaml av, with the measured reason). A is an upper-level input, Z a
 * lower-level output (cells.yaml output_level); `ebcml design` inserts this cell (src/design/).
 * Loads: rppd (bulk at VSS), R_D set by the length l_r at width w_r.

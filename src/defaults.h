@@ -42,7 +42,7 @@ inline const std::vector<double> kPlaybackLoads_ff = {3, 25};
 // element passes the 1 ps input step through unsmoothed, read to half a step: 1/200 keeps that under
 // 0.3 %. The fit's stated bound adds the spread of its worst unseen point read at all three steps
 // (fit/fit_run.cpp): the same point reads -2.445 / -2.435 / -2.421 % at tau/15, /200, /400 on
-// scl_buf_r (GAPS.md G21), so a bound read at one step is not resolved below that spread.
+// scl_buf_r (the former GAPS.md row G21), so a bound read at one step is not resolved below that spread.
 inline constexpr double kDelayStepFit = 15.0;
 inline constexpr double kDelayStepPlayback = 200.0;
 inline constexpr double kDelayStepFine = 400.0;

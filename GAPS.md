@@ -24,5 +24,3 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | ~22 | `build/ebcml kitref sg13g2_dfrbp_1` | 14 | - |
 | G17 | Scale-out: `ebcml plan` / GNU parallel / `ebcml collect` gives a byte-identical library | byte-identical | not built | `build/ebcml plan …` → `parallel` → `build/ebcml collect DIR` | 14 | - |
 | G19 | Liberty content errors (`ebcml libcheck`: limits, non-monotonic steps in input transition without re-measurement, constraint points off the smooth surface, negative delays) on samples / on the CI-sample libraries | 0 | 642 / 697 | `build/ebcml libcheck samples`; `build/ebcml check` | 11 | check:content_errors |
-| G21 | `ebcml predict` answered within its stated bound at held-out off-grid points (Vswing 0.55/0.65 V, CL 35/80 fF): `scl_buf_r` | within the bound | 2.435 % against the stated 2.433 % (Iss 400.7 µA, 0.55 V, 80 fF): 0.002 % over, below the delay's own step resolution (the same point reads 77.588 / 77.579 / 77.568 ps at tau/15 (the fit's step) / tau/200 (playback's) / tau/400, i.e. -2.445 / -2.435 / -2.421 %; the bound's points are read at tau/15), so not decided at this resolution; `scl_mux2_r/p` A->Z and S->Z, `scl_xor2_p` within | `build/ebcml playback scl_buf_r --vswing 0.55 0.65 --cl 35e-15 80e-15` (`within_bound=`) | 13 | - |
-| G22 | `scl_ls_r` (level shifter) sized at its nominal point at every corner, and its region limits (eqs. 7.21, 7.16) at tt | sized | its tail reaches only 180 µA of 200 µA at ss_1p08V_125C and 193 µA at tt_1p20V_125C; the I_HIGH probe at 761 µA reaches 712 µA at tt (`failed*`/`failed†` in the report, `headroom_not_sized=2`) | `build/ebcml static-levels` | 3 | - |
