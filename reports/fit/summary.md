@@ -1,6 +1,6 @@
 # Delay fits at tt_1p20V_25C
 
-Written by `ebcml fit` (16 cells, 1 s wall with 3 parallel ngspice jobs, 0 ngspice sessions run; points already in the cache are not re-run). Unseen-M worst is the acceptance (<= 5 %); L and H are extrapolations, reported.
+Written by `ebcml fit` (16 cells, 1046 s wall with 1 parallel ngspice jobs, 617 ngspice sessions run; points already in the cache are not re-run). Unseen-M worst is the acceptance (<= 5 %); L and H are extrapolations, reported.
 
 | cell                            | calculator form           | unseen M worst % | n   | L worst % | H worst % | between swings worst % | eq7.2 unseen M worst % | target error % | meets 5 % |
 | ------------------------------- | ------------------------- | ---------------- | --- | --------- | --------- | ---------------------- | ---------------------- | -------------- | --------- |
