@@ -193,7 +193,7 @@ TEST(Design, LevelShifterOutputSitsOneLevelShiftBelowTheBuffer) {
   const auto m = eng.measure(deck, "ls_levels");
   const double shift = catalog().cell("scl_ls_r").family.level_shift_v;
   // The buffer gives the upper levels (1.2 / 1.2 - Vswing/2); the shifter the same shifted by R_D Iss =
-  // Vswing/2 = level_shift_v within 5 % (its common-mode resistor is the load resistor doubled).
+  // Vswing/2 = level_shift_v within 5 % (its common-mode resistor is sized for that shift, sizer.cpp).
   EXPECT_NEAR(m.at("ebc_buf_hi"), 1.2, 0.01);
   EXPECT_NEAR(m.at("ebc_buf_hi") - m.at("ebc_ls_hi"), shift, 0.05 * shift);
   EXPECT_NEAR(m.at("ebc_buf_lo") - m.at("ebc_ls_lo"), shift, 0.05 * shift);
