@@ -1,6 +1,6 @@
 # Design counter4_en: OpenSTA against ngspice on the same synthesized netlist
 
-Written by `ebcml -j 3 design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --lib-dir /tmp/ebcml-work-design/lib` (src/design/). The RTL `tests/cases/designs/counter4_en.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
+Written by `ebcml -j 3 design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --lib-dir /tmp/fg2/libs` (src/design/). The RTL `tests/cases/designs/counter4_en.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 
 - Netlist: 15 cells after the level pass, 4 of them level shifters (3 scl_and2_r, 4 scl_dff_r, 4 scl_ls_r, 4 scl_xor2_r).
 - Wires (SPEF and deck alike): per net and side, 1 fF at the driver + 1 fF per load pin; 10 ohm from the driver to each load pin, each side.
@@ -10,19 +10,19 @@ Written by `ebcml -j 3 design tests/cases/designs/counter4_en.v --corner tt_1p20
 
 | corner        | cells | STA Tmin (ps) | STA fmax (GHz) | ngspice fmax (GHz) | fmax err % | STA path (ps) | ngspice path (ps) | path err % | STA power (mW) | ngspice power (mW) | power err % | leakage err % |                      function | hold slack (ps) |
 | ------------- | ----: | ------------: | -------------: | -----------------: | ---------: | ------------: | ----------------: | ---------: | -------------: | -----------------: | ----------: | ------------: | ----------------------------: | --------------: |
-| tt_1p20V_25C  |    15 |         994.6 |          1.005 |              0.961 |       +4.7 |         839.9 |             892.2 |       -5.9 |          4.935 |              4.559 |        +8.3 |          +0.0 | pass (24 cycles at 1094.1 ps) |           219.3 |
-| ss_1p08V_125C |    15 |        1060.3 |          0.943 |              0.875 |       +7.8 |         896.7 |             970.1 |       -7.6 |          4.376 |              4.025 |        +8.7 |          +2.0 | pass (24 cycles at 1166.3 ps) |           226.4 |
-| ff_1p32V_m40C |    15 |         959.1 |          1.043 |              0.996 |       +4.7 |         806.5 |             855.0 |       -5.7 |          5.515 |              5.041 |        +9.4 |          -0.5 | pass (24 cycles at 1055.0 ps) |           209.2 |
+| tt_1p20V_25C  |    15 |         930.5 |          1.075 |              1.037 |       +3.6 |         775.8 |             808.2 |       -4.0 |          4.945 |              4.544 |        +8.8 |          +0.4 | pass (24 cycles at 1023.5 ps) |           211.0 |
+| ss_1p08V_125C |    15 |         989.1 |          1.011 |              0.956 |       +5.7 |         825.5 |             881.8 |       -6.4 |          4.382 |              3.975 |       +10.3 |          +3.2 | pass (24 cycles at 1088.0 ps) |           216.2 |
+| ff_1p32V_m40C |    15 |         897.4 |          1.114 |              1.086 |       +2.6 |         744.8 |             776.0 |       -4.0 |          5.527 |              5.030 |        +9.9 |          -0.3 |  pass (24 cycles at 987.2 ps) |           201.4 |
 
 ## Per corner
 
-- tt_1p20V_25C: worst setup path u7/CK rise -> u10/D rise (839.9 ps, slack 99.5 ps at 1094.1 ps); worst hold path en fall -> u7/D rise (slack 219.3 ps); report_clock_min_period 994.6 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.049 x its reference (cycle 13, u10/Q rise: CK->Q 179.7 ps = 1.049 x 171.2 ps); fmax bracket 1041.0 / 1030.7 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 191.0 ps = 1.115 x 171.2 ps (more than 10 % pushout: missed its capture window); power: report_power 4.935 mW = leakage 4.560 + switching 0.375 + internal 0.000 (leakage alone against ngspice +0.0 %); 1143 s.
-- ss_1p08V_125C: worst setup path u7/CK rise -> u10/D rise (896.7 ps, slack 106.0 ps at 1166.3 ps); worst hold path en fall -> u7/D rise (slack 226.4 ps); report_clock_min_period 1060.3 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.064 x its reference (cycle 13, u10/Q rise: CK->Q 195.5 ps = 1.064 x 183.8 ps); fmax bracket 1143.3 / 1132.0 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 202.2 ps = 1.100 x 183.8 ps (more than 10 % pushout: missed its capture window); power: report_power 4.376 mW = leakage 4.104 + switching 0.272 + internal 0.000 (leakage alone against ngspice +2.0 %); 1149 s.
-- ff_1p32V_m40C: worst setup path u7/CK rise -> u10/D rise (806.5 ps, slack 95.9 ps at 1055.0 ps); worst hold path en fall -> u7/D rise (slack 209.2 ps); report_clock_min_period 959.1 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.046 x its reference (cycle 13, u10/Q rise: CK->Q 170.0 ps = 1.046 x 162.5 ps); fmax bracket 1003.8 / 993.9 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 179.9 ps = 1.107 x 162.5 ps (more than 10 % pushout: missed its capture window); power: report_power 5.515 mW = leakage 5.016 + switching 0.499 + internal 0.000 (leakage alone against ngspice -0.5 %); 1137 s.
+- tt_1p20V_25C: worst setup path u7/CK rise -> u10/D rise (775.8 ps, slack 93.1 ps at 1023.5 ps); worst hold path en rise -> u7/D rise (slack 211.0 ps); report_clock_min_period 930.5 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 96 % of Vswing/2; worst CK->Q at the check period 1.042 x its reference (cycle 13, u10/Q rise: CK->Q 177.9 ps = 1.042 x 170.7 ps); fmax bracket 964.2 / 954.7 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 188.0 ps = 1.101 x 170.7 ps (more than 10 % pushout: missed its capture window); power: report_power 4.945 mW = leakage 4.560 + switching 0.385 + internal 0.000 (leakage alone against ngspice +0.4 %); 1542 s.
+- ss_1p08V_125C: worst setup path u7/CK rise -> u10/D rise (825.5 ps, slack 99.0 ps at 1088.0 ps); worst hold path en rise -> u7/D rise (slack 216.2 ps); report_clock_min_period 989.1 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 96 % of Vswing/2; worst CK->Q at the check period 1.057 x its reference (cycle 13, u10/Q rise: CK->Q 193.5 ps = 1.057 x 183.1 ps); fmax bracket 1045.5 / 1035.2 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 204.2 ps = 1.115 x 183.1 ps (more than 10 % pushout: missed its capture window); power: report_power 4.382 mW = leakage 4.104 + switching 0.278 + internal 0.000 (leakage alone against ngspice +3.2 %); 1548 s.
+- ff_1p32V_m40C: worst setup path u7/CK rise -> u10/D rise (744.8 ps, slack 89.8 ps at 987.2 ps); worst hold path en rise -> u7/D rise (slack 201.4 ps); report_clock_min_period 897.4 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.040 x its reference (cycle 13, u10/Q rise: CK->Q 168.6 ps = 1.040 x 162.0 ps); fmax bracket 920.8 / 911.6 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 180.4 ps = 1.114 x 162.0 ps (more than 10 % pushout: missed its capture window); power: report_power 5.527 mW = leakage 5.016 + switching 0.511 + internal 0.000 (leakage alone against ngspice -0.3 %); 1529 s.
 
 ## Outside the bounds
 
-None.
+- ss_1p08V_125C report_power: +10.3 % (bound 10 %)
 
 ## Cross-check: the divider's hand-off reading
 
@@ -30,6 +30,6 @@ None.
 
 | corner        | divider fmax err %, Liberty alone | divider fmax err %, hand-off | this design fmax err % |
 | ------------- | --------------------------------: | ---------------------------: | ---------------------: |
-| tt_1p20V_25C  |                             +71.0 |                         -3.2 |                   +4.7 |
-| ss_1p08V_125C |                             +74.7 |                         -2.6 |                   +7.8 |
-| ff_1p32V_m40C |                             +72.6 |                         -2.5 |                   +4.7 |
+| tt_1p20V_25C  |                             +71.0 |                         -3.2 |                   +3.6 |
+| ss_1p08V_125C |                             +74.7 |                         -2.6 |                   +5.7 |
+| ff_1p32V_m40C |                             +72.6 |                         -2.5 |                   +2.6 |
