@@ -16,7 +16,7 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G6 | `cml_latch_p` single-ended noise margin against the DC transfer with the kit's resistances and the PMOS load's measured curve (`_r`, and `_p` differential, are within 3.4 % / 2.4 %) | ≤ 10 % | 4.3 / 17.3 / −13.6 mV measured vs 2.3 / 14.9 / −16.1 mV predicted at 25 / −40 / 125 °C: −46 / −14 / +18 % (`dc_r_worst_pct=46.0`; was 20 / 29 / 7 mV, 355.9 %, with a linear load). The load curve now gives the threshold shift (swing within 0.2 mV; 25 °C: V_IL −51.2 / V_IH 75.2 mV model vs −51.6 / 74.5 measured, V_OH 77.6 vs 78.8); NM_H stays 2.0-2.5 mV low on a near-zero NM, so the relative error is large | `build/ebcml nm` | 13 | - |
 | G9 | Liberty limits (`max_transition`, `max_capacitance`), power groups, `rise/fall_capacitance`, `min_pulse_width` | present | absent | `build/ebcml libcheck samples` | 11 | - |
 | G10 | Interpolation error bound on every arc (off-grid ngspice points), median / worst | ≤ 2 % / ≤ 5 % | not measured | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l` | 11 | - |
-| G11 | OpenSTA `report_power` against ngspice average supply power (divider, counter) | ≤ 10 % | internal power 0 (no power groups) | `build/ebcml divider` | 11 | - |
+| G11 | OpenSTA `report_power` against ngspice average supply power (divider, counter) | ≤ 10 % | internal power 0 (no power groups); `counter4_en` +8.8 / +10.3 / +9.9 % at tt / ss_1p08V_125C / ff (`reports/design-counter4_en.md`) | `build/ebcml divider`; `build/ebcml design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --lib-dir DIR` | 11 | - |
 | G12 | Yosys maps latches onto an SCL latch, never `cml_latch_*` | 0 npn cells mapped | every latch mapped to `cml_latch_r` | `build/ebcml libcheck samples` | 11 | - |
 | G13 | `lfsr8` fmax, OpenSTA from the Liberty alone against ngspice (its worst path fires only as an XOR hazard that returns D to its old value; other three designs within 10 %) | ≤ 10 % | −13.4 % tt, −11.6 % ss, −13.4 % ff | `build/ebcml design tests/cases/designs/lfsr8.v --lib-dir DIR` | 12 | - |
 | G14 | Kit reference: all 84 cells, 20 timing types, six corners | ≥ 74 cells, 20 types | 5–8 cells, typ only; `dllrq_1`, `sdfbbp_1` stop the run | `build/ebcml kitref --all` | 14 | - |
