@@ -18,7 +18,7 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G10 | Interpolation error bound on every arc (off-grid ngspice points), median / worst | ≤ 2 % / ≤ 5 % | not measured | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l` | 11 | - |
 | G11 | OpenSTA `report_power` against ngspice average supply power (divider, counter) | ≤ 10 % | internal power 0 (no power groups); `counter4_en` +8.8 / +10.3 / +9.9 % at tt / ss_1p08V_125C / ff (`reports/design-counter4_en.md`) | `build/ebcml divider`; `build/ebcml design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --lib-dir DIR` | 11 | - |
 | G12 | Yosys maps latches onto an SCL latch, never `cml_latch_*` | 0 npn cells mapped | every latch mapped to `cml_latch_r` | `build/ebcml libcheck samples` | 11 | - |
-| G13 | `lfsr8` fmax, OpenSTA from the Liberty alone against ngspice (its worst path fires only as an XOR hazard that returns D to its old value; other three designs within 10 %) | ≤ 10 % | −13.4 % tt, −11.6 % ss, −13.4 % ff | `build/ebcml design tests/cases/designs/lfsr8.v --lib-dir DIR` | 12 | - |
+| G13 | `lfsr8` fmax, OpenSTA from the Liberty alone against ngspice (its worst path fires only as an XOR hazard that returns D to its old value; other three designs within 10 %) | ≤ 10 % | −10.7 % tt, −9.0 % ss, −11.6 % ff (with the re-sized `scl_ls_r`; was −13.4 / −11.6 / −13.4 %) | `build/ebcml design tests/cases/designs/lfsr8.v --lib-dir DIR` | 12 | - |
 | G14 | Kit reference: all 84 cells, 20 timing types, six corners | ≥ 74 cells, 20 types | 5–8 cells, typ only; `dllrq_1`, `sdfbbp_1` stop the run | `build/ebcml kitref --all` | 14 | - |
 | G15 | Kit reference on extracted netlists (Magic), median per table | ≤ 10 % | not built | `build/ebcml kitref --all` | 14 | - |
 | G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | ~22 | `build/ebcml kitref sg13g2_dfrbp_1` | 14 | - |
