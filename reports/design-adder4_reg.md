@@ -1,6 +1,6 @@
 # Design adder4_reg: OpenSTA against ngspice on the same synthesized netlist
 
-Written by `ebcml -j 3 design tests/cases/designs/adder4_reg.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --lib-dir /tmp/ebcml-work-design/lib` (src/design/). The RTL `tests/cases/designs/adder4_reg.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
+Written by `ebcml -j 3 design tests/cases/designs/adder4_reg.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --lib-dir /tmp/fg2/libs` (src/design/). The RTL `tests/cases/designs/adder4_reg.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 
 - Netlist: 41 cells after the level pass, 10 of them level shifters (10 scl_and2_r, 5 scl_dff_r, 9 scl_inv_r, 10 scl_ls_r, 7 scl_xor2_r).
 - Wires (SPEF and deck alike): per net and side, 1 fF at the driver + 1 fF per load pin; 10 ohm from the driver to each load pin, each side.
@@ -10,15 +10,15 @@ Written by `ebcml -j 3 design tests/cases/designs/adder4_reg.v --corner tt_1p20V
 
 | corner        | cells | STA Tmin (ps) | STA fmax (GHz) | ngspice fmax (GHz) | fmax err % | STA path (ps) | ngspice path (ps) | path err % | STA power (mW) | ngspice power (mW) | power err % | leakage err % |                      function | hold slack (ps) |
 | ------------- | ----: | ------------: | -------------: | -----------------: | ---------: | ------------: | ----------------: | ---------: | -------------: | -----------------: | ----------: | ------------: | ----------------------------: | --------------: |
-| tt_1p20V_25C  |    41 |        1567.6 |          0.638 |              0.667 |       -4.3 |        1413.1 |            1348.5 |       +4.8 |         11.139 |             11.047 |        +0.8 |          -0.1 | pass (24 cycles at 1724.3 ps) |            77.4 |
-| ss_1p08V_125C |    41 |        1661.8 |          0.602 |              0.616 |       -2.4 |        1498.0 |            1461.0 |       +2.5 |         10.008 |              9.773 |        +2.4 |          +1.7 | pass (24 cycles at 1827.9 ps) |            78.9 |
-| ff_1p32V_m40C |    41 |        1515.9 |          0.660 |              0.689 |       -4.3 |        1364.5 |            1296.5 |       +5.2 |         12.276 |             12.213 |        +0.5 |          -0.6 | pass (24 cycles at 1667.5 ps) |            72.4 |
+| tt_1p20V_25C  |    41 |        1456.8 |          0.686 |              0.717 |       -4.3 |        1302.3 |            1236.7 |       +5.3 |         11.139 |             11.011 |        +1.2 |          +0.3 | pass (24 cycles at 1602.4 ps) |            77.4 |
+| ss_1p08V_125C |    41 |        1540.4 |          0.649 |              0.658 |       -1.4 |        1376.5 |            1346.7 |       +2.2 |         10.008 |              9.662 |        +3.6 |          +2.8 | pass (24 cycles at 1694.4 ps) |            78.9 |
+| ff_1p32V_m40C |    41 |        1408.0 |          0.710 |              0.742 |       -4.3 |        1256.6 |            1189.4 |       +5.6 |         12.276 |             12.187 |        +0.7 |          -0.4 | pass (24 cycles at 1548.8 ps) |            72.4 |
 
 ## Per corner
 
-- tt_1p20V_25C: worst setup path b[1] rise -> u30/D fall (1413.1 ps, slack 156.8 ps at 1724.3 ps); worst hold path a[0] fall -> u26/D rise (slack 77.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.035 x its reference (cycle 0, u30/Q rise: CK->Q 133.9 ps = 1.035 x 129.3 ps); fmax bracket 1500.1 / 1485.2 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 144.9 ps = 1.127 x 128.6 ps (more than 10 % pushout: missed its capture window); power: report_power 11.139 mW = leakage 11.040 + switching 0.099 + internal 0.000 (leakage alone against ngspice -0.1 %); 1084 s.
-- ss_1p08V_125C: worst setup path b[1] rise -> u30/D fall (1498.0 ps, slack 166.2 ps at 1827.9 ps); worst hold path a[0] fall -> u26/D rise (slack 78.9 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.029 x its reference (cycle 0, u30/Q rise: CK->Q 144.2 ps = 1.029 x 140.1 ps); fmax bracket 1622.2 / 1606.1 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 157.2 ps = 1.128 x 139.4 ps (more than 10 % pushout: missed its capture window); power: report_power 10.008 mW = leakage 9.936 + switching 0.072 + internal 0.000 (leakage alone against ngspice +1.7 %); 1095 s.
-- ff_1p32V_m40C: worst setup path b[1] rise -> u30/D fall (1364.5 ps, slack 151.6 ps at 1667.5 ps); worst hold path a[0] fall -> u26/D rise (slack 72.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.034 x its reference (cycle 0, u30/Q rise: CK->Q 126.2 ps = 1.034 x 122.0 ps); fmax bracket 1450.7 / 1436.3 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 135.0 ps = 1.112 x 121.4 ps (more than 10 % pushout: missed its capture window); power: report_power 12.276 mW = leakage 12.144 + switching 0.132 + internal 0.000 (leakage alone against ngspice -0.6 %); 1077 s.
+- tt_1p20V_25C: worst setup path b[1] fall -> u30/D fall (1302.3 ps, slack 145.7 ps at 1602.4 ps); worst hold path a[0] rise -> u26/D rise (slack 77.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.038 x its reference (cycle 0, u30/Q rise: CK->Q 133.9 ps = 1.038 x 129.0 ps); fmax bracket 1394.0 / 1380.2 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 142.6 ps = 1.112 x 128.2 ps (more than 10 % pushout: missed its capture window); power: report_power 11.139 mW = leakage 11.040 + switching 0.099 + internal 0.000 (leakage alone against ngspice +0.3 %); 813 s.
+- ss_1p08V_125C: worst setup path b[1] fall -> u30/D fall (1376.5 ps, slack 154.1 ps at 1694.4 ps); worst hold path a[0] rise -> u26/D rise (slack 78.9 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.032 x its reference (cycle 0, u30/Q rise: CK->Q 144.2 ps = 1.032 x 139.7 ps); fmax bracket 1518.7 / 1503.7 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 153.5 ps = 1.105 x 139.0 ps (more than 10 % pushout: missed its capture window); power: report_power 10.008 mW = leakage 9.936 + switching 0.072 + internal 0.000 (leakage alone against ngspice +2.8 %); 829 s.
+- ff_1p32V_m40C: worst setup path b[1] fall -> u30/D fall (1256.6 ps, slack 140.8 ps at 1548.8 ps); worst hold path a[0] rise -> u26/D rise (slack 72.4 ps); report_clock_min_period none ps; the endpoint moved in 15 of 24 cycles (latest in cycle 18, fall); function worst margin 98 % of Vswing/2; worst CK->Q at the check period 1.036 x its reference (cycle 0, u30/Q rise: CK->Q 126.2 ps = 1.036 x 121.8 ps); fmax bracket 1347.4 / 1334.1 ps, at the failing end: cycle 19, u30/Q fall: CK->Q 133.5 ps = 1.103 x 121.0 ps (more than 10 % pushout: missed its capture window); power: report_power 12.276 mW = leakage 12.144 + switching 0.132 + internal 0.000 (leakage alone against ngspice -0.4 %); 796 s.
 
 ## Outside the bounds
 
@@ -31,5 +31,5 @@ None.
 | corner        | divider fmax err %, Liberty alone | divider fmax err %, hand-off | this design fmax err % |
 | ------------- | --------------------------------: | ---------------------------: | ---------------------: |
 | tt_1p20V_25C  |                             +71.0 |                         -3.2 |                   -4.3 |
-| ss_1p08V_125C |                             +74.7 |                         -2.6 |                   -2.4 |
+| ss_1p08V_125C |                             +74.7 |                         -2.6 |                   -1.4 |
 | ff_1p32V_m40C |                             +72.6 |                         -2.5 |                   -4.3 |
