@@ -41,17 +41,17 @@ int main(int argc, char** argv) {
     for (int i = 0; i < n; ++i) all.push_back(static_cast<size_t>(i));
 
     auto session = spice::run_deck(kit, spice::sweep_deck(spec, all), spec.name);
-    if (!session.ok) throw Error(session.error);
+    if (!session.ok) throw Error::passed(session.error);
     int bad = 0;
     for (auto& p : session.parsed.points) bad += !p.ok();
     if (static_cast<int>(session.parsed.points.size()) != n || bad)
-      throw Error(fmt::format("{}: {} of {} points failed", session.deck_path, bad, n));
+      throw Error(3801, fmt::format("{}: {} of {} points failed", session.deck_path, bad, n));
 
     double sep_wall = 0, sep_analysis = 0;
     for (int i = 0; i < n; ++i) {
       auto r = spice::run_deck(kit, spice::sweep_deck(spec, {static_cast<size_t>(i)}), spec.name + "_single");
       if (!r.ok || r.parsed.points.size() != 1 || !r.parsed.points[0].ok())
-        throw Error(fmt::format("{}: single-point run failed: {}", r.deck_path, r.error));
+        throw Error(3802, fmt::format("{}: single-point run failed: {}", r.deck_path, r.error));
       sep_wall += r.wall_s;
       sep_analysis += r.parsed.analysis_s;
     }

@@ -40,7 +40,7 @@ std::string Cache::default_dir() {
 }
 
 std::string Cache::path_of(const std::string& key) const {
-  if (key.size() < 4) throw Error(fmt::format("cache key '{}' too short", key));
+  if (key.size() < 4) throw Error(1201, fmt::format("cache key '{}' too short", key));
   return fmt::format("{}/{}/{}.txt", dir_, key.substr(0, 2), key.substr(2));
 }
 
@@ -59,10 +59,10 @@ std::string Cache::serialize(const Entry& e) {
 Entry Cache::deserialize(const std::string& text, const std::string& where) {
   auto pos = text.rfind("check ");
   if (text.rfind(kMagic, 0) != 0 || pos == std::string::npos || text.back() != '\n')
-    throw Error(fmt::format("{}: corrupt cache entry (truncated or not an entry)", where));
+    throw Error(1202, fmt::format("{}: corrupt cache entry (truncated or not an entry)", where));
   std::string body = text.substr(0, pos);
   if (trim(text.substr(pos + 6)) != checksum(body))
-    throw Error(fmt::format("{}: corrupt cache entry (checksum mismatch)", where));
+    throw Error(1203, fmt::format("{}: corrupt cache entry (checksum mismatch)", where));
   Entry e;
   bool status_seen = false;
   for (auto& line : split_lines(body)) {
@@ -78,13 +78,13 @@ Entry Cache::deserialize(const std::string& text, const std::string& where) {
     } else if (line.rfind("v ", 0) == 0) {
       auto toks = split_ws(line);
       auto v = toks.size() == 3 ? parse_number(toks[2]) : std::nullopt;
-      if (!v) throw Error(fmt::format("{}: corrupt cache entry (bad value line '{}')", where, line));
+      if (!v) throw Error(1204, fmt::format("{}: corrupt cache entry (bad value line '{}')", where, line));
       e.values[toks[1]] = *v;
     } else {
-      throw Error(fmt::format("{}: corrupt cache entry (unknown line '{}')", where, line));
+      throw Error(1205, fmt::format("{}: corrupt cache entry (unknown line '{}')", where, line));
     }
   }
-  if (!status_seen) throw Error(fmt::format("{}: corrupt cache entry (no status)", where));
+  if (!status_seen) throw Error(1206, fmt::format("{}: corrupt cache entry (no status)", where));
   return e;
 }
 
@@ -94,7 +94,7 @@ std::optional<Entry> Cache::get(const std::string& key) const {
   try {
     return deserialize(read_file(p), p);
   } catch (const Error& err) {
-    std::fprintf(stderr, "%s; re-running\n", err.what());
+    warn(1208, std::string(err.what()) + "; re-running");
     std::error_code ec;
     fs::remove(p, ec);
     return std::nullopt;
@@ -102,7 +102,7 @@ std::optional<Entry> Cache::get(const std::string& key) const {
 }
 
 void Cache::probe_writable() const {
-  auto fail = [&](const std::string& cause) { return Error(fmt::format("cache: {}: not writable ({})", dir_, cause)); };
+  auto fail = [&](const std::string& cause) { return Error(1207, fmt::format("cache: {}: not writable ({})", dir_, cause)); };
   std::error_code ec;
   fs::create_directories(dir_, ec);
   if (ec) throw fail(ec.message());

@@ -9,7 +9,7 @@ namespace ebcml::cells {
 const PinSpec& CellSpec::pin(const std::string& n) const {
   for (auto& p : pins)
     if (p.name == n) return p;
-  throw Error(fmt::format("{}: cell {} has no pin {}", netlist, name, n));
+  throw Error(1429, fmt::format("{}: cell {} has no pin {}", netlist, name, n));
 }
 
 }  // namespace ebcml::cells

@@ -11,7 +11,7 @@ namespace ebcml::cells {
 namespace {
 bool lower(const Cell& c, const std::string& pin) {
   auto it = c.input_levels.find(pin);
-  if (it == c.input_levels.end()) throw Error(fmt::format("{}: cell {} has no input pin {}", c.netlist, c.name, pin));
+  if (it == c.input_levels.end()) throw Error(1430, fmt::format("{}: cell {} has no input pin {}", c.netlist, c.name, pin));
   return it->second == "lower";
 }
 

@@ -46,7 +46,7 @@ ErrorBoundResult finish_error_bound(const std::vector<std::pair<std::string, con
                                     bool relative) {
   ErrorBoundResult r;
   if (plan.midpoints == 0) return r;
-  if (got.size() != plan.points.size()) throw Error("internal: error-bound measurement returned the wrong number of points");
+  if (got.size() != plan.points.size()) throw Error(2201, "internal: error-bound measurement returned the wrong number of points");
   r.bound.points = static_cast<int>(plan.midpoints);
   if (relative) r.bound.worst_pct = 0.0;
   for (auto& [name, t] : tables) {

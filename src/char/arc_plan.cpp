@@ -31,11 +31,11 @@ std::vector<CombArc> plan_combinational(const cells::CellSpec& c) {
     if (out.input) continue;
     auto fit = c.functions.find(out.name);
     if (fit == c.functions.end())
-      throw Error(fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, out.name));
+      throw Error(2202, fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, out.name));
     LogicFunction f(fit->second, c.name + "/" + out.name);
     for (auto& v : f.variables()) {
       const cells::PinSpec& p = c.pin(v);  // throws for a name that is no pin
-      if (!p.input) throw Error(fmt::format("{}: cell {}: function of {} reads output {}", c.netlist, c.name, out.name, v));
+      if (!p.input) throw Error(2203, fmt::format("{}: cell {}: function of {} reads output {}", c.netlist, c.name, out.name, v));
     }
     const auto& vars = f.variables();
     for (auto& rel : vars) {

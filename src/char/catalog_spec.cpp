@@ -16,7 +16,7 @@ cells::LogicLevels pin_levels(const cells::Cell& cell, const std::string& pin, d
 cells::CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& corner, const sizing::SizedPoint& bias) {
   const double vsup = cell.bipolar() ? corner.vcc_v : corner.vdd_v;
   if (!(bias.vswing_v > 0))
-    throw Error(fmt::format("{}: cell {} at {}: no measured swing from the bias run", cell.netlist, cell.name,
+    throw Error(2204, fmt::format("{}: cell {} at {}: no measured swing from the bias run", cell.netlist, cell.name,
                             corner.name));
   cells::CellSpec c;
   c.name = cell.name;
@@ -28,7 +28,7 @@ cells::CellSpec catalog_cell_spec(const cells::Cell& cell, const kit::Corner& co
     if (port == "VBN" || port == "VBS") {
       auto it = bias.params.find(port == "VBN" ? "vbn" : "vbs");
       if (it == bias.params.end())
-        throw Error(fmt::format("{}: cell {}: the bias run gave no {}", cell.netlist, cell.name, port));
+        throw Error(2205, fmt::format("{}: cell {}: the bias run gave no {}", cell.netlist, cell.name, port));
       c.bias_v[port] = it->second;
     }
     // PMOS loads of the bipolar latch: gate at VCC - 1.2 V (cells/cml_latch_p.sp, cells/testbench.cpp).

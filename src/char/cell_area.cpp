@@ -26,9 +26,9 @@ double device_area_um2(const cells::Cell& cell) {
     auto get = [&](const char* k, double dflt) { return p.count(k) ? cells::param_value(cell, p[k], t[0]) : dflt; };
     if (model == "sg13_lv_nmos" || model == "sg13_lv_pmos" || model == "rppd") area += get("w", 0) * get("l", 0);
     else if (model == "npn13g2") area += get("nx", 1) * kNpnLe * kNpnWe;
-    else throw Error(fmt::format("{}: device {}: model '{}' has no area rule", cell.netlist, t[0], model));
+    else throw Error(2206, fmt::format("{}: device {}: model '{}' has no area rule", cell.netlist, t[0], model));
   }
-  if (!(area > 0)) throw Error(fmt::format("{}: no device area", cell.netlist));
+  if (!(area > 0)) throw Error(2207, fmt::format("{}: no device area", cell.netlist));
   return area * 1e12;
 }
 

@@ -51,7 +51,7 @@ void run_timed(std::vector<std::function<void()>>& jobs, const std::vector<std::
     };
   auto rep = spice::run_pool(jobs, workers, label);
   if (!rep.errors.empty())
-    throw Error(rep.errors.size() == 1 ? rep.errors.front()
+    throw Error::passed(rep.errors.size() == 1 ? rep.errors.front()
                                        : fmt::format("{} (and {} more failures)", rep.errors.front(), rep.errors.size() - 1));
   for (size_t k = 0; k < jobs.size(); ++k) wall_s.emplace_back(names[k], wall[k]);
 }
@@ -95,7 +95,7 @@ ConstraintTable pulse_width_table(spice::Engine& eng, const cells::CellSpec& c, 
 liberty::Pin& pin_of(liberty::Cell& cell, const std::string& name) {
   for (auto& p : cell.pins)
     if (p.name == name) return p;
-  throw Error("internal: no pin " + name);
+  throw Error(2208, "internal: no pin " + name);
 }
 
 }  // namespace

@@ -134,7 +134,7 @@ std::map<std::string, std::vector<PointEdges>> measure_clock_to_q_points(spice::
   for (size_t j = 0; j < points.size(); ++j) {
     const auto& p = res.points[j];
     const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, j, spice::point_label(spec, j));
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     for (auto& outp : outs) {
       const cells::PinSpec& op = c.pin(outp);
       const double nominal = (c.out_levels.high_v - c.out_levels.low_v) * (op.differential ? 2.0 : 1.0);
@@ -148,7 +148,7 @@ std::map<std::string, std::vector<PointEdges>> measure_clock_to_q_points(spice::
         bool stored = run == 1;
         bool expect_rise = stored == follows;
         if (std::abs(sw) < 0.3 * nominal || (sw > 0) != expect_rise)
-          throw Error(fmt::format("{}: output {} went {} -> {} V on storing {}, expected a full {}", where, outp,
+          throw Error(2209, fmt::format("{}: output {} went {} -> {} V on storing {}, expected a full {}", where, outp,
                                   format_double(o0), format_double(o1), stored ? 1 : 0, expect_rise ? "rise" : "fall"));
         // Settled at the end of this run and before the edge (no move by 1 % of the swing over the last
         // quarter settle time), and before the edge in the state the other run ends in. That level may
@@ -159,7 +159,7 @@ std::map<std::string, std::vector<PointEdges>> measure_clock_to_q_points(spice::
                      other_end = spice::point_value(p, "ebc_o1_" + other, where);
         if (std::abs(o1 - e) > 0.01 * std::abs(sw) || std::abs(o0 - w) > 0.01 * std::abs(sw) ||
             std::abs(o0 - other_end) > 0.1 * std::abs(sw))
-          throw Error(fmt::format("{}: output {} has not settled (before the edge {} V, a quarter settle time earlier "
+          throw Error(2210, fmt::format("{}: output {} has not settled (before the edge {} V, a quarter settle time earlier "
                                   "{} V, the other run's end {} V; at the end {} V, a quarter settle time earlier {} V)",
                                   where, outp, format_double(o0), format_double(w), format_double(other_end),
                                   format_double(o1), format_double(e)));

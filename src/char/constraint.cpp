@@ -18,7 +18,7 @@ namespace {
 const cells::PinSpec* first_output(const cells::CellSpec& c) {
   for (auto& p : c.pins)
     if (!p.input) return &p;
-  throw Error(fmt::format("{}: cell {} has no output", c.netlist, c.name));
+  throw Error(2211, fmt::format("{}: cell {} has no output", c.netlist, c.name));
 }
 
 const char* check_name(Check c) { return c == Check::Setup ? "setup" : "hold"; }
@@ -125,7 +125,7 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const cells::CellSpec& c
   for (size_t k = 0; k < res.points.size(); ++k) {
     const auto& p = res.points[k];
     const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     double qo = spice::point_value(p, "ebc_qold_v", where), qn = spice::point_value(p, "ebc_qnew_v", where);
     if (latch_hold) {
       // A latch holds db through its closing edge (no output transition): the far passing run must
@@ -133,25 +133,25 @@ ConstraintColumn measure_constraint(spice::Engine& eng, const cells::CellSpec& c
       const double qh = spice::point_value(p, "ebc_qhold_v", where);
       const bool flip_rises = dc == output_follows_state(c, q->name);
       if (std::abs(qh - qo) > 0.1 * nominal)
-        throw Error(fmt::format("{}: reference run: output {} moved {} -> {} V through the closing edge with the data "
+        throw Error(2212, fmt::format("{}: reference run: output {} moved {} -> {} V through the closing edge with the data "
                                 "{} ps after it: the bracket holds no boundary",
                                 where, q->name, format_double(qo), format_double(qh), format_double(-fail_ps[k])));
       // The closing edge alone (data far away) must not push the held output half way over: then
       // there is no hold to bound.
       if (spice::point_value(p, "ebc_uref_v", where) >= 0.5)
-        throw Error(fmt::format("{}: with the data {} ps after the closing edge, output {} still moves {} of the way "
+        throw Error(2213, fmt::format("{}: with the data {} ps after the closing edge, output {} still moves {} of the way "
                                 "to the flipped level",
                                 where, format_double(-fail_ps[k]), q->name, format_double(spice::point_value(p, "ebc_uref_v", where))));
       if (std::abs(qn - qh) < 0.3 * nominal || (qn > qh) != flip_rises)
-        throw Error(fmt::format("{}: the far failing offset {} ps left output {} at {} V (held {} V): expected a full "
+        throw Error(2214, fmt::format("{}: the far failing offset {} ps left output {} at {} V (held {} V): expected a full "
                                 "{}; the bracket holds no boundary",
                                 where, format_double(fail_ps[k]), q->name, format_double(qn), format_double(qh),
                                 flip_rises ? "rise" : "fall"));
     } else if (std::abs(qn - qo) < 0.3 * nominal || (qn > qo) != expect_rise)
-      throw Error(fmt::format("{}: reference run: output {} went {} -> {} V, expected a full {}", where, q->name,
+      throw Error(2215, fmt::format("{}: reference run: output {} went {} -> {} V, expected a full {}", where, q->name,
                               format_double(qo), format_double(qn), expect_rise ? "rise" : "fall"));
     if (!latch_hold && spice::point_value(p, "ebc_u_fail", where) >= 0.9)
-      throw Error(fmt::format("{}: the far failing offset {} ps still passes: the bracket holds no boundary", where,
+      throw Error(2216, fmt::format("{}: the far failing offset {} ps still passes: the bracket holds no boundary", where,
                               format_double(fail_ps[k])));
     double pf_lo = spice::point_value(p, "ebc_pf_lo", where), pf_hi = spice::point_value(p, "ebc_pf_hi", where);
     double po_lo = spice::point_value(p, "ebc_po_lo", where), po_hi = spice::point_value(p, "ebc_po_hi", where);

@@ -37,7 +37,7 @@ liberty::Library corner_library(const CornerRun& r) {
   double step_delta = 0;
   for (auto& sc : r.steps) step_delta = std::max(step_delta, sc.worst_delta_s);
   if (o.constraints && r.resolution_measured_s + step_delta > kConstraintAbsBound_s)
-    throw Error(fmt::format("library {}: measured constraint resolution {} ps + step check {} ps exceeds the stated "
+    throw Error(2217, fmt::format("library {}: measured constraint resolution {} ps + step check {} ps exceeds the stated "
                             "absolute bound {} ps",
                             lib.name, ps(r.resolution_measured_s), ps(step_delta), ps(kConstraintAbsBound_s)));
   auto& h = lib.header_comments;
@@ -177,7 +177,7 @@ liberty::Library corner_library(const CornerRun& r) {
                             *r.c2q_worst_pct));
   for (auto& cr : r.cells)
     if (cr.error.empty()) lib.cells.push_back(cr.result.cell);
-  if (lib.cells.empty()) throw Error(fmt::format("library {}: no cell was characterised", lib.name));
+  if (lib.cells.empty()) throw Error(2218, fmt::format("library {}: no cell was characterised", lib.name));
   liberty::set_limits(lib);
   return lib;
 }

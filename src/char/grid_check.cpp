@@ -17,18 +17,18 @@ std::string joined(const std::vector<double>& v) {
 
 void check_value(double value, const std::string& name, bool zero_ok) {
   if (zero_ok ? !(value >= 0) : !(value > 0))
-    throw Error(fmt::format("{} {:g}: must be {}", name, value, zero_ok ? "0 or more" : "positive"));
+    throw Error(2219, fmt::format("{} {:g}: must be {}", name, value, zero_ok ? "0 or more" : "positive"));
 }
 
 void check_index(const std::vector<double>& values, const std::string& name, bool zero_ok) {
-  if (values.empty()) throw Error(fmt::format("{}: empty grid", name));
+  if (values.empty()) throw Error(2220, fmt::format("{}: empty grid", name));
   if (values.size() > static_cast<size_t>(defaults::kMaxIndexValues))
-    throw Error(fmt::format("{}: {} values, more than the {} an index may hold (a sweep deck grows with the grid)",
+    throw Error(2221, fmt::format("{}: {} values, more than the {} an index may hold (a sweep deck grows with the grid)",
                             name, values.size(), defaults::kMaxIndexValues));
   for (size_t i = 0; i < values.size(); ++i) {
     check_value(values[i], name, zero_ok);
     if (i > 0 && !(values[i] > values[i - 1]))
-      throw Error(fmt::format("{} {}: not strictly increasing ({:g} after {:g})", name, joined(values), values[i],
+      throw Error(2222, fmt::format("{} {}: not strictly increasing ({:g} after {:g})", name, joined(values), values[i],
                               values[i - 1]));
   }
 }

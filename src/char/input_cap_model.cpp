@@ -24,7 +24,7 @@ std::optional<GateArea> pin_gate_area(const cells::Cell& cell, const std::string
       if (k == "w") w = cells::param_value(cell, t[i].substr(eq + 1), t[0]);
       if (k == "l") len = cells::param_value(cell, t[i].substr(eq + 1), t[0]);
     }
-    if (!(w > 0 && len > 0)) throw Error(fmt::format("{}: device {} has no w/l", cell.netlist, t[0]));
+    if (!(w > 0 && len > 0)) throw Error(2223, fmt::format("{}: device {} has no w/l", cell.netlist, t[0]));
     ++g.gates;
     g.wl_m2 += w * len;
   }
@@ -36,7 +36,7 @@ double measure_cox_f_per_m2(spice::Engine& eng, const kit::Corner& corner) {
   const std::string tpl = deck::decks_dir() + "/gate_cox.sp";
   auto m = eng.measure(deck::render_file(tpl, kit::corner_vars(corner)), "gate_cox");
   auto it = m.find("cox_f_per_m2");
-  if (it == m.end() || !(it->second > 0)) throw Error(fmt::format("{}: no positive cox_f_per_m2 printed", tpl));
+  if (it == m.end() || !(it->second > 0)) throw Error(2224, fmt::format("{}: no positive cox_f_per_m2 printed", tpl));
   return it->second;
 }
 

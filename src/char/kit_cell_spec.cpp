@@ -23,7 +23,7 @@ std::vector<std::string> subckt_ports(const std::string& spice_path, const std::
       return ports;
     }
   }
-  throw Error(fmt::format("{}: no .subckt {}", spice_path, subckt));
+  throw Error(2225, fmt::format("{}: no .subckt {}", spice_path, subckt));
 }
 
 cells::CellSpec kit_cell_spec(const std::string& spice_path, const liberty::LibertyFile& lib, const std::string& cell,
@@ -45,13 +45,13 @@ cells::CellSpec kit_cell_spec(const std::string& spice_path, const liberty::Libe
     std::string dir = p->attr("direction").value_or("");
     if (dir == "internal") continue;  // a statetable's node (the clock gates' int_GATE), no port
     if (dir != "input" && dir != "output")
-      throw Error(fmt::format("{}:{}: pin {} of {}: direction '{}' not handled", lib.path(), p->line, ps.name, cell, dir));
+      throw Error(2226, fmt::format("{}:{}: pin {} of {}: direction '{}' not handled", lib.path(), p->line, ps.name, cell, dir));
     ps.input = dir == "input";
     ps.clock = p->attr("clock").value_or("") == "true";
     if (!ps.input) {
       auto f = p->attr("function");
       if (!f) f = p->attr("state_function");  // the clock gates: "CLK * int_GATE"
-      if (!f) throw Error(fmt::format("{}:{}: output {} of {} has no function", lib.path(), p->line, ps.name, cell));
+      if (!f) throw Error(2227, fmt::format("{}:{}: output {} of {} has no function", lib.path(), p->line, ps.name, cell));
       c.functions[ps.name] = *f;
     }
     c.pins.push_back(ps);

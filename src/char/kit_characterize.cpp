@@ -21,7 +21,7 @@ const liberty::RefTiming& ref_of(const liberty::LibertyFile& lib, const std::str
   keep = lib.timings(cell, a.pin);
   for (auto& t : keep)
     if (t.related_pin == a.related && t.timing_type == a.timing_type && t.when == a.when) return t;
-  throw Error(fmt::format("{}: cell {} pin {}: no timing group {} {} when '{}'", lib.path(), cell, a.pin, a.related,
+  throw Error(2228, fmt::format("{}: cell {} pin {}: no timing group {} {} when '{}'", lib.path(), cell, a.pin, a.related,
                           a.timing_type, a.when));
 }
 
@@ -138,7 +138,7 @@ KitCellWork::KitCellWork(spice::Engine& eng, cells::CellSpec spec, const liberty
     const liberty::RefTable* gf = ref.tables.count("cell_fall") ? &ref.tables.at("cell_fall") : nullptr;
     for (auto* g : {gr, gf})
       if (g && (g->variable_1 != "input_net_transition" || g->variable_2 != "total_output_net_capacitance"))
-        throw Error(fmt::format("{}: cell {} pin {}: delay template variables {}, {} not handled", lib.path(), cell,
+        throw Error(2229, fmt::format("{}: cell {} pin {}: delay template variables {}, {} not handled", lib.path(), cell,
                                 d.arc.pin, g->variable_1, g->variable_2));
     const bool tri = s.logic.has_three_state() && lib.pin(cell, d.arc.pin).attr("three_state").has_value();
     const bool split = tri || (gr && gf && (gr->table.index_1 != gf->table.index_1 || gr->table.index_2 != gf->table.index_2));
@@ -198,7 +198,7 @@ KitCellWork::KitCellWork(spice::Engine& eng, cells::CellSpec spec, const liberty
     } else if (kt.variable_1 == "related_pin_transition" && kt.variable_2 == "constrained_pin_transition") {
       rel = kt.table.index_1, con = kt.table.index_2;
     } else {
-      throw Error(fmt::format("{}: cell {} pin {} {}: constraint template variables {}, {} not handled", lib.path(),
+      throw Error(2230, fmt::format("{}: cell {} pin {} {}: constraint template variables {}, {} not handled", lib.path(),
                               cell, c.arc.pin, c.arc.timing_type, kt.variable_1, kt.variable_2));
     }
     rel = crop(rel, ko.max_grid);

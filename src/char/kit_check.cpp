@@ -168,7 +168,7 @@ KitCheckTable measure_once(spice::Engine& eng, const cells::CellSpec& c, const K
   spec.columns = {{"ebc_table", false, {0.0}}};
   auto res = eng.sweep(spec);
   const auto& pt = res.points.at(0);
-  if (!pt.ok) throw Error(pt.error);
+  if (!pt.ok) throw Error::passed(pt.error);
 
   KitCheckTable t;
   liberty::Table e;

@@ -27,7 +27,7 @@ double settle_meas(double cl, const CharOptions& o) { return o.settle_s + o.sett
 
 KitTopology kit_delay_topology(const KitLogic& m, const std::vector<KitDelayTest>& tests) {
   KitTopology t;
-  if (tests.empty()) throw Error("internal: delay topology without tests");
+  if (tests.empty()) throw Error(2231, "internal: delay topology without tests");
   t.start = tests.front().seq.start;
   for (size_t j = 0; j < tests.size(); ++j) {
     const auto& x = tests[j];
@@ -145,7 +145,7 @@ std::string kit_base_deck(const cells::CellSpec& c, const KitLogic& m, const Kit
     for (size_t k = 0; k < t.edges.size(); ++k) {
       const auto& e = t.edges[k];
       if (e.pin != pin) continue;
-      if (e.to == level) throw Error(fmt::format("{}: cell {}: edge {} of {} does not change its level", c.netlist, c.name, k, pin));
+      if (e.to == level) throw Error(2232, fmt::format("{}: cell {}: edge {} of {} does not change its level", c.netlist, c.name, k, pin));
       const std::string off = e.moves ? "+toff" : "";
       pwl += fmt::format(" {{te{0}{1}-tf{0}/2}} {2} {{te{0}{1}+tf{0}/2}} {3}", k, off, format_double(level ? vdd : 0.0),
                          format_double(e.to ? vdd : 0.0));

@@ -135,21 +135,21 @@ KitDelayTables measure_sequence(spice::Engine& eng, const cells::CellSpec& c, co
       for (size_t jj = 0; jj < loads.size(); ++jj, ++k) {
         const auto& p = res.points[k];
         const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
-        if (!p.ok) throw Error(p.error);
+        if (!p.ok) throw Error::passed(p.error);
         auto val = [&](const char* key) { return spice::point_value(p, fmt::format("ebc_{}_{}", key, j), where); };
         const double o0 = val("o0"), o1 = val("o1"), e = val("e");
         if (t.to == Logic::Z) {
           // o0/o1: the held output's current before the edge and at the end (A)
           if (std::abs(o0) < 1e-6 || std::abs(o1) > 0.02 * std::abs(o0))
-            throw Error(fmt::format("{}: test {}: held output {} carried {} A before the disable and {} A after: not "
+            throw Error(2233, fmt::format("{}: test {}: held output {} carried {} A before the disable and {} A after: not "
                                     "a driver letting go", where, j, t.output, format_double(o0), format_double(o1)));
         } else {
           const double sw = o1 - o0;
           if (std::abs(sw) < 0.5 * vdd || (sw > 0) != rise)
-            throw Error(fmt::format("{}: test {}: output {} went {} -> {} V, not the planned {} -> {}", where, j, t.output,
+            throw Error(2234, fmt::format("{}: test {}: output {} went {} -> {} V, not the planned {} -> {}", where, j, t.output,
                                     format_double(o0), format_double(o1), logic_name(t.from), logic_name(t.to)));
           if (std::abs(o1 - e) > 0.01 * std::abs(sw))
-            throw NotSettled(fmt::format("{}: test {}: output {} still moves at the end of its window ({} -> {} V over "
+            throw NotSettled(2292, fmt::format("{}: test {}: output {} still moves at the end of its window ({} -> {} V over "
                                          "the last quarter)", where, j, t.output, format_double(e), format_double(o1)));
         }
         dl.values[i][jj] = val("d");
@@ -170,7 +170,7 @@ KitDelayTables measure_kit_delay(spice::Engine& eng, const cells::CellSpec& c, c
   std::vector<double> loads;
   for (double l : total_loads) {
     if (l - own_cap_f <= 0)
-      throw Error(fmt::format("{}: cell {} pin {}: load {} F is no more than the pin's own {} F", c.netlist, c.name,
+      throw Error(2235, fmt::format("{}: cell {} pin {}: load {} F is no more than the pin's own {} F", c.netlist, c.name,
                               d.arc.pin, format_double(l), format_double(own_cap_f)));
     loads.push_back(l - own_cap_f);
   }
@@ -266,7 +266,7 @@ KitOutputCap measure_kit_output_cap(spice::Engine& eng, const cells::CellSpec& c
   std::optional<KitLogic::Vec> off;
   for (KitLogic::Vec v = 0; v < (KitLogic::Vec{1} << m.inputs().size()) && !off; ++v)
     if (m.output(out, m.power_up(v), v) == Logic::Z) off = v;
-  if (!off) throw Error(fmt::format("{}: cell {}: no input state leaves {} floating", c.netlist, c.name, out));
+  if (!off) throw Error(2236, fmt::format("{}: cell {}: no input state leaves {} floating", c.netlist, c.name, out));
   deck::Vars v = kit::corner_vars(o.corner);
   v["cell"] = c.name;
   v["out"] = out;
@@ -297,7 +297,7 @@ KitOutputCap measure_kit_output_cap(spice::Engine& eng, const cells::CellSpec& c
   std::vector<double> r, f;
   for (size_t k = 0; k < res.points.size(); ++k) {
     const auto& p = res.points[k];
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     const std::string where = fmt::format("{}/kit_out_cap.sp [{}]: point {}", deck::decks_dir(), spec.name, k);
     r.push_back(-spice::point_value(p, "ebc_q1", where) / vdd);
     f.push_back(spice::point_value(p, "ebc_q2", where) / vdd);

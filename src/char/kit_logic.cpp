@@ -56,16 +56,16 @@ KitLogic::KitLogic(const liberty::LibertyFile& lib, const std::string& cell) : c
       outputs_.push_back(name);
       auto f = p->attr("function");
       if (!f) f = p->attr("state_function");
-      if (!f) throw Error(fmt::format("{}: output without function or state_function", at));
+      if (!f) throw Error(2237, fmt::format("{}: output without function or state_function", at));
       function_.emplace(name, LogicFunction(*f, at));
       if (auto ts = p->attr("three_state")) three_state_.emplace(name, LogicFunction(*ts, at + " three_state"));
     } else if (dir == "internal") {
       continue;  // the statetable's node, read from the statetable group
     } else {
-      throw Error(fmt::format("{}: direction '{}' not handled", at, dir));
+      throw Error(2238, fmt::format("{}: direction '{}' not handled", at, dir));
     }
   }
-  if (inputs_.size() > 16) throw Error(fmt::format("{}: {} inputs: more than the model's 16", where_, inputs_.size()));
+  if (inputs_.size() > 16) throw Error(2239, fmt::format("{}: {} inputs: more than the model's 16", where_, inputs_.size()));
   auto fn = [&](const liberty::Group& s, const char* attr) -> std::optional<LogicFunction> {
     if (auto v = s.attr(attr)) return LogicFunction(*v, fmt::format("{}:{}: cell {} {}", lib.path(), s.line, cell, attr));
     return std::nullopt;
@@ -77,7 +77,7 @@ KitLogic::KitLogic(const liberty::LibertyFile& lib, const std::string& cell) : c
     clocked_on_ = fn(s, "clocked_on");
     next_state_ = fn(s, "next_state");
     if (!clocked_on_ || !next_state_)
-      throw Error(fmt::format("{}:{}: cell {}: ff without clocked_on or next_state", lib.path(), s.line, cell));
+      throw Error(2240, fmt::format("{}:{}: cell {}: ff without clocked_on or next_state", lib.path(), s.line, cell));
     clear_ = fn(s, "clear");
     preset_ = fn(s, "preset");
     var1_ = s.attr("clear_preset_var1").value_or("X").at(0);
@@ -89,7 +89,7 @@ KitLogic::KitLogic(const liberty::LibertyFile& lib, const std::string& cell) : c
     enable_ = fn(s, "enable");
     data_in_ = fn(s, "data_in");
     if (!enable_ || !data_in_)
-      throw Error(fmt::format("{}:{}: cell {}: latch without enable or data_in", lib.path(), s.line, cell));
+      throw Error(2241, fmt::format("{}:{}: cell {}: latch without enable or data_in", lib.path(), s.line, cell));
     clear_ = fn(s, "clear");
     preset_ = fn(s, "preset");
     var1_ = s.attr("clear_preset_var1").value_or("X").at(0);
@@ -98,10 +98,10 @@ KitLogic::KitLogic(const liberty::LibertyFile& lib, const std::string& cell) : c
     kind_ = Kind::Table;
     const auto& s = *ts[0];
     const std::string at = fmt::format("{}:{}: cell {} statetable", lib.path(), s.line, cell);
-    if (s.args.size() != 2) throw Error(fmt::format("{}: expected (\"inputs\", \"node\")", at));
+    if (s.args.size() != 2) throw Error(2242, fmt::format("{}: expected (\"inputs\", \"node\")", at));
     table_inputs_ = split_ws(s.args[0]);
     auto nodes = split_ws(s.args[1]);
-    if (nodes.size() != 1) throw Error(fmt::format("{}: {} internal nodes; the model holds one", at, nodes.size()));
+    if (nodes.size() != 1) throw Error(2243, fmt::format("{}: {} internal nodes; the model holds one", at, nodes.size()));
     state_var_ = nodes[0];
     state_var_n_.clear();
     for (auto& n : table_inputs_) input_index(n);  // each must be an input
@@ -110,23 +110,23 @@ KitLogic::KitLogic(const liberty::LibertyFile& lib, const std::string& cell) : c
     for (auto& row : split(text, ',')) {
       auto parts = split(row, ':');
       if (trim(row).empty()) continue;
-      if (parts.size() != 3) throw Error(fmt::format("{}: row \"{}\": expected inputs : state : next", at, trim(row)));
+      if (parts.size() != 3) throw Error(2244, fmt::format("{}: row \"{}\": expected inputs : state : next", at, trim(row)));
       Row r;
       for (auto& t : split_ws(parts[0])) r.in.push_back(t.at(0));
       if (r.in.size() != table_inputs_.size())
-        throw Error(fmt::format("{}: row \"{}\": {} input columns for {} inputs", at, trim(row), r.in.size(),
+        throw Error(2245, fmt::format("{}: row \"{}\": {} input columns for {} inputs", at, trim(row), r.in.size(),
                                 table_inputs_.size()));
       r.now = trim(parts[1]).empty() ? '-' : trim(parts[1]).at(0);
       r.next = trim(parts[2]).empty() ? 'X' : trim(parts[2]).at(0);
       rows_.push_back(r);
     }
-    if (rows_.empty()) throw Error(fmt::format("{}: no rows", at));
+    if (rows_.empty()) throw Error(2246, fmt::format("{}: no rows", at));
   }
   // Every variable of a function must be an input or the state.
   for (auto& [out, f] : function_)
     for (auto& v : f.variables())
       if (v != state_var_ && v != state_var_n_ && std::find(inputs_.begin(), inputs_.end(), v) == inputs_.end())
-        throw Error(fmt::format("{}: function of {} reads '{}', neither an input nor the state", where_, out, v));
+        throw Error(2247, fmt::format("{}: function of {} reads '{}', neither an input nor the state", where_, out, v));
 }
 
 std::string KitLogic::kind_name() const {
@@ -140,7 +140,7 @@ std::string KitLogic::kind_name() const {
 
 int KitLogic::input_index(const std::string& pin) const {
   auto it = std::find(inputs_.begin(), inputs_.end(), pin);
-  if (it == inputs_.end()) throw Error(fmt::format("{}: '{}' is not an input", where_, pin));
+  if (it == inputs_.end()) throw Error(2248, fmt::format("{}: '{}' is not an input", where_, pin));
   return static_cast<int>(it - inputs_.begin());
 }
 
@@ -248,7 +248,7 @@ KitLogic::State KitLogic::step(const State& s0, Vec a, Vec b) const {
 
 Logic KitLogic::output(const std::string& out, const State& s, Vec v) const {
   auto it = function_.find(out);
-  if (it == function_.end()) throw Error(fmt::format("{}: '{}' is not an output", where_, out));
+  if (it == function_.end()) throw Error(2249, fmt::format("{}: '{}' is not an output", where_, out));
   auto ts = three_state_.find(out);
   if (ts != three_state_.end() && eval(ts->second, v)) return Logic::Z;
   return eval_out(it->second, s, v);
@@ -262,7 +262,7 @@ bool KitLogic::condition(const LogicFunction& when, const State& s, Vec v) const
   auto m = values(v);
   for (auto& var : when.variables()) {
     if (m.count(var)) continue;
-    if (!function_.count(var)) throw Error(fmt::format("{}: when \"{}\" reads '{}', no pin", where_, when.text(), var));
+    if (!function_.count(var)) throw Error(2250, fmt::format("{}: when \"{}\" reads '{}', no pin", where_, when.text(), var));
     Logic l = output(var, s, v);
     if (l != Logic::L0 && l != Logic::L1) return false;
     m[var] = l == Logic::L1;

@@ -90,7 +90,7 @@ std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const
     std::vector<double> r, f, rh, fh;
     for (size_t k = 0; k < res.points.size(); ++k) {
       const auto& p = res.points[k];
-      if (!p.ok) throw Error(p.error);
+      if (!p.ok) throw Error::passed(p.error);
       const std::string where = fmt::format("{}/kit_seq.sp [{}]: point {}", deck::decks_dir(), spec.name, k);
       r.push_back(-spice::point_value(p, "ebc_q0", where) / vdd);
       f.push_back(spice::point_value(p, "ebc_q1", where) / vdd);
@@ -100,7 +100,7 @@ std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const
     out.push_back({label, median(r), median(f), median(rh), median(fh)});
   }
   if (only && out.empty())
-    throw Error(fmt::format("{}: cell {}: no reachable state with {} for pin {}", c.netlist, c.name, m.label(0), pin));
+    throw Error(2251, fmt::format("{}: cell {}: no reachable state with {} for pin {}", c.netlist, c.name, m.label(0), pin));
   return out;
 }
 

@@ -59,7 +59,7 @@ KitGrids kit_grids(const liberty::LibertyFile& lib, const std::string& cell) {
       if (g.transitions_s.empty() && t.tables.count("cell_rise")) {
         const auto& r = t.tables.at("cell_rise");
         if (r.variable_1 != "input_net_transition" || r.variable_2 != "total_output_net_capacitance")
-          throw Error(fmt::format("{}: cell {}: delay template variables {}, {} not handled", lib.path(), cell,
+          throw Error(2252, fmt::format("{}: cell {}: delay template variables {}, {} not handled", lib.path(), cell,
                                   r.variable_1, r.variable_2));
         g.transitions_s = r.table.index_1;
         g.loads_f = r.table.index_2;
@@ -73,13 +73,13 @@ KitGrids kit_grids(const liberty::LibertyFile& lib, const std::string& cell) {
           g.constraint_clock_s = r.table.index_1;
           g.constraint_data_s = r.table.index_2;
         } else {
-          throw Error(fmt::format("{}: cell {}: constraint template variables {}, {} not handled", lib.path(), cell,
+          throw Error(2253, fmt::format("{}: cell {}: constraint template variables {}, {} not handled", lib.path(), cell,
                                   r.variable_1, r.variable_2));
         }
       }
     }
   }
-  if (g.transitions_s.empty()) throw Error(fmt::format("{}: cell {} has no cell_rise table", lib.path(), cell));
+  if (g.transitions_s.empty()) throw Error(2254, fmt::format("{}: cell {} has no cell_rise table", lib.path(), cell));
   return g;
 }
 
@@ -108,7 +108,7 @@ TableComparison compare_table(const liberty::Table& o, const liberty::RefTable& 
     }
   }
   if (!same_index(k.index_1, o.index_1) || !same_index(k.index_2, o.index_2) || k.values.size() != o.values.size())
-    throw Error(fmt::format("{}: index grids differ from ours", where));
+    throw Error(2255, fmt::format("{}: index grids differ from ours", where));
   std::vector<double> errs, abs_errs;
   for (size_t i = 0; i < o.values.size(); ++i)
     for (size_t j = 0; j < o.values[i].size(); ++j) {

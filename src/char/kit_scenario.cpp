@@ -167,7 +167,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
     if (after) {
       Vec st = 0;
       auto p = kit_path(m, {*after}, target.first, target.second, &st);
-      if (!p) throw Error(fmt::format("{}: no input sequence from {} to {}", where, state_text(m, after->first, after->second),
+      if (!p) throw Error(2256, fmt::format("{}: no input sequence from {} to {}", where, state_text(m, after->first, after->second),
                                       state_text(m, target.first, target.second)));
       q.start = st;
       q.setup = *p;
@@ -258,7 +258,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
           }
         }
         if (!best_key)
-          throw Error(fmt::format("{}: pin {} related {} {}{}: no state makes the output {}", where, pin, rel,
+          throw Error(2257, fmt::format("{}: pin {} related {} {}{}: no state makes the output {}", where, pin, rel,
                                   t.timing_type, t.when.empty() ? "" : " when " + t.when,
                                   rise ? "rise" : "fall"));
         KitDelayTest test;
@@ -288,7 +288,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
         continue;
       }
       if (pulse && t.related_pin != pin)
-        throw Error(fmt::format("{}: min_pulse_width of {} related to {}: only a pin's own pulse is handled", where, pin,
+        throw Error(2258, fmt::format("{}: min_pulse_width of {} related to {}: only a pin's own pulse is handled", where, pin,
                                 t.related_pin));
       for (bool rise : {true, false}) {
         if (!t.tables.count(rise ? "rise_constraint" : "fall_constraint")) continue;
@@ -376,7 +376,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
           }
         }
         if (!best_key)
-          throw Error(fmt::format("{}: pin {} related {} {} {}{}: no state where the order of the edges decides an output",
+          throw Error(2259, fmt::format("{}: pin {} related {} {} {}{}: no state where the order of the edges decides an output",
                                   where, pin, t.related_pin, t.timing_type, rise ? "rise_constraint" : "fall_constraint",
                                   t.when.empty() ? "" : " when " + t.when));
         plan.checks.push_back(c);

@@ -50,7 +50,7 @@ std::string kit_lib_path(const kit::Kit& kit, const std::string& corner) {
   auto us = corner.find('_');
   auto it = proc.find(corner.substr(0, us));
   if (us == std::string::npos || it == proc.end())
-    throw Error(fmt::format("corner {}: the kit ships Liberty only for tt/ss/ff corners", corner));
+    throw Error(2260, fmt::format("corner {}: the kit ships Liberty only for tt/ss/ff corners", corner));
   return fmt::format("{}/sg13g2_stdcell_{}{}.lib", kit.stdcell_lib_dir(), it->second, corner.substr(us));
 }
 
@@ -81,7 +81,7 @@ KitStudyResult kit_study(const kit::Kit& kit, spice::Engine& eng, const std::vec
     for (const std::string& kind : o.netlists) {
       std::map<std::string, std::string> netlists;
       if (kind == "extracted") netlists = kit::extracted_netlists(kit, o.cache_dir, timed);
-      else if (kind != "plain") throw Error(fmt::format("netlist kind '{}': expected plain or extracted", kind));
+      else if (kind != "plain") throw Error(2261, fmt::format("netlist kind '{}': expected plain or extracted", kind));
       KitOptions ko = o.ko;
       ko.base.corner = sc.corner;
       std::vector<std::unique_ptr<KitCellWork>> works;

@@ -15,9 +15,9 @@ C2qModelTable latch_model_table(spice::Engine& eng, const kit::Corner& corner, c
                                 const fit::FitResult& mux_fit, const liberty::TimingArc& arc, const std::string& cell,
                                 const std::string& arc_name, double iss_a, double vswing_v, double w_n_design_m,
                                 double c_input_f) {
-  if (mux_fit.calculator < 0) throw Error(fmt::format("fit of {}: no calculator form", mux_fit.cell));
+  if (mux_fit.calculator < 0) throw Error(2262, fmt::format("fit of {}: no calculator form", mux_fit.cell));
   if (!arc.cell_rise || !arc.cell_fall)
-    throw Error(fmt::format("cell {}: arc {} has no cell_rise/cell_fall table", cell, arc_name));
+    throw Error(2263, fmt::format("cell {}: arc {} has no cell_rise/cell_fall table", cell, arc_name));
   const auto& form = mux_fit.forms.at(static_cast<size_t>(mux_fit.calculator));
   C2qModelTable t;
   t.cell = cell;

@@ -14,7 +14,7 @@ namespace ebcml::chr {
 ClockThreshold measure_latch_clock_threshold(spice::Engine& eng, const cells::CellSpec& c, const CharOptions& o) {
   const std::string tpl = deck::decks_dir() + "/latch_clock_threshold.sp";
   if (!clock_polarity(c).l0)
-    throw Error(fmt::format("{}: cell {}: a clock threshold is defined for latches only", c.netlist, c.name));
+    throw Error(2264, fmt::format("{}: cell {}: a clock threshold is defined for latches only", c.netlist, c.name));
   deck::Vars v = seq_deck_vars(c, o, "clock threshold");
   auto ck = input_nodes(c, c.pin(c.clock_pin));
   // Differential clock: each side moves by half of the differential voltage; single-ended: the P node
@@ -47,13 +47,13 @@ ClockThreshold measure_latch_clock_threshold(spice::Engine& eng, const cells::Ce
   auto get = [&](const char* k) {
     auto it = m.find(k);
     if (it == m.end())
-      throw Error(fmt::format("{}: cell {}: no {} printed (the output {} did not leave its held state)", tpl, c.name, k,
+      throw Error(2265, fmt::format("{}: cell {}: no {} printed (the output {} did not leave its held state)", tpl, c.name, k,
                               output));
     return it->second;
   };
   const double q0 = get("ebc_vq0"), q1 = get("ebc_vq1");
   if (std::signbit(q0) == std::signbit(q1))
-    throw Error(fmt::format("{}: cell {}: output {} stayed at {} -> {} V over the clock sweep", tpl, c.name, output,
+    throw Error(2266, fmt::format("{}: cell {}: output {} stayed at {} -> {} V over the clock sweep", tpl, c.name, output,
                             format_double(q0), format_double(q1)));
   return {get("ebc_vth"), amplitude};
 }

@@ -43,7 +43,7 @@ LeakageStates measure_leakage_states(spice::Engine& eng, const cells::CellSpec& 
       out = &p;
       break;
     }
-  if (!out || ins.empty()) throw Error(fmt::format("{}: cell {}: no input or no output", c.netlist, c.name));
+  if (!out || ins.empty()) throw Error(2267, fmt::format("{}: cell {}: no input or no output", c.netlist, c.name));
   const bool seq = !c.sequential.empty();
   const bool ff = seq && !clock_polarity(c).l0;
 
@@ -117,10 +117,10 @@ LeakageStates measure_leakage_states(spice::Engine& eng, const cells::CellSpec& 
     const auto& p = res.points[k];
     const std::string where = fmt::format("{}/leakage_state.sp [{}]: point {} ({})", deck::decks_dir(), spec.name, k,
                                           spice::point_label(spec, k));
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     const double qa = spice::point_value(p, "ebc_qa", where), qb = spice::point_value(p, "ebc_qb", where);
     if (std::abs(qa - qb) > 0.01 * swing)
-      throw Error(fmt::format("{}: output {} still moves over the averaging window ({} -> {} V)", where, out->name,
+      throw Error(2268, fmt::format("{}: output {} still moves over the averaging window ({} -> {} V)", where, out->name,
                               format_double(qa), format_double(qb)));
     const double pw = spice::point_value(p, "ebc_p", where);
     sum[rows[k].state] += pw;

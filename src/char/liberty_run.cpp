@@ -27,7 +27,7 @@ double seconds_since(std::chrono::steady_clock::time_point t0) {
 void run_jobs(const std::vector<std::function<void()>>& jobs, int workers, const std::string& label) {
   auto rep = spice::run_pool(jobs, workers, label);
   if (!rep.errors.empty())
-    throw Error(rep.errors.size() == 1 ? rep.errors.front()
+    throw Error::passed(rep.errors.size() == 1 ? rep.errors.front()
                                        : fmt::format("{} (and {} more failures)", rep.errors.front(), rep.errors.size() - 1));
 }
 
@@ -77,7 +77,7 @@ StepCheck step_check(spice::Engine& eng, const CellRun& cr, const cells::CellSpe
 double pin_cap(const liberty::Cell& c, const std::string& pin) {
   for (auto& p : c.pins)
     if (p.name == pin) return p.capacitance_f;
-  throw Error(fmt::format("cell {}: no pin {}", c.name, pin));
+  throw Error(2269, fmt::format("cell {}: no pin {}", c.name, pin));
 }
 
 LibraryGrids LibraryGrids::ci() {
@@ -151,7 +151,7 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
       CellRun cr;
       cr.cell = &c;
       cr.error = c.error;  // a catalog entry that failed to load (load_catalog keep_going)
-      if (!cr.error.empty() && !o.keep_going) throw Error(cr.error);
+      if (!cr.error.empty() && !o.keep_going) throw Error::passed(cr.error);
       r.cells.push_back(cr);
     }
   for (auto& n : o.cells) cat.cell(n);  // an unknown name is an error naming cells.yaml
@@ -248,12 +248,12 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
       // the MUX designed at the latch's nominal point at the nominal corner (latch_c2q_model.h).
       const double iss = cr.bias.target.iss_a, vsw = cr.bias.vswing_v;
       const auto& mux = cat.cell(mux_for(*cr.cell));
-      if (!o.design_corner) throw Error(fmt::format("cell {}: the latch model needs the design corner", lc.name));
+      if (!o.design_corner) throw Error(2270, fmt::format("cell {}: the latch model needs the design corner", lc.name));
       const auto& fam = cr.cell->family;
       const auto design = sizing::Sizer(eng, *o.design_corner, mux).size({{fam.iss_a, fam.vswing_v, fam.av}}).front();
       const double w_n = design.params.at("w_n");
       auto* ck = find_arc(lc, q, cr.cell->clock, "rising_edge");
-      if (!ck) throw Error(fmt::format("cell {}: no rising_edge arc {} -> {}", lc.name, cr.cell->clock, q));
+      if (!ck) throw Error(2271, fmt::format("cell {}: no rising_edge arc {} -> {}", lc.name, cr.cell->clock, q));
       r.c2q.push_back(
           latch_model_table(eng, corner, mux, r.fits.at(mux.name + " S->Z"), *ck, lc.name, "CK->Q", iss, vsw, w_n, cin));
       r.c2q_worst_pct = std::max(r.c2q_worst_pct.value_or(0.0), r.c2q.back().worst_pct);

@@ -37,7 +37,7 @@ class Parser {
     while (i_ < s_.size() && std::isspace(static_cast<unsigned char>(s_[i_]))) ++i_;
   }
   [[noreturn]] void fail(const std::string& what) {
-    throw Error(fmt::format("{}: function \"{}\": {} at column {}", where_, s_, what, i_ + 1));
+    throw Error(2272, fmt::format("{}: function \"{}\": {} at column {}", where_, s_, what, i_ + 1));
   }
   static NodeP bin(char op, NodeP a, NodeP b) {
     auto n = std::make_shared<LogicFunction::Node>();
@@ -134,7 +134,7 @@ bool eval_node(const LogicFunction::Node& n, const std::map<std::string, bool>& 
       return n.value;
     case 'v': {
       auto it = v.find(n.name);
-      if (it == v.end()) throw Error(fmt::format("{}: function \"{}\": no value for pin {}", where, text, n.name));
+      if (it == v.end()) throw Error(2273, fmt::format("{}: function \"{}\": no value for pin {}", where, text, n.name));
       return it->second;
     }
     case '!':

@@ -60,7 +60,7 @@ void require_negative_delay_reasons(const liberty::Cell& cell, const std::string
         for (auto& row : (*t)->values)
           for (double v : row)
             if (v < 0 && !cell.notes.count(negative_delay_key(a.related_pin, p.name)))
-              throw Error(fmt::format("{}: cell {}: {}->{} has a delay of {} ps below zero without a measured reason",
+              throw Error(2274, fmt::format("{}: cell {}: {}->{} has a delay of {} ps below zero without a measured reason",
                                       netlist, cell.name, a.related_pin, p.name, v * 1e12));
       }
 }

@@ -30,7 +30,7 @@ PinCap measure_pin_cap(spice::Engine& eng, const cells::CellSpec& c, const std::
       output = p.name;
       break;
     }
-  if (output.empty()) throw Error(fmt::format("{}: cell {} has no output", c.netlist, c.name));
+  if (output.empty()) throw Error(2275, fmt::format("{}: cell {} has no output", c.netlist, c.name));
   // Smallest, middle and largest load: the Miller charge that arrives during the ramp depends on
   // how far the output moves meanwhile.
   std::vector<double> loads = {o.loads_f.front(), o.loads_f[o.loads_f.size() / 2], o.loads_f.back()};
@@ -43,11 +43,11 @@ PinCap measure_pin_cap(spice::Engine& eng, const cells::CellSpec& c, const std::
   std::vector<double> r, f, rl, fl;
   for (size_t k = 0; k < res.points.size(); ++k) {
     const auto& p = res.points[k];
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     auto get = [&](const char* key) {
       auto it = p.values.find(key);
       if (it == p.values.end())
-        throw Error(fmt::format("{}/tran_arc.sp [{}]: point {}: no value for {}", deck::decks_dir(), spec.name, k, key));
+        throw Error(2276, fmt::format("{}/tran_arc.sp [{}]: point {}: no value for {}", deck::decks_dir(), spec.name, k, key));
       return it->second;
     };
     // i(VIN_P) is the current into the source's + terminal: the pin receives -i.

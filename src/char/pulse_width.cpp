@@ -20,7 +20,7 @@ bool has_low_pulse(const cells::CellSpec& c) { return !clock_polarity(c).l0; }
 std::vector<ConstraintPoint> measure_pulse_width(spice::Engine& eng, const cells::CellSpec& c, bool high,
                                                  const std::vector<ArcPoint>& points, const CharOptions& o) {
   const bool latch = clock_polarity(c).l0;
-  if (latch && !high) throw Error(fmt::format("{}: cell {}: a latch's low pulse is not measured", c.netlist, c.name));
+  if (latch && !high) throw Error(2277, fmt::format("{}: cell {}: a latch's low pulse is not measured", c.netlist, c.name));
   deck::Vars v = seq_deck_vars(c, o, fmt::format("min pulse width {}", high ? "high" : "low"));
   auto ck = input_nodes(c, c.pin(c.clock_pin));
   auto d = input_nodes(c, c.pin(c.data_pin));
@@ -85,10 +85,10 @@ std::vector<ConstraintPoint> measure_pulse_width(spice::Engine& eng, const cells
     for (size_t m = 0; m < ks.size(); ++m) {
       const auto& p = res.points[m];
       const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, m, spice::point_label(spec, m));
-      if (!p.ok) throw Error(p.error);
+      if (!p.ok) throw Error::passed(p.error);
       const double qo = spice::point_value(p, "ebc_qold_v", where), qn = spice::point_value(p, "ebc_qnew_v", where);
       if (std::abs(qn - qo) < 0.3 * nominal)
-        throw Error(fmt::format("{}: reference run (wide pulse): output {} went {} -> {} V, expected a full swing to the "
+        throw Error(2278, fmt::format("{}: reference run (wide pulse): output {} went {} -> {} V, expected a full swing to the "
                                 "new data",
                                 where, q->name, format_double(qo), format_double(qn)));
       const double lo = spice::point_value(p, "ebc_w_lo", where), hi = spice::point_value(p, "ebc_w_hi", where);

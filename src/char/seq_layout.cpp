@@ -39,13 +39,13 @@ SeqLayout seq_layout(double tck, double tdat, double cl, bool slow_return, const
 ClockPolarity clock_polarity(const cells::CellSpec& c) {
   if (c.sequential == "ff") return {false};
   if (c.sequential == "latch") return {true};
-  throw Error(fmt::format("{}: cell {}: sequential kind '{}' is neither ff nor latch", c.netlist, c.name, c.sequential));
+  throw Error(2279, fmt::format("{}: cell {}: sequential kind '{}' is neither ff nor latch", c.netlist, c.name, c.sequential));
 }
 
 deck::Vars seq_deck_vars(const cells::CellSpec& c, const CharOptions& o, const std::string& kind) {
   check_ports(c);
   if (c.clock_pin.empty() || c.data_pin.empty())
-    throw Error(fmt::format("{}: cell {}: sequential cell without clock or data pin", c.netlist, c.name));
+    throw Error(2280, fmt::format("{}: cell {}: sequential cell without clock or data pin", c.netlist, c.name));
   auto ck = input_nodes(c, c.pin(c.clock_pin));
   auto d = input_nodes(c, c.pin(c.data_pin));
   const bool l0 = clock_polarity(c).l0;
@@ -85,12 +85,12 @@ deck::Vars seq_deck_vars(const cells::CellSpec& c, const CharOptions& o, const s
 
 bool output_follows_state(const cells::CellSpec& c, const std::string& pin) {
   auto it = c.functions.find(pin);
-  if (it == c.functions.end()) throw Error(fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, pin));
+  if (it == c.functions.end()) throw Error(2281, fmt::format("{}: cell {}: output {} has no function", c.netlist, c.name, pin));
   LogicFunction f(it->second, c.name + "/" + pin);
   bool q1 = f.eval({{"IQ", true}, {"IQN", false}});
   bool q0 = f.eval({{"IQ", false}, {"IQN", true}});
   if (q1 == q0)
-    throw Error(fmt::format("{}: cell {}: output {} function \"{}\" does not depend on the stored state", c.netlist,
+    throw Error(2282, fmt::format("{}: cell {}: output {} function \"{}\" does not depend on the stored state", c.netlist,
                             c.name, pin, it->second));
   return q1;
 }

@@ -43,20 +43,20 @@ void check_ports(const cells::CellSpec& c) {
   for (auto& [k, v] : c.supplies_v) known.insert(k);
   for (auto& [k, v] : c.bias_v) known.insert(k);
   for (auto& p : c.pins) {
-    if (p.node_p.empty()) throw Error(fmt::format("{}: cell {}: pin {} has no netlist node", c.netlist, c.name, p.name));
+    if (p.node_p.empty()) throw Error(2283, fmt::format("{}: cell {}: pin {} has no netlist node", c.netlist, c.name, p.name));
     if (p.differential && p.node_n.empty())
-      throw Error(fmt::format("{}: cell {}: differential pin {} has no N node", c.netlist, c.name, p.name));
+      throw Error(2284, fmt::format("{}: cell {}: differential pin {} has no N node", c.netlist, c.name, p.name));
     known.insert(p.node_p);
     if (p.differential) known.insert(p.node_n);
   }
   std::set<std::string> ports(c.ports.begin(), c.ports.end());
   for (auto& p : c.ports)
     if (!known.count(p))
-      throw Error(fmt::format("{}: cell {}: port {} of subckt {} is neither a supply, a bias nor a pin node", c.netlist,
+      throw Error(2285, fmt::format("{}: cell {}: port {} of subckt {} is neither a supply, a bias nor a pin node", c.netlist,
                               c.name, p, c.subckt));
   for (auto& k : known)
     if (!ports.count(k))
-      throw Error(fmt::format("{}: cell {}: {} is not a port of subckt {}", c.netlist, c.name, k, c.subckt));
+      throw Error(2286, fmt::format("{}: cell {}: {} is not a port of subckt {}", c.netlist, c.name, k, c.subckt));
 }
 
 PinNodes input_nodes(const cells::CellSpec& c, const cells::PinSpec& p) { return nodes_of(p, p.levels.value_or(c.in_levels)); }
@@ -78,7 +78,7 @@ std::string supply_power_expr(const cells::CellSpec& c) {
   std::string s;
   for (auto& [port, v] : c.supplies_v)
     if (v != 0.0) s += fmt::format("{}{}*i(V_{})", s.empty() ? "" : "+", format_double(v), port);
-  if (s.empty()) throw Error(fmt::format("{}: cell {}: no supply above 0 V", c.netlist, c.name));
+  if (s.empty()) throw Error(2287, fmt::format("{}: cell {}: no supply above 0 V", c.netlist, c.name));
   return "-(" + s + ")";
 }
 

@@ -108,7 +108,7 @@ spice::SweepSpec tran_arc_spec(const cells::CellSpec& c, const std::string& rela
   check_ports(c);
   for (auto& p : c.pins)
     if (p.input && p.name != related && !side.count(p.name))
-      throw Error(fmt::format("{}: cell {}: input {} has no value while {} is driven", c.netlist, c.name, p.name, related));
+      throw Error(2288, fmt::format("{}: cell {}: input {} has no value while {} is driven", c.netlist, c.name, p.name, related));
   const cells::PinSpec& rp = c.pin(related);
   auto in = input_nodes(c, rp);
   auto out = output_nodes(c, c.pin(output));
@@ -181,22 +181,22 @@ std::vector<PointEdges> points_once(spice::Engine& eng, const cells::CellSpec& c
   for (size_t k = 0; k < points.size(); ++k) {
     const auto& p = res.points[k];
     const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, k, spice::point_label(spec, k));
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     auto val = [&](const char* key) { return spice::point_value(p, key, where); };
     double o0 = val("ebc_o0"), o1 = val("ebc_o1"), o2 = val("ebc_o2");
     double sw = o1 - o0;
     if (std::abs(sw) < 0.3 * nominal || std::abs(o2 - o0) > 0.1 * std::abs(sw))
-      throw Error(fmt::format("{}: output {} did not switch and return (levels {} -> {} -> {} V): arc not sensitised",
+      throw Error(2289, fmt::format("{}: output {} did not switch and return (levels {} -> {} -> {} V): arc not sensitised",
                               where, output, format_double(o0), format_double(o1), format_double(o2)));
     const double o1a = val("ebc_o1a"), o2a = val("ebc_o2a");
     if (std::abs(o1 - o1a) > 0.01 * std::abs(sw) || std::abs(o2 - o2a) > 0.01 * std::abs(sw))
-      throw NotSettled(fmt::format("{}: output {} still moves at the end of its settle time ({} -> {} V and {} -> {} V "
+      throw NotSettled(2291, fmt::format("{}: output {} still moves at the end of its settle time ({} -> {} V and {} -> {} V "
                                    "over the last quarter; 1 % of the swing is {} V)",
                                    where, output, format_double(o1a), format_double(o1), format_double(o2a),
                                    format_double(o2), format_double(0.01 * std::abs(sw))));
     bool rises_first = sw > 0;
     if (rises_first != (expected_sense > 0))
-      throw Error(fmt::format("{}: output {} {} on a rising {}, but its function makes the arc {}", where, output,
+      throw Error(2290, fmt::format("{}: output {} {} on a rising {}, but its function makes the arc {}", where, output,
                               rises_first ? "rises" : "falls", related, sense_name(expected_sense)));
     // Energy above the static power: before the output crossed, the level before the edge draws pa;
     // after it, the settled level draws pb (each run's window runs from t1 to t2 = t1 + ramp + settle).

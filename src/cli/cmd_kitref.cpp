@@ -41,7 +41,7 @@ void add_kitref(CLI::App& app, GlobalOptions& g) {
       ->check(positive("a positive whole number"));
   cmd->add_option("--dump", o->dump, "write every measured table value to this text file");
   cmd->callback([&g, o] {
-    if (o->cells.empty() && !o->all) throw Error("kitref: name kit cells or give --all");
+    if (o->cells.empty() && !o->all) throw Error(201, "kitref: name kit cells or give --all");
     auto ctx = open_context(g);
     fmt::print("{}\n", study::kitref_study(ctx, *o).result_line());
   });

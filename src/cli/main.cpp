@@ -36,7 +36,7 @@ void check_subcommand_name(const CLI::App& app, int argc, char** argv) {
       if (sub->get_name() == a) return;
       known += (known.empty() ? "" : ", ") + sub->get_name();
     }
-    throw ebcml::Error(fmt::format("unknown subcommand '{}' (known: {})", a, known));
+    throw ebcml::Error(202, fmt::format("unknown subcommand '{}' (known: {})", a, known));
   }
 }
 
@@ -103,14 +103,14 @@ int main(int argc, char** argv) {
                   ebcml::spice::planned_jobs_written(), g.plan_dir.c_str(), g.plan_dir.c_str(), g.plan_dir.c_str());
   } catch (const CLI::ParseError& e) {
     if (e.get_exit_code() == 0) return app.exit(e);  // --help, --version
-    std::fprintf(stderr, "ebcml: %s\n", e.what());   // one line, like every other error
+    std::fprintf(stderr, "ebcml: %s\n", ebcml::numbered(203, e.what()).c_str());  // one line, numbered like every other
     return e.get_exit_code();
   } catch (const ebcml::Error& e) {
     std::fflush(stdout);  // what was measured stays in front of the error
     std::fprintf(stderr, "ebcml: %s\n", e.what());
     return 1;
   } catch (const std::exception& e) {
-    std::fprintf(stderr, "ebcml: internal error: %s\n", e.what());
+    std::fprintf(stderr, "ebcml: %s\n", ebcml::numbered(204, std::string("internal error: ") + e.what()).c_str());
     return 2;
   }
   return 0;

@@ -27,7 +27,7 @@ const std::string& ngspice_version() {
   static std::string version;
   std::call_once(once, [] {
     auto r = spice::run_process({{"ngspice", "--version"}, "", {}, 30.0, nullptr});
-    if (r.exit_code != 0) throw Error("ngspice: not found on PATH or `ngspice --version` failed");
+    if (r.exit_code != 0) throw Error(801, "ngspice: not found on PATH or `ngspice --version` failed");
     for (auto& line : split_lines(r.output))
       if (line.find("ngspice-") != std::string::npos) version += trim(line);
     if (version.empty()) version = r.output;

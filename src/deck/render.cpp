@@ -36,7 +36,7 @@ std::string render(const std::string& text, const Vars& vars, const std::string&
     size_t open = text.find("{{", pos);
     size_t stray_close = text.find("}}", pos);
     if (stray_close != std::string::npos && (open == std::string::npos || stray_close < open))
-      throw Error(fmt::format("{}:{}: '}}}}' without '{{{{'", name, line_of(text, stray_close)));
+      throw Error(802, fmt::format("{}:{}: '}}}}' without '{{{{'", name, line_of(text, stray_close)));
     if (open == std::string::npos) {
       out.append(text, pos, std::string::npos);
       break;
@@ -45,13 +45,13 @@ std::string render(const std::string& text, const Vars& vars, const std::string&
     size_t close = text.find("}}", open + 2);
     size_t nl = text.find('\n', open);
     if (close == std::string::npos || (nl != std::string::npos && nl < close))
-      throw Error(fmt::format("{}:{}: unterminated placeholder", name, line_of(text, open)));
+      throw Error(803, fmt::format("{}:{}: unterminated placeholder", name, line_of(text, open)));
     std::string key = trim(std::string_view(text).substr(open + 2, close - open - 2));
     if (!valid_name(key))
-      throw Error(fmt::format("{}:{}: malformed placeholder '{{{{{}}}}}'", name, line_of(text, open), key));
+      throw Error(804, fmt::format("{}:{}: malformed placeholder '{{{{{}}}}}'", name, line_of(text, open), key));
     auto it = vars.find(key);
     if (it == vars.end())
-      throw Error(fmt::format("{}:{}: placeholder '{}' has no value", name, line_of(text, open), key));
+      throw Error(805, fmt::format("{}:{}: placeholder '{}' has no value", name, line_of(text, open), key));
     out += it->second;
     pos = close + 2;
   }

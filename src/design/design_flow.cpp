@@ -15,7 +15,7 @@
 namespace ebcml::design {
 
 FlowResult run_design_flow(spice::Engine& eng, const cells::Catalog& cat, const FlowOptions& o) {
-  if (o.corners.empty()) throw Error("design: no corner");
+  if (o.corners.empty()) throw Error(3001, "design: no corner");
   FlowResult f;
   const std::string top = o.top.empty() ? first_module(o.rtl) : o.top;
   const std::string work = o.work_dir + "/" + top;
@@ -34,7 +34,7 @@ FlowResult run_design_flow(spice::Engine& eng, const cells::Catalog& cat, const 
     in.shifters = insert_level_shifters(in.netlist, cat, o.design.clock);
   }
   if (!in.netlist.port_of_net(o.design.clock))
-    throw Error(fmt::format("{}: no clock port {} (--clock)", in.netlist.source, o.design.clock));
+    throw Error(3002, fmt::format("{}: no clock port {} (--clock)", in.netlist.source, o.design.clock));
   in.stim = make_stimulus(in.netlist, o.design.clock, o.cycles);
   in.expected = simulate_rtl(o.rtl, in.netlist, o.design.clock, in.stim, work + "/rtl");
 

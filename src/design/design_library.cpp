@@ -27,9 +27,9 @@ std::string design_library(spice::Engine& eng, const kit::Corner& corner,
   if (!lib_dir.empty()) {
     const std::string lib = fmt::format("{}/ebcml_{}.lib", lib_dir, corner.name);
     if (!fs::exists(lib))
-      throw Error(fmt::format("{}: no such library (run `ebcml liberty --corner {} -o {}`)", lib, corner.name, lib_dir));
+      throw Error(3003, fmt::format("{}: no such library (run `ebcml liberty --corner {} -o {}`)", lib, corner.name, lib_dir));
     if (read_file(lib).find(fmt::format("cell ({})", kLevelShifter)) == std::string::npos)
-      throw Error(fmt::format("{}: no cell {} (the level shifter a design needs; `ebcml liberty --cells ... {}`)", lib,
+      throw Error(3004, fmt::format("{}: no cell {} (the level shifter a design needs; `ebcml liberty --cells ... {}`)", lib,
                               kLevelShifter, kLevelShifter));
     return lib;
   }
@@ -39,7 +39,7 @@ std::string design_library(spice::Engine& eng, const kit::Corner& corner,
   lo.step_check = false;  // likewise
   auto run = chr::run_corner(eng, corner, cat, lo);
   for (auto& c : run.cells)
-    if (!c.error.empty()) throw Error(c.error);
+    if (!c.error.empty()) throw Error::passed(c.error);
   fs::create_directories(out_dir);
   const std::string lib = fmt::format("{}/ebcml_{}.lib", out_dir, corner.name);
   liberty::write_library_file(chr::corner_library(run), lib);

@@ -31,7 +31,7 @@ PathProbe probe_of(const StaPathReport& p, const Netlist& n, const std::string& 
   PathProbe pr;
   const auto s = split(p.start().pin), e = split(p.end().pin);
   pr.start = (s.inst.empty() || p.start().cell == "in") ? PinRef{"", ""} : s;
-  if (e.inst.empty()) throw Error(fmt::format("{}: the worst setup path ends at the port {}, not a register", where, e.pin));
+  if (e.inst.empty()) throw Error(3005, fmt::format("{}: the worst setup path ends at the port {}, not a register", where, e.pin));
   pr.end = e;
   pr.end_net = n.inst(e.inst).pins.at(e.pin);
   return pr;

@@ -15,7 +15,7 @@ FmaxSearch bisect_fmax(const std::function<Verdict(double)>& trial, double t_hi_
   auto hi = trial(t_hi_s);
   ++f.trials;
   if (!hi.pass)
-    throw Error(fmt::format("{}: the design fails at the passing guess {} ps: {}", where, format_double(t_hi_s * 1e12),
+    throw Error(3006, fmt::format("{}: the design fails at the passing guess {} ps: {}", where, format_double(t_hi_s * 1e12),
                             hi.failure));
   f.t_pass_s = t_hi_s;
   for (double lo : t_lo_s) {
@@ -29,7 +29,7 @@ FmaxSearch bisect_fmax(const std::function<Verdict(double)>& trial, double t_hi_
     f.t_pass_s = lo;
   }
   if (f.t_fail_s <= 0)
-    throw Error(fmt::format("{}: the design still works at the shortest failing guess {} ps", where,
+    throw Error(3007, fmt::format("{}: the design still works at the shortest failing guess {} ps", where,
                             format_double(f.t_pass_s * 1e12)));
   while ((f.t_pass_s - f.t_fail_s) / f.t_pass_s > rel_res) {
     const double mid = std::sqrt(f.t_pass_s * f.t_fail_s);

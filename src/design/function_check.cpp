@@ -8,7 +8,7 @@ namespace ebcml::design {
 
 FunctionCheck check_function(const Expected& rtl, const std::vector<std::vector<double>>& samples, double vswing_v) {
   if (samples.size() != rtl.values.size())
-    throw Error(fmt::format("function check: {} sampled cycles for {} RTL cycles", samples.size(), rtl.values.size()));
+    throw Error(3008, fmt::format("function check: {} sampled cycles for {} RTL cycles", samples.size(), rtl.values.size()));
   FunctionCheck f;
   f.cycles = static_cast<int>(samples.size());
   f.worst_margin = 1e9;

@@ -65,7 +65,7 @@ void check_levels(const Netlist& n, const cells::Catalog& cat, const std::string
     }
   }
   if (bad)
-    throw Error(fmt::format("{}: {}{}", n.source, first, bad > 1 ? fmt::format(" ({} more level violations)", bad - 1) : ""));
+    throw Error(3009, fmt::format("{}: {}{}", n.source, first, bad > 1 ? fmt::format(" ({} more level violations)", bad - 1) : ""));
 }
 
 }  // namespace ebcml::design

@@ -16,13 +16,13 @@ const Port* Netlist::port_of_net(const std::string& net) const {
 const Instance& Netlist::inst(const std::string& name) const {
   for (auto& i : insts)
     if (i.name == name) return i;
-  throw Error(fmt::format("{}: no instance {}", source, name));
+  throw Error(3010, fmt::format("{}: no instance {}", source, name));
 }
 
 const cells::Cell& catalog_cell(const cells::Catalog& cat, const std::string& cell, const std::string& where) {
   for (auto& c : cat.cells)
     if (c.name == cell) return c;
-  throw Error(fmt::format("{}: cell {} is not in {}", where, cell, cat.path));
+  throw Error(3011, fmt::format("{}: cell {} is not in {}", where, cell, cat.path));
 }
 
 bool is_output_pin(const cells::Cell& c, const std::string& pin) { return c.outputs.count(pin) > 0; }
@@ -32,7 +32,7 @@ std::map<std::string, NetUse> net_uses(const Netlist& n, const cells::Catalog& c
   auto drive = [&](const std::string& net, const PinRef& r) {
     auto& use = u[net];
     if (use.has_driver)
-      throw Error(fmt::format("{}: net {} has two drivers, {} and {}", n.source, net, use.driver.text(), r.text()));
+      throw Error(3012, fmt::format("{}: net {} has two drivers, {} and {}", n.source, net, use.driver.text(), r.text()));
     use.driver = r;
     use.has_driver = true;
   };
@@ -44,7 +44,7 @@ std::map<std::string, NetUse> net_uses(const Netlist& n, const cells::Catalog& c
     for (auto& [pin, net] : i.pins) {
       const bool out = is_output_pin(c, pin);
       if (!out && !c.input_levels.count(pin))
-        throw Error(fmt::format("{}: instance {} ({}) has no pin {}", n.source, i.name, i.cell, pin));
+        throw Error(3013, fmt::format("{}: instance {} ({}) has no pin {}", n.source, i.name, i.cell, pin));
       if (out)
         drive(net, {i.name, pin});
       else
@@ -55,7 +55,7 @@ std::map<std::string, NetUse> net_uses(const Netlist& n, const cells::Catalog& c
     if (!p.input)
       for (auto& b : p.nets) u[b].loads.push_back({"", b});
   for (auto& [net, use] : u)
-    if (!use.has_driver) throw Error(fmt::format("{}: net {} has no driver", n.source, net));
+    if (!use.has_driver) throw Error(3014, fmt::format("{}: net {} has no driver", n.source, net));
   return u;
 }
 

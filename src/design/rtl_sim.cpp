@@ -21,7 +21,7 @@ std::string run_tool(std::vector<std::string> argv, const std::string& log, cons
   auto r = spice::run_process(spec);
   write_file_atomic(log, r.output);
   if (r.exit_code != 0 || r.timed_out || r.signal)
-    throw Error(fmt::format("{}: {} exited with code {} (log {})", what, spec.argv.front(), r.exit_code, log));
+    throw Error(3015, fmt::format("{}: {} exited with code {} (log {})", what, spec.argv.front(), r.exit_code, log));
   return r.output;
 }
 
@@ -37,13 +37,13 @@ std::vector<std::vector<bool>> parse_cycles(const std::string& out, int cycles, 
     const int k = std::stoi(m[1]);
     const std::string b = m[2];
     if (k < 0 || k >= cycles || b.size() != bits)
-      throw Error(fmt::format("{}: bad line '{}' ({} output bits expected)", where, l, bits));
+      throw Error(3016, fmt::format("{}: bad line '{}' ({} output bits expected)", where, l, bits));
     if (b.find_first_of("xz") != std::string::npos)
-      throw Error(fmt::format("{}: cycle {}: an output is x or z in the RTL simulation ('{}')", where, k, b));
+      throw Error(3017, fmt::format("{}: cycle {}: an output is x or z in the RTL simulation ('{}')", where, k, b));
     for (char c : b) v[k].push_back(c == '1');
     ++seen;
   }
-  if (seen != cycles) throw Error(fmt::format("{}: {} EBC_CYCLE lines for {} cycles", where, seen, cycles));
+  if (seen != cycles) throw Error(3018, fmt::format("{}: {} EBC_CYCLE lines for {} cycles", where, seen, cycles));
   return v;
 }
 
@@ -76,7 +76,7 @@ Expected simulate_rtl(const std::string& rtl, const Netlist& n, const std::strin
       }
     }
   }
-  if (e.outputs.empty()) throw Error(fmt::format("{}: module {} has no output", rtl, n.top));
+  if (e.outputs.empty()) throw Error(3019, fmt::format("{}: module {} has no output", rtl, n.top));
   const std::string tb = work_dir + "/ebc_tb.v";
   write_file_atomic(tb, deck::render_file(deck::project_dir() + "/tcl/design_tb.v",
                                           {{"top", n.top},

@@ -46,7 +46,7 @@ std::string initial_state(const DesignSpiceSetup& s, double lo, double hi) {
     for (auto& n : nodes)
       ic += fmt::format(" v({})={} v({})={}", n.p, format_double(v ? hi : lo), n.n, format_double(v ? lo : hi));
   }
-  if (ic.empty()) throw Error(fmt::format("{}: no register has an initial value (give the RTL registers one)", s.netlist->source));
+  if (ic.empty()) throw Error(3020, fmt::format("{}: no register has an initial value (give the RTL registers one)", s.netlist->source));
   return ic.substr(1);
 }
 
@@ -121,7 +121,7 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
   const std::string where = fmt::format("{} [{}]", tpl, r.deck_name);
   auto get = [&](const std::string& key) {
     auto it = values.find(key);
-    if (it == values.end()) throw Error(fmt::format("{}: ngspice printed no {}", where, key));
+    if (it == values.end()) throw Error(3021, fmt::format("{}: ngspice printed no {}", where, key));
     return it->second;
   };
   for (int k = 0; k < ncyc; ++k) {

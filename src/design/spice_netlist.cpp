@@ -27,14 +27,14 @@ SpiceNetlist::SpiceNetlist(const Netlist& n, const cells::Catalog& cat, const st
   std::set<std::string> stems;
   for (auto& w : wires) {
     if (!stems.insert(stem(w.net)).second)
-      throw Error(fmt::format("{}: net {} has the same SPICE name {} as another net", n.source, w.net, stem(w.net)));
+      throw Error(3022, fmt::format("{}: net {} has the same SPICE name {} as another net", n.source, w.net, stem(w.net)));
     wires_[w.net] = w;
   }
 }
 
 const NetWire& SpiceNetlist::wire(const std::string& net) const {
   auto it = wires_.find(net);
-  if (it == wires_.end()) throw Error(fmt::format("{}: no wire for net {}", n_.source, net));
+  if (it == wires_.end()) throw Error(3023, fmt::format("{}: no wire for net {}", n_.source, net));
   return it->second;
 }
 
@@ -50,7 +50,7 @@ PairNodes SpiceNetlist::load(const std::string& net, const PinRef& pin) const {
       if (w.res_ohm <= 0) return driver(net);
       return {fmt::format("{}_l{}_p", stem(net), i), fmt::format("{}_l{}_n", stem(net), i)};
     }
-  throw Error(fmt::format("{}: {} is not a load of net {}", n_.source, pin.text(), net));
+  throw Error(3024, fmt::format("{}: {} is not a load of net {}", n_.source, pin.text(), net));
 }
 
 std::vector<std::string> SpiceNetlist::cell_types() const {
@@ -97,7 +97,7 @@ std::string SpiceNetlist::instances() const {
         bool p_side = port.back() == 'P';
         auto it = i.pins.find(pin);
         if (it == i.pins.end())
-          throw Error(fmt::format("{}: instance {} ({}): pin {} is not connected", n_.source, i.name, i.cell, pin));
+          throw Error(3025, fmt::format("{}: instance {} ({}): pin {} is not connected", n_.source, i.name, i.cell, pin));
         PairNodes nodes;
         if (is_output_pin(c, pin)) {
           nodes = driver(it->second);
@@ -107,7 +107,7 @@ std::string SpiceNetlist::instances() const {
         }
         line += " " + (p_side ? nodes.p : nodes.n);
       } else {
-        throw Error(fmt::format("{}: instance {} ({}): port {} of {} has no connection in a design (only pins, VDD, "
+        throw Error(3026, fmt::format("{}: instance {} ({}): port {} of {} has no connection in a design (only pins, VDD, "
                                 "VSS, VBN)",
                                 n_.source, i.name, i.cell, port, c.netlist));
       }
@@ -150,7 +150,7 @@ std::string SpiceNetlist::biases(const std::map<std::string, double>& vbn_v) con
   std::string s;
   for (auto& c : cell_types()) {
     auto it = vbn_v.find(c);
-    if (it == vbn_v.end()) throw Error(fmt::format("{}: no tail bias for cell {}", n_.source, c));
+    if (it == vbn_v.end()) throw Error(3027, fmt::format("{}: no tail bias for cell {}", n_.source, c));
     s += fmt::format("VBN_{} {} 0 {}\n", c, bias_node(c), format_double(it->second));
   }
   return s;

@@ -16,7 +16,7 @@ namespace {
 
 std::string section(const std::string& out, const std::string& mark, const std::string& next, const std::string& where) {
   auto a = out.find(mark + "\n");
-  if (a == std::string::npos) throw Error(fmt::format("{}: no {} section", where, mark));
+  if (a == std::string::npos) throw Error(3028, fmt::format("{}: no {} section", where, mark));
   a += mark.size() + 1;
   auto b = next.empty() ? std::string::npos : out.find(next + "\n", a);
   return out.substr(a, b == std::string::npos ? std::string::npos : b - a);
@@ -24,7 +24,7 @@ std::string section(const std::string& out, const std::string& mark, const std::
 
 double ps_value(const std::string& out, const std::regex& re, const std::string& what, const std::string& where) {
   std::smatch m;
-  if (!std::regex_search(out, m, re)) throw Error(fmt::format("{}: no {} line", where, what));
+  if (!std::regex_search(out, m, re)) throw Error(3029, fmt::format("{}: no {} line", where, what));
   return std::stod(m[1]) * 1e-12;
 }
 
@@ -52,7 +52,7 @@ void parse_power(const std::string& text, StaDesign& r, const std::string& where
     r.power_w = std::stod(m[4]);
     return;
   }
-  throw Error(fmt::format("{}: no Total line in report_power", where));
+  throw Error(3030, fmt::format("{}: no Total line in report_power", where));
 }
 
 StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
@@ -73,16 +73,16 @@ StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
   StaDesign r;
   r.log = work_dir + "/sta.log";
   write_file_atomic(r.log, run.output);
-  if (!run.ok()) throw Error(fmt::format("{}: {} (log {})", script, run.first_problem(), r.log));
+  if (!run.ok()) throw Error(3031, fmt::format("{}: {} (log {})", script, run.first_problem(), r.log));
   static const std::regex ann_re(R"(Found (\d+) (partially )?unannotated drivers)");
   int found = 0;
   for (auto& l : split_lines(run.output)) {
     std::smatch m;
     if (!std::regex_search(l, m, ann_re)) continue;
     ++found;
-    if (m[1] != "0") throw Error(fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", r.log, in.spef, trim(l)));
+    if (m[1] != "0") throw Error(3032, fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", r.log, in.spef, trim(l)));
   }
-  if (found != 2) throw Error(fmt::format("{}: no report_parasitic_annotation counts", r.log));
+  if (found != 2) throw Error(3033, fmt::format("{}: no report_parasitic_annotation counts", r.log));
   static const std::regex tmin_re(R"(EBC_TMIN ps=([-+0-9.eE]+))"), trep_re(R"(EBC_TREPORT ps=([-+0-9.eE]+))");
   static const std::regex cmp_re(R"(period_min = ([-+0-9.eE]+))");
   r.tmin_s = ps_value(run.output, tmin_re, "EBC_TMIN", r.log);

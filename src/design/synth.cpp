@@ -27,7 +27,7 @@ SynthResult run(const std::string& script_name, std::map<std::string, std::strin
   const std::string script = deck::project_dir() + "/tcl/" + script_name + ".tcl";
   auto t = sta::run_yosys(script, env);
   write_file_atomic(r.log, t.output);
-  if (!t.ok()) throw Error(fmt::format("{}: yosys on {}: {} (log {})", input, script, t.first_problem(), r.log));
+  if (!t.ok()) throw Error(3034, fmt::format("{}: yosys on {}: {} (log {})", input, script, t.first_problem(), r.log));
   r.netlist = read_yosys_json(r.json, top);
   r.netlist.source = input;
   return r;
@@ -52,7 +52,7 @@ std::string first_module(const std::string& verilog_path) {
     std::smatch m;
     if (std::regex_search(l, m, re)) return m[1];
   }
-  throw Error(fmt::format("{}: no module", verilog_path));
+  throw Error(3035, fmt::format("{}: no module", verilog_path));
 }
 
 }  // namespace ebcml::design

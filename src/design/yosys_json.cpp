@@ -35,10 +35,10 @@ Netlist read_yosys_json(const std::string& json_path, const std::string& top) {
   try {
     root = YAML::LoadFile(json_path);  // JSON is YAML's flow style
   } catch (const YAML::Exception& e) {
-    throw Error(fmt::format("{}: not readable as JSON: {}", json_path, e.what()));
+    throw Error(3036, fmt::format("{}: not readable as JSON: {}", json_path, e.what()));
   }
   const auto mod = root["modules"][top];
-  if (!mod || !mod.IsMap()) throw Error(fmt::format("{}: no module {}", json_path, top));
+  if (!mod || !mod.IsMap()) throw Error(3037, fmt::format("{}: no module {}", json_path, top));
   Netlist n;
   n.top = top;
   n.source = json_path;
@@ -48,19 +48,19 @@ Netlist read_yosys_json(const std::string& json_path, const std::string& top) {
     p.name = kv.first.as<std::string>();
     const std::string dir = kv.second["direction"].as<std::string>();
     if (dir != "input" && dir != "output")
-      throw Error(fmt::format("{}: port {} is {} (only input and output ports)", json_path, p.name, dir));
+      throw Error(3038, fmt::format("{}: port {} is {} (only input and output ports)", json_path, p.name, dir));
     p.input = dir == "input";
     const auto bits = kv.second["bits"];
     const bool bus = bits.size() > 1 || kv.second["upto"] || kv.second["offset"];
     p.bus_declared = bus;
     for (size_t i = 0; i < bits.size(); ++i) {
       if (is_const(bits[i]))
-        throw Error(fmt::format("{}: port {} bit {} is the constant {} (no tie cell in the library)", json_path, p.name,
+        throw Error(3039, fmt::format("{}: port {} bit {} is the constant {} (no tie cell in the library)", json_path, p.name,
                                 i, bits[i].as<std::string>()));
       const long b = bits[i].as<long>();
       const std::string net = bus ? fmt::format("{}[{}]", p.name, i) : p.name;
       if (name_of.count(b))
-        throw Error(fmt::format("{}: port bits {} and {} are the same net (feed-through ports are not supported)",
+        throw Error(3040, fmt::format("{}: port bits {} and {} are the same net (feed-through ports are not supported)",
                                 json_path, name_of[b], net));
       name_of[b] = net;
       p.nets.push_back(net);
@@ -92,13 +92,13 @@ Netlist read_yosys_json(const std::string& json_path, const std::string& top) {
     inst.name = simple_name(yname) ? yname : fmt::format("u{}", k++);
     inst.cell = kv.second["type"].as<std::string>();
     if (!inst.cell.empty() && inst.cell[0] == '$')
-      throw Error(fmt::format("{}: cell {} is the Yosys internal {}, not a library cell", json_path, yname, inst.cell));
+      throw Error(3041, fmt::format("{}: cell {} is the Yosys internal {}, not a library cell", json_path, yname, inst.cell));
     for (auto c : kv.second["connections"]) {
       const std::string pin = c.first.as<std::string>();
       if (c.second.size() != 1)
-        throw Error(fmt::format("{}: cell {} ({}) pin {} has {} bits", json_path, yname, inst.cell, pin, c.second.size()));
+        throw Error(3042, fmt::format("{}: cell {} ({}) pin {} has {} bits", json_path, yname, inst.cell, pin, c.second.size()));
       if (is_const(c.second[0]))
-        throw Error(fmt::format("{}: cell {} ({}) pin {} is tied to the constant {} (no tie cell in the library)",
+        throw Error(3043, fmt::format("{}: cell {} ({}) pin {} is tied to the constant {} (no tie cell in the library)",
                                 json_path, yname, inst.cell, pin, c.second[0].as<std::string>()));
       inst.pins[pin] = net(c.second[0].as<long>());
     }
@@ -111,7 +111,7 @@ Netlist read_yosys_json(const std::string& json_path, const std::string& top) {
     const std::string v = init.as<std::string>();
     const auto bits = kv.second["bits"];
     if (v.size() != bits.size())
-      throw Error(fmt::format("{}: net {}: init '{}' has {} bits for {}", json_path, kv.first.as<std::string>(), v,
+      throw Error(3044, fmt::format("{}: net {}: init '{}' has {} bits for {}", json_path, kv.first.as<std::string>(), v,
                               v.size(), bits.size()));
     for (size_t i = 0; i < bits.size(); ++i) {
       const char c = v[v.size() - 1 - i];

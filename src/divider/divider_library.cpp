@@ -77,7 +77,7 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
   if (!lib_dir.empty()) {
     r.latch_lib = fmt::format("{}/ebcml_{}.lib", lib_dir, corner.name);
     if (!fs::exists(r.latch_lib))
-      throw Error(fmt::format("{}: no such library (run `ebcml liberty --corner {} -o {}`)", r.latch_lib, corner.name,
+      throw Error(3201, fmt::format("{}: no such library (run `ebcml liberty --corner {} -o {}`)", r.latch_lib, corner.name,
                               lib_dir));
     r.source = "ebcml liberty " + lib_dir;
     sizing::Sizer sizer(eng, corner, latch);
@@ -85,7 +85,7 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
   } else {
     auto run = chr::run_corner(eng, corner, cat, latch_run_options(corner, latch, jobs));
     if (run.cells.size() != 1 || !run.cells.front().error.empty())
-      throw Error(fmt::format("{}: cell {} at {}: characterisation failed", latch.netlist, latch.name, corner.name));
+      throw Error(3202, fmt::format("{}: cell {} at {}: characterisation failed", latch.netlist, latch.name, corner.name));
     r.bias = run.cells.front().bias;
     liberty::Library lib = chr::corner_library(run);
     r.latch_lib_engine = fmt::format("{}/ebcml_{}_{}_engine.lib", out_dir, corner.name, latch.name);
@@ -112,7 +112,7 @@ DividerLibs divider_libraries(spice::Engine& eng, const kit::Corner& corner,
   }
   auto lib = liberty::LibertyFile::read(r.latch_lib);
   auto d = lib.capacitance_f(latch.name, "D"), ck = lib.capacitance_f(latch.name, "CK");
-  if (!d || !ck) throw Error(fmt::format("{}: cell {} has no D/CK capacitance", r.latch_lib, latch.name));
+  if (!d || !ck) throw Error(3203, fmt::format("{}: cell {} has no D/CK capacitance", r.latch_lib, latch.name));
   r.d_cap_f = *d;
   r.ck_cap_f = *ck;
   r.swap_lib = fmt::format("{}/ebcml_pair_swap_{}.lib", out_dir, corner.name);

@@ -11,13 +11,13 @@ namespace ebcml::divider {
 const Wire& DividerNetlist::wire(const std::string& net) const {
   for (auto& w : wires)
     if (w.net == net) return w;
-  throw Error(fmt::format("divider {}: no wire {}", module, net));
+  throw Error(3204, fmt::format("divider {}: no wire {}", module, net));
 }
 
 const Latch& DividerNetlist::latch(const std::string& inst) const {
   for (auto& l : latches)
     if (l.inst == inst) return l;
-  throw Error(fmt::format("divider {}: no latch {}", module, inst));
+  throw Error(3205, fmt::format("divider {}: no latch {}", module, inst));
 }
 
 namespace {
@@ -40,18 +40,18 @@ std::string swap_inst(const std::string& net) { return "s" + net; }  // sckb, sq
 const Latch& DividerNetlist::load_of(const std::string& q_net) const {
   for (auto& l : latches)
     if (unswapped(*this, l.d_net) == q_net) return l;
-  throw Error(fmt::format("divider {}: net {} feeds no latch", module, q_net));
+  throw Error(3206, fmt::format("divider {}: net {} feeds no latch", module, q_net));
 }
 
 const Latch& DividerNetlist::driver_of(const std::string& q_net) const {
   for (auto& l : latches)
     if (l.q_net == q_net) return l;
-  throw Error(fmt::format("divider {}: net {} has no driving latch", module, q_net));
+  throw Error(3207, fmt::format("divider {}: net {} has no driving latch", module, q_net));
 }
 
 DividerNetlist johnson_divider(const std::string& latch_cell, const std::vector<double>& wire_cap_f,
                                double wire_res_ohm) {
-  if (wire_cap_f.size() != 4) throw Error("divider: need the wire capacitance of q1..q4 (4 values)");
+  if (wire_cap_f.size() != 4) throw Error(3208, "divider: need the wire capacitance of q1..q4 (4 values)");
   DividerNetlist d;
   d.latch_cell = latch_cell;
   d.latches = {{"l1", "q4b", "ckb", "q1"}, {"l2", "q1", "ck", "q2"}, {"l3", "q2", "ckb", "q3"}, {"l4", "q3", "ck", "q4"}};

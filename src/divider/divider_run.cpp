@@ -20,7 +20,7 @@ double power_error_pct(double sta_total_w, double spice_avg_w) { return 100.0 * 
 
 DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat,
                        const std::string& variant, const DividerOptions& o) {
-  if (variant != "p" && variant != "r") throw Error(fmt::format("divider: variant '{}' is neither p nor r", variant));
+  if (variant != "p" && variant != "r") throw Error(3209, fmt::format("divider: variant '{}' is neither p nor r", variant));
   auto t0 = std::chrono::steady_clock::now();
   const int runs0 = eng.runs();
   DividerRun r;

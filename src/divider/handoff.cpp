@@ -71,7 +71,7 @@ std::vector<HandoffSetup> measure_handoff(spice::Engine& eng, const DividerNetli
   std::vector<std::function<void()>> work;
   for (int dir = 0; dir < 2; ++dir) work.push_back([&, dir] { res[dir] = eng.sweep(specs[dir]); });
   auto rep = spice::run_pool(work, std::min(jobs, 2), "latch hand-off " + s.corner.name);
-  if (!rep.errors.empty()) throw Error(rep.errors.front());
+  if (!rep.errors.empty()) throw Error::passed(rep.errors.front());
 
   for (size_t k = 0; k < d.latches.size(); ++k) {
     auto& h = out[k];
@@ -80,9 +80,9 @@ std::vector<HandoffSetup> measure_handoff(spice::Engine& eng, const DividerNetli
       const auto& p = res[dir].points[k];
       const std::string where =
           fmt::format("{} [{}]: point {} ({})", tpl, specs[dir].name, k, spice::point_label(specs[dir], k));
-      if (!p.ok) throw Error(p.error);
+      if (!p.ok) throw Error::passed(p.error);
       if (spice::point_value(p, "ebc_fail_passes", where) > 0.5)
-        throw Error(fmt::format("{}: the failing end w = {} ps still passes: the bracket holds no boundary", where,
+        throw Error(3210, fmt::format("{}: the failing end w = {} ps still passes: the bracket holds no boundary", where,
                                 format_double(kWfail * 1e12)));
       const double margin = spice::point_value(p, "ebc_setup_s", where), c2q = spice::point_value(p, "ebc_c2q_hi_s", where);
       const double ref = spice::point_value(p, "ebc_ref_s", where);

@@ -72,12 +72,12 @@ FmaxResult spice_fmax(spice::Engine& eng, const DividerNetlist& d, const Divider
   auto r = eng.sweep(sp);
   const auto& p = r.points.at(0);
   const std::string where = fmt::format("{} [{}]", tpl, sp.name);
-  if (!p.ok) throw Error(p.error);
+  if (!p.ok) throw Error::passed(p.error);
   if (spice::point_value(p, "ebc_ok_hi", where) < 0.5)
-    throw Error(fmt::format("{}: the divider does not divide by 4 at the passing guess {} ps", where,
+    throw Error(3211, fmt::format("{}: the divider does not divide by 4 at the passing guess {} ps", where,
                             format_double(t_hi_s * 1e12)));
   if (spice::point_value(p, "ebc_ok_lo", where) > 0.5)
-    throw Error(fmt::format("{}: the divider still divides by 4 at the failing guess {} ps", where,
+    throw Error(3212, fmt::format("{}: the divider still divides by 4 at the failing guess {} ps", where,
                             format_double(t_lo_s * 1e12)));
   FmaxResult f;
   f.t_pass_s = spice::point_value(p, "ebc_t_pass", where);
@@ -85,7 +85,7 @@ FmaxResult spice_fmax(spice::Engine& eng, const DividerNetlist& d, const Divider
   f.amp_v = spice::point_value(p, "ebc_amp_v", where);
   f.transients = static_cast<int>(std::lround(spice::point_value(p, "ebc_ntran", where)));
   if ((f.t_pass_s - f.t_fail_s) / f.t_pass_s > c.rel_resolution * 1.0001)
-    throw Error(fmt::format("{}: bisection stopped at {} / {} ps without reaching the resolution", where,
+    throw Error(3213, fmt::format("{}: bisection stopped at {} / {} ps without reaching the resolution", where,
                             format_double(f.t_fail_s * 1e12), format_double(f.t_pass_s * 1e12)));
   return f;
 }
@@ -106,9 +106,9 @@ double spice_power_w(spice::Engine& eng, const DividerNetlist& d, const DividerS
   auto r = eng.sweep(sp);
   const auto& p = r.points.at(0);
   const std::string where = fmt::format("{} [{}]", tpl, sp.name);
-  if (!p.ok) throw Error(p.error);
+  if (!p.ok) throw Error::passed(p.error);
   const double w = spice::point_value(p, "ebc_power_w", where);
-  if (!(w > 0)) throw Error(fmt::format("{}: average supply power {} W is not positive", where, format_double(w)));
+  if (!(w > 0)) throw Error(3214, fmt::format("{}: average supply power {} W is not positive", where, format_double(w)));
   return w;
 }
 
@@ -134,13 +134,13 @@ PathResult spice_path(spice::Engine& eng, const DividerNetlist& d, const Divider
   auto r = eng.sweep(sp);
   const auto& p = r.points.at(0);
   const std::string where = fmt::format("{} [{}]", tpl, sp.name);
-  if (!p.ok) throw Error(p.error);
+  if (!p.ok) throw Error::passed(p.error);
   PathResult out;
   out.delay_s = spice::point_value(p, "ebc_path_s", where);
   out.spread_s = spice::point_value(p, "ebc_spread_s", where);
   out.occurrences = occurrences;
   if (!(out.delay_s > 0) || out.delay_s > tper_s)
-    throw Error(fmt::format("{}: path delay {} ps is outside (0, tper = {} ps)", where, format_double(out.delay_s * 1e12),
+    throw Error(3215, fmt::format("{}: path delay {} ps is outside (0, tper = {} ps)", where, format_double(out.delay_s * 1e12),
                             format_double(tper_s * 1e12)));
   return out;
 }

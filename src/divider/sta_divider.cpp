@@ -17,7 +17,7 @@ StaPower parse_power(const std::string& out, const std::string& where) {
   static const std::regex re(
       R"(EBC_POWER internal=([-+0-9.eE]+) switching=([-+0-9.eE]+) leakage=([-+0-9.eE]+) total=([-+0-9.eE]+))");
   std::smatch m;
-  if (!std::regex_search(out, m, re)) throw Error(fmt::format("{}: no EBC_POWER line (report_power)", where));
+  if (!std::regex_search(out, m, re)) throw Error(3216, fmt::format("{}: no EBC_POWER line (report_power)", where));
   return {std::stod(m[1]), std::stod(m[2]), std::stod(m[3]), std::stod(m[4])};
 }
 
@@ -27,7 +27,7 @@ double parse_tmin(const std::string& out, const std::string& model, const std::s
     std::smatch m;
     if (std::regex_match(l, m, re)) return std::stod(m[1]) * 1e-12;
   }
-  throw Error(fmt::format("{}: no EBC_TMIN line for model {}", where, model));
+  throw Error(3217, fmt::format("{}: no EBC_TMIN line for model {}", where, model));
 }
 
 StaPath parse_path(const std::string& report, const std::string& where) {
@@ -37,7 +37,7 @@ StaPath parse_path(const std::string& report, const std::string& where) {
   auto inst_pin = [&](const std::string& full, const std::string& pin) {
     auto slash = full.rfind('/');
     if (slash == std::string::npos || full.substr(slash + 1) != pin)
-      throw Error(fmt::format("{}: the worst path {} at {}, expected a latch {} pin", where,
+      throw Error(3218, fmt::format("{}: the worst path {} at {}, expected a latch {} pin", where,
                               pin == "CK" ? "starts" : "ends", full, pin));
     return full.substr(0, slash);
   };
@@ -77,7 +77,7 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
   const std::string log = work_dir + "/sta.log";
   write_file_atomic(log, run.output);
   r.log = run.output;
-  if (!run.ok()) throw Error(fmt::format("{}: {} (log {})", script, run.first_problem(), log));
+  if (!run.ok()) throw Error(3219, fmt::format("{}: {} (log {})", script, run.first_problem(), log));
   // report_parasitic_annotation: "Found 0 unannotated drivers." and "Found 0 partially unannotated drivers."
   static const std::regex ann_re(R"(Found (\d+) (partially )?unannotated drivers)");
   int found = 0;
@@ -85,16 +85,16 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
     std::smatch m;
     if (!std::regex_search(l, m, ann_re)) continue;
     ++found;
-    if (m[1] != "0") throw Error(fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", log, spef, trim(l)));
+    if (m[1] != "0") throw Error(3220, fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", log, spef, trim(l)));
   }
-  if (found != 2) throw Error(fmt::format("{}: no report_parasitic_annotation counts", log));
+  if (found != 2) throw Error(3221, fmt::format("{}: no report_parasitic_annotation counts", log));
   r.tmin_borrow_s = parse_tmin(run.output, "opensta_borrow", log);
   r.tmin_borrow_pw_s = parse_tmin(run.output, "opensta_borrow_pw", log);
   r.tmin_handoff_s = parse_tmin(run.output, "handoff", log);
   r.tmin_margin_s = parse_tmin(run.output, "handoff_margin", log);
   static const std::regex tp_re(R"(EBC_TPATH ps=([-+0-9.eE]+))");
   std::smatch m;
-  if (!std::regex_search(run.output, m, tp_re)) throw Error(fmt::format("{}: no EBC_TPATH line", log));
+  if (!std::regex_search(run.output, m, tp_re)) throw Error(3222, fmt::format("{}: no EBC_TPATH line", log));
   r.tpath_s = std::stod(m[1]) * 1e-12;
   auto pos = run.output.find("EBC_TPATH");
   r.path = parse_path(run.output.substr(pos), log);

@@ -48,7 +48,7 @@ std::vector<ArcProbe> probes_of(const liberty::Cell& c, const GridPos& at) {
 const liberty::Cell& cell_of(const liberty::Library& lib, const std::string& name) {
   for (auto& c : lib.cells)
     if (c.name == name) return c;
-  throw Error(fmt::format("library {}: no cell {}", lib.name, name));
+  throw Error(3408, fmt::format("library {}: no cell {}", lib.name, name));
 }
 
 ArcProbe probe(const std::string& cell, const std::string& pin, const std::string& related, const std::string& type,
@@ -83,7 +83,7 @@ FaultReport run_faults(spice::Engine& eng, const kit::Corner& corner, const cell
   r.check_at = {2, 2, 1, 1};
   if (g.transitions_s.size() < 4 || g.loads_f.size() < 4 || g.constraint_clock_s.size() < 3 ||
       g.constraint_data_s.size() < 3)
-    throw Error("faults: the library grids need at least 4 transitions, 4 loads and 3 constraint transitions");
+    throw Error(3409, "faults: the library grids need at least 4 transitions, 4 loads and 3 constraint transitions");
 
   auto run = chr::run_corner(eng, corner, cat, lo);
   const liberty::Library lib = chr::corner_library(run);
@@ -198,7 +198,7 @@ FaultReport run_faults(spice::Engine& eng, const kit::Corner& corner, const cell
           if (rel > best_rel) best = &a, best_rel = rel, best_cell = name, best_pin = pin.name;
         }
     if (!best || best_rel <= 2 * r.tol_delay_rel)
-      throw Error(fmt::format("faults: no combinational arc of {} has rise and fall apart by more than twice the "
+      throw Error(3410, fmt::format("faults: no combinational arc of {} has rise and fall apart by more than twice the "
                               "tolerance ({:.3g} %)",
                               fmt::join(kCells, ", "), 200 * r.tol_delay_rel));
     const std::string fault = fmt::format("{} {}->{} rise/fall swapped", best_cell, best->related_pin, best_pin);

@@ -35,13 +35,13 @@ std::string plant_netlist(const std::string& netlist, const std::string& instanc
     if (lower(first) == lower(instance)) {
       std::smatch m;
       if (!std::regex_search(line, m, value))
-        throw Error(fmt::format("{}: instance {} has no parameter {}={{...}}", netlist, instance, param));
+        throw Error(3411, fmt::format("{}: instance {} has no parameter {}={{...}}", netlist, instance, param));
       line = m.prefix().str() + m[1].str() + fmt::format("{{({})*{}}}", m[2].str(), factor) + m.suffix().str();
       ++hits;
     }
     out += line + "\n";
   }
-  if (hits != 1) throw Error(fmt::format("{}: {} lines start with instance {}", netlist, hits, instance));
+  if (hits != 1) throw Error(3412, fmt::format("{}: {} lines start with instance {}", netlist, hits, instance));
   fs::create_directories(out_dir);
   const std::string path = (fs::path(out_dir) / fs::path(netlist).filename()).string();
   write_file_atomic(path, out);
@@ -56,7 +56,7 @@ liberty::TimingArc& arc_in(liberty::Library& lib, const std::string& cell, const
         if (p.name == pin)
           for (auto& a : p.timing)
             if (a.related_pin == related_pin && a.timing_type == timing_type && a.when == when) return a;
-  throw Error(fmt::format("library {}: no arc {} {} {}/{}", lib.name, cell, pin, timing_type, related_pin));
+  throw Error(3413, fmt::format("library {}: no arc {} {} {}/{}", lib.name, cell, pin, timing_type, related_pin));
 }
 
 void negate_constraints(liberty::TimingArc& arc) {
@@ -73,7 +73,7 @@ void swap_rise_fall(liberty::TimingArc& arc) {
 
 std::string with_time_unit(const std::string& lib_text, const std::string& unit) {
   const std::regex re("time_unit\\s*:\\s*\"[^\"]*\"");
-  if (!std::regex_search(lib_text, re)) throw Error("library text without time_unit");
+  if (!std::regex_search(lib_text, re)) throw Error(3414, "library text without time_unit");
   return std::regex_replace(lib_text, re, fmt::format("time_unit : \"{}\"", unit), std::regex_constants::format_first_only);
 }
 

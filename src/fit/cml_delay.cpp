@@ -171,7 +171,7 @@ CmlAccurate fit_cml_accurate(const CmlCell& c, CmlArc arc, const std::vector<Cml
   const size_t n = train.size();
   const Eigen::Index m = static_cast<Eigen::Index>(kCmlCoeffs);
   if (n < kCmlCoeffs)
-    throw Error(fmt::format("fit {}: {} training points for {} coefficients", to_string(arc), n, kCmlCoeffs));
+    throw Error(1801, fmt::format("fit {}: {} training points for {} coefficients", to_string(arc), n, kCmlCoeffs));
   // Rows in relative terms: x . f_i / tau_i - 1.
   Eigen::MatrixXd A(static_cast<Eigen::Index>(n), m);
   Eigen::VectorXd y(n);
@@ -196,7 +196,7 @@ CmlAccurate fit_cml_accurate(const CmlCell& c, CmlArc arc, const std::vector<Cml
     M += kPriorWeight * Eigen::MatrixXd::Identity(m, m);
     rhs += kPriorWeight * Eigen::VectorXd::Ones(m);
     Eigen::LDLT<Eigen::MatrixXd> ldlt(M);
-    if (ldlt.info() != Eigen::Success) throw Error(fmt::format("fit {}: singular system", to_string(arc)));
+    if (ldlt.info() != Eigen::Success) throw Error(1802, fmt::format("fit {}: singular system", to_string(arc)));
     Eigen::VectorXd un = ldlt.solve(rhs);
     Eigen::VectorXd r = As * un - y;
     for (Eigen::Index i = 0; i < r.size(); ++i) w(i) = 1.0 / std::max(std::fabs(r(i)), 1e-5);

@@ -128,7 +128,7 @@ CmlCell cml_cell(const kit::NpnParams& q, const kit::Corner& corner) {
 }
 
 CmlFitResult fit_cml_latch(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell) {
-  if (!cell.bipolar()) throw Error(fmt::format("{}: {} is not an npn13G2 CML cell", cell.netlist, cell.name));
+  if (!cell.bipolar()) throw Error(1803, fmt::format("{}: {} is not an npn13G2 CML cell", cell.netlist, cell.name));
   auto t0 = std::chrono::steady_clock::now();
   CmlFitResult r;
   r.cell = cell.name;
@@ -173,7 +173,7 @@ CmlFitResult fit_cml_latch(spice::Engine& eng, const kit::Corner& corner, const 
         r.dq.points = measure_delays(eng, corner, cell, grid, cell.family.av, o);
       }};
   auto rep = spice::run_pool(jobs, 2, "fit " + cell.name);
-  if (!rep.errors.empty()) throw Error(rep.errors.front());
+  if (!rep.errors.empty()) throw Error::passed(rep.errors.front());
   const CmlCell cc = cml_cell(r.q, corner);
   for (CmlArcFit* a : {&r.ckq, &r.dq}) {
     a->training = training;

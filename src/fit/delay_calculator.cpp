@@ -14,20 +14,20 @@ constexpr double kEps = 1e-9;  // relative slack for a value given at a range's 
 void check_in(const cells::Cell& cell, const char* what, double x, double lo, double hi, double unit,
               const char* unit_name, const std::string& why) {
   if (x >= lo * (1 - kEps) && x <= hi * (1 + kEps)) return;
-  throw Error(fmt::format("{}: {} = {:.4g} {} outside the fitted range {:.4g}..{:.4g} {} ({})", cell.netlist, what,
+  throw Error(1804, fmt::format("{}: {} = {:.4g} {} outside the fitted range {:.4g}..{:.4g} {} ({})", cell.netlist, what,
                           x / unit, unit_name, lo / unit, hi / unit, unit_name, why));
 }
 
 }  // namespace
 
 double calculator_tau_s(const FitResult& fit, const GridPoint& at, double w_n_m) {
-  if (fit.calculator < 0) throw Error(fmt::format("fit of {}: no calculator form", fit.cell));
+  if (fit.calculator < 0) throw Error(1805, fmt::format("fit of {}: no calculator form", fit.cell));
   return fit.forms.at(static_cast<size_t>(fit.calculator)).model.tau({at.iss_a, at.vswing_v, at.cl_f, w_n_m, 0});
 }
 
 void check_fitted_axes(const cells::Cell& cell, const GridPoint& at) {
   if (cell.bipolar())
-    throw Error(fmt::format("{}: the calculator answers the SCL cells' fit (eq. 7.2); the npn13G2 latch's is the "
+    throw Error(1806, fmt::format("{}: the calculator answers the SCL cells' fit (eq. 7.2); the npn13G2 latch's is the "
                             "bipolar latch model of `ebcml fit {}` (fit/cml_latch_fit.h)",
                             cell.netlist, cell.name));
   const FitAxes ax = fit_axes(cell);

@@ -57,7 +57,7 @@ std::string event_times(bool seq) {
 DelayArc delay_arc(const cells::Cell& c, const std::string& arc) {
   const std::string& k = c.kind;
   const std::string out = c.outputs.begin()->first;
-  auto none = [&] { return Error(fmt::format("{}: no delay arc '{}' for cell kind '{}'", c.netlist, arc, k)); };
+  auto none = [&] { return Error(1807, fmt::format("{}: no delay arc '{}' for cell kind '{}'", c.netlist, arc, k)); };
   // "S" or "S->Z"
   const auto sep = arc.find("->");
   const std::string input = arc.substr(0, sep);
@@ -93,7 +93,7 @@ DelayArc delay_arc(const cells::Cell& c, const std::string& arc) {
     if (input == "B") return {"B", {{"A", 1}}, false, out};
     throw none();
   }
-  throw Error(fmt::format("{}: no delay arc for cell kind '{}'", c.netlist, k));
+  throw Error(1808, fmt::format("{}: no delay arc for cell kind '{}'", c.netlist, k));
 }
 
 std::string arc_name(const DelayArc& a) { return a.input + "->" + a.output; }
@@ -104,7 +104,7 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
   // The grid is planned from the sizing, not typed in; a bad point is still refused, never run.
   for (auto& g : grid)
     if (!(g.iss_a > 0) || !(g.vswing_v > 0) || !(g.cl_f >= 0))
-      throw Error(fmt::format("{}: fit grid point Iss={:g} A Vswing={:g} V CL={:g} F: Iss and Vswing must be positive, "
+      throw Error(1809, fmt::format("{}: fit grid point Iss={:g} A Vswing={:g} V CL={:g} F: Iss and Vswing must be positive, "
                               "CL 0 or more", cell.name, g.iss_a, g.vswing_v, g.cl_f));
   // Size every distinct (Iss, Vswing) once.
   std::vector<sizing::Target> targets;
@@ -253,7 +253,7 @@ std::vector<DelayPoint> measure_delays(spice::Engine& eng, const kit::Corner& co
     }
     todo = again;
   }
-  if (!todo.empty()) throw Error(last_error[todo.front()]);
+  if (!todo.empty()) throw Error::passed(last_error[todo.front()]);
   return pts;
 }
 

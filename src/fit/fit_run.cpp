@@ -223,7 +223,7 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
       if (r.forms[k].ok && (r.calculator < 0 || r.forms[k].held_m.worst_pct < r.forms[r.calculator].held_m.worst_pct))
         r.calculator = static_cast<int>(k);
   }
-  if (r.calculator < 0) throw Error(fmt::format("{}: no delay form could be fitted", cell.netlist));
+  if (r.calculator < 0) throw Error(1810, fmt::format("{}: no delay form could be fitted", cell.netlist));
   const auto& calc = r.forms[static_cast<size_t>(r.calculator)];
   r.unseen_worst_pct = std::max({calc.held_m.worst_pct, calc.h.worst_pct, calc.between.worst_pct});
   {

@@ -47,7 +47,7 @@ KeepAliveLevels measure_levels(spice::Engine& eng, const kit::Corner& corner, co
   auto m = eng.measure(deck::render_file(deck::decks_dir() + "/keep_alive_levels.sp", v), name);
   auto get = [&](const char* k) {
     auto it = m.find(k);
-    if (it == m.end()) throw Error(fmt::format("{}: ran, but printed no '{}'", name, k));
+    if (it == m.end()) throw Error(1811, fmt::format("{}: ran, but printed no '{}'", name, k));
     return it->second;
   };
   KeepAliveLevels l;
@@ -62,7 +62,7 @@ KeepAliveLevels measure_levels(spice::Engine& eng, const kit::Corner& corner, co
 }  // namespace
 
 KeepAliveResult run_keep_alive(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell) {
-  if (!cell.bipolar()) throw Error(fmt::format("{}: keep-alive biasing is for the npn13G2 CML latch", cell.netlist));
+  if (!cell.bipolar()) throw Error(1812, fmt::format("{}: keep-alive biasing is for the npn13G2 CML latch", cell.netlist));
   KeepAliveResult r;
   r.cell = cell.name;
   r.corner = corner.name;

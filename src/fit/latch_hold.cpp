@@ -18,7 +18,7 @@ namespace ebcml::fit {
 std::vector<HoldCheck> check_latch_hold(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
                                         const std::vector<sizing::Target>& targets) {
   if (cell.sequential != "latch")
-    throw Error(fmt::format("{}: hold check of {}: not a latch", cell.netlist, cell.name));
+    throw Error(1813, fmt::format("{}: hold check of {}: not a latch", cell.netlist, cell.name));
   sizing::Sizer sizer(eng, corner, cell);
   const auto sized = sizer.size(targets);
   std::string inputs;
@@ -71,7 +71,7 @@ std::vector<HoldCheck> check_latch_hold(spice::Engine& eng, const kit::Corner& c
   std::vector<HoldCheck> hs(sized.size());
   for (size_t i = 0; i < sized.size(); ++i) {
     const auto& pt = r.points[i];
-    if (!pt.ok) throw Error(pt.error);
+    if (!pt.ok) throw Error::passed(pt.error);
     auto& h = hs[i];
     h.target = targets[i];
     const std::string where = fmt::format("{} point {}", spec.name, i);

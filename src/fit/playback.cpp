@@ -57,7 +57,7 @@ PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cel
     p.err_pct = 100 * (p.model_tau_s - p.cell_tau_s) / p.cell_tau_s;
     // The element must carry the calculator's number (read to half a 1 ps input step, delay_sweep.cpp).
     if (std::abs(p.element_tau_s / p.model_tau_s - 1) > 0.005)
-      throw Error(fmt::format("{}: played-back delay {} s differs from the model's {} s at Iss={} A", file,
+      throw Error(1814, fmt::format("{}: played-back delay {} s differs from the model's {} s at Iss={} A", file,
                               p.element_tau_s, p.model_tau_s, g[k].iss_a));
     res.worst_pct = std::max(res.worst_pct, std::abs(p.err_pct));
     res.points.push_back(p);

@@ -76,7 +76,7 @@ double tau2_of(const Form& f, const DelaySample& s, const std::vector<double>& t
 Coeffs solve(const Form& f, const std::vector<const DelaySample*>& ss) {
   const size_t n = ss.size();
   const size_t m = row_of(f, *ss.front()).cols.size();
-  if (n < m) throw Error(fmt::format("fit {}: {} samples for {} coefficients", f.name(), n, m));
+  if (n < m) throw Error(1815, fmt::format("fit {}: {} samples for {} coefficients", f.name(), n, m));
   Eigen::MatrixXd A(n, m);
   Eigen::VectorXd y(n);
   for (size_t r = 0; r < n; ++r) {
@@ -86,12 +86,12 @@ Coeffs solve(const Form& f, const std::vector<const DelaySample*>& ss) {
   }
   Eigen::VectorXd scale = A.colwise().norm().transpose();
   for (size_t j = 0; j < m; ++j) {
-    if (scale(j) == 0) throw Error(fmt::format("fit {}: column {} is all zero", f.name(), j));
+    if (scale(j) == 0) throw Error(1816, fmt::format("fit {}: column {} is all zero", f.name(), j));
     A.col(j) /= scale(j);
   }
   Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(A);
   if (qr.rank() < static_cast<Eigen::Index>(m))
-    throw Error(fmt::format("fit {}: rank {} < {} (the grid does not separate the terms)", f.name(), qr.rank(), m));
+    throw Error(1817, fmt::format("fit {}: rank {} < {} (the grid does not separate the terms)", f.name(), qr.rank(), m));
   Eigen::VectorXd th = qr.solve(y).cwiseQuotient(scale);
   return coeffs_from(f, th);
 }
@@ -100,7 +100,7 @@ Coeffs solve(const Form& f, const std::vector<const DelaySample*>& ss) {
 // samples (its d CL/Iss is 0.69 tau2, so d starts at d/ln 2; C_gs,buf at 0).
 Coeffs solve_two_pole(const Form& f, const std::vector<const DelaySample*>& ss) {
   const size_t n = ss.size();
-  if (n < 5) throw Error(fmt::format("fit {}: {} samples for 5 coefficients", f.name(), n));
+  if (n < 5) throw Error(1818, fmt::format("fit {}: {} samples for 5 coefficients", f.name(), n));
   Form lin = f;
   lin.two_pole = false;
   Coeffs c0 = solve(lin, ss);
@@ -127,7 +127,7 @@ Coeffs solve_two_pole(const Form& f, const std::vector<const DelaySample*>& ss) 
   };
   LmResult lm = lm_solve(problem, x0);
   if (!lm.converged || !std::isfinite(lm.cost))
-    throw Error(fmt::format("fit {}: Levenberg-Marquardt did not converge in {} iterations", f.name(), lm.iterations));
+    throw Error(1819, fmt::format("fit {}: Levenberg-Marquardt did not converge in {} iterations", f.name(), lm.iterations));
   return coeffs_from(f, lm.theta);
 }
 
@@ -142,7 +142,7 @@ const Coeffs& DelayModel::coeffs_for(double vswing_v) const {
   if (!form.per_swing) return by_swing.begin()->second;
   for (auto& [v, c] : by_swing)
     if (std::abs(v - vswing_v) < 1e-9) return c;
-  throw Error(fmt::format("model {}: no coefficients for Vswing = {} V", form.name(), vswing_v));
+  throw Error(1820, fmt::format("model {}: no coefficients for Vswing = {} V", form.name(), vswing_v));
 }
 
 namespace {
@@ -165,7 +165,7 @@ double DelayModel::tau(const DelaySample& sample) const {
   const double v = s.vswing_v, lo = by_swing.begin()->first, hi = by_swing.rbegin()->first;
   constexpr double kEps = 1e-9;  // a fitted swing given in another rounding
   if (v < lo - kEps || v > hi + kEps)
-    throw Error(fmt::format("model {}: Vswing = {} V outside the fitted swings {}..{} V", form.name(), v, lo, hi));
+    throw Error(1821, fmt::format("model {}: Vswing = {} V outside the fitted swings {}..{} V", form.name(), v, lo, hi));
   auto above = by_swing.lower_bound(v - kEps);
   if (std::abs(above->first - v) <= kEps) return tau_with(form, above->second, s);
   auto below = std::prev(above);
@@ -174,8 +174,8 @@ double DelayModel::tau(const DelaySample& sample) const {
 }
 
 DelayModel fit_delay(const Form& form, const std::vector<DelaySample>& samples) {
-  if (samples.empty()) throw Error(fmt::format("fit {}: no samples", form.name()));
-  if (form.two_pole && !form.buffered) throw Error(fmt::format("fit {}: -2pole needs the buffered form", form.name()));
+  if (samples.empty()) throw Error(1822, fmt::format("fit {}: no samples", form.name()));
+  if (form.two_pole && !form.buffered) throw Error(1823, fmt::format("fit {}: -2pole needs the buffered form", form.name()));
   auto solve_form = [&](const std::vector<const DelaySample*>& ss) {
     return form.two_pole ? solve_two_pole(form, ss) : solve(form, ss);
   };

@@ -18,9 +18,9 @@ const std::set<std::string> kRes = {"res_typ", "res_bcs", "res_wcs"};
 
 std::string section(const YAML::Node& n, const char* key, const std::set<std::string>& allowed,
                     const std::string& where) {
-  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
+  if (!n[key]) throw Error(601, fmt::format("{}: missing '{}'", where, key));
   auto v = n[key].as<std::string>();
-  if (!allowed.count(v)) throw Error(fmt::format("{}: '{}' is not a kit section for {}", where, v, key));
+  if (!allowed.count(v)) throw Error(602, fmt::format("{}: '{}' is not a kit section for {}", where, v, key));
   return v;
 }
 
@@ -29,14 +29,14 @@ std::string section(const YAML::Node& n, const char* key, const std::set<std::st
 
 void check_corner(const Corner& c, const std::string& where) {
   if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)
-    throw Error(fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
-  if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(fmt::format("{}: supplies must be positive", where));
+    throw Error(603, fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
+  if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(604, fmt::format("{}: supplies must be positive", where));
 }
 
 std::vector<Corner> load_corners(const std::string& yaml_path) {
   YAML::Node root = load_yaml(yaml_path, "corners file");
   if (!root["corners"] || !root["corners"].IsMap())
-    throw Error(fmt::format("{}: no 'corners' map", yaml_path));
+    throw Error(605, fmt::format("{}: no 'corners' map", yaml_path));
   std::vector<Corner> out;
   for (const auto& kv : root["corners"]) {
     Corner c;
@@ -60,7 +60,7 @@ const Corner& find_corner(const std::vector<Corner>& corners, const std::string&
     if (c.name == name) return c;
   std::string known;
   for (const auto& c : corners) known += (known.empty() ? "" : " ") + c.name;
-  throw Error(fmt::format("{}: unknown corner '{}' (known: {})", yaml_path, name, known));
+  throw Error(606, fmt::format("{}: unknown corner '{}' (known: {})", yaml_path, name, known));
 }
 
 std::string model_lines(const Corner& c) {

@@ -27,7 +27,7 @@ const std::string& magic_version() {
     p.argv = {"magic", "--version"};
     p.timeout_s = 60;
     auto r = spice::run_process(p);
-    if (r.exit_code != 0) throw Error("magic --version: Magic not found on PATH (needed for extracted netlists)");
+    if (r.exit_code != 0) throw Error(607, "magic --version: Magic not found on PATH (needed for extracted netlists)");
     return trim(r.output);
   }();
   return v;
@@ -76,7 +76,7 @@ std::map<std::string, std::string> extracted_netlists(const Kit& kit, const std:
   for (auto& c : todo) {
     const std::string f = work + "/" + c + ".spice";
     if (!fs::exists(f) || read_file(f).find(".subckt") == std::string::npos)
-      throw Error(fmt::format("{}/magic.log: Magic wrote no netlist for {} (exit code {})", work, c, r.exit_code));
+      throw Error(608, fmt::format("{}/magic.log: Magic wrote no netlist for {} (exit code {})", work, c, r.exit_code));
     fs::rename(f, out[c]);
   }
   std::error_code ec;

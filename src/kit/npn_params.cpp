@@ -122,8 +122,8 @@ NpnParams read_npn_params(const std::string& corner_lib, const std::string& sect
       p.model_file = (std::filesystem::path(corner_lib).parent_path() / f).string();
     }
   }
-  if (!found) throw Error(fmt::format("{}: no section '.LIB {}'", corner_lib, section));
-  if (p.model_file.empty()) throw Error(fmt::format("{}: section {} includes no model file", corner_lib, section));
+  if (!found) throw Error(613, fmt::format("{}: no section '.LIB {}'", corner_lib, section));
+  if (p.model_file.empty()) throw Error(614, fmt::format("{}: section {} includes no model file", corner_lib, section));
 
   // 2. subckt npn13G2 of the model file: its .param defaults (Nx replaced), the .model card and
   // the substrate network.
@@ -150,17 +150,17 @@ NpnParams read_npn_params(const std::string& corner_lib, const std::string& sect
       }
     } else if (k == "csub" || k == "rsub") {
       auto a = assignments(l.text);
-      if (a.size() != 1) throw Error(fmt::format("{}: expected one value on {}", where, toks[0]));
+      if (a.size() != 1) throw Error(615, fmt::format("{}: expected one value on {}", where, toks[0]));
       element[k] = a[0].second;
       card_line[k] = l.line;
     }
   }
-  if (!have_sub) throw Error(fmt::format("{}: no .subckt npn13G2", p.model_file));
+  if (!have_sub) throw Error(616, fmt::format("{}: no .subckt npn13G2", p.model_file));
   vars["nx"] = nx;
 
   auto value = [&](const std::map<std::string, std::string>& m, const std::string& name) {
     auto it = m.find(name);
-    if (it == m.end()) throw Error(fmt::format("{}: subckt npn13G2 gives no '{}'", p.model_file, name));
+    if (it == m.end()) throw Error(617, fmt::format("{}: subckt npn13G2 gives no '{}'", p.model_file, name));
     return eval_spice_expr(it->second, vars, fmt::format("{}:{}", p.model_file, card_line.at(name)));
   };
   auto get = [&](const char* name) { return value(card, name); };

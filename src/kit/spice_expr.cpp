@@ -27,7 +27,7 @@ class Parser {
 
  private:
   [[noreturn]] void fail(const std::string& why) const {
-    throw Error(fmt::format("{}: cannot evaluate '{}': {}", where_, s_, why));
+    throw Error(618, fmt::format("{}: cannot evaluate '{}': {}", where_, s_, why));
   }
   void skip() {
     while (i_ < s_.size() && std::isspace(static_cast<unsigned char>(s_[i_]))) ++i_;

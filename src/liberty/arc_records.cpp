@@ -15,7 +15,7 @@ std::set<TablePoint> parse_remeasured(const std::string& text, const std::string
   std::smatch m;
   for (auto& e : split_ws(text)) {
     if (!std::regex_match(e, m, re))
-      throw Error(fmt::format("{}: {} entry '{}' is not TABLE[i] or TABLE[i][j]", where, kRemeasuredAttr, e));
+      throw Error(2401, fmt::format("{}: {} entry '{}' is not TABLE[i] or TABLE[i][j]", where, kRemeasuredAttr, e));
     out.insert({m[1], std::stoul(m[2]), m[3].matched ? std::stoul(m[3]) : 0});
   }
   return out;

@@ -84,7 +84,7 @@ class Checker {
 
  private:
   void add(const std::string& kind, const std::string& text) {
-    r_.errors.push_back({kind, fmt::format("{}: content {}: {}", f_.path(), kind, text)});
+    r_.errors.push_back({kind, numbered(2433, fmt::format("{}: content {}: {}", f_.path(), kind, text))});
   }
   // Library units for messages: times in time_unit, capacitances in capacitive_load_unit.
   double unit_of(const std::string& variable) const {

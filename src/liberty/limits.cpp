@@ -59,7 +59,7 @@ void set_limits(Library& lib) {
     for (auto& p : c.pins) {
       if (p.direction == "input") {
         auto it = in_top.find(p.name);
-        if (it == in_top.end()) throw Error(fmt::format("liberty cell {}: input {} has no arc to take max_transition from", c.name, p.name));
+        if (it == in_top.end()) throw Error(2402, fmt::format("liberty cell {}: input {} has no arc to take max_transition from", c.name, p.name));
         p.max_transition_s = it->second;
         def_tran = std::min(def_tran, it->second);
         continue;
@@ -73,7 +73,7 @@ void set_limits(Library& lib) {
         for (auto* t : {&a.rise_transition, &a.fall_transition})
           if (*t) trans.push_back(&**t);
       }
-      if (slew_top == kNone) throw Error(fmt::format("liberty cell {}: output {} has no delay table to take limits from", c.name, p.name));
+      if (slew_top == kNone) throw Error(2403, fmt::format("liberty cell {}: output {} has no delay table to take limits from", c.name, p.name));
       p.max_transition_s = slew_top;
       p.max_capacitance_f = std::min(load_top, load_within(trans, slew_top));
       def_tran = std::min(def_tran, slew_top);

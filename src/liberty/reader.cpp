@@ -60,7 +60,7 @@ class Lexer {
         if (s_[i_] == '\n') ++line_;
         ++i_;
       }
-      if (i_ >= s_.size()) throw Error(fmt::format("{}:{}: unterminated string", path_, t.line));
+      if (i_ >= s_.size()) throw Error(2404, fmt::format("{}:{}: unterminated string", path_, t.line));
       t.kind = Token::String;
       t.text = s_.substr(st, i_ - st);
       ++i_;
@@ -86,7 +86,7 @@ class Lexer {
     while (i_ < s_.size() && !std::isspace(static_cast<unsigned char>(s_[i_])) &&
            std::string("(){}:;,\"").find(s_[i_]) == std::string::npos && s_[i_] != '\\')
       ++i_;
-    if (st == i_) throw Error(fmt::format("{}:{}: unexpected character '{}'", path_, line_, c));
+    if (st == i_) throw Error(2405, fmt::format("{}:{}: unexpected character '{}'", path_, line_, c));
     t.kind = Token::Word;
     t.text = s_.substr(st, i_ - st);
     return t;
@@ -103,7 +103,7 @@ class Lexer {
         ++i_;  // line continuation
       } else if (c == '/' && i_ + 1 < s_.size() && s_[i_ + 1] == '*') {
         size_t e = s_.find("*/", i_ + 2);
-        if (e == std::string::npos) throw Error(fmt::format("{}:{}: unterminated comment", path_, line_));
+        if (e == std::string::npos) throw Error(2406, fmt::format("{}:{}: unterminated comment", path_, line_));
         for (size_t k = i_; k < e; ++k)
           if (s_[k] == '\n') ++line_;
         i_ = e + 2;
@@ -129,14 +129,14 @@ class Parser {
     auto root = std::make_shared<Group>();
     root->type = "<file>";
     while (tok_.kind != Token::End) statement(*root);
-    if (root->groups.empty()) throw Error(fmt::format("{}: no library group", path_));
+    if (root->groups.empty()) throw Error(2407, fmt::format("{}: no library group", path_));
     return root->groups.front();
   }
 
  private:
   void advance() { tok_ = lex_.next(); }
   [[noreturn]] void fail(const std::string& what) {
-    throw Error(fmt::format("{}:{}: {} (at '{}')", path_, tok_.line, what, tok_.text));
+    throw Error(2408, fmt::format("{}:{}: {} (at '{}')", path_, tok_.line, what, tok_.text));
   }
   bool punct(const char* p) const { return tok_.kind == Token::Punct && tok_.text == p; }
   void expect(const char* p) {
@@ -206,7 +206,7 @@ std::vector<double> number_list(const std::string& s, const std::string& where) 
     if (t.empty()) return;
     char* end = nullptr;
     double v = std::strtod(t.c_str(), &end);
-    if (end == t.c_str() || *end != '\0') throw Error(fmt::format("{}: '{}' is not a number", where, t));
+    if (end == t.c_str() || *end != '\0') throw Error(2409, fmt::format("{}: '{}' is not a number", where, t));
     out.push_back(v);
   };
   for (char c : s) {
@@ -237,7 +237,7 @@ double time_unit_seconds(const std::string& text, const std::string& where) {
       auto v = parse_number(t.substr(0, t.size() - u.size()));
       if (v) return *v * s;
     }
-  throw Error(fmt::format("{}: time_unit '{}' is not understood", where, text));
+  throw Error(2410, fmt::format("{}: time_unit '{}' is not understood", where, text));
 }
 
 double cap_unit_farads(const std::vector<std::string>& args, const std::string& where) {
@@ -247,7 +247,7 @@ double cap_unit_farads(const std::vector<std::string>& args, const std::string& 
     double s = u == "ff" ? 1e-15 : u == "pf" ? 1e-12 : u == "nf" ? 1e-9 : 0.0;
     if (v && s > 0) return *v * s;
   }
-  throw Error(fmt::format("{}: capacitive_load_unit is not (number, ff|pf|nf)", where));
+  throw Error(2411, fmt::format("{}: capacitive_load_unit is not (number, ff|pf|nf)", where));
 }
 
 LibertyFile LibertyFile::read(const std::string& path) {
@@ -255,7 +255,7 @@ LibertyFile LibertyFile::read(const std::string& path) {
   f.path_ = path;
   std::string text = ebcml::read_file(path);
   f.root_ = Parser(text, path).parse_file();
-  if (f.root_->type != "library") throw Error(fmt::format("{}: first group is '{}', not library", path, f.root_->type));
+  if (f.root_->type != "library") throw Error(2412, fmt::format("{}: first group is '{}', not library", path, f.root_->type));
   if (auto t = f.root_->attr("time_unit")) f.time_s_ = time_unit_seconds(*t, path);
   if (auto c = f.root_->complex_attr("capacitive_load_unit")) f.cap_f_ = cap_unit_farads(*c, path);
   for (const char* kind : {"lu_table_template", "power_lut_template"})
@@ -268,19 +268,19 @@ LibertyFile LibertyFile::read(const std::string& path) {
 
 const Group& LibertyFile::cell(const std::string& name) const {
   if (auto* g = root_->child("cell", name)) return *g;
-  throw Error(fmt::format("{}: no cell {}", path_, name));
+  throw Error(2413, fmt::format("{}: no cell {}", path_, name));
 }
 
 const Group& LibertyFile::pin(const std::string& c, const std::string& p) const {
   if (auto* g = cell(c).child("pin", p)) return *g;
-  throw Error(fmt::format("{}: cell {} has no pin {}", path_, c, p));
+  throw Error(2414, fmt::format("{}: cell {} has no pin {}", path_, c, p));
 }
 
 std::optional<double> LibertyFile::capacitance_f(const std::string& c, const std::string& p) const {
   auto v = pin(c, p).attr("capacitance");
   if (!v) return std::nullopt;
   auto x = parse_number(*v);
-  if (!x) throw Error(fmt::format("{}:{}: capacitance '{}' is not a number", path_, pin(c, p).line, *v));
+  if (!x) throw Error(2415, fmt::format("{}:{}: capacitance '{}' is not a number", path_, pin(c, p).line, *v));
   return *x * cap_f_;
 }
 
@@ -288,18 +288,18 @@ RefTable LibertyFile::table_of(const Group& g, const std::string& where) const {
   RefTable r;
   const std::string tname = g.args.empty() ? "" : g.args[0];
   auto it = templates_.find(tname);
-  if (it == templates_.end()) throw Error(fmt::format("{}: unknown table template '{}'", where, tname));
+  if (it == templates_.end()) throw Error(2416, fmt::format("{}: unknown table template '{}'", where, tname));
   r.variable_1 = it->second.first;
   r.variable_2 = it->second.second;
   auto scale = [&](const std::string& var) {
     if (is_time_variable(var)) return time_s_;
     if (is_cap_variable(var)) return cap_f_;
-    throw Error(fmt::format("{}: template variable '{}' has no known unit", where, var));
+    throw Error(2417, fmt::format("{}: template variable '{}' has no known unit", where, var));
   };
   auto i1 = g.complex_attr("index_1");
   auto i2 = g.complex_attr("index_2");
   auto vals = g.complex_attr("values");
-  if (!i1 || !vals) throw Error(fmt::format("{}: table without index_1 or values", where));
+  if (!i1 || !vals) throw Error(2418, fmt::format("{}: table without index_1 or values", where));
   for (double x : number_list(i1->at(0), where)) r.table.index_1.push_back(x * scale(r.variable_1));
   if (i2 && !r.variable_2.empty())
     for (double x : number_list(i2->at(0), where)) r.table.index_2.push_back(x * scale(r.variable_2));
@@ -311,9 +311,9 @@ RefTable LibertyFile::table_of(const Group& g, const std::string& where) const {
   const size_t cols = r.table.index_2.empty() ? r.table.index_1.size() : r.table.index_2.size();
   const size_t rows = r.table.index_2.empty() ? 1 : r.table.index_1.size();
   if (r.table.values.size() != rows)
-    throw Error(fmt::format("{}: {} rows of values for {} index_1 entries", where, r.table.values.size(), rows));
+    throw Error(2419, fmt::format("{}: {} rows of values for {} index_1 entries", where, r.table.values.size(), rows));
   for (auto& row : r.table.values)
-    if (row.size() != cols) throw Error(fmt::format("{}: a row of {} values for {} columns", where, row.size(), cols));
+    if (row.size() != cols) throw Error(2420, fmt::format("{}: a row of {} values for {} columns", where, row.size(), cols));
   return r;
 }
 

@@ -15,7 +15,7 @@ namespace {
 
 // %.6g keeps six significant digits; a nonzero value never prints as 0. -0 prints as 0.
 std::string num(double v, const std::string& where) {
-  if (!std::isfinite(v)) throw Error(fmt::format("liberty {}: value is not finite ({})", where, v));
+  if (!std::isfinite(v)) throw Error(2421, fmt::format("liberty {}: value is not finite ({})", where, v));
   if (v == 0.0) return "0";
   return fmt::format("{:.6g}", v);
 }
@@ -68,14 +68,14 @@ struct Templates {
 };
 
 void check_table(const Table& t, const std::string& where) {
-  if (t.index_1.empty()) throw Error(fmt::format("liberty {}: table has an empty index_1", where));
+  if (t.index_1.empty()) throw Error(2422, fmt::format("liberty {}: table has an empty index_1", where));
   size_t cols = t.index_2.empty() ? t.index_1.size() : t.index_2.size();
   size_t rows = t.index_2.empty() ? 1 : t.index_1.size();
   if (t.values.size() != rows)
-    throw Error(fmt::format("liberty {}: table has {} rows, index_1 needs {}", where, t.values.size(), rows));
+    throw Error(2423, fmt::format("liberty {}: table has {} rows, index_1 needs {}", where, t.values.size(), rows));
   for (auto& r : t.values)
     if (r.size() != cols)
-      throw Error(fmt::format("liberty {}: table row has {} values, index needs {}", where, r.size(), cols));
+      throw Error(2424, fmt::format("liberty {}: table row has {} values, index needs {}", where, r.size(), cols));
 }
 
 std::string join(const std::vector<double>& v, double scale, const std::string& where) {
@@ -112,18 +112,18 @@ void write_table(Out& o, Templates& tp, int d, const char* group, Kind k, const 
 void write_sequential(Out& o, const Sequential& q, const std::string& where) {
   if (q.kind == "ff") {
     if (q.clocked_on.empty() || q.next_state.empty())
-      throw Error(fmt::format("liberty {}: ff needs clocked_on and next_state", where));
+      throw Error(2425, fmt::format("liberty {}: ff needs clocked_on and next_state", where));
     o.line(2, "ff (IQ,IQN) {");
     o.line(3, fmt::format("clocked_on : \"{}\";", q.clocked_on));
     o.line(3, fmt::format("next_state : \"{}\";", q.next_state));
   } else if (q.kind == "latch") {
     if (q.enable.empty() || q.data_in.empty())
-      throw Error(fmt::format("liberty {}: latch needs enable and data_in", where));
+      throw Error(2426, fmt::format("liberty {}: latch needs enable and data_in", where));
     o.line(2, "latch (IQ,IQN) {");
     o.line(3, fmt::format("enable : \"{}\";", q.enable));
     o.line(3, fmt::format("data_in : \"{}\";", q.data_in));
   } else {
-    throw Error(fmt::format("liberty {}: sequential kind '{}' is neither ff nor latch", where, q.kind));
+    throw Error(2427, fmt::format("liberty {}: sequential kind '{}' is neither ff nor latch", where, q.kind));
   }
   if (!q.clear.empty()) o.line(3, fmt::format("clear : \"{}\";", q.clear));
   if (!q.preset.empty()) o.line(3, fmt::format("preset : \"{}\";", q.preset));
@@ -131,7 +131,7 @@ void write_sequential(Out& o, const Sequential& q, const std::string& where) {
 }
 
 void write_arc(Out& o, Templates& tp, const TimingArc& a, const std::string& where) {
-  if (a.related_pin.empty()) throw Error(fmt::format("liberty {}: timing arc without related_pin", where));
+  if (a.related_pin.empty()) throw Error(2428, fmt::format("liberty {}: timing arc without related_pin", where));
   std::string w = fmt::format("{} arc from {}", where, a.related_pin);
   o.line(3, "timing () {");
   o.line(4, fmt::format("related_pin : \"{}\";", a.related_pin));
@@ -163,7 +163,7 @@ void write_arc(Out& o, Templates& tp, const TimingArc& a, const std::string& whe
 }
 
 void write_internal_power(Out& o, Templates& tp, const InternalPower& p, const std::string& where) {
-  if (p.related_pin.empty()) throw Error(fmt::format("liberty {}: internal_power without related_pin", where));
+  if (p.related_pin.empty()) throw Error(2429, fmt::format("liberty {}: internal_power without related_pin", where));
   std::string w = fmt::format("{} internal_power from {}", where, p.related_pin);
   o.line(3, "internal_power () {");
   o.line(4, fmt::format("related_pin : \"{}\";", p.related_pin));
@@ -190,7 +190,7 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
   }
   for (auto& g : c.pg_pins) {
     if (!vmap.count(g.voltage_name))
-      throw Error(fmt::format("liberty {}: pg_pin {} names voltage '{}' that is not in voltage_map", where, g.name,
+      throw Error(2430, fmt::format("liberty {}: pg_pin {} names voltage '{}' that is not in voltage_map", where, g.name,
                               g.voltage_name));
     pg.insert(g.name);
     o.line(2, fmt::format("pg_pin ({}) {{", g.name));
@@ -218,7 +218,7 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
     if (!c.pg_pins.empty()) {
       for (auto* rp : {&p.related_power_pin, &p.related_ground_pin})
         if (!pg.count(*rp))
-          throw Error(fmt::format("liberty {}: related pg pin '{}' is not a pg_pin of the cell", pw, *rp));
+          throw Error(2431, fmt::format("liberty {}: related pg pin '{}' is not a pg_pin of the cell", pw, *rp));
       o.line(3, fmt::format("related_power_pin : {};", p.related_power_pin));
       o.line(3, fmt::format("related_ground_pin : {};", p.related_ground_pin));
     }
@@ -232,7 +232,7 @@ void write_cell(Out& o, Templates& tp, const Library& lib, const Cell& c) {
 }  // namespace
 
 std::string write_library(const Library& lib) {
-  if (lib.name.empty()) throw Error("liberty: library has no name");
+  if (lib.name.empty()) throw Error(2432, "liberty: library has no name");
   Out o;
   o.line(0, "/*");
   for (auto& h : lib.header_comments) o.line(0, "  " + comment(h));

@@ -49,7 +49,7 @@ BipolarDc with_load(BipolarDc r, Pair p, const LoadCurve& load, double level_v, 
   r.amp_v = 0.5 * (vo(-xl) - vo(xl)) / xl;  // the linear load's A at the same levels
   r.av = -vo_slope(0) / p.slope(0);
   if (r.av <= 1)
-    throw Error(fmt::format("bipolar DC model: gain {:.3f} at Iss {} A with the PMOS load curve has no slope -1 point",
+    throw Error(2001, fmt::format("bipolar DC model: gain {:.3f} at Iss {} A with the PMOS load curve has no slope -1 point",
                             r.av, iss));
   // gain(x) = -v_o'(x)/v_i'(x) falls from above 1 at x = 0 to 0 at |x| -> 1 (v_i' grows without bound).
   auto unity = [&](double sign) {
@@ -98,7 +98,7 @@ BipolarDc bipolar_dc(const std::function<kit::NpnParams(double)>& card_at, doubl
   }
   r.av = r.amp_v / p.slope(0);
   if (r.av <= 1)
-    throw Error(fmt::format("bipolar DC model: gain {:.3f} at Iss {} A, swing {} V has no slope -1 point", r.av,
+    throw Error(2002, fmt::format("bipolar DC model: gain {:.3f} at Iss {} A, swing {} V has no slope -1 point", r.av,
                             iss_a, vswing_v));
   // The slope -1 point: dv_i/dx = A, with dv_i/dx rising from its value at 0 to infinity at 1.
   double lo = 0, hi = 1 - 1e-9;

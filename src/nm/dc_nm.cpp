@@ -79,13 +79,13 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
     }
     return ports;
   }
-  throw Error(fmt::format("{}: no .subckt {}", netlist, subckt));
+  throw Error(2003, fmt::format("{}: no .subckt {}", netlist, subckt));
 }
 
 const cells::PinSpec& find_pin(const cells::CellSpec& c, const std::string& name) {
   for (auto& p : c.pins)
     if (p.name == name) return p;
-  throw Error(fmt::format("{}: cell {} has no pin {}", c.netlist, c.name, name));
+  throw Error(2004, fmt::format("{}: cell {} has no pin {}", c.netlist, c.name, name));
 }
 
 double supply_at_corner(const std::string& port, double cell_v, const kit::Corner& corner) {
@@ -98,21 +98,21 @@ double supply_at_corner(const std::string& port, double cell_v, const kit::Corne
 
 DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const DcNmSpec& spec, DcMode mode) {
   const auto& cell = spec.cell;
-  if (!std::filesystem::exists(cell.netlist)) throw Error(fmt::format("{}: cannot open (cell {})", cell.netlist, cell.name));
+  if (!std::filesystem::exists(cell.netlist)) throw Error(2005, fmt::format("{}: cannot open (cell {})", cell.netlist, cell.name));
   const auto ports = subckt_ports(cell.netlist, cell.subckt);
   std::vector<std::string> want;
   for (auto& p : cell.ports) want.push_back(upper(p));
   if (ports != want)
-    throw Error(fmt::format("{}: .subckt {} ports '{}' differ from the cell's '{}'", cell.netlist, cell.subckt,
+    throw Error(2006, fmt::format("{}: .subckt {} ports '{}' differ from the cell's '{}'", cell.netlist, cell.subckt,
                             fmt::join(ports, " "), fmt::join(want, " ")));
   const auto& in = find_pin(cell, spec.in_pin);
   const auto& out = find_pin(cell, spec.out_pin);
   if (!in.differential || !out.differential || !in.input || out.input)
-    throw Error(fmt::format("{}: cell {}: {} must be a differential input and {} a differential output", cell.netlist,
+    throw Error(2007, fmt::format("{}: cell {}: {} must be a differential input and {} a differential output", cell.netlist,
                             cell.name, spec.in_pin, spec.out_pin));
   auto fn = cell.functions.find(spec.out_pin);
   if (fn == cell.functions.end())
-    throw Error(fmt::format("{}: cell {}: no function for output {}", cell.netlist, cell.name, spec.out_pin));
+    throw Error(2008, fmt::format("{}: cell {}: no function for output {}", cell.netlist, cell.name, spec.out_pin));
   const std::string f = trim(fn->second);
   bool inverting;
   if (f == spec.in_pin) {
@@ -120,7 +120,7 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
   } else if (f == "!" + spec.in_pin || f == "!(" + spec.in_pin + ")") {
     inverting = true;
   } else {
-    throw Error(fmt::format("{}: cell {}: function '{}' of {} is not a buffer or inverter of {}", cell.netlist,
+    throw Error(2009, fmt::format("{}: cell {}: function '{}' of {} is not a buffer or inverter of {}", cell.netlist,
                             cell.name, f, spec.out_pin, spec.in_pin));
   }
   // The output that falls when the input rises: the buffer's Z_N, the inverter's Z_P.
@@ -138,7 +138,7 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
     if (upper(port) == upper(spec.supply_port)) supply_v = volts;
   }
   if (supply_v < 0)
-    throw Error(fmt::format("{}: cell {}: supply port {} has no voltage", cell.netlist, cell.name, spec.supply_port));
+    throw Error(2010, fmt::format("{}: cell {}: supply port {} has no voltage", cell.netlist, cell.name, spec.supply_port));
   bool bias_found = false;
   for (auto& [port, v] : cell.bias_v) {
     known.insert(upper(port));
@@ -148,10 +148,10 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
     }
     supplies += deck::vsource("VB_" + upper(port), to_lower(port), "0", v) + "\n";
   }
-  if (!bias_found) throw Error(fmt::format("{}: cell {}: no bias port {}", cell.netlist, cell.name, spec.bias_port));
+  if (!bias_found) throw Error(2011, fmt::format("{}: cell {}: no bias port {}", cell.netlist, cell.name, spec.bias_port));
   for (auto& p : want)
     if (!known.count(p))
-      throw Error(fmt::format("{}: cell {}: port {} is neither a pin, a supply nor a bias", cell.netlist, cell.name, p));
+      throw Error(2012, fmt::format("{}: cell {}: port {} is neither a pin, a supply nor a bias", cell.netlist, cell.name, p));
   std::string inst_ports;
   for (auto& p : want) inst_ports += (inst_ports.empty() ? "" : " ") + to_lower(p);
 
@@ -195,7 +195,7 @@ DcNmResult measure_dc_nm(spice::Engine& engine, const kit::Corner& corner, const
 
 double measured(const DcNmResult& r, const std::map<std::string, double>& m, const char* key) {
   auto it = m.find(key);
-  if (it == m.end()) throw Error(fmt::format("{}: ran, but printed no '{}'", r.deck_name, key));
+  if (it == m.end()) throw Error(2013, fmt::format("{}: ran, but printed no '{}'", r.deck_name, key));
   return it->second;
 }
 
@@ -215,7 +215,7 @@ void read_transfer(DcNmResult& r, const std::map<std::string, double>& m) {
   r.nm_l_v = r.vil_v - r.vol_max_v;
   r.nm_v = std::min(r.nm_h_v, r.nm_l_v);
   if (!(r.vil_v < r.vih_v) || !(r.vswing_v > 0))
-    throw Error(fmt::format("{}: transfer curve not inverting (V_IL {} V, V_IH {} V, swing {} V)", r.deck_name, r.vil_v,
+    throw Error(2014, fmt::format("{}: transfer curve not inverting (V_IL {} V, V_IH {} V, swing {} V)", r.deck_name, r.vil_v,
                             r.vih_v, r.vswing_v));
 }
 

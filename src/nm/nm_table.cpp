@@ -26,24 +26,24 @@ std::vector<NmTableRow> load_nm_table(const std::string& csv_path) {
       }
     if (!header) {
       if (f != std::vector<std::string>{"rc_iss_mv", "vswing_mv", "nm_mv", "book_line"})
-        throw Error(fmt::format("{}:{}: expected header rc_iss_mv,vswing_mv,nm_mv,book_line", csv_path, i + 1));
+        throw Error(2015, fmt::format("{}:{}: expected header rc_iss_mv,vswing_mv,nm_mv,book_line", csv_path, i + 1));
       header = true;
       continue;
     }
-    if (f.size() != 4) throw Error(fmt::format("{}:{}: expected 4 fields, got {}", csv_path, i + 1, f.size()));
+    if (f.size() != 4) throw Error(2016, fmt::format("{}:{}: expected 4 fields, got {}", csv_path, i + 1, f.size()));
     NmTableRow r;
     double* dst[3] = {&r.rc_iss_mv, &r.vswing_mv, &r.nm_book_mv};
     for (int k = 0; k < 3; ++k) {
       auto v = parse_number(f[static_cast<size_t>(k)]);
-      if (!v || !(*v > 0)) throw Error(fmt::format("{}:{}: '{}' is not a positive number", csv_path, i + 1, f[k]));
+      if (!v || !(*v > 0)) throw Error(2017, fmt::format("{}:{}: '{}' is not a positive number", csv_path, i + 1, f[k]));
       *dst[k] = *v;
     }
     auto line = parse_number(f[3]);
-    if (!line || *line < 1) throw Error(fmt::format("{}:{}: book_line '{}' is not a line number", csv_path, i + 1, f[3]));
+    if (!line || *line < 1) throw Error(2018, fmt::format("{}:{}: book_line '{}' is not a line number", csv_path, i + 1, f[3]));
     r.book_line = static_cast<int>(*line);
     rows.push_back(r);
   }
-  if (rows.empty()) throw Error(fmt::format("{}: no table rows", csv_path));
+  if (rows.empty()) throw Error(2019, fmt::format("{}: no table rows", csv_path));
   return rows;
 }
 

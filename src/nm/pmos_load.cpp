@@ -17,7 +17,7 @@ constexpr int kPoints = 501;  // 1 mV apart over 0.5 V: slopes are read over a f
 
 double LoadCurve::drop_at(double i_a) const {
   if (current_a.size() < 2 || i_a < current_a.front() || i_a > current_a.back())
-    throw Error(fmt::format("pmos_load_iv.sp: current {} A outside the measured load curve", i_a));
+    throw Error(2025, fmt::format("pmos_load_iv.sp: current {} A outside the measured load curve", i_a));
   auto it = std::upper_bound(current_a.begin(), current_a.end(), i_a);
   size_t k = std::min<size_t>(static_cast<size_t>(it - current_a.begin()), current_a.size() - 1);
   const double f = (i_a - current_a[k - 1]) / (current_a[k] - current_a[k - 1]);
@@ -27,7 +27,7 @@ double LoadCurve::drop_at(double i_a) const {
 LoadCurve measure_pmos_load(spice::Engine& eng, const kit::Corner& corner, const std::map<std::string, double>& params,
                             double v_max_v) {
   for (const char* k : {"w_p", "l_p", "ng_p"})
-    if (!params.count(k)) throw Error(fmt::format("pmos_load_iv.sp: the cell's sizes give no '{}'", k));
+    if (!params.count(k)) throw Error(2026, fmt::format("pmos_load_iv.sp: the cell's sizes give no '{}'", k));
   const double step = v_max_v / (kPoints - 1);
   std::string meas;
   for (int k = 0; k < kPoints; ++k)
@@ -45,14 +45,14 @@ LoadCurve measure_pmos_load(spice::Engine& eng, const kit::Corner& corner, const
   LoadCurve c;
   for (int k = 0; k < kPoints; ++k) {
     auto it = m.find(fmt::format("i{}", k));
-    if (it == m.end()) throw Error(fmt::format("pmos_load_iv.sp ({}): ran, but printed no 'i{}'", name, k));
+    if (it == m.end()) throw Error(2027, fmt::format("pmos_load_iv.sp ({}): ran, but printed no 'i{}'", name, k));
     // i(VDROP) flows from vs into d through the source: the load current, positive.
     c.drop_v.push_back(k * step);
     c.current_a.push_back(std::abs(it->second));
   }
   for (size_t k = 1; k < c.current_a.size(); ++k)
     if (!(c.current_a[k] > c.current_a[k - 1]))
-      throw Error(fmt::format("pmos_load_iv.sp ({}): load current not rising with the drop at {} V", name, c.drop_v[k]));
+      throw Error(2028, fmt::format("pmos_load_iv.sp ({}): load current not rising with the drop at {} V", name, c.drop_v[k]));
   return c;
 }
 

@@ -44,23 +44,23 @@ std::vector<Gap> load_gaps(const std::string& path) {
     if (c.empty()) continue;
     if (!header_seen) {
       if (c.size() != 7 || c[0] != "id")
-        throw Error(fmt::format("{}:{}: expected the header | id | figure | bound | measured | command | issue | key |",
+        throw Error(2801, fmt::format("{}:{}: expected the header | id | figure | bound | measured | command | issue | key |",
                                 path, i + 1));
       header_seen = true;
       continue;
     }
     if (c[0].find_first_not_of("-: ") == std::string::npos) continue;  // the |---| line
-    if (c.size() != 7) throw Error(fmt::format("{}:{}: a row needs 7 cells, has {}", path, i + 1, c.size()));
+    if (c.size() != 7) throw Error(2802, fmt::format("{}:{}: a row needs 7 cells, has {}", path, i + 1, c.size()));
     Gap g{c[0], c[1], c[2], c[3], c[4], c[5], c[6]};
-    if (g.id.size() < 2 || g.id[0] != 'G') throw Error(fmt::format("{}:{}: id '{}' is not Gn", path, i + 1, g.id));
-    if (!ids.insert(g.id).second) throw Error(fmt::format("{}:{}: id {} repeated", path, i + 1, g.id));
+    if (g.id.size() < 2 || g.id[0] != 'G') throw Error(2803, fmt::format("{}:{}: id '{}' is not Gn", path, i + 1, g.id));
+    if (!ids.insert(g.id).second) throw Error(2804, fmt::format("{}:{}: id {} repeated", path, i + 1, g.id));
     for (auto* f : {&g.figure, &g.bound, &g.measured, &g.command})
-      if (f->empty()) throw Error(fmt::format("{}:{}: row {} has an empty cell", path, i + 1, g.id));
+      if (f->empty()) throw Error(2805, fmt::format("{}:{}: row {} has an empty cell", path, i + 1, g.id));
     if (g.key != "-" && g.key.rfind("check:", 0) != 0)
-      throw Error(fmt::format("{}:{}: key '{}' is neither '-' nor check:<field>", path, i + 1, g.key));
+      throw Error(2806, fmt::format("{}:{}: key '{}' is neither '-' nor check:<field>", path, i + 1, g.key));
     out.push_back(g);
   }
-  if (!header_seen) throw Error(fmt::format("{}: no table of unmet figures", path));
+  if (!header_seen) throw Error(2807, fmt::format("{}: no table of unmet figures", path));
   return out;
 }
 

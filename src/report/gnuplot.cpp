@@ -47,7 +47,7 @@ std::string gnuplot_script(const Plot& p, const std::vector<std::string>& data_f
 bool plot_png(const Plot& p) {
   for (auto& s : p.series)
     if (s.x.size() != s.y.size())
-      throw Error(fmt::format("{}: series '{}' has {} x and {} y values", p.png_path, s.title, s.x.size(), s.y.size()));
+      throw Error(2808, fmt::format("{}: series '{}' has {} x and {} y values", p.png_path, s.title, s.x.size(), s.y.size()));
   if (!gnuplot_available()) return false;
   namespace fs = std::filesystem;
   fs::path png = fs::absolute(p.png_path);
@@ -71,7 +71,7 @@ bool plot_png(const Plot& p) {
   auto r = spice::run_process(ps);
   if (r.timed_out || r.signal != 0 || r.exit_code != 0 || !fs::exists(png)) {
     auto lines = split_lines(r.output);
-    throw Error(fmt::format("{}: gnuplot failed: {}", script, lines.empty() ? "no output" : trim(lines.front())));
+    throw Error(2809, fmt::format("{}: gnuplot failed: {}", script, lines.empty() ? "no output" : trim(lines.front())));
   }
   return true;
 }

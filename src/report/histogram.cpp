@@ -10,10 +10,10 @@
 namespace ebcml::report {
 
 std::vector<HistogramBin> histogram_bins(const std::vector<double>& values_pct, double bin_pct) {
-  if (!(bin_pct > 0.0) || !std::isfinite(bin_pct)) throw Error(fmt::format("histogram: bin width {} %", bin_pct));
+  if (!(bin_pct > 0.0) || !std::isfinite(bin_pct)) throw Error(2810, fmt::format("histogram: bin width {} %", bin_pct));
   if (values_pct.empty()) return {};
   for (double v : values_pct)
-    if (!std::isfinite(v)) throw Error("histogram: value is not finite");
+    if (!std::isfinite(v)) throw Error(2811, "histogram: value is not finite");
   auto [mn, mx] = std::minmax_element(values_pct.begin(), values_pct.end());
   const long first = static_cast<long>(std::floor(*mn / bin_pct));
   const long last = static_cast<long>(std::floor(*mx / bin_pct));

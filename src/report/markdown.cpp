@@ -28,12 +28,12 @@ std::string cell_text(const std::string& s) {
 
 std::string markdown_table(const Table& t) {
   const size_t n = t.header.size();
-  if (n == 0) throw Error("markdown table: no columns");
+  if (n == 0) throw Error(2812, "markdown table: no columns");
   std::vector<std::vector<std::string>> all;
   all.push_back(t.header);
   for (size_t r = 0; r < t.rows.size(); ++r) {
     if (t.rows[r].size() != n)
-      throw Error(fmt::format("markdown table: row {} has {} cells, header has {}", r + 1, t.rows[r].size(), n));
+      throw Error(2813, fmt::format("markdown table: row {} has {} cells, header has {}", r + 1, t.rows[r].size(), n));
     all.push_back(t.rows[r]);
   }
   std::vector<size_t> width(n, 3);

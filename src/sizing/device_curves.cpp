@@ -25,7 +25,7 @@ std::string level_name(double g) { return fmt::format("id_g{:02d}", static_cast<
 }  // namespace
 
 double loglog_interp(const std::vector<double>& x, const std::vector<double>& y, double at) {
-  if (x.size() < 2 || x.size() != y.size()) throw Error("loglog_interp: need two or more points");
+  if (x.size() < 2 || x.size() != y.size()) throw Error(1601, "loglog_interp: need two or more points");
   size_t i = 1;
   while (i + 1 < x.size() && x[i] < at) ++i;
   double lx0 = std::log(x[i - 1]), lx1 = std::log(x[i]), ly0 = std::log(y[i - 1]), ly1 = std::log(y[i]);
@@ -113,7 +113,7 @@ DeviceCurves measure_curves(spice::Engine& eng, const kit::Corner& corner, doubl
   for (double g : c.gmid_levels) spec.outputs.push_back(level_name(g));
   auto r = eng.sweep(spec);
   for (auto& p : r.points)
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
   c.nmos_id.resize(n);
   for (int k = 0; k < n; ++k) {
     const auto& v = r.points[k].values;

@@ -19,7 +19,7 @@ double GmIdLimit::av_max() const {
 
 GmIdLimit measure_gmid_limit(spice::Engine& eng, const kit::Corner& corner, double vswing_v,
                              const std::vector<double>& av) {
-  if (av.size() != 3) throw Error("measure_gmid_limit: three gains expected");
+  if (av.size() != 3) throw Error(1602, "measure_gmid_limit: three gains expected");
   GmIdLimit r;
   r.vswing_v = vswing_v;
   r.av = av;
@@ -38,7 +38,7 @@ GmIdLimit measure_gmid_limit(spice::Engine& eng, const kit::Corner& corner, doub
   auto res = eng.sweep(s);
   for (size_t i = 0; i < w.size(); ++i) {
     const auto& p = res.points[i];
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     GmIdWidth g;
     g.w_m = w[i];
     g.gmid_max = p.values.at("gmid_max");

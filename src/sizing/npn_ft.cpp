@@ -26,7 +26,7 @@ NpnFt measure_npn_ft(spice::Engine& eng, const kit::Corner& corner, double vcb_v
   auto res = eng.sweep(s);
   for (size_t i = 0; i < ie_a.size(); ++i) {
     const auto& p = res.points[i];
-    if (!p.ok) throw Error(p.error);
+    if (!p.ok) throw Error::passed(p.error);
     auto v = [&](const char* k) { return spice::point_value(p, k, s.name); };
     r.points.push_back({ie_a[i], v("ic"), v("ib"), v("vbe"), v("vbc"), v("vs1"), v("ft"), v("gm"), v("cbe"), v("cbc"),
                         v("cbep"), v("cbcp")});
@@ -36,7 +36,7 @@ NpnFt measure_npn_ft(spice::Engine& eng, const kit::Corner& corner, double vcb_v
   for (size_t i = 1; i < r.points.size(); ++i)
     if (r.points[i].ft_hz > r.points[k].ft_hz) k = i;
   if (k == 0 || k + 1 == r.points.size())
-    throw Error(fmt::format("{}: f_T peaks at the end of the current grid ({} A)", s.name, r.points[k].ic_a));
+    throw Error(1603, fmt::format("{}: f_T peaks at the end of the current grid ({} A)", s.name, r.points[k].ic_a));
   // Parabola through (ln I_C, f_T) of the best point and its neighbours.
   double x0 = std::log(r.points[k - 1].ic_a), x1 = std::log(r.points[k].ic_a), x2 = std::log(r.points[k + 1].ic_a);
   double y0 = r.points[k - 1].ft_hz, y1 = r.points[k].ft_hz, y2 = r.points[k + 1].ft_hz;

@@ -18,7 +18,7 @@ Probe probe_for(const cells::Cell& c) {
   // Flip-flop: CK = 0 makes the master transparent; its pair (internal M_P/M_N) is the one sized,
   // the slave is the same latch.
   if (k == "scl_dff") return {"D", {{"CK", 0}}, "xdut.m_p", "xdut.m_n", "xmd1", "xmc1"};
-  throw Error(fmt::format("{}: no sizing probe for cell kind '{}'", c.netlist, k));
+  throw Error(1604, fmt::format("{}: no sizing probe for cell kind '{}'", c.netlist, k));
 }
 
 }  // namespace ebcml::sizing

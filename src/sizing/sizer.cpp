@@ -133,10 +133,10 @@ SizedPoint Sizer::bias(double iss_a) {
   spec.columns.push_back({"iss", false, {iss_a}});
   spec.columns.push_back({"vt", false, {thermal_voltage(corner_.temp_c)}});
   auto r = eng_.sweep(spec);
-  if (!r.points[0].ok) throw Error(r.points[0].error);
+  if (!r.points[0].ok) throw Error::passed(r.points[0].error);
   read_measured(o, r.points[0]);
   if (std::abs(o.iss_a / iss_a - 1) > 0.01)
-    throw Error(fmt::format("{}: at {} the tail reaches only {} A of Iss = {} A", cell_.netlist, corner_.name,
+    throw Error(1605, fmt::format("{}: at {} the tail reaches only {} A of Iss = {} A", cell_.netlist, corner_.name,
                             o.iss_a, iss_a));
   o.region = region_of(cell_, o.params);
   o.iterations = 1;
@@ -170,7 +170,7 @@ SizedPoint Sizer::bias_for_swing(double vswing_v) {
     else
       iss_a *= std::clamp(vswing_v / o.vswing_v, 0.25, 4.0);
   }
-  throw Error(fmt::format("{}: at {} no tail current gives a swing of {} V in {} op sessions (last: {} V at Iss = {} A)",
+  throw Error(1606, fmt::format("{}: at {} no tail current gives a swing of {} V in {} op sessions (last: {} V at Iss = {} A)",
                           cell_.netlist, corner_.name, vswing_v, kMaxSessions, o.vswing_v, o.iss_a));
 }
 
@@ -216,7 +216,7 @@ std::vector<Limits> Sizer::limits(const std::vector<double>& swings, double av) 
       for (int k = 0; k < kRungs; ++k) rung.push_back(&sized[at++]);
       auto above = [](const SizedPoint* p) { return p->params.at("w_n") > kWmin * 1.0001; };
       if (above(rung.front()) || !above(rung.back()))
-        throw Error(fmt::format("{}: I_LOW outside {}..{} A at Vswing={} V Av={} (W_n {} .. {} m)", cell_.netlist,
+        throw Error(1607, fmt::format("{}: I_LOW outside {}..{} A at Vswing={} V Av={} (W_n {} .. {} m)", cell_.netlist,
                                 rung.front()->target.iss_a, rung.back()->target.iss_a, swings[s], av,
                                 rung.front()->params.at("w_n"), rung.back()->params.at("w_n")));
       for (int k = 1; k < kRungs; ++k) {
@@ -388,7 +388,7 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
     for (size_t j = 0; j < todo.size(); ++j) {
       size_t i = todo[j];
       const auto& pt = r.points[j];
-      if (!pt.ok) throw Error(pt.error);
+      if (!pt.ok) throw Error::passed(pt.error);
       const Target& t = targets[i];
       auto& o = out[i];
       read_measured(o, pt);
@@ -413,10 +413,10 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       // The bias loop inside the session failed to reach Iss (a tail out of its range): the sizes
       // cannot be judged at this point.
       if (std::abs(e_i) > 0.02)
-        throw Error(fmt::format("{}: sizing point Iss={} Vswing={}: the tail reaches only {} A", cell_.netlist, t.iss_a,
+        throw Error(1608, fmt::format("{}: sizing point Iss={} Vswing={}: the tail reaches only {} A", cell_.netlist, t.iss_a,
                                 t.vswing_v, o.iss_a));
       if (o.vswing_v <= 0 || o.av <= 0)
-        throw Error(fmt::format("{}: sizing point Iss={} Vswing={}: the cell does not switch (swing {} V, Av {})",
+        throw Error(1609, fmt::format("{}: sizing point Iss={} Vswing={}: the cell does not switch (swing {} V, Av {})",
                                 cell_.netlist, t.iss_a, t.vswing_v, o.vswing_v, o.av));
       // Common-mode resistor: R_CM ~ L at its fixed width, and its drop R_CM Iss at Iss met (above).
       if (has_cm_resistor(cell_))
@@ -456,7 +456,7 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
   }
   for (size_t i = 0; i < n; ++i)
     if (!st[i].converged)
-      throw Error(fmt::format("{}: sizing did not converge in {} op sessions at Iss={} A Vswing={} V Av={} "
+      throw Error(1610, fmt::format("{}: sizing did not converge in {} op sessions at Iss={} A Vswing={} V Av={} "
                               "(last: swing {} V, Av {}, Iss {} A)",
                               cell_.netlist, kMaxIterations, targets[i].iss_a, targets[i].vswing_v, targets[i].av,
                               out[i].vswing_v, out[i].av, out[i].iss_a));

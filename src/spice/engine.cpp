@@ -14,7 +14,7 @@ namespace ebcml::spice {
 
 double point_value(const SweepPoint& p, const std::string& key, const std::string& where) {
   auto it = p.values.find(key);
-  if (it == p.values.end()) throw Error(fmt::format("{}: no value for {}", where, key));
+  if (it == p.values.end()) throw Error(1001, fmt::format("{}: no value for {}", where, key));
   return it->second;
 }
 
@@ -29,14 +29,14 @@ std::map<std::string, double> Engine::measure(const std::string& deck_text, cons
                                               const std::string& deck_dir) {
   std::string key = deck::deck_hash(kit_, deck_text, deck_dir);
   if (auto e = cache_.get(key)) {
-    if (!e->ok) throw Error(e->error);
+    if (!e->ok) throw Error::passed(e->error);
     return e->values;
   }
-  if (planner_) throw Error(fmt::format("{}: {}{}", deck_name, kPlannedMark, planner_->add_deck(deck_name, deck_text, key)));
+  if (planner_) throw Error(1002, fmt::format("{}: {}{}", deck_name, kPlannedMark, planner_->add_deck(deck_name, deck_text, key)));
   RunOutcome r = run_uncached(deck_text, deck_name);
   if (!r.ok) {
     if (failure_is_deterministic(r.error)) cache_.put(key, {false, r.error, {}});
-    throw Error(r.error);
+    throw Error::passed(r.error);
   }
   cache_.put(key, {true, "", r.parsed.meas});
   return r.parsed.meas;
@@ -87,8 +87,8 @@ SweepResult Engine::sweep(const SweepSpec& spec) {
     if (p.ok()) {
       sp = {true, "", p.values};
     } else {
-      sp.error = fmt::format("{}: point {} ({}): {}: {}", deck_path, row, point_label(spec, row), p.main_failure().cls,
-                             p.main_failure().message);
+      sp.error = numbered(1017, fmt::format("{}: point {} ({}): {}: {}", deck_path, row, point_label(spec, row),
+                                                 p.main_failure().cls, p.main_failure().message));
     }
     res.points[row] = sp;
     cache_.put(keys[row], {sp.ok, sp.error, sp.values});
@@ -104,8 +104,8 @@ SweepResult Engine::sweep(const SweepSpec& spec) {
     // Never reached (the session died or failed before this point): an error, not stored.
     size_t row = todo[k];
     res.points[row].ok = false;
-    res.points[row].error = r.ok ? fmt::format("{}: point {} ({}): no result line", r.deck_path, row,
-                                               point_label(spec, row))
+    res.points[row].error = r.ok ? numbered(1019, fmt::format("{}: point {} ({}): no result line", r.deck_path, row,
+                                                                 point_label(spec, row)))
                                  : fmt::format("{} [point {} ({})]", r.error, row, point_label(spec, row));
   }
   return res;

@@ -98,7 +98,7 @@ int planned_jobs_written() { return g_written.load(); }
 
 CollectReport collect_plan(const std::string& dir, const cache::Cache& cache) {
   CollectReport rep;
-  if (!fs::exists(dir + "/jobs")) throw Error(fmt::format("{}/jobs: no planned jobs here", dir));
+  if (!fs::exists(dir + "/jobs")) throw Error(1003, fmt::format("{}/jobs: no planned jobs here", dir));
   std::vector<fs::path> jobs;
   for (auto& e : fs::directory_iterator(dir + "/jobs"))
     if (e.is_directory()) jobs.push_back(e.path());
@@ -114,12 +114,12 @@ CollectReport collect_plan(const std::string& dir, const cache::Cache& cache) {
     }
     ++rep.finished;
     auto meta = split_lines(read_file(meta_path));
-    if (meta.empty()) throw Error(fmt::format("{}: empty", meta_path));
+    if (meta.empty()) throw Error(1004, fmt::format("{}: empty", meta_path));
     const std::string text = read_file(out_path);
     ParsedOutput parsed = parse_output(text);
     if (trim(meta[0]) == "deck") {
       auto f = split_ws(meta.at(1));
-      if (f.size() != 2) throw Error(fmt::format("{}:2: expected '0 <key>'", meta_path));
+      if (f.size() != 2) throw Error(1005, fmt::format("{}:2: expected '0 <key>'", meta_path));
       ++rep.decks;
       if (auto* fail = parsed.main_failure()) {
         int line = locate_failure_line(read_file(deck_path), *fail);
@@ -133,12 +133,12 @@ CollectReport collect_plan(const std::string& dir, const cache::Cache& cache) {
       }
       continue;
     }
-    if (trim(meta[0]) != "sweep") throw Error(fmt::format("{}:1: expected 'sweep' or 'deck'", meta_path));
+    if (trim(meta[0]) != "sweep") throw Error(1006, fmt::format("{}:1: expected 'sweep' or 'deck'", meta_path));
     for (size_t i = 1; i < meta.size(); ++i) {
       if (trim(meta[i]).empty()) continue;
       auto sp1 = meta[i].find(' '), sp2 = meta[i].find(' ', sp1 + 1);
       if (sp1 == std::string::npos || sp2 == std::string::npos)
-        throw Error(fmt::format("{}:{}: expected '<index> <key> <label>'", meta_path, i + 1));
+        throw Error(1007, fmt::format("{}:{}: expected '<index> <key> <label>'", meta_path, i + 1));
       const int idx = std::stoi(meta[i].substr(0, sp1));
       const std::string key = meta[i].substr(sp1 + 1, sp2 - sp1 - 1), label = meta[i].substr(sp2 + 1);
       auto it = std::find_if(parsed.points.begin(), parsed.points.end(), [&](const Point& p) { return p.index == idx; });

@@ -22,7 +22,7 @@ int default_workers() {
     errno = 0;
     long n = std::strtol(j, &end, 10);
     if (errno != 0 || *end != '\0' || n < 1 || n > (1 << 20))
-      throw Error(fmt::format("EBCML_JOBS='{}': expected a positive whole number of ngspice processes", j));
+      throw Error(1008, fmt::format("EBCML_JOBS='{}': expected a positive whole number of ngspice processes", j));
     return static_cast<int>(n);
   }
   unsigned n = std::thread::hardware_concurrency();

@@ -19,9 +19,9 @@ extern char** environ;
 namespace ebcml::spice {
 
 ProcessResult run_process(const ProcessSpec& spec) {
-  if (spec.argv.empty()) throw Error("run_process: empty command");
+  if (spec.argv.empty()) throw Error(1009, "run_process: empty command");
   int fds[2];
-  if (::pipe2(fds, O_CLOEXEC) != 0) throw Error(fmt::format("{}: pipe failed: {}", spec.argv[0], std::strerror(errno)));
+  if (::pipe2(fds, O_CLOEXEC) != 0) throw Error(1010, fmt::format("{}: pipe failed: {}", spec.argv[0], std::strerror(errno)));
 
   // Build argv/envp before fork: only async-signal-safe calls after it.
   std::vector<char*> argv;
@@ -54,7 +54,7 @@ ProcessResult run_process(const ProcessSpec& spec) {
   } catch (const Error& e) {
     ::close(fds[0]);
     ::close(fds[1]);
-    throw Error(fmt::format("{}: {}", spec.argv[0], e.what()));
+    throw Error(1011, fmt::format("{}: {}", spec.argv[0], e.what()));
   }
   ::close(fds[1]);
 

@@ -95,11 +95,11 @@ std::string describe_failure(const std::string& deck_text, const std::string& de
   if (line <= 0) {
     // "could not find a valid modelname" follows the element line ngspice echoed.
     if (f.cls == "unknown model" && !f.context.empty()) f.message += " (" + f.context + ")";
-    return fmt::format("{}: {}: {}", deck_path, f.cls, f.message);
+    return numbered(1016, fmt::format("{}: {}: {}", deck_path, f.cls, f.message));
   }
   std::string text = trim(split_lines(deck_text)[static_cast<size_t>(line - 1)]);
   if (text.size() > 60) text = text.substr(0, 57) + "...";
-  return fmt::format("{}:{}: {}: {} [deck line: {}]", deck_path, line, f.cls, f.message, text);
+  return numbered(1018, fmt::format("{}:{}: {}: {} [deck line: {}]", deck_path, line, f.cls, f.message, text));
 }
 
 RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_name,
@@ -140,7 +140,7 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
   try {
     pr = run_process(spec);
   } catch (const Error& e) {
-    throw Error(fmt::format("{}: {}", out.deck_path, e.what()));
+    throw Error(1012, fmt::format("{}: {}", out.deck_path, e.what()));
   }
   out.wall_s = pr.wall_s;
   out.parsed = parser.finish();

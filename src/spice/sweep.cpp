@@ -11,11 +11,11 @@
 namespace ebcml::spice {
 
 size_t sweep_size(const SweepSpec& spec) {
-  if (spec.columns.empty()) throw Error(fmt::format("sweep {}: no columns", spec.name));
+  if (spec.columns.empty()) throw Error(1013, fmt::format("sweep {}: no columns", spec.name));
   size_t n = spec.columns.front().values.size();
   for (auto& c : spec.columns)
     if (c.values.size() != n)
-      throw Error(fmt::format("sweep {}: column {} has {} values, expected {}", spec.name, c.name, c.values.size(), n));
+      throw Error(1014, fmt::format("sweep {}: column {} has {} values, expected {}", spec.name, c.name, c.values.size(), n));
   return n;
 }
 
@@ -31,7 +31,7 @@ std::string sweep_deck(const SweepSpec& spec, const std::vector<size_t>& rows) {
   for (auto& line : split_lines(base)) {
     std::string l = to_lower(trim(line));
     if (l == ".end" || l.rfind(".control", 0) == 0)
-      throw Error(fmt::format("sweep {}: base deck must not contain '{}'", spec.name, trim(line)));
+      throw Error(1015, fmt::format("sweep {}: base deck must not contain '{}'", spec.name, trim(line)));
   }
   std::string d = base;
   if (!d.empty() && d.back() != '\n') d += '\n';

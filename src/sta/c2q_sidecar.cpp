@@ -28,14 +28,14 @@ std::optional<double> c2q_model_worst_pct(const std::vector<std::string>& lib_pa
       if (l.empty() || l[0] == '#') continue;
       auto t = split_ws(l);
       if (t.size() != 2 || t[0] != "c2q_model_worst_pct")
-        throw Error(fmt::format("{}:{}: expected 'c2q_model_worst_pct <number|na>'", path, i + 1));
+        throw Error(2601, fmt::format("{}:{}: expected 'c2q_model_worst_pct <number|na>'", path, i + 1));
       found = true;
       if (t[1] == "na") continue;
       auto v = parse_number(t[1]);
-      if (!v || *v < 0) throw Error(fmt::format("{}:{}: '{}' is not a non-negative number", path, i + 1, t[1]));
+      if (!v || *v < 0) throw Error(2602, fmt::format("{}:{}: '{}' is not a non-negative number", path, i + 1, t[1]));
       worst = std::max(worst.value_or(0.0), *v);
     }
-    if (!found) throw Error(fmt::format("{}: no c2q_model_worst_pct line", path));
+    if (!found) throw Error(2603, fmt::format("{}: no c2q_model_worst_pct line", path));
   }
   return worst;
 }

@@ -79,7 +79,7 @@ LibCheck check_library(const std::string& lib_path, const std::string& work_dir)
   std::string tcl = deck::project_dir() + "/tcl";
   std::string lib = fs::absolute(lib_path).string();
   auto fail = [&](const std::string& check, const std::string& problem, const std::string& log) {
-    c.errors.push_back(fmt::format("{}: {}: {} (log {})", lib_path, check, problem, log));
+    c.errors.push_back(numbered(2609, fmt::format("{}: {}: {} (log {})", lib_path, check, problem, log)));
   };
 
   // 1. OpenSTA read check.
@@ -204,12 +204,12 @@ std::string LibcheckSummary::result_line() const {
 }
 
 LibcheckSummary check_dir(const std::string& dir, const std::string& work_root) {
-  if (!fs::is_directory(dir)) throw Error(fmt::format("{}: not a directory", dir));
+  if (!fs::is_directory(dir)) throw Error(2604, fmt::format("{}: not a directory", dir));
   std::vector<std::string> files;
   for (auto& e : fs::directory_iterator(dir))
     if (e.is_regular_file() && e.path().extension() == ".lib") files.push_back(e.path().string());
   std::sort(files.begin(), files.end());
-  if (files.empty()) throw Error(fmt::format("{}: no .lib file in the folder", dir));
+  if (files.empty()) throw Error(2605, fmt::format("{}: no .lib file in the folder", dir));
   LibcheckSummary s;
   // One folder per process: tests and users may run several libchecks at once. Kept only on failure.
   std::string root = fmt::format("{}/libcheck-{}", work_root, ::getpid());

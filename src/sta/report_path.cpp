@@ -24,7 +24,7 @@ ReportPath parse_report_path(const std::string& report, const std::string& where
     }
     if (std::regex_match(l, m, pin_re)) p.pins.push_back({std::stod(m[1]) * 1e-12, m[2] == "^", m[3].str(), m[4].str()});
   }
-  throw Error(fmt::format("{}: no data path in the report_checks output", where));
+  throw Error(2606, fmt::format("{}: no data path in the report_checks output", where));
 }
 
 }  // namespace ebcml::sta

@@ -16,7 +16,7 @@ std::string num(double v) { return fmt::format("{:.6g}", v); }
 }  // namespace
 
 std::string write_spef(const Spef& s) {
-  if (s.design.empty()) throw Error("spef: no design name");
+  if (s.design.empty()) throw Error(2607, "spef: no design name");
   std::string o;
   o += "*SPEF \"IEEE 1481-1998\"\n";
   o += fmt::format("*DESIGN \"{}\"\n", s.design);
@@ -47,7 +47,7 @@ std::string write_spef(const Spef& s) {
       for (auto& r : n.res) {
         for (auto* node : {&r.a, &r.b})
           if (!nodes.count(*node) && node->rfind(n.name + ":", 0) != 0)
-            throw Error(fmt::format("spef {}: net {}: resistor node {} is not on the net", s.design, n.name, *node));
+            throw Error(2608, fmt::format("spef {}: net {}: resistor node {} is not on the net", s.design, n.name, *node));
         o += fmt::format("{} {} {} {}\n", k++, r.a, r.b, num(r.ohm));
       }
     }

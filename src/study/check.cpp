@@ -158,7 +158,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     fo.design.fmax_rel_res = kDesignFmaxResolution;
     auto res = design::run_design_flow(*ctx.engine, cat, fo);
     for (auto& r : res.runs) {
-      if (!r.error.empty()) throw Error(r.error);
+      if (!r.error.empty()) throw Error::passed(r.error);
       fmt::print("{}\n", r.result_line());
       if (!r.function.pass) {
         ++design_function_fails;
@@ -220,8 +220,8 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   std::vector<std::string> known;
   for (auto& f : report::judge_fields(bounded, gaps, &known))
     failures.push_back(f);
-  for (auto& k : known) std::fprintf(stderr, "ebcml check: known gap: %s\n", k.c_str());
-  for (auto& f : failures) std::fprintf(stderr, "ebcml check: %s\n", f.c_str());
+  for (auto& k : known) warn(3616, "check: known gap: " + k);
+  for (auto& f : failures) warn(3617, "check: " + f);
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
              "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} divider_power_err_pct={:.2f} "
              "design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} design_limit_violations={} "
@@ -230,7 +230,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
              divider_path_err, divider_fmax_err, divider_power_err, design_path_err, design_fmax_err, design_power_err,
              design_limit_violations, seconds_since(t0));
   std::fflush(stdout);
-  if (!failures.empty()) throw Error(fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
+  if (!failures.empty()) throw Error(3601, fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }
 
 }  // namespace ebcml::study

@@ -25,7 +25,7 @@ void design_study(Context& ctx, DesignStudyOptions o) {
   f.jobs = ctx.jobs;
   auto res = design::run_design_flow(*ctx.engine, cat, f);
   for (auto& r : res.runs)
-    if (!r.error.empty()) std::fprintf(stderr, "ebcml: design %s %s: %s\n", r.top.c_str(), r.corner.c_str(), r.error.c_str());
+    if (!r.error.empty()) warn(3618, fmt::format("design {} {}: {}", r.top, r.corner, r.error));
   design::HandoffCrossCheck handoff;
   if (!o.no_handoff) handoff = design::handoff_cross_check(*ctx.engine, cat, f);
   fmt::print("{}", design::design_summary(res));
@@ -51,9 +51,9 @@ void design_study(Context& ctx, DesignStudyOptions o) {
     if (r.error.empty() && !r.function.pass) ++wrong;
   }
   std::fflush(stdout);
-  if (failed) throw Error(fmt::format("design: {} of {} corner runs failed (see above)", failed, res.runs.size()));
+  if (failed) throw Error(3602, fmt::format("design: {} of {} corner runs failed (see above)", failed, res.runs.size()));
   if (wrong)
-    throw Error(fmt::format("design: the transistor-level function differs from the RTL at {} of {} corners (see above)",
+    throw Error(3603, fmt::format("design: the transistor-level function differs from the RTL at {} of {} corners (see above)",
                             wrong, res.runs.size()));
 }
 

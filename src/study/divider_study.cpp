@@ -57,7 +57,7 @@ void divider_study(Context& ctx, const DividerStudyOptions& o) {
     else
       ++failed;
   }
-  if (failed) throw Error(fmt::format("divider: {} of {} corner/variant runs failed (see above)", failed, runs.size()));
+  if (failed) throw Error(3604, fmt::format("divider: {} of {} corner/variant runs failed (see above)", failed, runs.size()));
 }
 
 }  // namespace ebcml::study

@@ -35,7 +35,7 @@ void fault_study(Context& ctx, const std::string& corner_name) {
   fmt::print("{}\nwall {:.0f} s\nRESULT {}\n", faults::fault_table(r), r.wall_s, fault_result_fields(r));
   std::fflush(stdout);
   if (r.caught() != static_cast<int>(r.faults.size()) || !r.baseline_passes())
-    throw Error(fmt::format("faults at {}: {} of {} caught, baseline {}", corner_name, r.caught(), r.faults.size(),
+    throw Error(3605, fmt::format("faults at {}: {} of {} caught, baseline {}", corner_name, r.caught(), r.faults.size(),
                             r.baseline_passes() ? "passes" : "fails"));
 }
 

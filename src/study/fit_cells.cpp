@@ -35,7 +35,7 @@ void fit_cells(Context& ctx, const FitOptions& o) {
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   if (!rep.errors.empty()) {
     for (size_t k = 1; k < rep.errors.size(); ++k) std::fprintf(stderr, "ebcml: %s\n", rep.errors[k].c_str());
-    throw Error(rep.errors.front());
+    throw Error::passed(rep.errors.front());
   }
   for (auto& r : results) {
     std::string path = fit::write_fit_report(r, dir);
@@ -72,11 +72,11 @@ void fit_cells(Context& ctx, const FitOptions& o) {
   for (auto& r : results) fmt::print("{}\n", fit::result_line(r));
   for (auto& r : cml_results) fmt::print("{}\n", fit::cml_result_line(r));
   for (auto& r : results)
-    if (!r.meets_bound) throw Error(fmt::format("{}: no delay form meets the {} % bound on unseen region-M points",
+    if (!r.meets_bound) throw Error(3606, fmt::format("{}: no delay form meets the {} % bound on unseen region-M points",
                                                 r.cell, fit::kBoundPct));
   for (auto& r : cml_results)
     if (!r.meets_bound)
-      throw Error(fmt::format("{}: the accurate bipolar model misses the {} % bound on unseen points", r.cell,
+      throw Error(3607, fmt::format("{}: the accurate bipolar model misses the {} % bound on unseen points", r.cell,
                               fit::kBoundPct));
 }
 

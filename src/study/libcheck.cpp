@@ -19,7 +19,7 @@ void check_libraries(const std::string& dir) {
   for (auto& l : s.libs) paths.push_back(l.lib_path);
   if (auto w = sta::c2q_model_worst_pct(paths)) s.set_c2q_model_worst_pct(*w);
   for (auto& l : s.libs)
-    if (!l.tools_ok()) throw Error(l.errors.front());
+    if (!l.tools_ok()) throw Error::passed(l.errors.front());
   for (auto& l : s.libs)
     for (auto& e : l.content.errors) fmt::print("{}\n", e.line);
   for (auto& l : s.libs) {
@@ -35,7 +35,7 @@ void check_libraries(const std::string& dir) {
   for (auto& l : s.libs)
     if (!l.content.ok()) {
       std::fflush(stdout);
-      throw Error(fmt::format("libcheck {}: {} content error(s), first: {}", dir, s.content_errors(),
+      throw Error(3608, fmt::format("libcheck {}: {} content error(s), first: {}", dir, s.content_errors(),
                               l.content.errors.front().line));
     }
 }

@@ -48,7 +48,7 @@ void liberty_libraries(Context& ctx, const LibertyOptions& o) {
       for (auto& p : c.pins) arcs += static_cast<int>(p.timing.size());
     for (auto& c : r.cells) left += !c.error.empty();
     for (auto& c : r.cells)
-      if (!c.error.empty()) std::fprintf(stderr, "ebcml: %s left out: %s\n", c.cell->name.c_str(), c.error.c_str());
+      if (!c.error.empty()) warn(3614, fmt::format("{} left out: {}", c.cell->name, c.error));
     fmt::print("{}: {} cells, {} timing groups, {:.0f} s, {} ngspice runs\n", path, lib.cells.size(), arcs, r.wall_s,
                r.ngspice_runs);
     std::fflush(stdout);

@@ -7,6 +7,7 @@
 #include "cells/catalog.h"
 #include "report/gnuplot.h"
 #include "report/histogram.h"
+#include "util/error.h"
 #include "util/text.h"
 
 namespace ebcml::study {
@@ -41,7 +42,7 @@ void nm_report(const GlobalOptions& g, const NmOptions& o) {
       eq.y.push_back(t23.check.nm_formula_mv[i]);
     }
     p.series = {book, eq};
-    if (!report::plot_png(p)) fmt::print(stderr, "gnuplot not installed: {} not written\n", o.plot);
+    if (!report::plot_png(p)) warn(3615, fmt::format("{}: not written (gnuplot not installed)", o.plot));
   }
   if (!o.report.empty()) {
     std::string md = "## Noise margin: book Table 2.3 vs eq. (2.24)\n\n" + report::markdown_table(t23.table) + "\n" +

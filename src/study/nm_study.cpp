@@ -77,7 +77,7 @@ void run_jobs(Context& ctx, const std::vector<std::function<void()>>& jobs, cons
   if (rep.errors.size() > 1)
     for (auto& e : rep.errors) fmt::print(stderr, "{}: {}\n", label, e);
   if (!rep.errors.empty())
-    throw Error(rep.errors.size() == 1 ? rep.errors.front()
+    throw Error::passed(rep.errors.size() == 1 ? rep.errors.front()
                                        : fmt::format("{} (and {} more failed jobs)", rep.errors.front(),
                                                      rep.errors.size() - 1));
 }

@@ -52,7 +52,7 @@ void npn_report(Context& ctx, const NpnOptions& o) {
         if (row.ic_a <= kIcValidA) r.cap_worst_pct = std::max(r.cap_worst_pct, row.depletion_worst_pct());
     });
   auto rep = spice::run_pool(jobs, ctx.jobs, "npn");
-  if (!rep.errors.empty()) throw Error(rep.errors.front());
+  if (!rep.errors.empty()) throw Error::passed(rep.errors.front());
 
   std::string md = "# npn13G2 (Nx = 1): parameters from the kit, f_T in ngspice\n\nWritten by `ebcml npn`. "
                    "Parameters: the VBIC card of subckt npn13G2 in the model file the corner's cornerHBT.lib "

@@ -19,7 +19,7 @@ std::vector<fit::PlaybackResult> playback_cells(Context& ctx, const kit::Corner&
       res[k] = fit::playback(*ctx.engine, corner, cell, fit::fit_cell(*ctx.engine, corner, cell, arc), swings, cls);
     });
   auto rep = spice::run_pool(jobs, ctx.jobs, "playback");
-  if (!rep.errors.empty()) throw Error(rep.errors.front());
+  if (!rep.errors.empty()) throw Error::passed(rep.errors.front());
   return res;
 }
 

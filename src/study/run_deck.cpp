@@ -22,17 +22,17 @@ void run_deck(Context& ctx, const RunDeckOptions& o) {
   deck::Vars sets;
   for (auto& s : o.sets) {
     auto eq = s.find('=');
-    if (eq == std::string::npos || eq == 0) throw Error(fmt::format("--set '{}': expected name=value", s));
+    if (eq == std::string::npos || eq == 0) throw Error(3609, fmt::format("--set '{}': expected name=value", s));
     std::string key = s.substr(0, eq), value = s.substr(eq + 1);
     auto field = corner_fields.find(key);
     bool reaches = used.count(key) || (key == "temp_c" && used.count("models"));
-    if (!reaches) throw Error(fmt::format("--set {}: template {} has no placeholder '{}'", s, o.deck, key));
+    if (!reaches) throw Error(3610, fmt::format("--set {}: template {} has no placeholder '{}'", s, o.deck, key));
     if (field == corner_fields.end()) {
       sets[key] = value;
       continue;
     }
     auto v = parse_number(value);
-    if (!v) throw Error(fmt::format("--set {}: '{}' is not a number", s, value));
+    if (!v) throw Error(3611, fmt::format("--set {}: '{}' is not a number", s, value));
     *field->second = *v;
   }
   kit::check_corner(corner, fmt::format("--set: corner {}", corner.name));
@@ -43,12 +43,12 @@ void run_deck(Context& ctx, const RunDeckOptions& o) {
   std::map<std::string, double> meas;
   if (o.no_cache) {
     auto r = ctx.engine->run_uncached(text, name);
-    if (!r.ok) throw Error(r.error);
+    if (!r.ok) throw Error::passed(r.error);
     meas = r.parsed.meas;
   } else {
     meas = ctx.engine->measure(text, name, std::filesystem::absolute(o.deck).parent_path().string());
   }
-  if (meas.empty()) throw Error(fmt::format("{}: ran, but printed no measurement", o.deck));
+  if (meas.empty()) throw Error(3612, fmt::format("{}: ran, but printed no measurement", o.deck));
   for (auto& [k, v] : meas) fmt::print("{} = {}\n", k, format_double(v));
 }
 

@@ -81,7 +81,7 @@ StaticLevels measure_static_levels(Context& ctx, const cells::Catalog& cat, cons
   double sf_shift = 0;
   for (auto& r : s.nm)
     if (r.cell == "scl_buf_sf_r" && r.m.r.corner == s.tt) sf_shift = r.m.sf_shift_v;
-  if (sf_shift <= 0) throw Error("static-levels: no source-follower shift measured on scl_buf_sf_r at " + s.tt);
+  if (sf_shift <= 0) throw Error(3613, "static-levels: no source-follower shift measured on scl_buf_sf_r at " + s.tt);
   s.shift_cell = "scl_mux2_r";
   const auto& mux = cat.cell(s.shift_cell);
   s.shift = {{"chosen: common-mode resistor", tt.vdd_v, mux.family.level_shift_v},

@@ -63,7 +63,7 @@ constexpr auto kDrain = std::chrono::seconds(10);
 void install_interrupt_handling() {
   sigset_t s = interrupt_signals();
   if (int rc = ::pthread_sigmask(SIG_BLOCK, &s, nullptr); rc != 0)
-    throw Error(fmt::format("cannot block SIGINT/SIGTERM: {}", std::strerror(rc)));
+    throw Error(401, fmt::format("cannot block SIGINT/SIGTERM: {}", std::strerror(rc)));
   std::thread([s] {
     int sig = 0;
     while (::sigwait(&s, &sig) != 0) {
@@ -76,9 +76,9 @@ bool interrupted() { return g_interrupted; }
 
 pid_t fork_child_group(const std::function<void()>& in_child) {
   std::lock_guard<std::mutex> lock(g_children_mu);
-  if (g_interrupted) throw Error("interrupted: no new process is started");
+  if (g_interrupted) throw Error(402, "interrupted: no new process is started");
   pid_t pid = ::fork();
-  if (pid < 0) throw Error(fmt::format("fork failed: {}", std::strerror(errno)));
+  if (pid < 0) throw Error(403, fmt::format("fork failed: {}", std::strerror(errno)));
   if (pid == 0) {
     sigset_t s = interrupt_signals();
     ::sigprocmask(SIG_UNBLOCK, &s, nullptr);

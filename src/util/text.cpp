@@ -20,7 +20,7 @@ namespace ebcml {
 
 std::string read_file(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error(fmt::format("{}: cannot open for reading", path));
+  if (!in) throw Error(404, fmt::format("{}: cannot open for reading", path));
   std::ostringstream ss;
   ss << in.rdbuf();
   return ss.str();
@@ -37,14 +37,14 @@ void write_file_atomic(const std::string& path, const std::string& text) {
   std::string tmp = fmt::format("{}.tmp.{}.{}", path, ::getpid(), seq++);
   {
     std::ofstream out(tmp, std::ios::binary | std::ios::trunc);
-    if (!out) throw Error(fmt::format("{}: cannot open for writing", tmp));
+    if (!out) throw Error(405, fmt::format("{}: cannot open for writing", tmp));
     out << text;
     out.flush();
-    if (!out) throw Error(fmt::format("{}: write failed", tmp));
+    if (!out) throw Error(406, fmt::format("{}: write failed", tmp));
   }
   std::error_code ec;
   fs::rename(tmp, p, ec);
-  if (ec) throw Error(fmt::format("{}: rename from {} failed: {}", path, tmp, ec.message()));
+  if (ec) throw Error(407, fmt::format("{}: rename from {} failed: {}", path, tmp, ec.message()));
 }
 
 std::string trim(std::string_view s) {

@@ -10,23 +10,23 @@ YAML::Node load_yaml(const std::string& path, const std::string& what) {
   try {
     return YAML::LoadFile(path);
   } catch (const YAML::BadFile&) {
-    throw Error(fmt::format("{}: cannot open {}", path, what));
+    throw Error(408, fmt::format("{}: cannot open {}", path, what));
   } catch (const YAML::Exception& e) {
-    throw Error(fmt::format("{}:{}: {}", path, e.mark.line + 1, e.msg));
+    throw Error(409, fmt::format("{}:{}: {}", path, e.mark.line + 1, e.msg));
   }
 }
 
 std::string yaml_string(const YAML::Node& n, const char* key, const std::string& where) {
-  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
+  if (!n[key]) throw Error(410, fmt::format("{}: missing '{}'", where, key));
   return n[key].as<std::string>();
 }
 
 double yaml_number(const YAML::Node& n, const char* key, const std::string& where) {
-  if (!n[key]) throw Error(fmt::format("{}: missing '{}'", where, key));
+  if (!n[key]) throw Error(411, fmt::format("{}: missing '{}'", where, key));
   try {
     return n[key].as<double>();
   } catch (const YAML::Exception&) {
-    throw Error(fmt::format("{}: '{}' is not a number", where, key));
+    throw Error(412, fmt::format("{}: '{}' is not a number", where, key));
   }
 }
 

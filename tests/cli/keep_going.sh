@@ -11,9 +11,9 @@ rm -rf "$out"; mkdir -p "$out"
 fail() { echo "FAIL: $*"; echo "--- stdout"; cat "$out/stdout"; echo "--- stderr"; cat "$out/stderr"; exit 1; }
 [ "$rc" -eq 0 ] || fail "exit code $rc"
 grep -q "RESULT corner=tt_1p20V_25C cells=1 arcs=1 left_out=2 " "$out/stdout" || fail "RESULT line"
-grep -Eq "^ebcml: scl_badinst_r left out: .*deck\.sp:[0-9]+: unknown subckt: .*xdut\.xm1" "$out/stderr" \
+grep -Eq "^ebcml: W[0-9]{4} scl_badinst_r left out: E[0-9]{4} .*deck\.sp:[0-9]+: unknown subckt: .*xdut\.xm1" "$out/stderr" \
   || fail "scl_badinst_r not named with its cause"
-grep -Eq "^ebcml: scl_badports_r left out: .*scl_badports_r\.sp: \.subckt scl_badports_r ports .* differ" "$out/stderr" \
+grep -Eq "^ebcml: W[0-9]{4} scl_badports_r left out: E[0-9]{4} .*scl_badports_r\.sp: \.subckt scl_badports_r ports .* differ" "$out/stderr" \
   || fail "scl_badports_r not named with its cause"
 lib="$out/ebcml_tt_1p20V_25C.lib"
 grep -q "cell (scl_buf_r)" "$lib" || fail "scl_buf_r not in $lib"

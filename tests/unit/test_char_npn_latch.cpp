@@ -48,7 +48,7 @@ const liberty::TimingArc& arc(const liberty::Cell& c, const std::string& out, co
     if (p.name == out)
       for (auto& a : p.timing)
         if (a.related_pin == related && a.cell_rise) return a;
-  throw Error("no arc " + related + "->" + out);
+  throw std::runtime_error("no arc " + related + "->" + out);
 }
 
 }  // namespace

@@ -39,7 +39,7 @@ std::string sample_text_unstated() {
 
 size_t find_or_fail(const std::string& text, const std::string& what, size_t from) {
   size_t at = text.find(what, from);
-  if (at == std::string::npos) throw Error(fmt::format("test: '{}' not found in {}", what, kSample));
+  if (at == std::string::npos) throw std::runtime_error(fmt::format("test: '{}' not found in {}", what, kSample));
   return at;
 }
 

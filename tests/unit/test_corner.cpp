@@ -60,6 +60,6 @@ TEST(Kit, MissingKitIsAnErrorNamingThePath) {
     kit::find_kit("/nonexistent/pdk");
     FAIL();
   } catch (const Error& e) {
-    EXPECT_STREQ(e.what(), "/nonexistent/pdk/ihp-sg13g2: kit not found (no such directory)");
+    EXPECT_STREQ(e.what(), "E0610 /nonexistent/pdk/ihp-sg13g2: kit not found (no such directory)");
   }
 }

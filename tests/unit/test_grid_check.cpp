@@ -15,7 +15,10 @@ std::string error_of(const std::function<void()>& f) {
   try {
     f();
   } catch (const Error& e) {
-    return e.what();
+    // Numbered like every message (E<nnnn>, util/error.h); the text after the number is what is checked.
+    const std::string m = e.what();
+    EXPECT_TRUE(m.size() > 6 && m[0] == 'E' && m[5] == ' ') << m;
+    return m.substr(6);
   }
   return "";
 }

@@ -66,13 +66,13 @@ Run& shared_run() {
 const chr::CellRun& cell_run(const std::string& name) {
   for (auto& c : shared_run().run.cells)
     if (c.cell->name == name) return c;
-  throw Error("no run of " + name);
+  throw std::runtime_error("no run of " + name);
 }
 
 const liberty::Pin& pin(const liberty::Cell& c, const std::string& name) {
   for (auto& p : c.pins)
     if (p.name == name) return p;
-  throw Error("no pin " + name);
+  throw std::runtime_error("no pin " + name);
 }
 
 

@@ -20,7 +20,7 @@ TEST(Render, UnfilledPlaceholderNamesTemplateAndLine) {
     render("* title\nR1 a b {{r}}\n", {}, "decks/x.sp");
     FAIL() << "no error";
   } catch (const Error& e) {
-    EXPECT_STREQ(e.what(), "decks/x.sp:2: placeholder 'r' has no value");
+    EXPECT_STREQ(e.what(), "E0805 decks/x.sp:2: placeholder 'r' has no value");
   }
 }
 

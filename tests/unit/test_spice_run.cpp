@@ -1,5 +1,6 @@
 // Real ngspice runs on SG13G2 decks from tests/cases: the parsed numbers are physical, and every
 // failure class comes back as an error naming the deck, never as a number.
+#include <regex>
 #include <gtest/gtest.h>
 
 #include "spice/process.h"
@@ -61,7 +62,8 @@ TEST_P(SpiceFailure, IsAnErrorNamingDeckClassAndLine) {
   EXPECT_FALSE(r.ok);
   EXPECT_TRUE(r.parsed.meas.empty() || !r.ok);
   EXPECT_EQ(r.error.find('\n'), std::string::npos) << "one line: " << r.error;
-  EXPECT_EQ(r.error.rfind(r.deck_path, 0), 0u) << r.error;
+  EXPECT_TRUE(std::regex_search(r.error, std::regex("^E[0-9]{4} "))) << "numbered: " << r.error;
+  EXPECT_EQ(r.error.find(r.deck_path), 6u) << r.error;
   EXPECT_NE(r.error.find(std::string(": ") + c.cls + ":"), std::string::npos) << r.error;
   if (*c.culprit) {
     int line = line_starting(test::render_case(c.deck), c.culprit);
@@ -113,12 +115,12 @@ TEST(SpiceRun, GenericAbortGivesWayToTheLineBeforeIt) {
   spice::Failure f{"analysis aborted", "Simulation interrupted due to error!",
                    "Some new complaint about \"mycell\" (instance: xxfoo)"};
   std::string e = spice::describe_failure(deck, "/w/deck.sp", f);
-  EXPECT_EQ(e, "/w/deck.sp:3: analysis aborted: Some new complaint about \"mycell\" (instance: xxfoo) (then: "
+  EXPECT_EQ(e, "E1018 /w/deck.sp:3: analysis aborted: Some new complaint about \"mycell\" (instance: xxfoo) (then: "
                "Simulation interrupted due to error!) [deck line: Xfoo a 0 mycell]");
   // A context that is ngspice's echo of the title is no cause.
   f.context = "Circuit: * title names nothing";
   EXPECT_EQ(spice::describe_failure(deck, "/w/deck.sp", f),
-            "/w/deck.sp: analysis aborted: Simulation interrupted due to error!");
+            "E1016 /w/deck.sp: analysis aborted: Simulation interrupted due to error!");
 }
 
 TEST(Process, ProgressIsReportedWhileWaiting) {
