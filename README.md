@@ -22,7 +22,8 @@ CI (`.ci/run`) then runs `build/ebcml check`, the CI sample from an empty cache 
 The machine image provides ngspice (with OSDI), OpenSTA (`sta`), Yosys and the kit in
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `scripts/setup.sh` installs the rest from Debian by
 name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot, GNU parallel. Extracted kit netlists
-need Magic on PATH (`ebcml kitref --netlist extracted`).
+need Magic on PATH (`ebcml kitref --netlist extracted`). Every library the mission names is served by
+Debian; none was replaced.
 
 ## Commands
 
@@ -133,10 +134,26 @@ through level shifters) through `ebcml design` at tt on the sample's library (fu
 and power within 10 %); the
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
 `sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
-faults (all caught, baseline passing). Any failure exits non-zero after the summary. The content checks of `libcheck` run on the
-sample's libraries too: their count by kind is printed and every finding written to
-`<out>/content_errors.txt`, but they do not fail `check` yet (issue 11: the regenerated libraries
-must reach `content_errors=0` first).
+faults (all caught, baseline passing). The content checks of `libcheck` run on the sample's libraries
+too: their count by kind is printed, every finding is written to `<out>/content_errors.txt`, and
+`content_errors=` must be 0; OpenSTA's `report_check_types -max_slew -max_capacitance` on the
+designs must find no violation (`design_limit_violations=0`). Any failure exits non-zero after the
+summary.
+
+## Unmet figures and releases
+
+`GAPS.md` is the one list of figures not yet met (figure, bound, measured value, the command that
+measures it). `.ci/run` prints it at its end. A bounded `RESULT` field of `ebcml check` outside its
+bound fails CI unless a row keyed `check:<field>` names it (src/report/gaps.h); nothing else is
+skipped. `scripts/release.sh VERSION` tags `vVERSION` only while the list is empty, and otherwise
+refuses and prints the rows (`tests/cli/release_gate.sh`).
+
+## Messages
+
+Every error is one line, `ebcml: E<nnnn> <file>: <cause>`; warnings are `ebcml: W<nnnn> ...`. Each
+call site has its own number, in blocks of 200 per stage folder (`src/util/error.h` lists them);
+`tests/cli/message_numbers.sh` fails on an unnumbered site, a repeated number or a number outside its
+folder's block. A failed ngspice point keeps its number when a caller passes it on.
 
 ## Library content checks
 
