@@ -107,20 +107,15 @@ TruthWork delay_truth(ArcMeasurement& m, const PointMeasurer& f, const CharOptio
   return w;
 }
 
-TruthWork constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const std::string& timing_type,
-                           std::vector<ConstraintTable>& tables, const CharOptions& o) {
+// The truth work of constraint-like tables (setup/hold, min_pulse_width): re-measurement of points off
+// the smooth surface and the off-grid error points, both through the arc's own measurer.
+TruthWork tables_truth(const std::string& arc, const std::vector<ConstraintTable*>& mine,
+                       const std::function<ConstraintMeasurer(bool)>& measurer, double (*x2)(const ArcPoint&),
+                       const CharOptions& o) {
   TruthWork w;
   auto t = std::make_shared<ArcTruth>();
   auto mu = std::make_shared<std::mutex>();
-  t->arc = fmt::format("{}->{} {}", c.clock_pin, c.data_pin, timing_type);
-  const Check check = timing_type.rfind("setup", 0) == 0 ? Check::Setup : Check::Hold;
-  std::vector<ConstraintTable*> mine;
-  for (auto& ct : tables)
-    if (ct.timing_type == timing_type) mine.push_back(&ct);
-  auto measurer = [&eng, &c, check, &o](bool rise) {
-    return ConstraintMeasurer(
-        [&eng, &c, check, &o, rise](const std::vector<ArcPoint>& pts) { return measure_constraint_points(eng, c, check, rise, pts, o); });
-  };
+  t->arc = arc;
   if (o.remeasure) {
     std::vector<TableRemeasure> rm;
     for (auto* ct : mine) rm.push_back({ct, measurer(ct->data_rise)});
@@ -131,48 +126,44 @@ TruthWork constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const s
   for (auto* ct : mine) {
     const std::string name = ct->data_rise ? "rise_constraint" : "fall_constraint";
     auto f = measurer(ct->data_rise);
-    add_point_jobs(w, t->arc + " " + name, *plan, got, mu, [](const ArcPoint& p) { return p.cl_f; },
-                   [f, name](const std::vector<ArcPoint>& pts) {
-                     std::vector<std::map<std::string, double>> out;
-                     for (auto& v : f(pts)) out.push_back({{name, v.pushout}});
-                     return out;
-                   });
+    add_point_jobs(w, t->arc + " " + name, *plan, got, mu, x2, [f, name](const std::vector<ArcPoint>& pts) {
+      std::vector<std::map<std::string, double>> out;
+      for (auto& v : f(pts)) out.push_back({{name, v.pushout}});
+      return out;
+    });
   }
   w.finish = finish_tables(t, mine, plan, got);
   return w;
 }
 
+TruthWork constraint_truth(spice::Engine& eng, const cells::CellSpec& c, const std::string& timing_type,
+                           std::vector<ConstraintTable>& tables, const CharOptions& o) {
+  const Check check = timing_type.rfind("setup", 0) == 0 ? Check::Setup : Check::Hold;
+  std::vector<ConstraintTable*> mine;
+  for (auto& ct : tables)
+    if (ct.timing_type == timing_type) mine.push_back(&ct);
+  return tables_truth(
+      fmt::format("{}->{} {}", c.clock_pin, c.data_pin, timing_type), mine,
+      [&eng, &c, check, &o](bool rise) {
+        return ConstraintMeasurer([&eng, &c, check, &o, rise](const std::vector<ArcPoint>& pts) {
+          return measure_constraint_points(eng, c, check, rise, pts, o);
+        });
+      },
+      [](const ArcPoint& p) { return p.cl_f; }, o);
+}
+
 TruthWork pulse_width_truth(spice::Engine& eng, const cells::CellSpec& c, std::vector<ConstraintTable>& tables,
                             const CharOptions& o) {
-  TruthWork w;
-  auto t = std::make_shared<ArcTruth>();
-  auto mu = std::make_shared<std::mutex>();
-  t->arc = fmt::format("{} min_pulse_width", c.clock_pin);
   std::vector<ConstraintTable*> mine;
   for (auto& ct : tables) mine.push_back(&ct);
-  auto measurer = [&eng, &c, &o](bool high) {
-    return ConstraintMeasurer(
-        [&eng, &c, &o, high](const std::vector<ArcPoint>& pts) { return measure_pulse_width(eng, c, high, pts, o); });
-  };
-  if (o.remeasure) {
-    std::vector<TableRemeasure> rm;
-    for (auto* ct : mine) rm.push_back({ct, measurer(ct->data_rise)});
-    add_remeasure_jobs(w, t, mu, rm, o.constraint_accuracy_s);
-  }
-  auto plan = std::make_shared<ErrorPlan>(mine.empty() ? ErrorPlan{} : plan_error_points(mine.front()->pushout, o.error_points));
-  auto got = std::make_shared<std::vector<std::map<std::string, double>>>(plan->points.size());
-  for (auto* ct : mine) {
-    const std::string name = ct->data_rise ? "rise_constraint" : "fall_constraint";
-    auto f = measurer(ct->data_rise);
-    add_point_jobs(w, t->arc + " " + name, *plan, got, mu, [](const ArcPoint&) { return 0.0; },
-                   [f, name](const std::vector<ArcPoint>& pts) {
-                     std::vector<std::map<std::string, double>> out;
-                     for (auto& v : f(pts)) out.push_back({{name, v.pushout}});
-                     return out;
-                   });
-  }
-  w.finish = finish_tables(t, mine, plan, got);
-  return w;
+  // The pulse-width table has one index (the clock transition): its second coordinate is 0.
+  return tables_truth(
+      fmt::format("{} min_pulse_width", c.clock_pin), mine,
+      [&eng, &c, &o](bool high) {
+        return ConstraintMeasurer(
+            [&eng, &c, &o, high](const std::vector<ArcPoint>& pts) { return measure_pulse_width(eng, c, high, pts, o); });
+      },
+      [](const ArcPoint&) { return 0.0; }, o);
 }
 
 void apply_truth(liberty::TimingArc& a, const ArcTruth& t) {

@@ -39,31 +39,6 @@ struct NotSettled : Error {
   using Error::Error;
 };
 
-// The kit decks read their step from the plain column tstep_s: points that failed with "timestep
-// too small" run once more with it scaled by 1/sqrt(2) (the reason is sweep_retry.h's: a run's end a
-// whole number of capped steps after a breakpoint; sg13g2_ebufn_8's enable at 20 ps stopped 2.5e-23 s
-// short of its end, at 14.1 ps it ran through).
-spice::SweepResult sweep_kit(spice::Engine& eng, const spice::SweepSpec& spec) {
-  auto res = eng.sweep(spec);
-  std::vector<size_t> rows;
-  for (size_t k = 0; k < res.points.size(); ++k)
-    if (!res.points[k].ok && to_lower(res.points[k].error).find("timestep too small") != std::string::npos)
-      rows.push_back(k);
-  if (rows.empty()) return res;
-  spice::SweepSpec again = spec;
-  again.name += "_step_retry";
-  for (auto& c : again.columns) {
-    std::vector<double> v;
-    for (size_t k : rows) v.push_back(c.values.at(k) * (c.name == "tstep_s" ? 0.70710678118654752 : 1.0));
-    c.values = v;
-  }
-  auto r2 = eng.sweep(again);
-  for (size_t i = 0; i < rows.size(); ++i) {
-    if (r2.points[i].ok) res.points[rows[i]] = r2.points[i];
-    else res.points[rows[i]].error += " (re-run at 1/sqrt(2) x the time step failed too: " + r2.points[i].error + ")";
-  }
-  return res;
-}
 
 KitDelayTables measure_sequence(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m, const KitDelayPlan& d,
                                 const std::vector<double>& tin, const std::vector<double>& loads,
@@ -122,7 +97,9 @@ KitDelayTables measure_sequence(spice::Engine& eng, const cells::CellSpec& c, co
       }
     }
   for (auto& n : order) spec.columns.push_back(cols[n]);
-  auto res = sweep_kit(eng, spec);
+  // The kit decks read their step from the plain column tstep_s (sg13g2_ebufn_8's enable at 20 ps
+  // stopped 2.5e-23 s short of its end; at 14.1 ps it ran through: sweep_retry.h).
+  auto res = sweep_with_step_retry(eng, spec, "tstep_s");
 
   KitDelayTables r;
   const std::string tpl = deck::decks_dir() + "/kit_seq.sp";

@@ -10,19 +10,10 @@
 #include "char/kit_scenario.h"
 #include "char/sweep_retry.h"
 #include "util/error.h"
+#include "util/median.h"
 #include "util/text.h"
 
 namespace ebcml::chr {
-
-namespace {
-
-double median(std::vector<double> v) {
-  std::sort(v.begin(), v.end());
-  size_t n = v.size();
-  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
-}
-
-}  // namespace
 
 std::vector<KitPinCapState> measure_kit_pin_cap_states(spice::Engine& eng, const cells::CellSpec& c, const KitLogic& m,
                                                        const std::string& pin, const std::vector<double>& tin,

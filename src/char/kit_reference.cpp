@@ -8,6 +8,7 @@
 
 #include "char/logic_function.h"
 #include "util/error.h"
+#include "util/median.h"
 
 namespace ebcml::chr {
 
@@ -28,12 +29,6 @@ liberty::Table transpose(const liberty::Table& t) {
   for (size_t i = 0; i < t.index_1.size(); ++i)
     for (size_t j = 0; j < t.index_2.size(); ++j) r.values[j][i] = t.values[i][j];
   return r;
-}
-
-double median(std::vector<double> v) {
-  std::sort(v.begin(), v.end());
-  size_t n = v.size();
-  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
 }
 
 }  // namespace

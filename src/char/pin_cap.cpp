@@ -9,18 +9,9 @@
 #include "char/sweep_retry.h"
 #include "deck/render.h"
 #include "util/error.h"
+#include "util/median.h"
 
 namespace ebcml::chr {
-
-namespace {
-
-double median(std::vector<double> v) {
-  std::sort(v.begin(), v.end());
-  size_t n = v.size();
-  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
-}
-
-}  // namespace
 
 PinCap measure_pin_cap(spice::Engine& eng, const cells::CellSpec& c, const std::string& pin,
                        const std::map<std::string, bool>& side, const CharOptions& o) {

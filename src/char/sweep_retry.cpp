@@ -12,10 +12,11 @@ constexpr double kStepScale = 0.70710678118654752;  // 1/sqrt(2)
 int step_retries() { return g_retries.load(); }
 int step_retries_failed() { return g_failed.load(); }
 
-spice::SweepResult sweep_with_step_retry(spice::Engine& eng, const spice::SweepSpec& spec) {
+spice::SweepResult sweep_with_step_retry(spice::Engine& eng, const spice::SweepSpec& spec,
+                                         const std::string& step_column) {
   auto res = eng.sweep(spec);
   bool has_step = false;
-  for (auto& c : spec.columns) has_step = has_step || (c.name == "tstep" && c.alter);
+  for (auto& c : spec.columns) has_step = has_step || c.name == step_column;
   if (!has_step) return res;
   std::vector<size_t> rows;
   for (size_t k = 0; k < res.points.size(); ++k)
@@ -26,7 +27,7 @@ spice::SweepResult sweep_with_step_retry(spice::Engine& eng, const spice::SweepS
   again.name += "_step_retry";
   for (auto& c : again.columns) {
     std::vector<double> v;
-    for (size_t k : rows) v.push_back(c.values.at(k) * (c.name == "tstep" ? kStepScale : 1.0));
+    for (size_t k : rows) v.push_back(c.values.at(k) * (c.name == step_column ? kStepScale : 1.0));
     c.values = v;
   }
   auto r2 = eng.sweep(again);

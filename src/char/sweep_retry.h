@@ -12,7 +12,10 @@
 
 namespace ebcml::chr {
 
-spice::SweepResult sweep_with_step_retry(spice::Engine& eng, const spice::SweepSpec& spec);
+// step_column: the column holding the largest step (the kit decks read theirs from the plain column
+// tstep_s); a sweep without it is run as it is.
+spice::SweepResult sweep_with_step_retry(spice::Engine& eng, const spice::SweepSpec& spec,
+                                         const std::string& step_column = "tstep");
 
 // Points re-run so far in this process (for reports), and how many of them still failed.
 int step_retries();

@@ -10,18 +10,12 @@
 #include "defaults.h"
 #include "deck/render.h"
 #include "report/markdown.h"
+#include "util/median.h"
 #include "util/text.h"
 
 namespace ebcml::report {
 
 namespace {
-
-double median(std::vector<double> v) {
-  if (v.empty()) return 0;
-  std::sort(v.begin(), v.end());
-  size_t n = v.size();
-  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
-}
 
 std::string f1(double x) { return fmt::format("{:.1f}", x); }
 
