@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "sta/spef_annotation.h"
 #include "sta/tool_run.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -74,15 +75,7 @@ StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
   r.log = work_dir + "/sta.log";
   write_file_atomic(r.log, run.output);
   if (!run.ok()) throw Error(3031, fmt::format("{}: {} (log {})", script, run.first_problem(), r.log));
-  static const std::regex ann_re(R"(Found (\d+) (partially )?unannotated drivers)");
-  int found = 0;
-  for (auto& l : split_lines(run.output)) {
-    std::smatch m;
-    if (!std::regex_search(l, m, ann_re)) continue;
-    ++found;
-    if (m[1] != "0") throw Error(3032, fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", r.log, in.spef, trim(l)));
-  }
-  if (found != 2) throw Error(3033, fmt::format("{}: no report_parasitic_annotation counts", r.log));
+  sta::require_spef_annotated(run.output, r.log, in.spef);
   static const std::regex tmin_re(R"(EBC_TMIN ps=([-+0-9.eE]+))"), trep_re(R"(EBC_TREPORT ps=([-+0-9.eE]+))");
   static const std::regex cmp_re(R"(period_min = ([-+0-9.eE]+))");
   r.tmin_s = ps_value(run.output, tmin_re, "EBC_TMIN", r.log);

@@ -7,6 +7,7 @@
 
 #include "deck/render.h"
 #include "sta/report_path.h"
+#include "sta/spef_annotation.h"
 #include "sta/tool_run.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -78,16 +79,7 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
   write_file_atomic(log, run.output);
   r.log = run.output;
   if (!run.ok()) throw Error(3219, fmt::format("{}: {} (log {})", script, run.first_problem(), log));
-  // report_parasitic_annotation: "Found 0 unannotated drivers." and "Found 0 partially unannotated drivers."
-  static const std::regex ann_re(R"(Found (\d+) (partially )?unannotated drivers)");
-  int found = 0;
-  for (auto& l : split_lines(run.output)) {
-    std::smatch m;
-    if (!std::regex_search(l, m, ann_re)) continue;
-    ++found;
-    if (m[1] != "0") throw Error(3220, fmt::format("{}: the SPEF {} leaves drivers unannotated: {}", log, spef, trim(l)));
-  }
-  if (found != 2) throw Error(3221, fmt::format("{}: no report_parasitic_annotation counts", log));
+  sta::require_spef_annotated(run.output, log, spef);
   r.tmin_borrow_s = parse_tmin(run.output, "opensta_borrow", log);
   r.tmin_borrow_pw_s = parse_tmin(run.output, "opensta_borrow_pw", log);
   r.tmin_handoff_s = parse_tmin(run.output, "handoff", log);
