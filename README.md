@@ -76,10 +76,30 @@ come from one module, `src/deck/spice_line.h`.
 
 ## Source layout
 
-One folder per stage (`../shared/DESIGN.md` has the list); `src/cli/` only registers each
-subcommand's options and calls one function of `src/study/` (one file per command: `study/check.cpp`
-is the CI sample, `study/static_levels_report.cpp` the static-level report, …). Defaults (corners,
-grids, resolution, settle times, bounds, timeout, the limits on grid sizes) are in `src/defaults.h`.
+One folder per stage; data flows forward only (`../shared/DESIGN.md` gives the pipeline). `src/cli/`
+only registers each subcommand's options and calls one function of `src/study/` (one file per
+command: `study/check.cpp` is the CI sample, `study/static_levels_report.cpp` the static-level
+report, …). Defaults (corners, grids, resolution, settle times, bounds, timeout, the limits on grid
+sizes) are in `src/defaults.h`.
+
+| folder | what it holds |
+|---|---|
+| `src/kit/` | the kit on disk, corners (`corners.yaml` → deck variables, in `corner_vars` only), npn13G2 VBIC parameters from the kit's card, Magic extraction |
+| `src/deck/` | template rendering (`{{name}}` only), deck hash, the element/source lines testbenches generate |
+| `src/spice/` | ngspice in batch, sweep sessions (`decks/sweep.control`), output parsing, the process pool, plan/collect |
+| `src/cache/` | results by deck hash (atomic write, checksum on read) |
+| `src/cells/` | the cell catalog (`cells/cells.yaml`), cell specs, testbench instances |
+| `src/sizing/` | book §7.3 sizing, device curves (g_m/I_D, C_OX), npn13G2 f_T |
+| `src/fit/` | delay models and their fits: SCL eq. 7.2 (`scl_delay`), the bipolar §4 models and the CML latch, the OCTC peer, the calculator, playback, keep-alive |
+| `src/nm/` | noise margins: eq. 2.14/2.24/2.47, the book's Table 2.3, DC transfers of the cells, the bipolar DC model |
+| `src/char/` | characterisation of our cells (delay/slew tables, constraints, clock-to-Q, pin capacitance, power, pulse width, error bound per arc, one corner's library) and of the kit's cells (`kit_*`: the kit reference) |
+| `src/liberty/` | the Liberty model, reader, writer, limits and content checks |
+| `src/sta/` | OpenSTA and Yosys runs, SPEF, library checks |
+| `src/divider/`, `src/design/` | the divide-by-4, and synthesized designs (Yosys → OpenSTA ↔ ngspice), with their level rules |
+| `src/faults/` | planted faults and the arc probes that catch them |
+| `src/report/` | markdown, histograms, gnuplot, `GAPS.md` |
+| `src/study/` | one study per command, with its report |
+| `src/util/` | numbered errors and warnings, interrupt handling, text, YAML |
 
 ## Cache
 
