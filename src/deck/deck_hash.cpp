@@ -126,7 +126,9 @@ class FileHasher {
     return memo_.emplace(stamp, std::move(e)).first->second;
   }
 
-  const kit::Kit& kit_;
+  // A copy: the hasher is kept per kit root for the whole process, past the Engine whose Kit
+  // first made it (two engines in one test binary read a dangling reference).
+  const kit::Kit kit_;
   std::vector<std::string> search_;
   std::mutex mu_;
   std::unordered_map<std::string, Entry> memo_;
