@@ -16,15 +16,16 @@ namespace {
 std::string num(double v) { return format_double(v); }
 
 // The guess of point (o, n) for a root (po: the pushout offset, gap: pass-fail minus pushout) from
-// the points already done (shell variables ebc_r_<what>_<index>). The walk goes down the first
-// column (n = 0) and then column by column, so that every point off the first row and column has
-// three done neighbours: r(o, n-1) + r(o-1, n) - r(o-1, n-1) (the previous row's step along n). The
-// first column and row extrapolate linearly in the transition; the first point starts cold.
+// the points already done (shell variables ebc_r_<what>_<index>), and, with `step`, the first step
+// of its bracket search (ebc_s0). The walk goes down the first column (n = 0) and then column by
+// column, so that every point off the first row and column has three done neighbours:
+// r(o, n-1) + r(o-1, n) - r(o-1, n-1) (the previous row's step along n). The first column and row
+// extrapolate linearly in the transition; the first point starts cold.
 std::string guess_block(const std::string& what, size_t o, size_t n, const std::vector<std::vector<size_t>>& idx,
                         const std::vector<double>& outer_t, const std::vector<double>& inner_t, double cold,
-                        double cold_step, double min_step) {
+                        double cold_step, double min_step, bool step) {
   auto r = [&](size_t oo, size_t nn) { return fmt::format("$ebc_r_{}_{}", what, idx[oo][nn]); };
-  const std::string g = "ebc_guess_" + what, st = "ebc_s0" + std::string(what == "po" ? "" : "f");
+  const std::string g = "ebc_guess_" + what, st = "ebc_s0";
   std::string out;
   auto extrapolate = [&](const std::string& r1, const std::string& r2, double c) {
     out = fmt::format("let {0} = {1} + ({1} - ({2})) * {3}\nlet {4} = 0.25 * abs({0} - ({1}))", g, r1, r2, num(c), st);
@@ -41,7 +42,20 @@ std::string guess_block(const std::string& what, size_t o, size_t n, const std::
     out = fmt::format("let {0} = {1} + ({2}) - ({3})\nlet {4} = 0.1 * abs({2} - ({3}))", g, r(o, n - 1), r(o - 1, n),
                       r(o - 1, n - 1), st);
   }
+  if (!step) return out.substr(0, out.find('\n')) + "\n";
   return out + fmt::format("\nif {0} lt {1}\n  let {0} = {1}\nend\n", st, num(min_step));
+}
+
+// The slope of F at the pushout root (per ps towards the failing side) and tau (that slope x the
+// distance between the two roots) of the nearest done neighbour, (o-1, n) or else (o, n-1); 0 for
+// the first point. tau is the latch's regeneration time constant seen through F: the output's
+// delay grows as tau x ln(1 / distance to the pass-fail root), so distance = tau / slope. It varies
+// far less over a table than the distance itself (sg13g2_dfrbp_1 D setup/hold: tau 0.64-1.54 over
+// all 64 points while the distance runs 3.7-181 ps).
+std::string neighbour_block(size_t o, size_t n, const std::vector<std::vector<size_t>>& idx) {
+  if (o == 0 && n == 0) return "let ebc_guess_sl = 0\nlet ebc_guess_tau = 0\n";
+  const size_t j = o > 0 ? idx[o - 1][n] : idx[o][n - 1];
+  return fmt::format("let ebc_guess_sl = $ebc_r_sl_{0}\nlet ebc_guess_tau = $ebc_r_tau_{0}\n", j);
 }
 
 }  // namespace
@@ -147,9 +161,11 @@ KitCheckTable measure_once(spice::Engine& eng, const cells::CellSpec& c, const K
         {"res", num(o.resolution_s * 1e12)},
         {"halfres", num(0.5 * o.resolution_s * 1e12)},
         {"o", std::to_string(oi)},
-        {"guess", guess_block("po", oi, ni, idx, outer_t, inner_t, cold, ko.cold_step_ps, ko.warm_step_min_ps) +
-                      guess_block("gap", oi, ni, idx, outer_t, inner_t, 0.0, ko.pf_step_ps, ko.pf_step_ps)},
+        {"guess", guess_block("po", oi, ni, idx, outer_t, inner_t, cold, ko.cold_step_ps, ko.warm_step_min_ps, true) +
+                      guess_block("gap", oi, ni, idx, outer_t, inner_t, 0.0, 0.0, 0.0, false) +
+                      neighbour_block(oi, ni, idx)},
         {"limited_ok", pulse ? "1" : "0"},
+        {"pf_step", num(ko.pf_step_ps)},
         {"max_probes", std::to_string(ko.max_probes)},
     };
     body += deck::render_file(tpl, v);

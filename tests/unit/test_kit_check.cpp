@@ -2,6 +2,7 @@
 // grid point of sg13g2_dfrbp_1's D setup (data rising), transients at the reported value and at the
 // far end of its bracket must pass and fail both criteria as stated, the bracket must be no wider
 // than the resolution, and the point must take at most the transients the search is allowed.
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "kit/corner_vars.h"
@@ -92,4 +93,56 @@ TEST(KitCheck, RootSearchBracketsBothCriteriaWithinTheResolution) {
   EXPECT_LT(pr[3].u_end, 0.9);
   // and the pushout boundary lies on the passing side of the pass-fail one
   EXPECT_LE(po, pf + res * 1e12);
+}
+
+// A 2 x 2 table of the same check: the walk starts the interior point (1, 1) from its neighbours
+// (its pushout root from theirs, a Newton step with the neighbour's slope of F, the pass-fail root
+// at tau / slope from it), so that point costs fewer transients than a cold start, and every point
+// still brackets both roots within the resolution as independent probes confirm.
+TEST(KitCheck, TableWalkStartsFromTheNeighboursAndKeepsBothCriteria) {
+  auto eng = test::fresh_engine("kit_check_table");
+  const auto& lib = test::kit_lib();
+  KitLogic m(lib, "sg13g2_dfrbp_1");
+  auto plan = plan_kit_cell(m, lib, "sg13g2_dfrbp_1");
+  const KitCheckPlan* p = nullptr;
+  for (auto& c : plan.checks)
+    if (c.arc.pin == "D" && c.arc.timing_type == "setup_rising" && c.constrained_rise) p = &c;
+  ASSERT_NE(p, nullptr);
+  KitOptions ko;
+  ko.base = test::tt_options();
+  const std::vector<double> t = {18.6e-12, 0.51636e-9};
+  const double cl = 1e-15, res = ko.base.resolution_s;
+  auto spec = test::kit_cell("sg13g2_dfrbp_1");
+  KitCheckTable r = measure_kit_check(*eng, spec, m, *p, t, t, cl, ko);
+  ASSERT_EQ(r.points, 4);
+  const KitTopology topo = kit_check_topology(m, *p);
+  for (size_t i = 0; i < 2; ++i)
+    for (size_t j = 0; j < 2; ++j) {
+      SCOPED_TRACE(fmt::format("related {} ps, constrained {} ps", t[i] * 1e12, t[j] * 1e12));
+      EXPECT_LE(r.pushout_width.values[i][j], res * 1.0001);
+      EXPECT_LE(r.passfail_width.values[i][j], res * 1.0001);
+      const double po = -r.pushout.values[i][j] * 1e12, pf = -r.passfail.values[i][j] * 1e12;
+      const double wpo = r.pushout_width.values[i][j] * 1e12, wpf = r.passfail_width.values[i][j] * 1e12;
+      KitTimes x = kit_check_times(topo, *p, t[i], t[j], cl, ko.base);
+      const double trig = x.te.at(topo.related);
+      auto ref_probe = probe(*eng, spec, m, *p, x, cl, ko, {x.pass_far_ps}, x.tend);
+      ASSERT_EQ(ref_probe.size(), 1u);
+      // Each end widened by eps = 0.05 ps: this test's own session reads the output with its own
+      // time points, and an end that the search found right at a root (g = +1e-5 at related
+      // 18.6 ps, constrained 516 ps) reads 0.499 here.
+      const double eps = 0.05;
+      auto pr = probe(*eng, spec, m, *p, x, cl, ko, {po - eps, po + wpo + eps, pf - eps, pf + wpf + eps},
+                      trig + 1.1 * (ref_probe[0].t50 - trig));
+      ASSERT_EQ(pr.size(), 4u);
+      EXPECT_GE(pr[0].u_p, 0.5);
+      EXPECT_LT(pr[1].u_p, 0.5);
+      EXPECT_GE(pr[2].u_end, 0.9);
+      EXPECT_LT(pr[3].u_end, 0.9);
+    }
+  // The cold first point (with its reference run) takes 13 transients, the interior one 9, the
+  // table 45 (measured); a walk that lost its neighbours' roots, slope or tau would spend a cold
+  // start's on the interior point.
+  const double cold = r.transients_per_point.values[0][0], warm = r.transients_per_point.values[1][1];
+  EXPECT_LE(warm, 9) << "cold " << cold << ", table " << r.transients;
+  EXPECT_LT(warm, cold);
 }
