@@ -191,7 +191,11 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
       d.rise = t.tables.count("cell_rise") > 0;
       d.fall = t.tables.count("cell_fall") > 0;
       const std::string& rel = t.related_pin;
-      // Combinational arcs whose side inputs alone set the state: tran_arc, every such state.
+      // Combinational arcs whose side inputs alone set the state: tran_arc, every such state. Each of
+      // tran_arc's two runs starts from the DC operating point at its level of the related pin, so
+      // the inputs alone must set the state at both levels: a clock gate's latch holds while CLK is
+      // high, and its DC point there is whichever state the solver lands in (sg13g2_slgcp_1 with
+      // GATE=1 landed with int_GATE low: GCLK never fell); such arcs take the event sequences below.
       if (t.timing_type == "combinational") {
         std::vector<std::string> others;
         for (auto& i : m.inputs())
@@ -204,6 +208,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
           State s_lo = m.power_up(lo), s_hi = m.step(s_lo, lo, hi), s_back = m.step(s_hi, hi, lo);
           Logic o_lo = m.output(pin, s_lo, lo), o_hi = m.output(pin, s_hi, hi);
           if (!known(o_lo) || !known(o_hi) || o_lo == o_hi || !(s_back == s_lo)) continue;
+          if (!storage_known(m, s_lo) || !(m.power_up(hi) == s_hi)) continue;
           if (when && !m.condition(*when, s_lo, lo)) continue;
           int sense = o_hi == Logic::L1 ? +1 : -1;
           if (t.timing_sense == "positive_unate" && sense < 0) continue;

@@ -31,7 +31,7 @@ it, each followed by a settle time (`src/char/kit_scenario.*`).
 
 | timing_type | measured as |
 |---|---|
-| combinational | the related pin ramps up and down in one transient, the other inputs held in each sensitising state (the `when` state, or every state of an arc without `when`, the worst kept); `decks/tran_arc.sp`, the project's engine |
+| combinational | the related pin ramps up and down in one transient, the other inputs held in each sensitising state (the `when` state, or every state of an arc without `when`, the worst kept); `decks/tran_arc.sp`, the project's engine; where the inputs alone do not set the state at both levels of the related pin (a clock gate's latch holds while CLK is high), as rising_edge below |
 | rising_edge, falling_edge | the state set by fast edges, then the clock edge with the table's transition; one test per output direction, both in one transient (`decks/kit_seq.sp`, `decks/kit_delay.control`) |
 | clear, preset | as above, the asynchronous pin's edge in the direction its `timing_sense` gives, in a state where it moves the output |
 | three_state_enable(_rise) | the output floats at the opposite level (held by its load and 10 kOhm to that level); the enable edge drives it: delay to 50 %, transition 20-80 % |
@@ -39,11 +39,16 @@ it, each followed by a settle time (`src/char/kit_scenario.*`).
 | setup, hold, recovery, removal, non_seq_setup, non_seq_hold (rising/falling) | related edge (its transition) and constrained edge (its transition) at offset x; the order that passes comes from the logic model; per point a root search on x with both criteria: pushout (the output reaches 50 % of its new level within 1.1 x the reference delay, data far on the passing side, and 90 % by the end), which Liberty carries, and pass-fail (90 % by the end); for a check whose output must hold (removal, a latch's hold, non_seq_hold, a clock gate kept off) pass-fail is <= 10 % at the end and the glitch <= the reference's own + 10 % of VDD |
 | min_pulse_width | a pulse of the pin, both ramps the table's transition and whole (width >= its full ramp t/0.6, so a pulse reaches the rail); its 50-50 % width is searched with the same criteria; a clock gate's GCLK must follow the pulse to 90 % |
 
-The root search runs inside one ngspice session per table (`decks/kit_check_point.control`): the
-pushout root by the Illinois method (regula falsi whose retained end is halved when kept twice), the
-pass-fail root (a step in x) by bisection, each from a bracket grown around a guess from the
-neighbouring points' roots, until the bracket is no wider than the resolution; the passing end is
-the value. A constraint within 2 ps of the kit's counts as agreeing (its relative error is 0); the
+The root search runs inside one ngspice session per table (`decks/kit_check_point.control`); only
+the signs of the two criteria decide pass or fail. Where to probe next comes from F = -ln(1 -
+margin / allowance), the pushout margin (delay or glitch) against its 10 % allowance, which is nearly
+linear in x: the pushout root from the neighbouring points' roots, a Newton step with the
+neighbour's slope of F, then inverse quadratic interpolation, Illinois or secant steps inside the
+bracket (bisection where F gives nothing), a step closing on a close estimate by 0.9 x the
+resolution; the pass-fail root (a step in x) first at the geometric mean of the neighbours' distance
+between the roots and tau / slope (tau, the regeneration constant the neighbour showed), then steps
+of the resolution x 2^k and bisection. Each search stops when its bracket is no wider than the
+resolution; the passing end is the value. A constraint within 2 ps of the kit's counts as agreeing (its relative error is 0); the
 absolute differences are listed beside.
 )";
 

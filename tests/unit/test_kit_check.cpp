@@ -7,6 +7,7 @@
 
 #include "kit/corner_vars.h"
 #include "char/kit_check.h"
+#include "char/kit_delay.h"
 #include "char/kit_deck.h"
 #include "char/kit_scenario.h"
 #include "char_test_support.h"
@@ -145,4 +146,37 @@ TEST(KitCheck, TableWalkStartsFromTheNeighboursAndKeepsBothCriteria) {
   const double cold = r.transients_per_point.values[0][0], warm = r.transients_per_point.values[1][1];
   EXPECT_LE(warm, 9) << "cold " << cold << ", table " << r.transients;
   EXPECT_LT(warm, cold);
+}
+
+// A clock gate's CLK->GCLK arc is combinational in the kit's Liberty, but its latch holds while CLK
+// is high: the DC point there is not set by the inputs (sg13g2_slgcp_1 with GATE=1 solves to
+// int_GATE low, so a run starting from it saw GCLK never fall). The plan takes event sequences for
+// it, which set the latch by edges first; both of GCLK's edges are then measured. A latch's D->Q
+// with the gate open keeps tran_arc (its state is the inputs' at both levels of D).
+TEST(KitCheck, ClockGateClockArcIsMeasuredFromASequenceNotADcPoint) {
+  const auto& lib = test::kit_lib();
+  KitLogic m(lib, "sg13g2_slgcp_1");
+  auto plan = plan_kit_cell(m, lib, "sg13g2_slgcp_1");
+  const KitDelayPlan* d = nullptr;
+  for (auto& x : plan.delays)
+    if (x.arc.pin == "GCLK" && x.arc.related == "CLK") d = &x;
+  ASSERT_NE(d, nullptr);
+  EXPECT_TRUE(d->side_states.empty());
+  ASSERT_EQ(d->tests.size(), 2u);
+  KitLogic ml(lib, "sg13g2_dlhq_1");
+  bool latch_tran_arc = false;
+  for (auto& x : plan_kit_cell(ml, lib, "sg13g2_dlhq_1").delays)
+    if (x.arc.related == "D") latch_tran_arc = !x.side_states.empty();
+  EXPECT_TRUE(latch_tran_arc);
+
+  auto eng = test::fresh_engine("kit_clock_gate");
+  KitOptions ko;
+  ko.base = test::tt_options();
+  auto t = measure_kit_delay(*eng, test::kit_cell("sg13g2_slgcp_1"), m, *d, {18.6e-12}, {1e-15}, 0.0, ko, nullptr);
+  ASSERT_TRUE(t.cell_rise && t.cell_fall);
+  // both edges measured: positive and well inside the window (the kit: 75.7 / 61.1 ps here)
+  EXPECT_GT(t.cell_rise->values[0][0], 20e-12);
+  EXPECT_LT(t.cell_rise->values[0][0], 300e-12);
+  EXPECT_GT(t.cell_fall->values[0][0], 20e-12);
+  EXPECT_LT(t.cell_fall->values[0][0], 300e-12);
 }

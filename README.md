@@ -31,7 +31,7 @@ Debian; none was replaced.
 |---|---|
 | `ebcml run DECK.sp [--corner C] [--set name=value]` | render a deck template for a corner, run ngspice (or read the cache), print its measurements |
 | `ebcml corners` | the corner table (`corners.yaml`): kit sections, temperature, VDD, VCC |
-| `ebcml kitref CELL...\|--all [--corner C...] [--netlist plain\|extracted\|both] [--report FILE] [-o DIR]` | characterise kit standard cells on the kit's own grids and compare every table with the kit's shipped Liberty of the same corner: every timing_type the kit uses (combinational, rising/falling_edge, clear/preset, three_state_enable/disable, setup/hold, recovery/removal, non_seq, min_pulse_width; `when` states), planned from the cell's Liberty logic; constraints by an in-session root search (Illinois + bisection, 0.5 ps); `--netlist extracted` characterises the netlists Magic extracts from the kit's GDS (kept under the cache); cells without timing are listed apart, a failing cell is named and the run goes on; `--report` writes the markdown report (`reports/kitref.md`), `-o` our Liberty of the kit cells; last line `RESULT kitref_cells= timing_types= tables= corners= plain_median_pct= extracted_median_pct= worst_pct= transients_per_constraint_point=` |
+| `ebcml kitref CELL...\|--all [--corner C...] [--netlist plain\|extracted\|both] [--report FILE] [-o DIR]` | characterise kit standard cells on the kit's own grids and compare every table with the kit's shipped Liberty of the same corner: every timing_type the kit uses (combinational, rising/falling_edge, clear/preset, three_state_enable/disable, setup/hold, recovery/removal, non_seq, min_pulse_width; `when` states), planned from the cell's Liberty logic; constraints by an in-session root search (steered by the pushout margin, Newton/IQI/Illinois and bisection, 0.5 ps); `--netlist extracted` characterises the netlists Magic extracts from the kit's GDS (kept under the cache); cells without timing are listed apart, a failing cell is named and the run goes on; `--report` writes the markdown report (`reports/kitref.md`), `-o` our Liberty of the kit cells; last line `RESULT kitref_cells= timing_types= tables= corners= plain_median_pct= extracted_median_pct= worst_pct= transients_per_constraint_point=` |
 | `ebcml plan DIR <command ...>` | run `<command>` without running ngspice: every deck or sweep session not in the cache is written to `DIR/jobs/` with a line in `DIR/jobs.txt` (one `ngspice -b` session each) and `DIR/slurm.sh`; see Scale-out |
 | `ebcml collect DIR` | read the finished jobs of `DIR` into the cache by their deck hashes; last line `RESULT jobs= finished= not_run= points= failed_points= decks=` |
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer with the kit card's r_e, r_b, high-injection knee and self-heating (`src/nm/bipolar_dc.h`), a PMOS load by its curve measured in ngspice (`decks/pmos_load_iv.sp`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
