@@ -360,10 +360,14 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
               else continue;  // glitches on the passing order: not a clean check
             }
             // Where the constrained pin's edge can move the output either way (a scan enable
-            // choosing between D and SCD), the output that moves the same way as the pin: the kit's
-            // choice (on sg13g2_sdfrbpq_2 SCE setup fall_constraint the falling Q agrees with the
-            // kit's table to 5 ps, the rising Q is off by 108 ps).
-            const int same_way = pulse ? 0 : (((op == Logic::L1) == c.constrained.to) ? 0 : 1);
+            // choosing between D and SCD), the state where what the edge selects moves the output
+            // the same way as the pin: the kit's choice, i.e. D=0 SCD=1 in all four SCE checks. A
+            // setup's passing order captures the new selection, a hold's failing order does (on
+            // sg13g2_sdfrbpq_2 SCE setup fall_constraint the falling Q agrees with the kit to 5 ps,
+            // the rising Q is off by 108 ps; on sg13g2_sdfrbpq_1's 2 x 2 corner SCE hold medians
+            // 4.3 / 6.2 % rise / fall this way, 14.4 / 23.7 % with the passing Q moving with SCE).
+            const Logic selected = c.kind == KitCheckKind::Setup ? op : of;
+            const int same_way = pulse ? 0 : (((selected == Logic::L1) == c.constrained.to) ? 0 : 1);
             auto key = std::make_tuple(rank, oi, same_way, m.async_active(v0), reach.depth.at(n), k);
             if (best_key && !(key < *best_key)) continue;
             best_key = key;

@@ -116,6 +116,26 @@ TEST(KitScenario, LatchSetupIsTriggeredByTheDataEdge) {
   EXPECT_EQ(check(p, "D", "hold_falling", true).outcome, KitCheckPlan::Outcome::Holding);
 }
 
+// A scan enable's edge selects D or SCD; the state planned is the one where the newly selected
+// value moves Q the same way as SCE (captured by a setup's passing order, a hold's failing one),
+// D=0 SCD=1 in all four checks: the kit's tables follow it (sg13g2_sdfrbpq_1 SCE hold at its 2 x 2
+// corner: 4.3 / 6.2 % rise / fall against 14.4 / 23.7 % with the passing Q moving with SCE).
+TEST(KitScenario, ScanEnableChecksSelectTheValueThatFollowsSce) {
+  KitLogic m(lib(), "sg13g2_sdfrbpq_1");
+  auto p = plan_kit_cell(m, lib(), "sg13g2_sdfrbpq_1");
+  for (const char* type : {"setup_rising", "hold_rising"})
+    for (bool rise : {true, false}) {
+      const auto& c = check(p, "SCE", type, rise);
+      SCOPED_TRACE(std::string(type) + (rise ? " rise" : " fall") + ": " + c.state);
+      EXPECT_NE(c.state.find("D=0"), std::string::npos);
+      EXPECT_NE(c.state.find("SCD=1"), std::string::npos);
+      EXPECT_EQ(c.outcome, KitCheckPlan::Outcome::Switching);
+      // setup: the passing Q follows SCE; hold: the failing one does, so the passing Q goes against it
+      const bool setup = std::string(type) == "setup_rising";
+      EXPECT_EQ(c.out_pass, (setup == rise) ? Logic::L1 : Logic::L0);
+    }
+}
+
 TEST(KitScenario, NonSeqSetupOfSetAgainstReset) {
   KitLogic m(lib(), "sg13g2_sdfbbp_1");
   auto p = plan_kit_cell(m, lib(), "sg13g2_sdfbbp_1");
