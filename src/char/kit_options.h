@@ -21,8 +21,10 @@ struct KitOptions {
   // The root search of one constraint point gives up after this many transients (an error naming
   // the point, never a value); a converging point takes ~10.
   int max_probes = 60;
-  // First bracket step of a search with no neighbour to start from, and of the pass-fail search
-  // from the pushout root (ps).
+  // First bracket step of a search with no neighbour to start from (the deck rounds a first step up
+  // to the resolution x 2^k: 20 becomes 31.97), the smallest first step from a neighbour's guess,
+  // and the first step of the pass-fail search when no neighbour gives the distance between the
+  // two roots (ps).
   double cold_step_ps = 20.0;
   double warm_step_min_ps = 2.0;
   double pf_step_ps = 2.0;
