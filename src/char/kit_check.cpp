@@ -50,8 +50,9 @@ std::string guess_block(const std::string& what, size_t o, size_t n, const std::
 // distance between the two roots) of the nearest done neighbour, (o-1, n) or else (o, n-1); 0 for
 // the first point. tau is the latch's regeneration time constant seen through F: the output's
 // delay grows as tau x ln(1 / distance to the pass-fail root), so distance = tau / slope. It varies
-// far less over a table than the distance itself (sg13g2_dfrbp_1 D setup/hold: tau 0.64-1.54 over
-// all 64 points while the distance runs 3.7-181 ps).
+// far less over a table than the distance itself (sg13g2_dfrbp_1 D setup/hold, read with the slope
+// of u: 0.64-1.54 over all 64 points while the distance runs 3.7-181 ps); the deck takes the
+// geometric mean of tau / slope and the neighbours' distance.
 std::string neighbour_block(size_t o, size_t n, const std::vector<std::vector<size_t>>& idx) {
   if (o == 0 && n == 0) return "let ebc_guess_sl = 0\nlet ebc_guess_tau = 0\n";
   const size_t j = o > 0 ? idx[o - 1][n] : idx[o][n - 1];
