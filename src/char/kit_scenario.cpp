@@ -191,7 +191,11 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
       d.rise = t.tables.count("cell_rise") > 0;
       d.fall = t.tables.count("cell_fall") > 0;
       const std::string& rel = t.related_pin;
-      // Combinational arcs whose side inputs alone set the state: tran_arc, every such state.
+      // Combinational arcs whose side inputs alone set the state: tran_arc, every such state. Each of
+      // tran_arc's two runs starts from the DC operating point at its level of the related pin, so
+      // the inputs alone must set the state at both levels: a clock gate's latch holds while CLK is
+      // high, and its DC point there is whichever state the solver lands in (sg13g2_slgcp_1 with
+      // GATE=1 landed with int_GATE low: GCLK never fell); such arcs take the event sequences below.
       if (t.timing_type == "combinational") {
         std::vector<std::string> others;
         for (auto& i : m.inputs())
@@ -204,6 +208,7 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
           State s_lo = m.power_up(lo), s_hi = m.step(s_lo, lo, hi), s_back = m.step(s_hi, hi, lo);
           Logic o_lo = m.output(pin, s_lo, lo), o_hi = m.output(pin, s_hi, hi);
           if (!known(o_lo) || !known(o_hi) || o_lo == o_hi || !(s_back == s_lo)) continue;
+          if (!storage_known(m, s_lo) || !(m.power_up(hi) == s_hi)) continue;
           if (when && !m.condition(*when, s_lo, lo)) continue;
           int sense = o_hi == Logic::L1 ? +1 : -1;
           if (t.timing_sense == "positive_unate" && sense < 0) continue;
@@ -355,10 +360,14 @@ KitCellPlan plan_kit_cell(const KitLogic& m, const liberty::LibertyFile& lib, co
               else continue;  // glitches on the passing order: not a clean check
             }
             // Where the constrained pin's edge can move the output either way (a scan enable
-            // choosing between D and SCD), the output that moves the same way as the pin: the kit's
-            // choice (on sg13g2_sdfrbpq_2 SCE setup fall_constraint the falling Q agrees with the
-            // kit's table to 5 ps, the rising Q is off by 108 ps).
-            const int same_way = pulse ? 0 : (((op == Logic::L1) == c.constrained.to) ? 0 : 1);
+            // choosing between D and SCD), the state where what the edge selects moves the output
+            // the same way as the pin: the kit's choice, i.e. D=0 SCD=1 in all four SCE checks. A
+            // setup's passing order captures the new selection, a hold's failing order does (on
+            // sg13g2_sdfrbpq_2 SCE setup fall_constraint the falling Q agrees with the kit to 5 ps,
+            // the rising Q is off by 108 ps; on sg13g2_sdfrbpq_1's 2 x 2 corner SCE hold medians
+            // 4.3 / 6.2 % rise / fall this way, 14.4 / 23.7 % with the passing Q moving with SCE).
+            const Logic selected = c.kind == KitCheckKind::Setup ? op : of;
+            const int same_way = pulse ? 0 : (((selected == Logic::L1) == c.constrained.to) ? 0 : 1);
             auto key = std::make_tuple(rank, oi, same_way, m.async_active(v0), reach.depth.at(n), k);
             if (best_key && !(key < *best_key)) continue;
             best_key = key;
