@@ -84,7 +84,8 @@ KeepAliveResult run_keep_alive(spice::Engine& eng, const kit::Corner& corner, co
     // these held levels: its NM (eq. 2.11) shrinks by whatever the held level lost.
     const auto& pl = r.plain.back();
     const double nm_plain =
-        nm::bipolar_dc(card_at, corner.temp_c, iss, 2 * std::fabs(pl.v_transparent), r.vswing_v / 2, nm::DcMode::differential)
+        nm::bipolar_dc(card_at, corner.temp_c, iss, 2 * std::fabs(pl.v_transparent), r.vswing_v / 2, r.vswing_v / 4,
+                       nm::DcMode::differential)
             .nm_v;
     for (auto* l : {&r.plain.back(), &r.ka.back()})
       l->nm_hold_against_v = nm_plain - (std::fabs(pl.v_transparent) - std::fabs(l->v_hold_against));
@@ -137,7 +138,8 @@ std::string keep_alive_markdown(const KeepAliveResult& r) {
         "\nLevel: v(Q_P) - v(Q_N), half the differential swing (R_C I_SS when fully switched). Total I: the supply "
         "current, emitter followers included. Held, D against: CK low with D switched against the stored value, where "
         "the keep-alive current flows into the opposite output. NM of the next gate: the plain latch's transfer with "
-        "the card's resistances, high injection and self-heating (src/nm/bipolar_dc.h) at its transparent swing, "
+        "the card's transport (high injection, Early), resistances and self-heating (src/nm/bipolar_dc.h) at its transparent "
+        "swing, "
         "less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of the receiver).\n";
   return md;
 }

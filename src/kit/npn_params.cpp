@@ -90,6 +90,45 @@ double NpnParams::beta(double ic_a) const {
   return ic_a / ib;
 }
 
+namespace {
+
+// VBIC's normalised depletion charge of a junction (potential p, grading m, forward limit fc): for a
+// smoothing a <= 0, the SPICE-like form, linearised above fc p (the card's aje, ajc are negative).
+double depletion_charge(double v, double p, double m, double fc, double a, const std::string& file, const char* which) {
+  if (a > 0)
+    throw Error(619, fmt::format("{}: npn13G2 {} > 0 (VBIC's smoothed depletion charge) is not read", file, which));
+  const double dvh = v - fc * p;
+  if (dvh <= 0) return p * (1.0 - std::pow(1.0 - v / p, 1.0 - m)) / (1.0 - m);
+  const double pwq = std::pow(1.0 - fc, -1.0 - m);
+  return p * (1.0 - pwq * (1.0 - fc) * (1.0 - fc)) / (1.0 - m) + dvh * (1.0 - fc + 0.5 * m * dvh / p) * pwq;
+}
+
+}  // namespace
+
+NpnParams::Transport NpnParams::transport(double ic_a, double vbci_v) const {
+  const double nvt = nf * vt_v();
+  const double iver = ver > 0 ? 1.0 / ver : 0.0, ivef = vef > 0 ? 1.0 / vef : 0.0;
+  auto q_de = [&](double v) { return iver > 0 ? depletion_charge(v, pe, me, fc, aje, model_file, "aje") * iver : 0.0; };
+  const double q1 = 1.0 + (ivef > 0 ? depletion_charge(vbci_v, pc, mc, fc, ajc, model_file, "ajc") * ivef : 0.0);
+  Transport t;
+  // v_bei = nf V_T ln(I_C q_b / is + 1) with q_b depending on v_bei: a contraction (q_b moves by well
+  // under 1/(nf V_T) per volt), iterated to machine precision.
+  t.vbei_v = nvt * std::log(ic_a / is + 1.0);
+  for (int k = 0; k < 200; ++k) {
+    const double q1e = q1 + q_de(t.vbei_v);
+    const double itf = is * std::expm1(t.vbei_v / nvt);
+    t.qb = 0.5 * (q1e + std::sqrt(q1e * q1e + 4.0 * itf / ikf));
+    const double next = nvt * std::log(ic_a * t.qb / is + 1.0);
+    const bool done = std::fabs(next - t.vbei_v) < 1e-15;
+    t.vbei_v = next;
+    if (done) break;
+  }
+  const double vt = vt_v();
+  t.ib_a = ibei * std::expm1(t.vbei_v / (nei * vt)) + iben * std::expm1(t.vbei_v / (nen * vt));
+  t.vbe_v = t.vbei_v + re * (ic_a + t.ib_a) + (rbx + rbi / t.qb) * t.ib_a;
+  return t;
+}
+
 NpnParams read_npn_params(const Kit& kit, const Corner& corner, double nx) {
   return read_npn_params(kit.models_dir() + "/cornerHBT.lib", corner.hbt, corner.temp_c, nx);
 }
@@ -194,6 +233,9 @@ NpnParams read_npn_params(const std::string& corner_lib, const std::string& sect
   p.nen = get("nen");
   p.ikf = get("ikf");
   p.vef = get("vef");
+  p.ver = get("ver");
+  p.aje = get("aje");
+  p.ajc = get("ajc");
   p.rth = get("rth");
   p.csub = value(element, "csub");
   p.rsub = value(element, "rsub");

@@ -1,25 +1,32 @@
 #pragma once
 // DC transfer of the npn13G2 current switch with what the kit's card adds to the book's ideal
-// pair (book §2.2, eq. 2.1-2.24): the series resistances of Fig. 1.6 / Fig. 4.1, high injection and
-// self-heating. With x = (i_C1 - i_C2)/I_SS in (-1, 1) and i_1,2 = I_SS (1 +- x)/2:
-//  - each B-E junction carries the collector current times VBIC's base charge q_b = 1 + i/ikf
-//    (high injection, the knee ikf of the card): V_BE = nf V_T ln(i (1 + i/ikf)/is) (eq. 1.17 with
-//    the emission coefficient and the knee);
-//  - each emitter drops i r_e and each base i r_b/(beta_F + 1) (Fig. 1.6): R_E = r_e + r_b/(beta+1);
-//  - each transistor sits rth P above ambient (the card's rth) and V_BE falls with temperature by
-//    phi_T = dV_BE/dT at constant current (from the card's temperature mapping); with
-//    P_1 - P_2 = I_SS x (V_CE0 - R_C I_SS/2) - I_SS v_i/2 about the threshold (V_CE0 = V_BE at
-//    I_SS/2: base and collector both at mid-swing),
-// so the pair's input is
-//   v_i (1 + phi_T rth I_SS/2) = nf V_T [ln(i_1 (1 + i_1/ikf)) - ln(i_2 (1 + i_2/ikf))]
-//                               + R_E I_SS x + phi_T rth I_SS x (V_CE0 - R_C I_SS/2)
-// and the output v_o = -A x, A = R_C I_SS differential (eq. 2.3b) or R_C I_SS/2 single-ended
-// about the mid-swing reference (eq. 2.16, 2.20). The gain at the threshold is A/(dv_i/dx at 0)
-// (eq. 2.10/2.22 when the additions vanish); the slope -1 points (eq. 2.11) where dv_i/dx = A;
-// NM = A x - v_i(x) there (= V_OHmin - V_IHmin; the curve is odd, NM_H = NM_L, eq. 2.12).
-// A comes from the measured swing: the DC sweep reads V_OH, V_OL at the input's logic levels
-// v_i = +-level, so A = V_SWING / (2 x(level)). The card is evaluated at the device temperature
-// ambient + rth (I_SS/2) V_CE0.
+// pair (book §2.2, eq. 2.1-2.24), each transistor solved on its own at its current and temperature.
+// With x = (i_C1 - i_C2)/I_C in (-1, 1) and i_C1,2 = I_C (1 +- x)/2:
+//  - each transistor's V_BE is VBIC's forward transport from the card (kit::NpnParams::transport):
+//    nf V_T ln(i_C q_b/is) (eq. 1.17 with the emission coefficient) with the normalised base charge
+//    q_b (high injection, the knee ikf, and the Early terms q_de/ver + q_dc/vef), plus the emitter
+//    and base drops re (i_C + i_B) + (rbx + rbi/q_b) i_B (Fig. 1.6);
+//  - each transistor sits rth P above ambient (the card's rth), P = i_C V_CE + i_B V_BE at its own
+//    collector and the common emitter node, and its card is read at that temperature;
+//  - the input v_i = V_BE1 - V_BE2. Single-ended, the reference base (transistor 2) stays at the
+//    input's common mode and the emitter node follows it; differential, the bases move by +-v_i/2.
+//    The common mode sits `input_cm_below_supply_v` below the collectors' supply (the upper input
+//    levels of cells.yaml: V_CC and V_CC - V_SWING/2);
+//  - I_C = Iss alpha_clock alpha_data: the tail current less the base currents of the clock
+//    transistor that steers it and of the data pair (beta_F from the card's ibei, iben).
+// The output is the load's drop at each collector current: a linear R_C (rppd), or a PMOS load by
+// its curve measured in ngspice (nm/pmos_load.h), whose triode drop grows faster than the current,
+// so that the output of the balanced pair sits above the mid-swing reference. Single-ended
+// v_o = -(V_L(i_C1) - V_mid) about V_mid, the middle of the levels at v_i = +-level_v (eq. 2.16,
+// 2.20); differential v_o = V_L(i_C2) - V_L(i_C1). For the linear load R_C comes from the measured
+// swing (the output's swing between v_i = -+level_v). The slope -1 points (eq. 2.11) are found on
+// each side of x = 0, NM_H = V_OH - V_IH and NM_L = V_IL - V_OL there, NM = min(NM_H, NM_L)
+// (eq. 2.12).
+// Measured (ebcml nm, tt): cml_latch_p single-ended NM_H 4.3 / 16.8 / -13.8 mV against 4.3 / 17.3 /
+// -13.6 mV from the DC sweep at 25 / -40 / 125 C, every bipolar row's gain and NM within 2.7 %. The
+// form it replaces (V_BE = nf V_T ln(i (1 + i/ikf)/is), a symmetric pair's linearised self-heating)
+// gave 2.3 / 14.9 / -16.1 mV: its v_i(x) was 1.5-2.6 mV off at v_i = +-125 mV (25 C), a quarter to a
+// third of that the Early term q_de/ver, the rest each transistor's self-heating at its own power.
 #include <functional>
 
 #include "nm/dc_nm.h"
@@ -29,27 +36,19 @@
 namespace ebcml::nm {
 
 struct BipolarDc {
-  double temp_dev_c = 0;  // device temperature used
-  double n_vt = 0;        // nf V_T at it
-  double r_e_ohm = 0;     // R_E = r_e + r_b / (beta_F + 1)
-  double ikf_a = 0;       // high-injection knee
-  double phi_t_v_per_k = 0, rth = 0, vce0_v = 0;
-  double amp_v = 0;       // A
-  double av = 0;          // gain at the threshold
-  double vih_v = 0, voh_min_v = 0, nm_v = 0;
-  double nm_h_v = 0, nm_l_v = 0;  // equal (nm_v) for the odd curve of a linear load
+  double temp_dev_c = 0;  // the transistors' temperature at the balanced pair
+  double ic_a = 0;        // I_C, the pair's collector current
+  double amp_v = 0;       // A: the output's swing over the split's (x(+level) - x(-level))
+  double av = 0;          // gain at v_i = 0
+  double vil_v = 0, vih_v = 0, voh_min_v = 0, vol_max_v = 0;
+  double nm_h_v = 0, nm_l_v = 0, nm_v = 0;  // nm_v = min(NM_H, NM_L)
 };
 
-// card_at(T): the card at temperature T (kit::read_npn_params). vswing_v: the measured swing
-// (differential, or of the single output); level_v: the input level where it was read.
-// load: a PMOS load's measured curve (nm/pmos_load.h) instead of the linear R_C. Its triode drop
-// grows faster than the current, so the output at the balanced pair (x = 0) sits above the
-// mid-swing reference: single-ended, the curve is shifted and NM_H != NM_L (measured on cml_latch_p:
-// V_IL -51.6, V_IH +74.5 mV at 25 C). Then v_o(x) = -(V_L(I_SS (1+x)/2) - V_mid) single-ended,
-// V_L(I_SS (1-x)/2) - V_L(I_SS (1+x)/2) differential, V_mid the middle of the levels at +-level_v;
-// the slope -1 points are found on each side of x = 0, NM = min(NM_H, NM_L) (eq. 2.12), and the
-// swing comes from the curve (vswing_v is not used).
+// card_at(T): the card at temperature T (kit::read_npn_params). iss_a: the tail current.
+// vswing_v: the measured swing (differential, or of the single output; linear load only).
+// level_v: the input level where it was read. load: a PMOS load's measured curve, else a linear R_C.
 BipolarDc bipolar_dc(const std::function<kit::NpnParams(double)>& card_at, double temp_c, double iss_a,
-                     double vswing_v, double level_v, DcMode mode, const LoadCurve* load = nullptr);
+                     double vswing_v, double level_v, double input_cm_below_supply_v, DcMode mode,
+                     const LoadCurve* load = nullptr);
 
 }  // namespace ebcml::nm

@@ -4,8 +4,8 @@
 // held transparent, every SCL buffer variant) sized at their family's nominal point and DC-swept in
 // ngspice at the tt corners over temperature: the slope -1 points, NM_H, NM_L, NM, compared with
 // eq. (2.14)/(2.24) (bipolar) and eq. (2.47) (MOS); the bipolar rows also with the transfer that
-// keeps the card's resistances, high injection and self-heating (nm/bipolar_dc.h). Printed, and
-// optionally written as markdown and a PNG.
+// keeps the card's transport (base charge: high injection, Early), resistances and each transistor's
+// self-heating (nm/bipolar_dc.h). Printed, and optionally written as markdown and a PNG.
 #include <string>
 #include <vector>
 

@@ -9,6 +9,7 @@
 
 #include "kit/npn_params.h"
 #include "nm/noise_margin.h"
+#include "sizing/probe.h"
 #include "spice/pool.h"
 #include "util/error.h"
 
@@ -117,8 +118,12 @@ std::vector<NmRow> run_nm_cells(Context& ctx, const cells::Catalog& cat, const s
             // A PMOS load by its measured curve (nm/pmos_load.h), an rppd by its linear R_C.
             std::optional<nm::LoadCurve> load;
             if (cell.load == "pmos") load = nm::measure_pmos_load(*ctx.engine, corner, p.params, cell.family.vswing_v);
-            r.with_r = nm::bipolar_dc(card_at, corner.temp_c, p.iss_a, r.m.r.vswing_v, vsw / (se ? 4.0 : 2.0), mode,
-                                      load ? &*load : nullptr);
+            // The driven input's common mode below the supply: the middle of its cells.yaml levels.
+            const std::string pin = sizing::probe_for(cell).pin;
+            const double cm_below =
+                vsw / 4 + (cell.input_levels.at(pin) == "lower" ? cell.family.level_shift_v : 0.0);
+            r.with_r = nm::bipolar_dc(card_at, corner.temp_c, p.iss_a, r.m.r.vswing_v, vsw / (se ? 4.0 : 2.0),
+                                      cm_below, mode, load ? &*load : nullptr);
           }
           s->rows.push_back(r);
         }
@@ -168,9 +173,11 @@ std::string nm_rows_note() {
          "NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured "
          "differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal "
          "switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. "
-         "error % = (NM meas - NM formula)/NM formula. \"with R\" (bipolar rows): the pair's transfer with the kit "
-         "card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing "
-         "and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. With the linear R_C of an rppd load "
+         "error % = (NM meas - NM formula)/NM formula. \"with R\" (bipolar rows): the pair's transfer from the kit "
+         "card, each transistor on its own (src/nm/bipolar_dc.h): VBIC's forward transport with the base charge q_b "
+         "(the high-injection knee ikf and the Early terms of ver, vef), r_e and r_b, at its own temperature (rth "
+         "times its own power), for the tail's Iss less the clock and data transistors' base currents and the "
+         "measured swing; its errors are (model - measured)/measured. With the linear R_C of an rppd load "
          "the curve is odd (NM_H = NM_L); the triode PMOS load of cml_latch_p, whose resistance grows with its drop, is "
          "taken by its curve measured in ngspice (decks/pmos_load_iv.sp): the output of the balanced pair then sits "
          "above the mid-swing reference, which shifts the single-ended threshold and splits NM_H from NM_L.";

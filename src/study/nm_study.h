@@ -34,7 +34,7 @@ struct NmRow {
   sizing::SizedPoint sized;
   nm::CellDcNm m;
   std::optional<double> formula_v;
-  std::optional<nm::BipolarDc> with_r;  // bipolar: the transfer with r_e, r_b from the kit's card
+  std::optional<nm::BipolarDc> with_r;  // bipolar: the transfer from the kit's card (nm/bipolar_dc.h)
   std::optional<double> err_pct() const;
   std::optional<double> err_r_pct() const;     // NM with resistances vs measured
   std::optional<double> err_r_av_pct() const;  // gain with resistances vs measured

@@ -1,9 +1,13 @@
 // npn13G2's VBIC parameters as read from the kit's files (src/kit/npn_params.h) are the ones
 // ngspice uses: the depletion capacitances they give by eq. (1.9) match VBIC's own op values at the
-// same biases; and the parser reports what it cannot read, naming the file.
+// same biases; their forward transport gives the device's V_BE; and the parser reports what it
+// cannot read, naming the file.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+
+#include <fmt/format.h>
 
 #include "fit/npn_check.h"
 #include "kit/npn_params.h"
@@ -59,4 +63,26 @@ TEST(NpnParams, CardMatchesVbicSmallSignal) {
     if (r.ic_a > 3e-3) continue;  // the card's stated range
     EXPECT_LT(r.depletion_worst_pct(), 0.5) << "I_C " << r.ic_a;
   }
+}
+
+// The card's forward transport (VBIC's base charge with the knee and the Early terms, re, rb) gives
+// npn13G2's V_BE at a collector current as ngspice does, over the current switch's range; the plain
+// nf V_T ln(I_C (1 + I_C/ikf)/is) + re I_C misses by millivolts, and by a different amount at each
+// current (the Early term q_de/ver grows with V_BE).
+TEST(NpnParams, TransportGivesTheDevicesVbe) {
+  auto k = kit::find_kit();
+  spice::Engine eng(k, cache::Cache(test::fresh_dir("npn-vbe-cache")));
+  const auto& c = test::tt_corner();
+  const auto q = kit::read_npn_params(k, c);
+  const auto m = eng.measure(test::render_case("npn_vbe.sp"), "npn_vbe");
+  double plain_lo = 1, plain_hi = -1;
+  for (double ic : {25e-6, 100e-6, 250e-6, 500e-6, 750e-6, 1000e-6}) {
+    const double v = m.at(fmt::format("vbe_{:.0f}u", ic * 1e6));
+    EXPECT_NEAR(q.transport(ic, 0.0).vbe_v, v, 0.05e-3) << "I_C " << ic;
+    const double plain = q.vbe_v(ic * (1 + ic / q.ikf)) + q.re * ic - v;
+    plain_lo = std::min(plain_lo, plain);
+    plain_hi = std::max(plain_hi, plain);
+  }
+  EXPECT_LT(plain_hi, -2e-3);             // V_BE read low by millivolts without q_de/ver
+  EXPECT_GT(plain_hi - plain_lo, 0.3e-3);  // and with the wrong slope
 }

@@ -34,7 +34,7 @@ Debian; none was replaced.
 | `ebcml kitref CELL...\|--all [--corner C...] [--netlist plain\|extracted\|both] [--report FILE] [-o DIR]` | characterise kit standard cells on the kit's own grids and compare every table with the kit's shipped Liberty of the same corner: every timing_type the kit uses (combinational, rising/falling_edge, clear/preset, three_state_enable/disable, setup/hold, recovery/removal, non_seq, min_pulse_width; `when` states), planned from the cell's Liberty logic; constraints by an in-session root search (Illinois + bisection, 0.5 ps); `--netlist extracted` characterises the netlists Magic extracts from the kit's GDS (kept under the cache); cells without timing are listed apart, a failing cell is named and the run goes on; `--report` writes the markdown report (`reports/kitref.md`), `-o` our Liberty of the kit cells; last line `RESULT kitref_cells= timing_types= tables= corners= plain_median_pct= extracted_median_pct= worst_pct= transients_per_constraint_point=` |
 | `ebcml plan DIR <command ...>` | run `<command>` without running ngspice: every deck or sweep session not in the cache is written to `DIR/jobs/` with a line in `DIR/jobs.txt` (one `ngspice -b` session each) and `DIR/slurm.sh`; see Scale-out |
 | `ebcml collect DIR` | read the finished jobs of `DIR` into the cache by their deck hashes; last line `RESULT jobs= finished= not_run= points= failed_points= decks=` |
-| `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer with the kit card's r_e, r_b, high-injection knee and self-heating (`src/nm/bipolar_dc.h`), a PMOS load by its curve measured in ngspice (`decks/pmos_load_iv.sp`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
+| `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer from the kit card, each transistor by VBIC's forward transport (base charge with the high-injection knee and the Early terms, r_e, r_b) at its own self-heated temperature (`src/nm/bipolar_dc.h`), a PMOS load by its curve measured in ngspice (`decks/pmos_load_iv.sp`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct= headroom_not_sized=` (a cell whose nominal point does not size at a corner is marked in its row, not dropped); a cell may carry its own gain target in `cells/cells.yaml` (`av` with `av_reason`, measured): `scl_ls_r` at A_V = 1.6, since its pair sits in triode hot (at tt_1p20V_125C 1.6 sizes, 1.7 does not), and its common-mode resistor is sized for the 0.3 V shift on its own |
 | `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |

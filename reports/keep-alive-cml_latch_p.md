@@ -17,11 +17,11 @@ Written by `ebcml keep-alive cml_latch_p --corner tt_1p20V_25C`. The paper's "ke
 
 | Iss (mA) | bias       | total I (mA) | level transparent (mV) | level held (mV) | level held, D against (mV) | NM of the next gate (mV) |
 | -------- | ---------- | ------------ | ---------------------- | --------------- | -------------------------- | ------------------------ |
-| 0.259    | plain      | 1.962        | 250.5                  | 250.1           | 248.6                      | 138.9                    |
-| 0.259    | keep-alive | 1.962        | 250.6                  | 249.1           | 143.3                      | 33.6                     |
-| 0.517    | plain      | 2.221        | 249.6                  | 249.3           | 248.5                      | 131.2                    |
-| 0.517    | keep-alive | 2.220        | 249.7                  | 248.9           | 142.6                      | 25.3                     |
-| 0.776    | plain      | 2.479        | 249.4                  | 249.1           | 248.5                      | 123.8                    |
-| 0.776    | keep-alive | 2.479        | 249.5                  | 249.0           | 141.5                      | 16.7                     |
+| 0.259    | plain      | 1.962        | 250.5                  | 250.1           | 248.6                      | 139.0                    |
+| 0.259    | keep-alive | 1.962        | 250.6                  | 249.1           | 143.3                      | 33.7                     |
+| 0.517    | plain      | 2.221        | 249.6                  | 249.3           | 248.5                      | 132.0                    |
+| 0.517    | keep-alive | 2.220        | 249.7                  | 248.9           | 142.6                      | 26.0                     |
+| 0.776    | plain      | 2.479        | 249.4                  | 249.1           | 248.5                      | 125.0                    |
+| 0.776    | keep-alive | 2.479        | 249.5                  | 249.0           | 141.5                      | 18.0                     |
 
-Level: v(Q_P) - v(Q_N), half the differential swing (R_C I_SS when fully switched). Total I: the supply current, emitter followers included. Held, D against: CK low with D switched against the stored value, where the keep-alive current flows into the opposite output. NM of the next gate: the plain latch's transfer with the card's resistances, high injection and self-heating (src/nm/bipolar_dc.h) at its transparent swing, less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of the receiver).
+Level: v(Q_P) - v(Q_N), half the differential swing (R_C I_SS when fully switched). Total I: the supply current, emitter followers included. Held, D against: CK low with D switched against the stored value, where the keep-alive current flows into the opposite output. NM of the next gate: the plain latch's transfer with the card's transport (high injection, Early), resistances and self-heating (src/nm/bipolar_dc.h) at its transparent swing, less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of the receiver).

@@ -16,18 +16,18 @@ V_T = 25.0 mV: the book's room temperature (§2.2.1: "room temperature (i.e., by
 
 | cell         | corner        | mode         | Iss (mA) | V_SWING (mV) |   A_V | A_V eq. 2.10 | V_IL (mV) | V_IH (mV) | NM_H (mV) | NM_L (mV) | NM meas (mV) | NM formula (mV) | formula  | error % | A_V with R | error % | NM with R (mV) | error % |
 | ------------ | ------------- | ------------ | -------: | -----------: | ----: | -----------: | --------: | --------: | --------: | --------: | -----------: | --------------: | -------- | ------: | ---------: | ------: | -------------: | ------: |
-| cml_latch_r  | tt_1p20V_25C  | single-ended |   0.9997 |        237.7 | 1.501 |        2.313 |     -62.9 |      62.6 |      21.0 |      20.1 |         20.1 |            67.9 | eq. 2.24 |   -70.3 |      1.479 |    -1.5 |           19.8 |    -1.9 |
-| cml_latch_r  | tt_1p20V_25C  | differential |   0.9997 |        500.8 | 3.002 |        4.873 |     -97.5 |      97.5 |     120.9 |     120.9 |        120.9 |           176.9 | eq. 2.14 |   -31.6 |      2.946 |    -1.9 |          119.2 |    -1.4 |
-| cml_latch_r  | tt_1p20V_m40C | single-ended |   0.9985 |        245.7 | 1.733 |        3.057 |     -63.6 |      63.5 |      31.0 |      30.4 |         30.4 |            76.1 | eq. 2.24 |   -60.0 |      1.697 |    -2.1 |           29.4 |    -3.3 |
-| cml_latch_r  | tt_1p20V_m40C | differential |   0.9985 |        501.2 | 3.466 |        6.236 |     -88.9 |      88.9 |     137.2 |     137.2 |        137.2 |           187.6 | eq. 2.14 |   -26.9 |      3.385 |    -2.3 |          135.1 |    -1.6 |
-| cml_latch_r  | tt_1p20V_125C | single-ended |   1.0000 |        219.4 | 1.225 |        1.599 |     -53.5 |      52.6 |       8.6 |       7.0 |          7.0 |            58.9 | eq. 2.24 |   -88.2 |      1.206 |    -1.6 |            7.2 |    +3.4 |
-| cml_latch_r  | tt_1p20V_125C | differential |   1.0000 |        497.9 | 2.450 |        3.628 |    -108.3 |     108.3 |      96.7 |      96.7 |         96.7 |           162.2 | eq. 2.14 |   -40.4 |      2.399 |    -2.1 |           95.3 |    -1.5 |
-| cml_latch_p  | tt_1p20V_25C  | single-ended |   1.0000 |        237.4 | 1.454 |        2.310 |     -51.6 |      74.5 |       4.3 |      35.7 |          4.3 |            67.9 | eq. 2.24 |   -93.6 |      1.429 |    -1.7 |            2.3 |   -46.0 |
-| cml_latch_p  | tt_1p20V_25C  | differential |   1.0000 |        502.4 | 2.908 |        4.889 |     -99.5 |      99.5 |     119.7 |     119.7 |        119.7 |           177.6 | eq. 2.14 |   -32.6 |      2.859 |    -1.7 |          118.8 |    -0.8 |
-| cml_latch_p  | tt_1p20V_m40C | single-ended |   0.9985 |        243.7 | 1.660 |        3.032 |     -54.2 |      72.8 |      17.3 |      41.5 |         17.3 |            75.3 | eq. 2.24 |   -77.1 |      1.621 |    -2.4 |           14.9 |   -13.6 |
-| cml_latch_p  | tt_1p20V_m40C | differential |   0.9985 |        497.9 | 3.320 |        6.195 |     -90.3 |      90.3 |     134.1 |     134.1 |        134.1 |           186.1 | eq. 2.14 |   -28.0 |      3.241 |    -2.4 |          132.4 |    -1.3 |
-| cml_latch_p  | tt_1p20V_125C | single-ended |   1.0000 |        218.7 | 1.193 |        1.593 |     -38.6 |      67.0 |     -13.6 |      28.2 |        -13.6 |            58.7 | eq. 2.24 |  -123.1 |      1.174 |    -1.6 |          -16.1 |   +18.5 |
-| cml_latch_p  | tt_1p20V_125C | differential |   1.0000 |        500.0 | 2.386 |        3.643 |    -110.4 |     110.4 |      95.5 |      95.5 |         95.5 |           163.1 | eq. 2.14 |   -41.5 |      2.348 |    -1.6 |           95.3 |    -0.2 |
+| cml_latch_r  | tt_1p20V_25C  | single-ended |   0.9997 |        237.7 | 1.501 |        2.313 |     -62.9 |      62.6 |      21.0 |      20.1 |         20.1 |            67.9 | eq. 2.24 |   -70.3 |      1.499 |    -0.2 |           20.1 |    -0.1 |
+| cml_latch_r  | tt_1p20V_25C  | differential |   0.9997 |        500.8 | 3.002 |        4.873 |     -97.5 |      97.5 |     120.9 |     120.9 |        120.9 |           176.9 | eq. 2.14 |   -31.6 |      2.997 |    -0.2 |          120.9 |    -0.0 |
+| cml_latch_r  | tt_1p20V_m40C | single-ended |   0.9985 |        245.7 | 1.733 |        3.057 |     -63.6 |      63.5 |      31.0 |      30.4 |         30.4 |            76.1 | eq. 2.24 |   -60.0 |      1.723 |    -0.6 |           30.2 |    -0.9 |
+| cml_latch_r  | tt_1p20V_m40C | differential |   0.9985 |        501.2 | 3.466 |        6.236 |     -88.9 |      88.9 |     137.2 |     137.2 |        137.2 |           187.6 | eq. 2.14 |   -26.9 |      3.445 |    -0.6 |          136.8 |    -0.3 |
+| cml_latch_r  | tt_1p20V_125C | single-ended |   1.0000 |        219.4 | 1.225 |        1.599 |     -53.5 |      52.6 |       8.6 |       7.0 |          7.0 |            58.9 | eq. 2.24 |   -88.2 |      1.218 |    -0.6 |            6.9 |    -1.2 |
+| cml_latch_r  | tt_1p20V_125C | differential |   1.0000 |        497.9 | 2.450 |        3.628 |    -108.3 |     108.3 |      96.7 |      96.7 |         96.7 |           162.2 | eq. 2.14 |   -40.4 |      2.436 |    -0.6 |           96.7 |    +0.0 |
+| cml_latch_p  | tt_1p20V_25C  | single-ended |   1.0000 |        237.4 | 1.454 |        2.310 |     -51.6 |      74.5 |       4.3 |      35.7 |          4.3 |            67.9 | eq. 2.24 |   -93.6 |      1.452 |    -0.1 |            4.3 |    -0.7 |
+| cml_latch_p  | tt_1p20V_25C  | differential |   1.0000 |        502.4 | 2.908 |        4.889 |     -99.5 |      99.5 |     119.7 |     119.7 |        119.7 |           177.6 | eq. 2.14 |   -32.6 |      2.904 |    -0.1 |          119.7 |    +0.1 |
+| cml_latch_p  | tt_1p20V_m40C | single-ended |   0.9985 |        243.7 | 1.660 |        3.032 |     -54.2 |      72.8 |      17.3 |      41.5 |         17.3 |            75.3 | eq. 2.24 |   -77.1 |      1.650 |    -0.6 |           16.8 |    -2.7 |
+| cml_latch_p  | tt_1p20V_m40C | differential |   0.9985 |        497.9 | 3.320 |        6.195 |     -90.3 |      90.3 |     134.1 |     134.1 |        134.1 |           186.1 | eq. 2.14 |   -28.0 |      3.301 |    -0.6 |          133.8 |    -0.2 |
+| cml_latch_p  | tt_1p20V_125C | single-ended |   1.0000 |        218.7 | 1.193 |        1.593 |     -38.6 |      67.0 |     -13.6 |      28.2 |        -13.6 |            58.7 | eq. 2.24 |  -123.1 |      1.187 |    -0.5 |          -13.8 |    +1.3 |
+| cml_latch_p  | tt_1p20V_125C | differential |   1.0000 |        500.0 | 2.386 |        3.643 |    -110.4 |     110.4 |      95.5 |      95.5 |         95.5 |           163.1 | eq. 2.14 |   -41.5 |      2.375 |    -0.5 |           95.6 |    +0.2 |
 | scl_buf_r    | tt_1p20V_25C  | differential |   0.2000 |        601.1 | 2.008 |            - |    -146.1 |     146.1 |      99.1 |      99.1 |         99.1 |           130.2 | eq. 2.47 |   -23.9 |          - |       - |              - |       - |
 | scl_buf_r    | tt_1p20V_m40C | differential |   0.2000 |        600.6 | 2.003 |            - |    -149.4 |     149.4 |      99.7 |      99.7 |         99.7 |           129.8 | eq. 2.47 |   -23.2 |          - |       - |              - |       - |
 | scl_buf_r    | tt_1p20V_125C | differential |   0.2000 |        602.3 | 1.991 |            - |    -144.6 |     144.6 |      93.2 |      93.2 |         93.2 |           129.4 | eq. 2.47 |   -28.0 |          - |       - |              - |       - |
@@ -41,7 +41,7 @@ V_T = 25.0 mV: the book's room temperature (§2.2.1: "room temperature (i.e., by
 | scl_buf_sf_p | tt_1p20V_m40C | differential |   0.2000 |        597.4 | 2.017 |            - |    -143.9 |     143.9 |     102.8 |     102.8 |        102.8 |           129.9 | eq. 2.47 |   -20.9 |          - |       - |              - |       - |
 | scl_buf_sf_p | tt_1p20V_125C | differential |   0.2000 |        597.4 | 1.985 |            - |    -142.5 |     142.5 |      90.3 |      90.3 |         90.3 |           128.0 | eq. 2.47 |   -29.4 |          - |       - |              - |       - |
 
-Each cell sized by `ebcml size` at its family's nominal point (cells.yaml) at that corner, then one DC sweep of its probe input (the latch's D with CK = 1, the buffer's A), other inputs held. Differential: v_i = v(P)-v(N), v_o = falling output minus the other; single-ended: v_i = v(D_P)-V_REF with D_N at V_REF, v_o = v(Q_N)-V_REF, V_REF = the mid-swing of the cell's own output levels. V_OH, V_OL at the input's logic levels (v_i = ±V_SWING/2 differential, ±V_SWING/4 single-ended); NM_H = V_OHmin-V_IHmin, NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. error % = (NM meas - NM formula)/NM formula. "with R" (bipolar rows): the pair's transfer with the kit card's r_e + r_b/(beta+1), the high-injection knee ikf and self-heating (rth, dV_BE/dT) at the measured swing and Iss (src/nm/bipolar_dc.h); its errors are (model - measured)/measured. With the linear R_C of an rppd load the curve is odd (NM_H = NM_L); the triode PMOS load of cml_latch_p, whose resistance grows with its drop, is taken by its curve measured in ngspice (decks/pmos_load_iv.sp): the output of the balanced pair then sits above the mid-swing reference, which shifts the single-ended threshold and splits NM_H from NM_L.
+Each cell sized by `ebcml size` at its family's nominal point (cells.yaml) at that corner, then one DC sweep of its probe input (the latch's D with CK = 1, the buffer's A), other inputs held. Differential: v_i = v(P)-v(N), v_o = falling output minus the other; single-ended: v_i = v(D_P)-V_REF with D_N at V_REF, v_o = v(Q_N)-V_REF, V_REF = the mid-swing of the cell's own output levels. V_OH, V_OL at the input's logic levels (v_i = ±V_SWING/2 differential, ±V_SWING/4 single-ended); NM_H = V_OHmin-V_IHmin, NM_L = V_ILmax-V_OLmax at the slope -1 points; V_T = kT/q at the corner; eq. 2.47 at the measured differential swing and gain. A_V = measured |slope| at v_i = 0; A_V eq. 2.10 = V_SWING/(4 V_T), the ideal switch: the npn13G2's emitter resistance lowers the real gain, and with it the NM below eq. 2.14. error % = (NM meas - NM formula)/NM formula. "with R" (bipolar rows): the pair's transfer from the kit card, each transistor on its own (src/nm/bipolar_dc.h): VBIC's forward transport with the base charge q_b (the high-injection knee ikf and the Early terms of ver, vef), r_e and r_b, at its own temperature (rth times its own power), for the tail's Iss less the clock and data transistors' base currents and the measured swing; its errors are (model - measured)/measured. With the linear R_C of an rppd load the curve is odd (NM_H = NM_L); the triode PMOS load of cml_latch_p, whose resistance grows with its drop, is taken by its curve measured in ngspice (decks/pmos_load_iv.sp): the output of the balanced pair then sits above the mid-swing reference, which shifts the single-ended threshold and splits NM_H from NM_L.
 
 Error histogram (NM meas vs formula, %):
 
