@@ -11,9 +11,6 @@ namespace ebcml::defaults {
 
 // Corners (corners.yaml). The reference corner of every command.
 inline const std::string kCorner = "tt_1p20V_25C";
-// The corner the cells are sized at (their netlists' defaults, `ebcml size`): the latch model reads
-// the scl_mux2 designed there (chr::LibertyRunOptions::design_corner).
-inline const std::string kSizingCorner = kCorner;
 // The typical process over temperature: the noise-margin sweeps (`ebcml nm`, `ebcml static-levels`).
 inline const std::vector<std::string> kNmCorners = {"tt_1p20V_25C", "tt_1p20V_m40C", "tt_1p20V_125C"};
 // The corners the kit ships Liberty for (typ/slow/fast): `ebcml divider`.

@@ -36,6 +36,10 @@ struct Cell {
   std::string sequential;  // "", "latch", "ff"
   std::string clock, data;
   std::map<std::string, double> default_params;  // the subckt's parameter defaults
+  // The sizer's layout of MOS devices: 0 = one finger each (its own); > 0 = fingers of this width, as
+  // the library's netlists were drawn (ng ~ W / 2 um), for a fit that must describe those netlists
+  // (the latch model's MUX, char/latch_c2q_model.h). Not read from cells.yaml.
+  double finger_w_m = 0;
   Family family;  // copied from the catalog's families; av replaced by the cell's own (cells.yaml av)
   std::string av_reason;  // why the cell has its own av ("" when it has the family's)
   std::string error;  // load_catalog(keep_going): why this cell cannot be used ("" when it can)

@@ -149,27 +149,35 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
     s += "\nPrediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), "
          "its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target "
          "Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the "
-         "W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner "
-         "as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off "
-         "the one-finger sizing curve the fit's k W_n term was identified on), and "
-         "CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling "
-         "pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's "
-         "rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.\n\n";
-    report::Table m{{"cell", "arc", "W_n (um)", "C_input (fF)", "CL (fF)", "CL' (fF)", "model (ps)", "measured (ps)",
-                     "error %"},
+         "latch's own devices, the fit sized with the latch netlist's finger width and read at its W_n "
+         "(src/char/latch_c2q_model.h). CL' = CL + C_input + C_gd (eq. 6.14): C_input = the latch's measured D "
+         "capacitance (a gate of the latch's devices with its drain on the opposite side, as each hold transistor "
+         "has), C_gd = the hold transistor's gate-drain capacitance where the outputs cross (decks/gate_drain_cap.sp): "
+         "its gate is the opposite output, so its C_gd sees twice the swing that eq. 6.11/6.12 count once. "
+         "Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q "
+         "is its slave latch opening, so it is compared with the same latch prediction. Extension alone: the MUX with "
+         "the latch's devices and tail bias measured at CL = 0 on the fit's delay deck (MUX(0)) plus eq. 6.11's "
+         "0.69 R_D CL', R_D = Vswing/(2 Iss): the same eq. 6.14 without the fit, which separates the fit's error "
+         "from the extension's.\n\n";
+    report::Table m{{"cell", "arc", "W_n (um)", "C_input (fF)", "C_gd (fF)", "CL (fF)", "CL' (fF)", "model (ps)",
+                     "measured (ps)", "error %", "MUX(0) (ps)", "extension alone (ps)", "error %"},
                     {Align::left, Align::left, Align::right, Align::right, Align::right, Align::right, Align::right,
-                     Align::right, Align::right},
+                     Align::right, Align::right, Align::right, Align::right, Align::right, Align::right},
                     {}};
     for (auto& tb : r.c2q)
       for (size_t k = 0; k < tb.rows.size(); ++k) {
         auto& row = tb.rows[k];
-        m.rows.push_back({k ? "" : tb.cell, k ? "" : tb.arc, k ? "" : f2(tb.w_n_m * 1e6), k ? "" : f2(tb.c_input_f * 1e15), f1(row.cl_f * 1e15),
+        m.rows.push_back({k ? "" : tb.cell, k ? "" : tb.arc, k ? "" : f2(tb.w_n_m * 1e6), k ? "" : f2(tb.c_input_f * 1e15),
+                          k ? "" : f2(tb.c_gd_f * 1e15), f1(row.cl_f * 1e15),
                           f1(row.cl_eff_f * 1e15), f1(row.model_s * 1e12), f1(row.measured_s * 1e12),
-                          fmt::format("{:+.1f}", row.err_pct)});
+                          fmt::format("{:+.1f}", row.err_pct), k ? "" : f1(tb.mux_eq0_s * 1e12), f1(row.ext_s * 1e12),
+                          fmt::format("{:+.1f}", row.ext_err_pct)});
       }
     s += report::markdown_table(m) + "\n";
-    report::Table w{{"cell", "arc", "worst |error| %"}, {Align::left, Align::left, Align::right}, {}};
-    for (auto& tb : r.c2q) w.rows.push_back({tb.cell, tb.arc, f1(tb.worst_pct)});
+    report::Table w{{"cell", "arc", "worst |error| %", "extension alone: worst |error| %"},
+                    {Align::left, Align::left, Align::right, Align::right},
+                    {}};
+    for (auto& tb : r.c2q) w.rows.push_back({tb.cell, tb.arc, f1(tb.worst_pct), f1(tb.ext_worst_pct)});
     s += report::markdown_table(w) + "\n";
     if (r.c2q_worst_pct)
       s += fmt::format("Worst CK->Q |error| (libcheck's c2q_model_worst_pct): {:.1f} %.\n\n", *r.c2q_worst_pct);

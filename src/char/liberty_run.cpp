@@ -45,6 +45,15 @@ std::string mux_for(const cells::Cell& c) { return c.load == "pmos" ? "scl_mux2_
 
 bool has_model(const cells::Cell& c) { return c.kind == "scl_dlatch" || c.kind == "scl_dff"; }
 
+// The MUX equally designed to a latch (char/latch_c2q_model.h): scl_mux2 of its load variant, sized
+// with the latch's finger width.
+cells::Cell mux_like(const cells::Catalog& cat, const cells::Cell& latch) {
+  cells::Cell m = cat.cell(mux_for(latch));
+  m.finger_w_m = latch_finger_w_m(latch);
+  return m;
+}
+std::string mux_key(const cells::Cell& mux) { return fmt::format("{} ({:.3f} um fingers)", mux.name, mux.finger_w_m * 1e6); }
+
 // Half the time step on one latch's constraints at the middle of the constraint grid: the change is
 // the time-discretisation part of the constraint error (the bracket width is the other part).
 StepCheck step_check(spice::Engine& eng, const CellRun& cr, const cells::CellSpec& spec, const CharOptions& base) {
@@ -174,24 +183,26 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
   work.push_back([&] { r.cox_f_per_m2 = measure_cox_f_per_m2(eng, o.char_opt.corner); });
   run_jobs(work, jobs, "bias " + corner.name);
 
-  // 2. The scl_mux2 fits the latch model needs (one per load variant of a latch or flip-flop present):
-  //    the select arc S->Z for CK->Q (the lower-level pair, eq. 6.11) and the data arc A->Z for D->Q
-  //    (the upper-level pair, eq. 6.12), book §6.5.
+  // 2. The scl_mux2 fits the latch model needs, one MUX per latch design (load variant and finger
+  //    width: the MUX equally designed, char/latch_c2q_model.h): the select arc S->Z for CK->Q (the
+  //    lower-level pair, eq. 6.11) and the data arc A->Z for D->Q (the upper-level pair, eq. 6.12),
+  //    book §6.5.
+  std::map<std::string, cells::Cell> muxes;  // by mux_key
   if (o.c2q_model) {
-    std::vector<std::string> muxes;
     for (auto& cr : r.cells)
-      if (has_model(*cr.cell) && cr.error.empty() &&
-          std::find(muxes.begin(), muxes.end(), mux_for(*cr.cell)) == muxes.end())
-        muxes.push_back(mux_for(*cr.cell));
-    std::vector<std::pair<std::string, std::string>> todo;  // mux, arc input
-    for (auto& m : muxes)
-      for (const char* in : {"S", "A"}) todo.push_back({m, in});
+      if (has_model(*cr.cell) && cr.error.empty()) {
+        cells::Cell m = mux_like(cat, *cr.cell);
+        muxes.emplace(mux_key(m), m);
+      }
+    std::vector<std::pair<const cells::Cell*, std::string>> todo;  // mux, arc input
+    for (auto& [key, m] : muxes)
+      for (const char* in : {"S", "A"}) todo.push_back({&m, in});
     std::vector<fit::FitResult> fits(todo.size());
     work.clear();
     for (size_t k = 0; k < todo.size(); ++k)
-      work.push_back([&, k] { fits[k] = fit::fit_cell(eng, corner, cat.cell(todo[k].first), todo[k].second); });
+      work.push_back([&, k] { fits[k] = fit::fit_cell(eng, corner, *todo[k].first, todo[k].second); });
     run_jobs(work, jobs, "mux fit " + corner.name);
-    for (auto& f : fits) r.fits[f.cell + " " + fit::arc_name(f.arc)] = f;
+    for (size_t k = 0; k < todo.size(); ++k) r.fits[mux_key(*todo[k].first) + " " + fit::arc_name(fits[k].arc)] = fits[k];
   }
 
   // 3. Characterise every cell (each cell's sweeps run on the pool).
@@ -234,32 +245,28 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
   }
 
   // 4. Clock-to-Q against eq. (6.11) with (6.14) on the scl_mux2 select-arc fit, D->Q against
-  //    eq. (6.12) with (6.14) on its data-arc fit.
+  //    eq. (6.12) with (6.14) on its data-arc fit, the MUX equally designed.
   if (o.c2q_model) {
     for (auto& cr : r.cells) {
       if (!cr.error.empty() || !has_model(*cr.cell)) continue;
       const auto& lc = cr.result.cell;
       const std::string q = cr.cell->outputs.begin()->first;
-      // The hold pair has the sampling pair's W_n, L_n (cells/*.sp): its eq. (6.13) capacitance is the
-      // D pin's, measured.
+      // C_input: the D pin's measured capacitance plus the hold transistor's C_gd (latch_c2q_model.h).
       const double cin = pin_cap(lc, cr.cell->data);
-      // The model is read at the bias run's target Iss (the family's, or the one that holds the swing)
-      // and the swing the latch has at this corner (a fixed rppd load moves it: 0.655 V at ss), for
-      // the MUX designed at the latch's nominal point at the nominal corner (latch_c2q_model.h).
+      // Read at the bias run's target Iss (the family's, or the one that holds the swing) and the swing
+      // the latch has at this corner (a fixed rppd load moves it: 0.655 V at ss).
       const double iss = cr.bias.target.iss_a, vsw = cr.bias.vswing_v;
-      const auto& mux = cat.cell(mux_for(*cr.cell));
-      if (!o.design_corner) throw Error(2270, fmt::format("cell {}: the latch model needs the design corner", lc.name));
-      const auto& fam = cr.cell->family;
-      const auto design = sizing::Sizer(eng, *o.design_corner, mux).size({{fam.iss_a, fam.vswing_v, fam.av}}).front();
-      const double w_n = design.params.at("w_n");
+      const double cgd = measure_hold_cgd_f(eng, corner, *cr.cell, iss, vsw);
+      const auto& mux = muxes.at(mux_key(mux_like(cat, *cr.cell)));
       auto* ck = find_arc(lc, q, cr.cell->clock, "rising_edge");
       if (!ck) throw Error(2271, fmt::format("cell {}: no rising_edge arc {} -> {}", lc.name, cr.cell->clock, q));
-      r.c2q.push_back(
-          latch_model_table(eng, corner, mux, r.fits.at(mux.name + " S->Z"), *ck, lc.name, "CK->Q", iss, vsw, w_n, cin));
+      r.c2q.push_back(latch_model_table(eng, corner, mux, r.fits.at(mux_key(mux) + " S->Z"), *ck, *cr.cell, "CK->Q", iss,
+                                        vsw, cin, cgd, measure_equal_mux_s(eng, corner, mux, *cr.cell, cr.bias, "S")));
       r.c2q_worst_pct = std::max(r.c2q_worst_pct.value_or(0.0), r.c2q.back().worst_pct);
       if (auto* dq = find_arc(lc, q, cr.cell->data, "combinational")) {
-        r.c2q.push_back(
-            latch_model_table(eng, corner, mux, r.fits.at(mux.name + " A->Z"), *dq, lc.name, "D->Q", iss, vsw, w_n, cin));
+        r.c2q.push_back(latch_model_table(eng, corner, mux, r.fits.at(mux_key(mux) + " A->Z"), *dq, *cr.cell, "D->Q",
+                                          iss, vsw, cin, cgd,
+                                          measure_equal_mux_s(eng, corner, mux, *cr.cell, cr.bias, "A")));
         r.dq_worst_pct = std::max(r.dq_worst_pct.value_or(0.0), r.c2q.back().worst_pct);
       }
     }

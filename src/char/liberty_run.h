@@ -30,8 +30,6 @@ struct LibertyRunOptions {
   std::vector<std::string> cells;  // empty: every cell of the catalog
   CharOptions char_opt;            // grids, resolution, jobs, corner (set per corner)
   bool c2q_model = true;           // fit scl_mux2_p/r at the corner and compare (eq. 6.14)
-  // The corner the cells were sized at (defaults::kSizingCorner): the latch model's MUX design width.
-  std::optional<kit::Corner> design_corner;
   bool step_check = true;          // re-run one latch's constraints at half the time step
   bool keep_going = false;         // a failing cell is left out (and named in the header) instead of failing the run
   // npn13G2 cells switch through R_C = 0.25 kOhm: output time constants of ~10 ps, against ~100 ps

@@ -138,9 +138,9 @@ std::string keep_alive_markdown(const KeepAliveResult& r) {
         "\nLevel: v(Q_P) - v(Q_N), half the differential swing (R_C I_SS when fully switched). Total I: the supply "
         "current, emitter followers included. Held, D against: CK low with D switched against the stored value, where "
         "the keep-alive current flows into the opposite output. NM of the next gate: the plain latch's transfer with "
-        "the card's transport (high injection, Early), resistances and self-heating (src/nm/bipolar_dc.h) at its transparent "
-        "swing, "
-        "less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of the receiver).\n";
+        "the card's transport (high injection, Early), resistances and self-heating (src/nm/bipolar_dc.h) at its "
+        "transparent swing, less the level the held state lost (eq. 2.11: NM = V_OHmin of the driver - V_IHmin of "
+        "the receiver).\n";
   return md;
 }
 

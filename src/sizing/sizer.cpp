@@ -27,8 +27,10 @@ double thermal_voltage(double temp_c) { return defaults::kBoltzmannOverCharge_Vp
 
 // One finger per device: the kit's pre-layout junction areas then scale smoothly with W. Rounded
 // finger counts (W/2um) step the drain capacitance per width by up to a quarter where ng goes 1 -> 2
-// -> 4, which the delay fit saw as +-7 % ripple in region M (measured on scl_buf_r).
-double fingers(double) { return 1.0; }
+// -> 4, which the delay fit saw as +-7 % ripple in region M (measured on scl_buf_r). A cell given a
+// finger width (cells::Cell::finger_w_m) gets W / finger_w_m fingers, not rounded (the kit's area
+// formulas are continuous in ng), at least one.
+double fingers(const cells::Cell& c, double w) { return c.finger_w_m > 0 ? std::max(1.0, w / c.finger_w_m) : 1.0; }
 
 // State of one point between iterations: what the curves are asked for.
 struct State {
@@ -333,9 +335,9 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
       } else {
         p["w_n"] = st[i].w_n;
         p["l_n"] = kLmin;
-        p["ng_n"] = fingers(p["w_n"]);
+        p["ng_n"] = fingers(cell_, p["w_n"]);
         p["w_t"] = std::max(kWmin, t.iss_a / kTailDensity);
-        p["ng_t"] = fingers(p["w_t"]);
+        p["ng_t"] = fingers(cell_, p["w_t"]);
         if (!cell_.follower_tails.empty()) {
           // Followers at the pair's width and their tails at the main tail's: I_SF = Iss (book
           // §7.5.1 sizes W_buf/I_SF for the shift, eq. 7.44).
@@ -352,7 +354,7 @@ std::vector<SizedPoint> Sizer::size(const std::vector<Target>& targets) {
         if (cell_.load == "pmos") {
           p["w_p"] = w;
           p["l_p"] = l;
-          p["ng_p"] = fingers(w);
+          p["ng_p"] = fingers(cell_, w);
         } else {
           p["w_r"] = w;
           p["l_r"] = l;

@@ -93,7 +93,6 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     auto lo = chr::library_run_options(corner, chr::LibraryGrids::ci(), ctx.jobs);
     lo.char_opt.error_points = defaults::kCiErrorPoints;  // a few per table in CI, every midpoint in a full run
     lo.cells = kSampleCells;
-    lo.design_corner = ctx.corner(defaults::kSizingCorner);
     auto run = chr::run_corner(*ctx.engine, corner, cat, lo);
     const std::string path = fmt::format("{}/ebcml_{}.lib", lib_dir, corner.name);
     liberty::write_library_file(chr::corner_library(run), path);

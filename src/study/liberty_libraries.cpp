@@ -35,7 +35,6 @@ void liberty_libraries(Context& ctx, const LibertyOptions& o) {
     lo.cells = o.cells;
     lo.keep_going = o.keep_going;
     lo.c2q_model = !o.no_c2q_model;
-    lo.design_corner = ctx.corner(defaults::kSizingCorner);
     lo.step_check = !o.no_step_check;
     lo.char_opt.constraints = !o.no_constraints;
     auto r = chr::run_corner(*ctx.engine, corner, cat, lo);

@@ -36,7 +36,7 @@ Debian; none was replaced.
 | `ebcml collect DIR` | read the finished jobs of `DIR` into the cache by their deck hashes; last line `RESULT jobs= finished= not_run= points= failed_points= decks=` |
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer from the kit card, each transistor by VBIC's forward transport (base charge with the high-injection knee and the Early terms, r_e, r_b) at its own self-heated temperature (`src/nm/bipolar_dc.h`), a PMOS load by its curve measured in ngspice (`decks/pmos_load_iv.sp`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct= headroom_not_sized=` (a cell whose nominal point does not size at a corner is marked in its row, not dropped); a cell may carry its own gain target in `cells/cells.yaml` (`av` with `av_reason`, measured): `scl_ls_r` at A_V = 1.6, since its pair sits in triode hot (at tt_1p20V_125C 1.6 sizes, 1.7 does not), and its common-mode resistor is sized for the 0.3 V shift on its own |
-| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
+| `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12, the MUX fitted with the latch's own devices (its netlist's finger width) and CL' = CL + C_D + the hold pair's C_gd, `src/char/latch_c2q_model.h`; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |
 | `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
 | `ebcml fit CELL... [--corner C] [--arc ARC]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized; `--arc S` fits another input's arc, e.g. the MUX's select), eq. 7.2 and its named variants fitted, checked on unseen points on and between the fitted swings, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7, and as the root of the calculator form, whose error is `target_err_pct`) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= arc= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= between_worst_pct= target_err_pct=`; the npn13G2 latches `cml_latch_r/p` instead get the book's bipolar models (§4.9: simple eq. 4.18/4.20 with 4.24, accurate eq. 4.22/4.8 with 4.25 fitted by eq. 4.9, the calculator), the Kakani-Dai-Jaeger OCTC peer and eq. 7.2 on Iss 10-100 % of the peak-f_T current x CL 0-100 fF x Vswing 0.4/0.5/0.6 V, CK->Q and D->Q; last line `RESULT cell= model= m_worst_pct= m_median_pct= m_n= ckq_worst_pct= dq_worst_pct= eq72_worst_pct= octc_worst_pct= simple_worst_pct= not_holding=` (grid points where a hold check found no latch, left out and listed) |

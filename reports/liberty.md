@@ -6,13 +6,13 @@ Grids: transition {5, 10, 20, 40, 80, 160, 320, 640, 1280, 1800, 2400} ps x load
 
 | corner        | cells | left out | wall (s) | jobs | CK->Q model worst % | D->Q model worst % | interpolation error median / worst % (delay arcs) | setup/hold/mpw worst (ps) |
 | ------------- | ----: | -------: | -------: | ---: | ------------------: | -----------------: | ------------------------------------------------: | ------------------------: |
-| tt_1p20V_25C  |     6 |        0 |        1 |    3 |                12.0 |                3.3 |                                       4.29 / 6.53 |                     19.10 |
-| ss_1p08V_125C |     6 |        0 |        1 |    3 |                13.3 |                2.9 |                                       4.25 / 7.23 |                     20.53 |
-| ff_1p32V_m40C |     6 |        0 |       13 |    3 |                 9.4 |                3.8 |                                       4.45 / 5.33 |                     21.12 |
+| tt_1p20V_25C  |     6 |        0 |        0 |    2 |                 2.6 |                3.1 |                                       4.29 / 6.53 |                     19.10 |
+| ss_1p08V_125C |     6 |        0 |        0 |    2 |                 1.8 |                4.0 |                                       4.25 / 7.23 |                     20.53 |
+| ff_1p32V_m40C |     6 |        0 |        0 |    2 |                10.7 |                2.4 |                                       4.45 / 5.33 |                     21.12 |
 
 ## tt_1p20V_25C
 
-`/tmp/lt-samples/ebcml_tt_1p20V_25C.lib`: 6 cells, 18 timing groups; wall 1 s with 3 jobs, 0 ngspice runs (cached points are not runs); 0 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.55 fF/µm² (decks/gate_cox.sp).
+`/tmp/lt-samples/ebcml_tt_1p20V_25C.lib`: 6 cells, 18 timing groups; wall 0 s with 2 jobs, 0 ngspice runs (cached points are not runs); 0 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.55 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -22,13 +22,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
 | scl_buf_r    |     200.0 |       598.0 |    1 | A            |   29.76 (29.72/29.80) |           26.30 |        1.13 |      0.0 |
 | scl_inv_r    |     200.0 |       598.0 |    1 | A            |   29.76 (29.72/29.80) |           26.30 |        1.13 |      0.0 |
-| scl_and2_r   |     200.0 |       598.9 |    2 | A            |   28.11 (28.27/27.95) |           24.56 |        1.14 |      0.1 |
+| scl_and2_r   |     200.0 |       598.9 |    2 | A            |   28.11 (28.27/27.95) |           24.56 |        1.14 |      0.0 |
 |              |           |             |      | B            |   29.90 (32.38/27.42) |           24.56 |        1.22 |          |
-| scl_dlatch_r |     200.0 |       598.8 |    5 | D            |   26.18 (26.34/26.02) |           24.17 |        1.08 |      0.2 |
+| scl_dlatch_r |     200.0 |       598.8 |    5 | D            |   26.18 (26.34/26.02) |           24.17 |        1.08 |      0.1 |
 |              |           |             |      | CK           |   28.03 (30.26/25.80) |           24.17 |        1.16 |          |
-| scl_dff_r    |     200.0 |       598.8 |    4 | D            |   28.60 (29.26/27.95) |           24.17 |        1.18 |      0.2 |
+| scl_dff_r    |     200.0 |       598.8 |    4 | D            |   28.60 (29.26/27.95) |           24.17 |        1.18 |      0.0 |
 |              |           |             |      | CK (2 gates) |   56.79 (61.30/52.28) |           48.35 |        1.17 |          |
-| cml_latch_r  |     999.7 |       501.9 |    5 | D            |      7.11 (7.40/6.83) |         - (npn) |           - |      0.1 |
+| cml_latch_r  |     999.7 |       501.9 |    5 | D            |      7.11 (7.40/6.83) |         - (npn) |           - |      0.0 |
 |              |           |             |      | CK           |      2.22 (2.39/2.05) |         - (npn) |           - |          |
 
 ### Delays below zero
@@ -113,42 +113,42 @@ Bisection on the clock pulse width (50 % to 50 %) until the output still takes t
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
-- fit scl_mux2_r A->Z: eq7.2-wn (unseen region-M worst 1.20 % over 45 points; stated bound 1.20 %)
-- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.91 % over 45 points; stated bound 2.04 %)
+- fit scl_mux2_r (2.021 um fingers) A->Z: eq7.2-wn-per-swing (unseen region-M worst 3.59 % over 45 points; stated bound 3.61 %)
+- fit scl_mux2_r (2.021 um fingers) S->Z: eq7.2-wn-per-swing (unseen region-M worst 3.63 % over 45 points; stated bound 3.65 %)
 
-Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off the one-finger sizing curve the fit's k W_n term was identified on), and CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.
+Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the latch's own devices, the fit sized with the latch netlist's finger width and read at its W_n (src/char/latch_c2q_model.h). CL' = CL + C_input + C_gd (eq. 6.14): C_input = the latch's measured D capacitance (a gate of the latch's devices with its drain on the opposite side, as each hold transistor has), C_gd = the hold transistor's gate-drain capacitance where the outputs cross (decks/gate_drain_cap.sp): its gate is the opposite output, so its C_gd sees twice the swing that eq. 6.11/6.12 count once. Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction. Extension alone: the MUX with the latch's devices and tail bias measured at CL = 0 on the fit's delay deck (MUX(0)) plus eq. 6.11's 0.69 R_D CL', R_D = Vswing/(2 Iss): the same eq. 6.14 without the fit, which separates the fit's error from the extension's.
 
-| cell         | arc   | W_n (um) | C_input (fF) | CL (fF) | CL' (fF) | model (ps) | measured (ps) | error % |
-| ------------ | ----- | -------: | -----------: | ------: | -------: | ---------: | ------------: | ------: |
-| scl_dlatch_r | CK->Q |    18.83 |        26.18 |     0.0 |     26.2 |      135.1 |         120.7 |   +12.0 |
-|              |       |          |              |    10.0 |     36.2 |      145.6 |         131.5 |   +10.7 |
-|              |       |          |              |    25.0 |     51.2 |      161.3 |         147.7 |    +9.3 |
-|              |       |          |              |    50.0 |     76.2 |      187.5 |         174.5 |    +7.5 |
-|              |       |          |              |   100.0 |    126.2 |      239.9 |         227.7 |    +5.4 |
-| scl_dlatch_r | D->Q  |    18.83 |        26.18 |     0.0 |     26.2 |       77.1 |          79.8 |    -3.3 |
-|              |       |          |              |    10.0 |     36.2 |       87.6 |          90.3 |    -3.0 |
-|              |       |          |              |    25.0 |     51.2 |      103.3 |         106.2 |    -2.7 |
-|              |       |          |              |    50.0 |     76.2 |      129.5 |         132.5 |    -2.2 |
-|              |       |          |              |   100.0 |    126.2 |      181.9 |         184.9 |    -1.6 |
-| scl_dff_r    | CK->Q |    18.83 |        28.60 |     0.0 |     28.6 |      137.7 |         123.3 |   +11.7 |
-|              |       |          |              |    10.0 |     38.6 |      148.2 |         134.2 |   +10.4 |
-|              |       |          |              |    25.0 |     53.6 |      163.9 |         150.4 |    +9.0 |
-|              |       |          |              |    50.0 |     78.6 |      190.1 |         176.9 |    +7.5 |
-|              |       |          |              |   100.0 |    128.6 |      242.5 |         229.2 |    +5.8 |
+| cell         | arc   | W_n (um) | C_input (fF) | C_gd (fF) | CL (fF) | CL' (fF) | model (ps) | measured (ps) | error % | MUX(0) (ps) | extension alone (ps) | error % |
+| ------------ | ----- | -------: | -----------: | --------: | ------: | -------: | ---------: | ------------: | ------: | ----------: | -------------------: | ------: |
+| scl_dlatch_r | CK->Q |    22.23 |        26.18 |      9.45 |     0.0 |     35.6 |      123.8 |         120.7 |    +2.6 |        85.5 |                122.3 |    +1.3 |
+|              |       |          |              |           |    10.0 |     45.6 |      134.3 |         131.5 |    +2.1 |             |                132.6 |    +0.8 |
+|              |       |          |              |           |    25.0 |     60.6 |      150.0 |         147.7 |    +1.6 |             |                148.1 |    +0.3 |
+|              |       |          |              |           |    50.0 |     85.6 |      176.2 |         174.5 |    +1.0 |             |                173.9 |    -0.3 |
+|              |       |          |              |           |   100.0 |    135.6 |      228.6 |         227.7 |    +0.4 |             |                225.6 |    -0.9 |
+| scl_dlatch_r | D->Q  |    22.23 |        26.18 |      9.45 |     0.0 |     35.6 |       77.3 |          79.8 |    -3.1 |        39.5 |                 76.3 |    -4.3 |
+|              |       |          |              |           |    10.0 |     45.6 |       87.8 |          90.3 |    -2.8 |             |                 86.6 |    -4.1 |
+|              |       |          |              |           |    25.0 |     60.6 |      103.5 |         106.2 |    -2.5 |             |                102.1 |    -3.8 |
+|              |       |          |              |           |    50.0 |     85.6 |      129.7 |         132.5 |    -2.1 |             |                128.0 |    -3.4 |
+|              |       |          |              |           |   100.0 |    135.6 |      182.1 |         184.9 |    -1.5 |             |                179.6 |    -2.9 |
+| scl_dff_r    | CK->Q |    22.23 |        28.60 |      9.45 |     0.0 |     38.1 |      126.3 |         123.3 |    +2.5 |        85.5 |                124.8 |    +1.2 |
+|              |       |          |              |           |    10.0 |     48.1 |      136.8 |         134.2 |    +1.9 |             |                135.1 |    +0.7 |
+|              |       |          |              |           |    25.0 |     63.1 |      152.5 |         150.4 |    +1.4 |             |                150.6 |    +0.2 |
+|              |       |          |              |           |    50.0 |     88.1 |      178.7 |         176.9 |    +1.1 |             |                176.4 |    -0.2 |
+|              |       |          |              |           |   100.0 |    138.1 |      231.1 |         229.2 |    +0.8 |             |                228.1 |    -0.5 |
 
-| cell         | arc   | worst \|error\| % |
-| ------------ | ----- | ----------------: |
-| scl_dlatch_r | CK->Q |              12.0 |
-| scl_dlatch_r | D->Q  |               3.3 |
-| scl_dff_r    | CK->Q |              11.7 |
+| cell         | arc   | worst \|error\| % | extension alone: worst \|error\| % |
+| ------------ | ----- | ----------------: | ---------------------------------: |
+| scl_dlatch_r | CK->Q |               2.6 |                                1.3 |
+| scl_dlatch_r | D->Q  |               3.1 |                                4.3 |
+| scl_dff_r    | CK->Q |               2.5 |                                1.2 |
 
-Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 12.0 %.
+Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 2.6 %.
 
-Worst D->Q |error|: 3.3 %.
+Worst D->Q |error|: 3.1 %.
 
 ## ss_1p08V_125C
 
-`/tmp/lt-samples/ebcml_ss_1p08V_125C.lib`: 6 cells, 18 timing groups; wall 1 s with 3 jobs, 0 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 11.84 fF/µm² (decks/gate_cox.sp).
+`/tmp/lt-samples/ebcml_ss_1p08V_125C.lib`: 6 cells, 18 timing groups; wall 0 s with 2 jobs, 0 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 11.84 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -156,15 +156,15 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.1 |
-| scl_inv_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.1 |
-| scl_and2_r   |     200.0 |       652.4 |    2 | A            |   26.42 (26.47/26.37) |           23.17 |        1.14 |      0.1 |
+| scl_buf_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.0 |
+| scl_inv_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.0 |
+| scl_and2_r   |     200.0 |       652.4 |    2 | A            |   26.42 (26.47/26.37) |           23.17 |        1.14 |      0.0 |
 |              |           |             |      | B            |   28.04 (30.24/25.85) |           23.17 |        1.21 |          |
-| scl_dlatch_r |     200.0 |       655.3 |    5 | D            |   24.62 (24.63/24.60) |           22.80 |        1.08 |      0.2 |
+| scl_dlatch_r |     200.0 |       655.3 |    5 | D            |   24.62 (24.63/24.60) |           22.80 |        1.08 |      0.1 |
 |              |           |             |      | CK           |   26.24 (28.07/24.41) |           22.80 |        1.15 |          |
-| scl_dff_r    |     200.0 |       655.3 |    4 | D            |   26.93 (27.49/26.38) |           22.80 |        1.18 |      0.1 |
+| scl_dff_r    |     200.0 |       655.3 |    4 | D            |   26.93 (27.49/26.38) |           22.80 |        1.18 |      0.0 |
 |              |           |             |      | CK (2 gates) |   53.08 (56.46/49.69) |           45.61 |        1.16 |          |
-| cml_latch_r  |     999.9 |       519.0 |    5 | D            |      8.19 (8.63/7.75) |         - (npn) |           - |      0.1 |
+| cml_latch_r  |     999.9 |       519.0 |    5 | D            |      8.19 (8.63/7.75) |         - (npn) |           - |      0.0 |
 |              |           |             |      | CK           |      2.76 (3.17/2.34) |         - (npn) |           - |          |
 
 ### Delays below zero
@@ -249,42 +249,42 @@ Bisection on the clock pulse width (50 % to 50 %) until the output still takes t
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
-- fit scl_mux2_r A->Z: eq7.2-wn-per-swing (unseen region-M worst 1.39 % over 45 points; stated bound 1.39 %)
-- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.94 % over 45 points; stated bound 1.94 %)
+- fit scl_mux2_r (2.021 um fingers) A->Z: eq7.2-wn-per-swing (unseen region-M worst 3.79 % over 45 points; stated bound 3.80 %)
+- fit scl_mux2_r (2.021 um fingers) S->Z: eq7.2-wn-per-swing (unseen region-M worst 3.58 % over 45 points; stated bound 3.59 %)
 
-Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off the one-finger sizing curve the fit's k W_n term was identified on), and CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.
+Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the latch's own devices, the fit sized with the latch netlist's finger width and read at its W_n (src/char/latch_c2q_model.h). CL' = CL + C_input + C_gd (eq. 6.14): C_input = the latch's measured D capacitance (a gate of the latch's devices with its drain on the opposite side, as each hold transistor has), C_gd = the hold transistor's gate-drain capacitance where the outputs cross (decks/gate_drain_cap.sp): its gate is the opposite output, so its C_gd sees twice the swing that eq. 6.11/6.12 count once. Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction. Extension alone: the MUX with the latch's devices and tail bias measured at CL = 0 on the fit's delay deck (MUX(0)) plus eq. 6.11's 0.69 R_D CL', R_D = Vswing/(2 Iss): the same eq. 6.14 without the fit, which separates the fit's error from the extension's.
 
-| cell         | arc   | W_n (um) | C_input (fF) | CL (fF) | CL' (fF) | model (ps) | measured (ps) | error % |
-| ------------ | ----- | -------: | -----------: | ------: | -------: | ---------: | ------------: | ------: |
-| scl_dlatch_r | CK->Q |    18.83 |        24.62 |     0.0 |     24.6 |      146.5 |         129.3 |   +13.3 |
-|              |       |          |              |    10.0 |     34.6 |      158.0 |         141.2 |   +11.9 |
-|              |       |          |              |    25.0 |     49.6 |      175.2 |         159.1 |   +10.2 |
-|              |       |          |              |    50.0 |     74.6 |      203.9 |         188.6 |    +8.1 |
-|              |       |          |              |   100.0 |    124.6 |      261.2 |         247.1 |    +5.7 |
-| scl_dlatch_r | D->Q  |    18.83 |        24.62 |     0.0 |     24.6 |       82.6 |          85.1 |    -2.9 |
-|              |       |          |              |    10.0 |     34.6 |       94.1 |          96.7 |    -2.7 |
-|              |       |          |              |    25.0 |     49.6 |      111.3 |         114.2 |    -2.5 |
-|              |       |          |              |    50.0 |     74.6 |      140.0 |         143.1 |    -2.2 |
-|              |       |          |              |   100.0 |    124.6 |      197.3 |         200.8 |    -1.7 |
-| scl_dff_r    | CK->Q |    18.83 |        26.93 |     0.0 |     26.9 |      149.2 |         132.1 |   +13.0 |
-|              |       |          |              |    10.0 |     36.9 |      160.7 |         144.2 |   +11.4 |
-|              |       |          |              |    25.0 |     51.9 |      177.9 |         162.1 |    +9.7 |
-|              |       |          |              |    50.0 |     76.9 |      206.5 |         191.4 |    +7.9 |
-|              |       |          |              |   100.0 |    126.9 |      263.9 |         249.1 |    +5.9 |
+| cell         | arc   | W_n (um) | C_input (fF) | C_gd (fF) | CL (fF) | CL' (fF) | model (ps) | measured (ps) | error % | MUX(0) (ps) | extension alone (ps) | error % |
+| ------------ | ----- | -------: | -----------: | --------: | ------: | -------: | ---------: | ------------: | ------: | ----------: | -------------------: | ------: |
+| scl_dlatch_r | CK->Q |    22.23 |        24.62 |      8.99 |     0.0 |     33.6 |      131.7 |         129.3 |    +1.8 |        92.7 |                130.6 |    +1.0 |
+|              |       |          |              |           |    10.0 |     43.6 |      143.2 |         141.2 |    +1.4 |             |                141.9 |    +0.5 |
+|              |       |          |              |           |    25.0 |     58.6 |      160.4 |         159.1 |    +0.8 |             |                158.9 |    -0.1 |
+|              |       |          |              |           |    50.0 |     83.6 |      189.0 |         188.6 |    +0.2 |             |                187.2 |    -0.7 |
+|              |       |          |              |           |   100.0 |    133.6 |      246.4 |         247.1 |    -0.3 |             |                243.7 |    -1.4 |
+| scl_dlatch_r | D->Q  |    22.23 |        24.62 |      8.99 |     0.0 |     33.6 |       81.7 |          85.1 |    -4.0 |        42.8 |                 80.8 |    -5.1 |
+|              |       |          |              |           |    10.0 |     43.6 |       93.1 |          96.7 |    -3.7 |             |                 92.1 |    -4.8 |
+|              |       |          |              |           |    25.0 |     58.6 |      110.4 |         114.2 |    -3.3 |             |                109.0 |    -4.5 |
+|              |       |          |              |           |    50.0 |     83.6 |      139.0 |         143.1 |    -2.9 |             |                137.3 |    -4.1 |
+|              |       |          |              |           |   100.0 |    133.6 |      196.4 |         200.8 |    -2.2 |             |                193.8 |    -3.5 |
+| scl_dff_r    | CK->Q |    22.23 |        26.93 |      8.99 |     0.0 |     35.9 |      134.4 |         132.1 |    +1.7 |        92.7 |                133.3 |    +0.9 |
+|              |       |          |              |           |    10.0 |     45.9 |      145.8 |         144.2 |    +1.1 |             |                144.6 |    +0.2 |
+|              |       |          |              |           |    25.0 |     60.9 |      163.0 |         162.1 |    +0.6 |             |                161.5 |    -0.4 |
+|              |       |          |              |           |    50.0 |     85.9 |      191.7 |         191.4 |    +0.2 |             |                189.8 |    -0.8 |
+|              |       |          |              |           |   100.0 |    135.9 |      249.0 |         249.1 |    -0.0 |             |                246.3 |    -1.1 |
 
-| cell         | arc   | worst \|error\| % |
-| ------------ | ----- | ----------------: |
-| scl_dlatch_r | CK->Q |              13.3 |
-| scl_dlatch_r | D->Q  |               2.9 |
-| scl_dff_r    | CK->Q |              13.0 |
+| cell         | arc   | worst \|error\| % | extension alone: worst \|error\| % |
+| ------------ | ----- | ----------------: | ---------------------------------: |
+| scl_dlatch_r | CK->Q |               1.8 |                                1.4 |
+| scl_dlatch_r | D->Q  |               4.0 |                                5.1 |
+| scl_dff_r    | CK->Q |               1.7 |                                1.1 |
 
-Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 13.3 %.
+Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 1.8 %.
 
-Worst D->Q |error|: 2.9 %.
+Worst D->Q |error|: 4.0 %.
 
 ## ff_1p32V_m40C
 
-`/tmp/lt-samples/ebcml_ff_1p32V_m40C.lib`: 6 cells, 18 timing groups; wall 13 s with 3 jobs, 2 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 13.2 fF/µm² (decks/gate_cox.sp).
+`/tmp/lt-samples/ebcml_ff_1p32V_m40C.lib`: 6 cells, 18 timing groups; wall 0 s with 2 jobs, 0 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 13.2 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -292,15 +292,15 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      6.0 |
-| scl_inv_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      6.5 |
+| scl_buf_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      0.0 |
+| scl_inv_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      0.0 |
 | scl_and2_r   |     200.0 |       545.7 |    2 | A            |   30.13 (30.38/29.88) |           25.85 |        1.17 |      0.0 |
 |              |           |             |      | B            |   31.98 (34.62/29.33) |           25.85 |        1.24 |          |
 | scl_dlatch_r |     200.0 |       544.7 |    5 | D            |   28.05 (28.35/27.76) |           25.44 |        1.10 |      0.1 |
 |              |           |             |      | CK           |   30.00 (32.36/27.64) |           25.44 |        1.18 |          |
-| scl_dff_r    |     200.0 |       544.7 |    4 | D            |   30.53 (31.27/29.79) |           25.44 |        1.20 |      0.1 |
+| scl_dff_r    |     200.0 |       544.7 |    4 | D            |   30.53 (31.27/29.79) |           25.44 |        1.20 |      0.0 |
 |              |           |             |      | CK (2 gates) |   60.65 (65.41/55.88) |           50.88 |        1.19 |          |
-| cml_latch_r  |     999.8 |       479.0 |    5 | D            |      6.16 (6.30/6.02) |         - (npn) |           - |      0.1 |
+| cml_latch_r  |     999.8 |       479.0 |    5 | D            |      6.16 (6.30/6.02) |         - (npn) |           - |      0.0 |
 |              |           |             |      | CK           |      1.89 (1.94/1.83) |         - (npn) |           - |          |
 
 ### Delays below zero
@@ -385,36 +385,36 @@ Bisection on the clock pulse width (50 % to 50 %) until the output still takes t
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
-- fit scl_mux2_r A->Z: eq7.2-wn (unseen region-M worst 1.23 % over 50 points; stated bound 1.24 %)
-- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.95 % over 50 points; stated bound 2.18 %)
+- fit scl_mux2_r (2.021 um fingers) A->Z: eq7.2-wn-per-swing (unseen region-M worst 4.57 % over 50 points; stated bound 4.60 %)
+- fit scl_mux2_r (2.021 um fingers) S->Z: eq7.2-per-swing (unseen region-M worst 5.16 % over 50 points; stated bound 5.21 %)
 
-Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off the one-finger sizing curve the fit's k W_n term was identified on), and CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.
+Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the latch's own devices, the fit sized with the latch netlist's finger width and read at its W_n (src/char/latch_c2q_model.h). CL' = CL + C_input + C_gd (eq. 6.14): C_input = the latch's measured D capacitance (a gate of the latch's devices with its drain on the opposite side, as each hold transistor has), C_gd = the hold transistor's gate-drain capacitance where the outputs cross (decks/gate_drain_cap.sp): its gate is the opposite output, so its C_gd sees twice the swing that eq. 6.11/6.12 count once. Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction. Extension alone: the MUX with the latch's devices and tail bias measured at CL = 0 on the fit's delay deck (MUX(0)) plus eq. 6.11's 0.69 R_D CL', R_D = Vswing/(2 Iss): the same eq. 6.14 without the fit, which separates the fit's error from the extension's.
 
-| cell         | arc   | W_n (um) | C_input (fF) | CL (fF) | CL' (fF) | model (ps) | measured (ps) | error % |
-| ------------ | ----- | -------: | -----------: | ------: | -------: | ---------: | ------------: | ------: |
-| scl_dlatch_r | CK->Q |    18.83 |        28.05 |     0.0 |     28.1 |      125.1 |         114.4 |    +9.4 |
-|              |       |          |              |    10.0 |     38.1 |      134.6 |         124.2 |    +8.4 |
-|              |       |          |              |    25.0 |     53.1 |      148.9 |         138.8 |    +7.3 |
-|              |       |          |              |    50.0 |     78.1 |      172.8 |         163.2 |    +5.9 |
-|              |       |          |              |   100.0 |    128.1 |      220.4 |         211.5 |    +4.2 |
-| scl_dlatch_r | D->Q  |    18.83 |        28.05 |     0.0 |     28.1 |       72.2 |          75.1 |    -3.8 |
-|              |       |          |              |    10.0 |     38.1 |       81.7 |          84.7 |    -3.5 |
-|              |       |          |              |    25.0 |     53.1 |       96.0 |          99.0 |    -3.1 |
-|              |       |          |              |    50.0 |     78.1 |      119.8 |         122.9 |    -2.5 |
-|              |       |          |              |   100.0 |    128.1 |      167.5 |         170.5 |    -1.8 |
-| scl_dff_r    | CK->Q |    18.83 |        30.53 |     0.0 |     30.5 |      127.5 |         117.1 |    +8.9 |
-|              |       |          |              |    10.0 |     40.5 |      137.0 |         126.9 |    +7.9 |
-|              |       |          |              |    25.0 |     55.5 |      151.3 |         141.5 |    +6.9 |
-|              |       |          |              |    50.0 |     80.5 |      175.1 |         165.4 |    +5.9 |
-|              |       |          |              |   100.0 |    130.5 |      222.8 |         212.9 |    +4.7 |
+| cell         | arc   | W_n (um) | C_input (fF) | C_gd (fF) | CL (fF) | CL' (fF) | model (ps) | measured (ps) | error % | MUX(0) (ps) | extension alone (ps) | error % |
+| ------------ | ----- | -------: | -----------: | --------: | ------: | -------: | ---------: | ------------: | ------: | ----------: | -------------------: | ------: |
+| scl_dlatch_r | CK->Q |    22.23 |        28.05 |      9.91 |     0.0 |     38.0 |      126.6 |         114.4 |   +10.7 |        80.0 |                115.7 |    +1.1 |
+|              |       |          |              |           |    10.0 |     48.0 |      136.2 |         124.2 |    +9.6 |             |                125.1 |    +0.7 |
+|              |       |          |              |           |    25.0 |     63.0 |      150.4 |         138.8 |    +8.4 |             |                139.2 |    +0.3 |
+|              |       |          |              |           |    50.0 |     88.0 |      174.3 |         163.2 |    +6.8 |             |                162.7 |    -0.3 |
+|              |       |          |              |           |   100.0 |    138.0 |      221.9 |         211.5 |    +5.0 |             |                209.7 |    -0.8 |
+| scl_dlatch_r | D->Q  |    22.23 |        28.05 |      9.91 |     0.0 |     38.0 |       73.3 |          75.1 |    -2.4 |        36.7 |                 72.4 |    -3.6 |
+|              |       |          |              |           |    10.0 |     48.0 |       82.8 |          84.7 |    -2.2 |             |                 81.8 |    -3.4 |
+|              |       |          |              |           |    25.0 |     63.0 |       97.1 |          99.0 |    -2.0 |             |                 95.9 |    -3.2 |
+|              |       |          |              |           |    50.0 |     88.0 |      120.9 |         122.9 |    -1.6 |             |                119.4 |    -2.9 |
+|              |       |          |              |           |   100.0 |    138.0 |      168.6 |         170.5 |    -1.1 |             |                166.3 |    -2.5 |
+| scl_dff_r    | CK->Q |    22.23 |        30.53 |      9.91 |     0.0 |     40.4 |      129.0 |         117.1 |   +10.2 |        80.0 |                118.0 |    +0.8 |
+|              |       |          |              |           |    10.0 |     50.4 |      138.5 |         126.9 |    +9.1 |             |                127.4 |    +0.4 |
+|              |       |          |              |           |    25.0 |     65.4 |      152.8 |         141.5 |    +8.0 |             |                141.5 |    +0.0 |
+|              |       |          |              |           |    50.0 |     90.4 |      176.6 |         165.4 |    +6.8 |             |                165.0 |    -0.3 |
+|              |       |          |              |           |   100.0 |    140.4 |      224.3 |         212.9 |    +5.4 |             |                212.0 |    -0.4 |
 
-| cell         | arc   | worst \|error\| % |
-| ------------ | ----- | ----------------: |
-| scl_dlatch_r | CK->Q |               9.4 |
-| scl_dlatch_r | D->Q  |               3.8 |
-| scl_dff_r    | CK->Q |               8.9 |
+| cell         | arc   | worst \|error\| % | extension alone: worst \|error\| % |
+| ------------ | ----- | ----------------: | ---------------------------------: |
+| scl_dlatch_r | CK->Q |              10.7 |                                1.1 |
+| scl_dlatch_r | D->Q  |               2.4 |                                3.6 |
+| scl_dff_r    | CK->Q |              10.2 |                                0.8 |
 
-Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 9.4 %.
+Worst CK->Q |error| (libcheck's c2q_model_worst_pct): 10.7 %.
 
-Worst D->Q |error|: 3.8 %.
+Worst D->Q |error|: 2.4 %.
 
