@@ -43,7 +43,7 @@ double measure_hold_cgd_f(spice::Engine& eng, const kit::Corner& corner, const c
   auto m = eng.measure(deck::render_file(tpl, v), "gate_drain_cap[" + latch.name + "]");
   auto it = m.find("cgd_f");
   if (it == m.end() || !(it->second > 0))
-    throw Error(2291, fmt::format("{} ({}): no positive cgd_f printed", tpl, latch.name));
+    throw Error(2293, fmt::format("{} ({}): no positive cgd_f printed", tpl, latch.name));
   return it->second;
 }
 
