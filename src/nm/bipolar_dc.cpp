@@ -130,7 +130,7 @@ BipolarDc bipolar_dc(const std::function<kit::NpnParams(double)>& card_at, doubl
     // differential by R_C I_C (x_hi - x_lo); R_C moves the collectors, hence V_CE and the
     // temperatures, hence x: a fixed point.
     const double k = se ? 2.0 : 1.0;
-    r_c = k * vswing_v / (r.ic_a * 1.0);
+    r_c = k * vswing_v / r.ic_a;  // first guess: x_hi - x_lo = 1
     for (int it = 0; it < 30; ++it) {
       levels();
       const double next = k * vswing_v / (r.ic_a * (x_hi - x_lo));
