@@ -93,6 +93,11 @@ inline constexpr double kResolution_ps = 0.5;
 // the widest final bracket plus the half-time-step change (checked when a library is assembled).
 inline constexpr double kConstraintAccuracy_ps = 2.0;
 
+// Stages of the two-phase chain that measures a latch's min_pulse_width (char/latch_chain.h): the
+// margin each stage hands on converges on the chain's steady one within a few stages (measured, tt
+// scl_dlatch_p: at the 10 % boundary stage 6 crosses within 1 ps of stage 10).
+inline constexpr int kLatchChainStages = 6;
+
 // Off-grid points per table at which the CI sample measures each arc's interpolation error (the full
 // run measures every midpoint; char/arc_error_bound.h).
 inline constexpr int kCiErrorPoints = 4;

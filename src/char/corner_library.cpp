@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "liberty/limits.h"
 #include "util/error.h"
 
@@ -135,11 +136,18 @@ liberty::Library corner_library(const CornerRun& r) {
               "their smooth surface) that were re-run at half the time step and reproduced; a step that did not "
               "reproduce was numerical and carries the finer values. ebcml_negative_delay_reason on a group with "
               "a delay below zero: its measured reason.");
-  h.push_back("min_pulse_width (clock pins of latches and flip-flops, 1-D over the clock transition; rise_constraint = "
-              "high pulse, fall_constraint = low pulse): the narrowest pulse (between its 50 % points) that still moves "
-              "the output to new data and leaves it there, with the 10 % criterion of the constraints; the narrowest "
-              "considered is the one whose ramps just meet (tck/0.6). A latch's closed (low) phase has no failure of "
-              "its own and is not written.");
+  h.push_back(fmt::format(
+      "min_pulse_width (clock pins of latches and flip-flops, 1-D over the clock transition; rise_constraint = "
+      "high pulse, fall_constraint = low pulse), between the pulse's 50 % points, with the 10 % criterion of the "
+      "constraints; the narrowest considered is the one whose ramps just meet (tck/0.6). Flip-flop: the narrowest "
+      "pulse that still moves the output to new data and leaves it there. Latch (high pulse, its transparent "
+      "phase): the phase width of a two-phase chain of the latch itself, {} like latches on complementary clock "
+      "phases, each loaded by the next one's data pin: the narrowest half period at which every stage's "
+      "clock-to-output stays within 1.1 x its own at a wide phase and the data gets through (a latch opening as "
+      "its driver closes gets its data from an output still on its way, so a latch in any two-phase design needs "
+      "this phase, not the pulse that moves a latch whose data has long settled). A latch's closed (low) phase "
+      "has no failure of its own and is not written.",
+      defaults::kLatchChainStages));
   h.push_back(fmt::format("Time step: largest step {} ps (npn13G2 cells {} ps); setup/hold runs {} of the faster "
                           "transition within that. Settle time after each event: {} ns + {} kOhm x load, scaled by "
                           "R_D / 2 kOhm for a cell whose measured R_D = Vswing/(2 Iss) exceeds 2 kOhm; a point whose "

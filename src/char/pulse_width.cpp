@@ -6,10 +6,12 @@
 
 #include <fmt/format.h>
 
+#include "char/latch_chain.h"
 #include "char/seq_layout.h"
 #include "char/stimulus.h"
 #include "char/sweep_retry.h"
 #include "deck/render.h"
+#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -43,26 +45,36 @@ std::vector<ConstraintPoint> measure_pulse_width(spice::Engine& eng, const cells
     }
   v["q_p"] = q->node_p;
   v["q_n"] = q->differential ? q->node_n : "ebc_ref_" + q->name;
-  // Clock levels c0..c4 (see the deck): store the old value, then the pulse under test.
-  std::vector<double> lv = latch ? std::vector<double>{1, 0, 0, 1, 0}
-                                 : high ? std::vector<double>{0, 1, 0, 1, 0} : std::vector<double>{0, 1, 1, 0, 1};
+  // A latch's high pulse is the phase width of a two-phase chain of the latch (char/latch_chain.h).
+  if (latch) {
+    auto ch = latch_chain(c, defaults::kLatchChainStages);
+    v["stages"] = std::to_string(defaults::kLatchChainStages);
+    v["chain"] = ch.instances;
+    v["initial"] = ch.initial;
+  }
+  const std::string deck_name = latch ? "pulse_width_chain" : "pulse_width";
+  // Clock levels c0..c4 of the flip-flop's deck (see decks/pulse_width.sp): store the old value, then
+  // the pulse under test.
+  const std::vector<double> lv = high ? std::vector<double>{0, 1, 0, 1, 0} : std::vector<double>{0, 1, 1, 0, 1};
 
   // One session per step scale (the resolution scales with it).
   std::map<double, std::vector<size_t>> groups;
   for (size_t k = 0; k < points.size(); ++k) groups[points[k].step_scale].push_back(k);
   std::vector<ConstraintPoint> out(points.size());
-  const std::string tpl = deck::decks_dir() + "/pulse_width.sp";
+  const std::string tpl = deck::decks_dir() + "/" + deck_name + ".sp";
   for (auto& [scale, ks] : groups) {
     auto g = v;
     g["res_ps"] = format_double(o.resolution_s * scale * 1e12);
     spice::SweepSpec spec;
     spec.name = fmt::format("pulse_width_{}_{}", high ? "high" : "low", c.name);
     spec.base_deck = deck::render_file(tpl, g);
-    spec.body = deck::render_file(deck::decks_dir() + "/pulse_width.control", g);
+    spec.body = deck::render_file(deck::decks_dir() + "/" + deck_name + ".control", g);
     spec.outputs = {"ebc_w_lo", "ebc_w_hi", "ebc_ref_s", "ebc_qold_v", "ebc_qnew_v", "ebc_lo_pass", "ebc_ntran"};
     std::map<std::string, spice::SweepColumn> cols;
-    const std::vector<std::string> alter = {"tck", "cl", "tc0", "tr0", "tmid", "tp", "tend", "tstep",
-                                            "c0",  "c1", "c2",  "c3",  "c4"};
+    const std::vector<std::string> alter =
+        latch ? std::vector<std::string>{"tck", "t1", "tmid", "tstep", "settle"}
+              : std::vector<std::string>{"tck", "cl", "tc0", "tr0", "tmid", "tp", "tend",
+                                         "tstep", "c0", "c1", "c2", "c3", "c4"};
     const std::vector<std::string> plain = {"w_pass", "w_fail"};
     for (size_t k : ks) {
       const double tck = points[k].tin_s, tckf = tck / 0.6, cl = o.constraint_load_f;
@@ -72,10 +84,13 @@ std::vector<ConstraintPoint> measure_pulse_width(spice::Engine& eng, const cells
       const double w_pass = settle + tckf, w_fail = tckf + 0.1e-12;
       const double tend = tp + w_pass + tckf / 2 + settle;
       const double tstep = scale * std::clamp(tck * o.constraint_step_fraction, o.min_step_s, o.max_step_s);
-      std::map<std::string, double> x = {{"tck", tck}, {"cl", cl},     {"tc0", tc0},      {"tr0", tr0},
-                                         {"tmid", tmid}, {"tp", tp},   {"tend", tend},    {"tstep", tstep},
-                                         {"c0", lv[0]},  {"c1", lv[1]}, {"c2", lv[2]},    {"c3", lv[3]},
-                                         {"c4", lv[4]},  {"w_pass", w_pass * 1e12}, {"w_fail", w_fail * 1e12}};
+      // The chain: stage 1's data turns at tc0, its first opening edge a settle time later.
+      const double t1 = tc0 + settle + tckf / 2;
+      std::map<std::string, double> x = {
+          {"tck", tck},        {"cl", cl},         {"tc0", tc0},       {"tr0", tr0},     {"tmid", latch ? tc0 : tmid},
+          {"tp", tp},          {"tend", tend},     {"tstep", tstep},   {"c0", lv[0]},    {"c1", lv[1]},
+          {"c2", lv[2]},       {"c3", lv[3]},      {"c4", lv[4]},      {"t1", t1},       {"settle", settle},
+          {"w_pass", w_pass * 1e12}, {"w_fail", w_fail * 1e12}};
       for (auto& [n, val] : x) cols[n].values.push_back(val);
     }
     for (auto& n : alter) spec.columns.push_back({n, true, cols[n].values});

@@ -6,10 +6,20 @@
 // reference clock-to-output of a wide pulse plus 10 % of it). The width is taken between the pulse's
 // 50 % points; the narrowest pulse considered is the one whose two ramps just meet (full swing, width =
 // the full ramp tck/0.6): a pulse that passes there is reported at that width.
-//   high pulse: a latch transparent at 1 opens on new data and must keep it when it closes again; a
-//               flip-flop's slave must take the master's new value while the clock is high.
-//   low pulse:  a flip-flop's master must take new data while the clock is low, the next rising edge
-//               then moves the output (its clock-to-output counted from that edge).
+//   high pulse of a flip-flop: its slave must take the master's new value while the clock is high.
+//   low pulse of a flip-flop:  its master must take new data while the clock is low, the next rising
+//               edge then moves the output (its clock-to-output counted from that edge).
+//   high pulse of a latch: the phase width of a two-phase chain of the latch itself (char/latch_chain.h,
+//               decks/pulse_width_chain.*): kLatchChainStages like latches on complementary phases, each
+//               loaded by the next one's data pin; the narrowest half period at which every stage's
+//               clock-to-output stays within the 10 % criterion of its own at a wide phase and the data
+//               gets through. A latch opening as its driver closes takes its data from an output that is
+//               still moving, so each stage's clock-to-output grows with the one before; the chain settles
+//               on a steady margin for a wide enough phase and runs away below it. A single latch with its
+//               data long settled needs a shorter pulse (tt scl_dlatch_p: 138.7 against 201.2 ps), which no
+//               latch in a two-phase design gets; with a ramp on its data instead of a like latch the
+//               clock-to-output grows only 8.5 % even for data crossing at the opening edge (same cell,
+//               30 fF, a 228 ps ramp): the pushout comes from the driver's own late output.
 // A latch's closed phase has no failure of its own (it holds, whatever it held); its low pulse is not
 // measured. The table is 1-D over the clock transition (Liberty timing_type min_pulse_width,
 // rise_constraint = high pulse, fall_constraint = low pulse).
