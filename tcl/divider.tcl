@@ -1,11 +1,12 @@
 # Time the divide-by-4 (ebcml divider) in OpenSTA: minimum clock period by bisection on the worst
-# slack under two readings of the latches, then the worst path at a relaxed period.
+# slack, from the Liberty alone (OpenSTA's latch checks and the clock pins' min_pulse_width: the
+# fmax reported) and under the hand-off reading (a cross-check), then the worst path at a relaxed period.
 #   EBCML_LIBS      Liberty files (space separated): the latch library and the pair-swap library
 #   EBCML_NETLIST   structural Verilog (module div4), EBCML_SPEF its wires
 #   EBCML_TCK_PS    clock transition (20-80 %), ps
 #   EBCML_HANDOFF   "inst setup_ps ..." the opening-edge setup of every latch (src/divider/handoff.h)
 #   EBCML_HANDOFF_MARGIN  the same without the CK->Q pushout (the margin alone)
-#   EBCML_TPATH_PS  period of the path report, ps (0: twice the hand-off minimum period)
+#   EBCML_TPATH_PS  period of the path report, ps (0: twice the minimum period from the Liberty alone)
 # Prints EBC_TMIN model=<m> ps=<T> for the readings, then report_checks of the worst path and, at that
 # period, report_power (EBC_POWER) with every latch output toggling twice in four clock periods (the
 # divide-by-4's own activity, as ngspice runs it).
@@ -56,11 +57,12 @@ proc min_period {lo hi {with_pw 0}} {
 set t_borrow [min_period 1 20000]
 puts [format "EBC_TMIN model=opensta_borrow ps=%.3f" $t_borrow]
 
-# 1b. The same with the latches' min_pulse_width checked too (OpenSTA's own checks, no hand-off reading).
+# 1b. From the Liberty alone, the fmax reported: the same with the latches' min_pulse_width checked
+#     too, the phase width a two-phase chain of the latch needs (char/latch_chain.h).
 set t_borrow_pw [min_period 1 20000 1]
 puts [format "EBC_TMIN model=opensta_borrow_pw ps=%.3f" $t_borrow_pw]
 
-# 2. Hand-off without the pushout: no borrowing, opening-edge margin only (for the report).
+# 2. Cross-check, hand-off without the pushout: no borrowing, opening-edge margin only (for the report).
 set_max_time_borrow 0 [get_pins */D]
 foreach {inst s} $::env(EBCML_HANDOFF_MARGIN) {
   set_clock_uncertainty -setup $s [get_pins $inst/CK]
@@ -68,7 +70,7 @@ foreach {inst s} $::env(EBCML_HANDOFF_MARGIN) {
 set t_margin [min_period 1 20000]
 puts [format "EBC_TMIN model=handoff_margin ps=%.3f" $t_margin]
 
-# 3. Hand-off: no borrowing (a late D costs more than it gains in these latches), and each latch
+# 3. Cross-check, hand-off: no borrowing (a late D costs more than it gains in these latches), and each latch
 #    needs its D this long before its opening edge for its CK->Q arc to hold (10 % pushout).
 set_max_time_borrow 0 [get_pins */D]
 foreach {inst s} $::env(EBCML_HANDOFF) {
@@ -78,7 +80,7 @@ set t_handoff [min_period 1 20000]
 puts [format "EBC_TMIN model=handoff ps=%.3f" $t_handoff]
 
 set tpath $::env(EBCML_TPATH_PS)
-if {$tpath <= 0} { set tpath [expr {2.0 * $t_handoff}] }
+if {$tpath <= 0} { set tpath [expr {2.0 * $t_borrow_pw}] }
 clock_at $tpath
 puts [format "EBC_TPATH ps=%.3f" $tpath]
 report_checks -path_delay max -digits 3 -fields {slew cap}

@@ -196,9 +196,9 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   if (!h.runs.empty()) {
     s += "\n## Cross-check: the divider's hand-off reading\n\n"
          "`ebcml divider --variant r` (src/divider/) at the same corners: its latch ring timed by OpenSTA from the "
-         "Liberty alone (time borrowing) and with the hand-off reading (an opening-edge setup per latch measured in "
-         "ngspice and injected as clock uncertainty). This flow injects nothing; the column on the right is its "
-         "library-alone error on this design.\n\n";
+         "Liberty alone (time borrowing and the latches' min_pulse_width) and with the hand-off reading (an "
+         "opening-edge setup per latch measured in ngspice and injected as clock uncertainty). This flow injects "
+         "nothing; the column on the right is its library-alone error on this design.\n\n";
     report::Table ht{{"corner", "divider fmax err %, Liberty alone", "divider fmax err %, hand-off", "this design fmax err %"},
                      right_from(1, 4), {}};
     for (size_t i = 0; i < h.runs.size(); ++i) {
@@ -209,7 +209,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       if (!dr.error.empty())
         ht.rows.push_back({dr.corner, "error: " + dr.error, "-", mine});
       else
-        ht.rows.push_back({dr.corner, pct(dr.fmax_borrow_err_pct), pct(dr.fmax_err_pct), mine});
+        ht.rows.push_back({dr.corner, pct(dr.fmax_err_pct), pct(dr.fmax_handoff_err_pct), mine});
     }
     s += report::markdown_table(ht);
   }

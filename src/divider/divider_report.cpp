@@ -54,9 +54,9 @@ std::string run_summary(const DividerRun& r) {
                      "D rise {}, fall {}; {} transients\n",
                      h.inst, ps(h.setup_s), ps(h.margin_s), ps(h.c2q_boundary_s - h.c2q_ref_s), ps(h.c2q_ref_s),
                      ps(h.c2q_boundary_s), ps(h.setup_rise_s), ps(h.setup_fall_s), h.transients);
-  s += fmt::format("  OpenSTA minimum period: {} ps with time borrowing (fmax {} GHz), {} ps hand-off (fmax {} GHz)\n",
-                   ps(r.sta.tmin_borrow_s), ghz(1 / r.sta.tmin_borrow_s), ps(r.sta.tmin_handoff_s),
-                   ghz(r.fmax_sta_hz()));
+  s += fmt::format("  OpenSTA minimum period from the Liberty alone: {} ps (fmax {} GHz; time borrowing and min_pulse_width); "
+                   "cross-checks: {} ps with borrowing alone, {} ps hand-off\n",
+                   ps(r.sta.tmin_borrow_pw_s), ghz(r.fmax_sta_hz()), ps(r.sta.tmin_borrow_s), ps(r.sta.tmin_handoff_s));
   s += fmt::format("  ngspice minimum period: {} ps (fails at {} ps; {} transients; smallest output peak {:.3f} V): "
                    "fmax {} GHz\n",
                    ps(r.spice.t_pass_s), ps(r.spice.t_fail_s), r.spice.transients, r.spice.amp_v,
@@ -64,11 +64,13 @@ std::string run_summary(const DividerRun& r) {
   s += fmt::format("  worst path at {} ps: {}: OpenSTA {} ps, ngspice {} ps (spread {} ps over {})\n", ps(r.sta.tpath_s),
                    path_name(r.sta.path), ps(r.sta.path.delay_s()), ps(r.spice_path.delay_s),
                    ps(r.spice_path.spread_s), r.spice_path.occurrences);
-  s += fmt::format("  path error {} %, fmax error {} % (hand-off), {} % (margin only), {} % (OpenSTA with borrowing)\n",
-                   pct(r.path_err_pct), pct(r.fmax_err_pct), pct(r.fmax_margin_err_pct), pct(r.fmax_borrow_err_pct));
+  s += fmt::format("  path error {} %, fmax error {} % (Liberty alone); cross-checks {} % (hand-off), {} % (margin only), "
+                   "{} % (borrowing without min_pulse_width)\n",
+                   pct(r.path_err_pct), pct(r.fmax_err_pct), pct(r.fmax_handoff_err_pct), pct(r.fmax_margin_err_pct),
+                   pct(r.fmax_borrow_err_pct));
   if (!r.libs.latch_lib_engine.empty())
     s += fmt::format("  with the engine's D capacitance (transparent latch): path {} ps ({} %), fmax {} GHz ({} %)\n",
-                     ps(r.sta_engine.path.delay_s()), pct(r.path_engine_err_pct), ghz(1 / r.sta_engine.tmin_handoff_s),
+                     ps(r.sta_engine.path.delay_s()), pct(r.path_engine_err_pct), ghz(1 / r.sta_engine.tmin_borrow_pw_s),
                      pct(r.fmax_engine_err_pct));
   s += fmt::format("  {:.0f} s, {} ngspice runs\n", r.wall_s, r.ngspice_runs);
   return s;
@@ -83,8 +85,8 @@ std::string divider_report(const std::vector<DividerRun>& runs, const std::strin
 
   report::Table t;
   t.header = {"corner", "latch", "worst path (OpenSTA)", "path STA ps", "path ngspice ps", "path err %",
-              "fmax STA GHz", "fmax ngspice GHz", "fmax err %", "fmax STA with borrowing GHz (err %)",
-              "... and min_pulse_width GHz (err %)", "power STA / ngspice µW (err %)", "wall s"};
+              "fmax STA GHz (Liberty alone)", "fmax ngspice GHz", "fmax err %", "cross-check: hand-off GHz (err %)",
+              "borrowing without min_pulse_width GHz (err %)", "power STA / ngspice µW (err %)", "wall s"};
   t.align = right_from(3, t.header.size());
   std::vector<const DividerRun*> failed;
   for (auto& r : runs) {
@@ -94,8 +96,8 @@ std::string divider_report(const std::vector<DividerRun>& runs, const std::strin
     }
     t.rows.push_back({r.corner, r.cell, path_name(r.sta.path), ps(r.sta.path.delay_s()), ps(r.spice_path.delay_s),
                       pct(r.path_err_pct), ghz(r.fmax_sta_hz()), ghz(r.spice.fmax_hz()), pct(r.fmax_err_pct),
+                      fmt::format("{} ({})", ghz(1 / r.sta.tmin_handoff_s), pct(r.fmax_handoff_err_pct)),
                       fmt::format("{} ({})", ghz(1 / r.sta.tmin_borrow_s), pct(r.fmax_borrow_err_pct)),
-                      fmt::format("{} ({})", ghz(1 / r.sta.tmin_borrow_pw_s), pct(r.fmax_borrow_pw_err_pct)),
                       fmt::format("{:.1f} / {:.1f} ({})", r.sta.power.total_w * 1e6, r.spice_power_w * 1e6,
                                   pct(r.power_err_pct)),
                       fmt::format("{:.0f}", r.wall_s)});
@@ -130,20 +132,27 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
   falls within one T after q4 rises): 8 output periods of a correct divide-by-4. Start: the legal
   state q1 = 1, q2 = q3 = q4 = 0 (a symmetric ring otherwise sits at its balanced DC point).
 - OpenSTA: `report_clock_min_period` gives 0 for a design of latches, so `tcl/divider.tcl` bisects
-  the period (to 0.05 ps) on "worst setup slack >= 0". Two readings of the latches:
-  - *with borrowing*, OpenSTA as it is: a D may arrive after the opening edge and borrow up to the
+  the period (to 0.05 ps) on "worst setup slack >= 0". Three readings of the latches:
+  - *Liberty alone* (the fmax reported): OpenSTA as it is, time borrowing at every latch, with the
+    clock pins' `min_pulse_width` checked at every trial period (`report_check_types
+    -min_pulse_width`). A latch's min_pulse_width (high) in our Liberty is the phase width of a
+    two-phase chain of the latch itself (`src/char/latch_chain.h`, `decks/pulse_width_chain.*`): six
+    like latches in a row on complementary phases, each loaded by the next one's D pin, bisection on
+    the half period until a stage's CK->Q exceeds 1.1 x its own at a wide phase (the 10 % criterion
+    of every constraint in the library) or the data does not get through. Nothing measured outside
+    the Liberty enters the Tcl: Liberty + SPEF + `create_clock`, `set_clock_transition`, `set_load`.
+  - *borrowing without min_pulse_width*: a D may arrive after the opening edge and borrow up to the
     closing edge minus `setup_falling`; the borrowed time goes on through the D->Q arc. The limit it
     finds is about CK->Q + setup_falling (two latch delays would fit in one period).
-  - *hand-off* (the fmax reported): `set_max_time_borrow 0` on every latch and, as setup
-    uncertainty on each latch's CK pin, its opening-edge setup measured in ngspice
-    (`src/divider/handoff.h`): the time the driving latch's output must cross before the receiving
-    latch opens for the receiver's CK->Q to stay within 10 % (the criterion of every setup in our
-    Liberty), plus that pushout, so that a D arriving right at the limit gets the same D-to-Q time
-    in OpenSTA as in the circuit. The limit is then 2 x (CK->Q + opening-edge setup).
+  - *hand-off* (a cross-check only): `set_max_time_borrow 0` on every latch and, as setup
+    uncertainty on each latch's CK pin, its opening-edge setup measured in ngspice on the divider's
+    own wires (`src/divider/handoff.h`): the time the driving latch's output must cross before the
+    receiving latch opens for the receiver's CK->Q to stay within 10 %, plus that pushout. The limit
+    is then 2 x (CK->Q + opening-edge setup).
 
 ## Findings
 
-1. OpenSTA's borrowing reading overestimates fmax ()" + range(runs, [](auto& r) { return r.fmax_borrow_err_pct; }) +
+1. The borrowing reading alone overestimates fmax ()" + range(runs, [](auto& r) { return r.fmax_borrow_err_pct; }) +
        R"(). In this ring each latch opens
    exactly when the latch feeding it closes. A D that crosses just before the opening edge comes
    from a driver that has only just crossed and continues by the slow regeneration of its hold pair;
@@ -152,24 +161,27 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
    (the latch transparent long before D moves, its output following D's ramp from its start) is
    much faster than that, and NLDM CK->Q assumes a settled D. Neither a Liberty `setup_rising` on a
    latch (OpenSTA then takes the latch for a negative-level one) nor `non_seq_setup_rising` (checked
-   against the same-cycle edge) expresses a check at the opening edge, hence the hand-off reading.
-2. With the margin alone as opening-edge setup (no pushout) OpenSTA's fmax comes out )" +
+   against the same-cycle edge) expresses a check at the opening edge, and OpenSTA reads no Liberty
+   attribute that limits borrowing (only `set_max_time_borrow`).
+2. What Liberty can carry is the phase width. The ring is a two-phase chain closed on itself: each
+   half period must hold one latch's CK->Q plus the margin the next latch needs, and that margin
+   grows as the driver's own output comes later (a pushed-out CK->Q hands a later D to the next
+   stage: the chain settles on a steady margin for a wide enough phase and runs away below it). That
+   is a property of the latch alone, measured on a chain of itself without the divider's wires, and
+   the CK pin's min_pulse_width (high) carries it. OpenSTA's own check then asks for a half period
+   of at least that width: fmax from the Liberty alone )" + range(runs, [](auto& r) { return r.fmax_err_pct; }) +
+       R"( against ngspice. (The library's earlier min_pulse_width, a single latch with D long
+   settled, is the pulse a latch needs alone; with it this reading was +42.2 to +54.2 %, reports/divider.md
+   before the chain.)
+3. The hand-off cross-check lands at )" + range(runs, [](auto& r) { return r.fmax_handoff_err_pct; }) +
+       R"(; with the margin alone as opening-edge setup (no pushout) )" +
        range(runs, [](auto& r) { return r.fmax_margin_err_pct; }) + R"(: the ring
    runs right at the setup boundary, where the real CK->Q is 10 % above the Liberty's.
-3. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
+4. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
    charge): tt scl_dlatch_p 29 fF per side. In the divider D switches only while its latch holds
    (pair without current): ~20 fF. With the engine's (transparent) value the path error is )" +
        range(runs, [](auto& r) { return r.path_engine_err_pct; }) + R"( and the
-   fmax error )" + range(runs, [](auto& r) { return r.fmax_engine_err_pct; }) + R"(; the divider's library carries the closed-latch value.
-4. min_pulse_width (issue 11): each latch's CK pin carries the narrowest high pulse that still moves
-   Q to new data and keeps it (bisection in ngspice, the 10 % criterion; `src/char/pulse_width.h`).
-   OpenSTA's own reading with borrowing and that check (`report_check_types -min_pulse_width` at every
-   trial period, no hand-off setup) comes out )" +
-       range(runs, [](auto& r) { return r.fmax_borrow_pw_err_pct; }) + R"( against ngspice (borrowing alone:
-   )" + range(runs, [](auto& r) { return r.fmax_borrow_err_pct; }) + R"(). A half period at least the minimum
-   pulse is a necessary condition of a latch ring, not the hand-off: the pulse a latch needs alone, D
-   long settled, is shorter than the half period in which the ring must also pass the value on through
-   the next latch's regeneration, so the hand-off reading stays the fmax reported.
+   fmax error (Liberty alone) )" + range(runs, [](auto& r) { return r.fmax_engine_err_pct; }) + R"(; the divider's library carries the closed-latch value.
 5. Power (issue 11): `report_power` at the path period with each latch output toggling twice in four
    clock periods, against the average supply power of the same netlist in ngspice over 4 output
    periods (`decks/divider_power.control`): )" +
@@ -179,9 +191,9 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 )";
 
   if (!failed.empty())
-    s += "4. Runs that stopped: each error above names its deck; without a Liberty or an ngspice number there is no "
+    s += "6. Runs that stopped: each error above names its deck; without a Liberty or an ngspice number there is no "
          "comparison.\n\n";
-  s += "\n## Opening-edge setups (hand-off) per run\n\n";
+  s += "\n## Opening-edge setups (hand-off cross-check) per run\n\n";
   report::Table h;
   h.header = {"corner", "latch", "into", "setup ps", "margin ps", "CK->Q ref ps", "CK->Q at limit ps", "transients"};
   h.align = right_from(3, h.header.size());
@@ -195,7 +207,8 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 
   s += "\n## Details per run\n\n";
   report::Table d;
-  d.header = {"corner", "latch", "D pin fF (closed / transparent)", "STA Tmin borrow ps", "STA Tmin hand-off ps",
+  d.header = {"corner", "latch", "D pin fF (closed / transparent)", "STA Tmin Liberty alone ps",
+              "STA Tmin borrowing alone ps", "STA Tmin hand-off ps",
               "ngspice Tmin ps (fails at)", "ngspice transients", "smallest output peak V", "path period ps",
               "ngspice runs"};
   d.align = right_from(2, d.header.size());
@@ -206,12 +219,12 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
          r.libs.d_cap_transparent_f > 0 ? fmt::format("{:.2f} / {:.2f}", r.libs.d_cap_f * 1e15,
                                                       r.libs.d_cap_transparent_f * 1e15)
                                         : fmt::format("{:.2f}", r.libs.d_cap_f * 1e15),
-         ps(r.sta.tmin_borrow_s), ps(r.sta.tmin_handoff_s),
+         ps(r.sta.tmin_borrow_pw_s), ps(r.sta.tmin_borrow_s), ps(r.sta.tmin_handoff_s),
          fmt::format("{} ({})", ps(r.spice.t_pass_s), ps(r.spice.t_fail_s)), std::to_string(r.spice.transients),
          fmt::format("{:.3f}", r.spice.amp_v), ps(r.sta.tpath_s), std::to_string(r.ngspice_runs)});
   }
   s += report::markdown_table(d);
-  s += "\nThe path is compared at twice OpenSTA's hand-off minimum period (a clock where no latch runs at its limit),\n"
+  s += "\nThe path is compared at twice OpenSTA's minimum period from the Liberty alone (a clock where no latch runs at its limit),\n"
        "ngspice measuring the launching CK crossing to the endpoint's D crossing over 4 output periods.\n";
   return s;
 }

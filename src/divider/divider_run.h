@@ -34,15 +34,21 @@ struct DividerRun {
   FmaxResult spice;
   PathResult spice_path;
   double spice_power_w = 0;  // average supply power in ngspice at the path report's period
-  double path_err_pct = 0, fmax_err_pct = 0, fmax_borrow_err_pct = 0, fmax_margin_err_pct = 0;
-  double fmax_borrow_pw_err_pct = 0;  // OpenSTA's own checks with min_pulse_width
+  double path_err_pct = 0;
+  // fmax from the Liberty alone: OpenSTA's own latch checks (time borrowing) and the clock pins'
+  // min_pulse_width (the latch's two-phase phase width, char/latch_chain.h); nothing injected.
+  double fmax_err_pct = 0;
+  double fmax_borrow_err_pct = 0;   // the same without the min_pulse_width check
+  // Cross-checks: the hand-off reading (opening-edge setup measured in ngspice, injected in Tcl) and
+  // its margin alone.
+  double fmax_handoff_err_pct = 0, fmax_margin_err_pct = 0;
   double power_err_pct = 0;           // report_power total against ngspice's average supply power
   double path_engine_err_pct = 0, fmax_engine_err_pct = 0;  // with sta_engine
   double wall_s = 0;
   int ngspice_runs = 0;
   std::string error;  // this corner/variant failed (the rest still runs): why, naming the deck
 
-  double fmax_sta_hz() const { return 1.0 / sta.tmin_handoff_s; }
+  double fmax_sta_hz() const { return 1.0 / sta.tmin_borrow_pw_s; }
   std::string result_line() const;
 };
 

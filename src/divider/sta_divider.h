@@ -1,8 +1,9 @@
 #pragma once
 // The divider in OpenSTA (tcl/divider.tcl): Verilog and SPEF written from the DividerNetlist, the
-// latch and pair-swap libraries read, the minimum period bisected under OpenSTA's own latch checks
-// (time borrowing) and under the hand-off reading (no borrowing, opening-edge setup per latch as
-// setup uncertainty on its CK pin), and the worst path at a relaxed period. Any Warning/Error line
+// latch and pair-swap libraries read, the minimum period bisected from the Liberty alone (OpenSTA's own
+// latch checks, time borrowing, with the clock pins' min_pulse_width), without that check, and under
+// the hand-off reading (a cross-check: no borrowing, opening-edge setup per latch as setup uncertainty
+// on its CK pin), and the worst path at a relaxed period (twice the Liberty-alone minimum). Any Warning/Error line
 // from OpenSTA is an error naming its log.
 #include <string>
 #include <vector>
@@ -27,9 +28,9 @@ struct StaPower {
 };
 
 struct StaResult {
-  double tmin_borrow_s = 0;   // OpenSTA's latch checks as they are
-  double tmin_borrow_pw_s = 0;  // the same with the clock pins' min_pulse_width checked
-  double tmin_handoff_s = 0;  // no borrowing, opening-edge setup
+  double tmin_borrow_s = 0;     // OpenSTA's latch checks as they are, no min_pulse_width check
+  double tmin_borrow_pw_s = 0;  // from the Liberty alone: the same with the clock pins' min_pulse_width
+  double tmin_handoff_s = 0;    // cross-check: no borrowing, opening-edge setup
   double tmin_margin_s = 0;   // the same with the margin alone (no CK->Q pushout in the setup)
   double tpath_s = 0;         // period of the path report
   StaPath path;

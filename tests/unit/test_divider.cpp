@@ -1,13 +1,17 @@
 // The divide-by-4 of src/divider/: the description both tools read (Verilog, SPEF, SPICE nodes),
 // OpenSTA on it (tcl/divider.tcl: SPEF fully annotated with no warning, the two minimum-period
 // readings), and the transistor-level divider in ngspice at tt: divides by 4 at a slow clock,
-// not at a clearly too fast one, and the bisection between them closes.
+// not at a clearly too fast one, and the bisection between them closes; its minimum period is twice
+// the latch's min_pulse_width (the phase width of a chain of the latch alone).
 #include <regex>
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "cells/catalog.h"
+#include "char/catalog_spec.h"
+#include "char/liberty_run.h"
+#include "char/pulse_width.h"
 #include "char_test_support.h"
 #include "divider/divider_library.h"
 #include "divider/divider_netlist.h"
@@ -72,7 +76,12 @@ TEST(Divider, StaReadsTheSpefAndTimesBothReadings) {
   EXPECT_LT(r.tmin_borrow_s, r.tmin_handoff_s);
   EXPECT_EQ(r.path.ends.end_inst, "l1");  // q4 carries the largest wire
   EXPECT_EQ(r.path.ends.start_inst, "l4");
-  EXPECT_NEAR(r.tpath_s, 2 * r.tmin_handoff_s, 3e-15);  // both printed to 0.001 ps
+  // From the Liberty alone: the sample latch's min_pulse_width (high) is 40 ps at the 20 ps clock,
+  // longer than the half period borrowing alone allows: both phases of the clock (ck and its pair
+  // swap) must hold it. The path is reported at twice that minimum period.
+  EXPECT_LT(r.tmin_borrow_s, 2 * 40e-12);
+  EXPECT_NEAR(r.tmin_borrow_pw_s, 2 * 40e-12, 0.2e-12);
+  EXPECT_NEAR(r.tpath_s, 2 * r.tmin_borrow_pw_s, 3e-15);  // both printed to 0.001 ps
 }
 
 TEST(Divider, ParsesTheWorstPath) {
@@ -124,4 +133,30 @@ TEST(Divider, NgspiceDividesByFourSlowlyAndNotFast) {
   EXPECT_GT(p.delay_s, 50e-12);
   EXPECT_LT(p.delay_s, 0.5e-9);  // l1 opens half a period after l4
   EXPECT_LT(p.spread_s, 1e-12);  // the same every output period
+}
+
+TEST(Divider, LatchMinPulseWidthIsTheRingsHalfPeriod) {
+  // The latch's min_pulse_width (high) in our Liberty is the phase width of a two-phase chain of the
+  // latch alone (char/latch_chain.h: no divider, no wires). The divider is such a chain closed on
+  // itself, so twice that width must be its minimum period in ngspice, within the 10 % the issue asks
+  // of OpenSTA (which checks exactly that width against each half period). The single-latch pulse
+  // (data long settled) is 0.69 of it at tt and missed the ring by +42 to +54 %.
+  auto eng = test::fresh_engine("divider-mpw");
+  auto cat = cells::load_catalog(cells::default_catalog_path());
+  const auto& cell = cat.cell("scl_dlatch_r");
+  divider::DividerSetup s;
+  s.corner = test::tt_corner();
+  s.cell = &cell;
+  sizing::Sizer sizer(*eng, s.corner, cell);
+  s.bias = sizer.library_bias();
+  auto o = chr::library_run_options(s.corner, chr::LibraryGrids{}, 2).char_opt;
+  auto spec = chr::catalog_cell_spec(cell, s.corner, s.bias);
+  auto w = chr::measure_pulse_width(*eng, spec, true, {chr::ArcPoint{s.tck_s, 0.0, 1.0}}, o);
+  ASSERT_EQ(w.size(), 1u);
+  const double h = w[0].pushout;
+  divider::FmaxCheck c;
+  c.rel_resolution = 0.02;
+  auto f = divider::spice_fmax(*eng, sample_divider(cell.name), s, 4 * h, h, c);
+  EXPECT_NEAR(2 * h, f.t_pass_s, 0.10 * f.t_pass_s) << "min_pulse_width " << h * 1e12 << " ps, ring "
+                                                    << f.t_pass_s * 1e12 << " ps";
 }
