@@ -170,18 +170,20 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
    is a property of the latch alone, measured on a chain of itself without the divider's wires, and
    the CK pin's min_pulse_width (high) carries it. OpenSTA's own check then asks for a half period
    of at least that width: fmax from the Liberty alone )" + range(runs, [](auto& r) { return r.fmax_err_pct; }) +
-       R"( against ngspice. (The library's earlier min_pulse_width, a single latch with D long
-   settled, is the pulse a latch needs alone; with it this reading was +42.2 to +54.2 %, reports/divider.md
-   before the chain.)
+       R"( against ngspice.
+   (The library's earlier min_pulse_width, a single latch with D long settled, is the pulse a latch
+   needs alone; with it this reading was +42.2 to +54.2 %, reports/divider.md before the chain.)
 3. The hand-off cross-check lands at )" + range(runs, [](auto& r) { return r.fmax_handoff_err_pct; }) +
-       R"(; with the margin alone as opening-edge setup (no pushout) )" +
-       range(runs, [](auto& r) { return r.fmax_margin_err_pct; }) + R"(: the ring
-   runs right at the setup boundary, where the real CK->Q is 10 % above the Liberty's.
+       R"(; with the margin alone as opening-edge setup
+   (no pushout) at )" + range(runs, [](auto& r) { return r.fmax_margin_err_pct; }) + R"(: the ring runs right at the setup boundary,
+   where the real CK->Q is 10 % above the Liberty's.
 4. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
    charge): tt scl_dlatch_p 29 fF per side. In the divider D switches only while its latch holds
    (pair without current): ~20 fF. With the engine's (transparent) value the path error is )" +
        range(runs, [](auto& r) { return r.path_engine_err_pct; }) + R"( and the
-   fmax error (Liberty alone) )" + range(runs, [](auto& r) { return r.fmax_engine_err_pct; }) + R"(; the divider's library carries the closed-latch value.
+   fmax error (Liberty alone) )" + range(runs, [](auto& r) { return r.fmax_engine_err_pct; }) + R"( (the same: the min_pulse_width
+   sets it, and the chain measures it with a like latch's D pin as load); the divider's library
+   carries the closed-latch value.
 5. Power (issue 11): `report_power` at the path period with each latch output toggling twice in four
    clock periods, against the average supply power of the same netlist in ngspice over 4 output
    periods (`decks/divider_power.control`): )" +

@@ -2,14 +2,14 @@
 
 Written by `ebcml -j 2 divider --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --variant p --variant r` (src/divider/, tcl/divider.tcl, decks/divider*.{sp,control}, decks/latch_handoff.*). Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.
 
-| corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz | fmax ngspice GHz | fmax err % | fmax STA with borrowing GHz (err %) | ... and min_pulse_width GHz (err %) |  power STA / ngspice µW (err %) | wall s |
-| ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | -----------: | ---------------: | ---------: | ----------------------------------: | ----------------------------------: | ------------------------------: | -----: |
-| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       169.7 |           159.6 |       +6.3 |        2.524 |            2.480 |       +1.8 |                       4.176 (+68.4) |                       3.603 (+45.3) |            961.9 / 957.4 (+0.5) |     10 |
-| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       149.1 |           139.0 |       +7.3 |        2.696 |            2.763 |       -2.4 |                       4.759 (+72.2) |                       3.979 (+44.0) |            961.5 / 956.9 (+0.5) |      5 |
-| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.0 |           244.2 |       +4.4 |        1.526 |            1.646 |       -7.3 |                       2.815 (+71.0) |                       2.340 (+42.2) |            548.6 / 545.9 (+0.5) |    814 |
-| ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       159.5 |           149.4 |       +6.7 |        2.510 |            2.562 |       -2.0 |                       4.474 (+74.6) |                       3.660 (+42.8) |            865.1 / 857.7 (+0.9) |     70 |
-| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       115.9 |           107.2 |       +8.1 |        3.383 |            3.529 |       -4.1 |                       6.011 (+70.3) |                       5.443 (+54.2) |          1666.3 / 1659.7 (+0.4) |    556 |
-| ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       141.9 |           132.2 |       +7.4 |        2.798 |            2.864 |       -2.3 |                       4.976 (+73.7) |                       4.281 (+49.4) |          1057.4 / 1053.4 (+0.4) |     81 |
+| corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz (Liberty alone) | fmax ngspice GHz | fmax err % | cross-check: hand-off GHz (err %) | borrowing without min_pulse_width GHz (err %) |  power STA / ngspice µW (err %) | wall s |
+| ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | ---------------------------: | ---------------: | ---------: | --------------------------------: | --------------------------------------------: | ------------------------------: | -----: |
+| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       169.7 |           159.6 |       +6.3 |                        2.485 |            2.483 |       +0.1 |                      2.524 (+1.7) |                                 4.176 (+68.2) |            961.9 / 957.4 (+0.5) |      0 |
+| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       149.1 |           139.0 |       +7.3 |                        2.834 |            2.763 |       +2.5 |                      2.696 (-2.4) |                                 4.759 (+72.2) |            961.5 / 956.7 (+0.5) |      0 |
+| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.0 |           244.2 |       +4.4 |                        1.620 |            1.646 |       -1.6 |                      1.526 (-7.3) |                                 2.815 (+71.0) |            548.6 / 545.8 (+0.5) |      0 |
+| ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       159.5 |           149.5 |       +6.7 |                        2.626 |            2.562 |       +2.5 |                      2.510 (-2.0) |                                 4.474 (+74.6) |            865.1 / 857.4 (+0.9) |      0 |
+| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       115.9 |           107.2 |       +8.0 |                        3.572 |            3.529 |       +1.2 |                      3.383 (-4.1) |                                 6.011 (+70.3) |          1666.3 / 1659.4 (+0.4) |      0 |
+| ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       141.9 |           132.2 |       +7.4 |                        2.931 |            2.864 |       +2.3 |                      2.798 (-2.3) |                                 4.976 (+73.7) |          1057.4 / 1053.2 (+0.4) |      0 |
 
 ## The circuit
 
@@ -34,20 +34,27 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
   falls within one T after q4 rises): 8 output periods of a correct divide-by-4. Start: the legal
   state q1 = 1, q2 = q3 = q4 = 0 (a symmetric ring otherwise sits at its balanced DC point).
 - OpenSTA: `report_clock_min_period` gives 0 for a design of latches, so `tcl/divider.tcl` bisects
-  the period (to 0.05 ps) on "worst setup slack >= 0". Two readings of the latches:
-  - *with borrowing*, OpenSTA as it is: a D may arrive after the opening edge and borrow up to the
+  the period (to 0.05 ps) on "worst setup slack >= 0". Three readings of the latches:
+  - *Liberty alone* (the fmax reported): OpenSTA as it is, time borrowing at every latch, with the
+    clock pins' `min_pulse_width` checked at every trial period (`report_check_types
+    -min_pulse_width`). A latch's min_pulse_width (high) in our Liberty is the phase width of a
+    two-phase chain of the latch itself (`src/char/latch_chain.h`, `decks/pulse_width_chain.*`): six
+    like latches in a row on complementary phases, each loaded by the next one's D pin, bisection on
+    the half period until a stage's CK->Q exceeds 1.1 x its own at a wide phase (the 10 % criterion
+    of every constraint in the library) or the data does not get through. Nothing measured outside
+    the Liberty enters the Tcl: Liberty + SPEF + `create_clock`, `set_clock_transition`, `set_load`.
+  - *borrowing without min_pulse_width*: a D may arrive after the opening edge and borrow up to the
     closing edge minus `setup_falling`; the borrowed time goes on through the D->Q arc. The limit it
     finds is about CK->Q + setup_falling (two latch delays would fit in one period).
-  - *hand-off* (the fmax reported): `set_max_time_borrow 0` on every latch and, as setup
-    uncertainty on each latch's CK pin, its opening-edge setup measured in ngspice
-    (`src/divider/handoff.h`): the time the driving latch's output must cross before the receiving
-    latch opens for the receiver's CK->Q to stay within 10 % (the criterion of every setup in our
-    Liberty), plus that pushout, so that a D arriving right at the limit gets the same D-to-Q time
-    in OpenSTA as in the circuit. The limit is then 2 x (CK->Q + opening-edge setup).
+  - *hand-off* (a cross-check only): `set_max_time_borrow 0` on every latch and, as setup
+    uncertainty on each latch's CK pin, its opening-edge setup measured in ngspice on the divider's
+    own wires (`src/divider/handoff.h`): the time the driving latch's output must cross before the
+    receiving latch opens for the receiver's CK->Q to stay within 10 %, plus that pushout. The limit
+    is then 2 x (CK->Q + opening-edge setup).
 
 ## Findings
 
-1. OpenSTA's borrowing reading overestimates fmax (+68.4 to +74.6 %). In this ring each latch opens
+1. The borrowing reading alone overestimates fmax (+68.2 to +74.6 %). In this ring each latch opens
    exactly when the latch feeding it closes. A D that crosses just before the opening edge comes
    from a driver that has only just crossed and continues by the slow regeneration of its hold pair;
    the receiver's CK->Q then grows (table below: CK->Q with D long settled against CK->Q at the
@@ -55,28 +62,33 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
    (the latch transparent long before D moves, its output following D's ramp from its start) is
    much faster than that, and NLDM CK->Q assumes a settled D. Neither a Liberty `setup_rising` on a
    latch (OpenSTA then takes the latch for a negative-level one) nor `non_seq_setup_rising` (checked
-   against the same-cycle edge) expresses a check at the opening edge, hence the hand-off reading.
-2. With the margin alone as opening-edge setup (no pushout) OpenSTA's fmax comes out +0.2 to +10.9 %: the ring
-   runs right at the setup boundary, where the real CK->Q is 10 % above the Liberty's.
-3. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
+   against the same-cycle edge) expresses a check at the opening edge, and OpenSTA reads no Liberty
+   attribute that limits borrowing (only `set_max_time_borrow`).
+2. What Liberty can carry is the phase width. The ring is a two-phase chain closed on itself: each
+   half period must hold one latch's CK->Q plus the margin the next latch needs, and that margin
+   grows as the driver's own output comes later (a pushed-out CK->Q hands a later D to the next
+   stage: the chain settles on a steady margin for a wide enough phase and runs away below it). That
+   is a property of the latch alone, measured on a chain of itself without the divider's wires, and
+   the CK pin's min_pulse_width (high) carries it. OpenSTA's own check then asks for a half period
+   of at least that width: fmax from the Liberty alone -1.6 to +2.5 % against ngspice.
+   (The library's earlier min_pulse_width, a single latch with D long settled, is the pulse a latch
+   needs alone; with it this reading was +42.2 to +54.2 %, reports/divider.md before the chain.)
+3. The hand-off cross-check lands at -7.3 to +1.7 %; with the margin alone as opening-edge setup
+   (no pushout) at +0.2 to +10.8 %: the ring runs right at the setup boundary,
+   where the real CK->Q is 10 % above the Liberty's.
+4. The Liberty's D capacitance is measured on a transparent latch (its pair switching, Miller
    charge): tt scl_dlatch_p 29 fF per side. In the divider D switches only while its latch holds
    (pair without current): ~20 fF. With the engine's (transparent) value the path error is +4.3 to +8.0 % and the
-   fmax error -8.3 to +0.9 %; the divider's library carries the closed-latch value.
-4. min_pulse_width (issue 11): each latch's CK pin carries the narrowest high pulse that still moves
-   Q to new data and keeps it (bisection in ngspice, the 10 % criterion; `src/char/pulse_width.h`).
-   OpenSTA's own reading with borrowing and that check (`report_check_types -min_pulse_width` at every
-   trial period, no hand-off setup) comes out +42.2 to +54.2 % against ngspice (borrowing alone:
-   +68.4 to +74.6 %). A half period at least the minimum
-   pulse is a necessary condition of a latch ring, not the hand-off: the pulse a latch needs alone, D
-   long settled, is shorter than the half period in which the ring must also pass the value on through
-   the next latch's regeneration, so the hand-off reading stays the fmax reported.
+   fmax error (Liberty alone) -1.6 to +2.5 % (the same: the min_pulse_width
+   sets it, and the chain measures it with a like latch's D pin as load); the divider's library
+   carries the closed-latch value.
 5. Power (issue 11): `report_power` at the path period with each latch output toggling twice in four
    clock periods, against the average supply power of the same netlist in ngspice over 4 output
    periods (`decks/divider_power.control`): +0.4 to +0.9 %. A current-mode latch draws its tail
    current in every state; the Liberty's internal_power removes the 1/2 C V^2 OpenSTA adds as switching
    power (the pair swap too), so internal + switching is the small dynamic part the supply really gives.
 
-## Opening-edge setups (hand-off) per run
+## Opening-edge setups (hand-off cross-check) per run
 
 | corner        | latch        | into | setup ps | margin ps | CK->Q ref ps | CK->Q at limit ps | transients |
 | ------------- | ------------ | ---- | -------: | --------: | -----------: | ----------------: | ---------: |
@@ -107,14 +119,14 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 
 ## Details per run
 
-| corner        | latch        | D pin fF (closed / transparent) | STA Tmin borrow ps | STA Tmin hand-off ps | ngspice Tmin ps (fails at) | ngspice transients | smallest output peak V | path period ps | ngspice runs |
-| ------------- | ------------ | ------------------------------: | -----------------: | -------------------: | -------------------------: | -----------------: | ---------------------: | -------------: | -----------: |
-| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |              239.4 |                396.2 |              403.3 (401.8) |                 11 |                  0.302 |          792.4 |            1 |
-| tt_1p20V_25C  | scl_dlatch_r |                   19.38 / 26.18 |              210.1 |                370.9 |              361.9 (360.5) |                 11 |                  0.304 |          741.7 |            1 |
-| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |              355.3 |                655.3 |              607.5 (605.1) |                 11 |                  0.296 |         1310.5 |           78 |
-| ss_1p08V_125C | scl_dlatch_r |                   18.97 / 24.62 |              223.5 |                398.4 |              390.3 (388.8) |                 11 |                  0.331 |          796.7 |            5 |
-| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |              166.4 |                295.6 |              283.3 (282.3) |                 11 |                  0.305 |          591.1 |          105 |
-| ff_1p32V_m40C | scl_dlatch_r |                   20.31 / 28.05 |              201.0 |                357.4 |              349.1 (347.8) |                 11 |                  0.277 |          714.9 |            5 |
+| corner        | latch        | D pin fF (closed / transparent) | STA Tmin Liberty alone ps | STA Tmin borrowing alone ps | STA Tmin hand-off ps | ngspice Tmin ps (fails at) | ngspice transients | smallest output peak V | path period ps | ngspice runs |
+| ------------- | ------------ | ------------------------------: | ------------------------: | --------------------------: | -------------------: | -------------------------: | -----------------: | ---------------------: | -------------: | -----------: |
+| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |                     402.4 |                       239.4 |                396.2 |              402.8 (401.3) |                 11 |                  0.301 |          804.9 |            0 |
+| tt_1p20V_25C  | scl_dlatch_r |                   19.38 / 26.18 |                     352.9 |                       210.1 |                370.9 |              361.9 (360.5) |                 11 |                  0.304 |          705.8 |            0 |
+| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |                     617.5 |                       355.3 |                655.3 |              607.5 (605.1) |                 11 |                  0.296 |         1234.9 |            0 |
+| ss_1p08V_125C | scl_dlatch_r |                   18.97 / 24.62 |                     380.8 |                       223.5 |                398.4 |              390.3 (388.8) |                 11 |                  0.331 |          761.7 |            0 |
+| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |                     280.0 |                       166.4 |                295.6 |              283.3 (282.3) |                 11 |                  0.305 |          560.0 |            0 |
+| ff_1p32V_m40C | scl_dlatch_r |                   20.31 / 28.05 |                     341.2 |                       201.0 |                357.4 |              349.1 (347.8) |                 11 |                  0.277 |          682.4 |            0 |
 
-The path is compared at twice OpenSTA's hand-off minimum period (a clock where no latch runs at its limit),
+The path is compared at twice OpenSTA's minimum period from the Liberty alone (a clock where no latch runs at its limit),
 ngspice measuring the launching CK crossing to the endpoint's D crossing over 4 output periods.
