@@ -16,7 +16,7 @@ namespace ebcml::chr {
 LatchChain latch_chain(const cells::CellSpec& c, int stages) {
   check_ports(c);
   if (!clock_polarity(c).l0)
-    throw Error(2291, fmt::format("{}: cell {}: a two-phase chain needs a latch transparent at {} = 1", c.netlist, c.name,
+    throw Error(2294, fmt::format("{}: cell {}: a two-phase chain needs a latch transparent at {} = 1", c.netlist, c.name,
                                   c.clock_pin));
   const cells::PinSpec* q = nullptr;
   for (auto& p : c.pins)
@@ -27,12 +27,12 @@ LatchChain latch_chain(const cells::CellSpec& c, int stages) {
   const auto& dp = c.pin(c.data_pin);
   const auto& ckp = c.pin(c.clock_pin);
   if (!q || !q->differential || !dp.differential || !ckp.differential || !output_follows_state(c, q->name))
-    throw Error(2292, fmt::format("{}: cell {}: a two-phase chain needs differential {}, {} and an output that follows the "
+    throw Error(2295, fmt::format("{}: cell {}: a two-phase chain needs differential {}, {} and an output that follows the "
                                   "stored state",
                                   c.netlist, c.name, c.data_pin, c.clock_pin));
   const auto d = input_nodes(c, dp), o = output_nodes(c, *q);
   if (std::abs(d.lp.v0 - o.lp.v0) > 1e-3 || std::abs(d.lp.v1 - o.lp.v1) > 1e-3)
-    throw Error(2293, fmt::format("{}: cell {}: output {} ({}..{} V) cannot drive {} ({}..{} V) of the next stage", c.netlist,
+    throw Error(2296, fmt::format("{}: cell {}: output {} ({}..{} V) cannot drive {} ({}..{} V) of the next stage", c.netlist,
                                   c.name, q->name, format_double(o.lp.v0), format_double(o.lp.v1), c.data_pin,
                                   format_double(d.lp.v0), format_double(d.lp.v1)));
   LatchChain ch;

@@ -19,7 +19,10 @@
 //               data long settled needs a shorter pulse (tt scl_dlatch_p: 138.7 against 201.2 ps), which no
 //               latch in a two-phase design gets; with a ramp on its data instead of a like latch the
 //               clock-to-output grows only 8.5 % even for data crossing at the opening edge (same cell,
-//               30 fF, a 228 ps ramp): the pushout comes from the driver's own late output.
+//               30 fF, a 228 ps ramp): the pushout comes from the driver's own late output. Where the
+//               clock's edges are so slow that the chain races (a stage passes its data while both
+//               phases are partly open: the npn13G2 latches from 300 ps) there is no phase to search,
+//               and the single latch's pulse (as a flip-flop's, its data long settled) is written.
 // A latch's closed phase has no failure of its own (it holds, whatever it held); its low pulse is not
 // measured. The table is 1-D over the clock transition (Liberty timing_type min_pulse_width,
 // rise_constraint = high pulse, fall_constraint = low pulse).
