@@ -66,8 +66,9 @@ std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec&
       const double w_pass = settle + tckf, w_fail = tckf + 0.1e-12;
       const double tend = tp + w_pass + tckf / 2 + settle;
       const double tstep = scale * std::clamp(tck * o.constraint_step_fraction, o.min_step_s, o.max_step_s);
-      // The chain: stage 1's data turns at tc0, its first opening edge a settle time later.
-      const double t1 = tc0 + settle + tckf / 2;
+      // The chain: stage 1's data (an ideal source) turns at tc0, its first opening edge begins a
+      // quarter settle time later (the .ic state has settled by then: R_D C ~ 150 ps).
+      const double t1 = tc0 + settle / 4 + tckf;
       std::map<std::string, double> x = {
           {"tck", tck},   {"cl", cl},     {"tc0", tc0},     {"tr0", tr0},   {"tmid", chain ? tc0 : tmid},
           {"tp", tp},     {"tend", tend}, {"tstep", tstep}, {"c0", lv[0]},  {"c1", lv[1]},
