@@ -98,6 +98,10 @@ inline constexpr double kConstraintAccuracy_ps = 2.0;
 // scl_dlatch_p: at the 10 % boundary stage 6 crosses within 1 ps of stage 10).
 inline constexpr int kLatchChainStages = 6;
 
+// Most clock cycles of a design run (`ebcml design --cycles`, and the whole output sequence of a
+// design without data inputs, design/output_period.h): lfsr8's 255 cycles take ~75 s per ngspice trial.
+inline constexpr int kMaxDesignCycles = 1000;
+
 // Off-grid points per table at which the CI sample measures each arc's interpolation error (the full
 // run measures every midpoint; char/arc_error_bound.h).
 inline constexpr int kCiErrorPoints = 4;

@@ -3,6 +3,7 @@
 // two are compared (src/design/). Writes reports/design-<top>.md. Last line per corner:
 // RESULT design=<top> corner=<c> function=pass path_err_pct=<x> fmax_err_pct=<y> power_err_pct=<z> cells=<n>
 #include "cli/commands.h"
+#include "defaults.h"
 #include "study/design_study.h"
 
 namespace ebcml::cli {
@@ -19,8 +20,10 @@ void add_design(CLI::App& app, GlobalOptions& g) {
                   "take this structural netlist of library cells as it is instead of synthesising (no level pass)")
       ->check(CLI::ExistingFile);
   cmd->add_option("--clock", o->flow.design.clock, "clock port (default clk)");
-  cmd->add_option("--cycles", o->flow.cycles, "clock cycles checked against the RTL (default 24)")
-      ->check(CLI::Range(16, 1000));
+  cmd->add_option("--cycles", o->flow.cycles,
+                  "clock cycles checked against the RTL (default 24; a design without data inputs runs its outputs' "
+                  "whole sequence up to where it repeats when that is longer)")
+      ->check(CLI::Range(16, defaults::kMaxDesignCycles));
   cmd->add_option("--max-step-ps", o->max_step_ps, "largest ngspice time step (default 5 ps, design_run.h)")->check(CLI::Range(0.1, 20.0));
   cmd->add_flag("--no-fmax", o->no_fmax, "skip the ngspice fmax bisection");
   cmd->add_flag("--no-handoff", o->no_handoff, "skip the divider's hand-off reading in the report");

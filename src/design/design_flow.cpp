@@ -4,8 +4,10 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "design/design_library.h"
 #include "design/levels.h"
+#include "design/output_period.h"
 #include "design/rtl_sim.h"
 #include "design/stimulus.h"
 #include "design/synth.h"
@@ -36,6 +38,15 @@ FlowResult run_design_flow(spice::Engine& eng, const cells::Catalog& cat, const 
   if (!in.netlist.port_of_net(o.design.clock))
     throw Error(3002, fmt::format("{}: no clock port {} (--clock)", in.netlist.source, o.design.clock));
   in.stim = make_stimulus(in.netlist, o.design.clock, o.cycles);
+  if (in.stim.inputs.empty()) {
+    // No data input: the run covers the outputs' whole sequence up to where it repeats (output_period.h).
+    auto probe = make_stimulus(in.netlist, o.design.clock, defaults::kMaxDesignCycles);
+    auto seq = simulate_rtl(o.rtl, in.netlist, o.design.clock, probe, work + "/rtl_period");
+    if (auto need = cycles_to_repeat(seq.values); need && *need > o.cycles) {
+      in.stim = make_stimulus(in.netlist, o.design.clock, *need);
+      in.cycles_reason = fmt::format("the outputs' whole sequence: {} cycles before it repeats (no data input)", *need);
+    }
+  }
   in.expected = simulate_rtl(o.rtl, in.netlist, o.design.clock, in.stim, work + "/rtl");
 
   f.runs.resize(o.corners.size());

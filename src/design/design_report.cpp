@@ -110,9 +110,10 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   if (!f.runs.empty()) s += fmt::format(" ({})", cells_text(f.runs.front()));
   s += fmt::format(".\n- Wires (SPEF and deck alike): {}.\n", d.wires.describe());
   s += fmt::format("- Stimulus: clock transition {} ps (20-80 %), inputs {} ps transition {} ps after each rising edge "
-                   "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles of pseudo-random input "
-                   "vectors, the same in Icarus Verilog (tcl/design_tb.v) and ngspice.\n",
-                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles);
+                   "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles{}, the same in Icarus "
+                   "Verilog (tcl/design_tb.v) and ngspice.\n",
+                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles,
+                   in.cycles_reason.empty() ? " of pseudo-random input vectors" : " (" + in.cycles_reason + ")");
   s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
                    "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
                    "checked at {:.2f} x OpenSTA's minimum period. Capture windows: a register misses its window when "

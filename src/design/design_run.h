@@ -44,6 +44,7 @@ struct DesignInput {
   Netlist netlist;
   int shifters = 0;
   Stimulus stim;
+  std::string cycles_reason;  // why stim.cycles exceeds the requested count ("" when it does not)
   Expected expected;
   std::string mapped_v;  // Yosys' own output
 };

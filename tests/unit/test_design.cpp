@@ -6,10 +6,12 @@
 #include <gtest/gtest.h>
 
 #include "cells/catalog.h"
+#include "defaults.h"
 #include "design/capture_check.h"
 #include "design/fmax.h"
 #include "design/function_check.h"
 #include "design/levels.h"
+#include "design/output_period.h"
 #include "design/rtl_sim.h"
 #include "design/spice_netlist.h"
 #include "design/sta_design.h"
@@ -107,6 +109,25 @@ TEST(Design, IcarusRunsTheDivideByFourRtl) {
     EXPECT_EQ(e.values[k][0], bool(want[k % 4][0])) << "cycle " << k;
     EXPECT_EQ(e.values[k][1], bool(want[k % 4][1])) << "cycle " << k;
   }
+}
+
+TEST(Design, AutonomousDesignRunsItsWholeOutputSequence) {
+  // lfsr8 (x^8 + x^6 + x^5 + x^4 + 1 from 8'h01) walks all 255 non-zero states before it repeats;
+  // the divide-by-4 repeats every 4. A sequence with a prefix counts the prefix too; one that does
+  // not repeat within its second half gives nothing.
+  const std::string rtl = test::case_path("designs/lfsr8.v");
+  design::Netlist n;
+  n.top = "lfsr8";
+  n.source = rtl;
+  n.ports = {{"clk", true, {"clk"}}, {"q", false, {"q[0]", "q[1]", "q[2]", "q[3]", "q[4]", "q[5]", "q[6]", "q[7]"}}};
+  auto e = design::simulate_rtl(rtl, n, "clk", design::make_stimulus(n, "clk", defaults::kMaxDesignCycles), test::fresh_dir("design-period"));
+  EXPECT_EQ(design::cycles_to_repeat(e.values), 255);
+  using V = std::vector<std::vector<bool>>;
+  V seq = {{false}, {false}, {true}, {false}, {true}, {true}, {false}, {true}, {true}, {false}, {true}, {true}};
+  EXPECT_EQ(design::cycles_to_repeat(seq), 2 + 3);  // 0 0 | 1 0 1, then 1 0 1 ...
+  V ramp;
+  for (int k = 0; k < 16; ++k) ramp.push_back({bool(k & 1), bool(k & 2), bool(k & 4), bool(k & 8)});
+  EXPECT_FALSE(design::cycles_to_repeat(ramp).has_value());
 }
 
 TEST(Design, StimulusIsRepeatableAndCoversBothValues) {
