@@ -39,13 +39,9 @@ FlowResult run_design_flow(spice::Engine& eng, const cells::Catalog& cat, const 
     throw Error(3002, fmt::format("{}: no clock port {} (--clock)", in.netlist.source, o.design.clock));
   in.stim = make_stimulus(in.netlist, o.design.clock, o.cycles);
   if (in.stim.inputs.empty()) {
-    // No data input: the run covers the outputs' whole sequence up to where it repeats (output_period.h).
+    // No data input: how many cycles the outputs' whole sequence takes (output_period.h), for the report.
     auto probe = make_stimulus(in.netlist, o.design.clock, defaults::kMaxDesignCycles);
-    auto seq = simulate_rtl(o.rtl, in.netlist, o.design.clock, probe, work + "/rtl_period");
-    if (auto need = cycles_to_repeat(seq.values); need && *need > o.cycles) {
-      in.stim = make_stimulus(in.netlist, o.design.clock, *need);
-      in.cycles_reason = fmt::format("the outputs' whole sequence: {} cycles before it repeats (no data input)", *need);
-    }
+    in.sequence_cycles = cycles_to_repeat(simulate_rtl(o.rtl, in.netlist, o.design.clock, probe, work + "/rtl_period").values);
   }
   in.expected = simulate_rtl(o.rtl, in.netlist, o.design.clock, in.stim, work + "/rtl");
 

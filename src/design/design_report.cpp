@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "design/levels.h"
 #include "report/markdown.h"
 #include "util/error.h"
@@ -27,6 +28,18 @@ std::vector<report::Align> right_from(size_t first, size_t n) {
   std::vector<report::Align> a(n, report::Align::right);
   for (size_t i = 0; i < first && i < n; ++i) a[i] = report::Align::left;
   return a;
+}
+
+// What the stimulus covers: pseudo-random vectors, or for a design without data inputs how much of
+// its outputs' sequence (output_period.h).
+std::string sequence_text(const DesignInput& in) {
+  if (!in.stim.inputs.empty()) return " of pseudo-random input vectors";
+  if (!in.sequence_cycles) return fmt::format(" (no data input; its outputs do not repeat within {} cycles)", defaults::kMaxDesignCycles);
+  if (in.stim.cycles >= *in.sequence_cycles)
+    return fmt::format(" (no data input: the outputs' whole sequence, {} cycles before it repeats)", *in.sequence_cycles);
+  return fmt::format(" (no data input: {} of the {} cycles of the outputs' sequence; a path that first changes an output "
+                     "later is timed by OpenSTA but not run here, `--cycles {}` runs it all)",
+                     in.stim.cycles, *in.sequence_cycles, *in.sequence_cycles);
 }
 
 std::string cells_text(const DesignRun& r) {
@@ -112,8 +125,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   s += fmt::format("- Stimulus: clock transition {} ps (20-80 %), inputs {} ps transition {} ps after each rising edge "
                    "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles{}, the same in Icarus "
                    "Verilog (tcl/design_tb.v) and ngspice.\n",
-                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles,
-                   in.cycles_reason.empty() ? " of pseudo-random input vectors" : " (" + in.cycles_reason + ")");
+                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles, sequence_text(in));
   s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
                    "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
                    "checked at {:.2f} x OpenSTA's minimum period. Capture windows: a register misses its window when "

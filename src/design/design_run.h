@@ -44,7 +44,9 @@ struct DesignInput {
   Netlist netlist;
   int shifters = 0;
   Stimulus stim;
-  std::string cycles_reason;  // why stim.cycles exceeds the requested count ("" when it does not)
+  // A design without data inputs: the cycles its outputs' whole sequence takes before it repeats
+  // (design/output_period.h); the run covers all it does only when stim.cycles reaches it.
+  std::optional<int> sequence_cycles;
   Expected expected;
   std::string mapped_v;  // Yosys' own output
 };

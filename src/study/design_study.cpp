@@ -36,6 +36,7 @@ void design_study(Context& ctx, DesignStudyOptions o) {
     std::string cmdline = "ebcml -j " + std::to_string(ctx.jobs) + " design " + f.rtl;
     for (auto& c : o.corners) cmdline += " --corner " + c;
     if (!f.lib_dir.empty()) cmdline += " --lib-dir " + f.lib_dir;
+    if (f.cycles != design::FlowOptions{}.cycles) cmdline += " --cycles " + std::to_string(f.cycles);
     if (!f.netlist.empty()) cmdline += " --netlist " + f.netlist;
     write_file_atomic(path, design::design_report(res, handoff, f, cmdline));
     fmt::print("report {}\n", path);
