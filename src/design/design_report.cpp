@@ -34,7 +34,8 @@ std::vector<report::Align> right_from(size_t first, size_t n) {
 // its outputs' sequence (output_period.h).
 std::string sequence_text(const DesignInput& in) {
   if (!in.stim.inputs.empty()) return " of pseudo-random input vectors";
-  if (!in.sequence_cycles) return fmt::format(" (no data input; its outputs do not repeat within {} cycles)", defaults::kMaxDesignCycles);
+  if (!in.sequence_cycles)
+    return fmt::format(" (no data input; its outputs do not repeat within {} cycles)", defaults::kMaxDesignCycles);
   if (in.stim.cycles >= *in.sequence_cycles)
     return fmt::format(" (no data input: the outputs' whole sequence, {} cycles before it repeats)", *in.sequence_cycles);
   return fmt::format(" (no data input: {} of the {} cycles of the outputs' sequence; a path that first changes an output "
