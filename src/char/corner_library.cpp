@@ -145,9 +145,10 @@ liberty::Library corner_library(const CornerRun& r) {
       "phases, each loaded by the next one's data pin: the narrowest half period at which every stage's "
       "clock-to-output stays within 1.1 x its own at a wide phase and the data gets through (a latch opening as "
       "its driver closes gets its data from an output still on its way, so a latch in any two-phase design needs "
-      "this phase, not the pulse that moves a latch whose data has long settled); where the clock's edges are so "
-      "slow that the chain races (a stage passes data while both phases are partly open) there is no phase to "
-      "search and the single latch's pulse is written. A latch's closed (low) phase has no failure of its own and "
+      "this phase, not the pulse that moves a latch whose data has long settled); where the chain has no phase "
+      "to search, the single latch's pulse is written: the clock's edges so slow that it races (a stage passes "
+      "data while both phases are partly open), or 10 % of the latch's clock-to-output below the stated constraint "
+      "accuracy (the npn13G2 latches, a few ps). A latch's closed (low) phase has no failure of its own and "
       "is not written.",
       defaults::kLatchChainStages));
   h.push_back(fmt::format("Time step: largest step {} ps (npn13G2 cells {} ps); setup/hold runs {} of the faster "

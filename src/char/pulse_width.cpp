@@ -23,7 +23,7 @@ namespace {
 
 // One deck over points[ks] (one session per step scale), the widths written into out[ks]. `chain`:
 // decks/pulse_width_chain.* (a latch's high pulse), else decks/pulse_width.*. Returns the points
-// at which the chain raced (ebc_race = 1), which get no width here.
+// at which the chain has no phase width to search (ebc_single = 1), which get no width here.
 std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec& c, deck::Vars v, bool high, bool chain,
                                       const std::vector<ArcPoint>& points, const std::vector<size_t>& ks_all,
                                       const CharOptions& o, std::vector<ConstraintPoint>& out) {
@@ -41,7 +41,7 @@ std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec&
                                         : std::vector<double>{0, 1, 1, 0, 1};
   std::map<double, std::vector<size_t>> groups;
   for (size_t k : ks_all) groups[points[k].step_scale].push_back(k);
-  std::vector<size_t> raced;
+  std::vector<size_t> single;
   const std::string tpl = deck::decks_dir() + "/" + deck_name + ".sp";
   for (auto& [scale, ks] : groups) {
     auto g = v;
@@ -51,7 +51,7 @@ std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec&
     spec.base_deck = deck::render_file(tpl, g);
     spec.body = deck::render_file(deck::decks_dir() + "/" + deck_name + ".control", g);
     spec.outputs = {"ebc_w_lo", "ebc_w_hi", "ebc_ref_s", "ebc_qold_v", "ebc_qnew_v", "ebc_lo_pass", "ebc_ntran"};
-    if (chain) spec.outputs.push_back("ebc_race");
+    if (chain) spec.outputs.push_back("ebc_single");
     std::map<std::string, spice::SweepColumn> cols;
     const std::vector<std::string> alter =
         chain ? std::vector<std::string>{"tck", "t1", "tmid", "tstep", "settle"}
@@ -84,8 +84,8 @@ std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec&
       const auto& p = res.points[m];
       const std::string where = fmt::format("{} [{}]: point {} ({})", tpl, spec.name, m, spice::point_label(spec, m));
       if (!p.ok) throw Error::passed(p.error);
-      if (chain && spice::point_value(p, "ebc_race", where) > 0.5) {
-        raced.push_back(ks[m]);
+      if (chain && spice::point_value(p, "ebc_single", where) > 0.5) {
+        single.push_back(ks[m]);
         continue;
       }
       const double qo = spice::point_value(p, "ebc_qold_v", where), qn = spice::point_value(p, "ebc_qnew_v", where);
@@ -97,7 +97,7 @@ std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec&
       out[ks[m]] = {hi * 1e-12, hi * 1e-12, std::abs(hi - lo) * 1e-12, std::abs(hi - lo) * 1e-12};
     }
   }
-  return raced;
+  return single;
 }
 
 }  // namespace
@@ -134,15 +134,17 @@ std::vector<ConstraintPoint> measure_pulse_width(spice::Engine& eng, const cells
     return out;
   }
   // A latch's high pulse is the phase width of a two-phase chain of the latch (char/latch_chain.h).
-  // Where the chain races instead (complementary edges so slow that a like latch passes data while
-  // both are partly open) there is no phase to search, and the single latch's pulse is written.
+  // Where the chain has none to search (it races on complementary edges so slow that a like latch
+  // passes data while both are partly open, or 10 % of its clock-to-output is below the stated
+  // accuracy), the single latch's pulse is written.
   auto ch = latch_chain(c, defaults::kLatchChainStages);
   auto vc = v;
   vc["stages"] = std::to_string(defaults::kLatchChainStages);
   vc["chain"] = ch.instances;
   vc["initial"] = ch.initial;
-  const auto raced = pulse_width_sweep(eng, c, vc, high, true, points, all, o, out);
-  if (!raced.empty()) pulse_width_sweep(eng, c, v, high, false, points, raced, o, out);
+  vc["accuracy_ps"] = format_double(o.constraint_accuracy_s * 1e12);
+  const auto single = pulse_width_sweep(eng, c, vc, high, true, points, all, o, out);
+  if (!single.empty()) pulse_width_sweep(eng, c, v, high, false, points, single, o, out);
   return out;
 }
 

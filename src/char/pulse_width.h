@@ -20,9 +20,12 @@
 //               latch in a two-phase design gets; with a ramp on its data instead of a like latch the
 //               clock-to-output grows only 8.5 % even for data crossing at the opening edge (same cell,
 //               30 fF, a 228 ps ramp): the pushout comes from the driver's own late output. Where the
-//               clock's edges are so slow that the chain races (a stage passes its data while both
-//               phases are partly open: the npn13G2 latches from 300 ps) there is no phase to search,
-//               and the single latch's pulse (as a flip-flop's, its data long settled) is written.
+//               chain has no phase to search, the single latch's pulse (as a flip-flop's, its data
+//               long settled) is written: the clock's edges so slow that the chain races (a stage
+//               passes its data while both phases are partly open: cml_latch_r at tt, 300 ps), or
+//               10 % of the latch's clock-to-output below the stated constraint accuracy, so that the
+//               criterion drowns in the measurement (the npn13G2 latches, a few ps: the chain gave
+//               45.2 ps at 3 ps and 578 ps at 65 ps, 17 ps apart at half the step).
 // A latch's closed phase has no failure of its own (it holds, whatever it held); its low pulse is not
 // measured. The table is 1-D over the clock transition (Liberty timing_type min_pulse_width,
 // rise_constraint = high pulse, fall_constraint = low pulse).

@@ -111,7 +111,7 @@ TEST(Design, IcarusRunsTheDivideByFourRtl) {
   }
 }
 
-TEST(Design, AutonomousDesignRunsItsWholeOutputSequence) {
+TEST(Design, OutputSequenceOfADesignWithoutInputsRepeats) {
   // lfsr8 (x^8 + x^6 + x^5 + x^4 + 1 from 8'h01) walks all 255 non-zero states before it repeats;
   // the divide-by-4 repeats every 4. A sequence with a prefix counts the prefix too; one that does
   // not repeat within its second half gives nothing.
