@@ -117,9 +117,13 @@ std::string truth_section(const CornerRun& r) {
     }
   }
   if (!p.rows.empty())
-    s += "### Minimum pulse width\n\nBisection on the clock pulse width (50 % to 50 %) until the output still takes "
-         "the new data and keeps it, with the constraints' 10 % criterion (char/pulse_width.h); the narrowest pulse "
-         "considered is the one whose ramps just meet (tck/0.6). Written as the clock pin's min_pulse_width group "
+    s += "### Minimum pulse width\n\nBisection on the clock pulse width (50 % to 50 %) with the constraints' 10 % "
+         "criterion (char/pulse_width.h): a flip-flop's narrowest pulse that still moves the output to new data and "
+         "keeps it; a latch's high pulse is the phase width of a two-phase chain of the latch itself (char/latch_chain.h: "
+         "every stage's CK->Q within 1.1 x its own at a wide phase; the single latch's pulse where the chain races or "
+         "10 % of its CK->Q is below the stated accuracy, the npn13G2 latches). The narrowest pulse considered is the "
+         "one whose ramps just meet (tck/0.6), so the width has a kink where the ramp takes over: the midpoint there "
+         "carries the interpolation error of the latches' rows. Written as the clock pin's min_pulse_width group "
          "(rise_constraint = high, fall_constraint = low).\n\n" +
          report::markdown_table(p) + "\n";
   // 3. Static power per state and internal energy.

@@ -6,13 +6,13 @@ Grids: transition {5, 10, 20, 40, 80, 160, 320, 640, 1280, 1800, 2400} ps x load
 
 | corner        | cells | left out | wall (s) | jobs | CK->Q model worst % | D->Q model worst % | interpolation error median / worst % (delay arcs) | setup/hold/mpw worst (ps) |
 | ------------- | ----: | -------: | -------: | ---: | ------------------: | -----------------: | ------------------------------------------------: | ------------------------: |
-| tt_1p20V_25C  |     6 |        0 |        1 |    3 |                12.0 |                3.3 |                                       4.29 / 6.53 |                     19.10 |
-| ss_1p08V_125C |     6 |        0 |        1 |    3 |                13.3 |                2.9 |                                       4.25 / 7.23 |                     20.53 |
-| ff_1p32V_m40C |     6 |        0 |       13 |    3 |                 9.4 |                3.8 |                                       4.45 / 5.33 |                     21.12 |
+| tt_1p20V_25C  |     6 |        0 |        0 |    2 |                12.0 |                3.3 |                                       4.29 / 6.53 |                     22.00 |
+| ss_1p08V_125C |     6 |        0 |        0 |    2 |                13.3 |                2.9 |                                       4.25 / 7.23 |                     30.55 |
+| ff_1p32V_m40C |     6 |        0 |        0 |    2 |                 9.4 |                3.8 |                                       4.45 / 5.33 |                     21.12 |
 
 ## tt_1p20V_25C
 
-`/tmp/lt-samples/ebcml_tt_1p20V_25C.lib`: 6 cells, 18 timing groups; wall 1 s with 3 jobs, 0 ngspice runs (cached points are not runs); 0 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.55 fF/µm² (decks/gate_cox.sp).
+`/tmp/lt-samples/ebcml_tt_1p20V_25C.lib`: 6 cells, 18 timing groups; wall 0 s with 2 jobs, 0 ngspice runs (cached points are not runs); 0 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 12.55 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -22,13 +22,13 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
 | scl_buf_r    |     200.0 |       598.0 |    1 | A            |   29.76 (29.72/29.80) |           26.30 |        1.13 |      0.0 |
 | scl_inv_r    |     200.0 |       598.0 |    1 | A            |   29.76 (29.72/29.80) |           26.30 |        1.13 |      0.0 |
-| scl_and2_r   |     200.0 |       598.9 |    2 | A            |   28.11 (28.27/27.95) |           24.56 |        1.14 |      0.1 |
+| scl_and2_r   |     200.0 |       598.9 |    2 | A            |   28.11 (28.27/27.95) |           24.56 |        1.14 |      0.0 |
 |              |           |             |      | B            |   29.90 (32.38/27.42) |           24.56 |        1.22 |          |
-| scl_dlatch_r |     200.0 |       598.8 |    5 | D            |   26.18 (26.34/26.02) |           24.17 |        1.08 |      0.2 |
+| scl_dlatch_r |     200.0 |       598.8 |    5 | D            |   26.18 (26.34/26.02) |           24.17 |        1.08 |      0.1 |
 |              |           |             |      | CK           |   28.03 (30.26/25.80) |           24.17 |        1.16 |          |
-| scl_dff_r    |     200.0 |       598.8 |    4 | D            |   28.60 (29.26/27.95) |           24.17 |        1.18 |      0.2 |
+| scl_dff_r    |     200.0 |       598.8 |    4 | D            |   28.60 (29.26/27.95) |           24.17 |        1.18 |      0.0 |
 |              |           |             |      | CK (2 gates) |   56.79 (61.30/52.28) |           48.35 |        1.17 |          |
-| cml_latch_r  |     999.7 |       501.9 |    5 | D            |      7.11 (7.40/6.83) |         - (npn) |           - |      0.1 |
+| cml_latch_r  |     999.7 |       501.9 |    5 | D            |      7.11 (7.40/6.83) |         - (npn) |           - |      0.0 |
 |              |           |             |      | CK           |      2.22 (2.39/2.05) |         - (npn) |           - |          |
 
 ### Delays below zero
@@ -74,7 +74,7 @@ Direct ngspice at the midpoints between neighbouring index values against the ta
 |              | CK->Q rising_edge   |              70 |                             10.57 |    4.39 | cell_rise 960 ps, 37.5 fF (109.5 vs 114.9 ps)       |              0.110 |                          48 / 0 of 48 |                                          - |
 |              | CK->D setup_falling |               9 |                              8.57 |       - | rise_constraint 400 / 125 ps (55.6 vs 47.0 ps)      |              0.221 |                                     - |                                    30 / 30 |
 |              | CK->D hold_falling  |               9 |                             19.10 |       - | rise_constraint 400 / 400 ps (94.3 vs 75.2 ps)      |              0.442 |                                     - |                                    26 / 26 |
-|              | CK min_pulse_width  |               7 |                              2.92 |       - | rise_constraint 120 / 0 ps (203.0 vs 200.1 ps)      |              0.708 |                                     - |                                      8 / 8 |
+|              | CK min_pulse_width  |               7 |                             22.00 |       - | rise_constraint 120 / 0 ps (222.1 vs 200.1 ps)      |              0.121 |                                     - |                                      8 / 8 |
 | scl_dff_r    | CK->Q rising_edge   |              70 |                             10.71 |    4.29 | cell_rise 960 ps, 37.5 fF (113.7 vs 119.0 ps)       |              0.090 |                          48 / 0 of 48 |                                          - |
 |              | CK->D setup_rising  |               9 |                             16.21 |       - | rise_constraint 400 / 125 ps (196.8 vs 180.6 ps)    |              0.405 |                                     - |                                    24 / 24 |
 |              | CK->D hold_rising   |               9 |                              6.57 |       - | rise_constraint 400 / 125 ps (20.6 vs 27.2 ps)      |              0.221 |                                     - |                                    14 / 14 |
@@ -85,15 +85,15 @@ Direct ngspice at the midpoints between neighbouring index values against the ta
 |              | CK->D hold_falling  |               4 |                              2.37 |       - | rise_constraint 42.5 / 42.5 ps (9.8 vs 7.4 ps)      |              0.548 |                                     - |                                      0 / 0 |
 |              | CK min_pulse_width  |               6 |                              0.18 |       - | rise_constraint 4.5 / 0 ps (9.5 vs 9.7 ps)          |              0.531 |                                     - |                                      1 / 1 |
 
-Delay arcs: median of the worst % per arc 4.29 %, worst 6.53 % (scl_and2_r A->Z combinational), over 9 arcs; setup/hold/pulse width worst 19.10 ps.
+Delay arcs: median of the worst % per arc 4.29 %, worst 6.53 % (scl_and2_r A->Z combinational), over 9 arcs; setup/hold/pulse width worst 22.00 ps.
 
 ### Minimum pulse width
 
-Bisection on the clock pulse width (50 % to 50 %) until the output still takes the new data and keeps it, with the constraints' 10 % criterion (char/pulse_width.h); the narrowest pulse considered is the one whose ramps just meet (tck/0.6). Written as the clock pin's min_pulse_width group (rise_constraint = high, fall_constraint = low).
+Bisection on the clock pulse width (50 % to 50 %) with the constraints' 10 % criterion (char/pulse_width.h): a flip-flop's narrowest pulse that still moves the output to new data and keeps it; a latch's high pulse is the phase width of a two-phase chain of the latch itself (char/latch_chain.h: every stage's CK->Q within 1.1 x its own at a wide phase; the single latch's pulse where the chain races or 10 % of its CK->Q is below the stated accuracy, the npn13G2 latches). The narrowest pulse considered is the one whose ramps just meet (tck/0.6), so the width has a kink where the ramp takes over: the midpoint there carries the interpolation error of the latches' rows. Written as the clock pin's min_pulse_width group (rise_constraint = high, fall_constraint = low).
 
 | cell         | pulse | clock transitions (ps)           | min pulse width (ps)                                    |
 | ------------ | ----- | -------------------------------- | ------------------------------------------------------- |
-| scl_dlatch_r | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 124.2, 124.6, 125.6, 129.4, 139.3, 266.8, 533.4, 1000.1 |
+| scl_dlatch_r | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 176.1, 176.1, 176.5, 176.8, 177.4, 266.8, 533.4, 1000.1 |
 | scl_dff_r    | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 124.0, 124.4, 125.3, 128.0, 137.3, 266.8, 533.4, 1000.1 |
 | scl_dff_r    | low   | 5, 10, 20, 40, 80, 160, 320, 600 | 158.9, 159.1, 159.4, 160.2, 159.5, 266.8, 533.4, 1000.1 |
 | cml_latch_r  | high  | 3, 6, 10, 16, 25, 40, 65         | 9.0, 10.1, 16.8, 26.8, 41.8, 66.8, 108.4                |
@@ -113,8 +113,8 @@ Bisection on the clock pulse width (50 % to 50 %) until the output still takes t
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
-- fit scl_mux2_r A->Z: eq7.2-wn (unseen region-M worst 1.20 % over 45 points; stated bound 1.20 %)
-- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.91 % over 45 points; stated bound 2.04 %)
+- fit scl_mux2_r A->Z: eq7.2-wn (unseen region-M worst 1.20 % over 45 points; stated bound 1.21 %)
+- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.91 % over 45 points; stated bound 2.08 %)
 
 Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off the one-finger sizing curve the fit's k W_n term was identified on), and CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.
 
@@ -148,7 +148,7 @@ Worst D->Q |error|: 3.3 %.
 
 ## ss_1p08V_125C
 
-`/tmp/lt-samples/ebcml_ss_1p08V_125C.lib`: 6 cells, 18 timing groups; wall 1 s with 3 jobs, 0 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 11.84 fF/µm² (decks/gate_cox.sp).
+`/tmp/lt-samples/ebcml_ss_1p08V_125C.lib`: 6 cells, 18 timing groups; wall 0 s with 2 jobs, 0 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 11.84 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -156,15 +156,15 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.1 |
-| scl_inv_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.1 |
-| scl_and2_r   |     200.0 |       652.4 |    2 | A            |   26.42 (26.47/26.37) |           23.17 |        1.14 |      0.1 |
+| scl_buf_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.0 |
+| scl_inv_r    |     200.0 |       654.7 |    1 | A            |   27.95 (27.82/28.08) |           24.81 |        1.13 |      0.0 |
+| scl_and2_r   |     200.0 |       652.4 |    2 | A            |   26.42 (26.47/26.37) |           23.17 |        1.14 |      0.0 |
 |              |           |             |      | B            |   28.04 (30.24/25.85) |           23.17 |        1.21 |          |
-| scl_dlatch_r |     200.0 |       655.3 |    5 | D            |   24.62 (24.63/24.60) |           22.80 |        1.08 |      0.2 |
+| scl_dlatch_r |     200.0 |       655.3 |    5 | D            |   24.62 (24.63/24.60) |           22.80 |        1.08 |      0.1 |
 |              |           |             |      | CK           |   26.24 (28.07/24.41) |           22.80 |        1.15 |          |
 | scl_dff_r    |     200.0 |       655.3 |    4 | D            |   26.93 (27.49/26.38) |           22.80 |        1.18 |      0.1 |
 |              |           |             |      | CK (2 gates) |   53.08 (56.46/49.69) |           45.61 |        1.16 |          |
-| cml_latch_r  |     999.9 |       519.0 |    5 | D            |      8.19 (8.63/7.75) |         - (npn) |           - |      0.1 |
+| cml_latch_r  |     999.9 |       519.0 |    5 | D            |      8.19 (8.63/7.75) |         - (npn) |           - |      0.0 |
 |              |           |             |      | CK           |      2.76 (3.17/2.34) |         - (npn) |           - |          |
 
 ### Delays below zero
@@ -210,7 +210,7 @@ Direct ngspice at the midpoints between neighbouring index values against the ta
 |              | CK->Q rising_edge   |              70 |                             14.13 |    4.42 | cell_rise 960 ps, 37.5 fF (127.6 vs 133.5 ps)       |              0.090 |                          48 / 4 of 50 |                                          - |
 |              | CK->D setup_falling |               9 |                             10.17 |       - | rise_constraint 400 / 125 ps (61.3 vs 51.2 ps)      |              0.405 |                                     - |                                    28 / 28 |
 |              | CK->D hold_falling  |               9 |                             19.28 |       - | rise_constraint 400 / 400 ps (97.0 vs 77.8 ps)      |              1.012 |                                     - |                                    22 / 22 |
-|              | CK min_pulse_width  |               7 |                             10.44 |       - | rise_constraint 120 / 0 ps (210.5 vs 200.1 ps)      |              0.885 |                                     - |                                      8 / 8 |
+|              | CK min_pulse_width  |               7 |                             30.55 |       - | rise_constraint 120 / 0 ps (230.6 vs 200.1 ps)      |              0.282 |                                     - |                                      8 / 8 |
 | scl_dff_r    | CK->Q rising_edge   |              70 |                             14.48 |    4.25 | cell_rise 960 ps, 37.5 fF (133.1 vs 139.0 ps)       |              0.090 |                          48 / 0 of 48 |                                          - |
 |              | CK->D setup_rising  |               9 |                             16.34 |       - | rise_constraint 400 / 400 ps (234.9 vs 218.6 ps)    |              0.809 |                                     - |                                    22 / 22 |
 |              | CK->D hold_rising   |               9 |                              8.62 |       - | rise_constraint 400 / 125 ps (27.8 vs 36.4 ps)      |              0.366 |                                     - |                                    14 / 14 |
@@ -221,15 +221,15 @@ Direct ngspice at the midpoints between neighbouring index values against the ta
 |              | CK->D hold_falling  |               4 |                              2.94 |       - | rise_constraint 42.5 / 42.5 ps (13.0 vs 10.0 ps)    |              0.365 |                                     - |                                      0 / 0 |
 |              | CK min_pulse_width  |               6 |                              0.35 |       - | rise_constraint 8 / 0 ps (13.8 vs 13.4 ps)          |              0.177 |                                     - |                                      1 / 1 |
 
-Delay arcs: median of the worst % per arc 4.25 %, worst 7.23 % (scl_and2_r A->Z combinational), over 9 arcs; setup/hold/pulse width worst 20.53 ps.
+Delay arcs: median of the worst % per arc 4.25 %, worst 7.23 % (scl_and2_r A->Z combinational), over 9 arcs; setup/hold/pulse width worst 30.55 ps.
 
 ### Minimum pulse width
 
-Bisection on the clock pulse width (50 % to 50 %) until the output still takes the new data and keeps it, with the constraints' 10 % criterion (char/pulse_width.h); the narrowest pulse considered is the one whose ramps just meet (tck/0.6). Written as the clock pin's min_pulse_width group (rise_constraint = high, fall_constraint = low).
+Bisection on the clock pulse width (50 % to 50 %) with the constraints' 10 % criterion (char/pulse_width.h): a flip-flop's narrowest pulse that still moves the output to new data and keeps it; a latch's high pulse is the phase width of a two-phase chain of the latch itself (char/latch_chain.h: every stage's CK->Q within 1.1 x its own at a wide phase; the single latch's pulse where the chain races or 10 % of its CK->Q is below the stated accuracy, the npn13G2 latches). The narrowest pulse considered is the one whose ramps just meet (tck/0.6), so the width has a kink where the ramp takes over: the midpoint there carries the interpolation error of the latches' rows. Written as the clock pin's min_pulse_width group (rise_constraint = high, fall_constraint = low).
 
 | cell         | pulse | clock transitions (ps)           | min pulse width (ps)                                    |
 | ------------ | ----- | -------------------------------- | ------------------------------------------------------- |
-| scl_dlatch_r | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 134.4, 135.0, 136.6, 141.5, 154.3, 266.8, 533.4, 1000.1 |
+| scl_dlatch_r | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 189.2, 189.6, 190.3, 191.7, 194.5, 266.8, 533.4, 1000.1 |
 | scl_dff_r    | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 134.4, 135.0, 136.4, 140.2, 152.2, 266.8, 533.4, 1000.1 |
 | scl_dff_r    | low   | 5, 10, 20, 40, 80, 160, 320, 600 | 169.5, 169.9, 170.8, 172.4, 174.5, 266.8, 533.4, 1000.1 |
 | cml_latch_r  | high  | 3, 6, 10, 16, 25, 40, 65         | 10.1, 10.8, 16.8, 26.8, 41.8, 66.8, 108.4               |
@@ -249,8 +249,8 @@ Bisection on the clock pulse width (50 % to 50 %) until the output still takes t
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
-- fit scl_mux2_r A->Z: eq7.2-wn-per-swing (unseen region-M worst 1.39 % over 45 points; stated bound 1.39 %)
-- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.94 % over 45 points; stated bound 1.94 %)
+- fit scl_mux2_r A->Z: eq7.2-wn-per-swing (unseen region-M worst 1.39 % over 45 points; stated bound 1.40 %)
+- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.94 % over 45 points; stated bound 1.98 %)
 
 Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off the one-finger sizing curve the fit's k W_n term was identified on), and CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.
 
@@ -284,7 +284,7 @@ Worst D->Q |error|: 2.9 %.
 
 ## ff_1p32V_m40C
 
-`/tmp/lt-samples/ebcml_ff_1p32V_m40C.lib`: 6 cells, 18 timing groups; wall 13 s with 3 jobs, 2 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 13.2 fF/µm² (decks/gate_cox.sp).
+`/tmp/lt-samples/ebcml_ff_1p32V_m40C.lib`: 6 cells, 18 timing groups; wall 0 s with 2 jobs, 0 ngspice runs (cached points are not runs); 4 points re-run at 1/sqrt(2) x the time step after "timestep too small". C_OX = 13.2 fF/µm² (decks/gate_cox.sp).
 
 ### Cells and pin capacitance
 
@@ -292,15 +292,15 @@ Pin capacitance: charge into the P side over the input ramp / its step, median o
 
 | cell         |  Iss (µA) | Vswing (mV) | arcs | pin          | C meas (fF) rise/fall | C eq. 6.13 (fF) | meas / 6.13 | wall (s) |
 | ------------ | --------: | ----------: | ---: | ------------ | --------------------: | --------------: | ----------: | -------: |
-| scl_buf_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      6.0 |
-| scl_inv_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      6.5 |
+| scl_buf_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      0.0 |
+| scl_inv_r    |     200.0 |       543.9 |    1 | A            |   31.91 (31.96/31.85) |           27.68 |        1.15 |      0.0 |
 | scl_and2_r   |     200.0 |       545.7 |    2 | A            |   30.13 (30.38/29.88) |           25.85 |        1.17 |      0.0 |
 |              |           |             |      | B            |   31.98 (34.62/29.33) |           25.85 |        1.24 |          |
 | scl_dlatch_r |     200.0 |       544.7 |    5 | D            |   28.05 (28.35/27.76) |           25.44 |        1.10 |      0.1 |
 |              |           |             |      | CK           |   30.00 (32.36/27.64) |           25.44 |        1.18 |          |
 | scl_dff_r    |     200.0 |       544.7 |    4 | D            |   30.53 (31.27/29.79) |           25.44 |        1.20 |      0.1 |
 |              |           |             |      | CK (2 gates) |   60.65 (65.41/55.88) |           50.88 |        1.19 |          |
-| cml_latch_r  |     999.8 |       479.0 |    5 | D            |      6.16 (6.30/6.02) |         - (npn) |           - |      0.1 |
+| cml_latch_r  |     999.8 |       479.0 |    5 | D            |      6.16 (6.30/6.02) |         - (npn) |           - |      0.0 |
 |              |           |             |      | CK           |      1.89 (1.94/1.83) |         - (npn) |           - |          |
 
 ### Delays below zero
@@ -346,7 +346,7 @@ Direct ngspice at the midpoints between neighbouring index values against the ta
 |              | CK->Q rising_edge   |              70 |                              9.54 |    4.58 | cell_rise 960 ps, 37.5 fF (94.1 vs 99.3 ps)         |              0.100 |                          48 / 2 of 50 |                                          - |
 |              | CK->D setup_falling |               9 |                              8.53 |       - | rise_constraint 400 / 30 ps (72.5 vs 64.0 ps)       |              0.221 |                                     - |                                    30 / 30 |
 |              | CK->D hold_falling  |               9 |                             21.12 |       - | rise_constraint 400 / 400 ps (97.6 vs 76.5 ps)      |              0.607 |                                     - |                                    26 / 26 |
-|              | CK min_pulse_width  |               7 |                              0.27 |       - | rise_constraint 60 / 0 ps (126.9 vs 126.6 ps)       |              1.593 |                                     - |                                      8 / 8 |
+|              | CK min_pulse_width  |               7 |                             18.58 |       - | rise_constraint 120 / 0 ps (218.7 vs 200.1 ps)      |              0.315 |                                     - |                                      8 / 8 |
 | scl_dff_r    | CK->Q rising_edge   |              70 |                              9.62 |    4.45 | cell_rise 960 ps, 37.5 fF (97.7 vs 103.0 ps)        |              0.082 |                          48 / 2 of 50 |                                          - |
 |              | CK->D setup_rising  |               9 |                             18.06 |       - | rise_constraint 400 / 125 ps (191.8 vs 173.7 ps)    |              1.417 |                                     - |                                    18 / 20 |
 |              | CK->D hold_rising   |               9 |                              6.89 |       - | rise_constraint 400 / 30 ps (11.7 vs 18.5 ps)       |              0.366 |                                     - |                                    14 / 14 |
@@ -361,11 +361,11 @@ Delay arcs: median of the worst % per arc 4.45 %, worst 5.33 % (scl_and2_r A->Z 
 
 ### Minimum pulse width
 
-Bisection on the clock pulse width (50 % to 50 %) until the output still takes the new data and keeps it, with the constraints' 10 % criterion (char/pulse_width.h); the narrowest pulse considered is the one whose ramps just meet (tck/0.6). Written as the clock pin's min_pulse_width group (rise_constraint = high, fall_constraint = low).
+Bisection on the clock pulse width (50 % to 50 %) with the constraints' 10 % criterion (char/pulse_width.h): a flip-flop's narrowest pulse that still moves the output to new data and keeps it; a latch's high pulse is the phase width of a two-phase chain of the latch itself (char/latch_chain.h: every stage's CK->Q within 1.1 x its own at a wide phase; the single latch's pulse where the chain races or 10 % of its CK->Q is below the stated accuracy, the npn13G2 latches). The narrowest pulse considered is the one whose ramps just meet (tck/0.6), so the width has a kink where the ramp takes over: the midpoint there carries the interpolation error of the latches' rows. Written as the clock pin's min_pulse_width group (rise_constraint = high, fall_constraint = low).
 
 | cell         | pulse | clock transitions (ps)           | min pulse width (ps)                                    |
 | ------------ | ----- | -------------------------------- | ------------------------------------------------------- |
-| scl_dlatch_r | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 115.5, 115.9, 116.8, 120.4, 133.4, 266.8, 533.4, 1000.1 |
+| scl_dlatch_r | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 170.4, 170.5, 170.6, 170.8, 170.6, 266.8, 533.4, 1000.1 |
 | scl_dff_r    | high  | 5, 10, 20, 40, 80, 160, 320, 600 | 115.3, 115.7, 116.6, 119.2, 133.4, 266.8, 533.4, 1000.1 |
 | scl_dff_r    | low   | 5, 10, 20, 40, 80, 160, 320, 600 | 153.9, 154.1, 154.5, 154.9, 153.4, 266.8, 533.4, 1000.1 |
 | cml_latch_r  | high  | 3, 6, 10, 16, 25, 40, 65         | 8.3, 10.1, 16.8, 26.8, 41.8, 66.8, 108.4                |
@@ -385,8 +385,8 @@ Bisection on the clock pulse width (50 % to 50 %) until the output still takes t
 
 ### Clock-to-Q vs the book's latch extension (eq. 6.14)
 
-- fit scl_mux2_r A->Z: eq7.2-wn (unseen region-M worst 1.23 % over 50 points; stated bound 1.24 %)
-- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.95 % over 50 points; stated bound 2.18 %)
+- fit scl_mux2_r A->Z: eq7.2-wn (unseen region-M worst 1.23 % over 50 points; stated bound 1.27 %)
+- fit scl_mux2_r S->Z: eq7.2-wn-per-swing (unseen region-M worst 1.95 % over 50 points; stated bound 2.23 %)
 
 Prediction: CK->Q by eq. (6.11), the scl_mux2 select (lower-level) arc S -> Z fit; D->Q by eq. (6.12), its data (upper-level) arc A -> Z fit (step input); each by the calculator (`ebcml predict`) at the target Iss the latch is biased for and the swing it measures at this corner, for the MUX equally designed: the W_n the project's §7.3 sizing gives the latch's nominal point at the nominal corner, kept at every corner as the library keeps its netlist (not the netlist's own W_n, sized with 11 fingers by an earlier sizer, off the one-finger sizing curve the fit's k W_n term was identified on), and CL' = CL + C_input (eq. 6.14), C_input = the latch's measured D capacitance (the hold pair has the sampling pair's W_n, L_n). Measured: mean of cell_rise and cell_fall at the smallest input transition. A flip-flop's rising_edge CK->Q is its slave latch opening, so it is compared with the same latch prediction.
 
