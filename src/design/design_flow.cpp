@@ -4,8 +4,10 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "design/design_library.h"
 #include "design/levels.h"
+#include "design/output_period.h"
 #include "design/rtl_sim.h"
 #include "design/stimulus.h"
 #include "design/synth.h"
@@ -36,6 +38,11 @@ FlowResult run_design_flow(spice::Engine& eng, const cells::Catalog& cat, const 
   if (!in.netlist.port_of_net(o.design.clock))
     throw Error(3002, fmt::format("{}: no clock port {} (--clock)", in.netlist.source, o.design.clock));
   in.stim = make_stimulus(in.netlist, o.design.clock, o.cycles);
+  if (in.stim.inputs.empty()) {
+    // No data input: how many cycles the outputs' whole sequence takes (output_period.h), for the report.
+    auto probe = make_stimulus(in.netlist, o.design.clock, defaults::kMaxDesignCycles);
+    in.sequence_cycles = cycles_to_repeat(simulate_rtl(o.rtl, in.netlist, o.design.clock, probe, work + "/rtl_period").values);
+  }
   in.expected = simulate_rtl(o.rtl, in.netlist, o.design.clock, in.stim, work + "/rtl");
 
   f.runs.resize(o.corners.size());

@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "design/levels.h"
 #include "report/markdown.h"
 #include "util/error.h"
@@ -27,6 +28,19 @@ std::vector<report::Align> right_from(size_t first, size_t n) {
   std::vector<report::Align> a(n, report::Align::right);
   for (size_t i = 0; i < first && i < n; ++i) a[i] = report::Align::left;
   return a;
+}
+
+// What the stimulus covers: pseudo-random vectors, or for a design without data inputs how much of
+// its outputs' sequence (output_period.h).
+std::string sequence_text(const DesignInput& in) {
+  if (!in.stim.inputs.empty()) return " of pseudo-random input vectors";
+  if (!in.sequence_cycles)
+    return fmt::format(" (no data input; its outputs do not repeat within {} cycles)", defaults::kMaxDesignCycles);
+  if (in.stim.cycles >= *in.sequence_cycles)
+    return fmt::format(" (no data input: the outputs' whole sequence, {} cycles before it repeats)", *in.sequence_cycles);
+  return fmt::format(" (no data input: {} of the {} cycles of the outputs' sequence; a path that first changes an output "
+                     "later is timed by OpenSTA but not run here, `--cycles {}` runs it all)",
+                     in.stim.cycles, *in.sequence_cycles, *in.sequence_cycles);
 }
 
 std::string cells_text(const DesignRun& r) {
@@ -110,9 +124,9 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   if (!f.runs.empty()) s += fmt::format(" ({})", cells_text(f.runs.front()));
   s += fmt::format(".\n- Wires (SPEF and deck alike): {}.\n", d.wires.describe());
   s += fmt::format("- Stimulus: clock transition {} ps (20-80 %), inputs {} ps transition {} ps after each rising edge "
-                   "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles of pseudo-random input "
-                   "vectors, the same in Icarus Verilog (tcl/design_tb.v) and ngspice.\n",
-                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles);
+                   "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles{}, the same in Icarus "
+                   "Verilog (tcl/design_tb.v) and ngspice.\n",
+                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles, sequence_text(in));
   s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
                    "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
                    "checked at {:.2f} x OpenSTA's minimum period. Capture windows: a register misses its window when "
@@ -196,9 +210,9 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   if (!h.runs.empty()) {
     s += "\n## Cross-check: the divider's hand-off reading\n\n"
          "`ebcml divider --variant r` (src/divider/) at the same corners: its latch ring timed by OpenSTA from the "
-         "Liberty alone (time borrowing) and with the hand-off reading (an opening-edge setup per latch measured in "
-         "ngspice and injected as clock uncertainty). This flow injects nothing; the column on the right is its "
-         "library-alone error on this design.\n\n";
+         "Liberty alone (time borrowing and the latches' min_pulse_width) and with the hand-off reading (an "
+         "opening-edge setup per latch measured in ngspice and injected as clock uncertainty). This flow injects "
+         "nothing; the column on the right is its library-alone error on this design.\n\n";
     report::Table ht{{"corner", "divider fmax err %, Liberty alone", "divider fmax err %, hand-off", "this design fmax err %"},
                      right_from(1, 4), {}};
     for (size_t i = 0; i < h.runs.size(); ++i) {
@@ -209,7 +223,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       if (!dr.error.empty())
         ht.rows.push_back({dr.corner, "error: " + dr.error, "-", mine});
       else
-        ht.rows.push_back({dr.corner, pct(dr.fmax_borrow_err_pct), pct(dr.fmax_err_pct), mine});
+        ht.rows.push_back({dr.corner, pct(dr.fmax_err_pct), pct(dr.fmax_handoff_err_pct), mine});
     }
     s += report::markdown_table(ht);
   }
