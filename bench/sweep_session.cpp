@@ -35,7 +35,7 @@ int main(int argc, char** argv) {
       tstop.values.push_back(2.1e-9);
     }
     spec.columns = {bias, cl, tstop};
-    spec.body = read_file(deck::project_dir() + "/bench/scl_pair_point.control");
+    spec.body = deck::render_file(deck::project_dir() + "/bench/scl_pair_point.control", {});
     spec.outputs = {"tpd"};
     std::vector<size_t> all;
     for (int i = 0; i < n; ++i) all.push_back(static_cast<size_t>(i));

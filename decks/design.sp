@@ -22,7 +22,9 @@ VCK_N {{ck_n}} 0 PULSE({{ck_hi}} {{ck_lo}} {tper/2-tckf/2} {tckf} {tckf} {tper/2
 {{loads}}
 .ic {{ic}}
 .control
-tran {{tstep}} {{tstop}}
+set ebc_tran = ( "{{tstep}}" "{{tstop}}" )
+{{tran_bound}}
+tran $ebc_tran
 {{measures}}
 .endc
 .end

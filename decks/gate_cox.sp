@@ -9,7 +9,6 @@ VG g 0 {{vdd}}
 VD d 0 0
 XM d g 0 0 sg13_lv_nmos w=10u l=10u ng=1
 .control
-set num_threads=1
 op
 let cox_f_per_m2 = @n.xm.nsg13_lv_nmos[cgg] / (10e-6 * 10e-6)
 print cox_f_per_m2

@@ -11,7 +11,6 @@ VD d 0 {{v_mid}}
 IS s 0 {{i_half}}
 XM d g s 0 sg13_lv_nmos w={{w_n}} l={{l_n}} ng={{ng_n}}
 .control
-set num_threads=1
 op
 let cgd_f = @n.xm.nsg13_lv_nmos[cgdol] + @n.xm.nsg13_lv_nmos[cgd]
 print cgd_f

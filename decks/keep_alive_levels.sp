@@ -20,7 +20,9 @@ dc VBN {{vbn_lo}} {{vbn_hi}} 0.2m
 let itail = @q.xdut.xqt.qnpn13g2[ic]
 meas dc vbn_ka when itail={{itail_a}} cross=1
 alter VBN dc = $&vbn_ka
-tran 1p {{t_stop}}
+set ebc_tran = ( "1p" "{{t_stop}}" )
+{{tran_bound}}
+tran $ebc_tran
 let vq = v({{out_p}}) - v({{out_n}})
 meas tran v_transparent find vq at={{t_transparent}}
 meas tran v_hold find vq at={{t_hold}}

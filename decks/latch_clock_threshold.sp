@@ -18,7 +18,6 @@ VD_N {{d_n}} 0 {{d_n_v1}}
 {{references}}
 .nodeset {{nodeset}}
 .control
-set num_threads=1
 dc VX {{vx_from}} {{vx_to}} {{vx_step}}
 let ebc_vq = v({{q_p}}) - v({{q_n}})
 let ebc_vq0 = ebc_vq[0]

@@ -15,5 +15,7 @@ if [ -n "$rows" ]; then
   exit 1
 fi
 [ -z "$(git status --porcelain)" ] || { echo "release: the work tree has uncommitted changes" >&2; exit 1; }
-git tag -a "v$version" -m "ErrorBoundCML $version"
+# The tagger is the project itself, so the tag needs no git identity from the caller's HOME.
+git -c user.name="ErrorBoundCML release" -c user.email=release@errorboundcml.invalid \
+  tag -a "v$version" -m "ErrorBoundCML $version"
 echo "release: tagged v$version"

@@ -1,6 +1,6 @@
 #pragma once
 // The project's defaults in one place: corners, grids, the bisection resolution, settle times, the
-// acceptance bounds of `ebcml check`, the ngspice timeout and progress interval, the limits on what a
+// acceptance bounds of `ebcml check`, the ngspice timepoint bound and progress interval, the limits on what a
 // user may ask for, and physical constants. Option structs and
 // commands take their defaults from here; a command-line option may still override them. It sits at
 // the top of src/ because every stage reads it and none owns it.
@@ -135,11 +135,27 @@ inline constexpr double kDesignBoundPct = 10.0;
 inline constexpr double kMaxFaultsMissed = 0;
 inline constexpr double kMaxStaWarnings = 0;
 inline constexpr double kMaxContentErrors = 0;
+// A kit cell of the sample that fails leaves the kit reference's medians: it fails the check instead.
+inline constexpr double kMaxKitrefFailedCells = 0;
 
-// Wall-clock limit of one ngspice process (spice::RunOptions; --timeout overrides it). The longest
-// sessions of `ebcml liberty` (a flip-flop's constraint bisection at ss) take a few minutes; 900 s
-// leaves room for a loaded machine and still ends a hopeless deck.
-inline constexpr double kNgspiceTimeout_s = 900.0;
+// The timepoint bound of every ngspice transient (decks/tran_bound.control, spice/tran_bound.h): at
+// most kTranPointsPerMaxStep x tstop / tmax accepted timepoints (tmax as ngspice takes it: the given
+// one, else min(tstep, tstop / 50)). ngspice's smallest step is 1e-11 x tmax, fixed in its code, so a
+// step that collapses above it runs on without end; only a count stops it. Measured over 21309
+// transients (liberty of scl_buf_r, scl_dff_r, cml_latch_r; kitref of sg13g2_dfrbp_1; design div4;
+// all at tt): timepoints / (tstop / tmax) is 1.0 to 1.26 but for the two-phase latch chain of
+// scl_dlatch_r, whose short probes (tstop = 80 tmax) take up to 4.35 with their clock edges' steps. 20
+// is 4.6 times the worst: a deck that needs more has a collapsing step, and stops at 20 times the work
+// of a sound one.
+inline constexpr double kTranPointsPerMaxStep = 20;
+// `stop after N` takes digits only, and ngspice prints 1e6 and more with an exponent (`1E+06`),
+// which it then refuses and runs unbounded: N stays below 1e6.
+inline constexpr int kMaxTranPoints = 999999;
+// A bisection inside one ngspice session (setup/hold, pulse width, the divider's hand-off) halves its
+// bracket once per transient; the point fails after this many transients in the session. Two searches
+// from brackets 2^28 resolutions wide take 58; a bracket that stops narrowing (ngspice prints the
+// midpoint with 6 digits: 1000.005 ps as 1000) would otherwise loop for ever.
+inline constexpr int kMaxBisectionTransients = 60;
 
 // While one run is waited on, a progress line every this many seconds: often on a terminal, rarely
 // in a log (CI) so that a long run does not fill it.
@@ -152,6 +168,40 @@ inline constexpr double kProgressEveryLog_s = 300.0;
 // ngspice's memory grow with the product: a 1000 x 1000 grid built a 222 MB deck and an ngspice
 // past 2 GB. 16 x 16 = 256 points per arc is over 5 times a usual table and stays small.
 inline constexpr int kMaxIndexValues = 16;
+
+// The largest magnitude of a number that a user or a file gives (every option, --set, corners.yaml,
+// cells/cells.yaml, a Liberty table, an index grid), per unit; inf and nan are refused everywhere
+// (util/number_check.h). Each lies a thousand times or more above the largest value the project
+// uses, so only a typo, an overflow or an absurd value (1e300) is refused, never a study; what is
+// built on a number (ps x 1e-12, a deck's stop time, a step count) then stays in range.
+struct Magnitude {
+  double max_abs;
+  const char* unit;  // as printed after the limit; "" for a pure number
+};
+// 1 us: our slowest index point is 2400 ps, the kit's Liberty tops at a few ns, a design cycle is ns.
+inline constexpr Magnitude kTime_ps = {1e6, "ps"};
+inline constexpr Magnitude kTime_s = {1e-6, "s"};
+// 1 nF: our loads reach 520 fF per side, the fit's 200 fF.
+inline constexpr Magnitude kCap_fF = {1e6, "fF"};
+inline constexpr Magnitude kCap_F = {1e-9, "F"};
+// 10 V: supplies of 1.2 V (VDD) and 2.5 V (VCC), swings up to 0.6 V; the kit's highest-rated device
+// (the 3.3 V I/O MOS) lies under it.
+inline constexpr Magnitude kVoltage_V = {10, "V"};
+inline constexpr Magnitude kVoltage_mV = {1e4, "mV"};
+// 1 A: tail currents of tens of uA (SCL) to a few mA (npn13G2 near its peak f_T).
+inline constexpr Magnitude kCurrent_A = {1, "A"};
+// 1 GOhm: the time-step rule's resistance (--step-ohm) is 2 kOhm.
+inline constexpr Magnitude kResistance_ohm = {1e9, "Ohm"};
+// 1000 C: above anything a model card holds; corners are then held to -40..125 C (kit/corner.h).
+inline constexpr Magnitude kTemperature_C = {1e3, "C"};
+// 1000: a gain (A_V 1.2-3) or a fraction (the constraint step, 0.5).
+inline constexpr Magnitude kRatio = {1e3, ""};
+// A --set value whose unit only the template knows, in SI units: 1e12 (1 TOhm, an open resistor),
+// far above any time, capacitance, voltage or current a deck holds.
+inline constexpr Magnitude kDeckValue = {1e12, "(SI units)"};
+// A number of a Liberty table or pin, in the library's own units (1ns or 1ps, 1pF or 1fF): the kit's
+// largest is 30000 (an I/O cell's load index), so 1e6 in any of them.
+inline constexpr Magnitude kLibertyValue = {1e6, "(library units)"};
 
 // k/q (CODATA 2018, exact k and q): the thermal voltage V_T = kT/q.
 inline constexpr double kBoltzmannOverCharge_VperK = 8.617333262e-5;

@@ -149,11 +149,11 @@ Catalog load_catalog(const std::string& yaml_path, bool keep_going) {
     f.name = kv.first.as<std::string>();
     std::string where = fmt::format("{}: family {}", yaml_path, f.name);
     f.supply = yaml_string(kv.second, "supply", where);
-    f.vswing_v = yaml_number(kv.second, "vswing_v", where);
-    f.av = yaml_number(kv.second, "av", where);
-    f.nm_v = yaml_number(kv.second, "nm_v", where);
-    f.level_shift_v = yaml_number(kv.second, "level_shift_v", where);
-    f.iss_a = yaml_number(kv.second, "iss_a", where);
+    f.vswing_v = yaml_number(kv.second, "vswing_v", where, defaults::kVoltage_V);
+    f.av = yaml_number(kv.second, "av", where, defaults::kRatio);
+    f.nm_v = yaml_number(kv.second, "nm_v", where, defaults::kVoltage_V);
+    f.level_shift_v = yaml_number(kv.second, "level_shift_v", where, defaults::kVoltage_V);
+    f.iss_a = yaml_number(kv.second, "iss_a", where, defaults::kCurrent_A);
     f.reason = yaml_string(kv.second, "reason", where);
     cat.families[f.name] = f;
   }
@@ -226,7 +226,7 @@ Catalog load_catalog(const std::string& yaml_path, bool keep_going) {
       // A cell whose kind cannot give the family's gain at every corner has its own target, with the
       // measured reason beside it (cells.yaml av_reason).
       if (n["av"]) {
-        c.family.av = yaml_number(n, "av", where);
+        c.family.av = yaml_number(n, "av", where, defaults::kRatio);
         c.av_reason = yaml_string(n, "av_reason", where);
       }
       if (!ports.count(c.family.supply))

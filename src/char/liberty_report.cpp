@@ -9,6 +9,7 @@
 #include "char/negative_delay.h"
 #include "char/truth_report.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 
 namespace ebcml::chr {
 
@@ -190,7 +191,7 @@ std::string corner_section(const CornerRun& r, const std::string& lib) {
 
 std::string liberty_report(const std::vector<CornerRun>& runs, const std::vector<std::string>& libs,
                            const std::string& command_line) {
-  std::string s = "# Liberty libraries of the cell set\n\n";
+  std::string s = "# Liberty libraries of the cell set\n\n" + report::provenance_line() + "\n\n";
   s += fmt::format("Written by `{}` (src/study/liberty_libraries.cpp, src/char/liberty_run.cpp). Every table value is an "
                    "ngspice measurement on the IHP SG13G2 kit; each cell is biased at the corner by "
                    "Sizer::library_bias (netlist sizes, tail bias solved for Iss, or for the swing on PMOS loads). Conventions, grids and criteria are in each library's "

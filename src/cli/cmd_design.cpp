@@ -3,6 +3,7 @@
 // two are compared (src/design/). Writes reports/design-<top>.md. Last line per corner:
 // RESULT design=<top> corner=<c> function=pass path_err_pct=<x> fmax_err_pct=<y> power_err_pct=<z> cells=<n>
 #include "cli/commands.h"
+#include "cli/validators.h"
 #include "defaults.h"
 #include "study/design_study.h"
 
@@ -24,7 +25,9 @@ void add_design(CLI::App& app, GlobalOptions& g) {
                   "clock cycles checked against the RTL (default 24; a design without data inputs runs its outputs' "
                   "whole sequence up to where it repeats when that is longer)")
       ->check(CLI::Range(16, defaults::kMaxDesignCycles));
-  cmd->add_option("--max-step-ps", o->max_step_ps, "largest ngspice time step (default 5 ps, design_run.h)")->check(CLI::Range(0.1, 20.0));
+  cmd->add_option("--max-step-ps", o->max_step_ps, "largest ngspice time step (default 5 ps, design_run.h)")
+      ->check(bounded(defaults::kTime_ps))  // CLI::Range lets nan through
+      ->check(CLI::Range(0.1, 20.0));
   cmd->add_flag("--no-fmax", o->no_fmax, "skip the ngspice fmax bisection");
   cmd->add_flag("--no-handoff", o->no_handoff, "skip the divider's hand-off reading in the report");
   cmd->add_option("--report", o->report, "report file (default reports/design-<top>.md of the project)");

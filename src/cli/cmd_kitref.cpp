@@ -24,12 +24,17 @@ void add_kitref(CLI::App& app, GlobalOptions& g) {
       ->check(CLI::IsMember({"plain", "extracted", "both"}));
   cmd->add_flag("--no-constraints", o->no_constraints, "skip the constraint tables");
   cmd->add_option("--resolution-ps", o->resolution_ps, "root-search resolution of constraints (ps)")
+      ->check(bounded(defaults::kTime_ps))
       ->check(positive("a positive time"));
   cmd->add_option("--step-ohm", o->step_ohm, "time-step rule: output time scale = this x load (default 2k)")
+      ->check(bounded(defaults::kResistance_ohm))
       ->check(positive("a positive resistance"));
-  cmd->add_option("--max-step-ps", o->max_step_ps, "largest time step (default 20 ps)")->check(positive("a positive time"));
+  cmd->add_option("--max-step-ps", o->max_step_ps, "largest time step (default 20 ps)")
+      ->check(bounded(defaults::kTime_ps))
+      ->check(positive("a positive time"));
   cmd->add_option("--constraint-step", o->constraint_step,
                   "constraint time step as a fraction of the faster transition (default 0.5)")
+      ->check(bounded(defaults::kRatio))
       ->check(positive("a positive fraction"));
   cmd->add_option("--report", o->report, "write the markdown report here (e.g. reports/kitref.md)");
   cmd->add_option("-o,--liberty-dir", o->liberty_dir, "write our Liberty of the kit cells into this folder");

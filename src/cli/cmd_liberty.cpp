@@ -30,11 +30,12 @@ void add_liberty(CLI::App& app, GlobalOptions& g) {
     // The grids are checked before anything runs (char/grid_check.h), named as the options.
     // A grid given on the command line applies to every family (the families' own grids are dropped).
     if (tr->count() || ld->count() || cs->count()) o->grids.family.clear();
-    chr::check_index(o->grids.transitions_ps, "--transitions-ps", false);
-    chr::check_index(o->grids.loads_ff, "--loads-ff", true);
-    chr::check_index(o->grids.constraint_ps, "--constraint-ps", false);
-    chr::check_value(o->grids.constraint_load_ff, "--constraint-load-ff", true);
-    chr::check_value(o->grids.resolution_ps, "--resolution-ps", false);
+    using defaults::kCap_fF, defaults::kTime_ps;
+    chr::check_index(o->grids.transitions_ps, "--transitions-ps", false, kTime_ps);
+    chr::check_index(o->grids.loads_ff, "--loads-ff", true, kCap_fF);
+    chr::check_index(o->grids.constraint_ps, "--constraint-ps", false, kTime_ps);
+    chr::check_value(o->grids.constraint_load_ff, "--constraint-load-ff", true, kCap_fF);
+    chr::check_value(o->grids.resolution_ps, "--resolution-ps", false, kTime_ps);
     auto ctx = open_context(g);
     study::liberty_libraries(ctx, *o);
   });

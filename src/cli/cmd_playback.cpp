@@ -13,8 +13,9 @@ void add_playback(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--corner", o->corner, "corner name");
   cmd->add_option("--arc", o->arc, "input pin or IN->OUT (default: each cell's default arc)");
   cmd->add_option("--vswing", o->swings, "swings to play back at (V; default: the fitted swings)")
+      ->check(bounded(defaults::kVoltage_V))
       ->check(positive("a positive swing"));
-  cmd->add_option("--cl", o->cls, "loads to play back at (F; default: 3 and 25 fF)");
+  cmd->add_option("--cl", o->cls, "loads to play back at (F; default: 3 and 25 fF)")->check(bounded(defaults::kCap_F));
   cmd->callback([&g, o] {
     auto ctx = open_context(g);
     study::playback_report(ctx, *o);

@@ -10,10 +10,15 @@ void add_size(CLI::App& app, GlobalOptions& g) {
   auto* cmd = app.add_subcommand("size", "size a cell (book §7.3) and verify it with ngspice");
   cmd->add_option("cell", o->cell, "cell name from cells/cells.yaml")->required();
   cmd->add_option("--corner", o->corner, "corner name");
-  cmd->add_option("--iss", o->iss_a, "bias current in A (default: the family's)")->check(positive("a positive current"));
+  cmd->add_option("--iss", o->iss_a, "bias current in A (default: the family's)")
+      ->check(bounded(defaults::kCurrent_A))
+      ->check(positive("a positive current"));
   cmd->add_option("--vswing", o->vswing_v, "differential logic swing in V (default: the family's)")
+      ->check(bounded(defaults::kVoltage_V))
       ->check(positive("a positive swing"));
-  cmd->add_option("--av", o->av, "small-signal gain (default: the family's)")->check(positive("a positive gain"));
+  cmd->add_option("--av", o->av, "small-signal gain (default: the family's)")
+      ->check(bounded(defaults::kRatio))
+      ->check(positive("a positive gain"));
   cmd->add_flag("--update-netlist", o->update, "write the sizes as the netlist's parameter defaults");
   cmd->add_flag("--as-is", o->as_is, "keep the netlist's sizes, solve only the tail bias for Iss at this corner");
   cmd->callback([&g, o] {

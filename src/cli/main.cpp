@@ -11,7 +11,6 @@
 #include "cli/validators.h"
 #include "util/error.h"
 #include "util/interrupt.h"
-#include "defaults.h"
 
 namespace {
 
@@ -26,6 +25,10 @@ void check_subcommand_name(const CLI::App& app, int argc, char** argv) {
         try {
           opt = app.get_option(a);
         } catch (const CLI::OptionNotFound&) {
+          // Before the subcommand only global options stand; the value of an unknown one would pass
+          // for a subcommand. (A short option may carry its value: -j2.)
+          if (a.rfind("--", 0) == 0)
+            throw ebcml::Error(205, fmt::format("unknown global option '{}' (see ebcml --help)", a));
         }
       }
       if (opt && opt->get_type_size() > 0) ++i;  // skip its value
@@ -47,7 +50,7 @@ int main(int argc, char** argv) {
   std::vector<std::string> args(argv, argv + argc);
   for (size_t i = 1; i < args.size(); ++i) {
     const std::string& a = args[i];
-    if (a == "-j" || a == "--jobs" || a == "--cache" || a == "--corners" || a == "--timeout" || a == "--plan") {
+    if (a == "-j" || a == "--jobs" || a == "--cache" || a == "--corners" || a == "--plan") {
       ++i;  // its value
       continue;
     }
@@ -69,9 +72,6 @@ int main(int argc, char** argv) {
   app.add_option("--corners", g.corners_file, "corner table (default corners.yaml of the project)");
   app.add_option("-j,--jobs", g.jobs, "parallel ngspice processes (default: $EBCML_JOBS, else cores)")
       ->check(ebcml::cli::positive("a positive whole number of ngspice processes"));
-  app.add_option("--timeout", g.timeout_s,
-                 fmt::format("wall-clock limit of one ngspice run, s (default {:.0f})", ebcml::defaults::kNgspiceTimeout_s))
-      ->check(ebcml::cli::positive("a positive number of seconds"));
   app.add_option("--plan", g.plan_dir, "write the runs that are not cached as jobs into this folder "
                                        "(`ebcml plan DIR <command>`; then GNU parallel or slurm.sh, then `ebcml collect DIR`)");
   ebcml::cli::add_run(app, g);

@@ -5,7 +5,22 @@
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include "defaults.h"
+#include "util/number_check.h"
+
 namespace ebcml::cli {
+
+// Every option taking a number: "--iss: inf is not a finite number", "--cl: 1e300 is out of range:
+// |x| at most 1e-09 F" (defaults::Magnitude). Given before positive(), so that nan is named as such.
+inline CLI::Validator bounded(const defaults::Magnitude& m) {
+  return CLI::Validator(
+      [m](std::string& v) -> std::string {
+        double x = 0;
+        if (!CLI::detail::lexical_cast(v, x)) return {};  // no number: CLI11's conversion names it
+        return number_problem(x, v, m);
+      },
+      "");
+}
 
 // "--jobs: '0' is not a positive whole number of ngspice processes"
 inline CLI::Validator positive(const std::string& what) {

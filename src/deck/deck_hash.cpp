@@ -9,6 +9,7 @@
 #include <xxhash.h>
 
 #include "spice/process.h"
+#include "spice/tran_bound.h"
 #include "util/error.h"
 #include "deck/render.h"
 #include "util/text.h"
@@ -26,7 +27,9 @@ const std::string& ngspice_version() {
   static std::once_flag once;
   static std::string version;
   std::call_once(once, [] {
-    auto r = spice::run_process({{"ngspice", "--version"}, "", {}, 30.0, nullptr});
+    spice::ProcessSpec spec;
+    spec.argv = {"ngspice", "--version"};
+    auto r = spice::run_process(spec);
     if (r.exit_code != 0) throw Error(801, "ngspice: not found on PATH or `ngspice --version` failed");
     for (auto& line : split_lines(r.output))
       if (line.find("ngspice-") != std::string::npos) version += trim(line);
@@ -148,6 +151,11 @@ std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const s
   }
   // The engine's own version: a change to how output is read or classified is a different key.
   std::string acc = std::string("engine:") + kEngineVersion + "\ndeck:" + text_hash(portable(deck_text, kit)) + "\n";
+  // What the runner adds to a deck: the timepoint bound (its count, and the block a deck without a
+  // control block gets).
+  acc += "tran bound:" + text_hash(spice::tran_bound_text()) + "\n";
+  // The .spiceinit as staged beside the deck (the kit's plus ours), and the files the kit's loads.
+  acc += "spiceinit:" + text_hash(portable(kit::staged_spiceinit(kit), kit)) + "\n";
   std::set<std::string> seen;
   hasher->add(kit.spiceinit(), "", acc, seen);
   for (auto& f : loaded_files(deck_text)) hasher->add(f, deck_dir, acc, seen);

@@ -1,7 +1,8 @@
 #pragma once
-// The cache key of a rendered deck: the deck text, the staged .spiceinit, every file the deck
-// loads (.lib/.include, followed recursively through the kit's model files, and the OSDI models
-// the .spiceinit loads) and `ngspice --version`. A change to any of them is a different key.
+// The cache key of a rendered deck: the deck text, the staged .spiceinit, the timepoint bound the
+// runner adds (spice/tran_bound.h), every file the deck loads (.lib/.include, followed recursively
+// through the kit's model files, and the OSDI models the .spiceinit loads) and `ngspice --version`.
+// A change to any of them is a different key.
 #include <string>
 
 #include "kit/kit.h"
@@ -10,7 +11,7 @@ namespace ebcml::deck {
 
 // Bumped whenever the reading of ngspice output (measurements, failure classes) changes, so that
 // cached results of the older reading are not served.
-inline constexpr const char* kEngineVersion = "6";
+inline constexpr const char* kEngineVersion = "7";
 
 std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_dir = "");
 

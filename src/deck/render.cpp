@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -24,6 +25,19 @@ bool valid_name(const std::string& n) {
   for (char c : n)
     if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
   return true;
+}
+
+// {{tran_bound}}: the lines that arm the timepoint bound of the transient after them, offered to every
+// template (decks/tran_bound.control; the runner refuses a transient without it, spice/tran_bound.h).
+const std::string& tran_bound_snippet() {
+  static const std::string text = [] {
+    std::string t = render_file(decks_dir() + "/tran_bound.control",
+                                {{"points_per_tmax", fmt::format("{}", defaults::kTranPointsPerMaxStep)},
+                                 {"max_points", std::to_string(defaults::kMaxTranPoints)}});
+    while (!t.empty() && t.back() == '\n') t.pop_back();  // the placeholder's own line ends it
+    return t;
+  }();
+  return text;
 }
 
 }  // namespace
@@ -50,9 +64,13 @@ std::string render(const std::string& text, const Vars& vars, const std::string&
     if (!valid_name(key))
       throw Error(804, fmt::format("{}:{}: malformed placeholder '{{{{{}}}}}'", name, line_of(text, open), key));
     auto it = vars.find(key);
-    if (it == vars.end())
+    if (it != vars.end()) {
+      out += it->second;
+    } else if (key == kTranBound) {
+      out += tran_bound_snippet();
+    } else {
       throw Error(805, fmt::format("{}:{}: placeholder '{}' has no value", name, line_of(text, open), key));
-    out += it->second;
+    }
     pos = close + 2;
   }
   return out;

@@ -1,7 +1,8 @@
 #pragma once
 // SPICE deck templates are files under decks/; rendering fills {{name}} placeholders and nothing
 // else (no logic in templates). A placeholder with no value, or a malformed one, is an error that
-// names the template.
+// names the template. Every template may use {{tran_bound}} without a value from its caller: the
+// lines of decks/tran_bound.control that arm the timepoint bound of the `tran $ebc_tran` after them.
 #include <map>
 #include <set>
 #include <string>
@@ -9,6 +10,8 @@
 namespace ebcml::deck {
 
 using Vars = std::map<std::string, std::string>;
+
+inline constexpr const char* kTranBound = "tran_bound";
 
 std::string render(const std::string& template_text, const Vars& vars, const std::string& template_name);
 // The placeholder names a template uses (malformed ones are left to render to report).

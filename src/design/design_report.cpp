@@ -7,6 +7,7 @@
 #include "defaults.h"
 #include "design/levels.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 #include "util/error.h"
 
 namespace ebcml::design {
@@ -110,6 +111,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   const auto& in = f.input;
   const auto& d = o.design;
   std::string s = fmt::format("# Design {}: OpenSTA against ngspice on the same synthesized netlist\n\n", in.netlist.top);
+  s += report::provenance_line() + "\n\n";
   s += fmt::format(
       "Written by `{}` (src/design/). The RTL `{}` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: "
       "dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and "

@@ -7,6 +7,7 @@
 
 #include "deck/render.h"
 #include "spice/process.h"
+#include "sta/tool_run.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -17,12 +18,21 @@ namespace {
 std::string run_tool(std::vector<std::string> argv, const std::string& log, const std::string& what) {
   spice::ProcessSpec spec;
   spec.argv = std::move(argv);
-  spec.timeout_s = 120;
   auto r = spice::run_process(spec);
   write_file_atomic(log, r.output);
-  if (r.exit_code != 0 || r.timed_out || r.signal)
+  if (r.exit_code != 0 || r.signal)
     throw Error(3015, fmt::format("{}: {} exited with code {} (log {})", what, spec.argv.front(), r.exit_code, log));
   return r.output;
+}
+
+// No limit in seconds on Icarus: the testbench ends with $finish after s.cycles cycles (a count
+// bounded by --cycles), and this check refuses the one RTL that would keep vvp from reaching it.
+void check_rtl_loops(const std::string& rtl, const std::string& top, const std::string& work_dir) {
+  const std::string script = deck::project_dir() + "/tcl/design_rtl_check.tcl";
+  auto t = sta::run_yosys(script, {{"EBCML_RTL", rtl}, {"EBCML_TOP", top}});
+  const std::string log = work_dir + "/rtl_check.log";
+  write_file_atomic(log, t.output);
+  if (!t.ok()) throw Error(3045, fmt::format("{}: not simulated: yosys on {}: {} (log {})", rtl, script, t.first_problem(), log));
 }
 
 }  // namespace
@@ -50,6 +60,7 @@ std::vector<std::vector<bool>> parse_cycles(const std::string& out, int cycles, 
 Expected simulate_rtl(const std::string& rtl, const Netlist& n, const std::string& clock_port, const Stimulus& s,
                       const std::string& work_dir) {
   std::filesystem::create_directories(work_dir);
+  check_rtl_loops(rtl, n.top, work_dir);
   Expected e;
   const size_t nin = std::max<size_t>(1, s.inputs.size());  // a dummy bit when the design has no input
   std::string vec;

@@ -1,7 +1,8 @@
 #pragma once
 // The reference of the function check: the RTL simulated by Icarus Verilog (iverilog + vvp) over the
 // stimulus (tcl/design_tb.v), its outputs after every rising clock edge. A compile or run failure
-// is an Error naming the RTL and the log.
+// is an Error naming the RTL and the log; so is an RTL with a combinational loop (Yosys's check,
+// tcl/design_rtl_check.tcl), which would keep vvp at one instant without end.
 #include <string>
 #include <vector>
 

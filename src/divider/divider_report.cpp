@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "report/markdown.h"
+#include "report/provenance.h"
 
 namespace ebcml::divider {
 
@@ -77,7 +78,7 @@ std::string run_summary(const DividerRun& r) {
 }
 
 std::string divider_report(const std::vector<DividerRun>& runs, const std::string& cmdline) {
-  std::string s = "# Divide-by-4: OpenSTA against ngspice\n\n";
+  std::string s = "# Divide-by-4: OpenSTA against ngspice\n\n" + report::provenance_line() + "\n\n";
   s += fmt::format(
       "Written by `{}` (src/divider/, tcl/divider.tcl, decks/divider*.{{sp,control}}, decks/latch_handoff.*). "
       "Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.\n\n",

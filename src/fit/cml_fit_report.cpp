@@ -9,6 +9,7 @@
 #include "fit/octc_delay.h"
 #include "report/histogram.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 #include "util/text.h"
 
 namespace ebcml::fit {
@@ -75,6 +76,7 @@ std::string octc_k_table(const CmlFitResult& r) {
 std::string cml_fit_report_markdown(const CmlFitResult& r) {
   const auto& q = r.q;
   std::string md = fmt::format("# Delay fit: {} at {}\n\n", r.cell, r.corner);
+  md += report::provenance_line() + "\n\n";
   md += fmt::format(
       "Written by `ebcml fit {} --corner {}` ({:.0f} s wall incl. sizing; cached points are not re-run). Every delay is "
       "an ngspice measurement: the 50 % differential crossing for a 1 ps input step, the mean of both output edges; "

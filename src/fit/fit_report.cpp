@@ -8,6 +8,7 @@
 #include "report/gnuplot.h"
 #include "report/histogram.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 #include "util/text.h"
 
 namespace ebcml::fit {
@@ -28,6 +29,7 @@ std::string coeff_row(const Coeffs& c, const Form& f) {
 
 std::string fit_report_markdown(const FitResult& r) {
   std::string md = fmt::format("# Delay fit: {} {} at {}\n\n", r.cell, arc_name(r.arc), r.corner);
+  md += report::provenance_line() + "\n\n";
   md += fmt::format(
       "Written by `ebcml fit {} --corner {}{}`. Every number below is an ngspice measurement or a fit to them.\n"
       "tau is the 50 % differential-crossing delay for a step-like input (book §6.2.2), mean of both edges{}. "
@@ -123,6 +125,7 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
                                "ngspice jobs, {} ngspice sessions run; points already in the cache are not re-run). "
                                "Unseen-M worst is the acceptance (<= {} %); L and H are extrapolations, reported.\n\n",
                                corner, rs.size(), wall_s, jobs, runs, kBoundPct);
+  md += report::provenance_line() + "\n\n";
   report::Table t{{"cell", "calculator form", "unseen M worst %", "n", "L worst %", "H worst %", "between swings worst %",
                    "eq7.2 unseen M worst %", "target error %", "meets 5 %"},
                   {},

@@ -10,6 +10,7 @@
 #include "kit/npn_params.h"
 #include "nm/bipolar_dc.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 #include "sizing/npn_ft.h"
 #include "sizing/sizer.h"
 #include "util/error.h"
@@ -118,6 +119,7 @@ std::string keep_alive_markdown(const KeepAliveResult& r) {
       "I_SS, both measured in ngspice. The paper reports 363 -> 313 ps on its divide-by-two (written \"about 11 %\"; "
       "the arithmetic is -13.8 %) and a slightly reduced output swing.\n\n",
       r.cell, r.corner, r.cell, r.corner, 100 * kKeepAliveFraction, r.vswing_v);
+  md += report::provenance_line() + "\n\n";
   report::Table t{{"Iss (mA)", "% of peak f_T", "CL (fF)", "CK->Q plain (ps)", "CK->Q keep-alive (ps)", "change %"}, {}, {}};
   for (auto& p : r.points)
     t.rows.push_back({fmt::format("{:.3f}", p.iss_a * 1e3), fmt::format("{:.0f}", 100 * p.iss_a / r.peak_ic_a),

@@ -46,9 +46,9 @@ std::vector<Corner> load_corners(const std::string& yaml_path) {
     c.mos = section(n, "mos", kMos, where);
     c.hbt = section(n, "hbt", kHbt, where);
     c.res = section(n, "res", kRes, where);
-    c.temp_c = yaml_number(n, "temp_c", where);
-    c.vdd_v = yaml_number(n, "vdd", where);
-    c.vcc_v = yaml_number(n, "vcc", where);
+    c.temp_c = yaml_number(n, "temp_c", where, defaults::kTemperature_C);
+    c.vdd_v = yaml_number(n, "vdd", where, defaults::kVoltage_V);
+    c.vcc_v = yaml_number(n, "vcc", where, defaults::kVoltage_V);
     check_corner(c, where);
     out.push_back(c);
   }

@@ -25,7 +25,6 @@ const std::string& magic_version() {
   static std::string v = [] {
     spice::ProcessSpec p;
     p.argv = {"magic", "--version"};
-    p.timeout_s = 60;
     auto r = spice::run_process(p);
     if (r.exit_code != 0) throw Error(607, "magic --version: Magic not found on PATH (needed for extracted netlists)");
     return trim(r.output);
@@ -70,7 +69,8 @@ std::map<std::string, std::string> extracted_netlists(const Kit& kit, const std:
   p.argv = {"magic", "-dnull", "-noconsole", "-rcfile", magic_rc(kit), "extract.tcl"};
   p.cwd = work;
   p.env = {{"PDK_ROOT", kit.pdk_root}, {"PDK", kPdkName}};
-  p.timeout_s = 1800;
+  // No limit in seconds: the script is finite and ends with `quit -noprompt`; should it stop early
+  // on an error, Magic reads its prompt from /dev/null (spice::run_process) and exits.
   auto r = spice::run_process(p);
   write_file_atomic(work + "/magic.log", r.output);
   for (auto& c : todo) {

@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/text.h"
 
 namespace fs = std::filesystem;
 
@@ -29,14 +30,28 @@ Kit find_kit(const std::string& pdk_root) {
 }
 
 std::map<std::string, std::string> child_env(const Kit& kit) {
-  return {{"PDK", kPdkName}, {"PDK_ROOT", kit.pdk_root}};
+  // ngspice 45 sets its OpenMP thread count from num_threads (staged_spiceinit) and ignores this
+  // alone (measured: 2 threads with only OMP_NUM_THREADS=1); it is set for any OpenMP code the
+  // OSDI models may bring.
+  return {{"PDK", kPdkName}, {"PDK_ROOT", kit.pdk_root}, {"OMP_NUM_THREADS", "1"}};
+}
+
+std::string staged_spiceinit(const Kit& kit) {
+  std::string text = read_file(kit.spiceinit());
+  if (!text.empty() && text.back() != '\n') text += '\n';
+  // ngspice loads devices with two OpenMP threads unless told. The pool already runs one ngspice per
+  // core (-j), and two threads per run spin against each other there: scl_pair.sp pinned to two
+  // cores took 125 s CPU and 2 min 41 s with two threads, 35 s and 41 s with one (issue 19).
+  return text + "* ErrorBoundCML: one thread per ngspice run (the pool runs one run per core)\nset num_threads=1\n";
 }
 
 void stage_spiceinit(const Kit& kit, const std::string& dir) {
   fs::create_directories(dir);
-  std::error_code ec;
-  fs::copy_file(kit.spiceinit(), fs::path(dir) / ".spiceinit", fs::copy_options::overwrite_existing, ec);
-  if (ec) throw Error(612, fmt::format("{}: cannot stage .spiceinit into {}: {}", kit.spiceinit(), dir, ec.message()));
+  try {
+    write_file_atomic((fs::path(dir) / ".spiceinit").string(), staged_spiceinit(kit));
+  } catch (const Error& e) {
+    throw Error(612, fmt::format("{}: cannot stage .spiceinit into {}: {}", kit.spiceinit(), dir, e.what()));
+  }
 }
 
 }  // namespace ebcml::kit

@@ -22,10 +22,15 @@ struct Kit {
 // Finds the kit from $PDK_ROOT (or pdk_root if given); throws Error naming the missing path.
 Kit find_kit(const std::string& pdk_root = "");
 
-// Environment for a child ngspice: PDK=ihp-sg13g2 and PDK_ROOT, so the kit's .spiceinit resolves.
+// Environment for a child ngspice: PDK=ihp-sg13g2 and PDK_ROOT, so the kit's .spiceinit resolves, and
+// OMP_NUM_THREADS=1 (one thread per run; see staged_spiceinit).
 std::map<std::string, std::string> child_env(const Kit& kit);
 
-// Copies the kit's .spiceinit beside a deck (the kit's own instruction for ngspice).
+// The .spiceinit every ngspice run reads: the kit's file (its own instruction for ngspice) plus our
+// `set num_threads=1`. Part of the deck hash (deck/deck_hash.h).
+std::string staged_spiceinit(const Kit& kit);
+
+// Writes staged_spiceinit beside a deck: the one place every run (the pool, plan jobs) gets it from.
 void stage_spiceinit(const Kit& kit, const std::string& dir);
 
 }  // namespace ebcml::kit

@@ -5,7 +5,9 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "util/error.h"
+#include "util/number_check.h"
 #include "util/text.h"
 
 namespace ebcml::liberty {
@@ -207,6 +209,7 @@ std::vector<double> number_list(const std::string& s, const std::string& where) 
     char* end = nullptr;
     double v = std::strtod(t.c_str(), &end);
     if (end == t.c_str() || *end != '\0') throw Error(2409, fmt::format("{}: '{}' is not a number", where, t));
+    check_number(v, t, defaults::kLibertyValue, where);  // strtod reads inf and nan too
     out.push_back(v);
   };
   for (char c : s) {
@@ -281,6 +284,7 @@ std::optional<double> LibertyFile::capacitance_f(const std::string& c, const std
   if (!v) return std::nullopt;
   auto x = parse_number(*v);
   if (!x) throw Error(2415, fmt::format("{}:{}: capacitance '{}' is not a number", path_, pin(c, p).line, *v));
+  check_number(*x, *v, defaults::kLibertyValue, fmt::format("{}:{}: capacitance", path_, pin(c, p).line));
   return *x * cap_f_;
 }
 

@@ -59,7 +59,8 @@ class LibertyFile {
   RefTable table_of(const Group& g, const std::string& where) const;
 };
 
-// "5, 20, 60" -> {5, 20, 60} (an index_N or a values row, in library units); Error naming where.
+// "5, 20, 60" -> {5, 20, 60} (an index_N or a values row, in library units); Error naming where, also
+// for inf, nan or a value beyond defaults::kLibertyValue.
 std::vector<double> number_list(const std::string& text, const std::string& where);
 
 // "1ns" -> 1e-9, "1ps" -> 1e-12; (1,pf) -> 1e-12 F.

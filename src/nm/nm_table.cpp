@@ -6,9 +6,16 @@
 
 #include "nm/noise_margin.h"
 #include "util/error.h"
+#include "util/number_check.h"
 #include "util/text.h"
 
 namespace ebcml::nm {
+
+namespace {
+// A book's line number: the reference texts run to some 30,000 lines; far beyond is a typo (and an
+// int cannot hold 1e300).
+constexpr double kMaxBookLine = 1e6;
+}  // namespace
 
 std::vector<NmTableRow> load_nm_table(const std::string& csv_path) {
   std::vector<NmTableRow> rows;
@@ -36,10 +43,11 @@ std::vector<NmTableRow> load_nm_table(const std::string& csv_path) {
     for (int k = 0; k < 3; ++k) {
       auto v = parse_number(f[static_cast<size_t>(k)]);
       if (!v || !(*v > 0)) throw Error(2017, fmt::format("{}:{}: '{}' is not a positive number", csv_path, i + 1, f[k]));
+      check_number(*v, f[k], defaults::kVoltage_mV, fmt::format("{}:{}", csv_path, i + 1));
       *dst[k] = *v;
     }
     auto line = parse_number(f[3]);
-    if (!line || *line < 1) throw Error(2018, fmt::format("{}:{}: book_line '{}' is not a line number", csv_path, i + 1, f[3]));
+    if (!line || *line < 1 || *line > kMaxBookLine) throw Error(2018, fmt::format("{}:{}: book_line '{}' is not a line number", csv_path, i + 1, f[3]));
     r.book_line = static_cast<int>(*line);
     rows.push_back(r);
   }

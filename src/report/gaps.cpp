@@ -5,32 +5,11 @@
 #include <fmt/format.h>
 
 #include "deck/render.h"
+#include "report/markdown.h"
 #include "util/error.h"
 #include "util/text.h"
 
 namespace ebcml::report {
-
-namespace {
-
-// The cells of a markdown table row "| a | b |" (no escaped pipes in GAPS.md).
-std::vector<std::string> cells_of(const std::string& line) {
-  std::vector<std::string> out;
-  std::string t = trim(line);
-  if (t.size() < 2 || t.front() != '|' || t.back() != '|') return out;
-  std::string cur;
-  for (size_t i = 1; i + 1 < t.size(); ++i) {
-    if (t[i] == '|') {
-      out.push_back(trim(cur));
-      cur.clear();
-    } else {
-      cur += t[i];
-    }
-  }
-  out.push_back(trim(cur));
-  return out;
-}
-
-}  // namespace
 
 std::string default_gaps_path() { return deck::project_dir() + "/GAPS.md"; }
 
@@ -40,7 +19,7 @@ std::vector<Gap> load_gaps(const std::string& path) {
   auto lines = split_lines(read_file(path));
   bool header_seen = false;
   for (size_t i = 0; i < lines.size(); ++i) {
-    auto c = cells_of(lines[i]);
+    auto c = markdown_row_cells(lines[i]);
     if (c.empty()) continue;
     if (!header_seen) {
       if (c.size() != 7 || c[0] != "id")

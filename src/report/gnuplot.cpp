@@ -25,9 +25,8 @@ bool gnuplot_available() {
   static const bool present = [] {
     spice::ProcessSpec ps;
     ps.argv = {"/bin/sh", "-c", "command -v gnuplot"};
-    ps.timeout_s = 10;
     auto r = spice::run_process(ps);
-    return !r.timed_out && r.signal == 0 && r.exit_code == 0;
+    return r.signal == 0 && r.exit_code == 0;
   }();
   return present;
 }
@@ -66,10 +65,9 @@ bool plot_png(const Plot& p) {
   const std::string script = stem + ".gp";
   write_file_atomic(script, gnuplot_script(abs, files));
   spice::ProcessSpec ps;
-  ps.argv = {"gnuplot", script};
-  ps.timeout_s = 60;
+  ps.argv = {"gnuplot", script};  // a finite script, no pause: gnuplot ends at its end
   auto r = spice::run_process(ps);
-  if (r.timed_out || r.signal != 0 || r.exit_code != 0 || !fs::exists(png)) {
+  if (r.signal != 0 || r.exit_code != 0 || !fs::exists(png)) {
     auto lines = split_lines(r.output);
     throw Error(2809, fmt::format("{}: gnuplot failed: {}", script, lines.empty() ? "no output" : trim(lines.front())));
   }

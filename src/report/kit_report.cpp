@@ -10,6 +10,7 @@
 #include "defaults.h"
 #include "deck/render.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 #include "util/median.h"
 #include "util/text.h"
 
@@ -64,6 +65,7 @@ std::string kit_result_line(const chr::KitStudyResult& r, int corners, bool extr
 
 std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions& o, const std::string& result_line) {
   std::string s = "# Kit reference: IHP SG13G2 standard cells against the kit's Liberty\n\n";
+  s += provenance_line() + "\n\n";
   std::set<std::string> corners, kinds;
   for (auto& run : r.runs) corners.insert(run.corner), kinds.insert(run.netlist);
   s += fmt::format("Cells: {} characterised without failure; {} without timing (listed below); {} failed runs. "

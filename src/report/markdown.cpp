@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/text.h"
 
 namespace ebcml::report {
 
@@ -55,6 +56,23 @@ std::string markdown_table(const Table& t) {
     out += align(c) == Align::right ? " " + std::string(width[c] - 1, '-') + ": |" : " " + std::string(width[c], '-') + " |";
   out += "\n";
   for (size_t r = 1; r < all.size(); ++r) out += line(all[r]);
+  return out;
+}
+
+std::vector<std::string> markdown_row_cells(const std::string& line) {
+  std::vector<std::string> out;
+  const std::string t = trim(line);
+  if (t.size() < 2 || t.front() != '|' || t.back() != '|') return out;
+  std::string cur;
+  for (size_t i = 1; i + 1 < t.size(); ++i) {
+    if (t[i] == '|') {
+      out.push_back(trim(cur));
+      cur.clear();
+    } else {
+      cur += t[i];
+    }
+  }
+  out.push_back(trim(cur));
   return out;
 }
 

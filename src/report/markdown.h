@@ -17,4 +17,8 @@ struct Table {
 // escaped and newlines replaced by spaces, so one row stays one line.
 std::string markdown_table(const Table& t);
 
+// The trimmed cells of one table row "| a | b |" (GAPS.md, CHECKLIST.md: no escaped pipes); empty
+// for a line that is no table row.
+std::vector<std::string> markdown_row_cells(const std::string& line);
+
 }  // namespace ebcml::report

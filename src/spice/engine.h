@@ -61,7 +61,8 @@ class Engine {
   std::shared_ptr<Planner> planner_;
 };
 
-// A failure that depends on the machine (timeout, kill) is not stored; a deck's own failure is.
+// A failure that depends on the machine (a kill, ngspice missing) is not stored; a deck's own failure
+// is, the timepoint bound reached included (a count: the same on every machine).
 bool failure_is_deterministic(const std::string& error);
 
 }  // namespace ebcml::spice

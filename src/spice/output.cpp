@@ -3,6 +3,9 @@
 #include <algorithm>
 #include <regex>
 
+#include <fmt/format.h>
+
+#include "defaults.h"
 #include "util/text.h"
 
 namespace ebcml::spice {
@@ -73,6 +76,14 @@ std::optional<Failure> classify_line(const std::string& line) {
   // ngspice echoes the deck's title ("Circuit: * ...", "Reset re-loads circuit * ..."): the user's
   // words, never a diagnosis.
   if (line.rfind("Circuit:", 0) == 0 || line.rfind("Reset re-loads circuit", 0) == 0) return std::nullopt;
+  // The timepoint bound (decks/tran_bound.control) reached: "12: condition met: stop  after 4000".
+  // ngspice then goes on with the script, so what it measures after is on a cut-off transient.
+  static const std::regex bound(R"(condition met: stop\s+after\s+([0-9]+))");
+  std::smatch m;
+  if (std::regex_search(line, m, bound))
+    return Failure{"timepoint bound",
+                   fmt::format("ngspice stopped the transient after {} timepoints ({} x tstop/tmax)", m[1].str(),
+                               defaults::kTranPointsPerMaxStep)};
   for (const auto& r : rules())
     if (std::regex_search(line, r.re)) return Failure{r.cls, trim(line)};
   return std::nullopt;
@@ -123,7 +134,7 @@ std::optional<Point> OutputParser::feed(const std::string& raw) {
   }
   if (line.rfind("No. of Data Rows", 0) == 0) singular_.clear();
   if (auto f = classify_line(line)) {
-    f->context = prev;
+    if (f->cls != "timepoint bound") f->context = prev;  // ngspice's line before it is no clue there
     if (!singular_.empty() && (f->cls == "no convergence" || f->cls == "timestep too small")) {
       f->cls = "singular matrix";
       f->message = singular_ + " (then: " + f->message + ")";

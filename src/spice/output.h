@@ -10,7 +10,7 @@
 namespace ebcml::spice {
 
 struct Failure {
-  std::string cls;      // "timestep too small", "singular matrix", "measurement failed", ...
+  std::string cls;      // "timestep too small", "timepoint bound", "singular matrix", ...
   std::string message;  // the ngspice line that says so
   std::string context;  // the line before it (ngspice often prints the offending deck line there)
   bool generic() const { return cls == "error" || cls == "analysis aborted"; }

@@ -10,6 +10,7 @@
 #include "deck/deck_hash.h"
 #include "spice/output.h"
 #include "spice/runner.h"
+#include "spice/tran_bound.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -28,10 +29,11 @@ std::string safe(const std::string& s) {
 }
 
 // One job line: run from DIR, line-buffered like the built-in pool (a note on stderr never lands
-// inside a POINT line), with the kit found through PDK_ROOT as on this machine unless set there.
+// inside a POINT line), with the kit found through PDK_ROOT as on this machine unless set there, and
+// the environment of kit::child_env (one thread: the staged .spiceinit says so too).
 std::string job_line(const std::string& folder, const std::string& pdk_root) {
-  return fmt::format("cd jobs/{} && PDK=ihp-sg13g2 PDK_ROOT=${{PDK_ROOT:-{}}} stdbuf -oL -eL ngspice -b deck.sp "
-                     "> ngspice.out.tmp 2>&1; mv ngspice.out.tmp ngspice.out",
+  return fmt::format("cd jobs/{} && PDK=ihp-sg13g2 PDK_ROOT=${{PDK_ROOT:-{}}} OMP_NUM_THREADS=1 "
+                     "stdbuf -oL -eL ngspice -b deck.sp > ngspice.out.tmp 2>&1; mv ngspice.out.tmp ngspice.out",
                      folder, pdk_root);
 }
 
@@ -73,7 +75,7 @@ std::string Planner::add(const std::string& name, const std::string& deck, const
   if (!fs::exists(jd + "/deck.sp")) {  // a folder from an earlier plan with the same deck is reused
     fs::create_directories(jd);
     kit::stage_spiceinit(kit_, jd);
-    write_file_atomic(jd + "/deck.sp", deck);
+    write_file_atomic(jd + "/deck.sp", bound_transients(deck, jd + "/deck.sp"));
     write_file_atomic(jd + "/keys.txt", meta);
     std::ofstream(dir_ + "/jobs.txt", std::ios::app) << job_line(folder, kit_.pdk_root) << "\n";
     ++g_written;

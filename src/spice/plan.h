@@ -2,7 +2,7 @@
 // Scale-out on an existing engine (DESIGN.md): with a planner on the engine, every deck or sweep
 // session that is not in the cache is written out as a job instead of being run:
 //   DIR/jobs/<id>/deck.sp      the rendered deck (the same text the built-in pool would run)
-//   DIR/jobs/<id>/.spiceinit   the kit's, staged beside it
+//   DIR/jobs/<id>/.spiceinit   kit::stage_spiceinit: the kit's, plus one thread
 //   DIR/jobs/<id>/keys.txt     what its output means: the cache key (and label) of each point
 //   DIR/jobs.txt               one line per job: one `ngspice -b` session, run from DIR
 //   DIR/slurm.sh               a Slurm array script that runs line $SLURM_ARRAY_TASK_ID

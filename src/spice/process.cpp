@@ -1,6 +1,5 @@
 #include "spice/process.h"
 
-#include <algorithm>
 #include <chrono>
 #include <csignal>
 #include <cstring>
@@ -65,28 +64,18 @@ ProcessResult run_process(const ProcessSpec& spec) {
   double next_progress_s = spec.progress_every_s;
   while (open) {
     int wait_ms = -1;
-    const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    if (spec.timeout_s > 0) {
-      double left = spec.timeout_s - elapsed;
-      if (left <= 0) {
-        res.timed_out = true;
-        ::kill(-pid, SIGKILL);
-        break;
-      }
-      wait_ms = static_cast<int>(left * 1000) + 1;
-    }
     if (spec.on_progress && spec.progress_every_s > 0) {
+      const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
       if (elapsed >= next_progress_s) {
         spec.on_progress(elapsed);
         while (next_progress_s <= elapsed) next_progress_s += spec.progress_every_s;
       }
-      int until_ms = static_cast<int>((next_progress_s - elapsed) * 1000) + 1;
-      wait_ms = wait_ms < 0 ? until_ms : std::min(wait_ms, until_ms);
+      wait_ms = static_cast<int>((next_progress_s - elapsed) * 1000) + 1;
     }
     pollfd p{fds[0], POLLIN, 0};
     int r = ::poll(&p, 1, wait_ms);
     if (r < 0 && errno == EINTR) continue;
-    if (r == 0) continue;  // timeout re-checked above
+    if (r == 0) continue;  // time for the next progress report
     ssize_t n = ::read(fds[0], buf, sizeof buf);
     if (n < 0 && errno == EINTR) continue;
     if (n <= 0) {

@@ -1,8 +1,8 @@
 #pragma once
 // Run one child process (ngspice, sta, yosys) with stdout and stderr merged into one pipe, so that
-// error lines stay in order with the result lines around them; a wall-clock timeout kills the whole
-// process group. Children are started through fork_child_group (util/interrupt.h), so SIGINT /
-// SIGTERM of ebcml kills them too.
+// error lines stay in order with the result lines around them. No limit in seconds: what a child may
+// do is bounded by its input (ngspice: by counts, spice/tran_bound.h). Children are started through
+// fork_child_group (util/interrupt.h), so SIGINT / SIGTERM of ebcml kills them too.
 #include <functional>
 #include <map>
 #include <string>
@@ -13,7 +13,6 @@ namespace ebcml::spice {
 struct ProcessResult {
   int exit_code = -1;     // valid when !signaled
   int signal = 0;         // signal that ended the child, 0 if none
-  bool timed_out = false;
   double wall_s = 0.0;
   std::string output;     // stdout + stderr, interleaved as written
 };
@@ -22,7 +21,6 @@ struct ProcessSpec {
   std::vector<std::string> argv;
   std::string cwd;
   std::map<std::string, std::string> env;  // added to / overriding the parent's environment
-  double timeout_s = 0.0;                  // 0: no limit
   std::function<void(const std::string&)> on_line;  // called per complete output line, as it arrives
   // Called every progress_every_s seconds of wall time while the child runs (0: never).
   double progress_every_s = 0.0;

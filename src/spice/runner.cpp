@@ -12,6 +12,7 @@
 
 #include "deck/deck_hash.h"
 #include "spice/process.h"
+#include "spice/tran_bound.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -114,7 +115,14 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
   kit::stage_spiceinit(kit, dir);
   RunOutcome out;
   out.deck_path = dir + "/deck.sp";
-  write_file_atomic(out.deck_path, deck_text);
+  std::string text;
+  try {
+    text = bound_transients(deck_text, out.deck_path);
+  } catch (const Error&) {
+    write_file_atomic(out.deck_path, deck_text);  // kept for the user to open
+    throw;
+  }
+  write_file_atomic(out.deck_path, text);
 
   OutputParser parser;
   ProcessSpec spec;
@@ -123,13 +131,12 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
   spec.argv = {"stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"};
   spec.cwd = dir;
   spec.env = kit::child_env(kit);
-  spec.timeout_s = opt.timeout_s;
-  // A long run says it is still going, naming its deck (limits.h: how often).
+  // A long run says it is still going, naming its deck (defaults.h: how often). A report, not a
+  // limit: what ends a run is a count (spice/tran_bound.h).
   const bool tty = ::isatty(2);
   spec.progress_every_s = tty ? defaults::kProgressEveryTty_s : defaults::kProgressEveryLog_s;
   spec.on_progress = [&](double elapsed_s) {
-    std::string line = fmt::format("ebcml: still running {} ({:.0f} s of the {:.0f} s limit)", out.deck_path,
-                                   elapsed_s, opt.timeout_s);
+    std::string line = fmt::format("ebcml: still running {} ({:.0f} s)", out.deck_path, elapsed_s);
     std::fprintf(stderr, tty ? "\r%-78s\n" : "%s\n", line.c_str());
   };
   spec.on_line = [&](const std::string& line) {
@@ -147,9 +154,7 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
 
   std::optional<Failure> fail;
   if (auto* f = out.parsed.main_failure()) fail = *f;
-  if (pr.timed_out) {
-    fail = Failure{"killed", fmt::format("no result after {:.0f} s (timeout)", opt.timeout_s)};
-  } else if (pr.signal) {
+  if (pr.signal) {
     fail = Failure{"killed", fmt::format("ngspice killed by signal {}", pr.signal)};
   } else if (pr.exit_code == 127) {
     fail = Failure{"not run", "ngspice not found on PATH"};
@@ -158,7 +163,7 @@ RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std
     fail = Failure{"error", fmt::format("ngspice exited with code {}", pr.exit_code)};
   }
   if (fail) {
-    out.error = describe_failure(deck_text, out.deck_path, *fail);
+    out.error = describe_failure(text, out.deck_path, *fail);
     write_file_atomic(dir + "/ngspice.log", pr.output);
     return out;
   }

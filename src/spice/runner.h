@@ -1,7 +1,7 @@
 #pragma once
-// One ngspice batch run of a rendered deck: stage the kit's .spiceinit beside it, run `ngspice -b`
-// with PDK=ihp-sg13g2, read the output, and turn any failure into a one-line error that names the
-// kept deck file and the offending deck line.
+// One ngspice batch run of a rendered deck: stage the .spiceinit beside it (kit/kit.h), bound its
+// transients by a count (spice/tran_bound.h), run `ngspice -b` with PDK=ihp-sg13g2, read the output,
+// and turn any failure into a one-line error that names the kept deck file and the offending deck line.
 #include <functional>
 #include <string>
 
@@ -12,7 +12,6 @@
 namespace ebcml::spice {
 
 struct RunOptions {
-  double timeout_s = defaults::kNgspiceTimeout_s;  // --timeout
   std::string work_root;  // "" -> work_root_default()
 };
 
@@ -27,7 +26,8 @@ struct RunOutcome {
 std::string work_root_default();
 
 // deck_name names the deck in messages (e.g. "tran_arc[scl_buf_p]"); the deck is written to
-// <work_root>/<name>-<hash>/deck.sp and kept there (with ngspice.log) when the run or any sweep point fails.
+// <work_root>/<name>-<hash>/deck.sp (as run: with the block spice/tran_bound.h appends to a deck
+// without a control block) and kept there (with ngspice.log) when the run or any sweep point fails.
 RunOutcome run_deck(const kit::Kit& kit, const std::string& deck_text, const std::string& deck_name,
                     const RunOptions& opt = {},
                     const std::function<void(const Point&, const std::string& deck_path)>& on_point = {});

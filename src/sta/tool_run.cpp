@@ -19,7 +19,6 @@ std::vector<std::string> problem_lines(const std::string& output) {
 
 std::string ToolRun::first_problem() const {
   if (!problems.empty()) return problems.front();
-  if (timed_out) return fmt::format("{} timed out", tool);
   if (signal) return fmt::format("{} killed by signal {}", tool, signal);
   if (exit_code != 0) return fmt::format("{} exited with code {}", tool, exit_code);
   return "";
@@ -28,17 +27,15 @@ std::string ToolRun::first_problem() const {
 namespace {
 
 ToolRun run(const std::string& tool, const std::string& script, std::vector<std::string> argv,
-            const std::map<std::string, std::string>& env, double timeout_s) {
+            const std::map<std::string, std::string>& env) {
   spice::ProcessSpec spec;
   spec.argv = std::move(argv);
   spec.env = env;
-  spec.timeout_s = timeout_s;
   auto r = spice::run_process(spec);
   ToolRun t;
   t.tool = tool;
   t.script = script;
   t.exit_code = r.exit_code;
-  t.timed_out = r.timed_out;
   t.signal = r.signal;
   t.output = std::move(r.output);
   t.problems = problem_lines(t.output);
@@ -48,12 +45,12 @@ ToolRun run(const std::string& tool, const std::string& script, std::vector<std:
 
 }  // namespace
 
-ToolRun run_sta(const std::string& script, const std::map<std::string, std::string>& env, double timeout_s) {
-  return run("sta", script, {"sta", "-no_init", "-no_splash", "-exit", script}, env, timeout_s);
+ToolRun run_sta(const std::string& script, const std::map<std::string, std::string>& env) {
+  return run("sta", script, {"sta", "-no_init", "-no_splash", "-exit", script}, env);
 }
 
-ToolRun run_yosys(const std::string& script, const std::map<std::string, std::string>& env, double timeout_s) {
-  return run("yosys", script, {"yosys", "-e", ".*", "-c", script}, env, timeout_s);
+ToolRun run_yosys(const std::string& script, const std::map<std::string, std::string>& env) {
+  return run("yosys", script, {"yosys", "-e", ".*", "-c", script}, env);
 }
 
 }  // namespace ebcml::sta

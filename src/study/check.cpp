@@ -4,7 +4,7 @@
 // divide-by-4 is timed in OpenSTA with the project's SPEF against ngspice (divider/); the fitted
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
-// RESULT faults_caught=<k>/<n> kitref_median_pct=<x> playback_worst_pct=<y> sta_warnings=<w>
+// RESULT faults_caught=<k>/<n> kitref_median_pct=<x> kitref_failed_cells=<c> playback_worst_pct=<y> sta_warnings=<w>
 //        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
 //        design_path_err_pct=<dp> design_fmax_err_pct=<df> design_power_err_pct=<dw>
 //        design_limit_violations=<v> elapsed_s=<t>
@@ -191,6 +191,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   ko.cells = kKitCells;
   ko.corners = {kSampleCorners.front()};
   auto kr = kitref_study(ctx, ko);
+  for (auto& run : kr.failed_runs) fmt::print("kitref: {} failed: its tables are not in the median\n", run);
   step("kitref", seconds_since(t0));
 
   // 6. Planted faults.
@@ -204,6 +205,7 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       {"faults_missed", static_cast<double>(fr.faults.size()) - fr.caught(), defaults::kMaxFaultsMissed},
       {"faults_baseline_pass", fr.baseline_passes() ? 1.0 : 0.0, 1, false},
       {"kitref_median_pct", kr.worst_median_pct, defaults::kKitrefMedianBoundPct},
+      kitref_failed_field(kr),
       {"playback_worst_pct", playback_worst, defaults::kPlaybackBoundPct},
       {"sta_warnings", static_cast<double>(sta_warnings), defaults::kMaxStaWarnings},
       {"content_errors", static_cast<double>(content_errors), defaults::kMaxContentErrors},
@@ -221,11 +223,12 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     failures.push_back(f);
   for (auto& k : known) warn(3616, "check: known gap: " + k);
   for (auto& f : failures) warn(3617, "check: " + f);
-  fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} playback_worst_pct={:.2f} sta_warnings={} "
-             "content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} divider_power_err_pct={:.2f} "
-             "design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} design_power_err_pct={:.2f} design_limit_violations={} "
-             "elapsed_s={:.0f}\n",
-             fr.caught(), fr.faults.size(), kr.worst_median_pct, playback_worst, sta_warnings, content_errors,
+  fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} kitref_failed_cells={} playback_worst_pct={:.2f} "
+             "sta_warnings={} content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} "
+             "divider_power_err_pct={:.2f} design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} "
+             "design_power_err_pct={:.2f} design_limit_violations={} elapsed_s={:.0f}\n",
+             fr.caught(), fr.faults.size(), kr.worst_median_pct, kr.failed_runs.size(), playback_worst, sta_warnings,
+             content_errors,
              divider_path_err, divider_fmax_err, divider_power_err, design_path_err, design_fmax_err, design_power_err,
              design_limit_violations, seconds_since(t0));
   std::fflush(stdout);

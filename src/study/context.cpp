@@ -13,9 +13,7 @@ Context open_context(const GlobalOptions& g) {
   ctx.corners = kit::load_corners(ctx.corners_file);
   cache::Cache cache(g.cache_dir.empty() ? cache::Cache::default_dir() : g.cache_dir);
   cache.probe_writable();
-  spice::RunOptions run;
-  run.timeout_s = g.timeout_s;
-  ctx.engine = std::make_unique<spice::Engine>(ctx.kit, std::move(cache), run);
+  ctx.engine = std::make_unique<spice::Engine>(ctx.kit, std::move(cache));
   ctx.jobs = g.jobs > 0 ? g.jobs : spice::default_workers();
   if (!g.plan_dir.empty()) ctx.engine->set_planner(std::make_shared<spice::Planner>(g.plan_dir, ctx.kit));
   return ctx;

@@ -14,7 +14,6 @@ struct GlobalOptions {
   std::string cache_dir;     // "" -> Cache::default_dir()
   std::string corners_file;  // "" -> <project>/corners.yaml
   int jobs = 0;              // 0 -> default_workers(); checked positive when given
-  double timeout_s = defaults::kNgspiceTimeout_s;  // per ngspice run
   std::string plan_dir;      // `ebcml plan DIR <command>`: write jobs instead of running (spice/plan.h)
 };
 

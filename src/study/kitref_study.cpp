@@ -1,12 +1,28 @@
 #include "study/kitref_study.h"
 
 #include <algorithm>
+#include <set>
 
 #include "report/kit_report.h"
+#include "util/text.h"
 
 namespace ebcml::study {
 
 std::string KitrefSummary::result_line() const { return report::kit_result_line(result, corners, extracted); }
+
+std::vector<std::string> failed_kit_runs(const chr::KitStudyResult& r) {
+  std::set<std::string> runs;
+  for (auto& [tag, error] : r.failed) {
+    // The tag starts with "corner netlist cell"; what follows (a pin's capacitance states) is the same run.
+    const auto w = split_ws(tag);
+    runs.insert(w.size() < 3 ? tag : w[0] + " " + w[1] + " " + w[2]);
+  }
+  return {runs.begin(), runs.end()};
+}
+
+report::BoundedField kitref_failed_field(const KitrefSummary& s) {
+  return {"kitref_failed_cells", static_cast<double>(s.failed_runs.size()), defaults::kMaxKitrefFailedCells};
+}
 
 KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   chr::KitStudyOptions so;
@@ -34,6 +50,7 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   s.tables = s.result.tables;
   s.worst_median_pct = std::max(s.result.plain_median_pct, s.result.extracted_median_pct);
   s.worst_pct = s.result.worst_pct;
+  s.failed_runs = failed_kit_runs(s.result);
   s.corners = static_cast<int>(o.corners.size());
   s.extracted = o.netlist != "plain";
   if (!o.report.empty()) report::write_kit_report(o.report, s.result, so);

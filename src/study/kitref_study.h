@@ -6,6 +6,7 @@
 
 #include "char/kit_study.h"
 #include "defaults.h"
+#include "report/gaps.h"
 #include "study/context.h"
 
 namespace ebcml::study {
@@ -32,11 +33,18 @@ struct KitrefSummary {
   int corners = 0;
   bool extracted = false;
   chr::KitStudyResult result;
+  // "corner netlist cell" of every kit cell run that failed: such a cell has no table in the medians.
+  std::vector<std::string> failed_runs;
   // RESULT kitref_cells= timing_types= tables= corners= plain_median_pct= extracted_median_pct= worst_pct=
   //        transients_per_constraint_point=
   std::string result_line() const;
 };
 
 KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o);
+
+// The distinct "corner netlist cell" of a study's failures (a cell may fail in several places).
+std::vector<std::string> failed_kit_runs(const chr::KitStudyResult& r);
+// `ebcml check`'s bounded field over them: kitref_failed_cells <= defaults::kMaxKitrefFailedCells.
+report::BoundedField kitref_failed_field(const KitrefSummary& s);
 
 }  // namespace ebcml::study

@@ -7,6 +7,7 @@
 #include "cells/catalog.h"
 #include "report/gnuplot.h"
 #include "report/histogram.h"
+#include "report/provenance.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -45,7 +46,8 @@ void nm_report(const GlobalOptions& g, const NmOptions& o) {
     if (!report::plot_png(p)) warn(3615, fmt::format("{}: not written (gnuplot not installed)", o.plot));
   }
   if (!o.report.empty()) {
-    std::string md = "## Noise margin: book Table 2.3 vs eq. (2.24)\n\n" + report::markdown_table(t23.table) + "\n" +
+    std::string md = "# Noise margins\n\n" + report::provenance_line() +
+                     "\n\n## Noise margin: book Table 2.3 vs eq. (2.24)\n\n" + report::markdown_table(t23.table) + "\n" +
                      t23.note + "\n\n## Noise margin: DC sweeps in ngspice\n\n" + report::markdown_table(dc) + "\n" +
                      nm_rows_note() + "\n\nError histogram (NM meas vs formula, %):\n\n```\n" +
                      report::text_histogram(all_pct, 10.0) + "```\n";

@@ -8,6 +8,7 @@
 #include "fit/npn_check.h"
 #include "kit/npn_params.h"
 #include "report/markdown.h"
+#include "report/provenance.h"
 #include "sizing/npn_ft.h"
 #include "spice/pool.h"
 #include "util/error.h"
@@ -54,7 +55,8 @@ void npn_report(Context& ctx, const NpnOptions& o) {
   auto rep = spice::run_pool(jobs, ctx.jobs, "npn");
   if (!rep.errors.empty()) throw Error::passed(rep.errors.front());
 
-  std::string md = "# npn13G2 (Nx = 1): parameters from the kit, f_T in ngspice\n\nWritten by `ebcml npn`. "
+  std::string md = "# npn13G2 (Nx = 1): parameters from the kit, f_T in ngspice\n\n" + report::provenance_line() +
+                   "\n\nWritten by `ebcml npn`. "
                    "Parameters: the VBIC card of subckt npn13G2 in the model file the corner's cornerHBT.lib "
                    "section includes, every expression evaluated for Nx = 1 and the corner (its vbic_* "
                    "multipliers) and mapped to the corner's temperature as VBIC does (src/kit/npn_params.h). "

@@ -12,6 +12,7 @@
 #include <fmt/format.h>
 
 #include "nm/noise_margin.h"
+#include "report/provenance.h"
 #include "sizing/probe.h"
 #include "study/static_levels.h"
 #include "util/text.h"
@@ -249,6 +250,7 @@ void static_levels_report(const GlobalOptions& g, const StaticLevelsOptions& o) 
       "# Static levels of the cell set\n\nWritten by `ebcml static-levels` (src/study/static_levels_report.cpp); every "
       "number is from ngspice on the IHP SG13G2 kit (corners.yaml) unless marked as a model parameter or a book "
       "value.\n\n");
+  md += report::provenance_line() + "\n\n";
   md += cells_section(s) + "\n" + latch_gain_section(s) + "\n" + gain_limit_section(s, cat) + "\n" +
         headroom_section(s, cat) + "\n" + level_shift_section(s, cat) + "\n";
   md += "## Noise margin: DC sweeps vs the book\n\n" + report::markdown_table(nm_rows_table(s.nm)) + "\n" +

@@ -3,6 +3,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/number_check.h"
 
 namespace ebcml {
 
@@ -21,13 +22,20 @@ std::string yaml_string(const YAML::Node& n, const char* key, const std::string&
   return n[key].as<std::string>();
 }
 
-double yaml_number(const YAML::Node& n, const char* key, const std::string& where) {
+double yaml_number(const YAML::Node& n, const char* key, const std::string& where, const defaults::Magnitude& m) {
   if (!n[key]) throw Error(411, fmt::format("{}: missing '{}'", where, key));
+  const std::string text = n[key].IsScalar() ? n[key].Scalar() : "";
+  double v = 0;
   try {
-    return n[key].as<double>();
+    v = n[key].as<double>();
   } catch (const YAML::Exception&) {
-    throw Error(412, fmt::format("{}: '{}' is not a number", where, key));
+    // YAML spells infinity .inf; a plain inf, nan or 1e400 is no YAML number, but is named as what it is.
+    auto plain = read_number(text);
+    if (!plain) throw Error(412, fmt::format("{}: '{}' is not a number", where, key));
+    v = *plain;
   }
+  check_number(v, text, m, fmt::format("{}: {}", where, key));
+  return v;
 }
 
 }  // namespace ebcml

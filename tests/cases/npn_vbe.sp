@@ -6,7 +6,6 @@ VBE b 0 0.8
 VCB c b 0
 XQ c b 0 0 npn13G2 Nx=1 selft=0
 .control
-set num_threads=1
 save all @q.xq.qnpn13g2[ic]
 dc VBE 0.65 0.95 0.0002
 let ic = @q.xq.qnpn13g2[ic]

@@ -28,7 +28,6 @@ inline cells::CellSpec kit_cell(const std::string& name) {
 inline std::unique_ptr<spice::Engine> fresh_engine(const std::string& tag) {
   spice::RunOptions opt;
   opt.work_root = fresh_dir(tag + "-work");
-  opt.timeout_s = 300;
   return std::make_unique<spice::Engine>(kit::find_kit(), cache::Cache(fresh_dir(tag + "-cache")), opt);
 }
 

@@ -1,7 +1,11 @@
 // The cache keeps measured numbers by deck hash; corrupt entries are re-run, and a sweep that was
 // killed halfway resumes from the points it had finished.
+#include <atomic>
+#include <chrono>
+#include <csignal>
 #include <filesystem>
 #include <fstream>
+#include <thread>
 
 #include <gtest/gtest.h>
 
@@ -81,10 +85,10 @@ spice::SweepSpec pair_sweep(int n, int slow_from = -1) {
   for (int i = 0; i < n; ++i) {
     s.columns[0].values.push_back(0.5 + 0.02 * i);
     s.columns[1].values.push_back(2e-15 * (1 + i % 3));
-    // A point with a 50 us window takes far longer than the session is given: the kill lands there.
+    // A point with a 50 us window runs long (to its timepoint bound): the kill lands there.
     s.columns[2].values.push_back(slow_from >= 0 && i >= slow_from ? 50e-6 : 1.1e-9);
   }
-  s.body = read_file(test::case_path("sweep_pair_point.control"));
+  s.body = deck::render_file(test::case_path("sweep_pair_point.control"), {});
   s.outputs = {"tpd"};
   return s;
 }
@@ -130,18 +134,37 @@ TEST(Sweep, KilledHalfwayResumesFromCache) {
   std::string cache_dir = test::fresh_dir("sweep-kc");
   spice::RunOptions opt;
   opt.work_root = test::fresh_dir("sweep-k");
-  opt.timeout_s = 8;  // points 0..2 take well under a second
+  auto entries_in = [](const std::string& dir) {
+    std::vector<fs::path> out;
+    for (auto& f : fs::recursive_directory_iterator(dir))
+      if (f.is_regular_file() && f.path().filename().string().find(".tmp.") == std::string::npos)
+        out.push_back(f.path());
+    return out;
+  };
   {
     spice::Engine eng(kit::find_kit(), cache::Cache(cache_dir), opt);
+    // The kill lands by count: once three points are stored, the session (now in the long point 3)
+    // is killed as SIGKILL from outside would.
+    std::atomic<bool> done{false};
+    std::thread killer([&] {
+      while (!done) {
+        if (entries_in(cache_dir).size() >= 3) {
+          auto pids = test::ngspice_children();
+          for (int pid : pids) ::kill(pid, SIGKILL);
+          if (!pids.empty()) return;
+        }
+        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+      }
+    });
     auto r = eng.sweep(pair_sweep(6, 3));
+    done = true;
+    killer.join();
     for (int i = 0; i < 3; ++i) EXPECT_TRUE(r.points[i].ok) << r.points[i].error;
     EXPECT_FALSE(r.points[3].ok);
     EXPECT_NE(r.points[3].error.find("killed"), std::string::npos) << r.points[3].error;
   }
   // Three finished points were stored as they finished, the killed one was not.
-  std::vector<fs::path> entries;
-  for (auto& f : fs::recursive_directory_iterator(cache_dir))
-    if (f.is_regular_file()) entries.push_back(f.path());
+  auto entries = entries_in(cache_dir);
   ASSERT_EQ(entries.size(), 3u);
   // Truncate one of them: it must be re-run, not trusted.
   std::string text = read_file(entries[0].string());

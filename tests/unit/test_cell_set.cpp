@@ -25,7 +25,7 @@ using namespace ebcml;
 
 TEST(CellSet, EveryNetlistSizedAtTtMeetsSwingAndGain) {
   static spice::Engine eng(kit::find_kit(), cache::Cache(test::fresh_dir("cellset-cache")),
-                           spice::RunOptions{600.0, test::fresh_dir("cellset-work")});
+                           spice::RunOptions{test::fresh_dir("cellset-work")});
   const auto cat = cells::load_catalog(cells::default_catalog_path());
   const auto& tt = test::tt_corner();
   std::vector<const cells::Cell*> netlists;

@@ -17,7 +17,7 @@ namespace {
 
 spice::Engine& engine() {
   static spice::Engine e(kit::find_kit(), cache::Cache(test::fresh_dir("dcnm-cache")),
-                         spice::RunOptions{300.0, test::fresh_dir("dcnm-work")});
+                         spice::RunOptions{test::fresh_dir("dcnm-work")});
   return e;
 }
 

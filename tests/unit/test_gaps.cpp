@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include "report/gaps.h"
+#include "study/kitref_study.h"
 #include "test_support.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -50,4 +51,38 @@ TEST(Gaps, FieldOutsideItsBoundFailsUnlessARowNamesIt) {
   ASSERT_EQ(fails.size(), 2u);
   EXPECT_NE(fails[0].find("kitref_median_pct=30"), std::string::npos);
   EXPECT_NE(fails[1].find("faults_baseline_pass=0"), std::string::npos);
+}
+
+// `ebcml check`'s kit reference: a kit cell of the sample that fails leaves the medians, so it
+// fails the check by itself (kitref_failed_cells, bound 0) unless a row names it.
+TEST(Gaps, AFailedKitCellFailsTheCheckUnlessARowNamesIt) {
+  study::KitrefSummary s;
+  // Two failures of one cell run (its tables, then a pin's capacitance states) are one failed run.
+  s.result.failed = {{"tt_1p20V_25C plain sg13g2_dfrbp_1", "E2261 ..."},
+                     {"tt_1p20V_25C plain sg13g2_dfrbp_1 pin capacitance states of CLK", "E2262 ..."}};
+  s.failed_runs = study::failed_kit_runs(s.result);
+  ASSERT_EQ(s.failed_runs, std::vector<std::string>{"tt_1p20V_25C plain sg13g2_dfrbp_1"});
+  const auto field = study::kitref_failed_field(s);
+  EXPECT_EQ(field.field, "kitref_failed_cells");
+  EXPECT_EQ(field.value, 1.0);
+
+  std::vector<std::string> known;
+  auto fails = report::judge_fields({field}, {}, &known);
+  ASSERT_EQ(fails.size(), 1u);
+  EXPECT_NE(fails[0].find("kitref_failed_cells=1"), std::string::npos) << fails[0];
+  EXPECT_TRUE(known.empty());
+
+  std::string dir = test::fresh_dir("gaps_kitref");
+  write_file_atomic(dir + "/GAPS.md", std::string(kHeader) +
+                                          "| G9 | kit cell fails | 0 | 1 | ebcml check | 19 | check:kitref_failed_cells |\n");
+  fails = report::judge_fields({field}, report::load_gaps(dir + "/GAPS.md"), &known);
+  EXPECT_TRUE(fails.empty());
+  ASSERT_EQ(known.size(), 1u);
+  EXPECT_NE(known[0].find("GAPS.md#G9"), std::string::npos) << known[0];
+
+  s.result.failed.clear();
+  s.failed_runs = study::failed_kit_runs(s.result);
+  known.clear();
+  EXPECT_TRUE(report::judge_fields({study::kitref_failed_field(s)}, {}, &known).empty());
+  EXPECT_TRUE(known.empty());
 }

@@ -1,8 +1,9 @@
-// Index grids: positive (a load may be 0), strictly increasing, at most defaults::kMaxIndexValues;
-// the error names the option or field and the value.
+// Index grids: finite and within their unit's magnitude, positive (a load may be 0), strictly
+// increasing, at most defaults::kMaxIndexValues; the error names the option or field and the value.
 #include <gtest/gtest.h>
 
 #include <functional>
+#include <limits>
 
 #include "char/grid_check.h"
 #include "util/error.h"
@@ -25,18 +26,35 @@ std::string error_of(const std::function<void()>& f) {
 }  // namespace
 
 TEST(GridCheck, RefusesNegativeDuplicateDescendingAndOversizedIndexes) {
-  EXPECT_EQ(error_of([] { chr::check_index({0, 10, 30}, "--loads-ff", true); }), "");
-  EXPECT_EQ(error_of([] { chr::check_index({0, 10}, "--transitions-ps", false); }), "--transitions-ps 0: must be positive");
-  EXPECT_EQ(error_of([] { chr::check_index({-1, 2}, "--loads-ff", true); }), "--loads-ff -1: must be 0 or more");
-  EXPECT_EQ(error_of([] { chr::check_index({5, 5}, "--transitions-ps", false); }),
+  EXPECT_EQ(error_of([] { chr::check_index({0, 10, 30}, "--loads-ff", true, defaults::kCap_fF); }), "");
+  EXPECT_EQ(error_of([] { chr::check_index({0, 10}, "--transitions-ps", false, defaults::kTime_ps); }), "--transitions-ps 0: must be positive");
+  EXPECT_EQ(error_of([] { chr::check_index({-1, 2}, "--loads-ff", true, defaults::kCap_fF); }), "--loads-ff -1: must be 0 or more");
+  EXPECT_EQ(error_of([] { chr::check_index({5, 5}, "--transitions-ps", false, defaults::kTime_ps); }),
             "--transitions-ps 5 5: not strictly increasing (5 after 5)");
-  EXPECT_EQ(error_of([] { chr::check_index({}, "--loads-ff", true); }), "--loads-ff: empty grid");
+  EXPECT_EQ(error_of([] { chr::check_index({}, "--loads-ff", true, defaults::kCap_fF); }), "--loads-ff: empty grid");
   std::vector<double> big;
   for (int i = 1; i <= defaults::kMaxIndexValues; ++i) big.push_back(i);
-  EXPECT_EQ(error_of([&] { chr::check_index(big, "--loads-ff", true); }), "");
+  EXPECT_EQ(error_of([&] { chr::check_index(big, "--loads-ff", true, defaults::kCap_fF); }), "");
   big.push_back(1000);
-  EXPECT_NE(error_of([&] { chr::check_index(big, "--loads-ff", true); }).find("17 values, more than the 16"),
+  EXPECT_NE(error_of([&] { chr::check_index(big, "--loads-ff", true, defaults::kCap_fF); }).find("17 values, more than the 16"),
             std::string::npos);
+}
+
+TEST(GridCheck, RefusesNonFiniteAndAbsurdValues) {
+  const double inf = std::numeric_limits<double>::infinity(), nan = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_EQ(error_of([&] { chr::check_index({0, inf}, "--loads-ff", true, defaults::kCap_fF); }),
+            "--loads-ff: inf is not a finite number");
+  EXPECT_EQ(error_of([&] { chr::check_index({nan}, "--loads-ff", true, defaults::kCap_fF); }),
+            "--loads-ff: nan is not a finite number");
+  EXPECT_EQ(error_of([] { chr::check_index({5, 1e300}, "--transitions-ps", false, defaults::kTime_ps); }),
+            "--transitions-ps: 1e+300 is out of range: |x| at most 1e+06 ps");
+  EXPECT_EQ(error_of([] { chr::check_index({5, 1e6}, "--transitions-ps", false, defaults::kTime_ps); }), "");
+  // The same grid in seconds (a family's or the kit's): the limit goes with the unit.
+  chr::CharOptions o;
+  o.transitions_s = {10e-12, 2e-6};
+  o.loads_f = {0, 10e-15};
+  EXPECT_EQ(error_of([&] { chr::check_char_grids(o, "cell x", false); }),
+            "cell x: transitions_s: 2e-06 is out of range: |x| at most 1e-06 s");
 }
 
 TEST(GridCheck, ConstraintGridCountsOnlyForSequentialCells) {

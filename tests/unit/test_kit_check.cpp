@@ -11,6 +11,7 @@
 #include "char/kit_deck.h"
 #include "char/kit_scenario.h"
 #include "char_test_support.h"
+#include "deck/render.h"
 #include "spice/sweep.h"
 #include "util/text.h"
 
@@ -33,7 +34,10 @@ std::vector<Probe> probe(spice::Engine& eng, const cells::CellSpec& c, const Kit
   spec.name = "kit_check_probe";
   spec.base_deck = kit_base_deck(c, m, topo, kit::corner_vars(ko.base.corner), 1.2, ko.rpull_ohm, "probe");
   const std::string tb = format_double(x.tb_block - 1e-12), te = format_double(x.tend);
-  spec.body = kit_alter_lines(x, cl) + "reset\ntran " + format_double(x.tstep) + " " + format_double(x.tend + 2e-12) +
+  // The transient bounded as every transient is (decks/tran_bound.control).
+  spec.body = kit_alter_lines(x, cl) + "reset\nset ebc_tran = ( \"" + format_double(x.tstep) + "\" \"" +
+              format_double(x.tend + 2e-12) + "\" )\n" + deck::render("{{tran_bound}}", {}, "probe") +
+              "\ntran $ebc_tran" +
               "\nmeas tran ebc_q0 find v(" + p.output + ") at=" + tb + "\nmeas tran ebc_qe find v(" + p.output +
               ") at=" + te + "\nmeas tran ebc_vmx max v(" + p.output + ") from=" + tb + " to=" + te +
               "\nlet ebc_t50 = 1\nif ebc_vmx gt 0.6\n  meas tran ebc_t50 when v(" + p.output + ")=0.6 td=" + tb +

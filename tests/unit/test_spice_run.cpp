@@ -16,7 +16,6 @@ spice::RunOutcome run_case(const std::string& name) {
   static auto kit = kit::find_kit();
   spice::RunOptions opt;
   opt.work_root = test::fresh_dir("run");
-  opt.timeout_s = 120;
   return spice::run_deck(kit, test::render_case(name), name, opt);
 }
 
@@ -70,8 +69,11 @@ TEST_P(SpiceFailure, IsAnErrorNamingDeckClassAndLine) {
     ASSERT_GT(line, 0);
     EXPECT_NE(r.error.find(r.deck_path + ":" + std::to_string(line) + ":"), std::string::npos) << r.error;
   }
-  // The failing deck is kept for the user to open.
-  EXPECT_EQ(read_file(r.deck_path), test::render_case(c.deck));
+  // The failing deck is kept for the user to open, as it ran: the case's lines up to its .end, then
+  // the block that bounds its .tran (spice/tran_bound.h).
+  const std::string kept = read_file(r.deck_path), text = test::render_case(c.deck);
+  EXPECT_EQ(kept.substr(0, text.find("\n.end") + 1), text.substr(0, text.find("\n.end") + 1));
+  EXPECT_NE(kept.find("\nstop after $&ebc_tb_n\nrun\n"), std::string::npos) << kept;
 }
 
 INSTANTIATE_TEST_SUITE_P(Classes, SpiceFailure,
@@ -86,20 +88,6 @@ INSTANTIATE_TEST_SUITE_P(Classes, SpiceFailure,
                            std::string n = info.param.deck;
                            return n.substr(5, n.size() - 8);
                          });
-
-TEST(SpiceRun, TimeoutKillsAndReports) {
-  static auto kit = kit::find_kit();
-  spice::RunOptions opt;
-  opt.work_root = test::fresh_dir("timeout");
-  opt.timeout_s = 1.0;
-  // 20 us of a 1 GHz input at 0.1 ps steps: far more than a second of work.
-  std::string deck = test::render_case("scl_pair.sp");
-  deck.replace(deck.find(".tran 0.5p 1.1n"), 15, ".tran 0.01p 20u");
-  auto r = spice::run_deck(kit, deck, "long", opt);
-  EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find(": killed: no result after 1 s (timeout)"), std::string::npos) << r.error;
-  EXPECT_LT(r.wall_s, 10.0);
-}
 
 TEST(SpiceRun, PinCountMismatchNamesNgspiceCauseAndDeckLine) {
   auto r = run_case("fail_pins.sp");

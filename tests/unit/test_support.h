@@ -1,6 +1,7 @@
 #pragma once
 // Shared by the unit tests: the kit, the tt corner and paths of tests/cases.
 #include <string>
+#include <vector>
 
 #include "deck/render.h"
 #include "kit/corner.h"
@@ -22,5 +23,12 @@ inline std::string render_case(const std::string& name) {
 
 // A fresh folder under the build tree's temp area.
 std::string fresh_dir(const std::string& tag);
+
+// The running ngspice processes this test process started (their parent is this process; the
+// runner's `stdbuf ... ngspice` keeps its pid through exec).
+std::vector<int> ngspice_children();
+
+// A line of /proc/<pid>/status ("Threads" -> "2"); "" when the process or the line is gone.
+std::string proc_status(int pid, const std::string& key);
 
 }  // namespace ebcml::test

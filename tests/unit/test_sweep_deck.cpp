@@ -33,7 +33,7 @@ std::vector<std::string> code_lines(const std::string& deck) {
 TEST(SweepDeck, LoopsOverTheChosenRowsInOneSession) {
   auto lines = code_lines(spice::sweep_deck(two_columns(), {0, 2}));
   const std::vector<std::string> want = {
-      ".param iss=1", "V1 a 0 1", ".control", "set num_threads=1", "let pv_iss = vector(2)",
+      ".param iss=1", "V1 a 0 1", ".control", "let pv_iss = vector(2)",
       "let pv_iss[0] = 0.0001", "let pv_iss[1] = 0.0003", "let pv_tstop = vector(2)", "let pv_tstop[0] = 1e-09",
       "let pv_tstop[1] = 3e-09", "let k = 0", "while k < 2", "  echo \"BEGIN $&k\"", "  let p_iss = pv_iss[k]",
       "  alterparam iss = $&p_iss", "  let p_tstop = pv_tstop[k]", "  reset", "  tran 1p $&p_tstop",

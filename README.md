@@ -19,11 +19,18 @@ Run the tests (what CI runs, after `scripts/setup.sh`):
 
 CI (`.ci/run`) then runs `build/ebcml check`, the CI sample from an empty cache (see Checks).
 
-The machine image provides ngspice (with OSDI), OpenSTA (`sta`), Yosys and the kit in
-`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `scripts/setup.sh` installs the rest from Debian by
-name: cmake, Eigen, GoogleTest, CLI11, yaml-cpp, fmt, xxHash, gnuplot, GNU parallel. Extracted kit netlists
-need Magic on PATH (`ebcml kitref --netlist extracted`). Every library the mission names is served by
-Debian; none was replaced.
+The machine image provides ngspice (with OSDI), OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`,
+`vvp`), Magic and the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `scripts/setup.sh` installs
+the rest from Debian by name, after one `apt-get update`: cmake, Eigen, GoogleTest, CLI11, yaml-cpp,
+fmt, xxHash, gnuplot, GNU parallel, and ngspice or `iverilog` where missing. It then checks every
+tool CI calls and prints its version, or stops with one line naming the tool: ngspice must load the
+kit's `psp103.osdi` in a batch run, Icarus (the RTL reference of `ebcml design`) must be 10.0 or newer
+for `-g2012`, and `sta`, `yosys`, `gnuplot`, GNU `parallel` and `git` must be on PATH. Magic serves
+only extracted kit netlists (`ebcml kitref --netlist extracted`), which CI does not run (GAPS.md
+G27); Debian 13 has no `magic` package, so setup prints its version where it is on PATH and
+otherwise says that extracted runs will refuse. CI runs the tests and `ebcml check` with an
+empty `HOME` and no `XDG_*` variable. Every library the mission names is served by Debian; none was
+replaced.
 
 ## Commands
 
@@ -45,18 +52,25 @@ Debian; none was replaced.
 | `ebcml playback CELL... [--corner C] [--arc ARC] [--vswing V...] [--cl C...]` | the calculator's delay (the same evaluation as `predict`) as a delay element in ngspice against the transistor cell on points the fit never saw (default: the fitted swings, CL 3 and 25 fF; or the swings and loads given); last line `RESULT playback_cells= points= playback_worst_pct= bound_pct= within_bound=` |
 | `ebcml predict CELL --iss I --vswing V --cl C [--corner C] [--arc ARC]` | the fitted SCL delay model as a calculator: the delay at any point inside the fitted ranges (Vswing and CL of the fit's grid, interpolated between fitted swings; Iss from I_LOW to the top of region H) with the fit's stated error bound (its worst error on unseen points plus the spread of the worst point's error read at the delay decks' three steps, tau/15 of the fit, tau/200 of the playback and tau/400: the playback reads at another step than the fit, `src/defaults.h`); outside them one line naming the range; last line `RESULT cell= arc= corner= model= tau_ps= bound_pct=` |
 | `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
-| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= playback_worst_pct= sta_warnings= elapsed_s=` |
+| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= elapsed_s=` |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); OpenSTA's fmax from the Liberty alone (its latch borrowing and the latches' min_pulse_width, the phase width of a two-phase chain of the latch), the hand-off reading (opening-edge setup measured in ngspice) as a cross-check; default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz= fmax_handoff_err_pct= power_err_pct=` |
 | `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power, report_check_types -max_slew -max_capacitance), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period (`--cycles N`, default 24; for a design without data inputs the report states how much of its outputs' repeating sequence the cycles cover), the worst path and supply power in the same run, fmax by bisection; `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= cells= limit_violations=` (pins outside the Liberty's max_transition / max_capacitance) |
 
 Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`; checked writable
 before any run), `-j N` parallel ngspice processes (default `$EBCML_JOBS`, else the cores; either
-must be a positive whole number), `--timeout S` wall-clock limit of one ngspice run (default 900 s;
-while one runs long, a line naming its deck every 30 s on a terminal, every 300 s in a log),
-`--corners FILE`. SIGINT/SIGTERM kill every ngspice child, let cache writes in flight finish and exit
+must be a positive whole number), `--corners FILE`; no run is limited in seconds: each ngspice
+transient stops after K x tstop/tmax accepted timepoints (`{{tran_bound}}`, `src/defaults.h`), a
+failure naming the deck and the count, and while one runs long a line names its deck every 30 s on
+a terminal, every 300 s in a log. SIGINT/SIGTERM kill every ngspice child, let cache writes in flight finish and exit
 128 + signal with one line; what was measured stays cached. Index grids (`liberty --transitions-ps
 --loads-ff --constraint-ps`) must be positive (a load may be 0) and strictly increasing, at most 16
-values each (`src/defaults.h` says why). Failed decks are kept under `$EBCML_WORK` (default
+values each (`src/defaults.h` says why). Every number an option, a `--set`, `corners.yaml`,
+`cells/cells.yaml` or a Liberty table gives must be finite and within its unit's magnitude (1e6 ps,
+1e6 fF, 10 V, 1 A, 1 GOhm, 1000 for a gain; `src/defaults.h` `Magnitude` says why): `inf`, `nan`
+and `1e300` get one line naming the option or file and the value. OpenSTA, Yosys, Icarus, Magic and
+gnuplot run without a limit in seconds: each ends with its finite script (Icarus with the
+testbench's `$finish` after `--cycles` cycles; an RTL with a combinational loop, which would hold it
+at one instant, is refused by Yosys first). Failed decks are kept under `$EBCML_WORK` (default
 `/tmp/ebcml-work-$UID`) with their `ngspice.log` (`EBCML_KEEP=1` keeps every deck); every error names that deck file and line.
 
 ## Deck templates
@@ -67,6 +81,14 @@ Templates are SPICE files with `{{name}}` placeholders and nothing else. Every t
 error naming the template and line. `run --set name=value` must name a placeholder of the template;
 `--set temp_c|vdd|vcc=` change the corner (its `.temp` line too) and are held to the checks of
 `corners.yaml` (−40…125 °C, positive supplies).
+
+Every transient in a template is bounded by a count: `set ebc_tran = ( "tstep" "tstop" [0 tmax] )`,
+then `{{tran_bound}}` (the lines of `decks/tran_bound.control`, which arm ngspice's `stop after N`
+with N = 20 x tstop / tmax, at most 999999), then `tran $ebc_tran`. The runner refuses a control
+block whose `tran` or `run` is not armed so, and gives a deck without a control block (what `ebcml
+run` gets) the block `decks/netlist_tran.control`, armed from its own `.tran` line. A transient that
+reaches N fails with one line naming the deck and the count. Every ngspice run reads the kit's
+`.spiceinit` plus `set num_threads=1` (`kit::staged_spiceinit`) and has `OMP_NUM_THREADS=1`.
 
 A sweep is one ngspice session: the points become vectors of the `.control` block of
 `decks/sweep.control`, which loops with `alterparam` + `reset`, printing `BEGIN k` and
@@ -79,8 +101,8 @@ come from one module, `src/deck/spice_line.h`.
 One folder per stage; data flows forward only (`../shared/DESIGN.md` gives the pipeline). `src/cli/`
 only registers each subcommand's options and calls one function of `src/study/` (one file per
 command: `study/check.cpp` is the CI sample, `study/static_levels_report.cpp` the static-level
-report, …). Defaults (corners, grids, resolution, settle times, bounds, timeout, the limits on grid
-sizes) are in `src/defaults.h`.
+report, …). Defaults (corners, grids, resolution, settle times, bounds, the timepoint bound, the
+limits on grid sizes) are in `src/defaults.h`.
 
 | folder | what it holds |
 |---|---|
@@ -97,7 +119,7 @@ sizes) are in `src/defaults.h`.
 | `src/sta/` | OpenSTA and Yosys runs, SPEF, library checks |
 | `src/divider/`, `src/design/` | the divide-by-4, and synthesized designs (Yosys → OpenSTA ↔ ngspice), with their level rules |
 | `src/faults/` | planted faults and the arc probes that catch them |
-| `src/report/` | markdown, histograms, gnuplot, `GAPS.md` |
+| `src/report/` | markdown, histograms, gnuplot, `GAPS.md`, `CHECKLIST.md`, the commit line of every report's header |
 | `src/study/` | one study per command, with its report |
 | `src/util/` | numbered errors and warnings, interrupt handling, text, YAML |
 
@@ -153,7 +175,8 @@ divide-by-4 and the 4-bit counter as RTL (`tests/cases/designs/div4.v`, `counter
 through level shifters) through `ebcml design` at tt on the sample's library (function over 16 cycles, path, fmax
 and power within 10 %); the
 fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit reference on
-`sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %); and the planted
+`sg13g2_inv_1 nand2_1 xor2_1 mux2_1 dfrbp_1` (every table's median within 25 %; a kit cell that fails is named
+and counted in `kitref_failed_cells=`, which must be 0); and the planted
 faults (all caught, baseline passing). The content checks of `libcheck` run on the sample's libraries
 too: their count by kind is printed, every finding is written to `<out>/content_errors.txt`, and
 `content_errors=` must be 0; OpenSTA's `report_check_types -max_slew -max_capacitance` on the
@@ -166,7 +189,10 @@ summary.
 measures it). `.ci/run` prints it at its end. A bounded `RESULT` field of `ebcml check` outside its
 bound fails CI unless a row keyed `check:<field>` names it (src/report/gaps.h); nothing else is
 skipped. `scripts/release.sh VERSION` tags `vVERSION` only while the list is empty, and otherwise
-refuses and prints the rows (`tests/cli/release_gate.sh`).
+refuses and prints the rows (`tests/cli/release_gate.sh`). `CHECKLIST.md` lists every cell, use-case
+row, CI row and planted fault of the mission with its status (`met`, `not met`, `not built`) and the
+command that shows it; a row that is not met points to its row here (`tests/unit/test_checklist.cpp`
+fails otherwise). Every report in `reports/` names in its header the commit it was written at.
 
 ## Messages
 
