@@ -13,17 +13,9 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::error_of;
 
 namespace {
-
-std::string error_of(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const Error& e) {
-    return e.what();
-  }
-  return "";
-}
 
 // A corners file whose one corner has this vdd.
 std::string corners_with_vdd(const std::string& dir, const std::string& vdd) {

@@ -7,7 +7,18 @@
 
 #include <fmt/format.h>
 
+#include "util/error.h"
+
 namespace ebcml::test {
+
+std::string error_of(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const Error& e) {
+    return e.what();
+  }
+  return "";
+}
 
 std::string fresh_dir(const std::string& tag) {
   auto d = std::filesystem::temp_directory_path() / fmt::format("ebcml-test-{}-{}", tag, ::getpid());

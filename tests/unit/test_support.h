@@ -1,5 +1,6 @@
 #pragma once
 // Shared by the unit tests: the kit, the tt corner and paths of tests/cases.
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,9 @@ inline const kit::Corner& tt_corner() {
 inline std::string render_case(const std::string& name) {
   return deck::render_file(case_path(name), kit::corner_vars(tt_corner()));
 }
+
+// The message of the ebcml::Error that f throws, "" when it throws none.
+std::string error_of(const std::function<void()>& f);
 
 // A fresh folder under the build tree's temp area.
 std::string fresh_dir(const std::string& tag);

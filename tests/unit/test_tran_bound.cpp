@@ -21,6 +21,7 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::error_of;
 namespace fs = std::filesystem;
 
 namespace {
@@ -31,15 +32,6 @@ long expected_points(double tstep, double tstop, double tmax = 0) {
   const double dt = tmax > 0 ? tmax : std::min(tstep, tstop / 50);
   return std::min<long>(defaults::kMaxTranPoints,
                         static_cast<long>(std::ceil(defaults::kTranPointsPerMaxStep * tstop / dt)));
-}
-
-std::string error_of(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const Error& e) {
-    return e.what();
-  }
-  return "";
 }
 
 }  // namespace
