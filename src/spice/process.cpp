@@ -17,6 +17,45 @@ extern char** environ;
 
 namespace ebcml::spice {
 
+namespace {
+
+// Reads the child's merged output until it closes, line by line to spec.on_line (the unfinished
+// last line is left in `pending`), with a progress call every spec.progress_every_s.
+void read_output(int fd, const ProcessSpec& spec, std::chrono::steady_clock::time_point t0, std::string& output,
+                 std::string& pending) {
+  char buf[65536];
+  double next_progress_s = spec.progress_every_s;
+  for (;;) {
+    int wait_ms = -1;
+    if (spec.on_progress && spec.progress_every_s > 0) {
+      const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      if (elapsed >= next_progress_s) {
+        spec.on_progress(elapsed);
+        while (next_progress_s <= elapsed) next_progress_s += spec.progress_every_s;
+      }
+      wait_ms = static_cast<int>((next_progress_s - elapsed) * 1000) + 1;
+    }
+    pollfd p{fd, POLLIN, 0};
+    int r = ::poll(&p, 1, wait_ms);
+    if (r < 0 && errno == EINTR) continue;
+    if (r == 0) continue;  // time for the next progress report
+    ssize_t n = ::read(fd, buf, sizeof buf);
+    if (n < 0 && errno == EINTR) continue;
+    if (n <= 0) return;
+    output.append(buf, static_cast<size_t>(n));
+    if (spec.on_line) {
+      pending.append(buf, static_cast<size_t>(n));
+      size_t nl;
+      while ((nl = pending.find('\n')) != std::string::npos) {
+        spec.on_line(pending.substr(0, nl));
+        pending.erase(0, nl + 1);
+      }
+    }
+  }
+}
+
+}  // namespace
+
 ProcessResult run_process(const ProcessSpec& spec) {
   if (spec.argv.empty()) throw Error(1009, "run_process: empty command");
   int fds[2];
@@ -59,47 +98,27 @@ ProcessResult run_process(const ProcessSpec& spec) {
 
   ProcessResult res;
   std::string pending;
-  char buf[65536];
-  bool open = true;
-  double next_progress_s = spec.progress_every_s;
-  while (open) {
-    int wait_ms = -1;
-    if (spec.on_progress && spec.progress_every_s > 0) {
-      const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-      if (elapsed >= next_progress_s) {
-        spec.on_progress(elapsed);
-        while (next_progress_s <= elapsed) next_progress_s += spec.progress_every_s;
-      }
-      wait_ms = static_cast<int>((next_progress_s - elapsed) * 1000) + 1;
-    }
-    pollfd p{fds[0], POLLIN, 0};
-    int r = ::poll(&p, 1, wait_ms);
-    if (r < 0 && errno == EINTR) continue;
-    if (r == 0) continue;  // time for the next progress report
-    ssize_t n = ::read(fds[0], buf, sizeof buf);
-    if (n < 0 && errno == EINTR) continue;
-    if (n <= 0) {
-      open = false;
-      break;
-    }
-    res.output.append(buf, static_cast<size_t>(n));
-    if (spec.on_line) {
-      pending.append(buf, static_cast<size_t>(n));
-      size_t nl;
-      while ((nl = pending.find('\n')) != std::string::npos) {
-        spec.on_line(pending.substr(0, nl));
-        pending.erase(0, nl + 1);
-      }
-    }
-  }
-  ::close(fds[0]);
   int status = 0;
-  while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+  // However the reading ends, the child is reaped, what it left in its group (sta/yosys may spawn)
+  // is killed, and the group is deregistered. After an exception from on_line (a cache write that
+  // fails) the child is killed first: no child outlives its reader, and an interrupt waits only on
+  // groups that end. After its output closed it is let exit on its own (its status is the result).
+  auto end_group = [&](bool kill_first) {
+    ::close(fds[0]);
+    if (kill_first) ::kill(-pid, SIGKILL);
+    while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+    }
+    ::kill(-pid, SIGKILL);
+    child_group_ended(pid);
+  };
+  try {
+    read_output(fds[0], spec, t0, res.output, pending);
+    if (spec.on_line && !pending.empty()) spec.on_line(pending);
+  } catch (...) {
+    end_group(true);
+    throw;
   }
-  // Reap anything the child left in its group (ngspice spawns none, sta/yosys may).
-  ::kill(-pid, SIGKILL);
-  if (spec.on_line && !pending.empty()) spec.on_line(pending);
-  child_group_ended(pid);
+  end_group(false);
   res.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   if (WIFSIGNALED(status)) {
     res.signal = WTERMSIG(status);

@@ -1,7 +1,6 @@
 #include "util/interrupt.h"
 
 #include <atomic>
-#include <chrono>
 #include <condition_variable>
 #include <csignal>
 #include <cstdio>
@@ -35,10 +34,6 @@ sigset_t interrupt_signals() {
   return s;
 }
 
-// How long the children's readers get to store what their pipes still hold (points already
-// printed) after the kill; they return as soon as the pipe closes, which SIGKILL makes immediate.
-constexpr auto kDrain = std::chrono::seconds(10);
-
 [[noreturn]] void wind_down(int sig) {
   size_t killed = 0;
   {
@@ -46,7 +41,10 @@ constexpr auto kDrain = std::chrono::seconds(10);
     g_interrupted = true;
     killed = g_children.size();
     for (pid_t pg : g_children) ::kill(-pg, SIGKILL);
-    g_children_cv.wait_for(lock, kDrain, [] { return g_children.empty(); });
+    // The children's readers store what their pipes still hold (points already printed) and then
+    // deregister: SIGKILL closes every pipe at once, and a reader deregisters however it ends
+    // (spice/process.cpp), so this wait ends without a limit in seconds.
+    g_children_cv.wait(lock, [] { return g_children.empty(); });
   }
   // No atomic write is in flight once this is held, and none starts after.
   std::unique_lock<std::shared_mutex> writes(g_write_mu);

@@ -1,6 +1,8 @@
 // Real ngspice runs on SG13G2 decks from tests/cases: the parsed numbers are physical, and every
 // failure class comes back as an error naming the deck, never as a number.
+#include <filesystem>
 #include <regex>
+#include <stdexcept>
 #include <gtest/gtest.h>
 
 #include "spice/process.h"
@@ -123,6 +125,21 @@ TEST(Process, ProgressIsReportedWhileWaiting) {
   ASSERT_GE(at.size(), 3u);
   EXPECT_LE(at.size(), 4u);
   for (size_t i = 0; i < at.size(); ++i) EXPECT_NEAR(at[i], 0.25 * static_cast<double>(i + 1), 0.1);
+}
+
+// A reader that throws (a cache write that fails) leaves no child behind: run_process kills and
+// reaps the child's group before the exception leaves it, so nothing outlives its reader.
+TEST(Process, AReaderThatThrowsLeavesNoChild) {
+  spice::ProcessSpec spec;
+  spec.argv = {"sh", "-c", "echo $$; while :; do :; done"};  // never ends on its own
+  std::string pid;
+  spec.on_line = [&](const std::string& line) {
+    pid = line;
+    throw std::runtime_error("reader failed");
+  };
+  EXPECT_THROW(spice::run_process(spec), std::runtime_error);
+  ASSERT_FALSE(pid.empty());
+  EXPECT_FALSE(std::filesystem::exists("/proc/" + pid)) << "child " << pid << " outlived its reader";
 }
 
 TEST(SpiceOutput, ClassifiesNgspiceLines) {
