@@ -5,12 +5,12 @@
 
 namespace ebcml::report {
 
-// `git describe --always --dirty --exclude=*` of `dir`: the commit's abbreviated hash, with "-dirty"
-// when tracked files differ from it; "not a git tree" when git finds no repository there or is not
-// installed.
+// The abbreviated hash of `dir`'s commit, with "-dirty" when a tracked file outside reports/ and
+// samples/ (the outputs) differs from it; "not a git tree" when git finds no repository there or is
+// not installed.
 std::string source_revision(const std::string& dir);
 
-// "Source tree: `<source_revision(project_dir)>` (git describe ...)." for a report header.
+// "Source tree: `<source_revision(project_dir)>` (...)." for a report header.
 std::string provenance_line();
 
 }  // namespace ebcml::report

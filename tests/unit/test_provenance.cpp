@@ -1,6 +1,8 @@
 // report::provenance_line: every report names the commit it was written at. Checked on a throw-away
 // git repository (clean, then with a tracked file changed), on a folder that is no repository, and on
 // the project itself against `git rev-parse HEAD`.
+#include <filesystem>
+
 #include <gtest/gtest.h>
 
 #include "deck/render.h"
@@ -42,9 +44,18 @@ TEST(ReportProvenance, NamesTheCommitAndSaysDirtyForAChangedTree) {
   EXPECT_GE(clean.size(), 7u) << clean;
   EXPECT_TRUE(starts_with(head, clean)) << clean << " is not a prefix of " << head;
 
+  // A report rewritten (the output of the runs that name the commit) leaves the source clean.
+  std::filesystem::create_directories(dir + "/reports");
+  write_file_atomic(dir + "/reports/r.md", "old\n");
+  git(dir, {"add", "reports/r.md"});
+  git(dir, {"commit", "-q", "-m", "report"});
+  const std::string with_report = report::source_revision(dir);
+  write_file_atomic(dir + "/reports/r.md", "new\n");
+  EXPECT_EQ(report::source_revision(dir), with_report);
+
   write_file_atomic(dir + "/a.txt", "two\n");
   const std::string dirty = report::source_revision(dir);
-  EXPECT_EQ(dirty, clean + "-dirty");
+  EXPECT_EQ(dirty, with_report + "-dirty");
 }
 
 TEST(ReportProvenance, AFolderOutsideGitIsSaidToBeSo) {
