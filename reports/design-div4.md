@@ -1,6 +1,8 @@
 # Design div4: OpenSTA against ngspice on the same synthesized netlist
 
-Written by `ebcml -j 2 design tests/cases/designs/div4.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (src/design/). The RTL `tests/cases/designs/div4.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
+Source tree: `3cc9567` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+
+Written by `ebcml -j 6 design tests/cases/designs/div4.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (src/design/). The RTL `tests/cases/designs/div4.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 
 - Netlist: 3 cells after the level pass, 0 of them level shifters (2 scl_dff_r, 1 scl_inv_r).
 - Wires (SPEF and deck alike): per net and side, 1 fF at the driver + 1 fF per load pin; 10 ohm from the driver to each load pin, each side.
@@ -16,9 +18,9 @@ Written by `ebcml -j 2 design tests/cases/designs/div4.v --corner tt_1p20V_25C -
 
 ## Per corner
 
-- tt_1p20V_25C: worst setup path u2/CK rise -> u1/D rise (219.7 ps, slack 37.6 ps at 413.2 ps); worst hold path u1/CK rise -> u2/D fall (slack 149.9 ps); report_clock_min_period 375.6 ps; the endpoint moved in 12 of 24 cycles (latest in cycle 5, fall); function worst margin 66 % of Vswing/2; worst CK->Q at the check period 1.082 x its reference (cycle 0, u1/Q rise: CK->Q 157.4 ps = 1.082 x 145.5 ps); fmax bracket 397.0 / 393.1 ps, at the failing end: cycle 2, u1/Q fall: CK->Q 157.6 ps = 1.101 x 143.1 ps (more than 10 % pushout: missed its capture window); power: report_power 1.201 mW = leakage 1.201 + switching 0.000 + internal 0.000 (leakage alone against ngspice +1.0 %); pins outside max_transition / max_capacitance: 0; 83 s.
-- ss_1p08V_125C: worst setup path u2/CK rise -> u1/D rise (234.4 ps, slack 39.9 ps at 438.7 ps); worst hold path u1/CK rise -> u2/D fall (slack 157.1 ps); report_clock_min_period 398.8 ps; the endpoint moved in 12 of 24 cycles (latest in cycle 5, fall); function worst margin 64 % of Vswing/2; worst CK->Q at the check period 1.079 x its reference (cycle 6, u1/Q fall: CK->Q 166.3 ps = 1.079 x 154.1 ps); fmax bracket 425.7 / 421.5 ps, at the failing end: cycle 2, u1/Q fall: CK->Q 170.4 ps = 1.106 x 154.1 ps (more than 10 % pushout: missed its capture window); power: report_power 1.081 mW = leakage 1.081 + switching 0.000 + internal 0.000 (leakage alone against ngspice +1.7 %); pins outside max_transition / max_capacitance: 0; 39 s.
-- ff_1p32V_m40C: worst setup path u2/CK rise -> u1/D rise (210.0 ps, slack 36.4 ps at 399.6 ps); worst hold path u1/CK rise -> u2/D fall (slack 140.2 ps); report_clock_min_period 363.2 ps; the endpoint moved in 12 of 24 cycles (latest in cycle 5, fall); function worst margin 67 % of Vswing/2; worst CK->Q at the check period 1.078 x its reference (cycle 0, u1/Q rise: CK->Q 148.7 ps = 1.078 x 138.0 ps); fmax bracket 384.0 / 380.2 ps, at the failing end: cycle 6, u1/Q fall: CK->Q 149.7 ps = 1.102 x 135.9 ps (more than 10 % pushout: missed its capture window); power: report_power 1.321 mW = leakage 1.321 + switching 0.000 + internal 0.000 (leakage alone against ngspice +0.8 %); pins outside max_transition / max_capacitance: 0; 52 s.
+- tt_1p20V_25C: worst setup path u2/CK rise -> u1/D rise (219.7 ps, slack 37.6 ps at 413.2 ps); worst hold path u1/CK rise -> u2/D fall (slack 149.9 ps); report_clock_min_period 375.6 ps; the endpoint moved in 12 of 24 cycles (latest in cycle 5, fall); function worst margin 66 % of Vswing/2; worst CK->Q at the check period 1.082 x its reference (cycle 0, u1/Q rise: CK->Q 157.4 ps = 1.082 x 145.5 ps); fmax bracket 397.0 / 393.1 ps, at the failing end: cycle 2, u1/Q fall: CK->Q 157.6 ps = 1.101 x 143.1 ps (more than 10 % pushout: missed its capture window); power: report_power 1.201 mW = leakage 1.201 + switching 0.000 + internal 0.000 (leakage alone against ngspice +1.0 %); pins outside max_transition / max_capacitance: 0; 19 s.
+- ss_1p08V_125C: worst setup path u2/CK rise -> u1/D rise (234.4 ps, slack 39.9 ps at 438.7 ps); worst hold path u1/CK rise -> u2/D fall (slack 157.1 ps); report_clock_min_period 398.8 ps; the endpoint moved in 12 of 24 cycles (latest in cycle 5, fall); function worst margin 64 % of Vswing/2; worst CK->Q at the check period 1.079 x its reference (cycle 6, u1/Q fall: CK->Q 166.3 ps = 1.079 x 154.1 ps); fmax bracket 425.7 / 421.5 ps, at the failing end: cycle 2, u1/Q fall: CK->Q 170.4 ps = 1.106 x 154.1 ps (more than 10 % pushout: missed its capture window); power: report_power 1.081 mW = leakage 1.081 + switching 0.000 + internal 0.000 (leakage alone against ngspice +1.7 %); pins outside max_transition / max_capacitance: 0; 16 s.
+- ff_1p32V_m40C: worst setup path u2/CK rise -> u1/D rise (210.0 ps, slack 36.4 ps at 399.6 ps); worst hold path u1/CK rise -> u2/D fall (slack 140.2 ps); report_clock_min_period 363.2 ps; the endpoint moved in 12 of 24 cycles (latest in cycle 5, fall); function worst margin 67 % of Vswing/2; worst CK->Q at the check period 1.078 x its reference (cycle 0, u1/Q rise: CK->Q 148.7 ps = 1.078 x 138.0 ps); fmax bracket 384.0 / 380.2 ps, at the failing end: cycle 6, u1/Q fall: CK->Q 149.7 ps = 1.102 x 135.9 ps (more than 10 % pushout: missed its capture window); power: report_power 1.321 mW = leakage 1.321 + switching 0.000 + internal 0.000 (leakage alone against ngspice +0.8 %); pins outside max_transition / max_capacitance: 0; 15 s.
 
 ## Outside the bounds
 

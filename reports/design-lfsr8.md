@@ -1,5 +1,7 @@
 # Design lfsr8: OpenSTA against ngspice on the same synthesized netlist
 
+Source tree: `3cc9567` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+
 Written by `ebcml -j 2 design tests/cases/designs/lfsr8.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cycles 32` (src/design/). The RTL `tests/cases/designs/lfsr8.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 
 - Netlist: 14 cells after the level pass, 3 of them level shifters (8 scl_dff_r, 3 scl_ls_r, 3 scl_xor2_r).
@@ -16,9 +18,9 @@ Written by `ebcml -j 2 design tests/cases/designs/lfsr8.v --corner tt_1p20V_25C 
 
 ## Per corner
 
-- tt_1p20V_25C: worst setup path u7/CK rise -> u3/D rise (508.8 ps, slack 66.5 ps at 731.2 ps); worst hold path u9/CK rise -> u10/D fall (slack 149.9 ps); report_clock_min_period 664.7 ps; the endpoint moved in 19 of 32 cycles (latest in cycle 27, fall); function worst margin 86 % of Vswing/2; worst CK->Q at the check period 1.071 x its reference (cycle 0, u3/Q fall: CK->Q 158.1 ps = 1.071 x 147.6 ps); fmax bracket 642.4 / 636.1 ps, at the failing end: cycle 30, u3/Q rise: CK->Q 161.0 ps = 1.102 x 146.1 ps (more than 10 % pushout: missed its capture window); power: report_power 5.285 mW = leakage 5.285 + switching 0.000 + internal 0.000 (leakage alone against ngspice +0.6 %); pins outside max_transition / max_capacitance: 0; 0 s.
-- ss_1p08V_125C: worst setup path u7/CK rise -> u3/D rise (548.0 ps, slack 71.2 ps at 783.3 ps); worst hold path u9/CK rise -> u10/D fall (slack 157.1 ps); report_clock_min_period 712.1 ps; the endpoint moved in 19 of 32 cycles (latest in cycle 27, fall); function worst margin 86 % of Vswing/2; worst CK->Q at the check period 1.067 x its reference (cycle 0, u3/Q fall: CK->Q 169.6 ps = 1.067 x 159.0 ps); fmax bracket 709.1 / 702.1 ps, at the failing end: cycle 30, u3/Q rise: CK->Q 174.6 ps = 1.108 x 157.5 ps (more than 10 % pushout: missed its capture window); power: report_power 4.755 mW = leakage 4.755 + switching 0.000 + internal 0.000 (leakage alone against ngspice +2.0 %); pins outside max_transition / max_capacitance: 0; 275 s.
-- ff_1p32V_m40C: worst setup path u7/CK rise -> u3/D rise (485.7 ps, slack 63.9 ps at 702.8 ps); worst hold path u9/CK rise -> u10/D fall (slack 140.2 ps); report_clock_min_period 638.9 ps; the endpoint moved in 19 of 32 cycles (latest in cycle 27, fall); function worst margin 87 % of Vswing/2; worst CK->Q at the check period 1.067 x its reference (cycle 0, u3/Q fall: CK->Q 149.4 ps = 1.067 x 140.0 ps); fmax bracket 611.4 / 605.3 ps, at the failing end: cycle 30, u3/Q rise: CK->Q 153.5 ps = 1.107 x 138.6 ps (more than 10 % pushout: missed its capture window); power: report_power 5.813 mW = leakage 5.813 + switching 0.000 + internal 0.000 (leakage alone against ngspice +0.3 %); pins outside max_transition / max_capacitance: 0; 268 s.
+- tt_1p20V_25C: worst setup path u7/CK rise -> u3/D rise (508.8 ps, slack 66.5 ps at 731.2 ps); worst hold path u9/CK rise -> u10/D fall (slack 149.9 ps); report_clock_min_period 664.7 ps; the endpoint moved in 19 of 32 cycles (latest in cycle 27, fall); function worst margin 86 % of Vswing/2; worst CK->Q at the check period 1.071 x its reference (cycle 0, u3/Q fall: CK->Q 158.1 ps = 1.071 x 147.6 ps); fmax bracket 642.4 / 636.1 ps, at the failing end: cycle 30, u3/Q rise: CK->Q 161.0 ps = 1.102 x 146.1 ps (more than 10 % pushout: missed its capture window); power: report_power 5.285 mW = leakage 5.285 + switching 0.000 + internal 0.000 (leakage alone against ngspice +0.6 %); pins outside max_transition / max_capacitance: 0; 201 s.
+- ss_1p08V_125C: worst setup path u7/CK rise -> u3/D rise (548.0 ps, slack 71.2 ps at 783.3 ps); worst hold path u9/CK rise -> u10/D fall (slack 157.1 ps); report_clock_min_period 712.1 ps; the endpoint moved in 19 of 32 cycles (latest in cycle 27, fall); function worst margin 86 % of Vswing/2; worst CK->Q at the check period 1.067 x its reference (cycle 0, u3/Q fall: CK->Q 169.6 ps = 1.067 x 159.0 ps); fmax bracket 709.1 / 702.1 ps, at the failing end: cycle 30, u3/Q rise: CK->Q 174.6 ps = 1.108 x 157.5 ps (more than 10 % pushout: missed its capture window); power: report_power 4.755 mW = leakage 4.755 + switching 0.000 + internal 0.000 (leakage alone against ngspice +2.0 %); pins outside max_transition / max_capacitance: 0; 207 s.
+- ff_1p32V_m40C: worst setup path u7/CK rise -> u3/D rise (485.7 ps, slack 63.9 ps at 702.8 ps); worst hold path u9/CK rise -> u10/D fall (slack 140.2 ps); report_clock_min_period 638.9 ps; the endpoint moved in 19 of 32 cycles (latest in cycle 27, fall); function worst margin 87 % of Vswing/2; worst CK->Q at the check period 1.067 x its reference (cycle 0, u3/Q fall: CK->Q 149.4 ps = 1.067 x 140.0 ps); fmax bracket 611.4 / 605.3 ps, at the failing end: cycle 30, u3/Q rise: CK->Q 153.5 ps = 1.107 x 138.6 ps (more than 10 % pushout: missed its capture window); power: report_power 5.813 mW = leakage 5.813 + switching 0.000 + internal 0.000 (leakage alone against ngspice +0.3 %); pins outside max_transition / max_capacitance: 0; 179 s.
 
 ## Outside the bounds
 

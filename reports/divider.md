@@ -1,14 +1,16 @@
 # Divide-by-4: OpenSTA against ngspice
 
+Source tree: `3cc9567` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+
 Written by `ebcml -j 2 divider --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --variant p --variant r` (src/divider/, tcl/divider.tcl, decks/divider*.{sp,control}, decks/latch_handoff.*). Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.
 
 | corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz (Liberty alone) | fmax ngspice GHz | fmax err % | cross-check: hand-off GHz (err %) | borrowing without min_pulse_width GHz (err %) |  power STA / ngspice µW (err %) | wall s |
 | ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | ---------------------------: | ---------------: | ---------: | --------------------------------: | --------------------------------------------: | ------------------------------: | -----: |
-| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       169.7 |           159.6 |       +6.3 |                        2.486 |            2.483 |       +0.1 |                      2.524 (+1.6) |                                 4.176 (+68.2) |            961.9 / 957.4 (+0.5) |    136 |
-| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       149.1 |           139.0 |       +7.3 |                        2.833 |            2.763 |       +2.5 |                      2.696 (-2.4) |                                 4.759 (+72.2) |            961.5 / 956.7 (+0.5) |      0 |
-| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.0 |           244.2 |       +4.4 |                        1.619 |            1.646 |       -1.7 |                      1.526 (-7.3) |                                 2.815 (+71.0) |            548.6 / 545.8 (+0.5) |    201 |
-| ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       159.5 |           149.5 |       +6.7 |                        2.628 |            2.562 |       +2.6 |                      2.510 (-2.0) |                                 4.474 (+74.6) |            865.1 / 857.4 (+0.9) |      0 |
-| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       115.9 |           107.2 |       +8.1 |                        3.573 |            3.529 |       +1.2 |                      3.383 (-4.1) |                                 6.011 (+70.3) |          1666.3 / 1659.4 (+0.4) |    133 |
+| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       169.7 |           159.6 |       +6.3 |                        2.486 |            2.483 |       +0.1 |                      2.524 (+1.6) |                                 4.176 (+68.2) |            961.9 / 957.4 (+0.5) |    942 |
+| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       149.1 |           139.0 |       +7.3 |                        2.833 |            2.763 |       +2.5 |                      2.696 (-2.4) |                                 4.759 (+72.2) |            961.5 / 956.7 (+0.5) |    112 |
+| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.0 |           244.2 |       +4.4 |                        1.619 |            1.646 |       -1.7 |                      1.526 (-7.3) |                                 2.815 (+71.0) |            548.6 / 545.8 (+0.5) |   1144 |
+| ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       159.5 |           149.5 |       +6.7 |                        2.628 |            2.562 |       +2.6 |                      2.510 (-2.0) |                                 4.474 (+74.6) |            865.1 / 857.4 (+0.9) |    122 |
+| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       115.9 |           107.2 |       +8.1 |                        3.573 |            3.529 |       +1.2 |                      3.383 (-4.1) |                                 6.011 (+70.3) |          1666.3 / 1659.4 (+0.4) |    831 |
 | ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       141.9 |           132.2 |       +7.4 |                        2.931 |            2.864 |       +2.3 |                      2.798 (-2.3) |                                 4.976 (+73.7) |          1057.4 / 1053.2 (+0.4) |      0 |
 
 ## The circuit
@@ -121,11 +123,11 @@ CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
 
 | corner        | latch        | D pin fF (closed / transparent) | STA Tmin Liberty alone ps | STA Tmin borrowing alone ps | STA Tmin hand-off ps | ngspice Tmin ps (fails at) | ngspice transients | smallest output peak V | path period ps | ngspice runs |
 | ------------- | ------------ | ------------------------------: | ------------------------: | --------------------------: | -------------------: | -------------------------: | -----------------: | ---------------------: | -------------: | -----------: |
-| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |                     402.2 |                       239.4 |                396.2 |              402.7 (401.2) |                 11 |                  0.301 |          804.4 |            4 |
-| tt_1p20V_25C  | scl_dlatch_r |                   19.38 / 26.18 |                     353.0 |                       210.1 |                370.9 |              361.9 (360.5) |                 11 |                  0.304 |          705.9 |            0 |
-| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |                     617.8 |                       355.3 |                655.3 |              607.5 (605.1) |                 11 |                  0.296 |         1235.7 |            4 |
-| ss_1p08V_125C | scl_dlatch_r |                   18.97 / 24.62 |                     380.5 |                       223.5 |                398.4 |              390.3 (388.8) |                 11 |                  0.331 |          761.1 |            0 |
-| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |                     279.8 |                       166.4 |                295.6 |              283.3 (282.3) |                 11 |                  0.305 |          559.7 |            4 |
+| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |                     402.2 |                       239.4 |                396.2 |              402.7 (401.2) |                 11 |                  0.301 |          804.4 |          107 |
+| tt_1p20V_25C  | scl_dlatch_r |                   19.38 / 26.18 |                     353.0 |                       210.1 |                370.9 |              361.9 (360.5) |                 11 |                  0.304 |          705.9 |            7 |
+| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |                     617.8 |                       355.3 |                655.3 |              607.5 (605.1) |                 11 |                  0.296 |         1235.7 |          116 |
+| ss_1p08V_125C | scl_dlatch_r |                   18.97 / 24.62 |                     380.5 |                       223.5 |                398.4 |              390.3 (388.8) |                 11 |                  0.331 |          761.1 |            7 |
+| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |                     279.8 |                       166.4 |                295.6 |              283.3 (282.3) |                 11 |                  0.305 |          559.7 |          109 |
 | ff_1p32V_m40C | scl_dlatch_r |                   20.31 / 28.05 |                     341.2 |                       201.0 |                357.4 |              349.1 (347.8) |                 11 |                  0.277 |          682.4 |            0 |
 
 The path is compared at twice OpenSTA's minimum period from the Liberty alone (a clock where no latch runs at its limit),
