@@ -1,6 +1,8 @@
 // Real ngspice runs on SG13G2 decks from tests/cases: the parsed numbers are physical, and every
 // failure class comes back as an error naming the deck, never as a number.
+#include <filesystem>
 #include <regex>
+#include <stdexcept>
 #include <gtest/gtest.h>
 
 #include "spice/process.h"
@@ -16,7 +18,6 @@ spice::RunOutcome run_case(const std::string& name) {
   static auto kit = kit::find_kit();
   spice::RunOptions opt;
   opt.work_root = test::fresh_dir("run");
-  opt.timeout_s = 120;
   return spice::run_deck(kit, test::render_case(name), name, opt);
 }
 
@@ -70,8 +71,11 @@ TEST_P(SpiceFailure, IsAnErrorNamingDeckClassAndLine) {
     ASSERT_GT(line, 0);
     EXPECT_NE(r.error.find(r.deck_path + ":" + std::to_string(line) + ":"), std::string::npos) << r.error;
   }
-  // The failing deck is kept for the user to open.
-  EXPECT_EQ(read_file(r.deck_path), test::render_case(c.deck));
+  // The failing deck is kept for the user to open, as it ran: the case's lines up to its .end, then
+  // the block that bounds its .tran (spice/tran_bound.h).
+  const std::string kept = read_file(r.deck_path), text = test::render_case(c.deck);
+  EXPECT_EQ(kept.substr(0, text.find("\n.end") + 1), text.substr(0, text.find("\n.end") + 1));
+  EXPECT_NE(kept.find("\nstop after $&ebc_tb_n\nrun\n"), std::string::npos) << kept;
 }
 
 INSTANTIATE_TEST_SUITE_P(Classes, SpiceFailure,
@@ -86,20 +90,6 @@ INSTANTIATE_TEST_SUITE_P(Classes, SpiceFailure,
                            std::string n = info.param.deck;
                            return n.substr(5, n.size() - 8);
                          });
-
-TEST(SpiceRun, TimeoutKillsAndReports) {
-  static auto kit = kit::find_kit();
-  spice::RunOptions opt;
-  opt.work_root = test::fresh_dir("timeout");
-  opt.timeout_s = 1.0;
-  // 20 us of a 1 GHz input at 0.1 ps steps: far more than a second of work.
-  std::string deck = test::render_case("scl_pair.sp");
-  deck.replace(deck.find(".tran 0.5p 1.1n"), 15, ".tran 0.01p 20u");
-  auto r = spice::run_deck(kit, deck, "long", opt);
-  EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find(": killed: no result after 1 s (timeout)"), std::string::npos) << r.error;
-  EXPECT_LT(r.wall_s, 10.0);
-}
 
 TEST(SpiceRun, PinCountMismatchNamesNgspiceCauseAndDeckLine) {
   auto r = run_case("fail_pins.sp");
@@ -135,6 +125,21 @@ TEST(Process, ProgressIsReportedWhileWaiting) {
   ASSERT_GE(at.size(), 3u);
   EXPECT_LE(at.size(), 4u);
   for (size_t i = 0; i < at.size(); ++i) EXPECT_NEAR(at[i], 0.25 * static_cast<double>(i + 1), 0.1);
+}
+
+// A reader that throws (a cache write that fails) leaves no child behind: run_process kills and
+// reaps the child's group before the exception leaves it, so nothing outlives its reader.
+TEST(Process, AReaderThatThrowsLeavesNoChild) {
+  spice::ProcessSpec spec;
+  spec.argv = {"sh", "-c", "echo $$; while :; do :; done"};  // never ends on its own
+  std::string pid;
+  spec.on_line = [&](const std::string& line) {
+    pid = line;
+    throw std::runtime_error("reader failed");
+  };
+  EXPECT_THROW(spice::run_process(spec), std::runtime_error);
+  ASSERT_FALSE(pid.empty());
+  EXPECT_FALSE(std::filesystem::exists("/proc/" + pid)) << "child " << pid << " outlived its reader";
 }
 
 TEST(SpiceOutput, ClassifiesNgspiceLines) {

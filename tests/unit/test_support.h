@@ -1,6 +1,8 @@
 #pragma once
 // Shared by the unit tests: the kit, the tt corner and paths of tests/cases.
+#include <functional>
 #include <string>
+#include <vector>
 
 #include "deck/render.h"
 #include "kit/corner.h"
@@ -20,7 +22,17 @@ inline std::string render_case(const std::string& name) {
   return deck::render_file(case_path(name), kit::corner_vars(tt_corner()));
 }
 
+// The message of the ebcml::Error that f throws, "" when it throws none.
+std::string error_of(const std::function<void()>& f);
+
 // A fresh folder under the build tree's temp area.
 std::string fresh_dir(const std::string& tag);
+
+// The running ngspice processes this test process started (their parent is this process; the
+// runner's `stdbuf ... ngspice` keeps its pid through exec).
+std::vector<int> ngspice_children();
+
+// A line of /proc/<pid>/status ("Threads" -> "2"); "" when the process or the line is gone.
+std::string proc_status(int pid, const std::string& key);
 
 }  // namespace ebcml::test
