@@ -151,11 +151,10 @@ std::string deck_hash(const kit::Kit& kit, const std::string& deck_text, const s
   }
   // The engine's own version: a change to how output is read or classified is a different key.
   std::string acc = std::string("engine:") + kEngineVersion + "\ndeck:" + text_hash(portable(deck_text, kit)) + "\n";
-  // What the runner adds to a deck: the timepoint bound (its count, and the block a deck without a
-  // control block gets).
-  acc += "tran bound:" + text_hash(spice::tran_bound_text()) + "\n";
-  // The .spiceinit as staged beside the deck (the kit's plus ours), and the files the kit's loads.
-  acc += "spiceinit:" + text_hash(portable(kit::staged_spiceinit(kit), kit)) + "\n";
+  // What the runner adds to a deck (the timepoint bound: its count, and the block a deck without a
+  // control block gets) and to the kit's .spiceinit; the kit's own file, with what it loads, follows.
+  static const std::string added = text_hash(spice::tran_bound_text()) + " " + text_hash(kit::kSpiceinitAddition);
+  acc += "added:" + added + "\n";
   std::set<std::string> seen;
   hasher->add(kit.spiceinit(), "", acc, seen);
   for (auto& f : loaded_files(deck_text)) hasher->add(f, deck_dir, acc, seen);

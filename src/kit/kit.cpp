@@ -36,13 +36,16 @@ std::map<std::string, std::string> child_env(const Kit& kit) {
   return {{"PDK", kPdkName}, {"PDK_ROOT", kit.pdk_root}, {"OMP_NUM_THREADS", "1"}};
 }
 
+// ngspice loads devices with two OpenMP threads unless told. The pool already runs one ngspice per
+// core (-j), and two threads per run spin against each other there: scl_pair.sp pinned to two cores
+// took 125 s CPU and 2 min 41 s with two threads, 35 s and 41 s with one (issue 19).
+const char* const kSpiceinitAddition =
+    "* ErrorBoundCML: one thread per ngspice run (the pool runs one run per core)\nset num_threads=1\n";
+
 std::string staged_spiceinit(const Kit& kit) {
   std::string text = read_file(kit.spiceinit());
   if (!text.empty() && text.back() != '\n') text += '\n';
-  // ngspice loads devices with two OpenMP threads unless told. The pool already runs one ngspice per
-  // core (-j), and two threads per run spin against each other there: scl_pair.sp pinned to two
-  // cores took 125 s CPU and 2 min 41 s with two threads, 35 s and 41 s with one (issue 19).
-  return text + "* ErrorBoundCML: one thread per ngspice run (the pool runs one run per core)\nset num_threads=1\n";
+  return text + kSpiceinitAddition;
 }
 
 void stage_spiceinit(const Kit& kit, const std::string& dir) {

@@ -26,8 +26,11 @@ Kit find_kit(const std::string& pdk_root = "");
 // OMP_NUM_THREADS=1 (one thread per run; see staged_spiceinit).
 std::map<std::string, std::string> child_env(const Kit& kit);
 
-// The .spiceinit every ngspice run reads: the kit's file (its own instruction for ngspice) plus our
-// `set num_threads=1`. Part of the deck hash (deck/deck_hash.h).
+// What we append to the kit's .spiceinit: `set num_threads=1`.
+extern const char* const kSpiceinitAddition;
+
+// The .spiceinit every ngspice run reads: the kit's file (its own instruction for ngspice) plus
+// kSpiceinitAddition. Both are part of the deck hash (deck/deck_hash.h).
 std::string staged_spiceinit(const Kit& kit);
 
 // Writes staged_spiceinit beside a deck: the one place every run (the pool, plan jobs) gets it from.
