@@ -127,9 +127,10 @@ inline constexpr double kPlaybackBoundPct = kFitBoundPct;
 inline constexpr double kKitrefMedianBoundPct = 25.0;           // plain kit netlists (MISSION.md)
 inline constexpr double kKitrefExtractedMedianBoundPct = 10.0;  // extracted netlists (MISSION.md)
 inline constexpr double kDividerBoundPct = 10.0;
-// OpenSTA report_power against ngspice's average supply power of the same netlist (issue 11 item 4).
+// OpenSTA report_power against ngspice's average supply power of the same netlist (issue 11 item 4):
+// the divider's and every synthesized design's.
 inline constexpr double kPowerBoundPct = 10.0;
-// A synthesized design against ngspice: worst path, fmax and report_power (issue 12).
+// A synthesized design against ngspice: worst path and fmax (issue 12); its power is kPowerBoundPct.
 inline constexpr double kDesignBoundPct = 10.0;
 // The count fields of `ebcml check`: none may be non-zero (a row of GAPS.md may hold one).
 inline constexpr double kMaxFaultsMissed = 0;
@@ -137,6 +138,15 @@ inline constexpr double kMaxStaWarnings = 0;
 inline constexpr double kMaxContentErrors = 0;
 // A kit cell of the sample that fails leaves the kit reference's medians: it fails the check instead.
 inline constexpr double kMaxKitrefFailedCells = 0;
+// Design corner runs whose transistor-level function differs from the RTL, and pins OpenSTA finds
+// outside a Liberty's max_transition / max_capacitance (`ebcml check`, `ebcml design`).
+inline constexpr double kMaxDesignFunctionFails = 0;
+inline constexpr double kMaxDesignLimitViolations = 0;
+// The flag faults_baseline_pass (1: the fault-free baseline passes every tolerance) must be set.
+inline constexpr double kFaultsBaselinePass = 1;
+// `ebcml check`'s wall time: MISSION.md has CI end within 60 minutes, and the check is one part of
+// CI, so the check alone must end within them (the build and unit tests come on top: GAPS.md G26).
+inline constexpr double kCheckBudget_s = 3600;
 
 // The timepoint bound of every ngspice transient (decks/tran_bound.control, spice/tran_bound.h): at
 // most kTranPointsPerMaxStep x tstop / tmax accepted timepoints (tmax as ngspice takes it: the given
@@ -192,6 +202,8 @@ inline constexpr Magnitude kVoltage_mV = {1e4, "mV"};
 inline constexpr Magnitude kCurrent_A = {1, "A"};
 // 1 GOhm: the time-step rule's resistance (--step-ohm) is 2 kOhm.
 inline constexpr Magnitude kResistance_ohm = {1e9, "Ohm"};
+// 1 cm: a wire of the timing spec (spec/timing.yaml) is tens of um.
+inline constexpr Magnitude kLength_um = {1e4, "um"};
 // 1000 C: above anything a model card holds; corners are then held to -40..125 C (kit/corner.h).
 inline constexpr Magnitude kTemperature_C = {1e3, "C"};
 // 1000: a gain (A_V 1.2-3) or a fraction (the constraint step, 0.5).

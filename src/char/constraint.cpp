@@ -8,7 +8,6 @@
 
 #include "char/seq_layout.h"
 #include "char/sweep_retry.h"
-#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -61,7 +60,6 @@ spice::SweepSpec constraint_spec(const cells::CellSpec& c, const ConstraintJob& 
   // counted from the data edge (book's latch: the output is the data through a transparent stage).
   v["data_trigger"] = latch ? "1" : "0";
   v["res_ps"] = format_double(o.resolution_s * 1e12);
-  v["max_probes"] = std::to_string(defaults::kMaxBisectionTransients);
   v["pushout"] = format_double(o.pushout);
   const cells::PinSpec* q = first_output(c);
   v["q_p"] = q->node_p;

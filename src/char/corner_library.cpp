@@ -8,6 +8,7 @@
 
 #include "defaults.h"
 #include "liberty/limits.h"
+#include "sta/timing_spec.h"
 #include "util/error.h"
 
 namespace ebcml::chr {
@@ -37,6 +38,7 @@ liberty::Library corner_library(const CornerRun& r) {
   lib.slew_upper_pct = 100 * o.slew_upper;
   double step_delta = 0;
   for (auto& sc : r.steps) step_delta = std::max(step_delta, sc.worst_delta_s);
+  // gate: char.constraint_accuracy
   if (o.constraints && r.resolution_measured_s + step_delta > kConstraintAbsBound_s)
     throw Error(2217, fmt::format("library {}: measured constraint resolution {} ps + step check {} ps exceeds the stated "
                             "absolute bound {} ps",
@@ -189,7 +191,7 @@ liberty::Library corner_library(const CornerRun& r) {
   for (auto& cr : r.cells)
     if (cr.error.empty()) lib.cells.push_back(cr.result.cell);
   if (lib.cells.empty()) throw Error(2218, fmt::format("library {}: no cell was characterised", lib.name));
-  liberty::set_limits(lib);
+  liberty::set_limits(lib, sta::project_timing_spec().lower_capacitance_to_max_transition);
   return lib;
 }
 

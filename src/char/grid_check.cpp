@@ -18,18 +18,20 @@ std::string joined(const std::vector<double>& v) {
 
 void check_value(double value, const std::string& name, bool zero_ok, const defaults::Magnitude& m) {
   check_number(value, fmt::format("{:g}", value), m, name);
-  if (zero_ok ? !(value >= 0) : !(value > 0))
+  const bool sign_ok = zero_ok ? value >= 0   // gate: grid.non_negative
+                               : value > 0;   // gate: grid.positive
+  if (!sign_ok)
     throw Error(2219, fmt::format("{} {:g}: must be {}", name, value, zero_ok ? "0 or more" : "positive"));
 }
 
 void check_index(const std::vector<double>& values, const std::string& name, bool zero_ok, const defaults::Magnitude& m) {
   if (values.empty()) throw Error(2220, fmt::format("{}: empty grid", name));
-  if (values.size() > static_cast<size_t>(defaults::kMaxIndexValues))
+  if (values.size() > static_cast<size_t>(defaults::kMaxIndexValues))  // gate: grid.max_index_values
     throw Error(2221, fmt::format("{}: {} values, more than the {} an index may hold (a sweep deck grows with the grid)",
                             name, values.size(), defaults::kMaxIndexValues));
   for (size_t i = 0; i < values.size(); ++i) {
     check_value(values[i], name, zero_ok, m);
-    if (i > 0 && !(values[i] > values[i - 1]))
+    if (i > 0 && !(values[i] > values[i - 1]))  // gate: grid.strictly_increasing
       throw Error(2222, fmt::format("{} {}: not strictly increasing ({:g} after {:g})", name, joined(values), values[i],
                               values[i - 1]));
   }

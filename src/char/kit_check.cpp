@@ -167,7 +167,6 @@ KitCheckTable measure_once(spice::Engine& eng, const cells::CellSpec& c, const K
                       neighbour_block(oi, ni, idx)},
         {"limited_ok", pulse ? "1" : "0"},
         {"pf_step", num(ko.pf_step_ps)},
-        {"max_probes", std::to_string(ko.max_probes)},
     };
     body += deck::render_file(tpl, v);
   }

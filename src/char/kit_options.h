@@ -3,6 +3,7 @@
 // (thresholds, settle and time-step rules, constraint criteria and resolution) and the kit engine's
 // own choices, each with the reason it has its value.
 #include "char/char_options.h"
+#include "defaults.h"
 
 namespace ebcml::chr {
 
@@ -19,8 +20,9 @@ struct KitOptions {
   double rpull_ohm = 10.0;
   double disable_pct = 10.0;
   // The root search of one constraint point gives up after this many transients (an error naming
-  // the point, never a value); a converging point takes ~10.
-  int max_probes = 60;
+  // the point, never a value); a converging point takes ~10. The bound of every bisection deck, which
+  // decks/kit_check_point.control reads as {{max_probes}} (deck/render.h).
+  static constexpr int max_probes = defaults::kMaxBisectionTransients;
   // First bracket step of a search with no neighbour to start from (the deck rounds a first step up
   // to the resolution x 2^k: 20 becomes 31.97), the smallest first step from a neighbour's guess,
   // and the first step of the pass-fail search when no neighbour gives the distance between the

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "char/logic_function.h"
+#include "defaults.h"
 #include "util/error.h"
 #include "util/median.h"
 
@@ -17,7 +18,8 @@ namespace {
 bool same_index(const std::vector<double>& a, const std::vector<double>& b) {
   if (a.size() != b.size()) return false;
   for (size_t i = 0; i < a.size(); ++i)
-    if (std::abs(a[i] - b[i]) > 1e-6 * std::max(std::abs(a[i]), std::abs(b[i]))) return false;
+    // gate: kitref.same_index
+    if (std::abs(a[i] - b[i]) > kSameIndexRel * std::max(std::abs(a[i]), std::abs(b[i]))) return false;
   return true;
 }
 
@@ -78,6 +80,11 @@ KitGrids kit_grids(const liberty::LibertyFile& lib, const std::string& cell) {
   return g;
 }
 
+bool kit_median_within(double median_pct, const std::string& netlist) {
+  if (netlist == "plain") return median_pct <= defaults::kKitrefMedianBoundPct;  // gate: kitref.plain_median
+  return median_pct <= defaults::kKitrefExtractedMedianBoundPct;                // gate: kitref.extracted_median
+}
+
 TableComparison compare_table(const liberty::Table& o, const liberty::RefTable& rt, bool constraint,
                               const std::string& where) {
   TableComparison c;
@@ -109,7 +116,7 @@ TableComparison compare_table(const liberty::Table& o, const liberty::RefTable& 
     for (size_t j = 0; j < o.values[i].size(); ++j) {
       const double d = std::abs(o.values[i][j] - k.values[i][j]);
       double e = 100.0 * d / std::abs(k.values[i][j]);
-      if (constraint && d <= kConstraintAbsAgree_s) e = 0.0;
+      if (constraint && d <= kConstraintAbsAgree_s) e = 0.0;  // gate: kitref.constraint_agree
       errs.push_back(e);
       abs_errs.push_back(d);
       if (c.n == 0 || e > c.worst_pct || (e == c.worst_pct && d > c.worst_abs_s)) {

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "defaults.h"
 #include "liberty/model.h"
 #include "liberty/reader.h"
 
@@ -31,8 +32,18 @@ struct TableComparison {
   double median_abs_s = 0, worst_abs_s = 0;
 };
 
-// The mission's absolute bound on constraints (2 ps): near zero a relative error says nothing.
-inline constexpr double kConstraintAbsAgree_s = 2e-12;
+// The mission's absolute bound on constraints (defaults::kConstraintAccuracy_ps): near zero a
+// relative error says nothing.
+inline constexpr double kConstraintAbsAgree_s = defaults::kConstraintAccuracy_ps * 1e-12;
+
+// An index of ours and the kit's are the same grid when every value agrees to this fraction (ours are
+// the kit's own index values, written and read back).
+inline constexpr double kSameIndexRel = 1e-6;
+
+// The kit reference's acceptance (MISSION.md) of one table: its median relative error within
+// defaults::kKitrefMedianBoundPct for the plain netlists, defaults::kKitrefExtractedMedianBoundPct for
+// the extracted ones (netlist "plain" or "extracted").
+bool kit_median_within(double median_pct, const std::string& netlist);
 
 // One table of ours against the kit's (oriented by its template variables: constraint tables are
 // turned so that index_1 is the related pin's transition, as ours); Error naming the file when the

@@ -46,7 +46,6 @@ std::vector<size_t> pulse_width_sweep(spice::Engine& eng, const cells::CellSpec&
   for (auto& [scale, ks] : groups) {
     auto g = v;
     g["res_ps"] = format_double(o.resolution_s * scale * 1e12);
-    g["max_probes"] = std::to_string(defaults::kMaxBisectionTransients);
     spice::SweepSpec spec;
     spec.name = fmt::format("{}_{}_{}", deck_name, high ? "high" : "low", c.name);
     spec.base_deck = deck::render_file(tpl, g);

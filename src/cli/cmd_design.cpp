@@ -2,6 +2,8 @@
 // OpenSTA times it from the library alone, ngspice runs the same netlist at transistor level and the
 // two are compared (src/design/). Writes reports/design-<top>.md. Last line per corner:
 // RESULT design=<top> corner=<c> function=pass path_err_pct=<x> fmax_err_pct=<y> power_err_pct=<z> cells=<n>
+// Exits non-zero, after the RESULT lines and the report, when a bounded figure (function fails, path,
+// fmax, power, limit violations: study/check_fields.h) is outside its bound and no GAPS.md row names it.
 #include "cli/commands.h"
 #include "cli/validators.h"
 #include "defaults.h"
@@ -24,7 +26,7 @@ void add_design(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--cycles", o->flow.cycles,
                   "clock cycles checked against the RTL (default 24; a design without data inputs runs its outputs' "
                   "whole sequence up to where it repeats when that is longer)")
-      ->check(CLI::Range(16, defaults::kMaxDesignCycles));
+      ->check(design_cycles());
   cmd->add_option("--max-step-ps", o->max_step_ps, "largest ngspice time step (default 5 ps, design_run.h)")
       ->check(bounded(defaults::kTime_ps))  // CLI::Range lets nan through
       ->check(CLI::Range(0.1, 20.0));

@@ -1,5 +1,7 @@
 // ebcml divider [--corner C] [--variant p|r]: the divide-by-4 of four SCL D latches timed by OpenSTA
-// against ngspice at transistor level (src/study/divider_study.h).
+// against ngspice at transistor level (src/study/divider_study.h). Exits non-zero, after the RESULT
+// lines and the report, when a bounded figure (path, fmax, power: study/check_fields.h) is outside its
+// bound and no GAPS.md row names it.
 #include "cli/commands.h"
 #include "study/divider_study.h"
 

@@ -31,12 +31,23 @@ bool valid_name(const std::string& n) {
 // template (decks/tran_bound.control; the runner refuses a transient without it, spice/tran_bound.h).
 const std::string& tran_bound_snippet() {
   static const std::string text = [] {
+    // The deck compares its count with max_points (`stop after`): the bound is set here.
+    // gate: spice.tran_points_max
     std::string t = render_file(decks_dir() + "/tran_bound.control",
                                 {{"points_per_tmax", fmt::format("{}", defaults::kTranPointsPerMaxStep)},
                                  {"max_points", std::to_string(defaults::kMaxTranPoints)}});
     while (!t.empty() && t.back() == '\n') t.pop_back();  // the placeholder's own line ends it
     return t;
   }();
+  return text;
+}
+
+// {{max_probes}}: the transients after which a bisection inside one ngspice session gives up (an
+// error naming the point, never a value), offered to every template like {{tran_bound}}.
+const std::string& max_probes_text() {
+  // The decks compare their count with it (`ebc_nv ge {{max_probes}}`): the bound is set here.
+  // gate: spice.bisection_transients
+  static const std::string text = std::to_string(defaults::kMaxBisectionTransients);
   return text;
 }
 
@@ -68,6 +79,8 @@ std::string render(const std::string& text, const Vars& vars, const std::string&
       out += it->second;
     } else if (key == kTranBound) {
       out += tran_bound_snippet();
+    } else if (key == kMaxProbes) {
+      out += max_probes_text();
     } else {
       throw Error(805, fmt::format("{}:{}: placeholder '{}' has no value", name, line_of(text, open), key));
     }

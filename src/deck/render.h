@@ -2,7 +2,9 @@
 // SPICE deck templates are files under decks/; rendering fills {{name}} placeholders and nothing
 // else (no logic in templates). A placeholder with no value, or a malformed one, is an error that
 // names the template. Every template may use {{tran_bound}} without a value from its caller: the
-// lines of decks/tran_bound.control that arm the timepoint bound of the `tran $ebc_tran` after them.
+// lines of decks/tran_bound.control that arm the timepoint bound of the `tran $ebc_tran` after them,
+// and {{max_probes}}: the transients after which a bisection inside one session gives up
+// (defaults::kMaxBisectionTransients).
 #include <map>
 #include <set>
 #include <string>
@@ -12,6 +14,7 @@ namespace ebcml::deck {
 using Vars = std::map<std::string, std::string>;
 
 inline constexpr const char* kTranBound = "tran_bound";
+inline constexpr const char* kMaxProbes = "max_probes";
 
 std::string render(const std::string& template_text, const Vars& vars, const std::string& template_name);
 // The placeholder names a template uses (malformed ones are left to render to report).

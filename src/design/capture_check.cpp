@@ -32,7 +32,7 @@ CaptureCheck check_capture(std::vector<C2qSample> samples, const C2qReference& r
       c.worst_ratio = ratio;
       c.worst = text;
     }
-    if (ratio > 1 + pushout && c.pass) {
+    if (ratio > 1 + pushout && c.pass) {  // gate: design.capture_window
       c.pass = false;
       c.first_failure = text + fmt::format(" (more than {:.0f} % pushout: missed its capture window)", 100 * pushout);
     }

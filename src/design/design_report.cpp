@@ -3,12 +3,14 @@
 #include <cmath>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "defaults.h"
 #include "design/levels.h"
 #include "report/markdown.h"
 #include "report/provenance.h"
 #include "util/error.h"
+#include "util/text.h"
 
 namespace ebcml::design {
 
@@ -19,7 +21,9 @@ std::string ghz(double hz) { return fmt::format("{:.3f}", hz * 1e-9); }
 std::string pct(double p) { return fmt::format("{:+.1f}", p); }
 std::string mw(double w) { return fmt::format("{:.3f}", w * 1e3); }
 std::string edge(bool rise) { return rise ? "rise" : "fall"; }
-bool within(double p) { return std::fabs(p) <= 10.0; }
+// A signed error in % against its bound on both sides (the bounds of `ebcml design`'s verdict,
+// study/check_fields.h: path and fmax defaults::kDesignBoundPct, power defaults::kPowerBoundPct).
+bool within(double p, double bound_pct) { return std::fabs(p) <= bound_pct; }
 
 std::string path_text(const StaPathReport& p) {
   return fmt::format("{} {} -> {} {}", p.start().pin, edge(p.start().rise), p.end().pin, edge(p.end().rise));
@@ -42,6 +46,17 @@ std::string sequence_text(const DesignInput& in) {
   return fmt::format(" (no data input: {} of the {} cycles of the outputs' sequence; a path that first changes an output "
                      "later is timed by OpenSTA but not run here, `--cycles {}` runs it all)",
                      in.stim.cycles, *in.sequence_cycles, *in.sequence_cycles);
+}
+
+// The wires of every corner run (spec/timing.yaml), one line per distinct model.
+std::string wires_text(const FlowResult& f, const sta::TimingSpec& spec) {
+  std::map<std::string, std::vector<std::string>> corners_of;
+  for (auto& r : f.runs) corners_of[design_wire_model(spec, r.corner).describe()].push_back(r.corner);
+  std::string s;
+  for (auto& [model, corners] : corners_of)
+    s += fmt::format("- Wires (SPEF and deck alike, spec/timing.yaml: {} {:g} um wide from {}) at {}: {}.\n",
+                     spec.layer.name, spec.layer.width_um, spec.lef_path, fmt::join(corners, ", "), model);
+  return s;
 }
 
 std::string cells_text(const DesignRun& r) {
@@ -124,11 +139,14 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       cmdline, in.rtl);
   s += fmt::format("- Netlist: {} cells after the level pass, {} of them level shifters", in.netlist.insts.size(), in.shifters);
   if (!f.runs.empty()) s += fmt::format(" ({})", cells_text(f.runs.front()));
-  s += fmt::format(".\n- Wires (SPEF and deck alike): {}.\n", d.wires.describe());
-  s += fmt::format("- Stimulus: clock transition {} ps (20-80 %), inputs {} ps transition {} ps after each rising edge "
-                   "(set_input_delay), outputs loaded with {} fF per side (set_load); {} cycles{}, the same in Icarus "
-                   "Verilog (tcl/design_tb.v) and ngspice.\n",
-                   ps(d.tck_s), ps(d.tin_s), ps(d.din_s), d.cout_f * 1e15, in.stim.cycles, sequence_text(in));
+  s += ".\n" + wires_text(f, d.timing());
+  const sta::SdcSpec& sdc = d.timing().design;
+  s += fmt::format("- Stimulus (spec/timing.yaml): clock transition {} ps (20-80 %), inputs {} ps transition {} ps after "
+                   "each rising edge (set_input_delay), no set_output_delay, outputs loaded with {} fF per side "
+                   "(set_load), derates early {:g} / late {:g}; {} cycles{}, the same in Icarus Verilog "
+                   "(tcl/design_tb.v) and ngspice.\n",
+                   ps(sdc.clock_transition_s), ps(sdc.input_transition_s), ps(sdc.input_delay_s),
+                   sdc.output_load_f * 1e15, d.timing().derate_early, d.timing().derate_late, in.stim.cycles, sequence_text(in));
   s += fmt::format("- Function: every output just before every capturing edge must have the RTL's sign and at least "
                    "{:.0f} % of its full level Vswing/2 (a register still on its way has missed its capture window); "
                    "checked at {:.2f} x OpenSTA's minimum period. Capture windows: a register misses its window when "
@@ -136,7 +154,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
                    "10 % pushout that defines every setup in our Liberty. ngspice fmax: geometric bisection on the "
                    "period until the function fails or a register misses its capture window, over all cycles, to "
                    "{:.1f} %. Largest ngspice step {} ps.\n",
-                   100 * kSettledFraction, d.check_factor, 1 + kCapturePushout, d.t_hi_factor,
+                   100 * kSettledFraction, sdc.report_period_factor, 1 + kCapturePushout, d.t_hi_factor,
                    100 * d.fmax_rel_res, ps(d.max_step_s));
   s += "- Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start "
        "flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures "
@@ -198,14 +216,17 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   std::string gaps;
   for (auto& r : f.runs) {
     if (!r.error.empty()) continue;
-    auto gap = [&](const char* what, bool ok, const std::string& measured) {
-      if (!ok) gaps += fmt::format("- {} {}: {} (bound 10 %)\n", r.corner, what, measured);
+    auto gap = [&](const char* what, bool ok, const std::string& measured, double bound_pct) {
+      if (!ok) gaps += fmt::format("- {} {}: {} (bound {} %)\n", r.corner, what, measured, format_double(bound_pct));
     };
     if (!r.function.pass) gaps += fmt::format("- {} function at {} ps: {}\n", r.corner, ps(r.check_run.tper_s), r.function.first_failure);
-    gap("worst setup path", r.path_measured && within(r.path_err_pct),
-        r.path_measured ? pct(r.path_err_pct) + " %" : "the endpoint never moved in the stimulus");
-    if (r.fmax) gap("fmax", within(r.fmax_err_pct), pct(r.fmax_err_pct) + " %");
-    gap("report_power", within(r.power_err_pct), pct(r.power_err_pct) + " %");
+    gap("worst setup path", r.path_measured && within(r.path_err_pct, defaults::kDesignBoundPct),
+        r.path_measured ? pct(r.path_err_pct) + " %" : "the endpoint never moved in the stimulus",
+        defaults::kDesignBoundPct);
+    if (r.fmax)
+      gap("fmax", within(r.fmax_err_pct, defaults::kDesignBoundPct), pct(r.fmax_err_pct) + " %", defaults::kDesignBoundPct);
+    gap("report_power", within(r.power_err_pct, defaults::kPowerBoundPct), pct(r.power_err_pct) + " %",
+        defaults::kPowerBoundPct);
   }
   s += "\n## Outside the bounds\n\n" + (gaps.empty() ? std::string("None.\n") : gaps);
 

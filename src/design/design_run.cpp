@@ -46,9 +46,8 @@ std::string DesignRun::result_line() const {
                      fmt_pct(fmax.has_value(), fmax_err_pct), power_err_pct, cells, sta.limit_violations);
 }
 
-DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
-                     const std::string& lib, const DesignOptions& o, const std::string& work_dir) {
-  const auto t0 = std::chrono::steady_clock::now();
+DesignRun time_design(const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in, const std::string& lib,
+                      const DesignOptions& o, const std::string& work_dir) {
   std::filesystem::create_directories(work_dir);
   const Netlist& n = in.netlist;
   DesignRun r;
@@ -60,11 +59,12 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   r.shifters = in.shifters;
 
   check_levels(n, cat, o.clock);  // the gate: never time or simulate a netlist with a level violation
-  const auto wires = net_wires(n, cat, o.wires);
+  r.wires = design_wire_model(o.timing(), corner.name);
+  r.net_wires = net_wires(n, cat, r.wires);
   r.verilog = work_dir + "/" + n.top + ".v";
   r.spef = work_dir + "/" + n.top + ".spef";
   write_file_atomic(r.verilog, write_verilog(n));
-  write_file_atomic(r.spef, sta::write_spef(design_spef(n, wires)));
+  write_file_atomic(r.spef, sta::write_spef(design_spef(n, r.net_wires)));
 
   StaInputs si;
   si.libs = {lib};
@@ -72,41 +72,53 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   si.spef = r.spef;
   si.top = n.top;
   si.clock = o.clock;
-  si.tck_s = o.tck_s;
-  si.tin_s = o.tin_s;
-  si.din_s = o.din_s;
-  si.cout_f = o.cout_f;
+  si.spec = &o.timing();
   r.sta = run_sta_design(si, work_dir + "/sta");
+  return r;
+}
 
-  SpiceNetlist sn(n, cat, wires);
+DesignSpiceSetup spice_setup(const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
+                             const SpiceNetlist& sn, const std::map<std::string, CellBias>& biases,
+                             const DesignOptions& o) {
   DesignSpiceSetup ss;
   ss.corner = corner;
-  ss.netlist = &n;
+  ss.netlist = &in.netlist;
   ss.spice = &sn;
   ss.clock_port = o.clock;
-  std::vector<std::string> types;
-  for (auto& [c, k] : r.counts) types.push_back(c);
-  const auto biases = cell_biases(eng, corner, cat, types);
   for (auto& [c, b] : biases) ss.vbn_v[c] = b.vbn_v;
   // The sources' levels: the flip-flop's swing at this corner (what drives its D and CK in the Liberty).
   const auto& ff = biases.count("scl_dff_r") ? biases.at("scl_dff_r") : biases.begin()->second;
-  r.vswing_v = ss.vswing_v = ff.vswing_v;
+  ss.vswing_v = ff.vswing_v;
   ss.level_shift_v = cat.cell(kLevelShifter).family.level_shift_v;
-  ss.tck_s = o.tck_s;
-  ss.tin_s = o.tin_s;
-  ss.din_s = o.din_s;
-  ss.cout_f = o.cout_f;
+  const sta::SdcSpec& sdc = o.timing().design;
+  ss.tck_s = sdc.clock_transition_s;
+  ss.tin_s = sdc.input_transition_s;
+  ss.din_s = sdc.input_delay_s;
+  ss.cout_f = sdc.output_load_f;
   ss.max_step_s = o.max_step_s;
   ss.stim = in.stim;
   ss.outputs = in.expected.outputs;
-  ss.init = n.init;
+  ss.init = in.netlist.init;
+  return ss;
+}
+
+DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
+                     const std::string& lib, const DesignOptions& o, const std::string& work_dir) {
+  const auto t0 = std::chrono::steady_clock::now();
+  const Netlist& n = in.netlist;
+  DesignRun r = time_design(corner, cat, in, lib, o, work_dir);
+  SpiceNetlist sn(n, cat, r.net_wires);
+  std::vector<std::string> types;
+  for (auto& [c, k] : r.counts) types.push_back(c);
+  const DesignSpiceSetup ss = spice_setup(corner, cat, in, sn, cell_biases(eng, corner, cat, types), o);
+  r.vswing_v = ss.vswing_v;
   const PathProbe probe = probe_of(r.sta.setup, n, r.sta.log);
 
   // Reference CK->Q of every register at a relaxed period (D long settled), for the capture window.
   r.t_ref_s = o.t_hi_factor * r.sta.tmin_s;
   const auto ref = c2q_reference(run_design_spice(eng, ss, r.t_ref_s, std::nullopt).c2q);
 
-  const double tcheck = o.check_factor * r.sta.tmin_s;
+  const double tcheck = o.timing().design.report_period_factor * r.sta.tmin_s;
   r.check_run = run_design_spice(eng, ss, tcheck, probe);
   const auto& run = r.check_run;
   r.function = check_function(in.expected, run.samples, r.vswing_v);

@@ -9,6 +9,7 @@
 
 #include "cells/catalog.h"
 #include "design/capture_check.h"
+#include "design/design_library.h"
 #include "design/fmax.h"
 #include "design/function_check.h"
 #include "design/netlist.h"
@@ -23,15 +24,15 @@ namespace ebcml::design {
 
 struct DesignOptions {
   std::string clock = "clk";
-  WireModel wires;
-  double tck_s = 20e-12;   // clock transition 20-80 %
-  double tin_s = 20e-12;   // input transition 20-80 %
-  double din_s = 30e-12;   // input delay after the rising edge (beyond the flip-flops' hold)
-  double cout_f = 5e-15;   // output load per side
+  // The SDC (clock and input transitions, input delay, output load, how the period is found), the
+  // derates and the wires of every corner: this spec, or spec/timing.yaml when null (loaded on first
+  // use, so that setting up the options never reads the kit).
+  const sta::TimingSpec* spec = nullptr;
+  const sta::TimingSpec& timing() const { return spec ? *spec : sta::project_timing_spec(); }
   // Largest ngspice step. Measured on div4 at tt (one 16-cycle run): 5 ps against 2 ps moved the
   // path by 0.13 ps (0.06 %) and the power by 0.01 % at 1.6x less CPU; 10 ps moved the path 0.5 ps.
   double max_step_s = 5e-12;
-  double check_factor = 1.1;  // the function check runs at this x OpenSTA's minimum period
+  // The function check runs at the spec's report_period_factor x OpenSTA's minimum period.
   double fmax_rel_res = 0.01;
   std::vector<double> t_lo_factors{0.8, 0.5};  // the bisection's failing guesses, x OpenSTA's minimum period
   double t_hi_factor = 2.0;   // the relaxed period of the reference CK->Q, and the passing guess when 1.1 x fails
@@ -56,8 +57,10 @@ struct DesignRun {
   int cells = 0, shifters = 0;
   std::map<std::string, int> counts;
   std::string verilog, spef;
+  WireModel wires;           // this corner's (spec/timing.yaml)
+  std::vector<NetWire> net_wires;
   StaDesign sta;
-  SpiceRun check_run;        // at check_factor x tmin
+  SpiceRun check_run;        // at the spec's report_period_factor x tmin
   FunctionCheck function;
   CaptureCheck capture;      // at the check period, against the reference CK->Q at t_ref_s
   double t_ref_s = 0;
@@ -77,6 +80,16 @@ struct DesignRun {
 
   std::string result_line() const;
 };
+
+// What a run does before ngspice: the level gate, the corner's wires, the Verilog and SPEF written, and
+// OpenSTA (its SDC written beside its log). run_design starts with it; the timing spec's test calls it.
+DesignRun time_design(const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in, const std::string& lib,
+                      const DesignOptions& o, const std::string& work_dir);
+
+// The ngspice setup of a run: the stimulus and loads of the spec's SDC, the wires of `sn`, the biases.
+DesignSpiceSetup spice_setup(const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
+                             const SpiceNetlist& sn, const std::map<std::string, CellBias>& biases,
+                             const DesignOptions& o);
 
 DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
                      const std::string& lib, const DesignOptions& o, const std::string& work_dir);

@@ -52,8 +52,7 @@ std::string initial_state(const DesignSpiceSetup& s, double lo, double hi) {
 
 }  // namespace
 
-SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s,
-                          const std::optional<PathProbe>& probe) {
+std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::optional<PathProbe>& probe) {
   const double vdd = s.corner.vdd_v;
   const double up_hi = vdd, up_lo = vdd - s.vswing_v / 2;
   const double ck_hi = up_hi - s.level_shift_v, ck_lo = up_lo - s.level_shift_v;
@@ -112,13 +111,18 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
                             {{"t0", format_double(0.5 * tper_s)}, {"t1", format_double((ncyc + 0.5) * tper_s)},
                              {"vdd", format_double(vdd)}});
   v["measures"] = meas;
+  return deck::render_file(decks + "/design.sp", v);
+}
 
+SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s,
+                          const std::optional<PathProbe>& probe) {
+  const int ncyc = s.stim.cycles;
   SpiceRun r;
   r.tper_s = tper_s;
   r.deck_name = fmt::format("design_{}_{}_{:.3f}ps", s.netlist->top, s.corner.name, tper_s * 1e12);
-  const std::string tpl = decks + "/design.sp";
-  const auto values = eng.measure(deck::render_file(tpl, v), r.deck_name);
-  const std::string where = fmt::format("{} [{}]", tpl, r.deck_name);
+  const auto values = eng.measure(design_deck(s, tper_s, probe), r.deck_name);
+  const std::string where = fmt::format("{}/design.sp [{}]", deck::decks_dir(), r.deck_name);
+  const auto regs = s.spice->registers();
   auto get = [&](const std::string& key) {
     auto it = values.find(key);
     if (it == values.end()) throw Error(3021, fmt::format("{}: ngspice printed no {}", where, key));

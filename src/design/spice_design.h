@@ -15,6 +15,7 @@
 #include "kit/corner.h"
 #include "deck/render.h"
 #include "spice/engine.h"
+#include "sta/timing_spec.h"
 
 namespace ebcml::design {
 
@@ -26,10 +27,11 @@ struct DesignSpiceSetup {
   std::map<std::string, double> vbn_v;  // tail bias per cell type
   double vswing_v = 0.6;   // the levels of the sources: the flip-flop's measured swing at this corner
   double level_shift_v = 0.3;
-  double tck_s = 20e-12;   // clock transition 20-80 % (set_clock_transition)
-  double tin_s = 20e-12;   // input transition 20-80 % (set_input_transition)
-  double din_s = 30e-12;   // input delay after the rising clock crossing (set_input_delay)
-  double cout_f = 5e-15;   // output load per side (set_load)
+  // The stimulus and loads OpenSTA gets (spec/timing.yaml, sdc: design).
+  double tck_s = sta::project_timing_spec().design.clock_transition_s;  // clock transition 20-80 % (set_clock_transition)
+  double tin_s = sta::project_timing_spec().design.input_transition_s;  // input transition 20-80 % (set_input_transition)
+  double din_s = sta::project_timing_spec().design.input_delay_s;       // after the rising clock crossing (set_input_delay)
+  double cout_f = sta::project_timing_spec().design.output_load_f;      // output load per side (set_load)
   double max_step_s = 2e-12;
   Stimulus stim;
   std::vector<std::string> outputs;   // output port bit nets, sampled
@@ -59,6 +61,10 @@ struct SpiceRun {
   double power_w = 0;
   std::string deck_name;
 };
+
+// The deck of one run at period tper_s (decks/design.sp rendered): run_design_spice's, and the timing
+// spec's test reads its wires, loads and stimulus.
+std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::optional<PathProbe>& probe);
 
 SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s,
                           const std::optional<PathProbe>& probe);

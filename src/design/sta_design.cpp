@@ -61,17 +61,17 @@ StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
   std::string libs;
   for (auto& l : in.libs) libs += (libs.empty() ? "" : " ") + l;
   const std::string script = deck::project_dir() + "/tcl/design.tcl";
-  auto run = sta::run_sta(script, {{"EBCML_LIBS", libs},
-                                   {"EBCML_NETLIST", in.verilog},
-                                   {"EBCML_TOP", in.top},
-                                   {"EBCML_SPEF", in.spef},
-                                   {"EBCML_CLOCK", in.clock},
-                                   {"EBCML_TCK_PS", fmt::format("{:.4f}", in.tck_s * 1e12)},
-                                   {"EBCML_TIN_PS", fmt::format("{:.4f}", in.tin_s * 1e12)},
-                                   {"EBCML_DIN_PS", fmt::format("{:.4f}", in.din_s * 1e12)},
-                                   {"EBCML_COUT_FF", fmt::format("{:.4f}", in.cout_f * 1e15)},
-                                   {"EBCML_TREPORT_PS", fmt::format("{:.4f}", in.treport_s * 1e12)}});
   StaDesign r;
+  r.sdc = work_dir + "/" + in.top + ".sdc";
+  auto env = in.spec->tcl_env(in.spec->design);
+  env.insert({{"EBCML_LIBS", libs},
+              {"EBCML_NETLIST", in.verilog},
+              {"EBCML_TOP", in.top},
+              {"EBCML_SPEF", in.spef},
+              {"EBCML_CLOCK", in.clock},
+              {"EBCML_SDC_OUT", r.sdc},
+              {"EBCML_TREPORT_PS", fmt::format("{:.4f}", in.treport_s * 1e12)}});
+  auto run = sta::run_sta(script, env);
   r.log = work_dir + "/sta.log";
   write_file_atomic(r.log, run.output);
   if (!run.ok()) throw Error(3031, fmt::format("{}: {} (log {})", script, run.first_problem(), r.log));
@@ -82,8 +82,8 @@ StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
   r.treport_s = ps_value(run.output, trep_re, "EBC_TREPORT", r.log);
   std::smatch m;
   if (std::regex_search(run.output, m, cmp_re)) r.clock_min_period_s = std::stod(m[1]) * 1e-12;
-  r.setup = parse_path_report(section(run.output, "EBC_SETUP_PATH", "EBC_HOLD_PATH", r.log), in.din_s, r.log);
-  r.hold = parse_path_report(section(run.output, "EBC_HOLD_PATH", "EBC_POWER", r.log), in.din_s, r.log);
+  r.setup = parse_path_report(section(run.output, "EBC_SETUP_PATH", "EBC_HOLD_PATH", r.log), in.spec->design.input_delay_s, r.log);
+  r.hold = parse_path_report(section(run.output, "EBC_HOLD_PATH", "EBC_POWER", r.log), in.spec->design.input_delay_s, r.log);
   parse_power(section(run.output, "EBC_POWER", "EBC_LIMITS", r.log), r, r.log);
   for (auto& l : split_lines(section(run.output, "EBC_LIMITS", "", r.log)))
     if (l.find("(VIOLATED)") != std::string::npos) ++r.limit_violations;

@@ -7,14 +7,15 @@
 #include <vector>
 
 #include "sta/report_path.h"
+#include "sta/timing_spec.h"
 
 namespace ebcml::design {
 
 struct StaInputs {
   std::vector<std::string> libs;
   std::string verilog, spef, top, clock;
-  double tck_s = 20e-12, tin_s = 20e-12, din_s = 30e-12, cout_f = 5e-15;
-  double treport_s = 0;  // 0: 1.1 x the minimum period
+  const sta::TimingSpec* spec = nullptr;  // its design SDC and derates
+  double treport_s = 0;  // 0: the spec's report_period_factor x the minimum period
 };
 
 struct StaPathReport {
@@ -37,6 +38,7 @@ struct StaDesign {
   // -violators): a slew or load beyond the characterised index, which OpenSTA would extrapolate.
   int limit_violations = 0;
   std::string log;                // file holding OpenSTA's output
+  std::string sdc;                // OpenSTA's write_sdc at the report period
 };
 
 StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir);

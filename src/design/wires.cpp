@@ -5,9 +5,18 @@
 namespace ebcml::design {
 
 std::string WireModel::describe() const {
-  return fmt::format("per net and side, {:g} fF at the driver + {:g} fF per load pin; {:g} ohm from the driver to "
-                     "each load pin, each side",
-                     cap_base_f * 1e15, cap_per_load_f * 1e15, res_ohm);
+  return fmt::format("per net and side, {:.4g} fF/um x ({:g} um + {:g} um per load pin) at the driver, and {:.4g} ohm/um x "
+                     "{:g} um + {} vias of {:g} ohm = {:.4g} ohm from the driver to each load pin (RC corner {})",
+                     rc.c_per_um_f * 1e15, trunk_length_um, length_per_load_um, rc.r_per_um_ohm,
+                     trunk_length_um + length_per_load_um, rc.vias_per_branch, rc.via_ohm, res_ohm(), rc.rc_corner);
+}
+
+WireModel design_wire_model(const sta::TimingSpec& spec, const std::string& corner) {
+  WireModel w;
+  w.rc = spec.rc(corner);
+  w.trunk_length_um = spec.trunk_length_um;
+  w.length_per_load_um = spec.length_per_load_um;
+  return w;
 }
 
 std::vector<NetWire> net_wires(const Netlist& n, const cells::Catalog& cat, const WireModel& w) {
@@ -17,8 +26,8 @@ std::vector<NetWire> net_wires(const Netlist& n, const cells::Catalog& cat, cons
     nw.net = net;
     nw.driver = use.driver;
     nw.loads = use.loads;
-    nw.cap_f = w.cap_base_f + w.cap_per_load_f * static_cast<double>(use.loads.size());
-    nw.res_ohm = w.res_ohm;
+    nw.cap_f = w.cap_f(use.loads.size());
+    nw.res_ohm = w.res_ohm();
     out.push_back(nw);
   }
   return out;

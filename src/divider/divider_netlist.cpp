@@ -50,13 +50,27 @@ const Latch& DividerNetlist::driver_of(const std::string& q_net) const {
 }
 
 DividerNetlist johnson_divider(const std::string& latch_cell, const std::vector<double>& wire_cap_f,
-                               double wire_res_ohm) {
-  if (wire_cap_f.size() != 4) throw Error(3208, "divider: need the wire capacitance of q1..q4 (4 values)");
+                               const std::vector<double>& wire_res_ohm) {
+  if (wire_cap_f.size() != 4 || wire_res_ohm.size() != 4)
+    throw Error(3208, "divider: need the wire capacitance and resistance of q1..q4 (4 values each)");
   DividerNetlist d;
   d.latch_cell = latch_cell;
   d.latches = {{"l1", "q4b", "ckb", "q1"}, {"l2", "q1", "ck", "q2"}, {"l3", "q2", "ckb", "q3"}, {"l4", "q3", "ck", "q4"}};
-  for (int i = 0; i < 4; ++i) d.wires.push_back({fmt::format("q{}", i + 1), wire_cap_f[i], wire_res_ohm});
+  for (int i = 0; i < 4; ++i) d.wires.push_back({fmt::format("q{}", i + 1), wire_cap_f[i], wire_res_ohm[i]});
   d.swaps = {{"ckb", "ck"}, {"q4b", "q4"}};
+  return d;
+}
+
+DividerNetlist spec_divider(const std::string& latch_cell, const sta::TimingSpec& spec, const std::string& corner) {
+  const sta::WireRc rc = spec.rc(corner);
+  std::vector<double> cap_f, res_ohm;
+  for (int i = 1; i <= 4; ++i) {
+    const double len_um = spec.divider_length(fmt::format("q{}", i));
+    cap_f.push_back(rc.cap_f(len_um));
+    res_ohm.push_back(rc.branch_res_ohm(len_um));
+  }
+  DividerNetlist d = johnson_divider(latch_cell, cap_f, res_ohm);
+  d.out_load_f = spec.divider.output_load_f;
   return d;
 }
 
@@ -151,6 +165,11 @@ std::string spice_wires(const DividerNetlist& d) {
       s += deck::capacitor(fmt::format("CW_{}_{}", w.net, side), na, "0", w.cap_f) + "\n";
       if (w.res_ohm > 0) s += deck::resistor(fmt::format("RW_{}_{}", w.net, side), na, nb, w.res_ohm) + "\n";
     }
+  }
+  if (d.out_load_f > 0) {
+    auto o = driver_nodes(d, d.out_port);
+    for (auto& [side, node] : {std::pair{"P", o.p}, std::pair{"N", o.n}})
+      s += deck::capacitor(fmt::format("CO_{}_{}", d.out_port, side), node, "0", d.out_load_f) + "\n";
   }
   return s;
 }

@@ -8,11 +8,13 @@
 // Clock inversion (ckb) and the twist are pair swaps: no inverter cell. For OpenSTA a swap is the
 // zero-delay, negative-unate cell ebc_pair_swap (divider_library.h); in SPICE it is the crossing of
 // the two wires. Wires: lumped capacitance on each side of a pair at the driver plus a series
-// resistance to every load pin, the same numbers in the SPEF and in the ngspice netlist.
+// resistance to every load pin, the same numbers in the SPEF and in the ngspice netlist, from the
+// timing spec (spec/timing.yaml: wires, divider_length_um); the output's load per side likewise.
 #include <string>
 #include <vector>
 
 #include "sta/spef_writer.h"
+#include "sta/timing_spec.h"
 
 namespace ebcml::divider {
 
@@ -37,6 +39,7 @@ struct DividerNetlist {
   std::string clock_port = "ck", out_port = "q4";
   std::vector<Latch> latches;
   std::vector<Wire> wires;                // q1 .. q4
+  double out_load_f = 0;                  // on each side of out_port (OpenSTA: set_load)
   // Swapped nets: name -> the net it is the swap of (ckb -> ck, q4b -> q4).
   std::vector<std::pair<std::string, std::string>> swaps;
 
@@ -47,8 +50,11 @@ struct DividerNetlist {
   const Latch& driver_of(const std::string& q_net) const;
 };
 
-// The Johnson divider on `latch_cell` with the wire capacitance (per side) of q1..q4.
-DividerNetlist johnson_divider(const std::string& latch_cell, const std::vector<double>& wire_cap_f, double wire_res_ohm);
+// The Johnson divider on `latch_cell` with the wire capacitance and resistance (per side) of q1..q4.
+DividerNetlist johnson_divider(const std::string& latch_cell, const std::vector<double>& wire_cap_f,
+                               const std::vector<double>& wire_res_ohm);
+// The same with the timing spec's wires at `corner` and its divider output load.
+DividerNetlist spec_divider(const std::string& latch_cell, const sta::TimingSpec& spec, const std::string& corner);
 
 // Structural Verilog of library cells (the latches and ebc_pair_swap).
 std::string verilog(const DividerNetlist& d);
@@ -65,7 +71,7 @@ PairNodes driver_nodes(const DividerNetlist& d, const std::string& net);
 PairNodes load_nodes(const DividerNetlist& d, const std::string& net);
 
 // ngspice element lines: the four latch instances (ports D_P D_N CK_P CK_N Q_P Q_N VDD VSS VBN on
-// the nodes above, supply `sup`, bias `vbn`) and each wire's C and R on both sides.
+// the nodes above, supply `sup`, bias `vbn`), each wire's C and R on both sides and the output load.
 std::string spice_instances(const DividerNetlist& d);
 std::string spice_wires(const DividerNetlist& d);
 

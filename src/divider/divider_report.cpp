@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "report/markdown.h"
 #include "report/provenance.h"
 
@@ -81,8 +82,8 @@ std::string divider_report(const std::vector<DividerRun>& runs, const std::strin
   std::string s = "# Divide-by-4: OpenSTA against ngspice\n\n" + report::provenance_line() + "\n\n";
   s += fmt::format(
       "Written by `{}` (src/divider/, tcl/divider.tcl, decks/divider*.{{sp,control}}, decks/latch_handoff.*). "
-      "Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.\n\n",
-      cmdline);
+      "Errors are OpenSTA relative to ngspice; the acceptance is {} % on both.\n\n",
+      cmdline, defaults::kDividerBoundPct);
 
   report::Table t;
   t.header = {"corner", "latch", "worst path (OpenSTA)", "path STA ps", "path ngspice ps", "path err %",

@@ -31,17 +31,17 @@ DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cell
   const std::string work = fmt::format("{}/{}_{}", o.work_dir, corner.name, r.cell);
   r.libs = divider_libraries(eng, corner, cat, cell, o.lib_dir, work, o.jobs);
 
-  DividerNetlist d = johnson_divider(cell.name, o.wire_cap_f, o.wire_res_ohm);
+  DividerNetlist d = spec_divider(cell.name, o.timing(), corner.name);
   DividerSetup s;
   s.corner = corner;
   s.cell = &cell;
   s.bias = r.libs.bias;
-  s.tck_s = o.tck_s;
+  s.tck_s = o.timing().divider.clock_transition_s;
   r.handoff = measure_handoff(eng, d, s, o.jobs);
-  r.sta = run_sta_divider(d, {r.libs.latch_lib, r.libs.swap_lib}, r.handoff, o.tck_s, 0.0, work + "/sta");
+  r.sta = run_sta_divider(d, {r.libs.latch_lib, r.libs.swap_lib}, r.handoff, o.timing(), 0.0, work + "/sta");
 
   if (!r.libs.latch_lib_engine.empty())
-    r.sta_engine = run_sta_divider(d, {r.libs.latch_lib_engine, r.libs.swap_lib_engine}, r.handoff, o.tck_s, r.sta.tpath_s,
+    r.sta_engine = run_sta_divider(d, {r.libs.latch_lib_engine, r.libs.swap_lib_engine}, r.handoff, o.timing(), r.sta.tpath_s,
                                    work + "/sta_engine");
   // Bracket for ngspice from the OpenSTA readings, wide enough for any of them to be far off.
   const double t_hi = 2.0 * std::max({r.sta.tmin_handoff_s, r.sta.tmin_borrow_s, r.sta.tmin_borrow_pw_s});

@@ -17,10 +17,10 @@ namespace ebcml::divider {
 struct DividerOptions {
   std::string lib_dir;   // `ebcml liberty` output, or "" to characterise the latch here
   std::string work_dir;  // libraries, Verilog, SPEF, OpenSTA log
-  // Wire capacitance per side of q1..q4 (a few um of metal each) and the series resistance.
-  std::vector<double> wire_cap_f{2e-15, 3e-15, 4e-15, 5e-15};
-  double wire_res_ohm = 10;
-  double tck_s = 20e-12;
+  // The SDC (clock transition, output load, how the period is found), the derates and the wires of
+  // q1..q4 at every corner: this spec, or spec/timing.yaml when null (loaded on first use).
+  const sta::TimingSpec* spec = nullptr;
+  const sta::TimingSpec& timing() const { return spec ? *spec : sta::project_timing_spec(); }
   FmaxCheck check;
   int jobs = 1;
 };

@@ -11,6 +11,7 @@
 #include "divider/divider_netlist.h"
 #include "kit/corner.h"
 #include "sizing/sizer.h"
+#include "sta/timing_spec.h"
 
 namespace ebcml::divider {
 
@@ -18,7 +19,8 @@ struct DividerSetup {
   kit::Corner corner;
   const cells::Cell* cell = nullptr;
   sizing::SizedPoint bias;
-  double tck_s = 20e-12;      // clock transition, 20-80 % (the same value OpenSTA gets)
+  // Clock transition, 20-80 %: the value OpenSTA gets (spec/timing.yaml, sdc: divider).
+  double tck_s = sta::project_timing_spec().divider.clock_transition_s;
   double max_step_s = 2e-12;  // largest ngspice time step
   double pushout = 0.10;      // the 10 % criterion of the Liberty's constraints
   double resolution_s = defaults::kResolution_ps * 1e-12;

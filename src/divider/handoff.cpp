@@ -7,7 +7,6 @@
 #include <fmt/format.h>
 
 #include "spice/pool.h"
-#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -35,7 +34,6 @@ std::vector<HandoffSetup> measure_handoff(spice::Engine& eng, const DividerNetli
   v["t_a_open_ref"] = format_double(kTopen - kWref);
   v["pushout"] = format_double(s.pushout);
   v["res_ps"] = format_double(s.resolution_s * 1e12);
-  v["max_probes"] = std::to_string(defaults::kMaxBisectionTransients);
   const std::string tpl = deck::decks_dir() + "/latch_handoff.sp";
   const std::string base = deck::render_file(tpl, v);
   const std::string body = deck::render_file(deck::decks_dir() + "/latch_handoff.control", v);

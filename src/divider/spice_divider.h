@@ -29,9 +29,26 @@ struct FmaxResult {
   double fmax_hz() const { return 1.0 / t_pass_s; }
 };
 
-// Bisection between t_hi_s (must pass) and t_lo_s (must fail); Error naming the deck otherwise.
+// Bisection between t_hi_s (must pass) and t_lo_s (must fail); Error naming the deck otherwise: the
+// session of fmax_sweep on decks/divider.sp, judged by fmax_result.
 FmaxResult spice_fmax(spice::Engine& eng, const DividerNetlist& d, const DividerSetup& s, double t_hi_s, double t_lo_s,
                       const FmaxCheck& c = {});
+
+// The session of spice_fmax on `base_deck` (rendered, with `.param tper`, no .control): the trial's checks
+// (decks/divider_fmax_output.control on each of d's outputs q1..q4 at its driver nodes,
+// decks/divider_fmax_phase.control on each Johnson hand-off) with c's tolerances, in the bisection of
+// decks/divider_fmax.control.
+spice::SweepSpec fmax_sweep(const std::string& name, const std::string& base_deck, const DividerNetlist& d,
+                            double t_hi_s, double t_lo_s, double max_step_s, const FmaxCheck& c);
+// The session's answer: Error naming `where` when the guess t_hi_s fails, t_lo_s passes, or the
+// bracket is wider than c.rel_resolution.
+FmaxResult fmax_result(const spice::SweepPoint& p, const std::string& where, double t_hi_s, double t_lo_s,
+                       const FmaxCheck& c);
+
+// A path delay lies in (0, tper]; Error naming `where` otherwise.
+void check_path_delay(double delay_s, double tper_s, const std::string& where);
+// An average supply power is positive; Error naming `where` otherwise.
+void check_power(double power_w, const std::string& where);
 
 // A timing path as OpenSTA names it: the launching latch (its CK pin's edge) and the endpoint latch
 // (its D pin's edge); rise = the pin's logic value goes 0 -> 1.

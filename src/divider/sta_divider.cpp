@@ -53,7 +53,7 @@ StaPath parse_path(const std::string& report, const std::string& where) {
 }
 
 StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string>& libs,
-                          const std::vector<HandoffSetup>& handoff, double tck_s, double tpath_s,
+                          const std::vector<HandoffSetup>& handoff, const sta::TimingSpec& spec, double tpath_s,
                           const std::string& work_dir) {
   std::filesystem::create_directories(work_dir);
   StaResult r;
@@ -68,13 +68,16 @@ StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string
     margin += fmt::format("{}{} {:.4f}", margin.empty() ? "" : " ", h.inst, h.margin_s * 1e12);
   }
   const std::string script = deck::project_dir() + "/tcl/divider.tcl";
-  auto run = sta::run_sta(script, {{"EBCML_LIBS", lib_list},
-                                   {"EBCML_NETLIST", v},
-                                   {"EBCML_SPEF", spef},
-                                   {"EBCML_TCK_PS", fmt::format("{:.4f}", tck_s * 1e12)},
-                                   {"EBCML_HANDOFF", hand},
-                                   {"EBCML_HANDOFF_MARGIN", margin},
-                                   {"EBCML_TPATH_PS", fmt::format("{:.4f}", tpath_s * 1e12)}});
+  r.sdc = work_dir + "/" + d.module + ".sdc";
+  auto env = spec.tcl_env(spec.divider);
+  env.insert({{"EBCML_LIBS", lib_list},
+              {"EBCML_NETLIST", v},
+              {"EBCML_SPEF", spef},
+              {"EBCML_HANDOFF", hand},
+              {"EBCML_HANDOFF_MARGIN", margin},
+              {"EBCML_SDC_OUT", r.sdc},
+              {"EBCML_TPATH_PS", fmt::format("{:.4f}", tpath_s * 1e12)}});
+  auto run = sta::run_sta(script, env);
   const std::string log = work_dir + "/sta.log";
   write_file_atomic(log, run.output);
   r.log = run.output;

@@ -37,10 +37,11 @@ struct StaResult {
   StaPower power;             // report_power at tpath_s
   std::string log;            // sta's whole output
   std::string work_dir;       // Verilog, SPEF, log
+  std::string sdc;            // OpenSTA's write_sdc at the path report's period
 };
 
 StaResult run_sta_divider(const DividerNetlist& d, const std::vector<std::string>& libs,
-                          const std::vector<HandoffSetup>& handoff, double tck_s, double tpath_s,
+                          const std::vector<HandoffSetup>& handoff, const sta::TimingSpec& spec, double tpath_s,
                           const std::string& work_dir);
 
 // Parsers of tcl/divider.tcl's output (public for the tests).

@@ -16,15 +16,33 @@ double FaultRow::deviation() const {
   return 0;
 }
 
+bool FaultRow::outside() const {
+  // One comparison per quantity: each has its own terms and its tolerance its own source
+  // (fault_run.cpp: kTolFactor x the measured repeatability; the fit's acceptance; none for a direction).
+  const double d = deviation();
+  // A deviation that cannot be measured (NaN: 0/0, a value missing on either side) is no pass: every
+  // comparison with NaN is false, so `d > tolerance` alone would take it as inside.
+  if (std::isnan(d)) return true;
+  switch (quantity) {
+    case Quantity::Delay: return d > tolerance;       // gate: faults.delay
+    case Quantity::FitDelay: return d > tolerance;    // gate: faults.fit_delay
+    case Quantity::Constraint: return d > tolerance;  // gate: faults.constraint
+    case Quantity::Direction: return d > tolerance;   // gate: faults.direction
+  }
+  return true;
+}
+
 int FaultReport::caught() const {
+  // A fault is caught by a value (MISSION.md): a deviation that could not be measured catches nothing,
+  // though it fails a baseline row.
   int k = 0;
-  for (auto& f : faults) k += f.outside();
+  for (auto& f : faults) k += f.outside() && !std::isnan(f.deviation());
   return k;
 }
 
 bool FaultReport::baseline_passes() const {
   for (auto& b : baseline)
-    if (b.outside()) return false;
+    if (b.outside()) return false;  // gate: faults.baseline
   return !baseline.empty();
 }
 

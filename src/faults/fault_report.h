@@ -24,7 +24,7 @@ struct FaultRow {
   double measured = 0;   // what ngspice gives for the circuit
   double tolerance = 0;  // Delay/FitDelay: relative; Constraint: s; Direction: 0
   double deviation() const;  // in the tolerance's terms
-  bool outside() const { return deviation() > tolerance; }
+  bool outside() const;      // deviation past the tolerance: a fault caught, a baseline that fails
 };
 
 struct FaultReport {
@@ -41,6 +41,8 @@ struct FaultReport {
   double wall_s = 0;
 
   int caught() const;
+  int missed() const { return static_cast<int>(faults.size()) - caught(); }
+  // Every baseline row inside its tolerance, and at least one row.
   bool baseline_passes() const;
 };
 

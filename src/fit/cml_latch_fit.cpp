@@ -179,7 +179,8 @@ CmlFitResult fit_cml_latch(spice::Engine& eng, const kit::Corner& corner, const 
     a->training = training;
     fit_arc(*a, cc);
   }
-  r.meets_bound = r.ckq.models[0].unseen.worst_pct <= kBoundPct && r.dq.models[0].unseen.worst_pct <= kBoundPct;
+  r.meets_bound =
+      within_fit_bound(r.ckq.models[0].unseen.worst_pct) && within_fit_bound(r.dq.models[0].unseen.worst_pct);
   r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   return r;
 }

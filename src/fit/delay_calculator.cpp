@@ -31,8 +31,16 @@ void check_fitted_axes(const cells::Cell& cell, const GridPoint& at) {
                             "bipolar latch model of `ebcml fit {}` (fit/cml_latch_fit.h)",
                             cell.netlist, cell.name));
   const FitAxes ax = fit_axes(cell);
+  // gate: predict.vswing
   check_in(cell, "Vswing", at.vswing_v, ax.swings.front(), ax.swings.back(), 1, "V", "the fit's swings");
+  // gate: predict.cl
   check_in(cell, "CL", at.cl_f, ax.cls.front(), ax.cls.back(), 1e-15, "fF", "the fit's loads");
+}
+
+void check_fitted_iss(const cells::Cell& cell, double iss_a, double vswing_v, double i_low_a, double i_high_a) {
+  // gate: predict.iss
+  check_in(cell, "Iss", iss_a, i_low_a, iss_top_a(i_high_a), 1e-6, "uA",
+           fmt::format("regions M and H at Vswing {:.4g} V: I_LOW eq. 7.21 .. min(30 I_HIGH eq. 7.16, 3 mA)", vswing_v));
 }
 
 namespace {
@@ -44,9 +52,7 @@ Prediction checked(sizing::Sizer& sizer, const cells::Cell& cell, const FitResul
   const auto lim = sizer.limits(at.vswing_v, fit.av);
   p.iss_low_a = lim.i_low_a;
   p.iss_high_a = iss_top_a(lim.i_high_a);
-  check_in(cell, "Iss", at.iss_a, p.iss_low_a, p.iss_high_a, 1e-6, "uA",
-           fmt::format("regions M and H at Vswing {:.4g} V: I_LOW eq. 7.21 .. min(30 I_HIGH eq. 7.16, 3 mA)",
-                       at.vswing_v));
+  check_fitted_iss(cell, at.iss_a, at.vswing_v, lim.i_low_a, lim.i_high_a);
   p.bound_pct = fit.bound_pct;
   return p;
 }

@@ -31,6 +31,11 @@ double calculator_tau_s(const FitResult& fit, const GridPoint& at, double w_n_m)
 // naming the netlist and the range.
 void check_fitted_axes(const cells::Cell& cell, const GridPoint& at);
 
+// Iss against the range the calculator answers at a swing whose limits are i_low_a (I_LOW, eq. 7.21)
+// and i_high_a (I_HIGH, eq. 7.16): regions M and H, I_LOW .. iss_top_a(I_HIGH). Throws one line
+// naming the netlist and the range.
+void check_fitted_iss(const cells::Cell& cell, double iss_a, double vswing_v, double i_low_a, double i_high_a);
+
 // Checks the ranges, sizes the point and evaluates it.
 Prediction predict(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
                    const GridPoint& at);

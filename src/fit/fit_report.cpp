@@ -67,7 +67,7 @@ std::string fit_report_markdown(const FitResult& r) {
 
   md += "## Forms and errors (%, |model - ngspice| / ngspice)\n\n";
   report::Table t{{"form", "coefficients", "fit M (n, worst)", "unseen M (n, worst, median)", "L (n, worst)",
-                   "H (n, worst)", "between swings (n, worst)", "meets 5 %"},
+                   "H (n, worst)", "between swings (n, worst)", fmt::format("meets {} %", kBoundPct)},
                   {},
                   {}};
   for (size_t k = 0; k < r.forms.size(); ++k) {
@@ -84,7 +84,7 @@ std::string fit_report_markdown(const FitResult& r) {
     t.rows.push_back({name, co, fmt::format("{}, {:.2f}", f.fit_m.n, f.fit_m.worst_pct),
                       fmt::format("{}, {:.2f}, {:.2f}", f.held_m.n, f.held_m.worst_pct, f.held_m.median_pct),
                       fmt::format("{}, {:.1f}", f.l.n, f.l.worst_pct), fmt::format("{}, {:.1f}", f.h.n, f.h.worst_pct),
-                      fmt::format("{}, {:.2f}", f.between.n, f.between.worst_pct), f.held_m.worst_pct <= kBoundPct ? "yes" : "no"});
+                      fmt::format("{}, {:.2f}", f.between.n, f.between.worst_pct), within_fit_bound(f.held_m.worst_pct) ? "yes" : "no"});
   }
   md += report::markdown_table(t) + "\n";
 
@@ -127,7 +127,7 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
                                corner, rs.size(), wall_s, jobs, runs, kBoundPct);
   md += report::provenance_line() + "\n\n";
   report::Table t{{"cell", "calculator form", "unseen M worst %", "n", "L worst %", "H worst %", "between swings worst %",
-                   "eq7.2 unseen M worst %", "target error %", "meets 5 %"},
+                   "eq7.2 unseen M worst %", "target error %", fmt::format("meets {} %", kBoundPct)},
                   {},
                   {}};
   for (auto& r : rs) {

@@ -84,6 +84,29 @@ FitAxes fit_axes(const cells::Cell& cell) {
 
 double iss_top_a(double i_high_a) { return std::min(3e-3, 30 * i_high_a); }
 
+bool within_fit_bound(double worst_unseen_m_pct) {
+  return worst_unseen_m_pct <= kBoundPct;  // gate: fit.unseen_m_worst
+}
+
+CalculatorChoice choose_calculator(const std::vector<FormResult>& forms) {
+  CalculatorChoice c;
+  auto worst_mh = [](const FormResult& f) { return std::max(f.held_m.worst_pct, f.h.worst_pct); };
+  for (size_t k = 0; k < forms.size(); ++k) {
+    const auto& f = forms[k];
+    if (!f.ok || !within_fit_bound(f.held_m.worst_pct)) continue;
+    if (c.index < 0 || worst_mh(f) < worst_mh(forms[static_cast<size_t>(c.index)])) c.index = static_cast<int>(k);
+  }
+  c.meets_bound = c.index >= 0;
+  if (c.index < 0) {
+    for (size_t k = 0; k < forms.size(); ++k) {
+      const auto& f = forms[k];
+      if (f.ok && (c.index < 0 || f.held_m.worst_pct < forms[static_cast<size_t>(c.index)].held_m.worst_pct))
+        c.index = static_cast<int>(k);
+    }
+  }
+  return c;
+}
+
 FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const std::string& arc_input) {
   auto t0 = std::chrono::steady_clock::now();
   FitResult r;
@@ -206,23 +229,9 @@ FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::C
     fr.h = summarize_errors(eh);
     r.forms.push_back(fr);
   }
-  // The calculator: of the forms that meet the bound on unseen M points, the one with the smallest
-  // worst error over M and H together (H is where fast cells are biased; a form that only
-  // interpolates M is a poor calculator there); if none meets the bound, the best on M, and the
-  // result says so.
-  auto worst_mh = [](const FormResult& f) { return std::max(f.held_m.worst_pct, f.h.worst_pct); };
-  for (size_t k = 0; k < r.forms.size(); ++k) {
-    const auto& f = r.forms[k];
-    if (!f.ok || f.held_m.worst_pct > kBoundPct) continue;
-    if (r.calculator < 0 || worst_mh(f) < worst_mh(r.forms[static_cast<size_t>(r.calculator)]))
-      r.calculator = static_cast<int>(k);
-  }
-  r.meets_bound = r.calculator >= 0;
-  if (r.calculator < 0) {
-    for (size_t k = 0; k < r.forms.size(); ++k)
-      if (r.forms[k].ok && (r.calculator < 0 || r.forms[k].held_m.worst_pct < r.forms[r.calculator].held_m.worst_pct))
-        r.calculator = static_cast<int>(k);
-  }
+  const CalculatorChoice choice = choose_calculator(r.forms);
+  r.calculator = choice.index;
+  r.meets_bound = choice.meets_bound;
   if (r.calculator < 0) throw Error(1810, fmt::format("{}: no delay form could be fitted", cell.netlist));
   const auto& calc = r.forms[static_cast<size_t>(r.calculator)];
   r.unseen_worst_pct = std::max({calc.held_m.worst_pct, calc.h.worst_pct, calc.between.worst_pct});

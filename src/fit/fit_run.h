@@ -82,6 +82,19 @@ struct FitResult {
   double wall_s = 0;
 };
 
+// The acceptance (issue 4): a form's worst |error| on unseen region-M points within kBoundPct.
+bool within_fit_bound(double worst_unseen_m_pct);
+
+// The calculator among fitted forms: of those within the bound on unseen M points, the one with the
+// smallest worst error over M and H together (H is where fast cells are biased; a form that only
+// interpolates M is a poor calculator there); if none is within it, the best on unseen M, and
+// meets_bound says so. index -1: no form was fitted.
+struct CalculatorChoice {
+  int index = -1;
+  bool meets_bound = false;
+};
+CalculatorChoice choose_calculator(const std::vector<FormResult>& forms);
+
 // arc_input: "" for the cell's default arc, or a named input (delay_arc).
 FitResult fit_cell(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell,
                    const std::string& arc_input = "");

@@ -14,6 +14,16 @@
 
 namespace ebcml::fit {
 
+void check_element_delay(const std::string& deck, double element_tau_s, double model_tau_s, double iss_a) {
+  if (!(std::abs(element_tau_s / model_tau_s - 1) <= kElementAgreeRel))  // gate: playback.element_delay
+    throw Error(1814, fmt::format("{}: played-back delay {} s differs from the model's {} s at Iss={} A", deck,
+                                  element_tau_s, model_tau_s, iss_a));
+}
+
+bool within_stated_bound(const PlaybackResult& r) {
+  return r.worst_pct <= r.bound_pct;  // gate: playback.stated_bound
+}
+
 PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,
                         const std::vector<double>& swings_in, const std::vector<double>& cls_in) {
   const auto& f = fit.forms.at(static_cast<size_t>(fit.calculator));
@@ -55,10 +65,7 @@ PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cel
   for (size_t k = 0; k < pts.size(); ++k) {
     PlaybackPoint p{g[k], pts[k].w_n_m, pts[k].tau_s, calculator_tau_s(fit, g[k], pts[k].w_n_m), pts[k].model_tau_s, 0};
     p.err_pct = 100 * (p.model_tau_s - p.cell_tau_s) / p.cell_tau_s;
-    // The element must carry the calculator's number (read to half a 1 ps input step, delay_sweep.cpp).
-    if (std::abs(p.element_tau_s / p.model_tau_s - 1) > 0.005)
-      throw Error(1814, fmt::format("{}: played-back delay {} s differs from the model's {} s at Iss={} A", file,
-                              p.element_tau_s, p.model_tau_s, g[k].iss_a));
+    check_element_delay(file, p.element_tau_s, p.model_tau_s, g[k].iss_a);
     res.worst_pct = std::max(res.worst_pct, std::abs(p.err_pct));
     res.points.push_back(p);
   }

@@ -28,6 +28,18 @@ struct PlaybackResult {
   double worst_pct = 0;
 };
 
+// The played-back element must carry the calculator's delay to this fraction: ngspice reads it to half
+// a 1 ps input step (delay_sweep.cpp; under 0.3 % at the playback's step, defaults::kDelayStepPlayback).
+inline constexpr double kElementAgreeRel = 0.005;
+
+// The element's delay at one point against the calculator's: Error naming the deck when they differ
+// by more than kElementAgreeRel (an error of the playback, not of the model).
+void check_element_delay(const std::string& deck, double element_tau_s, double model_tau_s, double iss_a);
+
+// A cell's playback against the fit's stated bound: its worst |error| over the unseen points within
+// bound_pct (FitResult::bound_pct).
+bool within_stated_bound(const PlaybackResult& r);
+
 // swings / cls empty: the fitted swings and defaults::kPlaybackLoads_ff (3 and 25 fF); else these (inside the fitted
 // axes). Iss at 0.2, 0.45, 0.7 and 0.9 of region M's log span at each swing.
 PlaybackResult playback(spice::Engine& eng, const kit::Corner& corner, const cells::Cell& cell, const FitResult& fit,

@@ -28,8 +28,9 @@ std::string section(const YAML::Node& n, const char* key, const std::set<std::st
 }  // namespace
 
 void check_corner(const Corner& c, const std::string& where) {
-  if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)
+  if (c.temp_c < kTempMinC || c.temp_c > kTempMaxC)  // gate: corner.temperature
     throw Error(603, fmt::format("{}: temperature {} C outside {}..{} C", where, c.temp_c, kTempMinC, kTempMaxC));
+  // gate: corner.supply
   if (c.vdd_v <= 0 || c.vcc_v <= 0) throw Error(604, fmt::format("{}: supplies must be positive", where));
 }
 

@@ -101,6 +101,7 @@ class Checker {
 
   void check_index(const std::vector<double>& ix, const std::string& name, const std::string& where, double unit) {
     for (size_t k = 1; k < ix.size(); ++k)
+      // gate: content.index_order
       if (!(ix[k] > ix[k - 1]))
         add("index_order", fmt::format("{} {} position {}: {:.6g} after {:.6g}, not strictly increasing", where, name, k,
                                        ix[k] / unit, ix[k - 1] / unit));
@@ -109,6 +110,7 @@ class Checker {
   void expression(const std::string& where, const std::string& attr, const std::string& text,
                   const std::set<std::string>& names) {
     auto e = check_bool_expr(text, names);
+    // gate: content.expression
     if (!e.ok) add("expression", fmt::format("{} {} \"{}\": {}", where, attr, text, e.problem));
   }
 
@@ -143,6 +145,7 @@ class Checker {
       const std::string dir = p->attr("direction").value_or("");
       if (auto fn = p->attr("function")) expression(pw, "function", *fn, with_state);
       const bool in = dir == "input" || dir == "inout", out = dir == "output" || dir == "inout";
+      // gate: content.limits
       if ((in || out) && !def_tran && !p->attr("max_transition"))
         add("limits", fmt::format("{} ({}): no max_transition and no default_max_transition", pw, dir));
       if (out && !def_cap && !p->attr("max_capacitance"))
@@ -157,6 +160,7 @@ class Checker {
     }
     for (auto& [name, why] : clocks) {
       auto* p = c.child("pin", name);
+      // gate: content.clock_pin
       if (p && p->attr("clock").value_or("") != "true")
         add("clock_pin", fmt::format("{} pin {}: no `clock : true`, but it is a clock ({})", cw, name, why));
     }
@@ -189,6 +193,7 @@ class Checker {
         }
         for (auto& pt : remeasured) {
           auto it = rt.tables.find(pt.table);
+          // gate: content.remeasured_point
           const bool fits = it != rt.tables.end() && pt.i1 < it->second.table.index_1.size() &&
                             pt.i2 < std::max<size_t>(1, it->second.table.index_2.size());
           if (!fits)
@@ -219,6 +224,7 @@ class Checker {
       for (auto& line : lines_along(t.table, load_axis))
         for (size_t k = 1; k < line.size(); ++k) {
           double a = value_at(t.table, line[k - 1]), b = value_at(t.table, line[k]);
+          // gate: content.load_monotonic
           if (b < a)
             add("load_monotonic", fmt::format("{}: {} -> {} falls from {} to {} as the load grows", aw,
                                               point(name, t, line[k - 1]), point(name, t, line[k]), lib_value(a),
@@ -242,16 +248,16 @@ class Checker {
       }
       for (auto& line : lines_along(t.table, 1))
         for (auto q : line) {
-          double v = value_at(t.table, q);
-          if (v >= 0) continue;
-          if (tran)
+          const double v = value_at(t.table, q);  // finite: the reader refuses inf and nan
+          if (tran && v < 0)  // gate: content.negative_transition
             add("negative_transition", fmt::format("{}: {} = {}", aw, point(name, t, q), lib_value(v)));
-          else if (!has_reason)
+          if (delay && v < 0 && !has_reason)  // gate: content.negative_delay
             add("negative_delay", fmt::format("{}: {} = {} without {}", aw, point(name, t, q), lib_value(v),
                                               kNegativeDelayReasonAttr));
         }
     }
     if (kConstraintTables.count(name)) {
+      // gate: content.constraint_accuracy
       if (!accuracy_s_) {
         if (!accuracy_missing_reported_)
           add("constraint_accuracy",
@@ -268,6 +274,7 @@ class Checker {
       for (auto& line : lines_along(t.table, 1))
         for (auto q : line) {
           double rv = t.table.index_2.empty() ? (*res)[0][q.first] : (*res)[q.first][q.second];
+          // gate: content.constraint_smooth
           if (std::abs(rv) > *accuracy_s_ && !listed(q))
             add("constraint_smooth",
                 fmt::format("{}: {} = {} is {} off the table's quadratic least-squares surface (stated accuracy +-{}), "

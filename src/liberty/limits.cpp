@@ -38,7 +38,7 @@ double load_within(const std::vector<const Table*>& trans, double max_tran_s) {
 
 }  // namespace
 
-void set_limits(Library& lib) {
+void set_limits(Library& lib, bool lower_to_max_transition) {
   double def_tran = kNone, def_cap = kNone;
   for (auto& c : lib.cells) {
     // Input pin -> top of the input-transition index of every table it is the related or constrained pin of.
@@ -75,7 +75,7 @@ void set_limits(Library& lib) {
       }
       if (slew_top == kNone) throw Error(2403, fmt::format("liberty cell {}: output {} has no delay table to take limits from", c.name, p.name));
       p.max_transition_s = slew_top;
-      p.max_capacitance_f = std::min(load_top, load_within(trans, slew_top));
+      p.max_capacitance_f = lower_to_max_transition ? std::min(load_top, load_within(trans, slew_top)) : load_top;
       def_tran = std::min(def_tran, slew_top);
       def_cap = std::min(def_cap, *p.max_capacitance_f);
     }

@@ -42,7 +42,7 @@ std::vector<std::pair<size_t, size_t>> reversed_steps(const std::vector<double>&
     const double d = line[k] - line[k - 1];
     const int sign = (d > 0) - (d < 0);
     if (sign == 0) continue;
-    if (prev_sign != 0 && sign != prev_sign) out.push_back({k - 1, k});
+    if (prev_sign != 0 && sign != prev_sign) out.push_back({k - 1, k});  // gate: content.slew_step
     prev_sign = sign;
   }
   return out;

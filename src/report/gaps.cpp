@@ -54,8 +54,8 @@ std::vector<std::string> judge_fields(const std::vector<BoundedField>& fields, c
   std::vector<std::string> failures;
   for (auto& f : fields) {
     if (f.passes()) continue;
-    std::string what = fmt::format("{}={} (bound {} {})", f.field, format_double(f.value), f.upper ? "<=" : ">=",
-                                   format_double(f.bound));
+    const char* rel = f.side == Side::lower ? ">=" : f.side == Side::both ? "|x| <=" : "<=";
+    std::string what = fmt::format("{}={} (bound {} {})", f.field, format_double(f.value), rel, format_double(f.bound));
     if (auto g = gap_for(gaps, f.field)) {
       if (known) known->push_back(fmt::format("{} -> GAPS.md#{}", what, g->id));
     } else {

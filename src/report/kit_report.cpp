@@ -7,8 +7,9 @@
 
 #include <fmt/format.h>
 
-#include "defaults.h"
+#include "char/kit_reference.h"
 #include "deck/render.h"
+#include "defaults.h"
 #include "report/markdown.h"
 #include "report/provenance.h"
 #include "util/median.h"
@@ -92,8 +93,9 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
   else
     s += fmt::format("Processes: {} ngspice sessions at a time.\n", o.jobs);
 
-  // Corner x netlist: the figures of the acceptance (every table's median <= 25 % plain, <= 10 %
-  // extracted) and the median over all tables.
+  // Corner x netlist: the figures of the acceptance (every table's median within
+  // defaults::kKitrefMedianBoundPct plain, kKitrefExtractedMedianBoundPct extracted) and the median over
+  // all tables.
   {
     struct Sum {
       std::vector<double> medians;
@@ -107,15 +109,17 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
       auto& x = sums[{row.corner, row.netlist}];
       x.medians.push_back(row.cmp.median_pct);
       x.cells.insert(row.cell);
-      if (row.cmp.median_pct > (row.netlist == "plain" ? defaults::kKitrefMedianBoundPct : defaults::kKitrefExtractedMedianBoundPct)) ++x.over;
+      if (!chr::kit_median_within(row.cmp.median_pct, row.netlist)) ++x.over;
       if (row.cmp.median_pct >= x.worst_median) {
         x.worst_median = row.cmp.median_pct;
         x.worst_table = fmt::format("{} {} {}->{}{} {}", row.cell, row.cmp.timing_type, row.cmp.related_pin,
                                     row.cmp.pin, row.cmp.when.empty() ? "" : " when " + row.cmp.when, row.cmp.table);
       }
     }
-    s += "\n## Summary per corner and netlist\n\n`median %`: the median over all compared tables of each table's "
-         "median relative error; `over bound`: tables whose median exceeds 25 % (plain) or 10 % (extracted).\n\n";
+    s += fmt::format("\n## Summary per corner and netlist\n\n`median %`: the median over all compared tables of each "
+                     "table's median relative error; `over bound`: tables whose median exceeds {} % (plain) or {} % "
+                     "(extracted).\n\n",
+                     defaults::kKitrefMedianBoundPct, defaults::kKitrefExtractedMedianBoundPct);
     Table sm{{"corner", "netlist", "cells", "tables", "median %", "over bound", "worst table median %", "worst table"},
              {Align::left, Align::left, Align::right, Align::right, Align::right, Align::right, Align::right, Align::left},
              {}};
@@ -146,11 +150,13 @@ std::string kit_report(const chr::KitStudyResult& r, const chr::KitStudyOptions&
                                   row.cmp.worst_j, row.cmp.worst_ours * 1e12, row.cmp.worst_kit * 1e12);
     }
   }
-  s += "\n## Agreement per cell kind, timing_type, corner and netlist\n\n"
-       "`median %`: median over the tables of each table's median relative error; `worst median %`: the largest "
-       "table median (the acceptance figure: <= 25 % plain, <= 10 % extracted); `worst %`: the largest point error, "
-       "named as cell related->pin table [index_1,index_2] ours/kit. Constraints: 2 ps rule, and the median absolute "
-       "difference.\n\n";
+  s += fmt::format(
+      "\n## Agreement per cell kind, timing_type, corner and netlist\n\n"
+      "`median %`: median over the tables of each table's median relative error; `worst median %`: the largest "
+      "table median (the acceptance figure: <= {} % plain, <= {} % extracted); `worst %`: the largest point error, "
+      "named as cell related->pin table [index_1,index_2] ours/kit. Constraints: {} ps rule, and the median absolute "
+      "difference.\n\n",
+      defaults::kKitrefMedianBoundPct, defaults::kKitrefExtractedMedianBoundPct, defaults::kConstraintAccuracy_ps);
   Table t{{"kind", "timing_type", "corner", "netlist", "tables", "median %", "worst median %", "median abs ps",
            "worst %", "worst point"},
           {Align::left, Align::left, Align::left, Align::left, Align::right, Align::right, Align::right, Align::right,

@@ -8,6 +8,7 @@
 //        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
 //        design_path_err_pct=<dp> design_fmax_err_pct=<df> design_power_err_pct=<dw>
 //        design_limit_violations=<v> elapsed_s=<t>
+// The errors in % are signed, the worst by magnitude; every bounded field is built in check_fields.h.
 #include "study/check.h"
 
 #include <chrono>
@@ -31,6 +32,7 @@
 #include "spice/runner.h"
 #include "sta/c2q_sidecar.h"
 #include "sta/libcheck.h"
+#include "study/check_fields.h"
 #include "study/fault_check.h"
 #include "study/kitref_study.h"
 #include "study/playback_cells.h"
@@ -127,7 +129,9 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   fmt::print("{}\n", lc.result_line());
   step("libcheck", seconds_since(t0));
 
-  double divider_path_err = 0, divider_fmax_err = 0, divider_power_err = 0;
+  CheckFigures fig;
+  fig.sta_warnings = sta_warnings;
+  fig.content_errors = content_errors;
   // 3. The divide-by-4 at tt with the sample's library (its SPEF read by OpenSTA).
   {
     divider::DividerOptions dopt;
@@ -136,16 +140,13 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     dopt.jobs = ctx.jobs;
     auto r = divider::run_divider(*ctx.engine, ctx.corner(kSampleCorners.front()), cat, "r", dopt);
     fmt::print("{}\n", r.result_line());
-    divider_path_err = std::abs(r.path_err_pct);
-    divider_fmax_err = std::abs(r.fmax_err_pct);
-    divider_power_err = std::abs(r.power_err_pct);
+    fig.divider = divider_figures({r});
     step("divider", seconds_since(t0));
   }
 
   // 3b. Designs: Yosys onto the sample's tt library, OpenSTA from the library alone, ngspice on the
   //     same netlist: function against Icarus Verilog, path, fmax, power (worst over the designs).
-  double design_path_err = 0, design_fmax_err = 0, design_power_err = 0;
-  int design_function_fails = 0, design_limit_violations = 0;
+  std::vector<design::DesignRun> design_runs;
   for (auto& rtl : kDesignRtls) {
     design::FlowOptions fo;
     fo.rtl = deck::project_dir() + "/" + rtl;
@@ -159,29 +160,24 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
     for (auto& r : res.runs) {
       if (!r.error.empty()) throw Error::passed(r.error);
       fmt::print("{}\n", r.result_line());
-      if (!r.function.pass) {
-        ++design_function_fails;
-        failures.push_back(fmt::format("design {} {}: {}", r.top, r.corner, r.function.first_failure));
-      }
+      // A function failure is judged by its bounded field below (design_function_fails); its first
+      // wrong output is named here.
+      if (!r.function.pass) fmt::print("design {} {}: function FAIL: {}\n", r.top, r.corner, r.function.first_failure);
       if (!r.path_measured || !r.fmax)
         failures.push_back(fmt::format("design {} {}: path or fmax not measured", r.top, r.corner));
-      design_path_err = std::max(design_path_err, std::abs(r.path_err_pct));
-      design_fmax_err = std::max(design_fmax_err, std::abs(r.fmax_err_pct));
-      design_power_err = std::max(design_power_err, std::abs(r.power_err_pct));
-      design_limit_violations += r.sta.limit_violations;
+      design_runs.push_back(r);
     }
     step("design " + rtl, seconds_since(t0));
   }
 
   // 4. Playback of the fitted delay model.
-  double playback_worst = 0;
   {
     const auto& corner = ctx.corner(kSampleCorners.front());
     const auto res = playback_cells(ctx, corner, cat, kPlaybackCells);
     for (auto& r : res) {
       fmt::print("playback {} ({}): worst {:.2f} % over {} unseen points\n", r.cell, r.form, r.worst_pct,
                  r.points.size());
-      playback_worst = std::max(playback_worst, r.worst_pct);
+      fig.playback_worst_pct = std::max(fig.playback_worst_pct, r.worst_pct);
     }
     step("playback", seconds_since(t0));
   }
@@ -201,25 +197,14 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
 
   if (!fresh.empty()) fs::remove_all(fresh);
   // Bounded fields: outside the bound is a failure unless GAPS.md has its row (report/gaps.h).
-  std::vector<report::BoundedField> bounded = {
-      {"faults_missed", static_cast<double>(fr.faults.size()) - fr.caught(), defaults::kMaxFaultsMissed},
-      {"faults_baseline_pass", fr.baseline_passes() ? 1.0 : 0.0, 1, false},
-      {"kitref_median_pct", kr.worst_median_pct, defaults::kKitrefMedianBoundPct},
-      kitref_failed_field(kr),
-      {"playback_worst_pct", playback_worst, defaults::kPlaybackBoundPct},
-      {"sta_warnings", static_cast<double>(sta_warnings), defaults::kMaxStaWarnings},
-      {"content_errors", static_cast<double>(content_errors), defaults::kMaxContentErrors},
-      {"divider_path_err_pct", divider_path_err, defaults::kDividerBoundPct},
-      {"divider_fmax_err_pct", divider_fmax_err, defaults::kDividerBoundPct},
-      {"divider_power_err_pct", divider_power_err, defaults::kPowerBoundPct},
-      {"design_function_fails", static_cast<double>(design_function_fails), 0},
-      {"design_path_err_pct", design_path_err, defaults::kDesignBoundPct},
-      {"design_fmax_err_pct", design_fmax_err, defaults::kDesignBoundPct},
-      {"design_power_err_pct", design_power_err, defaults::kDesignBoundPct},
-      // every slew and load OpenSTA sees in the designs inside the Liberty's index (issue 11 item 3)
-      {"design_limit_violations", static_cast<double>(design_limit_violations), 0}};
+  fig.faults_missed = static_cast<int>(fr.faults.size()) - fr.caught();
+  fig.baseline_passes = fr.baseline_passes();
+  fig.kitref_median_pct = kr.worst_median_pct;
+  fig.kitref_failed_cells = static_cast<int>(kr.failed_runs.size());
+  fig.design = design_figures(design_runs);
+  fig.elapsed_s = seconds_since(t0);
   std::vector<std::string> known;
-  for (auto& f : report::judge_fields(bounded, gaps, &known))
+  for (auto& f : report::judge_fields(check_fields(fig), gaps, &known))
     failures.push_back(f);
   for (auto& k : known) warn(3616, "check: known gap: " + k);
   for (auto& f : failures) warn(3617, "check: " + f);
@@ -227,10 +212,10 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
              "sta_warnings={} content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} "
              "divider_power_err_pct={:.2f} design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} "
              "design_power_err_pct={:.2f} design_limit_violations={} elapsed_s={:.0f}\n",
-             fr.caught(), fr.faults.size(), kr.worst_median_pct, kr.failed_runs.size(), playback_worst, sta_warnings,
-             content_errors,
-             divider_path_err, divider_fmax_err, divider_power_err, design_path_err, design_fmax_err, design_power_err,
-             design_limit_violations, seconds_since(t0));
+             fr.caught(), fr.faults.size(), kr.worst_median_pct, kr.failed_runs.size(), fig.playback_worst_pct, sta_warnings,
+             content_errors, fig.divider.path_err_pct, fig.divider.fmax_err_pct, fig.divider.power_err_pct,
+             fig.design.path_err_pct, fig.design.fmax_err_pct, fig.design.power_err_pct, fig.design.limit_violations,
+             fig.elapsed_s);
   std::fflush(stdout);
   if (!failures.empty()) throw Error(3601, fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }

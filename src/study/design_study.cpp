@@ -4,18 +4,27 @@
 #include <cstdio>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "cells/catalog.h"
 #include "deck/render.h"
 #include "design/design_report.h"
 #include "spice/runner.h"
+#include "study/check_fields.h"
 #include "util/error.h"
 #include "util/text.h"
 
 namespace ebcml::study {
 
+std::vector<std::string> design_verdict(const std::vector<design::DesignRun>& runs, const std::vector<report::Gap>& gaps,
+                                        std::vector<std::string>* known) {
+  return report::judge_fields(design_fields(design_figures(runs)), gaps, known);  // gate: design.verdict
+}
+
 void design_study(Context& ctx, DesignStudyOptions o) {
   auto t0 = std::chrono::steady_clock::now();
+  // Read first: a malformed list stops the command before any simulation.
+  const auto gaps = report::load_gaps(report::default_gaps_path());
   auto cat = cells::load_catalog(cells::default_catalog_path());
   auto& f = o.flow;
   if (f.work_dir.empty()) f.work_dir = spice::work_root_default() + "/design";
@@ -43,19 +52,25 @@ void design_study(Context& ctx, DesignStudyOptions o) {
   }
   fmt::print("wall {:.0f} s with {} jobs\n",
              std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), ctx.jobs);
-  int failed = 0, wrong = 0;
+  int failed = 0;
   for (auto& r : res.runs) {
     if (r.error.empty())
       fmt::print("{}\n", r.result_line());
     else
       ++failed;
-    if (r.error.empty() && !r.function.pass) ++wrong;
   }
   std::fflush(stdout);
-  if (failed) throw Error(3602, fmt::format("design: {} of {} corner runs failed (see above)", failed, res.runs.size()));
-  if (wrong)
-    throw Error(3603, fmt::format("design: the transistor-level function differs from the RTL at {} of {} corners (see above)",
-                            wrong, res.runs.size()));
+  // A function that differs from the RTL is the bounded field design_function_fails (the first
+  // wrong output of each such corner is in the summary above).
+  std::vector<std::string> known;
+  const auto outside = design_verdict(res.runs, gaps, &known);
+  for (auto& k : known) warn(3672, "design: known gap: " + k);
+  const std::string outside_text = fmt::format("{}", fmt::join(outside, "; "));
+  if (failed)
+    throw Error(3602, fmt::format("design: {} of {} corner runs failed (see above){}", failed, res.runs.size(),
+                                  outside.empty() ? "" : "; outside the bound: " + outside_text));
+  if (!outside.empty())
+    throw Error(3671, fmt::format("design: {} figure(s) outside the bound: {}", outside.size(), outside_text));
 }
 
 }  // namespace ebcml::study

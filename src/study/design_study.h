@@ -8,6 +8,7 @@
 
 #include "defaults.h"
 #include "design/design_flow.h"
+#include "report/gaps.h"
 #include "study/context.h"
 
 namespace ebcml::study {
@@ -20,8 +21,15 @@ struct DesignStudyOptions {
   double max_step_ps = 0;    // 0: DesignOptions' default
 };
 
-// A failing corner is reported and the others still run; then an Error names the count, as it does
-// when the transistor-level function differs from the RTL.
+// A failing corner is reported and the others still run; then an Error names the count. After the
+// RESULT lines and the report, the verdict: a bounded figure outside its bound with no row in GAPS.md
+// is an Error naming the field and its value, as in `ebcml check`.
 void design_study(Context& ctx, DesignStudyOptions o);
+
+// The verdict on the bounded figures of the runs (study/check_fields.h: design_fields over the
+// runs that finished, errors in % signed worst by magnitude): one line per field outside its bound
+// with no row in GAPS.md (key check:<field>); the ones with a row go to `known`.
+std::vector<std::string> design_verdict(const std::vector<design::DesignRun>& runs, const std::vector<report::Gap>& gaps,
+                                        std::vector<std::string>* known);
 
 }  // namespace ebcml::study

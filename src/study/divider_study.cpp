@@ -4,19 +4,28 @@
 #include <cstdio>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "cells/catalog.h"
 #include "deck/render.h"
 #include "divider/divider_report.h"
 #include "divider/divider_run.h"
 #include "spice/runner.h"
+#include "study/check_fields.h"
 #include "util/error.h"
 #include "util/text.h"
 
 namespace ebcml::study {
 
+std::vector<std::string> divider_verdict(const std::vector<divider::DividerRun>& runs,
+                                         const std::vector<report::Gap>& gaps, std::vector<std::string>* known) {
+  return report::judge_fields(divider_fields(divider_figures(runs)), gaps, known);  // gate: divider.verdict
+}
+
 void divider_study(Context& ctx, const DividerStudyOptions& o) {
   auto t0 = std::chrono::steady_clock::now();
+  // Read first: a malformed list stops the command before any simulation.
+  const auto gaps = report::load_gaps(report::default_gaps_path());
   auto cat = cells::load_catalog(cells::default_catalog_path());
   divider::DividerOptions dopt;
   dopt.lib_dir = o.lib_dir;
@@ -57,7 +66,16 @@ void divider_study(Context& ctx, const DividerStudyOptions& o) {
     else
       ++failed;
   }
-  if (failed) throw Error(3604, fmt::format("divider: {} of {} corner/variant runs failed (see above)", failed, runs.size()));
+  std::fflush(stdout);
+  std::vector<std::string> known;
+  const auto outside = divider_verdict(runs, gaps, &known);
+  for (auto& k : known) warn(3674, "divider: known gap: " + k);
+  const std::string outside_text = fmt::format("{}", fmt::join(outside, "; "));
+  if (failed)
+    throw Error(3604, fmt::format("divider: {} of {} corner/variant runs failed (see above){}", failed, runs.size(),
+                                  outside.empty() ? "" : "; outside the bound: " + outside_text));
+  if (!outside.empty())
+    throw Error(3673, fmt::format("divider: {} figure(s) outside the bound: {}", outside.size(), outside_text));
 }
 
 }  // namespace ebcml::study

@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "cells/catalog.h"
+#include "defaults.h"
 #include "spice/runner.h"
 #include "util/error.h"
 
@@ -34,9 +35,14 @@ void fault_study(Context& ctx, const std::string& corner_name) {
   auto r = run_fault_check(ctx, corner_name);
   fmt::print("{}\nwall {:.0f} s\nRESULT {}\n", faults::fault_table(r), r.wall_s, fault_result_fields(r));
   std::fflush(stdout);
-  if (r.caught() != static_cast<int>(r.faults.size()) || !r.baseline_passes())
+  judge_faults(r, corner_name);
+}
+
+void judge_faults(const faults::FaultReport& r, const std::string& corner_name) {
+  const bool missed = r.missed() > defaults::kMaxFaultsMissed;  // gate: faults.missed
+  if (missed || !r.baseline_passes())
     throw Error(3605, fmt::format("faults at {}: {} of {} caught, baseline {}", corner_name, r.caught(), r.faults.size(),
-                            r.baseline_passes() ? "passes" : "fails"));
+                                  r.baseline_passes() ? "passes" : "fails"));
 }
 
 }  // namespace ebcml::study

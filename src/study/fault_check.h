@@ -13,6 +13,10 @@ faults::FaultReport run_fault_check(Context& ctx, const std::string& corner_name
 // faults_caught=<k>/<n> baseline=<pass|FAIL> rep_delay_pct=<x> rep_constraint_ps=<y>
 std::string fault_result_fields(const faults::FaultReport& r);
 
+// The verdict of `ebcml faults`: an Error when more faults are missed than defaults::kMaxFaultsMissed or
+// the baseline fails.
+void judge_faults(const faults::FaultReport& r, const std::string& corner_name);
+
 // `ebcml faults`: the table, the wall time and the RESULT line; an Error when a fault is missed or
 // the baseline fails.
 void fault_study(Context& ctx, const std::string& corner_name);

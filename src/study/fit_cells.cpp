@@ -44,7 +44,8 @@ void fit_cells(Context& ctx, const FitOptions& o) {
     fmt::print("{} {}: {} (unseen M worst {:.2f} % over {} points{}; between swings {:.2f} %; stated bound {:.2f} %), "
                "report {}\n",
                r.cell, fit::arc_name(r.arc), f.form.name(), f.held_m.worst_pct, f.held_m.n,
-               r.meets_bound ? "" : ", MISSES the 5 % bound", f.between.worst_pct, r.bound_pct, path);
+               r.meets_bound ? "" : fmt::format(", MISSES the {} % bound", defaults::kFitBoundPct), f.between.worst_pct,
+               r.bound_pct, path);
     fmt::print("  tau_min (7.3) {:.4g} ps; Iss_opt_PDP (7.5) {:.4g} uA; Iss_opt_delay (7.10) {:.4g} uA; "
                "target {:.4g} ps -> Iss (7.7) {:.4g} uA\n",
                r.tau_min_s * 1e12, r.iss_opt_pdp_a * 1e6, r.iss_opt_delay_a * 1e6, r.tau_target_s * 1e12,

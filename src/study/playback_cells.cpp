@@ -38,7 +38,7 @@ void playback_report(Context& ctx, const PlaybackOptions& o) {
                  p.model_tau_s * 1e12, p.err_pct, r.bound_pct);
     worst = std::max(worst, r.worst_pct);
     bound = std::max(bound, r.bound_pct);
-    within = within && r.worst_pct <= r.bound_pct;
+    within = within && fit::within_stated_bound(r);
     n += r.points.size();
   }
   fmt::print("RESULT playback_cells={} points={} playback_worst_pct={:.2f} bound_pct={:.2f} within_bound={}\n",

@@ -12,7 +12,7 @@ namespace ebcml {
 
 std::string number_problem(double value, const std::string& text, const defaults::Magnitude& m) {
   if (!std::isfinite(value)) return fmt::format("{} is not a finite number", text);
-  if (std::fabs(value) > m.max_abs)
+  if (std::fabs(value) > m.max_abs)  // gate: number.magnitude
     return fmt::format("{} is out of range: |x| at most {:g}{}{}", text, m.max_abs, *m.unit ? " " : "", m.unit);
   return "";
 }

@@ -76,7 +76,11 @@ TEST(Design, LevelPassShiftsEveryLowerInputAndNothingElse) {
 TEST(Design, SpefAndDeckCarryTheSameWires) {
   auto n = planted();
   design::insert_level_shifters(n, catalog(), "clk");
+  // 2 fF and 10 ohm per um, no via: 0.5 um of trunk and 0.5 um per load give 1 + 1 fF per load, 10 ohm.
   design::WireModel wm;
+  wm.rc = {"test", 10.0, 2e-15, 20.0, 0};
+  wm.trunk_length_um = 0.5;
+  wm.length_per_load_um = 0.5;
   const auto wires = design::net_wires(n, catalog(), wm);
   const std::string spef = sta::write_spef(design::design_spef(n, wires));
   // na: driver u1/Z, one load (the shifter's A): 1 + 1 fF, 10 ohm.

@@ -29,7 +29,7 @@ using namespace ebcml;
 namespace {
 
 divider::DividerNetlist sample_divider(const std::string& cell) {
-  return divider::johnson_divider(cell, {2e-15, 3e-15, 4e-15, 5e-15}, 10.0);
+  return divider::johnson_divider(cell, {2e-15, 3e-15, 4e-15, 5e-15}, {10.0, 10.0, 10.0, 10.0});
 }
 
 }  // namespace
@@ -68,9 +68,9 @@ TEST(Divider, StaReadsTheSpefAndTimesBothReadings) {
   const double s = 7e-12;
   std::vector<divider::HandoffSetup> h;
   for (auto& l : d.latches) h.push_back({l.inst, s});
-  auto r = divider::run_sta_divider(d, {dir + "/sample.lib", dir + "/swap.lib"}, h, 20e-12, 0.0, dir + "/sta");
+  auto r = divider::run_sta_divider(d, {dir + "/sample.lib", dir + "/swap.lib"}, h, sta::project_timing_spec(), 0.0, dir + "/sta");
   // No borrowing, opening-edge setup s on every latch: half a period holds the slowest CK->Q
-  // (the worst path at the relaxed period) plus s, to the bisection's 0.05 ps.
+  // (the worst path at the relaxed period) plus s, to the bisection's resolution (spec/timing.yaml).
   EXPECT_NEAR(r.tmin_handoff_s, 2 * (r.path.delay_s() + s), 0.2e-12);
   // With time borrowing the latches may pass data on through D->Q late in their transparent phase.
   EXPECT_LT(r.tmin_borrow_s, r.tmin_handoff_s);

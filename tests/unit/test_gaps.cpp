@@ -43,7 +43,7 @@ TEST(Gaps, FieldOutsideItsBoundFailsUnlessARowNamesIt) {
   std::vector<report::BoundedField> fields = {{"playback_worst_pct", 6.0, 5.0},
                                               {"kitref_median_pct", 30.0, 25.0},
                                               {"sta_warnings", 0.0, 0.0},
-                                              {"faults_baseline_pass", 0.0, 1.0, false}};
+                                              {"faults_baseline_pass", 0.0, 1.0, report::Side::lower}};
   std::vector<std::string> known;
   auto fails = report::judge_fields(fields, gaps, &known);
   ASSERT_EQ(known.size(), 1u);

@@ -125,7 +125,7 @@ TEST(InternalPower, SubtractsTheSwitchingEnergyOpenStaAdds) {
 
 TEST(Limits, FromTheCharacterisedRangeAndLoweredWhereTheSlewRunsOut) {
   auto lib = test::sample_library();
-  liberty::set_limits(lib);
+  liberty::set_limits(lib, true);
   const auto& buf = lib.cells.front();  // scl_buf: transition = 2.0 ps + 4400 x CL + 0.1 x tin
   EXPECT_DOUBLE_EQ(*buf.pins[0].max_transition_s, 80e-12);  // the top of its arc's transition index
   const auto& z = buf.pins[1];
@@ -133,5 +133,9 @@ TEST(Limits, FromTheCharacterisedRangeAndLoweredWhereTheSlewRunsOut) {
   // The output transition reaches 80 ps at the largest input transition (80 ps) when
   // 2.2 + 4400 CL + 8 = 80 ps (fall_transition, the slower): CL = 15.9 fF, inside the 20 fF index.
   EXPECT_NEAR(*z.max_capacitance_f, (80e-12 - 2.2e-12 - 8e-12) / 4400, 1e-20);
+  // Without the lowering (spec/timing.yaml: lower_capacitance_to_max_transition false): the load index's top.
+  auto plain = test::sample_library();
+  liberty::set_limits(plain, false);
+  EXPECT_DOUBLE_EQ(*plain.cells.front().pins[1].max_capacitance_f, 20e-15);
   EXPECT_DOUBLE_EQ(*lib.default_max_transition_s, 80e-12);
 }

@@ -52,7 +52,7 @@ replaced.
 | `ebcml playback CELL... [--corner C] [--arc ARC] [--vswing V...] [--cl C...]` | the calculator's delay (the same evaluation as `predict`) as a delay element in ngspice against the transistor cell on points the fit never saw (default: the fitted swings, CL 3 and 25 fF; or the swings and loads given); last line `RESULT playback_cells= points= playback_worst_pct= bound_pct= within_bound=` |
 | `ebcml predict CELL --iss I --vswing V --cl C [--corner C] [--arc ARC]` | the fitted SCL delay model as a calculator: the delay at any point inside the fitted ranges (Vswing and CL of the fit's grid, interpolated between fitted swings; Iss from I_LOW to the top of region H) with the fit's stated error bound (its worst error on unseen points plus the spread of the worst point's error read at the delay decks' three steps, tau/15 of the fit, tau/200 of the playback and tau/400: the playback reads at another step than the fit, `src/defaults.h`); outside them one line naming the range; last line `RESULT cell= arc= corner= model= tau_ps= bound_pct=` |
 | `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
-| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= elapsed_s=` |
+| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= content_errors= divider_path_err_pct= divider_fmax_err_pct= divider_power_err_pct= design_path_err_pct= design_fmax_err_pct= design_power_err_pct= design_limit_violations= elapsed_s=` (errors signed, the worst by magnitude; every field bounded: `tests/gates.md`, `check.*`) |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); OpenSTA's fmax from the Liberty alone (its latch borrowing and the latches' min_pulse_width, the phase width of a two-phase chain of the latch), the hand-off reading (opening-edge setup measured in ngspice) as a cross-check; default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz= fmax_handoff_err_pct= power_err_pct=` |
 | `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power, report_check_types -max_slew -max_capacitance), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period (`--cycles N`, default 24; for a design without data inputs the report states how much of its outputs' repeating sequence the cycles cover), the worst path and supply power in the same run, fmax by bisection; `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= cells= limit_violations=` (pins outside the Liberty's max_transition / max_capacitance) |
 
@@ -106,7 +106,7 @@ limits on grid sizes) are in `src/defaults.h`.
 
 | folder | what it holds |
 |---|---|
-| `src/kit/` | the kit on disk, corners (`corners.yaml` → deck variables, in `corner_vars` only), npn13G2 VBIC parameters from the kit's card, Magic extraction |
+| `src/kit/` | the kit on disk, its tech LEF's interconnect values, corners (`corners.yaml` → deck variables, in `corner_vars` only), npn13G2 VBIC parameters from the kit's card, Magic extraction |
 | `src/deck/` | template rendering (`{{name}}` only), deck hash, the element/source lines testbenches generate |
 | `src/spice/` | ngspice in batch, sweep sessions (`decks/sweep.control`), output parsing, the process pool, plan/collect |
 | `src/cache/` | results by deck hash (atomic write, checksum on read) |
@@ -116,7 +116,7 @@ limits on grid sizes) are in `src/defaults.h`.
 | `src/nm/` | noise margins: eq. 2.14/2.24/2.47, the book's Table 2.3, DC transfers of the cells, the bipolar DC model |
 | `src/char/` | characterisation of our cells (delay/slew tables, constraints, clock-to-Q, pin capacitance, power, pulse width, error bound per arc, one corner's library) and of the kit's cells (`kit_*`: the kit reference) |
 | `src/liberty/` | the Liberty model, reader, writer, limits and content checks |
-| `src/sta/` | OpenSTA and Yosys runs, SPEF, library checks |
+| `src/sta/` | OpenSTA and Yosys runs, SPEF, library checks, the timing spec (`spec/timing.yaml`) |
 | `src/divider/`, `src/design/` | the divide-by-4, and synthesized designs (Yosys → OpenSTA ↔ ngspice), with their level rules |
 | `src/faults/` | planted faults and the arc probes that catch them |
 | `src/report/` | markdown, histograms, gnuplot, `GAPS.md`, `CHECKLIST.md`, the commit line of every report's header |
@@ -182,6 +182,41 @@ too: their count by kind is printed, every finding is written to `<out>/content_
 `content_errors=` must be 0; OpenSTA's `report_check_types -max_slew -max_capacitance` on the
 designs must find no violation (`design_limit_violations=0`). Any failure exits non-zero after the
 summary.
+
+## Timing spec and gates
+
+`spec/timing.yaml` holds every value that sets up OpenSTA and the wires both tools see, and nothing
+else does (`src/sta/timing_spec.h` reads it; `ebcml design`, `ebcml divider` and `ebcml check` pass
+its SDC to `tcl/design.tcl` / `tcl/divider.tcl` and write their SPEF and ngspice wires from it):
+
+    sdc:
+      design:  {period_lo_ps: 1, period_hi_ps: 100000, period_resolution_ps: 0.05, report_period_factor: 1.1,
+                clock_transition_ps: 20, input_transition_ps: 20, input_delay_ps: 30, output_delay: none,
+                output_load_ff: 5}
+      divider: {period_lo_ps: 1, period_hi_ps: 20000, period_resolution_ps: 0.05, clock_transition_ps: 20,
+                output_load_ff: 0}
+    derates: {early: 1.0, late: 1.0}      # compared with ngspice on the same netlist: no OCV to cover
+    liberty_limits: {lower_capacitance_to_max_transition: true}
+    wires: {lef: libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, layer: Metal2, via: Via1, vias_per_branch: 2,
+            design: {trunk_length_um: 10, length_per_load_um: 10},
+            divider_length_um: {q1: 20, q2: 30, q3: 40, q4: 50}}
+    rc_corners: {typ: {r_scale: 1.0, c_scale: 1.0}}
+    corner_rc: {tt_1p20V_25C: typ, ss_1p08V_125C: typ, ...}   # every corner of corners.yaml
+
+(the file itself says why each value is what it is). The wires' R and C per um come from the kit's
+tech LEF for the layer at its WIDTH (Metal2: 0.515 Ohm/um, 0.093 fF/um; Via1 20 Ohm): per net and side
+a capacitance C/um x (trunk + loads x length per load) at the driver and to each load pin
+R/um x (trunk + length per load) + two vias. The kit states one set of interconnect values and its own
+flow pairs it with every corner, so one RC corner serves them all. `tests/unit/test_timing_spec.cpp`
+compares OpenSTA's own `write_sdc` of both flows (clock and input transitions, input delay, output load,
+no output delay, no derate applied, the report period), their SPEF, the ngspice design deck and the
+divider's wire elements at every corner of `samples/`, and the limits of each sample library, with the
+spec; a planted change to any of them fails it, and a changed spec changes what the flows write.
+
+`tests/gates.md` lists every gate (a bound a figure, an input or a file is held to) with its bound,
+side, kind and two tests: one just past the limit on each side, which must fail, and one just inside,
+which must pass (`GatesTable.*`, `gates_tests_exist`). `ebcml design` and `ebcml divider` exit non-zero
+after their report when a bounded figure is outside its bound and no row of `GAPS.md` names it.
 
 ## Unmet figures and releases
 
