@@ -2,6 +2,8 @@
 
 #include <algorithm>
 
+#include <set>
+
 #include <fmt/format.h>
 
 #include "defaults.h"
@@ -78,6 +80,32 @@ std::string run_summary(const DividerRun& r) {
   return s;
 }
 
+namespace {
+
+// The SDC and the wires of every corner run (spec/timing.yaml), as the runs had them.
+std::string spec_text(const std::vector<DividerRun>& runs) {
+  const auto& spec = sta::project_timing_spec();
+  const auto& sdc = spec.divider;
+  std::string s = fmt::format(
+      "\nFrom `spec/timing.yaml`: clock transition {:g} ps (20-80 %), q4 loaded with {:g} fF per side (set_load), "
+      "derates early {:g} / late {:g}, OpenSTA's minimum period bisected to {:g} ps. Wires per side: {} {:g} um wide "
+      "(the kit's tech LEF), C at the driver and R to the load pin (with {} vias of {:g} ohm):\n\n",
+      sdc.clock_transition_s * 1e12, sdc.output_load_f * 1e15, spec.derate_early, spec.derate_late,
+      sdc.period_resolution_s * 1e12, spec.layer.name, spec.layer.width_um, spec.vias_per_branch, spec.via.cut_ohm);
+  std::set<std::string> corners;
+  for (auto& r : runs) corners.insert(r.corner);
+  for (auto& c : corners) {
+    const auto d = spec_divider("scl_dlatch_r", spec, c);
+    s += fmt::format("- {} (RC corner {}):", c, spec.rc(c).rc_corner);
+    for (auto& w : d.wires)
+      s += fmt::format(" {} {:g} um {:.3g} fF / {:.3g} ohm;", w.net, spec.divider_length(w.net), w.cap_f * 1e15, w.res_ohm);
+    s.back() = '\n';
+  }
+  return s;
+}
+
+}  // namespace
+
 std::string divider_report(const std::vector<DividerRun>& runs, const std::string& cmdline) {
   std::string s = "# Divide-by-4: OpenSTA against ngspice\n\n" + report::provenance_line() + "\n\n";
   s += fmt::format(
@@ -119,12 +147,12 @@ A Johnson counter of N flip-flops walks 2N states (00, 10, 11, 01 for N = 2), so
 has a period of four clock periods: a divide by 4 (q2 and q4 in quadrature). The clock is one ideal
 differential source at the CK (lower) levels; `ckb` and the twist are pair swaps, no inverter. In
 the Verilog a swap is `ebc_pair_swap` (zero delay, `!A`, output transition = input transition, its
-input capacitance that of the pin behind it). Wires q1..q4: 2, 3, 4, 5 fF per side at the driver
-and 10 ohm to the load pin, written once (`src/divider/divider_netlist.h`) into the SPEF OpenSTA
-reads (every driver annotated, checked) and into the ngspice netlist. Both sides use the same
-latch bias (`Sizer::library_bias`: the family's Iss, or the swing on PMOS loads), the same logic levels (the cell's measured swing,
-CK 0.3 V lower) and the same clock transition (20 ps, 20-80 %).
-
+input capacitance that of the pin behind it). Wires q1..q4 (below), written once
+(`src/divider/divider_netlist.h`) into the SPEF OpenSTA reads (every driver annotated, checked) and
+into the ngspice netlist. Both sides use the same latch bias (`Sizer::library_bias`: the family's
+Iss, or the swing on PMOS loads), the same logic levels (the cell's measured swing, CK 0.3 V lower)
+and the same clock transition.
+)" + spec_text(runs) + R"(
 ## How fmax is defined on each side
 
 - ngspice: bisection on the clock period (geometric, to 0.5 %) inside one session. A period passes

@@ -20,10 +20,6 @@ std::vector<std::string> failed_kit_runs(const chr::KitStudyResult& r) {
   return {runs.begin(), runs.end()};
 }
 
-report::BoundedField kitref_failed_field(const KitrefSummary& s) {
-  return {"kitref_failed_cells", static_cast<double>(s.failed_runs.size()), defaults::kMaxKitrefFailedCells};
-}
-
 KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o) {
   chr::KitStudyOptions so;
   so.cells = o.cells;

@@ -6,7 +6,6 @@
 
 #include "char/kit_study.h"
 #include "defaults.h"
-#include "report/gaps.h"
 #include "study/context.h"
 
 namespace ebcml::study {
@@ -44,7 +43,5 @@ KitrefSummary kitref_study(Context& ctx, const KitrefOptions& o);
 
 // The distinct "corner netlist cell" of a study's failures (a cell may fail in several places).
 std::vector<std::string> failed_kit_runs(const chr::KitStudyResult& r);
-// `ebcml check`'s bounded field over them: kitref_failed_cells <= defaults::kMaxKitrefFailedCells.
-report::BoundedField kitref_failed_field(const KitrefSummary& s);
 
 }  // namespace ebcml::study

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include "report/gaps.h"
+#include "study/check_fields.h"
 #include "study/kitref_study.h"
 #include "test_support.h"
 #include "util/error.h"
@@ -56,13 +57,22 @@ TEST(Gaps, FieldOutsideItsBoundFailsUnlessARowNamesIt) {
 // `ebcml check`'s kit reference: a kit cell of the sample that fails leaves the medians, so it
 // fails the check by itself (kitref_failed_cells, bound 0) unless a row names it.
 TEST(Gaps, AFailedKitCellFailsTheCheckUnlessARowNamesIt) {
+  // The check's own field (study/check_fields.h) over the failed runs.
+  auto kitref_failed_field = [](const study::KitrefSummary& s) {
+    study::CheckFigures fig;
+    fig.baseline_passes = true;
+    fig.kitref_failed_cells = static_cast<int>(s.failed_runs.size());
+    for (auto& f : study::check_fields(fig))
+      if (f.field == "kitref_failed_cells") return f;
+    throw std::runtime_error("no kitref_failed_cells field");
+  };
   study::KitrefSummary s;
   // Two failures of one cell run (its tables, then a pin's capacitance states) are one failed run.
   s.result.failed = {{"tt_1p20V_25C plain sg13g2_dfrbp_1", "E2261 ..."},
                      {"tt_1p20V_25C plain sg13g2_dfrbp_1 pin capacitance states of CLK", "E2262 ..."}};
   s.failed_runs = study::failed_kit_runs(s.result);
   ASSERT_EQ(s.failed_runs, std::vector<std::string>{"tt_1p20V_25C plain sg13g2_dfrbp_1"});
-  const auto field = study::kitref_failed_field(s);
+  const auto field = kitref_failed_field(s);
   EXPECT_EQ(field.field, "kitref_failed_cells");
   EXPECT_EQ(field.value, 1.0);
 
@@ -83,6 +93,6 @@ TEST(Gaps, AFailedKitCellFailsTheCheckUnlessARowNamesIt) {
   s.result.failed.clear();
   s.failed_runs = study::failed_kit_runs(s.result);
   known.clear();
-  EXPECT_TRUE(report::judge_fields({study::kitref_failed_field(s)}, {}, &known).empty());
+  EXPECT_TRUE(report::judge_fields({kitref_failed_field(s)}, {}, &known).empty());
   EXPECT_TRUE(known.empty());
 }
