@@ -54,8 +54,9 @@ std::string wires_text(const FlowResult& f, const sta::TimingSpec& spec) {
   for (auto& r : f.runs) corners_of[design_wire_model(spec, r.corner).describe()].push_back(r.corner);
   std::string s;
   for (auto& [model, corners] : corners_of)
-    s += fmt::format("- Wires (SPEF and deck alike, spec/timing.yaml: {} {:g} um wide from {}) at {}: {}.\n",
-                     spec.layer.name, spec.layer.width_um, spec.lef_path, fmt::join(corners, ", "), model);
+    s += fmt::format("- Wires (SPEF and deck alike, spec/timing.yaml: {} {:g} um wide, R and C from the kit's tech LEF) "
+                     "at {}: {}.\n",
+                     spec.layer.name, spec.layer.width_um, fmt::join(corners, ", "), model);
   return s;
 }
 
@@ -132,8 +133,8 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       "dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and "
       "the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a "
       "lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + "
-      "create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; "
-      "nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, "
+      "create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock, "
+      "set_timing_derate; nothing else, every value from spec/timing.yaml) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, "
       "one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock "
       "at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.\n\n",
       cmdline, in.rtl);
@@ -142,7 +143,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
   s += ".\n" + wires_text(f, d.timing());
   const sta::SdcSpec& sdc = d.timing().design;
   s += fmt::format("- Stimulus (spec/timing.yaml): clock transition {} ps (20-80 %), inputs {} ps transition {} ps after "
-                   "each rising edge (set_input_delay), no set_output_delay, outputs loaded with {} fF per side "
+                   "each rising edge (set_input_delay), no set_output_delay, outputs loaded with {:g} fF per side "
                    "(set_load), derates early {:g} / late {:g}; {} cycles{}, the same in Icarus Verilog "
                    "(tcl/design_tb.v) and ngspice.\n",
                    ps(sdc.clock_transition_s), ps(sdc.input_transition_s), ps(sdc.input_delay_s),
