@@ -1,12 +1,12 @@
 # Design counter4_en: OpenSTA against ngspice on the same synthesized netlist
 
-Source tree: `9cbe3ef` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+Source tree: `3f3e7dd` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
 
-Written by `ebcml -j 2 design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (src/design/). The RTL `tests/cases/designs/counter4_en.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock; nothing else) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
+Written by `ebcml -j 2 design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (src/design/). The RTL `tests/cases/designs/counter4_en.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock, set_timing_derate; nothing else, every value from spec/timing.yaml) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 
 - Netlist: 15 cells after the level pass, 4 of them level shifters (3 scl_and2_r, 4 scl_dff_r, 4 scl_ls_r, 4 scl_xor2_r).
-- Wires (SPEF and deck alike, spec/timing.yaml: Metal2 0.2 um wide from /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) at tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C: per net and side, 0.09302 fF/um x (10 um + 10 um per load pin) at the driver, and 0.515 ohm/um x 20 um + 2 vias of 20 ohm = 50.3 ohm from the driver to each load pin (RC corner typ).
-- Stimulus (spec/timing.yaml): clock transition 20.0 ps (20-80 %), inputs 20.0 ps transition 30.0 ps after each rising edge (set_input_delay), no set_output_delay, outputs loaded with 5.000000000000001 fF per side (set_load), derates early 1 / late 1; 24 cycles of pseudo-random input vectors, the same in Icarus Verilog (tcl/design_tb.v) and ngspice.
+- Wires (SPEF and deck alike, spec/timing.yaml: Metal2 0.2 um wide, R and C from the kit's tech LEF) at tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C: per net and side, 0.09302 fF/um x (10 um + 10 um per load pin) at the driver, and 0.515 ohm/um x 20 um + 2 vias of 20 ohm = 50.3 ohm from the driver to each load pin (RC corner typ).
+- Stimulus (spec/timing.yaml): clock transition 20.0 ps (20-80 %), inputs 20.0 ps transition 30.0 ps after each rising edge (set_input_delay), no set_output_delay, outputs loaded with 5 fF per side (set_load), derates early 1 / late 1; 24 cycles of pseudo-random input vectors, the same in Icarus Verilog (tcl/design_tb.v) and ngspice.
 - Function: every output just before every capturing edge must have the RTL's sign and at least 50 % of its full level Vswing/2 (a register still on its way has missed its capture window); checked at 1.10 x OpenSTA's minimum period. Capture windows: a register misses its window when its CK->Q exceeds 1.10 x its own CK->Q (same edge direction) at 2.0 x the minimum period, the 10 % pushout that defines every setup in our Liberty. ngspice fmax: geometric bisection on the period until the function fails or a register misses its capture window, over all cycles, to 1.0 %. Largest ngspice step 5.0 ps.
 - Worst path: OpenSTA's worst setup path at the check period, from the launching clock edge at the start flip-flop's CK pin (the clock source for a path from an input) to the endpoint's D pin; ngspice measures the same pins in the same run: in every cycle where the endpoint's D moves, from the launching edge to its last crossing before the next edge (a hazard counts: D has settled only after its last crossing), and keeps the latest. Power: report_power (leakage_power per input state, the switching OpenSTA adds, and the internal_power tables) against ngspice's average VDD power over the checked cycles. An SCL gate steers a constant tail current, so its supply power is almost all static; each internal_power value is the supply energy measured on its edge less 1/2 CL Vsup^2, so that internal plus switching is what the edge draws above the static current (char/internal_power.h). Limits: report_check_types -max_slew -max_capacitance lists every pin whose slew or load lies outside the Liberty's index (none expected).
 
@@ -19,8 +19,8 @@ Written by `ebcml -j 2 design tests/cases/designs/counter4_en.v --corner tt_1p20
 ## Per corner
 
 - tt_1p20V_25C: worst setup path u7/CK rise -> u10/D rise (809.6 ps, slack 96.7 ps at 1063.1 ps); worst hold path en fall -> u7/D fall (slack 212.1 ps); report_clock_min_period 966.5 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.028 x its reference (cycle 13, u10/Q rise: CK->Q 175.1 ps = 1.028 x 170.4 ps); fmax bracket 962.4 / 952.9 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 190.1 ps = 1.116 x 170.4 ps (more than 10 % pushout: missed its capture window); power: report_power 4.565 mW = leakage 4.569 + switching 0.395 + internal -0.400 (leakage alone against ngspice +0.6 %); pins outside max_transition / max_capacitance: 0; 0 s.
-- ss_1p08V_125C: worst setup path u7/CK rise -> u10/D rise (859.3 ps, slack 102.5 ps at 1126.9 ps); worst hold path en fall -> u7/D fall (slack 218.3 ps); report_clock_min_period 1024.4 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 96 % of Vswing/2; worst CK->Q at the check period 1.037 x its reference (cycle 13, u10/Q rise: CK->Q 189.8 ps = 1.037 x 182.9 ps); fmax bracket 1051.0 / 1040.6 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 204.2 ps = 1.116 x 182.9 ps (more than 10 % pushout: missed its capture window); power: report_power 4.101 mW = leakage 4.117 + switching 0.287 + internal -0.303 (leakage alone against ngspice +3.6 %); pins outside max_transition / max_capacitance: 0; 115 s.
-- ff_1p32V_m40C: worst setup path u7/CK rise -> u10/D rise (778.4 ps, slack 93.3 ps at 1026.1 ps); worst hold path en fall -> u7/D fall (slack 202.0 ps); report_clock_min_period 932.8 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.026 x its reference (cycle 13, u10/Q rise: CK->Q 165.9 ps = 1.026 x 161.6 ps); fmax bracket 928.9 / 919.7 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 179.7 ps = 1.112 x 161.6 ps (more than 10 % pushout: missed its capture window); power: report_power 5.025 mW = leakage 5.025 + switching 0.525 + internal -0.525 (leakage alone against ngspice -0.1 %); pins outside max_transition / max_capacitance: 0; 105 s.
+- ss_1p08V_125C: worst setup path u7/CK rise -> u10/D rise (859.3 ps, slack 102.5 ps at 1126.9 ps); worst hold path en fall -> u7/D fall (slack 218.3 ps); report_clock_min_period 1024.4 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 96 % of Vswing/2; worst CK->Q at the check period 1.037 x its reference (cycle 13, u10/Q rise: CK->Q 189.8 ps = 1.037 x 182.9 ps); fmax bracket 1051.0 / 1040.6 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 204.2 ps = 1.116 x 182.9 ps (more than 10 % pushout: missed its capture window); power: report_power 4.101 mW = leakage 4.117 + switching 0.287 + internal -0.303 (leakage alone against ngspice +3.6 %); pins outside max_transition / max_capacitance: 0; 0 s.
+- ff_1p32V_m40C: worst setup path u7/CK rise -> u10/D rise (778.4 ps, slack 93.3 ps at 1026.1 ps); worst hold path en fall -> u7/D fall (slack 202.0 ps); report_clock_min_period 932.8 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.026 x its reference (cycle 13, u10/Q rise: CK->Q 165.9 ps = 1.026 x 161.6 ps); fmax bracket 928.9 / 919.7 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 179.7 ps = 1.112 x 161.6 ps (more than 10 % pushout: missed its capture window); power: report_power 5.025 mW = leakage 5.025 + switching 0.525 + internal -0.525 (leakage alone against ngspice -0.1 %); pins outside max_transition / max_capacitance: 0; 0 s.
 
 ## Outside the bounds
 
