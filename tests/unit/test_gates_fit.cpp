@@ -518,23 +518,10 @@ namespace {
 
 // The counts armed for requests of ceil(K x tstop / tmax) = `want` timepoints (tmax given: 1).
 std::vector<long> armed_counts(const std::vector<long>& want) {
-  std::string deck = "* arming\nV1 a 0 1\nR1 a 0 1k\n.control\n";
+  std::vector<std::string> args;
   for (long n : want)
-    deck += fmt::format("set ebc_tran = ( \"1\" \"{:.10g}\" 0 \"1\" )\n{{{{tran_bound}}}}\nstatus\ndelete all\n",
-                        (static_cast<double>(n) - 0.5) / defaults::kTranPointsPerMaxStep);
-  deck += "quit\n.endc\n.end\n";
-  spice::RunOptions opt;
-  opt.work_root = test::fresh_dir("gate-tran-points");
-  ::setenv("EBCML_KEEP", "1", 1);  // keep the log of a run that succeeds
-  auto r = spice::run_deck(kit::find_kit(), deck::render(deck, {}, "arming"), "arming", opt);
-  ::unsetenv("EBCML_KEEP");
-  EXPECT_TRUE(r.ok) << r.error;
-  const std::string log = read_file(r.deck_path.substr(0, r.deck_path.rfind('/')) + "/ngspice.log");
-  std::vector<long> armed;
-  static const std::regex stop(R"(stop after (\S+))");
-  for (std::sregex_iterator it(log.begin(), log.end(), stop), end; it != end; ++it)
-    armed.push_back(std::stol((*it)[1]));
-  return armed;
+    args.push_back(fmt::format("\"1\" \"{:.10g}\" 0 \"1\"", (static_cast<double>(n) - 0.5) / defaults::kTranPointsPerMaxStep));
+  return test::armed_tran_counts(args);
 }
 
 }  // namespace

@@ -6,6 +6,10 @@
 #include <unistd.h>
 
 #include <fmt/format.h>
+#include <regex>
+
+#include "spice/runner.h"
+#include "util/text.h"
 
 #include "util/error.h"
 
@@ -54,6 +58,24 @@ std::string proc_status(int pid, const std::string& key) {
     return v == std::string::npos ? "" : line.substr(v);
   }
   return "";
+}
+
+std::vector<long> armed_tran_counts(const std::vector<std::string>& ebc_tran_args) {
+  std::string deck = "* arming\nV1 a 0 1\nR1 a 0 1k\n.control\n";
+  for (auto& a : ebc_tran_args) deck += "set ebc_tran = ( " + a + " )\n{{tran_bound}}\nstatus\ndelete all\n";
+  deck += "quit\n.endc\n.end\n";
+  spice::RunOptions opt;
+  opt.work_root = fresh_dir("arming");
+  ::setenv("EBCML_KEEP", "1", 1);  // keep the log of a run that succeeds
+  auto r = spice::run_deck(kit::find_kit(), deck::render(deck, {}, "arming"), "arming", opt);
+  ::unsetenv("EBCML_KEEP");
+  if (!r.ok) throw std::runtime_error(r.error);
+  const std::string log = read_file(r.deck_path.substr(0, r.deck_path.rfind('/')) + "/ngspice.log");
+  if (log.find("Syntax error") != std::string::npos) throw std::runtime_error("arming: ngspice reported a syntax error: " + log);
+  std::vector<long> armed;
+  static const std::regex stop(R"(stop after (\S+))");
+  for (std::sregex_iterator it(log.begin(), log.end(), stop), end; it != end; ++it) armed.push_back(std::stol((*it)[1]));
+  return armed;
 }
 
 }  // namespace ebcml::test

@@ -32,6 +32,11 @@ std::string fresh_dir(const std::string& tag);
 // runner's `stdbuf ... ngspice` keeps its pid through exec).
 std::vector<int> ngspice_children();
 
+// The `stop after` counts ngspice arms for each transient argument list (the contents of ebc_tran:
+// "tstep" "tstop" [0 "tmax"]), as its `status` lists them after decks/tran_bound.control ran: one
+// ngspice session, nothing simulated. A count it could not parse would list nothing.
+std::vector<long> armed_tran_counts(const std::vector<std::string>& ebc_tran_args);
+
 // A line of /proc/<pid>/status ("Threads" -> "2"); "" when the process or the line is gone.
 std::string proc_status(int pid, const std::string& key);
 

@@ -115,23 +115,11 @@ TEST(TranBound, NgspiceArmsTheCountOfTheSpecAndNeverMoreThanItCanParse) {
       {"\"1e-21\" \"1\"", defaults::kMaxTranPoints},                       // 1e21 x K
       {"\"1p\" \"1\" 0 \"1e-300\"", defaults::kMaxTranPoints},             // 1e300 x K
   };
-  std::string deck = "* arming\nV1 a 0 1\nR1 a 0 1k\n.control\n";
-  for (auto& c : cases) deck += "set ebc_tran = ( " + c.args + " )\n{{tran_bound}}\nstatus\ndelete all\n";
-  deck += "quit\n.endc\n.end\n";
-  spice::RunOptions opt;
-  opt.work_root = test::fresh_dir("arming");
-  ::setenv("EBCML_KEEP", "1", 1);  // keep the log of a run that succeeds
-  auto r = spice::run_deck(kit::find_kit(), deck::render(deck, {}, "arming"), "arming", opt);
-  ::unsetenv("EBCML_KEEP");
-  ASSERT_TRUE(r.ok) << r.error;
-  const std::string log = read_file(r.deck_path.substr(0, r.deck_path.rfind('/')) + "/ngspice.log");
-  std::vector<long> armed;
-  static const std::regex stop(R"(stop after (\S+))");
-  for (std::sregex_iterator it(log.begin(), log.end(), stop), end; it != end; ++it)
-    armed.push_back(std::stol((*it)[1]));
-  ASSERT_EQ(armed.size(), cases.size()) << log;
+  std::vector<std::string> args;
+  for (auto& c : cases) args.push_back(c.args);
+  const auto armed = test::armed_tran_counts(args);
+  ASSERT_EQ(armed.size(), cases.size());
   for (size_t i = 0; i < cases.size(); ++i) EXPECT_EQ(armed[i], cases[i].want) << cases[i].args;
-  EXPECT_EQ(log.find("Syntax error"), std::string::npos) << log;
 }
 
 TEST(TranBound, ACollapsingStepStopsAtTheCountWithOneLineNamingTheDeck) {
