@@ -98,6 +98,9 @@ inline constexpr int kLatchChainStages = 6;
 // Most clock cycles of a design run (`ebcml design --cycles`, and the whole output sequence of a
 // design without data inputs, design/output_period.h): lfsr8's 255 cycles take ~75 s per ngspice trial.
 inline constexpr int kMaxDesignCycles = 1000;
+// Fewest clock cycles of `ebcml design --cycles`: a counter or shift register of a few bits shows each
+// of its paths within 16 (the check runs 16).
+inline constexpr int kMinDesignCycles = 16;
 
 // Off-grid points per table at which the CI sample measures each arc's interpolation error (the full
 // run measures every midpoint; char/arc_error_bound.h).

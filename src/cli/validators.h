@@ -33,11 +33,11 @@ inline CLI::Validator positive(const std::string& what) {
       what);
 }
 
-// `ebcml design --cycles`: 16 to defaults::kMaxDesignCycles clock cycles checked against the RTL,
-// "--cycles: Value 1001 not in range [16 - 1000]".
+// `ebcml design --cycles`: defaults::kMinDesignCycles to kMaxDesignCycles clock cycles checked against
+// the RTL, "--cycles: Value 1001 not in range [16 - 1000]".
 inline CLI::Validator design_cycles() {
-  // gate: design.max_cycles
-  return CLI::Range(16, defaults::kMaxDesignCycles);
+  // gate: design.cycles
+  return CLI::Range(defaults::kMinDesignCycles, defaults::kMaxDesignCycles);
 }
 
 }  // namespace ebcml::cli

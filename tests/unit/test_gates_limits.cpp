@@ -133,19 +133,23 @@ std::pair<std::string, int> design_cli(int n) {
 
 }  // namespace
 
-TEST(GateDesign, MaxCyclesJustPast) {
-  const int n = defaults::kMaxDesignCycles + 1;
-  const std::string e = cycles_problem(n);
-  EXPECT_NE(e.find("--cycles"), std::string::npos) << e;
-  EXPECT_NE(e.find(std::to_string(n)), std::string::npos) << e;
-  EXPECT_EQ(e.find('\n'), std::string::npos) << e;
-  // The command itself: one numbered line naming the option, a non-zero exit.
-  const auto [out, status] = design_cli(n);
-  EXPECT_NE(status, 0);
-  EXPECT_EQ(out, fmt::format("ebcml: E0203 {}\n", e));
+TEST(GateDesign, CyclesJustPast) {
+  for (const int n : {defaults::kMinDesignCycles - 1, defaults::kMaxDesignCycles + 1}) {
+    const std::string e = cycles_problem(n);
+    EXPECT_NE(e.find("--cycles"), std::string::npos) << e;
+    EXPECT_NE(e.find(std::to_string(n)), std::string::npos) << e;
+    EXPECT_EQ(e.find('\n'), std::string::npos) << e;
+    // The command itself: one numbered line naming the option, a non-zero exit.
+    const auto [out, status] = design_cli(n);
+    EXPECT_NE(status, 0);
+    EXPECT_EQ(out, fmt::format("ebcml: E0203 {}\n", e));
+  }
 }
 
-TEST(GateDesign, MaxCyclesJustInside) { EXPECT_EQ(cycles_problem(defaults::kMaxDesignCycles), ""); }
+TEST(GateDesign, CyclesJustInside) {
+  EXPECT_EQ(cycles_problem(defaults::kMinDesignCycles), "");
+  EXPECT_EQ(cycles_problem(defaults::kMaxDesignCycles), "");
+}
 
 // ---- the fault verdict on a deviation that cannot be measured ----
 

@@ -65,6 +65,7 @@ const std::map<std::string, double>& bound_constants() {
   static const std::map<std::string, double> k = {
       {"defaults::kConstraintAccuracy_ps", defaults::kConstraintAccuracy_ps},
       {"defaults::kMaxDesignCycles", defaults::kMaxDesignCycles},
+      {"defaults::kMinDesignCycles", defaults::kMinDesignCycles},
       {"defaults::kFitBoundPct", defaults::kFitBoundPct},
       {"defaults::kPlaybackBoundPct", defaults::kPlaybackBoundPct},
       {"defaults::kKitrefMedianBoundPct", defaults::kKitrefMedianBoundPct},
@@ -107,7 +108,7 @@ TEST(GatesTable, EveryMarkedGateHasARowAndEveryRowItsMarker) {
 TEST(GatesTable, EveryBoundConstantIsARowsBound) {
   const auto rows = gate_rows();
   // A bound constant of src/defaults.h that the table above does not know fails here: give it its row.
-  static const std::regex decl(R"(inline constexpr \w+ (k(Max\w*|\w*Bound\w*|\w*Accuracy\w*|\w*Budget\w*|\w*Pass)) =)");
+  static const std::regex decl(R"(inline constexpr \w+ (k(Max\w*|Min\w*|\w*Bound\w*|\w*Accuracy\w*|\w*Budget\w*|\w*Pass)) =)");
   for (auto& l : split_lines(read_file(deck::project_dir() + "/src/defaults.h"))) {
     std::smatch m;
     if (std::regex_search(l, m, decl)) {

@@ -89,4 +89,4 @@ gates but a spec: `spec/timing.yaml`, held to what the flows write by `tests/uni
 | kitref.same_index | `src/char/kit_reference.cpp` `chr::kSameIndexRel` | 1e-4 % | both | relative % | 1 % of the bound | GateKitref.SameIndexJustPast | GateKitref.SameIndexJustInside |
 | spice.tran_points_max | `src/deck/render.cpp` into `decks/tran_bound.control` (`defaults::kMaxTranPoints`) | 999999 timepoints | upper | count | 1 | GateTranBound.MaxPointsJustPast | GateTranBound.MaxPointsJustInside |
 | spice.bisection_transients | `src/deck/render.cpp` into `decks/*.control` `{{max_probes}}` (`defaults::kMaxBisectionTransients`) | 60 transients | upper | count | 1 | GateSpice.BisectionTransientsJustPast | GateSpice.BisectionTransientsJustInside |
-| design.max_cycles | `src/cli/validators.h` `design_cycles()` (`defaults::kMaxDesignCycles`) | 1000 cycles | upper | count | 1 | GateDesign.MaxCyclesJustPast | GateDesign.MaxCyclesJustInside |
+| design.cycles | `src/cli/validators.h` `design_cycles()` (`defaults::kMinDesignCycles`, `defaults::kMaxDesignCycles`) | 16..1000 cycles | range | count | 1 | GateDesign.CyclesJustPast | GateDesign.CyclesJustInside |
