@@ -33,4 +33,11 @@ inline CLI::Validator positive(const std::string& what) {
       what);
 }
 
+// `ebcml design --cycles`: defaults::kMinDesignCycles to kMaxDesignCycles clock cycles checked against
+// the RTL, "--cycles: Value 1001 not in range [16 - 1000]".
+inline CLI::Validator design_cycles() {
+  // gate: design.cycles
+  return CLI::Range(defaults::kMinDesignCycles, defaults::kMaxDesignCycles);
+}
+
 }  // namespace ebcml::cli
