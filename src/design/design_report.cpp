@@ -48,10 +48,10 @@ std::string sequence_text(const DesignInput& in) {
                      in.stim.cycles, *in.sequence_cycles, *in.sequence_cycles);
 }
 
-// The wires of every corner run (spec/timing.yaml), one line per distinct model.
+// The wires every corner run had (spec/timing.yaml), one line per distinct model.
 std::string wires_text(const FlowResult& f, const sta::TimingSpec& spec) {
   std::map<std::string, std::vector<std::string>> corners_of;
-  for (auto& r : f.runs) corners_of[design_wire_model(spec, r.corner).describe()].push_back(r.corner);
+  for (auto& r : f.runs) corners_of[r.wires.describe()].push_back(r.corner);
   std::string s;
   for (auto& [model, corners] : corners_of)
     s += fmt::format("- Wires (SPEF and deck alike, spec/timing.yaml: {} {:g} um wide, R and C from the kit's tech LEF) "

@@ -15,7 +15,6 @@
 #include "kit/corner.h"
 #include "deck/render.h"
 #include "spice/engine.h"
-#include "sta/timing_spec.h"
 
 namespace ebcml::design {
 
@@ -27,11 +26,11 @@ struct DesignSpiceSetup {
   std::map<std::string, double> vbn_v;  // tail bias per cell type
   double vswing_v = 0.6;   // the levels of the sources: the flip-flop's measured swing at this corner
   double level_shift_v = 0.3;
-  // The stimulus and loads OpenSTA gets (spec/timing.yaml, sdc: design).
-  double tck_s = sta::project_timing_spec().design.clock_transition_s;  // clock transition 20-80 % (set_clock_transition)
-  double tin_s = sta::project_timing_spec().design.input_transition_s;  // input transition 20-80 % (set_input_transition)
-  double din_s = sta::project_timing_spec().design.input_delay_s;       // after the rising clock crossing (set_input_delay)
-  double cout_f = sta::project_timing_spec().design.output_load_f;      // output load per side (set_load)
+  // The stimulus and loads OpenSTA gets (spec/timing.yaml, sdc: design; set by design::spice_setup).
+  double tck_s = 0;   // clock transition 20-80 % (set_clock_transition)
+  double tin_s = 0;   // input transition 20-80 % (set_input_transition)
+  double din_s = 0;   // input delay after the rising clock crossing (set_input_delay)
+  double cout_f = 0;  // output load per side (set_load)
   double max_step_s = 2e-12;
   Stimulus stim;
   std::vector<std::string> outputs;   // output port bit nets, sampled

@@ -92,12 +92,11 @@ std::string spec_text(const std::vector<DividerRun>& runs) {
       "(the kit's tech LEF), C at the driver and R to the load pin (with {} vias of {:g} ohm):\n\n",
       sdc.clock_transition_s * 1e12, sdc.output_load_f * 1e15, spec.derate_early, spec.derate_late,
       sdc.period_resolution_s * 1e12, spec.layer.name, spec.layer.width_um, spec.vias_per_branch, spec.via.cut_ohm);
-  std::set<std::string> corners;
-  for (auto& r : runs) corners.insert(r.corner);
-  for (auto& c : corners) {
-    const auto d = spec_divider("scl_dlatch_r", spec, c);
-    s += fmt::format("- {} (RC corner {}):", c, spec.rc(c).rc_corner);
-    for (auto& w : d.wires)
+  std::set<std::string> done;  // a corner's wires, once (both variants have them)
+  for (auto& r : runs) {
+    if (r.wires.empty() || !done.insert(r.corner).second) continue;
+    s += fmt::format("- {} (RC corner {}):", r.corner, spec.rc(r.corner).rc_corner);
+    for (auto& w : r.wires)
       s += fmt::format(" {} {:g} um {:.3g} fF / {:.3g} ohm;", w.net, spec.divider_length(w.net), w.cap_f * 1e15, w.res_ohm);
     s.back() = '\n';
   }

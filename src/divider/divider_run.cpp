@@ -32,6 +32,7 @@ DividerRun run_divider(spice::Engine& eng, const kit::Corner& corner, const cell
   r.libs = divider_libraries(eng, corner, cat, cell, o.lib_dir, work, o.jobs);
 
   DividerNetlist d = spec_divider(cell.name, o.timing(), corner.name);
+  r.wires = d.wires;
   DividerSetup s;
   s.corner = corner;
   s.cell = &cell;

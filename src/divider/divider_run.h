@@ -28,6 +28,7 @@ struct DividerOptions {
 struct DividerRun {
   std::string corner, variant, cell;
   DividerLibs libs;
+  std::vector<Wire> wires;  // q1 .. q4 as both tools had them (spec/timing.yaml at this corner)
   std::vector<HandoffSetup> handoff;
   StaResult sta;
   StaResult sta_engine;  // with the engine's library (transparent-latch D capacitance), when replaced

@@ -140,10 +140,10 @@ std::map<std::string, std::string> TimingSpec::tcl_env(const SdcSpec& s) const {
                                             {"EBCML_TCK_PS", ps(s.clock_transition_s)},
                                             {"EBCML_COUT_FF", fmt::format("{:.4f}", s.output_load_f * 1e15)},
                                             {"EBCML_DERATE_EARLY", fmt::format("{:.6g}", derate_early)},
-                                            {"EBCML_DERATE_LATE", fmt::format("{:.6g}", derate_late)}};
-  if (s.report_period_factor > 0) env["EBCML_REPORT_FACTOR"] = fmt::format("{:.6g}", s.report_period_factor);
-  if (s.input_transition_s > 0) env["EBCML_TIN_PS"] = ps(s.input_transition_s);
-  if (s.input_transition_s > 0) env["EBCML_DIN_PS"] = ps(s.input_delay_s);
+                                            {"EBCML_DERATE_LATE", fmt::format("{:.6g}", derate_late)},
+                                            {"EBCML_REPORT_FACTOR", fmt::format("{:.6g}", s.report_period_factor)},
+                                            {"EBCML_TIN_PS", ps(s.input_transition_s)},
+                                            {"EBCML_DIN_PS", ps(s.input_delay_s)}};
   return env;
 }
 

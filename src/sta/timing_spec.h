@@ -54,7 +54,8 @@ struct TimingSpec {
   WireRc rc(const std::string& corner) const;
   double divider_length(const std::string& net) const;
   // The environment tcl/design.tcl and tcl/divider.tcl read the SDC and the derates from (EBCML_*_PS,
-  // EBCML_COUT_FF, EBCML_DERATE_EARLY / _LATE; an absent input value is not set).
+  // EBCML_COUT_FF, EBCML_DERATE_EARLY / _LATE, EBCML_REPORT_FACTOR): every key, each script reads what
+  // its flow has (the divider no inputs and no report factor).
   std::map<std::string, std::string> tcl_env(const SdcSpec& s) const;
 };
 
