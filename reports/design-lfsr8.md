@@ -1,6 +1,6 @@
 # Design lfsr8: OpenSTA against ngspice on the same synthesized netlist
 
-Source tree: `3f3e7dd` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+Source tree: `5789c7e` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
 
 Written by `ebcml -j 2 design tests/cases/designs/lfsr8.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cycles 32` (src/design/). The RTL `tests/cases/designs/lfsr8.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock, set_timing_derate; nothing else, every value from spec/timing.yaml) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 

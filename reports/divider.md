@@ -1,17 +1,17 @@
 # Divide-by-4: OpenSTA against ngspice
 
-Source tree: `3f3e7dd` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+Source tree: `5789c7e` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
 
 Written by `ebcml -j 2 divider --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --variant p --variant r` (src/divider/, tcl/divider.tcl, decks/divider*.{sp,control}, decks/latch_handoff.*). Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.
 
 | corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz (Liberty alone) | fmax ngspice GHz | fmax err % | cross-check: hand-off GHz (err %) | borrowing without min_pulse_width GHz (err %) |  power STA / ngspice µW (err %) | wall s |
 | ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | ---------------------------: | ---------------: | ---------: | --------------------------------: | --------------------------------------------: | ------------------------------: | -----: |
 | tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       170.8 |           160.5 |       +6.4 |                        2.486 |            2.471 |       +0.6 |                      2.320 (-6.1) |                                 4.142 (+67.6) |            961.9 / 957.4 (+0.5) |      1 |
-| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       150.0 |           139.8 |       +7.3 |                        2.833 |            2.758 |       +2.7 |                      2.681 (-2.8) |                                 4.732 (+71.6) |            961.5 / 956.7 (+0.5) |      1 |
+| tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       150.0 |           139.8 |       +7.3 |                        2.833 |            2.758 |       +2.7 |                      2.681 (-2.8) |                                 4.732 (+71.6) |            961.5 / 956.7 (+0.5) |      0 |
 | ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.7 |           244.9 |       +4.4 |                        1.619 |            1.642 |       -1.4 |                      1.523 (-7.3) |                                 2.806 (+70.9) |            548.6 / 545.8 (+0.5) |      0 |
 | ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       160.3 |           150.2 |       +6.8 |                        2.628 |            2.556 |       +2.8 |                      2.493 (-2.5) |                                 4.454 (+74.2) |            865.1 / 857.4 (+0.9) |      0 |
-| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       117.2 |           108.3 |       +8.2 |                        3.573 |            3.508 |       +1.9 |                      3.339 (-4.8) |                                 5.924 (+68.9) |          1666.3 / 1659.4 (+0.4) |      1 |
-| ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       143.0 |           133.0 |       +7.5 |                        2.931 |            2.848 |       +2.9 |                      2.771 (-2.7) |                                 4.931 (+73.1) |          1057.4 / 1053.2 (+0.4) |      1 |
+| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       117.2 |           108.3 |       +8.2 |                        3.573 |            3.508 |       +1.9 |                      3.339 (-4.8) |                                 5.924 (+68.9) |          1666.3 / 1659.4 (+0.4) |      0 |
+| ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       143.0 |           133.0 |       +7.5 |                        2.931 |            2.848 |       +2.9 |                      2.771 (-2.7) |                                 4.931 (+73.1) |          1057.4 / 1053.2 (+0.4) |      0 |
 
 ## The circuit
 
@@ -29,9 +29,9 @@ and the same clock transition.
 
 From `spec/timing.yaml`: clock transition 20 ps (20-80 %), q4 loaded with 0 fF per side (set_load), derates early 1 / late 1, OpenSTA's minimum period bisected to 0.05 ps. Wires per side: Metal2 0.2 um wide (the kit's tech LEF), C at the driver and R to the load pin (with 2 vias of 20 ohm):
 
-- ff_1p32V_m40C (RC corner typ): q1 20 um 1.86 fF / 50.3 ohm; q2 30 um 2.79 fF / 55.4 ohm; q3 40 um 3.72 fF / 60.6 ohm; q4 50 um 4.65 fF / 65.8 ohm
-- ss_1p08V_125C (RC corner typ): q1 20 um 1.86 fF / 50.3 ohm; q2 30 um 2.79 fF / 55.4 ohm; q3 40 um 3.72 fF / 60.6 ohm; q4 50 um 4.65 fF / 65.8 ohm
 - tt_1p20V_25C (RC corner typ): q1 20 um 1.86 fF / 50.3 ohm; q2 30 um 2.79 fF / 55.4 ohm; q3 40 um 3.72 fF / 60.6 ohm; q4 50 um 4.65 fF / 65.8 ohm
+- ss_1p08V_125C (RC corner typ): q1 20 um 1.86 fF / 50.3 ohm; q2 30 um 2.79 fF / 55.4 ohm; q3 40 um 3.72 fF / 60.6 ohm; q4 50 um 4.65 fF / 65.8 ohm
+- ff_1p32V_m40C (RC corner typ): q1 20 um 1.86 fF / 50.3 ohm; q2 30 um 2.79 fF / 55.4 ohm; q3 40 um 3.72 fF / 60.6 ohm; q4 50 um 4.65 fF / 65.8 ohm
 
 ## How fmax is defined on each side
 
