@@ -150,6 +150,27 @@ inline constexpr double kFaultsBaselinePass = 1;
 // `ebcml check`'s wall time: MISSION.md has CI end within 60 minutes, and the check is one part of
 // CI, so the check alone must end within them (the build and unit tests come on top: GAPS.md G26).
 inline constexpr double kCheckBudget_s = 3600;
+// Liberty entries outside their tolerance in the independent check (`ebcml xcheck`, in `ebcml check`).
+inline constexpr double kMaxXcheckMismatches = 0;
+
+// The independent check's tolerances (`ebcml xcheck`, xcheck/tolerance.h): an entry is a mismatch when
+// |library - check| exceeds the larger of the relative and the absolute part. Issue 21's decks written
+// from scratch reached 0.1 % on delay, transition and CK->Q, 1 ps on setup/hold, 1 % on
+// min_pulse_width, 0.01 % on internal_power and 1.3 % on pin capacitance; each tolerance lies above
+// that and far below what a x2, a swapped edge or a min written for a max moves (x2: 100 %; flip-flop
+// CK capacitance rise/fall 61.3 / 52.3 fF: 17 %; its min_pulse_width high/low 124 / 159 ps; its setup
+// pass-fail / pushout 52 / 167 ps at the middle point). The absolute parts cover values near zero:
+// 0.5 ps (a delay step ~ 1/40 of the fastest edge), 1 ps (the constraints' bisection to 0.25 ps plus
+// the two decks' different time steps), 1 fJ (1 ps of a cell's ~1 mW static power).
+inline constexpr double kXcheckDelayPct = 1.0, kXcheckDelayPs = 0.5;
+inline constexpr double kXcheckConstraintPs = 1.0;
+inline constexpr double kXcheckPulseWidthPct = 1.0, kXcheckPulseWidthPs = 1.0;
+inline constexpr double kXcheckPowerPct = 3.0, kXcheckEnergyFj = 1.0;
+inline constexpr double kXcheckLeakagePct = 1.0;
+inline constexpr double kXcheckCapacitancePct = 3.0;
+inline constexpr double kXcheckBiasPct = 1.0;
+// A limit (max_transition, max_capacitance) is an index value printed with 6 digits: equal to it.
+inline constexpr double kXcheckLimitPct = 1e-3;
 
 // The timepoint bound of every ngspice transient (decks/tran_bound.control, spice/tran_bound.h): at
 // most kTranPointsPerMaxStep x tstop / tmax accepted timepoints (tmax as ngspice takes it: the given
@@ -217,6 +238,9 @@ inline constexpr Magnitude kDeckValue = {1e12, "(SI units)"};
 // A number of a Liberty table or pin, in the library's own units (1ns or 1ps, 1pF or 1fF): the kit's
 // largest is 30000 (an I/O cell's load index), so 1e6 in any of them.
 inline constexpr Magnitude kLibertyValue = {1e6, "(library units)"};
+// A leakage power of a Liberty file in its leakage_power_unit: an npn13G2 CML latch burns 6.8 mW,
+// 6.8e6 in 1nW; 1e12 is 1 W in 1pW, above any cell's static power in any unit Liberty allows.
+inline constexpr Magnitude kLibertyPower = {1e12, "(library power units)"};
 
 // k/q (CODATA 2018, exact k and q): the thermal voltage V_T = kT/q.
 inline constexpr double kBoltzmannOverCharge_VperK = 8.617333262e-5;

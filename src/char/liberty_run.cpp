@@ -234,6 +234,9 @@ CornerRun run_corner(spice::Engine& eng, const kit::Corner& corner, const cells:
                                   cr.bias.target.iss_a * 1e6,
                                   cr.bias.target.iss_a == cr.cell->family.iss_a ? "" : ", the tail bias holds the swing",
                                   cr.bias.params.at("vbn"));
+    // The follower tails' bias too: a testbench of the cell (ebcml xcheck) needs every bias it states.
+    if (auto vbs = cr.bias.params.find("vbs"); !cr.cell->follower_tails.empty() && vbs != cr.bias.params.end())
+      lc.notes["Iss"] += fmt::format(", VBS = {:.4g} V", vbs->second);
     lc.notes["Vswing"] = fmt::format("{:.4g} V measured (differential, eq. 2.43)", cr.bias.vswing_v);
     lc.notes["variant"] = fmt::format("{} {}, {} load{}", cr.cell->family.name, cr.cell->kind, cr.cell->load,
                                       cr.cell->swap_outputs ? ", outputs swapped (inverter)" : "");

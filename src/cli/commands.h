@@ -29,5 +29,6 @@ void add_check(CLI::App& app, GlobalOptions& g);
 void add_npn(CLI::App& app, GlobalOptions& g);
 void add_keep_alive(CLI::App& app, GlobalOptions& g);
 void add_collect(CLI::App& app, GlobalOptions& g);
+void add_xcheck(CLI::App& app, GlobalOptions& g);
 
 }  // namespace ebcml::cli

@@ -92,6 +92,7 @@ int main(int argc, char** argv) {
   ebcml::cli::add_npn(app, g);
   ebcml::cli::add_keep_alive(app, g);
   ebcml::cli::add_collect(app, g);
+  ebcml::cli::add_xcheck(app, g);
   try {
     // SIGINT/SIGTERM kill every ngspice child and leave the cache whole (util/interrupt.h).
     ebcml::install_interrupt_handling();

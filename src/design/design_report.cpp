@@ -20,6 +20,7 @@ std::string ps(double s) { return fmt::format("{:.1f}", s * 1e12); }
 std::string ghz(double hz) { return fmt::format("{:.3f}", hz * 1e-9); }
 std::string pct(double p) { return fmt::format("{:+.1f}", p); }
 std::string mw(double w) { return fmt::format("{:.3f}", w * 1e3); }
+std::string uw(double w) { return fmt::format("{:.2f}", w * 1e6); }
 std::string edge(bool rise) { return rise ? "rise" : "fall"; }
 // A signed error in % against its bound on both sides (the bounds of `ebcml design`'s verdict,
 // study/check_fields.h: path and fmax defaults::kDesignBoundPct, power defaults::kPowerBoundPct).
@@ -58,6 +59,44 @@ std::string wires_text(const FlowResult& f, const sta::TimingSpec& spec) {
                      "at {}: {}.\n",
                      spec.layer.name, spec.layer.width_um, fmt::join(corners, ", "), model);
   return s;
+}
+
+// Dynamic power (issue 21): ngspice's check-run power less the static power of its states, against
+// OpenSTA's internal + switching power with the activities of the same run (design_run.h).
+std::string dynamic_power_section(const FlowResult& f, const DesignOptions& d) {
+  std::string s = fmt::format(
+      "### Dynamic power\n\n"
+      "About all of an SCL design's supply power is static (the tails), so the total above would hardly see a wrong "
+      "internal_power. Here the dynamic part alone. ngspice: the check run's average supply power less the static power "
+      "of the states it visits, measured as the Liberty's leakage_power is (the supply power of a held state, {} ps "
+      "after its last edge, averaged over the last quarter of that): the same deck with the clock slowed to hold each "
+      "half period's state that long (or one check period where that is longer), each half period's supply power "
+      "averaged over that window and the half periods averaged, as the check run spends half a period in each. The "
+      "supply does not settle within that hold (it is still falling 8 ns after an edge): the drift column is the "
+      "largest change between the window's two halves; a longer hold would call less of the power static than the "
+      "Liberty does. report_power weights the Liberty's leakage_power by the time in each state, "
+      "and its internal_power is the supply energy of an edge above the static current less 1/2 C Vsup^2, the switching "
+      "energy OpenSTA adds back. OpenSTA: report_power at the check period with the check run's activities "
+      "(tcl/design_power.tcl): every net's crossings per cycle and time high at its driver, set with set_power_activity "
+      "on the driving pin or input port, the clock two edges per period at duty 0.5. Error: OpenSTA's internal + "
+      "switching against ngspice's dynamic power, % of its magnitude (bound {:g} %, both sides); static err: OpenSTA's "
+      "leakage with the run's duties against ngspice's static power.\n\n",
+      ps(d.static_hold_s), defaults::kPowerBoundPct);
+  report::Table t{{"corner", "ngspice total (uW)", "ngspice static (uW)", "static drift (uW)", "ngspice dynamic (uW)",
+                   "STA leakage (uW)", "STA internal (uW)", "STA switching (uW)", "STA internal + switching (uW)",
+                   "dynamic err %", "static err %"},
+                  right_from(1, 11), {}};
+  for (auto& r : f.runs) {
+    if (!r.error.empty() || !r.power_measured) {
+      t.rows.push_back({r.corner, "-", "-", "-", "-", "-", "-", "-", "-", "-", "-"});
+      continue;
+    }
+    t.rows.push_back({r.corner, uw(r.check_run.power_w), uw(r.spice_static_w), uw(r.static_run.worst_drift_w()),
+                      uw(r.spice_dynamic_w), uw(r.sta_power.leakage_w), uw(r.sta_power.internal_w),
+                      uw(r.sta_power.switching_w), uw(r.sta_power.dynamic_w()), pct(r.dynamic_power_err_pct),
+                      pct(r.static_err_pct)});
+  }
+  return s + report::markdown_table(t) + "\n";
 }
 
 std::string cells_text(const DesignRun& r) {
@@ -116,9 +155,16 @@ std::string design_summary(const FlowResult& f) {
     if (r.fmax)
       s += fmt::format("  ngspice fmax {} GHz (passes {} ps, fails {} ps: {}; {} trials)\n", ghz(r.fmax->fmax_hz()),
                        ps(r.fmax->t_pass_s), ps(r.fmax->t_fail_s), r.fmax->at_fail.failure, r.fmax->trials);
-    s += fmt::format("  errors: path {} %, fmax {} %, power {} % (leakage alone {} %); {:.0f} s\n",
+    if (r.power_measured)
+      s += fmt::format("  dynamic power: ngspice {} - static {} (held states, clock {} ps) = {} uW; OpenSTA with the run's activities: "
+                       "internal {} + switching {} = {} uW (leakage {} uW)\n",
+                       uw(r.check_run.power_w), uw(r.spice_static_w), ps(r.static_run.tper_s), uw(r.spice_dynamic_w),
+                       uw(r.sta_power.internal_w), uw(r.sta_power.switching_w), uw(r.sta_power.dynamic_w()),
+                       uw(r.sta_power.leakage_w));
+    s += fmt::format("  errors: path {} %, fmax {} %, power {} % (leakage alone {} %), dynamic power {} %; {:.0f} s\n",
                      r.path_measured ? pct(r.path_err_pct) : "n/a", r.fmax ? pct(r.fmax_err_pct) : "n/a",
-                     pct(r.power_err_pct), pct(r.leakage_err_pct), r.wall_s);
+                     pct(r.power_err_pct), pct(r.leakage_err_pct),
+                     r.power_measured ? pct(r.dynamic_power_err_pct) : "n/a", r.wall_s);
   }
   return s;
 }
@@ -187,6 +233,7 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
                       ps(r.sta.hold.slack_s)});
   }
   s += report::markdown_table(t) + "\n";
+  s += dynamic_power_section(f, d);
 
   s += "## Per corner\n\n";
   for (auto& r : f.runs) {
@@ -228,6 +275,8 @@ std::string design_report(const FlowResult& f, const HandoffCrossCheck& h, const
       gap("fmax", within(r.fmax_err_pct, defaults::kDesignBoundPct), pct(r.fmax_err_pct) + " %", defaults::kDesignBoundPct);
     gap("report_power", within(r.power_err_pct, defaults::kPowerBoundPct), pct(r.power_err_pct) + " %",
         defaults::kPowerBoundPct);
+    gap("dynamic power (internal + switching)", r.power_measured && within(r.dynamic_power_err_pct, defaults::kPowerBoundPct),
+        r.power_measured ? pct(r.dynamic_power_err_pct) + " %" : "not measured", defaults::kPowerBoundPct);
   }
   s += "\n## Outside the bounds\n\n" + (gaps.empty() ? std::string("None.\n") : gaps);
 

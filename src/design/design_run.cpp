@@ -1,5 +1,6 @@
 #include "design/design_run.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <filesystem>
@@ -40,11 +41,30 @@ PathProbe probe_of(const StaPathReport& p, const Netlist& n, const std::string& 
 }  // namespace
 
 std::string DesignRun::result_line() const {
-  return fmt::format("RESULT design={} corner={} function={} path_err_pct={} fmax_err_pct={} power_err_pct={:.2f} cells={} "
-                     "limit_violations={}",
+  return fmt::format("RESULT design={} corner={} function={} path_err_pct={} fmax_err_pct={} power_err_pct={:.2f} "
+                     "dynamic_power_err_pct={} cells={} limit_violations={}",
                      top, corner, function.pass ? "pass" : "fail", fmt_pct(path_measured, path_err_pct),
-                     fmt_pct(fmax.has_value(), fmax_err_pct), power_err_pct, cells, sta.limit_violations);
+                     fmt_pct(fmax.has_value(), fmax_err_pct), power_err_pct,
+                     fmt_pct(power_measured, dynamic_power_err_pct), cells, sta.limit_violations);
 }
+
+std::vector<PinActivity> pin_activities(const std::vector<NetWire>& wires, const std::map<std::string, NetActivity>& nets,
+                                        int cycles, const std::string& clock, const std::string& where) {
+  std::vector<PinActivity> v;
+  for (auto& w : wires) {
+    if (w.net == clock) continue;  // the clock's is the clock's (tcl/design_power.tcl)
+    auto it = nets.find(w.net);
+    if (it == nets.end()) throw Error(3066, fmt::format("{}: no activity measured for net {}", where, w.net));
+    const double per_cycle = it->second.toggles / cycles;
+    if (w.driver.inst.empty())
+      v.push_back({w.driver.pin, true, per_cycle, it->second.duty});
+    else
+      v.push_back({w.driver.text(), false, per_cycle, it->second.duty});
+  }
+  return v;
+}
+
+double dynamic_err_pct(double sta_w, double spice_w) { return 100.0 * (sta_w - spice_w) / std::fabs(spice_w); }
 
 DesignRun time_design(const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in, const std::string& lib,
                       const DesignOptions& o, const std::string& work_dir) {
@@ -102,6 +122,45 @@ DesignSpiceSetup spice_setup(const kit::Corner& corner, const cells::Catalog& ca
   return ss;
 }
 
+namespace {
+
+// The dynamic power of the check run against OpenSTA's (issue 21). Static: the supply power of the
+// states the check run visits, each held as long as the Liberty's leakage_power holds a cell's inputs
+// (DesignOptions::static_hold_s, decks/design_static.control); leakage_power is that quantity per cell
+// state, and report_power weights it by each state's share of the time, from the duties the check run
+// had. So ngspice's dynamic power is what the edges cost above the held states, the definition of the
+// Liberty's internal_power plus the 1/2 C V^2 per edge OpenSTA adds as switching power.
+void dynamic_power(DesignRun& r, const DesignSpiceSetup& ss, const DesignInput& in, const DesignOptions& o, double tcheck,
+                   const std::string& work_dir, spice::Engine& eng) {
+  const double tstatic = 2 * std::max(o.static_hold_s, tcheck);
+  r.static_run = run_static_spice(eng, ss, tstatic, o.static_hold_s / 4);
+  const std::string where = fmt::format("{}/design.sp [{}]", deck::decks_dir(), r.static_run.deck_name);
+  const auto f = check_function(in.expected, r.static_run.samples, r.vswing_v);
+  if (!f.pass)
+    throw Error(3067, fmt::format("{}: at {:.1f} ps the outputs differ from the RTL ({}): its states are not the check "
+                                  "run's",
+                                  where, tstatic * 1e12, f.first_failure));
+  r.spice_static_w = r.static_run.static_w();
+  r.spice_dynamic_w = r.check_run.power_w - r.spice_static_w;
+
+  StaInputs si;
+  si.libs = {r.lib};
+  si.verilog = r.verilog;
+  si.spef = r.spef;
+  si.top = r.top;
+  si.clock = o.clock;
+  si.spec = &o.timing();
+  si.treport_s = tcheck;
+  const std::string check_where = fmt::format("{}/design.sp [{}]", deck::decks_dir(), r.check_run.deck_name);
+  r.sta_power = run_sta_power(si, pin_activities(r.net_wires, r.check_run.activity, in.stim.cycles, o.clock, check_where),
+                              work_dir + "/sta_power");
+  r.dynamic_power_err_pct = dynamic_err_pct(r.sta_power.dynamic_w(), r.spice_dynamic_w);
+  r.static_err_pct = pct(r.sta_power.leakage_w, r.spice_static_w);
+  r.power_measured = true;
+}
+
+}  // namespace
+
 DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells::Catalog& cat, const DesignInput& in,
                      const std::string& lib, const DesignOptions& o, const std::string& work_dir) {
   const auto t0 = std::chrono::steady_clock::now();
@@ -134,6 +193,7 @@ DesignRun run_design(spice::Engine& eng, const kit::Corner& corner, const cells:
   if (r.path_measured) r.path_err_pct = pct(r.sta.setup.delay_s(), r.spice_path_s);
   r.power_err_pct = pct(r.sta.power_w, run.power_w);
   r.leakage_err_pct = pct(r.sta.leakage_w, run.power_w);
+  dynamic_power(r, ss, in, o, tcheck, work_dir, eng);
 
   if (o.fmax) {
     auto verdict = [](const FunctionCheck& f, const CaptureCheck& c) {

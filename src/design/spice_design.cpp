@@ -1,5 +1,7 @@
 #include "design/spice_design.h"
 
+#include <cmath>
+
 #include <fmt/format.h>
 
 #include "kit/corner_vars.h"
@@ -52,13 +54,16 @@ std::string initial_state(const DesignSpiceSetup& s, double lo, double hi) {
 
 }  // namespace
 
-std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::optional<PathProbe>& probe) {
+namespace {
+
+double sample_offset_s(const DesignSpiceSetup& s) { return s.tck_s / 0.6 / 2; }  // the capturing clock starts to move
+
+// The deck's netlist, sources and transient at period tper_s: everything but the measures.
+deck::Vars netlist_vars(const DesignSpiceSetup& s, double tper_s) {
   const double vdd = s.corner.vdd_v;
   const double up_hi = vdd, up_lo = vdd - s.vswing_v / 2;
   const double ck_hi = up_hi - s.level_shift_v, ck_lo = up_lo - s.level_shift_v;
-  const double tsample = s.tck_s / 0.6 / 2;  // the capturing clock starts to move
   const int ncyc = s.stim.cycles;
-  const std::string decks = deck::decks_dir();
 
   deck::Vars v = kit::corner_vars(s.corner);
   v["top"] = s.netlist->top;
@@ -84,15 +89,55 @@ std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::opt
   v["ic"] = initial_state(s, up_lo, up_hi);
   v["tstep"] = format_double(s.max_step_s);
   v["tstop"] = format_double((ncyc + 0.5) * tper_s);
+  return v;
+}
 
+// Every output sampled before every capturing edge (design_sample.control).
+std::string sample_measures(const DesignSpiceSetup& s, double tper_s) {
   std::string meas;
   for (size_t j = 0; j < s.outputs.size(); ++j) {
     const auto n = s.spice->load(s.outputs[j], {"", s.outputs[j]});
-    meas += deck::render_file(decks + "/design_sample.control",
+    meas += deck::render_file(deck::decks_dir() + "/design_sample.control",
                               {{"tag", fmt::format("o{}", j)}, {"net", s.outputs[j]}, {"p", n.p}, {"n", n.n},
-                               {"ncyc", std::to_string(ncyc)}, {"tper", format_double(tper_s)},
-                               {"tsample", format_double(tsample)}});
+                               {"ncyc", std::to_string(s.stim.cycles)}, {"tper", format_double(tper_s)},
+                               {"tsample", format_double(sample_offset_s(s))}});
   }
+  return meas;
+}
+
+// The nets whose activity the check run measures: every net but the clock's, by name.
+std::vector<NetWire> activity_nets(const DesignSpiceSetup& s) {
+  std::vector<NetWire> v;
+  for (auto& w : s.spice->wires())
+    if (w.net != s.clock_port) v.push_back(w);
+  return v;
+}
+
+std::vector<std::vector<double>> read_samples(const DesignSpiceSetup& s, const std::map<std::string, double>& values,
+                                              const std::string& where) {
+  std::vector<std::vector<double>> rows;
+  for (int k = 0; k < s.stim.cycles; ++k) {
+    std::vector<double> row;
+    for (size_t j = 0; j < s.outputs.size(); ++j) {
+      const std::string key = fmt::format("ebc_o{}_c{}", j, k);
+      auto it = values.find(key);
+      if (it == values.end()) throw Error(3062, fmt::format("{}: ngspice printed no {}", where, key));
+      row.push_back(it->second);
+    }
+    rows.push_back(row);
+  }
+  return rows;
+}
+
+}  // namespace
+
+std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::optional<PathProbe>& probe) {
+  const int ncyc = s.stim.cycles;
+  const std::string decks = deck::decks_dir();
+  deck::Vars v = netlist_vars(s, tper_s);
+  const double tsample = sample_offset_s(s);
+
+  std::string meas = sample_measures(s, tper_s);
   const auto regs = s.spice->registers();
   for (size_t i = 0; i < regs.size(); ++i)
     meas += deck::render_file(decks + "/design_c2q.control",
@@ -100,18 +145,66 @@ std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::opt
                                {"ck_n", regs[i].ck.n}, {"q_p", regs[i].q.p}, {"q_n", regs[i].q.n},
                                {"ncyc", std::to_string(ncyc)}, {"tper", format_double(tper_s)},
                                {"tsample", format_double(tsample)}});
+  const std::string t0 = format_double(0.5 * tper_s), t1 = format_double((ncyc + 0.5) * tper_s);
   if (probe) {
+    const auto ck = s.spice->driver(s.clock_port);
     const auto c = probe->start.inst.empty() ? ck : s.spice->load(s.clock_port, probe->start);
     const auto d = s.spice->load(probe->end_net, probe->end);
     meas += deck::render_file(decks + "/design_path.control",
                               {{"ck_p", c.p}, {"ck_n", c.n}, {"d_p", d.p}, {"d_n", d.n}, {"ncyc", std::to_string(ncyc)},
                                {"tper", format_double(tper_s)}, {"tsample", format_double(tsample)}});
+    const auto nets = activity_nets(s);
+    for (size_t i = 0; i < nets.size(); ++i) {
+      const auto d = s.spice->driver(nets[i].net);
+      meas += deck::render_file(decks + "/design_activity.control", {{"net", nets[i].net}, {"tag", fmt::format("a{}", i)},
+                                                                      {"p", d.p}, {"n", d.n}, {"t0", t0}, {"t1", t1}});
+    }
   }
-  meas += deck::render_file(decks + "/design_power.control",
-                            {{"t0", format_double(0.5 * tper_s)}, {"t1", format_double((ncyc + 0.5) * tper_s)},
-                             {"vdd", format_double(vdd)}});
+  meas += deck::render_file(decks + "/design_power.control", {{"t0", t0}, {"t1", t1}, {"vdd", format_double(s.corner.vdd_v)}});
   v["measures"] = meas;
   return deck::render_file(decks + "/design.sp", v);
+}
+
+std::string static_deck(const DesignSpiceSetup& s, double tper_s, double window_s) {
+  deck::Vars v = netlist_vars(s, tper_s);
+  v["measures"] = sample_measures(s, tper_s) +
+                  deck::render_file(deck::decks_dir() + "/design_static.control",
+                                    {{"tper", format_double(tper_s)}, {"nhalf", std::to_string(2 * s.stim.cycles)}, {"twin", format_double(window_s)},
+                                     {"tsample", format_double(sample_offset_s(s))},
+                                     {"vdd", format_double(s.corner.vdd_v)}});
+  return deck::render_file(deck::decks_dir() + "/design.sp", v);
+}
+
+double StaticRun::static_w() const {
+  double sum = 0;
+  for (double p : half_w) sum += p;
+  return half_w.empty() ? 0.0 : sum / static_cast<double>(half_w.size());
+}
+
+double StaticRun::worst_drift_w() const {
+  double w = 0;
+  for (double d : drift_w)
+    if (std::fabs(d) > std::fabs(w)) w = d;
+  return w;
+}
+
+StaticRun run_static_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s, double window_s) {
+  StaticRun r;
+  r.tper_s = tper_s;
+  r.deck_name = fmt::format("design_static_{}_{}_{:.3f}ps", s.netlist->top, s.corner.name, tper_s * 1e12);
+  const auto values = eng.measure(static_deck(s, tper_s, window_s), r.deck_name);
+  const std::string where = fmt::format("{}/design.sp [{}]", deck::decks_dir(), r.deck_name);
+  auto get = [&](const std::string& key) {
+    auto it = values.find(key);
+    if (it == values.end()) throw Error(3061, fmt::format("{}: ngspice printed no {}", where, key));
+    return it->second;
+  };
+  r.samples = read_samples(s, values, where);
+  for (int h = 0; h < 2 * s.stim.cycles; ++h) {
+    r.half_w.push_back(get(fmt::format("ebc_static_h{}", h)));
+    r.drift_w.push_back(get(fmt::format("ebc_drift_h{}", h)));
+  }
+  return r;
 }
 
 SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s,
@@ -128,10 +221,8 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
     if (it == values.end()) throw Error(3021, fmt::format("{}: ngspice printed no {}", where, key));
     return it->second;
   };
+  r.samples = read_samples(s, values, where);
   for (int k = 0; k < ncyc; ++k) {
-    std::vector<double> row;
-    for (size_t j = 0; j < s.outputs.size(); ++j) row.push_back(get(fmt::format("ebc_o{}_c{}", j, k)));
-    r.samples.push_back(row);
     if (probe) {
       auto it = values.find(fmt::format("ebc_path_c{}", k));
       if (it != values.end()) r.path.push_back({k, it->second, get(fmt::format("ebc_rise_c{}", k)) > 0.5});
@@ -144,6 +235,12 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
         r.c2q.push_back({regs[i].inst, k, it->second, get(fmt::format("ebc_c2qr_r{}_c{}", i, k)) > 0.5});
     }
   r.power_w = get("ebc_power_w");
+  if (probe) {
+    const auto nets = activity_nets(s);
+    for (size_t i = 0; i < nets.size(); ++i)
+      // the count comes as a mean times a length: a whole number up to rounding
+      r.activity[nets[i].net] = {std::round(get(fmt::format("ebc_toggles_a{}", i))), get(fmt::format("ebc_duty_a{}", i))};
+  }
   return r;
 }
 

@@ -4,6 +4,10 @@
 // deck hash): the outputs sampled just before every capturing edge, every register's CK->Q in every
 // cycle it toggles (design_c2q.control), the worst setup path OpenSTA
 // named measured in every cycle where its endpoint moves, and the average supply power over the checked cycles.
+// The check run (the one with a path probe) also counts every net's edges and its time high
+// (design_activity.control): the activities OpenSTA's report_power is given. The static run
+// (design_static.control) is the same deck with the clock slowed until every state settles: the
+// supply power of the states the check run visits, without their edges.
 #include <map>
 #include <optional>
 #include <string>
@@ -52,12 +56,31 @@ struct PathSample {
   bool rise = true;  // the direction of that last crossing
 };
 
+// A net's edges and level over the checked cycles of the check run, at its driver.
+struct NetActivity {
+  double toggles = 0;  // crossings of v(P) - v(N) through 0 (a glitch's two count)
+  double duty = 0;     // the fraction of the time v(P) - v(N) > 0
+};
+
 struct SpiceRun {
   double tper_s = 0;
   std::vector<std::vector<double>> samples;  // samples[k][j]: v(P) - v(N) of output j before edge k + 1
   std::vector<PathSample> path;              // every cycle in which the endpoint's data pin moved
   std::vector<C2qSample> c2q;                // every register, every cycle its output toggled
   double power_w = 0;
+  std::map<std::string, NetActivity> activity;  // with a probe: every net but the clock's
+  std::string deck_name;
+};
+
+// The static run: half period k (k = 0 .. 2 cycles - 1; even: clock high) holds the state of the check
+// run's half period k until it settles.
+struct StaticRun {
+  double tper_s = 0;
+  std::vector<std::vector<double>> samples;  // as SpiceRun's: the function at this clock
+  std::vector<double> half_w;                // settled supply power of each half period
+  std::vector<double> drift_w;               // its change over the window, second half minus first
+  double static_w() const;                   // the mean over the half periods: the check run's static power
+  double worst_drift_w() const;              // by magnitude
   std::string deck_name;
 };
 
@@ -67,5 +90,9 @@ std::string design_deck(const DesignSpiceSetup& s, double tper_s, const std::opt
 
 SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s,
                           const std::optional<PathProbe>& probe);
+
+// The static run at period tper_s, its window the last window_s before each half period ends.
+std::string static_deck(const DesignSpiceSetup& s, double tper_s, double window_s);
+StaticRun run_static_spice(spice::Engine& eng, const DesignSpiceSetup& s, double tper_s, double window_s);
 
 }  // namespace ebcml::design

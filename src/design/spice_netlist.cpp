@@ -38,6 +38,12 @@ const NetWire& SpiceNetlist::wire(const std::string& net) const {
   return it->second;
 }
 
+std::vector<NetWire> SpiceNetlist::wires() const {
+  std::vector<NetWire> v;
+  for (auto& [net, w] : wires_) v.push_back(w);
+  return v;
+}
+
 PairNodes SpiceNetlist::driver(const std::string& net) const {
   wire(net);
   return {stem(net) + "_p", stem(net) + "_n"};

@@ -33,6 +33,7 @@ class SpiceNetlist {
   PairNodes driver(const std::string& net) const;
   PairNodes load(const std::string& net, const PinRef& pin) const;  // the node pair at one load pin
   const NetWire& wire(const std::string& net) const;
+  std::vector<NetWire> wires() const;                               // every net's, by net name
 
   std::string includes() const;                                     // .include of every netlist used
   std::string instances() const;                                    // X lines

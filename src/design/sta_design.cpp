@@ -90,4 +90,54 @@ StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
   return r;
 }
 
+StaPower parse_sta_power(const std::string& out, const std::vector<PinActivity>& activity, const std::string& where) {
+  StaDesign d;
+  parse_power(section(out, "EBC_POWER", "EBC_ACTIVITY", where), d, where);
+  StaPower p{d.internal_w, d.switching_w, d.leakage_w, d.power_w, where};
+  std::map<std::string, std::string> origin;  // instance pin -> the origin of the activity OpenSTA used
+  for (auto& l : split_lines(section(out, "EBC_ACTIVITY", "", where))) {
+    const auto t = split_ws(l);
+    if (t.size() == 5 && t[0] == "EBC_ACT") origin[t[1]] = t[4];
+  }
+  for (auto& a : activity) {
+    if (a.port) continue;
+    auto it = origin.find(a.name);
+    if (it == origin.end() || it->second != "user")
+      throw Error(3063, fmt::format("{}: OpenSTA did not take the activity given for {} (origin {})", where, a.name,
+                                    it == origin.end() ? "none" : it->second));
+  }
+  for (auto& [pin, o] : origin)
+    if (o == "unknown")
+      throw Error(3064, fmt::format("{}: OpenSTA's activity propagation did not reach {}", where, pin));
+  return p;
+}
+
+StaPower run_sta_power(const StaInputs& in, const std::vector<PinActivity>& activity, const std::string& work_dir) {
+  std::filesystem::create_directories(work_dir);
+  std::string libs;
+  for (auto& l : in.libs) libs += (libs.empty() ? "" : " ") + l;
+  const std::string script = deck::project_dir() + "/tcl/design_power.tcl";
+  const std::string act = work_dir + "/activity.txt";
+  std::string lines;
+  for (auto& a : activity)
+    lines += fmt::format("{} {} {} {}\n", a.port ? "port" : "pin", a.name, format_double(a.edges_per_cycle),
+                         format_double(a.duty));
+  write_file_atomic(act, lines);
+  auto env = in.spec->tcl_env(in.spec->design);
+  env.insert({{"EBCML_LIBS", libs},
+              {"EBCML_NETLIST", in.verilog},
+              {"EBCML_TOP", in.top},
+              {"EBCML_SPEF", in.spef},
+              {"EBCML_CLOCK", in.clock},
+              {"EBCML_ACTIVITY", act},
+              {"EBCML_SDC_OUT", work_dir + "/" + in.top + ".sdc"},
+              {"EBCML_TREPORT_PS", fmt::format("{:.4f}", in.treport_s * 1e12)}});
+  auto run = sta::run_sta(script, env);
+  const std::string log = work_dir + "/sta_power.log";
+  write_file_atomic(log, run.output);
+  if (!run.ok()) throw Error(3065, fmt::format("{}: {} (log {})", script, run.first_problem(), log));
+  sta::require_spef_annotated(run.output, log, in.spef);
+  return parse_sta_power(run.output, activity, log);
+}
+
 }  // namespace ebcml::design

@@ -43,6 +43,28 @@ struct StaDesign {
 
 StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir);
 
+// The activity OpenSTA's report_power is given for one pin: an instance output ("u7/Q") or a data
+// input port ("en"), edges per clock cycle and the fraction of the time high.
+struct PinActivity {
+  std::string name;
+  bool port = false;
+  double edges_per_cycle = 0;
+  double duty = 0;
+};
+
+// report_power (tcl/design_power.tcl) at period `in.treport_s` with these activities (the clock's own
+// is two edges per period at duty 0.5). Error naming the log when OpenSTA did not take an activity as
+// given (origin not "user") or left an instance input without one.
+struct StaPower {
+  double internal_w = 0, switching_w = 0, leakage_w = 0, power_w = 0;
+  double dynamic_w() const { return internal_w + switching_w; }
+  std::string log;
+};
+StaPower run_sta_power(const StaInputs& in, const std::vector<PinActivity>& activity, const std::string& work_dir);
+
+// Its parser (public for the tests): the Total line and the EBC_ACT lines, checked against `activity`.
+StaPower parse_sta_power(const std::string& out, const std::vector<PinActivity>& activity, const std::string& where);
+
 // Parsers of tcl/design.tcl's output (public for the tests).
 StaPathReport parse_path_report(const std::string& text, double din_s, const std::string& where);
 void parse_power(const std::string& text, StaDesign& r, const std::string& where);

@@ -5,7 +5,7 @@
 // delay model is played back in ngspice; kit standard cells are compared with the kit's Liberty;
 // the planted faults must all be caught. Any failure is an error after the summary. Last line:
 // RESULT faults_caught=<k>/<n> kitref_median_pct=<x> kitref_failed_cells=<c> playback_worst_pct=<y> sta_warnings=<w>
-//        content_errors=<e> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
+//        content_errors=<e> xcheck_mismatches=<x> divider_path_err_pct=<p> divider_fmax_err_pct=<f> divider_power_err_pct=<w>
 //        design_path_err_pct=<dp> design_fmax_err_pct=<df> design_power_err_pct=<dw>
 //        design_limit_violations=<v> elapsed_s=<t>
 // The errors in % are signed, the worst by magnitude; every bounded field is built in check_fields.h.
@@ -36,6 +36,7 @@
 #include "study/fault_check.h"
 #include "study/kitref_study.h"
 #include "study/playback_cells.h"
+#include "study/xcheck.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -132,6 +133,14 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   CheckFigures fig;
   fig.sta_warnings = sta_warnings;
   fig.content_errors = content_errors;
+  // 2b. Every entry type of every library against the independent check's own decks (issue 21).
+  for (auto& path : lib_paths) {
+    XcheckOptions xo;
+    xo.lib = path;
+    xo.report = out + "/xcheck_" + fs::path(path).stem().string() + ".md";
+    fig.xcheck_mismatches += run_xcheck(ctx, xo).mismatches;
+  }
+  step("xcheck", seconds_since(t0));
   // 3. The divide-by-4 at tt with the sample's library (its SPEF read by OpenSTA).
   {
     divider::DividerOptions dopt;
@@ -145,7 +154,8 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   }
 
   // 3b. Designs: Yosys onto the sample's tt library, OpenSTA from the library alone, ngspice on the
-  //     same netlist: function against Icarus Verilog, path, fmax, power (worst over the designs).
+  //     same netlist: function against Icarus Verilog, path, fmax, power and its dynamic part (worst
+  //     over the designs).
   std::vector<design::DesignRun> design_runs;
   for (auto& rtl : kDesignRtls) {
     design::FlowOptions fo;
@@ -163,8 +173,8 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
       // A function failure is judged by its bounded field below (design_function_fails); its first
       // wrong output is named here.
       if (!r.function.pass) fmt::print("design {} {}: function FAIL: {}\n", r.top, r.corner, r.function.first_failure);
-      if (!r.path_measured || !r.fmax)
-        failures.push_back(fmt::format("design {} {}: path or fmax not measured", r.top, r.corner));
+      if (!r.path_measured || !r.fmax || !r.power_measured)
+        failures.push_back(fmt::format("design {} {}: path, fmax or dynamic power not measured", r.top, r.corner));
       design_runs.push_back(r);
     }
     step("design " + rtl, seconds_since(t0));
@@ -209,13 +219,13 @@ void run_check(const GlobalOptions& g, const CheckOptions& o) {
   for (auto& k : known) warn(3616, "check: known gap: " + k);
   for (auto& f : failures) warn(3617, "check: " + f);
   fmt::print("RESULT faults_caught={}/{} kitref_median_pct={:.1f} kitref_failed_cells={} playback_worst_pct={:.2f} "
-             "sta_warnings={} content_errors={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} "
+             "sta_warnings={} content_errors={} xcheck_mismatches={} divider_path_err_pct={:.2f} divider_fmax_err_pct={:.2f} "
              "divider_power_err_pct={:.2f} design_path_err_pct={:.2f} design_fmax_err_pct={:.2f} "
-             "design_power_err_pct={:.2f} design_limit_violations={} elapsed_s={:.0f}\n",
+             "design_power_err_pct={:.2f} design_dynamic_power_err_pct={:.2f} design_limit_violations={} elapsed_s={:.0f}\n",
              fr.caught(), fr.faults.size(), kr.worst_median_pct, kr.failed_runs.size(), fig.playback_worst_pct, sta_warnings,
-             content_errors, fig.divider.path_err_pct, fig.divider.fmax_err_pct, fig.divider.power_err_pct,
-             fig.design.path_err_pct, fig.design.fmax_err_pct, fig.design.power_err_pct, fig.design.limit_violations,
-             fig.elapsed_s);
+             content_errors, fig.xcheck_mismatches, fig.divider.path_err_pct, fig.divider.fmax_err_pct, fig.divider.power_err_pct,
+             fig.design.path_err_pct, fig.design.fmax_err_pct, fig.design.power_err_pct,
+             fig.design.dynamic_power_err_pct, fig.design.limit_violations, fig.elapsed_s);
   std::fflush(stdout);
   if (!failures.empty()) throw Error(3601, fmt::format("check: {} failure(s), first: {}", failures.size(), failures.front()));
 }

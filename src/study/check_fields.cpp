@@ -18,6 +18,7 @@ DesignFigures design_figures(const std::vector<design::DesignRun>& runs) {
     if (r.path_measured) f.path_err_pct = worst_by_magnitude(f.path_err_pct, r.path_err_pct);
     if (r.fmax) f.fmax_err_pct = worst_by_magnitude(f.fmax_err_pct, r.fmax_err_pct);
     f.power_err_pct = worst_by_magnitude(f.power_err_pct, r.power_err_pct);
+    if (r.power_measured) f.dynamic_power_err_pct = worst_by_magnitude(f.dynamic_power_err_pct, r.dynamic_power_err_pct);
     f.limit_violations += r.sta.limit_violations;
   }
   return f;
@@ -29,6 +30,9 @@ std::vector<report::BoundedField> design_fields(const DesignFigures& f) {
       {"design_path_err_pct", f.path_err_pct, defaults::kDesignBoundPct, Side::both},  // gate: check.design_path_err_pct
       {"design_fmax_err_pct", f.fmax_err_pct, defaults::kDesignBoundPct, Side::both},  // gate: check.design_fmax_err_pct
       {"design_power_err_pct", f.power_err_pct, defaults::kPowerBoundPct, Side::both},  // gate: check.design_power_err_pct
+      // the dynamic part alone (issue 21 item 5): the total is nearly all static (div4 at tt: 1201.6 uW of
+      // static against a total of 1188.5 uW), so the total hardly moves with internal_power; this does
+      {"design_dynamic_power_err_pct", f.dynamic_power_err_pct, defaults::kPowerBoundPct, Side::both},  // gate: check.design_dynamic_power_err_pct
       // every slew and load OpenSTA sees in the designs inside the Liberty's index (issue 11 item 3)
       {"design_limit_violations", static_cast<double>(f.limit_violations), defaults::kMaxDesignLimitViolations},  // gate: check.design_limit_violations
   };
@@ -62,6 +66,8 @@ std::vector<report::BoundedField> check_fields(const CheckFigures& f) {
       {"playback_worst_pct", f.playback_worst_pct, defaults::kPlaybackBoundPct},  // gate: check.playback_worst_pct
       {"sta_warnings", static_cast<double>(f.sta_warnings), defaults::kMaxStaWarnings},  // gate: check.sta_warnings
       {"content_errors", static_cast<double>(f.content_errors), defaults::kMaxContentErrors},  // gate: check.content_errors
+      // every Liberty entry type against independent testbenches (issue 21)
+      {"xcheck_mismatches", static_cast<double>(f.xcheck_mismatches), defaults::kMaxXcheckMismatches},  // gate: check.xcheck_mismatches
   };
   for (auto& d : divider_fields(f.divider)) out.push_back(d);
   for (auto& d : design_fields(f.design)) out.push_back(d);

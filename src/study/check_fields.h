@@ -18,6 +18,7 @@ double worst_by_magnitude(double worst, double x);
 struct DesignFigures {
   int function_fails = 0;                                        // runs whose function differs from the RTL
   double path_err_pct = 0, fmax_err_pct = 0, power_err_pct = 0;  // signed, worst by magnitude
+  double dynamic_power_err_pct = 0;                              // likewise (issue 21)
   int limit_violations = 0;                                      // summed over the runs
 };
 // Over the runs that finished; a failed run (error set) has no figures and is an error of its own.
@@ -38,6 +39,7 @@ struct CheckFigures {
   int kitref_failed_cells = 0;
   double playback_worst_pct = 0;
   int sta_warnings = 0, content_errors = 0;
+  int xcheck_mismatches = 0;  // Liberty entries off the independent check (ebcml xcheck), all libraries
   DividerFigures divider;
   DesignFigures design;
   double elapsed_s = 0;

@@ -2,7 +2,8 @@
 // `ebcml design RTL.v`: Yosys maps the RTL onto our Liberty, OpenSTA times it from the library alone,
 // ngspice runs the same netlist at transistor level and the two are compared (src/design/). Writes
 // reports/design-<top>.md. Last line per corner:
-// RESULT design=<top> corner=<c> function=pass path_err_pct=<x> fmax_err_pct=<y> power_err_pct=<z> cells=<n>
+// RESULT design=<top> corner=<c> function=pass path_err_pct=<x> fmax_err_pct=<y> power_err_pct=<z>
+// dynamic_power_err_pct=<d> cells=<n> limit_violations=<v>
 #include <string>
 #include <vector>
 

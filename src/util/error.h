@@ -6,7 +6,7 @@
 // src/ (tests/cli/message_numbers.sh fails on a repeat or an unnumbered site). Blocks of 200 per stage
 // folder: cli 0200, util 0400, kit 0600, deck 0800, spice 1000, cache 1200, cells 1400, sizing 1600,
 // fit 1800, nm 2000, char 2200, liberty 2400, sta 2600, report 2800, design 3000, divider 3200,
-// faults 3400, study 3600. A new site takes the next free number of its folder's block.
+// faults 3400, study 3600, xcheck 4000. A new site takes the next free number of its folder's block.
 #include <stdexcept>
 #include <string>
 

@@ -7,7 +7,7 @@ set -u
 cd "$1" || exit 1
 declare -A block=([cli]=200 [util]=400 [kit]=600 [deck]=800 [spice]=1000 [cache]=1200 [cells]=1400
                   [sizing]=1600 [fit]=1800 [nm]=2000 [char]=2200 [liberty]=2400 [sta]=2600 [report]=2800
-                  [design]=3000 [divider]=3200 [faults]=3400 [study]=3600 [bench]=3800)
+                  [design]=3000 [divider]=3200 [faults]=3400 [study]=3600 [bench]=3800 [xcheck]=4000)
 bad=0
 # 1. Unnumbered constructions: "Error(" or a subclass "NotSettled(" followed by anything but a number;
 #    type uses (const Error&, catch, class/struct declarations, using) are not constructions.

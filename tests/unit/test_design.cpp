@@ -5,9 +5,11 @@
 // shifter's output levels in ngspice.
 #include <gtest/gtest.h>
 
+#include "cache/cache.h"
 #include "cells/catalog.h"
 #include "defaults.h"
 #include "design/capture_check.h"
+#include "design/design_run.h"
 #include "design/fmax.h"
 #include "design/function_check.h"
 #include "design/levels.h"
@@ -237,4 +239,149 @@ TEST(Design, CaptureWindowIsTheLibertysTenPercentPushout) {
   EXPECT_NE(c.first_failure.find("cycle 2, u7/Q fall"), std::string::npos) << c.first_failure;
   EXPECT_NEAR(c.worst_ratio, 188.0 / 170.0, 1e-9);
   EXPECT_TRUE(design::check_capture({{"u7", 4, 197e-12, true}}, ref, design::kCapturePushout).pass);
+}
+
+// ---- dynamic power (issue 21 item 5) ----------------------------------------------------------------
+
+namespace {
+
+// div4 as Yosys maps it onto our library: two flip-flops and an inverter, no data input.
+const char* kDiv4Mapped =
+    "module div4 (clk, q);\n"
+    "  input clk;\n"
+    "  output [1:0] q;\n"
+    "  (* init = 2'b00 *) wire [1:0] q;\n"
+    "  wire n5;\n"
+    "  scl_inv_r u0 (.A(q[1]), .Z(n5));\n"
+    "  scl_dff_r u1 (.CK(clk), .D(n5), .Q(q[0]));\n"
+    "  scl_dff_r u2 (.CK(clk), .D(q[0]), .Q(q[1]));\n"
+    "endmodule\n";
+
+std::string sample_lib_tt() { return deck::project_dir() + "/samples/ebcml_tt_1p20V_25C.lib"; }
+
+}  // namespace
+
+// OpenSTA's report_power lines (tcl/design_power.tcl) as input: the Total line is read; a pin given an
+// activity that OpenSTA did not take as given, or an instance pin the propagation never reached, is
+// an error naming the log.
+TEST(Design, ParsesOpenStaPowerAndRefusesActivitiesNotTaken) {
+  const std::string power =
+      "EBC_POWER\n"
+      "Total                -8.920066e-05 9.158085e-05 1.201262e-03 1.203642e-03 100.0%\n"
+      "EBC_ACTIVITY\n";
+  const std::vector<design::PinActivity> given = {{"u1/Q", false, 0.5, 0.5}, {"en", true, 0.25, 0.4}};
+  const auto p = design::parse_sta_power(power +
+                                             "EBC_ACT u1/CK 4.81e+09 0.500 propagated\n"
+                                             "EBC_ACT u1/Q 1.20e+09 0.500 user\n",
+                                         given, "sta_power.log");
+  EXPECT_DOUBLE_EQ(p.internal_w, -8.920066e-05);
+  EXPECT_DOUBLE_EQ(p.switching_w, 9.158085e-05);
+  EXPECT_DOUBLE_EQ(p.leakage_w, 1.201262e-03);
+  EXPECT_DOUBLE_EQ(p.dynamic_w(), -8.920066e-05 + 9.158085e-05);
+  // OpenSTA 3.1 with the real clock in a design without data inputs: nothing visited, nothing used.
+  try {
+    design::parse_sta_power(power + "EBC_ACT u1/Q 0.00000e+00 0.000 unknown\n", given, "sta_power.log");
+    FAIL() << "an activity not taken passed";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("sta_power.log: OpenSTA did not take the activity given for u1/Q (origin unknown)"),
+              std::string::npos)
+        << e.what();
+  }
+  try {
+    design::parse_sta_power(power + "EBC_ACT u1/Q 1.2e+09 0.500 user\nEBC_ACT u0/A 0 0 unknown\n", given, "sta_power.log");
+    FAIL() << "an unreached pin passed";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("did not reach u0/A"), std::string::npos) << e.what();
+  }
+}
+
+// The pins OpenSTA is given: the driver of every net but the clock's, an input port by its name, an
+// instance output as inst/pin; edges per cycle and duty as the run measured them.
+TEST(Design, PinActivitiesAreTheDriversOfEveryNetButTheClock) {
+  std::vector<design::NetWire> wires(3);
+  wires[0].net = "clk";
+  wires[0].driver = {"", "clk"};
+  wires[1].net = "en";
+  wires[1].driver = {"", "en"};
+  wires[2].net = "q[0]";
+  wires[2].driver = {"u7", "Q"};
+  const std::map<std::string, design::NetActivity> nets = {{"en", {6, 0.25}}, {"q[0]", {12, 0.5}}};
+  const auto a = design::pin_activities(wires, nets, 24, "clk", "deck");
+  ASSERT_EQ(a.size(), 2u);
+  EXPECT_EQ(a[0].name, "en");
+  EXPECT_TRUE(a[0].port);
+  EXPECT_DOUBLE_EQ(a[0].edges_per_cycle, 6.0 / 24);
+  EXPECT_DOUBLE_EQ(a[0].duty, 0.25);
+  EXPECT_EQ(a[1].name, "u7/Q");
+  EXPECT_FALSE(a[1].port);
+  EXPECT_DOUBLE_EQ(a[1].edges_per_cycle, 12.0 / 24);
+  // a net the run measured nothing for
+  EXPECT_THROW(design::pin_activities(wires, {{"en", {6, 0.25}}}, 24, "clk", "deck"), Error);
+}
+
+// The error is relative to the magnitude of ngspice's dynamic power, which may be negative (the
+// supply then gives less than the held states draw): OpenSTA above ngspice is positive either way.
+TEST(Design, DynamicErrorIsSignedByWhichToolIsHigher) {
+  EXPECT_GT(design::dynamic_err_pct(-7e-6, -21e-6), 0);
+  EXPECT_LT(design::dynamic_err_pct(-30e-6, -21e-6), 0);
+  EXPECT_GT(design::dynamic_err_pct(30e-6, 21e-6), 0);
+  EXPECT_NEAR(design::dynamic_err_pct(-21e-6 * 0.9, -21e-6), design::dynamic_err_pct(21e-6 * 1.1, 21e-6), 1e-9);
+  EXPECT_DOUBLE_EQ(design::dynamic_err_pct(5e-6, 5e-6), 0.0);
+}
+
+// The divide-by-4 on the sample library at tt as `ebcml design` runs it (no fmax), its dynamic power
+// part: the check run's activities are the divider's (each of its three nets changes on every other
+// clock edge, high half the time); OpenSTA with the real clock took no activity in a design without
+// data inputs, with the run's activities it does; the static run's half periods that hold the same
+// counter state (8 half periods apart) give the same static power within the drift the run states;
+// the static run is the check run's netlist (same instances, wires, loads and biases).
+TEST(Design, DivideByFourDynamicPowerRun) {
+  const std::string dir = test::fresh_dir("design-dynamic");
+  write_file_atomic(dir + "/div4_mapped.v", kDiv4Mapped);
+  design::DesignInput in;
+  in.rtl = test::case_path("designs/div4.v");
+  in.netlist = design::read_netlist(dir + "/div4_mapped.v", "div4", dir + "/read").netlist;
+  const int cycles = defaults::kMinDesignCycles;
+  in.stim = design::make_stimulus(in.netlist, "clk", cycles);
+  in.expected = design::simulate_rtl(in.rtl, in.netlist, "clk", in.stim, dir + "/rtl");
+  design::DesignOptions o;
+  o.fmax = false;
+  spice::Engine eng(kit::find_kit(), cache::Cache(dir + "/cache"));
+  const auto r = design::run_design(eng, test::tt_corner(), catalog(), in, sample_lib_tt(), o, dir + "/run");
+  ASSERT_TRUE(r.error.empty()) << r.error;
+  ASSERT_TRUE(r.function.pass) << r.function.first_failure;
+  ASSERT_TRUE(r.power_measured);
+
+  ASSERT_EQ(r.check_run.activity.size(), 3u);  // q[0], q[1], the inverter's output; not the clock
+  for (auto& [net, a] : r.check_run.activity) {
+    EXPECT_EQ(a.toggles, cycles / 2) << net;
+    EXPECT_NEAR(a.duty, 0.5, 0.05) << net;
+  }
+  EXPECT_EQ(r.sta.internal_w, 0.0);
+  EXPECT_EQ(r.sta.switching_w, 0.0);
+  EXPECT_GT(r.sta_power.switching_w, 0.0);
+  EXPECT_NE(r.sta_power.internal_w, 0.0);
+
+  const auto& h = r.static_run.half_w;
+  ASSERT_EQ(h.size(), size_t(2 * cycles));
+  double drift = 0;
+  for (double d : r.static_run.drift_w) drift = std::max(drift, std::fabs(d));
+  for (size_t k = 8; k + 8 < h.size(); ++k) EXPECT_NEAR(h[k], h[k + 8], drift) << "half period " << k;
+  EXPECT_GT(r.static_run.tper_s, r.check_run.tper_s);
+
+  // The netlist part of the two decks: everything but the period, the transient and the measures.
+  design::SpiceNetlist sn(in.netlist, catalog(), r.net_wires);
+  std::map<std::string, design::CellBias> biases;
+  for (auto& [cell, k] : r.counts) biases[cell] = {0.5, 0.6};
+  const auto ss = design::spice_setup(test::tt_corner(), catalog(), in, sn, biases, o);
+  auto elements = [](const std::string& deck) {
+    std::string e;
+    for (auto& l : split_lines(deck))
+      if (!l.empty() && (l[0] == 'X' || l[0] == 'C' || l[0] == 'R' || l.rfind("VBN", 0) == 0 || l.rfind("VSUP", 0) == 0))
+        e += l + "\n";
+    return e;
+  };
+  const std::string check = elements(design::design_deck(ss, r.check_run.tper_s, std::nullopt));
+  EXPECT_FALSE(check.empty());
+  EXPECT_EQ(elements(design::static_deck(ss, r.static_run.tper_s, o.static_hold_s / 4)), check);
 }

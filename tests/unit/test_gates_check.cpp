@@ -58,6 +58,8 @@ const std::vector<Gate>& check_gates() {
        [](F& f, double v) { f.sta_warnings = count(v); }},
       {"content_errors", defaults::kMaxContentErrors, Side::upper, kCountStep,
        [](F& f, double v) { f.content_errors = count(v); }},
+      {"xcheck_mismatches", defaults::kMaxXcheckMismatches, Side::upper, kCountStep,
+       [](F& f, double v) { f.xcheck_mismatches = count(v); }},
       {"divider_path_err_pct", defaults::kDividerBoundPct, Side::both, kPctStep,
        [](F& f, double v) { f.divider.path_err_pct = v; }},
       {"divider_fmax_err_pct", defaults::kDividerBoundPct, Side::both, kPctStep,
@@ -72,6 +74,8 @@ const std::vector<Gate>& check_gates() {
        [](F& f, double v) { f.design.fmax_err_pct = v; }},
       {"design_power_err_pct", defaults::kPowerBoundPct, Side::both, kPctStep,
        [](F& f, double v) { f.design.power_err_pct = v; }},
+      {"design_dynamic_power_err_pct", defaults::kPowerBoundPct, Side::both, kPctStep,
+       [](F& f, double v) { f.design.dynamic_power_err_pct = v; }},
       {"design_limit_violations", defaults::kMaxDesignLimitViolations, Side::upper, kCountStep,
        [](F& f, double v) { f.design.limit_violations = count(v); }},
       {"elapsed_s", defaults::kCheckBudget_s, Side::upper, kSecondsStep, [](F& f, double v) { f.elapsed_s = v; }},
@@ -175,6 +179,7 @@ GATE_CHECK_FIELD(KitrefFailedCells, "kitref_failed_cells")
 GATE_CHECK_FIELD(PlaybackWorstPct, "playback_worst_pct")
 GATE_CHECK_FIELD(StaWarnings, "sta_warnings")
 GATE_CHECK_FIELD(ContentErrors, "content_errors")
+GATE_CHECK_FIELD(XcheckMismatches, "xcheck_mismatches")
 GATE_CHECK_FIELD(DividerPathErrPct, "divider_path_err_pct")
 GATE_CHECK_FIELD(DividerFmaxErrPct, "divider_fmax_err_pct")
 GATE_CHECK_FIELD(DividerPowerErrPct, "divider_power_err_pct")
@@ -182,6 +187,7 @@ GATE_CHECK_FIELD(DesignFunctionFails, "design_function_fails")
 GATE_CHECK_FIELD(DesignPathErrPct, "design_path_err_pct")
 GATE_CHECK_FIELD(DesignFmaxErrPct, "design_fmax_err_pct")
 GATE_CHECK_FIELD(DesignPowerErrPct, "design_power_err_pct")
+GATE_CHECK_FIELD(DesignDynamicPowerErrPct, "design_dynamic_power_err_pct")
 GATE_CHECK_FIELD(DesignLimitViolations, "design_limit_violations")
 GATE_CHECK_FIELD(ElapsedS, "elapsed_s")
 
@@ -225,6 +231,7 @@ design::DesignRun design_run(const std::string& corner) {
   r.function.pass = true;
   r.path_measured = true;
   r.fmax = design::FmaxSearch{};
+  r.power_measured = true;
   return r;
 }
 
@@ -245,13 +252,15 @@ std::vector<design::DesignRun> design_runs_with(const std::string& field, double
   else if (field == "design_path_err_pct") pct(&design::DesignRun::path_err_pct);
   else if (field == "design_fmax_err_pct") pct(&design::DesignRun::fmax_err_pct);
   else if (field == "design_power_err_pct") pct(&design::DesignRun::power_err_pct);
+  else if (field == "design_dynamic_power_err_pct") pct(&design::DesignRun::dynamic_power_err_pct);
   else if (field == "design_limit_violations") runs[1].sta.limit_violations = count(v);
   else throw std::runtime_error("not a design field: " + field);
   return runs;
 }
 
 const std::vector<std::string> kDesignFields = {"design_function_fails", "design_path_err_pct", "design_fmax_err_pct",
-                                                "design_power_err_pct", "design_limit_violations"};
+                                                "design_power_err_pct", "design_dynamic_power_err_pct",
+                                                "design_limit_violations"};
 
 }  // namespace
 
@@ -290,6 +299,12 @@ TEST(GateDesignCommand, FailedRunsAndUnmeasuredFiguresAreNotJudged) {
   EXPECT_TRUE(study::design_verdict(runs, {}, nullptr).empty());
   runs[1].path_measured = true;
   EXPECT_EQ(study::design_verdict(runs, {}, nullptr).size(), 1u);
+  // likewise a dynamic power not measured
+  auto dyn = design_runs_with("design_dynamic_power_err_pct", past);
+  dyn[1].power_measured = false;
+  EXPECT_TRUE(study::design_verdict(dyn, {}, nullptr).empty());
+  dyn[1].power_measured = true;
+  EXPECT_EQ(study::design_verdict(dyn, {}, nullptr).size(), 1u);
 }
 
 TEST(GateDesignCommand, GapsRowMakesTheFieldAKnownGap) {

@@ -84,6 +84,18 @@ const std::map<std::string, double>& bound_constants() {
       {"defaults::kMaxTranPoints", defaults::kMaxTranPoints},
       {"defaults::kMaxBisectionTransients", defaults::kMaxBisectionTransients},
       {"defaults::kMaxIndexValues", defaults::kMaxIndexValues},
+      {"defaults::kMaxXcheckMismatches", defaults::kMaxXcheckMismatches},
+      {"defaults::kXcheckDelayPct", defaults::kXcheckDelayPct},
+      {"defaults::kXcheckDelayPs", defaults::kXcheckDelayPs},
+      {"defaults::kXcheckConstraintPs", defaults::kXcheckConstraintPs},
+      {"defaults::kXcheckPulseWidthPct", defaults::kXcheckPulseWidthPct},
+      {"defaults::kXcheckPulseWidthPs", defaults::kXcheckPulseWidthPs},
+      {"defaults::kXcheckPowerPct", defaults::kXcheckPowerPct},
+      {"defaults::kXcheckEnergyFj", defaults::kXcheckEnergyFj},
+      {"defaults::kXcheckLeakagePct", defaults::kXcheckLeakagePct},
+      {"defaults::kXcheckCapacitancePct", defaults::kXcheckCapacitancePct},
+      {"defaults::kXcheckLimitPct", defaults::kXcheckLimitPct},
+      {"defaults::kXcheckBiasPct", defaults::kXcheckBiasPct},
       {"kit::kTempMinC", kit::kTempMinC},
       {"kit::kTempMaxC", kit::kTempMaxC},
   };
@@ -134,7 +146,7 @@ TEST(GatesTable, EveryBoundConstantIsARowsBound) {
 
 TEST(GatesTable, SideKindAndTestNamesAreWellFormed) {
   static const std::set<std::string> sides = {"upper", "lower", "both", "range", "upper, strict", "lower, strict"};
-  static const std::regex kind(R"(^(relative %|absolute (ps|fF|C|s|V|uA|W|tper|per unit)|count|flag|order)$)");
+  static const std::regex kind(R"(^(relative %|absolute (ps|fF|fJ|C|s|V|uA|W|tper|per unit)|count|flag|order)$)");
   static const std::regex past(R"(^Gate\w+\.\w+JustPast$)"), inside(R"(^Gate\w+\.\w+JustInside$)");
   for (auto& r : gate_rows()) {
     const std::string at = "tests/gates.md:" + std::to_string(r.line) + " " + r.id;

@@ -44,6 +44,7 @@ replaced.
 | `ebcml nm [--report FILE] [--corner C] [--cell CELL] [--plot PNG]` | noise margins: eq. (2.24) vs the book's Table 2.3 row by row (V_T = 25 mV); the cells sized at their nominal point and DC-swept (`decks/cell_dc_transfer.sp`): npn13G2 `cml_latch_r/p` held transparent single-ended and differential vs eq. (2.24)/(2.14), the SCL buffers differential vs eq. (2.47); the bipolar rows also against the pair's transfer from the kit card, each transistor by VBIC's forward transport (base charge with the high-injection knee and the Early terms, r_e, r_b) at its own self-heated temperature (`src/nm/bipolar_dc.h`), a PMOS load by its curve measured in ngspice (`decks/pmos_load_iv.sp`); last line `RESULT table_rows= table_worst_mv= dc_cells= dc_worst_pct= dc_r_worst_pct=` |
 | `ebcml static-levels [--report FILE]` | writes `reports/static-levels.md`: every cell sized at tt (sizes, swing, gain, NM, I_LOW/I_HIGH), the latch gain vs eq. (2.10), the kit's gain limit (gm/Id), stack headroom at every corner, the lower-input level shift, NM vs the book; last line `RESULT cells= corners= av_max= min_tail_headroom_mv= table_worst_mv= dc_worst_pct= headroom_not_sized=` (a cell whose nominal point does not size at a corner is marked in its row, not dropped); a cell may carry its own gain target in `cells/cells.yaml` (`av` with `av_reason`, measured): `scl_ls_r` at A_V = 1.6, since its pair sits in triode hot (at tt_1p20V_125C 1.6 sizes, 1.7 does not), and its common-mode resistor is sized for the 0.3 V shift on its own |
 | `ebcml liberty --corner C [--corner C2 ...] -o DIR` | characterise every cell of `cells/cells.yaml` (biased by `Sizer::library_bias` at the corner: the family's Iss, or for PMOS-load SCL cells the Iss that holds their swing, since a triode PMOS load moves with the corner: 1.29 V of swing for 0.6 V at ss_1p08V_125C with the Iss of tt) and write `DIR/ebcml_<corner>.lib` (NLDM arcs, pin capacitance, clock-to-Q, setup/hold with pass-fail and 10 % criteria) plus `DIR/ebcml_<corner>.c2q` (latch model error: CK->Q by eq. 6.11 with 6.14 on the scl_mux2 select arc, D->Q by eq. 6.12, the MUX fitted with the latch's own devices (its netlist's finger width) and CL' = CL + C_D + the hold pair's C_gd, `src/char/latch_c2q_model.h`; read by `libcheck`) and `reports/liberty.md`; `--keep-going` leaves a failing cell out (a netlist or catalog error included) and names it; `--catalog FILE` another cell catalog; last lines `RESULT corner= cells= arcs= left_out= c2q_model_worst_pct= dq_model_worst_pct= wall_s=` |
+| `ebcml xcheck LIB [--cells CELL...] [--report FILE]` | the independent check (see Independent check): every Liberty entry type of a library written by `ebcml liberty` against testbenches of its own (`decks/xcheck/`), at the smallest and largest index corner and the middle of every table, each within the tolerance of its type (`src/xcheck/tolerance.cpp`, `src/defaults.h` `kXcheck*`); a summary per type, one `MISMATCH` line per entry outside its tolerance (the pass-fail setup/hold beside the pushout one), `--report` every entry as a markdown table; exits non-zero on a mismatch; last line `RESULT xcheck cells= entries= types= worst_pct= worst_ps= mismatches=` |
 | `ebcml libcheck DIR` | on every `.lib` in DIR: the content checks (see Library content checks), OpenSTA read check, Yosys maps a 4-bit counter (`tcl/`), OpenSTA times it and round-trips SDF; any warning or content error fails; each content error is one line naming the file, cell, pin/arc and table point; `c2q_model_worst_pct` is the worst of the `.c2q` sidecars next to the libraries (`na` without); last line `RESULT libs= cells= arcs= sta_warnings= yosys_ok= c2q_model_worst_pct= content_errors=` |
 | `ebcml size CELL [--corner C] [--iss I --vswing V] [--as-is]` | book §7.3 sizing (Table 7.1) verified by ngspice `op`: sizes, measured swing, Av, NM, stack headroom |
 | `ebcml fit CELL... [--corner C] [--arc ARC]` | use case 1: one ngspice session per sweep (Iss x Vswing x CL, each point re-sized; `--arc S` fits another input's arc, e.g. the MUX's select), eq. 7.2 and its named variants fitted, checked on unseen points on and between the fitted swings, tau_min (7.3), Iss_opt_PDP (7.5), Iss for a target (7.7, and as the root of the calculator form, whose error is `target_err_pct`) each checked by ngspice; writes `reports/fit/CELL.md`; last line `RESULT cell= arc= model= m_worst_pct= m_n= l_worst_pct= h_worst_pct= between_worst_pct= target_err_pct=`; the npn13G2 latches `cml_latch_r/p` instead get the book's bipolar models (§4.9: simple eq. 4.18/4.20 with 4.24, accurate eq. 4.22/4.8 with 4.25 fitted by eq. 4.9, the calculator), the Kakani-Dai-Jaeger OCTC peer and eq. 7.2 on Iss 10-100 % of the peak-f_T current x CL 0-100 fF x Vswing 0.4/0.5/0.6 V, CK->Q and D->Q; last line `RESULT cell= model= m_worst_pct= m_median_pct= m_n= ckq_worst_pct= dq_worst_pct= eq72_worst_pct= octc_worst_pct= simple_worst_pct= not_holding=` (grid points where a hold check found no latch, left out and listed) |
@@ -52,9 +53,9 @@ replaced.
 | `ebcml playback CELL... [--corner C] [--arc ARC] [--vswing V...] [--cl C...]` | the calculator's delay (the same evaluation as `predict`) as a delay element in ngspice against the transistor cell on points the fit never saw (default: the fitted swings, CL 3 and 25 fF; or the swings and loads given); last line `RESULT playback_cells= points= playback_worst_pct= bound_pct= within_bound=` |
 | `ebcml predict CELL --iss I --vswing V --cl C [--corner C] [--arc ARC]` | the fitted SCL delay model as a calculator: the delay at any point inside the fitted ranges (Vswing and CL of the fit's grid, interpolated between fitted swings; Iss from I_LOW to the top of region H) with the fit's stated error bound (its worst error on unseen points plus the spread of the worst point's error read at the delay decks' three steps, tau/15 of the fit, tau/200 of the playback and tau/400: the playback reads at another step than the fit, `src/defaults.h`); outside them one line naming the range; last line `RESULT cell= arc= corner= model= tau_ps= bound_pct=` |
 | `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
-| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= content_errors= divider_path_err_pct= divider_fmax_err_pct= divider_power_err_pct= design_path_err_pct= design_fmax_err_pct= design_power_err_pct= design_limit_violations= elapsed_s=` (errors signed, the worst by magnitude; every field bounded: `tests/gates.md`, `check.*`) |
+| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= content_errors= divider_path_err_pct= divider_fmax_err_pct= divider_power_err_pct= design_path_err_pct= design_fmax_err_pct= design_power_err_pct= design_dynamic_power_err_pct= design_limit_violations= elapsed_s=` (errors signed, the worst by magnitude; every field bounded: `tests/gates.md`, `check.*`) |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); OpenSTA's fmax from the Liberty alone (its latch borrowing and the latches' min_pulse_width, the phase width of a two-phase chain of the latch), the hand-off reading (opening-edge setup measured in ngspice) as a cross-check; default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz= fmax_handoff_err_pct= power_err_pct=` |
-| `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power, report_check_types -max_slew -max_capacitance), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period (`--cycles N`, default 24; for a design without data inputs the report states how much of its outputs' repeating sequence the cycles cover), the worst path and supply power in the same run, fmax by bisection; `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= cells= limit_violations=` (pins outside the Liberty's max_transition / max_capacitance) |
+| `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power, report_check_types -max_slew -max_capacitance), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period (`--cycles N`, default 24; for a design without data inputs the report states how much of its outputs' repeating sequence the cycles cover), the worst path and supply power in the same run, fmax by bisection; dynamic power: the check run's supply power less the static power of the states it visits (the same deck with the clock slowed so that each state is held 2 ns, as the Liberty's leakage_power holds a cell's inputs, `decks/design_static.control`) against OpenSTA's internal + switching power at the check period with the check run's activities (every net's crossings per cycle and time high, `decks/design_activity.control`, set by `set_power_activity` in `tcl/design_power.tcl`, whose clock is declared without a source so that OpenSTA's propagation reaches designs without data inputs); `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= dynamic_power_err_pct= cells= limit_violations=` (pins outside the Liberty's max_transition / max_capacitance) |
 
 Global options: `--cache DIR` (default `$EBCML_CACHE`, else `~/.cache/ebcml`; checked writable
 before any run), `-j N` parallel ngspice processes (default `$EBCML_JOBS`, else the cores; either
@@ -182,6 +183,35 @@ too: their count by kind is printed, every finding is written to `<out>/content_
 `content_errors=` must be 0; OpenSTA's `report_check_types -max_slew -max_capacitance` on the
 designs must find no violation (`design_limit_violations=0`). Any failure exits non-zero after the
 summary.
+
+## Independent check
+
+`ebcml xcheck LIB` compares every entry type a library holds with simulations that share nothing
+with the characterisation but the runner and the cell netlists: its decks (`decks/xcheck/`) have
+their own stimulus and `.meas` statements, and DC `.op` gives the static quantities. Each cell is run
+at what the file states: the corner (`default_operating_conditions`), the supply (`voltage_map`), the
+bias and swing of the cell's comment (`Iss = ... VBN = ... V`, `Vswing = ... V`), the level shift of
+lower-level pins and the constraint load of the header (`src/xcheck/bench.h`). Every table is read at
+its smallest and largest index corner and its middle (`src/xcheck/plan.h`):
+
+| entry type | Liberty entries | the check's own value | tolerance |
+|---|---|---|---|
+| delay, clock_to_q | `cell_rise`, `cell_fall` (combinational; rising_edge / falling_edge) | one input (clock) edge from the DC point of the level before it, the worst over the sensitising states of the library's `function` | 1 % or 0.5 ps |
+| transition | `rise_transition`, `fall_transition` | the same runs, 20-80 % of the output's settled swing | 1 % or 0.5 ps |
+| timing_sense | `timing_sense` | the direction the output takes when the related pin rises, in every state (non_unate: CK->Q follows the data both ways) | equal |
+| setup, hold | `rise_constraint`, `fall_constraint` of setup_* / hold_* | bisection in one session by the header's 10 % pushout criterion; the pass-fail value printed beside it | 1 ps |
+| min_pulse_width | `rise_constraint` (high), `fall_constraint` (low) | the flip-flop's narrowest pulse, the latch's phase width in a two-phase chain | 1 % or 1 ps |
+| internal_power | `rise_power`, `fall_power` | the supply energy of the edge above the static power, less 1/2 CL Vsup^2 | 3 % or 1 fJ |
+| leakage_power, cell_leakage_power | per `when` state, their mean | `.op` in the state (a stored value both ways) | 1 % |
+| capacitance | `rise_capacitance`, `fall_capacitance`, `capacitance` | the charge into the pin's P side over its own ramp | 3 % |
+| max_transition, max_capacitance | pin limits and `default_max_*` | the index ranges; max_capacitance also the output transition the check's run gives at the top load | equal |
+| bias | the Iss of the cell's comment | the tail current at `.op` with the stated VBN, where the first input drives the output | 1 % |
+
+`tests/unit/test_xcheck_planted.cpp` plants errors in a copy of `samples/ebcml_ff_1p32V_m40C.lib` and
+requires each to fail on its own entry: every type x2, rise/fall swapped on the flip-flop's CK
+capacitance and min_pulse_width, setup and hold swapped, `timing_sense` flipped, the pass-fail setup
+written for the pushout one, the smallest index written as `max_transition`. `ebcml check` runs the
+check on the CI sample's libraries (`xcheck_mismatches=`, bounded at 0).
 
 ## Timing spec and gates
 

@@ -13,7 +13,7 @@ fails when a named test is not in `ctest -N`.
 
 - **side**: `upper` (x <= b passes), `lower` (x >= b), `both` (|x| <= b), `range` (lo <= x <= hi);
   `, strict` when the limit itself fails (x < b, x > b).
-- **kind**: `relative %`, `absolute <unit>` (ps, fF, C, s, V, uA, W, tper: clock periods; `per unit`
+- **kind**: `relative %`, `absolute <unit>` (ps, fF, fJ, C, s, V, uA, W, tper: clock periods; `per unit`
   for the magnitude limits of every unit), `count`, `flag` (a property present or not), `order` (a
   difference between neighbouring values against 0: monotonic, strictly increasing).
 - **step**: the resolution step of the just-past and just-inside values.
@@ -30,6 +30,7 @@ gates but a spec: `spec/timing.yaml`, held to what the flows write by `tests/uni
 | check.playback_worst_pct | `src/study/check_fields.cpp` `defaults::kPlaybackBoundPct` | 5 % | upper | relative % | 0.01 % | GateCheck.PlaybackWorstPctJustPast | GateCheck.PlaybackWorstPctJustInside |
 | check.sta_warnings | `src/study/check_fields.cpp` `defaults::kMaxStaWarnings` | 0 | upper | count | 1 | GateCheck.StaWarningsJustPast | GateCheck.StaWarningsJustInside |
 | check.content_errors | `src/study/check_fields.cpp` `defaults::kMaxContentErrors` | 0 | upper | count | 1 | GateCheck.ContentErrorsJustPast | GateCheck.ContentErrorsJustInside |
+| check.xcheck_mismatches | `src/study/check_fields.cpp` `defaults::kMaxXcheckMismatches` | 0 | upper | count | 1 | GateCheck.XcheckMismatchesJustPast | GateCheck.XcheckMismatchesJustInside |
 | check.divider_path_err_pct | `src/study/check_fields.cpp` `defaults::kDividerBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DividerPathErrPctJustPast | GateCheck.DividerPathErrPctJustInside |
 | check.divider_fmax_err_pct | `src/study/check_fields.cpp` `defaults::kDividerBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DividerFmaxErrPctJustPast | GateCheck.DividerFmaxErrPctJustInside |
 | check.divider_power_err_pct | `src/study/check_fields.cpp` `defaults::kPowerBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DividerPowerErrPctJustPast | GateCheck.DividerPowerErrPctJustInside |
@@ -37,9 +38,10 @@ gates but a spec: `spec/timing.yaml`, held to what the flows write by `tests/uni
 | check.design_path_err_pct | `src/study/check_fields.cpp` `defaults::kDesignBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DesignPathErrPctJustPast | GateCheck.DesignPathErrPctJustInside |
 | check.design_fmax_err_pct | `src/study/check_fields.cpp` `defaults::kDesignBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DesignFmaxErrPctJustPast | GateCheck.DesignFmaxErrPctJustInside |
 | check.design_power_err_pct | `src/study/check_fields.cpp` `defaults::kPowerBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DesignPowerErrPctJustPast | GateCheck.DesignPowerErrPctJustInside |
+| check.design_dynamic_power_err_pct | `src/study/check_fields.cpp` `defaults::kPowerBoundPct` | 10 % | both | relative % | 0.01 % | GateCheck.DesignDynamicPowerErrPctJustPast | GateCheck.DesignDynamicPowerErrPctJustInside |
 | check.design_limit_violations | `src/study/check_fields.cpp` `defaults::kMaxDesignLimitViolations` | 0 | upper | count | 1 | GateCheck.DesignLimitViolationsJustPast | GateCheck.DesignLimitViolationsJustInside |
 | check.elapsed_s | `src/study/check_fields.cpp` `defaults::kCheckBudget_s` | 3600 s | upper | absolute s | 0.01 s | GateCheck.ElapsedSJustPast | GateCheck.ElapsedSJustInside |
-| design.verdict | `src/study/design_study.cpp` (`design_fields`: path, fmax `defaults::kDesignBoundPct`, power `defaults::kPowerBoundPct`, function fails and limit violations 0) | 10 % (path, fmax, power); 0 (counts) | both | relative % | 0.01 %; 1 for the counts | GateDesignCommand.VerdictJustPast | GateDesignCommand.VerdictJustInside |
+| design.verdict | `src/study/design_study.cpp` (`design_fields`: path, fmax `defaults::kDesignBoundPct`, power and dynamic power `defaults::kPowerBoundPct`, function fails and limit violations 0) | 10 % (path, fmax, power, dynamic power); 0 (counts) | both | relative % | 0.01 %; 1 for the counts | GateDesignCommand.VerdictJustPast | GateDesignCommand.VerdictJustInside |
 | divider.verdict | `src/study/divider_study.cpp` (`divider_fields`: path, fmax `defaults::kDividerBoundPct`, power `defaults::kPowerBoundPct`) | 10 % | both | relative % | 0.01 % | GateDividerCommand.VerdictJustPast | GateDividerCommand.VerdictJustInside |
 | content.index_order | `src/liberty/content_check.cpp` | 0 (next value minus this one) | lower, strict | order | an equal value | GateContent.IndexOrderJustPast | GateContent.IndexOrderJustInside |
 | content.load_monotonic | `src/liberty/content_check.cpp` | 0 ps (value at the next load minus this one) | lower | order | 0.01 ps | GateContent.LoadMonotonicJustPast | GateContent.LoadMonotonicJustInside |
@@ -90,3 +92,22 @@ gates but a spec: `spec/timing.yaml`, held to what the flows write by `tests/uni
 | spice.tran_points_max | `src/deck/render.cpp` into `decks/tran_bound.control` (`defaults::kMaxTranPoints`) | 999999 timepoints | upper | count | 1 | GateTranBound.MaxPointsJustPast | GateTranBound.MaxPointsJustInside |
 | spice.bisection_transients | `src/deck/render.cpp` into `decks/*.control` `{{max_probes}}` (`defaults::kMaxBisectionTransients`) | 60 transients | upper | count | 1 | GateSpice.BisectionTransientsJustPast | GateSpice.BisectionTransientsJustInside |
 | design.cycles | `src/cli/validators.h` `design_cycles()` (`defaults::kMinDesignCycles`, `defaults::kMaxDesignCycles`) | 16..1000 cycles | range | count | 1 | GateDesign.CyclesJustPast | GateDesign.CyclesJustInside |
+| xcheck.delay_pct | `src/xcheck/tolerance.cpp` (delay) `defaults::kXcheckDelayPct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.DelayPctJustPast | GateXcheck.DelayPctJustInside |
+| xcheck.delay_ps | `src/xcheck/tolerance.cpp` (delay) `defaults::kXcheckDelayPs` | 0.5 ps | both | absolute ps | 0.1 % of the tolerance | GateXcheck.DelayPsJustPast | GateXcheck.DelayPsJustInside |
+| xcheck.clock_to_q_pct | `src/xcheck/tolerance.cpp` (clock_to_q) `defaults::kXcheckDelayPct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.ClockToQPctJustPast | GateXcheck.ClockToQPctJustInside |
+| xcheck.clock_to_q_ps | `src/xcheck/tolerance.cpp` (clock_to_q) `defaults::kXcheckDelayPs` | 0.5 ps | both | absolute ps | 0.1 % of the tolerance | GateXcheck.ClockToQPsJustPast | GateXcheck.ClockToQPsJustInside |
+| xcheck.transition_pct | `src/xcheck/tolerance.cpp` (transition) `defaults::kXcheckDelayPct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.TransitionPctJustPast | GateXcheck.TransitionPctJustInside |
+| xcheck.transition_ps | `src/xcheck/tolerance.cpp` (transition) `defaults::kXcheckDelayPs` | 0.5 ps | both | absolute ps | 0.1 % of the tolerance | GateXcheck.TransitionPsJustPast | GateXcheck.TransitionPsJustInside |
+| xcheck.setup_ps | `src/xcheck/tolerance.cpp` (setup) `defaults::kXcheckConstraintPs` | 1 ps | both | absolute ps | 0.1 % of the tolerance | GateXcheck.SetupPsJustPast | GateXcheck.SetupPsJustInside |
+| xcheck.hold_ps | `src/xcheck/tolerance.cpp` (hold) `defaults::kXcheckConstraintPs` | 1 ps | both | absolute ps | 0.1 % of the tolerance | GateXcheck.HoldPsJustPast | GateXcheck.HoldPsJustInside |
+| xcheck.min_pulse_width_pct | `src/xcheck/tolerance.cpp` (min_pulse_width) `defaults::kXcheckPulseWidthPct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.MinPulseWidthPctJustPast | GateXcheck.MinPulseWidthPctJustInside |
+| xcheck.min_pulse_width_ps | `src/xcheck/tolerance.cpp` (min_pulse_width) `defaults::kXcheckPulseWidthPs` | 1 ps | both | absolute ps | 0.1 % of the tolerance | GateXcheck.MinPulseWidthPsJustPast | GateXcheck.MinPulseWidthPsJustInside |
+| xcheck.internal_power_pct | `src/xcheck/tolerance.cpp` (internal_power) `defaults::kXcheckPowerPct` | 3 % | both | relative % | 0.1 % of the tolerance | GateXcheck.InternalPowerPctJustPast | GateXcheck.InternalPowerPctJustInside |
+| xcheck.internal_power_fj | `src/xcheck/tolerance.cpp` (internal_power) `defaults::kXcheckEnergyFj` | 1 fJ | both | absolute fJ | 0.1 % of the tolerance | GateXcheck.InternalPowerFjJustPast | GateXcheck.InternalPowerFjJustInside |
+| xcheck.leakage_power_pct | `src/xcheck/tolerance.cpp` (leakage_power) `defaults::kXcheckLeakagePct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.LeakagePowerPctJustPast | GateXcheck.LeakagePowerPctJustInside |
+| xcheck.cell_leakage_power_pct | `src/xcheck/tolerance.cpp` (cell_leakage_power) `defaults::kXcheckLeakagePct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.CellLeakagePowerPctJustPast | GateXcheck.CellLeakagePowerPctJustInside |
+| xcheck.capacitance_pct | `src/xcheck/tolerance.cpp` (capacitance) `defaults::kXcheckCapacitancePct` | 3 % | both | relative % | 0.1 % of the tolerance | GateXcheck.CapacitancePctJustPast | GateXcheck.CapacitancePctJustInside |
+| xcheck.max_transition_pct | `src/xcheck/tolerance.cpp` (max_transition) `defaults::kXcheckLimitPct` | 0.001 % | both | relative % | 0.1 % of the tolerance | GateXcheck.MaxTransitionPctJustPast | GateXcheck.MaxTransitionPctJustInside |
+| xcheck.max_capacitance_pct | `src/xcheck/tolerance.cpp` (max_capacitance) `defaults::kXcheckLimitPct` | 0.001 % | both | relative % | 0.1 % of the tolerance | GateXcheck.MaxCapacitancePctJustPast | GateXcheck.MaxCapacitancePctJustInside |
+| xcheck.bias_pct | `src/xcheck/tolerance.cpp` (bias) `defaults::kXcheckBiasPct` | 1 % | both | relative % | 0.1 % of the tolerance | GateXcheck.BiasPctJustPast | GateXcheck.BiasPctJustInside |
+| xcheck.timing_sense | `src/xcheck/tolerance.cpp` (timing_sense: +1 / -1, 0 non_unate) | 0 (equal) | both | count | 1 | GateXcheck.TimingSenseJustPast | GateXcheck.TimingSenseJustInside |
