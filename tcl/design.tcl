@@ -18,13 +18,7 @@
 # path, the worst hold path, report_power and (EBC_LIMITS) every pin outside the library's
 # max_transition / max_capacitance (a slew or load beyond the characterised index).
 # No set_output_delay (spec/timing.yaml: output_delay none).
-foreach lib $::env(EBCML_LIBS) { read_liberty $lib }
-read_verilog $::env(EBCML_NETLIST)
-link_design $::env(EBCML_TOP)
-read_spef $::env(EBCML_SPEF)
-# Every driver must be annotated from the SPEF (the caller checks the counts).
-report_parasitic_annotation
-set clock $::env(EBCML_CLOCK)
+source [file join [file dirname [info script]] design_load.tcl]
 
 proc constrain {period} {
   global clock

@@ -17,13 +17,7 @@
 # Prints EBC_POWER (report_power), then EBC_ACTIVITY: every instance pin's activity as OpenSTA used it
 # ("EBC_ACT <pin> <transitions/s> <duty> <origin>"): the caller checks that each annotated pin is
 # "user" and that the propagation reached every input pin.
-foreach lib $::env(EBCML_LIBS) { read_liberty $lib }
-read_verilog $::env(EBCML_NETLIST)
-link_design $::env(EBCML_TOP)
-read_spef $::env(EBCML_SPEF)
-# Every driver must be annotated from the SPEF (the caller checks the counts).
-report_parasitic_annotation
-set clock $::env(EBCML_CLOCK)
+source [file join [file dirname [info script]] design_load.tcl]
 set period $::env(EBCML_TREPORT_PS)
 
 create_clock -name clk -period $period

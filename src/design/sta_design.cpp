@@ -56,21 +56,32 @@ void parse_power(const std::string& text, StaDesign& r, const std::string& where
   throw Error(3030, fmt::format("{}: no Total line in report_power", where));
 }
 
-StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
-  std::filesystem::create_directories(work_dir);
+namespace {
+
+// What both design scripts read: the spec's SDC, the libraries, netlist, SPEF, clock, the report
+// period and where OpenSTA writes the SDC it applied.
+std::map<std::string, std::string> design_env(const StaInputs& in, const std::string& sdc_out) {
   std::string libs;
   for (auto& l : in.libs) libs += (libs.empty() ? "" : " ") + l;
-  const std::string script = deck::project_dir() + "/tcl/design.tcl";
-  StaDesign r;
-  r.sdc = work_dir + "/" + in.top + ".sdc";
   auto env = in.spec->tcl_env(in.spec->design);
   env.insert({{"EBCML_LIBS", libs},
               {"EBCML_NETLIST", in.verilog},
               {"EBCML_TOP", in.top},
               {"EBCML_SPEF", in.spef},
               {"EBCML_CLOCK", in.clock},
-              {"EBCML_SDC_OUT", r.sdc},
+              {"EBCML_SDC_OUT", sdc_out},
               {"EBCML_TREPORT_PS", fmt::format("{:.4f}", in.treport_s * 1e12)}});
+  return env;
+}
+
+}  // namespace
+
+StaDesign run_sta_design(const StaInputs& in, const std::string& work_dir) {
+  std::filesystem::create_directories(work_dir);
+  const std::string script = deck::project_dir() + "/tcl/design.tcl";
+  StaDesign r;
+  r.sdc = work_dir + "/" + in.top + ".sdc";
+  auto env = design_env(in, r.sdc);
   auto run = sta::run_sta(script, env);
   r.log = work_dir + "/sta.log";
   write_file_atomic(r.log, run.output);
@@ -114,8 +125,6 @@ StaPower parse_sta_power(const std::string& out, const std::vector<PinActivity>&
 
 StaPower run_sta_power(const StaInputs& in, const std::vector<PinActivity>& activity, const std::string& work_dir) {
   std::filesystem::create_directories(work_dir);
-  std::string libs;
-  for (auto& l : in.libs) libs += (libs.empty() ? "" : " ") + l;
   const std::string script = deck::project_dir() + "/tcl/design_power.tcl";
   const std::string act = work_dir + "/activity.txt";
   std::string lines;
@@ -123,15 +132,8 @@ StaPower run_sta_power(const StaInputs& in, const std::vector<PinActivity>& acti
     lines += fmt::format("{} {} {} {}\n", a.port ? "port" : "pin", a.name, format_double(a.edges_per_cycle),
                          format_double(a.duty));
   write_file_atomic(act, lines);
-  auto env = in.spec->tcl_env(in.spec->design);
-  env.insert({{"EBCML_LIBS", libs},
-              {"EBCML_NETLIST", in.verilog},
-              {"EBCML_TOP", in.top},
-              {"EBCML_SPEF", in.spef},
-              {"EBCML_CLOCK", in.clock},
-              {"EBCML_ACTIVITY", act},
-              {"EBCML_SDC_OUT", work_dir + "/" + in.top + ".sdc"},
-              {"EBCML_TREPORT_PS", fmt::format("{:.4f}", in.treport_s * 1e12)}});
+  auto env = design_env(in, work_dir + "/" + in.top + ".sdc");
+  env["EBCML_ACTIVITY"] = act;
   auto run = sta::run_sta(script, env);
   const std::string log = work_dir + "/sta_power.log";
   write_file_atomic(log, run.output);

@@ -47,18 +47,6 @@ Layout layout(const Bench& b, const ArcPoint& pt) {
   return l;
 }
 
-// The related pin's two sides: logic 1 is P at hi and N at lo; the edge goes from !rise to rise.
-void ramp_vars(deck::Vars& v, const Bench& b, const std::string& pin, bool rise) {
-  const auto& in = b.levels(pin);
-  const double from = rise ? in.lo_v : in.hi_v, to = rise ? in.hi_v : in.lo_v;
-  v["in_p"] = to_lower(pin) + "_p";
-  v["in_n"] = to_lower(pin) + "_n";
-  v["in_p0"] = fmt::format("{:.9g}", from);
-  v["in_p1"] = fmt::format("{:.9g}", to);
-  v["in_n0"] = fmt::format("{:.9g}", to);
-  v["in_n1"] = fmt::format("{:.9g}", from);
-}
-
 deck::Vars arc_vars(const Bench& b, const std::string& related, const std::string& output,
                     const std::map<std::string, int>& state, bool in_rise, const ArcPoint& pt, const Layout& l) {
   deck::Vars v = b.vars();
@@ -69,7 +57,7 @@ deck::Vars arc_vars(const Bench& b, const std::string& related, const std::strin
   v["related"] = related;
   v["output"] = output;
   v["edge"] = in_rise ? "rising" : "falling";
-  ramp_vars(v, b, related, in_rise);
+  edge_vars(v, b, related, in_rise);
   v["out_p"] = to_lower(output) + "_p";
   v["out_n"] = to_lower(output) + "_n";
   v["loads"] = load_lines(b, pt.cl_f);

@@ -87,32 +87,18 @@ int stored_value(const Bench& b, const std::string& pin, bool rise, const std::m
 
 deck::Vars cap_vars(const Bench& b, const std::string& pin, bool rise, const ArcPoint& pt, int stored, double tmax) {
   deck::Vars v = b.vars();
-  std::string held, text;
-  for (auto& [p, x] : cap_state(b, pin)) {
-    held += b.held(p, x) + "\n";
-    text += fmt::format("{}{}={}", text.empty() ? "" : " ", p, x);
-  }
+  std::string text;
+  const std::string held = held_lines(b, cap_state(b, pin), pin, text);
   v["held"] = held.empty() ? "* no other input" : held;
-  v["state"] = text.empty() ? "(no other input)" : text;
+  v["state"] = text;
   v["cell"] = b.cell->name;
   v["pin"] = pin;
   v["edge"] = rise ? "rising" : "falling";
-  const auto& in = b.levels(pin);
-  const double from = rise ? in.lo_v : in.hi_v, to = rise ? in.hi_v : in.lo_v;
-  v["in_p"] = to_lower(pin) + "_p";
-  v["in_n"] = to_lower(pin) + "_n";
-  v["in_p0"] = fmt::format("{:.9g}", from);
-  v["in_p1"] = fmt::format("{:.9g}", to);
-  v["in_n0"] = fmt::format("{:.9g}", to);
-  v["in_n1"] = fmt::format("{:.9g}", from);
-  std::string loads;
-  for (auto& [out, fn] : b.cell->outputs)
-    if (pt.cl_f > 0)
-      loads += fmt::format("CXP_{0}_P {1}_p 0 {2:.9g}\nCXP_{0}_N {1}_n 0 {2:.9g}\n", out, to_lower(out), pt.cl_f);
-  v["loads"] = loads.empty() ? "* no load (index 0)" : loads;
+  edge_vars(v, b, pin, rise);
+  v["loads"] = load_lines(b, pt.cl_f);
   v["forcing"] = forcing_lines(b, stored);
-  v["out_p"] = to_lower(b.cell->outputs.begin()->first) + "_p";
-  v["out_n"] = to_lower(b.cell->outputs.begin()->first) + "_n";
+  v["out_p"] = to_lower(first_output(b)) + "_p";
+  v["out_n"] = to_lower(first_output(b)) + "_n";
   const double t_b = kStart_s + pt.tin_s / kRampFraction;
   v["t_a"] = fmt::format("{:.12g}", kStart_s);
   v["t_b"] = fmt::format("{:.12g}", t_b);
@@ -125,7 +111,6 @@ deck::Vars cap_vars(const Bench& b, const std::string& pin, bool rise, const Arc
 }  // namespace
 
 double measure_pin_cap(spice::Engine& eng, const Bench& b, const std::string& pin, bool rise, const ArcPoint& pt) {
-  if (b.cell->outputs.empty()) throw Error(4062, fmt::format("{}: cell {} has no output", b.lib_path, b.cell->name));
   const int stored = stored_value(b, pin, rise, cap_state(b, pin));
   // A hundredth of the ramp: the charge is the integral of a current that follows the ramp's slope
   // (a quarter of this step moved the sample libraries' values by at most 0.08 %).

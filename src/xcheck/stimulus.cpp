@@ -33,6 +33,17 @@ std::string pair_sources(const Bench& b, const std::string& pin, int from, const
                      pwl(b, pin, 'n', from, ramps));
 }
 
+void edge_vars(deck::Vars& v, const Bench& b, const std::string& pin, bool rise) {
+  const auto& in = b.levels(pin);
+  const double from = rise ? in.lo_v : in.hi_v, to = rise ? in.hi_v : in.lo_v;
+  v["in_p"] = to_lower(pin) + "_p";
+  v["in_n"] = to_lower(pin) + "_n";
+  v["in_p0"] = fmt::format("{:.9g}", from);
+  v["in_p1"] = fmt::format("{:.9g}", to);
+  v["in_n0"] = fmt::format("{:.9g}", to);
+  v["in_n1"] = fmt::format("{:.9g}", from);
+}
+
 std::string held_lines(const Bench& b, const std::map<std::string, int>& state, const std::string& except,
                        std::string& text) {
   for (auto& [pin, v] : state)

@@ -24,6 +24,9 @@ double pin_v(const Bench& b, const std::string& pin, char side, int value);
 std::string pwl(const Bench& b, const std::string& pin, char side, int from, const std::vector<Ramp>& ramps);
 // The pair's sources V<PIN>_P / V<PIN>_N on nodes pin_p / pin_n, through the edges.
 std::string pair_sources(const Bench& b, const std::string& pin, int from, const std::vector<Ramp>& ramps);
+// The deck variables of one edge of input `pin` (rising: from logic 0 to 1): in_p / in_n its nodes,
+// in_p0 -> in_p1 and in_n0 -> in_n1 the two sides' voltages before and after.
+void edge_vars(deck::Vars& v, const Bench& b, const std::string& pin, bool rise);
 // Sources holding every input but `except` at its value in `state` (IQ, a stored value, is skipped);
 // Error for a pin without a value or a name that is no input. `text` gets "A=1 B=0".
 std::string held_lines(const Bench& b, const std::map<std::string, int>& state, const std::string& except,

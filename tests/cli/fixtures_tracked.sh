@@ -15,7 +15,7 @@ bad=0
 fail() { echo "FAIL: $*"; bad=1; }
 
 # Named by error tests for the error a missing file gives: these must stay absent.
-absent_on_purpose=" tests/cases/nofile.sp tests/cases/nofolder tests/cases/no_such_corners.yaml "
+absent_on_purpose=" tests/cases/nofile.sp tests/cases/nofile.lib tests/cases/nofolder tests/cases/no_such_corners.yaml "
 
 # "naming file:word" for every path-like word (this script's own words aside).
 words=$( { echo CMakeLists.txt; find tests bench -type f ! -path tests/cli/fixtures_tracked.sh; } |
