@@ -86,6 +86,12 @@ inline constexpr double kLatchHoldTime_s = 5e-9;
 
 // Bisection resolution of setup/hold: stop when the pass and fail ends are this close.
 inline constexpr double kResolution_ps = 0.5;
+// Largest time step of our cells' setup/hold runs (half the faster transition, within 1 ps and this).
+// Found by the independent check (`ebcml xcheck`, issue 21): scl_dff_r's 10 % setup at tt, 200 / 200
+// ps, read 167.187 / 168.493 / 168.929 / 168.929 ps at 20 / 10 / 5 / 2.5 ps steps (the 20 ps of
+// every other run moved it 1.7 ps; the step check on scl_dlatch_r alone had seen 0.22 ps); at ss,
+// 100 / 100 ps, 182.745 ps at 20 ps against the check's 183.75.
+inline constexpr double kConstraintMaxStep_ps = 5.0;
 // The accuracy our libraries state for constraint values (header "accurate to +-A ps"): it must exceed
 // the widest final bracket plus the half-time-step change (checked when a library is assembled).
 inline constexpr double kConstraintAccuracy_ps = 2.0;

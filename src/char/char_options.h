@@ -43,6 +43,9 @@ struct CharOptions {
   // steps (4.5x faster); a half (9.3 ps) moved the pushout boundary by 0.3 ps (< the resolution),
   // a whole (18.6 ps) by 1.1 ps.
   double constraint_step_fraction = 0.5;
+  // The largest step of those runs (our cells: defaults::kConstraintMaxStep_ps; the kit reference
+  // keeps max_step_s, its own measured choice).
+  double constraint_max_step_s = 20e-12;
   // Library truth (issue 11; chr::library_run_options turns them on, the kit reference leaves them off):
   // re-measure at half the time step every point of a non-monotonic step in input transition and every
   // constraint point off the smooth surface (char/slew_remeasure.h, char/constraint_remeasure.h), and

@@ -88,7 +88,7 @@ spice::SweepSpec constraint_spec(const cells::CellSpec& c, const ConstraintJob& 
                                        {"tr0", l.tr0}, {"trf", l.trf}, {"tmid", l.tmid}, {"tc1", l.tc1},
                                        {"tend", l.tend},
                                        {"tstep", std::clamp(std::min(tck, tdat) * o.constraint_step_fraction,
-                                                            o.min_step_s, o.max_step_s)},
+                                                            o.min_step_s, o.constraint_max_step_s)},
                                        {"pass_ps", pass * 1e12},
                                        {"fail_ps", -pass * 1e12}, {"tbefore", tbefore - 1e-12}};
     for (auto& [k, val] : x) cols[k].values.push_back(val);

@@ -22,6 +22,7 @@ std::vector<ConstraintPoint> measure_constraint_points(spice::Engine& eng, const
     for (size_t k : ks) g.constraint_clock_s.push_back(points[k].tin_s);
     g.constraint_step_fraction *= key.second;
     g.max_step_s *= key.second;
+    g.constraint_max_step_s *= key.second;
     g.min_step_s *= key.second;
     g.resolution_s *= key.second;
     const auto col = measure_constraint(eng, c, {check, data_rise, 0}, g);

@@ -154,10 +154,11 @@ liberty::Library corner_library(const CornerRun& r) {
       "is not written.",
       defaults::kLatchChainStages));
   h.push_back(fmt::format("Time step: largest step {} ps (npn13G2 cells {} ps); setup/hold runs {} of the faster "
-                          "transition within that. Settle time after each event: {} ns + {} kOhm x load, scaled by "
+                          "transition within 1 ps and {} ps (npn13G2 cells {} ps). Settle time after each event: {} ns + {} kOhm x load, scaled by "
                           "R_D / 2 kOhm for a cell whose measured R_D = Vswing/(2 Iss) exceeds 2 kOhm; a point whose "
                           "output still moves by 1 % of its swing is an error.",
                           ps(o.max_step_s), ps(r.bipolar_max_step_s), o.constraint_step_fraction,
+                          ps(o.constraint_max_step_s), ps(std::min(o.constraint_max_step_s, r.bipolar_max_step_s)),
                           o.settle_s * 1e9, o.settle_ohm * 1e-3) +
               (r.step_retries ? fmt::format(" {} points that hit \"timestep too small\" (a run ending a whole number of steps after its last breakpoint) ran again at 1/sqrt(2) x "
                                             "the step.",

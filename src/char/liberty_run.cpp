@@ -66,6 +66,7 @@ StepCheck step_check(spice::Engine& eng, const CellRun& cr, const cells::CellSpe
   sc.fraction_a = base.constraint_step_fraction;
   sc.fraction_b = o.constraint_step_fraction = base.constraint_step_fraction / 2;
   o.max_step_s = base.max_step_s / 2;  // a clamped step halves too
+  o.constraint_max_step_s = base.constraint_max_step_s / 2;
   auto jobs = constraint_jobs(o);
   std::vector<ConstraintColumn> cols(jobs.size());
   std::vector<std::function<void()>> work;
@@ -113,6 +114,7 @@ LibertyRunOptions library_run_options(const kit::Corner& corner, const LibraryGr
   co.constraint_clock_s = co.constraint_data_s = scaled(g.constraint_ps, 1e-12);
   co.constraint_load_f = g.constraint_load_ff * 1e-15;
   co.resolution_s = g.resolution_ps * 1e-12;
+  co.constraint_max_step_s = defaults::kConstraintMaxStep_ps * 1e-12;
   // Current-mode outputs, not CMOS ones: the settle times of defaults.h (the reason is there).
   co.settle_s = defaults::kCurrentModeSettle.settle_s;
   co.settle_ohm = defaults::kCurrentModeSettle.settle_ohm;
@@ -132,7 +134,10 @@ CharOptions cell_options(const cells::Cell& cell, const sizing::SizedPoint& bias
     c.loads_f = it->second.loads_f;
     c.constraint_clock_s = c.constraint_data_s = it->second.constraint_s;
   }
-  if (cell.bipolar()) c.max_step_s = std::min(c.max_step_s, o.bipolar_max_step_s);
+  if (cell.bipolar()) {
+    c.max_step_s = std::min(c.max_step_s, o.bipolar_max_step_s);
+    c.constraint_max_step_s = std::min(c.constraint_max_step_s, o.bipolar_max_step_s);
+  }
   const double rd = bias.vswing_v / (2 * bias.iss_a);
   if (rd > kSettleRd_ohm) {
     const double k = rd / kSettleRd_ohm;

@@ -34,17 +34,23 @@ struct Layout {
   double t_a = 0, t_b = 0, t_end = 0, settle = 0, tmax = 0;
 };
 
-Layout layout(const Bench& b, const ArcPoint& pt) {
+Layout layout(const Bench& b, const ArcPoint& pt, double windows) {
   Layout l;
   const double ramp_s = pt.tin_s / kRampFraction;
   // The library's settle window (header): the npn13G2 cell's energy depends on it, its self-heating
   // drifting the static current over nanoseconds; the deck verifies that the output has settled.
-  l.settle = b.settle_s(pt.cl_f);
+  l.settle = windows * b.settle_s(pt.cl_f);
   l.t_a = kStart_s;
   l.t_b = l.t_a + ramp_s;
   l.t_end = l.t_b + l.settle;
   l.tmax = max_step_s(b, ramp_s, pt.cl_f);
   return l;
+}
+
+// The swing an edge made (its levels before and after), or the stated one where the output stayed.
+double swing_of(const Bench& b, const std::map<std::string, double>& m, const std::string& where) {
+  const double a = value(m, "xa_lvl_a", where), e = value(m, "xa_lvl_e", where);
+  return (a < 0) != (e < 0) ? std::abs(e - a) : b.vswing_v;
 }
 
 deck::Vars arc_vars(const Bench& b, const std::string& related, const std::string& output,
@@ -78,23 +84,29 @@ Edge measure_arc_edge(spice::Engine& eng, const Bench& b, const std::string& rel
                       const std::map<std::string, int>& state, bool in_rise, const ArcPoint& pt) {
   if (!b.cell->outputs.count(output))
     throw Error(4046, fmt::format("{}: cell {} has no output {}", b.lib_path, b.cell->name, output));
-  const Layout l = layout(b, pt);
-  const deck::Vars v = arc_vars(b, related, output, state, in_rise, pt, l);
   const std::string tpl = deck::decks_dir() + "/xcheck/arc_edge.sp";
-  const auto m = eng.measure(deck::render_file(tpl, v), fmt::format("xcheck_arc_edge[{}]", b.cell->name));
-  const std::string where = fmt::format("{} [{} {}->{} {} {}, {:.6g} ps, {:.6g} fF]", tpl, b.cell->name, related, output,
-                                        v.at("edge"), v.at("state"), pt.tin_s * 1e12, pt.cl_f * 1e15);
+  // The library's settle window first; where the output still moves by 1 % of its swing over the
+  // window's last quarter (scl_dlatch_p D->Q at ss, 5 ps, 0 fF: 8 mV of 0.6 V), twice and four times
+  // as long: the levels the transition is read between must have settled.
+  Layout l;
+  std::map<std::string, double> m;
+  std::string where;
+  for (double windows : {1.0, 2.0, 4.0}) {
+    l = layout(b, pt, windows);
+    const deck::Vars v = arc_vars(b, related, output, state, in_rise, pt, l);
+    m = eng.measure(deck::render_file(tpl, v), fmt::format("xcheck_arc_edge[{}]", b.cell->name));
+    where = fmt::format("{} [{} {}->{} {} {}, {:.6g} ps, {:.6g} fF]", tpl, b.cell->name, related, output, v.at("edge"),
+                        v.at("state"), pt.tin_s * 1e12, pt.cl_f * 1e15);
+    if (value(m, "xa_creep", where) <= 0.01 * swing_of(b, m, where)) break;
+    if (windows == 4.0)
+      throw Error(4047, fmt::format("{}: output {} still moves by {} V over the last quarter of a {} ns settle time "
+                                    "(1 % of the swing is {} V)",
+                                    where, output, format_double(value(m, "xa_creep", where)),
+                                    format_double(l.settle * 1e9), format_double(0.01 * swing_of(b, m, where))));
+  }
   auto val = [&](const char* k) { return value(m, k, where); };
-
   const double lvl_a = val("xa_lvl_a"), lvl_e = val("xa_lvl_e");
   const bool moved = (lvl_a < 0) != (lvl_e < 0);
-  // 1 % of the swing this edge made, or of the stated swing where the output stayed
-  const double swing = moved ? std::abs(lvl_e - lvl_a) : b.vswing_v;
-  if (val("xa_creep") > 0.01 * swing)
-    throw Error(4047, fmt::format("{}: output {} still moves by {} V over the last quarter of its {} ns settle time "
-                                  "(1 % of the swing is {} V)",
-                                  where, output, format_double(val("xa_creep")), format_double(l.settle * 1e9),
-                                  format_double(0.01 * swing)));
   Edge e;
   e.delay_s = e.transition_s = std::numeric_limits<double>::quiet_NaN();
   // The static power is the old level's until the output crosses (the input's crossing where the

@@ -8,8 +8,8 @@
 #include <fmt/format.h>
 
 #include "char/logic_function.h"
-#include "liberty/reader.h"
 #include "defaults.h"
+#include "liberty/reader.h"
 #include "util/error.h"
 #include "util/median.h"
 #include "util/number_check.h"

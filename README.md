@@ -53,7 +53,7 @@ replaced.
 | `ebcml playback CELL... [--corner C] [--arc ARC] [--vswing V...] [--cl C...]` | the calculator's delay (the same evaluation as `predict`) as a delay element in ngspice against the transistor cell on points the fit never saw (default: the fitted swings, CL 3 and 25 fF; or the swings and loads given); last line `RESULT playback_cells= points= playback_worst_pct= bound_pct= within_bound=` |
 | `ebcml predict CELL --iss I --vswing V --cl C [--corner C] [--arc ARC]` | the fitted SCL delay model as a calculator: the delay at any point inside the fitted ranges (Vswing and CL of the fit's grid, interpolated between fitted swings; Iss from I_LOW to the top of region H) with the fit's stated error bound (its worst error on unseen points plus the spread of the worst point's error read at the delay decks' three steps, tau/15 of the fit, tau/200 of the playback and tau/400: the playback reads at another step than the fit, `src/defaults.h`); outside them one line naming the range; last line `RESULT cell= arc= corner= model= tau_ps= bound_pct=` |
 | `ebcml faults [--corner C]` | planted faults (netlist, library, fitted model), each re-characterised where it touches and shown CAUGHT by a value outside a tolerance from measured repeatability on its named arc; the unplanted baseline must pass; last line `RESULT faults_caught=k/n baseline= rep_delay_pct= rep_constraint_ps=` |
-| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= content_errors= divider_path_err_pct= divider_fmax_err_pct= divider_power_err_pct= design_path_err_pct= design_fmax_err_pct= design_power_err_pct= design_dynamic_power_err_pct= design_limit_violations= elapsed_s=` (errors signed, the worst by magnitude; every field bounded: `tests/gates.md`, `check.*`) |
+| `ebcml check [-o DIR] [--reuse-cache]` | the CI sample from an empty cache (see Checks); last line `RESULT faults_caught= kitref_median_pct= kitref_failed_cells= playback_worst_pct= sta_warnings= content_errors= xcheck_mismatches= divider_path_err_pct= divider_fmax_err_pct= divider_power_err_pct= design_path_err_pct= design_fmax_err_pct= design_power_err_pct= design_dynamic_power_err_pct= design_limit_violations= elapsed_s=` (errors signed, the worst by magnitude; every field bounded: `tests/gates.md`, `check.*`) |
 | `ebcml divider [--corner C] [--variant p\|r] [--lib-dir DIR]` | a divide-by-4 of four SCL D latches (2-bit Johnson counter) timed by OpenSTA (`tcl/divider.tcl`, our Liberty, the project's SPEF) against the same cells and wires in ngspice: worst path and maximum toggle frequency (in-session bisection); OpenSTA's fmax from the Liberty alone (its latch borrowing and the latches' min_pulse_width, the phase width of a two-phase chain of the latch), the hand-off reading (opening-edge setup measured in ngspice) as a cross-check; default tt/ss/ff and both variants; writes `reports/divider.md`; last lines `RESULT corner= variant= path_err_pct= fmax_err_pct= fmax_spice_ghz= fmax_handoff_err_pct= power_err_pct=` |
 | `ebcml design RTL.v [--top T] [--corner C ...] [--lib-dir DIR] [--netlist N.v]` | Yosys maps the RTL onto our Liberty (`tcl/design_synth.tcl`: dfflibmap/abc -liberty; `cml_*`, `*_p`, `scl_buf_sf_*`, `scl_ls_*` dont_use), a pass inserts the level shifter `scl_ls_r` on every net feeding a lower-level pin (DESIGN.md "Levels"), OpenSTA times the netlist from Liberty + SPEF + ordinary SDC (`tcl/design.tcl`: minimum period, worst setup and hold path, report_power, report_check_types -max_slew -max_capacitance), ngspice runs the same netlist at transistor level (`decks/design.sp`): outputs checked cycle by cycle against Icarus Verilog at 1.1 x the minimum period (`--cycles N`, default 24; for a design without data inputs the report states how much of its outputs' repeating sequence the cycles cover), the worst path and supply power in the same run, fmax by bisection; dynamic power: the check run's supply power less the static power of the states it visits (the same deck with the clock slowed so that each state is held 2 ns, as the Liberty's leakage_power holds a cell's inputs, `decks/design_static.control`) against OpenSTA's internal + switching power at the check period with the check run's activities (every net's crossings per cycle and time high, `decks/design_activity.control`, set by `set_power_activity` in `tcl/design_power.tcl`, whose clock is declared without a source so that OpenSTA's propagation reaches designs without data inputs); `--netlist` takes a hand-written netlist as it is (a level violation is rejected by instance and pin); writes `reports/design-<top>.md`; designs in `tests/cases/designs/`; last lines `RESULT design= corner= function= path_err_pct= fmax_err_pct= power_err_pct= dynamic_power_err_pct= cells= limit_violations=` (pins outside the Liberty's max_transition / max_capacitance) |
 
@@ -180,7 +180,9 @@ fitted model of `scl_buf_r` and `scl_mux2_r` played back (5 %); the kit referenc
 and counted in `kitref_failed_cells=`, which must be 0); and the planted
 faults (all caught, baseline passing). The content checks of `libcheck` run on the sample's libraries
 too: their count by kind is printed, every finding is written to `<out>/content_errors.txt`, and
-`content_errors=` must be 0; OpenSTA's `report_check_types -max_slew -max_capacitance` on the
+`content_errors=` must be 0; the independent check (`ebcml xcheck`, see Independent check) runs on
+each of the sample's libraries, its reports written to `<out>/xcheck_<library>.md`, and
+`xcheck_mismatches=` must be 0; OpenSTA's `report_check_types -max_slew -max_capacitance` on the
 designs must find no violation (`design_limit_violations=0`). Any failure exits non-zero after the
 summary.
 
