@@ -75,4 +75,4 @@ read from the code, the reports and the RESULT bounds of the command named.
 | C58 | CI | Planted fault: one transistor's length doubled (the buffer's input device), caught by a value on that arc | met | `build/ebcml faults` | - |
 | C59 | CI | Every planted fault caught by a value outside its tolerance on its arc, not by a simulator error; the unplanted baseline passes | met | `build/ebcml faults` (`RESULT faults_caught=k/n baseline=pass`) | - |
 | C60 | CI | CI ends within 60 minutes | not met | `bench/ci_budget.sh build/ebcml -j 2` | G26 |
-| C61 | CI | Independent check: every Liberty entry type (delay, transition, timing_sense, CK->Q, setup/hold, min_pulse_width, internal_power, leakage, pin capacitance, limits) against testbenches of its own, tight enough to catch a x2, a swapped edge or sense and a min written for a max, in CI on the sample's libraries; the designs' dynamic power against OpenSTA | not met | `build/ebcml xcheck samples/ebcml_tt_1p20V_25C.lib`; `build/ebcml check` (`RESULT ... xcheck_mismatches=`); `ctest --test-dir build -R XcheckPlanted` | G30, G31 |
+| C61 | CI | Independent check: every Liberty entry type (delay, transition, timing_sense, CK->Q, setup/hold, min_pulse_width, internal_power, leakage, pin capacitance, limits) against testbenches of its own, tight enough to catch a x2, a swapped edge or sense and a min written for a max, in CI on the sample's libraries; the designs' dynamic power against OpenSTA | not met | `build/ebcml xcheck samples/ebcml_tt_1p20V_25C.lib`; `build/ebcml check` (`RESULT ... xcheck_mismatches=`); `ctest --test-dir build -R XcheckPlanted` | G30 |

@@ -23,4 +23,3 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G28 | Cells sized for their assigned noise margin (MISSION.md: "sized for an assigned logic swing, gain and noise margin"; cells.yaml `nm_v`: 130 mV for SCL, 176 mV for the npn13G2 CML latch), measured by DC sweep at the slope -1 points; the npn13G2 latches' gain against their assigned `av` | NM ≥ `nm_v` (SCL 130 mV, CML 176 mV); CML A_V ≥ 4.8 | Swing and gain are met: V_SWING within 0.5 %, SCL A_V within 1.2 %. NM at tt_1p20V_25C: the 12 mission SCL cells 98.7-103.7 mV, 20-24 % below 130 mV (90.3-102.8 mV for the buffers over -40..125 C); `cml_latch_p/r` 119.7 / 120.9 mV, 31-32 % below 176 mV, with A_V 2.91 / 3.00 against 4.8. The latches' gain is lowered by the npn13G2's emitter resistance (`reports/static-levels.md`, "Gain of the npn13G2 latch"). The SCL NM is also 21-24 % below eq. 2.47 at the measured swing and gain; cause not measured | `build/ebcml static-levels` (`reports/static-levels.md`, column `NM meas`); `build/ebcml nm` | 19 | - |
 | G29 | Constraint tables (setup, hold, min_pulse_width) read between grid points: OpenSTA's bilinear reading against ngspice at the midpoints. MISSION.md's worst over unseen points, with use case 2's absolute bound near zero | ≤ 5 %, or ≤ 2 ps near zero | From `reports/liberty.md` (6 sample cells; its CK->Q model section predates the merged code): worst 22.00 ps at tt (`scl_dlatch_r` CK min_pulse_width at 120 / 0 ps: 222.1 vs 200.1 ps, 11 %; `scl_dlatch_r` hold 94.3 vs 75.2 ps, 25 %; `scl_dff_r` setup 196.8 vs 180.6 ps, 9 %), 30.55 ps at ss, 21.12 ps at ff. The delay arcs' share of this figure is G10 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cells scl_buf_r scl_inv_r scl_and2_r scl_dlatch_r scl_dff_r cml_latch_r -o /tmp/l` (`reports/liberty.md`: "Error bound per arc") | 19 | - |
 | G30 | Dynamic power of the designs (issue 21 item 5): the ngspice check run's supply power less the static power of the states it visits (each held 2 ns, as the Liberty's leakage_power is measured), against OpenSTA's report_power internal + switching with the check run's own pin activities, at the same clock, tt | ≤ 10 % both sides, of ngspice's magnitude | div4 +118.1 % (ngspice -13.13 uW, OpenSTA +2.38 uW), counter4_en +64.2 % (-21.18 / -7.59), lfsr8 +97.4 % (-32.11 / -0.84), adder4_reg +59.7 % (-34.33 / -13.83); the static part agrees within 0.1 %, and a x2 on internal_power moves div4 to -514 % (`cli_design_dynamic_power_x2`). Cause, measured on one scl_dff_r at tt, 415.8 ps clock, 20 fF per side: a clock edge that leaves Q unchanged draws -0.67 fJ (the Liberty has no internal_power on CK), and with Q toggling every cycle the flop's dynamic power is -4.05 uW against +4.7 uW from its CK->Q internal_power + switching: the library's edge energies do not add up at the designs' clock rates | `build/ebcml design tests/cases/designs/div4.v --corner tt_1p20V_25C` (also `counter4_en.v`, `adder4_reg.v`, `lfsr8.v --cycles 32`; `RESULT ... dynamic_power_err_pct=`) | 21 | check:design_dynamic_power_err_pct |
-| G31 | The independent check on the committed samples (`ebcml xcheck samples/ebcml_{tt,ss,ff}_*.lib`): every entry within its tolerance | mismatches = 0 | ss and ff: 0 of 305; tt: 2 of 305, `scl_dff_r` setup_rising rise/fall_constraint[2][2] (200 / 200 ps): library 167.187 ps, check 168.625 ps (+1.44 ps against 1 ps). Cause, measured by the check's author: the library's constraint runs take a 20 ps largest step there (header: "0.5 of the faster transition within" 20 ps); the characterisation's own constraint deck on this point gives 167.187 / 168.493 / 168.929 / 168.929 / 168.929 ps at 20 / 10 / 5 / 2.5 / 1 ps, the check's deck 168.375 / 168.625 / 168.75 / 168.75 at 10 / 5 / 2.5 / 1 ps. The header's "halving the time step moved them by at most 0.22 ps" was measured on `scl_dlatch_r` only; on the flip-flop this point moves 1.3 ps. Inside the library's stated +-2 ps, outside the check's 1 ps; the samples are not regenerated here | `build/ebcml xcheck samples/ebcml_tt_1p20V_25C.lib` (`RESULT xcheck ... mismatches=`) | 22 | - |
