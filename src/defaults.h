@@ -177,6 +177,12 @@ inline constexpr double kXcheckCapacitancePct = 3.0;
 inline constexpr double kXcheckBiasPct = 1.0;
 // A limit (max_transition, max_capacitance) is an index value printed with 6 digits: equal to it.
 inline constexpr double kXcheckLimitPct = 1e-3;
+// The check's decks: the full ramp of the edges that set a state up before the edge under test (fast
+// against every cell's ~100 ps response, slow enough for a 0.25 ps step), and the unit of its
+// bisections (constraints, pulse widths), which is their final bracket: a quarter of the 0.5 ps the
+// library's own bisection stops at, so that the check's half bracket stays an eighth of its 1 ps.
+inline constexpr double kXcheckFastEdge_s = 20e-12;
+inline constexpr double kXcheckBisectionUnit_s = 0.125e-12;
 
 // The timepoint bound of every ngspice transient (decks/tran_bound.control, spice/tran_bound.h): at
 // most kTranPointsPerMaxStep x tstop / tmax accepted timepoints (tmax as ngspice takes it: the given

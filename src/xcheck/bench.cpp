@@ -113,6 +113,8 @@ std::vector<Bench> read_benches(const std::string& lib_path, const cells::Catalo
   std::smatch m;
   std::regex_search(text, m, std::regex(settle));
   const double settle_ohm = std::stod(m[2].str()) * 1e3, settle_rd_ref_ohm = std::stod(m[3].str()) * 1e3;
+  const int chain_stages = static_cast<int>(
+      stated(text, R"(chain of the latch itself, ([0-9]+) like latches)", lib_path, "the latch chain's stages"));
   const double accuracy_s =
       stated(text, R"(Constraint values are accurate to \+-([0-9.]+) ps)", lib_path, "the accuracy of its constraints") * 1e-12;
   std::vector<Bench> out;
@@ -138,6 +140,7 @@ std::vector<Bench> read_benches(const std::string& lib_path, const cells::Catalo
     b.settle_ohm = settle_ohm;
     b.settle_rd_ref_ohm = settle_rd_ref_ohm;
     b.constraint_accuracy_s = accuracy_s;
+    b.chain_stages = chain_stages;
     for (auto& pin : b.cell->inputs) {
       const double top = b.vsup_v - (b.cell->input_levels.at(pin) == "lower" ? shift_v : 0.0);
       b.inputs[pin] = {top, top - b.vswing_v / 2};

@@ -34,6 +34,7 @@ struct Bench {
   // ("Constraint values are accurate to +-A ps").
   double settle_base_s = 0, settle_ohm = 0, settle_rd_ref_ohm = 0;
   double constraint_accuracy_s = 0;
+  int chain_stages = 0;  // the latch min_pulse_width's two-phase chain ("chain of the latch itself, N like latches")
 
   double rd_ohm() const { return vswing_v / (2 * iss_a); }  // eq. 2.43
   // The settle time after an event at load cl_f per side, by the header's rule.

@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 #include "xcheck/measure.h"
@@ -25,7 +26,7 @@ struct C2qLayout {
   double tb = 0, tw = 0, tclose = 0, tend = 0, tstop = 0;
 };
 
-constexpr double kFast_s = 20e-12;  // full ramp of the edges that set the state up
+constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
 
 // Largest step: a fortieth of the fastest ramp or of the output's R_D x CL (R_D ~ 2 kOhm at most:
 // header), at least 0.2 ps; at most 10 ps (npn13G2 cells 2 ps: their edges are ten times faster).

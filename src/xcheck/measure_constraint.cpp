@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 #include "xcheck/measure.h"
@@ -15,8 +16,8 @@ namespace ebcml::xcheck {
 
 namespace {
 
-constexpr double kFast_s = 20e-12;     // full ramp of the edges that set the state up
-constexpr double kUnit_s = 0.125e-12;  // the bisection's unit: its final bracket
+constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
+constexpr double kUnit_s = defaults::kXcheckBisectionUnit_s;  // the bisection's unit: its final bracket
 
 // Time layout (s). Clock: a latch (transparent at 1) starts open and closes at tc0, a flip-flop
 // starts low and captures at tc0; the clock returns at tr0 (a latch opens, a flip-flop's master

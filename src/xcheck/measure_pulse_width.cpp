@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "defaults.h"
 #include "util/error.h"
 #include "util/text.h"
 #include "xcheck/measure.h"
@@ -16,10 +17,9 @@ namespace ebcml::xcheck {
 
 namespace {
 
-constexpr double kFast_s = 20e-12;       // full ramp of the edges that set the state up
-constexpr double kUnit_s = 0.125e-12;    // the bisection's unit: its final bracket
+constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
+constexpr double kUnit_s = defaults::kXcheckBisectionUnit_s;  // the bisection's unit: its final bracket
 constexpr double kFloorPad_s = 0.01e-12; // the ramps-just-meet pulse is simulated this much wider
-constexpr int kChainStages = 6;          // the header's chain of 6 like latches
 
 std::string fmt_s(double t) { return fmt::format("{:.12g}", t); }
 
@@ -127,20 +127,20 @@ double chain_phase(spice::Engine& eng, const Bench& b, double tck_s) {
   const double t1 = tdata + s / 4 + ramp;
   const long k_pass = static_cast<long>(std::ceil(s / kUnit_s));
   std::string chain, initial, saved;
-  for (int k = 1; k <= kChainStages + 1; ++k) {
+  for (int k = 1; k <= b.chain_stages + 1; ++k) {
     chain += fmt::format("XS{}", k);
     for (auto& port : c.ports) chain += " " + chain_node(b, port, k);
     chain += " " + c.subckt + "\n";
     initial += fmt::format(" v(s{0}_p)={1:.6g} v(s{0}_n)={2:.6g}", k, pin_v(b, c.data, 'p', 0),
                            pin_v(b, c.data, 'n', 0));
-    if (k <= kChainStages) saved += fmt::format(" v(s{0}_p) v(s{0}_n)", k);
+    if (k <= b.chain_stages) saved += fmt::format(" v(s{0}_p) v(s{0}_n)", k);
   }
   // Phase a: 0 until t1, then edges at t1 + j xh, j = 0 .. stages (the run ends half a settle time
   // after the last stage's closing edge).
   std::string phase;
   for (char side : {'p', 'n'}) {
     std::string pts = fmt::format("0 {0:.6g} {{{1}-{2}/2}} {0:.6g}", pin_v(b, c.clock, side, 0), fmt_s(t1), fmt_s(ramp));
-    for (int j = 0; j <= kChainStages; ++j) {
+    for (int j = 0; j <= b.chain_stages; ++j) {
       const int from = j % 2 == 0 ? 0 : 1, to = 1 - from;
       if (j > 0) pts += fmt::format(" {{{0}+{1}*xh-{2}/2}} {3:.6g}", fmt_s(t1), j, fmt_s(ramp), pin_v(b, c.clock, side, from));
       pts += fmt::format(" {{{0}+{1}*xh+{2}/2}} {3:.6g}", fmt_s(t1), j, fmt_s(ramp), pin_v(b, c.clock, side, to));
@@ -156,7 +156,7 @@ double chain_phase(spice::Engine& eng, const Bench& b, double tck_s) {
   v["cell"] = c.name;
   v["clock"] = c.clock;
   v["data"] = c.data;
-  v["stages"] = std::to_string(kChainStages);
+  v["stages"] = std::to_string(b.chain_stages);
   v["tdata"] = fmt_s(tdata);
   v["t1"] = fmt_s(t1);
   v["ramp"] = fmt::format("{:.12g}", ramp);

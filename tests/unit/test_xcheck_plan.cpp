@@ -2,6 +2,7 @@
 // xcheck/plan.h), on the committed sample: the bias and levels each cell's testbench gets are the ones
 // the file states, every table is read at its smallest corner, its middle and its largest corner, and
 // the plan covers at least ten entry types. No ngspice runs here.
+#include <algorithm>
 #include <filesystem>
 #include <map>
 #include <regex>
@@ -53,6 +54,9 @@ TEST(XcheckBench, BiasAndLevelsAreTheOnesTheLibraryStates) {
     EXPECT_EQ(b.corner.name, "tt_1p20V_25C");
     EXPECT_DOUBLE_EQ(b.vsup_v, b.cell->bipolar() ? 2.5 : 1.2);  // the sample's voltage_map
     EXPECT_DOUBLE_EQ(b.constraint_load_f, 30e-15);               // its header: "load 30 fF per output side"
+    EXPECT_EQ(b.chain_stages, 6);                                 // "chain of the latch itself, 6 like latches"
+    EXPECT_DOUBLE_EQ(b.constraint_accuracy_s, 2e-12);            // "accurate to +-2 ps"
+    EXPECT_NEAR(b.settle_s(0), std::max(1.0, b.rd_ohm() / 2e3) * 1e-9, 1e-18);  // "1 ns + 15 kOhm x load ... R_D / 2 kOhm"
     for (auto& [pin, l] : b.inputs) {
       const double shift = b.cell->input_levels.at(pin) == "lower" ? 0.3 : 0.0;  // header: "sit 0.3 V lower"
       EXPECT_NEAR(l.hi_v, b.vsup_v - shift, 1e-12) << pin;

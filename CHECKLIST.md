@@ -68,7 +68,7 @@ read from the code, the reports and the RESULT bounds of the command named.
 | C51 | CI | Against direct transistor-level runs, worst ≤ 5 % over unseen points: the book's eq. 7.2 with a, b, c | not met | `build/ebcml -j 2 fit scl_buf_r scl_mux2_r --corner tt_1p20V_25C` | G24 |
 | C52 | CI | Against direct transistor-level runs, worst ≤ 5 % over unseen points: the Liberty tables read between their grid points (delay arcs; constraints ≤ 2 ps near zero) | not met | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l` (`RESULT ... interp_median_pct= interp_worst_pct=`; `reports/liberty.md`, "Error bound per arc") | G10, G29 |
 | C53 | CI | Against direct transistor-level runs, ≤ 10 % over whole timed paths: the divider and two designs in CI (path, fmax, power at tt) | met | `build/ebcml check` (`RESULT ... divider_path_err_pct= design_path_err_pct= design_fmax_err_pct= design_power_err_pct=`) | - |
-| C54 | CI | ≤ 10 % over whole timed paths at tt, ss and ff, in the committed design and divider reports, written by the committed code | met | `build/ebcml design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (and `adder4_reg.v`, `div4.v`, `lfsr8.v --cycles 32`); `build/ebcml divider` (reports written at 5789c7e with the wires of `spec/timing.yaml`, Metal2 from the kit's tech LEF: designs path -3.3..+7.7 %, fmax -6.2..+6.8 %, power -0.3..+3.2 %; divider path +4.4..+8.2 %, fmax -1.5..+2.9 %, power +0.4..+0.9 %) | - |
+| C54 | CI | ≤ 10 % over whole timed paths at tt, ss and ff, in the committed design and divider reports, written by the committed code | met | `build/ebcml design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (and `adder4_reg.v`, `div4.v`, `lfsr8.v --cycles 32`); `build/ebcml divider` (reports written at 2a4b46b, with the 5 ps constraint step, and the wires of `spec/timing.yaml`, Metal2 from the kit's tech LEF: designs path -3.3..+7.7 %, fmax -6.2..+6.8 %, power -0.3..+3.2 %; divider path +4.4..+8.2 %, fmax -1.5..+2.9 %, power +0.4..+0.9 %) | - |
 | C55 | CI | Planted fault: rise and fall swapped on an arc where they differ by more than the tolerance, caught by a value on that arc | met | `build/ebcml check` (faults step; `build/ebcml faults`) | - |
 | C56 | CI | Planted fault: a unit off by 1000 (time_unit 1ps -> 1ns), caught by a value on that arc | met | `build/ebcml faults` | - |
 | C57 | CI | Planted fault: a wrong timing sense (an inverter's arc stated positive_unate), caught by a value on that arc | met | `build/ebcml faults` | - |

@@ -22,4 +22,4 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G27 | Kit reference on extracted netlists (Magic) inside CI: `ebcml check` compares its sample's kit tables with the kit's Liberty on extracted netlists as well | each table's median ≤ 10 % in `ebcml check` | not built: `ebcml check` runs the kit reference on plain netlists only (`src/study/check.cpp`: `KitrefOptions` netlist `plain`). Measured outside CI on the check's five kit cells at tt, extracted (committed code 659d4b5, `-j 2`, a fresh cache; 1254 s wall, 1165 s CPU for the ngspice pool, Magic's extraction apart): `extracted_median_pct=45.3` over 77 tables. Delay and transition tables are within 10 % except `mux2_1` S->X (cell_fall 16.7 %, cell_rise 14.4 %; 12.4 / 11.1 % when A0 & !A1). The constraint tables of `dfrbp_1` miss: setup_rising 45.3 / 29.9 % (rise / fall; ours 41.0 ps vs the kit's 1.6 ps at the worst point), recovery 33.3 %, removal 26.0 %, hold_rising 13.8 / 9.6 %. On plain netlists the same run gives a worst median of 11.1 % (`dfrbp_1` hold_rising fall), with no cell failed, inside the check's 25 % | `build/ebcml -j 2 kitref sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1 --netlist extracted --corner tt_1p20V_25C` (`RESULT ... extracted_median_pct=`) | 19 | - |
 | G28 | Cells sized for their assigned noise margin (MISSION.md: "sized for an assigned logic swing, gain and noise margin"; cells.yaml `nm_v`: 130 mV for SCL, 176 mV for the npn13G2 CML latch), measured by DC sweep at the slope -1 points; the npn13G2 latches' gain against their assigned `av` | NM ≥ `nm_v` (SCL 130 mV, CML 176 mV); CML A_V ≥ 4.8 | Swing and gain are met: V_SWING within 0.5 %, SCL A_V within 1.2 %. NM at tt_1p20V_25C: the 12 mission SCL cells 98.7-103.7 mV, 20-24 % below 130 mV (90.3-102.8 mV for the buffers over -40..125 C); `cml_latch_p/r` 119.7 / 120.9 mV, 31-32 % below 176 mV, with A_V 2.91 / 3.00 against 4.8. The latches' gain is lowered by the npn13G2's emitter resistance (`reports/static-levels.md`, "Gain of the npn13G2 latch"). The SCL NM is also 21-24 % below eq. 2.47 at the measured swing and gain; cause not measured | `build/ebcml static-levels` (`reports/static-levels.md`, column `NM meas`); `build/ebcml nm` | 19 | - |
 | G29 | Constraint tables (setup, hold, min_pulse_width) read between grid points: OpenSTA's bilinear reading against ngspice at the midpoints. MISSION.md's worst over unseen points, with use case 2's absolute bound near zero | ≤ 5 %, or ≤ 2 ps near zero | From `reports/liberty.md` (6 sample cells; its CK->Q model section predates the merged code): worst 22.00 ps at tt (`scl_dlatch_r` CK min_pulse_width at 120 / 0 ps: 222.1 vs 200.1 ps, 11 %; `scl_dlatch_r` hold 94.3 vs 75.2 ps, 25 %; `scl_dff_r` setup 196.8 vs 180.6 ps, 9 %), 30.55 ps at ss, 21.12 ps at ff. The delay arcs' share of this figure is G10 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cells scl_buf_r scl_inv_r scl_and2_r scl_dlatch_r scl_dff_r cml_latch_r -o /tmp/l` (`reports/liberty.md`: "Error bound per arc") | 19 | - |
-| G30 | Dynamic power of the designs (issue 21 item 5): the ngspice check run's supply power less the static power of the states it visits (each held 2 ns, as the Liberty's leakage_power is measured), against OpenSTA's report_power internal + switching with the check run's own pin activities, at the same clock, tt | ≤ 10 % both sides, of ngspice's magnitude | div4 +118.1 % (ngspice -13.13 uW, OpenSTA +2.38 uW), counter4_en +64.2 % (-21.18 / -7.59), lfsr8 +97.4 % (-32.11 / -0.84), adder4_reg +59.7 % (-34.33 / -13.83); the static part agrees within 0.1 %, and a x2 on internal_power moves div4 to -514 % (`cli_design_dynamic_power_x2`). Cause, measured on one scl_dff_r at tt, 415.8 ps clock, 20 fF per side: a clock edge that leaves Q unchanged draws -0.67 fJ (the Liberty has no internal_power on CK), and with Q toggling every cycle the flop's dynamic power is -4.05 uW against +4.7 uW from its CK->Q internal_power + switching: the library's edge energies do not add up at the designs' clock rates | `build/ebcml design tests/cases/designs/div4.v --corner tt_1p20V_25C` (also `counter4_en.v`, `adder4_reg.v`, `lfsr8.v --cycles 32`; `RESULT ... dynamic_power_err_pct=`) | 21 | check:design_dynamic_power_err_pct |
+| G30 | Dynamic power of the designs (issue 21 item 5): the ngspice check run's supply power less the static power of the states it visits (each held 2 ns, as the Liberty's leakage_power is measured), against OpenSTA's report_power internal + switching with the check run's own pin activities, at the same clock, tt | ≤ 10 % both sides, of ngspice's magnitude | div4 +118.1 % (ngspice -13.13 uW, OpenSTA +2.38 uW), counter4_en +64.2 % (-21.18 / -7.59), lfsr8 +97.4 % (-32.11 / -0.84), adder4_reg +59.7 % (-34.33 / -13.83); over tt/ss/ff (reports/design-*.md) +58.4 to +144.3 % (div4 +118.1 / +94.8 / +144.3 %, counter4_en +64.2 / +73.5 / +63.9 %, lfsr8 +97.4 / +83.0 / +114.7 %, adder4_reg +59.7 / +74.2 / +58.4 %); the static part agrees within 0.1 %, and a x2 on internal_power moves div4 to -514 % (`cli_design_dynamic_power_x2`). Cause, measured on one scl_dff_r at tt, 415.8 ps clock, 20 fF per side: a clock edge that leaves Q unchanged draws -0.67 fJ (the Liberty has no internal_power on CK), and with Q toggling every cycle the flop's dynamic power is -4.05 uW against +4.7 uW from its CK->Q internal_power + switching: the library's edge energies do not add up at the designs' clock rates | `build/ebcml design tests/cases/designs/div4.v --corner tt_1p20V_25C` (also `counter4_en.v`, `adder4_reg.v`, `lfsr8.v --cycles 32`; `RESULT ... dynamic_power_err_pct=`) | 21 | check:design_dynamic_power_err_pct |

@@ -1,6 +1,6 @@
 # Design counter4_en: OpenSTA against ngspice on the same synthesized netlist
 
-Source tree: `5789c7e` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+Source tree: `2a4b46b` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
 
 Written by `ebcml -j 2 design tests/cases/designs/counter4_en.v --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C` (src/design/). The RTL `tests/cases/designs/counter4_en.v` is mapped by Yosys onto our Liberty (tcl/design_synth.tcl: dfflibmap and abc with -liberty; the npn13G2 cells cml_*, the PMOS-load variants *_p, the follower buffers and the level shifter kept out by dont_use), the level pass inserts a level shifter scl_ls_r on every net feeding a lower-level pin (src/design/levels.h), and that one netlist is timed by OpenSTA (tcl/design.tcl: Liberty + SPEF + create_clock, set_clock_transition, set_input_transition, set_input_delay, set_load, set_propagated_clock, set_timing_derate; nothing else, every value from spec/timing.yaml) and expanded to transistor level for ngspice (decks/design.sp: every cell's netlist from cells/, one tail-bias source per cell type at the Liberty's Sizer::library_bias, the SPEF's wires, a differential clock at the lower levels, the registers' RTL initial values as .ic). Every number below is from this run.
 
@@ -12,19 +12,31 @@ Written by `ebcml -j 2 design tests/cases/designs/counter4_en.v --corner tt_1p20
 
 | corner        | cells | STA Tmin (ps) | STA fmax (GHz) | ngspice fmax (GHz) | fmax err % | STA path (ps) | ngspice path (ps) | path err % | STA power (mW) | ngspice power (mW) | power err % | leakage err % |                      function | hold slack (ps) |
 | ------------- | ----: | ------------: | -------------: | -----------------: | ---------: | ------------: | ----------------: | ---------: | -------------: | -----------------: | ----------: | ------------: | ----------------------------: | --------------: |
-| tt_1p20V_25C  |    15 |         966.5 |          1.035 |              1.039 |       -0.4 |         809.6 |             815.1 |       -0.7 |          4.565 |              4.544 |        +0.4 |          +0.6 | pass (24 cycles at 1063.1 ps) |           212.1 |
-| ss_1p08V_125C |    15 |        1024.4 |          0.976 |              0.951 |       +2.6 |         859.3 |             888.5 |       -3.3 |          4.101 |              3.976 |        +3.2 |          +3.6 | pass (24 cycles at 1126.9 ps) |           218.3 |
-| ff_1p32V_m40C |    15 |         932.8 |          1.072 |              1.077 |       -0.4 |         778.4 |             783.4 |       -0.6 |          5.025 |              5.030 |        -0.1 |          -0.1 | pass (24 cycles at 1026.1 ps) |           202.0 |
+| tt_1p20V_25C  |    15 |         966.5 |          1.035 |              1.039 |       -0.4 |         809.6 |             815.1 |       -0.7 |          4.565 |              4.544 |        +0.4 |          +0.6 | pass (24 cycles at 1063.2 ps) |           212.0 |
+| ss_1p08V_125C |    15 |        1024.4 |          0.976 |              0.951 |       +2.6 |         859.3 |             888.5 |       -3.3 |          4.101 |              3.976 |        +3.2 |          +3.6 | pass (24 cycles at 1126.9 ps) |           218.2 |
+| ff_1p32V_m40C |    15 |         932.8 |          1.072 |              1.077 |       -0.4 |         778.4 |             783.4 |       -0.6 |          5.025 |              5.030 |        -0.1 |          -0.1 | pass (24 cycles at 1026.1 ps) |           201.9 |
+
+### Dynamic power
+
+About all of an SCL design's supply power is static (the tails), so the total above would hardly see a wrong internal_power. Here the dynamic part alone. ngspice: the check run's average supply power less the static power of the states it visits, measured as the Liberty's leakage_power is (the supply power of a held state, 2000.0 ps after its last edge, averaged over the last quarter of that): the same deck with the clock slowed to hold each half period's state that long (or one check period where that is longer), each half period's supply power averaged over that window and the half periods averaged, as the check run spends half a period in each. The supply does not settle within that hold (it is still falling 8 ns after an edge): the drift column is the largest change between the window's two halves; a longer hold would call less of the power static than the Liberty does. report_power weights the Liberty's leakage_power by the time in each state, and its internal_power is the supply energy of an edge above the static current less 1/2 C Vsup^2, the switching energy OpenSTA adds back. OpenSTA: report_power at the check period with the check run's activities (tcl/design_power.tcl): every net's crossings per cycle and time high at its driver, set with set_power_activity on the driving pin or input port, the clock two edges per period at duty 0.5. Error: OpenSTA's internal + switching against ngspice's dynamic power, % of its magnitude (bound 10 %, both sides); static err: OpenSTA's leakage with the run's duties against ngspice's static power.
+
+| corner        | ngspice total (uW) | ngspice static (uW) | static drift (uW) | ngspice dynamic (uW) | STA leakage (uW) | STA internal (uW) | STA switching (uW) | STA internal + switching (uW) | dynamic err % | static err % |
+| ------------- | -----------------: | ------------------: | ----------------: | -------------------: | ---------------: | ----------------: | -----------------: | ----------------------------: | ------------: | -----------: |
+| tt_1p20V_25C  |            4544.15 |             4565.32 |             -2.01 |               -21.18 |          4568.92 |           -180.17 |             172.58 |                         -7.59 |         +64.2 |         +0.1 |
+| ss_1p08V_125C |            3975.51 |             4026.22 |             -3.91 |               -50.71 |          4116.00 |           -139.98 |             126.54 |                        -13.44 |         +73.5 |         +2.2 |
+| ff_1p32V_m40C |            5030.44 |             5048.19 |             -1.62 |               -17.75 |          5024.38 |           -237.86 |             231.45 |                         -6.41 |         +63.9 |         -0.5 |
 
 ## Per corner
 
-- tt_1p20V_25C: worst setup path u7/CK rise -> u10/D rise (809.6 ps, slack 96.7 ps at 1063.1 ps); worst hold path en fall -> u7/D fall (slack 212.1 ps); report_clock_min_period 966.5 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.028 x its reference (cycle 13, u10/Q rise: CK->Q 175.1 ps = 1.028 x 170.4 ps); fmax bracket 962.4 / 952.9 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 190.1 ps = 1.116 x 170.4 ps (more than 10 % pushout: missed its capture window); power: report_power 4.565 mW = leakage 4.569 + switching 0.395 + internal -0.400 (leakage alone against ngspice +0.6 %); pins outside max_transition / max_capacitance: 0; 0 s.
-- ss_1p08V_125C: worst setup path u7/CK rise -> u10/D rise (859.3 ps, slack 102.5 ps at 1126.9 ps); worst hold path en fall -> u7/D fall (slack 218.3 ps); report_clock_min_period 1024.4 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 96 % of Vswing/2; worst CK->Q at the check period 1.037 x its reference (cycle 13, u10/Q rise: CK->Q 189.8 ps = 1.037 x 182.9 ps); fmax bracket 1051.0 / 1040.6 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 204.2 ps = 1.116 x 182.9 ps (more than 10 % pushout: missed its capture window); power: report_power 4.101 mW = leakage 4.117 + switching 0.287 + internal -0.303 (leakage alone against ngspice +3.6 %); pins outside max_transition / max_capacitance: 0; 0 s.
-- ff_1p32V_m40C: worst setup path u7/CK rise -> u10/D rise (778.4 ps, slack 93.3 ps at 1026.1 ps); worst hold path en fall -> u7/D fall (slack 202.0 ps); report_clock_min_period 932.8 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.026 x its reference (cycle 13, u10/Q rise: CK->Q 165.9 ps = 1.026 x 161.6 ps); fmax bracket 928.9 / 919.7 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 179.7 ps = 1.112 x 161.6 ps (more than 10 % pushout: missed its capture window); power: report_power 5.025 mW = leakage 5.025 + switching 0.525 + internal -0.525 (leakage alone against ngspice -0.1 %); pins outside max_transition / max_capacitance: 0; 0 s.
+- tt_1p20V_25C: worst setup path u7/CK rise -> u10/D rise (809.6 ps, slack 96.7 ps at 1063.2 ps); worst hold path en fall -> u7/D fall (slack 212.0 ps); report_clock_min_period 966.5 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.028 x its reference (cycle 13, u10/Q rise: CK->Q 175.1 ps = 1.028 x 170.4 ps); fmax bracket 962.5 / 952.9 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 190.1 ps = 1.116 x 170.4 ps (more than 10 % pushout: missed its capture window); power: report_power 4.565 mW = leakage 4.569 + switching 0.395 + internal -0.400 (leakage alone against ngspice +0.6 %); pins outside max_transition / max_capacitance: 0; 350 s.
+- ss_1p08V_125C: worst setup path u7/CK rise -> u10/D rise (859.3 ps, slack 102.5 ps at 1126.9 ps); worst hold path en fall -> u7/D fall (slack 218.2 ps); report_clock_min_period 1024.4 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 96 % of Vswing/2; worst CK->Q at the check period 1.037 x its reference (cycle 13, u10/Q rise: CK->Q 189.8 ps = 1.037 x 182.9 ps); fmax bracket 1051.0 / 1040.6 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 204.2 ps = 1.116 x 182.9 ps (more than 10 % pushout: missed its capture window); power: report_power 4.101 mW = leakage 4.117 + switching 0.287 + internal -0.303 (leakage alone against ngspice +3.6 %); pins outside max_transition / max_capacitance: 0; 161 s.
+- ff_1p32V_m40C: worst setup path u7/CK rise -> u10/D rise (778.4 ps, slack 93.3 ps at 1026.1 ps); worst hold path en fall -> u7/D fall (slack 201.9 ps); report_clock_min_period 932.8 ps; the endpoint moved in 2 of 24 cycles (latest in cycle 12, rise); function worst margin 97 % of Vswing/2; worst CK->Q at the check period 1.026 x its reference (cycle 13, u10/Q rise: CK->Q 165.9 ps = 1.026 x 161.6 ps); fmax bracket 928.9 / 919.7 ps, at the failing end: cycle 13, u10/Q rise: CK->Q 179.7 ps = 1.112 x 161.6 ps (more than 10 % pushout: missed its capture window); power: report_power 5.025 mW = leakage 5.025 + switching 0.525 + internal -0.525 (leakage alone against ngspice -0.1 %); pins outside max_transition / max_capacitance: 0; 136 s.
 
 ## Outside the bounds
 
-None.
+- tt_1p20V_25C dynamic power (internal + switching): +64.2 % (bound 10 %)
+- ss_1p08V_125C dynamic power (internal + switching): +73.5 % (bound 10 %)
+- ff_1p32V_m40C dynamic power (internal + switching): +63.9 % (bound 10 %)
 
 ## Cross-check: the divider's hand-off reading
 

@@ -1,16 +1,16 @@
 # Divide-by-4: OpenSTA against ngspice
 
-Source tree: `5789c7e` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
+Source tree: `2a4b46b` (the commit; -dirty when a tracked file outside reports/ and samples/ differs from it).
 
 Written by `ebcml -j 2 divider --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --variant p --variant r` (src/divider/, tcl/divider.tcl, decks/divider*.{sp,control}, decks/latch_handoff.*). Errors are OpenSTA relative to ngspice; the acceptance is 10 % on both.
 
 | corner        | latch        | worst path (OpenSTA)            | path STA ps | path ngspice ps | path err % | fmax STA GHz (Liberty alone) | fmax ngspice GHz | fmax err % | cross-check: hand-off GHz (err %) | borrowing without min_pulse_width GHz (err %) |  power STA / ngspice µW (err %) | wall s |
 | ------------- | ------------ | ------------------------------- | ----------: | --------------: | ---------: | ---------------------------: | ---------------: | ---------: | --------------------------------: | --------------------------------------------: | ------------------------------: | -----: |
-| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       170.8 |           160.5 |       +6.4 |                        2.486 |            2.471 |       +0.6 |                      2.320 (-6.1) |                                 4.142 (+67.6) |            961.9 / 957.4 (+0.5) |      1 |
+| tt_1p20V_25C  | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       170.8 |           160.5 |       +6.4 |                        2.486 |            2.471 |       +0.6 |                      2.320 (-6.1) |                                 4.142 (+67.6) |            961.9 / 957.4 (+0.5) |    658 |
 | tt_1p20V_25C  | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       150.0 |           139.8 |       +7.3 |                        2.833 |            2.758 |       +2.7 |                      2.681 (-2.8) |                                 4.732 (+71.6) |            961.5 / 956.7 (+0.5) |      0 |
-| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.7 |           244.9 |       +4.4 |                        1.619 |            1.642 |       -1.4 |                      1.523 (-7.3) |                                 2.806 (+70.9) |            548.6 / 545.8 (+0.5) |      0 |
+| ss_1p08V_125C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       255.7 |           244.9 |       +4.4 |                        1.619 |            1.642 |       -1.4 |                      1.523 (-7.3) |                                 2.806 (+70.9) |            548.6 / 545.8 (+0.5) |    647 |
 | ss_1p08V_125C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       160.3 |           150.2 |       +6.8 |                        2.628 |            2.556 |       +2.8 |                      2.493 (-2.5) |                                 4.454 (+74.2) |            865.1 / 857.4 (+0.9) |      0 |
-| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       117.2 |           108.3 |       +8.2 |                        3.573 |            3.508 |       +1.9 |                      3.339 (-4.8) |                                 5.924 (+68.9) |          1666.3 / 1659.4 (+0.4) |      0 |
+| ff_1p32V_m40C | scl_dlatch_p | l3/CK rise -> l3/Q -> l4/D fall |       117.2 |           108.3 |       +8.2 |                        3.573 |            3.508 |       +1.9 |                      3.339 (-4.8) |                                 5.924 (+68.9) |          1666.3 / 1659.4 (+0.4) |    638 |
 | ff_1p32V_m40C | scl_dlatch_r | l3/CK rise -> l3/Q -> l4/D rise |       143.0 |           133.0 |       +7.5 |                        2.931 |            2.848 |       +2.9 |                      2.771 (-2.7) |                                 4.931 (+73.1) |          1057.4 / 1053.2 (+0.4) |      0 |
 
 ## The circuit
@@ -129,11 +129,11 @@ From `spec/timing.yaml`: clock transition 20 ps (20-80 %), q4 loaded with 0 fF p
 
 | corner        | latch        | D pin fF (closed / transparent) | STA Tmin Liberty alone ps | STA Tmin borrowing alone ps | STA Tmin hand-off ps | ngspice Tmin ps (fails at) | ngspice transients | smallest output peak V | path period ps | ngspice runs |
 | ------------- | ------------ | ------------------------------: | ------------------------: | --------------------------: | -------------------: | -------------------------: | -----------------: | ---------------------: | -------------: | -----------: |
-| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |                     402.2 |                       241.4 |                431.1 |              404.6 (403.1) |                 11 |                  0.302 |          804.4 |            0 |
+| tt_1p20V_25C  | scl_dlatch_p |                   22.75 / 30.21 |                     402.2 |                       241.4 |                431.1 |              404.6 (403.1) |                 11 |                  0.302 |          804.4 |           48 |
 | tt_1p20V_25C  | scl_dlatch_r |                   19.38 / 26.18 |                     353.0 |                       211.3 |                373.0 |              362.6 (361.2) |                 11 |                  0.304 |          705.9 |            0 |
-| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |                     617.8 |                       356.3 |                656.6 |              608.9 (606.5) |                 11 |                  0.297 |         1235.7 |            0 |
+| ss_1p08V_125C | scl_dlatch_p |                   22.27 / 26.80 |                     617.8 |                       356.3 |                656.6 |              608.9 (606.5) |                 11 |                  0.297 |         1235.7 |           48 |
 | ss_1p08V_125C | scl_dlatch_r |                   18.97 / 24.62 |                     380.5 |                       224.5 |                401.1 |              391.2 (389.7) |                 11 |                  0.331 |          761.1 |            0 |
-| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |                     279.8 |                       168.8 |                299.4 |              285.0 (283.9) |                 11 |                  0.306 |          559.7 |            0 |
+| ff_1p32V_m40C | scl_dlatch_p |                   24.51 / 34.49 |                     279.8 |                       168.8 |                299.4 |              285.0 (283.9) |                 11 |                  0.306 |          559.7 |           48 |
 | ff_1p32V_m40C | scl_dlatch_r |                   20.31 / 28.05 |                     341.2 |                       202.8 |                360.9 |              351.1 (349.7) |                 11 |                  0.278 |          682.4 |            0 |
 
 The path is compared at twice OpenSTA's minimum period from the Liberty alone (a clock where no latch runs at its limit),
