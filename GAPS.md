@@ -18,7 +18,7 @@ field outside its bound without a row fails CI. `-` means the figure is not part
 | G16 | Constraint point cost at ≤ 0.5 ps resolution | ≤ 10 transients | 10.54 per point on five sequential cells at typ (`dfrbp_1 dllrq_1 sdfbbp_1 dlhq_1 lgcp_1`, 656 points; 12.27 there with the previous search; the values within 0.51 ps pushout / 0.57 ps pass-fail, median 0.12 ps); 9.93-10.46 on `slgcp_1 sdfrbp_1/2 sdfrbpq_1/2`; the library not re-run (11.75 over its 2228 points with the previous search, 4 % under the same five cells) | `build/ebcml kitref --all` (`corner ... transients per point`) | 14 | - |
 | G23 | Liberty content errors on the full cell set (`ebcml libcheck`), the samples and the CI sample at 0 | 0 | 54 at tt, all `load_monotonic` on `scl_buf_sf_p` (30) / `scl_buf_sf_r` (24): the source follower's transition falls as the load grows at small loads (e.g. fall_transition 109.8 -> 109.0 ps from 0 to 10 fF at 5 ps); not yet re-measured or explained | `build/ebcml liberty --corner tt_1p20V_25C -o /tmp/l && build/ebcml libcheck /tmp/l` | 11 | - |
 | G24 | The book's eq. 7.2 with one a, b, c per cell, the form MISSION.md names for use case 1: worst error on unseen region-M grid points. A finding about the form, not a defect of the fit. Reason, measured: its term a Iss/Vsw² is the pair's capacitance through W_n (eq. 7.23b), which follows Iss/Vsw² only in strong inversion, and the cells are sized in moderate inversion (gm/Id 13.3/V at the SCL point, cells.yaml). Replace only that term by k W_n, with the width the sizer gives each point, and the same points meet 5 % on every cell: the `-wn` forms, which are the calculators, at 0.66-4.36 %. The follower buffers have no follower term in eq. 7.2 (eq. 7.42 is theirs) | ≤ 5 % | 7.8-293.2 % on all 16 SCL cells at tt (`reports/fit/summary.md`, column `eq7.2 unseen M worst %`). Re-measured with the committed code (659d4b5, a fresh cache, `-j 2`), worst / median over 45 unseen points: `scl_buf_r` 24.03 / 4.86 %, `scl_mux2_r` 26.23 / 4.82 %, `scl_buf_p` 7.82 / 1.12 %, `scl_buf_sf_p` 293.19 / 88.38 %, the same as reports/fit. The calculators on the same points: 2.41 / 1.20 / 1.97 / 4.36 %. One a, b, c per swing (`eq7.2-per-swing`) meets 5 % on the PMOS-load cells (3.44-4.57 %) but not on the rppd loads (8.74-10.39 %) or the followers (197-293 %) | `build/ebcml -j 2 fit scl_buf_r scl_mux2_r scl_buf_p scl_buf_sf_p --corner tt_1p20V_25C` (`reports/fit/CELL.md`: row `eq7.2`, column `unseen M`) | 19 | - |
-| G26 | CI (`.ci/run`: setup and build, the unit tests, then `ebcml check` from an empty cache) ends within 60 minutes on CI's 2 cores | ≤ 60 min | projected about 70 min on 2 cores: `ebcml check` 6310 s of CPU and 1313 ngspice sessions (measured at `-j 4` on this 8-core machine, wall 1983 s, serial part about 541 s), projected 57.1 min on 2 cores (52.6 min if perfectly packed); the build 909 s of CPU (7.6 min on 2 cores) and ctest 629 s (5.2 min) come on top. The two libraries take 72 % of the check's wall time (tt 749 s, ss 693 s at `-j 4`); one thread per ngspice run changed the check's CPU by -1.7 % (6416 -> 6310 s: all but five decks already set it) | `bench/ci_budget.sh build/ebcml -j 4` (`RESULT bench=ci_budget ... projected_2core_min=`); `/usr/bin/time ctest --test-dir build -j8`; `ebcml check` bounds its own wall time by the same 60 min (`elapsed_s`, `defaults::kCheckBudget_s`), which this row names while CI is over it | 19 | check:elapsed_s |
+| G26 | CI (`.ci/run`: setup and build, the unit tests, then `ebcml check` from an empty cache) ends within 60 minutes on CI's 2 cores | ≤ 60 min | over it, and further since issue 21: on this 8-core machine a clean clone's `.ci/run` took 2696 s (1437 s before), `ebcml check` 2153 s (1138 s), of which the two libraries 792 + 680 s (our cells' setup/hold now step at most 5 ps, `defaults::kConstraintMaxStep_ps`, where the 20 ps step was 1.0-1.7 ps off) and the independent check on both 212 s (594 probes per library, 10-16 CPU-min each, measured on the samples and the CI libraries); the 2-core projection below is from before and was not re-measured (`bench/ci_budget.sh` takes about an hour). Before issue 21: projected about 70 min on 2 cores: `ebcml check` 6310 s of CPU and 1313 ngspice sessions (measured at `-j 4` on this 8-core machine, wall 1983 s, serial part about 541 s), projected 57.1 min on 2 cores (52.6 min if perfectly packed); the build 909 s of CPU (7.6 min on 2 cores) and ctest 629 s (5.2 min) come on top. The two libraries take 72 % of the check's wall time (tt 749 s, ss 693 s at `-j 4`); one thread per ngspice run changed the check's CPU by -1.7 % (6416 -> 6310 s: all but five decks already set it) | `bench/ci_budget.sh build/ebcml -j 4` (`RESULT bench=ci_budget ... projected_2core_min=`); `/usr/bin/time ctest --test-dir build -j8`; `ebcml check` bounds its own wall time by the same 60 min (`elapsed_s`, `defaults::kCheckBudget_s`), which this row names while CI is over it | 19 | check:elapsed_s |
 | G27 | Kit reference on extracted netlists (Magic) inside CI: `ebcml check` compares its sample's kit tables with the kit's Liberty on extracted netlists as well | each table's median ≤ 10 % in `ebcml check` | not built: `ebcml check` runs the kit reference on plain netlists only (`src/study/check.cpp`: `KitrefOptions` netlist `plain`). Measured outside CI on the check's five kit cells at tt, extracted (committed code 659d4b5, `-j 2`, a fresh cache; 1254 s wall, 1165 s CPU for the ngspice pool, Magic's extraction apart): `extracted_median_pct=45.3` over 77 tables. Delay and transition tables are within 10 % except `mux2_1` S->X (cell_fall 16.7 %, cell_rise 14.4 %; 12.4 / 11.1 % when A0 & !A1). The constraint tables of `dfrbp_1` miss: setup_rising 45.3 / 29.9 % (rise / fall; ours 41.0 ps vs the kit's 1.6 ps at the worst point), recovery 33.3 %, removal 26.0 %, hold_rising 13.8 / 9.6 %. On plain netlists the same run gives a worst median of 11.1 % (`dfrbp_1` hold_rising fall), with no cell failed, inside the check's 25 % | `build/ebcml -j 2 kitref sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1 --netlist extracted --corner tt_1p20V_25C` (`RESULT ... extracted_median_pct=`) | 19 | - |
 | G28 | Cells sized for their assigned noise margin (MISSION.md: "sized for an assigned logic swing, gain and noise margin"; cells.yaml `nm_v`: 130 mV for SCL, 176 mV for the npn13G2 CML latch), measured by DC sweep at the slope -1 points; the npn13G2 latches' gain against their assigned `av` | NM ≥ `nm_v` (SCL 130 mV, CML 176 mV); CML A_V ≥ 4.8 | Swing and gain are met: V_SWING within 0.5 %, SCL A_V within 1.2 %. NM at tt_1p20V_25C: the 12 mission SCL cells 98.7-103.7 mV, 20-24 % below 130 mV (90.3-102.8 mV for the buffers over -40..125 C); `cml_latch_p/r` 119.7 / 120.9 mV, 31-32 % below 176 mV, with A_V 2.91 / 3.00 against 4.8. The latches' gain is lowered by the npn13G2's emitter resistance (`reports/static-levels.md`, "Gain of the npn13G2 latch"). The SCL NM is also 21-24 % below eq. 2.47 at the measured swing and gain; cause not measured | `build/ebcml static-levels` (`reports/static-levels.md`, column `NM meas`); `build/ebcml nm` | 19 | - |
 | G29 | Constraint tables (setup, hold, min_pulse_width) read between grid points: OpenSTA's bilinear reading against ngspice at the midpoints. MISSION.md's worst over unseen points, with use case 2's absolute bound near zero | ≤ 5 %, or ≤ 2 ps near zero | From `reports/liberty.md` (6 sample cells; its CK->Q model section predates the merged code): worst 22.00 ps at tt (`scl_dlatch_r` CK min_pulse_width at 120 / 0 ps: 222.1 vs 200.1 ps, 11 %; `scl_dlatch_r` hold 94.3 vs 75.2 ps, 25 %; `scl_dff_r` setup 196.8 vs 180.6 ps, 9 %), 30.55 ps at ss, 21.12 ps at ff. The delay arcs' share of this figure is G10 | `build/ebcml liberty --corner tt_1p20V_25C --corner ss_1p08V_125C --corner ff_1p32V_m40C --cells scl_buf_r scl_inv_r scl_and2_r scl_dlatch_r scl_dff_r cml_latch_r -o /tmp/l` (`reports/liberty.md`: "Error bound per arc") | 19 | - |
