@@ -26,15 +26,7 @@ proc constrain {period} {
   set_clock_transition $::env(EBCML_TCK_PS) [get_clocks clk]
   # Propagated: the clock wires of the SPEF count; the port's own transition drives them.
   set_propagated_clock [get_clocks clk]
-  set_input_transition $::env(EBCML_TCK_PS) [get_ports $clock]
-  set ins [all_inputs -no_clocks]
-  if {[llength $ins] > 0} {
-    set_input_delay $::env(EBCML_DIN_PS) -clock clk $ins
-    set_input_transition $::env(EBCML_TIN_PS) $ins
-  }
-  set_load $::env(EBCML_COUT_FF) [all_outputs]
-  set_timing_derate -early $::env(EBCML_DERATE_EARLY)
-  set_timing_derate -late $::env(EBCML_DERATE_LATE)
+  io_constraints [all_inputs -no_clocks]
 }
 
 proc setup_slack {period} {

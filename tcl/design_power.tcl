@@ -21,16 +21,10 @@ source [file join [file dirname [info script]] design_load.tcl]
 set period $::env(EBCML_TREPORT_PS)
 
 create_clock -name clk -period $period
-set_input_transition $::env(EBCML_TCK_PS) [get_ports $clock]
+# (a virtual clock: all_inputs -no_clocks would keep the clock port)
 set ins {}
 foreach p [all_inputs] { if {[get_full_name $p] ne $clock} { lappend ins $p } }
-if {[llength $ins] > 0} {
-  set_input_delay $::env(EBCML_DIN_PS) -clock clk $ins
-  set_input_transition $::env(EBCML_TIN_PS) $ins
-}
-set_load $::env(EBCML_COUT_FF) [all_outputs]
-set_timing_derate -early $::env(EBCML_DERATE_EARLY)
-set_timing_derate -late $::env(EBCML_DERATE_LATE)
+io_constraints $ins
 write_sdc $::env(EBCML_SDC_OUT)
 
 set_power_activity -input_ports [get_ports $clock] -activity 2 -duty 0.5 -clock clk
