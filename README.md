@@ -205,9 +205,13 @@ its smallest and largest index corner and its middle (`src/xcheck/plan.h`):
 | min_pulse_width | `rise_constraint` (high), `fall_constraint` (low) | the flip-flop's narrowest pulse, the latch's phase width in a two-phase chain | 1 % or 1 ps |
 | internal_power | `rise_power`, `fall_power` | the supply energy of the edge above the static power, less 1/2 CL Vsup^2 | 3 % or 1 fJ |
 | leakage_power, cell_leakage_power | per `when` state, their mean | `.op` in the state (a stored value both ways) | 1 % |
-| capacitance | `rise_capacitance`, `fall_capacitance`, `capacitance` | the charge into the pin's P side over its own ramp | 3 % |
+| capacitance | `rise_capacitance`, `fall_capacitance`, `capacitance` | the charge into the pin's P side over its own ramp, the median over the library's grid (the cell's delay transitions at its first, middle and last load), as the header defines it | 3 % |
 | max_transition, max_capacitance | pin limits and `default_max_*` | the index ranges; max_capacitance also the output transition the check's run gives at the top load | equal |
 | bias | the Iss of the cell's comment | the tail current at `.op` with the stated VBN, where the first input drives the output | 1 % |
+
+On the committed samples (tt, ss, ff) it finds no mismatch in 305 entries of 14 types each. It found the
+20 ps largest step of our cells' setup/hold runs 1.0-1.7 ps off on the flip-flops; they now step at most
+5 ps (`defaults::kConstraintMaxStep_ps`).
 
 `tests/unit/test_xcheck_planted.cpp` plants errors in a copy of `samples/ebcml_ff_1p32V_m40C.lib` and
 requires each to fail on its own entry: every type x2, rise/fall swapped on the flip-flop's CK
