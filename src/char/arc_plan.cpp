@@ -43,12 +43,7 @@ std::vector<CombArc> plan_combinational(const cells::CellSpec& c) {
       for (auto& v : vars)
         if (v != rel) others.push_back(v);
       std::map<int, std::vector<std::map<std::string, bool>>> by_sense;
-      for (unsigned m = 0; m < (1u << others.size()); ++m) {
-        std::map<std::string, bool> side;
-        for (size_t i = 0; i < others.size(); ++i) side[others[i]] = (m >> i) & 1u;
-        int s = sense_in_state(f, rel, side);
-        if (s != 0) by_sense[s].push_back(side);
-      }
+      for (auto& st : sensitising_states(f, rel, others)) by_sense[st.sense].push_back(st.state);
       if (by_sense.empty()) continue;  // the function does not depend on rel
       if (by_sense.size() == 1) {
         auto& [s, states] = *by_sense.begin();

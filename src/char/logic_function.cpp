@@ -170,4 +170,15 @@ int sense_in_state(const LogicFunction& f, const std::string& pin, std::map<std:
   return f1 ? +1 : -1;
 }
 
+std::vector<SensitisingState> sensitising_states(const LogicFunction& f, const std::string& pin,
+                                                 const std::vector<std::string>& others) {
+  std::vector<SensitisingState> out;
+  for (unsigned m = 0; m < (1u << others.size()); ++m) {
+    std::map<std::string, bool> side;
+    for (size_t i = 0; i < others.size(); ++i) side[others[i]] = (m >> i) & 1u;
+    if (int s = sense_in_state(f, pin, side)) out.push_back({side, s});
+  }
+  return out;
+}
+
 }  // namespace ebcml::chr

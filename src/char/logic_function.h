@@ -30,4 +30,13 @@ class LogicFunction {
 // -1 (output inverts it), 0 (pin does not affect the output in this state).
 int sense_in_state(const LogicFunction& f, const std::string& pin, std::map<std::string, bool> state);
 
+// A state of the other inputs in which `pin` moves f, with its sense there (+1 or -1).
+struct SensitisingState {
+  std::map<std::string, bool> state;
+  int sense = 0;
+};
+// Every such state of `others`, in the order of a binary count (others[0] the lowest bit).
+std::vector<SensitisingState> sensitising_states(const LogicFunction& f, const std::string& pin,
+                                                 const std::vector<std::string>& others);
+
 }  // namespace ebcml::chr

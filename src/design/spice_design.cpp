@@ -113,17 +113,19 @@ std::vector<NetWire> activity_nets(const DesignSpiceSetup& s) {
   return v;
 }
 
+// The value `key` a design run printed; Error naming the deck when it printed none.
+double printed(const std::map<std::string, double>& values, const std::string& key, const std::string& where) {
+  auto it = values.find(key);
+  if (it == values.end()) throw Error(3021, fmt::format("{}: ngspice printed no {}", where, key));
+  return it->second;
+}
+
 std::vector<std::vector<double>> read_samples(const DesignSpiceSetup& s, const std::map<std::string, double>& values,
                                               const std::string& where) {
   std::vector<std::vector<double>> rows;
   for (int k = 0; k < s.stim.cycles; ++k) {
     std::vector<double> row;
-    for (size_t j = 0; j < s.outputs.size(); ++j) {
-      const std::string key = fmt::format("ebc_o{}_c{}", j, k);
-      auto it = values.find(key);
-      if (it == values.end()) throw Error(3062, fmt::format("{}: ngspice printed no {}", where, key));
-      row.push_back(it->second);
-    }
+    for (size_t j = 0; j < s.outputs.size(); ++j) row.push_back(printed(values, fmt::format("ebc_o{}_c{}", j, k), where));
     rows.push_back(row);
   }
   return rows;
@@ -194,11 +196,7 @@ StaticRun run_static_spice(spice::Engine& eng, const DesignSpiceSetup& s, double
   r.deck_name = fmt::format("design_static_{}_{}_{:.3f}ps", s.netlist->top, s.corner.name, tper_s * 1e12);
   const auto values = eng.measure(static_deck(s, tper_s, window_s), r.deck_name);
   const std::string where = fmt::format("{}/design.sp [{}]", deck::decks_dir(), r.deck_name);
-  auto get = [&](const std::string& key) {
-    auto it = values.find(key);
-    if (it == values.end()) throw Error(3061, fmt::format("{}: ngspice printed no {}", where, key));
-    return it->second;
-  };
+  auto get = [&](const std::string& key) { return printed(values, key, where); };
   r.samples = read_samples(s, values, where);
   for (int h = 0; h < 2 * s.stim.cycles; ++h) {
     r.half_w.push_back(get(fmt::format("ebc_static_h{}", h)));
@@ -216,11 +214,7 @@ SpiceRun run_design_spice(spice::Engine& eng, const DesignSpiceSetup& s, double 
   const auto values = eng.measure(design_deck(s, tper_s, probe), r.deck_name);
   const std::string where = fmt::format("{}/design.sp [{}]", deck::decks_dir(), r.deck_name);
   const auto regs = s.spice->registers();
-  auto get = [&](const std::string& key) {
-    auto it = values.find(key);
-    if (it == values.end()) throw Error(3021, fmt::format("{}: ngspice printed no {}", where, key));
-    return it->second;
-  };
+  auto get = [&](const std::string& key) { return printed(values, key, where); };
   r.samples = read_samples(s, values, where);
   for (int k = 0; k < ncyc; ++k) {
     if (probe) {

@@ -94,7 +94,8 @@ void write_report(const xcheck::Outcome& o, const std::string& path, const std::
 
 xcheck::Outcome run_xcheck(Context& ctx, const XcheckOptions& o) {
   const auto catalog = cells::load_catalog(cells::default_catalog_path());
-  auto benches = xcheck::read_benches(o.lib, catalog, ctx.corners);
+  const auto lib = liberty::LibertyFile::read(o.lib);
+  auto benches = xcheck::read_benches(lib, catalog, ctx.corners);
   if (!o.cells.empty()) {
     std::vector<xcheck::Bench> kept;
     for (auto& name : o.cells) {
@@ -108,7 +109,7 @@ xcheck::Outcome run_xcheck(Context& ctx, const XcheckOptions& o) {
     }
     benches = kept;
   }
-  const auto plan = xcheck::plan_library(o.lib, std::move(benches));
+  const auto plan = xcheck::plan_library(lib, std::move(benches));
   const auto results = xcheck::run_probes(*ctx.engine, plan, ctx.jobs);
   auto out = xcheck::evaluate(plan, results, o.lib);
   std::cout << fmt::format("xcheck {}: {} probes for {} entries\n", o.lib, plan.probes.size(), out.rows.size());

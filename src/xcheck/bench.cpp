@@ -98,9 +98,9 @@ std::string Bench::held(const std::string& pin, int value) const {
   return fmt::format("V{0}_P {1}_p 0 {2}\nV{0}_N {1}_n 0 {3}", pin, p, value ? l.hi_v : l.lo_v, value ? l.lo_v : l.hi_v);
 }
 
-std::vector<Bench> read_benches(const std::string& lib_path, const cells::Catalog& catalog,
+std::vector<Bench> read_benches(const liberty::LibertyFile& lib, const cells::Catalog& catalog,
                                 const std::vector<kit::Corner>& corners) {
-  const auto lib = liberty::LibertyFile::read(lib_path);
+  const std::string& lib_path = lib.path();
   const std::string text = read_file(lib_path);
   const auto& root = lib.library();
   auto op = root.attr("default_operating_conditions");

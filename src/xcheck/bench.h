@@ -12,6 +12,7 @@
 #include "cells/catalog.h"
 #include "deck/render.h"
 #include "kit/corner.h"
+#include "liberty/reader.h"
 
 namespace ebcml::xcheck {
 
@@ -54,7 +55,7 @@ struct Bench {
 
 // One bench per cell of the library that cells/cells.yaml knows (a cell it does not know is an
 // Error naming the library and the cell).
-std::vector<Bench> read_benches(const std::string& lib_path, const cells::Catalog& catalog,
+std::vector<Bench> read_benches(const liberty::LibertyFile& lib, const cells::Catalog& catalog,
                                 const std::vector<kit::Corner>& corners);
 
 }  // namespace ebcml::xcheck

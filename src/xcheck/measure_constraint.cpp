@@ -13,7 +13,6 @@
 
 namespace ebcml::xcheck {
 
-
 namespace {
 
 constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
@@ -53,13 +52,6 @@ std::string history_text(bool latch, const Layout& l, int a, int b, int c) {
       latch ? "the latch opens" : "the master opens", latch ? "closing" : "capture", l.tc1, a, b, l.tmid, c, l.tend);
 }
 
-// Largest step: a quarter of the faster transition, within 0.5..5 ps (npn13G2 cells 1 ps).
-double constraint_step_s(const Bench& b, double tck_s, double tdat_s) {
-  return std::clamp(0.25 * std::min(tck_s, tdat_s), 0.5e-12, b.cell->bipolar() ? 1e-12 : 5e-12);
-}
-
-std::string fmt_s(double t) { return fmt::format("{:.12g}", t); }
-
 }  // namespace
 
 Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bool data_rise, double t_clock_s,
@@ -80,8 +72,8 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
   for (char side : {'p', 'n'}) {
     auto lv = [&](int x) { return fmt::format("{:.6g}", pin_v(b, d, side, x)); };
     dsrc += fmt::format("V{0}_{1} {2}_{3} 0 pwl(0 {4} {5} {4} {6} {7} {{{8}+xo}} {7} {{{9}+xo}} {10})\n", d,
-                        side == 'p' ? 'P' : 'N', to_lower(d), side, lv(da), fmt_s(l.tmid - kFast_s / 2),
-                        fmt_s(l.tmid + kFast_s / 2), lv(db), fmt_s(l.tc1 - l.tdf / 2), fmt_s(l.tc1 + l.tdf / 2), lv(dc));
+                        side == 'p' ? 'P' : 'N', to_lower(d), side, lv(da), time_text(l.tmid - kFast_s / 2),
+                        time_text(l.tmid + kFast_s / 2), lv(db), time_text(l.tc1 - l.tdf / 2), time_text(l.tc1 + l.tdf / 2), lv(dc));
   }
   const long k_span = static_cast<long>(std::floor(l.span / kUnit_s));
   const long k_pass = setup ? -k_span : k_span, k_fail = -k_pass;
@@ -100,7 +92,7 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
   v["cl"] = fmt::format("{:.6g}", b.constraint_load_f);
   v["tfast"] = fmt::format("{:.6g}", kFast_s);
   v["history"] = history_text(latch, l, da, db, dc);
-  v["tedge"] = fmt_s(l.tc1);
+  v["tedge"] = time_text(l.tc1);
   v["unit_s"] = fmt::format("{:.6g}", kUnit_s);
   v["sources"] = pair_sources(b, ck, ck0, ck_ramps) + dsrc;
   v["loads"] = load_lines(b, b.constraint_load_f);
@@ -114,15 +106,15 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
                                "edge's centre plus 1.1 x the reference CK->Q";
   v["k_pass"] = std::to_string(k_pass);
   v["k_fail"] = std::to_string(k_fail);
-  v["tstop"] = fmt_s(l.tend + 2e-12);
-  v["tbefore"] = fmt_s(tbefore);
-  v["tend"] = fmt_s(l.tend);
+  v["tstop"] = time_text(l.tend + 2e-12);
+  v["tbefore"] = time_text(tbefore);
+  v["tend"] = time_text(l.tend);
   v["min_step"] = fmt::format("{:.6g}", 0.5 * b.vswing_v);  // a full switch moves the output by more
   v["latch_hold"] = latch_hold ? "1" : "0";
-  v["t_trigger"] = fmt_s(l.tc1);
+  v["t_trigger"] = time_text(l.tc1);
   v["trigger_moves"] = latch && setup ? "1" : "0";
   const std::string tpl = deck::decks_dir() + "/xcheck/constraint.sp";
-  const auto m = run_stepped(eng, tpl, v, constraint_step_s(b, t_clock_s, t_data_s),
+  const auto m = run_stepped(eng, tpl, v, bisection_step_s(b, std::min(t_clock_s, t_data_s)),
                                   fmt::format("xcheck_{}[{}]", setup ? "setup" : "hold", b.cell->name));
   auto val = [&](const std::string& k) { return value(m, k, tpl); };
 

@@ -46,8 +46,7 @@ std::string steering_lines(const Bench& b, const std::map<std::string, int>& sta
 }  // namespace
 
 OpPoint measure_op(spice::Engine& eng, const Bench& b, const std::map<std::string, int>& state) {
-  if (b.cell->outputs.empty()) throw Error(4056, fmt::format("{}: cell {} has no output", b.lib_path, b.cell->name));
-  const std::string out = to_lower(b.cell->outputs.begin()->first);
+  const std::string out = to_lower(first_output(b));
   const bool seq = !b.cell->sequential.empty();
   auto iq = state.find("IQ");
   if (seq && (iq == state.end() || (iq->second != 0 && iq->second != 1)))

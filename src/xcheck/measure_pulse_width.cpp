@@ -14,20 +14,11 @@
 
 namespace ebcml::xcheck {
 
-
 namespace {
 
 constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
 constexpr double kUnit_s = defaults::kXcheckBisectionUnit_s;  // the bisection's unit: its final bracket
 constexpr double kFloorPad_s = 0.01e-12; // the ramps-just-meet pulse is simulated this much wider
-
-std::string fmt_s(double t) { return fmt::format("{:.12g}", t); }
-
-// Largest step: a quarter of the clock transition, within 0.5..5 ps (npn13G2 cells 1 ps), as the
-// constraints.
-double pulse_step_s(const Bench& b, double tck_s) {
-  return std::clamp(0.25 * tck_s, 0.5e-12, b.cell->bipolar() ? 1e-12 : 5e-12);
-}
 
 // A single cell: the clock's logic levels before the pulse store the old value (a flip-flop captures it
 // at tc0; a latch, open from the start, closes at tc0), the data turns to the new value at tmid, and
@@ -50,9 +41,9 @@ double single_pulse(spice::Engine& eng, const Bench& b, bool high, double tck_s)
     auto v = [&](size_t i) { return fmt::format("{:.6g}", pin_v(b, ck, side, lv[i])); };
     ck_src += fmt::format(
         "V{0}_{1} {2}_{3} 0 pwl(0 {4} {5} {4} {6} {7} {8} {7} {9} {10} {11} {10} {12} {13} {{{14}+xw}} {13} {{{15}+xw}} {16})\n",
-        ck, side == 'p' ? 'P' : 'N', to_lower(ck), side, v(0), fmt_s(tc0 - kFast_s / 2), fmt_s(tc0 + kFast_s / 2), v(1),
-        fmt_s(tr0 - kFast_s / 2), fmt_s(tr0 + kFast_s / 2), v(2), fmt_s(tp - ramp / 2), fmt_s(tp + ramp / 2), v(3),
-        fmt_s(tp - ramp / 2), fmt_s(tp + ramp / 2), v(4));
+        ck, side == 'p' ? 'P' : 'N', to_lower(ck), side, v(0), time_text(tc0 - kFast_s / 2), time_text(tc0 + kFast_s / 2), v(1),
+        time_text(tr0 - kFast_s / 2), time_text(tr0 + kFast_s / 2), v(2), time_text(tp - ramp / 2), time_text(tp + ramp / 2), v(3),
+        time_text(tp - ramp / 2), time_text(tp + ramp / 2), v(4));
   }
   const int d_new = 1;  // the old data 0, the new 1; the output's levels come from the reference run
   deck::Vars v = b.vars();
@@ -67,7 +58,7 @@ double single_pulse(spice::Engine& eng, const Bench& b, bool high, double tck_s)
       "* Clock logic {} from the start, {} after a fast edge ({} s) at {:.6g} s, {} after one at {:.6g} s, {} during\n"
       "* the pulse, {} after it. {} = 0 until {:.6g} s, then 1 (fast).",
       lv[0], lv[1], kFast_s, tc0, lv[2], tr0, lv[3], lv[4], d, tmid);
-  v["tp"] = fmt_s(tp);
+  v["tp"] = time_text(tp);
   v["unit_s"] = fmt::format("{:.6g}", kUnit_s);
   v["floor_pad"] = fmt::format("{:.6g}", kFloorPad_s);
   v["sources"] = ck_src + pair_sources(b, d, 1 - d_new, {{tmid, kFast_s, d_new}});
@@ -81,11 +72,11 @@ double single_pulse(spice::Engine& eng, const Bench& b, bool high, double tck_s)
   const bool second = !high;
   v["mover"] = second ? "second" : "first";
   v["mover_second"] = second ? "1" : "0";
-  v["tbefore"] = fmt_s(tp - ramp / 2 - 1e-12);
-  v["tend"] = fmt_s(tend);
-  v["tstop"] = fmt_s(tend + 2e-12);
+  v["tbefore"] = time_text(tp - ramp / 2 - 1e-12);
+  v["tend"] = time_text(tend);
+  v["tstop"] = time_text(tend + 2e-12);
   const std::string tpl = deck::decks_dir() + "/xcheck/pulse_width.sp";
-  const auto m = run_stepped(eng, tpl, v, pulse_step_s(b, tck_s), fmt::format("xcheck_pulse[{}]", b.cell->name));
+  const auto m = run_stepped(eng, tpl, v, bisection_step_s(b, tck_s), fmt::format("xcheck_pulse[{}]", b.cell->name));
   auto val = [&](const std::string& k) { return value(m, k, tpl); };
   const double qo = val("xp_q_old"), qn = val("xp_q_new");
   const int q_new = stored_for(b, q, d_new);  // the output's new value (stored_for is its own inverse)
@@ -139,26 +130,26 @@ double chain_phase(spice::Engine& eng, const Bench& b, double tck_s) {
   // after the last stage's closing edge).
   std::string phase;
   for (char side : {'p', 'n'}) {
-    std::string pts = fmt::format("0 {0:.6g} {{{1}-{2}/2}} {0:.6g}", pin_v(b, c.clock, side, 0), fmt_s(t1), fmt_s(ramp));
+    std::string pts = fmt::format("0 {0:.6g} {{{1}-{2}/2}} {0:.6g}", pin_v(b, c.clock, side, 0), time_text(t1), time_text(ramp));
     for (int j = 0; j <= b.chain_stages; ++j) {
       const int from = j % 2 == 0 ? 0 : 1, to = 1 - from;
-      if (j > 0) pts += fmt::format(" {{{0}+{1}*xh-{2}/2}} {3:.6g}", fmt_s(t1), j, fmt_s(ramp), pin_v(b, c.clock, side, from));
-      pts += fmt::format(" {{{0}+{1}*xh+{2}/2}} {3:.6g}", fmt_s(t1), j, fmt_s(ramp), pin_v(b, c.clock, side, to));
+      if (j > 0) pts += fmt::format(" {{{0}+{1}*xh-{2}/2}} {3:.6g}", time_text(t1), j, time_text(ramp), pin_v(b, c.clock, side, from));
+      pts += fmt::format(" {{{0}+{1}*xh+{2}/2}} {3:.6g}", time_text(t1), j, time_text(ramp), pin_v(b, c.clock, side, to));
     }
     phase += fmt::format("VA_{} a_{} 0 pwl({})\n", side == 'p' ? 'P' : 'N', side, pts);
   }
   for (char side : {'p', 'n'}) {
     phase += fmt::format("VS0_{} s0_{} 0 pwl(0 {:.6g} {} {:.6g} {} {:.6g})\n", side == 'p' ? 'P' : 'N', side,
-                         pin_v(b, c.data, side, 0), fmt_s(tdata - kFast_s / 2), pin_v(b, c.data, side, 0),
-                         fmt_s(tdata + kFast_s / 2), pin_v(b, c.data, side, 1));
+                         pin_v(b, c.data, side, 0), time_text(tdata - kFast_s / 2), pin_v(b, c.data, side, 0),
+                         time_text(tdata + kFast_s / 2), pin_v(b, c.data, side, 1));
   }
   deck::Vars v = b.vars();
   v["cell"] = c.name;
   v["clock"] = c.clock;
   v["data"] = c.data;
   v["stages"] = std::to_string(b.chain_stages);
-  v["tdata"] = fmt_s(tdata);
-  v["t1"] = fmt_s(t1);
+  v["tdata"] = time_text(tdata);
+  v["t1"] = time_text(t1);
   v["ramp"] = fmt::format("{:.12g}", ramp);
   v["tck"] = fmt::format("{:.6g}", tck_s);
   v["unit_s"] = fmt::format("{:.6g}", kUnit_s);
@@ -169,11 +160,11 @@ double chain_phase(spice::Engine& eng, const Bench& b, double tck_s) {
   v["saved"] = saved;
   v["k_pass"] = std::to_string(k_pass);
   v["accuracy_s"] = fmt::format("{:.6g}", b.constraint_accuracy_s);
-  v["settle"] = fmt_s(s);
+  v["settle"] = time_text(s);
   v["min_step"] = fmt::format("{:.6g}", 0.5 * b.vswing_v);  // a full switch moves the output by more
-  v["tbefore"] = fmt_s(t1 - ramp / 2 - 1e-12);
+  v["tbefore"] = time_text(t1 - ramp / 2 - 1e-12);
   const std::string tpl = deck::decks_dir() + "/xcheck/latch_chain.sp";
-  const auto m = run_stepped(eng, tpl, v, pulse_step_s(b, tck_s), fmt::format("xcheck_chain[{}]", c.name));
+  const auto m = run_stepped(eng, tpl, v, bisection_step_s(b, tck_s), fmt::format("xcheck_chain[{}]", c.name));
   auto val = [&](const std::string& k) { return value(m, k, tpl); };
   if (val("xl_dead") > 0.5)
     throw Error(4097, fmt::format("{} [{}, clock {:.6g} ps]: reference chain (wide phase): stage {} did not switch to "

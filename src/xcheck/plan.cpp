@@ -61,16 +61,17 @@ double ps(double s) { return s * 1e12; }
 double ff(double f) { return f * 1e15; }
 
 // The states of the other inputs in which `related` reaches `output` (book-keeping of
-// sensitisation from the library's own function); a latch's transparent D->Q: its enable held open.
-std::vector<std::map<std::string, int>> sensitising(const Builder& bd, const std::string& related,
-                                                    const std::string& output, const std::string& where) {
+// sensitisation from the library's own function), with the sense there; a latch's transparent D->Q:
+// its enable held open.
+std::vector<chr::SensitisingState> sensitising(const Builder& bd, const std::string& related, const std::string& output,
+                                               const std::string& where) {
   const auto& c = *bd.b().cell;
   const auto& pin = bd.lib.pin(bd.cell(), output);
   const std::string fn = pin.attr("function").value_or("");
   if (fn == "IQ" || fn == "IQN") {
     const auto& seq = bd.lib.cell(bd.cell());
     for (auto* g : seq.children("latch"))
-      if (auto en = g->attr("enable")) return {{{trim(*en), 1}}};
+      if (auto en = g->attr("enable")) return {{{{trim(*en), true}}, fn == "IQ" ? 1 : -1}};
     throw Error(4010, fmt::format("{}: {}: a combinational arc to a stored output without a latch enable", bd.lib.path(),
                                   where));
   }
@@ -78,14 +79,15 @@ std::vector<std::map<std::string, int>> sensitising(const Builder& bd, const std
   std::vector<std::string> others;
   for (auto& p : c.inputs)
     if (p != related) others.push_back(p);
-  std::vector<std::map<std::string, int>> out;
-  for (unsigned m = 0; m < (1u << others.size()); ++m) {
-    std::map<std::string, int> s;
-    for (size_t k = 0; k < others.size(); ++k) s[others[k]] = (m >> k) & 1u;
-    if (chr::sense_in_state(f, related, as_bool(s)) != 0) out.push_back(s);
-  }
+  auto out = chr::sensitising_states(f, related, others);
   if (out.empty()) throw Error(4011, fmt::format("{}: {}: {} never reaches {}", bd.lib.path(), where, related, output));
   return out;
+}
+
+std::map<std::string, int> as_int(const std::map<std::string, bool>& s) {
+  std::map<std::string, int> m;
+  for (auto& [k, v] : s) m[k] = v ? 1 : 0;
+  return m;
 }
 
 // The largest `field` of the edges, over the states, whose output went in direction dir (each state
@@ -154,8 +156,10 @@ double sense_value(const std::string& s) {
 // cell_rise/cell_fall, the transitions, timing_sense and internal_power of a combinational arc.
 void add_combinational(Builder& bd, const std::string& output, const liberty::RefTiming& t) {
   const std::string arc = fmt::format("{} {} combinational{}", output, t.related_pin, t.when.empty() ? "" : " when " + t.when);
-  const auto states = t.when.empty() ? sensitising(bd, t.related_pin, output, arc)
-                                     : std::vector<std::map<std::string, int>>{when_state(t.when, arc)};
+  std::vector<std::map<std::string, int>> states;
+  if (!t.when.empty()) states = {when_state(t.when, arc)};
+  else
+    for (auto& st : sensitising(bd, t.related_pin, output, arc)) states.push_back(as_int(st.state));
   auto edges_at = [&](double tin, double cl) {
     std::vector<std::vector<std::string>> per_state;
     for (auto& s : states) {
@@ -421,7 +425,8 @@ void add_max_capacitance(Builder& bd, const liberty::Group& pin, const std::stri
       p.pt = {tin_top, cl};
       if (arc->timing_type == "combinational") {
         p.kind = Probe::Kind::arc;
-        p.state = arc->when.empty() ? sensitising(bd, arc->related_pin, out, where).front() : when_state(arc->when, where);
+        p.state = arc->when.empty() ? as_int(sensitising(bd, arc->related_pin, out, where).front().state)
+                                    : when_state(arc->when, where);
       } else {
         p.kind = Probe::Kind::clock_to_q;
       }
@@ -490,15 +495,9 @@ std::map<std::string, int> driving_state(const Builder& bd) {
   if (c.sequential == "latch") s = {{c.clock, 1}};
   else if (c.sequential == "ff") s = {{c.clock, 0}};
   else {
-    const std::string out = c.outputs.begin()->first;
-    chr::LogicFunction f(bd.lib.pin(bd.cell(), out).attr("function").value_or(""), bd.lib.path() + " " + bd.cell());
-    auto states = sensitising(bd, first, out, "Iss");
-    s = states.front();
-    for (auto& st : states)
-      if (chr::sense_in_state(f, first, as_bool(st)) > 0) {
-        s = st;
-        break;
-      }
+    const auto states = sensitising(bd, first, c.outputs.begin()->first, "Iss");
+    auto pos = std::find_if(states.begin(), states.end(), [](auto& st) { return st.sense > 0; });
+    s = as_int((pos == states.end() ? states.front() : *pos).state);
   }
   s[first] = 1;
   return s;
@@ -634,8 +633,7 @@ std::map<std::string, int> when_state(const std::string& when, const std::string
   return s;
 }
 
-Plan plan_library(const std::string& lib_path, std::vector<Bench> benches) {
-  const auto lib = liberty::LibertyFile::read(lib_path);
+Plan plan_library(const liberty::LibertyFile& lib, std::vector<Bench> benches) {
   Plan plan;
   plan.benches = std::move(benches);
   Builder bd{lib, plan, {}, 0};

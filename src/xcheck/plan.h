@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "liberty/model.h"
+#include "liberty/reader.h"
 #include "xcheck/bench.h"
 #include "xcheck/measure.h"
 
@@ -59,7 +60,7 @@ struct Plan {
 };
 
 // The entries and probes of every cell of the library (benches from read_benches).
-Plan plan_library(const std::string& lib_path, std::vector<Bench> benches);
+Plan plan_library(const liberty::LibertyFile& lib, std::vector<Bench> benches);
 
 // Index positions the check reads in a table of n values along one index: 0, n/2 and n-1 (fewer
 // when n < 3); in a 2-D table the smallest corner, the middle and the largest corner.

@@ -1,5 +1,6 @@
 #include "xcheck/stimulus.h"
 
+#include <algorithm>
 #include <cmath>
 #include <regex>
 
@@ -99,6 +100,12 @@ void require_master_pair(const Bench& b) {
     throw Error(4063, fmt::format("{}: flip-flop {} has no master pair M_P/M_N (the nodes its stored value is steered on)",
                                   b.cell->netlist, b.cell->name));
 }
+
+double bisection_step_s(const Bench& b, double fastest_transition_s) {
+  return std::clamp(0.25 * fastest_transition_s, 0.5e-12, b.cell->bipolar() ? 1e-12 : 5e-12);
+}
+
+std::string time_text(double t_s) { return fmt::format("{:.12g}", t_s); }
 
 double value(const std::map<std::string, double>& m, const std::string& key, const std::string& where) {
   auto it = m.find(key);

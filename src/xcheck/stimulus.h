@@ -42,6 +42,12 @@ bool is_latch(const Bench& b);  // Error for a cell that is neither latch nor fl
 // a source on them would land on two new, floating nodes).
 void require_master_pair(const Bench& b);
 
+// Largest step of the bisection decks (constraints, pulse widths): a quarter of the faster of the
+// transitions, within 0.5..5 ps (npn13G2 cells 1 ps).
+double bisection_step_s(const Bench& b, double fastest_transition_s);
+// A time as a deck takes it: 12 significant digits, so that edges a bisection unit apart stay apart.
+std::string time_text(double t_s);
+
 // The value `key` a run printed; Error naming `where` when it printed none.
 double value(const std::map<std::string, double>& m, const std::string& key, const std::string& where);
 // Renders and runs a template with {{tmax}} at tmax_s, retrying at 1/sqrt(2) and 1/2 of it on

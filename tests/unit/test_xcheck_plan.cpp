@@ -14,6 +14,7 @@
 #include "cells/catalog.h"
 #include "deck/render.h"
 #include "kit/corner.h"
+#include "liberty/reader.h"
 #include "util/error.h"
 #include "util/text.h"
 #include "xcheck/bench.h"
@@ -28,6 +29,11 @@ const std::string& sample() {
   return p;
 }
 
+const liberty::LibertyFile& sample_lib() {
+  static const auto lib = liberty::LibertyFile::read(sample());
+  return lib;
+}
+
 struct Fixture {
   cells::Catalog catalog = cells::load_catalog(cells::default_catalog_path());
   std::vector<kit::Corner> corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
@@ -37,7 +43,7 @@ struct Fixture {
 
 TEST(XcheckBench, BiasAndLevelsAreTheOnesTheLibraryStates) {
   Fixture f;
-  const auto benches = xcheck::read_benches(sample(), f.catalog, f.corners);
+  const auto benches = xcheck::read_benches(sample_lib(), f.catalog, f.corners);
   const std::string text = read_file(sample());
   ASSERT_FALSE(benches.empty());
   for (auto& b : benches) {
@@ -70,7 +76,7 @@ TEST(XcheckBench, BiasAndLevelsAreTheOnesTheLibraryStates) {
 
 TEST(XcheckBench, AnInverterIsTheBufferWithItsOutputsSwapped) {
   Fixture f;
-  for (auto& b : xcheck::read_benches(sample(), f.catalog, f.corners))
+  for (auto& b : xcheck::read_benches(sample_lib(), f.catalog, f.corners))
     if (b.cell->name == "scl_inv_r") {
       EXPECT_NE(b.vars().at("dut").find("a_p a_n z_n z_p"), std::string::npos) << b.vars().at("dut");
       return;
@@ -85,7 +91,7 @@ TEST(XcheckBench, ACellTheCatalogDoesNotKnowIsNamed) {
   const std::string lib = (dir / "nocell.lib").string();
   write_file_atomic(lib, std::regex_replace(read_file(sample()), std::regex("scl_buf_r"), "scl_nocell"));
   try {
-    xcheck::read_benches(lib, f.catalog, f.corners);
+    xcheck::read_benches(liberty::LibertyFile::read(lib), f.catalog, f.corners);
     FAIL() << "no error";
   } catch (const Error& e) {
     const std::string w = e.what();
@@ -97,7 +103,7 @@ TEST(XcheckBench, ACellTheCatalogDoesNotKnowIsNamed) {
 
 TEST(XcheckPlan, EveryTableIsReadAtItsCornersAndMiddle) {
   Fixture f;
-  const auto plan = xcheck::plan_library(sample(), xcheck::read_benches(sample(), f.catalog, f.corners));
+  const auto plan = xcheck::plan_library(sample_lib(), xcheck::read_benches(sample_lib(), f.catalog, f.corners));
   std::set<std::string> types;
   for (auto& e : plan.entries) types.insert(e.type);
   EXPECT_GE(types.size(), 10u);
@@ -122,7 +128,7 @@ TEST(XcheckPlan, EveryTableIsReadAtItsCornersAndMiddle) {
 
 TEST(XcheckPlan, EntriesOfOneEdgeShareItsRun) {
   Fixture f;
-  const auto plan = xcheck::plan_library(sample(), xcheck::read_benches(sample(), f.catalog, f.corners));
+  const auto plan = xcheck::plan_library(sample_lib(), xcheck::read_benches(sample_lib(), f.catalog, f.corners));
   std::map<std::string, std::vector<std::string>> by;
   for (auto& e : plan.entries)
     if (e.cell == "scl_buf_r") by[e.where.substr(e.where.find(':') + 2)] = e.probes;
