@@ -64,6 +64,8 @@ say gnuplot "$(gnuplot --version 2>&1 || true)"
 say parallel "$(parallel --version 2>&1 | sed -n 1p || true)"
 say git "$(git --version 2>&1 || true)"
 
-# Never -march=native: gcc 12 miscompiles under it on some hosts.
-cmake -S . -B build -DCMAKE_BUILD_TYPE=Release >/dev/null
+# Never -march=native: gcc 12 miscompiles under it on some hosts. CI builds from clean on two cores:
+# a unity build (CMakeLists.txt says why, and what a name collision in it asks for) at -O2, which
+# took a tenth less CPU than Release's -O3; ngspice, not this code, takes the run time.
+cmake -S . -B build -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE="-O2 -DNDEBUG" -DCMAKE_UNITY_BUILD=ON >/dev/null
 cmake --build build -j"$(nproc)"

@@ -15,13 +15,13 @@ namespace ebcml::fit {
 
 namespace {
 
-std::string num(double x, const char* f = "{:.4g}") { return std::isfinite(x) ? fmt::format(fmt::runtime(f), x) : "n/a"; }
+std::string num_or_na(double x, const char* f = "{:.4g}") { return std::isfinite(x) ? fmt::format(fmt::runtime(f), x) : "n/a"; }
 
 std::string coeff_row(const Coeffs& c, const Form& f) {
-  std::string s = f.wn ? fmt::format("k = {} fF/um", num(c.k * 1e9)) : fmt::format("a = {} ps*V", num(c.a * 1e12));
-  s += fmt::format(", b = {} fF*mA/V, c = {} fF", num(c.b * 1e18), num(c.c * 1e15));
-  if (f.buffered) s += fmt::format(", d = {} V", num(c.d));
-  if (f.two_pole) s += f.wn ? fmt::format(", e = {} fF/um", num(c.e * 1e9)) : fmt::format(", e = {} fF", num(c.e * 1e15));
+  std::string s = f.wn ? fmt::format("k = {} fF/um", num_or_na(c.k * 1e9)) : fmt::format("a = {} ps*V", num_or_na(c.a * 1e12));
+  s += fmt::format(", b = {} fF*mA/V, c = {} fF", num_or_na(c.b * 1e18), num_or_na(c.c * 1e15));
+  if (f.buffered) s += fmt::format(", d = {} V", num_or_na(c.d));
+  if (f.two_pole) s += f.wn ? fmt::format(", e = {} fF/um", num_or_na(c.e * 1e9)) : fmt::format(", e = {} fF", num_or_na(c.e * 1e15));
   return s;
 }
 
@@ -56,13 +56,13 @@ std::string fit_report_markdown(const FitResult& r) {
                     "sizing, cache {}).\n\n",
                     fmt::join(r.swings, ", "), [&] {
                       std::vector<std::string> c;
-                      for (double x : r.cls) c.push_back(num(x * 1e15, "{:g}"));
+                      for (double x : r.cls) c.push_back(num_or_na(x * 1e15, "{:g}"));
                       return fmt::format("{}", fmt::join(c, ", "));
                     }(),
-                    r.points.size(), num(r.wall_s, "{:.0f}"), "by deck hash");
+                    r.points.size(), num_or_na(r.wall_s, "{:.0f}"), "by deck hash");
   report::Table lim{{"Vswing (V)", "I_LOW (uA), eq. 7.21", "I_HIGH (uA), eq. 7.16"}, {}, {}};
   for (size_t k = 0; k < r.swings.size(); ++k)
-    lim.rows.push_back({num(r.swings[k], "{:g}"), num(r.limits[k].first * 1e6, "{:.3g}"), num(r.limits[k].second * 1e6, "{:.3g}")});
+    lim.rows.push_back({num_or_na(r.swings[k], "{:g}"), num_or_na(r.limits[k].first * 1e6, "{:.3g}"), num_or_na(r.limits[k].second * 1e6, "{:.3g}")});
   md += report::markdown_table(lim) + "\n";
 
   md += "## Forms and errors (%, |model - ngspice| / ngspice)\n\n";
@@ -91,16 +91,16 @@ std::string fit_report_markdown(const FitResult& r) {
   const bool buffered = r.cell.find("_sf_") != std::string::npos;
   md += fmt::format("## Derived from eq. ({}) at Vswing = {} V (per-swing fit), checked by ngspice at CL = {} fF\n\n",
                     buffered ? "7.42; CL enters eq. 7.2's formulas as d CL/(0.35 Vsw)" : "7.2", r.nominal_vswing_v,
-                    num(r.cl_check_f * 1e15, "{:g}"));
+                    num_or_na(r.cl_check_f * 1e15, "{:g}"));
   md += fmt::format("tau_min = 0.35 a/Vsw (7.3) = {} ps; Iss_opt_PDP = sqrt(b/a) Vsw^1.5 (7.5) = {} uA; "
                     "Iss_opt_delay (7.10) = {} uA; target 3 tau_min = {} ps -> Iss (7.7) = {} uA, and {} uA as the root of the "
                     "calculator form (its width sized at each Iss; the plain form's a Iss/Vsw^2 term is what moderate "
                     "inversion breaks). The target's stated error is the calculator root's.\n\n",
-                    num(r.tau_min_s * 1e12), num(r.iss_opt_pdp_a * 1e6), num(r.iss_opt_delay_a * 1e6),
-                    num(r.tau_target_s * 1e12), num(r.iss_target_a * 1e6), num(r.iss_target_calc_a * 1e6));
+                    num_or_na(r.tau_min_s * 1e12), num_or_na(r.iss_opt_pdp_a * 1e6), num_or_na(r.iss_opt_delay_a * 1e6),
+                    num_or_na(r.tau_target_s * 1e12), num_or_na(r.iss_target_a * 1e6), num_or_na(r.iss_target_calc_a * 1e6));
   report::Table d{{"check", "Iss (uA)", "model / target (ps)", "ngspice (ps)", "error (%)"}, {}, {}};
   for (auto& c : r.checks)
-    d.rows.push_back({c.what, num(c.iss_a * 1e6), num(c.model_tau_s * 1e12), num(c.sim_tau_s * 1e12), num(c.err_pct, "{:+.2f}")});
+    d.rows.push_back({c.what, num_or_na(c.iss_a * 1e6), num_or_na(c.model_tau_s * 1e12), num_or_na(c.sim_tau_s * 1e12), num_or_na(c.err_pct, "{:+.2f}")});
   md += (r.checks.empty() ? std::string("(no derived check: a or b not positive, see the coefficients)\n")
                           : report::markdown_table(d)) +
         "\n";
@@ -135,10 +135,10 @@ std::string write_fit_summary(const std::vector<FitResult>& rs, const std::strin
     double book = std::nan("");
     for (auto& g : r.forms)
       if (g.ok && !g.form.buffered && !g.form.wn && !g.form.per_swing) book = g.held_m.worst_pct;
-    t.rows.push_back({fmt::format("[{0}]({0}.md)", r.stem), f.form.name(), num(f.held_m.worst_pct, "{:.2f}"),
-                      std::to_string(f.held_m.n), f.l.n ? num(f.l.worst_pct, "{:.1f}") : "-",
-                      f.h.n ? num(f.h.worst_pct, "{:.1f}") : "-", num(f.between.worst_pct, "{:.2f}"),
-                      num(book, "{:.1f}"), num(r.target_err_pct, "{:+.2f}"), r.meets_bound ? "yes" : "NO"});
+    t.rows.push_back({fmt::format("[{0}]({0}.md)", r.stem), f.form.name(), num_or_na(f.held_m.worst_pct, "{:.2f}"),
+                      std::to_string(f.held_m.n), f.l.n ? num_or_na(f.l.worst_pct, "{:.1f}") : "-",
+                      f.h.n ? num_or_na(f.h.worst_pct, "{:.1f}") : "-", num_or_na(f.between.worst_pct, "{:.2f}"),
+                      num_or_na(book, "{:.1f}"), num_or_na(r.target_err_pct, "{:+.2f}"), r.meets_bound ? "yes" : "NO"});
   }
   md += report::markdown_table(t);
   std::string miss;

@@ -8,7 +8,7 @@ namespace ebcml::fit {
 
 namespace {
 
-const double kLn2 = std::log(2.0);
+const double kSinglePoleT50 = std::log(2.0);  // ln 2: a single pole's 50 % delay over its time constant
 // P(r) = p3 r^3 + p2 r^2 + p1 r + p0: least-squares fit (relative weight) of
 // (t50_exact(r, 1) - ln 2 - r) / r^2 over r in (0, 1].
 constexpr double kP[4] = {0.79829971, -2.16977074, 2.06197456, -0.70622467};  // p0, p1, p2, p3
@@ -22,7 +22,7 @@ double two_pole_t50_s(double t1, double t2) {
   const double big = std::max(t1, t2), small = std::min(t1, t2);
   if (big <= 0) return 0;
   const double r = small / big;
-  return big * (kLn2 + r + r * r * poly(r));
+  return big * (kSinglePoleT50 + r + r * r * poly(r));
 }
 
 void two_pole_t50_grad(double t1, double t2, double& d1, double& d2) {
@@ -33,7 +33,7 @@ void two_pole_t50_grad(double t1, double t2, double& d1, double& d2) {
   }
   const double r = small / big;
   const double h = r + r * r * poly(r), dh = 1 + 2 * r * poly(r) + r * r * dpoly(r);
-  const double d_small = dh, d_big = kLn2 + h - r * dh;
+  const double d_small = dh, d_big = kSinglePoleT50 + h - r * dh;
   (t1 >= t2 ? d1 : d2) = d_big;
   (t1 >= t2 ? d2 : d1) = d_small;
 }

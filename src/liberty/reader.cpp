@@ -123,9 +123,9 @@ class Lexer {
   int line_ = 1;
 };
 
-class Parser {
+class LibertyParser {
  public:
-  Parser(const std::string& text, const std::string& path) : lex_(text, path), path_(path) { advance(); }
+  LibertyParser(const std::string& text, const std::string& path) : lex_(text, path), path_(path) { advance(); }
 
   std::shared_ptr<Group> parse_file() {
     auto root = std::make_shared<Group>();
@@ -257,7 +257,7 @@ LibertyFile LibertyFile::read(const std::string& path) {
   LibertyFile f;
   f.path_ = path;
   std::string text = ebcml::read_file(path);
-  f.root_ = Parser(text, path).parse_file();
+  f.root_ = LibertyParser(text, path).parse_file();
   if (f.root_->type != "library") throw Error(2412, fmt::format("{}: first group is '{}', not library", path, f.root_->type));
   if (auto t = f.root_->attr("time_unit")) f.time_s_ = time_unit_seconds(*t, path);
   if (auto c = f.root_->complex_attr("capacitive_load_unit")) f.cap_f_ = cap_unit_farads(*c, path);

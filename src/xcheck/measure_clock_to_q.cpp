@@ -26,11 +26,11 @@ struct C2qLayout {
   double tb = 0, tw = 0, tclose = 0, tend = 0, tstop = 0;
 };
 
-constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
+constexpr double kC2qFastEdge_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
 
 // Largest step: a fortieth of the fastest ramp or of the output's R_D x CL (R_D ~ 2 kOhm at most:
 // header), at least 0.2 ps; at most 10 ps (npn13G2 cells 2 ps: their edges are ten times faster).
-double max_step_s(const Bench& b, double fastest_ramp_s, double cl_f) {
+double c2q_max_step_s(const Bench& b, double fastest_ramp_s, double cl_f) {
   const double top = b.cell->bipolar() ? 2e-12 : 10e-12;
   return std::clamp(std::max(fastest_ramp_s, 2e3 * cl_f) / 40, 0.2e-12, top);
 }
@@ -39,13 +39,13 @@ C2qLayout c2q_layout(const Bench& b, bool latch, double tck_s, double cl_f) {
   C2qLayout l;
   l.settle = b.settle_s(cl_f);
   l.ramp = tck_s / 0.6;
-  l.tc0 = 20e-12 + kFast_s;
+  l.tc0 = 20e-12 + kC2qFastEdge_s;
   if (latch) {
     l.tdata = l.tc0 + 70e-12;
     l.tedge = l.tc0 + l.settle + l.ramp / 2;
   } else {
-    l.tdata = l.tc0 + l.settle + kFast_s / 2;  // with the master's opening edge
-    l.tedge = l.tdata + kFast_s / 2 + l.settle + l.ramp / 2;
+    l.tdata = l.tc0 + l.settle + kC2qFastEdge_s / 2;  // with the master's opening edge
+    l.tedge = l.tdata + kC2qFastEdge_s / 2 + l.settle + l.ramp / 2;
   }
   l.tb = l.tedge - l.ramp / 2 - 1e-12;
   l.tw = l.tb + l.ramp + l.settle;
@@ -60,7 +60,7 @@ C2qLayout c2q_layout(const Bench& b, bool latch, double tck_s, double cl_f) {
   return l;
 }
 
-std::string history_text(bool latch, const C2qLayout& l) {
+std::string c2q_history_text(bool latch, const C2qLayout& l) {
   if (latch)
     return fmt::format(
         "* a latch transparent at CK = 1, on the old data since t = 0 (DC operating point), closed by a fast\n"
@@ -68,13 +68,13 @@ std::string history_text(bool latch, const C2qLayout& l) {
         "* holds for a settle time ({:.6g} s, from the closing edge's centre to the start of the opening ramp)\n"
         "* before the opening edge under test; a settle time after that the latch closes again (the same\n"
         "* ramp), and its new level is read, held, two settle times after that.",
-        kFast_s, l.tc0, l.tdata, l.settle);
+        kC2qFastEdge_s, l.tc0, l.tdata, l.settle);
   return fmt::format(
       "* a flip-flop that captures the old data at {:.6g} s (fast edge, {} s); its master opens by a fast\n"
       "* falling edge centred at {:.6g} s, over which the data ramps to the new value; the capture edge under\n"
       "* test begins a settle time ({:.6g} s) after that edge has ended; the new level is read two settle\n"
       "* times after the capture edge.",
-      l.tc0, kFast_s, l.tdata, l.settle);
+      l.tc0, kC2qFastEdge_s, l.tdata, l.settle);
 }
 
 }  // namespace
@@ -89,14 +89,14 @@ Edge measure_clock_to_q(spice::Engine& eng, const Bench& b, const std::string& o
   // that edge), then the capture edge under test.
   const int ck_from = latch ? 1 : 0;
   const std::vector<Ramp> ck_ramps =
-      latch ? std::vector<Ramp>{{l.tc0, kFast_s, 0}, {l.tedge, l.ramp, 1}, {l.tclose, l.ramp, 0}}
-            : std::vector<Ramp>{{l.tc0, kFast_s, 1}, {l.tdata, kFast_s, 0}, {l.tedge, l.ramp, 1}};
-  const std::vector<Ramp> d_ramps = {{l.tdata, kFast_s, d_new}};
+      latch ? std::vector<Ramp>{{l.tc0, kC2qFastEdge_s, 0}, {l.tedge, l.ramp, 1}, {l.tclose, l.ramp, 0}}
+            : std::vector<Ramp>{{l.tc0, kC2qFastEdge_s, 1}, {l.tdata, kC2qFastEdge_s, 0}, {l.tedge, l.ramp, 1}};
+  const std::vector<Ramp> d_ramps = {{l.tdata, kC2qFastEdge_s, d_new}};
   deck::Vars v = b.vars();
   v["cell"] = b.cell->name;
   v["kind"] = latch ? "latch, opening edge" : "flip-flop, capture edge";
   v["output"] = output;
-  v["history"] = history_text(latch, l);
+  v["history"] = c2q_history_text(latch, l);
   v["ramp"] = fmt::format("{:.6g}", l.ramp);
   v["tck"] = fmt::format("{:.6g}", pt.tin_s);
   v["tedge"] = fmt::format("{:.12g}", l.tedge);
@@ -114,7 +114,7 @@ Edge measure_clock_to_q(spice::Engine& eng, const Bench& b, const std::string& o
   v["min_step"] = fmt::format("{:.6g}", 0.5 * b.vswing_v);
   const std::string tpl = deck::decks_dir() + "/xcheck/clock_to_q.sp";
   const std::string name = fmt::format("xcheck_c2q[{}]", b.cell->name);
-  const auto m = run_stepped(eng, tpl, v, max_step_s(b, l.ramp, pt.cl_f), name);
+  const auto m = run_stepped(eng, tpl, v, c2q_max_step_s(b, l.ramp, pt.cl_f), name);
   auto val = [&](const std::string& k) { return value(m, k, tpl); };
 
   const double o0 = val("xk_old"), o1 = val("xk_new"), sw = o1 - o0;

@@ -15,8 +15,8 @@ namespace ebcml::xcheck {
 
 namespace {
 
-constexpr double kFast_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
-constexpr double kUnit_s = defaults::kXcheckBisectionUnit_s;  // the bisection's unit: its final bracket
+constexpr double kConstraintFastEdge_s = defaults::kXcheckFastEdge_s;  // full ramp of the edges that set the state up
+constexpr double kConstraintUnit_s = defaults::kXcheckBisectionUnit_s;  // the bisection's unit: its final bracket
 
 // Time layout (s). Clock: a latch (transparent at 1) starts open and closes at tc0, a flip-flop
 // starts low and captures at tc0; the clock returns at tr0 (a latch opens, a flip-flop's master
@@ -24,27 +24,27 @@ constexpr double kUnit_s = defaults::kXcheckBisectionUnit_s;  // the bisection's
 // tc1. Data: level a from the start, b from tmid (fast), c after the edge under test at tc1 + offset.
 // Every event is a settle time (header) from the next; offsets up to +-span keep the data edge a settle
 // time clear of the clock's ramp.
-struct Layout {
+struct ConstraintLayout {
   double settle = 0, tckf = 0, tdf = 0, span = 0;
   double tc0 = 0, tmid = 0, tr0 = 0, tc1 = 0, tend = 0;
 };
 
-Layout layout(const Bench& b, double tck_s, double tdat_s) {
-  Layout l;
+ConstraintLayout constraint_layout(const Bench& b, double tck_s, double tdat_s) {
+  ConstraintLayout l;
   l.settle = b.settle_s(b.constraint_load_f);
   l.tckf = tck_s / 0.6;
   l.tdf = tdat_s / 0.6;
   l.span = l.settle + l.tckf / 2 + l.tdf / 2;
-  l.tc0 = 20e-12 + kFast_s;
+  l.tc0 = 20e-12 + kConstraintFastEdge_s;
   l.tmid = l.tc0 + l.settle / 2;
-  l.tr0 = l.tc0 + l.settle + kFast_s / 2;
+  l.tr0 = l.tc0 + l.settle + kConstraintFastEdge_s / 2;
   // The far-early data edge begins 50 ps after the tmid edge has ended.
-  l.tc1 = std::max(l.tr0 + kFast_s / 2 + l.settle + l.tckf / 2, l.tmid + kFast_s / 2 + 50e-12 + l.tdf / 2 + l.span);
+  l.tc1 = std::max(l.tr0 + kConstraintFastEdge_s / 2 + l.settle + l.tckf / 2, l.tmid + kConstraintFastEdge_s / 2 + 50e-12 + l.tdf / 2 + l.span);
   l.tend = l.tc1 + l.span + l.tdf / 2 + l.settle;
   return l;
 }
 
-std::string history_text(bool latch, const Layout& l, int a, int b, int c) {
+std::string constraint_history_text(bool latch, const ConstraintLayout& l, int a, int b, int c) {
   return fmt::format(
       "* {} at {:.6g} s, returns at {:.6g} s ({}); the edge under test ({}) centred at {:.6g} s.\n"
       "* D = {} from the start, {} from {:.6g} s, {} after the data edge under test; the run ends at {:.6g} s.",
@@ -58,7 +58,7 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
                               double t_data_s) {
   const bool latch = is_latch(b);
   const bool latch_hold = latch && !setup;
-  const Layout l = layout(b, t_clock_s, t_data_s);
+  const ConstraintLayout l = constraint_layout(b, t_clock_s, t_data_s);
   const int r = data_rise ? 1 : 0;
   // Setup: the data is !r up to the edge under test, r after it (the output must take r). Hold: the
   // state is r, the data !r from tmid (the edge under test must store it), r again after the edge.
@@ -66,16 +66,16 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
   const std::string ck = b.cell->clock, d = b.cell->data, q = first_output(b);
   const int ck0 = latch ? 1 : 0;
   const std::vector<Ramp> ck_ramps = {
-      {l.tc0, kFast_s, 1 - ck0}, {l.tr0, kFast_s, ck0}, {l.tc1, l.tckf, 1 - ck0}};
+      {l.tc0, kConstraintFastEdge_s, 1 - ck0}, {l.tr0, kConstraintFastEdge_s, ck0}, {l.tc1, l.tckf, 1 - ck0}};
   // The data source by hand: its last edge moves with the parameter xo.
   std::string dsrc;
   for (char side : {'p', 'n'}) {
     auto lv = [&](int x) { return fmt::format("{:.6g}", pin_v(b, d, side, x)); };
     dsrc += fmt::format("V{0}_{1} {2}_{3} 0 pwl(0 {4} {5} {4} {6} {7} {{{8}+xo}} {7} {{{9}+xo}} {10})\n", d,
-                        side == 'p' ? 'P' : 'N', to_lower(d), side, lv(da), time_text(l.tmid - kFast_s / 2),
-                        time_text(l.tmid + kFast_s / 2), lv(db), time_text(l.tc1 - l.tdf / 2), time_text(l.tc1 + l.tdf / 2), lv(dc));
+                        side == 'p' ? 'P' : 'N', to_lower(d), side, lv(da), time_text(l.tmid - kConstraintFastEdge_s / 2),
+                        time_text(l.tmid + kConstraintFastEdge_s / 2), lv(db), time_text(l.tc1 - l.tdf / 2), time_text(l.tc1 + l.tdf / 2), lv(dc));
   }
-  const long k_span = static_cast<long>(std::floor(l.span / kUnit_s));
+  const long k_span = static_cast<long>(std::floor(l.span / kConstraintUnit_s));
   const long k_pass = setup ? -k_span : k_span, k_fail = -k_pass;
   const double tbefore =
       (latch && setup ? std::min(l.tc1 - l.tckf / 2, l.tc1 - l.span - l.tdf / 2) : l.tc1 - l.tckf / 2) - 1e-12;
@@ -90,10 +90,10 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
   v["tck"] = fmt::format("{:.6g}", t_clock_s);
   v["tdat"] = fmt::format("{:.6g}", t_data_s);
   v["cl"] = fmt::format("{:.6g}", b.constraint_load_f);
-  v["tfast"] = fmt::format("{:.6g}", kFast_s);
-  v["history"] = history_text(latch, l, da, db, dc);
+  v["tfast"] = fmt::format("{:.6g}", kConstraintFastEdge_s);
+  v["history"] = constraint_history_text(latch, l, da, db, dc);
   v["tedge"] = time_text(l.tc1);
-  v["unit_s"] = fmt::format("{:.6g}", kUnit_s);
+  v["unit_s"] = fmt::format("{:.6g}", kConstraintUnit_s);
   v["sources"] = pair_sources(b, ck, ck0, ck_ramps) + dsrc;
   v["loads"] = load_lines(b, b.constraint_load_f);
   v["q_p"] = to_lower(q) + "_p";
@@ -143,8 +143,8 @@ Constraint measure_constraint(spice::Engine& eng, const Bench& b, bool setup, bo
   // Liberty: setup = clock edge - data edge, hold = data edge - clock edge; the passing end of each bracket.
   const double sign = setup ? -1.0 : 1.0;
   Constraint c;
-  c.passfail_s = sign * val("xc_pf_hi") * kUnit_s;
-  c.pushout_s = sign * val("xc_po_hi") * kUnit_s;
+  c.passfail_s = sign * val("xc_pf_hi") * kConstraintUnit_s;
+  c.pushout_s = sign * val("xc_po_hi") * kConstraintUnit_s;
   return c;
 }
 

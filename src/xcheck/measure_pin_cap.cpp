@@ -30,8 +30,8 @@ namespace ebcml::xcheck {
 
 namespace {
 
-constexpr double kRampFraction = 0.6;  // a 20-80 % transition t is a full linear ramp of t / 0.6
-constexpr double kStart_s = 20e-12;    // the flat operating point before the ramp
+constexpr double kPinCapRampFraction = 0.6;  // a 20-80 % transition t is a full linear ramp of t / 0.6
+constexpr double kPinCapStart_s = 20e-12;    // the flat operating point before the ramp
 constexpr double kRelease_s = 5e-12;   // a stored value's forcing fades out from 5 to 10 ps
 
 // The held state of the other inputs (see the file's comment).
@@ -99,8 +99,8 @@ deck::Vars cap_vars(const Bench& b, const std::string& pin, bool rise, const Arc
   v["forcing"] = forcing_lines(b, stored);
   v["out_p"] = to_lower(first_output(b)) + "_p";
   v["out_n"] = to_lower(first_output(b)) + "_n";
-  const double t_b = kStart_s + pt.tin_s / kRampFraction;
-  v["t_a"] = fmt::format("{:.12g}", kStart_s);
+  const double t_b = kPinCapStart_s + pt.tin_s / kPinCapRampFraction;
+  v["t_a"] = fmt::format("{:.12g}", kPinCapStart_s);
   v["t_b"] = fmt::format("{:.12g}", t_b);
   v["tstop"] = fmt::format("{:.12g}", t_b + 4 * tmax);
   v["tstep"] = fmt::format("{:.6g}", tmax);
@@ -114,7 +114,7 @@ double measure_pin_cap(spice::Engine& eng, const Bench& b, const std::string& pi
   const int stored = stored_value(b, pin, rise, cap_state(b, pin));
   // A hundredth of the ramp: the charge is the integral of a current that follows the ramp's slope
   // (a quarter of this step moved the sample libraries' values by at most 0.08 %).
-  const double tmax = std::clamp(pt.tin_s / kRampFraction / 100, 0.02e-12, 10e-12);
+  const double tmax = std::clamp(pt.tin_s / kPinCapRampFraction / 100, 0.02e-12, 10e-12);
   const deck::Vars v = cap_vars(b, pin, rise, pt, stored, tmax);
   const std::string tpl = deck::decks_dir() + "/xcheck/pin_cap.sp";
   const auto m = eng.measure(deck::render_file(tpl, v), fmt::format("xcheck_pin_cap[{}]", b.cell->name));

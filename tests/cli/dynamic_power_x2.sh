@@ -1,10 +1,15 @@
 #!/usr/bin/env bash
 # Issue 21 item 5: a x2 on internal_power fails `ebcml design`'s dynamic power comparison, which the
 # total power comparison does not see (an SCL design's power is almost all static).
-# A small library of div4's cells at tt (scl_inv_r, scl_dff_r, and the level shifter scl_ls_r that
-# every design library must hold; 2x2 grids covering div4's slews and loads) is characterised, and a
-# copy written with every value of every internal_power table doubled. div4 (its mapped netlist,
-# written here, so no synthesis) runs on both. Checked on the doubled library's run:
+# The library: the tt sample (samples/, written by `ebcml liberty` from the project's own ngspice runs;
+# it holds div4's cells scl_inv_r and scl_dff_r) with the level shifter scl_ls_r, which every design
+# library must hold and div4 does not use, characterised here on a 2x2 grid and added (its templates
+# and its cell group); and a copy with every value of every internal_power table doubled. div4 (its
+# mapped netlist, written here, so no synthesis) runs on both. Characterising div4's cells here as
+# well (the flip-flop's setup/hold and their error bounds) took 25 times the ngspice time of the two
+# design runs, and the doubling and its checks do not depend on where the library's numbers were
+# measured.
+# Checked on the doubled library's run:
 #   - OpenSTA's internal power is twice the original library's (the doubling reached report_power);
 #   - dynamic_power_err_pct lies outside the bound (defaults::kPowerBoundPct, read from src/defaults.h)
 #     and moved by more than the bound from the original library's run (the comparison sees the x2
@@ -19,10 +24,24 @@ fail() { echo "FAIL: $*"; for f in "$out"/*.stdout "$out"/*.stderr; do echo "---
 bound=$(sed -nE 's/^inline constexpr double kPowerBoundPct = ([0-9.]+);.*/\1/p' "$src/src/defaults.h")
 [ -n "$bound" ] || fail "no kPowerBoundPct in $src/src/defaults.h"
 
-"$ebcml" -j 2 liberty --corner tt_1p20V_25C --cells scl_inv_r scl_dff_r scl_ls_r --no-report --no-c2q-model \
-  --no-step-check --transitions-ps 20 400 --loads-ff 0 60 --constraint-ps 20 300 -o "$out/lib" \
-  >"$out/liberty.stdout" 2>"$out/liberty.stderr" || fail "liberty exit code $?"
+"$ebcml" -j 2 liberty --corner tt_1p20V_25C --cells scl_ls_r --no-report --no-c2q-model --no-step-check \
+  --transitions-ps 20 400 --loads-ff 0 60 -o "$out/ls" >"$out/liberty.stdout" 2>"$out/liberty.stderr" \
+  || fail "liberty exit code $?"
+ls_lib="$out/ls/ebcml_tt_1p20V_25C.lib" sample="$src/samples/ebcml_tt_1p20V_25C.lib"
 lib="$out/lib/ebcml_tt_1p20V_25C.lib"
+grep -q "cell (scl_inv_r)" "$sample" && grep -q "cell (scl_dff_r)" "$sample" || fail "$sample lacks scl_inv_r or scl_dff_r"
+grep -q "cell (scl_ls_r)" "$sample" && fail "$sample holds scl_ls_r already: use it as it is"
+# The level shifter's library-level templates and its cell group (the writer indents both by two
+# spaces and closes them with "  }"), put before the sample's first cell.
+awk '/^  (lu_table_template|power_lut_template) \(/ { on = 1 } /^  cell \(/ { on = 1 } on { print } on && /^  }$/ { on = 0 }' \
+  "$ls_lib" >"$out/ls_groups.txt"
+grep -q "^  cell (scl_ls_r) {" "$out/ls_groups.txt" || fail "no cell group scl_ls_r in $ls_lib"
+for t in $(sed -nE 's/^  (lu_table_template|power_lut_template) \(([^)]*)\).*/\2/p' "$out/ls_groups.txt"); do
+  grep -q "_template ($t)" "$sample" && fail "template $t of $ls_lib is in $sample too"
+done
+awk -v add="$out/ls_groups.txt" '!done && /^  cell \(/ { while ((getline l < add) > 0) print l; done = 1 } { print }' \
+  "$sample" >"$lib"
+grep -q "cell (scl_ls_r)" "$lib" || fail "scl_ls_r did not reach $lib"
 # Every number inside the values of an internal_power group doubled (brace depth ends the group).
 awk '
   !inpow && /internal_power *\(/ { inpow = 1; depth = 0 }

@@ -3,7 +3,11 @@
 # `ctest -N` and so run with the suite. Usage: gates_tests_exist.sh SOURCE_DIR BUILD_DIR
 set -u
 table="$1/tests/gates.md"
-listed=$(ctest --test-dir "$2" -N | sed -nE 's/^ *Test +#[0-9]+: +//p')
+# Listed from a copy of the build's test list: ctest, even -N, rewrites Testing/Temporary/LastTest.log
+# of the tree it runs in, where the suite running this test records each test's time.
+list=$(mktemp -d); trap 'rm -rf "$list"' EXIT
+cp "$2/CTestTestfile.cmake" "$list/" || { echo "$2: no CTestTestfile.cmake"; exit 1; }
+listed=$(ctest --test-dir "$list" -N | sed -nE 's/^ *Test +#[0-9]+: +//p')
 [ -n "$listed" ] || { echo "$2: ctest -N lists no test"; exit 1; }
 bad=0 n=0
 while IFS= read -r name; do

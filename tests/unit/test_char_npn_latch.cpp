@@ -18,18 +18,10 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::catalog;
+using test::corner;
 
 namespace {
-
-const cells::Catalog& catalog() {
-  static auto c = cells::load_catalog(cells::default_catalog_path());
-  return c;
-}
-
-const kit::Corner& corner(const std::string& name) {
-  static auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
-  return kit::find_corner(corners, name, "corners.yaml");
-}
 
 chr::LibertyRunOptions latch_options(const kit::Corner& k, const std::string& cell, std::vector<double> transitions_s) {
   auto o = chr::library_run_options(k, chr::LibraryGrids{}, 2);
@@ -38,6 +30,9 @@ chr::LibertyRunOptions latch_options(const kit::Corner& k, const std::string& ce
   o.char_opt.transitions_s = std::move(transitions_s);
   o.char_opt.loads_f = {0.0};
   o.char_opt.constraints = false;
+  // min_pulse_width (a bisection over two-phase chains of the latch, four fifths of these runs' ngspice
+  // time) is none of what these tests check: off, as the constraints are.
+  o.char_opt.pulse_width = false;
   o.c2q_model = false;
   o.step_check = false;
   return o;

@@ -12,18 +12,14 @@
 #include "util/error.h"
 
 using namespace ebcml;
+using test::corner;
 
 namespace {
 
-spice::Engine& engine() {
+spice::Engine& dc_engine() {
   static spice::Engine e(kit::find_kit(), cache::Cache(test::fresh_dir("dcnm-cache")),
                          spice::RunOptions{test::fresh_dir("dcnm-work")});
   return e;
-}
-
-const kit::Corner& corner(const std::string& name) {
-  static auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
-  return kit::find_corner(corners, name, "corners.yaml");
 }
 
 nm::DcNmSpec ideal_spec(const std::string& params = "") {
@@ -54,7 +50,7 @@ TEST(DcNoiseMargin, IdealSwitchMatchesTheClosedFormInBothModes) {
   // ideal_cml_buf: R_C = 250 ohm, I_SS = 1 mA, V_T = 25 mV -> V_SWING 0.5 V differential (A_V = 5),
   // 0.25 V single-ended (A_V = 2.5).
   for (auto mode : {nm::DcMode::differential, nm::DcMode::single_ended}) {
-    auto r = nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), ideal_spec(), mode);
+    auto r = nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), ideal_spec(), mode);
     const double vs = mode == nm::DcMode::differential ? 0.5 : 0.25;
     EXPECT_NEAR(r.vbias_v, 1.25, 1e-3);
     EXPECT_NEAR(r.iss_a, 1e-3, 1e-6);
@@ -72,7 +68,7 @@ TEST(DcNoiseMargin, IdealSwitchMatchesTheClosedFormInBothModes) {
 TEST(DcNoiseMargin, GainBelowOneIsAnErrorNamingTheDeck) {
   // R_C = 80 ohm: single-ended gain 0.08/0.1 = 0.8, the curve never reaches slope -1.
   try {
-    nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), ideal_spec("rc=80"), nm::DcMode::single_ended);
+    nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), ideal_spec("rc=80"), nm::DcMode::single_ended);
     FAIL() << "no error";
   } catch (const Error& e) {
     std::string m = e.what();
@@ -83,8 +79,8 @@ TEST(DcNoiseMargin, GainBelowOneIsAnErrorNamingTheDeck) {
 }
 
 TEST(DcNoiseMargin, Npn13G2InverterAtTt) {
-  auto d = nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), cml_spec(), nm::DcMode::differential);
-  auto s = nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), cml_spec(), nm::DcMode::single_ended);
+  auto d = nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), cml_spec(), nm::DcMode::differential);
+  auto s = nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), cml_spec(), nm::DcMode::single_ended);
   for (auto* r : {&d, &s}) {
     EXPECT_NEAR(r->iss_a, 1e-3, 5e-6);           // the bias search hits the wanted I_SS
     EXPECT_NEAR(r->nm_h_v, r->nm_l_v, 2.5e-3);   // a symmetric pair: equal margins
@@ -102,7 +98,7 @@ TEST(DcNoiseMargin, Npn13G2InverterAtTt) {
 }
 
 TEST(DcNoiseMargin, SclInverterMosPathAtTt) {
-  auto d = nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), scl_spec(), nm::DcMode::differential);
+  auto d = nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), scl_spec(), nm::DcMode::differential);
   EXPECT_NEAR(d.iss_a, 0.25e-3, 2e-6);
   EXPECT_GT(d.av, 1.0);
   EXPECT_NEAR(d.nm_h_v, d.nm_l_v, 1e-3);
@@ -113,7 +109,7 @@ TEST(DcNoiseMargin, SclInverterMosPathAtTt) {
   ASSERT_TRUE(f.has_value());
   EXPECT_GT(*f, 0.5 * d.nm_v);
   EXPECT_LT(*f, 2.0 * d.nm_v);
-  auto s = nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), scl_spec(), nm::DcMode::single_ended);
+  auto s = nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), scl_spec(), nm::DcMode::single_ended);
   EXPECT_FALSE(nm::nm_formula_v(s).has_value());  // the book has no single-ended SCL formula
 }
 
@@ -124,7 +120,7 @@ TEST(DcNoiseMargin, LeavingADeviceRatingIsAFailureNotNoise) {
   auto s = cml_spec();
   s.vcm_drop_v = -0.4;
   try {
-    nm::measure_dc_nm(engine(), corner("tt_1p20V_125C"), s, nm::DcMode::differential);
+    nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_125C"), s, nm::DcMode::differential);
     FAIL() << "no error";
   } catch (const Error& e) {
     std::string m = e.what();
@@ -137,15 +133,15 @@ TEST(DcNoiseMargin, BadCellsAreErrorsNamingTheNetlist) {
   auto s = cml_spec();
   s.cell.subckt = "no_such_cell";
   try {
-    nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), s, nm::DcMode::differential);
+    nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), s, nm::DcMode::differential);
     FAIL() << "no error";
   } catch (const Error& e) {
     EXPECT_NE(std::string(e.what()).find("cml_buf_nm.sp: no .subckt no_such_cell"), std::string::npos) << e.what();
   }
   s = cml_spec();
   s.cell.ports[6] = "VBIAS";  // the netlist says VBB
-  EXPECT_THROW(nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), s, nm::DcMode::differential), Error);
+  EXPECT_THROW(nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), s, nm::DcMode::differential), Error);
   s = cml_spec();
   s.cell.functions["Z"] = "A&B";
-  EXPECT_THROW(nm::measure_dc_nm(engine(), corner("tt_1p20V_25C"), s, nm::DcMode::differential), Error);
+  EXPECT_THROW(nm::measure_dc_nm(dc_engine(), corner("tt_1p20V_25C"), s, nm::DcMode::differential), Error);
 }

@@ -28,13 +28,9 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::catalog;
 
 namespace {
-
-const cells::Catalog& catalog() {
-  static auto cat = cells::load_catalog(cells::default_catalog_path());
-  return cat;
-}
 
 design::Netlist planted() {
   return design::read_netlist(test::case_path("designs/planted_level_violation.v"), "planted",

@@ -156,7 +156,10 @@ TEST(Divider, LatchMinPulseWidthIsTheRingsHalfPeriod) {
   const double h = w[0].pushout;
   divider::FmaxCheck c;
   c.rel_resolution = 0.02;
-  auto f = divider::spice_fmax(*eng, sample_divider(cell.name), s, 4 * h, h, c);
+  // The bracket is the window the check below accepts (2h within 10 % of the ring's period: 1.82h to
+  // 2.22h), a little wider: a ring outside it fails at the bracket's end (spice_fmax names which), and
+  // inside it the bisection runs fewer and shorter transients than from h..4h.
+  auto f = divider::spice_fmax(*eng, sample_divider(cell.name), s, 2.25 * h, 1.8 * h, c);
   EXPECT_NEAR(2 * h, f.t_pass_s, 0.10 * f.t_pass_s) << "min_pulse_width " << h * 1e12 << " ps, ring "
                                                     << f.t_pass_s * 1e12 << " ps";
 }

@@ -19,13 +19,9 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::catalog;
 
 namespace {
-
-const cells::Catalog& catalog() {
-  static auto c = cells::load_catalog(cells::default_catalog_path());
-  return c;
-}
 
 size_t count_diff_lines(const std::string& a, const std::string& b) {
   auto split = [](const std::string& s) {

@@ -289,31 +289,31 @@ std::string fmax_error(const spice::SweepPoint& p) {
   return error_of([&] { divider::fmax_result(p, "/w/divider.sp [fmax]", 1e-9, 100e-12, {}); });
 }
 
-const double kRes = divider::FmaxCheck{}.rel_resolution;
+const double kFmaxRelRes = divider::FmaxCheck{}.rel_resolution;
 
 }  // namespace
 
 TEST(GateDivider, FmaxBracketJustPast) {
-  const std::string e = fmax_error(fmax_point(1, 0, kRes + kStepPct / 100));
+  const std::string e = fmax_error(fmax_point(1, 0, kFmaxRelRes + kStepPct / 100));
   EXPECT_EQ(e.rfind("E3213 /w/divider.sp [fmax]: bisection stopped", 0), 0u) << e;
 }
 
 TEST(GateDivider, FmaxBracketJustInside) {
-  EXPECT_EQ(fmax_error(fmax_point(1, 0, kRes)), "");
-  EXPECT_EQ(fmax_error(fmax_point(1, 0, kRes - kStepPct / 100)), "");
+  EXPECT_EQ(fmax_error(fmax_point(1, 0, kFmaxRelRes)), "");
+  EXPECT_EQ(fmax_error(fmax_point(1, 0, kFmaxRelRes - kStepPct / 100)), "");
 }
 
 TEST(GateDivider, FmaxPassGuessJustPast) {
-  EXPECT_EQ(fmax_error(fmax_point(0, 0, kRes)).rfind("E3211 /w/divider.sp [fmax]: the divider does not divide", 0), 0u);
+  EXPECT_EQ(fmax_error(fmax_point(0, 0, kFmaxRelRes)).rfind("E3211 /w/divider.sp [fmax]: the divider does not divide", 0), 0u);
 }
 
-TEST(GateDivider, FmaxPassGuessJustInside) { EXPECT_EQ(fmax_error(fmax_point(1, 0, kRes)), ""); }
+TEST(GateDivider, FmaxPassGuessJustInside) { EXPECT_EQ(fmax_error(fmax_point(1, 0, kFmaxRelRes)), ""); }
 
 TEST(GateDivider, FmaxFailGuessJustPast) {
-  EXPECT_EQ(fmax_error(fmax_point(1, 1, kRes)).rfind("E3212 /w/divider.sp [fmax]: the divider still divides", 0), 0u);
+  EXPECT_EQ(fmax_error(fmax_point(1, 1, kFmaxRelRes)).rfind("E3212 /w/divider.sp [fmax]: the divider still divides", 0), 0u);
 }
 
-TEST(GateDivider, FmaxFailGuessJustInside) { EXPECT_EQ(fmax_error(fmax_point(1, 0, kRes)), ""); }
+TEST(GateDivider, FmaxFailGuessJustInside) { EXPECT_EQ(fmax_error(fmax_point(1, 0, kFmaxRelRes)), ""); }
 
 namespace {
 

@@ -13,7 +13,7 @@ using namespace ebcml;
 
 namespace {
 
-constexpr double kStep = 1e-3;  // of the tolerance
+constexpr double kToleranceStep = 1e-3;  // of the tolerance
 
 enum class Part { rel, abs };
 
@@ -31,7 +31,7 @@ void expect_gate(const std::string& type, Part part, bool past) {
   const auto& t = xcheck::tolerance(type);
   ASSERT_GT(part == Part::rel ? t.rel : t.abs, 0) << type << " has no such part";
   auto [check, width] = governed(t, part);
-  const double off = width * (past ? 1 + kStep : 1 - kStep);
+  const double off = width * (past ? 1 + kToleranceStep : 1 - kToleranceStep);
   for (double side : {+1.0, -1.0})
     EXPECT_EQ(xcheck::mismatch(t, check + side * off, check), past)
         << type << (part == Part::rel ? " relative" : " absolute") << (side > 0 ? " above" : " below") << ": library "

@@ -18,7 +18,7 @@ using namespace ebcml::chr;
 
 namespace {
 
-const liberty::LibertyFile& lib() {
+const liberty::LibertyFile& kit_typ_lib() {
   static auto f = liberty::LibertyFile::read(kit::find_kit().stdcell_lib_dir() + "/sg13g2_stdcell_typ_1p20V_25C.lib");
   return f;
 }
@@ -29,7 +29,7 @@ KitLogic::Vec vec(const KitLogic& m, const std::map<std::string, bool>& v) {
   return x;
 }
 
-const KitCheckPlan& check(const KitCellPlan& p, const std::string& pin, const std::string& type, bool rise) {
+const KitCheckPlan& plan_check(const KitCellPlan& p, const std::string& pin, const std::string& type, bool rise) {
   for (auto& c : p.checks)
     if (c.arc.pin == pin && c.arc.timing_type == type && c.constrained_rise == rise) return c;
   throw std::runtime_error("no check " + pin + " " + type);
@@ -38,7 +38,7 @@ const KitCheckPlan& check(const KitCellPlan& p, const std::string& pin, const st
 }  // namespace
 
 TEST(KitLogic, ResetFlopCapturesOnTheRisingClockAndClearsAsynchronously) {
-  KitLogic m(lib(), "sg13g2_dfrbp_1");
+  KitLogic m(kit_typ_lib(), "sg13g2_dfrbp_1");
   auto a = vec(m, {{"CLK", false}, {"D", true}, {"RESET_B", true}});
   auto b = vec(m, {{"CLK", true}, {"D", true}, {"RESET_B", true}});
   auto s = m.power_up(a);
@@ -52,7 +52,7 @@ TEST(KitLogic, ResetFlopCapturesOnTheRisingClockAndClearsAsynchronously) {
 }
 
 TEST(KitLogic, NegativeLatchIsTransparentWhileGateNIsLow) {
-  KitLogic m(lib(), "sg13g2_dllrq_1");
+  KitLogic m(kit_typ_lib(), "sg13g2_dllrq_1");
   auto open = vec(m, {{"GATE_N", false}, {"D", true}, {"RESET_B", true}});
   auto s = m.power_up(open);
   EXPECT_EQ(m.output("Q", s, open), Logic::L1);
@@ -64,7 +64,7 @@ TEST(KitLogic, NegativeLatchIsTransparentWhileGateNIsLow) {
 }
 
 TEST(KitLogic, ClockGateStatetablePassesTheClockOnlyWhenEnabledWhileLow) {
-  KitLogic m(lib(), "sg13g2_lgcp_1");
+  KitLogic m(kit_typ_lib(), "sg13g2_lgcp_1");
   EXPECT_EQ(m.kind_name(), "statetable");
   auto lo = vec(m, {{"CLK", false}, {"GATE", true}});
   auto s = m.power_up(lo);
@@ -77,7 +77,7 @@ TEST(KitLogic, ClockGateStatetablePassesTheClockOnlyWhenEnabledWhileLow) {
 }
 
 TEST(KitLogic, ThreeStateBufferFloatsWhenTeBIsHigh) {
-  KitLogic m(lib(), "sg13g2_ebufn_2");
+  KitLogic m(kit_typ_lib(), "sg13g2_ebufn_2");
   auto on = vec(m, {{"A", true}, {"TE_B", false}});
   auto s = m.power_up(on);
   EXPECT_EQ(m.output("Z", s, on), Logic::L1);
@@ -88,7 +88,7 @@ TEST(KitLogic, ThreeStateBufferFloatsWhenTeBIsHigh) {
 }
 
 TEST(KitLogic, BothAsyncControlsFollowClearPresetVar) {
-  KitLogic m(lib(), "sg13g2_sdfbbp_1");
+  KitLogic m(kit_typ_lib(), "sg13g2_sdfbbp_1");
   auto v = vec(m, {{"RESET_B", false}, {"SET_B", false}});
   auto s = m.power_up(v);
   EXPECT_EQ(m.output("Q", s, v), Logic::L1);  // clear_preset_var1 : H
@@ -96,24 +96,24 @@ TEST(KitLogic, BothAsyncControlsFollowClearPresetVar) {
 }
 
 TEST(KitScenario, FlopSetupSwitchesOnTheClockAndHoldToo) {
-  KitLogic m(lib(), "sg13g2_dfrbp_1");
-  auto p = plan_kit_cell(m, lib(), "sg13g2_dfrbp_1");
-  const auto& su = check(p, "D", "setup_rising", true);
+  KitLogic m(kit_typ_lib(), "sg13g2_dfrbp_1");
+  auto p = plan_kit_cell(m, kit_typ_lib(), "sg13g2_dfrbp_1");
+  const auto& su = plan_check(p, "D", "setup_rising", true);
   EXPECT_EQ(su.outcome, KitCheckPlan::Outcome::Switching);
   EXPECT_FALSE(su.trigger_constrained);  // the clock edge moves Q
   EXPECT_EQ(su.out_pass, Logic::L1);
-  const auto& rm = check(p, "RESET_B", "removal_rising", true);
+  const auto& rm = plan_check(p, "RESET_B", "removal_rising", true);
   EXPECT_EQ(rm.outcome, KitCheckPlan::Outcome::Holding);  // Q must stay cleared
-  const auto& mpw = check(p, "RESET_B", "min_pulse_width", false);
+  const auto& mpw = plan_check(p, "RESET_B", "min_pulse_width", false);
   EXPECT_EQ(mpw.outcome, KitCheckPlan::Outcome::Switching);
 }
 
 TEST(KitScenario, LatchSetupIsTriggeredByTheDataEdge) {
-  KitLogic m(lib(), "sg13g2_dlhq_1");
-  auto p = plan_kit_cell(m, lib(), "sg13g2_dlhq_1");
-  const auto& su = check(p, "D", "setup_falling", false);
+  KitLogic m(kit_typ_lib(), "sg13g2_dlhq_1");
+  auto p = plan_kit_cell(m, kit_typ_lib(), "sg13g2_dlhq_1");
+  const auto& su = plan_check(p, "D", "setup_falling", false);
   EXPECT_TRUE(su.trigger_constrained);
-  EXPECT_EQ(check(p, "D", "hold_falling", true).outcome, KitCheckPlan::Outcome::Holding);
+  EXPECT_EQ(plan_check(p, "D", "hold_falling", true).outcome, KitCheckPlan::Outcome::Holding);
 }
 
 // A scan enable's edge selects D or SCD; the state planned is the one where the newly selected
@@ -121,11 +121,11 @@ TEST(KitScenario, LatchSetupIsTriggeredByTheDataEdge) {
 // D=0 SCD=1 in all four checks: the kit's tables follow it (sg13g2_sdfrbpq_1 SCE hold at its 2 x 2
 // corner: 4.3 / 6.2 % rise / fall against 14.4 / 23.7 % with the passing Q moving with SCE).
 TEST(KitScenario, ScanEnableChecksSelectTheValueThatFollowsSce) {
-  KitLogic m(lib(), "sg13g2_sdfrbpq_1");
-  auto p = plan_kit_cell(m, lib(), "sg13g2_sdfrbpq_1");
+  KitLogic m(kit_typ_lib(), "sg13g2_sdfrbpq_1");
+  auto p = plan_kit_cell(m, kit_typ_lib(), "sg13g2_sdfrbpq_1");
   for (const char* type : {"setup_rising", "hold_rising"})
     for (bool rise : {true, false}) {
-      const auto& c = check(p, "SCE", type, rise);
+      const auto& c = plan_check(p, "SCE", type, rise);
       SCOPED_TRACE(std::string(type) + (rise ? " rise" : " fall") + ": " + c.state);
       EXPECT_NE(c.state.find("D=0"), std::string::npos);
       EXPECT_NE(c.state.find("SCD=1"), std::string::npos);
@@ -137,9 +137,9 @@ TEST(KitScenario, ScanEnableChecksSelectTheValueThatFollowsSce) {
 }
 
 TEST(KitScenario, NonSeqSetupOfSetAgainstReset) {
-  KitLogic m(lib(), "sg13g2_sdfbbp_1");
-  auto p = plan_kit_cell(m, lib(), "sg13g2_sdfbbp_1");
-  const auto& c = check(p, "SET_B", "non_seq_setup_rising", true);
+  KitLogic m(kit_typ_lib(), "sg13g2_sdfbbp_1");
+  auto p = plan_kit_cell(m, kit_typ_lib(), "sg13g2_sdfbbp_1");
+  const auto& c = plan_check(p, "SET_B", "non_seq_setup_rising", true);
   // Both asserted hold Q at 1 (clear_preset_var1); SET_B released first leaves the clear alone: Q falls.
   EXPECT_EQ(c.out0, Logic::L1);
   EXPECT_EQ(c.out_pass, Logic::L0);
@@ -147,12 +147,12 @@ TEST(KitScenario, NonSeqSetupOfSetAgainstReset) {
 
 TEST(KitScenario, EveryTimingCellOfTheTypLibraryIsPlanned) {
   int cells = 0, groups = 0;
-  for (auto* g : lib().library().children("cell")) {
+  for (auto* g : kit_typ_lib().library().children("cell")) {
     if (g->args.empty()) continue;
     const std::string name = g->args[0];
-    if (!kit_no_timing_reason(lib(), name).empty()) continue;
-    KitLogic m(lib(), name);
-    auto p = plan_kit_cell(m, lib(), name);
+    if (!kit_no_timing_reason(kit_typ_lib(), name).empty()) continue;
+    KitLogic m(kit_typ_lib(), name);
+    auto p = plan_kit_cell(m, kit_typ_lib(), name);
     if (p.delays.empty() && p.checks.empty()) continue;
     ++cells;
     groups += static_cast<int>(p.delays.size() + p.checks.size());

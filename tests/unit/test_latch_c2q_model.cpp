@@ -15,15 +15,7 @@
 #include "sizing/sizer.h"
 
 using namespace ebcml;
-
-namespace {
-
-const cells::Catalog& catalog() {
-  static auto c = cells::load_catalog(cells::default_catalog_path());
-  return c;
-}
-
-}  // namespace
+using test::catalog;
 
 TEST(LatchC2qModel, FingeredSizingIsTheLatchsDesign) {
   auto eng = test::fresh_engine("c2q-sizing");
@@ -50,6 +42,7 @@ TEST(LatchC2qModel, ExtensionWithTheHoldPairsGateDrainCapacitance) {
   o.char_opt.transitions_s = {5e-12};
   o.char_opt.loads_f = {0.0, 50e-15};
   o.char_opt.constraints = false;
+  o.char_opt.pulse_width = false;  // nor min_pulse_width (a two-phase chain of the latch: 4/5 of the run)
   o.c2q_model = false;  // the fitted MUX is not needed for the extension alone
   o.step_check = false;
   auto run = chr::run_corner(*eng, k, catalog(), o);

@@ -23,15 +23,11 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::catalog;
 
 namespace {
 
-constexpr double kRes = 0.5e-12;
-
-const cells::Catalog& catalog() {
-  static auto c = cells::load_catalog(cells::default_catalog_path());
-  return c;
-}
+constexpr double kConstraintRes = 0.5e-12;
 
 struct Run {
   std::unique_ptr<spice::Engine> eng;
@@ -51,7 +47,7 @@ Run& shared_run() {
     o.constraint_clock_s = {60e-12};
     o.constraint_data_s = {60e-12};
     o.constraint_load_f = 30e-15;
-    o.resolution_s = kRes;
+    o.resolution_s = kConstraintRes;
     o.settle_s = 1.0e-9;  // as `ebcml liberty` (chr::library_run_options says why)
     o.settle_ohm = o.seq_settle_ohm = 15e3;
     x.opt.cells = {"scl_buf_r", "scl_dlatch_r"};
@@ -161,9 +157,9 @@ TEST(LibertyCells, LatchSetupAndHoldFlipWithinOneResolutionStep) {
     ASSERT_TRUE(setup || t.timing_type == "hold_falling") << t.timing_type;
     const double v = t.passfail.values[0][0], w = t.passfail_width.values[0][0];
     EXPECT_GT(w, 0.0);
-    EXPECT_LE(w, kRes);
+    EXPECT_LE(w, kConstraintRes);
     // The 10 % criterion is stricter than pass-fail.
-    EXPECT_GE(t.pushout.values[0][0], v - kRes);
+    EXPECT_GE(t.pushout.values[0][0], v - kConstraintRes);
     // Data offsets (data minus clock): setup = -offset, hold = +offset; failing lies towards the
     // edge (setup: later data; hold: earlier data).
     const double pass_off = setup ? -v : v;
@@ -171,8 +167,8 @@ TEST(LibertyCells, LatchSetupAndHoldFlipWithinOneResolutionStep) {
     const double fail_off = pass_off + to_fail * w;
     chr::ConstraintJob job{setup ? chr::Check::Setup : chr::Check::Hold, true, 0};
     auto q = test::probe(*sr.eng, spec, job, o,
-                   {pass_off - 300e-12 * to_fail, pass_off + 300e-12 * to_fail, pass_off - to_fail * kRes, pass_off,
-                    fail_off, fail_off + to_fail * kRes});
+                   {pass_off - 300e-12 * to_fail, pass_off + 300e-12 * to_fail, pass_off - to_fail * kConstraintRes, pass_off,
+                    fail_off, fail_off + to_fail * kConstraintRes});
     const double q_pass = q[0], q_fail = q[1];  // far on each side
     ASSERT_GT(std::abs(q_pass - q_fail), 0.3) << "no full swing between the far probes";
     auto passes = [&](double x) { return std::abs(x - q_pass) < 0.1 * std::abs(q_fail - q_pass); };

@@ -29,7 +29,7 @@ liberty::Table grid(std::vector<double> i1, std::vector<double> i2, double (*f)(
 // Delay with a physical dip at small input transitions: down from 5 to 20 ps, then up.
 double dip(double tin, double cl) { return 20e-12 + 1e3 * cl + (tin < 15e-12 ? -0.1 * tin : 0.05 * tin - 2.25e-12); }
 
-chr::ArcMeasurement arc_of(double (*f)(double, double)) {
+chr::ArcMeasurement measured_arc(double (*f)(double, double)) {
   chr::ArcMeasurement m;
   m.cell_rise = grid({5e-12, 20e-12, 60e-12, 150e-12}, {0, 10e-15, 30e-15}, f);
   m.cell_fall = m.cell_rise;
@@ -74,7 +74,7 @@ TEST(TableMath, ReversedStepsAreTheTurnsOfALine) {
 
 TEST(SlewRemeasure, NumericalStepIsFixedPhysicalStepIsListed) {
   // Physical: the dip is in the function itself, so every re-measurement reproduces it.
-  auto m = arc_of(dip);
+  auto m = measured_arc(dip);
   auto r = chr::remeasure_slew_steps(m, measurer_of(dip));
   EXPECT_EQ(r.steps, 6);  // one turn per load column, cell_rise and cell_fall
   EXPECT_EQ(r.reproduced_steps, 6);
@@ -83,7 +83,7 @@ TEST(SlewRemeasure, NumericalStepIsFixedPhysicalStepIsListed) {
   EXPECT_TRUE(r.reproduced.count({"cell_rise", 1, 2}) && r.reproduced.count({"cell_rise", 2, 2}));
   // Numerical: a smooth arc with one planted bump that the finer step does not show.
   auto smooth = [](double tin, double cl) { return 20e-12 + 1e3 * cl + 0.05 * tin; };
-  auto n = arc_of(smooth);
+  auto n = measured_arc(smooth);
   n.cell_rise.values[2][0] += 20e-12;
   auto q = chr::remeasure_slew_steps(n, measurer_of(smooth));
   EXPECT_EQ(q.steps, 1);
@@ -96,7 +96,7 @@ TEST(SlewRemeasure, NumericalStepIsFixedPhysicalStepIsListed) {
 TEST(ArcErrorBound, MidpointErrorOfACurvedTableIsTheBilinearOne) {
   // d = x^2: at the midpoint between a and b, linear interpolation overshoots by (b - a)^2 / 4.
   auto sq = [](double tin, double) { return 1e10 * tin * tin; };
-  auto m = arc_of(sq);
+  auto m = measured_arc(sq);
   auto f = chr::delay_tables(measurer_of(sq));
   auto r = chr::measure_error_bound({{"cell_rise", &m.cell_rise}}, f, -1, true);
   EXPECT_EQ(r.bound.points, 3 * 2);

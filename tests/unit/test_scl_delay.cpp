@@ -12,7 +12,7 @@ using namespace ebcml::fit;
 
 namespace {
 
-std::vector<DelaySample> grid(const Coeffs& c, bool buffered) {
+std::vector<DelaySample> delay_grid(const Coeffs& c, bool buffered) {
   std::vector<DelaySample> s;
   for (double v : {0.5, 0.6, 0.7})
     for (double i : {5e-6, 12e-6, 30e-6, 80e-6, 200e-6})
@@ -31,12 +31,12 @@ std::vector<DelaySample> grid(const Coeffs& c, bool buffered) {
 
 TEST(SclDelay, FitRecoversTheBookCoefficients) {
   Coeffs truth{40e-12, 0.04e-18, 1.5e-15, 0, 0};
-  auto m = fit_delay(Form{}, grid(truth, false));
+  auto m = fit_delay(Form{}, delay_grid(truth, false));
   const Coeffs& c = m.coeffs_for(0.6);
   EXPECT_NEAR(c.a / truth.a, 1, 1e-9);
   EXPECT_NEAR(c.b / truth.b, 1, 1e-9);
   EXPECT_NEAR(c.c / truth.c, 1, 1e-9);
-  for (auto& s : grid(truth, false)) EXPECT_NEAR(error_pct(m, s), 0, 1e-7);
+  for (auto& s : delay_grid(truth, false)) EXPECT_NEAR(error_pct(m, s), 0, 1e-7);
 }
 
 TEST(SclDelay, BufferedFormRecoversTheFreeLoadCoefficient) {
@@ -44,13 +44,13 @@ TEST(SclDelay, BufferedFormRecoversTheFreeLoadCoefficient) {
   Coeffs truth{40e-12, 0.04e-18, 1.5e-15, 0.06, 0};
   Form f;
   f.buffered = true;
-  auto c = fit_delay(f, grid(truth, true)).coeffs_for(0.6);
+  auto c = fit_delay(f, delay_grid(truth, true)).coeffs_for(0.6);
   EXPECT_NEAR(c.d / truth.d, 1, 1e-8);
   EXPECT_NEAR(c.a / truth.a, 1, 1e-8);
 }
 
 TEST(SclDelay, PerSwingFitsEachSwingOnItsOwn) {
-  auto s = grid({40e-12, 0.04e-18, 1.5e-15, 0, 0}, false);
+  auto s = delay_grid({40e-12, 0.04e-18, 1.5e-15, 0, 0}, false);
   for (auto& d : s)  // a different a at 0.7 V only
     if (d.vswing_v == 0.7) d.tau_s += 0.35 * 10e-12 / 0.7;
   Form f;
@@ -138,7 +138,7 @@ TEST(SclDelay, TwoPoleFormRecoversFollowerCoefficientsTheLinearFormCannot) {
   DelayModel gen;
   gen.form = f;
   gen.by_swing[0] = truth;
-  auto s = grid(truth, true);
+  auto s = delay_grid(truth, true);
   for (auto& d : s) d.tau_s = gen.tau(d);
   auto m = fit_delay(f, s);
   const Coeffs& c = m.coeffs_for(0.6);
@@ -164,7 +164,7 @@ TEST(SclDelay, TwoPoleWnScalesTheFollowersOwnLoadWithItsWidth) {
   DelayModel gen;
   gen.form = f;
   gen.by_swing[0] = truth;
-  auto s = grid({40e-12, 0.04e-18, 1.5e-15, 0.06, 0, 0}, true);
+  auto s = delay_grid({40e-12, 0.04e-18, 1.5e-15, 0.06, 0, 0}, true);
   for (auto& d : s) {
     d.cl_f *= 3;  // loads up to 120 fF, where the follower's pole passes the gate's
     d.w_n_m = d.iss_a / (d.vswing_v * d.vswing_v) * 0.05;  // ~ eq. 7.23b
@@ -184,5 +184,5 @@ TEST(SclDelay, TwoPoleWnScalesTheFollowersOwnLoadWithItsWidth) {
 TEST(SclDelay, TwoPoleNeedsTheBufferedForm) {
   Form f;
   f.two_pole = true;
-  EXPECT_THROW(fit_delay(f, grid({40e-12, 0.04e-18, 1.5e-15, 0, 0}, false)), ebcml::Error);
+  EXPECT_THROW(fit_delay(f, delay_grid({40e-12, 0.04e-18, 1.5e-15, 0, 0}, false)), ebcml::Error);
 }

@@ -13,17 +13,13 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::catalog;
 
 namespace {
 
-spice::Engine& engine() {
+spice::Engine& sizing_engine() {
   static spice::Engine eng(kit::find_kit(), cache::Cache(test::fresh_dir("sizing-cache")));
   return eng;
-}
-
-const cells::Catalog& catalog() {
-  static auto cat = cells::load_catalog(cells::default_catalog_path());
-  return cat;
 }
 
 }  // namespace
@@ -75,7 +71,7 @@ TEST(Catalog, MalformedNetlistMissingPinAndMissingNetlistAreErrors) {
 
 TEST(Sizing, BufferMeetsSwingAndGainInEachRegion) {
   const auto& cell = catalog().cell("scl_buf_r");
-  sizing::Sizer sizer(engine(), test::tt_corner(), cell);
+  sizing::Sizer sizer(sizing_engine(), test::tt_corner(), cell);
   auto lim = sizer.limits(0.6, 2.0);
   // Table 7.1: I_LOW < I_HIGH (eq. 7.24).
   ASSERT_LT(lim.i_low_a, lim.i_high_a);
@@ -102,7 +98,7 @@ TEST(Sizing, BufferMeetsSwingAndGainInEachRegion) {
 
 TEST(Sizing, PmosLoadFollowsTable71) {
   const auto& cell = catalog().cell("scl_buf_p");
-  sizing::Sizer sizer(engine(), test::tt_corner(), cell);
+  sizing::Sizer sizer(sizing_engine(), test::tt_corner(), cell);
   auto lim = sizer.limits(0.6, 2.0);
   auto pts = sizer.size({{lim.i_high_a * 0.5, 0.6, 2.0}, {lim.i_high_a * 4, 0.6, 2.0}});
   // M: W_p = W_min, L_p grown (eq. 7.22a); H: L_p = L_min, W_p grown (eq. 7.22b).

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "cells/catalog.h"
 #include "deck/render.h"
 #include "kit/corner.h"
 #include "kit/corner_vars.h"
@@ -13,9 +14,18 @@ namespace ebcml::test {
 
 inline std::string case_path(const std::string& name) { return deck::project_dir() + "/tests/cases/" + name; }
 
-inline const kit::Corner& tt_corner() {
+// A corner of corners.yaml by name.
+inline const kit::Corner& corner(const std::string& name) {
   static auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
-  return kit::find_corner(corners, "tt_1p20V_25C", "corners.yaml");
+  return kit::find_corner(corners, name, "corners.yaml");
+}
+
+inline const kit::Corner& tt_corner() { return corner("tt_1p20V_25C"); }
+
+// The cell catalog (cells/cells.yaml).
+inline const cells::Catalog& catalog() {
+  static auto c = cells::load_catalog(cells::default_catalog_path());
+  return c;
 }
 
 inline std::string render_case(const std::string& name) {

@@ -30,22 +30,18 @@
 #include "util/text.h"
 
 using namespace ebcml;
+using test::catalog;
 
 namespace {
 
 const std::vector<std::string> kSampleCorners = {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"};
-
-const cells::Catalog& catalog() {
-  static auto cat = cells::load_catalog(cells::default_catalog_path());
-  return cat;
-}
 
 const kit::Corner& corner_named(const std::string& name) {
   static auto corners = kit::load_corners(deck::project_dir() + "/corners.yaml");
   return kit::find_corner(corners, name, "corners.yaml");
 }
 
-std::string sample_lib(const std::string& corner) { return deck::project_dir() + "/samples/ebcml_" + corner + ".lib"; }
+std::string sample_lib_path(const std::string& corner) { return deck::project_dir() + "/samples/ebcml_" + corner + ".lib"; }
 
 // What the two flows write at one corner from a spec.
 struct Written {
@@ -67,7 +63,7 @@ Written write_flows(const sta::TimingSpec& spec, const std::string& corner, cons
   in.expected.outputs = {"z"};
   design::DesignOptions o;
   o.spec = &spec;
-  const auto r = design::time_design(corner_named(corner), catalog(), in, sample_lib(corner), o, dir + "/design");
+  const auto r = design::time_design(corner_named(corner), catalog(), in, sample_lib_path(corner), o, dir + "/design");
   design::SpiceNetlist sn(in.netlist, catalog(), r.net_wires);
   std::map<std::string, design::CellBias> biases;  // the wires, loads and stimulus do not depend on them
   for (auto& [cell, k] : r.counts) biases[cell] = {0.5, 0.3};
@@ -78,13 +74,13 @@ Written write_flows(const sta::TimingSpec& spec, const std::string& corner, cons
   w.design_deck = design::design_deck(ss, spec.design.report_period_factor * r.sta.tmin_s, std::nullopt);
   // The divider flow's OpenSTA run, SPEF and wire elements.
   const auto d = divider::spec_divider("scl_dlatch_r", spec, corner);
-  const auto lib = liberty::LibertyFile::read(sample_lib(corner));
+  const auto lib = liberty::LibertyFile::read(sample_lib_path(corner));
   const std::string swap = dir + "/swap.lib";
   write_file_atomic(swap, divider::swap_library_text(corner, *lib.capacitance_f("scl_dlatch_r", "D"),
                                                      corner_named(corner).vdd_v));
   std::vector<divider::HandoffSetup> h;
   for (auto& l : d.latches) h.push_back({l.inst, 7e-12});
-  const auto s = divider::run_sta_divider(d, {sample_lib(corner), swap}, h, spec, 0.0, dir + "/divider");
+  const auto s = divider::run_sta_divider(d, {sample_lib_path(corner), swap}, h, spec, 0.0, dir + "/divider");
   w.divider_sdc = read_file(s.sdc);
   w.divider_spef = read_file(s.work_dir + "/" + d.module + ".spef");
   w.divider_wires = divider::spice_wires(d);
@@ -335,7 +331,7 @@ Findings findings(const sta::TimingSpec& spec, const Written& w, const std::stri
   return f;
 }
 
-std::string joined(const Findings& f) {
+std::string findings_text(const Findings& f) {
   std::string s;
   for (auto& l : f) s += l + "\n";
   return s;
@@ -377,8 +373,8 @@ TEST(TimingSpec, EveryCornerPairsWithAnRcCornerOfTheKitsLef) {
 
 TEST(TimingSpec, WrittenSdcSpefDeckAndSamplesFollowTheSpec) {
   for (auto& corner : kSampleCorners) {
-    const auto f = findings(sta::project_timing_spec(), written(corner), sample_lib(corner));
-    EXPECT_TRUE(f.empty()) << joined(f);
+    const auto f = findings(sta::project_timing_spec(), written(corner), sample_lib_path(corner));
+    EXPECT_TRUE(f.empty()) << findings_text(f);
   }
 }
 
@@ -400,12 +396,12 @@ TEST(TimingSpec, APlantedChangeToAnyValueFails) {
   for (auto& [what, mutate] : mutations) {
     sta::TimingSpec s = base;
     mutate(s);
-    const auto f = findings(s, written(corner), sample_lib(corner));
+    const auto f = findings(s, written(corner), sample_lib_path(corner));
     ASSERT_FALSE(f.empty()) << what;
-    EXPECT_NE(joined(f).find(what), std::string::npos) << what << "\n" << joined(f);
+    EXPECT_NE(findings_text(f).find(what), std::string::npos) << what << "\n" << findings_text(f);
   }
   // One limit of a sample library changed.
-  std::string text = read_file(sample_lib(corner));
+  std::string text = read_file(sample_lib_path(corner));
   const std::regex cap(R"(max_capacitance : ([0-9.]+);)");
   std::smatch m;
   ASSERT_TRUE(std::regex_search(text, m, cap));
@@ -413,7 +409,7 @@ TEST(TimingSpec, APlantedChangeToAnyValueFails) {
   const std::string planted = test::fresh_dir("timing-spec-limit") + "/planted.lib";
   write_file_atomic(planted, text);
   const auto f = findings(base, written(corner), planted);
-  EXPECT_NE(joined(f).find("max_capacitance"), std::string::npos) << joined(f);
+  EXPECT_NE(findings_text(f).find("max_capacitance"), std::string::npos) << findings_text(f);
 }
 
 // The flows read the spec: what they write from a changed spec follows it, and no longer the project's.
@@ -432,9 +428,9 @@ TEST(TimingSpec, TheFlowsWriteWhatAChangedSpecSays) {
   s.rc_corners["hot"] = {1.3, 1.1};
   s.corner_rc[corner] = "hot";
   const Written w = write_flows(s, corner, "changed");
-  const auto f = findings(s, w, sample_lib(corner));
-  EXPECT_TRUE(f.empty()) << joined(f);
-  EXPECT_FALSE(findings(sta::project_timing_spec(), w, sample_lib(corner)).empty());
+  const auto f = findings(s, w, sample_lib_path(corner));
+  EXPECT_TRUE(f.empty()) << findings_text(f);
+  EXPECT_FALSE(findings(sta::project_timing_spec(), w, sample_lib_path(corner)).empty());
 }
 
 TEST(TimingSpec, BadSpecIsOneNumberedLineNamingTheFile) {

@@ -126,7 +126,7 @@ struct CliRun {
   int status = -1;
 };
 
-CliRun xcheck(const std::string& cache, const std::string& lib, const std::string& extra = "") {
+CliRun run_xcheck(const std::string& cache, const std::string& lib, const std::string& extra = "") {
   const std::string cmd = fmt::format("{} --cache {} xcheck {} --cells scl_buf_r scl_dff_r {} 2>&1", EBCML_BIN, cache, lib, extra);
   CliRun r;
   FILE* p = ::popen(cmd.c_str(), "r");
@@ -175,7 +175,7 @@ TEST(XcheckPlanted, EachPlantedErrorIsCaughtOnItsEntry) {
   const std::string sample = read_file(deck::project_dir() + "/samples/ebcml_ff_1p32V_m40C.lib");
   const std::string base = (dir / "base.lib").string(), report = (dir / "base.md").string();
   write_file_atomic(base, sample);
-  const CliRun b = xcheck(cache, base, "--report " + report);
+  const CliRun b = run_xcheck(cache, base, "--report " + report);
   ASSERT_EQ(b.status, 0) << b.out;
   ASSERT_NE(b.out.find("mismatches=0"), std::string::npos) << b.out;
 
@@ -246,7 +246,7 @@ TEST(XcheckPlanted, EachPlantedErrorIsCaughtOnItsEntry) {
     }
     const std::string lib = (dir / "planted.lib").string();
     write_file_atomic(lib, p.text);
-    const CliRun r = xcheck(cache, lib);
+    const CliRun r = run_xcheck(cache, lib);
     EXPECT_NE(r.status, 0) << r.out;
     for (auto& e : p.expect) EXPECT_NE(r.out.find("MISMATCH " + e), std::string::npos) << "no MISMATCH " << e << "\n" << r.out;
   }
